@@ -1,0 +1,41 @@
+# lakvane build, benches and sign-off
+
+PYTHON ?= python3
+CORNER ?= tt
+CONFIG := signoff/pll.toml
+BENCHES := vco divider buffer pump power loop
+
+.PHONY: all setup check test signoff pending loop loop-full $(addprefix bench-,$(BENCHES))
+
+all: cosim
+
+include mk/logic.mk
+
+# install what the project imports
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# tests of the project's own code
+test: cosim
+	$(PYTHON) -m pytest -q tests
+
+check: setup test
+
+# one bench at one corner
+$(addprefix bench-,$(BENCHES)): bench-%: cosim
+	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# the main job: the closed loop at the typical corner
+loop: setup cosim
+	signoff sim $(CONFIG) loop --corner tt
+
+# full transistor loop, 2.5 us or more, outside CI
+loop-full: setup cosim
+	$(PYTHON) benches/loop_full.py
+
+# every check of the configuration
+signoff: cosim
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending

@@ -1,0 +1,57 @@
+"""Co-simulation lines for the MASH (and the behavioural divider) in ngspice decks."""
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LIBRARIES = ROOT / "build" / "cosim"
+
+
+def library(top):
+    path = LIBRARIES / f"{top}.vvp"
+    if not path.is_file():
+        raise SystemExit(f"{path.relative_to(ROOT)} is missing: run 'make cosim' first")
+    return path
+
+
+def input_lines(name, analog_nodes, digital_nodes, vdd):
+    return [
+        f"a{name}_in [{' '.join(analog_nodes)}] [{' '.join(digital_nodes)}] {name}_in_model",
+        f".model {name}_in_model adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1e-12 fall_delay=1e-12)",
+    ]
+
+
+def model_lines(name, vco_clk, reset, run, divided, vdd, nint, nfrac, divider_delay_ps=0.0):
+    """MASH with the behavioural divider: digital vco_clk in, digital div_clk out (node `divided`).
+
+    The divider's delay from the oscillator edge to div_clk, fitted from the transistor
+    divider, is the co-simulation's output delay.
+    """
+    delay = max(divider_delay_ps, 1.0) * 1e-12
+    lines = input_lines(name, [reset, run], [f"{name}_rst", f"{name}_run"], vdd)
+    lines += [
+        f"a{name} [{vco_clk} {name}_rst {name}_run] [{divided} {name}_p3 {name}_p2 {name}_p1 {name}_p0] {name}_model",
+        f".model {name}_model d_cosim simulation=\"ivlng\" "
+        f"sim_args=[\"{library('loop_logic_model')}\" \"+nint={nint}\" \"+nfrac={nfrac}\"] delay={delay:.4g}",
+    ]
+    return lines
+
+
+def logic_lines(name, divided, reset, run, code_nodes, vdd, nint, nfrac, buffer_cell="sg13g2_buf_1"):
+    """MASH alone: analog div_clk in, p3..p0 out through kit buffers onto the analog nodes code_nodes.
+
+    The MASH registers p on div_clk; the register's clock-to-output delay stands in the
+    co-simulation's output delay, and the kit buffers give real edges and drive.
+    """
+    lines = input_lines(name, [divided, reset, run], [f"{name}_clk", f"{name}_rst", f"{name}_run"], vdd)
+    digital = [f"{name}_{node}" for node in code_nodes]
+    raw = [f"{name}_{node}_raw" for node in code_nodes]
+    lines += [
+        f"a{name} [{name}_clk {name}_rst {name}_run] [{' '.join(digital)}] {name}_model",
+        f".model {name}_model d_cosim simulation=\"ivlng\" "
+        f"sim_args=[\"{library('loop_logic')}\" \"+nint={nint}\" \"+nfrac={nfrac}\"] delay=200e-12",
+        f"a{name}_out [{' '.join(digital)}] [{' '.join(raw)}] {name}_out_model",
+        f".model {name}_out_model dac_bridge(out_low=0 out_high={vdd:.4g} t_rise=40e-12 t_fall=40e-12)",
+    ]
+    for node, source in zip(code_nodes, raw):
+        lines += [f"r{name}_{node} {source} {source}_r 500", f"x{name}_{node}_buf {node} {source}_r vdd vss {buffer_cell}"]
+    return lines

@@ -1,0 +1,152 @@
+"""Edge, phase and lock measurements of the closed-loop bench."""
+
+import numpy as np
+
+
+def read_table(path, names):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict of arrays keyed by 'time' and the requested names. A missing
+    file, a missing column or a non-numeric row raises.
+    """
+    with open(path) as stream:
+        header = stream.readline().split()
+        if not header or header[0] != "time":
+            raise ValueError(f"{path}: no time column in the header")
+        rows = []
+        for number, line in enumerate(stream, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise ValueError(f"{path}: line {number} has {len(fields)} fields, not {len(header)}")
+            rows.append([float(field) for field in fields])
+    if len(rows) < 2:
+        raise ValueError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    table = {"time": data[:, 0]}
+    lower = [name.lower() for name in header]
+    for name in names:
+        if name.lower() not in lower:
+            raise ValueError(f"{path}: no column {name}")
+        table[name] = data[:, lower.index(name.lower())]
+    if np.any(np.diff(table["time"]) < 0):
+        raise ValueError(f"{path}: time runs backwards")
+    return table
+
+
+def crossings(time, value, level, rising=True):
+    """Times at which value crosses level in the given direction, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float) - level
+    if rising:
+        index = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
+    else:
+        index = np.nonzero((value[:-1] > 0) & (value[1:] <= 0))[0]
+    fraction = value[index] / (value[index] - value[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def phase_errors(reference_edges, feedback_edges, period):
+    """Feedback edge minus reference edge for each reference edge that has a feedback edge within half a period."""
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    feedback_edges = np.asarray(feedback_edges, dtype=float)
+    if len(feedback_edges) == 0:
+        raise ValueError("no feedback edges")
+    times, errors = [], []
+    for edge in reference_edges:
+        nearest = feedback_edges[np.argmin(np.abs(feedback_edges - edge))]
+        if abs(nearest - edge) < period / 2:
+            times.append(edge)
+            errors.append(nearest - edge)
+    return np.array(times), np.array(errors)
+
+
+def window_frequency_error_ppm(reference_edges, feedback_edges, period, cycles, pattern=8):
+    """Mean frequency error of the feedback clock over the last `cycles` reference periods.
+
+    The phase error is averaged over one pattern length (the MASH's period) at each end
+    of the window, so the dither cancels, and the slope between the two ends gives the
+    frequency error. Raises if the window does not hold every feedback edge (a slip).
+    """
+    if cycles < 2 * pattern:
+        raise ValueError("the window must hold at least two pattern lengths")
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    if len(reference_edges) < cycles + 1:
+        raise ValueError("fewer reference edges than the window needs")
+    window = reference_edges[-cycles - 1:-1]
+    times, errors = phase_errors(window, feedback_edges, period)
+    if len(errors) != len(window):
+        raise ValueError("a feedback edge is missing in the window: the loop slipped")
+    start = errors[:pattern].mean()
+    end = errors[-pattern:].mean()
+    span = times[-pattern:].mean() - times[:pattern].mean()
+    return (end - start) / span * 1e6, errors
+
+
+def count_errors(oscillator_edges, divider_edges, ratios):
+    """Divider periods whose count of oscillator edges differs from the commanded ratio.
+
+    ratios[k] is the ratio of the period that starts at divider_edges[k]. A missing
+    divider edge shows as a period with the sum of two counts, so it counts as an error.
+    """
+    oscillator_edges = np.asarray(oscillator_edges, dtype=float)
+    divider_edges = np.asarray(divider_edges, dtype=float)
+    if len(divider_edges) < 2:
+        raise ValueError("fewer than two divider edges")
+    if len(ratios) < len(divider_edges) - 1:
+        raise ValueError("fewer commanded ratios than divider periods")
+    errors = 0
+    for k in range(len(divider_edges) - 1):
+        count = np.count_nonzero((oscillator_edges >= divider_edges[k]) & (oscillator_edges < divider_edges[k + 1]))
+        errors += int(count != ratios[k])
+    return errors
+
+
+def correction_sign_right(initial_error, vtune_change, kvco_sign=1):
+    """True when the tuning voltage moved so as to reduce a feedback lag (positive error) or lead.
+
+    A late feedback clock (positive error) needs a higher oscillator frequency, so vtune
+    must move in the sign of the oscillator gain.
+    """
+    if initial_error == 0 or vtune_change == 0:
+        raise ValueError("a zero error or change has no sign")
+    return np.sign(initial_error) * kvco_sign == np.sign(vtune_change)
+
+
+def paired_errors(reference_edges, feedback_edges, period):
+    """Feedback minus reference edge, pairing edges in order from the first reference edge.
+
+    Pairing by order keeps a large error during acquisition apart from a slip; the
+    first feedback edge taken is the first one later than half a period before the
+    first reference edge.
+    """
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    feedback_edges = np.asarray(feedback_edges, dtype=float)
+    later = feedback_edges[feedback_edges > reference_edges[0] - period / 2]
+    count = min(len(reference_edges), len(later))
+    if count < 2:
+        raise ValueError("fewer than two edge pairs")
+    return reference_edges[:count], later[:count] - reference_edges[:count]
+
+
+def settling_time(reference_edges, feedback_edges, period, cycles, tolerance_ppm, pattern=8):
+    """Time of the reference edge after which every window of `cycles` periods is within tolerance.
+
+    Each window's frequency error is the slope of the phase error between its two ends,
+    each end averaged over one pattern length. Raises if the last window misses.
+    """
+    times, errors = paired_errors(reference_edges, feedback_edges, period)
+    if len(errors) < cycles + pattern:
+        raise ValueError("too few cycles to judge settling")
+    kernel = np.ones(pattern) / pattern
+    smooth = np.convolve(errors, kernel, mode="valid")
+    centres = np.convolve(times, kernel, mode="valid")
+    length = cycles - pattern
+    slope = (smooth[length:] - smooth[:-length]) / (centres[length:] - centres[:-length])
+    outside = np.nonzero(np.abs(slope) * 1e6 > tolerance_ppm)[0]
+    if len(outside) == 0:
+        return float(times[0])
+    if outside[-1] == len(slope) - 1:
+        raise ValueError("the loop has not settled by the end of the run")
+    return float(times[outside[-1] + cycles])

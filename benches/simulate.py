@@ -1,0 +1,88 @@
+"""ngspice runs for the command benches."""
+
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+FAILURE = re.compile(
+    r"(^error|\berror:|fatal|doAnalyses|aborted|timestep too small|singular matrix|could not find|"
+    r"unknown subckt|no such vector|measure .* failed|simulation interrupted)",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+class SimulationFailed(RuntimeError):
+    pass
+
+
+def corner():
+    """The corner's settings from signoff's environment."""
+    try:
+        return {
+            "name": os.environ["SIGNOFF_CORNER"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "vdd_osc": float(os.environ["SIGNOFF_VDD_OSC"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "header": Path(os.environ["SIGNOFF_HEADER"]),
+            "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+            "seed": os.environ.get("SIGNOFF_SEED", ""),
+        }
+    except KeyError as missing:
+        raise SystemExit(f"not started by signoff: {missing} is not set") from None
+
+
+def kit_cells():
+    """Path of the kit's standard-cell SPICE netlist."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SystemExit("PDK_ROOT is not set")
+    path = Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise SystemExit(f"no standard-cell netlist at {path}")
+    return path
+
+
+def run(deck_text, folder, name):
+    """Write and run one deck; return its output and the CPU seconds it took.
+
+    Raises SimulationFailed on a non-zero exit or any error line in the output.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    output = process.stdout + process.stderr
+    (folder / f"{name}.log").write_text(output)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if process.returncode != 0:
+        raise SimulationFailed(f"{name}: ngspice exited {process.returncode}; see {name}.log")
+    failure = FAILURE.search(output)
+    if failure:
+        raise SimulationFailed(f"{name}: '{failure.group(0)}' in {name}.log")
+    return output, cpu
+
+
+def values(output, names):
+    """Read 'name = number' lines that a deck printed; a missing or non-numeric one raises."""
+    found = {}
+    for line in output.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)", line)
+        if match:
+            found[match.group(1).lower()] = match.group(2)
+    result = {}
+    for name in names:
+        if name.lower() not in found:
+            raise SimulationFailed(f"no value printed for {name}")
+        try:
+            result[name] = float(found[name.lower()])
+        except ValueError:
+            raise SimulationFailed(f"{name} = {found[name.lower()]} is not a number") from None
+    return result

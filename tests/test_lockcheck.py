@@ -1,0 +1,104 @@
+import numpy as np
+import pytest
+
+import lockcheck
+
+PERIOD = 1 / 150e6
+
+
+def square(time, period, delay=0.0):
+    return np.where(((time - delay) / period) % 1 < 0.5, 1.2, 0.0)
+
+
+def test_rising_crossings_of_known_wave():
+    time = np.linspace(0, 10e-9, 100001)
+    value = square(time, 1e-9, delay=0.1e-9)
+    edges = lockcheck.crossings(time, value, 0.6)
+    assert len(edges) == 10
+    assert edges[1] == pytest.approx(1.1e-9, abs=2e-13)
+    falling = lockcheck.crossings(time, value, 0.6, rising=False)
+    assert falling[0] == pytest.approx(0.6e-9, abs=2e-13)
+
+
+def test_phase_error_sign_follows_late_feedback():
+    reference = np.arange(20) * PERIOD
+    late = reference + 100e-12
+    early = reference - 100e-12
+    assert lockcheck.phase_errors(reference, late, PERIOD)[1].mean() == pytest.approx(100e-12)
+    assert lockcheck.phase_errors(reference, early, PERIOD)[1].mean() == pytest.approx(-100e-12)
+
+
+def test_frequency_error_of_known_offset_with_dither():
+    cycles = 200
+    reference = np.arange(cycles + 2) * PERIOD
+    dither = np.tile([0, 2, 0, 1, 1, 0, 2, 0], 26)[: cycles + 2] * 60e-12
+    offset_ppm = 25.0
+    feedback = np.arange(cycles + 2) * PERIOD * (1 - offset_ppm * 1e-6) + dither
+    error, _ = lockcheck.window_frequency_error_ppm(reference, feedback, PERIOD, 128)
+    assert error == pytest.approx(-offset_ppm, rel=0.05)
+    feedback = np.arange(cycles + 2) * PERIOD * (1 + 2 * offset_ppm * 1e-6) + dither
+    error, _ = lockcheck.window_frequency_error_ppm(reference, feedback, PERIOD, 128)
+    assert error == pytest.approx(2 * offset_ppm, rel=0.05)
+
+
+def test_slip_in_window_raises():
+    reference = np.arange(150) * PERIOD
+    feedback = np.delete(reference + 10e-12, 140)
+    with pytest.raises(ValueError):
+        lockcheck.window_frequency_error_ppm(reference, feedback, PERIOD, 128)
+
+
+def test_count_errors_catches_wrong_and_missing_periods():
+    oscillator = np.arange(400) * 0.25e-9
+    ratios = [27, 28, 26, 29, 27, 28]
+    starts = np.concatenate([[0], np.cumsum(ratios)])
+    divider = oscillator[starts] - 1e-12
+    assert lockcheck.count_errors(oscillator, divider, ratios) == 0
+    assert lockcheck.count_errors(oscillator, divider, [28, 27, 26, 29, 27, 28]) == 2
+    assert lockcheck.count_errors(oscillator, np.delete(divider, 3), ratios) >= 1
+
+
+def test_correction_sign():
+    assert lockcheck.correction_sign_right(100e-12, 2e-3)
+    assert not lockcheck.correction_sign_right(100e-12, -2e-3)
+    assert lockcheck.correction_sign_right(-100e-12, -2e-3)
+    with pytest.raises(ValueError):
+        lockcheck.correction_sign_right(0.0, 1e-3)
+
+
+def test_table_reading(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("time v(a) v(b)\n0 0 1\n1e-9 0.5 0.7\n2e-9 1 0.2\n")
+    table = lockcheck.read_table(good, ["v(a)", "v(b)"])
+    assert table["v(b)"][1] == pytest.approx(0.7)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(a)\n0 0\n1e-9 x\n")
+    with pytest.raises(ValueError):
+        lockcheck.read_table(garbled, ["v(a)"])
+    with pytest.raises(ValueError):
+        lockcheck.read_table(good, ["v(c)"])
+    with pytest.raises(FileNotFoundError):
+        lockcheck.read_table(tmp_path / "missing.txt", ["v(a)"])
+
+
+def test_settling_time_of_decaying_frequency_error():
+    cycles = 600
+    reference = np.arange(cycles) * PERIOD
+    # frequency error decaying from 1000 ppm with a 0.5 us time constant, plus dither
+    tau = 0.5e-6
+    error_ppm = 1000 * np.exp(-reference / tau)
+    phase = np.cumsum(error_ppm * 1e-6 * PERIOD)
+    dither = np.tile([0, 2, 0, 1, 1, 0, 2, 0], cycles // 8 + 1)[:cycles] * 60e-12
+    feedback = reference - phase + dither
+    settle = lockcheck.settling_time(reference, feedback, PERIOD, 64, 10.0)
+    # 1000 ppm decays to 10 ppm at tau ln(100) = 2.3 us, give or take the window
+    assert 2.0e-6 < settle < 3.2e-6
+    faster = reference - np.cumsum(1000 * np.exp(-reference / (tau / 2)) * 1e-6 * PERIOD) + dither
+    assert lockcheck.settling_time(reference, faster, PERIOD, 64, 10.0) < settle
+
+
+def test_settling_time_raises_when_not_settled():
+    reference = np.arange(300) * PERIOD
+    feedback = reference * (1 - 100e-6)
+    with pytest.raises(ValueError):
+        lockcheck.settling_time(reference, feedback, PERIOD, 64, 10.0)
