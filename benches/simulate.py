@@ -86,3 +86,57 @@ def values(output, names):
         except ValueError:
             raise SimulationFailed(f"{name} = {found[name.lower()]} is not a number") from None
     return result
+
+
+KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rsil", "rhigh", "cap_cmim")
+
+
+def subcircuits(texts):
+    """Map each subcircuit name to the element lines in its body, from SPICE texts."""
+    bodies, current = {}, None
+    for text in texts:
+        joined = re.sub(r"\n\+", " ", text)
+        for line in joined.splitlines():
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                current = words[1].lower()
+                bodies[current] = []
+            elif keyword == ".ends":
+                current = None
+            elif current is not None and not keyword.startswith("."):
+                bodies[current].append(words)
+    return bodies
+
+
+def device_count(texts, top_lines):
+    """Transistors and other elements below the given instance lines, counted through the hierarchy."""
+    bodies = subcircuits(texts)
+    counts = {"transistors": 0, "elements": 0}
+
+    def visit(words, depth):
+        if depth > 20:
+            raise ValueError("subcircuit nesting too deep")
+        kind = words[0][0].lower()
+        if kind != "x":
+            counts["elements"] += 1
+            return
+        positional = [word for word in words[1:] if "=" not in word]
+        model = positional[-1].lower()
+        if model in KIT_DEVICES:
+            counts["elements"] += 1
+            if model.startswith("sg13_"):
+                counts["transistors"] += 1
+        elif model in bodies:
+            for child in bodies[model]:
+                visit(child, depth + 1)
+        elif model.startswith("sg13g2_"):
+            counts["elements"] += 1
+        else:
+            raise ValueError(f"unknown subcircuit {model}")
+
+    for line in top_lines:
+        visit(line.split(), 0)
+    return counts

@@ -1,0 +1,170 @@
+"""Judge the co-simulation check decks against the MASH model."""
+
+import argparse
+import pathlib
+import re
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "model"))
+import mash  # noqa: E402
+
+PRINT_LINE = re.compile(r"^(\w+) = (\S+)$")
+SYNC_EDGES = 2
+ROUNDING_LIMIT = 0.05
+
+
+class CheckError(Exception):
+    pass
+
+
+def read_prints(text):
+    """Return {name: [values]} from ngspice print lines, in the order printed.
+
+    Only the print form (one space either side of "=") is read, so the
+    measure echoes are skipped. A measure that failed leaves the -1 that the
+    deck set before it, which is refused here.
+    """
+    values = {}
+    for line in text.splitlines():
+        match = PRINT_LINE.match(line.strip())
+        if not match:
+            continue
+        try:
+            number = float(match.group(2))
+        except ValueError as error:
+            raise CheckError(f"unreadable value in {line.strip()!r}") from error
+        if number < 0:
+            raise CheckError(f"a measure failed: {line.strip()!r}")
+        values.setdefault(match.group(1), []).append(number)
+    return values
+
+
+def single(values, name):
+    found = values.get(name, [])
+    if len(found) != 1:
+        raise CheckError(f"expected one {name}, found {len(found)}")
+    return found[0]
+
+
+def first_running_edge(edges, run_time):
+    """Index of the first edge at which the MASH runs: two after run is seen."""
+    later = [index for index, edge in enumerate(edges) if edge > run_time]
+    if not later:
+        raise CheckError("no edge after run rises")
+    return later[0] + SYNC_EDGES
+
+
+def check_divider(values, nint, frac, state_period=None):
+    """Compare each div_clk period with the MASH ratio and the mean with N.
+
+    Returns a dict of results and raises CheckError on any failure.
+    """
+    vco_period = single(values, "vco_period")
+    run_time = single(values, "run_time")
+    edges = values.get("edge", [])
+    if len(edges) < 3 or any(b <= a for a, b in zip(edges, edges[1:])):
+        raise CheckError("div_clk edges are missing or out of order")
+    if vco_period <= 0:
+        raise CheckError("the oscillator period is not positive")
+
+    # every period from the first running edge
+    start = first_running_edge(edges, run_time)
+    state_period = state_period or mash.state_period(frac)
+    count = len(edges) - 1 - start
+    if count < 1:
+        raise CheckError("no whole period after the MASH starts")
+
+    # each period in vco cycles against the model
+    cycles = [(edges[i + 1] - edges[i]) / vco_period for i in range(start, start + count)]
+    worst_rounding = max(abs(c - round(c)) for c in cycles)
+    if worst_rounding > ROUNDING_LIMIT:
+        raise CheckError(f"a period is {worst_rounding:.3f} vco cycles off a whole count")
+    expected = mash.divider_ratios(nint, frac, count)
+    mismatches = sum(round(c) != e for c, e in zip(cycles, expected))
+
+    # span against N over whole state periods once the pipeline has filled
+    first = start + mash.PIPELINE_EDGES
+    whole = (start + count - first) // state_period * state_period
+    if whole < state_period:
+        raise CheckError("the run is shorter than one MASH period after the pipeline fills")
+    ratio = nint + frac / mash.MODULUS
+    span = (edges[first + whole] - edges[first]) / vco_period
+    span_error = span - whole * ratio
+
+    # held periods before the MASH runs
+    held = [(edges[i + 1] - edges[i]) / vco_period for i in range(max(start - SYNC_EDGES, 0), start)]
+    held_mismatches = sum(round(c) != nint for c in held)
+
+    return {
+        "periods": count,
+        "mismatches": mismatches,
+        "held_mismatches": held_mismatches,
+        "mean_ratio": span / whole,
+        "span_error": span_error,
+        "worst_rounding": worst_rounding,
+        "passed": mismatches == 0 and held_mismatches == 0 and abs(span_error) < 1.0,
+    }
+
+
+def check_codes(values, nint, frac):
+    """Compare the code after each div_clk edge with the model's codes."""
+    run_time = single(values, "run_time")
+    edges = values.get("edge", [])
+    codes = values.get("code", [])
+    if len(edges) != len(codes) or len(edges) < 3:
+        raise CheckError(f"{len(edges)} edges and {len(codes)} codes")
+    if any(abs(code - round(code)) > 0.01 for code in codes):
+        raise CheckError("a code sample fell on a transition")
+
+    # held codes, then the running codes
+    start = first_running_edge(edges, run_time)
+    count = len(codes) - start
+    if count < 1:
+        raise CheckError("no code after the MASH starts")
+    held = [round(code) for code in codes[start - SYNC_EDGES:start]]
+    running = [round(code) for code in codes[start:]]
+    expected = mash.divider_codes(nint, frac, count)
+    mismatches = sum(a != b for a, b in zip(running, expected))
+    held_mismatches = sum(code != nint - mash.PRESCALE for code in held)
+
+    return {
+        "codes": count,
+        "mismatches": mismatches,
+        "held_mismatches": held_mismatches,
+        "first_codes": running[:16],
+        "passed": mismatches == 0 and held_mismatches == 0,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kind", choices=["divider", "codes"])
+    parser.add_argument("log", type=pathlib.Path)
+    parser.add_argument("--nint", type=int, default=27)
+    parser.add_argument("--frac", type=int, default=49152)
+    args = parser.parse_args(argv)
+
+    print(f"reading {args.log}")
+    try:
+        values = read_prints(args.log.read_text())
+        if args.kind == "divider":
+            result = check_divider(values, args.nint, args.frac)
+            print(f"div_clk periods compared with the MASH: {result['periods']}, "
+                  f"mismatches {result['mismatches']}, held mismatches {result['held_mismatches']}")
+            print(f"mean ratio {result['mean_ratio']:.6f} for N {args.nint + args.frac / mash.MODULUS}, "
+                  f"span error {result['span_error']:+.4f} vco periods")
+        else:
+            result = check_codes(values, args.nint, args.frac)
+            print(f"codes compared with the MASH: {result['codes']}, "
+                  f"mismatches {result['mismatches']}, held mismatches {result['held_mismatches']}")
+            print("first running codes: " + " ".join(str(code) for code in result["first_codes"]))
+    except (CheckError, OSError, ValueError) as error:
+        print(f"check failed: {error}")
+        return 1
+
+    print("check passed" if result["passed"] else "check FAILED")
+    return 0 if result["passed"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,32 @@
+// Loop logic for co-simulation
+`timescale 1ns / 1ps
+
+module loop_logic #(
+    parameter int NINT = 27,
+    parameter int NFRAC = 49152
+) (
+    input  logic [2:0] ctl,
+    output logic [3:0] p
+);
+
+  logic        div_clk, rst_n, run;
+  logic [4:0]  nint;
+  logic [15:0] nfrac;
+
+  // d_cosim maps the first node of a vector to its most significant bit
+  assign {div_clk, rst_n, run} = ctl;
+
+  // take the setting from plusargs when given
+  initial begin
+    int unsigned nint_value, nfrac_value;
+    nint_value = NINT;
+    nfrac_value = NFRAC;
+    void'($value$plusargs("nint=%d", nint_value));
+    void'($value$plusargs("nfrac=%d", nfrac_value));
+    nint = nint_value[4:0];
+    nfrac = nfrac_value[15:0];
+  end
+
+  mash mash (.div_clk, .rst_n, .run, .nint, .nfrac, .p);
+
+endmodule

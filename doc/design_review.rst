@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it at the worst corner. Each finding below has its failing case, its severity, the fix and the test or run that covers it. Where the part that carries the fix is not built yet, the planned test is named and the finding stands in ``signoff/pending``.
+
+Findings on the first plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - At N = 27.21 a 128-cycle count reads one high in 14% of window phases, the search ends one code low and vtune rails.
+     - high
+     - Count 256 reference cycles a step, offset the threshold by half a bank step so the search rounds to the nearer code, and give the varactor at least 1.3 steps of reach each way at the slow corner and 1.14 V.
+     - Planned: the logic bench sweeps N from 26.67 to 28 in steps of 0.005 with random counter phase against the slow and fast bank tables. The varactor's reach is printed by the vco bench (``kvco_low_mhz_per_v``, ``kvco_high_mhz_per_v``). Pending until the logic exists.
+   * - R2
+     - A loop railed 0.4% off counts 64.25 of 64 and asserts locked, and loss of lock can never fire.
+     - high
+     - Judge lock on the running difference of reference and divided-clock counts (within one count for 1024 cycles) with vtune inside the monitor window, and set lol on a move of two counts, on vtune leaving the window, or on a stopped reference.
+     - Planned: logic-bench cases with the varactor's reach cut and with clk_ref stopped while locked. Pending until the logic exists.
+   * - R3
+     - With no reset on the detector, DN averages 80 uA into the hold path during the search and pulls vtune 0.3 V below mid-rail.
+     - high
+     - The detector's hold input resets both flip-flops, the filter's hold switch sits on the pump node, and the detector is released on a reference edge.
+     - pump bench: ``hold_vtune_mv``, ``hold_c1_mv`` and ``hold_pulses`` with hold asserted and the feedback clock 3% fast for 128 cycles.
+   * - R4
+     - The Darlington's lv device sees abs(Vgs) + A, which reaches 1.73 V at ff and -40 C with a set gate voltage.
+     - high
+     - Set the core current through a replica-derived vref, keep the largest swing at or below 1.0 V, put the lv device's drain on its own tank node and tie its n-well to its source.
+     - vco bench: ``lv_stress_v`` over every code at three tuning points and every corner; the fast, hot, low-supply crossing run.
+   * - R5
+     - vcore = ct + Vsg(hv) + Vsg(lv) needs about 2.45 V at ss and -40 C, above the 2.375 V supply, so the regulator drops out.
+     - high at the slow-cold crossing
+     - Budget vcore at the lossiest code at ss, -40 C and 2.375 V with 0.2 V of dropout and choose vref from it.
+     - vco bench: ``vcore_v_cNN``, ``dropout_v_cNN`` and ``ct_offset_mv_cNN`` for every code; the slow-cold crossing run.
+   * - R6
+     - Icp R1 Kvco / (2 pi N) ignores C2 and the R3 C3 pole, so the slow corner crosses at 0.96 MHz.
+     - high
+     - R1 = 11 kohm, C1 = 47 pF, C2 = 2.35 pF, R3 = 10 kohm, C3 = 1.0 pF, with the bandwidth taken from the exact transfer function.
+     - ``tests/test_loop_model.py`` checks the model against the closed form with C2 and C3 removed. Planned: the model bench's bandwidth and margin at the worst locked voltage. Pending until the model bench exists.
+   * - R7
+     - The MASH noise passes the loop nearly flat between fc and the C2 pole and gives 0.8 to 1.8 ps.
+     - medium
+     - Budget the MASH at its computed value and keep the pump on one side of zero with a small constant offset current.
+     - The pump's offset current is in ``cells/cp.spice``. Planned: the model's jitter at each corner with the real MASH sequence and a unit test of its MASH term. Pending until the model exists.
+   * - R8
+     - The transistor loop's phase error carries the MASH pattern (up to 180 ps), and a model that treats the MASH as noise misses by 90% of the step.
+     - high
+     - The model replays the RTL's MASH sequence bit for bit, and the comparison starts at the detector's release with the measured initial error.
+     - ``tests/test_mash.py`` compares the Python MASH with the RTL in Icarus. Planned: a unit test of the comparison. ``model_agreement`` is pending until the model exists.
+   * - R9
+     - The transistor loop run starts from an uncontrolled point, ends before settling and costs 40 to 60 minutes a corner.
+     - medium
+     - Controlled start (tank .ic, preset latches, detector held for 100 ns and released on a reference edge) and the two-run form in CI.
+     - loop bench: device count, time points, CPU seconds, the initial phase error, the run that made each figure, and a failure when the span is short; ``make loop-full`` once at typical.
+   * - R10
+     - swing_spread is defined at mid tuning voltage, but only the window ends were simulated.
+     - medium
+     - One transient a code that steps vtune through the low end, the middle and the high end.
+     - vco bench: frequency and swing at three points for every code.
+   * - R11
+     - Peak vtune ripple in fractional mode reads -46 to -40 dBc, though the reference spur is near -100 dBc.
+     - medium
+     - Take the coherent 150 MHz component of the ripple in integer lock at N = 28.
+     - pump bench; ``tests/test_spur.py`` checks the measure on a signal with a known spur.
+   * - R12
+     - Noise on the tank's common mode reaches the DC-coupled varactor and a pn bench of the core alone misses it.
+     - low
+     - The pn bench's .noise includes the regulator and its reference.
+     - Planned: the pn bench prints the regulator's and vref's share. Pending until the pn bench exists.
+   * - R13
+     - The hv device needed for 4 mA adds about 1 pF of gate and a large drain capacitance to the tank.
+     - low
+     - Count its drain capacitance in the tank budget and drive its gate from the lv follower.
+     - vco bench: ``range_low``, ``range_high`` and ``code_overlap``.
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - At vdd = 1.14 V a monitor at 0.35 V and vdd - 0.35 V accepts 0.22 V either side of mid-rail, but a correct lock after the worst search residual (1.1 steps at 135 MHz/V) sits 0.23 V from mid-rail, so locked never rises.
+     - high
+     - The monitor's thresholds lie at or outside the 0.3 V tuning window after comparator offset (design values 0.25 V and vdd - 0.25 V).
+     - Planned: the logic bench asserts locked at the worst search residual, 1.14 V and the lowest Kvco. Pending until vtune_mon and the logic exist.
+   * - S2
+     - A set bank bit adds capacitance, so the search keeps a bit while the count is high and ends at the lowest frequency still above its threshold. With the threshold at the target plus half a step the result is 0.5 to 1.5 steps high, beyond the varactor's reach at the slow corner.
+     - high
+     - Frequency falls as the bank code rises (stated for cap_bank), and the threshold is the target minus half a step.
+     - Planned: the logic bench checks the search residual over N from 26.67 to 28.00. Pending until the logic exists.

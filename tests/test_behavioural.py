@@ -1,0 +1,33 @@
+import pytest
+
+import behavioural
+
+
+def test_oscillator_lines_carry_the_curve_in_order():
+    lines = behavioural.oscillator_lines("osc", "vtune", "clk", [0.3, 0.6, 0.9], [4.1e9, 4.15e9, 4.2e9])
+    assert lines[0].split() == ["aosc", "vtune", "clk", "osc_model"]
+    assert "cntl_array=[0.3 0.6 0.9]" in lines[1]
+    assert "4.150000000e+09" in lines[1]
+
+
+def test_oscillator_curve_must_be_valid():
+    with pytest.raises(ValueError):
+        behavioural.oscillator_lines("osc", "v", "c", [0.9, 0.3], [4.1e9, 4.2e9])
+    with pytest.raises(ValueError):
+        behavioural.oscillator_lines("osc", "v", "c", [0.3], [4.1e9])
+    with pytest.raises(ValueError):
+        behavioural.oscillator_lines("osc", "v", "c", [0.3, 0.9], [4.1e9, -1])
+
+
+def test_integer_divider_ratio():
+    assert "div_factor=28" in behavioural.integer_divider_lines("div", "clk", "out", 28)[1]
+    with pytest.raises(ValueError):
+        behavioural.integer_divider_lines("div", "clk", "out", 27.75)
+
+
+def test_driver_has_real_edges_and_source_resistance():
+    lines = behavioural.driver_lines("fb", "d", "fb", 1.2, edge_ps=30, source_ohm=100)
+    assert "t_rise=30e-12" in lines[1] and "out_high=1.2" in lines[1]
+    assert lines[2].split() == ["rfb", "fb_ideal", "fb", "100"]
+    with pytest.raises(ValueError):
+        behavioural.driver_lines("fb", "d", "fb", 1.2, source_ohm=0)

@@ -1,0 +1,52 @@
+import numpy as np
+import pytest
+
+from model import loop
+
+
+def second_order_crossover(pump_current, kvco, ratio, r1, c1):
+    """Closed form of the crossover with C2 and the R3 C3 branch removed."""
+    k = pump_current * kvco / ratio
+    # |G|^2 = k^2 (r1^2 w^2 c1^2 + 1) / (w^4 c1^2) = 1, a quadratic in w^2
+    a = c1**2
+    b = -(k**2) * r1**2 * c1**2
+    c = -(k**2)
+    w2 = (-b + np.sqrt(b**2 - 4 * a * c)) / (2 * a)
+    w = np.sqrt(w2)
+    return w / (2 * np.pi), np.degrees(np.arctan(w * r1 * c1))
+
+
+def test_crossover_matches_second_order_closed_form():
+    bare = {"c2": 1e-18, "r3": 1e-3, "c3": 1e-18}
+    fc, margin = loop.crossover(160e-6, 150e6, 27.75, **bare)
+    expected_fc, expected_margin = second_order_crossover(160e-6, 150e6, 27.75, 11e3, 47e-12)
+    assert fc == pytest.approx(expected_fc, rel=1e-3)
+    assert margin == pytest.approx(expected_margin, abs=0.1)
+
+
+def test_design_point_bandwidth_and_margin():
+    fc, margin = loop.crossover(160e-6, 150e6, 27.75)
+    # the whole filter crosses lower than Icp R1 Kvco / (2 pi N), which reads 10% high
+    assert 1.30e6 < fc < 1.45e6
+    assert fc < 160e-6 * 11e3 * 150e6 / (2 * np.pi * 27.75)
+    assert 54 < margin < 58
+
+
+def test_bandwidth_scales_with_oscillator_gain():
+    low, _ = loop.crossover(160e-6, 120e6, 28)
+    high, _ = loop.crossover(160e-6, 180e6, 28)
+    assert 1.05e6 < low < 1.2e6
+    assert high > 1.35 * low
+
+
+def test_bad_inputs_raise():
+    with pytest.raises(ValueError):
+        loop.crossover(-160e-6, 150e6, 27.75)
+    with pytest.raises(ValueError):
+        loop.crossover(160e-6, 150e6, 0)
+
+
+def test_settling_time_shorter_for_higher_gain():
+    slow = loop.settling_time(160e-6, 120e6, 27.75)
+    fast = loop.settling_time(160e-6, 180e6, 27.75)
+    assert 0.5e-6 < fast < slow < 5e-6
