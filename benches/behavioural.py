@@ -42,3 +42,74 @@ def driver_lines(name, digital, analog, vdd, edge_ps=30, source_ohm=100):
         f".model {name}_model dac_bridge(out_low=0 out_high={vdd:.6g} t_rise={edge_ps:.6g}e-12 t_fall={edge_ps:.6g}e-12)",
         f"r{name} {name}_ideal {analog} {source_ohm:.6g}",
     ]
+
+
+# The divider takes its code at this oscillator edge of each period, 1.9 ns after the
+# period starts, where the MASH's code (valid within 3 ns of div_clk) has long settled
+# even when the co-simulation takes an edge late. It holds div_clk high for HIGH_EDGES.
+TAKE_EDGE = 8
+HIGH_EDGES = 2
+STATES = TAKE_EDGE + 32
+
+
+def divider_states(take_edge=TAKE_EDGE, high_edges=HIGH_EDGES):
+    """State table of the programmable divider: (state, output, code, next state) rows.
+
+    States 0 to take_edge - 1 count the first edges of a period; at the last of them the
+    code p (0 to 15) is read and the machine jumps to a countdown state that ends the
+    period after 16 + p edges in all. Countdown state take_edge + m has m edges left.
+    """
+    if not 1 <= high_edges <= take_edge < 16:
+        raise ValueError("the output must fall before the code is read, early in the shortest period")
+    rows = []
+    for state in range(take_edge + 32):
+        for code in range(16):
+            if state < take_edge - 1:
+                following = state + 1
+            elif state == take_edge - 1:
+                following = take_edge + (16 + code - 1 - take_edge)
+            elif state == take_edge:
+                following = 0
+            else:
+                following = state - 1
+            rows.append((state, int(state < high_edges), code, following))
+    return rows
+
+
+def divider_state_text(rows):
+    """The rows in the format of XSPICE's d_state file, code bits p3 to p0."""
+    lines = ["* programmable divider, 16 + p oscillator edges a period"]
+    for state, output, code, following in rows:
+        bits = " ".join(str((code >> bit) & 1) for bit in (3, 2, 1, 0))
+        lines.append(f"{state} {output}s {bits} -> {following}")
+    return "\n".join(lines) + "\n"
+
+
+def divider_lines(name, clock, code_nodes, divided, reset, state_file):
+    """Lines for the state-machine divider; code_nodes are digital p3 to p0, reset is digital, active high."""
+    return [
+        f"a{name} [{' '.join(code_nodes)}] {clock} {reset} [{divided}] {name}_model",
+        f".model {name}_model d_state(clk_delay=1e-12 reset_delay=1e-12 state_file=\"{state_file}\" reset_state=0)",
+    ]
+
+
+def period_edges(rows, code, periods=3):
+    """Walk the table from reset with a fixed code and return the edges at which the output rises."""
+    table = {(state, c): (output, following) for state, output, c, following in rows}
+    state, rises, previous = 0, [], 1
+    for edge in range(1, periods * 32):
+        state = table[(state, code)][1]
+        output = table[(state, code)][0]
+        if output and not previous:
+            rises.append(edge)
+        previous = output
+    return rises
+
+
+if __name__ == "__main__":
+    import sys
+
+    if len(sys.argv) != 3 or sys.argv[1] != "divider-states":
+        raise SystemExit("usage: behavioural.py divider-states FILE")
+    with open(sys.argv[2], "w") as stream:
+        stream.write(divider_state_text(divider_states()))

@@ -2,6 +2,8 @@
 
 from pathlib import Path
 
+import behavioural
+
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARIES = ROOT / "build" / "cosim"
 
@@ -20,18 +22,28 @@ def input_lines(name, analog_nodes, digital_nodes, vdd):
     ]
 
 
-def model_lines(name, vco_clk, reset, run, divided, vdd, nint, nfrac, divider_delay_ps=0.0):
-    """MASH with the behavioural divider: digital vco_clk in, digital div_clk out (node `divided`).
+def divided_loop_lines(name, vco_clk, reset, run, divided, vdd, nint, nfrac, folder, divider_reset=None):
+    """MASH RTL with the behavioural state-machine divider, for the settling run.
 
-    The divider's delay from the oscillator edge to div_clk, fitted from the transistor
-    divider, is the co-simulation's output delay.
+    vco_clk is the behavioural oscillator's digital clock and divided the digital
+    div_clk; reset (active low) and run are analog logic nodes. The MASH registers its
+    code on div_clk and the divider reads it 1.9 ns later, so a co-simulation event
+    taken late by a rejected time step moves no divider edge. divider_reset (active
+    low, analog) presets the divider apart from the MASH; it defaults to reset.
     """
-    delay = max(divider_delay_ps, 1.0) * 1e-12
-    lines = input_lines(name, [reset, run], [f"{name}_rst", f"{name}_run"], vdd)
+    state_file = Path(folder) / f"{name}_divider_states.txt"
+    state_file.write_text(behavioural.divider_state_text(behavioural.divider_states()))
+    codes = [f"{name}_p{bit}" for bit in (3, 2, 1, 0)]
+    lines = input_lines(name, [reset, run, divider_reset or reset], [f"{name}_rst", f"{name}_run", f"{name}_drst"], vdd)
     lines += [
-        f"a{name} [{vco_clk} {name}_rst {name}_run] [{divided} {name}_p3 {name}_p2 {name}_p1 {name}_p0] {name}_model",
+        f"a{name}_clear {name}_drst {name}_clear {name}_clear_model",
+        f".model {name}_clear_model d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
+    ]
+    lines += behavioural.divider_lines(f"{name}_divider", vco_clk, codes, divided, f"{name}_clear", state_file.name)
+    lines += [
+        f"a{name} [{divided} {name}_rst {name}_run] [{' '.join(codes)}] {name}_model",
         f".model {name}_model d_cosim simulation=\"ivlng\" "
-        f"sim_args=[\"{library('loop_logic_model')}\" \"+nint={nint}\" \"+nfrac={nfrac}\"] delay={delay:.4g}",
+        f"sim_args=[\"{library('loop_logic')}\" \"+nint={nint}\" \"+nfrac={nfrac}\"] delay=200e-12",
     ]
     return lines
 

@@ -1,7 +1,7 @@
 """Closed loop at one corner: settling run and ten transistor cycles."""
 
+import math
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -15,152 +15,200 @@ import lockcheck
 import oscillator
 import simulate
 from model import loop as loop_model
-from model import mash
 
 REFERENCE_HZ = 150e6
 PERIOD = 1 / REFERENCE_HZ
 NINT, NFRAC = 27, 49152
 RATIO = NINT + NFRAC / 65536
+PUMP_CURRENT = 160e-6
+REFERENCE_DELAY_NS = 1.0
 HOLD_NS = 100.0
 HOLD_WINDOW_CYCLES = 128
-PUMP_CURRENT = 160e-6
-WARM_UP_NS = 40.0
+TOLERANCE_PPM = 10.0
+WARM_UP_NS = 30.0
+TRANSISTOR_CYCLES = 10
 LAG_PS = 150.0
 
 ROOT = simulate.ROOT
-HIERARCHY = [ROOT / "cells" / "vco.spice", ROOT / "cells" / "mmd.spice", ROOT / "cells" / "pll.spice"]
+HIERARCHY = [ROOT / "cells" / name for name in ("vco.spice", "mmd.spice", "pll.spice")]
+PLL_LINE = ("xpll ref p0 p1 p2 p3 hold hold_filter en b0 b1 b2 b3 b4 icp0 icp1 trim0 trim1 trim2 "
+            "div_clk clk_out vtune vdd vdd_osc vss pll")
 
 
-def header_lines(settings, title):
-    lines = [title, f".include {settings['header']}", f".include {settings['netlist']}"]
-    return lines + [".option method=trap"]
+class LoopFailed(RuntimeError):
+    pass
 
 
-def logic_level_lines(name, node, value, vdd, source_ohm=200):
+# sources
+def logic_level(name, node, value, vdd, source_ohm=200):
     """A static logic input driven through a source resistance."""
     return [f"v{name} {node}_src 0 {vdd if value else 0}", f"r{name} {node}_src {node} {source_ohm}"]
 
 
-def bank_lines(code, vdd):
-    lines = []
-    for bit in range(5):
-        lines += logic_level_lines(f"b{bit}", f"b{bit}", (code >> bit) & 1, vdd)
-    return lines
-
-
-def control_lines(vdd, trim=4, level=2):
-    lines = logic_level_lines("en", "en", 1, vdd)
-    lines += logic_level_lines("icp0", "icp0", level & 1, vdd) + logic_level_lines("icp1", "icp1", level >> 1, vdd)
-    for bit in range(3):
-        lines += logic_level_lines(f"trim{bit}", f"trim{bit}", (trim >> bit) & 1, vdd)
-    return lines
-
-
-def reference_lines(vdd, delay_ns):
-    """150 MHz reference with 30 ps edges through 50 ohm; its rising edges cross vdd/2 at delay + 15 ps + k T."""
-    high = PERIOD / 2 - 30e-12
+def logic_step(name, node, vdd, at_ns, rising, source_ohm=200, edge_ps=50):
+    """A logic input that changes once, at at_ns, through a source resistance."""
+    first, second = (0, vdd) if rising else (vdd, 0)
     return [
-        f"vref_src ref_src 0 pulse(0 {vdd} {delay_ns}n 30p 30p {high:.6e} {PERIOD:.6e})",
-        "rref_src ref_src ref 50",
-    ]
-
-
-def step_lines(name, node, vdd, fall_ns, start_high=True, source_ohm=200, edge_ps=50):
-    """A logic signal that changes once, at fall_ns, through a source resistance."""
-    first, second = (vdd, 0) if start_high else (0, vdd)
-    return [
-        f"v{name} {node}_src 0 pwl(0 {first} {fall_ns}n {first} {fall_ns + edge_ps / 1000:.6f}n {second})",
+        f"v{name} {node}_src 0 pwl(0 {first} {at_ns:.4f}n {first} {at_ns + edge_ps / 1000:.4f}n {second})",
         f"r{name} {node}_src {node} {source_ohm}",
     ]
 
 
-# choose the code and fit the oscillator
+def reference(vdd, delay_ns):
+    """150 MHz reference with 30 ps edges through 50 ohm."""
+    high = PERIOD / 2 - 30e-12
+    return [f"vref ref_src 0 pulse(0 {vdd} {delay_ns:.5f}n 30p 30p {high:.6e} {PERIOD:.6e})", "rref ref_src ref 50"]
+
+
+def reference_edge_ns(delay_ns, index):
+    """Time at which the source's rising edge `index` crosses mid-supply."""
+    return delay_ns + 0.015 + index * PERIOD * 1e9
+
+
+def release_ns(delay_ns, after_ns):
+    """Release time just after the first reference edge past after_ns, as the logic's flip-flop gives it."""
+    index = math.ceil((after_ns - delay_ns - 0.015) / (PERIOD * 1e9))
+    return reference_edge_ns(delay_ns, index) + 0.2
+
+
+def controls(vdd, code=None, trim=4, level=2):
+    lines = logic_level("en", "en", 1, vdd)
+    lines += logic_level("icp0", "icp0", level & 1, vdd) + logic_level("icp1", "icp1", level >> 1, vdd)
+    for bit in range(3):
+        lines += logic_level(f"trim{bit}", f"trim{bit}", (trim >> bit) & 1, vdd)
+    if code is not None:
+        for bit in range(5):
+            lines += logic_level(f"b{bit}", f"b{bit}", (code >> bit) & 1, vdd)
+    return lines
+
+
+# block runs: the oscillator at this corner
 def fit_oscillator(settings, work):
-    """Pick the bank code that puts the locked frequency nearest mid-rail and fit its tuning curve."""
+    """Pick the bank code that puts the locked frequency nearest mid-rail and fit its tuning curve.
+
+    Returns the code, the tuning voltages and frequencies of the fit, the oscillator's
+    regulator state and tank common mode for later starts, and the CPU time.
+    """
+    header, netlist, vdd = settings["header"], settings["netlist"], settings["vdd"]
     target = RATIO * REFERENCE_HZ
-    vdd = settings["vdd"]
     middle = vdd / 2
-    ends = oscillator.tuning(work / "ends", settings["header"], settings["netlist"], [0, 31], [middle], settings)
-    inverse = {code: 1 / ends[code][0][0] ** 2 for code in ends}
-    share = (1 / target**2 - inverse[0]) / (inverse[31] - inverse[0])
+    start = oscillator.settle_vco(work, header, netlist, code=16, vtune=middle)
+    state, centre = start["state"], start["ct_v"]
+
+    def curve(code, vtunes):
+        result = oscillator.run_vco(work, header, netlist, code, vtunes, initial=dict(state), kick_center=centre,
+                                    tag=f"fit_c{code:02d}_{len(vtunes)}")
+        return np.asarray(result["freq_hz"])
+
+    # 1/f^2 is linear in the bank's capacitance, so two ends place the code
+    low, high = curve(31, [middle])[0], curve(0, [middle])[0]
+    share = (1 / target**2 - 1 / high**2) / (1 / low**2 - 1 / high**2)
     code = int(np.clip(round(share * 31), 0, 31))
     window = np.linspace(0.25, vdd - 0.25, 5)
-    for _ in range(4):
-        frequencies = oscillator.tuning(work / f"code{code}", settings["header"], settings["netlist"], [code], window, settings)[code][0]
-        frequencies = np.asarray(frequencies)
+    tried = set()
+    while code not in tried:
+        tried.add(code)
+        frequencies = curve(code, list(window))
         if np.any(np.diff(frequencies) <= 0):
-            raise simulate.SimulationFailed(f"code {code}: frequency does not rise with vtune: {frequencies}")
-        if target < frequencies[0] and code > 0:
-            code -= 1
-        elif target > frequencies[-1] and code < 31:
+            raise LoopFailed(f"code {code}: frequency does not rise with vtune ({frequencies})")
+        lock = np.interp(target, frequencies, window)
+        if target < frequencies[0] + 0.1 * (frequencies[-1] - frequencies[0]) and code < 31:
             code += 1
+        elif target > frequencies[-1] - 0.1 * (frequencies[-1] - frequencies[0]) and code > 0:
+            code -= 1
         else:
-            break
-    else:
-        raise simulate.SimulationFailed("no code reaches the target frequency")
-    lock_voltage = float(np.interp(target, frequencies, window))
-    slope = np.gradient(frequencies, window)
-    kvco = float(np.interp(lock_voltage, window, slope))
-    return code, window, frequencies, lock_voltage, kvco
+            return code, window, frequencies, float(lock), state, centre
+    raise LoopFailed("no bank code puts the target inside the tuning window")
 
 
-def settling_deck(settings, code, window, frequencies, divider_delay_ps, span_ns):
+# settling run
+def settling_deck(settings, window, frequencies, span_ns):
     vdd = settings["vdd"]
-    release = HOLD_NS + 0.2
-    lines = header_lines(settings, "Loop settling run: transistor detector, pump and filter, behavioural oscillator and divider")
-    lines += ["vdd vdd 0 {vdd}", "vss vss 0 0"]
-    lines += ["xbias vdd vss en iref_cp iref_div iref_buf vref bias"]
-    lines += ["xpfd ref fb hold up upb dn dnb vdd vss pfd"]
-    lines += ["xcp up upb dn dnb pump iref_cp icp0 icp1 trim0 trim1 trim2 vdd vss cp"]
-    lines += ["xlpf pump vtune hold vmid vdd vss lpf"]
-    # the varactor loads vtune as in the oscillator, its tank side at the tank's common mode
-    lines += ["xvar tankp tankn vtune vss varactor", "rtankp vref tankp 1k", "rtankn vref tankn 1k"]
-    lines += ["cw1 vtune vss 15f", "cw2 pump vss 8f", "cw3 fb vss 12f"]
-    lines += control_lines(vdd) + reference_lines(vdd, 1.0)
-    lines += step_lines("hold", "hold", vdd, release)
-    lines += step_lines("run", "run_a", vdd, release, start_high=False)
-    lines += step_lines("rst", "rst_a", vdd, 1.0, start_high=False)
+    release = release_ns(REFERENCE_DELAY_NS, HOLD_NS)
+    lines = [
+        "Loop settling run: transistor detector, pump and filter, behavioural oscillator and divider",
+        f".include {settings['header']}",
+        f".include {settings['netlist']}",
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        "xbias vdd vss en iref_cp iref_div iref_buf vref bias",
+        "xpfd ref fb hold up upb dn dnb vdd vss pfd",
+        "xcp up upb dn dnb pump iref_cp icp0 icp1 trim0 trim1 trim2 vdd vss cp",
+        "xlpf pump vtune hold vmid vdd vss lpf",
+        "* the varactor loads vtune as in the oscillator, its tank side at the tank's common mode",
+        "xvar tankp tankn vtune vss varactor",
+        "xrtp vref tankp vss rppd w=0.5u l=4u",
+        "xrtn vref tankn vss rppd w=0.5u l=4u",
+        "* the divider's unused bias and the buffer's, as their blocks load them",
+        "xlddiv iref_div iref_div vss vss sg13_lv_nmos w=2u l=0.13u",
+        "xldbuf iref_buf iref_buf vss vss sg13_lv_nmos w=2u l=0.5u",
+        "* estimated wire load",
+        "cw1 vtune vss 15f",
+        "cw2 pump vss 8f",
+        "cw3 fb vss 12f",
+    ]
+    lines += controls(vdd) + reference(vdd, REFERENCE_DELAY_NS)
+    lines += logic_step("hold", "hold", vdd, release, rising=False)
+    lines += logic_step("run", "run", vdd, release, rising=True)
+    lines += logic_step("rst", "rst", vdd, 1.0, rising=True)
+    # the divider starts counting on the release edge, so its first edge lands near the next one
+    lines += logic_step("divrst", "divrst", vdd, release - 0.2, rising=True, edge_ps=10)
     lines += behavioural.oscillator_lines("osc", "vtune", "vco_clk", list(window), list(frequencies))
-    lines += cosim.model_lines("logic", vco_clk="vco_clk", reset="rst_a", run="run_a", divided="div_d",
-                               vdd=vdd, nint=NINT, nfrac=NFRAC, divider_delay_ps=divider_delay_ps)
+    lines += cosim.divided_loop_lines("logic", vco_clk="vco_clk", reset="rst", run="run", divided="div_d",
+                                      vdd=vdd, nint=NINT, nfrac=NFRAC, folder=settings["dir"], divider_reset="divrst")
     lines += behavioural.driver_lines("fbdrv", "div_d", "fb", vdd)
     lines += [
+        ".option method=trap",
         ".control",
-        f"tran 20p {HOLD_NS + span_ns:.1f}n 0 50p",
+        f"tran 20p {release + span_ns:.1f}n 0 20p",
         "set wr_singlescale",
         "set wr_vecnames",
+        "option numdgt=9",
         "wrdata settle.txt v(ref) v(fb) v(vtune) v(pump)",
         "let points = length(time)",
         "print points",
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n", release
 
 
-def transistor_deck(settings, code, state, reference_delay_ns, release_ns, stop_ns, name):
-    """The whole analog loop on transistors, started from the settled filter state with the detector held."""
+# transistor runs
+def transistor_deck(settings, code, start, delay_ns, release, stop_ns, name, hold_filter=False):
+    """The whole analog loop on transistors with the MASH RTL, detector held until release.
+
+    start holds the filter's preset (vtune, pump) and the oscillator's regulator state;
+    with hold_filter the filter is held at mid-rail too, as the logic does at start-up.
+    """
     vdd = settings["vdd"]
-    lines = header_lines(settings, f"Loop transistor run {name}")
-    lines += [f".include {path}" for path in HIERARCHY]
-    lines += [f".include {simulate.kit_cells()}"]
-    lines += ["vdd vdd 0 {vdd}", "vddosc vdd_osc 0 {vdd_osc}", "vss vss 0 0"]
-    lines += ["xpll ref p0 p1 p2 p3 hold hold_filter en b0 b1 b2 b3 b4 icp0 icp1 trim0 trim1 trim2 div_clk clk_out vtune vdd vdd_osc vss pll"]
-    lines += ["cload clk_out vss 200f"]
-    lines += control_lines(vdd) + bank_lines(code, vdd) + reference_lines(vdd, reference_delay_ns)
-    lines += step_lines("hold", "hold", vdd, release_ns)
-    lines += logic_level_lines("holdf", "hold_filter", 0, vdd)
-    lines += step_lines("run", "run_a", vdd, release_ns, start_high=False)
-    lines += step_lines("rst", "rst_a", vdd, 1.0, start_high=False)
-    lines += cosim.logic_lines("logic", divided="div_clk", reset="rst_a", run="run_a", code_nodes=["p3", "p2", "p1", "p0"],
+    lines = [f"Loop transistor run {name}", f".include {settings['header']}", f".include {settings['netlist']}"]
+    lines += [f".include {path}" for path in HIERARCHY] + [f".include {simulate.kit_cells()}"]
+    lines += ["vdd vdd 0 {vdd}", "vddosc vdd_osc 0 {vdd_osc}", "vss vss 0 0", PLL_LINE]
+    lines += ["* clock tree", "cload clk_out vss 200f"]
+    lines += controls(vdd, code) + reference(vdd, delay_ns)
+    lines += logic_step("hold", "hold", vdd, release, rising=False)
+    if hold_filter:
+        lines += ["rholdf hold hold_filter 1"]
+    else:
+        lines += logic_level("holdf", "hold_filter", 0, vdd)
+    lines += logic_step("run", "run", vdd, release, rising=True)
+    lines += logic_step("rst", "rst", vdd, 1.0, rising=True)
+    lines += cosim.logic_lines("logic", divided="div_clk", reset="rst", run="run", code_nodes=["p3", "p2", "p1", "p0"],
                                vdd=vdd, nint=NINT, nfrac=NFRAC)
-    lines += oscillator.start_lines("xpll.xvco", state["vref"])
-    lines += [f".ic v(vtune)={state['vtune']:.6f} v(xpll.pump)={state['pump']:.6f}"]
+    initial = {f"xpll.xvco.{net[3:]}" if net.startswith("x1.") else net: value for net, value in start["state"].items()}
+    initial["xpll.tankp"] = start["centre"] + oscillator.KICK_V * 20
+    initial["xpll.tankn"] = start["centre"] - oscillator.KICK_V * 20
+    if not hold_filter:
+        initial["vtune"] = start["vtune"]
+        initial["xpll.pump"] = start["pump"]
+    lines += [".ic " + " ".join(f"v({net})={value:.6f}" for net, value in initial.items())]
     lines += [
+        ".option method=trap",
         ".control",
-        f"tran 2p {stop_ns:.2f}n 0 5p",
+        f"tran 2p {stop_ns:.3f}n 0 4p",
         "set wr_singlescale",
         "set wr_vecnames",
+        "option numdgt=9",
         f"wrdata {name}.txt v(ref) v(div_clk) v(vtune) v(xpll.tankp) v(xpll.tankn) v(p3) v(p2) v(p1) v(p0)",
         "let points = length(time)",
         "print points",
@@ -170,58 +218,139 @@ def transistor_deck(settings, code, state, reference_delay_ns, release_ns, stop_
     return "\n".join(lines) + "\n"
 
 
+def device_count(settings):
+    texts = [Path(settings["netlist"]).read_text()] + [path.read_text() for path in HIERARCHY]
+    return simulate.device_count(texts, [PLL_LINE])
+
+
+def transistor_table(path):
+    names = ["v(ref)", "v(div_clk)", "v(vtune)", "v(xpll.tankp)", "v(xpll.tankn)", "v(p3)", "v(p2)", "v(p1)", "v(p0)"]
+    return lockcheck.read_table(path, names)
+
+
+def commanded_ratios(table, edges, vdd, delay=3e-9):
+    """Ratio of each period from the divider's p inputs 3 ns after the edge that starts it."""
+    ratios = []
+    for edge in edges:
+        code = 0
+        for weight, name in zip((8, 4, 2, 1), ("v(p3)", "v(p2)", "v(p1)", "v(p0)")):
+            level = np.interp(edge + delay, table["time"], table[name])
+            code += weight * int(level > vdd / 2)
+        ratios.append(16 + code)
+    return ratios
+
+
 def main():
     settings = simulate.corner()
-    work = settings["dir"]
-    vdd = settings["vdd"]
+    work, vdd = settings["dir"], settings["vdd"]
     cpu = {}
-    start = time.time()
 
     # block runs: oscillator fit at this corner
-    code, window, frequencies, lock_voltage, kvco = fit_oscillator(settings, work / "fit")
-    print(f"code = {code}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-    print(f"lock_vtune_fit_v = {lock_voltage:.4f}")
+    code, window, frequencies, lock_voltage, state, centre = fit_oscillator(settings, work / "fit")
+    slope = np.gradient(frequencies, window)
+    kvco = float(np.interp(lock_voltage, window, slope))
+    print(f"fit_code = {code}")
+    print(f"fit_kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"fit_lock_vtune_v = {lock_voltage:.4f}")
 
-    # span from the linear model: settling from the held start at mid-rail
-    frequency_error_ppm = (np.interp(vdd / 2, window, frequencies) / (RATIO * REFERENCE_HZ) - 1) * 1e6
-    settle_model = loop_model.settling_time(PUMP_CURRENT, kvco, RATIO, frequency_step_ppm=max(abs(frequency_error_ppm), 20.0))
-    span_ns = max(2 * settle_model * 1e9, settle_model * 1e9 + HOLD_WINDOW_CYCLES * PERIOD * 1e9) + 200
+    # span from the linear model, from the held start at mid-rail; the start's phase error
+    # is not in the linear step, so the step is taken as at least 1000 ppm
+    start_ppm = (np.interp(vdd / 2, window, frequencies) / (RATIO * REFERENCE_HZ) - 1) * 1e6
+    settle_model = loop_model.settling_time(PUMP_CURRENT, kvco, RATIO, frequency_step_ppm=max(abs(start_ppm), 1000.0))
+    span_ns = max(2 * settle_model, settle_model + HOLD_WINDOW_CYCLES * PERIOD) * 1e9 + 200
     print(f"model_settle_us = {settle_model * 1e6:.3f}")
 
     # settling run
-    deck = settling_deck(settings, code, window, frequencies, 0.0, span_ns)
+    deck, release = settling_deck(settings, window, frequencies, span_ns)
     output, cpu["settle"] = simulate.run(deck, work, "settle")
-    points_settle = simulate.values(output, ["points"])["points"]
+    points = simulate.values(output, ["points"])["points"]
+    late, latest, _ = simulate.reversals(output)
     table = lockcheck.read_table(work / "settle.txt", ["v(ref)", "v(fb)", "v(vtune)", "v(pump)"])
-    reference = lockcheck.crossings(table["time"], table["v(ref)"], vdd / 2)
-    feedback = lockcheck.crossings(table["time"], table["v(fb)"], vdd / 2)
-    released = reference[reference > HOLD_NS * 1e-9 + 0.2e-9]
-    _, first_error = lockcheck.phase_errors(released[:1], feedback, PERIOD)
-    initial_error_ps = float(first_error[0]) * 1e12 if len(first_error) else float("nan")
-    error_ppm, errors = lockcheck.window_frequency_error_ppm(released, feedback, PERIOD, HOLD_WINDOW_CYCLES)
-    settle_time = lockcheck.settling_time(released, feedback, PERIOD, 64, 10.0)
-    span_ok = (released[-1] - released[0]) >= settle_time - released[0] + HOLD_WINDOW_CYCLES * PERIOD
-    settled = abs(error_ppm) <= 10.0 and span_ok
-    end = table["time"] > table["time"][-1] - 8 * PERIOD
-    state = {"vtune": float(table["v(vtune)"][end].mean()), "pump": float(table["v(pump)"][end].mean())}
-    print(f"initial_phase_error_ps = {initial_error_ps:.1f}")
+    ref_edges = lockcheck.crossings(table["time"], table["v(ref)"], vdd / 2)
+    fb_edges = lockcheck.crossings(table["time"], table["v(fb)"], vdd / 2)
+    released = ref_edges[ref_edges > release * 1e-9]
+    _, first = lockcheck.paired_errors(released, fb_edges, PERIOD)
+    error_ppm, errors = lockcheck.window_frequency_error_ppm(released, fb_edges, PERIOD, HOLD_WINDOW_CYCLES)
+    settled_at = lockcheck.settling_time(released, fb_edges, PERIOD, 64, TOLERANCE_PPM)
+    settle_us = (settled_at - released[0]) * 1e6
+    span_us = (released[-1] - released[0]) * 1e6
+    span_ok = span_us >= settle_us + HOLD_WINDOW_CYCLES * PERIOD * 1e6 and span_us >= 2 * settle_model * 1e6
+    settle_locked = abs(error_ppm) <= TOLERANCE_PPM and span_ok
+    last = table["time"] > table["time"][-1] - 8 * PERIOD
+    settled_phase = float(errors.mean())
+    finish = {"vtune": float(table["v(vtune)"][last].mean()), "pump": float(table["v(pump)"][last].mean()),
+              "state": state, "centre": centre}
+    print(f"settle_initial_phase_error_ps = {first[0] * 1e12:.1f}")
     print(f"settle_frequency_error_ppm = {error_ppm:.3f}")
-    print(f"settle_phase_error_ps = {errors.mean() * 1e12:.1f}")
-    print(f"settle_us = {(settle_time - released[0]) * 1e6:.3f}")
-    print(f"settle_span_us = {(released[-1] - released[0]) * 1e6:.3f}")
-    print(f"settle_vtune_v = {state['vtune']:.4f}")
-    print(f"settle_locked = {int(settled)}")
-    print(f"settle_points = {int(points_settle)}")
+    print(f"settle_phase_error_ps = {settled_phase * 1e12:.1f}")
+    print(f"settle_us = {settle_us:.3f}")
+    print(f"settle_span_us = {span_us:.3f}")
+    print(f"settle_vtune_v = {finish['vtune']:.4f}")
+    print(f"settle_points = {int(points)}")
     print(f"settle_cpu_s = {cpu['settle']:.1f}")
+    print(f"settle_cosim_late_events = {late}")
+    print(f"settle_cosim_late_max_ps = {latest * 1e12:.2f}")
+    print(f"settle_locked = {int(settle_locked)}")
     if not span_ok:
         print("loop: the settling run is shorter than settling plus the hold window", file=sys.stderr)
-    return settled
+
+    # transistor warm-up with the detector held, to find where the divider's edges fall
+    probe_stop = WARM_UP_NS + 3 * PERIOD * 1e9
+    deck = transistor_deck(settings, code, finish, REFERENCE_DELAY_NS, probe_stop + 10, probe_stop, "warm_up")
+    output, cpu["warm_up"] = simulate.run(deck, work, "warm_up")
+    warm = transistor_table(work / "warm_up.txt")
+    div_edges = lockcheck.crossings(warm["time"], warm["v(div_clk)"], vdd / 2)
+    after = div_edges[div_edges > WARM_UP_NS * 1e-9]
+    if len(after) == 0:
+        raise LoopFailed("the transistor divider gives no edge after the warm-up")
+    target_edge = float(after[0])
+
+    # ten cycles from the settled state, the feedback edge LAG_PS later than settled
+    offset = target_edge - settled_phase - LAG_PS * 1e-12
+    index = math.floor((offset * 1e9 - 0.015) / (PERIOD * 1e9))
+    delay_ns = offset * 1e9 - 0.015 - index * PERIOD * 1e9
+    first_edge_ns = reference_edge_ns(delay_ns, index)
+    release_time = reference_edge_ns(delay_ns, index - 1) + 0.2
+    stop = first_edge_ns + TRANSISTOR_CYCLES * PERIOD * 1e9 + 1.0
+    deck = transistor_deck(settings, code, finish, delay_ns, release_time, stop, "cycles")
+    output, cpu["cycles"] = simulate.run(deck, work, "cycles")
+    points_cycles = simulate.values(output, ["points"])["points"]
+    late, latest, _ = simulate.reversals(output)
+    run = transistor_table(work / "cycles.txt")
+    ref_edges = lockcheck.crossings(run["time"], run["v(ref)"], vdd / 2)
+    ref_edges = ref_edges[ref_edges > release_time * 1e-9][:TRANSISTOR_CYCLES]
+    div_edges = lockcheck.crossings(run["time"], run["v(div_clk)"], vdd / 2)
+    _, phase = lockcheck.paired_errors(ref_edges, div_edges, PERIOD)
+    tank_edges = lockcheck.crossings(run["time"], run["v(xpll.tankp)"] - run["v(xpll.tankn)"], 0.0)
+    periods = div_edges[(div_edges > release_time * 1e-9 - PERIOD) & (div_edges < run["time"][-1] - 4e-9)]
+    ratios = commanded_ratios(run, periods, vdd)
+    count_errors = lockcheck.count_errors(tank_edges, periods, ratios)
+    vtune_at = lambda t: float(np.interp(t, run["time"], run["v(vtune)"]))
+    vtune_change = vtune_at(run["time"][-1]) - vtune_at(ref_edges[0])
+    sign_ok = bool(lockcheck.correction_sign_right(phase[0] - settled_phase, vtune_change, kvco_sign=np.sign(kvco)))
+    devices = device_count(settings)
+    print(f"transistor_devices = {devices['transistors']}")
+    print(f"transistor_elements = {devices['elements']}")
+    print(f"transistor_initial_phase_error_ps = {phase[0] * 1e12:.1f}")
+    print(f"transistor_final_phase_error_ps = {phase[-1] * 1e12:.1f}")
+    print(f"transistor_periods = {len(periods) - 1}")
+    print(f"transistor_ratios_first = {ratios[0]}")
+    print(f"transistor_count_errors = {count_errors}")
+    print(f"transistor_vtune_change_mv = {vtune_change * 1e3:.3f}")
+    print(f"transistor_correction_right = {int(sign_ok)}")
+    print(f"transistor_points = {int(points_cycles)}")
+    print(f"transistor_cosim_late_events = {late}")
+    print(f"transistor_cosim_late_max_ps = {latest * 1e12:.2f}")
+    print(f"transistor_cpu_s = {cpu['warm_up'] + cpu['cycles']:.1f}")
+
+    locked = settle_locked and count_errors == 0 and sign_ok and len(periods) - 1 >= TRANSISTOR_CYCLES - 1
+    print(f"locked = {int(locked)}")
+    return span_ok
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(0 if main() is not None else 1)
-    except simulate.SimulationFailed as failure:
+        sys.exit(0 if main() else 1)
+    except (simulate.SimulationFailed, oscillator.MeasureError, LoopFailed, ValueError) as failure:
         print(f"loop: {failure}", file=sys.stderr)
         sys.exit(1)

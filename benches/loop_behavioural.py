@@ -26,13 +26,13 @@ HOLD_NS = 100.0
 START_OFFSET_V = 0.08
 
 
-def deck(span_ns):
+def deck(span_ns, folder):
     """Deck text: lock from mid-rail with the tuning curve placed START_OFFSET_V above it."""
     lock_voltage = VDD / 2 + START_OFFSET_V
     window = np.array([0.0, VDD])
     frequencies = RATIO * REFERENCE_HZ + KVCO * (window - lock_voltage)
     f = loop_model.FILTER
-    release = HOLD_NS + 0.2
+    release = 1.015 + 15 * PERIOD * 1e9 + 0.2
     lines = [
         "Behavioural loop",
         "vdd vdd 0 1.2",
@@ -41,6 +41,7 @@ def deck(span_ns):
         f"vhold hold 0 pwl(0 {VDD} {release}n {VDD} {release + 0.05}n 0)",
         f"vrun run_a 0 pwl(0 0 {release}n 0 {release + 0.05}n {VDD})",
         f"vrst rst_a 0 pwl(0 0 1n 0 1.05n {VDD})",
+        f"vdivrst divrst 0 pwl(0 0 {release - 0.2}n 0 {release - 0.19}n {VDD})",
         # detector: two flip-flops reset together after 150 ps, or by hold
         "aref_in [ref hold] [ref_d hold_d] to_digital",
         f".model to_digital adc_bridge(in_low={VDD / 2} in_high={VDD / 2} rise_delay=1e-12 fall_delay=1e-12)",
@@ -73,13 +74,13 @@ def deck(span_ns):
         ".model buffer_gate d_buffer(rise_delay=1e-12 fall_delay=1e-12)",
     ]
     lines += behavioural.oscillator_lines("osc", "vtune", "vco_clk", list(window), list(frequencies))
-    lines += cosim.model_lines("logic", vco_clk="vco_clk", reset="rst_a", run="run_a", divided="div_d",
-                               vdd=VDD, nint=NINT, nfrac=NFRAC)
+    lines += cosim.divided_loop_lines("logic", vco_clk="vco_clk", reset="rst_a", run="run_a", divided="div_d",
+                                      vdd=VDD, nint=NINT, nfrac=NFRAC, folder=folder, divider_reset="divrst")
     lines += behavioural.driver_lines("fbdrv", "div_d", "fb_a", VDD)
     lines += [
         ".control",
         "set num_threads=1",
-        f"tran 20p {HOLD_NS + span_ns:.1f}n 0 50p",
+        f"tran 20p {HOLD_NS + span_ns:.1f}n 0 20p",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata behavioural.txt v(ref) v(fb_a) v(vtune)",
@@ -92,12 +93,13 @@ def deck(span_ns):
 def main():
     span_ns = 5000.0
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(tempfile.mkdtemp(prefix="loop_behavioural_"))
-    text, lock_voltage = deck(span_ns)
+    folder.mkdir(parents=True, exist_ok=True)
+    text, lock_voltage = deck(span_ns, folder)
     output, cpu = simulate.run(text, folder, "behavioural")
     table = lockcheck.read_table(folder / "behavioural.txt", ["v(ref)", "v(fb_a)", "v(vtune)"])
     reference = lockcheck.crossings(table["time"], table["v(ref)"], VDD / 2)
     feedback = lockcheck.crossings(table["time"], table["v(fb_a)"], VDD / 2)
-    released = reference[reference > (HOLD_NS + 0.2) * 1e-9]
+    released = reference[reference > (1.015 + 15 * PERIOD * 1e9 + 0.2) * 1e-9]
     error_ppm, errors = lockcheck.window_frequency_error_ppm(released, feedback, PERIOD, 128)
     settle = lockcheck.settling_time(released, feedback, PERIOD, 64, 10.0) - released[0]
     frequency_step = KVCO * START_OFFSET_V / (RATIO * REFERENCE_HZ) * 1e6

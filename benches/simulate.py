@@ -15,8 +15,21 @@ FAILURE = re.compile(
 )
 
 
+REVERSAL = re.compile(r"^Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!\s*$", re.MULTILINE)
+
+# Icarus cannot step back when ngspice rejects a time step, so it takes an input
+# event up to one rejected step late; a late event larger than this fails the run.
+LARGEST_REVERSAL = 20e-12
+
+
 class SimulationFailed(RuntimeError):
     pass
+
+
+def reversals(output):
+    """Count and largest size (s) of the co-simulation's late events, and the output without their lines."""
+    sizes = [float(first) - float(second) for first, second in REVERSAL.findall(output)]
+    return len(sizes), max(sizes, default=0.0), REVERSAL.sub("", output)
 
 
 def corner():
@@ -50,7 +63,8 @@ def kit_cells():
 def run(deck_text, folder, name):
     """Write and run one deck; return its output and the CPU seconds it took.
 
-    Raises SimulationFailed on a non-zero exit or any error line in the output.
+    Raises SimulationFailed on a non-zero exit or any error line in the output, except
+    the co-simulation's late events up to LARGEST_REVERSAL, which reversals() counts.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -64,7 +78,10 @@ def run(deck_text, folder, name):
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     if process.returncode != 0:
         raise SimulationFailed(f"{name}: ngspice exited {process.returncode}; see {name}.log")
-    failure = FAILURE.search(output)
+    count, largest, remaining = reversals(output)
+    if largest > LARGEST_REVERSAL:
+        raise SimulationFailed(f"{name}: a co-simulation event came {largest * 1e12:.1f} ps late; see {name}.log")
+    failure = FAILURE.search(remaining)
     if failure:
         raise SimulationFailed(f"{name}: '{failure.group(0)}' in {name}.log")
     return output, cpu

@@ -31,3 +31,25 @@ def test_driver_has_real_edges_and_source_resistance():
     assert lines[2].split() == ["rfb", "fb_ideal", "fb", "100"]
     with pytest.raises(ValueError):
         behavioural.driver_lines("fb", "d", "fb", 1.2, source_ohm=0)
+
+
+def test_state_divider_counts_sixteen_plus_code():
+    rows = behavioural.divider_states()
+    for code in (0, 9, 11, 12, 14, 15):
+        rises = behavioural.period_edges(rows, code)
+        assert [b - a for a, b in zip(rises, rises[1:])] == [16 + code] * (len(rises) - 1)
+
+
+def test_state_divider_reads_code_once_a_period():
+    rows = behavioural.divider_states()
+    reading = {state for state, _, code, following in rows if following != rows[state * 16][3]}
+    assert reading == {behavioural.TAKE_EDGE - 1}
+
+
+def test_state_divider_file_format():
+    text = behavioural.divider_state_text(behavioural.divider_states())
+    lines = text.splitlines()
+    assert len(lines) == 1 + behavioural.STATES * 16
+    assert lines[1] == "0 1s 0 0 0 0 -> 1"
+    with pytest.raises(ValueError):
+        behavioural.divider_states(take_edge=20)

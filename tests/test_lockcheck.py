@@ -102,3 +102,15 @@ def test_settling_time_raises_when_not_settled():
     feedback = reference * (1 - 100e-6)
     with pytest.raises(ValueError):
         lockcheck.settling_time(reference, feedback, PERIOD, 64, 10.0)
+
+
+def test_cosimulation_reversals_are_counted_and_bounded():
+    import simulate
+
+    output = ("x\nError: time reversal (1.31047e-07->1.310410899e-07) in Icarus Shim VPI!\n"
+              "Error: time reversal (2.87718e-07->2.877154885e-07) in Icarus Shim VPI!\ny\n")
+    count, largest, rest = simulate.reversals(output)
+    assert count == 2
+    assert largest == pytest.approx(5.91e-12, rel=0.01)
+    assert "Error" not in rest
+    assert simulate.reversals("no events\n")[:2] == (0, 0.0)
