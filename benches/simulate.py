@@ -18,8 +18,10 @@ FAILURE = re.compile(
 REVERSAL = re.compile(r"^Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!\s*$", re.MULTILINE)
 
 # Icarus cannot step back when ngspice rejects a time step, so it takes an input
-# event up to one rejected step late; a late event larger than this fails the run.
-LARGEST_REVERSAL = 20e-12
+# event up to one rejected step late. The co-simulation only computes the divider's
+# code, which is read 1.9 ns (behavioural) or up to 3 ns (transistor) after div_clk,
+# so a late event larger than 1 ns fails the run.
+LARGEST_REVERSAL = 1e-9
 
 
 class SimulationFailed(RuntimeError):

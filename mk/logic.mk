@@ -12,7 +12,7 @@ PYTHON ?= python3
 MASH_RTL := $(LOGIC_ROOT)/rtl/mash.sv
 LOGIC_BENCHES := $(LOGIC_ROOT)/benches/logic
 
-COSIM_TOPS := $(COSIM_DIR)/loop_logic.vvp $(COSIM_DIR)/loop_logic_model.vvp
+COSIM_TOPS := $(COSIM_DIR)/loop_logic.vvp
 
 .PHONY: cosim cosim-check mash-reset mash-test
 
@@ -25,15 +25,15 @@ $(COSIM_DIR):
 $(COSIM_DIR)/loop_logic.vvp: $(LOGIC_BENCHES)/loop_logic.sv $(MASH_RTL) | $(COSIM_DIR)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s loop_logic -o $@ $^
 
-$(COSIM_DIR)/loop_logic_model.vvp: $(LOGIC_BENCHES)/loop_logic_model.sv $(LOGIC_BENCHES)/divider_model.sv $(MASH_RTL) | $(COSIM_DIR)
-	$(IVERILOG) $(IVERILOG_FLAGS) -s loop_logic_model -o $@ $^
+$(COSIM_DIR)/divider_states.txt: $(LOGIC_ROOT)/benches/behavioural.py | $(COSIM_DIR)
+	$(PYTHON) $< divider-states $@
 
 $(COSIM_DIR)/mash_reset_tb.vvp: $(LOGIC_BENCHES)/mash_reset_tb.sv $(MASH_RTL) | $(COSIM_DIR)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s mash_reset_tb -o $@ $^
 
 # The decks name the libraries relative to the project root, so ngspice
 # runs there. The second deck sets NINT 28 and NFRAC 12345 in its sim_args.
-cosim-check: $(COSIM_TOPS)
+cosim-check: $(COSIM_TOPS) $(COSIM_DIR)/divider_states.txt
 	cd $(LOGIC_ROOT) && $(NGSPICE) -b benches/logic/cosim_check.sp > build/cosim/cosim_check.log 2>&1
 	cd $(LOGIC_ROOT) && $(PYTHON) benches/logic/cosim_check.py divider build/cosim/cosim_check.log --nint 27 --frac 49152
 	cd $(LOGIC_ROOT) && $(NGSPICE) -b benches/logic/cosim_check_codes.sp > build/cosim/cosim_check_codes.log 2>&1

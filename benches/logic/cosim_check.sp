@@ -1,4 +1,4 @@
-Co-simulation check of the behavioural divider
+Co-simulation check of the MASH with the behavioural divider
 
 * oscillator at 4.1625 GHz
 vcntl cntl 0 0.6
@@ -12,10 +12,16 @@ vrun run 0 pwl(0 0 60n 0 60.03n 1.2)
 aadc [rst_n run] [rst_n_d run_d] to_digital
 .model to_digital adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1e-12 fall_delay=1e-12)
 
-* loop logic with the divider model, named from the project root
-alogic [vco_clk rst_n_d run_d] [div_clk p3 p2 p1 p0] loop_logic_model
-.model loop_logic_model d_cosim simulation="ivlng" sim_args=["build/cosim/loop_logic_model.vvp"]
-+ delay=1e-12
+* state-machine divider of the settling run, its table written by the make target
+ainv rst_n_d clear inverter
+.model inverter d_inverter(rise_delay=1e-12 fall_delay=1e-12)
+adiv [p3 p2 p1 p0] vco_clk clear [div_clk] divider
+.model divider d_state(clk_delay=1e-12 reset_delay=1e-12 state_file="build/cosim/divider_states.txt" reset_state=0)
+
+* MASH RTL, named from the project root
+alogic [div_clk rst_n_d run_d] [p3 p2 p1 p0] loop_logic
+.model loop_logic d_cosim simulation="ivlng" sim_args=["build/cosim/loop_logic.vvp"]
++ delay=200e-12
 
 * clocks back to analog for the measures
 adac [vco_clk div_clk] [vco_a div_a] to_analog
