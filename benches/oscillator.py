@@ -1,0 +1,455 @@
+# Oscillator runs and measurements
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+
+LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+KIT_MODELS = LV_MODELS + ("sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rsil", "rhigh", "cap_cmim")
+
+# regulator state carried from one run to the next as .ic
+STATE_NODES = ("x1.vcore", "x1.x5.pg", "x1.x5.n1", "x1.x5.nz")
+
+# tank kick, each side off the common mode
+KICK_V = 0.01
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+# waveform tables
+
+def read_table(path):
+    """Read an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no waveform file {path.name}")
+    lines = path.read_text().split("\n")
+    if not lines or not lines[0].strip():
+        raise MeasureError(f"{path.name} has no header")
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path.name} line {number} has {len(fields)} fields, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path.name} line {number} is not numeric") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path.name} holds fewer than two samples")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path.name} holds a value that is not finite")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def window(t, start, stop):
+    mask = (t >= start) & (t <= stop)
+    if np.count_nonzero(mask) < 2:
+        raise MeasureError(f"fewer than two samples between {start:.4g} s and {stop:.4g} s")
+    return mask
+
+
+# frequency and amplitude
+
+def rising_crossings(t, v, level=0.0):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float) - level
+    index = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    fraction = -v[index] / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def frequency(t, v, start, stop, min_cycles=4):
+    """Mean frequency of the whole cycles between start and stop, from rising zero crossings."""
+    mask = window(t, start, stop)
+    edges = rising_crossings(np.asarray(t)[mask], np.asarray(v)[mask])
+    if len(edges) < min_cycles + 1:
+        raise MeasureError(f"{len(edges)} rising crossings between {start:.4g} s and {stop:.4g} s, "
+                           f"need {min_cycles + 1}")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def amplitude(t, v, start, stop):
+    """Peak amplitude, half the peak-to-peak value between start and stop."""
+    mask = window(t, start, stop)
+    segment = np.asarray(v)[mask]
+    return 0.5 * (segment.max() - segment.min())
+
+
+def mean(t, v, start, stop):
+    mask = window(t, start, stop)
+    x = np.asarray(t)[mask]
+    y = np.asarray(v)[mask]
+    return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(x)) / (x[-1] - x[0]))
+
+
+# figures over codes
+
+def overlap_pct(ranges):
+    """Smallest overlap of adjacent codes' tuning ranges, as a share of the step between their centres.
+
+    ranges holds (lowest, highest) frequency for each code in code order. A gap gives a negative share.
+    """
+    if len(ranges) < 2:
+        raise MeasureError("overlap needs at least two codes")
+    worst = None
+    for (low_a, high_a), (low_b, high_b) in zip(ranges[:-1], ranges[1:]):
+        if not (low_a <= high_a and low_b <= high_b):
+            raise MeasureError("a tuning range is given highest first")
+        step = abs(0.5 * (low_a + high_a) - 0.5 * (low_b + high_b))
+        if step == 0:
+            raise MeasureError("two adjacent codes have the same centre")
+        share = 100.0 * (min(high_a, high_b) - max(low_a, low_b)) / step
+        worst = share if worst is None else min(worst, share)
+    return worst
+
+
+def spread_pct(values):
+    values = list(values)
+    if not values or min(values) <= 0:
+        raise MeasureError("spread needs positive values")
+    return 100.0 * (max(values) - min(values)) / min(values)
+
+
+def end_slopes(x, y):
+    """Slopes at the low and high ends of a curve, each the secant over its two outermost points.
+
+    With the bench's three points these are the slopes over the lower and the upper half of the window.
+    """
+    if len(x) < 3 or len(x) != len(y):
+        raise MeasureError("end slopes need three points or more")
+    order = np.argsort(x)
+    x = np.asarray(x, dtype=float)[order]
+    y = np.asarray(y, dtype=float)[order]
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError("end slopes need distinct points")
+    low = (y[1] - y[0]) / (x[1] - x[0])
+    high = (y[-1] - y[-2]) / (x[-1] - x[-2])
+    return float(low), float(high)
+
+
+# netlist walk for the stress figure
+
+def parse_subckts(text):
+    """Subcircuits of a SPICE text as {name: (ports, [(instance, nodes, model)])}, instances only."""
+    joined = []
+    for line in text.split("\n"):
+        line = line.split(";")[0].rstrip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    subckts = {}
+    current = None
+    for line in joined:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            plain = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
+            current = words[1].lower()
+            subckts[current] = ([port.lower() for port in plain], [])
+        elif head == ".ends":
+            current = None
+        elif current is not None and head.startswith("x"):
+            plain = [word.lower() for word in words if "=" not in word]
+            subckts[current][1].append((plain[0], plain[1:-1], plain[-1]))
+    return subckts
+
+
+def lv_devices(subckts, instances):
+    """Every sg13_lv device below the given top-level instances, as (path, [d, g, s, b]) with flat net names.
+
+    instances holds (name, nodes, subckt) as in the bench. Net 0 and gnd stand for ground.
+    """
+    found = []
+
+    def walk(prefix, nodes, name, depth):
+        if depth > 20:
+            raise MeasureError("subcircuit nesting deeper than 20")
+        if name in LV_MODELS:
+            if len(nodes) != 4:
+                raise MeasureError(f"{prefix} has {len(nodes)} nodes")
+            found.append((prefix, nodes))
+            return
+        if name in KIT_MODELS:
+            return
+        if name not in subckts:
+            raise MeasureError(f"no subcircuit {name} for {prefix}")
+        ports, body = subckts[name]
+        if len(ports) != len(nodes):
+            raise MeasureError(f"{prefix} has {len(nodes)} nodes, {name} has {len(ports)} ports")
+        mapping = dict(zip(ports, nodes))
+        for instance, inner, model in body:
+            flat = [mapping.get(node, f"{prefix}.{node}") for node in inner]
+            walk(f"{prefix}.{instance}", flat, model, depth + 1)
+
+    for name, nodes, subckt in instances:
+        walk(name.lower(), [node.lower() for node in nodes], subckt.lower(), 0)
+    return found
+
+
+def stress(devices, table, mask):
+    """Largest |Vgs|, |Vgd|, |Vds| or |Vgb| over the masked samples, as (volts, device, pair)."""
+    def voltage(net):
+        if net in ("0", "gnd"):
+            return 0.0
+        key = f"v({net})"
+        if key not in table:
+            raise MeasureError(f"no waveform for net {net}")
+        return table[key][mask]
+
+    worst = (-1.0, "", "")
+    for path, (drain, gate, source, bulk) in devices:
+        vd, vg, vs, vb = (voltage(net) for net in (drain, gate, source, bulk))
+        for pair, value in (("gs", vg - vs), ("gd", vg - vd), ("ds", vd - vs), ("gb", vg - vb)):
+            peak = float(np.max(np.abs(value)))
+            if peak > worst[0]:
+                worst = (peak, path, pair)
+    if not worst[1]:
+        raise MeasureError("no device for the stress figure")
+    return worst
+
+
+# vco runs
+
+def bench_instances(loads=True):
+    """Top-level instances whose sg13_lv devices the stress figure watches: the oscillator, the bias
+    and, with loads, the buffer on the tank."""
+    bits = [f"b{bit}" for bit in range(5)]
+    instances = [
+        ("x1", ["tankp", "tankn", "vtune"] + bits + ["vref", "en", "vdd_osc", "0"], "vco"),
+        ("xbias", ["vdd", "0", "en", "iref_cp", "iref_div", "iref_buf", "vref"], "bias"),
+    ]
+    if loads:
+        instances.append(("xbuf", ["tankp", "tankn", "clkp", "clkn", "iref_buf", "0", "vdd"], "vco_buf"))
+    return instances
+
+
+def _deck(header, netlist, root, code, vtunes, timing, initial, kick_center, saves, table, loads):
+    first, settle, measure = timing
+    bits = "\n".join(f"vb{bit} b{bit} 0 {{{'vdd' if code >> bit & 1 else '0'}}}" for bit in range(5))
+
+    # vtune steps with 50 ps ramps, each point holds for its settling and its measure window
+    pwl = [(0.0, vtunes[0])]
+    t = first + measure
+    for value in vtunes[1:]:
+        pwl += [(t, pwl[-1][1]), (t + 50e-12, value)]
+        t += settle + measure
+    stop = t
+    pwl_text = " ".join(f"{time:.4e} {value:.4f}" for time, value in pwl)
+
+    ic = {}
+    if initial:
+        ic.update(initial)
+    ic["tankp"] = kick_center + KICK_V
+    ic["tankn"] = kick_center - KICK_V
+    ic_text = " ".join(f"v({net})={value:.5f}" for net, value in ic.items())
+
+    load_text = ""
+    if loads:
+        load_text = """
+* loads, the buffer with the divider's first cell and the clock output behind it
+xbuf tankp tankn clkp clkn iref_buf 0 vdd vco_buf
+xdiv clkp clkn modin p divp divn modout iref_div vdd 0 div_cml
+xconv divp divn divout vdd 0 cml2cmos
+xout clkp clkn clkout vdd 0 out_buf
+vmod modin 0 0
+vp p 0 0
+* estimated input of the first cmos divider cell
+cdiv divout 0 3f
+* clock tree
+ctree clkout 0 200f
+"""
+    else:
+        load_text = """
+* estimated load of the buffer
+cla tankp 0 25f
+clb tankn 0 25f
+xldp iref_div iref_div 0 0 sg13_lv_nmos w=5u l=1u
+xldb iref_buf iref_buf 0 0 sg13_lv_nmos w=5u l=1u
+"""
+
+    return f"""* vco run, code {code}
+.include {header}
+.include {netlist}
+.include {root / 'cells' / 'vco.spice'}
+
+vdd vdd 0 {{vdd}}
+vddo vdd_osc 0 {{vdd_osc}}
+ven en 0 {{vdd}}
+{bits}
+
+* tuning voltage through a real source impedance and the filter's last capacitor
+vts vts 0 pwl({pwl_text})
+xrt vts vtune 0 rppd w=4u l=4u
+xct vtune 0 cap_cmim w=18u l=18u
+
+xbias vdd 0 en iref_cp iref_div iref_buf vref bias
+* pump input stand-in
+xldc iref_cp iref_cp 0 0 sg13_lv_nmos w=2u l=1u
+
+x1 tankp tankn vtune b0 b1 b2 b3 b4 vref en vdd_osc 0 vco
+{load_text}
+.ic {ic_text}
+.option method=trap
+.control
+set num_threads=1
+save {' '.join(saves)}
+tran 5p {stop:.4e} 0 5p
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata {table} {' '.join(saves)}
+.endc
+.end
+""", stop
+
+
+def run_ngspice(deck_path, log_path):
+    environment = dict(os.environ)
+    environment["PDK"] = "ihp-sg13g2"
+    result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
+                            capture_output=True, text=True, env=environment)
+    log_path.write_text(result.stdout + result.stderr)
+    text = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"(?im)^\s*error|aborted|timestep too small", text):
+        raise MeasureError(f"ngspice failed on {deck_path.name}, see {log_path.name}")
+
+
+def run_vco(work, header, netlist, code, vtunes, root=ROOT, first_ns=None, settle_ns=3.0, measure_ns=2.5,
+            initial=None, kick_center=None, stress_devices=None, loads=True, tag=None):
+    """Run the oscillator with its regulator, bias and loads at one bank code, stepping vtune.
+
+    work: folder for the deck, log and waveforms. header, netlist: the model header and the cells
+    netlist (signoff's $SIGNOFF_HEADER and $SIGNOFF_NETLIST). code: bank code 0 to 31 (b0 the LSB).
+    vtunes: tuning voltages in V, visited in the given order in one transient. first_ns: time before
+    the first measure window (start-up; default 12 ns with initial, 80 ns without), settle_ns: time
+    after each later step, measure_ns: the window at the end of each point. initial: {net: volts}
+    used as .ic (for example the state returned by an earlier run); without it the bench's DC
+    operating point seeds the regulator. kick_center: tank common mode for the differential kick
+    (default the operating point's ct, or 0.55 V with initial).
+    stress_devices: list from lv_devices to take the lv stress over the measure windows, or None.
+    loads: False replaces the real loads by estimated capacitance (only for early exploration).
+
+    Returns a dict with lists over vtunes of freq_hz, amp_v (peak differential), vcore_v, dropout_v
+    (vdd_osc - vcore) and ct_offset_v (ct - vref); stress as (volts, device, pair) or None; state, the
+    STATE_NODES' means over the last window for chaining; ct_v, the last window's ct. Raises
+    MeasureError when ngspice fails or a measure cannot be made.
+    """
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    if not 0 <= code <= 31:
+        raise MeasureError(f"bank code {code} is out of range")
+    if not vtunes:
+        raise MeasureError("no tuning voltage")
+    name = tag or f"vco_c{code:02d}"
+    if initial is None:
+        # the regulator rails while .ic holds the tank, so seed it with the DC state
+        initial = operating_point(work, header, netlist, code, vtunes[0], root, loads)
+        operating_center = initial.pop("x1.ct")
+        if kick_center is None:
+            kick_center = operating_center
+        if first_ns is None:
+            first_ns = 80.0
+    if first_ns is None:
+        first_ns = 12.0
+    saves = ["v(tankp)", "v(tankn)", "v(x1.ct)", "v(vref)", "v(vdd_osc)", "v(vtune)", "i(vddo)"]
+    saves += [f"v({net})" for net in STATE_NODES if f"v({net})" not in saves]
+    if stress_devices:
+        for _, nets in stress_devices:
+            for net in nets:
+                if net not in ("0", "gnd") and f"v({net})" not in saves:
+                    saves.append(f"v({net})")
+    table_path = work / f"{name}.txt"
+    if table_path.exists():
+        table_path.unlink()
+    deck, stop = _deck(header, netlist, Path(root), code, list(vtunes),
+                       (first_ns * 1e-9, settle_ns * 1e-9, measure_ns * 1e-9),
+                       initial, 0.55 if kick_center is None else kick_center, saves, table_path.name, loads)
+    deck_path = work / f"{name}.sp"
+    deck_path.write_text(deck)
+    run_ngspice(deck_path, work / f"{name}.log")
+    table = read_table(table_path)
+    t = table["time"]
+    if abs(t[-1] - stop) > 1e-12:
+        raise MeasureError(f"{name} stopped at {t[-1]:.4g} s, expected {stop:.4g} s")
+
+    result = {"freq_hz": [], "amp_v": [], "vcore_v": [], "dropout_v": [], "ct_offset_v": [], "supply_a": []}
+    masks = []
+    end = first_ns * 1e-9 + measure_ns * 1e-9
+    for index in range(len(vtunes)):
+        start = end - measure_ns * 1e-9
+        differential = table["v(tankp)"] - table["v(tankn)"]
+        result["freq_hz"].append(frequency(t, differential, start, end))
+        result["amp_v"].append(amplitude(t, differential, start, end))
+        vcore = mean(t, table["v(x1.vcore)"], start, end)
+        result["vcore_v"].append(vcore)
+        result["dropout_v"].append(mean(t, table["v(vdd_osc)"], start, end) - vcore)
+        result["ct_offset_v"].append(mean(t, table["v(x1.ct)"] - table["v(vref)"], start, end))
+        result["supply_a"].append(-mean(t, table["i(vddo)"], start, end))
+        masks.append(window(t, start, end))
+        end += settle_ns * 1e-9 + measure_ns * 1e-9
+    last = masks[-1]
+    result["state"] = {net: float(np.mean(table[f"v({net})"][last])) for net in STATE_NODES}
+    result["ct_v"] = float(np.mean(table["v(x1.ct)"][last]))
+    result["stress"] = None
+    if stress_devices:
+        combined = np.logical_or.reduce(masks)
+        result["stress"] = stress(stress_devices, table, combined)
+    return result
+
+
+def settle_vco(work, header, netlist, code=16, vtune=None, root=ROOT, span_ns=120.0, loads=True):
+    """Run one long point from the bench's DC state to find the regulator's oscillating state.
+
+    Returns the run_vco result, whose state and ct_v seed the short runs.
+    """
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    point = vdd / 2 if vtune is None else vtune
+    initial = operating_point(work, header, netlist, code, point, root, loads)
+    center = initial.pop("x1.ct")
+    return run_vco(work, header, netlist, code, [point], root, first_ns=span_ns, initial=initial,
+                   kick_center=center, loads=loads, tag=f"settle_c{code:02d}")
+
+
+def operating_point(work, header, netlist, code, vtune, root=ROOT, loads=True):
+    """DC state of the bench without oscillation: STATE_NODES and x1.ct in volts."""
+    deck, _ = _deck(header, netlist, Path(root), code, [vtune], (1e-9, 1e-9, 1e-9), None, 0.0, [], "", loads)
+    body = deck.split(".ic ")[0]
+    nets = list(STATE_NODES) + ["x1.ct"]
+    body += ".control\nset num_threads=1\nop\n"
+    for index, net in enumerate(nets):
+        body += f"let point{index} = v({net})\necho point {net} $&point{index}\n"
+    body += ".endc\n.end\n"
+    deck_path = Path(work) / f"op_c{code:02d}.sp"
+    deck_path.write_text(body)
+    log_path = Path(work) / f"op_c{code:02d}.log"
+    run_ngspice(deck_path, log_path)
+    values = {}
+    for line in log_path.read_text().split("\n"):
+        words = line.split()
+        if len(words) == 3 and words[0] == "point":
+            try:
+                values[words[1]] = float(words[2])
+            except ValueError:
+                raise MeasureError(f"operating point of {words[1]} is not numeric") from None
+    missing = [net for net in nets if net not in values or not math.isfinite(values[net])]
+    if missing:
+        raise MeasureError(f"operating point lacks {', '.join(missing)}")
+    return values

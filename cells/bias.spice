@@ -1,0 +1,68 @@
+* Bias currents and oscillator reference
+
+.subckt bias vdd vss en iref_cp iref_div iref_buf vref
+
+* start-up reference for the amplifier tail
+* en low opens the leg, so the amplifier and every mirror go off
+xmr0 ntail ntail vdd vdd sg13_lv_pmos w=4u l=2u ng=2
+xre0 ntail nst vss rppd w=0.5u l=60u
+xmr1 nst en vss vss sg13_lv_nmos w=2u l=0.5u
+
+* supply fraction, one third of vdd
+* the unit resistor is the master resistor repeated, so the fraction and the current track
+xrd1 vdd nd1 vss rppd w=1u l=77u
+xrd2 nd1 nfrac vss rppd w=1u l=77u
+xrd3 nfrac vss vss rppd w=1u l=77u
+
+* loop amplifier, pmos pair because its inputs sit at vdd/3
+xma0 ncom ntail vdd vdd sg13_lv_pmos w=4u l=2u ng=2
+xma1 nda nx ncom vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xma2 ngate nfrac ncom vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xma3 nda nda vss vss sg13_lv_nmos w=2u l=2u
+xma4 ngate nda vss vss sg13_lv_nmos w=2u l=2u
+
+* dominant pole on the mirror gate
+xcc ngate vdd cap_cmim w=26u l=26u
+
+* master current, vdd/3 across the master resistor, 20 uA
+xm0 nx ngate vdd vdd sg13_lv_pmos w=4u l=2u ng=2
+xr0 nx vss vss rppd w=1u l=77u
+
+* mirror outputs
+xmcp iref_cp ngate vdd vdd sg13_lv_pmos w=4u l=2u ng=2
+xmdiv iref_div ngate vdd vdd sg13_lv_pmos w=10u l=2u ng=5
+xmbuf iref_buf ngate vdd vdd sg13_lv_pmos w=10u l=2u ng=5
+
+* disable pulls the mirror gate to vdd
+xmoff ngate en vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* pair replica, 1/80 of the core pair at its length
+* its current comes from a constant-gm loop rather than the master, because a vdd/R current
+* starves the pair at the slow corner and overdrives it at the fast one
+xmn nrep nrep vss vss sg13_lv_nmos w=2u l=0.3u
+xmk nk nrep nks vss sg13_lv_nmos w=8u l=0.3u ng=4
+* about 25 uA, which puts vref near 0.47 V
+xrk nks nke vss rppd w=1u l=14u
+xmke nke en vss vss sg13_lv_nmos w=4u l=0.13u
+xmkp nk nk vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+xmkr nrep nk vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+* start-up leak, under 1 uA
+xmks nrep vss vdd vdd sg13_lv_pmos w=0.5u l=20u
+
+* vref filter, about 200 kHz
+xrf nrep vref vss rppd w=0.5u l=100u
+xcf vref vss cap_cmim w=40u l=40u
+
+* estimated wire load
+cw1 ngate vss 5f
+cw2 nx vss 3f
+cw3 nrep vss 3f
+cw10 nk vss 2f
+cw4 vref vss 5f
+cw5 iref_cp vss 10f
+cw6 iref_div vss 10f
+cw7 iref_buf vss 10f
+cw8 nfrac vss 2f
+cw9 nda vss 2f
+
+.ends bias

@@ -1,0 +1,32 @@
+* Darlington LC oscillator core
+
+.subckt vco_core outp outn vcore vss
+
+* cross-coupled pair
+* wide enough that the swing is clamped by the pair near twice the tank common mode at every corner,
+* which keeps the swing nearly equal over the codes
+xmn1 outp outn vss vss sg13_lv_nmos w=160u l=0.3u ng=80
+xmn2 outn outp vss vss sg13_lv_nmos w=160u l=0.3u ng=80
+
+* composite pmos, outp side
+* the hv device is wide for headroom, and its drain capacitance is part of the tank
+* the lv follower's n-well sits on its source, so its gate-bulk voltage is only its Vsg
+xmp1 outp gp vcore vcore sg13_hv_pmos w=600u l=0.5u ng=120
+xmp2 outp outn gp gp sg13_lv_pmos w=8u l=0.13u ng=2
+xrg1 vcore gp vss rppd w=0.5u l=48u
+* the follower alone cannot drive the hv gate at 4 GHz, so the far node also reaches it through a capacitor
+xcf1 outn gp cap_cmim w=28u l=28u
+
+* composite pmos, outn side
+xmp3 outn gn vcore vcore sg13_hv_pmos w=600u l=0.5u ng=120
+xmp4 outn outp gn gn sg13_lv_pmos w=8u l=0.13u ng=2
+xrg2 vcore gn vss rppd w=0.5u l=48u
+xcf2 outp gn cap_cmim w=28u l=28u
+
+* estimated wire load
+cw1 outp vss 8f
+cw2 outn vss 8f
+cw3 gp vss 3f
+cw4 gn vss 3f
+cw5 vcore vss 10f
+.ends vco_core
