@@ -31,7 +31,7 @@ loop: setup cosim
 
 # full transistor loop, 2.5 us or more, outside CI
 loop-full: setup cosim
-	$(PYTHON) benches/loop_full.py
+	signoff sim sweeps/loop_full.toml loop_full --corner tt
 
 # every check of the configuration
 signoff: cosim

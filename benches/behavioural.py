@@ -44,35 +44,36 @@ def driver_lines(name, digital, analog, vdd, edge_ps=30, source_ohm=100):
     ]
 
 
-# The divider takes its code at this oscillator edge of each period, 1.9 ns after the
-# period starts, where the MASH's code (valid within 3 ns of div_clk) has long settled
-# even when the co-simulation takes an edge late. It holds div_clk high for HIGH_EDGES.
-TAKE_EDGE = 8
+# The divider reads its code at the oscillator edge that starts a period, as the
+# transistor chain does, so a code that the MASH registers on one div_clk edge sets the
+# period after it. div_clk is high for the first HIGH_EDGES edges of a period.
 HIGH_EDGES = 2
-STATES = TAKE_EDGE + 32
+STATES = 2 * 16 + 32
+# from reset the first edge reads the code and starts a period
+RESET_STATE = 32
 
 
-def divider_states(take_edge=TAKE_EDGE, high_edges=HIGH_EDGES):
+def divider_states(high_edges=HIGH_EDGES):
     """State table of the programmable divider: (state, output, code, next state) rows.
 
-    States 0 to take_edge - 1 count the first edges of a period; at the last of them the
-    code p (0 to 15) is read and the machine jumps to a countdown state that ends the
-    period after 16 + p edges in all. Countdown state take_edge + m has m edges left.
+    State 16 * k + r - 16 (k below high_edges) is edge k of a period of r edges, with the
+    output high. Countdown state 32 + m has m edges left; from countdown state 32 the
+    code p (0 to 15) is read and the next period of 16 + p edges begins.
     """
-    if not 1 <= high_edges <= take_edge < 16:
-        raise ValueError("the output must fall before the code is read, early in the shortest period")
+    if high_edges != 2:
+        raise ValueError("the table holds two high states a period")
     rows = []
-    for state in range(take_edge + 32):
+    for state in range(STATES):
         for code in range(16):
-            if state < take_edge - 1:
-                following = state + 1
-            elif state == take_edge - 1:
-                following = take_edge + (16 + code - 1 - take_edge)
-            elif state == take_edge:
-                following = 0
+            if state < 16:
+                following = state + 16
+            elif state < 32:
+                following = 32 + (state - 16 + 16) - 3
+            elif state == 32:
+                following = code
             else:
                 following = state - 1
-            rows.append((state, int(state < high_edges), code, following))
+            rows.append((state, int(state < 32), code, following))
     return rows
 
 
@@ -89,14 +90,14 @@ def divider_lines(name, clock, code_nodes, divided, reset, state_file):
     """Lines for the state-machine divider; code_nodes are digital p3 to p0, reset is digital, active high."""
     return [
         f"a{name} [{' '.join(code_nodes)}] {clock} {reset} [{divided}] {name}_model",
-        f".model {name}_model d_state(clk_delay=1e-12 reset_delay=1e-12 state_file=\"{state_file}\" reset_state=0)",
+        f".model {name}_model d_state(clk_delay=1e-12 reset_delay=1e-12 state_file=\"{state_file}\" reset_state={RESET_STATE})",
     ]
 
 
-def period_edges(rows, code, periods=3):
+def period_edges(rows, code, periods=3, reset_state=32):
     """Walk the table from reset with a fixed code and return the edges at which the output rises."""
     table = {(state, c): (output, following) for state, output, c, following in rows}
-    state, rises, previous = 0, [], 1
+    state, rises, previous = reset_state, [], 0
     for edge in range(1, periods * 32):
         state = table[(state, code)][1]
         output = table[(state, code)][0]

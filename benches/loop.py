@@ -196,8 +196,8 @@ def transistor_deck(settings, code, start, delay_ns, release, stop_ns, name, hol
     lines += cosim.logic_lines("logic", divided="div_clk", reset="rst", run="run", code_nodes=["p3", "p2", "p1", "p0"],
                                vdd=vdd, nint=NINT, nfrac=NFRAC)
     initial = {f"xpll.xvco.{net[3:]}" if net.startswith("x1.") else net: value for net, value in start["state"].items()}
-    initial["xpll.tankp"] = start["centre"] + oscillator.KICK_V * 20
-    initial["xpll.tankn"] = start["centre"] - oscillator.KICK_V * 20
+    initial["xpll.tankp"] = start["centre"] + oscillator.KICK_V
+    initial["xpll.tankn"] = start["centre"] - oscillator.KICK_V
     if not hold_filter:
         initial["vtune"] = start["vtune"]
         initial["xpll.pump"] = start["pump"]
@@ -205,7 +205,7 @@ def transistor_deck(settings, code, start, delay_ns, release, stop_ns, name, hol
     lines += [
         ".option method=trap",
         ".control",
-        f"tran 2p {stop_ns:.3f}n 0 4p",
+        f"tran 5p {stop_ns:.3f}n 0 5p",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
@@ -219,7 +219,8 @@ def transistor_deck(settings, code, start, delay_ns, release, stop_ns, name, hol
 
 
 def device_count(settings):
-    texts = [Path(settings["netlist"]).read_text()] + [path.read_text() for path in HIERARCHY]
+    texts = [Path(settings["netlist"]).read_text(), (ROOT / "models" / "coil.spice").read_text()]
+    texts += [path.read_text() for path in HIERARCHY]
     return simulate.device_count(texts, [PLL_LINE])
 
 
@@ -228,8 +229,11 @@ def transistor_table(path):
     return lockcheck.read_table(path, names)
 
 
-def commanded_ratios(table, edges, vdd, delay=3e-9):
-    """Ratio of each period from the divider's p inputs 3 ns after the edge that starts it."""
+def commanded_ratios(table, edges, vdd, delay=-0.3e-9):
+    """Ratio of each period from the divider's p inputs just before the edge that starts it.
+
+    The divider takes the code held at that edge, which the MASH registered one edge earlier.
+    """
     ratios = []
     for edge in edges:
         code = 0
@@ -305,12 +309,16 @@ def main():
         raise LoopFailed("the transistor divider gives no edge after the warm-up")
     target_edge = float(after[0])
 
-    # ten cycles from the settled state, the feedback edge LAG_PS later than settled
+    # ten cycles from the settled state, the feedback edge LAG_PS later than settled; the
+    # detector is released on the reference's falling edge, after the last feedback edge
+    # it must not see, since the settled feedback edge trails the rising one
     offset = target_edge - settled_phase - LAG_PS * 1e-12
     index = math.floor((offset * 1e9 - 0.015) / (PERIOD * 1e9))
     delay_ns = offset * 1e9 - 0.015 - index * PERIOD * 1e9
     first_edge_ns = reference_edge_ns(delay_ns, index)
-    release_time = reference_edge_ns(delay_ns, index - 1) + 0.2
+    release_time = first_edge_ns - PERIOD * 1e9 / 2 + 0.2
+    if not 0 < (target_edge * 1e9 - first_edge_ns) < PERIOD * 1e9 / 2 - 0.4:
+        raise LoopFailed("the settled feedback edge is too far from the reference edge to release between them")
     stop = first_edge_ns + TRANSISTOR_CYCLES * PERIOD * 1e9 + 1.0
     deck = transistor_deck(settings, code, finish, delay_ns, release_time, stop, "cycles")
     output, cpu["cycles"] = simulate.run(deck, work, "cycles")

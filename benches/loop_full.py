@@ -59,16 +59,32 @@ def main():
     print(f"full_cpu_s = {cpu:.0f}")
     print(f"full_initial_phase_error_ps = {first[0] * 1e12:.1f}")
     plot(table, ref_edges, fb_edges, released, work / "lock_transient.png")
-    error_ppm, errors = lockcheck.window_frequency_error_ppm(released, fb_edges, loop.PERIOD, loop.HOLD_WINDOW_CYCLES)
-    settled_at = lockcheck.settling_time(released, fb_edges, loop.PERIOD, 64, loop.TOLERANCE_PPM)
     last = table["time"] > table["time"][-1] - 8 * loop.PERIOD
+    print(f"full_vtune_v = {table['v(vtune)'][last].mean():.4f}")
+    divided = fb_edges[fb_edges > released[0]]
+    print(f"full_mean_ratio_last_us = {mean_ratio(table, divided):.5f}")
+
+    # lock: a window of the last 128 cycles within 10 ppm, with no slip
+    try:
+        error_ppm, errors = lockcheck.window_frequency_error_ppm(released, fb_edges, loop.PERIOD, loop.HOLD_WINDOW_CYCLES)
+        settled_at = lockcheck.settling_time(released, fb_edges, loop.PERIOD, 64, loop.TOLERANCE_PPM)
+    except ValueError as reason:
+        print(f"loop_full: not locked: {reason}")
+        print("full_locked = 0")
+        return True
     print(f"full_frequency_error_ppm = {error_ppm:.3f}")
     print(f"full_phase_error_ps = {errors.mean() * 1e12:.1f}")
     print(f"full_settle_us = {(settled_at - released[0]) * 1e6:.3f}")
-    print(f"full_vtune_v = {table['v(vtune)'][last].mean():.4f}")
-    locked = abs(error_ppm) <= loop.TOLERANCE_PPM
-    print(f"full_locked = {int(locked)}")
+    print(f"full_locked = {int(abs(error_ppm) <= loop.TOLERANCE_PPM)}")
     return True
+
+
+def mean_ratio(table, divided):
+    """Oscillator cycles a divided period over the run's last microsecond."""
+    late = divided[divided > divided[-1] - 1e-6]
+    tank = lockcheck.crossings(table["time"], table["v(xpll.tankp)"] - table["v(xpll.tankn)"], 0.0)
+    cycles = np.count_nonzero((tank >= late[0]) & (tank < late[-1]))
+    return cycles / (len(late) - 1)
 
 
 if __name__ == "__main__":

@@ -43,13 +43,27 @@ def test_state_divider_counts_sixteen_plus_code():
 def test_state_divider_reads_code_once_a_period():
     rows = behavioural.divider_states()
     reading = {state for state, _, code, following in rows if following != rows[state * 16][3]}
-    assert reading == {behavioural.TAKE_EDGE - 1}
+    assert reading == {behavioural.RESET_STATE}
+
+
+def test_state_divider_code_sets_the_next_period():
+    rows = behavioural.divider_states()
+    table = {(state, code): following for state, _, code, following in rows}
+    # the code changes from 11 to 14 during the second period, which stays 27 long
+    state, starts = behavioural.RESET_STATE, []
+    for edge in range(100):
+        code = 11 if edge < 40 else 14
+        state = table[(state, code)]
+        if state < 16:
+            starts.append(edge)
+    assert [b - a for a, b in zip(starts, starts[1:])] == [27, 27, 30]
 
 
 def test_state_divider_file_format():
     text = behavioural.divider_state_text(behavioural.divider_states())
     lines = text.splitlines()
     assert len(lines) == 1 + behavioural.STATES * 16
-    assert lines[1] == "0 1s 0 0 0 0 -> 1"
+    assert lines[1] == "0 1s 0 0 0 0 -> 16"
+    assert lines[1 + 32 * 16 + 11] == "32 0s 1 0 1 1 -> 11"
     with pytest.raises(ValueError):
-        behavioural.divider_states(take_edge=20)
+        behavioural.divider_states(high_edges=3)

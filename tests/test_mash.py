@@ -174,7 +174,7 @@ VCO_PERIOD = 1 / 4.1625e9
 
 def divider_log(nint, frac, periods=200, run_edge=5, vco_period=VCO_PERIOD, swap=None):
     """Print lines as the divider deck does, from the model's ratios."""
-    start = run_edge + cosim_check.SYNC_EDGES
+    start = run_edge + cosim_check.SYNC_EDGES + cosim_check.DIVIDER_LATENCY
     ratios = [28] * start + mash.divider_ratios(nint, frac, periods)
     ratios[1:start] = [nint] * (start - 1)
     if swap is not None:

@@ -10,6 +10,9 @@ import mash  # noqa: E402
 
 PRINT_LINE = re.compile(r"^(\w+) = (\S+)$")
 SYNC_EDGES = 2
+# a code registered on one div_clk edge sets the period after it, in the transistor
+# divider and in the behavioural one
+DIVIDER_LATENCY = 1
 ROUNDING_LIMIT = 0.05
 
 
@@ -67,8 +70,8 @@ def check_divider(values, nint, frac, state_period=None):
     if vco_period <= 0:
         raise CheckError("the oscillator period is not positive")
 
-    # every period from the first running edge
-    start = first_running_edge(edges, run_time)
+    # every period from the first one that the running MASH sets
+    start = first_running_edge(edges, run_time) + DIVIDER_LATENCY
     state_period = state_period or mash.state_period(frac)
     count = len(edges) - 1 - start
     if count < 1:

@@ -16,7 +16,7 @@ aadc [rst_n run] [rst_n_d run_d] to_digital
 ainv rst_n_d clear inverter
 .model inverter d_inverter(rise_delay=1e-12 fall_delay=1e-12)
 adiv [p3 p2 p1 p0] vco_clk clear [div_clk] divider
-.model divider d_state(clk_delay=1e-12 reset_delay=1e-12 state_file="build/cosim/divider_states.txt" reset_state=0)
+.model divider d_state(clk_delay=1e-12 reset_delay=1e-12 state_file="build/cosim/divider_states.txt" reset_state=32)
 
 * MASH RTL, named from the project root
 alogic [div_clk rst_n_d run_d] [p3 p2 p1 p0] loop_logic

@@ -1,0 +1,85 @@
+Divider chain at 4.6 GHz from the oscillator buffer, ratios 25 to 30
+
+.include cells/mmd.spice
+.include sg13g2_stdcell.spice
+
+* supplies, the divider chain on its own source for its current
+vdd vdd 0 {vdd}
+vdiv vdiv 0 {vdd}
+
+* bias cell, enabled
+xbias vdd 0 vdd iref_cp iref_div iref_buf vref bias
+xpump iref_cp iref_cp 0 0 sg13_lv_nmos w=2u l=1u
+* estimated load of the regulator input
+cvref vref 0 50f
+
+* tank-like drive, 0.8 V peak differential around 0.6 V, 100 ohm a side
+vtp tp 0 sin(0.6 0.4 4.6g 0 0 0)
+vtn tn 0 sin(0.6 0.4 4.6g 0 0 180)
+xrtp tp inp 0 rppd w=2u l=0.52u
+xrtn tn inn 0 rppd w=2u l=0.52u
+
+* oscillator buffer
+xbuf inp inn clkp clkn iref_buf 0 vdd vco_buf
+
+* output buffer on the same clock, into the 200 fF clock tree
+xobuf clkp clkn clk_out vdd 0 out_buf
+ctree clk_out 0 200f
+
+* divider
+xmmd clkp clkn p0 p1 p2 p3 div_clk iref_div vdiv 0 mmd
+
+* phase detector load, 10 fF and a kit inverter
+cpfd div_clk 0 10f
+xpfd pfd_in div_clk vdd 0 sg13g2_inv_1
+cpfdo pfd_in 0 2f
+
+* logic clock input, a kit buffer
+xlck lclk div_clk vdd 0 sg13g2_buf_1
+clck lclk 0 5f
+
+* ratio plan at the register inputs, p = 15 to start, then 9 14 10 13 11 12 (ratios 25 30 26 29 27 28)
+* each value lasts at least ten div_clk periods whatever the phase of its change
+vd0 d0 0 pwl(0 {vdd} 13.48n {vdd} 13.53n {vdd} 73.59n {vdd} 73.64n 0 142.5n 0 142.55n 0 204.02n 0 204.07n {vdd} 270.65n {vdd} 270.7n {vdd} 333.59n {vdd} 333.64n 0)
+vd1 d1 0 pwl(0 {vdd} 13.48n {vdd} 13.53n 0 73.59n 0 73.64n {vdd} 142.5n {vdd} 142.55n {vdd} 204.02n {vdd} 204.07n 0 270.65n 0 270.7n {vdd} 333.59n {vdd} 333.64n 0)
+vd2 d2 0 pwl(0 {vdd} 13.48n {vdd} 13.53n 0 73.59n 0 73.64n {vdd} 142.5n {vdd} 142.55n 0 204.02n 0 204.07n {vdd} 270.65n {vdd} 270.7n 0 333.59n 0 333.64n {vdd})
+vd3 d3 0 pwl(0 {vdd} 412n {vdd})
+
+* ratio register on div_clk, standing in for the MASH output register
+* p0 and p1 change 100 ps after the logic clock, the earliest the register can
+* p2 and p3 change 2.7 ns after it, the latest the logic promises (3 ns with the buffers)
+abrc [lclk d0 d1 d2 d3] [dclk dd0 dd1 dd2 dd3] adc_in
+.model adc_in adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)
+areg0 dd0 dclk null null q0 null reg_early
+areg1 dd1 dclk null null q1 null reg_early
+areg2 dd2 dclk null null q2 null reg_late
+areg3 dd3 dclk null null q3 null reg_late
+.model reg_early d_dff(clk_delay=100p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=1)
+.model reg_late d_dff(clk_delay=2.7n set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=1)
+adac [q0 q1 q2 q3] [pa0 pa1 pa2 pa3] dac_out
+.model dac_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=30p t_fall=30p)
+
+* ratio bits through kit buffers
+xbp0 p0 pa0 vdd 0 sg13g2_buf_1
+xbp1 p1 pa1 vdd 0 sg13g2_buf_1
+xbp2 p2 pa2 vdd 0 sg13g2_buf_1
+xbp3 p3 pa3 vdd 0 sg13g2_buf_1
+cwp0 p0 0 5f
+cwp1 p1 0 5f
+cwp2 p2 0 5f
+cwp3 p3 0 5f
+
+* the single-phase flip-flops leave nodes floating at DC, so a 1 Gohm shunt on every node
+* lets the operating point converge (it is far too weak to matter within a clock period)
+* reltol 2e-3 keeps the run near five minutes, and a period is judged to half an input cycle
+.option method=trap rshunt=1e9 reltol=2e-3
+.tran 5p 412n 0 8p
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata divider_wave.txt v(clkp) v(clkn) v(div_clk) v(p0) v(p1) v(p2) v(p3) i(vdiv)
+.endc
+
+.end

@@ -1,0 +1,46 @@
+"""Divider bench counts"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from divider_measure import (  # noqa: E402
+    MeasureError, count_errors, cycles, input_period, mean_current, read_wave)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
+    path = os.path.join(folder, "divider_wave.txt")
+    print(f"reading {path}")
+    wave = read_wave(path)
+    time = wave["time"]
+
+    # supply level from the environment, else from the ratio bits' high level
+    vdd = float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else max(wave["v(p3)"])
+
+    period = input_period(time, wave["v(clkp)"], wave["v(clkn)"])
+    print(f"input period {period * 1e12:.2f} ps")
+
+    bits = [wave[f"v(p{index})"] for index in range(4)]
+    cycle_list = cycles(time, wave["v(div_clk)"], bits, period, vdd)
+    if len(cycle_list) < 2:
+        raise MeasureError("div_clk made fewer than two periods")
+
+    errors, report = count_errors(cycle_list)
+    for ratio, (lengths, wrong, missing) in report.items():
+        shown = " ".join(f"{length:.2f}" for length in lengths)
+        print(f"ratio {ratio}: {len(lengths)} periods, {wrong} wrong, {missing} missing: {shown}")
+
+    # divider chain current over the counted periods
+    current = mean_current(time, wave["i(vdiv)"], cycle_list[0][0], cycle_list[-1][0])
+    print(f"count_errors = {errors}")
+    print(f"divider_ma = {current * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"divider count failed: {error}", file=sys.stderr)
+        sys.exit(1)

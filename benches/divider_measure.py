@@ -1,0 +1,135 @@
+"""Divider period counting"""
+
+import math
+
+RATIOS = range(25, 31)
+PERIODS = 10
+BASE = 16
+COLUMNS = ("time", "v(clkp)", "v(clkn)", "v(div_clk)", "v(p0)", "v(p1)", "v(p2)", "v(p3)", "i(vdiv)")
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wave(path):
+    """Read a wrdata table written with wr_vecnames and wr_singlescale into named columns."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+
+    names = lines[0].split()
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise MeasureError(f"{path} lacks {' '.join(missing)}")
+
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(names):
+            raise MeasureError(f"{path} line {number} has {len(fields)} fields, expected {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasureError(f"{path} line {number} is not numeric") from error
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path} line {number} holds a non-finite value")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+
+    time = columns["time"]
+    if len(time) < 3:
+        raise MeasureError(f"{path} holds too few points")
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path} time does not increase")
+    return columns
+
+
+def rising_crossings(time, values, level):
+    """Times where values rise through level, linearly interpolated."""
+    crossings = []
+    for index in range(len(values) - 1):
+        before, after = values[index], values[index + 1]
+        if before < level <= after:
+            fraction = (level - before) / (after - before)
+            crossings.append(time[index] + fraction * (time[index + 1] - time[index]))
+    return crossings
+
+
+def sample(time, values, at):
+    """Value at time at, by bisection and linear interpolation."""
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"sample time {at} outside the record")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= at:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    fraction = (at - time[low]) / span if span > 0 else 0.0
+    return values[low] + fraction * (values[high] - values[low])
+
+
+def input_period(time, clkp, clkn):
+    """Mean input period from the rising crossings of clkp - clkn."""
+    difference = [p - n for p, n in zip(clkp, clkn)]
+    edges = rising_crossings(time, difference, 0.0)
+    if len(edges) < 20:
+        raise MeasureError(f"only {len(edges)} input clock edges")
+    return (edges[-1] - edges[0]) / (len(edges) - 1)
+
+
+def cycles(time, div_clk, bits, period, vdd):
+    """Each div_clk period as (start, length in input periods, ratio set for it).
+
+    The cells take p at or before the div_clk edge that starts a cycle, before the
+    register can change it, so a cycle runs at the value p held just before its start.
+    """
+    edges = rising_crossings(time, div_clk, 0.5 * vdd)
+    result = []
+    for start, end in zip(edges, edges[1:]):
+        at = start - 2.0 * period
+        if at < time[0]:
+            continue
+        code = 0
+        for weight, bit in enumerate(bits):
+            if sample(time, bit, at) > 0.5 * vdd:
+                code += 1 << weight
+        result.append((start, (end - start) / period, BASE + code))
+    return result
+
+
+def count_errors(cycle_list, ratios=RATIOS, periods=PERIODS):
+    """Wrong or missing periods among the first ten of each ratio, with a report per ratio."""
+    errors = 0
+    report = {}
+    for ratio in ratios:
+        lengths = [length for _, length, expected in cycle_list if expected == ratio][:periods]
+        wrong = sum(1 for length in lengths if abs(length - ratio) > 0.5)
+        missing = periods - len(lengths)
+        errors += wrong + missing
+        report[ratio] = (lengths, wrong, missing)
+    return errors, report
+
+
+def mean_current(time, current, start, end):
+    """Time-averaged current drawn from a source between start and end (positive out of it)."""
+    if not start < end:
+        raise MeasureError("empty averaging window")
+    area = 0.0
+    for index in range(len(time) - 1):
+        left, right = max(time[index], start), min(time[index + 1], end)
+        if right <= left:
+            continue
+        mid_left = sample(time, current, left)
+        mid_right = sample(time, current, right)
+        area += 0.5 * (mid_left + mid_right) * (right - left)
+    return -area / (end - start)
