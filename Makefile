@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIG := signoff/pll.toml
 BENCHES := vco divider buffer pump power loop
 
-.PHONY: all setup check test signoff pending loop loop-full $(addprefix bench-,$(BENCHES))
+.PHONY: all setup check test signoff pending loop loop-full loop-behavioural $(addprefix bench-,$(BENCHES))
 
 all: cosim
 
@@ -28,6 +28,10 @@ $(addprefix bench-,$(BENCHES)): bench-%: cosim
 # the main job: the closed loop at the typical corner
 loop: setup cosim
 	signoff sim $(CONFIG) loop --corner tt
+
+# every block behavioural, the MASH as RTL
+loop-behavioural: setup cosim
+	$(PYTHON) benches/loop_behavioural.py build/loop_behavioural
 
 # full transistor loop, 2.5 us or more, outside CI
 loop-full: setup cosim
