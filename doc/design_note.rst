@@ -1,0 +1,31 @@
+Design note: the oscillator against its reference design
+=========================================================
+
+The oscillator follows the Darlington-enhanced LC core of "A Darlington-Enhanced CMOS Oscillator Architecture" (IEEE Transactions on Circuits and Systems II; sections II to IV), a 130 nm design that covers 3015 to 5298 MHz from 2.8 V. That design keeps thin-oxide devices at low voltage while a thick-oxide device carries the tank current, and it regulates the core supply so that the swing holds across the coarse bank. This note lists every change made for SG13G2 and this product, with its reason.
+
+Core
+----
+
+The cross-coupled NMOS pair and the composite PMOS stage are kept: on each side an sg13_hv PMOS carries the tank current from vcore and a small sg13_lv PMOS follower drives its gate from the opposite tank node (section III). Three things differ.
+
+- The follower's drain sits on its own side's tank node and its n-well on its own source, so no terminal pair of the lv device sees more than its Vsg plus the swing. This keeps every sg13_lv device under its 1.65 V rating (SG13G2 Process Specification, sections 2.1 and 2.2) with margin at the fast corner, where the reference design's arrangement reached about 1.7 V.
+- A cap_cmim from the opposite tank node to each hv gate carries the fast part of the drive. The follower alone has too little transconductance for the hv gate's 0.6 to 0.9 pF at 4 GHz, and without the capacitor the highest bank code did not oscillate.
+- The pair is wide enough (160 um at 0.3 um) that it limits the swing near twice the tank's common mode. The swing then varies by 2 to 7% across the 32 codes instead of depending on the bank's loss.
+
+Supply and reference
+--------------------
+
+The core is regulated from 2.5 V in place of 2.8 V, because the product's oscillator supply is 2.5 V within 5%. The regulator is kept as a two-stage op-amp of hv devices with an hv PMOS pass device (section IV), but it holds the coil's centre tap, the tank's common mode, at vref rather than a divided core voltage. vref is the gate voltage of a diode-connected lv NMOS replica of the pair carrying a constant-gm current, so the core current, not the gate voltage, is set across corners. vref is about 0.47 V and vcore settles at 1.98 to 2.05 V, which leaves 0.35 to 0.64 V across the pass device over the three corners.
+
+Tuning
+------
+
+- The transformer band switch is dropped. The product needs 4.0 to 4.2 GHz, a 5% span, where the reference design covers an octave. A single coil with a binary bank covers 3.8 to 4.6 GHz at every corner, and a switched secondary winding would add loss and area for range that is not needed.
+- The coarse bank is 5 binary bits of cap_cmim pairs with lv NMOS switches in place of 10 bits. Five bits give steps of about 25 MHz, which the varactor spans with overlap. The lower bits are drawn 1 to 15% above binary, because every bit carries the same switch, pull-down and bias parasitics that hold part of its capacitance off.
+- The fine tuning element is an sg13_lv_nmos with rfmode=1 in place of the reference design's PMOS varactor and of the kit's svaricap, whose model stops a transient above 50 C.
+VARACTOR_NOTE
+
+Coil
+----
+
+The kit has no inductor model, so the coil is a pi model in ``models/coil.spice``, outside every block: 1.0 nH differential with a centre tap, a series resistance that sets Q 10 at 4.1 GHz (Q 12 as a parameter), 40 fF from each end and 20 fF from the tap to the substrate.
