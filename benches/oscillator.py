@@ -140,6 +140,60 @@ def end_slopes(x, y):
     return float(low), float(high)
 
 
+def _checked_curves(curves):
+    codes = sorted(curves)
+    if len(codes) < 2:
+        raise MeasureError("reach needs at least two codes")
+    if codes != list(range(codes[0], codes[0] + len(codes))):
+        raise MeasureError("reach needs consecutive codes")
+    for code in codes:
+        curve = curves[code]
+        if len(curve) != 3 or not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+                                      for value in curve):
+            raise MeasureError(f"code {code} needs three positive frequencies")
+    return codes
+
+
+def reach_steps(curves):
+    """Smallest reach from mid-rail to each window end over codes, in local bank steps.
+
+    curves maps each code to its frequencies at the low window end, at mid-rail and at the high
+    window end. Reaching up is measured against the mid-rail step to the next lower code and
+    reaching down against the step to the next higher code; the first and last codes use their
+    only neighbour. Returns (up, down). A falling curve gives a negative reach.
+    """
+    codes = _checked_curves(curves)
+    middles = [float(curves[code][1]) for code in codes]
+    steps = [upper - lower for upper, lower in zip(middles[:-1], middles[1:])]
+    if min(steps) <= 0:
+        raise MeasureError("the mid-rail frequency must fall as the code rises")
+    up, down = [], []
+    for index, code in enumerate(codes):
+        low, middle, high = (float(value) for value in curves[code])
+        up.append((high - middle) / steps[max(index - 1, 0)])
+        down.append((middle - low) / steps[min(index, len(steps) - 1)])
+    return min(up), min(down)
+
+
+def band_codes(ranges, low, high):
+    """Codes whose tuning range overlaps the band from low to high, in code order.
+
+    ranges maps each code to its (lowest, highest) frequency.
+    """
+    if not low < high:
+        raise MeasureError("the band is given highest first")
+    found = []
+    for code in sorted(ranges):
+        bottom, top = ranges[code]
+        if not bottom <= top:
+            raise MeasureError(f"code {code} has its range highest first")
+        if bottom <= high and top >= low:
+            found.append(code)
+    if not found:
+        raise MeasureError("no code covers the band")
+    return found
+
+
 # netlist walk for the stress figure
 
 def parse_subckts(text):
@@ -239,22 +293,12 @@ def bench_instances(loads=True):
     return instances
 
 
-def _deck(header, netlist, root, code, vtunes, timing, initial, kick_center, saves, table, loads):
-    first, settle, measure = timing
+def _deck(header, netlist, root, code, vtune, timing, initial, kick_center, saves, table, loads):
+    first, measure = timing
     bits = "\n".join(f"vb{bit} b{bit} 0 {{{'vdd' if code >> bit & 1 else '0'}}}" for bit in range(5))
+    stop = first + measure
 
-    # vtune steps with 50 ps ramps, each point holds for its settling and its measure window
-    pwl = [(0.0, vtunes[0])]
-    t = first + measure
-    for value in vtunes[1:]:
-        pwl += [(t, pwl[-1][1]), (t + 50e-12, value)]
-        t += settle + measure
-    stop = t
-    pwl_text = " ".join(f"{time:.4e} {value:.4f}" for time, value in pwl)
-
-    ic = {}
-    if initial:
-        ic.update(initial)
+    ic = dict(initial or {})
     ic["tankp"] = kick_center + KICK_V
     ic["tankn"] = kick_center - KICK_V
     ic_text = " ".join(f"v({net})={value:.5f}" for net, value in ic.items())
@@ -294,7 +338,7 @@ ven en 0 {{vdd}}
 {bits}
 
 * tuning voltage through a real source impedance and the filter's last capacitor
-vts vts 0 pwl({pwl_text})
+vts vts 0 dc {vtune:.4f}
 xrt vts vtune 0 rppd w=4u l=4u
 xct vtune 0 cap_cmim w=18u l=18u
 
@@ -332,22 +376,26 @@ def run_ngspice(deck_path, log_path):
 
 def run_vco(work, header, netlist, code, vtunes, root=ROOT, first_ns=None, settle_ns=3.0, measure_ns=2.5,
             initial=None, kick_center=None, stress_devices=None, loads=True, tag=None):
-    """Run the oscillator with its regulator, bias and loads at one bank code, stepping vtune.
+    """Run the oscillator with its regulator, bias and loads at one bank code, for each tuning voltage.
+
+    Every tuning voltage gets a transient of its own from its own operating point, because the
+    varactor's gate bias settles over microseconds and would still carry an earlier step.
 
     work: folder for the deck, log and waveforms. header, netlist: the model header and the cells
     netlist (signoff's $SIGNOFF_HEADER and $SIGNOFF_NETLIST). code: bank code 0 to 31 (b0 the LSB).
-    vtunes: tuning voltages in V, visited in the given order in one transient. first_ns: time before
-    the first measure window (start-up; default 12 ns with initial, 80 ns without), settle_ns: time
-    after each later step, measure_ns: the window at the end of each point. initial: {net: volts}
-    used as .ic (for example the state returned by an earlier run); without it the bench's DC
-    operating point seeds the regulator. kick_center: tank common mode for the differential kick
-    (default the operating point's ct, or 0.55 V with initial).
+    vtunes: tuning voltages in V. Each point runs first_ns (start-up; default 12 ns with initial,
+    80 ns without) and settle_ns before its measure window of measure_ns. initial: {net: volts}
+    used as .ic, or a list of them with one for each point (for example the states returned by an
+    earlier run); without it the bench's DC operating point seeds the regulator. kick_center: tank
+    common mode for the differential kick, one value or one for each point (default the operating
+    point's ct, or 0.55 V with initial).
     stress_devices: list from lv_devices to take the lv stress over the measure windows, or None.
     loads: False replaces the real loads by estimated capacitance (only for early exploration).
 
     Returns a dict with lists over vtunes of freq_hz, amp_v (peak differential), vcore_v, dropout_v
-    (vdd_osc - vcore) and ct_offset_v (ct - vref); stress as (volts, device, pair) or None; state, the
-    STATE_NODES' means over the last window for chaining; ct_v, the last window's ct. Raises
+    (vdd_osc - vcore) and ct_offset_v (ct - vref); stress as (volts, device, pair) or None; states and
+    ct_values, the STATE_NODES' and ct's means over each point's window for chaining; state and ct_v,
+    the same for the last point. Raises
     MeasureError when ngspice fails or a measure cannot be made.
     """
     work = Path(work)
@@ -374,25 +422,31 @@ def run_vco(work, header, netlist, code, vtunes, root=ROOT, first_ns=None, settl
             for net in nets:
                 if net not in ("0", "gnd") and f"v({net})" not in saves:
                     saves.append(f"v({net})")
-    table_path = work / f"{name}.txt"
-    if table_path.exists():
-        table_path.unlink()
-    deck, stop = _deck(header, netlist, Path(root), code, list(vtunes),
-                       (first_ns * 1e-9, settle_ns * 1e-9, measure_ns * 1e-9),
-                       initial, 0.55 if kick_center is None else kick_center, saves, table_path.name, loads)
-    deck_path = work / f"{name}.sp"
-    deck_path.write_text(deck)
-    run_ngspice(deck_path, work / f"{name}.log")
-    table = read_table(table_path)
-    t = table["time"]
-    if abs(t[-1] - stop) > 1e-12:
-        raise MeasureError(f"{name} stopped at {t[-1]:.4g} s, expected {stop:.4g} s")
+    if isinstance(initial, dict):
+        initial = [initial] * len(vtunes)
+    if kick_center is None or isinstance(kick_center, (int, float)):
+        kick_center = [0.55 if kick_center is None else kick_center] * len(vtunes)
+    if len(initial) != len(vtunes) or len(kick_center) != len(vtunes):
+        raise MeasureError("one state and one kick centre are needed for each tuning voltage")
 
-    result = {"freq_hz": [], "amp_v": [], "vcore_v": [], "dropout_v": [], "ct_offset_v": [], "supply_a": []}
-    masks = []
-    end = first_ns * 1e-9 + measure_ns * 1e-9
-    for index in range(len(vtunes)):
-        start = end - measure_ns * 1e-9
+    result = {"freq_hz": [], "amp_v": [], "vcore_v": [], "dropout_v": [], "ct_offset_v": [], "supply_a": [],
+              "states": [], "ct_values": [], "stress": None}
+    for index, vtune in enumerate(vtunes):
+        point = f"{name}_p{index}"
+        table_path = work / f"{point}.txt"
+        if table_path.exists():
+            table_path.unlink()
+        deck, stop = _deck(header, netlist, Path(root), code, vtune, ((first_ns + settle_ns) * 1e-9, measure_ns * 1e-9),
+                           initial[index], kick_center[index], saves, table_path.name, loads)
+        deck_path = work / f"{point}.sp"
+        deck_path.write_text(deck)
+        run_ngspice(deck_path, work / f"{point}.log")
+        table = read_table(table_path)
+        t = table["time"]
+        if abs(t[-1] - stop) > 1e-12:
+            raise MeasureError(f"{point} stopped at {t[-1]:.4g} s, expected {stop:.4g} s")
+
+        start, end = stop - measure_ns * 1e-9, stop
         differential = table["v(tankp)"] - table["v(tankn)"]
         result["freq_hz"].append(frequency(t, differential, start, end))
         result["amp_v"].append(amplitude(t, differential, start, end))
@@ -401,15 +455,15 @@ def run_vco(work, header, netlist, code, vtunes, root=ROOT, first_ns=None, settl
         result["dropout_v"].append(mean(t, table["v(vdd_osc)"], start, end) - vcore)
         result["ct_offset_v"].append(mean(t, table["v(x1.ct)"] - table["v(vref)"], start, end))
         result["supply_a"].append(-mean(t, table["i(vddo)"], start, end))
-        masks.append(window(t, start, end))
-        end += settle_ns * 1e-9 + measure_ns * 1e-9
-    last = masks[-1]
-    result["state"] = {net: float(np.mean(table[f"v({net})"][last])) for net in STATE_NODES}
-    result["ct_v"] = float(np.mean(table["v(x1.ct)"][last]))
-    result["stress"] = None
-    if stress_devices:
-        combined = np.logical_or.reduce(masks)
-        result["stress"] = stress(stress_devices, table, combined)
+        last = window(t, start, end)
+        result["states"].append({net: float(np.mean(table[f"v({net})"][last])) for net in STATE_NODES})
+        result["ct_values"].append(float(np.mean(table["v(x1.ct)"][last])))
+        if stress_devices:
+            worst = stress(stress_devices, table, last)
+            if result["stress"] is None or worst[0] > result["stress"][0]:
+                result["stress"] = worst
+    result["state"] = result["states"][-1]
+    result["ct_v"] = result["ct_values"][-1]
     return result
 
 
@@ -430,7 +484,7 @@ def settle_vco(work, header, netlist, code=16, vtune=None, root=ROOT, span_ns=12
 
 def operating_point(work, header, netlist, code, vtune, root=ROOT, loads=True):
     """DC state of the bench without oscillation: STATE_NODES and x1.ct in volts."""
-    deck, _ = _deck(header, netlist, Path(root), code, [vtune], (1e-9, 1e-9, 1e-9), None, 0.0, [], "", loads)
+    deck, _ = _deck(header, netlist, Path(root), code, vtune, (1e-9, 1e-9), None, 0.0, [], "", loads)
     body = deck.split(".ic ")[0]
     nets = list(STATE_NODES) + ["x1.ct"]
     body += ".control\nset num_threads=1\nop\n"

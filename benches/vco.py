@@ -10,6 +10,9 @@ import oscillator
 ROOT = Path(__file__).resolve().parents[1]
 CODES = range(32)
 
+# band the loop must cover, for the gain figures over the codes that serve it
+BAND_HZ = (4.0e9, 4.2e9)
+
 
 def prepare(work):
     # give ngspice the kit's start-up file when the run folder has none
@@ -45,16 +48,18 @@ def main():
     # find the regulator's oscillating state once
     start = time.time()
     seed = oscillator.settle_vco(work, header, netlist, code=CODES[0], vtune=vtunes[0], root=ROOT, span_ns=60.0)
-    state, center = seed["state"], seed["ct_v"]
+    states = [seed["state"]] * len(vtunes)
+    centers = [seed["ct_v"]] * len(vtunes)
     print(f"start-up run done in {time.time() - start:.0f} s")
 
-    # step vtune through the window at every code, each run seeded by the last
+    # run every code at each tuning voltage, each point seeded by the same point of the last code
     results = {}
     for code in CODES:
         begin = time.time()
-        run = oscillator.run_vco(work, header, netlist, code, vtunes, root=ROOT, first_ns=10.0, settle_ns=2.5, measure_ns=2.0,
-                                 initial=state, kick_center=center, stress_devices=devices)
-        state, center = run["state"], run["ct_v"]
+        first = 30.0 if code == CODES[0] else 8.0
+        run = oscillator.run_vco(work, header, netlist, code, vtunes, root=ROOT, first_ns=first, settle_ns=2.0,
+                                 measure_ns=2.0, initial=states, kick_center=centers, stress_devices=devices)
+        states, centers = run["states"], run["ct_values"]
         results[code] = run
         frequencies = " ".join(f"{value / 1e9:.4f}" for value in run["freq_hz"])
         swings = " ".join(f"{value:.3f}" for value in run["amp_v"])
@@ -66,9 +71,14 @@ def main():
     frequencies = [value for run in results.values() for value in run["freq_hz"]]
     ranges = [(min(results[code]["freq_hz"]), max(results[code]["freq_hz"])) for code in CODES]
     swings = [results[code]["amp_v"][1] for code in CODES]
-    slopes = [slope for code in CODES for slope in oscillator.end_slopes(vtunes, results[code]["freq_hz"])]
+    slopes = {code: oscillator.end_slopes(vtunes, results[code]["freq_hz"]) for code in CODES}
+    every_slope = [slope for pair in slopes.values() for slope in pair]
+    band = oscillator.band_codes(dict(zip(CODES, ranges)), *BAND_HZ)
+    band_slopes = [slope for code in band for slope in slopes[code]]
+    reach_up, reach_down = oscillator.reach_steps({code: results[code]["freq_hz"] for code in CODES})
     worst = max((results[code]["stress"] for code in CODES), key=lambda item: item[0])
     print(f"largest lv stress on {worst[1]} ({worst[2]})")
+    print(f"codes {band[0]} to {band[-1]} cover {BAND_HZ[0] / 1e9:.1f} to {BAND_HZ[1] / 1e9:.1f} GHz")
 
     print(f"f_low_ghz = {min(frequencies) / 1e9:.4f}")
     print(f"f_high_ghz = {max(frequencies) / 1e9:.4f}")
@@ -77,8 +87,12 @@ def main():
     print(f"swing_min_v = {min(swings):.3f}")
     print(f"swing_max_v = {max(max(results[code]['amp_v']) for code in CODES):.3f}")
     print(f"lv_stress_v = {worst[0]:.3f}")
-    print(f"kvco_low_mhz_per_v = {min(slopes) / 1e6:.1f}")
-    print(f"kvco_high_mhz_per_v = {max(slopes) / 1e6:.1f}")
+    print(f"kvco_low_mhz_per_v = {min(every_slope) / 1e6:.1f}")
+    print(f"kvco_high_mhz_per_v = {max(every_slope) / 1e6:.1f}")
+    print(f"kvco_band_low_mhz_per_v = {min(band_slopes) / 1e6:.1f}")
+    print(f"kvco_band_high_mhz_per_v = {max(band_slopes) / 1e6:.1f}")
+    print(f"reach_up_steps = {reach_up:.2f}")
+    print(f"reach_down_steps = {reach_down:.2f}")
     for code in CODES:
         run = results[code]
         offset = max(run["ct_offset_v"], key=abs)

@@ -2,12 +2,15 @@
 
 .subckt varactor outp outn vtune vss
 
-* gate on the tank, source and drain on vtune, so the frequency rises with vtune
-* the channel inverts only while the tank is more than a threshold above vtune, so most of the
-* tuning falls in the lower half of the window
-xvp vtune outp vtune vss sg13_lv_nmos w=70u l=0.5u ng=35 rfmode=1
-xvn vtune outn vtune vss sg13_lv_nmos w=70u l=0.5u ng=35 rfmode=1
+* outp and outn are the gates, which reach the tank through the oscillator's coupling capacitors
+* and sit at a bias about a threshold above mid-rail, so the inversion step falls in the middle of
+* the tuning window
+* 38 um of gate sets about 150 MHz/V at 4.1 GHz with that coupling
+xvp vtune outp vtune vss sg13_lv_nmos w=38u l=0.5u ng=19 rfmode=1
+xvn vtune outn vtune vss sg13_lv_nmos w=38u l=0.5u ng=19 rfmode=1
 
 * estimated wire load
 cw1 vtune vss 5f
+cw2 outp vss 3f
+cw3 outn vss 3f
 .ends varactor

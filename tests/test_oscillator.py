@@ -135,6 +135,72 @@ def test_end_slopes_need_three_distinct_points():
         oscillator.end_slopes([0.3, 0.3, 0.9], [4.0e9, 4.0e9, 4.1e9])
 
 
+BANK = {0: (4.40e9, 4.45e9, 4.49e9), 1: (4.37e9, 4.42e9, 4.46e9), 2: (4.33e9, 4.38e9, 4.42e9)}
+
+
+def test_reach_of_a_known_bank():
+    print("checking the reach in bank steps over three codes")
+    # steps 30 and 40 MHz; code 2 reaches 40 MHz up against the 40 MHz step, codes 1 and 2 reach
+    # 50 MHz down against 40 MHz
+    assert oscillator.reach_steps(BANK) == pytest.approx((1.0, 1.25))
+    backwards = dict(reversed(list(BANK.items())))
+    assert oscillator.reach_steps(backwards) == pytest.approx((1.0, 1.25))
+
+
+def test_reach_takes_the_worst_code_wherever_it_is():
+    bank = dict(BANK)
+    bank[0] = (4.44e9, 4.45e9, 4.46e9)
+    assert oscillator.reach_steps(bank) == pytest.approx((1 / 3, 1 / 3))
+    bank = dict(BANK)
+    bank[2] = (4.37e9, 4.38e9, 4.43e9)
+    assert oscillator.reach_steps(bank) == pytest.approx((1.25, 0.25))
+
+
+def test_reach_of_a_falling_curve_is_negative():
+    bank = {code: (high, middle, low) for code, (low, middle, high) in BANK.items()}
+    up, down = oscillator.reach_steps(bank)
+    assert up < 0 and down < 0
+
+
+def test_reach_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        oscillator.reach_steps({0: BANK[0]})
+    with pytest.raises(MeasureError):
+        oscillator.reach_steps({0: BANK[0], 2: BANK[2]})
+    with pytest.raises(MeasureError):
+        oscillator.reach_steps({0: BANK[0], 1: BANK[1][:2]})
+    with pytest.raises(MeasureError):
+        oscillator.reach_steps({0: BANK[0], 1: (4.37e9, float("nan"), 4.46e9)})
+    with pytest.raises(MeasureError):
+        oscillator.reach_steps({0: BANK[1], 1: BANK[0]})
+
+
+def test_band_codes_of_a_known_bank():
+    print("checking which codes cover the band")
+    ranges = {0: (4.30e9, 4.40e9), 1: (4.15e9, 4.25e9), 2: (3.95e9, 4.05e9), 3: (3.80e9, 3.90e9)}
+    assert oscillator.band_codes(ranges, 4.0e9, 4.2e9) == [1, 2]
+    backwards = dict(reversed(list(ranges.items())))
+    assert oscillator.band_codes(backwards, 4.0e9, 4.2e9) == [1, 2]
+    assert oscillator.band_codes(ranges, 4.25e9, 4.3e9) == [0, 1]
+
+
+def test_band_codes_reject_bad_input():
+    ranges = {0: (4.30e9, 4.40e9), 1: (4.15e9, 4.25e9)}
+    with pytest.raises(MeasureError):
+        oscillator.band_codes(ranges, 4.2e9, 4.0e9)
+    with pytest.raises(MeasureError):
+        oscillator.band_codes(ranges, 3.0e9, 3.1e9)
+    with pytest.raises(MeasureError):
+        oscillator.band_codes({0: (4.40e9, 4.30e9)}, 4.0e9, 4.5e9)
+
+
+def test_run_needs_one_state_for_each_point(tmp_path):
+    with pytest.raises(MeasureError):
+        oscillator.run_vco(tmp_path, "header", "netlist", 16, [0.3, 0.6, 0.9], initial=[{}, {}], kick_center=0.5)
+    with pytest.raises(MeasureError):
+        oscillator.run_vco(tmp_path, "header", "netlist", 40, [0.3], initial={}, kick_center=0.5)
+
+
 # waveform files
 
 def write(tmp_path, text):
