@@ -97,6 +97,7 @@ def header_lines(env, title):
     return f"""* {title}
 .include {env['header']}
 .include {env['netlist']}
+.include {ROOT / 'cells' / 'vco.spice'}
 """
 
 
@@ -265,9 +266,10 @@ xcp up upb dn dnb out iref_cp icp0 icp1 trim0 trim1 trim2 vddc 0 cp
 vmeas out in 0
 xlpf in vtune lpfhold vmid vddf 0 lpf
 
-* varactor on vtune, tank at its regulated common mode
-vtank tank 0 0.65
-xvar tank tank vtune 0 varactor
+* varactor with its bias on vtune, the tank held at its common mode vref
+vddosc vdd_osc 0 {{vdd_osc}}
+xrtank vref tank 0 rppd w=0.5u l=4u
+xtune tank tank vtune vref vdd_osc 0 tuning
 
 * behavioural oscillator and divider
 {chr(10).join(lines)}
@@ -338,8 +340,9 @@ rhold hold_src hold {SOURCE_OHM}
 xpfd ref fb hold up upb dn dnb vddp 0 pfd
 xcp up upb dn dnb out iref_cp icp0 icp1 trim0 trim1 trim2 vddc 0 cp
 xlpf out vtune hold vmid vddf 0 lpf
-vtank tank 0 0.65
-xvar tank tank vtune 0 varactor
+vddosc vdd_osc 0 {{vdd_osc}}
+xrtank vref tank 0 rppd w=0.5u l=4u
+xtune tank tank vtune vref vdd_osc 0 tuning
 
 .option method=trap
 .control

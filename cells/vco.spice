@@ -3,9 +3,14 @@
 .subckt vco outp outn vtune b0 b1 b2 b3 b4 vref en vdd_osc vss
 x1 outp outn vcore vss vco_core
 x2 outp outn b0 b1 b2 b3 b4 vss cap_bank
-x3 gp gn vtune vss varactor
+x3 outp outn vtune ct vdd_osc vss tuning
 x4 outp outn ct vss coil q=10
 x5 vdd_osc vcore ct vref en vss vco_reg
+.ends vco
+
+* varactor with its coupling and gate bias
+.subckt tuning outp outn vtune ct vdd_osc vss
+x1 gp gn vtune vss varactor
 
 * varactor coupling, about six times the varactor's largest capacitance to keep most of its span
 xccp outp gp cap_cmim w=36u l=36u
@@ -32,4 +37,4 @@ cw1 gp vss 10f
 cw2 gn vss 10f
 cw3 vbias vss 5f
 cw4 vdiv vss 3f
-.ends vco
+.ends tuning

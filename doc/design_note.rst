@@ -23,7 +23,7 @@ Tuning
 - The transformer band switch is dropped. The product needs 4.0 to 4.2 GHz, a 5% span, where the reference design covers an octave. A single coil with a binary bank covers 3.8 to 4.6 GHz at every corner, and a switched secondary winding would add loss and area for range that is not needed.
 - The coarse bank is 5 binary bits of cap_cmim pairs with lv NMOS switches in place of 10 bits. Five bits give steps of about 25 MHz, which the varactor spans with overlap. The lower bits are drawn 1 to 15% above binary, because every bit carries the same switch, pull-down and bias parasitics that hold part of its capacitance off.
 - The fine tuning element is an sg13_lv_nmos with rfmode=1 in place of the reference design's PMOS varactor and of the kit's svaricap, whose model stops a transient above 50 C.
-VARACTOR_NOTE
+- The varactor's gates are AC-coupled to the tank through cap_cmim (36 by 36 um) and biased at about 1.0 V through 5 kohm rppd feeds. With its gates on the tank's 0.47 V common mode, the device inverted only when vtune was a threshold below the tank, so it tuned almost only in the lower half of the window (105 to 179 MHz/V there, 11 to 77 MHz/V above mid-rail). The bias comes from an rppd divider from vdd_osc that returns to the tank's common mode, so it follows the threshold across corners and takes about a quarter of the supply's ripple; an rppd and cap_cmim filter puts its pole near 80 kHz. The feeds' pole with the coupling capacitors sits near 14 MHz, well above the loop bandwidth. The vco bench gives 137 to 177 MHz/V at both ends of the window for the codes that cover 4.0 to 4.2 GHz, and at least 1.64 bank steps of reach each way from mid-rail at the slow corner.
 
 Coil
 ----

@@ -18,6 +18,9 @@ Phase disturbance in the behavioural loop
 Cycle slip at release
    The divider ran through the detector's hold at the integer ratio, so the first divided edge after release fell anywhere in the reference period and the loop slipped a cycle while acquiring. The divider is now preset and starts counting on the release edge, so the initial phase error is the ratio's difference over one period (about 180 ps).
 
+Detector released before a feedback edge
+   The first transistor run released the detector 0.2 ns after a reference edge, but in the settled state the feedback edge trails the reference by about 450 ps (the pump's offset current), so the detector saw that feedback edge first and pumped down for a whole period, and vtune fell by 60 mV a cycle. The detector is now released on the reference's falling edge, between the last feedback edge and the first reference edge that counts.
+
 A 1 ps print step
    A transient with a 1 ps step set ngspice's largest step to 1 ps and took 1.2 million points. A 20 ps step gives the same edges in a twentieth of the time.
 
@@ -26,3 +29,84 @@ MASH timing
 
 Unread NINT bit
    NINT[4] was not read, which a structure check of the netlist would flag. The clamp of the divider code to 9 to 14 now uses it.
+
+Oscillator
+----------
+
+No start-up at vtune
+   The first oscillator runs stopped with "timestep too small": the vtune node had only a resistor and a few femtofarads. The bench now feeds vtune through rppd into a 0.5 pF cap_cmim, standing in for the filter's last capacitor.
+
+Large start kick
+   A 0.3 V differential .ic across the DC-coupled coil put about 230 mA into the coil, and the regulator railed in the operating point. The tank now starts from 10 mV either side of ct, with the regulator's nodes seeded from the operating point or from the previous code.
+
+Follower too slow for the hv gate
+   The lv follower (about 0.5 mS) could not drive the hv device's gate (0.6 to 0.9 pF) at 4 GHz, since its pole sat near 100 MHz, and code 31 did not oscillate. A cap_cmim from the opposite tank node to each hv gate carries the fast part of the drive.
+
+No oscillation at the slow corner
+   The replica current set by vdd/R fell 14% at the slow corner, and hot devices are weak, so the core did not start. The replica now takes a constant-gm current, and the pair is wider.
+
+Slow regulator
+   The regulator crossed over at 2.7 MHz and took about 150 ns to settle. A 200 uA second stage and a 0.2 pF Miller capacitor with a nulling resistor moved the crossover to 7 to 19 MHz with about 80 degrees of margin.
+
+Gap in the bank
+   The bank's carries left a gap between codes 15 and 16 (-2% overlap), because every bit carries the same switch parasitics. The lower bits are drawn 1 to 15% above binary.
+
+Overlap at the slow corner
+   Adjacent codes overlapped by 3.7% at the slow corner. The bank was scaled to 0.8 and the varactor enlarged.
+
+Varactor tuning in the lower half only
+   The varactor's gate sat on the tank at ct (about 0.47 V), so its channel inverted only when vtune was about a threshold below the tank. Kvco was 105 to 179 MHz/V in the lower half of the window and 11 to 77 MHz/V in the upper half, and the upward reach from mid-rail at the slow corner was 0.18 bank steps against 1.3. The gates are now AC-coupled through cap_cmim and biased at about 1.0 V from a divider that returns to ct, which centres the C-V step in the window at every corner.
+
+Kvco read low with stepped vtune
+   The first vco bench stepped vtune within one transient. The varactor's gates settle only through their feeds and the bias filter (0.4 us and 2 us), so each step coupled about 15% into the gates and stayed, and Kvco read up to 25% low. Each tuning voltage now runs as its own transient from its own operating point, and the feeds were cut to 5 kohm, which also moved a pole-zero doublet near 350 kHz out of the loop's band.
+
+Regulator state depends on vtune
+   Starting a tuning point from another point's regulator state left about 10 MHz of drift over 30 ns. Each point is now seeded from the same point of the previous code.
+
+Divider
+-------
+
+CML latches at the slow corner
+   Three stacked levels (tail, clock, data) do not fit in 1.14 V with the kit's thresholds, so the latches barely switched. The clock transistors are now the latch tails, biased as mirrors of the reference diode.
+
+Swallow gate levels
+   The first swallow gate's levels were too low. It now sums currents into unequal rppd loads (1.2 kohm and 420 ohm), which set the threshold between none and one input high.
+
+Converter missing pulses
+   An AC-coupled, self-biased converter let its bias follow the signal over the long divide-by-3 cycle and missed pulses; a cross-coupled keeper added to it latched at the slow corner. The converter is now DC-coupled.
+
+Floating nodes at DC
+   The single-phase flip-flops leave nodes floating in the operating point, which failed at the slow and fast corners. The divider deck adds a 1 Gohm shunt on every node.
+
+Output buffer
+-------------
+
+No gain from inverters at the slow corner
+   A chain of self-biased inverters did not amplify at ss, 125 C and 1.14 V, where an lv inverter at its threshold gains about 1.4 at 4.2 GHz, and a fanout-of-3 taper lost swing and gave 37% duty. Two CML stages, fanout-one gain stages and a fanout-of-2 taper fixed it.
+
+Duty drift
+   DC-coupled stages with slow edges amplified their offsets and the duty drifted to 64% at the slow corner. One stage in the middle of the chain is re-centred by its own feedback resistor.
+
+Divider cell as a load
+   The divider cell's input coupling capacitors cut the oscillator buffer's swing at the slow corner, and the output swing fell to 85%. The second CML stage restored it.
+
+Operating point of the power deck
+   The power deck's operating point failed at mid-rail and at the fast corner, and without the regulator's .ic it settled with the regulator off. The detector is held through the operating point, a 10 Gohm shunt is set on every node, and the regulator keeps its .ic.
+
+Pump
+----
+
+Mirror output resistance
+   A plain lv NMOS mirror changed 14% over the vtune window even at L = 4 um. The sources are now cascoded weak-inversion units with a wide-swing bias.
+
+Long reset pulses
+   The first reset chain gave 0.94 ns reset pulses. A two-inverter delay with stronger gates gives 0.29 ns.
+
+Mis-trimmed UP current
+   A DC sweep counted the offset current inside the UP current, so the UP base came out 4.7% high. Currents are now measured against the state with both switches off.
+
+Hold switch leakage path
+   With a 1.5 kohm hold switch the pump's offset current put vtune 13.9 mV off vmid in hold, against 10 mV. The switch is now about 250 ohm (3.7 mV).
+
+Slow settling in the pump bench
+   Holding the detector for three periods let the offset current pull the pump node down by 100 mV. The detector is released after one period, starting with the phase lag that the offset current needs.
