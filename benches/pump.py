@@ -362,9 +362,14 @@ wrdata hold.txt {' '.join(saves)}
         raise spur.MeasureError(f"the hold run stopped at {t[-1]:.4g} s")
     pulses = (spur.count_pulses(t, table["v(up)"], vdd / 2, 0, stop)
               + spur.count_pulses(t, table["v(dn)"], vdd / 2, 0, stop))
+
+    # The varactor's internal charges settle within a few picoseconds of the start, which
+    # dips vtune by up to 14 mV before any clock moves, so the deviations are taken from
+    # the first reference edge on.
+    held = t >= 1e-9
     return {
-        "vtune": spur.largest_deviation(table["v(vtune)"], table["v(vmid)"]),
-        "c1": spur.largest_deviation(table["v(xlpf.nc1)"], table["v(vmid)"]),
+        "vtune": spur.largest_deviation(table["v(vtune)"][held], table["v(vmid)"][held]),
+        "c1": spur.largest_deviation(table["v(xlpf.nc1)"][held], table["v(vmid)"][held]),
         "pulses": pulses,
     }
 
