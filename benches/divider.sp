@@ -1,4 +1,4 @@
-Divider chain at 4.6 GHz from the oscillator buffer, ratios 25 to 30
+Divider chain at 4.6 GHz then 3.9 GHz from the oscillator buffer, ratios 25 to 30
 
 .include cells/mmd.spice
 .include sg13g2_stdcell.spice
@@ -14,8 +14,10 @@ xpump iref_cp iref_cp 0 0 sg13_lv_nmos w=2u l=1u
 cvref vref 0 50f
 
 * tank-like drive, 0.8 V peak differential around 0.6 V, 100 ohm a side
-vtp tp 0 sin(0.6 0.4 4.6g 0 0 0)
-vtn tn 0 sin(0.6 0.4 4.6g 0 0 180)
+* 4.6 GHz up to 412 ns, then 3.9 GHz with the phase continuous, because the swallow
+* timing of the first cell depends on the input period
+btp tp 0 v=0.6+0.4*sin(2*pi*(time < 412n ? 4.6g*time : 1895.2 + 3.9g*(time - 412n)))
+btn tn 0 v=0.6-0.4*sin(2*pi*(time < 412n ? 4.6g*time : 1895.2 + 3.9g*(time - 412n)))
 xrtp tp inp 0 rppd w=2u l=0.52u
 xrtn tn inn 0 rppd w=2u l=0.52u
 
@@ -39,11 +41,12 @@ xlck lclk div_clk vdd 0 sg13g2_buf_1
 clck lclk 0 5f
 
 * ratio plan at the register inputs, p = 15 to start, then 9 14 10 13 11 12 (ratios 25 30 26 29 27 28)
+* the plan repeats from 412 ns with its times stretched by 4.6/3.9
 * each value lasts at least ten div_clk periods whatever the phase of its change
-vd0 d0 0 pwl(0 {vdd} 13.48n {vdd} 13.53n {vdd} 73.59n {vdd} 73.64n 0 142.5n 0 142.55n 0 204.02n 0 204.07n {vdd} 270.65n {vdd} 270.7n {vdd} 333.59n {vdd} 333.64n 0)
-vd1 d1 0 pwl(0 {vdd} 13.48n {vdd} 13.53n 0 73.59n 0 73.64n {vdd} 142.5n {vdd} 142.55n {vdd} 204.02n {vdd} 204.07n 0 270.65n 0 270.7n {vdd} 333.59n {vdd} 333.64n 0)
-vd2 d2 0 pwl(0 {vdd} 13.48n {vdd} 13.53n 0 73.59n 0 73.64n {vdd} 142.5n {vdd} 142.55n 0 204.02n 0 204.07n {vdd} 270.65n {vdd} 270.7n 0 333.59n 0 333.64n {vdd})
-vd3 d3 0 pwl(0 {vdd} 412n {vdd})
+vd0 d0 0 pwl(0 {vdd} 13.48n {vdd} 13.53n {vdd} 73.59n {vdd} 73.64n 0 142.5n 0 142.55n 0 204.02n 0 204.07n {vdd} 270.65n {vdd} 270.7n {vdd} 333.59n {vdd} 333.64n 0 412n 0 412.05n {vdd} 427.9n {vdd} 427.96n {vdd} 498.8n {vdd} 498.86n 0 580.08n 0 580.14n 0 652.64n 0 652.7n {vdd} 731.23n {vdd} 731.29n {vdd} 805.47n {vdd} 805.52n 0)
+vd1 d1 0 pwl(0 {vdd} 13.48n {vdd} 13.53n 0 73.59n 0 73.64n {vdd} 142.5n {vdd} 142.55n {vdd} 204.02n {vdd} 204.07n 0 270.65n 0 270.7n {vdd} 333.59n {vdd} 333.64n 0 412n 0 412.05n {vdd} 427.9n {vdd} 427.96n 0 498.8n 0 498.86n {vdd} 580.08n {vdd} 580.14n {vdd} 652.64n {vdd} 652.7n 0 731.23n 0 731.29n {vdd} 805.47n {vdd} 805.52n 0)
+vd2 d2 0 pwl(0 {vdd} 13.48n {vdd} 13.53n 0 73.59n 0 73.64n {vdd} 142.5n {vdd} 142.55n 0 204.02n 0 204.07n {vdd} 270.65n {vdd} 270.7n 0 333.59n 0 333.64n {vdd} 412n {vdd} 412.05n {vdd} 427.9n {vdd} 427.96n 0 498.8n 0 498.86n {vdd} 580.08n {vdd} 580.14n 0 652.64n 0 652.7n {vdd} 731.23n {vdd} 731.29n 0 805.47n 0 805.52n {vdd})
+vd3 d3 0 pwl(0 {vdd} 898n {vdd})
 
 * ratio register on div_clk, standing in for the MASH output register
 * p0 and p1 change 100 ps after the logic clock, the earliest the register can
@@ -71,9 +74,9 @@ cwp3 p3 0 5f
 
 * the single-phase flip-flops leave nodes floating at DC, so a 1 Gohm shunt on every node
 * lets the operating point converge (it is far too weak to matter within a clock period)
-* reltol 2e-3 keeps the run near five minutes, and a period is judged to half an input cycle
+* reltol 2e-3 keeps the run short, and a period is judged to half an input cycle
 .option method=trap rshunt=1e9 reltol=2e-3
-.tran 5p 412n 0 8p
+.tran 5p 898n 0 8p
 
 .control
 set wr_singlescale

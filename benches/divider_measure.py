@@ -5,6 +5,8 @@ import math
 RATIOS = range(25, 31)
 PERIODS = 10
 BASE = 16
+SEGMENTS = 2
+STEP = 0.05
 COLUMNS = ("time", "v(clkp)", "v(clkn)", "v(div_clk)", "v(p0)", "v(p1)", "v(p2)", "v(p3)", "i(vdiv)")
 
 
@@ -87,17 +89,49 @@ def input_period(time, clkp, clkn):
     return (edges[-1] - edges[0]) / (len(edges) - 1)
 
 
-def cycles(time, div_clk, bits, period, vdd):
+def input_segments(time, clkp, clkn, step=STEP):
+    """Spans of constant input frequency as (start, end, mean period).
+
+    A new span starts where one input cycle differs from the mean of the span so far
+    by more than step.
+    """
+    difference = [p - n for p, n in zip(clkp, clkn)]
+    edges = rising_crossings(time, difference, 0.0)
+    if len(edges) < 20:
+        raise MeasureError(f"only {len(edges)} input clock edges")
+
+    # group the cycles by frequency
+    groups = [[edges[0], edges[1]]]
+    for edge in edges[2:]:
+        group = groups[-1]
+        mean = (group[-1] - group[0]) / (len(group) - 1)
+        if abs((edge - group[-1]) - mean) > step * mean:
+            groups.append([group[-1], edge])
+        else:
+            group.append(edge)
+
+    # keep spans long enough to count in
+    segments = []
+    for group in groups:
+        if len(group) >= 20:
+            segments.append((group[0], group[-1], (group[-1] - group[0]) / (len(group) - 1)))
+    return segments
+
+
+def cycles(time, div_clk, bits, period, vdd, span=None):
     """Each div_clk period as (start, length in input periods, ratio set for it).
 
     The cells take p at or before the div_clk edge that starts a cycle, before the
     register can change it, so a cycle runs at the value p held just before its start.
+    With span = (first, last), only periods lying wholly inside it are returned.
     """
     edges = rising_crossings(time, div_clk, 0.5 * vdd)
     result = []
     for start, end in zip(edges, edges[1:]):
         at = start - 2.0 * period
         if at < time[0]:
+            continue
+        if span is not None and not (span[0] <= at and end <= span[1]):
             continue
         code = 0
         for weight, bit in enumerate(bits):

@@ -77,16 +77,37 @@ xim1 modinb modin vdd vdd sg13_lv_pmos w=1u l=0.13u
 xim2 modinb modin vss vss sg13_lv_nmos w=0.5u l=0.13u
 xtgn pd modinb pl vss sg13_lv_nmos w=0.5u l=0.13u
 xtgp pd modin pl vdd sg13_lv_pmos w=0.5u l=0.13u
-xip2 pr pl vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xin2 pr pl vss vss sg13_lv_nmos w=0.3u l=0.13u
+xip2 pr pl vdd vdd sg13_lv_pmos w=1u l=0.13u
+xin2 pr pl vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* swallow detector, q1 and q2 both low happens only in the cycle after a swallow
+* it clears the held p until modin falls, so one modin pulse swallows exactly once
+* modin arrives 1.5 to 3 input periods after q1 rises depending on corner, and without
+* the clear a modin pulse that ends later than it starts can reach the next swallow point too
+xw1 w1 outp wt vss sg13_lv_nmos w=2u l=0.13u
+xw2 w1 q2p wt vss sg13_lv_nmos w=2u l=0.13u
+* the series side is twice as wide to match one parallel device
+xw3 w2 outn wm vss sg13_lv_nmos w=4u l=0.13u ng=2
+xw4 wm q2n wt vss sg13_lv_nmos w=4u l=0.13u ng=2
+* about 0.25 mA from the CML common mode
+xrwt wt vss vss rppd w=1u l=10u
+xw5 w1 w1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xw6 w2 w1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xw7 swd w2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xw8 swd w2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xw9 swb swd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xw10 swb swd vss vss sg13_lv_nmos w=0.5u l=0.13u
+* overrides the closed program latch, which holds the clear while modin stays high
+xclr pl swb vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * swallow enable, sb = nand(modin, pr), s its inverse
-xnp1 sb modin vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnp2 sb pr vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnn1 sb modin nx vss sg13_lv_nmos w=1u l=0.13u
-xnn2 nx pr vss vss sg13_lv_nmos w=1u l=0.13u
-xis1 s sb vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xis2 s sb vss vss sg13_lv_nmos w=0.75u l=0.13u
+* doubled so s reaches the swallow gate early in the window
+xnp1 sb modin vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnp2 sb pr vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnn1 sb modin nx vss sg13_lv_nmos w=2u l=0.13u
+xnn2 nx pr vss vss sg13_lv_nmos w=2u l=0.13u
+xis1 s sb vdd vdd sg13_lv_pmos w=3u l=0.13u
+xis2 s sb vss vss sg13_lv_nmos w=1.5u l=0.13u
 
 * modout carries the swallow window, the chain leaves it open
 xio1 modout sb vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -110,5 +131,9 @@ cw14 sb vss 2f
 cw15 iref vss 5f
 cw16 pl vss 1f
 cw17 modout vss 2f
+cw18 w1 vss 1f
+cw19 w2 vss 1f
+cw20 wt vss 1f
+cw21 swb vss 1f
 
 .ends div_cml

@@ -15,8 +15,9 @@ xa8 y1 clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 xa9 y1 x1 na4 vss sg13_lv_nmos w=1u l=0.13u
 xa10 na4 clk vss vss sg13_lv_nmos w=1u l=0.13u
 xa11 q1b y1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xa12 q1b clk na5 vss sg13_lv_nmos w=1u l=0.13u
-xa13 na5 y1 vss vss sg13_lv_nmos w=1u l=0.13u
+* doubled to speed out, part of the modout timing loop with the next cell
+xa12 q1b clk na5 vss sg13_lv_nmos w=2u l=0.13u
+xa13 na5 y1 vss vss sg13_lv_nmos w=2u l=0.13u
 
 * out drives the next cell's clock
 xa14 out q1b vdd vdd sg13_lv_pmos w=3u l=0.13u
@@ -34,15 +35,19 @@ xb8 q2b clk nb3 vss sg13_lv_nmos w=1u l=0.13u
 xb9 nb3 y2 vss vss sg13_lv_nmos w=1u l=0.13u
 
 * modulus flip-flop, d = modin and q1
-xc1 nc1 modin vdd vdd sg13_lv_pmos w=1u l=0.13u
-xc2 nc1 out vdd vdd sg13_lv_pmos w=1u l=0.13u
-xc3 x3 clk nc1 vdd sg13_lv_pmos w=1.5u l=0.13u
+* modin falls one clock-to-output delay of the next cell after out rises, and x3 must be back
+* high before the following clock edge, else modout pulses a second time: out (2 stages here)
+* plus modout (3 stages in the next cell) plus the x3 pull-up fit in 2 input periods only with
+* the wider stage-1 pull-up, stage-2 pull-down and stage-3 pull-up (ss, 125 C, 1.14 V, 4.65 GHz)
+xc1 nc1 modin vdd vdd sg13_lv_pmos w=2u l=0.13u
+xc2 nc1 out vdd vdd sg13_lv_pmos w=2u l=0.13u
+xc3 x3 clk nc1 vdd sg13_lv_pmos w=3u l=0.13u
 xc4 x3 modin nc2 vss sg13_lv_nmos w=1u l=0.13u
 xc5 nc2 out vss vss sg13_lv_nmos w=1u l=0.13u
 xc6 y3 clk vdd vdd sg13_lv_pmos w=1u l=0.13u
-xc7 y3 x3 nc3 vss sg13_lv_nmos w=1u l=0.13u
-xc8 nc3 clk vss vss sg13_lv_nmos w=1u l=0.13u
-xc9 mb y3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xc7 y3 x3 nc3 vss sg13_lv_nmos w=2u l=0.13u
+xc8 nc3 clk vss vss sg13_lv_nmos w=2u l=0.13u
+xc9 mb y3 vdd vdd sg13_lv_pmos w=4u l=0.13u
 xc10 mb clk nc4 vss sg13_lv_nmos w=1.5u l=0.13u
 xc11 nc4 y3 vss vss sg13_lv_nmos w=1.5u l=0.13u
 

@@ -78,6 +78,12 @@ Converter missing pulses
 Floating nodes at DC
    The single-phase flip-flops leave nodes floating in the operating point, which failed at the slow and fast corners. The divider deck adds a 1 Gohm shunt on every node.
 
+Second div_clk pulse at the slow corner
+   In the first CMOS cell the modulus flip-flop takes modin and out, and modin falls only one clock-to-output delay of the next cell after out rises. At ss, 125 C and 1.14 V those two delays added to 440 ps against a 435 ps clock period, so modin was still high at the next edge and div_clk pulsed twice a period (41 wrong periods in the divider bench). The stages in that loop were widened, which gives 333 ps within the 415 ps period at 4.65 GHz.
+
+Double swallow at some input frequencies
+   In the transistor loop at 4.17 GHz every period with p0 set counted one cycle too many, although the divider bench at 4.6 GHz passed. S (modin and p0) rises 367 ps but falls 456 ps after the first flip-flop switches, so at some input periods one modin pulse reached two swallow points. No single timing point avoids this over 3.8 to 4.65 GHz at every corner. A swallow detector now clears the held p0 from the state that follows a swallow until modin falls, and the divider bench runs at 3.9 GHz as well as 4.6 GHz.
+
 Output buffer
 -------------
 

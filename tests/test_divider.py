@@ -10,11 +10,12 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 import divider_count  # noqa: E402
 from divider_measure import (  # noqa: E402
-    COLUMNS, MeasureError, count_errors, cycles, input_period, mean_current, read_wave,
-    rising_crossings)
+    COLUMNS, MeasureError, count_errors, cycles, input_period, input_segments, mean_current,
+    read_wave, rising_crossings)
 
 FIN = 4.6e9
 TIN = 1.0 / FIN
+FIN_LOW = 3.9e9
 VDD = 1.2
 ORDER = (25, 30, 26, 29, 27, 28)
 
@@ -27,8 +28,10 @@ def plan_for(order, periods=10, warmup=2):
     return ratios
 
 
-def make_wave(set_ratios, lengths=None, drop=(), clock_scale=1.0, steps=12, current=-3.0e-3):
+def make_wave(set_ratios, lengths=None, drop=(), clock_scale=1.0, steps=12, current=-3.0e-3,
+              fin=FIN, offset=0.0):
     """Synthetic bench record: input clock, div_clk edges, ratio bits changing after each edge."""
+    TIN = 1.0 / fin
     lengths = list(set_ratios) if lengths is None else lengths
     edges = [5 * TIN]
     for length in lengths:
@@ -47,7 +50,7 @@ def make_wave(set_ratios, lengths=None, drop=(), clock_scale=1.0, steps=12, curr
     edge_index = 0
     for step in range(count):
         time = step * TIN / steps
-        phase = 2 * math.pi * FIN * clock_scale * time
+        phase = 2 * math.pi * fin * clock_scale * time
         clkp = 1.0 + 0.2 * math.sin(phase)
         clkn = 1.0 - 0.2 * math.sin(phase)
         while change_index + 1 < len(changes) and changes[change_index + 1][0] <= time:
@@ -57,7 +60,16 @@ def make_wave(set_ratios, lengths=None, drop=(), clock_scale=1.0, steps=12, curr
             edge_index += 1
         high = kept[edge_index] <= time < kept[edge_index] + 2 * TIN
         bits = [VDD * ((code >> weight) & 1) for weight in range(4)]
-        rows.append([time, clkp, clkn, VDD if high else 0.0] + bits + [current])
+        rows.append([time + offset, clkp, clkn, VDD if high else 0.0] + bits + [current])
+    return rows
+
+
+def two_frequency_wave(first=None, second=None):
+    """Record at 4.6 GHz followed by one at 3.9 GHz, each a list of (set_ratios, options)."""
+    first = first or (plan_for(ORDER) + [28], {})
+    second = second or (plan_for(ORDER) + [28], {})
+    rows = make_wave(first[0], **first[1])
+    rows += make_wave(second[0], fin=FIN_LOW, offset=rows[-1][0] + TIN / 12, **second[1])
     return rows
 
 
@@ -158,9 +170,46 @@ def test_mean_current():
         mean_current(time, [0.0] * 4, 2.0, 2.0)
 
 
+def test_segments_split_by_frequency():
+    print("checking the split into input frequencies")
+    wave = as_columns(two_frequency_wave())
+    segments = input_segments(wave["time"], wave["v(clkp)"], wave["v(clkn)"])
+    assert len(segments) == 2
+    assert segments[0][2] == pytest.approx(1 / FIN, rel=1e-3)
+    assert segments[1][2] == pytest.approx(1 / FIN_LOW, rel=1e-3)
+    assert segments[0][1] <= segments[1][0]
+
+
+def test_segments_in_reversed_order():
+    print("checking the split with the lower frequency first")
+    rows = make_wave(plan_for(ORDER), fin=FIN_LOW)
+    rows += make_wave(plan_for(ORDER), offset=rows[-1][0] + TIN / 12)
+    wave = as_columns(rows)
+    segments = input_segments(wave["time"], wave["v(clkp)"], wave["v(clkn)"])
+    assert [round(1 / period / 1e8) for _, _, period in segments] == [39, 46]
+
+
+def test_one_frequency_is_one_segment():
+    print("checking a record at one frequency")
+    wave = as_columns(make_wave(plan_for(ORDER)))
+    segments = input_segments(wave["time"], wave["v(clkp)"], wave["v(clkn)"])
+    assert len(segments) == 1
+
+
+def test_span_keeps_periods_inside():
+    print("checking that periods across a span edge are left out")
+    wave = as_columns(make_wave(plan_for(ORDER)))
+    bits = [wave[f"v(p{index})"] for index in range(4)]
+    every = cycles(wave["time"], wave["v(div_clk)"], bits, TIN, VDD)
+    middle = every[len(every) // 2][0]
+    inside = cycles(wave["time"], wave["v(div_clk)"], bits, TIN, VDD, span=(0.0, middle))
+    assert 0 < len(inside) < len(every)
+    assert all(start + length * TIN <= middle + 1e-15 for start, length, _ in inside)
+
+
 def test_post_script_prints_counts(tmp_path, monkeypatch, capsys):
     print("checking the post script end to end")
-    write_wave(tmp_path / "divider_wave.txt", make_wave(plan_for(ORDER) + [28]))
+    write_wave(tmp_path / "divider_wave.txt", two_frequency_wave())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     divider_count.main()
@@ -171,12 +220,33 @@ def test_post_script_prints_counts(tmp_path, monkeypatch, capsys):
 
 def test_post_script_counts_errors(tmp_path, monkeypatch, capsys):
     print("checking the post script with a missing edge")
-    ratios = plan_for(ORDER)
-    write_wave(tmp_path / "divider_wave.txt", make_wave(ratios, drop={ratios.index(25) + 2}))
+    ratios = plan_for(ORDER) + [28]
+    wave = two_frequency_wave(first=(ratios, {"drop": {ratios.index(25) + 2}}))
+    write_wave(tmp_path / "divider_wave.txt", wave)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     divider_count.main()
     assert "count_errors = 2\n" in capsys.readouterr().out
+
+
+def test_post_script_counts_the_low_frequency(tmp_path, monkeypatch, capsys):
+    print("checking the post script with a double swallow at 3.9 GHz only")
+    ratios = plan_for(ORDER) + [28]
+    lengths = [ratio + 1 if ratio in (27, 29) else ratio for ratio in ratios]
+    write_wave(tmp_path / "divider_wave.txt", two_frequency_wave(second=(ratios, {"lengths": lengths})))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    divider_count.main()
+    assert "count_errors = 20\n" in capsys.readouterr().out
+
+
+def test_post_script_needs_both_frequencies(tmp_path, monkeypatch):
+    print("checking the post script on a record at one frequency")
+    write_wave(tmp_path / "divider_wave.txt", make_wave(plan_for(ORDER) + [28]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(MeasureError):
+        divider_count.main()
 
 
 def test_missing_file_raises(tmp_path, monkeypatch):
