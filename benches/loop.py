@@ -27,7 +27,7 @@ HOLD_WINDOW_CYCLES = 128
 TOLERANCE_PPM = 10.0
 WARM_UP_NS = 30.0
 TRANSISTOR_CYCLES = 10
-LAG_PS = 150.0
+LAG_PS = 300.0
 
 ROOT = simulate.ROOT
 HIERARCHY = [ROOT / "cells" / name for name in ("vco.spice", "mmd.spice", "pll.spice")]
@@ -193,7 +193,10 @@ def transistor_deck(settings, code, start, delay_ns, release, stop_ns, name, hol
         lines += ["rholdf hold hold_filter 1"]
     else:
         lines += logic_level("holdf", "hold_filter", 0, vdd)
-    lines += logic_step("run", "run", vdd, release, rising=True)
+    # At a held start the MASH is released with the detector, as the logic does. Started
+    # from the settled state it runs from the beginning, so the divider already follows the
+    # fractional pattern when the detector is released.
+    lines += logic_step("run", "run", vdd, release if hold_filter else 2.0, rising=True)
     lines += logic_step("rst", "rst", vdd, 1.0, rising=True)
     lines += cosim.logic_lines("logic", divided="div_clk", reset="rst", run="run", code_nodes=["p3", "p2", "p1", "p0"],
                                vdd=vdd, nint=NINT, nfrac=NFRAC)

@@ -19,7 +19,7 @@ Findings on the first plan
      - At N = 27.21 a 128-cycle count reads one high in 14% of window phases, the search ends one code low and vtune rails.
      - high
      - Count 256 reference cycles a step, offset the threshold by half a bank step so the search rounds to the nearer code, and give the varactor at least 1.3 steps of reach each way at the slow corner and 1.14 V.
-     - Planned: the logic bench sweeps N from 26.67 to 28 in steps of 0.005 with random counter phase against the slow and fast bank tables. The varactor's reach is printed by the vco bench (``kvco_low_mhz_per_v``, ``kvco_high_mhz_per_v``). Pending until the logic exists.
+     - The vco bench prints the varactor's reach from mid-rail in bank steps (``reach_up_steps``, ``reach_down_steps``: 1.64 and 1.66 at the slow corner) and Kvco at the window's ends. Planned: the logic bench sweeps N from 26.67 to 28 in steps of 0.005 with random counter phase against the slow and fast bank tables. Pending until the logic exists.
    * - R2
      - A loop railed 0.4% off counts 64.25 of 64 and asserts locked, and loss of lock can never fire.
      - high
@@ -34,17 +34,17 @@ Findings on the first plan
      - The Darlington's lv device sees abs(Vgs) + A, which reaches 1.73 V at ff and -40 C with a set gate voltage.
      - high
      - Set the core current through a replica-derived vref, keep the largest swing at or below 1.0 V, put the lv device's drain on its own tank node and tie its n-well to its source.
-     - vco bench: ``lv_stress_v`` over every code at three tuning points and every corner; the fast, hot, low-supply crossing run.
+     - vco bench: ``lv_stress_v`` over every code at three tuning points and every corner (1.54 V at the fast corner, on the varactor's gate to bulk). The fast, hot, low-supply crossing run is pending.
    * - R5
      - vcore = ct + Vsg(hv) + Vsg(lv) needs about 2.45 V at ss and -40 C, above the 2.375 V supply, so the regulator drops out.
      - high at the slow-cold crossing
      - Budget vcore at the lossiest code at ss, -40 C and 2.375 V with 0.2 V of dropout and choose vref from it.
-     - vco bench: ``vcore_v_cNN``, ``dropout_v_cNN`` and ``ct_offset_mv_cNN`` for every code; the slow-cold crossing run.
+     - vco bench: ``vcore_v_cNN``, ``dropout_v_cNN`` and ``ct_offset_mv_cNN`` for every code (0.35 V of dropout at the slow corner). An own run at ss, -40 C and 2.375 V, codes 0 and 31 only, left 0.15 to 0.17 V, short of the 0.2 V budget; it is pending with the crossings configuration.
    * - R6
      - Icp R1 Kvco / (2 pi N) ignores C2 and the R3 C3 pole, so the slow corner crosses at 0.96 MHz.
      - high
      - R1 = 11 kohm, C1 = 47 pF, C2 = 2.35 pF, R3 = 10 kohm, C3 = 1.0 pF, with the bandwidth taken from the exact transfer function.
-     - ``tests/test_loop_model.py`` checks the model against the closed form with C2 and C3 removed. Planned: the model bench's bandwidth and margin at the worst locked voltage. Pending until the model bench exists.
+     - ``tests/test_loop_model.py`` checks the model against the closed form with C2 and C3 removed. The vco bench prints Kvco at the window's ends for the codes that cover 4.0 to 4.2 GHz (137 to 177 MHz/V over the corners). Planned: the model bench's bandwidth and margin at the worst locked voltage. Pending until the model bench exists.
    * - R7
      - The MASH noise passes the loop nearly flat between fc and the C2 pole and gives 0.8 to 1.8 ps.
      - medium
@@ -54,7 +54,7 @@ Findings on the first plan
      - The transistor loop's phase error carries the MASH pattern (up to 180 ps), and a model that treats the MASH as noise misses by 90% of the step.
      - high
      - The model replays the RTL's MASH sequence bit for bit, and the comparison starts at the detector's release with the measured initial error.
-     - ``tests/test_mash.py`` compares the Python MASH with the RTL in Icarus. Planned: a unit test of the comparison. ``model_agreement`` is pending until the model exists.
+     - ``tests/test_mash.py`` compares the Python MASH with the RTL in Icarus, and ``make cosim-check`` compares the co-simulated divider's periods with it. The transistor divider applies a code one period after the MASH registers it, and the behavioural divider does the same. Planned: a unit test of the comparison. ``model_agreement`` is pending until the model exists.
    * - R9
      - The transistor loop run starts from an uncontrolled point, ends before settling and costs 40 to 60 minutes a corner.
      - medium
