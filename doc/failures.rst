@@ -21,6 +21,9 @@ Cycle slip at release
 Detector released before a feedback edge
    The first transistor run released the detector 0.2 ns after a reference edge, but in the settled state the feedback edge trails the reference by about 450 ps (the pump's offset current), so the detector saw that feedback edge first and pumped down for a whole period, and vtune fell by 60 mV a cycle. The detector is now released on the reference's falling edge, between the last feedback edge and the first reference edge that counts.
 
+MASH held through the transistor warm-up
+   In the first CI run the transistor check's lag fell from 622 ps to -194 ps in ten cycles, so vtune moved down and the correction read as wrong at tt and slow. The MASH was held through the warm-up, so the divider ran at the integer ratio 27 for the first periods after the detector's release, each 180 ps short of the settled pattern. The MASH now runs from the start of the transistor run, and the deliberate lag is 300 ps, more than the pattern's 180 ps swing.
+
 A 1 ps print step
    A transient with a 1 ps step set ngspice's largest step to 1 ps and took 1.2 million points. A 20 ps step gives the same edges in a twentieth of the time.
 

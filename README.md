@@ -25,7 +25,37 @@ The circuits are hand-written SPICE subcircuits on the kit's devices, one block 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet), from one run of `.ci/run` on a clean clone (`signoff run signoff/pll.toml`) except where the row says otherwise. A row marked "not built" stands in `signoff/pending` with the part it waits for.
+
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| range_low | <= 4.0 GHz | 3.795 | 3.770 | 3.818 | vco |
+| range_high | >= 4.2 GHz | 4.597 | 4.642 | 4.546 | vco |
+| code_overlap | >= 10 % | 275 | 230 | 339 | vco |
+| swing_spread | <= 25 % | 2.0 | 7.7 | 1.0 | vco |
+| lv_stress | <= 1.65 V | 1.493 | 1.406 | 1.540 | vco |
+| phase_noise | <= -112 dBc/Hz | not built | not built | not built | pn |
+| divider (4.6 and 3.9 GHz) | 0 errors | 0 | 0 | 0 | divider |
+| clock_out | >= 90 % | 101.6 | 98.9 | 100.2 | buffer |
+| ref_spur | <= -42 dBc | -70.1 | -73.2 | not measured, pending | pump |
+| ref_spur_mismatch, 5 samples | <= -42 dBc | -70.8 to -69.9 | - | - | pump |
+| power | <= 50 mW | 28.4 | - | - | power |
+| bandwidth | 1 to 2 MHz | not built | not built | not built | model |
+| phase_margin | >= 50 deg | not built | not built | not built | model |
+| lock_time | <= 15 us | not built | not built | not built | model |
+| jitter | <= 2.0 ps rms | - | not built | - | model |
+| lock_typical | 1 | 1 (run below) | - | - | loop |
+| lock_corners | 1 | 1 (run below) | 1 (run below) | LOOP_FAST | loop |
+| model_agreement | <= 20 % | not built | not built | not built | loop |
+| logic rows (bench, calibration failure, reset, routing, setup, hold) | | not built | - | - | logic, flow |
+| hold_vtune (own row) | <= 10 mV | 3.7 | 4.6 | not reached, pending | pump |
+| hold_c1 (own row) | <= 10 mV | 3.7 | 4.6 | not reached, pending | pump |
+| hold_pulses (own row) | 0 | 0 | 0 | not reached, pending | pump |
+| jitter_every_corner, frac_spur (stretch) | | not built | not built | not built | model |
+
+The loop rows come from `signoff sim signoff/pll.toml loop --corner X`, run on a clean clone of the final sources after the CI run, because the CI run found the transistor check's MASH held through the warm-up (see `doc/failures.rst`). At tt the fit chose bank code 15 with Kvco 165 MHz/V; the settling run held 0.37 ppm over its last 128 cycles after settling in 2.40 us of a 3.93 us span (237,000 time points, 500 s CPU); the transistor run (420 transistors, 30,900 time points, 459 s CPU for its two parts) counted every period right, and vtune rose 39 mV while the 772 ps lag fell to 555 ps. At slow the settling run settled in 2.87 us to 2.5 ppm, and the transistor run's lag fell from 793 to 616 ps with vtune rising 79 mV.
+
+Other figures of the same runs: Kvco at the window's ends 137 to 177 MHz/V for the codes that cover 4.0 to 4.2 GHz, and at least 1.64 bank steps of reach each way from mid-rail at the slow corner (vco); the divider chain draws 3.7 mA at tt (divider); the output buffer's duty cycle is 49.95, 48.2 and 50.5% (buffer); the whole chain draws 15.9 mW from 2.5 V and 12.4 mW from 1.2 V at tt with the oscillator at 4.156 GHz, with bank code 15 and vtune held at mid-rail (power); Icp is 162 and 137 uA and the detector's reset pulse 294 and 410 ps at tt and slow (pump).
 
 ## Set-up and use
 
@@ -45,7 +75,7 @@ make check
 
 Other targets run one bench at one corner (`make bench-vco CORNER=slow`, and likewise `bench-divider`, `bench-buffer`, `bench-pump`, `bench-power`, `bench-loop`), every check of the configuration (`make signoff`), the behavioural loop (`make loop-behavioural`) and the full transistor loop (`make loop-full`). `.ci/run` runs `make check`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
-CI_TIME
+`.ci/run` took 45 minutes (2,700 s) on this 8-core machine, with one other simulation running beside it; the loop bench, at 25 to 35 minutes a corner, sets that time.
 
 ## Verification
 
@@ -62,7 +92,9 @@ Each bench prints the figures of its rows as `name = value`, and `signoff` runs 
 
 The loop bench uses the two-run form at every corner, because a full transistor run takes well over an hour. It first fits the oscillator: it picks the bank code that puts 27.75 x 150 MHz nearest mid-rail and runs the transistor oscillator, with its real loads, at five tuning voltages. The settling run then closes the loop with the transistor detector, pump, filter and bias around an XSPICE oscillator that follows the fitted tuning curve and an XSPICE state-machine divider, with the MASH RTL co-simulated in Icarus. The detector and filter are held for 100 ns and released on a reference edge, and the run lasts at least twice the linear model's settling time and at least settling plus 128 reference cycles. The transistor run starts every block from the settled filter voltages with the detector held and the MASH running, finds where the divider's edges fall, and is then repeated with the reference placed 300 ps ahead of the settled phase and the detector released on the reference's falling edge before it. Over ten reference cycles every divided period must hold the commanded number of oscillator cycles and vtune must move the way that reduces the lag. `loop.locked` is 1 only when the settling run holds 10 ppm over its last 128 cycles and the transistor run passes both checks.
 
-FULL_LOOP
+## Full transistor loop
+
+`make loop-full` runs the whole loop on transistors at the typical corner for 3 us after a held start (detector and filter held for 100 ns, released on a reference edge, MASH released with them), with `sweeps/loop_full.toml`, and writes a plot of vtune and the phase error. It was started once, on the sources before the divider's timing fixes and the varactor's coupling, with the fit's bank code 16. Its ngspice run had used two hours of CPU without finishing when this release was cut, so no result of it is recorded, and the run with the current sources has not been made. The time points of the transistor runs above put a 3 us run near 100 minutes a corner, against the 40 to 60 minutes of the plan's estimate. Both items stand in `signoff/pending`.
 
 ## Documents
 
