@@ -45,7 +45,7 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | lock_time | <= 15 us | not built | not built | not built | model |
 | jitter | <= 2.0 ps rms | - | not built | - | model |
 | lock_typical | 1 | 1 (run below) | - | - | loop |
-| lock_corners | 1 | 1 (run below) | 1 (run below) | LOOP_FAST | loop |
+| lock_corners | 1 | 1 (run below) | 1 (run below) | not finished, pending | loop |
 | model_agreement | <= 20 % | not built | not built | not built | loop |
 | logic rows (bench, calibration failure, reset, routing, setup, hold) | | not built | - | - | logic, flow |
 | hold_vtune (own row) | <= 10 mV | 3.7 | 4.6 | not reached, pending | pump |
@@ -75,7 +75,7 @@ make check
 
 Other targets run one bench at one corner (`make bench-vco CORNER=slow`, and likewise `bench-divider`, `bench-buffer`, `bench-pump`, `bench-power`, `bench-loop`), every check of the configuration (`make signoff`), the behavioural loop (`make loop-behavioural`) and the full transistor loop (`make loop-full`). `.ci/run` runs `make check`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
-`.ci/run` took 45 minutes (2,700 s) on this 8-core machine, with one other simulation running beside it; the loop bench, at 25 to 35 minutes a corner, sets that time.
+`.ci/run` took 45 minutes (2,700 s) on this 8-core machine, with one other simulation running beside it; the loop bench sets that time, at 25 to 35 minutes a corner at tt and slow and longer at fast.
 
 ## Verification
 
