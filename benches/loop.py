@@ -207,8 +207,11 @@ def transistor_deck(settings, code, start, delay_ns, release, stop_ns, name, hol
         initial["vtune"] = start["vtune"]
         initial["xpll.pump"] = start["pump"]
     lines += [".ic " + " ".join(f"v({net})={value:.6f}" for net, value in initial.items())]
+    # The shunt lets gmin stepping find the operating point of the single-phase flip-flops
+    # at -40 C, where nothing leaks; without it ngspice falls back to a transient operating
+    # point that takes tens of minutes at the fast corner.
     lines += [
-        ".option method=trap",
+        ".option method=trap rshunt=1e9",
         ".control",
         f"tran 5p {stop_ns:.3f}n 0 5p",
         "set wr_singlescale",
