@@ -103,3 +103,58 @@ Cases from the second review
      - high
      - Frequency falls as the bank code rises (stated for cap_bank), and the threshold is the target minus half a step.
      - Planned: the logic bench checks the search residual over N from 26.67 to 28.00. Pending until the logic exists.
+
+Findings on the first loop
+--------------------------
+
+The first transistor loop was reviewed as built. The fixes of these findings, except the part of L7 below, come with the pn bench, the model and the start-up logic, and each open finding stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - Moving vref by 20 mV at code 13 moves the frequency by -1.5 GHz/V at tt, and 41 nV/rtHz on vref then gives about -87 dBc/Hz at 1 MHz.
+     - high
+     - Planned: a vref filter with its pole in the kHz range, a regulator whose in-band noise reaches ct attenuated, and less amplitude-to-frequency conversion in the tank.
+     - Planned: the vco bench's sensitivities to vref, vdd_osc and the varactor's bias, and the pn bench's share of each slow source. Open.
+   * - L2
+     - At ss, -40 C, 1.26 V and 2.625 V the varactor's gate-bulk voltage reaches 1.672 V, and the bench reads stress only over the last 2 ns.
+     - high
+     - Planned: bias the varactor's gates without the 2.5 V supply, bound the swing when cold, and read stress from enable.
+     - Planned: the crossings run at ss, -40 C and both supplies high. Open.
+   * - L3
+     - With the varactor's 0.41 to 0.57 pF on vtune and the local Kvco of 180 to 193 MHz/V, an AC run of lpf gives 46.9 degrees of margin at slow.
+     - high
+     - Planned: size C3 with the varactor's load counted and re-centre the loop gain on the measured slope.
+     - Planned: the model bench's bandwidth and margin at every corner, from an AC run of lpf with its real load. Open.
+   * - L4
+     - The pump bench releases the detector 0.2 ns after a reference edge, ahead of the settled feedback edge, so at the fast corner the pairing stays wrong and vtune sits at 0.07 V.
+     - medium
+     - Planned: release on the reference's falling edge and check that the first pulse is UP.
+     - Planned: the pump bench at the fast corner. Open.
+   * - L5
+     - The lock judgement averages eight-cycle groups, which cancel the MASH only at fractions whose sequence is eight long.
+     - high
+     - Planned: judge frequency on the phase error less the MASH's own accumulated phase, or on a slope over the whole window.
+     - Planned: a unit test at a fraction other than 0.75 and the loop bench at a second N. Open.
+   * - L6
+     - Nothing shows how much of the hv gate's swing the lv follower supplies beside the coupling capacitor.
+     - medium
+     - Planned: measure the follower's share and size the capacitor so the follower does real work.
+     - Planned: the vco bench prints the share at every corner. Open.
+   * - L7
+     - A clean-clone CI run took 112 minutes, because the fast corner's transistor warm-up fell back to a transient operating point and ran into the loop bench's time-out.
+     - medium
+     - The loop's transistor decks carry the divider deck's 1 Gohm shunt, and the loop bench is listed first. Planned: a behavioural divided edge placed by interpolation, so the settling run's steps follow the reference.
+     - loop bench at the fast corner: ``settle_cpu_s`` and ``transistor_cpu_s``; the README records CI's wall time. The interpolated edge is open.
+   * - L8
+     - A start 1.3 ns from the reference settled in 2.49 us, but the run was sized at 3.09 us from a frequency step alone, shorter than settling plus the hold window.
+     - medium
+     - Planned: size the run from the model's response to the measured phase and frequency error together, or extend it.
+     - Planned: the loop bench at a start with a nanosecond of phase error. Open.
