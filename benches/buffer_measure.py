@@ -7,6 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import waveforms  # noqa: E402
+
 WAVEFORM_FILE = "buffer_out.txt"
 MIN_CYCLES = 10
 
@@ -19,17 +23,11 @@ class MeasureError(Exception):
 
 
 def read_waveform(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no waveform file {path}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"unreadable waveform file {path}: {error}") from error
+    """Time, output and supply from the four columns wrdata writes for v(out) v(vddbuf) without
+    wr_vecnames and wr_singlescale: time, out, time, vdd."""
+    _, data = waveforms.read_rows(path, MeasureError, named=False)
     if data.shape[0] < 100 or data.shape[1] != 4:
         raise MeasureError(f"expected time, out, time, vdd columns in {path}, got shape {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"non-finite values in {path}")
     time, out, supply = data[:, 0], data[:, 1], data[:, 3]
     if np.any(np.diff(time) <= 0):
         raise MeasureError(f"time does not increase in {path}")

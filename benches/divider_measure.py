@@ -1,6 +1,6 @@
 """Divider period counting"""
 
-import math
+import waveforms
 
 RATIOS = range(25, 31)
 PERIODS = 10
@@ -15,36 +15,12 @@ class MeasureError(Exception):
 
 
 def read_wave(path):
-    """Read a wrdata table written with wr_vecnames and wr_singlescale into named columns."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    if not lines:
-        raise MeasureError(f"{path} is empty")
-
-    names = lines[0].split()
-    missing = [name for name in COLUMNS if name not in names]
+    """Read a wrdata table written with wr_vecnames and wr_singlescale into named columns, as lists."""
+    table = waveforms.read_table(path, MeasureError)
+    missing = [name for name in COLUMNS if name not in table]
     if missing:
         raise MeasureError(f"{path} lacks {' '.join(missing)}")
-
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(names):
-            raise MeasureError(f"{path} line {number} has {len(fields)} fields, expected {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise MeasureError(f"{path} line {number} is not numeric") from error
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path} line {number} holds a non-finite value")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-
+    columns = {name: values.tolist() for name, values in table.items()}
     time = columns["time"]
     if len(time) < 3:
         raise MeasureError(f"{path} holds too few points")

@@ -2,36 +2,21 @@
 
 import numpy as np
 
+import waveforms
+
 
 def read_table(path, names):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns a dict of arrays keyed by 'time' and the requested names. A missing
-    file, a missing column or a non-numeric row raises.
+    Returns a dict of arrays keyed by 'time' and the requested names. A missing file raises
+    FileNotFoundError; a missing column and anything waveforms.read_rows refuses raise ValueError.
     """
-    with open(path) as stream:
-        header = stream.readline().split()
-        if not header or header[0] != "time":
-            raise ValueError(f"{path}: no time column in the header")
-        rows = []
-        for number, line in enumerate(stream, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise ValueError(f"{path}: line {number} has {len(fields)} fields, not {len(header)}")
-            rows.append([float(field) for field in fields])
-    if len(rows) < 2:
-        raise ValueError(f"{path}: fewer than two rows")
-    data = np.array(rows)
-    table = {"time": data[:, 0]}
-    lower = [name.lower() for name in header]
+    columns = waveforms.read_table(path, ValueError, missing=FileNotFoundError)
+    table = {"time": columns["time"]}
     for name in names:
-        if name.lower() not in lower:
+        if name.lower() not in columns:
             raise ValueError(f"{path}: no column {name}")
-        table[name] = data[:, lower.index(name.lower())]
-    if np.any(np.diff(table["time"]) < 0):
-        raise ValueError(f"{path}: time runs backwards")
+        table[name] = columns[name.lower()]
     return table
 
 

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+import waveforms
+
 ROOT = Path(__file__).resolve().parents[1]
 
 LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -27,31 +29,8 @@ class MeasureError(RuntimeError):
 # waveform tables
 
 def read_table(path):
-    """Read an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no waveform file {path.name}")
-    lines = path.read_text().split("\n")
-    if not lines or not lines[0].strip():
-        raise MeasureError(f"{path.name} has no header")
-    names = lines[0].split()
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != len(names):
-            raise MeasureError(f"{path.name} line {number} has {len(fields)} fields, expected {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasureError(f"{path.name} line {number} is not numeric") from None
-    if len(rows) < 2:
-        raise MeasureError(f"{path.name} holds fewer than two samples")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path.name} holds a value that is not finite")
-    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+    """Read an ngspice wrdata file written with wr_vecnames and wr_singlescale into {name: array}."""
+    return waveforms.read_table(path, MeasureError)
 
 
 def window(t, start, stop):

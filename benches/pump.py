@@ -212,16 +212,62 @@ vout out 0 {vout:.5f}
 
 # closed loop
 
-def feedback_edges(env, curve, vlock):
-    """Rising edges of the behavioural feedback clock with vtune held at vlock."""
-    vdd = env["vdd"]
+def feedback_lines(curve, vdd):
+    """Behavioural oscillator on vtune, the divider by RATIO and the driver of node fb, as deck text."""
     lines = behavioural.oscillator_lines("osc", "vtune", "dvco", *curve)
     lines += behavioural.integer_divider_lines("div", "dvco", "ddiv", RATIO)
     lines += behavioural.driver_lines("fbd", "ddiv", "fb", vdd, EDGE_PS, SOURCE_OHM)
+    return "\n".join(lines)
+
+
+def detector_to_tuning(filter_hold, metered):
+    """Detector, pump, filter and the varactor's load on vtune: the part the loop and hold decks share.
+
+    filter_hold: node of the filter's hold input. metered: the pump's current reaches the filter
+    through the zero-volt source vmeas, node out to node in, instead of at node out.
+    """
+    meter = "vmeas out in 0\n" if metered else ""
+    return f"""xpfd ref fb hold up upb dn dnb vddp 0 pfd
+xcp up upb dn dnb out iref_cp icp0 icp1 trim0 trim1 trim2 vddc 0 cp
+{meter}xlpf {'in' if metered else 'out'} vtune {filter_hold} vmid vddf 0 lpf
+
+* varactor with its bias on vtune, the tank held at its common mode vref
+vddosc vdd_osc 0 {{vdd_osc}}
+xrtank vref tank 0 rppd w=0.5u l=4u
+xtune tank tank vtune vref vdd_osc 0 tuning
+"""
+
+
+def run_transient(env, name, deck, saves, end, max_step, stop):
+    """Close the deck with a transient to end that writes saves to {name}.txt, run it and read the table.
+
+    Raises when the run stops before stop.
+    """
+    deck += f""".option method=trap
+.control
+save {' '.join(saves)}
+tran 10p {end:.6e} 0 {max_step}
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata {name}.txt {' '.join(saves)}
+.endc
+.end
+"""
+    run_deck(env["dir"], name, deck)
+    table = spur.read_table(env["dir"] / f"{name}.txt")
+    if table["time"][-1] < stop - 1e-12:
+        raise spur.MeasureError(f"the {name} run stopped at {table['time'][-1]:.4g} s")
+    return table
+
+
+def feedback_edges(env, curve, vlock):
+    """Rising edges of the behavioural feedback clock with vtune held at vlock."""
+    vdd = env["vdd"]
     deck = f"""* pump bench, feedback timing
 vtune vtune 0 {vlock:.5f}
 cfb fb 0 5f
-{chr(10).join(lines)}
+{feedback_lines(curve, vdd)}
 .control
 tran 5p 40n 0 5p
 set wr_singlescale
@@ -247,9 +293,6 @@ def closed_loop(env, curve, vlock, trim, lag):
     release = first_ref + HOLD_PERIODS * PERIOD + 0.2e-9
     start = release + SETTLE_PERIODS * PERIOD
     stop = start + MEASURE_PERIODS * PERIOD
-    lines = behavioural.oscillator_lines("osc", "vtune", "dvco", *curve)
-    lines += behavioural.integer_divider_lines("div", "dvco", "ddiv", RATIO)
-    lines += behavioural.driver_lines("fbd", "ddiv", "fb", vdd, EDGE_PS, SOURCE_OHM)
     saves = ["v(vtune)", "v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vmeas)", "i(vddc)", "i(vddp)", "i(vddf)", "i(vddb)",
              "v(in)"]
     deck = header_lines(env, "pump bench, closed loop") + fixed_lines(env, trim) + f"""
@@ -261,36 +304,14 @@ rhold hold_src hold {SOURCE_OHM}
 * filter hold open
 rlpfhold lpfhold 0 1k
 
-xpfd ref fb hold up upb dn dnb vddp 0 pfd
-xcp up upb dn dnb out iref_cp icp0 icp1 trim0 trim1 trim2 vddc 0 cp
-vmeas out in 0
-xlpf in vtune lpfhold vmid vddf 0 lpf
-
-* varactor with its bias on vtune, the tank held at its common mode vref
-vddosc vdd_osc 0 {{vdd_osc}}
-xrtank vref tank 0 rppd w=0.5u l=4u
-xtune tank tank vtune vref vdd_osc 0 tuning
-
+{detector_to_tuning("lpfhold", metered=True)}
 * behavioural oscillator and divider
-{chr(10).join(lines)}
+{feedback_lines(curve, vdd)}
 
 .ic v(in)={vlock:.5f} v(vtune)={vlock:.5f} v(xlpf.nc1)={vlock:.5f}
-.option method=trap
-.control
-save {' '.join(saves)}
-tran 10p {stop + 0.1e-9:.6e} 0 200p
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-wrdata loop.txt {' '.join(saves)}
-.endc
-.end
 """
-    run_deck(env["dir"], "loop", deck)
-    table = spur.read_table(env["dir"] / "loop.txt")
+    table = run_transient(env, "loop", deck, saves, stop + 0.1e-9, "200p", stop)
     t = table["time"]
-    if t[-1] < stop - 1e-12:
-        raise spur.MeasureError(f"the loop run stopped at {t[-1]:.4g} s")
 
     # lock check: feedback edges pair with reference edges and the phase holds still
     half = start + MEASURE_PERIODS // 2 * PERIOD
@@ -337,29 +358,10 @@ def hold_case(env):
 vhold hold_src 0 {vdd}
 rhold hold_src hold {SOURCE_OHM}
 
-xpfd ref fb hold up upb dn dnb vddp 0 pfd
-xcp up upb dn dnb out iref_cp icp0 icp1 trim0 trim1 trim2 vddc 0 cp
-xlpf out vtune hold vmid vddf 0 lpf
-vddosc vdd_osc 0 {{vdd_osc}}
-xrtank vref tank 0 rppd w=0.5u l=4u
-xtune tank tank vtune vref vdd_osc 0 tuning
-
-.option method=trap
-.control
-save {' '.join(saves)}
-tran 10p {stop:.6e} 0 100p
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-wrdata hold.txt {' '.join(saves)}
-.endc
-.end
+{detector_to_tuning("hold", metered=False)}
 """
-    run_deck(env["dir"], "hold", deck)
-    table = spur.read_table(env["dir"] / "hold.txt")
+    table = run_transient(env, "hold", deck, saves, stop, "100p", stop)
     t = table["time"]
-    if t[-1] < stop - 1e-12:
-        raise spur.MeasureError(f"the hold run stopped at {t[-1]:.4g} s")
     pulses = (spur.count_pulses(t, table["v(up)"], vdd / 2, 0, stop)
               + spur.count_pulses(t, table["v(dn)"], vdd / 2, 0, stop))
 

@@ -1,9 +1,10 @@
 # Reference spur and pump measurements
 
 import math
-from pathlib import Path
 
 import numpy as np
+
+import waveforms
 
 # samples per period for the coherent sum
 GRID = 512
@@ -15,32 +16,7 @@ class MeasureError(RuntimeError):
 
 def read_table(path):
     """Read an ngspice wrdata file written with wr_vecnames and wr_singlescale into {name: array}."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no waveform file {path.name}")
-    lines = [line for line in path.read_text(errors="replace").split("\n") if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path.name} is empty")
-    names = [name.lower() for name in lines[0].split()]
-    if not names or names[0] != "time":
-        raise MeasureError(f"{path.name} has no time column in its header")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise MeasureError(f"{path.name} line {number} has {len(fields)} fields, expected {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasureError(f"{path.name} line {number} is not numeric") from None
-    if len(rows) < 2:
-        raise MeasureError(f"{path.name} holds fewer than two samples")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path.name} holds a value that is not finite")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path.name} has time running backwards")
-    return {name: data[:, index] for index, name in enumerate(names)}
+    return waveforms.read_table(path, MeasureError)
 
 
 def whole_periods(frequency, start, stop):

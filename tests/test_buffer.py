@@ -151,6 +151,14 @@ def test_wrong_columns_raise(tmp_path):
         buffer_measure.read_waveform(path)
 
 
+def test_non_finite_value_raises(tmp_path):
+    time, value = trapezoid([1.2] * 25, [0.0] * 25, 0.5, start=-EDGE)
+    value[40] = np.nan
+    path = write_waveform(tmp_path / "buffer_out.txt", time, value)
+    with pytest.raises(buffer_measure.MeasureError):
+        buffer_measure.read_waveform(path)
+
+
 def test_flat_output_raises(tmp_path):
     time = np.arange(0, 25 * PERIOD, STEP)
     with pytest.raises(buffer_measure.MeasureError):

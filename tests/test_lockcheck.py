@@ -79,6 +79,11 @@ def test_table_reading(tmp_path):
         lockcheck.read_table(good, ["v(c)"])
     with pytest.raises(FileNotFoundError):
         lockcheck.read_table(tmp_path / "missing.txt", ["v(a)"])
+    for name, text in (("short.txt", "time v(a)\n0 0\n"), ("nan.txt", "time v(a)\n0 0\n1e-9 nan\n")):
+        bad = tmp_path / name
+        bad.write_text(text)
+        with pytest.raises(ValueError):
+            lockcheck.read_table(bad, ["v(a)"])
 
 
 def test_settling_time_of_decaying_frequency_error():
