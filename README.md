@@ -25,7 +25,7 @@ The circuits are hand-written SPICE subcircuits on the kit's devices, one block 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from one run of `.ci/run` on a clean clone (`signoff run signoff/pll.toml`) except where the row says otherwise. A row marked "not built" stands in `signoff/pending` with the part it waits for.
+Every figure below comes from the schematic (no block is drawn yet), from one run of `.ci/run` on a clean clone (`signoff run signoff/pll.toml`). A row marked "not built" stands in `signoff/pending` with the part it waits for.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -39,13 +39,13 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | clock_out | >= 90 % | 101.6 | 98.9 | 100.2 | buffer |
 | ref_spur | <= -42 dBc | -70.1 | -73.2 | not measured, pending | pump |
 | ref_spur_mismatch, 5 samples | <= -42 dBc | -70.8 to -69.9 | - | - | pump |
-| power | <= 50 mW | 28.4 | - | - | power |
+| power | <= 50 mW | 28.3 | - | - | power |
 | bandwidth | 1 to 2 MHz | not built | not built | not built | model |
 | phase_margin | >= 50 deg | not built | not built | not built | model |
 | lock_time | <= 15 us | not built | not built | not built | model |
 | jitter | <= 2.0 ps rms | - | not built | - | model |
-| lock_typical | 1 | 1 (run below) | - | - | loop |
-| lock_corners | 1 | 1 (run below) | 1 (run below) | not finished, pending | loop |
+| lock_typical | 1 | 1 (table below) | - | - | loop |
+| lock_corners | 1 | 1 (table below) | 1 (table below) | 1 (table below) | loop |
 | model_agreement | <= 20 % | not built | not built | not built | loop |
 | logic rows (bench, calibration failure, reset, routing, setup, hold) | | not built | - | - | logic, flow |
 | hold_vtune (own row) | <= 10 mV | 3.7 | 4.6 | not reached, pending | pump |
@@ -53,9 +53,25 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | hold_pulses (own row) | 0 | 0 | 0 | not reached, pending | pump |
 | jitter_every_corner, frac_spur (stretch) | | not built | not built | not built | model |
 
-The loop rows come from `signoff sim signoff/pll.toml loop --corner X`, run on a clean clone of the final sources after the CI run, because the CI run found the transistor check's MASH held through the warm-up (see `doc/failures.rst`). At tt the fit chose bank code 15 with Kvco 165 MHz/V; the settling run held 0.37 ppm over its last 128 cycles after settling in 2.40 us of a 3.93 us span (237,000 time points, 500 s CPU); the transistor run (420 transistors, 30,900 time points, 459 s CPU for its two parts) counted every period right, and vtune rose 39 mV while the 772 ps lag fell to 555 ps. At slow the settling run settled in 2.87 us to 2.5 ppm, and the transistor run's lag fell from 793 to 616 ps with vtune rising 79 mV.
+The pump bench's integer lock does not settle at the fast corner, so signoff reads ref_spur and the hold rows as not measured there. The tt and slow figures of those rows are the values that the pump bench printed in the same run.
 
-Other figures of the same runs: Kvco at the window's ends 137 to 177 MHz/V for the codes that cover 4.0 to 4.2 GHz, and at least 1.64 bank steps of reach each way from mid-rail at the slow corner (vco); the divider chain draws 3.7 mA at tt (divider); the output buffer's duty cycle is 49.95, 48.2 and 50.5% (buffer); the whole chain draws 15.9 mW from 2.5 V and 12.4 mW from 1.2 V at tt with the oscillator at 4.156 GHz, with bank code 15 and vtune held at mid-rail (power); Icp is 162 and 137 uA and the detector's reset pulse 294 and 410 ps at tt and slow (pump).
+The loop rows come from the loop bench's two runs at each corner, with these figures:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Bank code chosen by the fit | 15 | 15 | 14 |
+| Kvco at the locked voltage, local slope (MHz/V) | 164.6 | 170.5 | 180.0 |
+| Settling run: settling time after release (us) | 2.40 | 2.87 | 1.86 |
+| Settling run: frequency error over the last 128 cycles (ppm) | -0.37 | -2.51 | -0.13 |
+| Settling run: span (us) | 3.93 | 3.91 | 3.21 |
+| Settling run: time points, CPU (s) | 236,920, 601 | 225,587, 574 | 204,564, 542 |
+| Transistor run: lag at the first and the tenth cycle (ps) | 772 to 550 | 793 to 632 | 743 to 512 |
+| Transistor run: vtune change over ten cycles (mV) | +43.5 | +49.4 | +95.2 |
+| Transistor run: time points, CPU of both parts (s) | 31,488, 510 | 24,614, 360 | 34,045, 590 |
+
+The transistor run has 420 transistors and counted every divided period right at each corner. Its decks carry a 1 Gohm shunt on every node (ngspice's rshunt), because without it the operating point at the fast corner fell back to a transient search that ran past the bench's time-out. Against the tt run recorded before the shunt, the final lag moved from 555 to 550 ps and the vtune change from 39 to 43 mV.
+
+Other figures of the same runs: Kvco 137 to 177 MHz/V for the codes that cover 4.0 to 4.2 GHz, as slopes averaged over the lower and the upper half of the tuning window, and at least 1.64 bank steps of reach each way from mid-rail at the slow corner (vco); the divider chain draws 3.7 mA at tt (divider); the output buffer's duty cycle is 49.95, 48.2 and 50.5% (buffer); the whole chain draws 15.8 mW from 2.5 V and 12.5 mW from 1.2 V at tt with the oscillator at 4.200 GHz, with bank code 13 and vtune held at mid-rail (power); Icp is 162 and 137 uA and the detector's reset pulse 294 and 410 ps at tt and slow (pump).
 
 ## Set-up and use
 
