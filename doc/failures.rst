@@ -33,6 +33,9 @@ MASH timing
 Unread NINT bit
    NINT[4] was not read, which a structure check of the netlist would flag. The clamp of the divider code to 9 to 14 now uses it.
 
+Operating point of the transistor loop at the fast corner
+   In the first clean-clone CI run the loop bench at the fast corner ran into its 100-minute time-out, and CI took 112 minutes. At ff and -40 C the single-phase flip-flops leave nodes floating, gmin and source stepping failed, and ngspice fell back to a transient operating point. The transistor decks now carry the divider deck's 1 Gohm shunt on every node. The fast corner's transistor run then took 590 s of CPU for both parts and locked, and CI took 38 minutes.
+
 Oscillator
 ----------
 
