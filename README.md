@@ -110,7 +110,7 @@ The loop bench uses the two-run form at every corner, because a full transistor 
 
 ## Full transistor loop
 
-`make loop-full` runs the whole loop on transistors at the typical corner for 3 us after a held start (detector and filter held for 100 ns, released on a reference edge, MASH released with them), with `sweeps/loop_full.toml`, and writes a plot of vtune and the phase error. It was started once, on the sources before the divider's timing fixes and the varactor's coupling, with the fit's bank code 16. Its ngspice run had used two hours of CPU without finishing when this release was cut, so no result of it is recorded, and the run with the current sources has not been made. The time points of the transistor runs above put a 3 us run near 100 minutes a corner, against the 40 to 60 minutes of the plan's estimate. Both items stand in `signoff/pending`.
+`make loop-full` runs the whole loop on transistors at the typical corner for 3 us after a held start (detector and filter held for 100 ns, released on a reference edge, MASH released with them), with `sweeps/loop_full.toml`, and writes a plot of vtune and the phase error. On the current sources it was run twice, each time with the fit's bank code 15 and 420 transistors. The first run was cut off by the target's 150-minute limit after 139 minutes of ngspice CPU. The second, with a 240-minute limit, had used 150 minutes of CPU without finishing when this release was cut, so no lock result of the full transistor loop is recorded yet. The transistor runs' time points put a 3 us run at 150 minutes of CPU or more, against the 40 to 60 minutes of the plan's estimate. The item stands in `signoff/pending`.
 
 ## Documents
 
