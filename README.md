@@ -110,7 +110,20 @@ The loop bench uses the two-run form at every corner, because a full transistor 
 
 ## Full transistor loop
 
-`make loop-full` runs the whole loop on transistors at the typical corner for 3 us after a held start (detector and filter held for 100 ns, released on a reference edge, MASH released with them), with `sweeps/loop_full.toml`, and writes a plot of vtune and the phase error. On the current sources it was run twice, each time with the fit's bank code 15 and 420 transistors. The first run was cut off by the target's 150-minute limit after 139 minutes of ngspice CPU. The second, with a 240-minute limit, had used 150 minutes of CPU without finishing when this release was cut, so no lock result of the full transistor loop is recorded yet. The transistor runs' time points put a 3 us run at 150 minutes of CPU or more, against the 40 to 60 minutes of the plan's estimate. The item stands in `signoff/pending`.
+`make loop-full` runs the whole loop on transistors at the typical corner for 3 us after a held start (detector and filter held for 100 ns, released on a reference edge, MASH released with them), with `sweeps/loop_full.toml`, and writes a plot of vtune and the phase error. On the current sources it was run twice, with the fit's bank code 15 and 420 transistors. The first run was cut off by the target's 150-minute limit after 139 minutes of ngspice CPU. The second, with a 240-minute limit, locked.
+
+| Figure (`make loop-full`, typical corner, schematic) | Value |
+|---|---|
+| Initial phase error at release | -122 ps |
+| Settling time to 10 ppm after release | 2.54 us |
+| Frequency error over the last 128 cycles | -6.4 ppm |
+| Mean phase error over the last 128 cycles | 455 ps |
+| vtune at the end (settling run: 0.668 V) | 0.656 V |
+| Time points, ngspice CPU | 933,880, 9,957 s |
+
+The loop locked, but only 4 ppm inside the 10 ppm bound, because the 3 us span leaves the 128-cycle window little time after settling. The vtune trace carries the MASH pattern's ripple on top of the settled voltage.
+
+![Full transistor loop lock transient](doc/lock_transient_full.png)
 
 ## Documents
 
