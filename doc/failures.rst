@@ -34,10 +34,10 @@ Unread NINT bit
    NINT[4] was not read, which a structure check of the netlist would flag. The clamp of the divider code to 9 to 14 now uses it.
 
 Operating point of the transistor loop at the fast corner
-   In the first clean-clone CI run the loop bench at the fast corner ran into its 100-minute time-out, and CI took 112 minutes. At ff and -40 C the single-phase flip-flops leave nodes floating, gmin and source stepping failed, and ngspice fell back to a transient operating point. The transistor decks now carry the divider deck's 1 Gohm shunt on every node. The fast corner's transistor run then took 590 s of CPU for both parts and locked, and CI took 38 minutes.
+   In the first clean-clone CI run the loop bench at the fast corner ran into its 100-minute time-out, and CI took 112 minutes. At ff and -40 C the single-phase flip-flops leave nodes floating, gmin and source stepping failed, and ngspice fell back to a transient operating point. The transistor decks now carry the divider deck's 1 Gohm shunt on every node. The fast corner's transistor run then took 590 s of CPU for both parts and locked, and a clean-clone ``.ci/run`` took 38 minutes.
 
 Full transistor loop past its time limit
-   The first run of ``make loop-full`` on the current sources was cut off by the target's 150-minute limit after 139 minutes of ngspice CPU. A 3 us run takes about 800,000 time points at about 11 ms each, more than the plan's estimate of 40 to 60 minutes. The target now has 240 minutes, and the second run took 9,957 s of CPU and locked.
+   The first run of ``make loop-full`` on the current sources was cut off by the target's 150-minute limit after 139 minutes of ngspice CPU. The second run's 3 us took 933,880 time points at about 11 ms each, more than the plan's estimate of 40 to 60 minutes. The target now has 240 minutes, and the second run took 9,957 s of CPU and locked.
 
 Oscillator
 ----------
