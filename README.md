@@ -25,7 +25,7 @@ The circuits are hand-written SPICE subcircuits on the kit's devices, one block 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from one run of `.ci/run` on a clean clone of the sources of this release (`signoff run signoff/pll.toml`), whose later changes touch only documents and the full loop's time limit. A row marked "not built" stands in `signoff/pending` with the part it waits for.
+Every figure below comes from the schematic (no block is drawn yet), from one run of `.ci/run` on a clean clone of the sources of this release (`signoff run signoff/pll.toml`), whose later changes touch only documents and a project row of `signoff/pending`. A row marked "not built" stands in `signoff/pending` with the part it waits for.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
