@@ -285,12 +285,26 @@ wrdata fb_timing.txt v(fb)
     return edges
 
 
+def first_pulse(t, up, dn, level, after):
+    """Name the detector output ('up' or 'dn') that rises first after time after."""
+    up_edges = spur.rising_edges(t, up, level)
+    dn_edges = spur.rising_edges(t, dn, level)
+    up_edges, dn_edges = up_edges[up_edges > after], dn_edges[dn_edges > after]
+    if len(up_edges) == 0 and len(dn_edges) == 0:
+        raise spur.MeasureError("the detector gives no pulse after release")
+    if len(dn_edges) == 0 or (len(up_edges) > 0 and up_edges[0] <= dn_edges[0]):
+        return "up"
+    return "dn"
+
+
 def closed_loop(env, curve, vlock, trim, lag):
     """Integer lock at N = 28 from a preset vtune, the PFD released on a reference edge."""
     vdd = env["vdd"]
     edges = feedback_edges(env, curve, vlock)
     first_ref = edges[1] - lag
-    release = first_ref + HOLD_PERIODS * PERIOD + 0.2e-9
+    # Release on the reference's falling edge, because the settled feedback edge trails the
+    # rising one and a release between them pairs that feedback edge with the next reference.
+    release = first_ref + (HOLD_PERIODS + 0.5) * PERIOD + 0.2e-9
     start = release + SETTLE_PERIODS * PERIOD
     stop = start + MEASURE_PERIODS * PERIOD
     saves = ["v(vtune)", "v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vmeas)", "i(vddc)", "i(vddp)", "i(vddf)", "i(vddb)",
@@ -298,7 +312,7 @@ def closed_loop(env, curve, vlock, trim, lag):
     deck = header_lines(env, "pump bench, closed loop") + fixed_lines(env, trim) + f"""
 * reference through its source impedance
 {clock_source('ref', 'ref', vdd, first_ref, PERIOD)}
-* PFD hold, released just after a reference edge
+* PFD hold, released after a falling reference edge
 vhold hold_src 0 pwl(0 {vdd} {release:.6e} {vdd} {release + EDGE_PS * 1e-12:.6e} 0)
 rhold hold_src hold {SOURCE_OHM}
 * filter hold open
@@ -312,6 +326,11 @@ rlpfhold lpfhold 0 1k
 """
     table = run_transient(env, "loop", deck, saves, stop + 0.1e-9, "200p", stop)
     t = table["time"]
+
+    # check the first pulse after release
+    first = first_pulse(t, table["v(up)"], table["v(dn)"], vdd / 2, release)
+    if first != "up":
+        raise spur.MeasureError(f"the first pulse after release is {first}, not up: the detector paired the wrong edges")
 
     # lock check: feedback edges pair with reference edges and the phase holds still
     half = start + MEASURE_PERIODS // 2 * PERIOD
