@@ -136,8 +136,8 @@ The first transistor loop was reviewed as built. The fixes of these findings, ex
    * - L4
      - The pump bench releases the detector 0.2 ns after a reference edge, ahead of the settled feedback edge, so at the fast corner the pairing stays wrong and vtune sits at 0.07 V.
      - medium
-     - Planned: release on the reference's falling edge and check that the first pulse is UP.
-     - Planned: the pump bench at the fast corner. Open.
+     - The detector is released 0.2 ns after the reference's falling edge, and the bench fails unless the first pulse after release is UP.
+     - ``signoff sim signoff/pll.toml pump`` at tt, slow and fast (schematic): the first pulse is UP at each corner, and at fast ref_spur is -65.9 dBc and hold_vtune 2.7 mV. ``tests/test_pump.py`` checks the release time and the first-pulse check.
    * - L5
      - The lock judgement averages eight-cycle groups, which cancel the MASH only at fractions whose sequence is eight long.
      - high

@@ -124,7 +124,7 @@ Hold switch leakage path
    With a 1.5 kohm hold switch the pump's offset current put vtune 13.9 mV off vmid in hold, against 10 mV. The switch is now about 250 ohm (3.7 mV).
 
 Pump bench's lock at the fast corner
-   After the varactor was AC-coupled, the pump bench's integer lock at the fast corner did not settle within its run: vtune fell to 0.07 V within 70 ns of the release, stayed there for about 500 ns and recovered only after about 600 ns, so the coherent ripple was not measured. The detector is released 0.2 ns after a reference edge, but the settled feedback edge trails that edge by about 0.43 ns, so the detector pairs the feedback edge with the next reference edge and pumps down for most of a period. At the fast corner the next feedback edge misses the reset and the wrong pairing persists. The fix, a release on the reference's falling edge as in the loop bench, is not made yet, and the rows stay in the pending list.
+   After the varactor was AC-coupled, the pump bench's integer lock at the fast corner did not settle within its run: vtune fell to 0.07 V within 70 ns of the release, stayed there for about 500 ns and recovered only after about 600 ns, so the coherent ripple was not measured. The detector is released 0.2 ns after a reference edge, but the settled feedback edge trails that edge by about 0.43 ns, so the detector pairs the feedback edge with the next reference edge and pumps down for most of a period. At the fast corner the next feedback edge misses the reset and the wrong pairing persists. The detector is now released 0.2 ns after the reference's falling edge, as in the loop bench, and the bench fails unless the first pulse after release is UP. With that, the pump bench at the fast corner settles and gives -65.9 dBc and 2.7 mV of hold error (schematic, ``signoff sim signoff/pll.toml pump --corner fast``).
 
 Slow settling in the pump bench
    Holding the detector for three periods let the offset current pull the pump node down by 100 mV. The detector is released after one period, starting with the phase lag that the offset current needs.

@@ -37,8 +37,8 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | phase_noise | <= -112 dBc/Hz | not built | not built | not built | pn |
 | divider (4.6 and 3.9 GHz) | 0 errors | 0 | 0 | 0 | divider |
 | clock_out | >= 90 % | 101.6 | 98.9 | 100.2 | buffer |
-| ref_spur | <= -42 dBc | -70.1 | -73.2 | not measured, pending | pump |
-| ref_spur_mismatch, 5 samples | <= -42 dBc | -70.8 to -69.9 | - | - | pump |
+| ref_spur | <= -42 dBc | -70.0 | -73.2 | -65.9 | pump |
+| ref_spur_mismatch, 5 samples | <= -42 dBc | -70.7 to -69.8 | - | - | pump |
 | power | <= 50 mW | 28.3 | - | - | power |
 | bandwidth | 1 to 2 MHz | not built | not built | not built | model |
 | phase_margin | >= 50 deg | not built | not built | not built | model |
@@ -48,12 +48,12 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | lock_corners | 1 | 1 (table below) | 1 (table below) | 1 (table below) | loop |
 | model_agreement | <= 20 % | not built | not built | not built | loop |
 | logic rows (bench, calibration failure, reset, routing, setup, hold) | | not built | - | - | logic, flow |
-| hold_vtune (own row) | <= 10 mV | 3.7 | 4.6 | not reached, pending | pump |
-| hold_c1 (own row) | <= 10 mV | 3.7 | 4.6 | not reached, pending | pump |
-| hold_pulses (own row) | 0 | 0 | 0 | not reached, pending | pump |
+| hold_vtune (own row) | <= 10 mV | 3.7 | 4.6 | 2.7 | pump |
+| hold_c1 (own row) | <= 10 mV | 3.7 | 4.6 | 2.7 | pump |
+| hold_pulses (own row) | 0 | 0 | 0 | 0 | pump |
 | jitter_every_corner, frac_spur (stretch) | | not built | not built | not built | model |
 
-The pump bench's integer lock does not settle at the fast corner, so signoff reads ref_spur and the hold rows as not measured there. The tt and slow figures of those rows are the values that the pump bench printed in the same run.
+The pump rows come from later runs than the rest of the table: `signoff sim signoff/pll.toml pump --corner X` at each corner on the schematic, after the detector's release was moved to the reference's falling edge (design review L4). The bench now fails unless the first pulse after release is UP, and at the fast corner its integer lock settles, with a static phase of 440 ps, Icp 193 uA and Kvco 192 MHz/V at the locked voltage.
 
 The loop rows come from the loop bench's two runs at each corner, with these figures:
 
