@@ -1,0 +1,573 @@
+"""Event-level time-domain loop model."""
+
+import math
+from collections import deque
+from dataclasses import dataclass, field
+from fractions import Fraction
+
+import numpy as np
+
+from model import mash
+
+FILTER_KEYS = ("r1", "c1", "c2", "r3", "c3")
+GAUSS_NODES, GAUSS_WEIGHTS = np.polynomial.legendre.leggauss(4)
+PHASE_TOLERANCE_CYCLES = 1e-9
+NEWTON_STEPS = 12
+SETTLE_WINDOW_CYCLES = 64
+EXTENSION_V = 10.0
+SERIES_LIMIT = 1e-4
+
+
+class PlantError(ValueError):
+    pass
+
+
+class Tuning:
+    """Piecewise-linear tuning curve, extended along its end segments to EXTENSION_V beyond its ends."""
+
+    def __init__(self, vtune, frequency):
+        slopes = np.diff(frequency) / np.diff(vtune)
+        low = vtune[0] - EXTENSION_V
+        high = vtune[-1] + EXTENSION_V
+        self.points = np.concatenate([[low], vtune, [high]])
+        self.frequencies = np.concatenate([[frequency[0] - slopes[0] * EXTENSION_V], frequency,
+                                           [frequency[-1] + slopes[-1] * EXTENSION_V]])
+        self.slopes = np.diff(self.frequencies) / np.diff(self.points)
+        self.intercepts = self.frequencies[:-1] - self.slopes * self.points[:-1]
+
+    def frequency(self, vtune):
+        return np.interp(vtune, self.points, self.frequencies)
+
+    def piece(self, vtune):
+        return int(np.searchsorted(self.points, vtune)) - 1
+
+
+@dataclass(frozen=True, eq=False)
+class Plant:
+    """One corner's measured loop.
+
+    Currents are magnitudes except pump_offset, which is the signed constant current into the
+    filter (positive raises vtune). c3 is the whole capacitance on vtune. Each curve maps a
+    bank code to rising vtune points (V) and oscillator frequencies (Hz). hold_ohm is the hold
+    switch in series with the mid-rail divider's source resistance.
+    """
+
+    reference_hz: float
+    pump_up: float
+    pump_down: float
+    pump_offset: float
+    reset_s: float
+    filter: dict
+    vmid: float
+    vtune_low: float
+    vtune_high: float
+    curves: dict
+    divider_latency: int = 1
+    hold_ohm: float = 5250.0
+    _tuning: dict = field(default=None, init=False, repr=False)
+
+    def __post_init__(self):
+        for name in ("reference_hz", "pump_up", "pump_down", "hold_ohm"):
+            value = getattr(self, name)
+            if not math.isfinite(value) or value <= 0:
+                raise PlantError(f"{name} must be positive, not {value!r}")
+        if not math.isfinite(self.pump_offset) or abs(self.pump_offset) >= min(self.pump_up, self.pump_down):
+            raise PlantError(f"pump_offset {self.pump_offset!r} must be finite and smaller than the pump current")
+        if not math.isfinite(self.reset_s) or not 0 <= self.reset_s < 0.5 / self.reference_hz:
+            raise PlantError(f"reset_s {self.reset_s!r} must lie between 0 and half a reference period")
+        if not isinstance(self.divider_latency, int) or self.divider_latency < 0:
+            raise PlantError(f"divider_latency must be a non-negative integer, not {self.divider_latency!r}")
+        if not self.vtune_low < self.vmid < self.vtune_high:
+            raise PlantError("vmid must lie inside the pump's output range vtune_low to vtune_high")
+
+        # filter values
+        if set(self.filter) != set(FILTER_KEYS):
+            raise PlantError(f"filter must hold exactly {', '.join(FILTER_KEYS)}")
+        for name in FILTER_KEYS:
+            value = self.filter[name]
+            if not math.isfinite(value) or value <= 0:
+                raise PlantError(f"filter {name} must be positive, not {value!r}")
+        object.__setattr__(self, "filter", {name: float(self.filter[name]) for name in FILTER_KEYS})
+
+        # tuning curves
+        if not self.curves:
+            raise PlantError("the plant has no tuning curve")
+        curves, tuning = {}, {}
+        for code, curve in self.curves.items():
+            if not isinstance(code, (int, np.integer)) or not 0 <= code <= 31:
+                raise PlantError(f"bank code {code!r} must be an integer from 0 to 31")
+            vtune, frequency = (np.array(values, dtype=float) for values in curve)
+            if vtune.ndim != 1 or vtune.shape != frequency.shape or len(vtune) < 2:
+                raise PlantError(f"code {code}: the curve needs at least two (vtune, frequency) points")
+            if not (np.all(np.isfinite(vtune)) and np.all(np.isfinite(frequency))):
+                raise PlantError(f"code {code}: the curve holds a value that is not finite")
+            if np.any(np.diff(vtune) <= 0) or np.any(np.diff(frequency) <= 0):
+                raise PlantError(f"code {code}: vtune and frequency must both rise along the curve")
+            vtune.flags.writeable = frequency.flags.writeable = False
+            curves[int(code)] = (vtune, frequency)
+            tuning[int(code)] = Tuning(vtune, frequency)
+        object.__setattr__(self, "curves", curves)
+        object.__setattr__(self, "_tuning", tuning)
+        for code in curves:
+            low, high = self.frequency(code, np.array([self.vtune_low, self.vtune_high]))
+            if low <= 0:
+                raise PlantError(f"code {code}: the curve extends to a frequency below zero inside the pump's range")
+
+        # frequency falls as the code rises
+        codes = sorted(curves)
+        for lower, upper in zip(codes, codes[1:]):
+            if self.frequency(upper, self.vmid) >= self.frequency(lower, self.vmid):
+                raise PlantError(f"code {upper} is not below code {lower} in frequency at vmid")
+
+    @property
+    def period(self):
+        return 1 / self.reference_hz
+
+    def frequency(self, code, vtune):
+        """Oscillator frequency on the code's curve, extended past its ends along the end segments."""
+        return self._tuning[code].frequency(vtune)
+
+    def vtune_for(self, code, frequency):
+        """Tuning voltage at which the code's curve, extended as in frequency(), gives frequency."""
+        tuning = self._tuning[code]
+        return float(np.interp(frequency, tuning.frequencies, tuning.points))
+
+    def centred_code(self, target_hz):
+        """Code whose curve reaches target_hz nearest the middle of the pump's range."""
+        middle = (self.vtune_low + self.vtune_high) / 2
+        return min(self.curves, key=lambda code: abs(self.vtune_for(code, target_hz) - middle))
+
+
+class FilterModes:
+    """Exact solution of the filter under a constant pump current.
+
+    The state is the pump node, the C1 node and vtune. With C the node capacitances and G the
+    conductances, C x' = -G x + B u with u = (pump current, vmid). The symmetric form
+    C^-1/2 G C^-1/2 has real eigenvalues, so each mode decays as exp(-rate t) and a constant
+    input adds (1 - exp(-rate t)) / rate of its own drive, or t for the integrating mode.
+    """
+
+    def __init__(self, filter_values, hold_ohm, held):
+        g1, g3 = 1 / filter_values["r1"], 1 / filter_values["r3"]
+        g_hold = 1 / hold_ohm if held else 0.0
+        conductance = np.array([[g1 + g3 + g_hold, -g1, -g3], [-g1, g1, 0.0], [-g3, 0.0, g3]])
+        capacitance = np.array([filter_values["c2"], filter_values["c1"], filter_values["c3"]])
+        drive = np.array([[1.0, g_hold], [0.0, 0.0], [0.0, 0.0]])
+
+        scale = 1 / np.sqrt(capacitance)
+        rates, vectors = np.linalg.eigh(scale[:, None] * conductance * scale[None, :])
+        rates[np.abs(rates) < 1e-9 * rates.max()] = 0.0
+        self.rates = rates
+        self.integrating = rates == 0
+        self.safe_rates = np.where(self.integrating, 1.0, rates)
+        self.to_modes = vectors.T * np.sqrt(capacitance)[None, :]
+        self.from_modes = scale[:, None] * vectors
+        self.input = vectors.T @ (scale[:, None] * drive)
+
+    def shortest_time_constant(self):
+        return 1 / self.rates.max()
+
+    def evolve(self, state, inputs, times):
+        """Node voltages after each of times (s) from state under constant inputs, one row a time."""
+        times = np.asarray(times, dtype=float)[:, None]
+        decay = np.exp(-self.rates[None, :] * times)
+        growth = np.where(self.integrating[None, :], times, -np.expm1(-self.rates[None, :] * times) / self.safe_rates)
+        modes = decay * (self.to_modes @ state)[None, :] + growth * (self.input @ inputs)[None, :]
+        return modes @ self.from_modes.T
+
+    def solve(self, state, inputs, span):
+        """Node voltages after span (s) and the integral of vtune over it (V s)."""
+        start, drive = self.to_modes @ state, self.input @ inputs
+        scaled = self.rates * span
+        decay = np.exp(-scaled)
+        growth = -np.expm1(-scaled) / self.safe_rates
+        area = (span - growth) / self.safe_rates
+        small = scaled < SERIES_LIMIT
+        growth[small] = span - scaled[small] * span / 2
+        area[small] = span**2 / 2 - scaled[small] * span**2 / 6
+        end = self.from_modes @ (decay * start + growth * drive)
+        integral = self.from_modes[2] @ (growth * start + area * drive)
+        return end, float(integral)
+
+
+class Loop:
+    """Detector, pump, filter, oscillator and divider, stepped by a discrete-event driver.
+
+    phase_s places the divider: at time 0 it has counted -phase_s times the initial oscillator
+    frequency in cycles, so against a reference edge every period from time 0 its edges
+    start phase_s late. The ratio given to next_divided_edge is the one the control presents
+    now, and the divider counts it divider_latency periods later.
+    """
+
+    def __init__(self, plant, code, vtune=None, phase_s=0.0):
+        if code not in plant.curves:
+            raise PlantError(f"the plant has no curve for code {code}")
+        self.plant = plant
+        self._code = code
+        self.time = 0.0
+        start = plant.vmid if vtune is None else float(vtune)
+        self.state = np.full(3, start)
+        self.modes = {held: FilterModes(plant.filter, plant.hold_ohm, held) for held in (False, True)}
+        self.step_limit = {held: 0.5 * modes.shortest_time_constant() for held, modes in self.modes.items()}
+        self._hold = False
+        self.up = self.down = False
+        self.reset_at = None
+        self.cycles = -phase_s * self.frequency
+        self.oscillator_cycles = 0.0
+        self.counting = None
+        self.presented = None
+        self.pending = deque()
+
+    # controls
+    @property
+    def code(self):
+        return self._code
+
+    @code.setter
+    def code(self, code):
+        if code not in self.plant.curves:
+            raise PlantError(f"the plant has no curve for code {code}")
+        self._code = code
+
+    @property
+    def hold(self):
+        return self._hold
+
+    @hold.setter
+    def hold(self, held):
+        self._hold = bool(held)
+        if self._hold:
+            self.up = self.down = False
+            self.reset_at = None
+
+    @property
+    def vtune(self):
+        return float(self.state[2])
+
+    @property
+    def frequency(self):
+        return float(self.plant._tuning[self._code].frequency(self.state[2]))
+
+    def pump_current(self, up=None, down=None):
+        up = self.up if up is None else up
+        down = self.down if down is None else down
+        if self._hold:
+            return self.plant.pump_offset
+        return self.plant.pump_up * up - self.plant.pump_down * down + self.plant.pump_offset
+
+    # integration
+    def _segment(self, state, span, current):
+        """State and oscillator cycles after span (s) at a constant pump current.
+
+        While vtune stays on one linear piece of the curve and the pump node inside its range,
+        the phase is the exact integral of that piece. Otherwise the span is cut into steps of
+        at most half the fastest filter time constant, the phase taken at Gauss-Legendre points
+        and the pump node clipped to its range after each step.
+        """
+        if span <= 0:
+            return state, 0.0
+        modes = self.modes[self._hold]
+        inputs = np.array([current, self.plant.vmid])
+        tuning = self.plant._tuning[self._code]
+        end, area = modes.solve(state, inputs, span)
+        piece = tuning.piece(state[2])
+        if self.plant.vtune_low <= end[0] <= self.plant.vtune_high and tuning.piece(end[2]) == piece:
+            return end, tuning.slopes[piece] * area + tuning.intercepts[piece] * span
+
+        steps = max(1, math.ceil(span / self.step_limit[self._hold]))
+        step = span / steps
+        offsets = np.concatenate([(GAUSS_NODES + 1) * step / 2, [step]])
+        cycles = 0.0
+        for _ in range(steps):
+            nodes = modes.evolve(state, inputs, offsets)
+            cycles += step / 2 * float(GAUSS_WEIGHTS @ tuning.frequency(nodes[:-1, 2]))
+            state = nodes[-1]
+            if not self.plant.vtune_low <= state[0] <= self.plant.vtune_high:
+                state = state.copy()
+                state[0] = min(max(state[0], self.plant.vtune_low), self.plant.vtune_high)
+        return state, cycles
+
+    def _future(self, span):
+        """State and cycles after span (s) with no edge, the detector's reset ending on its own."""
+        state, cycles = self.state, 0.0
+        if self.reset_at is not None and self.reset_at - self.time < span:
+            first = max(self.reset_at - self.time, 0.0)
+            state, cycles = self._segment(state, first, self.pump_current())
+            state, more = self._segment(state, span - first, self.pump_current(False, False))
+            return state, cycles + more
+        return self._segment(state, span, self.pump_current())
+
+    def advance(self, t):
+        """Integrate to absolute time t (s)."""
+        if t < self.time - 1e-18:
+            raise ValueError(f"cannot advance backwards from {self.time} to {t}")
+        if self.reset_at is not None and self.reset_at <= t:
+            self.state, cycles = self._segment(self.state, self.reset_at - self.time, self.pump_current())
+            self.cycles += cycles
+            self.oscillator_cycles += cycles
+            self.time = max(self.time, self.reset_at)
+            self.up = self.down = False
+            self.reset_at = None
+        self.state, cycles = self._segment(self.state, t - self.time, self.pump_current())
+        self.cycles += cycles
+        self.oscillator_cycles += cycles
+        self.time = max(self.time, t)
+
+    # detector
+    def reference_edge(self):
+        """A reference edge now. Edges during hold or during the reset pulse are lost."""
+        if self._hold or self.reset_at is not None:
+            return
+        self.up = True
+        if self.down:
+            self.reset_at = self.time + self.plant.reset_s
+
+    def divided_edge(self):
+        """A divided edge now: the divider restarts its count and the detector sees the edge."""
+        if self.counting is None:
+            raise RuntimeError("divided_edge before any ratio was presented")
+        self.cycles -= self.counting
+        if self.plant.divider_latency > 0:
+            self.pending.append(self.presented)
+            self.counting = self.pending.popleft()
+        if self._hold or self.reset_at is not None:
+            return
+        self.down = True
+        if self.up:
+            self.reset_at = self.time + self.plant.reset_s
+
+    # divider
+    def next_divided_edge(self, ratio):
+        """Absolute time of the divider's next edge if no reference edge or control change comes first."""
+        if not isinstance(ratio, (int, np.integer)) or ratio < 1:
+            raise ValueError(f"ratio must be a positive integer, not {ratio!r}")
+        self.presented = int(ratio)
+        if self.counting is None or self.plant.divider_latency == 0:
+            self.counting = self.presented
+            self.pending = deque([self.presented] * max(self.plant.divider_latency - 1, 0))
+
+        # solve cycles + phase(span) = counting by Newton steps on the phase integral
+        remaining = self.counting - self.cycles
+        span = max(remaining, 0.0) / self.frequency
+        for _ in range(NEWTON_STEPS):
+            state, cycles = self._future(span)
+            error = remaining - cycles
+            if abs(error) < PHASE_TOLERANCE_CYCLES:
+                return self.time + span
+            span = max(span + error / float(self.plant._tuning[self._code].frequency(state[2])), 0.0)
+        raise RuntimeError("the divided edge prediction did not converge")
+
+
+@dataclass
+class Trace:
+    """Edges and vtune of one run. Unpacks as reference, divided, phase error and vtune."""
+
+    reference_edges: np.ndarray
+    divided_edges: np.ndarray
+    phase_error_s: np.ndarray
+    vtune: np.ndarray
+    counted_ratios: np.ndarray
+    oscillator_cycles: np.ndarray
+    released_at: float
+    first_pulse: str
+
+    def __iter__(self):
+        return iter((self.reference_edges, self.divided_edges, self.phase_error_s, self.vtune))
+
+
+def drive(loop, reference_edges, ratios, release_at, held_ratio=None, stop_at=None):
+    """Step loop through the given reference edges, presenting ratios one a divided period.
+
+    The detector is held until release_at (a reference edge at the same time is processed
+    first, so it is missed). With held_ratio the divider counts it while held and the ratio
+    sequence starts at the first divided edge after release, as the logic releases the MASH.
+    Returns a Trace of the edges after release.
+    """
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    ratios = [int(ratio) for ratio in ratios]
+    if not ratios:
+        raise ValueError("no ratios to run")
+    stop_at = reference_edges[-1] if stop_at is None else stop_at
+    loop.hold = release_at > loop.time
+    released = not loop.hold
+    sequence = iter(ratios)
+    references, divided, vtunes, counted, cycles = [], [], [], [], []
+    first_pulse = ""
+
+    def present():
+        if held_ratio is not None and not released:
+            return held_ratio
+        return next(sequence, None)
+
+    ratio = present()
+    upcoming = loop.next_divided_edge(ratio)
+    index = int(np.searchsorted(reference_edges, loop.time))
+    while ratio is not None:
+        reference = reference_edges[index] if index < len(reference_edges) else math.inf
+        release = release_at if not released else math.inf
+        now = min(reference, upcoming, release)
+        if now > stop_at:
+            break
+        loop.advance(now)
+
+        # reference edge, then release, then divided edge at one instant
+        if now == reference:
+            loop.reference_edge()
+            if released:
+                references.append(now)
+                vtunes.append(loop.vtune)
+                cycles.append(loop.oscillator_cycles)
+            index += 1
+        if now == release:
+            loop.hold = False
+            released = True
+        if now == upcoming:
+            counting = loop.counting
+            loop.divided_edge()
+            if released:
+                divided.append(now)
+                counted.append(counting)
+            ratio = present()
+            if ratio is None:
+                break
+        if released and not first_pulse and (loop.up or loop.down):
+            first_pulse = "up" if loop.up else "down"
+        upcoming = loop.next_divided_edge(ratio)
+
+    references, divided = np.array(references), np.array(divided)
+    count = min(len(references), len(divided))
+    return Trace(references, divided, divided[:count] - references[:count], np.array(vtunes), np.array(counted),
+                 np.array(cycles), float(release_at), first_pulse)
+
+
+def run(plant, ratios, code, vtune=None, phase_s=0.0, hold_cycles=0, release="falling", held_ratio=None):
+    """Run a fixed ratio sequence against a reference with rising edges every period from time 0.
+
+    The detector is held for hold_cycles periods and released on the falling edge after rising
+    edge hold_cycles, or just after rising edge hold_cycles + 1 with release="rising", which
+    the detector then misses. phase_s is the divided clock's lag at the start (see Loop).
+    """
+    if release not in ("falling", "rising"):
+        raise ValueError(f"release must be 'falling' or 'rising', not {release!r}")
+    if not isinstance(hold_cycles, int) or hold_cycles < 0:
+        raise ValueError(f"hold_cycles must be a non-negative integer, not {hold_cycles!r}")
+    period = plant.period
+    ratios = list(ratios)
+    loop = Loop(plant, code, vtune=vtune, phase_s=phase_s)
+    count = hold_cycles + len(ratios) + 4
+    edges = np.arange(count) * period
+    release_at = (hold_cycles + 0.5) * period if release == "falling" else (hold_cycles + 1) * period
+    return drive(loop, edges, ratios, release_at, held_ratio=held_ratio)
+
+
+# MASH and the lock judgement
+def ratio_value(nint, frac):
+    return nint + frac / mash.MODULUS
+
+
+def mash_ratios(nint, frac, count):
+    """Divider ratios of the RTL's MASH for count divided periods."""
+    return mash.divider_ratios(nint, frac, count)
+
+
+def mash_phase_s(ratios, ratio_mean, reference_hz):
+    """The MASH's accumulated quantisation phase at the end of each divided period (s).
+
+    q[k] = sum over j <= k of (ratios[j] - N) / (N fref), the lag that the divided edge
+    ending period k carries against a reference edge when the oscillator runs at N fref.
+    """
+    ratios = np.asarray(ratios, dtype=float)
+    if ratios.ndim != 1 or len(ratios) == 0 or not np.all(np.isfinite(ratios)):
+        raise ValueError("ratios must be a non-empty sequence of finite values")
+    if not ratio_mean > 0 or not reference_hz > 0:
+        raise ValueError("the mean ratio and the reference frequency must be positive")
+    if isinstance(ratio_mean, Fraction):
+        exact = np.cumsum([Fraction(int(ratio)) - ratio_mean for ratio in ratios])
+        return np.array([float(value / (ratio_mean * Fraction(reference_hz))) for value in exact])
+    return np.cumsum(ratios - ratio_mean) / (ratio_mean * reference_hz)
+
+
+def sliding_slope(times, values, window):
+    """Least-squares slope of values against times over every run of window consecutive points."""
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    if len(times) != len(values) or len(times) < window or window < 3:
+        raise ValueError("need at least one full window of matching times and values")
+    origin_t, origin_v = times[0], values[0]
+    times, values = times - origin_t, values - origin_v
+
+    def window_sum(series):
+        total = np.concatenate([[0.0], np.cumsum(series)])
+        return total[window:] - total[:-window]
+
+    mean_t, mean_v = window_sum(times) / window, window_sum(values) / window
+    covariance = window_sum(times * values) / window - mean_t * mean_v
+    variance = window_sum(times * times) / window - mean_t**2
+    return covariance / variance
+
+
+def frequency_error_ppm(reference_edges, divided_edges, ratios, ratio_mean, reference_hz, window=SETTLE_WINDOW_CYCLES):
+    """Frequency error of the divided clock over each window of reference cycles (ppm).
+
+    The phase error less the MASH's own quantisation phase is fitted by least squares, so a
+    MASH pattern of any length cancels. ratios[k] is the ratio counted in the period that
+    ends at divided_edges[k].
+    """
+    count = min(len(reference_edges), len(divided_edges), len(ratios))
+    reference_edges = np.asarray(reference_edges[:count], dtype=float)
+    error = np.asarray(divided_edges[:count], dtype=float) - reference_edges
+    residue = error - mash_phase_s(ratios[:count], ratio_mean, reference_hz)
+    return -sliding_slope(reference_edges, residue, window) * 1e6
+
+
+def oscillator_error_ppm(trace, ratio_mean, reference_hz, window=SETTLE_WINDOW_CYCLES):
+    """Oscillator frequency error over each window of reference cycles from its phase at each reference edge."""
+    target = ratio_mean * reference_hz
+    excess = trace.oscillator_cycles - target * (trace.reference_edges - trace.reference_edges[0])
+    return sliding_slope(trace.reference_edges, excess, window) / target * 1e6
+
+
+def settle_time_s(times, error_ppm, window, tolerance_ppm):
+    """Time from times[0] to the end of the last window outside tolerance; 0 if every window is inside."""
+    outside = np.nonzero(np.abs(error_ppm) > tolerance_ppm)[0]
+    if len(outside) == 0:
+        return 0.0
+    if outside[-1] == len(error_ppm) - 1:
+        raise RuntimeError("the loop has not settled by the end of the run")
+    return float(times[outside[-1] + window - 1] - times[0])
+
+
+def settle_span_s(plant, phase_error_s, frequency_error_ppm, tolerance_ppm=10.0, nint=27, frac=49152, code=None,
+                  cycles=3000, window=SETTLE_WINDOW_CYCLES):
+    """Settling time after release from a measured initial phase and frequency error together (s).
+
+    The oscillator starts frequency_error_ppm off N fref with every filter node at that vtune,
+    the divided clock lags by phase_error_s, and the MASH runs from release.
+    """
+    ratio = ratio_value(nint, frac)
+    target = ratio * plant.reference_hz
+    code = plant.centred_code(target) if code is None else code
+    vtune = plant.vtune_for(code, target * (1 + frequency_error_ppm * 1e-6))
+    if not plant.vtune_low <= vtune <= plant.vtune_high:
+        raise ValueError(f"the start's frequency error needs vtune {vtune:.3f} V, outside the pump's range")
+    trace = run(plant, mash_ratios(nint, frac, cycles), code, vtune=vtune, phase_s=phase_error_s)
+    error = oscillator_error_ppm(trace, ratio, plant.reference_hz, window)
+    return settle_time_s(trace.reference_edges, error, window, tolerance_ppm)
+
+
+def settling_run_s(plant, phase_error_s, frequency_error_ppm, hold_window_cycles=128, **options):
+    """Length of a settling run: twice the model's settling, and at least settling plus the hold window."""
+    settle = settle_span_s(plant, phase_error_s, frequency_error_ppm, **options)
+    return max(2 * settle, settle + hold_window_cycles * plant.period)
+
+
+# plants for tests and drivers without block runs
+def linear_plant(kvco=150e6, pump_current=160e-6, pump_offset=-8e-6, reset_s=294e-12, filter_values=None,
+                 codes=range(32), top_hz=4.5e9, step_hz=25e6, vmid=0.6, vtune_low=0.3, vtune_high=0.9, **options):
+    """Plant with straight tuning curves of slope kvco, code 0 at top_hz at vmid and step_hz a code below."""
+    from model import loop as linear
+
+    window = np.array([vtune_low, vmid, vtune_high])
+    curves = {code: (window, top_hz - code * step_hz + kvco * (window - vmid)) for code in codes}
+    return Plant(reference_hz=linear.REFERENCE_HZ, pump_up=pump_current, pump_down=pump_current,
+                 pump_offset=pump_offset, reset_s=reset_s, filter=dict(filter_values or linear.FILTER), vmid=vmid,
+                 vtune_low=vtune_low, vtune_high=vtune_high, curves=curves, **options)
