@@ -49,7 +49,8 @@ class Plant:
     Currents are magnitudes except pump_offset, which is the signed constant current into the
     filter (positive raises vtune). c3 is the whole capacitance on vtune. Each curve maps a
     bank code to rising vtune points (V) and oscillator frequencies (Hz). hold_ohm is the hold
-    switch in series with the mid-rail divider's source resistance.
+    switch. The mid-rail divider is taken as stiff, because the pump bench held vtune within
+    a few mV of vmid with the offset current flowing.
     """
 
     reference_hz: float
@@ -63,7 +64,7 @@ class Plant:
     vtune_high: float
     curves: dict
     divider_latency: int = 1
-    hold_ohm: float = 5250.0
+    hold_ohm: float = 250.0
     _tuning: dict = field(default=None, init=False, repr=False)
 
     def __post_init__(self):
@@ -163,6 +164,8 @@ class FilterModes:
         self.to_modes = vectors.T * np.sqrt(capacitance)[None, :]
         self.from_modes = scale[:, None] * vectors
         self.input = vectors.T @ (scale[:, None] * drive)
+        self.rate_list = rates.tolist()
+        self.vtune_weights = self.from_modes[2].tolist()
 
     def shortest_time_constant(self):
         return 1 / self.rates.max()
@@ -178,16 +181,20 @@ class FilterModes:
     def solve(self, state, inputs, span):
         """Node voltages after span (s) and the integral of vtune over it (V s)."""
         start, drive = self.to_modes @ state, self.input @ inputs
-        scaled = self.rates * span
-        decay = np.exp(-scaled)
-        growth = -np.expm1(-scaled) / self.safe_rates
-        area = (span - growth) / self.safe_rates
-        small = scaled < SERIES_LIMIT
-        growth[small] = span - scaled[small] * span / 2
-        area[small] = span**2 / 2 - scaled[small] * span**2 / 6
-        end = self.from_modes @ (decay * start + growth * drive)
-        integral = self.from_modes[2] @ (growth * start + area * drive)
-        return end, float(integral)
+        modes, areas = [], []
+        for rate, begin, push in zip(self.rate_list, start.tolist(), drive.tolist()):
+            scaled = rate * span
+            if scaled < SERIES_LIMIT:
+                growth = span - scaled * span / 2
+                area = span * span / 2 - scaled * span * span / 6
+            else:
+                growth = -math.expm1(-scaled) / rate
+                area = (span - growth) / rate
+            modes.append(math.exp(-scaled) * begin + growth * push)
+            areas.append(growth * begin + area * push)
+        end = self.from_modes @ np.array(modes)
+        integral = sum(weight * area for weight, area in zip(self.vtune_weights, areas))
+        return end, integral
 
 
 class Loop:
@@ -208,7 +215,7 @@ class Loop:
         start = plant.vmid if vtune is None else float(vtune)
         self.state = np.full(3, start)
         self.modes = {held: FilterModes(plant.filter, plant.hold_ohm, held) for held in (False, True)}
-        self.step_limit = {held: 0.5 * modes.shortest_time_constant() for held, modes in self.modes.items()}
+        self.step_limit = {held: 2 * modes.shortest_time_constant() for held, modes in self.modes.items()}
         self._hold = False
         self.up = self.down = False
         self.reset_at = None
@@ -261,7 +268,7 @@ class Loop:
 
         While vtune stays on one linear piece of the curve and the pump node inside its range,
         the phase is the exact integral of that piece. Otherwise the span is cut into steps of
-        at most half the fastest filter time constant, the phase taken at Gauss-Legendre points
+        at most twice the fastest filter time constant, the phase taken at Gauss-Legendre points
         and the pump node clipped to its range after each step.
         """
         if span <= 0:
@@ -337,6 +344,20 @@ class Loop:
             self.reset_at = self.time + self.plant.reset_s
 
     # divider
+    def count_divided_edges(self, t, ratio):
+        """Advance to t while held and return the divided edges on the way, the divider at ratio.
+
+        Edges need no events here, because the held detector ignores them.
+        """
+        if not self._hold:
+            raise RuntimeError("edges can be counted without events only while the detector is held")
+        self.presented = self.counting = int(ratio)
+        self.pending = deque([self.counting] * max(self.plant.divider_latency - 1, 0))
+        self.advance(t)
+        edges = max(math.floor(self.cycles / self.counting), 0)
+        self.cycles -= edges * self.counting
+        return edges
+
     def next_divided_edge(self, ratio):
         """Absolute time of the divider's next edge if no reference edge or control change comes first."""
         if not isinstance(ratio, (int, np.integer)) or ratio < 1:

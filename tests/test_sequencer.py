@@ -1,0 +1,125 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import mash
+from model import sequencer as sq
+from model import timedomain as td
+
+PLANT = td.linear_plant()
+
+
+def wide_plant(target_hz, offset_steps, step_hz=100e6):
+    """Bank of 100 MHz steps with the target offset_steps of a step above code 13 at vmid."""
+    top = target_hz - offset_steps * step_hz + 13 * step_hz
+    return td.linear_plant(top_hz=top, step_hz=step_hz)
+
+
+# comparison against the threshold
+def test_threshold_sits_half_a_step_below_the_target():
+    nint, frac = 27, 49152
+    offset = sq.half_step()
+    target = 256 * 27.75 / 27
+    half = 256 * 12.5e6 / (27 * 150e6)
+    print(f"target {target:.3f} counts, threshold {target - half:.3f}")
+
+    # counts either side of the threshold, in both orders
+    assert sq.keep_bit(263, nint, frac, offset)
+    assert not sq.keep_bit(262, nint, frac, offset)
+    assert [sq.keep_bit(count, nint, frac, offset) for count in (262, 263)] == [False, True]
+
+    # with the offset's sign reversed the threshold moves above the target and 263 is cleared
+    assert not sq.keep_bit(263, nint, frac, -offset)
+
+
+@pytest.mark.parametrize("offset_steps", [0.3, -0.3])
+def test_search_rounds_to_the_nearer_code(offset_steps):
+    # one count is 0.16 of a 100 MHz step, so the nearer code is found from either side
+    target = 27.75 * 150e6
+    plant = wide_plant(target, offset_steps)
+    offset = sq.half_step(bank_step_hz=100e6)
+    for phase in (0.1, 0.6):
+        result = sq.startup(plant, 27, 49152, phase, offset=offset, settle_cycles=300)
+        print(f"target {offset_steps:+.1f} step from code 13, counter phase {phase}: code {result.code}")
+        assert result.code == 13
+        assert not result.cal_fail
+
+
+@pytest.mark.parametrize("offset_steps", [0.3, -0.3])
+def test_search_with_the_offset_reversed_is_caught(offset_steps):
+    # A reversed offset puts the threshold half a step above the target, so code 13 (0.3 step
+    # from the target) is cleared and the search stops at code 12, 0.7 or 1.3 steps away.
+    plant = wide_plant(27.75 * 150e6, offset_steps)
+    right = sq.half_step(bank_step_hz=100e6)
+    codes = [sq.startup(plant, 27, 49152, 0.1, offset=sign * right, settle_cycles=300).code for sign in (1, -1)]
+    print(f"target {offset_steps:+.1f} step from code 13: offset right {codes[0]}, reversed {codes[1]}")
+    assert codes == [13, 12]
+
+
+def test_search_follows_the_falling_curve():
+    result = sq.startup(PLANT, 26, 43909, 0.7)
+    nearest = (4.5e9 - td.ratio_value(26, 43909) * 150e6) / 25e6
+    print(f"N = 26.67: code {result.code}, trials {result.trials}, counts {result.counts}")
+    assert abs(result.code - nearest) <= 1.1
+    assert result.trials[0] == 16 and len(result.trials) == 5
+    assert result.release_s == pytest.approx((80 + 5 * 260 + 0.5) / 150e6)
+
+
+# calibration failure
+@pytest.mark.parametrize("top_hz, end", [(5.6e9, 31), (3.9e9, 0)])
+def test_target_beyond_the_bank_raises_cal_fail(top_hz, end):
+    plant = td.linear_plant(top_hz=top_hz)
+    result = sq.startup(plant, 27, 49152, 0.3)
+    print(f"bank from {top_hz / 1e9:.1f} GHz: code {result.code}, cal_fail {result.cal_fail}")
+    assert result.code == end
+    assert result.cal_fail
+    assert math.isinf(result.lock_time_s)
+
+
+def test_end_code_within_reach_passes():
+    # code 0 a quarter step above the target is the nearer code and raises no failure
+    plant = td.linear_plant(top_hz=27.75 * 150e6 + 0.25 * 25e6)
+    result = sq.startup(plant, 27, 49152, 0.3)
+    assert result.code == 0
+    assert not result.cal_fail
+
+
+# lock time
+def test_lock_time_covers_search_and_settling():
+    lock, code = sq.lock_time_s(PLANT, 27, 49152, 0.3)
+    release = (80 + 5 * 260 + 0.5) / 150e6
+    print(f"N = 27.75: lock {lock * 1e6:.2f} us, code {code}")
+    assert release < lock < 15e-6
+    assert code in (13, 14)
+
+
+def test_missing_codes_and_bad_settings_fail():
+    partial = td.linear_plant(codes=range(10, 20))
+    with pytest.raises(td.PlantError):
+        sq.startup(partial, 27, 49152, 0.3)
+    with pytest.raises(ValueError):
+        sq.startup(PLANT, 29, 0, 0.3)
+    with pytest.raises(ValueError):
+        sq.startup(PLANT, 27, 49152, 1.0)
+
+
+def test_sweep_settings_are_seeded_and_span_the_range():
+    first = sq.sweep_settings(12, seed=3)
+    assert first == sq.sweep_settings(12, seed=3)
+    assert first != sq.sweep_settings(12, seed=4)
+    ratios = [td.ratio_value(nint, frac) for nint, frac, _ in first]
+    assert ratios[0] == pytest.approx(26.67, abs=1 / mash.MODULUS) and ratios[-1] == 28.0
+
+
+@pytest.mark.parametrize("times", [(9e-6, 12e-6, 11e-6), (12e-6, 9e-6, 11e-6), (11e-6, 9e-6, 12e-6)])
+def test_worst_lock_time_picks_the_largest_in_any_order(monkeypatch, times):
+    values = iter(times)
+
+    def fake(plant, nint, frac, phase, **options):
+        return sq.Startup(13, False, [], [], 0.0, next(values), 0.6, None)
+
+    monkeypatch.setattr(sq, "startup", fake)
+    worst, _, results = sq.worst_lock_time(PLANT, cases=3)
+    assert worst == 12e-6
+    assert len(results) == 3
