@@ -1,6 +1,8 @@
 """Start-up sequence and bank search."""
 
+import argparse
 import math
+import sys
 from dataclasses import dataclass
 
 import numpy as np
@@ -165,3 +167,19 @@ def worst_lock_time(plant, cases=24, seed=1, **options):
         results.append(((nint, frac, phase), result))
     worst = max(results, key=lambda item: item[1].lock_time_s)
     return worst[1].lock_time_s, worst[0], results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Worst lock time over the N sweep on the design's straight-line plant")
+    parser.add_argument("--cases", type=int, default=24)
+    parser.add_argument("--seed", type=int, default=1)
+    args = parser.parse_args(argv)
+    worst, (nint, frac, phase), results = worst_lock_time(td.linear_plant(), cases=args.cases, seed=args.seed)
+    print(f"lock_us = {worst * 1e6:.3f}")
+    print(f"worst_case = N {td.ratio_value(nint, frac):.5f}, counter phase {phase:.3f}")
+    print(f"cal_fail_cases = {sum(result.cal_fail for _, result in results)}")
+    return 0 if math.isfinite(worst) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

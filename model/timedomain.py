@@ -562,7 +562,10 @@ def settle_span_s(plant, phase_error_s, frequency_error_ppm, tolerance_ppm=10.0,
     """Settling time after release from a measured initial phase and frequency error together (s).
 
     The oscillator starts frequency_error_ppm off N fref with every filter node at that vtune,
-    the divided clock lags by phase_error_s, and the MASH runs from release.
+    the first divided edge after release lags its reference edge by phase_error_s, and the
+    MASH runs from release. Settling is judged as the loop bench judges it, on the least-squares
+    frequency over windows of 64 reference periods, and ends with the last window outside
+    tolerance.
     """
     ratio = ratio_value(nint, frac)
     target = ratio * plant.reference_hz
@@ -570,7 +573,11 @@ def settle_span_s(plant, phase_error_s, frequency_error_ppm, tolerance_ppm=10.0,
     vtune = plant.vtune_for(code, target * (1 + frequency_error_ppm * 1e-6))
     if not plant.vtune_low <= vtune <= plant.vtune_high:
         raise ValueError(f"the start's frequency error needs vtune {vtune:.3f} V, outside the pump's range")
-    trace = run(plant, mash_ratios(nint, frac, cycles), code, vtune=vtune, phase_s=phase_error_s)
+
+    # place the divider so that its first edge, which carries the MASH's first step, lags by phase_error_s
+    ratios = mash_ratios(nint, frac, cycles)
+    first_step = mash_phase_s(ratios[:1], ratio, plant.reference_hz)[0]
+    trace = run(plant, ratios, code, vtune=vtune, phase_s=phase_error_s - first_step)
     error = oscillator_error_ppm(trace, ratio, plant.reference_hz, window)
     return settle_time_s(trace.reference_edges, error, window, tolerance_ppm)
 

@@ -214,3 +214,48 @@ def test_loop_refuses_bad_calls():
         td.run(PLANT, [28] * 4, 12, release="late")
     with pytest.raises(ValueError):
         td.run(PLANT, [], 12)
+
+
+# settling at the typical corner and the settling run's length
+TYPICAL = td.linear_plant(kvco=164.6e6, pump_current=162e-6)
+
+
+@pytest.mark.parametrize("ppm", [1000, -1000])
+def test_event_and_linear_models_settle_alike_at_tt(ppm):
+    # Kvco 164.6 MHz/V and Icp 162 uA as the loop and pump benches measured at tt, N = 28
+    code, _, lag = locked_start(TYPICAL, 28)
+    vtune = TYPICAL.vtune_for(code, 28 * 150e6 * (1 + ppm * 1e-6))
+    trace = td.run(TYPICAL, [28] * 800, code, vtune=vtune, phase_s=lag)
+    frequency_ppm = (np.diff(trace.oscillator_cycles) / np.diff(trace.reference_edges) / (28 * 150e6) - 1) * 1e6
+    times = trace.reference_edges[1:] - trace.reference_edges[0]
+    event = times[np.nonzero(np.abs(frequency_ppm) > 10)[0][-1] + 1]
+    expected = linear.settling_time(162e-6, 164.6e6, 28, frequency_step_ppm=abs(ppm))
+    fc, _ = linear.crossover(162e-6, 164.6e6, 28)
+    print(f"{ppm:+d} ppm start: event model {event * 1e6:.3f} us, linear {expected * 1e6:.3f} us, "
+          f"fc {fc / 1e6:.2f} MHz")
+    assert event == pytest.approx(expected, rel=0.05)
+
+
+def test_settling_span_grows_with_the_start_phase_error():
+    code, _, lag = locked_start(TYPICAL, 27.75)
+
+    # The MASH starts with Nint for its pipeline's edges, so its pattern sits about a third of a
+    # nanosecond from the first edge, and even a start at the settled lag moves the phase.
+    pattern = td.mash_phase_s(td.mash_ratios(27, 49152, 800), 27.75, 150e6)
+    lag += pattern[0] - pattern[100:].mean()
+    settled = td.settle_span_s(TYPICAL, lag, 0.0)
+    late = td.settle_span_s(TYPICAL, lag + 1e-9, 0.0)
+    early = td.settle_span_s(TYPICAL, lag - 1e-9, 0.0)
+    both = td.settle_span_s(TYPICAL, lag + 1e-9, 1000.0)
+    print(f"settling from the pattern's phase {settled * 1e6:.2f} us, 1 ns late {late * 1e6:.2f} us, "
+          f"1 ns early {early * 1e6:.2f} us, 1 ns late and 1000 ppm fast {both * 1e6:.2f} us")
+    assert settled + 0.3e-6 < min(late, early)
+    assert max(late, early, both) < 4e-6
+
+    span = td.settling_run_s(TYPICAL, lag + 1e-9, 0.0)
+    assert span >= late + 128 * PERIOD and span >= 2 * late
+
+
+def test_settling_span_refuses_an_unreachable_start():
+    with pytest.raises(ValueError):
+        td.settle_span_s(TYPICAL, 0.0, 1e5)
