@@ -37,14 +37,24 @@ The loop's time-domain model (``model/timedomain.py``) steps the tri-state detec
 
 While hold is asserted, the detector is reset and the pump node is tied to vmid through the switch alone. The mid-rail divider is taken as stiff, because the pump bench held vtune within 3.7 mV of vmid at tt with the offset current flowing.
 
-The search in ``model/sequencer.py`` keeps a bit when the count is above the target less half a bank step, in integers, so the RTL can compare the same way:
+The search in ``model/sequencer.py`` keeps a bit when the count is above the target less half a bank step, in integers, so the RTL can compare the same way::
 
     count · Nint · 2^16 > 256 · (Nint · 2^16 + F) - 1398101
 
 The constant is 256 · 2^16 · 12.5 MHz / 150 MHz, half of a 25 MHz bank step. A search that ends at code 31 is judged on the count it took there. A search that ends at code 0 never tried code 0, so the sequence counts once more there (4 + 256 cycles) before it raises cal_fail. Lock time is judged on the oscillator's least-squares frequency over windows of 128 reference periods, because near N = 26.67 the MASH's in-band tone moves the frequency by 9 to 13 ppm over 64 periods even in lock. During the search the divided edges are counted from the oscillator's phase without events, which is exact while the detector is held.
 
-| Figure | Value | Run |
-|---|---|---|
-| Settling to 10 ppm after a 1000 ppm start, N = 28, 164.6 MHz/V, 162 uA | 1.48 us (linear model 1.47 us) | ``pytest tests/test_timedomain.py``, model |
-| Largest difference from the linear model after a 20 ps step, 150 MHz/V | 2.5% of the step | ``pytest tests/test_timedomain.py``, model |
-| Worst lock time over 48 cases, N = 26.67 to 28.00 | 12.25 us at N = 27.519 | ``make lock-sweep``, model, straight-line plant of the design values |
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - Settling to 10 ppm after a 1000 ppm start, N = 28, 164.6 MHz/V, 162 uA
+     - 1.48 us (linear model 1.47 us)
+     - ``pytest tests/test_timedomain.py``, model
+   * - Largest difference from the linear model after a 20 ps step, 150 MHz/V
+     - 2.5% of the step
+     - ``pytest tests/test_timedomain.py``, model
+   * - Worst lock time over 48 cases, N = 26.67 to 28.00
+     - 12.25 us at N = 27.519
+     - ``make lock-sweep``, model, straight-line plant of the design values
