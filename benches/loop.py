@@ -32,7 +32,7 @@ LAG_PS = 300.0
 ROOT = simulate.ROOT
 HIERARCHY = [ROOT / "cells" / name for name in ("vco.spice", "mmd.spice", "pll.spice")]
 PLL_LINE = ("xpll ref p0 p1 p2 p3 hold hold_filter en b0 b1 b2 b3 b4 icp0 icp1 trim0 trim1 trim2 "
-            "div_clk clk_out vtune vdd vdd_osc vss pll")
+            "div_clk clk_out vtune vtune_lo vtune_hi vdd vdd_osc vss pll")
 
 
 class LoopFailed(RuntimeError):
@@ -187,6 +187,8 @@ def transistor_deck(settings, code, start, delay_ns, release, stop_ns, name, hol
     lines += [f".include {path}" for path in HIERARCHY] + [f".include {simulate.kit_cells()}"]
     lines += ["vdd vdd 0 {vdd}", "vddosc vdd_osc 0 {vdd_osc}", "vss vss 0 0", PLL_LINE]
     lines += ["* clock tree", "cload clk_out vss 200f"]
+    lines += ["* logic inputs of the monitor", "xlogiclo vtune_lo_q vtune_lo vdd vss sg13g2_inv_1",
+              "xlogichi vtune_hi_q vtune_hi vdd vss sg13g2_inv_1"]
     lines += controls(vdd, code) + reference(vdd, delay_ns)
     lines += logic_step("hold", "hold", vdd, release, rising=False)
     if hold_filter:

@@ -3,7 +3,7 @@
 * hold resets the detector and hold_filter closes the filter's mid-rail switch; the
 * logic drives both from its hold output, and a bench may hold the detector alone
 .subckt pll ref p0 p1 p2 p3 hold hold_filter en b0 b1 b2 b3 b4 icp0 icp1 trim0 trim1 trim2
-+ div_clk clk_out vtune vdd vdd_osc vss
++ div_clk clk_out vtune vtune_lo vtune_hi vdd vdd_osc vss
 
 * references
 xbias vdd vss en iref_cp iref_div iref_buf vref bias
@@ -22,6 +22,9 @@ xout clkp clkn clk_out vdd vss out_buf
 xpfd ref div_clk hold up upb dn dnb vdd vss pfd
 xcp up upb dn dnb pump iref_cp icp0 icp1 trim0 trim1 trim2 vdd vss cp
 xlpf pump vtune hold_filter vmid vdd vss lpf
+
+* tuning window monitor for the lock detector
+xmon vtune vtune_lo vtune_hi vdd vss vtune_mon
 
 * estimated wire load between blocks
 cw1 vtune vss 15f
