@@ -21,7 +21,7 @@ xmb2 vbn vbn vss vss sg13_lv_nmos w=2u l=1u
 
 * low comparator, pmos pair because its inputs sit 0.25 V above ground
 xmlt nlt vbp vdd vdd sg13_lv_pmos w=4u l=1u
-* 2 um2 a side keeps the pair's offset near 3 mV and the load on vtune small
+* 2 um2 a side holds the threshold's mismatch sigma near 5 mV with 12 fF on vtune
 xml1 nlm ref_lo nlt vdd sg13_lv_pmos w=2u l=1u
 xml2 nlo vtune nlt vdd sg13_lv_pmos w=2u l=1u
 xml3 nlm nlm vss vss sg13_lv_nmos w=1u l=2u

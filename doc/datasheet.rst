@@ -47,6 +47,12 @@ The analog top is the subcircuit ``pll`` in ``cells/pll.spice``. The logic drive
    * - vtune
      - out
      - tuning voltage, for test
+   * - vtune_lo
+     - out
+     - high while vtune is below the monitor's low threshold
+   * - vtune_hi
+     - out
+     - high while vtune is above the monitor's high threshold
    * - vdd, vdd_osc, vss
      - supply
      - 1.2 V, 2.5 V and ground
@@ -102,14 +108,53 @@ Blocks
    * - out_buf
      - vdd
      - two CML stages, a self-biased inverter and a tapered inverter chain into 200 fF
+   * - vtune_mon
+     - vdd
+     - two comparators on vtune against 0.2 vdd and 0.8 vdd from an rppd divider, each a differential pair, a gain stage and an inverter
+
+vtune monitor
+-------------
+
+The monitor tells the lock detector whether vtune lies inside its window. The loop can settle anywhere from 0.3 V to vdd - 0.3 V after the worst search residual, so both thresholds must lie at or outside that range after offset, at every corner. An rppd divider of five equal units sets the references at 0.2 vdd and 0.8 vdd (0.24 and 0.96 V at 1.2 V). vtune_lo is compared by a PMOS pair and vtune_hi by an NMOS pair, and each pair drives a gain stage and an inverter, so both outputs swing rail to rail into the logic. The comparators have no designed hysteresis, so you should synchronise both outputs in the logic before you use them. The monitor draws about 15 uA and loads vtune with about 12 fF, which adds to the filter's C3.
+
+The ``vtune_mon`` bench drives the filter's pump node through 10 kohm and sweeps vtune from mid-rail down to 0 V, up to vdd and back at 0.04 V/us, with 0.5 pF of cap_cmim standing for the varactor and a kit inverter on each output. It reads each threshold in both directions and judges the worse one. The figures below come from the schematic, with ``signoff sim signoff/pll.toml vtune_mon --corner X``. The mismatch figures take five seeds at each corner, and the rows judge those at tt. The transistor loop carries the monitor in ``pll`` with a kit inverter on each output, but its bench has not been run with it yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Low threshold, falling and rising vtune (V)
+     - 0.237, 0.245
+     - 0.225, 0.234
+     - 0.250, 0.256
+   * - High threshold, rising and falling vtune (V)
+     - 0.964, 0.957
+     - 0.916, 0.908
+     - 1.011, 1.005
+   * - Margin to the window, low and high (mV)
+     - 55, 57
+     - 66, 68
+     - 44, 45
+   * - Least margin over five mismatch seeds, low and high (mV)
+     - 47, 55
+     - 59, 67
+     - 35, 44
+   * - Supply current at mid-rail, largest during the sweep (uA)
+     - 15.6, 25.9
+     - 13.1, 21.5
+     - 19.1, 38.6
+   * - Load on vtune at mid-rail (fF)
+     - 12.4
+     - 12.6
+     - 12.4
 
 Planned blocks
 --------------
 
 These parts are not built yet. Their rules are given here so that the design that comes next meets them.
-
-vtune monitor (``vtune_mon``)
-   Two comparators flag vtune below and above its window. The loop may settle anywhere in the 0.3 V to vdd - 0.3 V tuning window after the worst search residual (1.1 bank steps at the lowest Kvco), so the thresholds must lie at or outside that window after comparator offset, at about 0.25 V and vdd - 0.25 V. Locked must still be asserted at the worst residual, 1.14 V and the lowest Kvco.
 
 Start-up logic (``pll_ctrl``)
    The sequencer waits 64 reference cycles for the bias and regulator, enables the oscillator at code 16 with the detector and vtune held at mid-rail, and runs five search steps. Each step sets one bank bit from the top, waits 4 cycles, and counts div_clk for 256 reference cycles at the ratio NINT with the MASH held. Because a set bit lowers the frequency, the bit is kept while the count is above the threshold, and the threshold is the target count 256 N / NINT minus half a bank step, so the search ends on the code nearer the target. A search that ends at code 0 or 31 with the count still beyond the threshold raises cal_fail and never asserts locked. The detector and the MASH are released together on a reference edge. Lock is claimed when the running difference of reference and divided-clock counts has stayed within one for 1024 cycles with vtune inside the monitor's window; lol is set when that difference moves by two, when vtune leaves the window, or when a watchdog on div_clk sees the reference stop.

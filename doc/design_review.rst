@@ -97,7 +97,7 @@ Cases from the second review
      - At vdd = 1.14 V a monitor at 0.35 V and vdd - 0.35 V accepts 0.22 V either side of mid-rail, but a correct lock after the worst search residual (1.1 steps at 135 MHz/V) sits 0.23 V from mid-rail, so locked never rises.
      - high
      - The monitor's thresholds lie at or outside the 0.3 V tuning window after comparator offset (design values 0.25 V and vdd - 0.25 V).
-     - Planned: the logic bench asserts locked at the worst search residual, 1.14 V and the lowest Kvco. Pending until vtune_mon and the logic exist.
+     - vtune_mon bench: ``lo_margin_v`` and ``hi_margin_v`` at three corners and over five mismatch seeds, with the thresholds at 0.2 vdd and 0.8 vdd (least margin 35 mV, low side at the fast corner). Planned: the logic bench asserts locked at the worst search residual, 1.14 V and the lowest Kvco. Pending until the logic exists.
    * - S2
      - A set bank bit adds capacitance, so the search keeps a bit while the count is high and ends at the lowest frequency still above its threshold. With the threshold at the target plus half a step the result is 0.5 to 1.5 steps high, beyond the varactor's reach at the slow corner.
      - high

@@ -2,7 +2,7 @@
 
 lakvane is a clock PLL IP for the PHY of a wide stacked-memory interface, in IHP SG13G2. It synthesises 4.0 to 4.2 GHz from a 150 MHz reference as a fractional-N charge-pump loop. The oscillator is a Darlington-enhanced LC core on a regulated supply taken from 2.5 V, tuned by a 5-bit binary cap_cmim bank and a MOS varactor. Everything else runs from 1.2 V. A second-order MASH in SystemVerilog dithers a four-cell 2/3 divider chain, with a CML first cell and CMOS cells after it.
 
-The circuits are hand-written SPICE subcircuits on the kit's devices, one block a file under `cells/`. This release has every analog block as a first-cut schematic and the MASH as RTL. The start-up logic (sequencer, bank search, lock detection, registers), the vtune monitor, the phase-noise and model benches and the drawn CML cell are not built yet; `signoff/pending` lists them with every figure that is not met.
+The circuits are hand-written SPICE subcircuits on the kit's devices, one block a file under `cells/`. This release has every analog block as a first-cut schematic and the MASH as RTL. The start-up logic (sequencer, bank search, lock detection, registers), the phase-noise and model benches and the drawn CML cell are not built yet; `signoff/pending` lists them with every figure that is not met.
 
 ## Block diagram
 
@@ -51,9 +51,16 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | hold_vtune (own row) | <= 10 mV | 3.7 | 4.6 | 2.7 | pump |
 | hold_c1 (own row) | <= 10 mV | 3.7 | 4.6 | 2.7 | pump |
 | hold_pulses (own row) | 0 | 0 | 0 | 0 | pump |
+| vtune_mon_lo (own row) | >= 0 V | 0.055 | 0.066 | 0.044 | vtune_mon |
+| vtune_mon_hi (own row) | >= 0 V | 0.057 | 0.068 | 0.045 | vtune_mon |
+| vtune_mon_lo_mismatch, 5 samples (own row) | >= 0 V | 0.047 to 0.061 | - | - | vtune_mon |
+| vtune_mon_hi_mismatch, 5 samples (own row) | >= 0 V | 0.055 to 0.062 | - | - | vtune_mon |
+| vtune_mon_current (own row) | <= 30 uA | 15.6 | 13.1 | 19.1 | vtune_mon |
 | jitter_every_corner, frac_spur (stretch) | | not built | not built | not built | model |
 
 The pump rows come from later runs than the rest of the table: `signoff sim signoff/pll.toml pump --corner X` at each corner on the schematic, after the detector's release was moved to the reference's falling edge (design review L4). The bench now fails unless the first pulse after release is UP, and at the fast corner its integer lock settles, with a static phase of 440 ps, Icp 193 uA and Kvco 192 MHz/V at the locked voltage.
+
+The vtune_mon rows come from `signoff sim signoff/pll.toml vtune_mon --corner X` at each corner on the schematic, run after the loop rows. The monitor was added to `pll` after the loop runs below, which were not repeated with it.
 
 The loop rows come from the loop bench's two runs at each corner, with these figures:
 
