@@ -3,7 +3,7 @@
 .subckt vtune_mon vtune lo hi vdd vss
 
 * threshold divider, 0.2 vdd and 0.8 vdd
-* Five equal 60 kohm units keep the ratio on matched pieces; 4 uA at 1.2 V.
+* Five equal 60 kohm units keep the ratio on matched pieces and draw 4 uA at 1.2 V.
 xrd1 vdd ref_hi vss rppd w=0.5u l=115u
 xrd2 ref_hi nd1 vss rppd w=0.5u l=115u
 xrd3 nd1 nd2 vss rppd w=0.5u l=115u
