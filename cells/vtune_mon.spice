@@ -2,7 +2,7 @@
 
 .subckt vtune_mon vtune lo hi vdd vss
 
-* threshold divider, 0.2 vdd and 0.8 vdd
+* divide vdd at 0.2 and 0.8 for the references
 * Five equal 60 kohm units keep the ratio on matched pieces and draw 4 uA at 1.2 V.
 xrd1 vdd ref_hi vss rppd w=0.5u l=115u
 xrd2 ref_hi nd1 vss rppd w=0.5u l=115u
@@ -10,16 +10,16 @@ xrd3 nd1 nd2 vss rppd w=0.5u l=115u
 xrd4 nd2 ref_lo vss rppd w=0.5u l=115u
 xrd5 ref_lo vss vss rppd w=0.5u l=115u
 
-* bias, about 3 uA in the diode
+* bias the pmos mirrors, about 3 uA in the diode
 * The diode runs in weak inversion, so its Vsg and the current move little over the corners.
 xmb0 vbp vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 xrb vbp vss vss rppd w=0.5u l=440u
 
-* nmos bias, half the diode current
+* mirror half the diode current into the nmos bias
 xmb1 vbn vbp vdd vdd sg13_lv_pmos w=4u l=1u
 xmb2 vbn vbn vss vss sg13_lv_nmos w=2u l=1u
 
-* low comparator, pmos pair because its inputs sit 0.25 V above ground
+* compare low on a pmos pair, because its inputs sit 0.25 V above ground
 xmlt nlt vbp vdd vdd sg13_lv_pmos w=4u l=1u
 * 2 um2 a side holds the threshold's mismatch sigma near 5 mV with 12 fF on vtune
 xml1 nlm ref_lo nlt vdd sg13_lv_pmos w=2u l=1u
@@ -27,15 +27,15 @@ xml2 nlo vtune nlt vdd sg13_lv_pmos w=2u l=1u
 xml3 nlm nlm vss vss sg13_lv_nmos w=1u l=2u
 xml4 nlo nlm vss vss sg13_lv_nmos w=1u l=2u
 
-* low gain stage, twice the mirror so it balances at the tail current
+* amplify, twice the mirror so the stage balances at the tail current
 xml5 nlo2 nlo vss vss sg13_lv_nmos w=2u l=2u
 xmls nlo2 vbp vdd vdd sg13_lv_pmos w=4u l=1u
 
-* low output
+* drive lo
 xml6 lo nlo2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xml7 lo nlo2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* high comparator, nmos pair because its inputs sit 0.25 V below vdd
+* compare high on an nmos pair, because its inputs sit 0.25 V below vdd
 xmht nht vbn vss vss sg13_lv_nmos w=2u l=1u
 xmh1 nhm vtune nht vss sg13_lv_nmos w=2u l=1u
 xmh2 nhi ref_hi nht vss sg13_lv_nmos w=2u l=1u
@@ -43,15 +43,15 @@ xmh2 nhi ref_hi nht vss sg13_lv_nmos w=2u l=1u
 xmh3 nhm nhm vdd vdd sg13_lv_pmos w=4u l=1u
 xmh4 nhi nhm vdd vdd sg13_lv_pmos w=4u l=1u
 
-* high gain stage
+* amplify
 xmh5 nhi2 nhi vdd vdd sg13_lv_pmos w=8u l=1u
 xmhs nhi2 vbn vss vss sg13_lv_nmos w=2u l=1u
 
-* high output
+* drive hi
 xmh6 hi nhi2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmh7 hi nhi2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* estimated wire load
+* add the estimated wire load
 cw1 vtune vss 3f
 cw2 ref_lo vss 3f
 cw3 ref_hi vss 3f
