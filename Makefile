@@ -16,7 +16,7 @@ setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # tests of the project's own code
-test: cosim mash-reset cosim-check
+test: cosim mash-reset cosim-check logic-lint logic-reset
 	$(PYTHON) -m pytest -q tests
 
 check: setup test

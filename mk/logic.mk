@@ -14,7 +14,7 @@ LOGIC_BENCHES := $(LOGIC_ROOT)/benches/logic
 
 COSIM_TOPS := $(COSIM_DIR)/loop_logic.vvp
 
-.PHONY: cosim cosim-check mash-reset mash-test
+.PHONY: cosim cosim-check mash-reset mash-test logic-lint logic-synth logic-reset logic-bench
 
 # co-simulation libraries
 cosim: $(COSIM_TOPS)
@@ -45,3 +45,29 @@ mash-reset: $(COSIM_DIR)/mash_reset_tb.vvp
 
 mash-test:
 	cd $(LOGIC_ROOT) && $(PYTHON) -m pytest -q tests/test_mash.py
+
+# pll_ctrl
+LOGIC_RTL := $(addprefix $(LOGIC_ROOT)/rtl/,pll_ctrl.sv pll_sync.sv pll_reset_sync.sv mash.sv)
+LOGIC_DIR := $(LOGIC_ROOT)/build/logic
+
+$(LOGIC_DIR):
+	mkdir -p $@
+
+logic-lint:
+	verilator --lint-only -Wall --top-module pll_ctrl $(LOGIC_RTL)
+
+# Yosys's abc needs a writable TMPDIR.
+logic-synth: | $(LOGIC_DIR)
+	TMPDIR=/tmp yosys -q -l $(LOGIC_DIR)/synth.log -p "read_slang $(LOGIC_RTL) --top pll_ctrl; synth -top pll_ctrl; check -assert; stat"
+	@grep -m1 " cells$$" $(LOGIC_DIR)/synth.log
+
+$(LOGIC_DIR)/pll_ctrl_reset_tb.vvp: $(LOGIC_BENCHES)/pll_ctrl_reset_tb.sv $(LOGIC_RTL) | $(LOGIC_DIR)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s pll_ctrl_reset_tb -o $@ $^
+
+logic-reset: $(LOGIC_DIR)/pll_ctrl_reset_tb.vvp
+	$(VVP) -n $< | tee $(LOGIC_DIR)/reset.log
+	@grep -q "^reset_unknowns 0 in [1-9]" $(LOGIC_DIR)/reset.log
+
+# the logic bench through signoff, about 4 minutes of one core
+logic-bench:
+	cd $(LOGIC_ROOT) && signoff sim signoff/pll.toml logic --corner tt
