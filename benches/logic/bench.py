@@ -1,0 +1,619 @@
+"""Logic bench: pll_ctrl closed around the event-level loop model."""
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+import time
+from collections import deque
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+import harness
+from model import loop as linear
+from model import mash
+from model import timedomain as td
+
+REFERENCE_HZ = 150e6
+PERIOD = 1 / REFERENCE_HZ
+PRESCALE = 16
+START_CODE = 16
+HALF_STEP_HZ = 12.5e6
+PUMP_CURRENT = 160e-6
+PUMP_OFFSET = -8e-6
+RESET_DELAY_S = 294e-12
+MONITOR_MARGIN_V = 0.25
+WINDOW_MARGIN_V = 0.3
+PUMP_MARGIN_V = 0.1
+RESET_CYCLES = 4
+SEARCH_BOUND_CYCLES = 64 + 16 + 6 * 260 + 8
+LOCK_CYCLES = 1024
+LOCK_BOUND_CYCLES = 3000
+HOLD_LOCKED_CYCLES = 300
+LOCKED_PPM = 10
+WATCHDOG_BOUND_CYCLES = 4
+SWEEP = (26.67, 28.00, 0.005)
+CLOSED_LOOP_EVERY = 1
+SEED = 1
+
+# Straight-line bank tables for the slow and fast corners: Kvco at the ends of its range and the
+# bank moved 5% in frequency by the MIM's 10%, with the step scaled alike.
+CORNERS = {
+    "slow": {"kvco": 135e6, "top_hz": 4.275e9, "step_hz": 23.75e6, "vdd": 1.14},
+    "fast": {"kvco": 180e6, "top_hz": 4.725e9, "step_hz": 26.25e6, "vdd": 1.26},
+}
+TYPICAL = {"kvco": 150e6, "top_hz": 4.5e9, "step_hz": 25e6, "vdd": 1.2}
+
+# register map
+CTRL, NINT, NFRAC, BANK, PUMP, STATUS = range(6)
+ENABLE, RECALIBRATE, AUTO = 1, 2, 4
+LOCKED_BIT, LOL_BIT, CAL_FAIL_BIT, NINT_ERROR_BIT, SETTING_ERROR_BIT, RECAL_ERROR_BIT = (1 << bit for bit in range(6))
+
+
+def bank_plant(kvco, top_hz, step_hz, vdd):
+    """Plant whose codes are straight lines of slope kvco, code 0 at top_hz at mid-rail.
+
+    The divider takes the ratio read before each divided edge, which is the ratio the RTL
+    registered on the edge before, so the plant's own divider latency is zero.
+    """
+    vmid = vdd / 2
+    window = np.array([WINDOW_MARGIN_V, vmid, vdd - WINDOW_MARGIN_V])
+    curves = {code: (window, top_hz - code * step_hz + kvco * (window - vmid)) for code in range(32)}
+    return td.Plant(reference_hz=REFERENCE_HZ, pump_up=PUMP_CURRENT, pump_down=PUMP_CURRENT,
+                    pump_offset=PUMP_OFFSET, reset_s=RESET_DELAY_S, filter=dict(linear.FILTER), vmid=vmid,
+                    vtune_low=PUMP_MARGIN_V, vtune_high=vdd - PUMP_MARGIN_V, curves=curves, divider_latency=0)
+
+
+def settings(ratio):
+    """NINT and NFRAC for a ratio, NFRAC rounded to the nearest step."""
+    units = round(ratio * mash.MODULUS)
+    nint, frac = divmod(units, mash.MODULUS)
+    mash.check_settings(int(nint), int(frac))
+    return int(nint), int(frac)
+
+
+def sweep_ratios(low=SWEEP[0], high=SWEEP[1], step=SWEEP[2]):
+    count = round((high - low) / step) + 1
+    return [round(low + index * step, 6) for index in range(count)]
+
+
+def monitor(vtune, vdd):
+    """vtune_mon's outputs (lo, hi) for its design thresholds 0.25 V and vdd - 0.25 V."""
+    if not math.isfinite(vtune) or not vdd > 2 * MONITOR_MARGIN_V:
+        raise ValueError(f"vtune {vtune!r} and vdd {vdd!r} must be finite, vdd above 0.5 V")
+    return int(vtune < MONITOR_MARGIN_V), int(vtune > vdd - MONITOR_MARGIN_V)
+
+
+def needed_vtune(plant, code, ratio):
+    """Tuning voltage at which code reaches ratio times the reference."""
+    if code not in plant.curves:
+        raise ValueError(f"the plant has no code {code!r}")
+    return plant.vtune_for(code, ratio * plant.reference_hz)
+
+
+def inside_window(vtune, vdd):
+    return WINDOW_MARGIN_V <= vtune <= vdd - WINDOW_MARGIN_V
+
+
+def residual_steps(plant, code, ratio, step_hz):
+    """Distance of code from the target at mid-rail, in bank steps (positive when above)."""
+    return (plant.frequency(code, plant.vmid) - ratio * plant.reference_hz) / step_hz
+
+
+def residual_bounds(nint, step_hz, reference_hz=REFERENCE_HZ):
+    """Lowest and highest residual (steps) of a search that rounds to the nearer code within one count.
+
+    The threshold lies half a 25 MHz step below the target, and a count over 256 reference cycles
+    is uncertain by one, which is fref Nint / 256 at the oscillator.
+    """
+    count_hz = reference_hz * nint / 256
+    return -(HALF_STEP_HZ + count_hz) / step_hz, (step_hz - HALF_STEP_HZ + count_hz) / step_hz
+
+
+@dataclass
+class Record:
+    """What one run saw, with times in s from the first reference edge after reset."""
+
+    release: list = field(default_factory=list)
+    hold_rise: list = field(default_factory=list)
+    hold_off_edge: int = 0
+    bank_changes: list = field(default_factory=list)
+    bank_unheld: int = 0
+    locked_rise: list = field(default_factory=list)
+    locked_fall: list = field(default_factory=list)
+    lol_rise: list = field(default_factory=list)
+    cal_fail_rise: list = field(default_factory=list)
+    first_pulse: str = ""
+    reads: dict = field(default_factory=dict)
+
+
+class Run:
+    """The logic and the loop model stepped together, event by event.
+
+    While hold is high the detector ignores the divided clock, so its edges follow from the
+    oscillator's frequency alone. From the release on, the model places every divided edge.
+    """
+
+    def __init__(self, logic, plant, nint, frac, phase, monitor_on=True):
+        self.logic, self.plant = logic, plant
+        self.vdd = 2 * plant.vmid
+        self.phase = phase
+        self.monitor_on = monitor_on
+        self.loop = td.Loop(plant, START_CODE, vtune=plant.vmid)
+        self.loop.hold = True
+        self.closed = False
+        self.ref_cycle = 0
+        self.ref_rising = True
+        self.ref_stop = math.inf
+        self.div_next = math.inf
+        self.frequency = None
+        self.ratio = None
+        self.writes = deque()
+        self.record = Record()
+        self.state = {}
+        self.events = 0
+        self.reset(nint, frac)
+
+    # outputs seen after each event
+    def observe(self, now, flags_only=False):
+        names = ("locked", "lol", "cal_fail", "hold") if flags_only else ("en", "bank", "locked", "lol", "cal_fail", "hold")
+        seen = {name: self.logic.get(name) for name in names}
+        for name, value in seen.items():
+            before = self.state.get(name)
+            self.state[name] = value
+            if before is None or before == value:
+                continue
+            if name == "locked":
+                (self.record.locked_rise if value else self.record.locked_fall).append(now)
+            elif name == "lol" and value:
+                self.record.lol_rise.append(now)
+            elif name == "cal_fail" and value:
+                self.record.cal_fail_rise.append(now)
+            elif name == "hold":
+                self.record.hold_off_edge += 1
+        return seen
+
+    def reset(self, nint, frac):
+        for port, value in (("clk_ref", 0), ("div_clk", 0), ("vtune_lo", 0), ("vtune_hi", 0), ("wr", 0),
+                            ("addr", 0), ("wdata", 0), ("rst_n", 1), ("rst_n", 0)):
+            self.logic.set(port, value)
+
+        # Clock the reset in and release it. Time 0 is the first edge after the synchroniser's two.
+        for _ in range(RESET_CYCLES):
+            self.logic.set("clk_ref", 1)
+            self.logic.set("clk_ref", 0)
+        self.logic.set("rst_n", 1)
+        for _ in range(2):
+            self.logic.set("clk_ref", 1)
+            self.logic.set("clk_ref", 0)
+        self.observe(-PERIOD / 2)
+        self.state["hold"] = self.logic.get("hold")
+
+        # settings before the sequencer leaves its first state
+        self.write(NINT, nint)
+        self.write(NFRAC, frac)
+
+    def write(self, address, data):
+        self.writes.append(("write", address, data))
+
+    def read(self, address, key):
+        self.writes.append(("read", address, key))
+
+    # event handlers
+    def reference_edge(self, now):
+        loop = self.loop
+        loop.advance(now)
+        action = self.writes.popleft() if self.writes else None
+        if action:
+            self.logic.set("addr", action[1])
+            if action[0] == "write":
+                self.logic.set("wdata", action[2])
+                self.logic.set("wr", 1)
+        if self.monitor_on:
+            low, high = monitor(loop.vtune, self.vdd)
+            self.logic.set("vtune_lo", low)
+            self.logic.set("vtune_hi", high)
+        if self.closed:
+            loop.reference_edge()
+        self.logic.set("clk_ref", 1)
+        if action and action[0] == "write":
+            self.logic.set("wr", 0)
+        if action and action[0] == "read":
+            self.record.reads[action[2]] = self.logic.get("rdata")
+
+        before = dict(self.state)
+        seen = self.observe(now)
+        if seen["en"] and not before.get("en"):
+            loop.code = seen["bank"]
+            self.frequency = loop.frequency
+            self.ratio = PRESCALE + self.logic.get("p")
+            self.div_next = now + self.phase * self.ratio / self.frequency
+        elif not seen["en"]:
+            self.div_next = math.inf
+        if seen["bank"] != before.get("bank"):
+            self.record.bank_changes.append((now, seen["bank"]))
+            if not seen["hold"]:
+                self.record.bank_unheld += 1
+            loop.code = seen["bank"]
+        if self.closed:
+            self.div_next = loop.next_divided_edge(self.ratio)
+        elif seen["en"]:
+            self.retime(now)
+
+    def falling_edge(self, now):
+        self.logic.set("clk_ref", 0)
+        before = self.state.get("hold")
+        hold = self.logic.get("hold")
+        self.state["hold"] = hold
+        self.observe(now, flags_only=True)
+        if hold == before:
+            return
+        self.loop.advance(now)
+        if not hold:
+            self.release(now)
+        else:
+            self.record.hold_rise.append(now)
+            remaining = max(self.loop.counting - self.loop.cycles, 0.0)
+            self.loop.hold = True
+            self.closed = False
+            self.frequency = self.loop.frequency
+            self.div_next = now + remaining / self.frequency
+
+    def release(self, now):
+        """Hand the divider's phase to the model and let the detector run."""
+        loop = self.loop
+        self.record.release.append(now)
+        if math.isinf(self.div_next):
+            raise RuntimeError("hold fell with the oscillator off")
+        loop.counting = loop.presented = self.ratio
+        loop.pending = deque()
+        loop.cycles = self.ratio - (self.div_next - now) * loop.frequency
+        loop.hold = False
+        self.closed = True
+        self.div_next = loop.next_divided_edge(self.ratio)
+
+    def retime(self, now):
+        """Keep the held divider's phase while the oscillator's frequency moves."""
+        frequency = self.loop.frequency
+        if self.frequency is not None and math.isfinite(self.div_next):
+            self.div_next = now + (self.div_next - now) * self.frequency / frequency
+        self.frequency = frequency
+
+    def divided_edge(self, now):
+        ratio = PRESCALE + self.logic.get("p")
+        if self.closed:
+            self.loop.advance(now)
+            self.loop.divided_edge()
+            self.logic.divided_edge()
+            self.ratio = ratio
+            self.div_next = self.loop.next_divided_edge(ratio)
+        else:
+            self.logic.divided_edge()
+            self.ratio = ratio
+            self.div_next = now + ratio / self.frequency
+        self.observe(now, flags_only=True)
+
+    def step(self):
+        """Process the next edge; returns its time."""
+        reference = (self.ref_cycle + (0 if self.ref_rising else 0.5)) * PERIOD
+        if reference >= self.ref_stop:
+            reference = math.inf
+        now = min(reference, self.div_next)
+        if math.isinf(now):
+            raise RuntimeError("no clock is running")
+        if reference <= self.div_next:
+            if self.ref_rising:
+                self.reference_edge(now)
+            else:
+                self.falling_edge(now)
+                self.ref_cycle += 1
+            self.ref_rising = not self.ref_rising
+        else:
+            self.divided_edge(now)
+        if self.closed and not self.record.first_pulse and (self.loop.up or self.loop.down):
+            self.record.first_pulse = "up" if self.loop.up else "down"
+        self.events += 1
+        return now
+
+    def run(self, cycles, until=None):
+        """Run for at most cycles reference periods, or until until() is true after an edge."""
+        end = self.ref_cycle * PERIOD + cycles * PERIOD
+        for _ in range(int(cycles * 8) + 64):
+            now = self.step()
+            if until is not None and until():
+                return now
+            if now >= end:
+                return now
+        raise RuntimeError("the run took more edges than its bound")
+
+
+# cases
+class Bench:
+    def __init__(self, library):
+        self.library = library
+        self.logic = None
+        self.failures = []
+        self.checks = 0
+        self.cases = 0
+
+    def new_run(self, plant, nint, frac, phase, monitor_on=True):
+        if self.logic is None:
+            self.logic = harness.Logic(self.library)
+        return Run(self.logic, plant, nint, frac, phase, monitor_on)
+
+    def check(self, case, condition, detail):
+        self.checks += 1
+        if not condition:
+            self.failures.append(f"{case}: {detail}")
+            print(f"  MISS {case}: {detail}")
+        return bool(condition)
+
+    def search(self, run, case):
+        """Run to the end of the search; returns the chosen code or None."""
+        run.run(SEARCH_BOUND_CYCLES, until=lambda: run.record.release or run.record.cal_fail_rise)
+        if not self.check(case, run.record.release, "the search never released the loop"):
+            return None
+        return run.state["bank"]
+
+    def startup(self, case, plant, ratio, phase, step_hz, closed):
+        """One start-up at ratio: search, then lock when closed. Returns the residual in steps."""
+        nint, frac = settings(ratio)
+        run = self.new_run(plant, nint, frac, phase)
+        code = self.search(run, case)
+        self.cases += 1
+        if code is None:
+            return math.nan, math.nan
+        vtune = needed_vtune(plant, code, td.ratio_value(nint, frac))
+        residual = residual_steps(plant, code, td.ratio_value(nint, frac), step_hz)
+        self.check(case, not run.record.cal_fail_rise, "cal_fail rose")
+        self.check(case, inside_window(vtune, 2 * plant.vmid), f"code {code} needs vtune {vtune:.3f} V")
+        low, high = residual_bounds(nint, step_hz)
+        self.check(case, low <= residual <= high, f"code {code} lies {residual:+.2f} steps from the target")
+        self.check(case, run.record.bank_unheld == 0, "the bank moved while hold was low")
+        if not closed:
+            return residual, math.nan
+
+        # closed loop to the lock claim, then hold it
+        released = run.record.release[0]
+        run.run(LOCK_BOUND_CYCLES, until=lambda: run.record.locked_rise)
+        if not self.check(case, run.record.locked_rise, f"locked never rose (vtune {run.loop.vtune:.3f} V)"):
+            return residual, math.nan
+        claim = run.record.locked_rise[0]
+        cycles, start = run.loop.oscillator_cycles, run.loop.time
+        run.run(HOLD_LOCKED_CYCLES)
+        error = ((run.loop.oscillator_cycles - cycles) / (run.loop.time - start) / (td.ratio_value(nint, frac) * REFERENCE_HZ) - 1) * 1e6
+        self.check(case, abs(error) < LOCKED_PPM, f"oscillator {error:.1f} ppm off after the lock claim")
+        self.check(case, not run.record.lol_rise, "lol rose in a good start-up")
+        self.check(case, not run.record.locked_fall, "locked fell while the loop held")
+        self.check(case, run.record.hold_off_edge == 0, "hold changed away from a falling reference edge")
+        return residual, (claim - released) * 1e6
+
+    def sweep(self, closed_every):
+        """Every ratio of the sweep against both bank tables."""
+        generator = np.random.default_rng(SEED)
+        worst_residual, worst_claim, closed_count = 0.0, 0.0, 0
+        for corner, values in CORNERS.items():
+            plant = bank_plant(**values)
+            ratios = sweep_ratios()
+            for index, ratio in enumerate(ratios):
+                phase = float(generator.random())
+                closed = index % closed_every == 0 or index == len(ratios) - 1
+                case = f"sweep {corner} N={ratio:.3f} phase={phase:.3f}"
+                residual, claim = self.startup(case, plant, ratio, phase, values["step_hz"], closed)
+                closed_count += closed
+                if math.isfinite(residual):
+                    worst_residual = max(worst_residual, abs(residual))
+                if math.isfinite(claim):
+                    worst_claim = max(worst_claim, claim)
+                if closed:
+                    print(f"{case}: residual {residual:+.2f} steps, locked {claim:.2f} us after release")
+            print(f"sweep {corner}: {len(ratios)} searches, failures so far {len(self.failures)}")
+        return worst_residual, worst_claim, closed_count
+
+    def calibration_failure(self):
+        """Targets beyond either end of the bank: cal_fail and never locked."""
+        ratio = 27.75
+        target = ratio * REFERENCE_HZ
+        flagged = True
+        for case, top in (("cal_fail above code 0", target - 100e6), ("cal_fail below code 31", target + 31 * 25e6 + 100e6)):
+            plant = bank_plant(150e6, top, 25e6, 1.2)
+            run = self.new_run(plant, *settings(ratio), 0.37)
+            run.run(SEARCH_BOUND_CYCLES + LOCK_BOUND_CYCLES // 2)
+            self.cases += 1
+            ok = self.check(case, run.record.cal_fail_rise, "cal_fail never rose")
+            ok &= self.check(case, not run.record.locked_rise, "locked rose")
+            ok &= self.check(case, not run.record.release, "hold fell after a failed search")
+            flagged &= ok
+            print(f"{case}: code {run.state['bank']}, cal_fail {run.state['cal_fail']}, locked {run.state['locked']}")
+        return int(flagged)
+
+    def railed(self):
+        """Varactor reach cut so the loop rails 0.4% high, with and without the vtune monitor."""
+        ratio = 27.75
+        target = ratio * REFERENCE_HZ
+        kvco, step, vdd = 20e6, 80e6, 1.2
+        top = target * 1.004 + 13 * step + kvco * (vdd / 2 - PUMP_MARGIN_V)
+        plant = bank_plant(kvco, top, step, vdd)
+        for case, monitor_on in (("railed with monitor", True), ("railed, monitor blind", False)):
+            run = self.new_run(plant, *settings(ratio), 0.61, monitor_on=monitor_on)
+            self.search(run, case)
+            self.cases += 1
+            if not run.record.release:
+                continue
+            released = run.record.release[0]
+            run.run(LOCK_BOUND_CYCLES)
+            offset = (run.loop.frequency / target - 1) * 100
+            lol = run.record.lol_rise[0] - released if run.record.lol_rise else math.inf
+            self.check(case, not run.record.locked_rise, "locked rose on a railed loop")
+            self.check(case, lol <= LOCK_CYCLES * PERIOD, f"lol {lol / PERIOD:.0f} cycles after release")
+            self.check(case, abs(offset - 0.4) < 0.05, f"the loop rails {offset:.3f}% off, not 0.4%")
+            print(f"{case}: code {run.state['bank']}, rails {offset:+.3f}% at vtune {run.loop.vtune:.3f} V, "
+                  f"lol {lol / PERIOD:.0f} cycles after release")
+
+    def locked_run(self, case, ratio=27.75, phase=0.2):
+        """A typical start-up run to its lock claim."""
+        plant = bank_plant(**TYPICAL)
+        run = self.new_run(plant, *settings(ratio), phase)
+        self.search(run, case)
+        self.cases += 1
+        run.run(LOCK_BOUND_CYCLES, until=lambda: run.record.locked_rise)
+        self.check(case, run.record.locked_rise, "locked never rose")
+        return run
+
+    def reference_stop(self):
+        case = "clk_ref stopped while locked"
+        run = self.locked_run(case)
+        if not run.record.locked_rise:
+            return
+        stop = (run.ref_cycle + 2) * PERIOD
+        run.ref_stop = stop
+        run.run(WATCHDOG_BOUND_CYCLES * 16, until=lambda: run.state["lol"] and not run.state["locked"])
+        delay = (run.record.lol_rise[-1] - stop) * 1e9 if run.record.lol_rise else math.inf
+        self.check(case, run.state["lol"] == 1, "lol did not rise")
+        self.check(case, run.state["locked"] == 0, "locked stayed high")
+        self.check(case, delay < WATCHDOG_BOUND_CYCLES * 16 * PERIOD * 1e9, f"lol {delay:.0f} ns after the stop")
+        print(f"{case}: lol {delay:.1f} ns after the last reference edge")
+
+    def hold_sequence(self):
+        """Hold high from reset through the search, low after release, high again on recalibration."""
+        case = "hold follows the sequencer"
+        run = self.locked_run(case)
+        record = run.record
+        self.check(case, len(record.release) == 1, f"hold fell {len(record.release)} times before lock")
+        self.check(case, all(abs(t / PERIOD - round(t / PERIOD - 0.5) - 0.5) < 1e-9 for t in record.release),
+                   "hold fell away from a falling reference edge")
+        self.check(case, record.bank_changes and record.bank_changes[-1][0] < record.release[0],
+                   "the bank moved after release")
+
+        # recalibrate while locked: hold rises, the search runs again and relocks
+        run.write(CTRL, ENABLE | RECALIBRATE)
+        run.run(8, until=lambda: record.hold_rise)
+        self.check(case, record.hold_rise, "hold did not rise on recalibration")
+        self.check(case, run.state["locked"] == 0, "locked stayed high through recalibration")
+        run.run(SEARCH_BOUND_CYCLES, until=lambda: len(record.release) > 1)
+        run.run(LOCK_BOUND_CYCLES, until=lambda: len(record.locked_rise) > 1)
+        self.check(case, len(record.locked_rise) > 1, "no lock after recalibration")
+        self.check(case, record.bank_unheld == 0, "the bank moved while hold was low")
+        print(f"{case}: released at {[f'{t * 1e6:.4f}' for t in record.release]} us, "
+              f"hold rose at {[f'{t * 1e6:.4f}' for t in record.hold_rise]} us")
+
+    def registers(self):
+        """Bad register input: a defined answer, a flag, and never a false lock."""
+        case = "NINT out of range"
+        plant = bank_plant(**TYPICAL)
+        run = self.new_run(plant, *settings(27.75), 0.45)
+        run.write(CTRL, 0)
+        run.run(4)
+        for value in (25, 29):
+            run.write(NINT, value)
+            run.read(NINT, f"nint after {value}")
+            run.read(STATUS, f"status after {value}")
+            run.write(STATUS, NINT_ERROR_BIT)
+            run.run(6)
+        for value in (25, 29):
+            self.check(case, run.record.reads[f"nint after {value}"] == 27, f"NINT took {value}")
+            self.check(case, run.record.reads[f"status after {value}"] & NINT_ERROR_BIT, f"no flag for {value}")
+        print(f"{case}: {run.record.reads}")
+        self.cases += 1
+
+        # NFRAC written while locked is refused and flagged, and the lock holds
+        case = "NFRAC written while locked"
+        run = self.locked_run(case)
+        run.write(NFRAC, 1234)
+        run.read(NFRAC, "nfrac")
+        run.read(STATUS, "status")
+        run.run(HOLD_LOCKED_CYCLES)
+        self.check(case, run.record.reads.get("nfrac") == settings(27.75)[1], "NFRAC changed while locked")
+        self.check(case, run.record.reads.get("status", 0) & SETTING_ERROR_BIT, "no flag")
+        self.check(case, run.state["locked"] == 1 and not run.record.locked_fall, "the lock was lost")
+        print(f"{case}: {run.record.reads}")
+
+        # recalibration during the search is refused and flagged, and the search ends as it would
+        case = "recalibration while searching"
+        run = self.new_run(plant, *settings(27.75), 0.2)
+        run.run(64 + 16 + 2 * 260)
+        run.write(CTRL, ENABLE | RECALIBRATE)
+        run.read(STATUS, "status")
+        self.search(run, case)
+        run.run(LOCK_BOUND_CYCLES, until=lambda: run.record.locked_rise)
+        reference = self.new_run(plant, *settings(27.75), 0.2)
+        reference_code = self.search(reference, case)
+        self.check(case, run.record.reads.get("status", 0) & RECAL_ERROR_BIT, "no flag")
+        self.check(case, run.state["bank"] == reference_code, "the search was disturbed")
+        self.check(case, run.record.locked_rise, "locked never rose")
+        self.cases += 1
+        print(f"{case}: {run.record.reads}, code {run.state['bank']} against {reference_code}")
+
+
+def reset_test(directory):
+    """Icarus reset test of the whole logic; returns the count of unknown outputs."""
+    root = harness.ROOT
+    binary = Path(directory) / "reset_tb.vvp"
+    sources = [root / "benches" / "logic" / "pll_ctrl_reset_tb.sv", *harness.RTL]
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "pll_ctrl_reset_tb", "-o", str(binary), *map(str, sources)],
+                   check=True)
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    sys.stdout.write(result.stdout)
+    if result.returncode != 0:
+        raise RuntimeError(f"the reset test exited with {result.returncode}")
+    return reset_unknowns(result.stdout)
+
+
+def reset_unknowns(text):
+    """The reset test's count of unknown outputs, from its closing line."""
+    lines = [line for line in text.splitlines() if line.startswith("reset_unknowns ")]
+    if len(lines) != 1:
+        raise ValueError(f"expected one reset_unknowns line, found {len(lines)}")
+    words = lines[0].split()
+    if len(words) != 5 or words[2] != "in" or words[4] != "checks" or not words[1].isdigit() or not words[3].isdigit():
+        raise ValueError(f"cannot read {lines[0]!r}")
+    if int(words[3]) == 0:
+        raise ValueError("the reset test made no checks")
+    return int(words[1])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--closed-every", type=int, default=CLOSED_LOOP_EVERY)
+    parser.add_argument("--directory", default=os.environ.get("SIGNOFF_DIR", "build/logic"))
+    args = parser.parse_args(argv)
+    start = time.process_time()
+
+    # build
+    directory = Path(args.directory).resolve()
+    print(f"building the verilated logic in {directory.name}")
+    library = harness.build(directory)
+
+    bench = Bench(library)
+    unknowns = reset_test(directory)
+    print(f"running the sweep: every N searched, one N in {args.closed_every} closed to lock")
+    worst_residual, worst_claim, closed = bench.sweep(args.closed_every)
+    flagged = bench.calibration_failure()
+    bench.railed()
+    bench.reference_stop()
+    bench.hold_sequence()
+    bench.registers()
+
+    # figures
+    print(f"cases = {bench.cases}")
+    print(f"closed_loop_cases = {closed}")
+    print(f"checks = {bench.checks}")
+    print(f"worst_residual_steps = {worst_residual:.3f}")
+    print(f"worst_lock_claim_us = {worst_claim:.3f}")
+    print(f"cal_fail_flagged = {flagged}")
+    print(f"reset_unknowns = {unknowns}")
+    print(f"failures = {len(bench.failures)}")
+    print(f"cpu_seconds = {time.process_time() - start:.1f}")
+    for failure in bench.failures:
+        print(f"miss: {failure}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,98 @@
+"""Measurements of the logic bench."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "logic"))
+
+import bench  # noqa: E402
+
+
+# vtune monitor
+def test_monitor_trips_on_each_side():
+    assert bench.monitor(0.6, 1.2) == (0, 0)
+    assert bench.monitor(0.24, 1.2) == (1, 0)
+    assert bench.monitor(0.26, 1.2) == (0, 0)
+    assert bench.monitor(0.96, 1.2) == (0, 1)
+    assert bench.monitor(0.94, 1.2) == (0, 0)
+
+    # the high threshold follows vdd
+    assert bench.monitor(0.9, 1.14) == (0, 1)
+
+
+@pytest.mark.parametrize("vtune, vdd", [(float("nan"), 1.2), (0.6, 0.4)])
+def test_monitor_refuses_bad_input(vtune, vdd):
+    with pytest.raises(ValueError):
+        bench.monitor(vtune, vdd)
+
+
+# plants and the search's result
+def test_plant_places_codes_and_slope():
+    plant = bench.bank_plant(kvco=150e6, top_hz=4.5e9, step_hz=25e6, vdd=1.2)
+    assert plant.frequency(0, 0.6) == pytest.approx(4.5e9)
+    assert plant.frequency(2, 0.6) == pytest.approx(4.45e9)
+    assert plant.frequency(2, 0.7) == pytest.approx(4.465e9)
+    assert plant.frequency(2, 0.5) == pytest.approx(4.435e9)
+
+
+def test_needed_vtune_and_window():
+    plant = bench.bank_plant(kvco=150e6, top_hz=4.5e9, step_hz=25e6, vdd=1.2)
+
+    # code 13 sits at 4.175 GHz at mid-rail, so 27.75 (4.1625 GHz) needs 12.5 MHz less
+    vtune = bench.needed_vtune(plant, 13, 27.75)
+    assert vtune == pytest.approx(0.6 - 12.5e6 / 150e6)
+    assert bench.inside_window(vtune, 1.2)
+    assert not bench.inside_window(0.29, 1.2)
+    assert not bench.inside_window(0.91, 1.2)
+    with pytest.raises(ValueError):
+        bench.needed_vtune(plant, 32, 27.75)
+
+
+def test_residual_sign_and_scale():
+    plant = bench.bank_plant(kvco=150e6, top_hz=4.5e9, step_hz=25e6, vdd=1.2)
+    assert bench.residual_steps(plant, 13, 27.75, 25e6) == pytest.approx(0.5)
+    assert bench.residual_steps(plant, 14, 27.75, 25e6) == pytest.approx(-0.5)
+    assert bench.residual_steps(plant, 11, 27.75, 25e6) == pytest.approx(2.5)
+
+
+def test_residual_bounds():
+    # one count at Nint 27 is 15.82 MHz, half a step 12.5 MHz
+    low, high = bench.residual_bounds(27, 25e6)
+    assert low == pytest.approx(-(12.5e6 + 15.8203125e6) / 25e6)
+    assert high == pytest.approx((25e6 - 12.5e6 + 15.8203125e6) / 25e6)
+
+    # a threshold on the wrong side moves codes a whole step up, beyond the high bound
+    assert 1.5 > high
+
+
+def test_sweep_ratios_and_settings():
+    ratios = bench.sweep_ratios()
+    assert len(ratios) == 267
+    assert ratios[0] == 26.67 and ratios[-1] == 28.0
+    assert bench.settings(27.75) == (27, 49152)
+    assert bench.settings(28.0) == (28, 0)
+    with pytest.raises(ValueError):
+        bench.settings(29.0)
+
+
+# reset test output
+def test_reset_unknowns_reads_the_count():
+    text = "search reached\nreset_unknowns 3 in 522 checks\n"
+    assert bench.reset_unknowns(text) == 3
+    assert bench.reset_unknowns("reset_unknowns 0 in 10 checks") == 0
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "search reached\n",
+    "reset_unknowns x in 522 checks",
+    "reset_unknowns 2 of 522 checks",
+    "reset_unknowns 0 in 0 checks",
+    "reset_unknowns 0 in 5 checks\nreset_unknowns 0 in 5 checks",
+])
+def test_reset_unknowns_refuses_garbled_output(text):
+    with pytest.raises(ValueError):
+        bench.reset_unknowns(text)
