@@ -111,8 +111,7 @@ These parts are not built yet. Their rules are given here so that the design tha
 vtune monitor (``vtune_mon``)
    Two comparators flag vtune below and above its window. The loop may settle anywhere in the 0.3 V to vdd - 0.3 V tuning window after the worst search residual (1.1 bank steps at the lowest Kvco), so the thresholds must lie at or outside that window after comparator offset, at about 0.25 V and vdd - 0.25 V. Locked must still be asserted at the worst residual, 1.14 V and the lowest Kvco.
 
-Start-up logic (``pll_ctrl``)
-   The sequencer waits 64 reference cycles for the bias and regulator, enables the oscillator at code 16 with the detector and vtune held at mid-rail, and runs five search steps. Each step sets one bank bit from the top, waits 4 cycles, and counts div_clk for 256 reference cycles at the ratio NINT with the MASH held. Because a set bit lowers the frequency, the bit is kept while the count is above the threshold, and the threshold is the target count 256 N / NINT minus half a bank step, so the search ends on the code nearer the target. A search that ends at code 0 or 31 with the count still beyond the threshold raises cal_fail and never asserts locked. The detector and the MASH are released together on a reference edge. Lock is claimed when the running difference of reference and divided-clock counts has stayed within one for 1024 cycles with vtune inside the monitor's window; lol is set when that difference moves by two, when vtune leaves the window, or when a watchdog on div_clk sees the reference stop.
+The start-up logic ``pll_ctrl`` is built. Its ports, registers, rules and bench results are in the document "Start-up logic".
 
 Figures
 -------

@@ -19,17 +19,17 @@ Findings on the first plan
      - At N = 27.21 a 128-cycle count reads one high in 14% of window phases, the search ends one code low and vtune rails.
      - high
      - Count 256 reference cycles a step, offset the threshold by half a bank step so the search rounds to the nearer code, and give the varactor at least 1.3 steps of reach each way at the slow corner and 1.14 V.
-     - The vco bench prints the varactor's reach from mid-rail in bank steps (``reach_up_steps``, ``reach_down_steps``: 1.64 and 1.66 at the slow corner) and Kvco at the window's ends. Planned: the logic bench sweeps N from 26.67 to 28 in steps of 0.005 with random counter phase against the slow and fast bank tables. Pending until the logic exists.
+     - The vco bench prints the varactor's reach from mid-rail in bank steps (``reach_up_steps``, ``reach_down_steps``: 1.64 and 1.66 at the slow corner) and Kvco at the window's ends. The logic bench sweeps N from 26.67 to 28 in steps of 0.005 with a seeded random counter phase against the slow and fast bank tables and closes every case to lock: every code needs vtune inside the tuning window, the worst residual is 1.00 step, and ``logic.failures`` is 0 (``signoff sim signoff/pll.toml logic``, model plants).
    * - R2
      - A loop railed 0.4% off counts 64.25 of 64 and asserts locked, and loss of lock can never fire.
      - high
      - Judge lock on the running difference of reference and divided-clock counts (within one count for 1024 cycles) with vtune inside the monitor window, and set lol on a move of two counts, on vtune leaving the window, or on a stopped reference.
-     - Planned: logic-bench cases with the varactor's reach cut and with clk_ref stopped while locked. Pending until the logic exists.
+     - Logic bench: with the varactor's reach cut so the loop rails 0.39% high, locked never rises and lol rises 256 cycles after release (462 with the monitor blind); with clk_ref stopped while locked, lol rises 68 ns after the last reference edge.
    * - R3
      - With no reset on the detector, DN averages 80 uA into the hold path during the search and pulls vtune 0.3 V below mid-rail.
      - high
      - The detector's hold input resets both flip-flops, the filter's hold switch sits on the pump node, and the detector is released on a reference edge.
-     - pump bench: ``hold_vtune_mv``, ``hold_c1_mv`` and ``hold_pulses`` with hold asserted and the feedback clock 3% fast for 128 cycles.
+     - pump bench: ``hold_vtune_mv``, ``hold_c1_mv`` and ``hold_pulses`` with hold asserted and the feedback clock 3% fast for 128 cycles. Logic bench: hold falls on a falling reference edge after the search, the bank never moves while hold is low, and hold rises before the bank moves on a recalibration.
    * - R4
      - The Darlington's lv device sees abs(Vgs) + A, which reaches 1.73 V at ff and -40 C with a set gate voltage.
      - high
@@ -97,12 +97,12 @@ Cases from the second review
      - At vdd = 1.14 V a monitor at 0.35 V and vdd - 0.35 V accepts 0.22 V either side of mid-rail, but a correct lock after the worst search residual (1.1 steps at 135 MHz/V) sits 0.23 V from mid-rail, so locked never rises.
      - high
      - The monitor's thresholds lie at or outside the 0.3 V tuning window after comparator offset (design values 0.25 V and vdd - 0.25 V).
-     - Planned: the logic bench asserts locked at the worst search residual, 1.14 V and the lowest Kvco. Pending until vtune_mon and the logic exist.
+     - The logic bench's slow bank table (1.14 V, 135 MHz/V, monitor modelled at 0.25 V and vdd - 0.25 V) asserts locked at every N of the sweep, including residuals of 1.00 step. The vtune_mon cell is pending.
    * - S2
      - A set bank bit adds capacitance, so the search keeps a bit while the count is high and ends at the lowest frequency still above its threshold. With the threshold at the target plus half a step the result is 0.5 to 1.5 steps high, beyond the varactor's reach at the slow corner.
      - high
      - Frequency falls as the bank code rises (stated for cap_bank), and the threshold is the target minus half a step.
-     - Planned: the logic bench checks the search residual over N from 26.67 to 28.00. Pending until the logic exists.
+     - The logic bench checks every search over N from 26.67 to 28.00 against half a step plus one count of the target (worst 1.00 step), and the fault ``logic_threshold`` puts the threshold above the target, which the bench must catch.
 
 Findings on the first loop
 --------------------------

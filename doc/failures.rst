@@ -128,3 +128,18 @@ Pump bench's lock at the fast corner
 
 Slow settling in the pump bench
    Holding the detector for three periods let the offset current pull the pump node down by 100 mV. The detector is released after one period, starting with the phase lag that the offset current needs.
+
+Logic
+-----
+
+Watchdog blind in lock
+   The first watchdog sampled a reference-domain toggle on div_clk. In lock the MASH puts the divided edges alternately just before and just after the reference edges, so the sampled toggle read the same value at every edge, and the watchdog raised lol about 27 cycles after release. The watchdog now samples a two-bit Gray count of reference cycles, which moves by two between such samples.
+
+Loss of lock during acquisition
+   With the slip and monitor rules armed from the release, 250 of the 534 start-ups of the sweep raised lol while acquiring. The divider keeps counting NINT for the first few periods after release while the MASH's run signal crosses into div_clk and fills its pipeline, so the divided edges gain up to about 0.3 of a reference cycle. The detector's proportional kick then takes vtune out of the monitor's window for some tens of cycles (0.63 V to 0.2 V on the fast table at N = 27.995). The slip and monitor rules are now armed 256 cycles after release, and before that a slip or a trip only restarts the lock count. Every start-up of the sweep then locks without lol, and the railed loop still raises lol 256 cycles after release with the monitor and 462 cycles after release without it.
+
+Lock claimed through a recalibration
+   On a recalibration the bank moved to code 16 on the same edge that the sequencer left tracking, half a cycle before hold rose, and locked stayed high for that half cycle. The bank now returns to code 16 one cycle after hold has risen, and locked is gated by hold.
+
+Asynchronous resets that never acted
+   The reset test first started with rst_n low at time zero, which makes no falling edge, so the divided-clock flip-flops kept unknown values until their first clock and the bank went unknown in the search. In the verilated bench the reset synchronisers start at zero, so their outputs made no edge either and the MASH began from p = 0 in the first run of each instance. Both benches now release the synchronisers and then take rst_n low, as a real reset pulse does. The RTL was not changed, because a real asynchronous reset acts on its level.

@@ -147,8 +147,9 @@ module pll_ctrl (
   assign window_ok  = vtune_seen == 2'b00;
   assign acquired   = acquire_count == 9'(ACQUIRE_CYCLES);
 
-  // The detector pulls the phase by up to a cycle after release, which moves the difference by 2
-  // at some start phases. For 256 cycles a slip or a monitor trip only restarts the lock count.
+  // The divider counts NINT for a few periods after release while the MASH starts, and the
+  // detector's kick can take vtune out of the window for tens of cycles. For 256 cycles a slip
+  // or a monitor trip only restarts the lock count instead of raising lol.
   assign lol_event  = state == TRACK && ((acquired && (slip || !window_ok)) || ref_lost_seen);
 
   always_ff @(posedge clk_ref or negedge rst_ref_n)

@@ -181,8 +181,16 @@ class Run:
 
     def reset(self, nint, frac):
         for port, value in (("clk_ref", 0), ("div_clk", 0), ("vtune_lo", 0), ("vtune_hi", 0), ("wr", 0),
-                            ("addr", 0), ("wdata", 0), ("rst_n", 1), ("rst_n", 0)):
+                            ("addr", 0), ("wdata", 0), ("rst_n", 1)):
             self.logic.set(port, value)
+
+        # Release both reset synchronisers before asserting reset. Verilator starts them at zero,
+        # and a synchroniser output that is already low makes no edge for the asynchronous resets.
+        for _ in range(2):
+            self.logic.set("clk_ref", 1)
+            self.logic.set("clk_ref", 0)
+            self.logic.divided_edge()
+        self.logic.set("rst_n", 0)
 
         # Clock the reset in and release it. Time 0 is the first edge after the synchroniser's two.
         for _ in range(RESET_CYCLES):

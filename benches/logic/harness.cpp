@@ -17,11 +17,7 @@ extern "C" {
 Harness *harness_new() {
     Harness *harness = new Harness;
     harness->top = new Vpll_ctrl(&harness->context);
-
-    // give the asynchronous resets a falling edge to act on
     harness->top->rst_n = 1;
-    harness->top->eval();
-    harness->top->rst_n = 0;
     harness->top->eval();
     return harness;
 }

@@ -1,0 +1,188 @@
+Start-up logic
+==============
+
+The logic top ``pll_ctrl`` (``rtl/pll_ctrl.sv``) starts the loop, chooses the bank code, judges lock and holds the registers. It runs on two clocks. The reference domain (``clk_ref``, 150 MHz) holds the sequencer, the bank search, the lock detector and the registers. The divided-clock domain (``div_clk``) holds the MASH (``rtl/mash.sv``), a 10-bit counter of divided edges and a watchdog on the reference. Each domain has its own reset synchroniser, which asserts at once and releases on the domain's second edge.
+
+Start-up
+--------
+
+After reset, or when you set ``enable``, the sequencer raises ``en`` and waits 64 reference cycles for the bias and the regulator. It then holds the bank at code 16 for 16 cycles with ``hold`` high, so the detector is reset and vtune sits at mid-rail. The search follows in five steps of 260 cycles. Each step sets the next bank bit from the top, waits 4 cycles and counts divided edges over 256 cycles while the MASH is held at NINT. The bit is kept when
+
+   count x NINT x 2^16 > 256 x (NINT x 2^16 + NFRAC) - 1398101
+
+where 1398101 is half a 25 MHz bank step at 150 MHz in the same units. A set bit lowers the frequency, so the threshold lies below the target and the search ends on the code nearer the target. The count is taken from the divided-edge counter, which crosses to the reference domain in Gray code through two flip-flops, so the counted window trails the bank change by about two cycles.
+
+A search that ends at code 31 with its last count above the target raises ``cal_fail``. A search that ends at code 0 never tried code 0, so it counts once more there and raises ``cal_fail`` when that count is below the target. After ``cal_fail`` the loop stays held and ``locked`` never rises.
+
+Otherwise ``hold`` falls on the falling reference edge after the last count. The detector and the MASH both leave hold on that edge, and the first edge that the detector can see is a reference edge.
+
+Lock detection
+--------------
+
+The detector compares the reference count with the synchronised divided count. Their difference is taken as a baseline when tracking starts and again after every disturbance. Lock is claimed when the difference has stayed within one of its baseline for 1024 cycles with both monitor inputs (``vtune_lo``, ``vtune_hi``) low. Any move by two or any monitor trip restarts the count and drops ``locked``.
+
+``lol`` is set when the difference moves by two, when vtune leaves the window, or when the watchdog sees the reference stop. The first two rules are armed 256 cycles after release, because the divider counts NINT for a few periods after release while the MASH starts, and the detector's kick can then take vtune out of the window for some tens of cycles. Before that, a slip or a monitor trip only restarts the lock count. ``lol`` stays set until you clear it, start a new calibration or disable the loop.
+
+The watchdog counts divided cycles in which a two-bit Gray count of reference cycles does not change. After eight such cycles it sets ``lol`` and drops ``locked`` directly from the divided-clock domain, because the reference domain has no clock left to do so.
+
+With ``auto`` set in CTRL, a loss of lock starts a new calibration from the step at code 16. ``lol`` then stays set, so the loss remains visible.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 8 77
+
+   * - Port
+     - Dir
+     - Function
+   * - clk_ref
+     - in
+     - 150 MHz reference, clocks the register port
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - div_clk
+     - in
+     - divided clock from the divider chain
+   * - vtune_lo, vtune_hi
+     - in
+     - vtune monitor outputs, synchronised inside
+   * - addr[2:0], wdata[15:0], wr
+     - in
+     - register write, taken on the rising edge of clk_ref
+   * - rdata[15:0]
+     - out
+     - register at addr, registered one cycle after addr
+   * - en
+     - out
+     - enables the bias, the regulator and the oscillator
+   * - bank[4:0]
+     - out
+     - capacitor bank code, frequency falls as it rises
+   * - hold
+     - out
+     - resets the detector and ties the filter to mid-rail, changes on the falling edge of clk_ref
+   * - icp[1:0], trim[2:0]
+     - out
+     - pump level and UP/DN trim from PUMP
+   * - p[3:0]
+     - out
+     - divider code, ratio - 16, registered on div_clk
+   * - locked, lol, cal_fail
+     - out
+     - lock claimed, loss of lock, calibration failed
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 12 68
+
+   * - Register
+     - Addr
+     - Reset
+     - Fields
+   * - CTRL
+     - 0
+     - 0x0001
+     - bit 0 enable, bit 1 recalibrate (write 1, reads 0), bit 2 auto (recalibrate on loss of lock)
+   * - NINT
+     - 1
+     - 28
+     - bits 4:0, 26 to 28
+   * - NFRAC
+     - 2
+     - 0
+     - bits 15:0
+   * - BANK
+     - 3
+     - 0x0010
+     - bits 4:0 override code, bit 5 override enable, bits 12:8 found code (read only)
+   * - PUMP
+     - 4
+     - 0x0012
+     - bits 1:0 icp (80, 120, 160, 200 uA), bits 4:2 trim
+   * - STATUS
+     - 5
+     - 0
+     - bit 0 locked, bit 1 lol, bit 2 cal_fail, bit 3 NINT error, bit 4 setting error, bit 5 recalibration error, bit 6 reference lost, bits 10:8 sequencer state; write 1 to bits 1, 3, 4 or 5 to clear them
+
+Addresses 6 and 7 read zero. With the override enabled, the next calibration skips the search and uses the override code. A write to BANK takes effect at the next calibration. PUMP can be written at any time.
+
+Register input that the logic cannot take gets a defined answer and a flag, and it never leads to a false lock:
+
+* NINT outside 26 to 28 is refused, NINT keeps its value and the NINT error bit is set.
+* NINT or NFRAC written while the search runs or the loop tracks is refused and sets the setting error bit, because the MASH and the search target read them. You can write them while the loop is disabled, in the first 80 cycles after enable, or after ``cal_fail``, and then recalibrate.
+* A recalibration requested while disabled or before the search has ended is ignored and sets the recalibration error bit. While tracking or after ``cal_fail`` it restarts from the step at code 16. ``hold`` rises first and the bank returns to code 16 one cycle later.
+
+Verification
+------------
+
+The logic bench (``benches/logic/bench.py``) verilates ``pll_ctrl`` into a shared library and drives it edge by edge from the event-level loop model (``model/timedomain.py``). The model takes the RTL's ``bank``, ``hold`` and ``p`` and returns the divided edges and vtune, and the bench turns vtune into the monitor inputs at 0.25 V and vdd - 0.25 V. The bank tables are model plants, not corner runs. Each is a set of straight tuning lines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 16 18 12
+
+   * - Bank table
+     - Kvco
+     - Code 0 at mid-rail
+     - Step
+     - vdd
+   * - slow
+     - 135 MHz/V
+     - 4.275 GHz
+     - 23.75 MHz
+     - 1.14 V
+   * - fast
+     - 180 MHz/V
+     - 4.725 GHz
+     - 26.25 MHz
+     - 1.26 V
+   * - typical
+     - 150 MHz/V
+     - 4.5 GHz
+     - 25 MHz
+     - 1.2 V
+
+The sweep runs N from 26.67 to 28.00 in steps of 0.005 against the slow and the fast table, with a seeded random phase of the divided clock, and closes every case to lock. Every search must end with the code's vtune inside 0.3 V to vdd - 0.3 V and within half a step plus one count of the target. Every loop must then claim lock, keep it for 300 cycles within 10 ppm, and never raise ``lol``. The other cases are named in the bench's output: the two calibration failures, the railed loop with and without the monitor, the stopped reference, hold through a recalibration, and the register cases. The Icarus reset test (``benches/logic/pll_ctrl_reset_tb.sv``) counts unknown outputs after reset with the clocks stopped, with the reference alone, during the search and after a reset with both clocks running.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 36
+
+   * - Figure
+     - Value
+     - Run
+   * - logic.failures
+     - 0
+     - ``signoff sim signoff/pll.toml logic --corner tt``, RTL against model plants
+   * - logic.cal_fail_flagged
+     - 1
+     - same run
+   * - logic.reset_unknowns
+     - 0 in 522 checks
+     - same run
+   * - cases (sweep start-ups closed to lock)
+     - 543 (534)
+     - same run
+   * - worst search residual
+     - 1.00 steps
+     - same run, model plants
+   * - worst lock claim after release
+     - 7.20 us
+     - same run, model plants
+   * - railed loop 0.4% high, lol after release
+     - 256 cycles (462 with the monitor blind)
+     - same run, model plants
+   * - stopped reference, lol after the last edge
+     - 68 ns
+     - same run
+   * - CPU time of the bench
+     - 188 s
+     - same run
+
+You can run the pieces with ``make logic-lint`` (Verilator lint), ``make logic-synth`` (Yosys with its built-in ``read_slang``), ``make logic-reset`` (the reset test alone) and ``make logic-bench``. The fault ``logic_threshold`` in ``signoff/pll.toml`` moves the threshold half a step above the target, and the bench must fail with it.

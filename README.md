@@ -2,7 +2,7 @@
 
 lakvane is a clock PLL IP for the PHY of a wide stacked-memory interface, in IHP SG13G2. It synthesises 4.0 to 4.2 GHz from a 150 MHz reference as a fractional-N charge-pump loop. The oscillator is a Darlington-enhanced LC core on a regulated supply taken from 2.5 V, tuned by a 5-bit binary cap_cmim bank and a MOS varactor. Everything else runs from 1.2 V. A second-order MASH in SystemVerilog dithers a four-cell 2/3 divider chain, with a CML first cell and CMOS cells after it.
 
-The circuits are hand-written SPICE subcircuits on the kit's devices, one block a file under `cells/`. This release has every analog block as a first-cut schematic and the MASH as RTL. The start-up logic (sequencer, bank search, lock detection, registers), the vtune monitor, the phase-noise and model benches and the drawn CML cell are not built yet; `signoff/pending` lists them with every figure that is not met.
+The circuits are hand-written SPICE subcircuits on the kit's devices, one block a file under `cells/`. This release has every analog block as a first-cut schematic, and the start-up logic (`pll_ctrl`: sequencer, bank search, lock detection, registers and the MASH) as RTL, described in the document "Start-up logic". The vtune monitor, the logic's OpenROAD flow, the phase-noise and model benches and the drawn CML cell are not built yet; `signoff/pending` lists them with every figure that is not met.
 
 ## Block diagram
 
@@ -47,11 +47,16 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | lock_typical | 1 | 1 (table below) | - | - | loop |
 | lock_corners | 1 | 1 (table below) | 1 (table below) | 1 (table below) | loop |
 | model_agreement | <= 20 % | not built | not built | not built | loop |
-| logic rows (bench, calibration failure, reset, routing, setup, hold) | | not built | - | - | logic, flow |
+| logic_bench | 0 failures | 0 (note 1) | - | - | logic |
+| calibration_failure | 1 | 1 (note 1) | - | - | logic |
+| reset_unknowns | 0 | 0 (note 1) | - | - | logic |
+| logic rows of the flow (routing, setup, hold) | | not built | - | - | flow |
 | hold_vtune (own row) | <= 10 mV | 3.7 | 4.6 | 2.7 | pump |
 | hold_c1 (own row) | <= 10 mV | 3.7 | 4.6 | 2.7 | pump |
 | hold_pulses (own row) | 0 | 0 | 0 | 0 | pump |
 | jitter_every_corner, frac_spur (stretch) | | not built | not built | not built | model |
+
+Note 1: the logic rows come from a later run, `signoff sim signoff/pll.toml logic --corner tt`, on the RTL in Verilator and Icarus with model plants for the slow and fast bank tables. The bench takes about 3.3 minutes of one core.
 
 The pump rows come from later runs than the rest of the table: `signoff sim signoff/pll.toml pump --corner X` at each corner on the schematic, after the detector's release was moved to the reference's falling edge (design review L4). The bench now fails unless the first pulse after release is UP, and at the fast corner its integer lock settles, with a static phase of 440 ps, Icp 193 uA and Kvco 192 MHz/V at the locked voltage.
 
