@@ -184,5 +184,14 @@ The sweep runs N from 26.67 to 28.00 in steps of 0.005 against the slow and the 
    * - CPU time of the bench
      - 188 s
      - same run
+   * - Verilator lint with -Wall
+     - no warning
+     - ``make logic-lint``
+   * - Yosys generic synthesis
+     - 1568 cells, no latch, check clean
+     - ``make logic-synth``
+   * - threshold fault, logic.failures
+     - 238 (205 residuals, 27 codes out of the window, 6 never locked)
+     - the same bench on a patched copy
 
 You can run the pieces with ``make logic-lint`` (Verilator lint), ``make logic-synth`` (Yosys with its built-in ``read_slang``), ``make logic-reset`` (the reset test alone) and ``make logic-bench``. The fault ``logic_threshold`` in ``signoff/pll.toml`` moves the threshold half a step above the target, and the bench must fail with it.
