@@ -3,9 +3,9 @@
 PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/pll.toml
-BENCHES := vco divider buffer pump power loop
+BENCHES := vco pn divider buffer pump power loop
 
-.PHONY: all setup check test signoff pending loop loop-full loop-behavioural lock-sweep $(addprefix bench-,$(BENCHES))
+.PHONY: all setup check test signoff pending pn-plot loop loop-full loop-behavioural lock-sweep $(addprefix bench-,$(BENCHES))
 
 all: cosim
 
@@ -40,6 +40,11 @@ loop-full: setup cosim
 # worst lock time of the event model over the N sweep, straight-line plant
 lock-sweep: setup
 	$(PYTHON) -m model.sequencer --cases 48
+
+# phase noise by source at the typical corner, from the pn bench
+pn-plot: setup
+	signoff sim $(CONFIG) pn --corner tt --out build/pn_plot
+	$(PYTHON) tools/plot_pn.py $$(find build/pn_plot -name pn_sources.csv | head -1) doc/plots/pn_sources.png
 
 # every check of the configuration
 signoff: cosim

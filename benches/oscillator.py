@@ -21,6 +21,9 @@ STATE_NODES = ("x1.vcore", "x1.x5.pg", "x1.x5.n1", "x1.x5.nz")
 # tank kick, each side off the common mode
 KICK_V = 0.01
 
+# conduction current of the outp side's lv follower and the current of its coupling capacitor, both into gp
+DRIVE_CURRENTS = ("@n.x1.x1.xmp2.nsg13_lv_pmos[ids]", "@c.x1.x1.xcf1.c1[i]")
+
 
 class MeasureError(RuntimeError):
     pass
@@ -65,6 +68,20 @@ def amplitude(t, v, start, stop):
     mask = window(t, start, stop)
     segment = np.asarray(v)[mask]
     return 0.5 * (segment.max() - segment.min())
+
+
+def fundamental(t, v, frequency, start, stop):
+    """Complex amplitude of the component at frequency over the whole cycles between start and stop."""
+    if not frequency > 0:
+        raise MeasureError("the fundamental needs a positive frequency")
+    cycles = math.floor((stop - start) * frequency)
+    if cycles < 1:
+        raise MeasureError("the fundamental needs a whole cycle in the window")
+    end = start + cycles / frequency
+    mask = window(t, start, end)
+    grid = np.linspace(start, end, 64 * cycles, endpoint=False)
+    values = np.interp(grid, np.asarray(t)[mask], np.asarray(v)[mask])
+    return 2.0 * complex(np.mean(values * np.exp(-2j * math.pi * frequency * grid)))
 
 
 def mean(t, v, start, stop):
@@ -272,14 +289,20 @@ def bench_instances(loads=True):
     return instances
 
 
-def _deck(header, netlist, root, code, vtune, timing, initial, kick_center, saves, table, loads):
+def _deck(header, netlist, root, code, vtune, timing, initial, kick_center, saves, table, loads, probes=None):
     first, measure = timing
+    probes = probes or {}
+    supply = probes.get("supply", "{vdd_osc}")
+    reference = "vref"
+    if "vref" in probes:
+        reference = "vref_bias"
     bits = "\n".join(f"vb{bit} b{bit} 0 {{{'vdd' if code >> bit & 1 else '0'}}}" for bit in range(5))
     stop = first + measure
 
     ic = dict(initial or {})
-    ic["tankp"] = kick_center + KICK_V
-    ic["tankn"] = kick_center - KICK_V
+    kick = probes.get("kick", KICK_V)
+    ic["tankp"] = kick_center + kick
+    ic["tankn"] = kick_center - kick
     ic_text = " ".join(f"v({net})={value:.5f}" for net, value in ic.items())
 
     load_text = ""
@@ -312,7 +335,7 @@ xldb iref_buf iref_buf 0 0 sg13_lv_nmos w=5u l=1u
 .include {root / 'cells' / 'vco.spice'}
 
 vdd vdd 0 {{vdd}}
-vddo vdd_osc 0 {{vdd_osc}}
+vddo vdd_osc 0 {supply}
 ven en 0 {{vdd}}
 {bits}
 
@@ -321,7 +344,9 @@ vts vts 0 dc {vtune:.4f}
 xrt vts vtune 0 rppd w=4u l=4u
 xct vtune 0 cap_cmim w=18u l=18u
 
-xbias vdd 0 en iref_cp iref_div iref_buf vref bias
+xbias vdd 0 en iref_cp iref_div iref_buf {reference} bias
+{probes.get("vref", "")}
+{probes.get("extra", "")}
 * pump input stand-in
 xldc iref_cp iref_cp 0 0 sg13_lv_nmos w=2u l=1u
 
@@ -332,7 +357,7 @@ x1 tankp tankn vtune b0 b1 b2 b3 b4 vref en vdd_osc 0 vco
 .control
 set num_threads=1
 save {' '.join(saves)}
-tran 5p {stop:.4e} 0 5p
+tran {probes.get("step", "5p")} {stop:.4e} 0 {probes.get("step", "5p")}
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
@@ -354,7 +379,8 @@ def run_ngspice(deck_path, log_path):
 
 
 def run_vco(work, header, netlist, code, vtunes, root=ROOT, first_ns=None, settle_ns=3.0, measure_ns=2.5,
-            initial=None, kick_center=None, stress_devices=None, loads=True, tag=None):
+            initial=None, kick_center=None, stress_devices=None, loads=True, tag=None, kick_v=KICK_V,
+            whole_stress=False, drive_share=False):
     """Run the oscillator with its regulator, bias and loads at one bank code, for each tuning voltage.
 
     Every tuning voltage gets a transient of its own from its own operating point, because the
@@ -369,6 +395,9 @@ def run_vco(work, header, netlist, code, vtunes, root=ROOT, first_ns=None, settl
     common mode for the differential kick, one value or one for each point (default the operating
     point's ct, or 0.55 V with initial).
     stress_devices: list from lv_devices to take the lv stress over the measure windows, or None.
+    kick_v: differential kick on each tank side. whole_stress: take the stress over each whole run
+    (for a run from the DC state) rather than from the end of first_ns (after the seeded start).
+    drive_share: measure the follower's share of the hv gate drive (follower_share in the result).
     loads: False replaces the real loads by estimated capacitance (only for early exploration).
 
     Returns a dict with lists over vtunes of freq_hz, amp_v (peak differential), vcore_v, dropout_v
@@ -395,6 +424,8 @@ def run_vco(work, header, netlist, code, vtunes, root=ROOT, first_ns=None, settl
     if first_ns is None:
         first_ns = 12.0
     saves = ["v(tankp)", "v(tankn)", "v(x1.ct)", "v(vref)", "v(vdd_osc)", "v(vtune)", "i(vddo)"]
+    if drive_share:
+        saves += list(DRIVE_CURRENTS)
     saves += [f"v({net})" for net in STATE_NODES if f"v({net})" not in saves]
     if stress_devices:
         for _, nets in stress_devices:
@@ -409,14 +440,14 @@ def run_vco(work, header, netlist, code, vtunes, root=ROOT, first_ns=None, settl
         raise MeasureError("one state and one kick centre are needed for each tuning voltage")
 
     result = {"freq_hz": [], "amp_v": [], "vcore_v": [], "dropout_v": [], "ct_offset_v": [], "supply_a": [],
-              "states": [], "ct_values": [], "stress": None}
+              "states": [], "ct_values": [], "stress": None, "follower_share": []}
     for index, vtune in enumerate(vtunes):
         point = f"{name}_p{index}"
         table_path = work / f"{point}.txt"
         if table_path.exists():
             table_path.unlink()
         deck, stop = _deck(header, netlist, Path(root), code, vtune, ((first_ns + settle_ns) * 1e-9, measure_ns * 1e-9),
-                           initial[index], kick_center[index], saves, table_path.name, loads)
+                           initial[index], kick_center[index], saves, table_path.name, loads, {"kick": kick_v})
         deck_path = work / f"{point}.sp"
         deck_path.write_text(deck)
         run_ngspice(deck_path, work / f"{point}.log")
@@ -437,8 +468,13 @@ def run_vco(work, header, netlist, code, vtunes, root=ROOT, first_ns=None, settl
         last = window(t, start, end)
         result["states"].append({net: float(np.mean(table[f"v({net})"][last])) for net in STATE_NODES})
         result["ct_values"].append(float(np.mean(table["v(x1.ct)"][last])))
+        if drive_share:
+            frequency_now = result["freq_hz"][-1]
+            follower, capacitor = (abs(fundamental(t, table[name], frequency_now, start, end)) for name in DRIVE_CURRENTS)
+            result["follower_share"].append(follower / (follower + capacitor))
         if stress_devices:
-            worst = stress(stress_devices, table, last)
+            since = 0.0 if whole_stress else first_ns * 1e-9
+            worst = stress(stress_devices, table, window(t, since, end))
             if result["stress"] is None or worst[0] > result["stress"][0]:
                 result["stress"] = worst
     result["state"] = result["states"][-1]
@@ -446,7 +482,7 @@ def run_vco(work, header, netlist, code, vtunes, root=ROOT, first_ns=None, settl
     return result
 
 
-def settle_vco(work, header, netlist, code=16, vtune=None, root=ROOT, span_ns=120.0, loads=True):
+def settle_vco(work, header, netlist, code=16, vtune=None, root=ROOT, span_ns=120.0, loads=True, stress_devices=None):
     """Run one long point from the bench's DC state to find the regulator's oscillating state.
 
     Returns the run_vco result, whose state and ct_v seed the short runs.
@@ -458,7 +494,8 @@ def settle_vco(work, header, netlist, code=16, vtune=None, root=ROOT, span_ns=12
     initial = operating_point(work, header, netlist, code, point, root, loads)
     center = initial.pop("x1.ct")
     return run_vco(work, header, netlist, code, [point], root, first_ns=span_ns, initial=initial,
-                   kick_center=center, loads=loads, tag=f"settle_c{code:02d}")
+                   kick_center=center, loads=loads, tag=f"settle_c{code:02d}", stress_devices=stress_devices,
+                   whole_stress=True)
 
 
 def operating_point(work, header, netlist, code, vtune, root=ROOT, loads=True):

@@ -301,3 +301,27 @@ def test_every_lv_device_of_the_oscillator_is_watched():
     instances = oscillator.bench_instances(loads=False)
     found = oscillator.lv_devices(subckts, instances)
     assert len(found) == listed
+
+
+# drive share
+
+def test_fundamental_of_a_known_sine():
+    print("checking the fundamental of a 0.3 V sine with an offset and a second harmonic")
+    t = np.arange(0.0, 5e-9, 1e-12)
+    v = 0.1 + 0.3 * np.cos(2 * math.pi * 4.1e9 * t + 0.5) + 0.2 * np.cos(2 * math.pi * 8.2e9 * t)
+    value = oscillator.fundamental(t, v, 4.1e9, 1e-9, 4.5e-9)
+    assert abs(value) == pytest.approx(0.3, rel=1e-3)
+    assert np.angle(value) == pytest.approx(0.5, abs=1e-2)
+
+
+def test_fundamental_tells_the_larger_of_two():
+    t = np.arange(0.0, 5e-9, 1e-12)
+    small = 1e-3 * np.sin(2 * math.pi * 4e9 * t)
+    large = 3e-3 * np.sin(2 * math.pi * 4e9 * t + 1.0)
+    assert abs(oscillator.fundamental(t, small, 4e9, 1e-9, 4e-9)) < abs(oscillator.fundamental(t, large, 4e9, 1e-9, 4e-9))
+
+
+def test_fundamental_needs_a_whole_cycle():
+    t = np.arange(0.0, 5e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        oscillator.fundamental(t, np.sin(2 * math.pi * 4e9 * t), 4e9, 1e-9, 1.1e-9)
