@@ -6,12 +6,21 @@ import time
 from pathlib import Path
 
 import oscillator
+import pn
 
 ROOT = Path(__file__).resolve().parents[1]
 CODES = range(32)
 
 # band the loop must cover, for the gain figures over the codes that serve it
 BAND_HZ = (4.0e9, 4.2e9)
+
+# Start each point with the tank's energy in the coil, about the swing over twice Q, so it reaches
+# its full swing within a few nanoseconds instead of growing from a small kick.
+KICK_V = 0.045
+FIRST_NS = 3.0
+
+# code for the slow sources' sensitivities, mid-rail
+SENSITIVITY_CODE = 13
 
 
 def prepare(work):
@@ -47,25 +56,36 @@ def main():
 
     # find the regulator's oscillating state once
     start = time.time()
-    seed = oscillator.settle_vco(work, header, netlist, code=CODES[0], vtune=vtunes[0], root=ROOT, span_ns=60.0)
+    seed = oscillator.settle_vco(work, header, netlist, code=CODES[0], vtune=vtunes[0], root=ROOT, span_ns=60.0,
+                                 stress_devices=devices)
     states = [seed["state"]] * len(vtunes)
     centers = [seed["ct_v"]] * len(vtunes)
-    print(f"start-up run done in {time.time() - start:.0f} s")
+    volts, device, pair = seed["stress"]
+    print(f"start-up run done in {time.time() - start:.0f} s, stress {volts:.3f} V on {device} ({pair}) from enable")
 
     # run every code at each tuning voltage, each point seeded by the same point of the last code
     results = {}
     for code in CODES:
         begin = time.time()
-        first = 30.0 if code == CODES[0] else 8.0
+        first = 30.0 if code == CODES[0] else FIRST_NS
         run = oscillator.run_vco(work, header, netlist, code, vtunes, root=ROOT, first_ns=first, settle_ns=2.0,
-                                 measure_ns=2.0, initial=states, kick_center=centers, stress_devices=devices)
+                                 measure_ns=2.0, initial=states, kick_center=centers, stress_devices=devices,
+                                 kick_v=KICK_V, drive_share=True)
         states, centers = run["states"], run["ct_values"]
         results[code] = run
         frequencies = " ".join(f"{value / 1e9:.4f}" for value in run["freq_hz"])
         swings = " ".join(f"{value:.3f}" for value in run["amp_v"])
         volts, device, pair = run["stress"]
+        shares = " ".join(f"{value * 100:.0f}" for value in run["follower_share"])
         print(f"code {code:2d}: {frequencies} GHz, swing {swings} V, stress {volts:.3f} V on {device} ({pair}), "
-              f"{time.time() - begin:.0f} s")
+              f"follower share {shares} %, {time.time() - begin:.0f} s")
+
+    # slow sources, each moved in turn at one code
+    begin = time.time()
+    middle = results[SENSITIVITY_CODE]
+    moved = pn.sensitivity_run(work, header, netlist, SENSITIVITY_CODE, vtunes[1], middle["states"][1],
+                               middle["ct_values"][1], name=f"shift_c{SENSITIVITY_CODE:02d}")
+    print(f"sensitivity run at code {SENSITIVITY_CODE}, mid-rail, done in {time.time() - begin:.0f} s")
 
     # figures over codes
     frequencies = [value for run in results.values() for value in run["freq_hz"]]
@@ -76,7 +96,8 @@ def main():
     band = oscillator.band_codes(dict(zip(CODES, ranges)), *BAND_HZ)
     band_slopes = [slope for code in band for slope in slopes[code]]
     reach_up, reach_down = oscillator.reach_steps({code: results[code]["freq_hz"] for code in CODES})
-    worst = max((results[code]["stress"] for code in CODES), key=lambda item: item[0])
+    worst = max([results[code]["stress"] for code in CODES] + [seed["stress"]], key=lambda item: item[0])
+    shares = [share for code in CODES for share in results[code]["follower_share"]]
     print(f"largest lv stress on {worst[1]} ({worst[2]})")
     print(f"codes {band[0]} to {band[-1]} cover {BAND_HZ[0] / 1e9:.1f} to {BAND_HZ[1] / 1e9:.1f} GHz")
 
@@ -93,6 +114,11 @@ def main():
     print(f"kvco_band_high_mhz_per_v = {max(band_slopes) / 1e6:.1f}")
     print(f"reach_up_steps = {reach_up:.2f}")
     print(f"reach_down_steps = {reach_down:.2f}")
+    print(f"follower_share_min_pct = {min(shares) * 100:.1f}")
+    print(f"follower_share_max_pct = {max(shares) * 100:.1f}")
+    print(f"sens_vref_mhz_per_v = {moved['vref'] / 1e6:.1f}")
+    print(f"sens_vdd_osc_mhz_per_v = {moved['supply'] / 1e6:.1f}")
+    print(f"sens_varactor_bias_mhz_per_v = {moved['varactor_bias'] / 1e6:.1f}")
     for code in CODES:
         run = results[code]
         offset = max(run["ct_offset_v"], key=abs)
