@@ -49,9 +49,12 @@ xmkr nrep nk vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 * start-up leak, under 1 uA
 xmks nrep vss vdd vdd sg13_lv_pmos w=0.5u l=20u
 
-* vref filter, about 200 kHz
-xrf nrep vref vss rppd w=0.5u l=100u
-xcf vref vss cap_cmim w=40u l=40u
+* vref filter, pole near 10 kHz
+* The oscillator turns vref into frequency at about 1.3 GHz/V, so vref must stay near 1 nV/rtHz at 1 MHz.
+* Above its pole the filter leaves sqrt(4kT/R)/(2 pi C f) of its own noise, so a large R serves as well
+* as a large C. No DC current flows in the resistor, and vref settles with a 16 us time constant.
+xrf nrep vref vss rppd w=0.5u l=1000u
+xcf vref vss cap_cmim w=141u l=141u
 
 * estimated wire load
 cw1 ngate vss 5f
