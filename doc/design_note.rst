@@ -30,6 +30,119 @@ Coil
 
 The kit has no inductor model, so the coil is a pi model in ``models/coil.spice``, outside every block: 1.0 nH differential with a centre tap, a series resistance that sets Q 10 at 4.1 GHz (Q 12 as a parameter), 40 fF from each end and 20 fF from the tap to the substrate.
 
+Phase noise
+-----------
+
+The pn bench estimates the oscillator's phase noise at 1 MHz at the code and tuning voltage that give 4.0 GHz and at those that give 4.2 GHz, and prints the worse as ``pn_1mhz_dbc``. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure of this section is an estimate.
+
+The core devices and the coil are taken through the impulse sensitivity function. One transient places 20 kicks of 30 fC into tankp, each 10 periods and a twentieth of a period after the one before, so together they cover one cycle. The step in the rising crossings at each kick gives the timing shift per coulomb at that phase. The noise current into tankp comes from .noise of the core at 8 bias points of one cycle, with the tank nodes and vcore held at their values of that instant. The white part is read at 200 MHz and the flicker part at 1 MHz, and the coil adds its parallel loss. The tankn side counts the same as tankp. Noise that reaches the tank only through a capacitor (the bank's switches, the buffer) is left out.
+
+The slow sources reach the frequency through the tank's common mode. One run moves vref, vdd_osc and the varactor's bias by 20 mV each way in turn and reads the frequency 25 ns after each move. .noise of the bench at its DC point gives the density at 1 MHz of vref and of the varactor's bias, and a second deck with a quiet source in place of the bias cell's output gives the regulator's own noise at ct. The regulator's share uses the sensitivity to vref, because the regulator holds ct at vref. The supply is outside the IP, so its density is taken as 10 nV/√Hz rather than simulated.
+
+Another bench can call the estimate directly::
+
+    pn.phase_noise(work, header, netlist, code, vtune, state=None, center=None, temperature=None)
+
+It returns a dict with ``pn_dbc``, ``freq_hz``, ``corner_hz`` (the core's 1/f³ corner), each group's phase density in rad²/Hz (``density_core``, ``density_vref``, ``density_regulator``, ``density_varactor_bias``, ``density_supply``), each group's ``NAME_dbc``, and ``sensitivity_NAME`` (Hz/V) and ``noise_NAME`` (V/√Hz) of each slow source. Without ``state`` it first runs 60 ns from the DC point. ``make pn-plot`` runs the bench at the typical corner and draws ``doc/plots/pn_sources.png`` from its ``pn_sources.csv``. The plot extends each slow source from 1 MHz with a 1/f² slope, which takes its density as flat.
+
+The oscillator's figures after these changes are below. Each comes from ``signoff sim signoff/pll.toml BENCH --corner CORNER`` on the schematic, and the crossing is the same vco bench with ``--corner slow --at temp=-40 --at vdd=1.26 --at vdd_osc=2.625``. The phase noise figures are estimates at the worse of 4.0 and 4.2 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - ss, -40 C, 1.26 V, 2.625 V
+   * - Phase noise at 1 MHz (dBc/Hz)
+     - -90.6
+     - -100.3
+     - -91.5
+     - not run
+   * - Core devices and coil (dBc/Hz)
+     - -107.9
+     - -108.0
+     - -108.9
+     - not run
+   * - Core 1/f³ corner (kHz)
+     - 920
+     - 1542
+     - 397
+     - not run
+   * - Regulator (dBc/Hz)
+     - -90.7
+     - -101.4
+     - -91.6
+     - not run
+   * - vref (dBc/Hz)
+     - -119.4
+     - -132.7
+     - -117.7
+     - not run
+   * - Varactor bias (dBc/Hz)
+     - -114.2
+     - -112.9
+     - -116.3
+     - not run
+   * - vdd_osc at 10 nV/√Hz (dBc/Hz)
+     - -133.4
+     - -118.3
+     - -153.5
+     - not run
+   * - Frequency against vref, code 13, mid-rail (MHz/V)
+     - -1413
+     - -317
+     - -1677
+     - -984
+   * - Frequency against vdd_osc (MHz/V)
+     - -30.1
+     - -175.9
+     - -2.4
+     - -78.1
+   * - Frequency against the varactor's bias (MHz/V)
+     - -181.6
+     - -160.6
+     - -174.3
+     - -189.0
+   * - Follower's share of the hv gate's drive (%)
+     - 1.1 to 1.2
+     - 0.6 to 0.7
+     - 1.7 to 1.9
+     - 1.4 to 1.6
+   * - Lowest and highest frequency (GHz)
+     - 3.797, 4.597
+     - 3.770, 4.642
+     - 3.820, 4.546
+     - 3.714, 4.565
+   * - Smallest code overlap (%)
+     - 265.9
+     - 230.9
+     - 322.3
+     - 243.5
+   * - Swing spread (%)
+     - 2.5
+     - 7.6
+     - 0.9
+     - 2.2
+   * - lv stress (V)
+     - 1.502
+     - 1.433
+     - 1.550
+     - 1.687
+
+.. image:: plots/pn_sources.png
+   :alt: Phase noise by source at 4.2 GHz, typical corner, estimate
+
+The plot comes from ``make pn-plot`` at the typical corner. The regulator's share is the largest at every corner, and the sum misses -112 dBc/Hz by 11 to 22 dB. The crossing misses the lv stress row on the varactor's gate-bulk voltage.
+
+Changes for phase noise
+-----------------------
+
+The vref filter had its pole at 1.28 MHz, though its comment gave 200 kHz, and passed 41 nV/√Hz at 1 MHz. Against about -1.3 to -1.5 GHz/V from vref to the frequency that alone gave about -88 dBc/Hz. The filter is now 520 kohm of rppd (0.5 by 1000 um) and 30 pF of cap_cmim (141 by 141 um), with its pole near 10 kHz. Above its pole the filter leaves sqrt(4kT/R)/(2πCf) of its own noise, so the resistor was made large rather than the capacitor. vref now carries about 1.1 nV/√Hz at 1 MHz. No DC current flows in the resistor, so the operating point and the tuning curves stay where they were. Note that vref now settles with a time constant of about 16 us after enable, which the start-up sequence must wait out before the bank search.
+
+The regulator's own noise and the core remain above the limit. The regulator puts 29 nV/√Hz on ct at 1 MHz at tt, inside its 7 to 19 MHz loop, and the frequency follows ct at -0.3 to -1.7 GHz/V over the corners because the pair clamps the swing near twice ct. The product of the two must fall by more than 20 dB at tt and fast, which needs both a quieter path from the regulator to ct and less conversion of amplitude into frequency. The core devices alone give -108 to -109 dBc/Hz, so the core needs work as well. The follower carries only 0.6 to 1.9% of the hv gate's drive current at the fundamental, and the coupling capacitor carries the rest.
+
 Time-domain model and start-up search
 -------------------------------------
 

@@ -74,7 +74,7 @@ Findings on the first plan
      - Noise on the tank's common mode reaches the DC-coupled varactor and a pn bench of the core alone misses it.
      - low
      - The pn bench's .noise includes the regulator and its reference.
-     - Planned: the pn bench prints the regulator's and vref's share. Pending until the pn bench exists.
+     - ``signoff sim signoff/pll.toml pn`` at tt, slow and fast (schematic) prints ``pn_vref_dbc`` and ``pn_regulator_dbc`` beside the core's and the varactor bias's shares. The regulator's share is the largest at every corner (-90.7, -101.4 and -91.6 dBc/Hz at tt, slow and fast). Closed.
    * - R13
      - The hv device needed for 4 mA adds about 1 pF of gate and a large drain capacitance to the tank.
      - low
@@ -121,13 +121,13 @@ The first transistor loop was reviewed as built. The fixes of these findings, ex
    * - L1
      - Moving vref by 20 mV at code 13 moves the frequency by -1.5 GHz/V at tt, and 41 nV/rtHz on vref then gives about -87 dBc/Hz at 1 MHz.
      - high
-     - Planned: a vref filter with its pole in the kHz range, a regulator whose in-band noise reaches ct attenuated, and less amplitude-to-frequency conversion in the tank.
-     - Planned: the vco bench's sensitivities to vref, vdd_osc and the varactor's bias, and the pn bench's share of each slow source. Open.
+     - The vref filter is now 520 kohm and 30 pF with its pole near 10 kHz, which leaves about 1.1 nV/rtHz on vref at 1 MHz. Not done: a regulator whose in-band noise reaches ct attenuated, and less amplitude-to-frequency conversion in the tank.
+     - ``signoff sim signoff/pll.toml vco`` prints ``sens_vref_mhz_per_v``, ``sens_vdd_osc_mhz_per_v`` and ``sens_varactor_bias_mhz_per_v`` at every corner (-1413, -317 and -1677 MHz/V from vref at tt, slow and fast), and the pn bench each slow source's share. vref's share is now -119.4, -132.7 and -117.7 dBc/Hz. The regulator's own 29 nV/rtHz at ct still sets the total. Open in part.
    * - L2
      - At ss, -40 C, 1.26 V and 2.625 V the varactor's gate-bulk voltage reaches 1.672 V, and the bench reads stress only over the last 2 ns.
      - high
-     - Planned: bias the varactor's gates without the 2.5 V supply, bound the swing when cold, and read stress from enable.
-     - Planned: the crossings run at ss, -40 C and both supplies high. Open.
+     - The vco bench reads stress over the whole start-up run from the DC point and over each point after its seeded start. Not done: the varactor's gate bias without the 2.5 V supply and a bound on the swing when cold.
+     - ``signoff sim signoff/pll.toml vco --corner slow --at temp=-40 --at vdd=1.26 --at vdd_osc=2.625`` (schematic) gives lv_stress 1.687 V on the varactor's gate-bulk, with the swing at 1.06 to 1.10 V, against 1.65 V. Open.
    * - L3
      - With the varactor's 0.41 to 0.57 pF on vtune and the local Kvco of 180 to 193 MHz/V, an AC run of lpf gives 46.9 degrees of margin at slow.
      - high
@@ -146,8 +146,8 @@ The first transistor loop was reviewed as built. The fixes of these findings, ex
    * - L6
      - Nothing shows how much of the hv gate's swing the lv follower supplies beside the coupling capacitor.
      - medium
-     - Planned: measure the follower's share and size the capacitor so the follower does real work.
-     - Planned: the vco bench prints the share at every corner. Open.
+     - The vco bench measures the share as the follower's conduction current against the coupling capacitor's current into the hv gate, both at the fundamental. Not done: resizing the capacitor and the follower.
+     - ``signoff sim signoff/pll.toml vco`` prints ``follower_share_min_pct`` and ``follower_share_max_pct``: 1.1 to 1.2% at tt, 0.6 to 0.7% at slow and 1.7 to 1.9% at fast. The follower does almost none of the work. Open.
    * - L7
      - A clean-clone CI run took 112 minutes, because the fast corner's transistor warm-up fell back to a transient operating point and ran into the loop bench's time-out.
      - medium

@@ -72,6 +72,18 @@ Kvco read low with stepped vtune
 Regulator state depends on vtune
    Starting a tuning point from another point's regulator state left about 10 MHz of drift over 30 ns. Each point is now seeded from the same point of the previous code.
 
+vref filter pole
+   The vref filter was meant to sit at 200 kHz, but 52 kohm and 2.4 pF put its pole at 1.28 MHz, so vref carried 41 nV/√Hz at 1 MHz and the pn bench gave -87 dBc/Hz from vref alone at the typical corner. The filter is now 520 kohm and 30 pF with its pole near 10 kHz, which leaves about 1.1 nV/√Hz.
+
+First kick read the start-up drift
+   In the pn bench's kick run the first kick's step came out at 2.7 ps against 0.2 to 0.3 ps for its neighbours in phase, because its fit reached back into the first periods after the seeded start, while the period was still moving. The first kick now looks back only as far as the kicks' spacing, and the kicks begin 15 ns into the run.
+
+Stress read at the seeded start
+   Taking lv stress over each whole seeded run gave 1.60 V on the varactor's gate at code 0, 0.28 ns into the run, against 1.45 V in the run from the DC point. The peak comes from starting the tank from .ic, not from the circuit. Stress is now read over the whole start-up run from the DC point and over each seeded run after its start.
+
+Varactor gate over its rating when cold and slow
+   At ss, -40 C, 1.26 V and 2.625 V the vco bench gives 1.687 V from the varactor's gate to its bulk, against 1.65 V. The swing, which follows twice ct, reaches 1.06 to 1.10 V there, and the gate bias takes 0.28 of vdd_osc. Not fixed yet: the gate bias must come without the 2.5 V supply and the swing must be bounded when cold.
+
 Divider
 -------
 

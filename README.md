@@ -100,6 +100,7 @@ Each bench prints the figures of its rows as `name = value`, and `signoff` runs 
 | Bench | What it simulates |
 |---|---|
 | vco | every bank code in one transient each, stepping vtune through 0.3 V, mid-rail and vdd - 0.3 V, with the regulator, bias and the real buffer, divider cell and output buffer as loads |
+| pn | phase noise at 1 MHz at 4.0 and 4.2 GHz, an estimate from charge kicks, .noise at the cycle's bias points and the measured sensitivity to each slow source |
 | divider | the buffer and the divider chain through ratios 25 to 30 from a tank-like drive |
 | buffer | the output buffer at 4.2 GHz into 200 fF |
 | pump | integer lock at N = 28 around a behavioural oscillator fitted to the transistor oscillator, the trim search, the coherent 150 MHz ripple, and the hold case |
