@@ -17,7 +17,7 @@ OFFSET_HZ = 1e6
 TARGETS_HZ = (4.0e9, 4.2e9)
 
 # kicks for the impulse sensitivity function
-KICKS = 24
+KICKS = 20
 KICK_SPACING = 10
 KICK_CHARGE = 30e-15
 KICK_WIDTH = 4e-12
@@ -30,7 +30,7 @@ WHITE_HZ = 200e6
 
 # moves of the slow sources for their sensitivities
 SHIFT_V = 0.02
-SEGMENT_NS = 30.0
+SEGMENT_NS = 25.0
 WINDOW_NS = 3.0
 
 # The supply is outside the IP, so its noise is assumed, not simulated: 10 nV/rtHz at 1 MHz,
