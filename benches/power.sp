@@ -1,7 +1,7 @@
 Whole analog chain at 4.2 GHz dividing by 28
 
 * The detector and pump switch at 150 MHz against the divider's output while the filter's hold
-* switch ties the pump node to a mid-rail source. The loop is open, and vtune stays at mid-rail
+* switch ties the pump node to a mid-rail source. The loop is open, and vtune stays near mid-rail
 * through R3. Bank code 13 gives 4.20 GHz there at the typical corner, where the row holds.
 
 .include cells/vco.spice
@@ -69,7 +69,8 @@ tran 5p 87.66667n 61n
 let tank = v(tankp) - v(tankn)
 meas tran tank_span_s trig tank val=0 rise=1 targ tank val=0 rise=101
 let f_vco_ghz = 100 / tank_span_s / 1e9
-print f_vco_ghz
+meas tran vtune_v avg v(vtune) from=61n to=87.66667n
+print f_vco_ghz vtune_v
 
 * supply power averaged over the window on a uniform time grid
 linearize v(vdd) v(vdd_osc) vsup#branch vosc#branch

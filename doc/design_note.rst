@@ -139,7 +139,7 @@ The plot comes from ``make pn-plot`` at the typical corner. The regulator's shar
 Changes for phase noise
 -----------------------
 
-The vref filter had its pole at 1.28 MHz, though its comment gave 200 kHz, and passed 41 nV/√Hz at 1 MHz. Against about -1.3 to -1.5 GHz/V from vref to the frequency that alone gave about -88 dBc/Hz. The filter is now 520 kohm of rppd (0.5 by 1000 um) and 30 pF of cap_cmim (141 by 141 um), with its pole near 10 kHz. Above its pole the filter leaves sqrt(4kT/R)/(2πCf) of its own noise, so the resistor was made large rather than the capacitor. vref now carries about 1.1 nV/√Hz at 1 MHz. No DC current flows in the resistor, so the operating point and the tuning curves stay where they were. Note that vref now settles with a time constant of about 16 us after enable, which the start-up sequence must wait out before the bank search.
+The vref filter had its pole at 1.28 MHz, though its comment gave 200 kHz, and passed 41 nV/√Hz at 1 MHz. Against about -1.3 to -1.5 GHz/V from vref to the frequency that alone gave about -88 dBc/Hz. The filter is now 520 kohm of rppd (0.5 by 1000 um) and 30 pF of cap_cmim (141 by 141 um), with its pole near 10 kHz. Above its pole the filter leaves sqrt(4kT/R)/(2πCf) of its own noise, so the resistor was made large rather than the capacitor. vref now carries about 1.1 nV/√Hz at 1 MHz. No DC current flows in the resistor, so the operating point and the tuning curves stay where they were. With the new filter the power deck runs the oscillator at 4.1999 GHz at code 13 (vtune 0.620 V) and gives 28.3 mW at tt (``signoff sim signoff/pll.toml power --corner tt``, schematic). Note that vref now settles with a time constant of about 16 us after enable, which the start-up sequence must wait out before the bank search.
 
 The regulator's own noise and the core remain above the limit. The regulator puts 29 nV/√Hz on ct at 1 MHz at tt, inside its 7 to 19 MHz loop, and the frequency follows ct at -0.3 to -1.7 GHz/V over the corners because the pair clamps the swing near twice ct. The product of the two must fall by more than 20 dB at tt and fast, which needs both a quieter path from the regulator to ct and less conversion of amplitude into frequency. The core devices alone give -108 to -109 dBc/Hz, so the core needs work as well. The follower carries only 0.6 to 1.9% of the hv gate's drive current at the fundamental, and the coupling capacitor carries the rest.
 
