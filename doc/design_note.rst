@@ -37,7 +37,7 @@ The pn bench estimates the oscillator's phase noise at 1 MHz at the code and tun
 
 The core devices and the coil are taken through the impulse sensitivity function. One transient places 20 kicks of 30 fC into tankp, each 10 periods and a twentieth of a period after the one before, so together they cover one cycle. The step in the rising crossings at each kick gives the timing shift per coulomb at that phase. The noise current into tankp comes from .noise of the core at 8 bias points of one cycle, with the tank nodes and vcore held at their values of that instant. The white part is read at 200 MHz and the flicker part at 1 MHz, and the coil adds its parallel loss. The tankn side counts the same as tankp. Noise that reaches the tank only through a capacitor (the bank's switches, the buffer) is left out.
 
-The slow sources reach the frequency through the tank's common mode. One run moves vref, vdd_osc and the varactor's bias by 20 mV each way in turn and reads the frequency 25 ns after each move. .noise of the bench at its DC point gives the density at 1 MHz of vref and of the varactor's bias, and a second deck with a quiet source in place of the bias cell's output gives the regulator's own noise at ct. The regulator's share uses the sensitivity to vref, because the regulator holds ct at vref. The supply is outside the IP, so its density is taken as 10 nV/√Hz rather than simulated.
+The slow sources reach the frequency through the tank's common mode. One run moves vref, vdd_osc and the varactor's bias by 20 mV each way in turn and reads the frequency over the last 3 ns of the 25 ns that follow each move. .noise of the bench at its DC point gives the density at 1 MHz of vref and of the varactor's bias, and a second deck with a quiet source in place of the bias cell's output gives the regulator's own noise at ct. The regulator's share uses the sensitivity to vref, because the regulator holds ct at vref. The supply is outside the IP, so its density is taken as 10 nV/√Hz rather than simulated.
 
 Another bench can call the estimate directly::
 
