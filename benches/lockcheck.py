@@ -3,6 +3,9 @@
 import numpy as np
 
 import waveforms
+from model import timedomain
+
+SEARCH_EDGES = 64
 
 
 def read_table(path, names):
@@ -47,26 +50,50 @@ def phase_errors(reference_edges, feedback_edges, period):
     return np.array(times), np.array(errors)
 
 
-def window_frequency_error_ppm(reference_edges, feedback_edges, period, cycles, pattern=8):
-    """Mean frequency error of the feedback clock over the last `cycles` reference periods.
+def quantisation_phase(times, errors, ratios, ratio_mean, fit_cycles, search=SEARCH_EDGES):
+    """The MASH's own accumulated phase at each paired edge, aligned to the run.
 
-    The phase error is averaged over one pattern length (the MASH's period) at each end
-    of the window, so the dither cancels, and the slope between the two ends gives the
-    frequency error. Raises if the window does not hold every feedback edge (a slip).
+    errors[k] belongs to the k-th divided edge after release, which ended a period of
+    ratios[k + offset]. The offset (0 to search - 1) is the one that leaves the straightest
+    residue over the last fit_cycles edges. Returns the phase (s) and the offset.
     """
-    if cycles < 2 * pattern:
-        raise ValueError("the window must hold at least two pattern lengths")
-    reference_edges = np.asarray(reference_edges, dtype=float)
-    if len(reference_edges) < cycles + 1:
-        raise ValueError("fewer reference edges than the window needs")
-    window = reference_edges[-cycles - 1:-1]
-    times, errors = phase_errors(window, feedback_edges, period)
-    if len(errors) != len(window):
+    times, errors = np.asarray(times, dtype=float), np.asarray(errors, dtype=float)
+    count = len(errors)
+    if len(ratios) < count + search - 1:
+        raise ValueError(f"{len(ratios)} ratios do not cover {count} edges and {search} offsets")
+    if not 3 <= fit_cycles <= count:
+        raise ValueError(f"cannot fit {fit_cycles} of {count} edges")
+    reference_hz = 1 / (times[-1] - times[0]) * (count - 1)
+    tail = times[-fit_cycles:] - times[-fit_cycles]
+    best = None
+    for offset in range(search):
+        quantisation = timedomain.mash_phase_s(ratios[offset:offset + count], ratio_mean, reference_hz)
+        residue = (errors - quantisation)[-fit_cycles:]
+        line = np.polyval(np.polyfit(tail, residue, 1), tail)
+        spread = float(np.sum((residue - line) ** 2))
+        if best is None or spread < best[0]:
+            best = (spread, offset, quantisation)
+    return best[2], best[1]
+
+
+def window_frequency_error_ppm(reference_edges, feedback_edges, period, cycles, ratios, ratio_mean):
+    """Frequency error of the feedback clock over the last `cycles` paired edges (ppm).
+
+    The phase error less the MASH's replayed quantisation phase is fitted by least squares,
+    so the judgement holds at any fraction. The sign is that of the phase error's slope:
+    positive when the feedback falls further behind. Returns the error and the window's
+    phase errors. Raises if a feedback edge is half a period or more from its reference
+    edge in the window (a slip).
+    """
+    times, errors = paired_errors(reference_edges, feedback_edges, period)
+    if len(errors) < cycles:
+        raise ValueError("fewer edge pairs than the window needs")
+    if np.any(np.abs(errors[-cycles:]) >= period / 2):
         raise ValueError("a feedback edge is missing in the window: the loop slipped")
-    start = errors[:pattern].mean()
-    end = errors[-pattern:].mean()
-    span = times[-pattern:].mean() - times[:pattern].mean()
-    return (end - start) / span * 1e6, errors
+    quantisation, _ = quantisation_phase(times, errors, ratios, ratio_mean, cycles)
+    residue = (errors - quantisation)[-cycles:]
+    slope = np.polyfit(times[-cycles:] - times[-cycles], residue, 1)[0]
+    return float(slope * 1e6), errors[-cycles:]
 
 
 def count_errors(oscillator_edges, divider_edges, ratios):
@@ -115,20 +142,19 @@ def paired_errors(reference_edges, feedback_edges, period):
     return reference_edges[:count], later[:count] - reference_edges[:count]
 
 
-def settling_time(reference_edges, feedback_edges, period, cycles, tolerance_ppm, pattern=8):
+def settling_time(reference_edges, feedback_edges, period, cycles, tolerance_ppm, ratios, ratio_mean,
+                  fit_cycles=128):
     """Time of the reference edge after which every window of `cycles` periods is within tolerance.
 
-    Each window's frequency error is the slope of the phase error between its two ends,
-    each end averaged over one pattern length. Raises if the last window misses.
+    Each window's frequency error is the least-squares slope of the phase error less the
+    MASH's replayed phase, aligned over the last fit_cycles edges. Raises if the last
+    window misses.
     """
     times, errors = paired_errors(reference_edges, feedback_edges, period)
-    if len(errors) < cycles + pattern:
+    if len(errors) < max(cycles, fit_cycles) + 1:
         raise ValueError("too few cycles to judge settling")
-    kernel = np.ones(pattern) / pattern
-    smooth = np.convolve(errors, kernel, mode="valid")
-    centres = np.convolve(times, kernel, mode="valid")
-    length = cycles - pattern
-    slope = (smooth[length:] - smooth[:-length]) / (centres[length:] - centres[:-length])
+    quantisation, _ = quantisation_phase(times, errors, ratios, ratio_mean, fit_cycles)
+    slope = timedomain.sliding_slope(times, errors - quantisation, cycles)
     outside = np.nonzero(np.abs(slope) * 1e6 > tolerance_ppm)[0]
     if len(outside) == 0:
         return float(times[0])

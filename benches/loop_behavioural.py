@@ -14,6 +14,7 @@ import cosim
 import lockcheck
 import simulate
 from model import loop as loop_model
+from model import mash
 
 REFERENCE_HZ = 150e6
 PERIOD = 1 / REFERENCE_HZ
@@ -100,8 +101,9 @@ def main():
     reference = lockcheck.crossings(table["time"], table["v(ref)"], VDD / 2)
     feedback = lockcheck.crossings(table["time"], table["v(fb_a)"], VDD / 2)
     released = reference[reference > (1.015 + 15 * PERIOD * 1e9 + 0.2) * 1e-9]
-    error_ppm, errors = lockcheck.window_frequency_error_ppm(released, feedback, PERIOD, 128)
-    settle = lockcheck.settling_time(released, feedback, PERIOD, 64, 10.0) - released[0]
+    ratios = mash.divider_ratios(NINT, NFRAC, len(released) + lockcheck.SEARCH_EDGES)
+    error_ppm, errors = lockcheck.window_frequency_error_ppm(released, feedback, PERIOD, 128, ratios, RATIO)
+    settle = lockcheck.settling_time(released, feedback, PERIOD, 64, 10.0, ratios, RATIO) - released[0]
     frequency_step = KVCO * START_OFFSET_V / (RATIO * REFERENCE_HZ) * 1e6
     model_settle = loop_model.settling_time(PUMP_CURRENT, KVCO, RATIO, frequency_step_ppm=frequency_step)
     end = table["time"] > table["time"][-1] - 8 * PERIOD

@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lockcheck
 import loop
 import simulate
+from model import mash
 
 SPAN_US = 3.0
 
@@ -66,8 +67,10 @@ def main():
 
     # lock: a window of the last 128 cycles within 10 ppm, with no slip
     try:
-        error_ppm, errors = lockcheck.window_frequency_error_ppm(released, fb_edges, loop.PERIOD, loop.HOLD_WINDOW_CYCLES)
-        settled_at = lockcheck.settling_time(released, fb_edges, loop.PERIOD, 64, loop.TOLERANCE_PPM)
+        ratios = mash.divider_ratios(loop.NINT, loop.NFRAC, len(released) + lockcheck.SEARCH_EDGES)
+        error_ppm, errors = lockcheck.window_frequency_error_ppm(released, fb_edges, loop.PERIOD, loop.HOLD_WINDOW_CYCLES,
+                                                                 ratios, loop.RATIO)
+        settled_at = lockcheck.settling_time(released, fb_edges, loop.PERIOD, 64, loop.TOLERANCE_PPM, ratios, loop.RATIO)
     except ValueError as reason:
         print(f"loop_full: not locked: {reason}")
         print("full_locked = 0")

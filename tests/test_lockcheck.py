@@ -28,24 +28,44 @@ def test_phase_error_sign_follows_late_feedback():
     assert lockcheck.phase_errors(reference, early, PERIOD)[1].mean() == pytest.approx(-100e-12)
 
 
-def test_frequency_error_of_known_offset_with_dither():
-    cycles = 200
-    reference = np.arange(cycles + 2) * PERIOD
-    dither = np.tile([0, 2, 0, 1, 1, 0, 2, 0], 26)[: cycles + 2] * 60e-12
-    offset_ppm = 25.0
-    feedback = np.arange(cycles + 2) * PERIOD * (1 - offset_ppm * 1e-6) + dither
-    error, _ = lockcheck.window_frequency_error_ppm(reference, feedback, PERIOD, 128)
-    assert error == pytest.approx(-offset_ppm, rel=0.05)
-    feedback = np.arange(cycles + 2) * PERIOD * (1 + 2 * offset_ppm * 1e-6) + dither
-    error, _ = lockcheck.window_frequency_error_ppm(reference, feedback, PERIOD, 128)
-    assert error == pytest.approx(2 * offset_ppm, rel=0.05)
+def mash_feedback(nint, frac, count, offset_ppm, skip=0, lag=-300e-12):
+    """Feedback edges of a clock offset_ppm fast, dithered by the MASH sequence from its edge skip."""
+    from model import mash, timedomain
+
+    ratio = nint + frac / mash.MODULUS
+    ratios = mash.divider_ratios(nint, frac, count + 80)
+    reference = np.arange(count) * PERIOD
+    quantisation = timedomain.mash_phase_s(ratios[skip:skip + count], ratio, 1 / PERIOD)
+    feedback = reference * (1 - offset_ppm * 1e-6) + quantisation + lag
+    return reference, feedback, ratios, ratio
+
+
+@pytest.mark.parametrize("nint, frac", [(26, 43909), (27, 13763), (27, 49152)])
+@pytest.mark.parametrize("skip", [0, 5])
+def test_frequency_error_of_known_offset_at_any_fraction(nint, frac, skip):
+    for offset_ppm in (25.0, -50.0):
+        reference, feedback, ratios, ratio = mash_feedback(nint, frac, 300, offset_ppm, skip)
+        error, window = lockcheck.window_frequency_error_ppm(reference, feedback, PERIOD, 128, ratios, ratio)
+        assert error == pytest.approx(-offset_ppm, abs=0.1)
+        assert len(window) == 128
+
+
+def test_the_replay_is_what_cancels_the_pattern():
+    reference, feedback, ratios, ratio = mash_feedback(26, 43909, 300, 25.0)
+    error, _ = lockcheck.window_frequency_error_ppm(reference, feedback, PERIOD, 128, [26] * 400, ratio)
+    assert abs(error + 25.0) > 1.0
+
+
+def test_too_few_ratios_fail():
+    reference, feedback, ratios, ratio = mash_feedback(27, 13763, 300, 25.0)
+    with pytest.raises(ValueError):
+        lockcheck.window_frequency_error_ppm(reference, feedback, PERIOD, 128, ratios[:200], ratio)
 
 
 def test_slip_in_window_raises():
-    reference = np.arange(150) * PERIOD
-    feedback = np.delete(reference + 10e-12, 140)
+    reference, feedback, ratios, ratio = mash_feedback(27, 49152, 150, 0.0)
     with pytest.raises(ValueError):
-        lockcheck.window_frequency_error_ppm(reference, feedback, PERIOD, 128)
+        lockcheck.window_frequency_error_ppm(reference, np.delete(feedback, 140), PERIOD, 128, ratios, ratio)
 
 
 def test_count_errors_catches_wrong_and_missing_periods():
@@ -86,27 +106,32 @@ def test_table_reading(tmp_path):
             lockcheck.read_table(bad, ["v(a)"])
 
 
-def test_settling_time_of_decaying_frequency_error():
+@pytest.mark.parametrize("nint, frac", [(26, 43909), (27, 13763)])
+def test_settling_time_of_decaying_frequency_error(nint, frac):
+    from model import mash, timedomain
+
     cycles = 600
+    ratio = nint + frac / mash.MODULUS
+    ratios = mash.divider_ratios(nint, frac, cycles + 80)
     reference = np.arange(cycles) * PERIOD
-    # frequency error decaying from 1000 ppm with a 0.5 us time constant, plus dither
+    dither = timedomain.mash_phase_s(ratios[2:cycles + 2], ratio, 1 / PERIOD)
+    # frequency error decaying from 1000 ppm with a 0.5 us time constant
     tau = 0.5e-6
-    error_ppm = 1000 * np.exp(-reference / tau)
-    phase = np.cumsum(error_ppm * 1e-6 * PERIOD)
-    dither = np.tile([0, 2, 0, 1, 1, 0, 2, 0], cycles // 8 + 1)[:cycles] * 60e-12
-    feedback = reference - phase + dither
-    settle = lockcheck.settling_time(reference, feedback, PERIOD, 64, 10.0)
+    phase = np.cumsum(1000 * np.exp(-reference / tau) * 1e-6 * PERIOD)
+    settle = lockcheck.settling_time(reference, reference - phase + dither, PERIOD, 64, 10.0, ratios, ratio)
     # 1000 ppm decays to 10 ppm at tau ln(100) = 2.3 us, give or take the window
-    assert 2.0e-6 < settle < 3.2e-6
+    assert 2.0e-6 < settle < 2.9e-6
     faster = reference - np.cumsum(1000 * np.exp(-reference / (tau / 2)) * 1e-6 * PERIOD) + dither
-    assert lockcheck.settling_time(reference, faster, PERIOD, 64, 10.0) < settle
+    assert lockcheck.settling_time(reference, faster, PERIOD, 64, 10.0, ratios, ratio) < settle
 
 
 def test_settling_time_raises_when_not_settled():
+    from model import mash
+
     reference = np.arange(300) * PERIOD
     feedback = reference * (1 - 100e-6)
     with pytest.raises(ValueError):
-        lockcheck.settling_time(reference, feedback, PERIOD, 64, 10.0)
+        lockcheck.settling_time(reference, feedback, PERIOD, 64, 10.0, mash.divider_ratios(27, 0, 400), 27)
 
 
 def test_cosimulation_reversals_are_counted_and_bounded():
