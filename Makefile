@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIG := signoff/pll.toml
 BENCHES := vco divider buffer pump power loop
 
-.PHONY: all setup check test signoff pending loop loop-full loop-behavioural lock-sweep $(addprefix bench-,$(BENCHES))
+.PHONY: all setup check test signoff pending loop loop-full loop-late loop-behavioural lock-sweep $(addprefix bench-,$(BENCHES))
 
 all: cosim
 
@@ -36,6 +36,10 @@ loop-behavioural: setup cosim
 # full transistor loop, 2.5 us or more, outside CI
 loop-full: setup cosim
 	signoff sim sweeps/loop_full.toml loop_full --corner tt
+
+# loop bench with the first divided edge 800 ps late, outside CI
+loop-late: setup cosim
+	signoff sim sweeps/loop_late.toml loop_late --corner tt
 
 # worst lock time of the event model over the N sweep, straight-line plant
 lock-sweep: setup

@@ -1,7 +1,11 @@
 """Closed loop at one corner: settling run and ten transistor cycles."""
 
+import argparse
+import dataclasses
 import math
+import resource
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +17,9 @@ import behavioural
 import cosim
 import lockcheck
 import oscillator
+import pump
 import simulate
+from model import compare, mash, timedomain
 from model import loop as loop_model
 
 REFERENCE_HZ = 150e6
@@ -25,9 +31,18 @@ REFERENCE_DELAY_NS = 1.0
 HOLD_NS = 100.0
 HOLD_WINDOW_CYCLES = 128
 TOLERANCE_PPM = 10.0
-WARM_UP_NS = 30.0
+WARM_UP_NS = 8.0
 TRANSISTOR_CYCLES = 10
 LAG_PS = 300.0
+SETTLE_WINDOW_CYCLES = 64
+STEP_PS = 500.0
+STEP_CYCLES = 150
+PREROLL_CYCLES = 256
+BASE_CYCLES = 64
+RESET_GUESS_S = 300e-12
+VMID_OHM = 5e3
+SHEET_OHM = {"res_typ": 260.0, "res_bcs": 234.0, "res_wcs": 286.0}
+CAP_SCALE = {"cap_typ": 1.0, "cap_bcs": 0.9, "cap_wcs": 1.1}
 
 ROOT = simulate.ROOT
 HIERARCHY = [ROOT / "cells" / name for name in ("vco.spice", "mmd.spice", "pll.spice")]
@@ -58,6 +73,20 @@ def reference(vdd, delay_ns):
     """150 MHz reference with 30 ps edges through 50 ohm."""
     high = PERIOD / 2 - 30e-12
     return [f"vref ref_src 0 pulse(0 {vdd} {delay_ns:.5f}n 30p 30p {high:.6e} {PERIOD:.6e})", "rref ref_src ref 50"]
+
+
+def stepped_reference(vdd, delay_ns, count, step_index, step_ps):
+    """The same reference for count periods, every rising edge from step_index on step_ps later."""
+    high = PERIOD / 2 - 30e-12
+    points = ["0 0"]
+    for index in range(count):
+        start = delay_ns * 1e-9 + index * PERIOD + (step_ps * 1e-12 if index >= step_index else 0.0)
+        for offset, level in ((0.0, 0), (30e-12, vdd), (30e-12 + high, vdd), (60e-12 + high, 0)):
+            points.append(f"{start + offset:.9e} {level}")
+    lines = ["vref ref_src 0 pwl("]
+    lines += [f"+ {' '.join(points[k:k + 8])}" for k in range(0, len(points), 8)]
+    lines += ["+ )", "rref ref_src ref 50"]
+    return lines
 
 
 def reference_edge_ns(delay_ns, index):
@@ -122,9 +151,10 @@ def fit_oscillator(settings, work):
 
 
 # settling run
-def settling_deck(settings, window, frequencies, span_ns):
+def settling_deck(settings, window, frequencies, span_ns, step_index, lag_ps):
     vdd = settings["vdd"]
     release = release_ns(REFERENCE_DELAY_NS, HOLD_NS)
+    stop_ns = release + span_ns
     lines = [
         "Loop settling run: transistor detector, pump and filter, behavioural oscillator and divider",
         f".include {settings['header']}",
@@ -149,12 +179,13 @@ def settling_deck(settings, window, frequencies, span_ns):
         "cw2 pump vss 8f",
         "cw3 fb vss 12f",
     ]
-    lines += controls(vdd) + reference(vdd, REFERENCE_DELAY_NS)
+    count = math.ceil((stop_ns - REFERENCE_DELAY_NS) / (PERIOD * 1e9)) + 2
+    lines += controls(vdd) + stepped_reference(vdd, REFERENCE_DELAY_NS, count, step_index, STEP_PS)
     lines += logic_step("hold", "hold", vdd, release, rising=False)
     lines += logic_step("run", "run", vdd, release, rising=True)
     lines += logic_step("rst", "rst", vdd, 1.0, rising=True)
     # the divider starts counting on the release edge, so its first edge lands near the next one
-    lines += logic_step("divrst", "divrst", vdd, release - 0.2, rising=True, edge_ps=10)
+    lines += logic_step("divrst", "divrst", vdd, release - 0.2 + lag_ps * 1e-3, rising=True, edge_ps=10)
     lines += behavioural.oscillator_lines("osc", "vtune", "vco_clk", list(window), list(frequencies))
     lines += cosim.divided_loop_lines("logic", vco_clk="vco_clk", reset="rst", run="run", divided="div_d",
                                       vdd=vdd, nint=NINT, nfrac=NFRAC, folder=settings["dir"], divider_reset="divrst")
@@ -162,11 +193,11 @@ def settling_deck(settings, window, frequencies, span_ns):
     lines += [
         ".option method=trap",
         ".control",
-        f"tran 20p {release + span_ns:.1f}n 0 20p",
+        f"tran 20p {stop_ns:.1f}n 0 20p",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
-        "wrdata settle.txt v(ref) v(fb) v(vtune) v(pump)",
+        "wrdata settle.txt v(ref) v(fb) v(vtune) v(pump) v(up) v(dn)",
         "let points = length(time)",
         "print points",
         ".endc",
@@ -252,61 +283,225 @@ def commanded_ratios(table, edges, vdd, delay=-0.3e-9):
     return ratios
 
 
-def main():
+def say(text):
+    print(f"loop: {text}", file=sys.stderr, flush=True)
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# plant of the event model at this corner
+def filter_at_corner(header):
+    """The filter's values scaled to the kit's resistor and capacitor corner named in the header."""
+    words = Path(header).read_text().split()
+    sheets = [SHEET_OHM[word] for word in words if word in SHEET_OHM]
+    scales = [CAP_SCALE[word] for word in words if word in CAP_SCALE]
+    if len(sheets) != 1 or len(scales) != 1:
+        raise LoopFailed("the header does not name exactly one resistor and one capacitor corner")
+    values = dict(loop_model.FILTER)
+    for name in ("r1", "r3"):
+        values[name] *= sheets[0] / SHEET_OHM["res_typ"]
+    for name in ("c1", "c2", "c3"):
+        values[name] *= scales[0]
+    return values
+
+
+def corner_plant(settings, code, window, frequencies, currents, reset_s, vmid):
+    vdd = settings["vdd"]
+    return timedomain.Plant(reference_hz=REFERENCE_HZ, pump_up=currents["up"], pump_down=currents["dn"],
+                            pump_offset=-currents["leak"], reset_s=reset_s, filter=filter_at_corner(settings["header"]),
+                            vmid=vmid, vtune_low=0.1, vtune_high=vdd - 0.1, curves={code: (window, frequencies)})
+
+
+def start_ppm(window, frequencies, vtune):
+    return (float(np.interp(vtune, window, frequencies)) / (RATIO * REFERENCE_HZ) - 1) * 1e6
+
+
+def both_on_s(table, start, stop, vdd):
+    """Mean time a reference period with UP and DN both high, the detector's reset pulse."""
+    inside = (table["time"] >= start) & (table["time"] <= stop)
+    both = (table["v(up)"][inside] > vdd / 2) & (table["v(dn)"][inside] > vdd / 2)
+    return float(np.trapezoid(both.astype(float), table["time"][inside])) / ((stop - start) / PERIOD)
+
+
+# settling run and its judgement
+def settling(settings, window, frequencies, plan_s, lag_ps):
+    """Run the settling run with the phase step plan_s after release and judge it."""
+    work, vdd = settings["dir"], settings["vdd"]
+    release = release_ns(REFERENCE_DELAY_NS, HOLD_NS)
+    first_index = round((release - 0.2 - REFERENCE_DELAY_NS - 0.015) / (PERIOD * 1e9)) + 1
+    step_index = first_index + math.ceil(plan_s / PERIOD)
+    span_ns = (step_index - first_index + STEP_CYCLES + 2) * PERIOD * 1e9
+    deck, release = settling_deck(settings, window, frequencies, span_ns, step_index, lag_ps)
+    output, cpu = simulate.run(deck, work, "settle")
+    late, latest, _ = simulate.reversals(output)
+    table = lockcheck.read_table(work / "settle.txt", ["v(ref)", "v(fb)", "v(vtune)", "v(pump)", "v(up)", "v(dn)"])
+    ref_edges = lockcheck.crossings(table["time"], table["v(ref)"], vdd / 2)
+    fb_edges = lockcheck.crossings(table["time"], table["v(fb)"], vdd / 2)
+    released = ref_edges[ref_edges > release * 1e-9]
+    step_at = reference_edge_ns(REFERENCE_DELAY_NS, step_index) * 1e-9 + STEP_PS * 1e-12
+    before = released[released < step_at - PERIOD / 2]
+    ratios = mash.divider_ratios(NINT, NFRAC, len(released) + lockcheck.SEARCH_EDGES)
+    times, errors = lockcheck.paired_errors(released, fb_edges, PERIOD)
+    count = len(before)
+    _, offset = lockcheck.quantisation_phase(times[:count], errors[:count], ratios, RATIO, HOLD_WINDOW_CYCLES)
+    error_ppm, window_errors = lockcheck.window_frequency_error_ppm(before, fb_edges, PERIOD, HOLD_WINDOW_CYCLES,
+                                                                    ratios, RATIO)
+    try:
+        settled_at = lockcheck.settling_time(before, fb_edges, PERIOD, SETTLE_WINDOW_CYCLES, TOLERANCE_PPM, ratios,
+                                             RATIO)
+    except ValueError as reason:
+        say(f"settling run: {reason}")
+        settled_at = math.inf
+    vtune = lambda t: float(np.interp(t, table["time"], table["v(vtune)"]))
+    last = (table["time"] > before[-1] - 8 * PERIOD) & (table["time"] < before[-1])
+    return {
+        "table": table, "times": times, "errors": errors, "offset": offset, "step_index": count,
+        "released": released[0], "error_ppm": error_ppm, "settled_phase": float(window_errors.mean()),
+        "settle_s": settled_at - released[0], "available_s": before[-1] - released[0],
+        "first_error": float(errors[0]), "start_vtune": vtune(release * 1e-9),
+        "reset_s": both_on_s(table, before[-HOLD_WINDOW_CYCLES], before[-1], vdd),
+        "vtune": float(table["v(vtune)"][last].mean()), "pump": float(table["v(pump)"][last].mean()),
+        "points": int(simulate.values(output, ["points"])["points"]), "cpu": cpu, "late": late, "latest": latest,
+    }
+
+
+def model_error(plant, code, record):
+    """Replay the phase step on the event model from the settling run's own state before it.
+
+    The model starts PREROLL_CYCLES before the step with the run's vtune, phase error and
+    MASH sequence, so each record settles to its own static phase. Both are taken relative
+    to their mean over the BASE_CYCLES before the step, so a small difference in static
+    phase is not counted as a difference in the step response.
+    """
+    table, times, errors, step = record["table"], record["times"], record["errors"], record["step_index"]
+    length = min(len(errors), step + STEP_CYCLES) - (step - PREROLL_CYCLES)
+    start = step - PREROLL_CYCLES
+    if start < 0 or length < PREROLL_CYCLES + STEP_CYCLES // 2:
+        raise LoopFailed("the settling run is too short for the model comparison")
+    earlier = (table["time"] > times[start] - 16 * PERIOD) & (table["time"] <= times[start])
+    vtune = float(table["v(vtune)"][earlier].mean())
+    sequence = mash.divider_ratios(NINT, NFRAC, record["offset"] + start + length + 8)[record["offset"] + start:]
+    frequency = float(plant.frequency(code, vtune))
+    phase = errors[start] - (sequence[0] / frequency - PERIOD)
+    # The sequence is the one each divided edge of the run counted, so the model's divider takes it without latency.
+    loop = timedomain.Loop(dataclasses.replace(plant, divider_latency=0), code, vtune=vtune, phase_s=phase)
+    edges = np.arange(length + 2) * PERIOD
+    edges[1 + PREROLL_CYCLES:] += STEP_PS * 1e-12
+    trace = timedomain.drive(loop, edges, sequence, release_at=PERIOD / 2)
+    if len(trace.phase_error_s) < length or list(trace.counted_ratios[:length]) != sequence[:length]:
+        raise LoopFailed("the model did not replay the run's divided periods")
+    measured, model = errors[start:start + length], trace.phase_error_s[:length]
+    base = slice(PREROLL_CYCLES - BASE_CYCLES, PREROLL_CYCLES)
+    after = slice(PREROLL_CYCLES, length)
+    measured_step = measured[after] - measured[base].mean()
+    model_step = model[after] - model[base].mean()
+    return compare.model_error_pct(measured_step, model_step, STEP_PS * 1e-12), measured_step, model_step
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="closed loop at one corner")
+    parser.add_argument("--start-lag-ps", type=float, default=0.0, help="extra lag of the first divided edge")
+    args = parser.parse_args(argv)
     settings = simulate.corner()
     work, vdd = settings["dir"], settings["vdd"]
     cpu = {}
 
     # block runs: oscillator fit at this corner
+    say("fitting the oscillator")
+    before = children_cpu()
     code, window, frequencies, lock_voltage, state, centre = fit_oscillator(settings, work / "fit")
+    cpu["fit"] = children_cpu() - before
     slope = np.gradient(frequencies, window)
     kvco = float(np.interp(lock_voltage, window, slope))
     print(f"fit_code = {code}")
     print(f"fit_kvco_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"fit_lock_vtune_v = {lock_voltage:.4f}")
+    print(f"fit_cpu_s = {cpu['fit']:.1f}")
 
-    # span from the linear model, from the held start at mid-rail; the start's phase error
-    # is not in the linear step, so the step is taken as at least 1000 ppm
-    start_ppm = (np.interp(vdd / 2, window, frequencies) / (RATIO * REFERENCE_HZ) - 1) * 1e6
-    settle_model = loop_model.settling_time(PUMP_CURRENT, kvco, RATIO, frequency_step_ppm=max(abs(start_ppm), 1000.0))
-    span_ns = max(2 * settle_model, settle_model + HOLD_WINDOW_CYCLES * PERIOD) * 1e9 + 200
-    print(f"model_settle_us = {settle_model * 1e6:.3f}")
+    # block runs: pump currents at the locked voltage
+    say("measuring the pump currents")
+    before = children_cpu()
+    (work / "pump").mkdir(exist_ok=True)
+    environment = {"vdd": vdd, "header": settings["header"], "netlist": settings["netlist"], "dir": work / "pump"}
+    try:
+        currents = pump.pump_currents(environment, lock_voltage)
+    except pump.spur.MeasureError as failure:
+        raise LoopFailed(str(failure)) from None
+    cpu["pump"] = children_cpu() - before
+    print(f"pump_up_ua = {currents['up'] * 1e6:.2f}")
+    print(f"pump_down_ua = {currents['dn'] * 1e6:.2f}")
+    print(f"pump_leak_ua = {currents['leak'] * 1e6:.3f}")
+    print(f"pump_cpu_s = {cpu['pump']:.1f}")
 
-    # settling run
-    deck, release = settling_deck(settings, window, frequencies, span_ns)
-    output, cpu["settle"] = simulate.run(deck, work, "settle")
-    points = simulate.values(output, ["points"])["points"]
-    late, latest, _ = simulate.reversals(output)
-    table = lockcheck.read_table(work / "settle.txt", ["v(ref)", "v(fb)", "v(vtune)", "v(pump)"])
-    ref_edges = lockcheck.crossings(table["time"], table["v(ref)"], vdd / 2)
-    fb_edges = lockcheck.crossings(table["time"], table["v(fb)"], vdd / 2)
-    released = ref_edges[ref_edges > release * 1e-9]
-    _, first = lockcheck.paired_errors(released, fb_edges, PERIOD)
-    error_ppm, errors = lockcheck.window_frequency_error_ppm(released, fb_edges, PERIOD, HOLD_WINDOW_CYCLES)
-    settled_at = lockcheck.settling_time(released, fb_edges, PERIOD, 64, TOLERANCE_PPM)
-    settle_us = (settled_at - released[0]) * 1e6
-    span_us = (released[-1] - released[0]) * 1e6
-    span_ok = span_us >= settle_us + HOLD_WINDOW_CYCLES * PERIOD * 1e6 and span_us >= 2 * settle_model * 1e6
-    settle_locked = abs(error_ppm) <= TOLERANCE_PPM and span_ok
-    last = table["time"] > table["time"][-1] - 8 * PERIOD
-    settled_phase = float(errors.mean())
-    finish = {"vtune": float(table["v(vtune)"][last].mean()), "pump": float(table["v(pump)"][last].mean()),
-              "state": state, "centre": centre}
-    print(f"settle_initial_phase_error_ps = {first[0] * 1e12:.1f}")
-    print(f"settle_frequency_error_ppm = {error_ppm:.3f}")
+    # plan the settling run on the event model; the pump's leak pulls vmid down through its divider while held
+    model_started = time.process_time()
+    vmid = vdd / 2 - currents["leak"] * VMID_OHM
+    plant = corner_plant(settings, code, window, frequencies, currents, RESET_GUESS_S, vmid)
+    plan = timedomain.settling_run_s(plant, args.start_lag_ps * 1e-12, start_ppm(window, frequencies, vmid),
+                                     HOLD_WINDOW_CYCLES, nint=NINT, frac=NFRAC, code=code)
+    cpu["model"] = time.process_time() - model_started
+    print(f"model_planned_run_us = {plan * 1e6:.3f}")
+
+    # settling run, extended once when the measured start needs longer
+    say(f"settling run of {plan * 1e6:.2f} us before the phase step")
+    record = settling(settings, window, frequencies, plan, args.start_lag_ps)
+    cpu["settle"] = record["cpu"]
+    model_started = time.process_time()
+    plant = corner_plant(settings, code, window, frequencies, currents, record["reset_s"], record["start_vtune"])
+    measured_ppm = start_ppm(window, frequencies, record["start_vtune"])
+    needed = timedomain.settling_run_s(plant, record["first_error"], measured_ppm, HOLD_WINDOW_CYCLES,
+                                       nint=NINT, frac=NFRAC, code=code)
+    cpu["model"] += time.process_time() - model_started
+    hold_window = HOLD_WINDOW_CYCLES * PERIOD
+    extended = needed > plan or record["settle_s"] + hold_window > record["available_s"]
+    if extended:
+        plan = max(needed, record["settle_s"] + hold_window if math.isfinite(record["settle_s"]) else 2 * plan)
+        plan *= 1.1
+        say(f"extending the settling run to {plan * 1e6:.2f} us")
+        record = settling(settings, window, frequencies, plan, args.start_lag_ps)
+        cpu["settle"] += record["cpu"]
+    settle_us = record["settle_s"] * 1e6
+    span_us = record["available_s"] * 1e6
+    span_ok = record["settle_s"] + hold_window <= record["available_s"]
+    settle_locked = abs(record["error_ppm"]) <= TOLERANCE_PPM and span_ok
+    settled_phase = record["settled_phase"]
+    finish = {"vtune": record["vtune"], "pump": record["pump"], "state": state, "centre": centre}
+    print(f"settle_start_lag_ps = {args.start_lag_ps:.1f}")
+    print(f"settle_initial_phase_error_ps = {record['first_error'] * 1e12:.1f}")
+    print(f"settle_initial_frequency_error_ppm = {measured_ppm:.1f}")
+    print(f"settle_model_run_us = {needed * 1e6:.3f}")
+    print(f"settle_extended = {int(extended)}")
+    print(f"settle_frequency_error_ppm = {record['error_ppm']:.3f}")
     print(f"settle_phase_error_ps = {settled_phase * 1e12:.1f}")
+    print(f"settle_mash_offset_edges = {record['offset']}")
+    print(f"settle_reset_ps = {record['reset_s'] * 1e12:.1f}")
     print(f"settle_us = {settle_us:.3f}")
     print(f"settle_span_us = {span_us:.3f}")
     print(f"settle_vtune_v = {finish['vtune']:.4f}")
-    print(f"settle_points = {int(points)}")
+    print(f"settle_points = {record['points']}")
     print(f"settle_cpu_s = {cpu['settle']:.1f}")
-    print(f"settle_cosim_late_events = {late}")
-    print(f"settle_cosim_late_max_ps = {latest * 1e12:.2f}")
+    print(f"settle_cosim_late_events = {record['late']}")
+    print(f"settle_cosim_late_max_ps = {record['latest'] * 1e12:.2f}")
     print(f"settle_locked = {int(settle_locked)}")
     if not span_ok:
-        print("loop: the settling run is shorter than settling plus the hold window", file=sys.stderr)
+        say("the settling run is shorter than settling plus the hold window")
 
-    # transistor warm-up with the detector held, to find where the divider's edges fall
+    # event model against the settling run after the phase step
+    model_started = time.process_time()
+    error_pct, measured_step, model_step = model_error(plant, code, record)
+    cpu["model"] += time.process_time() - model_started
+    print(f"model_step_ps = {-STEP_PS:.1f}")
+    print(f"model_settle_step_min_ps = {measured_step.min() * 1e12:.1f}")
+    print(f"model_step_min_ps = {model_step.min() * 1e12:.1f}")
+    print(f"model_error_pct = {error_pct:.2f}")
+    print(f"model_cpu_s = {cpu['model']:.1f}")
+
+    # short warm-up with the detector held, to find where the divider's edges fall
+    # The detector is released near the second divided edge, not after a long warm-up,
+    # because the pump's leak pulls vtune about 70 mV over a 30 ns hold at the slow corner.
     probe_stop = WARM_UP_NS + 3 * PERIOD * 1e9
     deck = transistor_deck(settings, code, finish, REFERENCE_DELAY_NS, probe_stop + 10, probe_stop, "warm_up")
     output, cpu["warm_up"] = simulate.run(deck, work, "warm_up")
@@ -343,6 +538,7 @@ def main():
     count_errors = lockcheck.count_errors(tank_edges, periods, ratios)
     vtune_at = lambda t: float(np.interp(t, run["time"], run["v(vtune)"]))
     vtune_change = vtune_at(run["time"][-1]) - vtune_at(ref_edges[0])
+    release_offset = vtune_at(release_time * 1e-9) - finish["vtune"]
     sign_ok = bool(lockcheck.correction_sign_right(phase[0] - settled_phase, vtune_change, kvco_sign=np.sign(kvco)))
     devices = device_count(settings)
     print(f"transistor_devices = {devices['transistors']}")
@@ -352,12 +548,15 @@ def main():
     print(f"transistor_periods = {len(periods) - 1}")
     print(f"transistor_ratios_first = {ratios[0]}")
     print(f"transistor_count_errors = {count_errors}")
+    print(f"transistor_release_ns = {release_time:.2f}")
+    print(f"transistor_vtune_at_release_mv = {release_offset * 1e3:.2f}")
     print(f"transistor_vtune_change_mv = {vtune_change * 1e3:.3f}")
     print(f"transistor_correction_right = {int(sign_ok)}")
     print(f"transistor_points = {int(points_cycles)}")
     print(f"transistor_cosim_late_events = {late}")
     print(f"transistor_cosim_late_max_ps = {latest * 1e12:.2f}")
     print(f"transistor_cpu_s = {cpu['warm_up'] + cpu['cycles']:.1f}")
+    print(f"total_cpu_s = {sum(cpu.values()):.1f}")
 
     locked = settle_locked and count_errors == 0 and sign_ok and len(periods) - 1 >= TRANSISTOR_CYCLES - 1
     print(f"locked = {int(locked)}")

@@ -1,0 +1,111 @@
+import dataclasses
+
+import numpy as np
+import pytest
+
+import lockcheck
+import loop
+from model import mash
+from model import timedomain as td
+
+
+def test_filter_follows_the_kit_corner(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib x/cornerRES.lib res_wcs\n.lib x/cornerCAP.lib cap_wcs\n")
+    slow = loop.filter_at_corner(header)
+    assert slow["r1"] == pytest.approx(11e3 * 286 / 260)
+    assert slow["c1"] == pytest.approx(47e-12 * 1.1)
+    header.write_text(".lib x/cornerRES.lib res_bcs\n.lib x/cornerCAP.lib cap_typ\n")
+    fast = loop.filter_at_corner(header)
+    assert fast["r3"] == pytest.approx(10e3 * 234 / 260)
+    assert fast["c3"] == pytest.approx(1.0e-12)
+
+
+@pytest.mark.parametrize("text", ["", ".lib a res_typ\n", ".lib a res_typ\n.lib b res_wcs\n.lib c cap_typ\n"])
+def test_filter_needs_one_corner_of_each(tmp_path, text):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    with pytest.raises(loop.LoopFailed):
+        loop.filter_at_corner(header)
+
+
+def reference_edges(lines, vdd):
+    text = " ".join(line.lstrip("+") for line in lines if line.startswith(("vref", "+")))
+    values = [float(word) for word in text.split("pwl(")[1].split(")")[0].split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    return lockcheck.crossings(times, levels, vdd / 2)
+
+
+def test_stepped_reference_moves_only_the_later_edges():
+    print("reference of 20 periods, 500 ps step at edge 12")
+    edges = reference_edges(loop.stepped_reference(1.2, 1.0, 20, 12, 500.0), 1.2)
+    assert len(edges) == 20
+    plain = np.array([loop.reference_edge_ns(1.0, index) * 1e-9 for index in range(20)])
+    assert np.allclose(edges[:12], plain[:12], atol=0.1e-12)
+    assert np.allclose(edges[12:], plain[12:] + 500e-12, atol=0.1e-12)
+
+
+def pulses(up_at, down_at, width, periods=20, step=5e-12):
+    time = np.arange(0, periods * loop.PERIOD, step)
+    phase = time % loop.PERIOD
+    up = np.where((phase >= up_at) & (phase < max(up_at, down_at) + width), 1.2, 0.0)
+    down = np.where((phase >= down_at) & (phase < max(up_at, down_at) + width), 1.2, 0.0)
+    return {"time": time, "v(up)": up, "v(dn)": down}
+
+
+@pytest.mark.parametrize("up_at, down_at", [(1e-9, 1.4e-9), (1.4e-9, 1e-9)])
+def test_reset_pulse_is_the_time_both_are_high(up_at, down_at):
+    table = pulses(up_at, down_at, 300e-12)
+    width = loop.both_on_s(table, 0.0, 18 * loop.PERIOD, 1.2)
+    print(f"both high {width * 1e12:.1f} ps a period")
+    assert width == pytest.approx(300e-12, abs=10e-12)
+    assert loop.both_on_s(pulses(up_at, down_at, 0.0), 0.0, 18 * loop.PERIOD, 1.2) == pytest.approx(0.0, abs=10e-12)
+
+
+def stepped_run(plant, code, cycles=loop.PREROLL_CYCLES + loop.STEP_CYCLES + 40, step_at=300):
+    """A record of the settling run's form made by the model itself, a reference step at edge step_at."""
+    plant = dataclasses.replace(plant, divider_latency=0)
+    target = loop.RATIO * plant.reference_hz
+    vtune = plant.vtune_for(code, target)
+    lag = -plant.pump_offset * plant.period / plant.pump_up
+    ratios = mash.divider_ratios(loop.NINT, loop.NFRAC, cycles + 10)
+    first = ratios[0] / target - plant.period
+    model = td.Loop(plant, code, vtune=vtune, phase_s=lag - first)
+    edges = np.arange(cycles + 2) * plant.period
+    edges[1 + step_at:] += loop.STEP_PS * 1e-12
+    trace = td.drive(model, edges, ratios, release_at=plant.period / 2)
+    count = len(trace.phase_error_s)
+    table = {"time": trace.reference_edges, "v(vtune)": trace.vtune}
+    return {"table": table, "times": trace.reference_edges[:count], "errors": trace.phase_error_s, "offset": 0,
+            "step_index": step_at}
+
+
+@pytest.fixture(scope="module")
+def plant():
+    return td.linear_plant(pump_offset=-8e-6)
+
+
+def test_model_against_its_own_step_agrees(plant):
+    code = plant.centred_code(loop.RATIO * plant.reference_hz)
+    record = stepped_run(plant, code)
+    error, measured, model = loop.model_error(plant, code, record)
+    print(f"own step: {error:.2f}%, deepest {measured.min() * 1e12:.0f} ps")
+    assert error < 2
+    assert measured.min() < -0.8 * loop.STEP_PS * 1e-12
+
+
+@pytest.mark.parametrize("gain", [0.6, 1.6])
+def test_model_with_a_wrong_pump_gain_disagrees(plant, gain):
+    code = plant.centred_code(loop.RATIO * plant.reference_hz)
+    record = stepped_run(plant, code)
+    wrong = dataclasses.replace(plant, pump_up=plant.pump_up * gain, pump_down=plant.pump_down * gain)
+    error, _, _ = loop.model_error(wrong, code, record)
+    print(f"pump gain x{gain}: {error:.2f}%")
+    assert error > 8
+
+
+def test_model_comparison_needs_the_preroll(plant):
+    code = plant.centred_code(loop.RATIO * plant.reference_hz)
+    record = stepped_run(plant, code, step_at=100)
+    with pytest.raises(loop.LoopFailed):
+        loop.model_error(plant, code, record)
