@@ -39,6 +39,18 @@ Operating point of the transistor loop at the fast corner
 Full transistor loop past its time limit
    The first run of ``make loop-full`` on the current sources was cut off by the target's 150-minute limit after 139 minutes of ngspice CPU. The second run's 3 us took 933,880 time points at about 11 ms each, more than the plan's estimate of 40 to 60 minutes. The target now has 240 minutes, and the second run took 9,957 s of CPU and locked.
 
+Lock judged on an eight-cycle pattern
+   The loop bench averaged the phase error over eight reference cycles at each end of its 128-cycle window, which cancels the MASH's dither only when its sequence repeats every eight cycles (N = 27.75). At other fractions the residue of the pattern read as tens of ppm. The bench now subtracts the MASH's accumulated phase, replayed from the Python MASH and aligned to the run, and fits a straight line over the window. Over the last 128 cycles of the loop bench's settling run at tt (schematic), the phase error spreads 112 ps rms and the residue 0.2 ps rms.
+
+Settling run sized without the start's phase error
+   The settling run's length came from the linear model's response to a frequency step, so a start with a large phase error could settle after the run's hold window had begun. The run is now planned on the event model from the start's phase and frequency error together, planned again from the measured start after the run, and repeated once with the longer span when the measured start needs it.
+
+Leak during the transistor warm-up
+   With the detector held for a 30 ns warm-up, the pump's constant leak pulled vtune about 70 mV at the slow corner before the ten transistor cycles began, so the count, the sign and the comparison judged the recovery from that drift. The detector is now released near the second divided edge, after an 8 ns warm-up.
+
+Phase-integrator divider in the settling run
+   A settling run with the oscillator and divider as one accumulated phase (an XSPICE pwl of the fitted curve into an XSPICE integrator, and the divided clock as a pwl of that phase) and a 200 ps largest step stopped at 0.52 us with "timestep too small" on the detector's reference input. Up to there it took 55 s of CPU, no less a microsecond than the XSPICE oscillator with its 20 ps largest step, because the detector and pump set the step. The settling run keeps the XSPICE oscillator and state-machine divider.
+
 Oscillator
 ----------
 
