@@ -81,13 +81,16 @@ def window_frequency_error_ppm(reference_edges, feedback_edges, period, cycles, 
 
     The phase error less the MASH's replayed quantisation phase is fitted by least squares,
     so the judgement holds at any fraction. The sign is that of the phase error's slope:
-    positive when the feedback falls further behind. Returns the error and the window's
-    phase errors. Raises if a feedback edge is half a period or more from its reference
-    edge in the window (a slip).
+    positive when the feedback falls further behind. Edges are paired in order from release,
+    and a slip before the window shifts the whole window by whole periods, which are taken
+    out. Returns the error and the window's phase errors. Raises if a feedback edge is half
+    a period or more from its reference edge in the window (a slip there).
     """
     times, errors = paired_errors(reference_edges, feedback_edges, period)
     if len(errors) < cycles:
         raise ValueError("fewer edge pairs than the window needs")
+    # Count a slip during acquisition as whole periods, so the window holds the detector's own pairing.
+    errors = errors - np.round(np.median(errors[-cycles:]) / period) * period
     if np.any(np.abs(errors[-cycles:]) >= period / 2):
         raise ValueError("a feedback edge is missing in the window: the loop slipped")
     quantisation, _ = quantisation_phase(times, errors, ratios, ratio_mean, cycles)

@@ -31,7 +31,7 @@ REFERENCE_DELAY_NS = 1.0
 HOLD_NS = 100.0
 HOLD_WINDOW_CYCLES = 128
 TOLERANCE_PPM = 10.0
-WARM_UP_NS = 8.0
+WARM_UP_NS = 16.0
 TRANSISTOR_CYCLES = 10
 LAG_PS = 300.0
 SETTLE_WINDOW_CYCLES = 64
@@ -40,6 +40,7 @@ STEP_CYCLES = 150
 PREROLL_CYCLES = 256
 BASE_CYCLES = 64
 RESET_GUESS_S = 300e-12
+PLAN_MARGIN = 1.1
 VMID_OHM = 5e3
 SHEET_OHM = {"res_typ": 260.0, "res_bcs": 234.0, "res_wcs": 286.0}
 CAP_SCALE = {"cap_typ": 1.0, "cap_bcs": 0.9, "cap_wcs": 1.1}
@@ -75,12 +76,13 @@ def reference(vdd, delay_ns):
     return [f"vref ref_src 0 pulse(0 {vdd} {delay_ns:.5f}n 30p 30p {high:.6e} {PERIOD:.6e})", "rref ref_src ref 50"]
 
 
-def stepped_reference(vdd, delay_ns, count, step_index, step_ps):
-    """The same reference for count periods, every rising edge from step_index on step_ps later."""
+def stepped_reference(vdd, delay_ns, count, steps):
+    """The same reference for count periods, each (index, ps) of steps moving edge index and all later ones."""
     high = PERIOD / 2 - 30e-12
     points = ["0 0"]
     for index in range(count):
-        start = delay_ns * 1e-9 + index * PERIOD + (step_ps * 1e-12 if index >= step_index else 0.0)
+        shift = sum(step_ps for step_index, step_ps in steps if index >= step_index) * 1e-12
+        start = delay_ns * 1e-9 + index * PERIOD + shift
         for offset, level in ((0.0, 0), (30e-12, vdd), (30e-12 + high, vdd), (60e-12 + high, 0)):
             points.append(f"{start + offset:.9e} {level}")
     lines = ["vref ref_src 0 pwl("]
@@ -180,12 +182,16 @@ def settling_deck(settings, window, frequencies, span_ns, step_index, lag_ps):
         "cw3 fb vss 12f",
     ]
     count = math.ceil((stop_ns - REFERENCE_DELAY_NS) / (PERIOD * 1e9)) + 2
-    lines += controls(vdd) + stepped_reference(vdd, REFERENCE_DELAY_NS, count, step_index, STEP_PS)
+    # A late start moves the reference from its first released edge on, because a later
+    # divider release would fall after the detector's and give it a feedback edge first.
+    first_index = round((release - 0.2 - REFERENCE_DELAY_NS - 0.015) / (PERIOD * 1e9)) + 1
+    steps = [(first_index, -lag_ps), (step_index, STEP_PS)]
+    lines += controls(vdd) + stepped_reference(vdd, REFERENCE_DELAY_NS, count, steps)
     lines += logic_step("hold", "hold", vdd, release, rising=False)
     lines += logic_step("run", "run", vdd, release, rising=True)
     lines += logic_step("rst", "rst", vdd, 1.0, rising=True)
     # the divider starts counting on the release edge, so its first edge lands near the next one
-    lines += logic_step("divrst", "divrst", vdd, release - 0.2 + lag_ps * 1e-3, rising=True, edge_ps=10)
+    lines += logic_step("divrst", "divrst", vdd, release - 0.2, rising=True, edge_ps=10)
     lines += behavioural.oscillator_lines("osc", "vtune", "vco_clk", list(window), list(frequencies))
     lines += cosim.divided_loop_lines("logic", vco_clk="vco_clk", reset="rst", run="run", divided="div_d",
                                       vdd=vdd, nint=NINT, nfrac=NFRAC, folder=settings["dir"], divider_reset="divrst")
@@ -341,7 +347,7 @@ def settling(settings, window, frequencies, plan_s, lag_ps):
     ref_edges = lockcheck.crossings(table["time"], table["v(ref)"], vdd / 2)
     fb_edges = lockcheck.crossings(table["time"], table["v(fb)"], vdd / 2)
     released = ref_edges[ref_edges > release * 1e-9]
-    step_at = reference_edge_ns(REFERENCE_DELAY_NS, step_index) * 1e-9 + STEP_PS * 1e-12
+    step_at = reference_edge_ns(REFERENCE_DELAY_NS, step_index) * 1e-9 + (STEP_PS - lag_ps) * 1e-12
     before = released[released < step_at - PERIOD / 2]
     ratios = mash.divider_ratios(NINT, NFRAC, len(released) + lockcheck.SEARCH_EDGES)
     times, errors = lockcheck.paired_errors(released, fb_edges, PERIOD)
@@ -355,10 +361,12 @@ def settling(settings, window, frequencies, plan_s, lag_ps):
     except ValueError as reason:
         say(f"settling run: {reason}")
         settled_at = math.inf
+    turns = np.round(np.median(errors[count - HOLD_WINDOW_CYCLES:count]) / PERIOD)
     vtune = lambda t: float(np.interp(t, table["time"], table["v(vtune)"]))
     last = (table["time"] > before[-1] - 8 * PERIOD) & (table["time"] < before[-1])
     return {
-        "table": table, "times": times, "errors": errors, "offset": offset, "step_index": count,
+        "table": table, "times": times, "errors": errors - turns * PERIOD, "offset": offset, "step_index": count,
+        "slipped_periods": int(turns),
         "released": released[0], "error_ppm": error_ppm, "settled_phase": float(window_errors.mean()),
         "settle_s": settled_at - released[0], "available_s": before[-1] - released[0],
         "first_error": float(errors[0]), "start_vtune": vtune(release * 1e-9),
@@ -440,8 +448,9 @@ def main(argv=None):
     model_started = time.process_time()
     vmid = vdd / 2 - currents["leak"] * VMID_OHM
     plant = corner_plant(settings, code, window, frequencies, currents, RESET_GUESS_S, vmid)
-    plan = timedomain.settling_run_s(plant, args.start_lag_ps * 1e-12, start_ppm(window, frequencies, vmid),
-                                     HOLD_WINDOW_CYCLES, nint=NINT, frac=NFRAC, code=code)
+    # The margin covers the divider's own start error, which is known only after the run.
+    plan = PLAN_MARGIN * timedomain.settling_run_s(plant, args.start_lag_ps * 1e-12, start_ppm(window, frequencies, vmid),
+                                                   HOLD_WINDOW_CYCLES, nint=NINT, frac=NFRAC, code=code)
     cpu["model"] = time.process_time() - model_started
     print(f"model_planned_run_us = {plan * 1e6:.3f}")
 
@@ -474,6 +483,7 @@ def main(argv=None):
     print(f"settle_initial_frequency_error_ppm = {measured_ppm:.1f}")
     print(f"settle_model_run_us = {needed * 1e6:.3f}")
     print(f"settle_extended = {int(extended)}")
+    print(f"settle_slipped_periods = {record['slipped_periods']}")
     print(f"settle_frequency_error_ppm = {record['error_ppm']:.3f}")
     print(f"settle_phase_error_ps = {settled_phase * 1e12:.1f}")
     print(f"settle_mash_offset_edges = {record['offset']}")
@@ -499,9 +509,7 @@ def main(argv=None):
     print(f"model_error_pct = {error_pct:.2f}")
     print(f"model_cpu_s = {cpu['model']:.1f}")
 
-    # short warm-up with the detector held, to find where the divider's edges fall
-    # The detector is released near the second divided edge, not after a long warm-up,
-    # because the pump's leak pulls vtune about 70 mV over a 30 ns hold at the slow corner.
+    # warm-up with the detector held, to find where the divider's edges fall
     probe_stop = WARM_UP_NS + 3 * PERIOD * 1e9
     deck = transistor_deck(settings, code, finish, REFERENCE_DELAY_NS, probe_stop + 10, probe_stop, "warm_up")
     output, cpu["warm_up"] = simulate.run(deck, work, "warm_up")
@@ -522,8 +530,18 @@ def main(argv=None):
     release_time = first_edge_ns - PERIOD * 1e9 / 2 + 0.2
     if not 0 < (target_edge * 1e9 - first_edge_ns) < PERIOD * 1e9 / 2 - 0.4:
         raise LoopFailed("the settled feedback edge is too far from the reference edge to release between them")
+    # Shift the filter's preset so that the oscillator runs at N fref when the detector is
+    # released. The held warm-up moves it by the pump's leak (about 70 mV in 30 ns at the slow
+    # corner), and the transistor oscillator in the loop runs several hundred ppm off its fit.
+    tank = lockcheck.crossings(warm["time"], warm["v(xpll.tankp)"] - warm["v(xpll.tankn)"], 0.0)
+    near = tank[np.abs(tank - release_time * 1e-9) < 1.5e-9]
+    if len(near) < 100:
+        raise LoopFailed("the warm-up holds too few oscillator cycles around the release")
+    released_hz = (len(near) - 1) / (near[-1] - near[0])
+    shift = -(released_hz - RATIO * REFERENCE_HZ) / kvco
+    preset = dict(finish, vtune=finish["vtune"] + shift, pump=finish["pump"] + shift)
     stop = first_edge_ns + TRANSISTOR_CYCLES * PERIOD * 1e9 + 1.0
-    deck = transistor_deck(settings, code, finish, delay_ns, release_time, stop, "cycles")
+    deck = transistor_deck(settings, code, preset, delay_ns, release_time, stop, "cycles")
     output, cpu["cycles"] = simulate.run(deck, work, "cycles")
     points_cycles = simulate.values(output, ["points"])["points"]
     late, latest, _ = simulate.reversals(output)
@@ -539,6 +557,8 @@ def main(argv=None):
     vtune_at = lambda t: float(np.interp(t, run["time"], run["v(vtune)"]))
     vtune_change = vtune_at(run["time"][-1]) - vtune_at(ref_edges[0])
     release_offset = vtune_at(release_time * 1e-9) - finish["vtune"]
+    print(f"transistor_warm_up_ppm = {(released_hz / (RATIO * REFERENCE_HZ) - 1) * 1e6:.0f}")
+    print(f"transistor_preset_shift_mv = {shift * 1e3:.2f}")
     sign_ok = bool(lockcheck.correction_sign_right(phase[0] - settled_phase, vtune_change, kvco_sign=np.sign(kvco)))
     devices = device_count(settings)
     print(f"transistor_devices = {devices['transistors']}")

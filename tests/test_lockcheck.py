@@ -62,6 +62,15 @@ def test_too_few_ratios_fail():
         lockcheck.window_frequency_error_ppm(reference, feedback, PERIOD, 128, ratios[:200], ratio)
 
 
+def test_slip_before_the_window_is_a_whole_period():
+    reference, feedback, ratios, ratio = mash_feedback(27, 49152, 300, 25.0)
+    # the first feedback edge is lost during acquisition, so pairing in order puts the rest a period late
+    error, window = lockcheck.window_frequency_error_ppm(reference[:-1], feedback[1:], PERIOD, 128, ratios[1:], ratio)
+    assert error == pytest.approx(-25.0, abs=0.1)
+    _, unslipped = lockcheck.window_frequency_error_ppm(reference, feedback, PERIOD, 128, ratios, ratio)
+    assert window.mean() == pytest.approx(unslipped.mean(), abs=20e-12)
+
+
 def test_slip_in_window_raises():
     reference, feedback, ratios, ratio = mash_feedback(27, 49152, 150, 0.0)
     with pytest.raises(ValueError):

@@ -37,12 +37,13 @@ def reference_edges(lines, vdd):
 
 
 def test_stepped_reference_moves_only_the_later_edges():
-    print("reference of 20 periods, 500 ps step at edge 12")
-    edges = reference_edges(loop.stepped_reference(1.2, 1.0, 20, 12, 500.0), 1.2)
+    print("reference of 20 periods, 800 ps earlier from edge 3, 500 ps step at edge 12")
+    edges = reference_edges(loop.stepped_reference(1.2, 1.0, 20, [(3, -800.0), (12, 500.0)]), 1.2)
     assert len(edges) == 20
     plain = np.array([loop.reference_edge_ns(1.0, index) * 1e-9 for index in range(20)])
-    assert np.allclose(edges[:12], plain[:12], atol=0.1e-12)
-    assert np.allclose(edges[12:], plain[12:] + 500e-12, atol=0.1e-12)
+    assert np.allclose(edges[:3], plain[:3], atol=0.1e-12)
+    assert np.allclose(edges[3:12], plain[3:12] - 800e-12, atol=0.1e-12)
+    assert np.allclose(edges[12:], plain[12:] - 300e-12, atol=0.1e-12)
 
 
 def pulses(up_at, down_at, width, periods=20, step=5e-12):

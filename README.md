@@ -106,7 +106,21 @@ Each bench prints the figures of its rows as `name = value`, and `signoff` runs 
 | power | the whole analog chain at 4.2 GHz dividing by 28 |
 | loop | the settling run and ten reference cycles on transistors |
 
-The loop bench uses the two-run form at every corner, because a full transistor run takes well over an hour. It first fits the oscillator: it picks the bank code that puts 27.75 x 150 MHz nearest mid-rail and runs the transistor oscillator, with its real loads, at five tuning voltages. The settling run then closes the loop with the transistor detector, pump, filter and bias around an XSPICE oscillator that follows the fitted tuning curve and an XSPICE state-machine divider, with the MASH RTL co-simulated in Icarus. The detector and filter are held for 100 ns and released on a reference edge, and the run lasts at least twice the linear model's settling time and at least settling plus 128 reference cycles. The transistor run starts every block from the settled filter voltages with the detector held and the MASH running, finds where the divider's edges fall, and is then repeated with the reference placed 300 ps ahead of the settled phase and the detector released on the reference's falling edge before it. Over ten reference cycles every divided period must hold the commanded number of oscillator cycles and vtune must move the way that reduces the lag. `loop.locked` is 1 only when the settling run holds 10 ppm over its last 128 cycles and the transistor run passes both checks.
+The loop bench uses the two-run form at every corner, because a full transistor run takes well over an hour. It first fits the oscillator: it picks the bank code that puts 27.75 x 150 MHz nearest mid-rail and runs the transistor oscillator, with its real loads, at five tuning voltages. It then measures the pump's UP, DN and leak currents at the locked voltage with the pump bench's DC deck. These, the filter scaled to the kit's resistor and capacitor corner, and the detector's reset pulse form the event model's plant at that corner.
+
+The settling run closes the loop with the transistor detector, pump, filter and bias around an XSPICE oscillator that follows the fitted tuning curve and an XSPICE state-machine divider, with the MASH RTL co-simulated in Icarus. The detector and filter are held for 100 ns and released on a reference edge. The event model plans the run from the start's phase and frequency error: twice its settling time to 10 ppm, and at least settling plus 128 reference cycles, with a 10% margin. The reference is then delayed by a 500 ps phase step, and 150 reference cycles follow. After the run the plan is made again from the measured initial phase error and the fitted curve's frequency error at the measured held vtune. When that plan is longer, or the measured settling plus 128 cycles does not fit before the step, the run is repeated once with the longer span (`settle_extended = 1`). The bench fails when the span before the step is shorter than settling plus the 128-cycle hold window.
+
+Lock is judged on the 128 reference cycles before the step. The frequency error is the least-squares slope of the phase error less the MASH's own accumulated quantisation phase, replayed from `model/mash.py` for the run's NINT and NFRAC. The replay is aligned to the run by the offset (0 to 63 divided edges) that leaves the straightest residue, so the judgement holds at any fraction. The settling time ends with the last 64-cycle window whose slope is outside 10 ppm.
+
+The model comparison replays the phase step on the event model (`model/timedomain.py`). The model starts 256 reference cycles before the step with the settling run's vtune, phase error and MASH sequence, and its reference takes the same step. With e_t the settling run's phase error (divided edge minus reference edge), e_m the model's, and each taken relative to its own mean over the 64 edges before the step,
+
+    model_error_pct = 100 max |e_t[k] - e_m[k]| / 500 ps
+
+over the 150 edges from the step (`model/compare.py`). The MASH pattern is in both records and cancels. A difference in static phase is left out by the reference to each record's own mean.
+
+The transistor run starts every block from the settled filter voltages with the MASH running. A 16 ns warm-up with the detector held finds where the divider's edges fall and how fast the transistor oscillator runs there. The run is then repeated with the reference placed 300 ps ahead of the settled phase, the detector released on the reference's falling edge before the first divided edge after 16 ns, and the filter's preset shifted so that the oscillator runs at N x 150 MHz at that release. The shift takes out the pump leak's drift during the hold and the difference between the oscillator in the loop and its fit, so the ten cycles start in lock apart from the 300 ps lag. Over ten reference cycles every divided period must hold the commanded number of oscillator cycles and vtune must move the way that reduces the lag. `loop.locked` is 1 only when the settling run holds 10 ppm over its 128 cycles before the step and the transistor run passes both checks. The bench prints the CPU seconds of each part (fit, pump, settle, model, transistor) and their total.
+
+`make loop-late` runs the same bench at the typical corner with the first divided edge 800 ps later (`sweeps/loop_late.toml`), a start with about a nanosecond of phase error.
 
 ## Full transistor loop
 
