@@ -31,7 +31,7 @@ REFERENCE_DELAY_NS = 1.0
 HOLD_NS = 100.0
 HOLD_WINDOW_CYCLES = 128
 TOLERANCE_PPM = 10.0
-WARM_UP_NS = 16.0
+WARM_UP_NS = 30.0
 TRANSISTOR_CYCLES = 10
 LAG_PS = 300.0
 SETTLE_WINDOW_CYCLES = 64
@@ -384,7 +384,7 @@ def model_error(plant, code, record):
     to their mean over the BASE_CYCLES before the step, so a small difference in static
     phase is not counted as a difference in the step response.
     """
-    table, times, errors, step = record["table"], record["times"], record["errors"], record["step_index"]
+    table, times, errors, step = record["table"], record["times"], record["errors"], int(record["step_index"])
     length = min(len(errors), step + STEP_CYCLES) - (step - PREROLL_CYCLES)
     start = step - PREROLL_CYCLES
     if start < 0 or length < PREROLL_CYCLES + STEP_CYCLES // 2:
@@ -530,18 +530,14 @@ def main(argv=None):
     release_time = first_edge_ns - PERIOD * 1e9 / 2 + 0.2
     if not 0 < (target_edge * 1e9 - first_edge_ns) < PERIOD * 1e9 / 2 - 0.4:
         raise LoopFailed("the settled feedback edge is too far from the reference edge to release between them")
-    # Shift the filter's preset so that the oscillator runs at N fref when the detector is
-    # released. The held warm-up moves it by the pump's leak (about 70 mV in 30 ns at the slow
-    # corner), and the transistor oscillator in the loop runs several hundred ppm off its fit.
+    # oscillator's frequency at release, against N fref
     tank = lockcheck.crossings(warm["time"], warm["v(xpll.tankp)"] - warm["v(xpll.tankn)"], 0.0)
     near = tank[np.abs(tank - release_time * 1e-9) < 1.5e-9]
     if len(near) < 100:
         raise LoopFailed("the warm-up holds too few oscillator cycles around the release")
     released_hz = (len(near) - 1) / (near[-1] - near[0])
-    shift = -(released_hz - RATIO * REFERENCE_HZ) / kvco
-    preset = dict(finish, vtune=finish["vtune"] + shift, pump=finish["pump"] + shift)
     stop = first_edge_ns + TRANSISTOR_CYCLES * PERIOD * 1e9 + 1.0
-    deck = transistor_deck(settings, code, preset, delay_ns, release_time, stop, "cycles")
+    deck = transistor_deck(settings, code, finish, delay_ns, release_time, stop, "cycles")
     output, cpu["cycles"] = simulate.run(deck, work, "cycles")
     points_cycles = simulate.values(output, ["points"])["points"]
     late, latest, _ = simulate.reversals(output)
@@ -558,7 +554,6 @@ def main(argv=None):
     vtune_change = vtune_at(run["time"][-1]) - vtune_at(ref_edges[0])
     release_offset = vtune_at(release_time * 1e-9) - finish["vtune"]
     print(f"transistor_warm_up_ppm = {(released_hz / (RATIO * REFERENCE_HZ) - 1) * 1e6:.0f}")
-    print(f"transistor_preset_shift_mv = {shift * 1e3:.2f}")
     sign_ok = bool(lockcheck.correction_sign_right(phase[0] - settled_phase, vtune_change, kvco_sign=np.sign(kvco)))
     devices = device_count(settings)
     print(f"transistor_devices = {devices['transistors']}")
