@@ -45,8 +45,8 @@ Lock judged on an eight-cycle pattern
 Settling run sized without the start's phase error
    The settling run's length came from the linear model's response to a frequency step, so a start with a large phase error could settle after the run's hold window had begun. The run is now planned on the event model from the start's phase and frequency error together, planned again from the measured start after the run, and repeated once with the longer span when the measured start needs it.
 
-Leak during the transistor warm-up
-   With the detector held for a 30 ns warm-up, the pump's constant leak pulled vtune about 70 mV at the slow corner before the ten transistor cycles began, so the count, the sign and the comparison judged the recovery from that drift. The detector is now released near the second divided edge, after an 8 ns warm-up.
+Transistor cycles released early
+   To keep the pump's leak from pulling vtune during the 30 ns held warm-up (about 70 mV at the slow corner), the detector was released after an 8 ns warm-up. At tt the transistor oscillator then ran 2,100 ppm above N fref at release, the lag fell from 772 to 288 ps over the ten cycles and vtune fell 53 mV, which read as a wrong correction. With a 16 ns warm-up and the filter's preset shifted by 20 mV so that the oscillator ran at N fref at release, an own run of the cycles deck still gave -28 mV, with lags from 785 to 151 ps. The ten raw phase errors carry the MASH pattern (66 to 785 ps in that run), so their mean lag lies below the settled phase even when the first one lies 300 ps above it. In the loop the transistor oscillator also runs 780 to 930 ppm above its fitted curve at the same vtune. The 30 ns warm-up is kept, and the bench prints the oscillator's frequency at release. Placing the lag against the MASH pattern is still needed before the ten cycles judge the loop alone.
 
 Phase-integrator divider in the settling run
    A settling run with the oscillator and divider as one accumulated phase (an XSPICE pwl of the fitted curve into an XSPICE integrator, and the divided clock as a pwl of that phase) and a 200 ps largest step stopped at 0.52 us with "timestep too small" on the detector's reference input. Up to there it took 55 s of CPU, no less a microsecond than the XSPICE oscillator with its 20 ps largest step, because the detector and pump set the step. The settling run keeps the XSPICE oscillator and state-machine divider.

@@ -118,7 +118,7 @@ The model comparison replays the phase step on the event model (`model/timedomai
 
 over the 150 edges from the step (`model/compare.py`). The MASH pattern is in both records and cancels. A difference in static phase is left out by the reference to each record's own mean.
 
-The transistor run starts every block from the settled filter voltages with the MASH running. A 16 ns warm-up with the detector held finds where the divider's edges fall and how fast the transistor oscillator runs there. The run is then repeated with the reference placed 300 ps ahead of the settled phase, the detector released on the reference's falling edge before the first divided edge after 16 ns, and the filter's preset shifted so that the oscillator runs at N x 150 MHz at that release. The shift takes out the pump leak's drift during the hold and the difference between the oscillator in the loop and its fit, so the ten cycles start in lock apart from the 300 ps lag. Over ten reference cycles every divided period must hold the commanded number of oscillator cycles and vtune must move the way that reduces the lag. `loop.locked` is 1 only when the settling run holds 10 ppm over its 128 cycles before the step and the transistor run passes both checks. The bench prints the CPU seconds of each part (fit, pump, settle, model, transistor) and their total.
+The transistor run starts every block from the settled filter voltages with the detector held and the MASH running, finds where the divider's edges fall after a 30 ns warm-up, and is then repeated with the reference placed 300 ps ahead of the settled phase and the detector released on the reference's falling edge before it. The bench prints the transistor oscillator's frequency at that release against N x 150 MHz (`transistor_warm_up_ppm`). Over ten reference cycles every divided period must hold the commanded number of oscillator cycles and vtune must move the way that reduces the lag. `loop.locked` is 1 only when the settling run holds 10 ppm over its 128 cycles before the step and the transistor run passes both checks. The bench prints the CPU seconds of each part (fit, pump, settle, model, transistor) and their total.
 
 `make loop-late` runs the same bench at the typical corner with the first divided edge 800 ps later (`sweeps/loop_late.toml`), a start with about a nanosecond of phase error.
 
