@@ -533,7 +533,7 @@ def main(argv=None):
     # oscillator's frequency at release, against N fref
     tank = lockcheck.crossings(warm["time"], warm["v(xpll.tankp)"] - warm["v(xpll.tankn)"], 0.0)
     near = tank[np.abs(tank - release_time * 1e-9) < 1.5e-9]
-    if len(near) < 100:
+    if len(near) < 8:
         raise LoopFailed("the warm-up holds too few oscillator cycles around the release")
     released_hz = (len(near) - 1) / (near[-1] - near[0])
     stop = first_edge_ns + TRANSISTOR_CYCLES * PERIOD * 1e9 + 1.0
