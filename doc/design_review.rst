@@ -157,4 +157,4 @@ The first transistor loop was reviewed as built. The fixes of these findings, ex
      - A start 1.3 ns from the reference settled in 2.49 us, but the run was sized at 3.09 us from a frequency step alone, shorter than settling plus the hold window.
      - medium
      - The event model plans the run from the start's phase and frequency error, the plan is made again from the measured start after the run, and the run is repeated once with the longer span when it is needed.
-     - ``make loop-late``: the loop bench at tt with the first divided edge 800 ps later (README).
+     - ``make loop-late``: the loop bench at tt with the first divided edge 800 ps later gave a 1,154 ps start that settled in 2.26 us inside a 4.99 us plan, with no extension (README).

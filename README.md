@@ -45,8 +45,8 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | lock_time | <= 15 us | not built | not built | not built | model |
 | jitter | <= 2.0 ps rms | - | not built | - | model |
 | lock_typical | 1 | 1 (table below) | - | - | loop |
-| lock_corners | 1 | 1 (table below) | 1 (table below) | 1 (table below) | loop |
-| model_agreement | <= 20 % | not built | not built | not built | loop |
+| lock_corners | 1 | 1 (table below) | 1 (table below) | not rerun | loop |
+| model_agreement | <= 20 % | 11.96 | 12.10 | not run | loop |
 | logic rows (bench, calibration failure, reset, routing, setup, hold) | | not built | - | - | logic, flow |
 | hold_vtune (own row) | <= 10 mV | 3.7 | 4.6 | 2.7 | pump |
 | hold_c1 (own row) | <= 10 mV | 3.7 | 4.6 | 2.7 | pump |
@@ -55,21 +55,24 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 
 The pump rows come from later runs than the rest of the table: `signoff sim signoff/pll.toml pump --corner X` at each corner on the schematic, after the detector's release was moved to the reference's falling edge (design review L4). The bench now fails unless the first pulse after release is UP, and at the fast corner its integer lock settles, with a static phase of 440 ps, Icp 193 uA and Kvco 192 MHz/V at the locked voltage.
 
-The loop rows come from the loop bench's two runs at each corner, with these figures:
+The loop rows at tt and slow come from `signoff sim signoff/pll.toml loop --corner X` on the schematic with the bench as described under Verification:
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| Bank code chosen by the fit | 15 | 15 | 14 |
-| Kvco at the locked voltage, local slope (MHz/V) | 164.6 | 170.5 | 180.0 |
-| Settling run: settling time after release (us) | 2.40 | 2.87 | 1.86 |
-| Settling run: frequency error over the last 128 cycles (ppm) | -0.37 | -2.51 | -0.13 |
-| Settling run: span (us) | 3.93 | 3.91 | 3.21 |
-| Settling run: time points, CPU (s) | 236,920, 601 | 225,587, 574 | 204,564, 542 |
-| Transistor run: lag at the first and the tenth cycle (ps) | 772 to 550 | 793 to 632 | 743 to 512 |
-| Transistor run: vtune change over ten cycles (mV) | +43.5 | +49.4 | +95.2 |
-| Transistor run: time points, CPU of both parts (s) | 31,488, 510 | 24,614, 360 | 34,045, 590 |
+| Figure | tt | slow |
+|---|---|---|
+| Bank code chosen by the fit, Kvco at the locked voltage (MHz/V) | 15, 164.6 | 15, 170.5 |
+| Pump UP, DN and leak at the locked voltage (uA) | 162.2, 162.5, 8.86 | 137.1, 136.8, 7.30 |
+| Settling run: initial phase error (ps), frequency error at release (ppm) | 353.7, -4722 | 347.6, -4667 |
+| Settling run: planned and re-planned span before the step (us) | 5.30, 4.71 | 6.12, 5.52 |
+| Settling run: settling time after release (us) | 2.40 | 2.89 |
+| Settling run: frequency error over the 128 cycles before the step (ppm) | 0.067 | -0.071 |
+| Settling run: settled phase (ps), reset pulse (ps) | 472.2, 297.8 | 491.5, 413.2 |
+| Settling run: time points, CPU (s) | 376,030, 892 | 406,348, 938 |
+| Model comparison after the 500 ps step: model_error_pct | 11.96 | 12.10 |
+| Transistor run: lag at the first and the tenth cycle (ps) | 772 to 550 | 791 to 631 |
+| Transistor run: vtune change over ten cycles (mV), oscillator at release (ppm) | +43.2, -425 | +48.9, -623 |
+| CPU of the fit, the transistor run and the whole bench (s) | 134, 460, 1,489 | 124, 334, 1,398 |
 
-The transistor run has 420 transistors and counted every divided period right at each corner. Its decks carry a 1 Gohm shunt on every node (ngspice's rshunt), because without it the operating point at the fast corner fell back to a transient search that ran past the bench's time-out. Against the tt run recorded before the shunt, the final lag moved from 555 to 550 ps and the vtune change from 39 to 43 mV.
+`make loop-late` at tt gave an initial phase error of 1,153.7 ps, settling in 2.26 us within a planned 4.99 us (re-planned 4.37 us, no extension, no slip), -0.150 ppm over the 128 cycles before the step and model_error_pct 11.88 (settling run, 832 s of CPU). Its transistor part stopped on a count threshold that has since been fixed, so it printed no `locked`. The fast corner has not been run with this bench. Its last run, with the former eight-cycle judgement and a span from the linear model, locked with 1.86 us of settling.
 
 Other figures of the same runs: Kvco 137 to 177 MHz/V for the codes that cover 4.0 to 4.2 GHz, as slopes averaged over the lower and the upper half of the tuning window, and at least 1.64 bank steps of reach each way from mid-rail at the slow corner (vco); the divider chain draws 3.7 mA at tt (divider); the output buffer's duty cycle is 49.95, 48.2 and 50.5% (buffer); the whole chain draws 15.8 mW from 2.5 V and 12.5 mW from 1.2 V at tt with the oscillator at 4.200 GHz, with bank code 13 and vtune held at mid-rail (power); Icp is 162 and 137 uA and the detector's reset pulse 294 and 410 ps at tt and slow (pump).
 
@@ -91,7 +94,7 @@ make check
 
 Other targets run one bench at one corner (`make bench-vco CORNER=slow`, and likewise `bench-divider`, `bench-buffer`, `bench-pump`, `bench-power`, `bench-loop`), every check of the configuration (`make signoff`), the behavioural loop (`make loop-behavioural`) and the full transistor loop (`make loop-full`). `.ci/run` runs `make check`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
-`.ci/run` took 38 minutes (2,304 s) of wall time and 175 minutes of CPU on a clean clone on this 8-core machine, with two full transistor loop runs beside it. The loop bench sets that time, at about 35 minutes a corner with its three corners running side by side. Before the loop's transistor decks had their shunt, a clean-clone run took 112 minutes, because the fast corner's loop bench ran into its time-out.
+`.ci/run` took 38 minutes (2,304 s) of wall time and 175 minutes of CPU on a clean clone on this 8-core machine, with two full transistor loop runs beside it. The loop bench sets that time, with its three corners running side by side. That run predates the loop bench's phase step and model comparison, which now take 1,489 s of CPU at tt and 1,398 s at slow, alone on one core each. Before the loop's transistor decks had their shunt, a clean-clone run took 112 minutes, because the fast corner's loop bench ran into its time-out.
 
 ## Verification
 
