@@ -45,8 +45,8 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | lock_time | <= 15 us | not built | not built | not built | model |
 | jitter | <= 2.0 ps rms | - | not built | - | model |
 | lock_typical | 1 | 1 (table below) | - | - | loop |
-| lock_corners | 1 | 1 (table below) | 1 (table below) | 1 (table below) | loop |
-| model_agreement | <= 20 % | not built | not built | not built | loop |
+| lock_corners | 1 | 1 (table below) | 1 (table below) | not rerun | loop |
+| model_agreement | <= 20 % | 11.96 | 12.10 | not run | loop |
 | logic_bench | 0 failures | 0 (note 1) | - | - | logic |
 | calibration_failure | 1 | 1 (note 1) | - | - | logic |
 | reset_unknowns | 0 | 0 (note 1) | - | - | logic |
@@ -65,23 +65,26 @@ Note 1: the logic rows come from a later run, `signoff sim signoff/pll.toml logi
 
 The pump rows come from later runs than the rest of the table: `signoff sim signoff/pll.toml pump --corner X` at each corner on the schematic, after the detector's release was moved to the reference's falling edge (design review L4). The bench now fails unless the first pulse after release is UP, and at the fast corner its integer lock settles, with a static phase of 440 ps, Icp 193 uA and Kvco 192 MHz/V at the locked voltage.
 
-The vtune_mon rows come from `signoff sim signoff/pll.toml vtune_mon --corner X` at each corner on the schematic, run after the loop rows. The monitor was added to `pll` after the loop runs below, which were not repeated with it.
+The vtune_mon rows come from `signoff sim signoff/pll.toml vtune_mon --corner X` at each corner on the schematic. The monitor was added to `pll` after the loop runs below, which were not repeated with it.
 
-The loop rows come from the loop bench's two runs at each corner, with these figures:
+The loop rows at tt and slow come from `signoff sim signoff/pll.toml loop --corner X` on the schematic with the bench as described under Verification:
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| Bank code chosen by the fit | 15 | 15 | 14 |
-| Kvco at the locked voltage, local slope (MHz/V) | 164.6 | 170.5 | 180.0 |
-| Settling run: settling time after release (us) | 2.40 | 2.87 | 1.86 |
-| Settling run: frequency error over the last 128 cycles (ppm) | -0.37 | -2.51 | -0.13 |
-| Settling run: span (us) | 3.93 | 3.91 | 3.21 |
-| Settling run: time points, CPU (s) | 236,920, 601 | 225,587, 574 | 204,564, 542 |
-| Transistor run: lag at the first and the tenth cycle (ps) | 772 to 550 | 793 to 632 | 743 to 512 |
-| Transistor run: vtune change over ten cycles (mV) | +43.5 | +49.4 | +95.2 |
-| Transistor run: time points, CPU of both parts (s) | 31,488, 510 | 24,614, 360 | 34,045, 590 |
+| Figure | tt | slow |
+|---|---|---|
+| Bank code chosen by the fit, Kvco at the locked voltage (MHz/V) | 15, 164.6 | 15, 170.5 |
+| Pump UP, DN and leak at the locked voltage (uA) | 162.2, 162.5, 8.86 | 137.1, 136.8, 7.30 |
+| Settling run: initial phase error (ps), frequency error at release (ppm) | 353.7, -4722 | 347.6, -4667 |
+| Settling run: planned and re-planned span before the step (us) | 5.30, 4.71 | 6.12, 5.52 |
+| Settling run: settling time after release (us) | 2.40 | 2.89 |
+| Settling run: frequency error over the 128 cycles before the step (ppm) | 0.067 | -0.071 |
+| Settling run: settled phase (ps), reset pulse (ps) | 472.2, 297.8 | 491.5, 413.2 |
+| Settling run: time points, CPU (s) | 376,030, 892 | 406,348, 938 |
+| Model comparison after the 500 ps step: model_error_pct | 11.96 | 12.10 |
+| Transistor run: lag at the first and the tenth cycle (ps) | 772 to 550 | 791 to 631 |
+| Transistor run: vtune change over ten cycles (mV), oscillator at release (ppm) | +43.2, -425 | +48.9, -623 |
+| CPU of the fit, the transistor run and the whole bench (s) | 134, 460, 1,489 | 124, 334, 1,398 |
 
-The transistor run has 420 transistors and counted every divided period right at each corner. Its decks carry a 1 Gohm shunt on every node (ngspice's rshunt), because without it the operating point at the fast corner fell back to a transient search that ran past the bench's time-out. Against the tt run recorded before the shunt, the final lag moved from 555 to 550 ps and the vtune change from 39 to 43 mV.
+`make loop-late` at tt gave an initial phase error of 1,153.7 ps, settling in 2.26 us within a planned 4.99 us (re-planned 4.37 us, no extension, no slip), -0.150 ppm over the 128 cycles before the step and model_error_pct 11.88 (settling run, 832 s of CPU). Its transistor part stopped on a count threshold that has since been fixed, so it printed no `locked`. The fast corner has not been run with this bench. Its last run, with the former eight-cycle judgement and a span from the linear model, locked with 1.86 us of settling.
 
 Other figures of the same runs: Kvco 137 to 177 MHz/V for the codes that cover 4.0 to 4.2 GHz, as slopes averaged over the lower and the upper half of the tuning window, and at least 1.64 bank steps of reach each way from mid-rail at the slow corner (vco); the divider chain draws 3.7 mA at tt (divider); the output buffer's duty cycle is 49.95, 48.2 and 50.5% (buffer); the whole chain draws 15.8 mW from 2.5 V and 12.5 mW from 1.2 V at tt with the oscillator at 4.200 GHz, with bank code 13 and vtune held at mid-rail (power); Icp is 162 and 137 uA and the detector's reset pulse 294 and 410 ps at tt and slow (pump).
 
@@ -103,7 +106,7 @@ make check
 
 Other targets run one bench at one corner (`make bench-vco CORNER=slow`, and likewise `bench-divider`, `bench-buffer`, `bench-pump`, `bench-power`, `bench-loop`), every check of the configuration (`make signoff`), the behavioural loop (`make loop-behavioural`) and the full transistor loop (`make loop-full`). `.ci/run` runs `make check`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
-`.ci/run` took 38 minutes (2,304 s) of wall time and 175 minutes of CPU on a clean clone on this 8-core machine, with two full transistor loop runs beside it. The loop bench sets that time, at about 35 minutes a corner with its three corners running side by side. Before the loop's transistor decks had their shunt, a clean-clone run took 112 minutes, because the fast corner's loop bench ran into its time-out.
+`.ci/run` took 38 minutes (2,304 s) of wall time and 175 minutes of CPU on a clean clone on this 8-core machine, with two full transistor loop runs beside it. The loop bench sets that time, with its three corners running side by side. That run predates the loop bench's phase step and model comparison, which now take 1,489 s of CPU at tt and 1,398 s at slow, alone on one core each. Before the loop's transistor decks had their shunt, a clean-clone run took 112 minutes, because the fast corner's loop bench ran into its time-out.
 
 ## Verification
 
@@ -119,7 +122,21 @@ Each bench prints the figures of its rows as `name = value`, and `signoff` runs 
 | power | the whole analog chain at 4.2 GHz dividing by 28 |
 | loop | the settling run and ten reference cycles on transistors |
 
-The loop bench uses the two-run form at every corner, because a full transistor run takes well over an hour. It first fits the oscillator: it picks the bank code that puts 27.75 x 150 MHz nearest mid-rail and runs the transistor oscillator, with its real loads, at five tuning voltages. The settling run then closes the loop with the transistor detector, pump, filter and bias around an XSPICE oscillator that follows the fitted tuning curve and an XSPICE state-machine divider, with the MASH RTL co-simulated in Icarus. The detector and filter are held for 100 ns and released on a reference edge, and the run lasts at least twice the linear model's settling time and at least settling plus 128 reference cycles. The transistor run starts every block from the settled filter voltages with the detector held and the MASH running, finds where the divider's edges fall, and is then repeated with the reference placed 300 ps ahead of the settled phase and the detector released on the reference's falling edge before it. Over ten reference cycles every divided period must hold the commanded number of oscillator cycles and vtune must move the way that reduces the lag. `loop.locked` is 1 only when the settling run holds 10 ppm over its last 128 cycles and the transistor run passes both checks.
+The loop bench uses the two-run form at every corner, because a full transistor run takes well over an hour. It first fits the oscillator: it picks the bank code that puts 27.75 x 150 MHz nearest mid-rail and runs the transistor oscillator, with its real loads, at five tuning voltages. It then measures the pump's UP, DN and leak currents at the locked voltage with the pump bench's DC deck. These, the filter scaled to the kit's resistor and capacitor corner, and the detector's reset pulse form the event model's plant at that corner.
+
+The settling run closes the loop with the transistor detector, pump, filter and bias around an XSPICE oscillator that follows the fitted tuning curve and an XSPICE state-machine divider, with the MASH RTL co-simulated in Icarus. The detector and filter are held for 100 ns and released on a reference edge. The event model plans the run from the start's phase and frequency error: twice its settling time to 10 ppm, and at least settling plus 128 reference cycles, with a 10% margin. The reference is then delayed by a 500 ps phase step, and 150 reference cycles follow. After the run the plan is made again from the measured initial phase error and the fitted curve's frequency error at the measured held vtune. When that plan is longer, or the measured settling plus 128 cycles does not fit before the step, the run is repeated once with the longer span (`settle_extended = 1`). The bench fails when the span before the step is shorter than settling plus the 128-cycle hold window.
+
+Lock is judged on the 128 reference cycles before the step. The frequency error is the least-squares slope of the phase error less the MASH's own accumulated quantisation phase, replayed from `model/mash.py` for the run's NINT and NFRAC. The replay is aligned to the run by the offset (0 to 63 divided edges) that leaves the straightest residue, so the judgement holds at any fraction. The settling time ends with the last 64-cycle window whose slope is outside 10 ppm.
+
+The model comparison replays the phase step on the event model (`model/timedomain.py`). The model starts 256 reference cycles before the step with the settling run's vtune, phase error and MASH sequence, and its reference takes the same step. With e_t the settling run's phase error (divided edge minus reference edge), e_m the model's, and each taken relative to its own mean over the 64 edges before the step,
+
+    model_error_pct = 100 max |e_t[k] - e_m[k]| / 500 ps
+
+over the 150 edges from the step (`model/compare.py`). The MASH pattern is in both records and cancels. A difference in static phase is left out by the reference to each record's own mean.
+
+The transistor run starts every block from the settled filter voltages with the detector held and the MASH running, finds where the divider's edges fall after a 30 ns warm-up, and is then repeated with the reference placed 300 ps ahead of the settled phase and the detector released on the reference's falling edge before it. The bench prints the transistor oscillator's frequency at that release against N x 150 MHz (`transistor_warm_up_ppm`). Over ten reference cycles every divided period must hold the commanded number of oscillator cycles and vtune must move the way that reduces the lag. `loop.locked` is 1 only when the settling run holds 10 ppm over its 128 cycles before the step and the transistor run passes both checks. The bench prints the CPU seconds of each part (fit, pump, settle, model, transistor) and their total.
+
+`make loop-late` runs the same bench at the typical corner with the first divided edge 800 ps later (`sweeps/loop_late.toml`), a start with about a nanosecond of phase error.
 
 ## Full transistor loop
 
