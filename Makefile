@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/pll.toml
-BENCHES := vco divider buffer pump power loop
+BENCHES := vco divider buffer pump power model loop
 
 .PHONY: all setup check test signoff pending loop loop-full loop-behavioural lock-sweep $(addprefix bench-,$(BENCHES))
 

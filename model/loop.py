@@ -1,5 +1,7 @@
 """Linear phase-domain model of the charge-pump loop."""
 
+import math
+
 import numpy as np
 from scipy import optimize, signal
 
@@ -74,3 +76,51 @@ def settling_time(pump_current, kvco, ratio, frequency_step_ppm=1000.0, toleranc
     if outside[-1] == len(time) - 1:
         raise RuntimeError("the loop does not settle within the span")
     return float(time[outside[-1] + 1])
+
+
+# open loop from a measured filter response
+def sampled_open_loop(frequency, impedance, pump_current, kvco, ratio):
+    """Open-loop gain Icp Kvco Z(f) / (N s) on the frequencies of a measured transimpedance Z."""
+    frequency = np.asarray(frequency, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != impedance.shape or len(frequency) < 2:
+        raise ValueError("the filter response needs matching frequency and impedance records")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(impedance))):
+        raise ValueError("the filter response holds a value that is not finite")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise ValueError("the filter response's frequencies must be positive and rising")
+    if pump_current <= 0 or kvco <= 0 or ratio <= 0:
+        raise ValueError("pump current, oscillator gain and ratio must be positive")
+    return pump_current * kvco * impedance / (ratio * 2j * np.pi * frequency)
+
+
+def sampled_crossover(frequency, impedance, pump_current, kvco, ratio):
+    """Unity-gain frequency (Hz) and phase margin (deg) of the open loop on a measured filter response.
+
+    The crossing is interpolated in log frequency against the gain in dB. The loop must cross
+    exactly once inside the record.
+    """
+    gain = sampled_open_loop(frequency, impedance, pump_current, kvco, ratio)
+    level = 20 * np.log10(np.abs(gain))
+    above = level > 0
+    crossings = np.nonzero(above[:-1] & ~above[1:])[0]
+    if above[-1] or not above[0] or len(crossings) != 1:
+        raise ValueError("the open loop does not cross unity exactly once inside the filter response")
+    index = crossings[0]
+    share = level[index] / (level[index] - level[index + 1])
+    log_f = np.log10(frequency)
+    fc = 10 ** (log_f[index] + share * (log_f[index + 1] - log_f[index]))
+    phase = np.unwrap(np.angle(gain))
+    at_fc = phase[index] + share * (phase[index + 1] - phase[index])
+    margin = 180 + np.degrees(at_fc)
+    return float(fc), float((margin + 180) % 360 - 180)
+
+
+def nearest_to_limits(values, low, high):
+    """The value with the least room to the nearer of low and high (negative room when outside)."""
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise ValueError("the worst needs at least one finite value")
+    if not low < high:
+        raise ValueError("the limits are given highest first")
+    return min(values, key=lambda value: min(value - low, high - value))

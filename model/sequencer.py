@@ -44,6 +44,20 @@ def beyond_target(count, nint, frac, code):
     return scaled > target if code == 31 else scaled < target
 
 
+def chosen_codes(plant, nint, frac, phases=16, seed=1):
+    """Codes the search ends on at N = nint + frac / 2^16 over seeded counter phases, held at vmid."""
+    generator = np.random.default_rng(seed)
+    start = SETTLE_CYCLES + ENABLE_CYCLES
+    codes = set()
+    for phase in generator.random(phases):
+        loop = td.Loop(plant, START_CODE, vtune=plant.vmid, phase_s=phase * plant.period)
+        loop.hold = True
+        loop.count_divided_edges(start * plant.period, nint)
+        code, *_ = search(loop, nint, frac, half_step(plant.reference_hz), start)
+        codes.add(code)
+    return sorted(codes)
+
+
 @dataclass
 class Startup:
     code: int

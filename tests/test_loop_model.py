@@ -50,3 +50,62 @@ def test_settling_time_shorter_for_higher_gain():
     slow = loop.settling_time(160e-6, 120e6, 27.75)
     fast = loop.settling_time(160e-6, 180e6, 27.75)
     assert 0.5e-6 < fast < slow < 5e-6
+
+
+# open loop on a sampled filter response
+GRID = np.logspace(4, 9, 401)
+
+
+def sampled(**values):
+    return loop.filter_impedance(2j * np.pi * GRID, **(loop.FILTER | values))
+
+
+def test_sampled_crossover_matches_second_order_closed_form():
+    bare = {"c2": 1e-18, "r3": 1e-3, "c3": 1e-18}
+    fc, margin = loop.sampled_crossover(GRID, sampled(**bare), 160e-6, 150e6, 27.75)
+    expected_fc, expected_margin = second_order_crossover(160e-6, 150e6, 27.75, 11e3, 47e-12)
+    assert fc == pytest.approx(expected_fc, rel=2e-3)
+    assert margin == pytest.approx(expected_margin, abs=0.1)
+
+
+def test_sampled_crossover_matches_the_exact_filter():
+    for kvco in (120e6, 190e6):
+        fc, margin = loop.sampled_crossover(GRID, sampled(), 160e-6, kvco, 27.75)
+        exact_fc, exact_margin = loop.crossover(160e-6, kvco, 27.75)
+        assert fc == pytest.approx(exact_fc, rel=1e-3)
+        assert margin == pytest.approx(exact_margin, abs=0.1)
+
+
+def test_sampled_crossover_sees_double_the_pump_current():
+    low, _ = loop.sampled_crossover(GRID, sampled(), 80e-6, 150e6, 27.75)
+    high, _ = loop.sampled_crossover(GRID, sampled(), 160e-6, 150e6, 27.75)
+    assert 1.4 < high / low < 2.0
+
+
+@pytest.mark.parametrize("damage", ["nan", "short", "falling", "no_crossing"])
+def test_sampled_crossover_refuses_bad_input(damage):
+    frequency, impedance, current = GRID.copy(), sampled(), 160e-6
+    if damage == "nan":
+        impedance[50] = np.nan
+    elif damage == "short":
+        impedance = impedance[:-1]
+    elif damage == "falling":
+        frequency = frequency[::-1]
+    else:
+        current = 1e-12
+    with pytest.raises(ValueError):
+        loop.sampled_crossover(frequency, impedance, current, 150e6, 27.75)
+
+
+# worst bandwidth against a range
+@pytest.mark.parametrize("values, worst", [([1.05, 1.5], 1.05), ([1.5, 1.95], 1.95), ([0.9, 1.8], 0.9),
+                                           ([1.2, 2.3], 2.3)])
+def test_bandwidth_worst_in_both_orders(values, worst):
+    assert loop.nearest_to_limits(values, 1.0, 2.0) == worst
+    assert loop.nearest_to_limits(values[::-1], 1.0, 2.0) == worst
+
+
+@pytest.mark.parametrize("values", [[], [1.5, float("nan")]])
+def test_bandwidth_worst_refuses_bad_input(values):
+    with pytest.raises(ValueError):
+        loop.nearest_to_limits(values, 1.0, 2.0)

@@ -123,3 +123,14 @@ def test_worst_lock_time_picks_the_largest_in_any_order(monkeypatch, times):
     worst, _, results = sq.worst_lock_time(PLANT, cases=3)
     assert worst == 12e-6
     assert len(results) == 3
+
+
+def test_chosen_codes_stay_within_a_step_of_the_target():
+    plant = td.linear_plant()
+    # code 13 sits at 4.175 GHz and code 12 at 4.200 GHz at vmid; one count is about 0.6 step
+    assert 13 in sq.chosen_codes(plant, 27, 54613)
+    assert set(sq.chosen_codes(plant, 27, 54613)) <= {12, 13, 14}
+    assert 12 in sq.chosen_codes(plant, 28, 0)
+    assert set(sq.chosen_codes(plant, 28, 0)) <= {11, 12, 13}
+    # 4.0005 GHz lies next to code 20 at 4.000 GHz
+    assert set(sq.chosen_codes(plant, 26, 43909)) <= {19, 20, 21}

@@ -1,0 +1,136 @@
+# Loop model on the measured blocks
+
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+# one thread for every numerical library
+for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ[variable] = "1"
+
+import numpy as np
+
+# Put the root first, so the package model wins over this file's own name.
+sys.path[:0] = [str(Path(__file__).resolve().parents[1]), str(Path(__file__).resolve().parent)]
+
+from model import loop as linear
+from model import mash
+from model import sequencer
+from model import timedomain as td
+
+import blocks
+import oscillator
+import simulate
+import spur
+
+BANDWIDTH_RATIOS = (26.67, 28.00)
+CURVE_RATIOS = (26.67, 27.335, 28.00)
+SEARCH_PHASES = 16
+SWEEP_STEP = 0.005
+SEED = 1
+BANDWIDTH_LIMITS_MHZ = (1.0, 2.0)
+
+
+def say(text):
+    print(f"model: {time.time() - blocks.STARTED:.0f} s, {text}", flush=True)
+
+
+def settings_of(ratio):
+    units = round(ratio * mash.MODULUS)
+    nint, frac = divmod(units, mash.MODULUS)
+    if nint > mash.NINT_RANGE[1]:
+        nint, frac = mash.NINT_RANGE[1], 0
+    return int(nint), int(frac)
+
+
+def search_codes(plant, ratios):
+    """Codes the search ends on at each ratio."""
+    codes = set()
+    for ratio in ratios:
+        codes.update(sequencer.chosen_codes(plant, *settings_of(ratio), phases=SEARCH_PHASES, seed=SEED))
+    return codes
+
+
+def locked_cases(measured, ratios):
+    """Every (N, code) the search can reach at the given ratios, with the loop at its locked voltage."""
+    plant = measured["plant"]
+    cases = []
+    for ratio in ratios:
+        nint, frac = settings_of(ratio)
+        value = td.ratio_value(nint, frac)
+        for code in sequencer.chosen_codes(plant, nint, frac, phases=SEARCH_PHASES, seed=SEED):
+            if code not in measured["full_codes"]:
+                raise blocks.BlockError(f"the search ends on code {code} at N = {value:.4f}, which has no measured curve")
+            vtune = plant.vtune_for(code, value * plant.reference_hz)
+            if not plant.vtune_low <= vtune <= plant.vtune_high:
+                raise blocks.BlockError(f"code {code} locks N = {value:.4f} at {vtune:.3f} V, outside the window")
+            pump = blocks.pump_at(measured["currents"], vtune)
+            cases.append({"ratio": value, "nint": nint, "frac": frac, "code": code, "vtune": vtune,
+                          "kvco": blocks.kvco_at(plant, code, vtune), "icp": 0.5 * (pump["up"] + pump["down"]),
+                          "impedance": blocks.response_at(measured, vtune)})
+    return cases
+
+
+def loop_figures(measured, cases):
+    """Bandwidth and phase margin of each case from the measured filter."""
+    for case in cases:
+        case["fc"], case["margin"] = linear.sampled_crossover(measured["frequency"], case["impedance"], case["icp"],
+                                                              case["kvco"], case["ratio"])
+        say(f"N = {case['ratio']:.4f}, code {case['code']}: vtune {case['vtune']:.3f} V, "
+            f"Kvco {case['kvco'] / 1e6:.1f} MHz/V, Icp {case['icp'] * 1e6:.1f} uA, "
+            f"fc {case['fc'] / 1e6:.3f} MHz, margin {case['margin']:.2f} deg")
+    return cases
+
+
+def lock_sweep(plant):
+    """Worst lock time over N from 26.67 to 28.00 in steps of 0.005, each with a seeded counter phase."""
+    count = round((BANDWIDTH_RATIOS[1] - BANDWIDTH_RATIOS[0]) / SWEEP_STEP) + 1
+    worst, setting, results = sequencer.worst_lock_time(plant, cases=count, seed=SEED)
+    failed = sum(result.cal_fail for _, result in results)
+    return worst, setting, failed, len(results)
+
+
+def main():
+    settings = simulate.corner()
+    say(f"corner {settings['name']}, vdd {settings['vdd']} V")
+    # whole curves where the loop is judged, and at the band's middle for the lock sweep
+    measured = blocks.measure(settings, lambda plant: search_codes(plant, CURVE_RATIOS))
+    plant = measured["plant"]
+
+    say("bandwidth and margin at the locked voltages")
+    cases = loop_figures(measured, locked_cases(measured, BANDWIDTH_RATIOS))
+    bandwidth = linear.nearest_to_limits([case["fc"] / 1e6 for case in cases], *BANDWIDTH_LIMITS_MHZ)
+    margin = min(case["margin"] for case in cases)
+
+    say("lock time over the N sweep")
+    worst, (nint, frac, phase), failed, count = lock_sweep(plant)
+
+    print(f"bandwidth_mhz = {bandwidth:.4f}")
+    print(f"bandwidth_min_mhz = {min(case['fc'] for case in cases) / 1e6:.4f}")
+    print(f"bandwidth_max_mhz = {max(case['fc'] for case in cases) / 1e6:.4f}")
+    print(f"phase_margin_deg = {margin:.3f}")
+    print(f"kvco_min_mhz_per_v = {min(case['kvco'] for case in cases) / 1e6:.2f}")
+    print(f"kvco_max_mhz_per_v = {max(case['kvco'] for case in cases) / 1e6:.2f}")
+    print(f"lock_us = {worst * 1e6:.3f}")
+    print(f"lock_worst_ratio = {td.ratio_value(nint, frac):.5f}")
+    print(f"lock_cases = {count}")
+    print(f"lock_cal_fail_cases = {failed}")
+    print(f"icp_up_ua = {plant.pump_up * 1e6:.2f}")
+    print(f"icp_down_ua = {plant.pump_down * 1e6:.2f}")
+    print(f"pump_offset_ua = {plant.pump_offset * 1e6:.3f}")
+    print(f"reset_ps = {plant.reset_s * 1e12:.1f}")
+    for key, value in plant.filter.items():
+        scale, unit = (1e-3, "kohm") if key.startswith("r") else (1e12, "pf")
+        print(f"filter_{key}_{unit} = {value * scale:.4f}")
+    return math.isfinite(worst)
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(0 if main() else 1)
+    except (simulate.SimulationFailed, oscillator.MeasureError, spur.MeasureError, blocks.BlockError,
+            td.PlantError, ValueError, RuntimeError) as failure:
+        print(f"model: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,105 @@
+"""Phase noise and jitter of the closed loop."""
+
+import math
+
+import numpy as np
+
+from model import mash
+
+BOLTZMANN = 1.380649e-23
+REFERENCE_FLOOR_DBC = -150.0
+JITTER_BAND_HZ = (10e3, 40e6)
+MASH_RECORD = 2 * mash.MODULUS
+
+
+def mash_closed_form(frequency, reference_hz):
+    """Phase noise of the second-order MASH at the oscillator, before the loop (rad^2/Hz, as L(f))."""
+    frequency = np.asarray(frequency, dtype=float)
+    return (2 * np.pi) ** 2 / (12 * reference_hz) * (2 * np.sin(np.pi * frequency / reference_hz)) ** 2
+
+
+def mash_lines(nint, frac, reference_hz, count=MASH_RECORD):
+    """Spectral lines of the MASH's quantisation phase at the oscillator, from the RTL's sequence.
+
+    The phase after divided period k is 2 pi times the running sum of y - F / 2^16 in oscillator
+    cycles. Over a whole state period of the accumulators it is periodic, so the DFT of exactly
+    count samples gives its lines without leakage. Returns the line frequencies (Hz) and the
+    power of each line on one side of the carrier (rad^2).
+    """
+    if count % mash.state_period(frac):
+        raise ValueError(f"a record of {count} edges holds no whole state period of frac {frac}")
+    ratios = np.asarray(mash.divider_ratios(nint, frac, count), dtype=float)
+    phase = 2 * np.pi * np.cumsum(ratios - nint - frac / mash.MODULUS)
+    spectrum = np.fft.rfft(phase - phase.mean()) / count
+    frequency = np.arange(len(spectrum)) * reference_hz / count
+    return frequency[1:], np.abs(spectrum[1:]) ** 2
+
+
+def line_density(frequency, power, reference_hz, count=MASH_RECORD, bands_per_decade=10):
+    """Mean density (rad^2/Hz) of the lines in bands of 1/bands_per_decade decade, with the band centres."""
+    spacing = reference_hz / count
+    edges = 10 ** np.arange(np.floor(np.log10(frequency[0])), np.log10(frequency[-1]), 1 / bands_per_decade)
+    centres, densities = [], []
+    for low, high in zip(edges, edges[1:]):
+        inside = (frequency >= low) & (frequency < high)
+        if np.count_nonzero(inside) >= 4:
+            centres.append(math.sqrt(low * high))
+            densities.append(power[inside].mean() / spacing)
+    return np.array(centres), np.array(densities)
+
+
+def closed_loop(open_loop):
+    """Reference-to-output (low-pass, DC gain 1) and oscillator-to-output (high-pass) responses."""
+    open_loop = np.asarray(open_loop, dtype=complex)
+    return open_loop / (1 + open_loop), 1 / (1 + open_loop)
+
+
+def integrate_jitter_s(frequency, phase_noise, carrier_hz, band=JITTER_BAND_HZ):
+    """rms jitter (s) of L(f) (rad^2/Hz, linear) integrated over band on both sides of the carrier."""
+    frequency, phase_noise = np.asarray(frequency, dtype=float), np.asarray(phase_noise, dtype=float)
+    if frequency.shape != phase_noise.shape or len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise ValueError("the phase noise needs rising frequencies and one value each")
+    if not (np.all(np.isfinite(phase_noise)) and np.all(phase_noise >= 0)):
+        raise ValueError("the phase noise must be finite and not negative")
+    if frequency[0] > band[0] or frequency[-1] < band[1]:
+        raise ValueError("the phase noise does not span the jitter band")
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    variance = 2 * np.trapezoid(phase_noise[inside], frequency[inside])
+    return math.sqrt(variance) / (2 * np.pi * carrier_hz)
+
+
+def dbc(values):
+    return 10 * np.log10(np.asarray(values, dtype=float))
+
+
+def jitter_budget(frequency, open_loop, ratio, reference_hz, pump_current, kvco, pump_noise, filter_noise,
+                  oscillator, nint, frac, reference_floor_dbc=REFERENCE_FLOOR_DBC):
+    """Each source's L(f) at the output (rad^2/Hz) on the grid frequency, and their jitter (s).
+
+    open_loop is the open-loop gain on frequency. pump_noise is the pump's output current noise
+    (A^2/Hz, one-sided) and filter_noise the open-loop voltage noise on vtune (V^2/Hz, one-sided),
+    both on frequency. oscillator is a function of frequency (Hz) returning the free-running
+    oscillator's L(f) in dBc/Hz. The MASH term is its line spectrum from the RTL's sequence,
+    each line weighted by the loop at its own frequency.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    low_pass, high_pass = closed_loop(open_loop)
+    carrier = ratio * reference_hz
+    sources = {
+        "reference": ratio**2 * 10 ** (reference_floor_dbc / 10) * np.abs(low_pass) ** 2,
+        "pump": np.asarray(pump_noise) / 2 * (2 * np.pi * ratio / pump_current) ** 2 * np.abs(low_pass) ** 2,
+        "filter": np.asarray(filter_noise) / 2 * (kvco / frequency) ** 2 * np.abs(high_pass) ** 2,
+        "oscillator": 10 ** (np.asarray(oscillator(frequency), dtype=float) / 10) * np.abs(high_pass) ** 2,
+    }
+    for name, values in sources.items():
+        if values.shape != frequency.shape or not np.all(np.isfinite(values)):
+            raise ValueError(f"the {name} noise does not match the frequency grid")
+    jitter = {name: integrate_jitter_s(frequency, values, carrier) for name, values in sources.items()}
+
+    # MASH lines through the loop
+    lines, power = mash_lines(nint, frac, reference_hz)
+    band = (lines >= JITTER_BAND_HZ[0]) & (lines <= JITTER_BAND_HZ[1])
+    gain = np.interp(np.log(lines[band]), np.log(frequency), np.abs(low_pass))
+    jitter["mash"] = math.sqrt(2 * np.sum(power[band] * gain**2)) / (2 * np.pi * carrier)
+    jitter["total"] = math.sqrt(sum(value**2 for value in jitter.values()))
+    return sources, jitter

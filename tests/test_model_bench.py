@@ -1,0 +1,117 @@
+import numpy as np
+import pytest
+
+import blocks
+from model import loop
+from model import timedomain as td
+
+CASES = blocks.Path(__file__).resolve().parent / "cases"
+
+
+def write_table(path, frequency, impedance):
+    lines = [" frequency        fr               zr               zi"]
+    lines += [f" {f:.9e}  {f:.9e}  {z.real:.9e}  {z.imag:.9e}" for f, z in zip(frequency, impedance)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# AC table reader
+def test_ac_table_reads_back(tmp_path):
+    frequency = np.logspace(4, 8, 41)
+    impedance = loop.filter_impedance(2j * np.pi * frequency, **loop.FILTER)
+    write_table(tmp_path / "ac.txt", frequency, impedance)
+    rows = blocks.read_ac(tmp_path / "ac.txt")
+    assert rows.shape == (41, 3)
+    assert np.allclose(rows[:, 0], frequency, rtol=1e-8)
+    assert np.allclose(rows[:, 1] + 1j * rows[:, 2], impedance, rtol=1e-8)
+
+
+@pytest.mark.parametrize("name", ["filter_ac_garbled.txt", "filter_ac_no_header.txt", "filter_ac_truncated.txt",
+                                  "missing.txt"])
+def test_ac_table_refuses_bad_input(name):
+    with pytest.raises(blocks.BlockError):
+        blocks.read_ac(CASES / name)
+
+
+# five-element fit
+def test_fit_recovers_the_filter():
+    frequency = np.logspace(4, np.log10(50e6), 120)
+    truth = {"r1": 12e3, "c1": 40e-12, "c2": 2.0e-12, "r3": 9e3, "c3": 1.6e-12}
+    impedance = loop.filter_impedance(2j * np.pi * frequency, **truth)
+    values, misfit_db, misfit_deg = blocks.fit_filter(frequency, impedance, ratio=0.75)
+    for key in truth:
+        assert values[key] == pytest.approx(truth[key], rel=0.01)
+    assert misfit_db < 0.01 and misfit_deg < 0.1
+
+
+def test_fit_refuses_a_value_that_is_not_finite():
+    frequency = np.logspace(4, 7, 50)
+    impedance = loop.filter_impedance(2j * np.pi * frequency, **loop.FILTER)
+    impedance[10] = np.nan
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_filter(frequency, impedance)
+
+
+def test_resistor_ratio_from_the_cell():
+    text = "xr1 in nc1 vss rppd w=1u l=40u\nxc1 nc1 vss cap_cmim w=10u l=10u\nxr3 in vtune vss rppd w=2u l=40u\n"
+    assert blocks.resistor_ratio(text) == pytest.approx(0.5)
+    with pytest.raises(blocks.BlockError):
+        blocks.resistor_ratio("xr1 in nc1 vss rppd w=1u l=40u\n")
+
+
+# codes and curves
+def test_assembled_curves_borrow_the_nearest_shape():
+    window = [0.3, 0.6, 0.9]
+    middles = {code: 4.5e9 - 25e6 * code for code in range(32)}
+    full = {10: np.array([4.20e9, 4.25e9, 4.29e9]), 20: np.array([3.96e9, 4.00e9, 4.03e9])}
+    curves = blocks.assemble_curves(window, middles, full, 0.6)
+    assert sorted(curves) == list(range(32))
+    assert np.array_equal(curves[10][1], full[10])
+    assert curves[14][1][1] == pytest.approx(middles[14])
+    assert curves[14][1][2] / curves[14][1][1] == pytest.approx(4.29 / 4.25)
+    assert curves[16][1][2] / curves[16][1][1] == pytest.approx(4.03 / 4.00)
+    with pytest.raises(blocks.BlockError):
+        blocks.assemble_curves(window, middles, {}, 0.6)
+
+
+def test_borrowed_curve_runs_through_its_own_middle():
+    window = [0.3, 0.45, 0.6, 0.75, 0.9]
+    shape = np.array([4.00e9, 4.03e9, 4.05e9, 4.08e9, 4.10e9])
+    vtunes, frequencies = blocks.borrowed_curve(window, shape, 4.40e9, 0.6)
+    assert frequencies[2] == pytest.approx(4.40e9)
+    assert frequencies[-1] / frequencies[0] == pytest.approx(shape[-1] / shape[0])
+
+
+# pump table
+def test_pump_interpolates_between_voltages():
+    rows = [{"vtune": 0.3, "up": 160e-6, "down": 150e-6, "offset": -8e-6},
+            {"vtune": 0.9, "up": 150e-6, "down": 170e-6, "offset": -10e-6}]
+    at = blocks.pump_at(rows, 0.45)
+    assert at["up"] == pytest.approx(157.5e-6)
+    assert at["down"] == pytest.approx(155e-6)
+    assert at["offset"] == pytest.approx(-8.5e-6)
+
+
+# detector reset
+def test_pulse_widths_of_known_pulses():
+    t = np.linspace(0, 20e-9, 20001)
+    v = np.zeros_like(t)
+    for start in (2e-9, 8.6667e-9, 15.3333e-9):
+        v[(t >= start) & (t < start + 300e-12)] = 1.2
+    widths = blocks.pulse_widths(t, v, 0.6, 1e-9)
+    assert len(widths) == 3
+    assert np.allclose(widths, 300e-12, atol=2e-12)
+
+
+# filter response between the AC runs' biases
+def test_response_is_interpolated_and_bounded():
+    measured = {"window": [0.3, 0.6, 0.9], "responses": [np.array([1.0 + 0j]), np.array([2.0 + 0j]),
+                                                         np.array([4.0 + 0j])]}
+    assert blocks.response_at(measured, 0.75)[0] == pytest.approx(3.0)
+    assert blocks.response_at(measured, 0.45)[0] == pytest.approx(1.5)
+    with pytest.raises(blocks.BlockError):
+        blocks.response_at(measured, 0.95)
+
+
+def test_kvco_is_the_local_slope():
+    plant = td.linear_plant(kvco=170e6)
+    assert blocks.kvco_at(plant, 15, 0.7) == pytest.approx(170e6, rel=1e-6)
