@@ -30,6 +30,10 @@ EDGE_PS = 30
 # Codes away from the band get a shorter run, because the search needs them to a fraction of a
 # step and 1.5 ns still holds six periods.
 FAR_FIRST_NS = 6.0
+
+# A whole curve moves its code's mid-rail point by a few MHz, which can move the search, so the
+# choice is repeated on the new plant.
+CHOICE_ROUNDS = 3
 FAR_MEASURE_NS = 1.5
 
 # AC sweep of the filter
@@ -410,12 +414,19 @@ def measure(settings, choose):
     provisional = {code: (np.array([window[0], window[-1]]),
                           value + 150e6 * (np.array([window[0], window[-1]]) - vdd / 2))
                    for code, value in middles.items()}
-    codes = sorted(choose(plant_of(provisional)))
-    say("whole tuning window for codes " + ", ".join(str(code) for code in codes))
-    full = whole_curves(settings, work / "vco", codes, seed)
-    for code, frequencies in full.items():
-        middles[code] = float(frequencies[middle])
-    plant = plant_of(assemble_curves(window, middles, full, vdd / 2))
+    plant, full = plant_of(provisional), {}
+    for _ in range(CHOICE_ROUNDS):
+        codes = sorted(set(choose(plant)) - set(full))
+        if not codes:
+            break
+        say("whole tuning window for codes " + ", ".join(str(code) for code in codes))
+        full.update(whole_curves(settings, work / "vco", codes, seed))
+        for code, frequencies in full.items():
+            middles[code] = float(frequencies[middle])
+        plant = plant_of(assemble_curves(window, middles, full, vdd / 2))
+    else:
+        if set(choose(plant)) - set(full):
+            raise BlockError(f"the search still ends on codes without a whole curve after {CHOICE_ROUNDS} rounds")
     return {"plant": plant, "full_codes": set(full), "window": window, "currents": currents, "frequency": frequency,
             "responses": responses, "fits": fits, "reset_s": reset, "vmid": vmid}
 

@@ -17,6 +17,7 @@ sys.path[:0] = [str(Path(__file__).resolve().parents[1]), str(Path(__file__).res
 
 from model import loop as linear
 from model import mash
+from model import noise
 from model import sequencer
 from model import timedomain as td
 
@@ -29,8 +30,10 @@ BANDWIDTH_RATIOS = (26.67, 28.00)
 CURVE_RATIOS = (26.67, 27.335, 28.00)
 SEARCH_PHASES = 16
 SWEEP_STEP = 0.005
+SPUR_STEP = 0.02
 SEED = 1
 BANDWIDTH_LIMITS_MHZ = (1.0, 2.0)
+REFERENCE_HZ = blocks.REFERENCE_HZ
 
 
 def say(text):
@@ -92,6 +95,21 @@ def lock_sweep(plant):
     return worst, setting, failed, len(results)
 
 
+def fractional_spur(measured, cases):
+    """Largest MASH line at the output over N from 26.67 to 28.00, through the widest case's loop."""
+    widest = max(cases, key=lambda case: case["fc"])
+    open_loop = linear.sampled_open_loop(measured["frequency"], widest["impedance"], widest["icp"], widest["kvco"],
+                                         widest["ratio"])
+    low_pass, _ = noise.closed_loop(open_loop)
+    worst = None
+    for ratio in np.arange(BANDWIDTH_RATIOS[0], BANDWIDTH_RATIOS[1], SPUR_STEP):
+        nint, frac = settings_of(ratio)
+        spur_line = noise.largest_spur_dbc(nint, frac, measured["frequency"], low_pass, REFERENCE_HZ)
+        if spur_line is not None and (worst is None or spur_line[0] > worst[0]):
+            worst = (spur_line[0], spur_line[1], td.ratio_value(nint, frac))
+    return worst
+
+
 def main():
     settings = simulate.corner()
     say(f"corner {settings['name']}, vdd {settings['vdd']} V")
@@ -104,6 +122,9 @@ def main():
     bandwidth = linear.nearest_to_limits([case["fc"] / 1e6 for case in cases], *BANDWIDTH_LIMITS_MHZ)
     margin = min(case["margin"] for case in cases)
 
+    say("fractional spurs over the N sweep")
+    spur_level, spur_offset, spur_ratio = fractional_spur(measured, cases)
+
     say("lock time over the N sweep")
     worst, (nint, frac, phase), failed, count = lock_sweep(plant)
 
@@ -113,6 +134,9 @@ def main():
     print(f"phase_margin_deg = {margin:.3f}")
     print(f"kvco_min_mhz_per_v = {min(case['kvco'] for case in cases) / 1e6:.2f}")
     print(f"kvco_max_mhz_per_v = {max(case['kvco'] for case in cases) / 1e6:.2f}")
+    print(f"frac_spur_dbc = {spur_level:.2f}")
+    print(f"frac_spur_offset_mhz = {spur_offset / 1e6:.4f}")
+    print(f"frac_spur_ratio = {spur_ratio:.5f}")
     print(f"lock_us = {worst * 1e6:.3f}")
     print(f"lock_worst_ratio = {td.ratio_value(nint, frac):.5f}")
     print(f"lock_cases = {count}")

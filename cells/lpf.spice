@@ -2,16 +2,19 @@
 
 .subckt lpf in vtune hold vmid vdd vss
 
-* zero, 11 kohm and 47 pF
-xr1 in nc1 vss rppd w=1u l=42.55u
-xc1 nc1 vss cap_cmim w=177u l=177u
+* zero, 9.9 kohm and 52.2 pF
+* R1 sits 10% under the first plan's 11 kohm and C1 10% over, so the zero stays put and the
+* loop gain follows the 165 to 195 MHz/V measured at the locked voltage rather than 150.
+xr1 in nc1 vss rppd w=1u l=38.3u
+xc1 nc1 vss cap_cmim w=186.5u l=186.5u
 
 * ripple pole, 2.35 pF
 xc2 in vss cap_cmim w=39.55u l=39.55u
 
-* third pole, 10 kohm and 1.0 pF
+* third pole, 10 kohm and 0.5 pF drawn
+* The varactor network adds 0.4 to 0.7 pF on vtune across the window, which makes up the 1 pF.
 xr3 in vtune vss rppd w=1u l=38.7u
-xc3 vtune vss cap_cmim w=25.75u l=25.75u
+xc3 vtune vss cap_cmim w=18.26u l=18.26u
 
 * mid-rail divider, 5 kohm seen from vmid
 * A low source impedance recharges C1 through R1 within about a microsecond of hold.

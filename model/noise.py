@@ -83,13 +83,16 @@ def jitter_budget(frequency, open_loop, ratio, reference_hz, pump_current, kvco,
     each line weighted by the loop at its own frequency.
     """
     frequency = np.asarray(frequency, dtype=float)
+    free_running = np.asarray(oscillator(frequency), dtype=float)
+    if free_running.shape != frequency.shape:
+        raise ValueError("the oscillator's phase noise does not match the frequency grid")
     low_pass, high_pass = closed_loop(open_loop)
     carrier = ratio * reference_hz
     sources = {
         "reference": ratio**2 * 10 ** (reference_floor_dbc / 10) * np.abs(low_pass) ** 2,
         "pump": np.asarray(pump_noise) / 2 * (2 * np.pi * ratio / pump_current) ** 2 * np.abs(low_pass) ** 2,
         "filter": np.asarray(filter_noise) / 2 * (kvco / frequency) ** 2 * np.abs(high_pass) ** 2,
-        "oscillator": 10 ** (np.asarray(oscillator(frequency), dtype=float) / 10) * np.abs(high_pass) ** 2,
+        "oscillator": 10 ** (free_running / 10) * np.abs(high_pass) ** 2,
     }
     for name, values in sources.items():
         if values.shape != frequency.shape or not np.all(np.isfinite(values)):
@@ -103,3 +106,16 @@ def jitter_budget(frequency, open_loop, ratio, reference_hz, pump_current, kvco,
     jitter["mash"] = math.sqrt(2 * np.sum(power[band] * gain**2)) / (2 * np.pi * carrier)
     jitter["total"] = math.sqrt(sum(value**2 for value in jitter.values()))
     return sources, jitter
+
+
+def largest_spur_dbc(nint, frac, frequency, low_pass, reference_hz):
+    """Largest fractional spur at the output (dBc) and its offset (Hz): each MASH line below fref / 2
+    through the loop's low-pass response on the grid frequency. None when the ratio is whole."""
+    if frac == 0:
+        return None
+    lines, power = mash_lines(nint, frac, reference_hz)
+    below = (lines < reference_hz / 2) & (lines >= frequency[0]) & (lines <= frequency[-1])
+    gain = np.interp(np.log(lines[below]), np.log(frequency), np.abs(np.asarray(low_pass)))
+    level = power[below] * gain**2
+    index = int(np.argmax(level))
+    return float(10 * np.log10(level[index])), float(lines[below][index])

@@ -19,23 +19,23 @@ def second_order_crossover(pump_current, kvco, ratio, r1, c1):
 def test_crossover_matches_second_order_closed_form():
     bare = {"c2": 1e-18, "r3": 1e-3, "c3": 1e-18}
     fc, margin = loop.crossover(160e-6, 150e6, 27.75, **bare)
-    expected_fc, expected_margin = second_order_crossover(160e-6, 150e6, 27.75, 11e3, 47e-12)
+    expected_fc, expected_margin = second_order_crossover(160e-6, 150e6, 27.75, loop.FILTER["r1"], loop.FILTER["c1"])
     assert fc == pytest.approx(expected_fc, rel=1e-3)
     assert margin == pytest.approx(expected_margin, abs=0.1)
 
 
 def test_design_point_bandwidth_and_margin():
-    fc, margin = loop.crossover(160e-6, 150e6, 27.75)
+    fc, margin = loop.crossover(160e-6, 180e6, 27.75)
     # the whole filter crosses lower than Icp R1 Kvco / (2 pi N), which reads 10% high
-    assert 1.30e6 < fc < 1.45e6
-    assert fc < 160e-6 * 11e3 * 150e6 / (2 * np.pi * 27.75)
-    assert 54 < margin < 58
+    assert 1.40e6 < fc < 1.58e6
+    assert fc < 160e-6 * loop.FILTER["r1"] * 180e6 / (2 * np.pi * 27.75)
+    assert 55 < margin < 59
 
 
 def test_bandwidth_scales_with_oscillator_gain():
     low, _ = loop.crossover(160e-6, 120e6, 28)
     high, _ = loop.crossover(160e-6, 180e6, 28)
-    assert 1.05e6 < low < 1.2e6
+    assert 0.95e6 < low < 1.1e6
     assert high > 1.35 * low
 
 
@@ -63,7 +63,7 @@ def sampled(**values):
 def test_sampled_crossover_matches_second_order_closed_form():
     bare = {"c2": 1e-18, "r3": 1e-3, "c3": 1e-18}
     fc, margin = loop.sampled_crossover(GRID, sampled(**bare), 160e-6, 150e6, 27.75)
-    expected_fc, expected_margin = second_order_crossover(160e-6, 150e6, 27.75, 11e3, 47e-12)
+    expected_fc, expected_margin = second_order_crossover(160e-6, 150e6, 27.75, loop.FILTER["r1"], loop.FILTER["c1"])
     assert fc == pytest.approx(expected_fc, rel=2e-3)
     assert margin == pytest.approx(expected_margin, abs=0.1)
 
