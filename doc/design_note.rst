@@ -58,3 +58,52 @@ The constant is 256 · 2^16 · 12.5 MHz / 150 MHz, half of a 25 MHz bank step. A
    * - Worst lock time over 48 cases, N = 26.67 to 28.00
      - 12.25 us at N = 27.519
      - ``make lock-sweep``, model, straight-line plant of the design values
+
+Model bench
+-----------
+
+The model bench (``benches/model.py``, ``make bench-model CORNER=X``) measures the blocks that the loop model needs at the corner and then runs the model on them. Its block runs are in ``benches/blocks.py``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block run
+     - What it gives the model
+   * - Oscillator with its regulator, bias and real loads, every code at mid-rail (6 ns start and 1.5 ns window)
+     - The mid-rail frequency of every code, which is all the bank search sees
+   * - The same over the whole window (0.3 V, 0.45 V, mid-rail, vdd - 0.45 V, vdd - 0.3 V) for each code the search ends on at N = 26.67, 27.335 and 28.00
+     - Tuning curves and the local Kvco at the locked voltage. Other codes borrow the shape of the nearest whole curve through their own mid-rail point.
+   * - DC operating points of the pump at five output voltages, trim code 4
+     - UP and DN currents and the constant offset current
+   * - AC run of lpf with the varactor network on vtune, at the same five voltages
+     - The transimpedance from the pump node to vtune, from 10 kHz to 1 GHz
+   * - Detector with the pump as its load, the feedback 200 ps late and then early
+     - The reset pulse width
+
+Bandwidth and phase margin come from the open-loop gain Icp·Kvco·Z(f)/(N·s) with the measured Z(f), interpolated to each case's locked voltage. A case is every code that the search ends on at N = 26.67 and 28.00, over 16 seeded counter phases. The bench prints the bandwidth with the least room to 1 or 2 MHz and the smallest margin. The time-domain plant needs five element values, so a fit to the AC run gives them, with R3 tied to R1 by their drawn sizes. The lock time is the worst of 267 start-ups of ``model/sequencer.py`` on that plant, N from 26.67 to 28.00 in steps of 0.005 with a seeded counter phase each. The fractional spur is the largest MASH line below 75 MHz through the widest case's closed loop, over N from 26.67 to 28.00 in steps of 0.02. It contains the MASH pattern alone, without the pump's nonlinearity.
+
+``model/noise.py`` adds the jitter sources at the output: the MASH lines of the RTL's sequence, the pump's current noise, the open-loop noise on vtune, the reference floor of -150 dBc/Hz and the oscillator's L(f). The bench does not print jitter yet, because the oscillator's L(f) comes from the pn bench and the pump and filter noise runs are not in the bench.
+
+Loop filter
+-----------
+
+The varactor network adds 0.4 to 0.7 pF on vtune across the window, which the AC run sees in parallel with C3. The first filter drew the whole 1.0 pF as C3, and its loop gain assumed 150 MHz/V where the locked voltages give 145 to 195 MHz/V, so the margin came out at 49.4 degrees at tt. C3 is now drawn at 0.5 pF, R1 is 9.9 kohm and C1 52.2 pF. The zero stays at 308 kHz and the loop gain falls by 10%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - First filter
+     - Now
+   * - R1
+     - 11 kohm (rppd 1 by 42.55 um)
+     - 9.9 kohm (rppd 1 by 38.3 um)
+   * - C1
+     - 47 pF (cap_cmim 177 by 177 um)
+     - 52.2 pF (cap_cmim 186.5 by 186.5 um)
+   * - C2, R3
+     - 2.35 pF, 10 kohm
+     - unchanged
+   * - C3 as drawn
+     - 1.0 pF (cap_cmim 25.75 by 25.75 um)
+     - 0.5 pF (cap_cmim 18.26 by 18.26 um)

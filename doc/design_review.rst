@@ -43,13 +43,13 @@ Findings on the first plan
    * - R6
      - Icp R1 Kvco / (2 pi N) ignores C2 and the R3 C3 pole, so the slow corner crosses at 0.96 MHz.
      - high
-     - R1 = 11 kohm, C1 = 47 pF, C2 = 2.35 pF, R3 = 10 kohm, C3 = 1.0 pF, with the bandwidth taken from the exact transfer function.
-     - ``tests/test_loop_model.py`` checks the model against the closed form with C2 and C3 removed. The vco bench prints Kvco at the window's ends for the codes that cover 4.0 to 4.2 GHz (137 to 177 MHz/V over the corners). Planned: the model bench's bandwidth and margin at the worst locked voltage. Pending until the model bench exists.
+     - Take the bandwidth from the exact transfer function of the whole filter. The filter is now R1 = 9.9 kohm, C1 = 52.2 pF, C2 = 2.35 pF, R3 = 10 kohm and C3 = 0.5 pF drawn (see L3).
+     - ``tests/test_loop_model.py`` checks the model, on the formula and on a sampled filter response, against the closed form with C2 and C3 removed. The model bench gives the bandwidth from an AC run of the filter at the locked voltage of every code the search ends on at N = 26.67 and 28.00: 1.28 to 1.50 MHz at tt, 1.34 to 1.47 MHz at slow and 1.54 to 1.70 MHz at fast (schematic, ``signoff sim signoff/pll.toml model --corner X``).
    * - R7
      - The MASH noise passes the loop nearly flat between fc and the C2 pole and gives 0.8 to 1.8 ps.
      - medium
      - Budget the MASH at its computed value and keep the pump on one side of zero with a small constant offset current.
-     - The pump's offset current is in ``cells/cp.spice``. Planned: the model's jitter at each corner with the real MASH sequence and a unit test of its MASH term. Pending until the model exists.
+     - The pump's offset current is in ``cells/cp.spice``. ``tests/test_noise.py`` checks the MASH lines of the RTL's sequence against the closed form within 1 dB from 1 to 40 MHz, and their jitter through the loop against the closed form's within 10%. The model bench does not print jitter yet, because it waits for the oscillator's L(f) from the pn bench and for the pump and filter noise runs. Open.
    * - R8
      - The transistor loop's phase error carries the MASH pattern (up to 180 ps), and a model that treats the MASH as noise misses by 90% of the step.
      - high
@@ -131,8 +131,8 @@ The first transistor loop was reviewed as built. The fixes of these findings, ex
    * - L3
      - With the varactor's 0.41 to 0.57 pF on vtune and the local Kvco of 180 to 193 MHz/V, an AC run of lpf gives 46.9 degrees of margin at slow.
      - high
-     - Planned: size C3 with the varactor's load counted and re-centre the loop gain on the measured slope.
-     - Planned: the model bench's bandwidth and margin at every corner, from an AC run of lpf with its real load. Open.
+     - C3 is drawn at 0.5 pF so that the total on vtune stays near 1 pF, and R1 (9.9 kohm) and C1 (52.2 pF) lower the loop gain by 10% with the zero in place.
+     - The model bench at every corner, from an AC run of lpf with the varactor network and the local Kvco at each locked voltage (schematic): margin 56.0 degrees at tt, 54.5 at slow and 56.1 at fast, against 49.4 at tt and 50.0 at fast with the first filter.
    * - L4
      - The pump bench releases the detector 0.2 ns after a reference edge, ahead of the settled feedback edge, so at the fast corner the pairing stays wrong and vtune sits at 0.07 V.
      - medium

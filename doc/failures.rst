@@ -128,3 +128,18 @@ Pump bench's lock at the fast corner
 
 Slow settling in the pump bench
    Holding the detector for three periods let the offset current pull the pump node down by 100 mV. The detector is released after one period, starting with the phase lag that the offset current needs.
+
+Loop model
+----------
+
+Phase margin under 50 degrees once the varactor loads vtune
+   The model bench at tt gave 49.4 degrees at N = 28 on code 12, where the local Kvco is 181 MHz/V, and 50.0 degrees at fast (``signoff sim signoff/pll.toml model``, schematic, first filter). The varactor network adds 0.4 to 0.7 pF to the 1.0 pF drawn as C3, which pulls the third pole down, and the loop gain had been set for 150 MHz/V where the locked voltage gives 145 to 195 MHz/V. C3 is now drawn at 0.5 pF, so the total on vtune stays near 1 pF, and R1 is 9.9 kohm with C1 at 52.2 pF, which keeps the zero in place and lowers the loop gain by 10%.
+
+Bench named like the model package
+   ``benches/model.py`` shadowed the package ``model`` whenever ``benches/`` came first on the path, and ``model`` was then a namespace package, which loses to any plain module of the same name. The bench and the tests failed with a circular import. ``model`` now has an ``__init__.py``, the bench and ``tests/conftest.py`` put the root first, and every module imports ``model`` before ``pump``, which puts ``benches/`` first.
+
+Filter fit with one free direction too many
+   A fit of all five filter elements to the AC run traded C2 against C3 and ended at 0.04 pF for C3, because the transimpedance fixes only four numbers: the zero, the total capacitance and two pole terms. R3 is now tied to R1 by their drawn rppd sizes, and the fit stops at 50 MHz, above which the parts' own parasitics add a zero.
+
+Search ending on a code without a curve
+   At the slow corner the search at N = 26.67 ended on code 21, which had only its mid-rail point. The codes had been chosen on a plant whose mid-rail points came from short runs, and the whole-window runs moved those points by a few MHz. The choice is now repeated on the new plant, at most three times, and the bench fails if a chosen code still lacks its curve.

@@ -2,7 +2,7 @@
 
 lakvane is a clock PLL IP for the PHY of a wide stacked-memory interface, in IHP SG13G2. It synthesises 4.0 to 4.2 GHz from a 150 MHz reference as a fractional-N charge-pump loop. The oscillator is a Darlington-enhanced LC core on a regulated supply taken from 2.5 V, tuned by a 5-bit binary cap_cmim bank and a MOS varactor. Everything else runs from 1.2 V. A second-order MASH in SystemVerilog dithers a four-cell 2/3 divider chain, with a CML first cell and CMOS cells after it.
 
-The circuits are hand-written SPICE subcircuits on the kit's devices, one block a file under `cells/`. This release has every analog block as a first-cut schematic and the MASH as RTL. The start-up logic (sequencer, bank search, lock detection, registers), the vtune monitor, the phase-noise and model benches and the drawn CML cell are not built yet; `signoff/pending` lists them with every figure that is not met.
+The circuits are hand-written SPICE subcircuits on the kit's devices, one block a file under `cells/`. This release has every analog block as a first-cut schematic and the MASH as RTL. The start-up logic (sequencer, bank search, lock detection, registers), the vtune monitor, the phase-noise bench, the model's jitter and the drawn CML cell are not built yet; `signoff/pending` lists them with every figure that is not met.
 
 ## Block diagram
 
@@ -40,10 +40,10 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | ref_spur | <= -42 dBc | -70.0 | -73.2 | -65.9 | pump |
 | ref_spur_mismatch, 5 samples | <= -42 dBc | -70.7 to -69.8 | - | - | pump |
 | power | <= 50 mW | 28.3 | - | - | power |
-| bandwidth | 1 to 2 MHz | not built | not built | not built | model |
-| phase_margin | >= 50 deg | not built | not built | not built | model |
-| lock_time | <= 15 us | not built | not built | not built | model |
-| jitter | <= 2.0 ps rms | - | not built | - | model |
+| bandwidth (model) | 1 to 2 MHz | 1.28 | 1.34 | 1.70 | model |
+| phase_margin (model) | >= 50 deg | 56.0 | 54.5 | 56.1 | model |
+| lock_time (model) | <= 15 us | 12.31 | 12.77 | 11.95 | model |
+| jitter | <= 2.0 ps rms | - | not built (waits for the pn bench) | - | model |
 | lock_typical | 1 | 1 (table below) | - | - | loop |
 | lock_corners | 1 | 1 (table below) | 1 (table below) | 1 (table below) | loop |
 | model_agreement | <= 20 % | not built | not built | not built | loop |
@@ -51,7 +51,19 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | hold_vtune (own row) | <= 10 mV | 3.7 | 4.6 | 2.7 | pump |
 | hold_c1 (own row) | <= 10 mV | 3.7 | 4.6 | 2.7 | pump |
 | hold_pulses (own row) | 0 | 0 | 0 | 0 | pump |
-| jitter_every_corner, frac_spur (stretch) | | not built | not built | not built | model |
+| jitter_every_corner (stretch) | <= 2.0 ps rms | not built | not built | not built | model |
+| frac_spur (stretch, model) | <= -45 dBc | -38.6 | -40.6 | -35.4 | model |
+
+The model rows come from `signoff sim signoff/pll.toml model --corner X` on the schematic with the loop filter of this release (R1 9.9 kohm, C1 52.2 pF, C3 0.5 pF drawn). They are figures of the loop model on block runs at that corner, not of a closed transistor loop. The bandwidth is the one with the least room to its limits over every code that the search ends on at N = 26.67 and 28.00, and the lock time is the worst of 267 start-ups from reset release over N = 26.67 to 28.00. The fractional spur is the largest MASH line through the linear loop, at N = 27.25 and 18.75 MHz from the carrier at every corner, without the pump's nonlinearity.
+
+| Model figure | tt | slow | fast |
+|---|---|---|---|
+| Bandwidth over the cases (MHz) | 1.28 to 1.50 | 1.34 to 1.47 | 1.54 to 1.70 |
+| Kvco at the locked voltages (MHz/V) | 144 to 181 | 165 to 193 | 164 to 194 |
+| Icp, UP and DN at mid-rail (uA) | 162.3, 162.3 | 137.2, 136.6 | 192.1, 192.7 |
+| Pump offset current (uA) | -8.68 | -7.17 | -10.48 |
+| Detector reset pulse (ps) | 290 | 404 | 210 |
+| Start-ups that raised cal_fail | 0 of 267 | 0 of 267 | 0 of 267 |
 
 The pump rows come from later runs than the rest of the table: `signoff sim signoff/pll.toml pump --corner X` at each corner on the schematic, after the detector's release was moved to the reference's falling edge (design review L4). The bench now fails unless the first pulse after release is UP, and at the fast corner its integer lock settles, with a static phase of 440 ps, Icp 193 uA and Kvco 192 MHz/V at the locked voltage.
 
@@ -89,7 +101,7 @@ The second installs the same packages, builds from source and passes the project
 make check
 ```
 
-Other targets run one bench at one corner (`make bench-vco CORNER=slow`, and likewise `bench-divider`, `bench-buffer`, `bench-pump`, `bench-power`, `bench-loop`), every check of the configuration (`make signoff`), the behavioural loop (`make loop-behavioural`) and the full transistor loop (`make loop-full`). `.ci/run` runs `make check`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+Other targets run one bench at one corner (`make bench-vco CORNER=slow`, and likewise `bench-divider`, `bench-buffer`, `bench-pump`, `bench-power`, `bench-model`, `bench-loop`), every check of the configuration (`make signoff`), the behavioural loop (`make loop-behavioural`) and the full transistor loop (`make loop-full`). `.ci/run` runs `make check`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
 `.ci/run` took 38 minutes (2,304 s) of wall time and 175 minutes of CPU on a clean clone on this 8-core machine, with two full transistor loop runs beside it. The loop bench sets that time, at about 35 minutes a corner with its three corners running side by side. Before the loop's transistor decks had their shunt, a clean-clone run took 112 minutes, because the fast corner's loop bench ran into its time-out.
 
@@ -104,6 +116,7 @@ Each bench prints the figures of its rows as `name = value`, and `signoff` runs 
 | buffer | the output buffer at 4.2 GHz into 200 fF |
 | pump | integer lock at N = 28 around a behavioural oscillator fitted to the transistor oscillator, the trim search, the coherent 150 MHz ripple, and the hold case |
 | power | the whole analog chain at 4.2 GHz dividing by 28 |
+| model | the oscillator at every code, the pump's currents, an AC run of the filter with the varactor network and the detector's reset pulse, then the loop model on them |
 | loop | the settling run and ten reference cycles on transistors |
 
 The loop bench uses the two-run form at every corner, because a full transistor run takes well over an hour. It first fits the oscillator: it picks the bank code that puts 27.75 x 150 MHz nearest mid-rail and runs the transistor oscillator, with its real loads, at five tuning voltages. The settling run then closes the loop with the transistor detector, pump, filter and bias around an XSPICE oscillator that follows the fitted tuning curve and an XSPICE state-machine divider, with the MASH RTL co-simulated in Icarus. The detector and filter are held for 100 ns and released on a reference edge, and the run lasts at least twice the linear model's settling time and at least settling plus 128 reference cycles. The transistor run starts every block from the settled filter voltages with the detector held and the MASH running, finds where the divider's edges fall, and is then repeated with the reference placed 300 ps ahead of the settled phase and the detector released on the reference's falling edge before it. Over ten reference cycles every divided period must hold the commanded number of oscillator cycles and vtune must move the way that reduces the lag. `loop.locked` is 1 only when the settling run holds 10 ppm over its last 128 cycles and the transistor run passes both checks.
