@@ -369,6 +369,9 @@ def reset_width(settings, vout):
 def measure(settings, choose):
     """Block runs at the corner, returned as a dict with the plant and the raw responses.
 
+    fit_misses lists each AC run that the five-element fit misses by more than FIT_LIMIT_DB or
+    FIT_LIMIT_DEG. The plant's filter is then not to be trusted, though the AC runs are.
+
     choose(plant) names the codes to measure over the whole window, given a plant whose curves
     are true at mid-rail only.
     """
@@ -385,12 +388,12 @@ def measure(settings, choose):
 
     say("filter AC with the varactor network on vtune")
     frequency, responses, vmid = filter_responses(settings, window)
-    fits = []
+    fits, misses = [], []
     for bias, response in zip(window, responses):
         values, misfit_db, misfit_deg = fit_filter(frequency, response)
         if misfit_db > FIT_LIMIT_DB or misfit_deg > FIT_LIMIT_DEG:
-            raise BlockError(f"the five-element filter misses the AC run at {bias:.3f} V by {misfit_db:.2f} dB "
-                             f"and {misfit_deg:.2f} deg")
+            misses.append(f"the five-element filter misses the AC run at {bias:.3f} V by {misfit_db:.2f} dB "
+                          f"and {misfit_deg:.2f} deg")
         fits.append(values)
         say(f"filter at {bias:.3f} V: " + ", ".join(f"{key} {value:.4g}" for key, value in values.items())
             + f", misfit {misfit_db:.3f} dB, {misfit_deg:.2f} deg")
@@ -427,7 +430,7 @@ def measure(settings, choose):
     else:
         if set(choose(plant)) - set(full):
             raise BlockError(f"the search still ends on codes without a whole curve after {CHOICE_ROUNDS} rounds")
-    return {"plant": plant, "full_codes": set(full), "window": window, "currents": currents, "frequency": frequency,
+    return {"plant": plant, "fit_misses": misses, "full_codes": set(full), "window": window, "currents": currents, "frequency": frequency,
             "responses": responses, "fits": fits, "reset_s": reset, "vmid": vmid}
 
 

@@ -113,34 +113,20 @@ def fractional_spur(measured, cases):
 def main():
     settings = simulate.corner()
     say(f"corner {settings['name']}, vdd {settings['vdd']} V")
+
     # whole curves where the loop is judged, and at the band's middle for the lock sweep
     measured = blocks.measure(settings, lambda plant: search_codes(plant, CURVE_RATIOS))
     plant = measured["plant"]
 
     say("bandwidth and margin at the locked voltages")
     cases = loop_figures(measured, locked_cases(measured, BANDWIDTH_RATIOS))
-    bandwidth = linear.nearest_to_limits([case["fc"] / 1e6 for case in cases], *BANDWIDTH_LIMITS_MHZ)
-    margin = min(case["margin"] for case in cases)
-
-    say("fractional spurs over the N sweep")
-    spur_level, spur_offset, spur_ratio = fractional_spur(measured, cases)
-
-    say("lock time over the N sweep")
-    worst, (nint, frac, phase), failed, count = lock_sweep(plant)
-
-    print(f"bandwidth_mhz = {bandwidth:.4f}")
-    print(f"bandwidth_min_mhz = {min(case['fc'] for case in cases) / 1e6:.4f}")
-    print(f"bandwidth_max_mhz = {max(case['fc'] for case in cases) / 1e6:.4f}")
-    print(f"phase_margin_deg = {margin:.3f}")
+    fc_values = [case["fc"] / 1e6 for case in cases]
+    print(f"bandwidth_mhz = {linear.nearest_to_limits(fc_values, *BANDWIDTH_LIMITS_MHZ):.4f}")
+    print(f"bandwidth_min_mhz = {min(fc_values):.4f}")
+    print(f"bandwidth_max_mhz = {max(fc_values):.4f}")
+    print(f"phase_margin_deg = {min(case['margin'] for case in cases):.3f}")
     print(f"kvco_min_mhz_per_v = {min(case['kvco'] for case in cases) / 1e6:.2f}")
     print(f"kvco_max_mhz_per_v = {max(case['kvco'] for case in cases) / 1e6:.2f}")
-    print(f"frac_spur_dbc = {spur_level:.2f}")
-    print(f"frac_spur_offset_mhz = {spur_offset / 1e6:.4f}")
-    print(f"frac_spur_ratio = {spur_ratio:.5f}")
-    print(f"lock_us = {worst * 1e6:.3f}")
-    print(f"lock_worst_ratio = {td.ratio_value(nint, frac):.5f}")
-    print(f"lock_cases = {count}")
-    print(f"lock_cal_fail_cases = {failed}")
     print(f"icp_up_ua = {plant.pump_up * 1e6:.2f}")
     print(f"icp_down_ua = {plant.pump_down * 1e6:.2f}")
     print(f"pump_offset_ua = {plant.pump_offset * 1e6:.3f}")
@@ -148,6 +134,26 @@ def main():
     for key, value in plant.filter.items():
         scale, unit = (1e-3, "kohm") if key.startswith("r") else (1e12, "pf")
         print(f"filter_{key}_{unit} = {value * scale:.4f}")
+
+    # Bandwidth and margin rest on the AC runs alone, so they are printed before the fit is
+    # judged. The spur and the lock time need the fitted plant.
+    if measured["fit_misses"]:
+        for miss in measured["fit_misses"]:
+            print(f"model: {miss}", file=sys.stderr)
+        return False
+
+    say("fractional spurs over the N sweep")
+    spur_level, spur_offset, spur_ratio = fractional_spur(measured, cases)
+    print(f"frac_spur_dbc = {spur_level:.2f}")
+    print(f"frac_spur_offset_mhz = {spur_offset / 1e6:.4f}")
+    print(f"frac_spur_ratio = {spur_ratio:.5f}")
+
+    say("lock time over the N sweep")
+    worst, (nint, frac, phase), failed, count = lock_sweep(plant)
+    print(f"lock_us = {worst * 1e6:.3f}")
+    print(f"lock_worst_ratio = {td.ratio_value(nint, frac):.5f}")
+    print(f"lock_cases = {count}")
+    print(f"lock_cal_fail_cases = {failed}")
     return math.isfinite(worst)
 
 

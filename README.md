@@ -37,8 +37,8 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | phase_noise | <= -112 dBc/Hz | not built | not built | not built | pn |
 | divider (4.6 and 3.9 GHz) | 0 errors | 0 | 0 | 0 | divider |
 | clock_out | >= 90 % | 101.6 | 98.9 | 100.2 | buffer |
-| ref_spur | <= -42 dBc | -70.0 | -73.2 | -65.9 | pump |
-| ref_spur_mismatch, 5 samples | <= -42 dBc | -70.7 to -69.8 | - | - | pump |
+| ref_spur | <= -42 dBc | -66.6 | -69.6 | -62.8 | pump |
+| ref_spur_mismatch, 5 samples | <= -42 dBc | -67.3 to -66.4 | - | - | pump |
 | power | <= 50 mW | 28.3 | - | - | power |
 | bandwidth (model) | 1 to 2 MHz | 1.28 | 1.34 | 1.70 | model |
 | phase_margin (model) | >= 50 deg | 56.0 | 54.5 | 56.1 | model |
@@ -65,7 +65,7 @@ The model rows come from `signoff sim signoff/pll.toml model --corner X` on the 
 | Detector reset pulse (ps) | 290 | 404 | 210 |
 | Start-ups that raised cal_fail | 0 of 267 | 0 of 267 | 0 of 267 |
 
-The pump rows come from later runs than the rest of the table: `signoff sim signoff/pll.toml pump --corner X` at each corner on the schematic, after the detector's release was moved to the reference's falling edge (design review L4). The bench now fails unless the first pulse after release is UP, and at the fast corner its integer lock settles, with a static phase of 440 ps, Icp 193 uA and Kvco 192 MHz/V at the locked voltage.
+The pump rows come from later runs than the rest of the table: `signoff sim signoff/pll.toml pump --corner X` at each corner on the schematic, after the detector's release was moved to the reference's falling edge (design review L4), and again with the loop filter of this release (before it, ref_spur read -70.0, -73.2 and -65.9 dBc). The bench now fails unless the first pulse after release is UP, and at the fast corner its integer lock settles, with a static phase of 440 ps, Icp 193 uA and Kvco 192 MHz/V at the locked voltage.
 
 The loop rows come from the loop bench's two runs at each corner, with these figures:
 
