@@ -135,12 +135,13 @@ def main():
         scale, unit = (1e-3, "kohm") if key.startswith("r") else (1e12, "pf")
         print(f"filter_{key}_{unit} = {value * scale:.4f}")
 
-    # Bandwidth and margin rest on the AC runs alone, so they are printed before the fit is
-    # judged. The spur and the lock time need the fitted plant.
+    # Bandwidth and margin rest on the AC runs alone, so they stand when the fit misses. The
+    # spur and the lock time need the fitted plant, so they are left unprinted and their rows
+    # fail as not measured, while the exit stays 0 so that the other figures are kept.
     if measured["fit_misses"]:
         for miss in measured["fit_misses"]:
-            print(f"model: {miss}", file=sys.stderr)
-        return False
+            print(f"model: {miss}, so the spur and the lock time are not given", file=sys.stderr)
+        return True
 
     say("fractional spurs over the N sweep")
     spur_level, spur_offset, spur_ratio = fractional_spur(measured, cases)
