@@ -43,13 +43,13 @@ Findings on the first plan
    * - R6
      - Icp R1 Kvco / (2 pi N) ignores C2 and the R3 C3 pole, so the slow corner crosses at 0.96 MHz.
      - high
-     - R1 = 11 kohm, C1 = 47 pF, C2 = 2.35 pF, R3 = 10 kohm, C3 = 1.0 pF, with the bandwidth taken from the exact transfer function.
-     - ``tests/test_loop_model.py`` checks the model against the closed form with C2 and C3 removed. The vco bench prints Kvco at the window's ends for the codes that cover 4.0 to 4.2 GHz (137 to 177 MHz/V over the corners). Planned: the model bench's bandwidth and margin at the worst locked voltage. Pending until the model bench exists.
+     - Take the bandwidth from the exact transfer function of the whole filter. The filter is now R1 = 9.9 kohm, C1 = 52.2 pF, C2 = 2.35 pF, R3 = 10 kohm and C3 = 0.5 pF drawn (see L3).
+     - ``tests/test_loop_model.py`` checks the model, on the formula and on a sampled filter response, against the closed form with C2 and C3 removed. The model bench gives the bandwidth from an AC run of the filter at the locked voltage of every code the search ends on at N = 26.67 and 28.00: 1.28 to 1.50 MHz at tt, 1.34 to 1.47 MHz at slow and 1.54 to 1.70 MHz at fast (schematic, ``signoff sim signoff/pll.toml model --corner X``).
    * - R7
      - The MASH noise passes the loop nearly flat between fc and the C2 pole and gives 0.8 to 1.8 ps.
      - medium
      - Budget the MASH at its computed value and keep the pump on one side of zero with a small constant offset current.
-     - The pump's offset current is in ``cells/cp.spice``. Planned: the model's jitter at each corner with the real MASH sequence and a unit test of its MASH term. Pending until the model exists.
+     - The pump's offset current is in ``cells/cp.spice``. ``tests/test_noise.py`` checks the MASH lines of the RTL's sequence against the closed form within 1 dB from 1 to 40 MHz, and their jitter through the loop against the closed form's within 10%. The model bench does not print jitter yet, because it waits for the oscillator's L(f) from the pn bench and for the pump and filter noise runs. Open.
    * - R8
      - The transistor loop's phase error carries the MASH pattern (up to 180 ps), and a model that treats the MASH as noise misses by 90% of the step.
      - high
@@ -132,8 +132,8 @@ The first transistor loop was reviewed as built. The fixes of these findings, ex
    * - L3
      - With the varactor's 0.41 to 0.57 pF on vtune and the local Kvco of 180 to 193 MHz/V, an AC run of lpf gives 46.9 degrees of margin at slow.
      - high
-     - Planned: size C3 with the varactor's load counted and re-centre the loop gain on the measured slope.
-     - Planned: the model bench's bandwidth and margin at every corner, from an AC run of lpf with its real load. Open.
+     - C3 is drawn at 0.5 pF so that the total on vtune stays near 1 pF, and R1 (9.9 kohm) and C1 (52.2 pF) lower the loop gain by 10% with the zero in place.
+     - The model bench at every corner, from an AC run of lpf with the varactor network and the local Kvco at each locked voltage (schematic): margin 56.0 degrees at tt, 54.5 at slow and 56.1 at fast, against 49.4 at tt and 50.0 at fast with the first filter.
    * - L4
      - The pump bench releases the detector 0.2 ns after a reference edge, ahead of the settled feedback edge, so at the fast corner the pairing stays wrong and vtune sits at 0.07 V.
      - medium
@@ -159,3 +159,43 @@ The first transistor loop was reviewed as built. The fixes of these findings, ex
      - medium
      - The event model plans the run from the start's phase and frequency error, the plan is made again from the measured start after the run, and the run is repeated once with the longer span when it is needed.
      - ``make loop-late``: the loop bench at tt with the first divided edge 800 ps later gave a 1,154 ps start that settled in 2.26 us inside a 4.99 us plan, with no extension (README).
+
+Findings on the changes since the plan
+--------------------------------------
+
+The changes since the plan (the capacitor-assisted drive of the hv device, the AC-coupled varactor with its own bias, vref near 0.47 V, the pump's constant leak and its static phase offset, the divider's swallow detector, the vtune monitor and the event-level model with the sequencer) were reviewed against the specification and the design alone, by working cases at the corners and crossings. The review stopped at five findings. The start-up logic, the model bench and the oscillator's new vref filter were not part of what it read. Each finding stands in ``signoff/pending`` until its test or run passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - At fast, the local Kvco peaks at 194 MHz/V near 0.55 to 0.6 V (16 tuning points, 0.05 V apart, code 14), and an AC run puts 0.52 to 0.59 pF of varactor on vtune. With about 1.57 pF on vtune, 193 uA and N = 27.75, the closed form of the whole filter gives a margin of 45.9 degrees at 194 MHz/V and 48.9 degrees at 153 MHz/V. The product of Kvco and Icp runs from 131 x 137 to 194 x 193 over the corners and lock voltages, a ratio of 2.09 against the bandwidth's 2:1 window.
+     - high
+     - Narrow the spread of Kvco times Icp (a pump reference that does not follow vdd, a flatter varactor slope, or a pump level chosen from the gain that the search measures), then size C3 on the measured load on vtune.
+     - The model bench's bandwidth and phase_margin at the local slope at the held voltage and at both worst-residual lock voltages, with the measured load, at every corner.
+   * - N2
+     - One count of the search is Nint x 150 MHz / 256, 15.2 to 16.4 MHz, or 61 to 66% of a bank step, so the residual is bounded by about 28.9 MHz, not half a step. The model's own search on a straight-line plant over 200 values of N and 8 counter phases ends off the nearest code in 318 of 1600 cases, with residuals from -24.8 to +26.1 MHz (N = 27.4987 ends on code 16 instead of 15).
+     - medium
+     - Resolve the last two bits to under a quarter step (a longer count on those bits, or the phase at the count's ends), or state a step plus one count as the residual and carry it into the monitor's window and the loop-gain checks.
+     - A sequencer test with a dense sweep of N and counter phase that asserts the stated residual bound.
+   * - N3
+     - With hold asserted, the pump's constant leak flows through the hold switch into the mid-rail divider, and the operating point of bias, cp and lpf puts vtune 46.5, 44 and 49 mV below vdd / 2 at tt, slow and fast (42 mV at ff, 125 C, 1.14 V). The model takes vmid as stiff, and the pump bench's hold rows are measured against the vmid node, which has dropped with it. The search then runs about 0.3 of a step off the model's plant.
+     - medium
+     - Turn the leak off while hold is asserted, or buffer vmid, and give the model the measured held voltage.
+     - A pump bench row of the project's own on the held vtune against vdd / 2, at most 10 mV.
+   * - N4
+     - The varactor's bias filter settles with a time constant of about 2 us, and the sequencer waits 0.43 us after enable. A transient from enable at tt (code 16, vtune 0.6 V) moves the frequency from 4.1487 GHz at 0.6 us to 4.1393 GHz at 2.5 us, which adds 7.4 MHz to the first count. Injected into the model's search, this drift changes the chosen code in 89 of 400 cases. vref's new 10 kHz filter adds a time constant of about 16 us.
+     - low
+     - Shorten the bias filters' settling at start-up (a lower resistance or a switch that bypasses the resistor while the bias settles), or wait for them, and model the drift.
+     - A lock-time sweep that takes the enable transient from a block run.
+   * - N5
+     - ``signoff sim signoff/pll.toml divider --corner fast --at temp=125 --at vdd=1.14`` fails its operating point (gmin stepping, source stepping and the transient start all fail), and so does ff at 125 C and 1.26 V. Without the three CMOS 2/3 cells it converges. A 120 ns run with uic divides correctly.
+     - medium
+     - Give the CMOS cells' dynamic nodes initial conditions or a reset, and check the loop decks, which hold the same cells.
+     - The crossings configuration, with this case kept as a row.

@@ -2,7 +2,7 @@
 
 lakvane is a clock PLL IP for the PHY of a wide stacked-memory interface, in IHP SG13G2. It synthesises 4.0 to 4.2 GHz from a 150 MHz reference as a fractional-N charge-pump loop. The oscillator is a Darlington-enhanced LC core on a regulated supply taken from 2.5 V, tuned by a 5-bit binary cap_cmim bank and a MOS varactor. Everything else runs from 1.2 V. A second-order MASH in SystemVerilog dithers a four-cell 2/3 divider chain, with a CML first cell and CMOS cells after it.
 
-The circuits are hand-written SPICE subcircuits on the kit's devices, one block a file under `cells/`. This release has every analog block as a first-cut schematic, with the vtune monitor, and the start-up logic (`pll_ctrl`: sequencer, bank search, lock detection, registers and the MASH) as RTL, described in the document "Start-up logic". The logic's OpenROAD flow, the phase-noise and model benches and the drawn CML cell are not built yet; `signoff/pending` lists them with every figure that is not met.
+The circuits are hand-written SPICE subcircuits on the kit's devices, one block a file under `cells/`. This release has every analog block as a first-cut schematic, with the vtune monitor, and the start-up logic (`pll_ctrl`: sequencer, bank search, lock detection, registers and the MASH) as RTL, described in the document "Start-up logic". The logic's OpenROAD flow, the model's jitter and the drawn CML cell are not built yet; `signoff/pending` lists them with every figure that is not met.
 
 ## Block diagram
 
@@ -37,13 +37,13 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | phase_noise | <= -112 dBc/Hz | not built | not built | not built | pn |
 | divider (4.6 and 3.9 GHz) | 0 errors | 0 | 0 | 0 | divider |
 | clock_out | >= 90 % | 101.6 | 98.9 | 100.2 | buffer |
-| ref_spur | <= -42 dBc | -70.0 | -73.2 | -65.9 | pump |
-| ref_spur_mismatch, 5 samples | <= -42 dBc | -70.7 to -69.8 | - | - | pump |
+| ref_spur | <= -42 dBc | -66.6 | -69.6 | -62.8 | pump |
+| ref_spur_mismatch, 5 samples | <= -42 dBc | -67.3 to -66.4 | - | - | pump |
 | power | <= 50 mW | 28.3 | - | - | power |
-| bandwidth | 1 to 2 MHz | not built | not built | not built | model |
-| phase_margin | >= 50 deg | not built | not built | not built | model |
-| lock_time | <= 15 us | not built | not built | not built | model |
-| jitter | <= 2.0 ps rms | - | not built | - | model |
+| bandwidth (model) | 1 to 2 MHz | 1.28 | 1.34 | 1.70 | model |
+| phase_margin (model) | >= 50 deg | 56.0 | 54.5 | 56.1 | model |
+| lock_time (model) | <= 15 us | 12.31 | 12.77 | 11.95 | model |
+| jitter | <= 2.0 ps rms | - | not built (waits for the pn bench) | - | model |
 | lock_typical | 1 | 1 (table below) | - | - | loop |
 | lock_corners | 1 | 1 (table below) | 1 (table below) | not rerun | loop |
 | model_agreement | <= 20 % | 11.96 | 12.10 | not run | loop |
@@ -59,11 +59,23 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | vtune_mon_lo_mismatch, 5 samples (own row) | >= 0 V | 0.047 to 0.061 | - | - | vtune_mon |
 | vtune_mon_hi_mismatch, 5 samples (own row) | >= 0 V | 0.055 to 0.062 | - | - | vtune_mon |
 | vtune_mon_current (own row) | <= 30 uA | 15.6 | 13.1 | 19.1 | vtune_mon |
-| jitter_every_corner, frac_spur (stretch) | | not built | not built | not built | model |
+| jitter_every_corner (stretch) | <= 2.0 ps rms | not built | not built | not built | model |
+| frac_spur (stretch, model) | <= -45 dBc | -38.6 | -40.6 | -35.4 | model |
 
 Note 1: the logic rows come from a later run, `signoff sim signoff/pll.toml logic --corner tt`, on the RTL in Verilator and Icarus with model plants for the slow and fast bank tables. The bench takes about 3.3 minutes of one core.
 
-The pump rows come from later runs than the rest of the table: `signoff sim signoff/pll.toml pump --corner X` at each corner on the schematic, after the detector's release was moved to the reference's falling edge (design review L4). The bench now fails unless the first pulse after release is UP, and at the fast corner its integer lock settles, with a static phase of 440 ps, Icp 193 uA and Kvco 192 MHz/V at the locked voltage.
+The model rows come from `signoff sim signoff/pll.toml model --corner X` on the schematic with the loop filter of this release (R1 9.9 kohm, C1 52.2 pF, C3 0.5 pF drawn). They are figures of the loop model on block runs at that corner, not of a closed transistor loop. The bandwidth is the one with the least room to its limits over every code that the search ends on at N = 26.67 and 28.00, and the lock time is the worst of 267 start-ups from reset release over N = 26.67 to 28.00. The fractional spur is the largest MASH line through the linear loop, at N = 27.25 and 18.75 MHz from the carrier at every corner, without the pump's nonlinearity.
+
+| Model figure | tt | slow | fast |
+|---|---|---|---|
+| Bandwidth over the cases (MHz) | 1.28 to 1.50 | 1.34 to 1.47 | 1.54 to 1.70 |
+| Kvco at the locked voltages (MHz/V) | 144 to 181 | 165 to 193 | 164 to 194 |
+| Icp, UP and DN at mid-rail (uA) | 162.3, 162.3 | 137.2, 136.6 | 192.1, 192.7 |
+| Pump offset current (uA) | -8.68 | -7.17 | -10.48 |
+| Detector reset pulse (ps) | 290 | 404 | 210 |
+| Start-ups that raised cal_fail | 0 of 267 | 0 of 267 | 0 of 267 |
+
+The pump rows come from later runs than the rest of the table: `signoff sim signoff/pll.toml pump --corner X` at each corner on the schematic, after the detector's release was moved to the reference's falling edge (design review L4), and again with the loop filter of this release (before it, ref_spur read -70.0, -73.2 and -65.9 dBc). The bench now fails unless the first pulse after release is UP, and at the fast corner its integer lock settles, with a static phase of 440 ps, Icp 193 uA and Kvco 192 MHz/V at the locked voltage.
 
 The vtune_mon rows come from `signoff sim signoff/pll.toml vtune_mon --corner X` at each corner on the schematic. The monitor was added to `pll` after the loop runs below, which were not repeated with it.
 
@@ -104,7 +116,7 @@ The second installs the same packages, builds from source and passes the project
 make check
 ```
 
-Other targets run one bench at one corner (`make bench-vco CORNER=slow`, and likewise `bench-divider`, `bench-buffer`, `bench-pump`, `bench-power`, `bench-loop`), every check of the configuration (`make signoff`), the behavioural loop (`make loop-behavioural`) and the full transistor loop (`make loop-full`). `.ci/run` runs `make check`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+Other targets run one bench at one corner (`make bench-vco CORNER=slow`, and likewise `bench-divider`, `bench-buffer`, `bench-pump`, `bench-power`, `bench-model`, `bench-loop`), every check of the configuration (`make signoff`), the behavioural loop (`make loop-behavioural`) and the full transistor loop (`make loop-full`). `.ci/run` runs `make check`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
 `.ci/run` took 38 minutes (2,304 s) of wall time and 175 minutes of CPU on a clean clone on this 8-core machine, with two full transistor loop runs beside it. The loop bench sets that time, with its three corners running side by side. That run predates the loop bench's phase step and model comparison, which now take 1,489 s of CPU at tt and 1,398 s at slow, alone on one core each. Before the loop's transistor decks had their shunt, a clean-clone run took 112 minutes, because the fast corner's loop bench ran into its time-out.
 
@@ -120,6 +132,7 @@ Each bench prints the figures of its rows as `name = value`, and `signoff` runs 
 | buffer | the output buffer at 4.2 GHz into 200 fF |
 | pump | integer lock at N = 28 around a behavioural oscillator fitted to the transistor oscillator, the trim search, the coherent 150 MHz ripple, and the hold case |
 | power | the whole analog chain at 4.2 GHz dividing by 28 |
+| model | the oscillator at every code, the pump's currents, an AC run of the filter with the varactor network and the detector's reset pulse, then the loop model on them |
 | loop | the settling run and ten reference cycles on transistors |
 
 The loop bench uses the two-run form at every corner, because a full transistor run takes well over an hour. It first fits the oscillator: it picks the bank code that puts 27.75 x 150 MHz nearest mid-rail and runs the transistor oscillator, with its real loads, at five tuning voltages. It then measures the pump's UP, DN and leak currents at the locked voltage with the pump bench's DC deck. These, the filter scaled to the kit's resistor and capacitor corner, and the detector's reset pulse form the event model's plant at that corner.
