@@ -5,6 +5,7 @@ import pytest
 
 import lockcheck
 import loop
+from model import loop as loop_model
 from model import mash
 from model import timedomain as td
 
@@ -13,12 +14,12 @@ def test_filter_follows_the_kit_corner(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".lib x/cornerRES.lib res_wcs\n.lib x/cornerCAP.lib cap_wcs\n")
     slow = loop.filter_at_corner(header)
-    assert slow["r1"] == pytest.approx(11e3 * 286 / 260)
-    assert slow["c1"] == pytest.approx(47e-12 * 1.1)
+    assert slow["r1"] == pytest.approx(loop_model.FILTER["r1"] * 286 / 260)
+    assert slow["c1"] == pytest.approx(loop_model.FILTER["c1"] * 1.1)
     header.write_text(".lib x/cornerRES.lib res_bcs\n.lib x/cornerCAP.lib cap_typ\n")
     fast = loop.filter_at_corner(header)
-    assert fast["r3"] == pytest.approx(10e3 * 234 / 260)
-    assert fast["c3"] == pytest.approx(1.0e-12)
+    assert fast["r3"] == pytest.approx(loop_model.FILTER["r3"] * 234 / 260)
+    assert fast["c3"] == pytest.approx(loop_model.FILTER["c3"])
 
 
 @pytest.mark.parametrize("text", ["", ".lib a res_typ\n", ".lib a res_typ\n.lib b res_wcs\n.lib c cap_typ\n"])
