@@ -29,29 +29,29 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| range_low | <= 4.0 GHz | 3.795 | 3.770 | 3.818 | vco |
+| range_low | <= 4.0 GHz | 3.797 | 3.770 | 3.820 | vco |
 | range_high | >= 4.2 GHz | 4.597 | 4.642 | 4.546 | vco |
-| code_overlap | >= 10 % | 275 | 230 | 339 | vco |
-| swing_spread | <= 25 % | 2.0 | 7.7 | 1.0 | vco |
-| lv_stress | <= 1.65 V | 1.493 | 1.406 | 1.540 | vco |
-| phase_noise | <= -112 dBc/Hz | not built | not built | not built | pn |
+| code_overlap | >= 10 % | 266 | 231 | 322 | vco |
+| swing_spread | <= 25 % | 2.5 | 7.6 | 0.9 | vco |
+| lv_stress | <= 1.65 V | 1.502 | 1.433 | 1.550 | vco |
+| phase_noise | <= -112 dBc/Hz | -90.6 (estimate) | -100.2 (estimate) | -91.5 (estimate) | pn |
 | divider (4.6 and 3.9 GHz) | 0 errors | 0 | 0 | 0 | divider |
-| clock_out | >= 90 % | 101.6 | 98.9 | 100.2 | buffer |
-| ref_spur | <= -42 dBc | -66.6 | -69.6 | -62.8 | pump |
-| ref_spur_mismatch, 5 samples | <= -42 dBc | -67.3 to -66.4 | - | - | pump |
+| clock_out | >= 90 % | 101.5 | 98.9 | 100.2 | buffer |
+| ref_spur | <= -42 dBc | -67.0 | -69.9 | -63.3 | pump |
+| ref_spur_mismatch, 5 samples | <= -42 dBc | -67.7 to -66.8 | - | - | pump |
 | power | <= 50 mW | 28.3 | - | - | power |
-| bandwidth (model) | 1 to 2 MHz | 1.28 | 1.34 | 1.70 | model |
-| phase_margin (model) | >= 50 deg | 56.0 | 54.5 | 56.1 | model |
-| lock_time (model) | <= 15 us | 12.31 | 12.77 | 11.95 | model |
-| jitter | <= 2.0 ps rms | - | not built (waits for the pn bench) | - | model |
-| lock_typical | 1 | 1 (table below) | - | - | loop |
-| lock_corners | 1 | 1 (table below) | 1 (table below) | not rerun | loop |
-| model_agreement | <= 20 % | 11.96 | 12.10 | not run | loop |
-| logic_bench | 0 failures | 0 (note 1) | - | - | logic |
-| calibration_failure | 1 | 1 (note 1) | - | - | logic |
-| reset_unknowns | 0 | 0 (note 1) | - | - | logic |
+| bandwidth (model) | 1 to 2 MHz | 1.28 | 1.34 | 1.69 | model |
+| phase_margin (model) | >= 50 deg | 55.7 | 54.0 | 55.9 | model |
+| lock_time (model) | <= 15 us | not given | not given | not given | model |
+| jitter | <= 2.0 ps rms | - | not built (the model bench prints no jitter yet) | - | model |
+| lock_typical | 1 | 1 | - | - | loop |
+| lock_corners | 1 | 1 | 1 | 1 | loop |
+| model_agreement | <= 20 % | 7.64 | 7.22 | 7.99 | loop |
+| logic_bench | 0 failures | 0 | - | - | logic |
+| calibration_failure | 1 | 1 | - | - | logic |
+| reset_unknowns | 0 | 0 | - | - | logic |
 | logic rows of the flow (routing, setup, hold) | | not built | - | - | flow |
-| hold_vtune (own row) | <= 10 mV | 3.7 | 4.6 | 2.7 | pump |
+| hold_vtune (own row) | <= 10 mV | 3.0 | 4.3 | 1.3 | pump |
 | hold_c1 (own row) | <= 10 mV | 3.7 | 4.6 | 2.7 | pump |
 | hold_pulses (own row) | 0 | 0 | 0 | 0 | pump |
 | vtune_mon_lo (own row) | >= 0 V | 0.055 | 0.066 | 0.044 | vtune_mon |
@@ -60,9 +60,11 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | vtune_mon_hi_mismatch, 5 samples (own row) | >= 0 V | 0.055 to 0.062 | - | - | vtune_mon |
 | vtune_mon_current (own row) | <= 30 uA | 15.6 | 13.1 | 19.1 | vtune_mon |
 | jitter_every_corner (stretch) | <= 2.0 ps rms | not built | not built | not built | model |
-| frac_spur (stretch, model) | <= -45 dBc | -38.6 | -40.6 | -35.4 | model |
+| frac_spur (stretch, model) | <= -45 dBc | not given (note 2) | not given | not given | model |
 
-Note 1: the logic rows come from a later run, `signoff sim signoff/pll.toml logic --corner tt`, on the RTL in Verilator and Icarus with model plants for the slow and fast bank tables. The bench takes about 3.3 minutes of one core.
+The logic rows come from the RTL in Verilator and Icarus with model plants for the slow and fast bank tables, at no process corner.
+
+Note 2: in the clean-clone run the model bench's five-element filter missed the AC run of the filter by 0.2 dB and 3 to 12 degrees at every corner, so the bench gave no lock time and no fractional spur (bandwidth and margin come from the AC run itself). The likely cause, not yet confirmed by a run, is that the filter deck takes the tank's common mode from vref, which now has a 520 kohm, 30 pF filter, so the deck's varactor network no longer sees a low-impedance common mode. Before that change the model bench's own runs gave lock times of 12.31, 12.77 and 11.95 us and fractional spurs of -38.6, -40.6 and -35.4 dBc at tt, slow and fast. Both rows stand in `signoff/pending`.
 
 The model rows come from `signoff sim signoff/pll.toml model --corner X` on the schematic with the loop filter of this release (R1 9.9 kohm, C1 52.2 pF, C3 0.5 pF drawn). They are figures of the loop model on block runs at that corner, not of a closed transistor loop. The bandwidth is the one with the least room to its limits over every code that the search ends on at N = 26.67 and 28.00, and the lock time is the worst of 267 start-ups from reset release over N = 26.67 to 28.00. The fractional spur is the largest MASH line through the linear loop, at N = 27.25 and 18.75 MHz from the carrier at every corner, without the pump's nonlinearity.
 
@@ -79,7 +81,7 @@ The pump rows come from later runs than the rest of the table: `signoff sim sign
 
 The vtune_mon rows come from `signoff sim signoff/pll.toml vtune_mon --corner X` at each corner on the schematic. The monitor was added to `pll` after the loop runs below, which were not repeated with it.
 
-The loop rows at tt and slow come from `signoff sim signoff/pll.toml loop --corner X` on the schematic with the bench as described under Verification:
+In the clean-clone run the loop bench locked at every corner, with settling times of 2.41, 3.01 and 1.87 us, model_error_pct of 7.64, 7.22 and 7.99% and whole-bench CPU of about 1,300 s a corner (tt, slow, fast). The table below comes from earlier runs at tt and slow, `signoff sim signoff/pll.toml loop --corner X` on the schematic, before the loop filter was resized and the monitor was added:
 
 | Figure | tt | slow |
 |---|---|---|
@@ -131,7 +133,7 @@ Each bench prints the figures of its rows as `name = value`, and `signoff` runs 
 | divider | the buffer and the divider chain through ratios 25 to 30 from a tank-like drive |
 | buffer | the output buffer at 4.2 GHz into 200 fF |
 | pump | integer lock at N = 28 around a behavioural oscillator fitted to the transistor oscillator, the trim search, the coherent 150 MHz ripple, and the hold case |
-| power | the whole analog chain at 4.2 GHz dividing by 28 |
+| power | <= 50 mW | 28.3 | - | - | power |
 | model | the oscillator at every code, the pump's currents, an AC run of the filter with the varactor network and the detector's reset pulse, then the loop model on them |
 | loop | the settling run and ten reference cycles on transistors |
 
