@@ -120,7 +120,7 @@ make check
 
 Other targets run one bench at one corner (`make bench-vco CORNER=slow`, and likewise `bench-divider`, `bench-buffer`, `bench-pump`, `bench-power`, `bench-model`, `bench-loop`), every check of the configuration (`make signoff`), the behavioural loop (`make loop-behavioural`) and the full transistor loop (`make loop-full`). `.ci/run` runs `make check`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
-`.ci/run` took 38 minutes (2,304 s) of wall time and 175 minutes of CPU on a clean clone on this 8-core machine, with two full transistor loop runs beside it. The loop bench sets that time, with its three corners running side by side. That run predates the loop bench's phase step and model comparison, which now take 1,489 s of CPU at tt and 1,398 s at slow, alone on one core each. Before the loop's transistor decks had their shunt, a clean-clone run took 112 minutes, because the fast corner's loop bench ran into its time-out.
+`.ci/run` took 51 minutes (3,078 s) of wall time and 230 minutes of CPU (228 user, 2 system) on a clean clone of this release on this 8-core machine, with `SIGNOFF OPEN` as its last line. The loop bench (about 1,300 s of CPU a corner) and the four faults (841 s, the model bench's three corners among them) set that time. signoff starts the benches in the order of the specification's rows, so the loop bench began about 14 minutes into the run. A CI machine under load has run the vco and divider benches past their 30-minute time-out, though each takes about 11 minutes alone at tt here, so `signoff/pll.toml` doubles every time-out. Before the loop's transistor decks had their shunt, a clean-clone run took 112 minutes, because the fast corner's loop bench ran into its time-out.
 
 ## Verification
 
