@@ -87,6 +87,12 @@ Regulator state depends on vtune
 vref filter pole
    The vref filter was meant to sit at 200 kHz, but 52 kohm and 2.4 pF put its pole at 1.28 MHz, so vref carried 41 nV/√Hz at 1 MHz and the pn bench gave -87 dBc/Hz from vref alone at the typical corner. The filter is now 520 kohm and 30 pF with its pole near 10 kHz, which leaves about 1.1 nV/√Hz.
 
+Phase noise still missed
+   Attempt 1 is the vref filter above. With it the pn bench gives -90.6, -100.3 and -91.5 dBc/Hz at tt, slow and fast (clean-clone CI run, schematic, estimate) against -112, and vref's share falls to -119 to -133 dBc/Hz. The regulator's own 29 nV/√Hz on ct at tt, through the frequency's sensitivity to ct, now sets the total, and the core devices alone give -108 to -109 dBc/Hz. No second attempt has been run.
+
+Model filter fit lost after the vref filter change
+   In the clean-clone CI run the model bench's five-element filter missed the AC run of lpf by 0.2 dB and 3 to 12 degrees at every corner, so it printed no lock time or fractional spur. Its runs before the vref filter change had fitted. The filter deck takes the tank's common mode from vref, which now has a 520 kohm source, and that is the likely cause, not yet confirmed by a run.
+
 First kick read the start-up drift
    In the pn bench's kick run the first kick's step came out at 2.7 ps against 0.2 to 0.3 ps for its neighbours in phase, because its fit reached back into the first periods after the seeded start, while the period was still moving. The first kick now looks back only as far as the kicks' spacing, and the kicks begin 15 ns into the run.
 
