@@ -71,7 +71,7 @@ The model rows come from `signoff sim signoff/pll.toml model --corner X` on the 
 | Model figure | tt | slow | fast |
 |---|---|---|---|
 | Bandwidth over the cases (MHz) | 1.28 to 1.50 | 1.34 to 1.47 | 1.54 to 1.70 |
-| Kvco at the locked voltages (MHz/V) | 144 to 181 | 165 to 193 | 164 to 194 |
+| Kvco, local slope at the locked voltages (MHz/V) | 144 to 181 | 165 to 193 | 164 to 194 |
 | Icp, UP and DN at mid-rail (uA) | 162.3, 162.3 | 137.2, 136.6 | 192.1, 192.7 |
 | Pump offset current (uA) | -8.68 | -7.17 | -10.48 |
 | Detector reset pulse (ps) | 290 | 404 | 210 |
@@ -85,7 +85,7 @@ In the clean-clone run the loop bench locked at every corner, with settling time
 
 | Figure | tt | slow |
 |---|---|---|
-| Bank code chosen by the fit, Kvco at the locked voltage (MHz/V) | 15, 164.6 | 15, 170.5 |
+| Bank code chosen by the fit, Kvco as the local slope at the locked voltage (MHz/V) | 15, 164.6 | 15, 170.5 |
 | Pump UP, DN and leak at the locked voltage (uA) | 162.2, 162.5, 8.86 | 137.1, 136.8, 7.30 |
 | Settling run: initial phase error (ps), frequency error at release (ppm) | 353.7, -4722 | 347.6, -4667 |
 | Settling run: planned and re-planned span before the step (us) | 5.30, 4.71 | 6.12, 5.52 |
