@@ -320,10 +320,10 @@ rhold hold_src hold {SOURCE_OHM}
 
 * the pump as the detector's load, its output held at the locked voltage
 xpfd ref fb hold up upb dn dnb vddp 0 pfd
-xcp up upb dn dnb out iref_cp icp0 icp1 trim0 trim1 trim2 vddc 0 cp
+xcp up upb dn dnb out iref_cp icp0 icp1 trim0 trim1 trim2 0 vddc 0 cp
 vout out 0 {vout:.4f}
 xpfd2 ref2 fb2 hold up2 upb2 dn2 dnb2 vddp 0 pfd
-xcp2 up2 upb2 dn2 dnb2 out2 iref_cp icp0 icp1 trim0 trim1 trim2 vddc 0 cp
+xcp2 up2 upb2 dn2 dnb2 out2 iref_cp icp0 icp1 trim0 trim1 trim2 0 vddc 0 cp
 vout2 out2 0 {vout:.4f}
 
 .option method=trap

@@ -167,7 +167,7 @@ def settling_deck(settings, window, frequencies, span_ns, step_index, lag_ps):
         "vss vss 0 0",
         "xbias vdd vss en iref_cp iref_div iref_buf vref bias",
         "xpfd ref fb hold up upb dn dnb vdd vss pfd",
-        "xcp up upb dn dnb pump iref_cp icp0 icp1 trim0 trim1 trim2 vdd vss cp",
+        "xcp up upb dn dnb pump iref_cp icp0 icp1 trim0 trim1 trim2 hold vdd vss cp",
         "xlpf pump vtune hold vmid vdd vss lpf",
         "* the varactor and its bias load vtune as in the oscillator, the tank held at its common mode",
         "xtune tankp tankn vtune vref vdd_osc vss tuning",

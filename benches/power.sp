@@ -41,8 +41,8 @@ ctree clk_out 0 200f
 vholdsrc holdsrc 0 pwl(0 {vdd} 5n {vdd} 5.03n 0)
 rhold holdsrc hold 1k
 xpfd ref div_clk hold up upb dn dnb vdd 0 pfd
-* pump at 160 uA with trim 4, held filter
-xcp up upb dn dnb pump iref_cp 0 vdd 0 0 vdd vdd 0 cp
+* pump at 160 uA with trim 4 and its leak on, held filter
+xcp up upb dn dnb pump iref_cp 0 vdd 0 0 vdd 0 vdd 0 cp
 xlpf pump vtune vdd vmid vdd 0 lpf
 
 * estimated wire load between blocks and of the logic on div_clk

@@ -181,7 +181,7 @@ vupb upb 0 {vdd}
 vdn dn 0 0
 vdnb dnb 0 {vdd}
 
-xcp up upb dn dnb out iref_cp icp0 icp1 trim0 trim1 trim2 vddc 0 cp
+xcp up upb dn dnb out iref_cp icp0 icp1 trim0 trim1 trim2 0 vddc 0 cp
 vout out 0 {vout:.5f}
 
 .control
@@ -228,7 +228,7 @@ def detector_to_tuning(filter_hold, metered):
     """
     meter = "vmeas out in 0\n" if metered else ""
     return f"""xpfd ref fb hold up upb dn dnb vddp 0 pfd
-xcp up upb dn dnb out iref_cp icp0 icp1 trim0 trim1 trim2 vddc 0 cp
+xcp up upb dn dnb out iref_cp icp0 icp1 trim0 trim1 trim2 {filter_hold} vddc 0 cp
 {meter}xlpf {'in' if metered else 'out'} vtune {filter_hold} vmid vddf 0 lpf
 
 * varactor with its bias on vtune, the tank held at its common mode vref
@@ -391,6 +391,7 @@ rhold hold_src hold {SOURCE_OHM}
     return {
         "vtune": spur.largest_deviation(table["v(vtune)"][held], table["v(vmid)"][held]),
         "c1": spur.largest_deviation(table["v(xlpf.nc1)"][held], table["v(vmid)"][held]),
+        "mid": spur.largest_deviation(table["v(vtune)"][held], np.full(np.count_nonzero(held), vdd / 2)),
         "pulses": pulses,
     }
 
@@ -438,6 +439,7 @@ def main():
     print(f"bias_ma = {loop['currents']['b'] * 1e3:.4f}")
     print(f"hold_vtune_mv = {hold['vtune'] * 1e3:.3f}")
     print(f"hold_c1_mv = {hold['c1'] * 1e3:.3f}")
+    print(f"hold_mid_mv = {hold['mid'] * 1e3:.3f}")
     print(f"hold_pulses = {hold['pulses']}")
 
 

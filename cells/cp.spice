@@ -1,6 +1,6 @@
 * Current-steering charge pump
 
-.subckt cp up upb dn dnb out iref icp0 icp1 trim0 trim1 trim2 vdd vss
+.subckt cp up upb dn dnb out iref icp0 icp1 trim0 trim1 trim2 hold vdd vss
 
 * Every current source is a unit of 20 uA: NMOS w=16u l=2u ng=2 under a w=16u l=0.5u cascode,
 * PMOS w=48u l=1u ng=8 under a w=48u l=0.5u cascode. Both bottoms run in weak inversion, so
@@ -44,6 +44,8 @@ xmt1p trim1b trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmt1n trim1b trim1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmt2p trim2b trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmt2n trim2b trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmhp holdb hold vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmhn holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * level gates: a cascode gate goes to its bias when the bit is set, else to the rail
 xmgn0a gn0 icp0 vbnc vss sg13_lv_nmos w=1u l=0.13u
@@ -98,7 +100,11 @@ xmutc2 px gt2 pt2 vdd sg13_lv_pmos w=24u l=0.5u ng=4
 * The constant DN leak (5% of 160 uA) puts the locked feedback edge about 0.45 ns behind the
 * reference, more than the MASH's phase excursion of one oscillator period (0.24 ns). The pump
 * then never crosses zero, so its UP/DN mismatch cannot fold that noise in band.
-xmleak out iref vss vss sg13_lv_nmos w=6u l=2u
+xmleak out iref nleak vss sg13_lv_nmos w=6u l=2u
+* The leak is cut while the filter is held, because it would otherwise flow through the hold
+* switch into the mid-rail divider and pull vtune about 45 mV below vdd / 2. The switch is wide
+* so its drop (about 3 mV) barely degenerates the leak.
+xmlks nleak holdb vss vss sg13_lv_nmos w=4u l=0.13u
 
 * steering switches
 xmsuo out upb px vdd sg13_lv_pmos w=10u l=0.13u
@@ -136,5 +142,7 @@ cw9 up vss 2f
 cw10 upb vss 2f
 cw11 dn vss 2f
 cw12 dnb vss 2f
+cw13 holdb vss 1f
+cw14 nleak vss 1f
 
 .ends cp

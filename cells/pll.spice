@@ -20,7 +20,7 @@ xout clkp clkn clk_out vdd vss out_buf
 
 * detector, pump and filter
 xpfd ref div_clk hold up upb dn dnb vdd vss pfd
-xcp up upb dn dnb pump iref_cp icp0 icp1 trim0 trim1 trim2 vdd vss cp
+xcp up upb dn dnb pump iref_cp icp0 icp1 trim0 trim1 trim2 hold_filter vdd vss cp
 xlpf pump vtune hold_filter vmid vdd vss lpf
 
 * tuning window monitor for the lock detector
