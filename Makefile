@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/pll.toml
-BENCHES := vco pn divider buffer pump power model loop
+BENCHES := vco pn startup divider buffer pump power model loop
 
 .PHONY: all setup check test signoff pending pn-plot loop loop-full loop-late loop-behavioural lock-sweep $(addprefix bench-,$(BENCHES))
 

@@ -25,10 +25,10 @@ The analog top is the subcircuit ``pll`` in ``cells/pll.spice``. The logic drive
      - high resets both detector flip-flops
    * - hold_filter
      - in
-     - high ties the pump node to the filter's mid-rail divider
+     - high ties the pump node to the filter's mid-rail divider and cuts the pump's offset current
    * - en
      - in
-     - high enables the bias and the regulator
+     - high enables the bias and the regulator, and its rising edge starts the 0.21 to 0.34 us pulse that charges vref's filter
    * - b0 to b4
      - in
      - bank code; a set bit adds capacitance, so the frequency falls as the code rises
@@ -83,7 +83,7 @@ Blocks
      - two-stage op-amp of hv devices with an hv PMOS pass device; holds the coil's centre tap at vref
    * - bias
      - vdd
-     - pump, divider and buffer currents set by vdd/3 across an rppd resistor; vref from a diode-connected lv NMOS replica of the pair
+     - pump, divider and buffer currents set by vdd/3 across an rppd resistor; vref from a diode-connected lv NMOS replica of the pair, with a start leg of eight replica units that charges vref's filter after enable
    * - vco_buf
      - vdd
      - AC-coupled CML buffer, 1.2 mA
@@ -101,7 +101,7 @@ Blocks
      - tri-state detector with a reset delay and a hold input
    * - cp
      - vdd
-     - current-steering pump with a unity-gain buffer on its dummy branch, 3-bit trim, two-bit level and a constant DN offset current
+     - current-steering pump with a unity-gain buffer on its dummy branch, 3-bit trim, two-bit level and a constant DN offset current that is cut while the filter is held
    * - lpf
      - none
      - R1 9.9 kohm and C1 52.2 pF, C2 2.35 pF, R3 10 kohm and C3 0.5 pF of rppd and cap_cmim (about 1 pF on vtune with the varactor network), with the hold switch to a mid-rail rppd divider

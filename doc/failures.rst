@@ -188,3 +188,15 @@ Filter fit with one free direction too many
 
 Search ending on a code without a curve
    At the slow corner the search at N = 26.67 ended on code 21, which had only its mid-rail point. The codes had been chosen on a plant whose mid-rail points came from short runs, and the whole-window runs moved those points by a few MHz. The choice is now repeated on the new plant, at most three times, and the bench fails if a chosen code still lacks its curve.
+
+Bias
+----
+
+Start pulse stuck at 0.2 V
+   The first start pulse rose only to 0.2 V, so the leg barely charged vref. Its output node had been named nst, which is already the start-up reference's node in the bias cell, and the two nets merged. The pulse and delay nodes now have names of their own.
+
+Start leg 4.4 mV under the replica
+   The start leg brought vref to 4.4 mV under nrep at tt. The replica's diode carries the start-up leak (under 1 uA, about 3% of its current) as well as the mirror's 25 uA, and the leg had no leak. The leg now has eight copies of the leak, and the replica carries an always-on switch of an eighth of the leg's switch, so both see the same drop. The difference is now 0.4 mV.
+
+vref pulled down as the pulse ended
+   With the leg's current switch and the output switch driven from the same pulse, the current stopped first, nfast collapsed through the still-closed switch and took 1.6 mV off vref. The current switch is now driven one gate later than the output switch.
