@@ -139,7 +139,7 @@ The plot comes from ``make pn-plot`` at the typical corner. The regulator's shar
 Changes for phase noise
 -----------------------
 
-The vref filter had its pole at 1.28 MHz, though its comment gave 200 kHz, and passed 41 nV/√Hz at 1 MHz. Against about -1.3 to -1.5 GHz/V from vref to the frequency that alone gave about -88 dBc/Hz. The filter is now 520 kohm of rppd (0.5 by 1000 um) and 30 pF of cap_cmim (141 by 141 um), with its pole near 10 kHz. Above its pole the filter leaves sqrt(4kT/R)/(2πCf) of its own noise, so the resistor was made large rather than the capacitor. vref now carries about 1.1 nV/√Hz at 1 MHz. No DC current flows in the resistor, so the operating point and the tuning curves stay where they were. With the new filter the power deck runs the oscillator at 4.1999 GHz at code 13 (vtune 0.620 V) and gives 28.3 mW at tt (``signoff sim signoff/pll.toml power --corner tt``, schematic). Note that vref now settles with a time constant of about 16 us after enable, which the start-up sequence must wait out before the bank search.
+The vref filter had its pole at 1.28 MHz, though its comment gave 200 kHz, and passed 41 nV/√Hz at 1 MHz. Against about -1.3 to -1.5 GHz/V from vref to the frequency that alone gave about -88 dBc/Hz. The filter is now 520 kohm of rppd (0.5 by 1000 um) and 30 pF of cap_cmim (141 by 141 um), with its pole near 10 kHz. Above its pole the filter leaves sqrt(4kT/R)/(2πCf) of its own noise, so the resistor was made large rather than the capacitor. vref now carries about 1.1 nV/√Hz at 1 MHz. No DC current flows in the resistor, so the operating point and the tuning curves stay where they were. With the new filter the power deck runs the oscillator at 4.1999 GHz at code 13 (vtune 0.620 V) and gives 28.3 mW at tt (``signoff sim signoff/pll.toml power --corner tt``, schematic). Alone, this filter would settle with a time constant of about 16 us after enable, so the bias cell charges it from a start leg, as described in the next section.
 
 The regulator's own noise and the core remain above the limit. The regulator puts 29 nV/√Hz on ct at 1 MHz at tt, inside its 7 to 19 MHz loop, and the frequency follows ct at -0.3 to -1.7 GHz/V over the corners because the pair clamps the swing near twice ct. The product of the two must fall by more than 20 dB at tt and fast, which needs both a quieter path from the regulator to ct and less conversion of amplitude into frequency. The core devices alone give -108 to -109 dBc/Hz, so the core needs work as well. The follower carries only 0.6 to 1.9% of the hv gate's drive current at the fundamental, and the coupling capacitor carries the rest.
 
@@ -148,7 +148,7 @@ Time-domain model and start-up search
 
 The loop's time-domain model (``model/timedomain.py``) steps the tri-state detector, the pump and the filter from edge to edge. Between events the pump current is constant, so the filter's three nodes are solved exactly from the modes of its RC network, and the oscillator's phase is the exact integral of the current code's piecewise-linear tuning curve. The divider counts whole oscillator cycles and uses each ratio one divided period after the MASH sets it, as the transistor divider does. You build a ``Plant`` from one corner's block runs and drive a ``Loop`` from your own events, or call ``run`` with a ratio sequence.
 
-While hold is asserted, the detector is reset and the pump node is tied to vmid through the switch alone. The mid-rail divider is taken as stiff, because the pump bench held vtune within 3.7 mV of vmid at tt with the offset current flowing.
+While hold is asserted, the detector is reset and the pump node is tied to vmid through the switch alone. The mid-rail divider is taken as stiff. The pump's offset current is cut while the filter is held, because through the divider it pulled vtune 44 to 49 mV below vdd / 2, and the pump bench now holds vtune within 1 mV of vdd / 2 (``hold_mid_mv``).
 
 The search in ``model/sequencer.py`` keeps a bit when the count is above the target less half a bank step, in integers, so the RTL can compare the same way::
 

@@ -188,7 +188,7 @@ The changes since the plan (the capacitor-assisted drive of the hv device, the A
      - With hold asserted, the pump's constant leak flows through the hold switch into the mid-rail divider, and the operating point of bias, cp and lpf puts vtune 46.5, 44 and 49 mV below vdd / 2 at tt, slow and fast (42 mV at ff, 125 C, 1.14 V). The model takes vmid as stiff, and the pump bench's hold rows are measured against the vmid node, which has dropped with it. The search then runs about 0.3 of a step off the model's plant.
      - medium
      - Turn the leak off while hold is asserted, or buffer vmid, and give the model the measured held voltage.
-     - A pump bench row of the project's own on the held vtune against vdd / 2, at most 10 mV.
+     - A pump bench row of the project's own on the held vtune against vdd / 2, at most 10 mV. The pump's offset current is now cut while the filter is held, and ``signoff sim signoff/pll.toml pump`` gives ``hold_mid_mv`` 0.96, 0.49 and 1.92 mV at tt, slow and fast (schematic). Closed.
    * - N4
      - The varactor's bias filter settles with a time constant of about 2 us, and the sequencer waits 0.43 us after enable. A transient from enable at tt (code 16, vtune 0.6 V) moves the frequency from 4.1487 GHz at 0.6 us to 4.1393 GHz at 2.5 us, which adds 7.4 MHz to the first count. Injected into the model's search, this drift changes the chosen code in 89 of 400 cases. vref's new 10 kHz filter adds a time constant of about 16 us.
      - low
