@@ -143,6 +143,51 @@ The vref filter had its pole at 1.28 MHz, though its comment gave 200 kHz, and p
 
 The regulator's own noise and the core remain above the limit. The regulator puts 29 nV/√Hz on ct at 1 MHz at tt, inside its 7 to 19 MHz loop, and the frequency follows ct at -0.3 to -1.7 GHz/V over the corners because the pair clamps the swing near twice ct. The product of the two must fall by more than 20 dB at tt and fast, which needs both a quieter path from the regulator to ct and less conversion of amplitude into frequency. The core devices alone give -108 to -109 dBc/Hz, so the core needs work as well. The follower carries only 0.6 to 1.9% of the hv gate's drive current at the fundamental, and the coupling capacitor carries the rest.
 
+Start of the bias filters
+-------------------------
+
+The sequencer waits 64 reference cycles (0.43 us) after enable before the oscillator's first count, so vref must be within about 1 mV of its final value by then. The bias cell charges vref's 30 pF directly from a start leg while a pulse from the rising en lasts. The leg is the replica repeated eight times, with its mirror, its start-up leak and its diode, so its node nfast sits within 0.5 mV of nrep. A series PMOS switch cuts the leg's 200 uA outside the pulse, and the replica's own leg carries an always-on switch of an eighth of that size, so both legs lose the same drop. An NMOS switch (8 um) connects nfast to vref and charges the filter in about 0.1 us.
+
+The pulse comes from a delay of rppd and cap_cmim on en (about 0.36 us) and a NAND gate. In transient runs of the bias cell alone it lasts 0.27 us at tt, 0.34 us at slow and 0.21 us at fast, so it always ends inside the wait. The output switch opens one gate delay before the leg's current stops, because nfast would otherwise drag vref down as it collapses. The switch's channel charge then moves vref by about 0.2 mV.
+
+Once open, the switch has its gate at ground and nfast near 30 mV. Its leakage through the filter resistor puts vref 0.37 mV low at slow (125 C) and under 0.04 mV low at tt and fast. .noise of the bias cell alone gives 1.057, 1.055 and 1.090 nV/√Hz on vref at 1 MHz at tt, slow and fast, within 0.3% of the cell without the start leg, so the phase noise should not move. The pn bench was not run again after this change.
+
+The startup bench (``signoff sim signoff/pll.toml startup --corner X``) runs the bias cell and the oscillator with their loads for 1.2 us from an enable edge of 30 ps through 100 ohm, at code 16 with vtune held at mid-rail. Three short current pulses across the tank start the oscillation, because a noiseless run does not start by itself. The bench prints the time after enable at which vref last leaves 1 mV of nrep's final value and vref's error at 0.43 us. The varactor's bias is judged by the drop across its filter resistor, which falls to zero as it settles. A straight-line fit of the frequency in 20 ns windows from 0.5 us on against that drop gives the settled frequency, and the bench prints the frequency's error at 0.43 us against it. The row ``startup_vref`` requires vref to settle within 430 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Startup bench (schematic)
+     - tt
+     - slow
+     - fast
+   * - vref settled after enable (ns)
+     - 157
+     - 257
+     - 105
+   * - vref error at 0.43 us (mV)
+     - -0.40
+     - -0.48
+     - -0.45
+   * - Drop across the varactor bias's filter resistor at 0.43 us (mV)
+     - -48.4
+     - -59.6
+     - -42.1
+   * - Frequency at 0.43 us (GHz)
+     - 4.1384
+     - 4.1388
+     - 4.1335
+   * - Settled frequency, fitted (GHz)
+     - 4.1287
+     - 4.1263
+     - 4.1248
+   * - Frequency error at 0.43 us (MHz)
+     - 9.75
+     - 12.44
+     - 8.66
+
+vref's remaining error moves the frequency by less than 1 MHz through the sensitivities above. The varactor's bias is still far from settled when the search counts. Its filter (about 200 kohm) settles with a time constant of 1.7, 2.2 and 1.5 us at tt, slow and fast, read from the drop between 0.43 and 1.2 us. It sits in the oscillator's tuning subcircuit, which has no start path yet, and the error in the table comes almost entirely from it. The lock-time model does not carry this drift yet.
+
 Time-domain model and start-up search
 -------------------------------------
 

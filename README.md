@@ -29,15 +29,15 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| range_low | <= 4.0 GHz | 3.797 | 3.770 | 3.820 | vco |
-| range_high | >= 4.2 GHz | 4.597 | 4.642 | 4.546 | vco |
-| code_overlap | >= 10 % | 266 | 231 | 322 | vco |
+| range_low | <= 4.0 GHz | 3.799 | 3.770 | 3.820 | vco |
+| range_high | >= 4.2 GHz | 4.600 | 4.642 | 4.546 | vco |
+| code_overlap | >= 10 % | 267 | 231 | 322 | vco |
 | swing_spread | <= 25 % | 2.5 | 7.6 | 0.9 | vco |
-| lv_stress | <= 1.65 V | 1.502 | 1.433 | 1.550 | vco |
+| lv_stress | <= 1.65 V | 1.498 | 1.433 | 1.550 | vco |
 | phase_noise | <= -112 dBc/Hz | -90.6 (estimate) | -100.2 (estimate) | -91.5 (estimate) | pn |
 | divider (4.6 and 3.9 GHz) | 0 errors | 0 | 0 | 0 | divider |
 | clock_out | >= 90 % | 101.5 | 98.9 | 100.2 | buffer |
-| ref_spur | <= -42 dBc | -67.0 | -69.9 | -63.3 | pump |
+| ref_spur | <= -42 dBc | -67.2 | -69.9 | -63.5 | pump |
 | ref_spur_mismatch, 5 samples | <= -42 dBc | -67.7 to -66.8 | - | - | pump |
 | power | <= 50 mW | 28.3 | - | - | power |
 | bandwidth (model) | 1 to 2 MHz | 1.28 | 1.34 | 1.69 | model |
@@ -51,9 +51,11 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | calibration_failure | 1 | 1 | - | - | logic |
 | reset_unknowns | 0 | 0 | - | - | logic |
 | logic rows of the flow (routing, setup, hold) | | not built | - | - | flow |
-| hold_vtune (own row) | <= 10 mV | 3.0 | 4.3 | 1.3 | pump |
-| hold_c1 (own row) | <= 10 mV | 3.7 | 4.6 | 2.7 | pump |
+| hold_vtune (own row) | <= 10 mV | 0.72 | 0.39 | 1.38 | pump |
+| hold_c1 (own row) | <= 10 mV | 0.06 | 0.05 | 0.08 | pump |
+| hold_mid (own row) | <= 10 mV | 0.96 | 0.49 | 1.92 | pump |
 | hold_pulses (own row) | 0 | 0 | 0 | 0 | pump |
+| startup_vref (own row) | <= 430 ns | 157 | 257 | 105 | startup |
 | vtune_mon_lo (own row) | >= 0 V | 0.055 | 0.066 | 0.044 | vtune_mon |
 | vtune_mon_hi (own row) | >= 0 V | 0.057 | 0.068 | 0.045 | vtune_mon |
 | vtune_mon_lo_mismatch, 5 samples (own row) | >= 0 V | 0.047 to 0.061 | - | - | vtune_mon |
@@ -61,6 +63,10 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | vtune_mon_current (own row) | <= 30 uA | 15.6 | 13.1 | 19.1 | vtune_mon |
 | jitter_every_corner (stretch) | <= 2.0 ps rms | not built | not built | not built | model |
 | frac_spur (stretch, model) | <= -45 dBc | not given (note 2) | not given | not given | model |
+
+The startup row comes from `signoff sim signoff/pll.toml startup --corner X` on the schematic, run after the clean-clone run.
+
+The vco rows at tt come from `signoff sim signoff/pll.toml vco --corner tt` after the bias cell gained its start leg, and the slow and fast columns from the clean-clone run before it.
 
 The logic rows come from the RTL in Verilator and Icarus with model plants for the slow and fast bank tables, at no process corner.
 
@@ -77,7 +83,7 @@ The model rows come from `signoff sim signoff/pll.toml model --corner X` on the 
 | Detector reset pulse (ps) | 290 | 404 | 210 |
 | Start-ups that raised cal_fail | 0 of 267 | 0 of 267 | 0 of 267 |
 
-The pump rows come from later runs than the rest of the table: `signoff sim signoff/pll.toml pump --corner X` at each corner on the schematic, after the detector's release was moved to the reference's falling edge (design review L4), and again with the loop filter of this release (before it, ref_spur read -70.0, -73.2 and -65.9 dBc). The bench now fails unless the first pulse after release is UP, and at the fast corner its integer lock settles, with a static phase of 440 ps, Icp 193 uA and Kvco 192 MHz/V at the locked voltage.
+The pump rows come from later runs than the rest of the table: `signoff sim signoff/pll.toml pump --corner X` at each corner on the schematic, after the detector's release was moved to the reference's falling edge (design review L4), and again with the loop filter of this release (before it, ref_spur read -70.0, -73.2 and -65.9 dBc). The bench now fails unless the first pulse after release is UP, and at the fast corner its integer lock settles, with a static phase of 440 ps, Icp 193 uA and Kvco 192 MHz/V at the locked voltage. The pump rows at each corner were run once more after the pump's offset current was cut while the filter is held, which holds vtune within 2 mV of vdd / 2 (`hold_mid`). The mismatch row was not rerun then.
 
 The vtune_mon rows come from `signoff sim signoff/pll.toml vtune_mon --corner X` at each corner on the schematic. The monitor was added to `pll` after the loop runs below, which were not repeated with it.
 
