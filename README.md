@@ -39,7 +39,7 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | clock_out | >= 90 % | 101.5 | 98.9 | 100.2 | buffer |
 | ref_spur | <= -42 dBc | -67.2 | -69.9 | -63.5 | pump |
 | ref_spur_mismatch, 5 samples | <= -42 dBc | -67.7 to -66.8 | - | - | pump |
-| power | <= 50 mW | 28.3 | - | - | power |
+| power | <= 50 mW | 28.2 | - | - | power |
 | bandwidth (model) | 1 to 2 MHz | 1.28 | 1.34 | 1.69 | model |
 | phase_margin (model) | >= 50 deg | 55.7 | 54.0 | 55.9 | model |
 | lock_time (model) | <= 15 us | not given | not given | not given | model |
@@ -66,7 +66,7 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 
 The startup row comes from `signoff sim signoff/pll.toml startup --corner X` on the schematic, run after the clean-clone run.
 
-The vco rows at tt come from `signoff sim signoff/pll.toml vco --corner tt` after the bias cell gained its start leg, and the slow and fast columns from the clean-clone run before it.
+The vco rows at tt and the power row come from `signoff sim signoff/pll.toml vco --corner tt` and `signoff sim signoff/pll.toml power --corner tt` after the bias cell gained its start leg and the pump its hold cut, and the vco rows at slow and fast from the clean-clone run before them.
 
 The logic rows come from the RTL in Verilator and Icarus with model plants for the slow and fast bank tables, at no process corner.
 
@@ -124,7 +124,7 @@ The second installs the same packages, builds from source and passes the project
 make check
 ```
 
-Other targets run one bench at one corner (`make bench-vco CORNER=slow`, and likewise `bench-divider`, `bench-buffer`, `bench-pump`, `bench-power`, `bench-model`, `bench-loop`), every check of the configuration (`make signoff`), the behavioural loop (`make loop-behavioural`) and the full transistor loop (`make loop-full`). `.ci/run` runs `make check`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+Other targets run one bench at one corner (`make bench-vco CORNER=slow`, and likewise `bench-divider`, `bench-buffer`, `bench-pump`, `bench-power`, `bench-startup`, `bench-model`, `bench-loop`), every check of the configuration (`make signoff`), the behavioural loop (`make loop-behavioural`) and the full transistor loop (`make loop-full`). `.ci/run` runs `make check`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
 `.ci/run` took 51 minutes (3,078 s) of wall time and 230 minutes of CPU (228 user, 2 system) on a clean clone of this release on this 8-core machine, with `SIGNOFF OPEN` as its last line. The loop bench (about 1,300 s of CPU a corner) and the four faults (841 s, the model bench's three corners among them) set that time. signoff starts the benches in the order of the specification's rows, so the loop bench began about 14 minutes into the run. A CI machine under load has run the vco and divider benches past their 30-minute time-out, though each takes about 11 minutes alone at tt here, so `signoff/pll.toml` doubles every time-out. Before the loop's transistor decks had their shunt, a clean-clone run took 112 minutes, because the fast corner's loop bench ran into its time-out.
 
@@ -139,7 +139,8 @@ Each bench prints the figures of its rows as `name = value`, and `signoff` runs 
 | divider | the buffer and the divider chain through ratios 25 to 30 from a tank-like drive |
 | buffer | the output buffer at 4.2 GHz into 200 fF |
 | pump | integer lock at N = 28 around a behavioural oscillator fitted to the transistor oscillator, the trim search, the coherent 150 MHz ripple, and the hold case |
-| power | <= 50 mW | 28.3 | - | - | power |
+| power | the whole analog chain, open loop at code 13 near 4.2 GHz, with the detector and pump switching against the divider and the filter held |
+| startup | bias and oscillator with their loads for 1.2 us from the enable edge: vref's settling, the drop across the varactor bias's filter resistor and the frequency's drift |
 | model | the oscillator at every code, the pump's currents, an AC run of the filter with the varactor network and the detector's reset pulse, then the loop model on them |
 | loop | the settling run and ten reference cycles on transistors |
 
