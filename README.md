@@ -38,7 +38,7 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | divider (4.6 and 3.9 GHz) | 0 errors | 0 | 0 | 0 | divider |
 | clock_out | >= 90 % | 101.5 | 98.9 | 100.2 | buffer |
 | ref_spur | <= -42 dBc | -67.2 | -69.9 | -63.5 | pump |
-| ref_spur_mismatch, 5 samples | <= -42 dBc | -67.7 to -66.8 | - | - | pump |
+| ref_spur_mismatch, 5 samples | <= -42 dBc | -67.9 to -67.0 | - | - | pump |
 | power | <= 50 mW | 28.2 | - | - | power |
 | bandwidth (model) | 1 to 2 MHz | 1.28 | 1.34 | 1.69 | model |
 | phase_margin (model) | >= 50 deg | 55.7 | 54.0 | 55.9 | model |
@@ -83,7 +83,7 @@ The model rows come from `signoff sim signoff/pll.toml model --corner X` on the 
 | Detector reset pulse (ps) | 290 | 404 | 210 |
 | Start-ups that raised cal_fail | 0 of 267 | 0 of 267 | 0 of 267 |
 
-The pump rows come from later runs than the rest of the table: `signoff sim signoff/pll.toml pump --corner X` at each corner on the schematic, after the detector's release was moved to the reference's falling edge (design review L4), and again with the loop filter of this release (before it, ref_spur read -70.0, -73.2 and -65.9 dBc). The bench now fails unless the first pulse after release is UP, and at the fast corner its integer lock settles, with a static phase of 440 ps, Icp 193 uA and Kvco 192 MHz/V at the locked voltage. The pump rows at each corner were run once more after the pump's offset current was cut while the filter is held, which holds vtune within 2 mV of vdd / 2 (`hold_mid`). The mismatch row was not rerun then.
+The pump rows come from later runs than the rest of the table: `signoff sim signoff/pll.toml pump --corner X` at each corner on the schematic, after the detector's release was moved to the reference's falling edge (design review L4), and again with the loop filter of this release (before it, ref_spur read -70.0, -73.2 and -65.9 dBc). The bench now fails unless the first pulse after release is UP, and at the fast corner its integer lock settles, with a static phase of 440 ps, Icp 193 uA and Kvco 192 MHz/V at the locked voltage. The pump rows at each corner were run once more after the pump's offset current was cut while the filter is held, which holds vtune within 2 mV of vdd / 2 (`hold_mid`). The mismatch row was rerun then too, with `--samples 5` at tt.
 
 The vtune_mon rows come from `signoff sim signoff/pll.toml vtune_mon --corner X` at each corner on the schematic. The monitor was added to `pll` after the loop runs below, which were not repeated with it.
 
