@@ -48,6 +48,9 @@ FIT_LIMIT_DEG = 3.0
 FIT_STOP_HZ = 50e6
 FIT_START = {"r1": 11e3, "c1": 47e-12, "c2": 2.35e-12, "r3": 10e3, "c3": 1.5e-12}
 
+# The bank moves the tank's differential capacitance only, so one code serves every AC run.
+FILTER_CODE = 16
+
 # reset pulse run
 RESET_LAG_PS = 200
 RESET_PERIODS = 8
@@ -156,6 +159,8 @@ def pump_at(rows, vtune):
 # loop filter with its real load
 def filter_deck(settings, biases, table):
     vdd = settings["vdd"]
+    bits = " ".join(f"b{bit}" for bit in range(5))
+    bank = "\n".join(f"vb{bit} b{bit} 0 {vdd if FILTER_CODE >> bit & 1 else 0}" for bit in range(5))
     runs = []
     for index, bias in enumerate(biases):
         runs.append(f"alter vbias dc={bias:.5f}\nac dec {AC_POINTS_PER_DECADE} {AC_START_HZ:g} {AC_STOP_HZ:g}\n"
@@ -172,18 +177,26 @@ vddo vdd_osc 0 {{vdd_osc}}
 ven en 0 {vdd}
 xbias vdd 0 en iref_cp iref_div iref_buf vref bias
 xldc iref_cp iref_cp 0 0 sg13_lv_nmos w=2u l=1u
-xldd iref_div iref_div 0 0 sg13_lv_nmos w=5u l=1u
-xldb iref_buf iref_buf 0 0 sg13_lv_nmos w=5u l=1u
 
 * hold released
 vhold hold_src 0 0
 rhold hold_src hold {SOURCE_OHM}
 xlpf in vtune hold vmid vdd 0 lpf
 
-* varactor with its bias, the tank at its common mode vref
-xtune tankp tankn vtune vref vdd_osc 0 tuning
-xrtp vref tankp 0 rppd w=0.5u l=4u
-xrtn vref tankn 0 rppd w=0.5u l=4u
+* oscillator at code {FILTER_CODE} as the filter's load, with its buffer, the divider's first cell and the clock output
+* The whole cell is used because its regulator holds the tank's common mode at vref, and the
+* varactor network returns to that node. The tank sits at its balanced operating point, and the
+* AC source on vtune drives both halves alike, so the unstable differential mode is never excited.
+xvco tankp tankn vtune {bits} vref en vdd_osc 0 vco
+{bank}
+xbuf tankp tankn clkp clkn iref_buf 0 vdd vco_buf
+xdiv clkp clkn modin p divp divn modout iref_div vdd 0 div_cml
+xconv divp divn divout vdd 0 cml2cmos
+xout clkp clkn clkout vdd 0 out_buf
+vmod modin 0 0
+vp p 0 0
+cdiv divout 0 3f
+ctree clkout 0 200f
 
 * The pump node's DC level comes through a 1 MH choke, which is open from 10 kHz up (63 Gohm
 * against the filter's few Mohm), so the AC current reaches the filter alone.

@@ -91,7 +91,7 @@ Phase noise still missed
    Attempt 1 is the vref filter above. With it the pn bench gives -90.6, -100.3 and -91.5 dBc/Hz at tt, slow and fast (clean-clone CI run, schematic, estimate) against -112, and vref's share falls to -119 to -133 dBc/Hz. The regulator's own 29 nV/√Hz on ct at tt, through the frequency's sensitivity to ct, now sets the total, and the core devices alone give -108 to -109 dBc/Hz. No second attempt has been run.
 
 Model filter fit lost after the vref filter change
-   In the clean-clone CI run the model bench's five-element filter missed the AC run of lpf by 0.2 dB and 3 to 12 degrees at every corner, so it printed no lock time or fractional spur. Its runs before the vref filter change had fitted. The filter deck takes the tank's common mode from vref, which now has a 520 kohm source, and that is the likely cause, not yet confirmed by a run.
+   In the clean-clone CI run the model bench's five-element filter missed the AC run of lpf by 0.2 dB and 3 to 12 degrees at every corner, so it printed no lock time or fractional spur. The filter deck returned the varactor network's bias divider to vref, and that divider's current from vdd_osc, through the 520 kohm of vref's new filter, lifted vref to 1.84 V at tt. The varactor then sat at the wrong bias behind a high-impedance common mode. With ct held at 0.47 V by an ideal source the same deck fitted within 0.17 dB and 2.0 degrees, which confirmed the cause. The filter deck now loads vtune with the whole oscillator at code 16, so the regulator holds ct at vref as it does in the loop, and the fit misses by 0.03 dB and 0.5 degrees or less at tt (scratch run of the filter deck on the schematic).
 
 First kick read the start-up drift
    In the pn bench's kick run the first kick's step came out at 2.7 ps against 0.2 to 0.3 ps for its neighbours in phase, because its fit reached back into the first periods after the seeded start, while the period was still moving. The first kick now looks back only as far as the kicks' spacing, and the kicks begin 15 ns into the run.
