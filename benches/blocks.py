@@ -12,9 +12,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 # Import the package model before pump, which puts benches/ (and the bench model.py) first on the path.
 from model import loop as linear
+from model import noise
 from model import timedomain as td
 
 import oscillator
+import pn
 import pump
 import simulate
 import spur
@@ -50,6 +52,12 @@ FIT_START = {"r1": 11e3, "c1": 47e-12, "c2": 2.35e-12, "r3": 10e3, "c3": 1.5e-12
 
 # The bank moves the tank's differential capacitance only, so one code serves every AC run.
 FILTER_CODE = 16
+
+# slow sources' noise sweep
+SHAPE_SWEEP = "dec 10 1e3 1e9"
+
+# pump states for .noise: name, UP, DN
+PUMP_STATES = (("both", 1, 1), ("up", 1, 0), ("dn", 0, 1), ("off", 0, 0))
 
 # reset pulse run
 RESET_LAG_PS = 200
@@ -101,8 +109,9 @@ def middle_frequencies(settings, work):
     return middles, seed
 
 
-def whole_curves(settings, work, codes, seed):
-    """Each code over the whole tuning window, as {code: frequencies}."""
+def whole_curves(settings, work, codes, seed, states):
+    """Each code over the whole tuning window, as {code: frequencies}. states takes each code's
+    regulator state and tank common mode at the run's end."""
     window = tuning_window(settings["vdd"])
     full = {}
     for code in sorted(codes):
@@ -112,6 +121,7 @@ def whole_curves(settings, work, codes, seed):
         if np.any(np.diff(frequencies) <= 0):
             raise BlockError(f"code {code}: the frequency does not rise with vtune ({frequencies})")
         full[code] = frequencies
+        states[code] = {"state": run["state"], "centre": run["ct_v"]}
         say(f"code {code}: " + ", ".join(f"{value / 1e9:.4f}" for value in frequencies) + " GHz over the window")
     return full
 
@@ -150,6 +160,84 @@ def pump_table(settings, voltages):
     return rows
 
 
+def pump_noise_deck(settings, voltages, table):
+    """.noise of the pump's output current at each voltage with both sources, UP, DN and none on."""
+    vdd = settings["vdd"]
+    env = {"header": settings["header"], "netlist": settings["netlist"], "vdd": vdd}
+    sweep = f"dec {AC_POINTS_PER_DECADE} {AC_START_HZ:g} {AC_STOP_HZ:g}"
+    runs, plot = [], 1
+    for index, vout in enumerate(voltages):
+        for state, up, down in PUMP_STATES:
+            runs.append(f"alter vout dc={vout:.5f}\nalter vup dc={vdd if up else 0}\nalter vupb dc={0 if up else vdd}\n"
+                        f"alter vdn dc={vdd if down else 0}\nalter vdnb dc={0 if down else vdd}\n"
+                        f"noise v(sense) vout {sweep}\nsetplot noise{plot}\nlet fr = real(frequency)\n"
+                        f"let density = onoise_spectrum\nwrdata {table}_{state}{index}.txt fr density")
+            plot += 2
+    return pump.header_lines(env, "pump output noise") + pump.fixed_lines(env, TRIM) + f"""
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+xcp up upb dn dnb out iref_cp icp0 icp1 trim0 trim1 trim2 vddc 0 cp
+
+* output held at the locked voltage, its current read as a voltage
+vout out 0 dc {voltages[0]:.5f} ac 1
+hsense sense 0 vout 1
+
+* KLU breaks .noise
+.option sparse
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+{chr(10).join(runs)}
+.endc
+.end
+"""
+
+
+def pump_noise(settings, voltages, frequency):
+    """Output current noise of the pump (A^2/Hz) on frequency, as {state: [density at each voltage]}."""
+    work = settings["dir"]
+    simulate.run(pump_noise_deck(settings, voltages, "pump_noise"), work, "pump_noise")
+    found = {}
+    for state, _, _ in PUMP_STATES:
+        found[state] = []
+        for index in range(len(voltages)):
+            points, density = read_noise(work / f"pump_noise_{state}{index}.txt")
+            if not np.allclose(points, frequency, rtol=1e-6):
+                raise BlockError("the pump's noise run and the filter's AC run differ in frequency")
+            found[state].append(density**2)
+    return found
+
+
+def pump_noise_at(measured, vtune):
+    """The locked pump's output current noise (A^2/Hz) at vtune, with its on fractions.
+
+    Both sources are on for the reset pulse. The offset current's charge is carried back by the
+    opposite source alone, for the offset's share of its current.
+    """
+    window = measured["window"]
+    pump = pump_at(measured["currents"], vtune)
+    single = "up" if pump["offset"] < 0 else "dn"
+    single_fraction = abs(pump["offset"]) / (pump["up"] if single == "up" else pump["down"])
+    reset_fraction = measured["reset_s"] * REFERENCE_HZ
+    states = {}
+    for name, state in (("both", "both"), ("single", single), ("off", "off")):
+        states[name] = interpolate(window, measured["pump_noise"][state], vtune)
+    return noise.pump_density(measured["frequency"], states, reset_fraction, single_fraction, REFERENCE_HZ)
+
+
+def interpolate(points, records, value):
+    """Records (arrays of one length) at value, linear between the two nearest points."""
+    if not points[0] <= value <= points[-1]:
+        raise BlockError(f"{value:.3f} V lies outside the runs from {points[0]:.3f} to {points[-1]:.3f} V")
+    upper = int(np.clip(np.searchsorted(points, value), 1, len(points) - 1))
+    share = (value - points[upper - 1]) / (points[upper] - points[upper - 1])
+    return (1 - share) * np.asarray(records[upper - 1]) + share * np.asarray(records[upper])
+
+
 def pump_at(rows, vtune):
     """UP, DN and offset currents interpolated to vtune."""
     points = [row["vtune"] for row in rows]
@@ -157,16 +245,19 @@ def pump_at(rows, vtune):
 
 
 # loop filter with its real load
-def filter_deck(settings, biases, table):
+def filter_deck(settings, biases, table, noise_table):
     vdd = settings["vdd"]
     bits = " ".join(f"b{bit}" for bit in range(5))
     bank = "\n".join(f"vb{bit} b{bit} 0 {vdd if FILTER_CODE >> bit & 1 else 0}" for bit in range(5))
+    sweep = f"dec {AC_POINTS_PER_DECADE} {AC_START_HZ:g} {AC_STOP_HZ:g}"
     runs = []
     for index, bias in enumerate(biases):
-        runs.append(f"alter vbias dc={bias:.5f}\nac dec {AC_POINTS_PER_DECADE} {AC_START_HZ:g} {AC_STOP_HZ:g}\n"
+        runs.append(f"alter vbias dc={bias:.5f}\nac {sweep}\n"
                     f"let zr = real(v(vtune))\nlet zi = imag(v(vtune))\nlet fr = real(frequency)\n"
                     f"wrdata {table}{index}.txt fr zr zi\n"
-                    f"op\nlet vmid_op = v(vmid)\nlet vtune_op = v(vtune)\necho filterop {index} $&vmid_op $&vtune_op")
+                    f"op\nlet vmid_op = v(vmid)\nlet vtune_op = v(vtune)\necho filterop {index} $&vmid_op $&vtune_op\n"
+                    f"noise v(vtune) iac {sweep}\nsetplot noise{2 * index + 1}\n"
+                    f"let fr = real(frequency)\nlet density = onoise_spectrum\nwrdata {noise_table}{index}.txt fr density")
     return f"""* loop filter with the varactor network on vtune
 .include {settings['header']}
 .include {settings['netlist']}
@@ -204,6 +295,8 @@ vbias bias 0 dc {vdd / 2}
 lfeed bias in 1e6
 iac 0 in dc 0 ac 1
 
+* KLU breaks .noise
+.option sparse
 .control
 set num_threads=1
 set wr_singlescale
@@ -216,9 +309,13 @@ option numdgt=9
 
 
 def filter_responses(settings, biases):
-    """Measured transimpedance from the pump node to vtune at each bias: (frequencies, [Z], vmid)."""
+    """Measured transimpedance from the pump node to vtune at each bias: (frequencies, [Z], vmid, [noise]).
+
+    The noise is the open-loop voltage noise on vtune (V^2/Hz) of the filter and its load, with
+    the pump's output left open.
+    """
     work = settings["dir"]
-    output, _ = simulate.run(filter_deck(settings, biases, "filter_ac"), work, "filter_ac")
+    output, _ = simulate.run(filter_deck(settings, biases, "filter_ac", "filter_noise"), work, "filter_ac")
     mids = {}
     for line in output.split("\n"):
         words = line.split()
@@ -229,7 +326,7 @@ def filter_responses(settings, biases):
                 raise BlockError(f"the filter's operating point is not numeric: {line}") from None
     if sorted(mids) != list(range(len(biases))):
         raise BlockError("the filter deck did not report every operating point")
-    responses, frequency = [], None
+    responses, noises, frequency = [], [], None
     for index, bias in enumerate(biases):
         rows = read_ac(work / f"filter_ac{index}.txt")
         if frequency is None:
@@ -239,8 +336,31 @@ def filter_responses(settings, biases):
         if abs(mids[index][1] - bias) > 5e-3:
             raise BlockError(f"vtune sits at {mids[index][1]:.4f} V, not at the bias {bias:.4f} V")
         responses.append(rows[:, 1] + 1j * rows[:, 2])
+        noise_frequency, density = read_noise(work / f"filter_noise{index}.txt")
+        if not np.allclose(noise_frequency, frequency, rtol=1e-6):
+            raise BlockError("the filter's noise run and AC run differ in frequency")
+        noises.append(density**2)
     vmid = float(np.mean([value[0] for value in mids.values()]))
-    return frequency, responses, vmid
+    return frequency, responses, vmid, noises
+
+
+def read_noise(path):
+    """Frequency and output noise density (V/rtHz) from a wrdata table with the columns frequency fr density."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"no noise table {path}")
+    lines = [line.split() for line in path.read_text(errors="replace").split("\n") if line.strip()]
+    if not lines or [name.lower() for name in lines[0]] != ["frequency", "fr", "density"]:
+        raise BlockError(f"{path} does not start with the columns frequency fr density")
+    try:
+        rows = np.array([[float(value) for value in line] for line in lines[1:]])
+    except ValueError:
+        raise BlockError(f"{path} holds a field that is not a number") from None
+    if rows.ndim != 2 or rows.shape[1] != 3 or len(rows) < 10:
+        raise BlockError(f"{path} needs ten rows of three columns or more")
+    if not np.all(np.isfinite(rows)) or np.any(rows[:, 2] < 0) or np.any(np.diff(rows[:, 1]) <= 0):
+        raise BlockError(f"{path} holds a value that is not finite, a negative density or a frequency that does not rise")
+    return rows[:, 1], rows[:, 2]
 
 
 def read_ac(path):
@@ -312,6 +432,61 @@ def fit_filter(frequency, impedance, ratio=None, start=None):
     values = {key: values_of(result.x)[key] for key in td.FILTER_KEYS}
     misfit = linear.filter_impedance(s, **values) / measured
     return values, float(np.max(np.abs(20 * np.log10(np.abs(misfit))))), float(np.max(np.abs(np.degrees(np.angle(misfit)))))
+
+
+# oscillator noise at a locked case
+def slow_shapes(settings, work, code, vtune):
+    """Noise power of each slow source relative to its value at the pn bench's offset, as
+    {source: (frequencies, ratios)}, from .noise sweeps of the oscillator at its DC point.
+
+    The regulator's part is read at ct with a quiet source in place of vref, as the pn bench does.
+    """
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    header, netlist = settings["header"], settings["netlist"]
+    runs = (("shape", {}, ("vref", "x1.x3.vbias")), ("shape_quiet", None, ("x1.ct",)))
+    found, vref = {}, None
+    for name, probes, nodes in runs:
+        if probes is None:
+            probes = {"vref": f"* quiet reference\nvquiet vref 0 {vref:.6f}"}
+        deck, _ = oscillator._deck(header, netlist, simulate.ROOT, code, vtune, (1e-9, 1e-9), None, 0.0, [], "", True,
+                                   probes)
+        body = deck.split(".ic ")[0].replace("ven en 0 {vdd}", "ven en 0 dc {vdd} ac 1")
+        body += (".option sparse\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
+                 "op\nlet dc = v(vref)\necho vrefop $&dc\n")
+        for index, node in enumerate(nodes):
+            body += (f"noise v({node}) ven {SHAPE_SWEEP}\nsetplot noise{2 * index + 1}\nlet fr = real(frequency)\n"
+                     f"let density = onoise_spectrum\nwrdata {name}{index}.txt fr density\n")
+        body += ".endc\n.end\n"
+        output, _ = simulate.run(body, work, name)
+        if vref is None:
+            words = [line.split() for line in output.split("\n") if line.startswith("vrefop")]
+            try:
+                vref = float(words[-1][1])
+            except (IndexError, ValueError):
+                raise BlockError("the shape run did not report vref") from None
+        for index, node in enumerate(nodes):
+            frequency, density = read_noise(work / f"{name}{index}.txt")
+            power = density**2
+            at_offset = np.exp(np.interp(math.log(pn.OFFSET_HZ), np.log(frequency), np.log(power)))
+            if not at_offset > 0:
+                raise BlockError(f"the noise on {node} is zero at the offset")
+            found[node] = (frequency, power / at_offset)
+    return {"vref": found["vref"], "varactor_bias": found["x1.x3.vbias"], "regulator": found["x1.ct"]}
+
+
+def oscillator_noise(settings, code, vtune, start):
+    """The pn bench's estimate at code and vtune, and the free-running L(f) it gives (dBc/Hz).
+
+    The core keeps its 1/f^2 and 1/f^3 parts, the slow sources the shape of their .noise sweeps,
+    and the supply, whose noise is assumed, stays white.
+    """
+    work = Path(settings["dir"]) / "pn"
+    result = pn.phase_noise(work, settings["header"], settings["netlist"], code, vtune, dict(start["state"]),
+                            start["centre"], temperature=settings["temp"])
+    shapes = slow_shapes(settings, work, code, vtune)
+    slow = {source: (result[f"density_{source}"], shapes.get(source)) for source in pn.GROUPS[1:]}
+    return result, noise.oscillator_profile(result["density_core"], result["corner_hz"], slow, offset=pn.OFFSET_HZ)
 
 
 # detector reset
@@ -400,7 +575,7 @@ def measure(settings, choose):
             f"offset {row['offset'] * 1e6:.3f} uA")
 
     say("filter AC with the varactor network on vtune")
-    frequency, responses, vmid = filter_responses(settings, window)
+    frequency, responses, vmid, filter_noise = filter_responses(settings, window)
     fits, misses = [], []
     for bias, response in zip(window, responses):
         values, misfit_db, misfit_deg = fit_filter(frequency, response)
@@ -410,6 +585,9 @@ def measure(settings, choose):
         fits.append(values)
         say(f"filter at {bias:.3f} V: " + ", ".join(f"{key} {value:.4g}" for key, value in values.items())
             + f", misfit {misfit_db:.3f} dB, {misfit_deg:.2f} deg")
+
+    say("pump output noise over the window")
+    pump_noises = pump_noise(settings, window, frequency)
 
     say("detector reset pulse")
     reset = reset_width(settings, vdd / 2)
@@ -430,13 +608,13 @@ def measure(settings, choose):
     provisional = {code: (np.array([window[0], window[-1]]),
                           value + 150e6 * (np.array([window[0], window[-1]]) - vdd / 2))
                    for code, value in middles.items()}
-    plant, full = plant_of(provisional), {}
+    plant, full, states = plant_of(provisional), {}, {}
     for _ in range(CHOICE_ROUNDS):
         codes = sorted(set(choose(plant)) - set(full))
         if not codes:
             break
         say("whole tuning window for codes " + ", ".join(str(code) for code in codes))
-        full.update(whole_curves(settings, work / "vco", codes, seed))
+        full.update(whole_curves(settings, work / "vco", codes, seed, states))
         for code, frequencies in full.items():
             middles[code] = float(frequencies[middle])
         plant = plant_of(assemble_curves(window, middles, full, vdd / 2))
@@ -444,17 +622,18 @@ def measure(settings, choose):
         if set(choose(plant)) - set(full):
             raise BlockError(f"the search still ends on codes without a whole curve after {CHOICE_ROUNDS} rounds")
     return {"plant": plant, "fit_misses": misses, "full_codes": set(full), "window": window, "currents": currents, "frequency": frequency,
-            "responses": responses, "fits": fits, "reset_s": reset, "vmid": vmid}
+            "responses": responses, "fits": fits, "reset_s": reset, "vmid": vmid, "filter_noise": filter_noise,
+            "pump_noise": pump_noises, "seed": seed, "states": states}
 
 
 def response_at(blocks, vtune):
     """Filter transimpedance at vtune, interpolated between the AC runs' biases."""
-    window = blocks["window"]
-    if not window[0] <= vtune <= window[-1]:
-        raise BlockError(f"{vtune:.3f} V lies outside the filter's AC runs")
-    upper = int(np.clip(np.searchsorted(window, vtune), 1, len(window) - 1))
-    share = (vtune - window[upper - 1]) / (window[upper] - window[upper - 1])
-    return (1 - share) * blocks["responses"][upper - 1] + share * blocks["responses"][upper]
+    return interpolate(blocks["window"], blocks["responses"], vtune)
+
+
+def filter_noise_at(blocks, vtune):
+    """Open-loop voltage noise on vtune (V^2/Hz) at vtune, between the noise runs' biases."""
+    return interpolate(blocks["window"], blocks["filter_noise"], vtune)
 
 
 def kvco_at(plant, code, vtune):

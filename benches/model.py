@@ -35,6 +35,9 @@ SEED = 1
 BANDWIDTH_LIMITS_MHZ = (1.0, 2.0)
 REFERENCE_HZ = blocks.REFERENCE_HZ
 
+# oscillator level while the other sources pick the case for the pn estimate
+SILENT_DBC = -250.0
+
 
 def say(text):
     print(f"model: {time.time() - blocks.STARTED:.0f} s, {text}", flush=True)
@@ -110,6 +113,58 @@ def fractional_spur(measured, cases):
     return worst
 
 
+def mash_worst(frequency, cases):
+    """Each case's largest MASH jitter (s) over N from 26.67 to 28.00 through its own closed loop, with
+    the ratio that gives it, as case["mash"]."""
+    loops = []
+    for case in cases:
+        open_loop = linear.sampled_open_loop(frequency, case["impedance"], case["icp"], case["kvco"], case["ratio"])
+        loops.append(noise.closed_loop(open_loop)[0])
+        case["mash"] = (0.0, None)
+    for ratio in np.arange(BANDWIDTH_RATIOS[0], BANDWIDTH_RATIOS[1], SPUR_STEP):
+        nint, frac = settings_of(ratio)
+        value = td.ratio_value(nint, frac)
+        lines, power = noise.mash_lines(nint, frac, REFERENCE_HZ)
+        for case, low_pass in zip(cases, loops):
+            jitter = noise.mash_jitter_s(lines, power, frequency, low_pass, value * REFERENCE_HZ)
+            if jitter > case["mash"][0]:
+                case["mash"] = (jitter, value)
+
+
+def case_jitter(measured, case, oscillator_level):
+    """Each source's jitter (s) at one locked case, the MASH term at its worst fraction through this loop."""
+    frequency = measured["frequency"]
+    open_loop = linear.sampled_open_loop(frequency, case["impedance"], case["icp"], case["kvco"], case["ratio"])
+    _, jitter = noise.jitter_budget(frequency, open_loop, case["ratio"], REFERENCE_HZ, case["icp"], case["kvco"],
+                                    blocks.pump_noise_at(measured, case["vtune"]),
+                                    blocks.filter_noise_at(measured, case["vtune"]), oscillator_level,
+                                    case["nint"], case["frac"], mash_jitter=case["mash"][0])
+    return jitter
+
+
+def silent(frequency):
+    return np.full_like(np.asarray(frequency, dtype=float), SILENT_DBC)
+
+
+def jitter_figures(settings, measured, cases):
+    """Worst jitter over the cases, with the oscillator's estimate at the case that the other sources make worst."""
+    mash_worst(measured["frequency"], cases)
+    for case in cases:
+        case["jitter"] = case_jitter(measured, case, silent)
+    chosen = max(cases, key=lambda case: case["jitter"]["total"])
+    say(f"oscillator noise at code {chosen['code']}, vtune {chosen['vtune']:.3f} V (N = {chosen['ratio']:.4f})")
+    start = measured["states"][chosen["code"]]
+    result, oscillator_level = blocks.oscillator_noise(settings, chosen["code"], chosen["vtune"], start)
+    say(f"oscillator L(1 MHz) {result['pn_dbc']:.1f} dBc/Hz at {result['freq_hz'] / 1e9:.4f} GHz, core corner "
+        f"{result['corner_hz'] / 1e3:.0f} kHz, estimate from charge kicks and .noise")
+    for case in cases:
+        case["jitter"] = case_jitter(measured, case, oscillator_level)
+        shares = ", ".join(f"{name} {value * 1e15:.0f}" for name, value in case["jitter"].items() if name != "total")
+        say(f"N = {case['ratio']:.4f}, code {case['code']}: jitter {case['jitter']['total'] * 1e12:.3f} ps "
+            f"({shares} fs, MASH at N = {case['mash'][1]:.4f})")
+    return max(cases, key=lambda case: case["jitter"]["total"]), result
+
+
 def main():
     settings = simulate.corner()
     say(f"corner {settings['name']}, vdd {settings['vdd']} V")
@@ -135,27 +190,38 @@ def main():
         scale, unit = (1e-3, "kohm") if key.startswith("r") else (1e12, "pf")
         print(f"filter_{key}_{unit} = {value * scale:.4f}")
 
-    # Bandwidth and margin rest on the AC runs alone, so they stand when the fit misses. The
-    # spur and the lock time need the fitted plant, so they are left unprinted and their rows
-    # fail as not measured, while the exit stays 0 so that the other figures are kept.
+    # Bandwidth, margin and jitter rest on the AC and noise runs alone, so they stand when the fit
+    # misses. The spur and the lock time need the fitted plant, so they are left unprinted and
+    # their rows fail as not measured.
     if measured["fit_misses"]:
         for miss in measured["fit_misses"]:
             print(f"model: {miss}, so the spur and the lock time are not given", file=sys.stderr)
-        return True
+        worst = math.inf
+    else:
+        say("fractional spurs over the N sweep")
+        spur_level, spur_offset, spur_ratio = fractional_spur(measured, cases)
+        print(f"frac_spur_dbc = {spur_level:.2f}")
+        print(f"frac_spur_offset_mhz = {spur_offset / 1e6:.4f}")
+        print(f"frac_spur_ratio = {spur_ratio:.5f}")
 
-    say("fractional spurs over the N sweep")
-    spur_level, spur_offset, spur_ratio = fractional_spur(measured, cases)
-    print(f"frac_spur_dbc = {spur_level:.2f}")
-    print(f"frac_spur_offset_mhz = {spur_offset / 1e6:.4f}")
-    print(f"frac_spur_ratio = {spur_ratio:.5f}")
+        say("lock time over the N sweep")
+        worst, (nint, frac, phase), failed, count = lock_sweep(plant)
+        print(f"lock_us = {worst * 1e6:.3f}")
+        print(f"lock_worst_ratio = {td.ratio_value(nint, frac):.5f}")
+        print(f"lock_cases = {count}")
+        print(f"lock_cal_fail_cases = {failed}")
 
-    say("lock time over the N sweep")
-    worst, (nint, frac, phase), failed, count = lock_sweep(plant)
-    print(f"lock_us = {worst * 1e6:.3f}")
-    print(f"lock_worst_ratio = {td.ratio_value(nint, frac):.5f}")
-    print(f"lock_cases = {count}")
-    print(f"lock_cal_fail_cases = {failed}")
-    return math.isfinite(worst)
+    say("jitter from 10 kHz to 40 MHz, an estimate from .noise runs and the pn bench's method")
+    noisiest, oscillator_result = jitter_figures(settings, measured, cases)
+    print(f"jitter_ps = {noisiest['jitter']['total'] * 1e12:.4f}")
+    for name, value in noisiest["jitter"].items():
+        if name != "total":
+            print(f"jitter_{name}_ps = {value * 1e12:.4f}")
+    print(f"jitter_ratio = {noisiest['ratio']:.5f}")
+    print(f"jitter_mash_ratio = {noisiest['mash'][1]:.5f}")
+    print(f"jitter_pn_1mhz_dbc = {oscillator_result['pn_dbc']:.2f}")
+
+    return bool(measured["fit_misses"]) or math.isfinite(worst)
 
 
 if __name__ == "__main__":

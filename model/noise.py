@@ -9,6 +9,7 @@ from model import mash
 BOLTZMANN = 1.380649e-23
 REFERENCE_FLOOR_DBC = -150.0
 JITTER_BAND_HZ = (10e3, 40e6)
+OFFSET_HZ = 1e6
 MASH_RECORD = 2 * mash.MODULUS
 
 
@@ -68,19 +69,100 @@ def integrate_jitter_s(frequency, phase_noise, carrier_hz, band=JITTER_BAND_HZ):
     return math.sqrt(variance) / (2 * np.pi * carrier_hz)
 
 
+def mash_jitter_s(lines, power, frequency, low_pass, carrier_hz, band=JITTER_BAND_HZ):
+    """rms jitter (s) of MASH lines (Hz, rad^2 on one side) through the low-pass response on the grid frequency."""
+    lines, power = np.asarray(lines, dtype=float), np.asarray(power, dtype=float)
+    frequency, gain = np.asarray(frequency, dtype=float), np.abs(np.asarray(low_pass))
+    if lines.shape != power.shape or frequency.shape != gain.shape or len(frequency) < 2:
+        raise ValueError("the MASH lines or the loop response do not match their frequencies")
+    if frequency[0] > band[0] or frequency[-1] < band[1]:
+        raise ValueError("the loop response does not span the jitter band")
+    inside = (lines >= band[0]) & (lines <= band[1])
+    weight = np.interp(np.log(lines[inside]), np.log(frequency), gain)
+    return math.sqrt(2 * np.sum(power[inside] * weight**2)) / (2 * np.pi * carrier_hz)
+
+
+def pump_density(frequency, states, reset_fraction, single_fraction, reference_hz):
+    """Output current noise of a locked pump (A^2/Hz) on frequency, from its noise in each state.
+
+    states holds the densities on frequency with both sources on ("both"), one on ("single") and
+    both off ("off"). Both are on for reset_fraction of the period and one is on for
+    single_fraction, which carries the offset current's charge back.
+
+    Each state's floor above half the reference is broadband noise, which the pump samples, so
+    it adds in power weighted by the state's share of the period. The rest (flicker and the bias
+    lines' noise) is slow against the period, so it moves each pulse's charge as a whole and
+    scales with the share's square. A source's slow noise is the same in every state it conducts
+    in, so these parts add in amplitude, which bounds them from above.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    if set(states) != {"both", "single", "off"}:
+        raise ValueError("the pump noise needs the states both, single and off")
+    arrays = {name: np.asarray(values, dtype=float) for name, values in states.items()}
+    if any(values.shape != frequency.shape for values in arrays.values()) or len(frequency) < 2:
+        raise ValueError("the pump's noise densities must match the frequency grid")
+    if not all(np.all(np.isfinite(values)) and np.all(values >= 0) for values in arrays.values()):
+        raise ValueError("the pump's noise densities must be finite and not negative")
+    if np.any(np.diff(frequency) <= 0) or frequency[-1] < reference_hz:
+        raise ValueError("the pump's noise must rise in frequency and reach the reference")
+    if not (0 <= reset_fraction <= 1 and 0 <= single_fraction <= 1 and reset_fraction + single_fraction <= 1):
+        raise ValueError("the pump's on fractions must lie in one period")
+    shares = {"both": reset_fraction, "single": single_fraction, "off": 1 - reset_fraction - single_fraction}
+    fast = frequency >= reference_hz / 2
+    broadband, slow = 0.0, 0.0
+    for name, values in arrays.items():
+        floor = float(values[fast].min())
+        broadband = broadband + shares[name] * floor
+        slow = slow + shares[name] * np.sqrt(values - np.minimum(values, floor))
+    return broadband + slow**2
+
+
+def oscillator_profile(core, corner_hz, slow=None, offset=OFFSET_HZ):
+    """Free-running L(f) in dBc/Hz as a function of frequency, from densities at offset.
+
+    core is the core's phase density (rad^2/Hz, one side) at offset, which falls as 1/f^2 and as
+    1/f^3 below corner_hz. slow maps each slow source to (density at offset, shape), where shape
+    is None for a white source or (frequencies, ratios) giving its voltage noise power relative
+    to offset; its phase density falls as 1/f^2 times that ratio.
+    """
+    if not (core >= 0 and corner_hz >= 0 and offset > 0 and math.isfinite(core) and math.isfinite(corner_hz)):
+        raise ValueError("the core density and its corner must be finite and not negative")
+    sources = []
+    for name, (density, shape) in (slow or {}).items():
+        if not (math.isfinite(density) and density >= 0):
+            raise ValueError(f"the density of {name} must be finite and not negative")
+        if shape is not None:
+            points, ratios = (np.asarray(item, dtype=float) for item in shape)
+            if (points.ndim != 1 or points.shape != ratios.shape or len(points) < 2 or np.any(np.diff(points) <= 0)
+                    or not np.all(np.isfinite(ratios)) or np.any(ratios < 0) or points[0] <= 0):
+                raise ValueError(f"the shape of {name} needs rising frequencies and finite ratios")
+            shape = (points, ratios)
+        sources.append((density, shape))
+
+    def level(frequency):
+        frequency = np.asarray(frequency, dtype=float)
+        total = core * (offset / frequency) ** 2 * (1 + corner_hz / frequency) / (1 + corner_hz / offset)
+        for density, shape in sources:
+            ratio = 1.0 if shape is None else np.exp(np.interp(np.log(frequency), np.log(shape[0]), np.log(np.maximum(shape[1], 1e-300))))
+            total = total + density * (offset / frequency) ** 2 * ratio
+        return 10 * np.log10(total / 2)
+
+    return level
+
+
 def dbc(values):
     return 10 * np.log10(np.asarray(values, dtype=float))
 
 
 def jitter_budget(frequency, open_loop, ratio, reference_hz, pump_current, kvco, pump_noise, filter_noise,
-                  oscillator, nint, frac, reference_floor_dbc=REFERENCE_FLOOR_DBC):
+                  oscillator, nint, frac, reference_floor_dbc=REFERENCE_FLOOR_DBC, mash_jitter=None):
     """Each source's L(f) at the output (rad^2/Hz) on the grid frequency, and their jitter (s).
 
     open_loop is the open-loop gain on frequency. pump_noise is the pump's output current noise
     (A^2/Hz, one-sided) and filter_noise the open-loop voltage noise on vtune (V^2/Hz, one-sided),
     both on frequency. oscillator is a function of frequency (Hz) returning the free-running
     oscillator's L(f) in dBc/Hz. The MASH term is its line spectrum from the RTL's sequence,
-    each line weighted by the loop at its own frequency.
+    each line weighted by the loop at its own frequency, unless mash_jitter (s) is given.
     """
     frequency = np.asarray(frequency, dtype=float)
     free_running = np.asarray(oscillator(frequency), dtype=float)
@@ -100,10 +182,9 @@ def jitter_budget(frequency, open_loop, ratio, reference_hz, pump_current, kvco,
     jitter = {name: integrate_jitter_s(frequency, values, carrier) for name, values in sources.items()}
 
     # MASH lines through the loop
-    lines, power = mash_lines(nint, frac, reference_hz)
-    band = (lines >= JITTER_BAND_HZ[0]) & (lines <= JITTER_BAND_HZ[1])
-    gain = np.interp(np.log(lines[band]), np.log(frequency), np.abs(low_pass))
-    jitter["mash"] = math.sqrt(2 * np.sum(power[band] * gain**2)) / (2 * np.pi * carrier)
+    if mash_jitter is None:
+        mash_jitter = mash_jitter_s(*mash_lines(nint, frac, reference_hz), frequency, low_pass, carrier)
+    jitter["mash"] = float(mash_jitter)
     jitter["total"] = math.sqrt(sum(value**2 for value in jitter.values()))
     return sources, jitter
 

@@ -115,3 +115,48 @@ def test_response_is_interpolated_and_bounded():
 def test_kvco_is_the_local_slope():
     plant = td.linear_plant(kvco=170e6)
     assert blocks.kvco_at(plant, 15, 0.7) == pytest.approx(170e6, rel=1e-6)
+
+
+# noise tables and the locked pump's noise
+def test_noise_table_reads_back(tmp_path):
+    frequency = np.logspace(4, 6, 21)
+    lines = [" frequency        fr               density"]
+    lines += [f" {f:.9e}  {f:.9e}  {1e-8 * f / 1e4:.9e}" for f in frequency]
+    (tmp_path / "noise.txt").write_text("\n".join(lines) + "\n")
+    points, density = blocks.read_noise(tmp_path / "noise.txt")
+    assert np.allclose(points, frequency, rtol=1e-8)
+    assert density[-1] == pytest.approx(1e-6, rel=1e-8)
+
+
+@pytest.mark.parametrize("name", ["noise_garbled.txt", "noise_no_header.txt", "noise_truncated.txt",
+                                  "noise_negative.txt", "missing.txt"])
+def test_noise_table_refuses_bad_input(name):
+    with pytest.raises(blocks.BlockError):
+        blocks.read_noise(CASES / name)
+
+
+def locked_pump(offset):
+    window, grid = [0.3, 0.9], np.logspace(4, 9, 21)
+    currents = [{"vtune": vtune, "up": 160e-6, "down": 200e-6, "offset": offset} for vtune in window]
+    flat = [np.full(21, 1e-22), np.full(21, 3e-22), np.full(21, 0.0)]
+    noises = {"both": [4 * flat[0], 8 * flat[0]], "up": [flat[0]] * 2, "dn": [flat[1]] * 2, "off": [flat[2]] * 2}
+    return {"window": window, "currents": currents, "reset_s": 2e-9 / 3, "pump_noise": noises, "frequency": grid}
+
+
+def test_pump_noise_uses_the_source_that_carries_the_offset_back():
+    # 2/3 ns of reset is a tenth of the 150 MHz period
+    sinking = blocks.pump_noise_at(locked_pump(-16e-6), 0.6)
+    assert sinking[0] == pytest.approx(0.1 * 6e-22 + 0.1 * 1e-22)
+    sourcing = blocks.pump_noise_at(locked_pump(20e-6), 0.6)
+    assert sourcing[0] == pytest.approx(0.1 * 6e-22 + 0.1 * 3e-22)
+
+
+def test_pump_noise_is_bounded_to_its_runs():
+    with pytest.raises(blocks.BlockError):
+        blocks.pump_noise_at(locked_pump(-16e-6), 0.95)
+
+
+def test_filter_noise_is_interpolated():
+    measured = {"window": [0.3, 0.6, 0.9], "filter_noise": [np.array([1e-16]), np.array([2e-16]), np.array([4e-16])]}
+    assert blocks.filter_noise_at(measured, 0.75)[0] == pytest.approx(3e-16)
+    assert blocks.filter_noise_at(measured, 0.3)[0] == pytest.approx(1e-16)

@@ -132,3 +132,112 @@ def test_spur_falls_with_the_loop():
     narrow, _ = noise.largest_spur_dbc(NINT, 16384, frequency, np.full_like(frequency, 0.1), FREF)
     assert narrow == pytest.approx(wide - 20, abs=0.01)
     assert noise.largest_spur_dbc(NINT, 0, frequency, np.ones_like(frequency), FREF) is None
+
+
+# MASH lines through a given loop
+def test_one_line_gives_its_known_jitter():
+    frequency = np.logspace(3, 9, 601)
+    power = 1e-8
+    jitter = noise.mash_jitter_s([2e6], [power], frequency, np.ones_like(frequency), 4e9)
+    assert jitter == pytest.approx(math.sqrt(2 * power) / (2 * math.pi * 4e9), rel=1e-9)
+    half = noise.mash_jitter_s([2e6], [power], frequency, np.full_like(frequency, 0.5), 4e9)
+    assert half == pytest.approx(jitter / 2, rel=1e-9)
+
+
+def test_lines_outside_the_band_are_left_out():
+    frequency = np.logspace(3, 9, 601)
+    assert noise.mash_jitter_s([5e3, 60e6], [1e-8, 1e-8], frequency, np.ones_like(frequency), 4e9) == 0.0
+
+
+@pytest.mark.parametrize("damage", ["lines", "grid", "narrow"])
+def test_mash_jitter_refuses_bad_input(damage):
+    frequency, gain = np.logspace(3, 9, 601), np.ones(601)
+    lines, power = [1e6, 2e6], [1e-8, 1e-8]
+    if damage == "lines":
+        power = power[:1]
+    elif damage == "grid":
+        gain = gain[:-1]
+    else:
+        frequency, gain = np.logspace(5, 9, 601), gain
+    with pytest.raises(ValueError):
+        noise.mash_jitter_s(lines, power, frequency, gain, 4e9)
+
+
+# locked pump noise
+PUMP_GRID = np.logspace(4, 9, 51)
+
+
+def test_broadband_pump_noise_adds_in_power_by_share():
+    states = {"both": np.full(51, 4e-22), "single": np.full(51, 2e-22), "off": np.full(51, 1e-24)}
+    mean = noise.pump_density(PUMP_GRID, states, 0.05, 0.10, FREF)
+    assert np.allclose(mean, 0.05 * 4e-22 + 0.10 * 2e-22 + 0.85 * 1e-24)
+    swapped = noise.pump_density(PUMP_GRID, states, 0.10, 0.05, FREF)
+    assert np.allclose(swapped, 0.10 * 4e-22 + 0.05 * 2e-22 + 0.85 * 1e-24)
+
+
+def test_slow_pump_noise_adds_in_amplitude_by_share():
+    # 9e-22 below 10 MHz over a floor of 1e-22: the slow part is 8e-22 in the reset state alone
+    both = np.where(PUMP_GRID < 10e6, 9e-22, 1e-22)
+    states = {"both": both, "single": np.full(51, 1e-22), "off": np.zeros(51)}
+    mean = noise.pump_density(PUMP_GRID, states, 0.1, 0.2, FREF)
+    assert mean[0] == pytest.approx(0.1 * 1e-22 + 0.2 * 1e-22 + 0.01 * 8e-22)
+    assert mean[-1] == pytest.approx(0.3 * 1e-22)
+
+    # two slow parts add coherently
+    states["single"] = np.where(PUMP_GRID < 10e6, 5e-22, 1e-22)
+    mean = noise.pump_density(PUMP_GRID, states, 0.1, 0.2, FREF)
+    assert mean[0] == pytest.approx(0.3 * 1e-22 + (0.1 * math.sqrt(8e-22) + 0.2 * math.sqrt(4e-22)) ** 2)
+
+
+@pytest.mark.parametrize("damage", ["missing", "negative", "fractions", "shape", "short"])
+def test_pump_noise_refuses_bad_input(damage):
+    grid = PUMP_GRID
+    states = {"both": np.ones(51) * 1e-22, "single": np.ones(51) * 1e-22, "off": np.ones(51) * 1e-24}
+    reset, single = 0.05, 0.1
+    if damage == "missing":
+        del states["off"]
+    elif damage == "negative":
+        states["single"][1] = -1e-22
+    elif damage == "fractions":
+        reset, single = 0.6, 0.5
+    elif damage == "shape":
+        states["both"] = np.ones(50) * 1e-22
+    else:
+        grid = np.logspace(4, 7, 51)
+    with pytest.raises(ValueError):
+        noise.pump_density(grid, states, reset, single, FREF)
+
+
+# free-running oscillator from the pn estimate
+def test_core_falls_20_db_a_decade_above_its_corner():
+    level = noise.oscillator_profile(2e-12, 0.0)
+    assert level(1e6) == pytest.approx(10 * math.log10(1e-12))
+    assert level(1e5) - level(1e6) == pytest.approx(20.0)
+
+
+def test_core_flicker_adds_below_its_corner():
+    level = noise.oscillator_profile(2e-12, 1e6)
+    assert level(1e6) == pytest.approx(10 * math.log10(1e-12))
+    assert level(1e5) - level(1e6) == pytest.approx(10 * math.log10(100 * 11 / 2))
+
+
+def test_slow_source_takes_its_shape():
+    shape = (np.array([1e4, 1e6, 1e8]), np.array([100.0, 1.0, 1.0]))
+    level = noise.oscillator_profile(0.0, 0.0, {"vref": (2e-12, shape)})
+    assert level(1e6) == pytest.approx(10 * math.log10(1e-12))
+    assert level(1e4) - level(1e6) == pytest.approx(40.0 + 20.0)
+    white = noise.oscillator_profile(0.0, 0.0, {"supply": (2e-12, None)})
+    assert white(1e4) - white(1e6) == pytest.approx(40.0)
+
+
+@pytest.mark.parametrize("damage", ["core", "density", "shape"])
+def test_oscillator_profile_refuses_bad_input(damage):
+    core, slow = 1e-12, {"vref": (1e-12, (np.array([1e4, 1e6]), np.array([10.0, 1.0])))}
+    if damage == "core":
+        core = float("nan")
+    elif damage == "density":
+        slow = {"vref": (-1e-12, None)}
+    else:
+        slow = {"vref": (1e-12, (np.array([1e6, 1e4]), np.array([1.0, 10.0])))}
+    with pytest.raises(ValueError):
+        noise.oscillator_profile(core, 1e5, slow)
