@@ -59,23 +59,37 @@ def search_codes(plant, ratios):
     return codes
 
 
+def residual_bound(plant, code, nint):
+    """The search's stated residual at code: half the larger neighbouring bank step and one count."""
+    middle = plant.frequency(code, plant.vmid)
+    steps = [abs(plant.frequency(other, plant.vmid) - middle) for other in (code - 1, code + 1) if other in plant.curves]
+    return sequencer.residual_bound_hz(nint, plant.reference_hz, max(steps))
+
+
 def locked_cases(measured, ratios):
-    """Every (N, code) the search can reach at the given ratios, with the loop at its locked voltage."""
+    """Every (N, code) the search can reach at the given ratios, locked at the target and at both ends
+    of the stated residual from the code's mid-rail frequency."""
     plant = measured["plant"]
     cases = []
     for ratio in ratios:
         nint, frac = settings_of(ratio)
         value = td.ratio_value(nint, frac)
+        target = value * plant.reference_hz
         for code in sequencer.chosen_codes(plant, nint, frac, phases=SEARCH_PHASES, seed=SEED):
             if code not in measured["full_codes"]:
                 raise blocks.BlockError(f"the search ends on code {code} at N = {value:.4f}, which has no measured curve")
-            vtune = plant.vtune_for(code, value * plant.reference_hz)
-            if not plant.vtune_low <= vtune <= plant.vtune_high:
-                raise blocks.BlockError(f"code {code} locks N = {value:.4f} at {vtune:.3f} V, outside the window")
-            pump = blocks.pump_at(measured["currents"], vtune)
-            cases.append({"ratio": value, "nint": nint, "frac": frac, "code": code, "vtune": vtune,
-                          "kvco": blocks.kvco_at(plant, code, vtune), "icp": 0.5 * (pump["up"] + pump["down"]),
-                          "impedance": blocks.response_at(measured, vtune)})
+            middle = plant.frequency(code, plant.vmid)
+            bound = residual_bound(plant, code, nint)
+            for kind, frequency in (("target", target), ("low", middle - bound), ("high", middle + bound)):
+                vtune = plant.vtune_for(code, frequency)
+                if not plant.vtune_low < vtune < plant.vtune_high:
+                    raise blocks.BlockError(f"code {code} reaches {frequency / 1e9:.4f} GHz only at {vtune:.3f} V, "
+                                            "at or past the window's end")
+                pump = blocks.pump_at(measured["currents"], vtune)
+                cases.append({"ratio": value, "nint": nint, "frac": frac, "code": code, "vtune": vtune, "kind": kind,
+                              "residual": target - middle, "bound": bound,
+                              "kvco": blocks.kvco_at(plant, code, vtune), "icp": 0.5 * (pump["up"] + pump["down"]),
+                              "impedance": blocks.response_at(measured, vtune)})
     return cases
 
 
@@ -84,7 +98,7 @@ def loop_figures(measured, cases):
     for case in cases:
         case["fc"], case["margin"] = linear.sampled_crossover(measured["frequency"], case["impedance"], case["icp"],
                                                               case["kvco"], case["ratio"])
-        say(f"N = {case['ratio']:.4f}, code {case['code']}: vtune {case['vtune']:.3f} V, "
+        say(f"N = {case['ratio']:.4f}, code {case['code']}, {case['kind']}: vtune {case['vtune']:.3f} V, "
             f"Kvco {case['kvco'] / 1e6:.1f} MHz/V, Icp {case['icp'] * 1e6:.1f} uA, "
             f"fc {case['fc'] / 1e6:.3f} MHz, margin {case['margin']:.2f} deg")
     return cases
@@ -160,7 +174,7 @@ def jitter_figures(settings, measured, cases):
     for case in cases:
         case["jitter"] = case_jitter(measured, case, oscillator_level)
         shares = ", ".join(f"{name} {value * 1e15:.0f}" for name, value in case["jitter"].items() if name != "total")
-        say(f"N = {case['ratio']:.4f}, code {case['code']}: jitter {case['jitter']['total'] * 1e12:.3f} ps "
+        say(f"N = {case['ratio']:.4f}, code {case['code']}, {case['kind']}: jitter {case['jitter']['total'] * 1e12:.3f} ps "
             f"({shares} fs, MASH at N = {case['mash'][1]:.4f})")
     return max(cases, key=lambda case: case["jitter"]["total"]), result
 
@@ -182,6 +196,12 @@ def main():
     print(f"phase_margin_deg = {min(case['margin'] for case in cases):.3f}")
     print(f"kvco_min_mhz_per_v = {min(case['kvco'] for case in cases) / 1e6:.2f}")
     print(f"kvco_max_mhz_per_v = {max(case['kvco'] for case in cases) / 1e6:.2f}")
+    gains = [case["kvco"] * case["icp"] for case in cases]
+    print(f"kvco_icp_min_hz_a_per_v = {min(gains):.1f}")
+    print(f"kvco_icp_max_hz_a_per_v = {max(gains):.1f}")
+    print(f"kvco_icp_spread = {max(gains) / min(gains):.3f}")
+    print(f"search_residual_mhz = {max(abs(case['residual']) for case in cases) / 1e6:.2f}")
+    print(f"search_residual_share = {max(abs(case['residual']) / case['bound'] for case in cases):.3f}")
     print(f"icp_up_ua = {plant.pump_up * 1e6:.2f}")
     print(f"icp_down_ua = {plant.pump_down * 1e6:.2f}")
     print(f"pump_offset_ua = {plant.pump_offset * 1e6:.3f}")

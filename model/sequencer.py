@@ -28,6 +28,22 @@ def half_step(reference_hz=150e6, bank_step_hz=BANK_STEP_HZ):
     return round(COUNT_CYCLES * mash.MODULUS * bank_step_hz / (2 * reference_hz))
 
 
+def count_hz(nint, reference_hz=150e6):
+    """Oscillator frequency that one count of div_clk stands for over the count window."""
+    return nint * reference_hz / COUNT_CYCLES
+
+
+def residual_bound_hz(nint, reference_hz=150e6, bank_step_hz=BANK_STEP_HZ):
+    """Largest distance from the target to the chosen code's mid-rail frequency.
+
+    div_clk is counted against the reference asynchronously, so a count is uncertain by one.
+    A decision can then go the wrong way whenever the target lies within one count of its
+    threshold, and one count is about 0.6 of a step, so the search rounds to the nearer code
+    only to within half a step plus one count.
+    """
+    return bank_step_hz / 2 + count_hz(nint, reference_hz)
+
+
 def keep_bit(count, nint, frac, offset):
     """True when the count is still above the target less half a bank step.
 

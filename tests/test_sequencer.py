@@ -134,3 +134,29 @@ def test_chosen_codes_stay_within_a_step_of_the_target():
     assert set(sq.chosen_codes(plant, 28, 0)) <= {11, 12, 13}
     # 4.0005 GHz lies next to code 20 at 4.000 GHz
     assert set(sq.chosen_codes(plant, 26, 43909)) <= {19, 20, 21}
+
+
+def test_residual_stays_within_its_stated_bound():
+    plant = td.linear_plant()
+    shares, largest = [], 0.0
+    for ratio in np.linspace(26.67, 28.00, 200):
+        nint, frac = divmod(round(ratio * mash.MODULUS), mash.MODULUS)
+        target = td.ratio_value(nint, frac) * plant.reference_hz
+        bound = sq.residual_bound_hz(nint)
+        for code in sq.chosen_codes(plant, nint, frac, phases=8):
+            residual = target - plant.frequency(code, plant.vmid)
+            shares.append(abs(residual) / bound)
+            largest = max(largest, abs(residual))
+    print(f"{len(shares)} chosen codes, largest residual {largest / 1e6:.1f} MHz, "
+          f"{max(shares):.2f} of the bound")
+    assert max(shares) <= 1.0
+
+    # half a step alone is exceeded, and the bound is not loose by a factor of two
+    assert largest > 12.5e6
+    assert max(shares) > 0.75
+
+
+def test_residual_bound_is_half_a_step_and_one_count():
+    assert sq.count_hz(28) == pytest.approx(16.40625e6)
+    assert sq.residual_bound_hz(28) == pytest.approx(28.90625e6)
+    assert sq.residual_bound_hz(26, bank_step_hz=40e6) == pytest.approx(20e6 + 26 * 150e6 / 256)
