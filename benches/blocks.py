@@ -160,6 +160,12 @@ def pump_table(settings, voltages):
     return rows
 
 
+def noise_control(runs):
+    """Control block for decks with .noise runs, which need the sparse solver because KLU breaks .noise."""
+    return "\n".join([".option sparse", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                      "option numdgt=9", *runs, ".endc", ".end"]) + "\n"
+
+
 def pump_noise_deck(settings, voltages, table):
     """.noise of the pump's output current at each voltage with both sources, UP, DN and none on."""
     vdd = settings["vdd"]
@@ -184,17 +190,7 @@ xcp up upb dn dnb out iref_cp icp0 icp1 trim0 trim1 trim2 vddc 0 cp
 vout out 0 dc {voltages[0]:.5f} ac 1
 hsense sense 0 vout 1
 
-* KLU breaks .noise
-.option sparse
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-{chr(10).join(runs)}
-.endc
-.end
-"""
+{noise_control(runs)}"""
 
 
 def pump_noise(settings, voltages, frequency):
@@ -295,17 +291,7 @@ vbias bias 0 dc {vdd / 2}
 lfeed bias in 1e6
 iac 0 in dc 0 ac 1
 
-* KLU breaks .noise
-.option sparse
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-{chr(10).join(runs)}
-.endc
-.end
-"""
+{noise_control(runs)}"""
 
 
 def filter_responses(settings, biases):
