@@ -444,7 +444,13 @@ def slow_shapes(settings, work, code, vtune):
             body += (f"noise v({node}) ven {SHAPE_SWEEP}\nsetplot noise{2 * index + 1}\nlet fr = real(frequency)\n"
                      f"let density = onoise_spectrum\nwrdata {name}{index}.txt fr density\n")
         body += ".endc\n.end\n"
-        output, _ = simulate.run(body, work, name)
+
+        # Run as the pn bench runs its own .noise decks, because at the fast corner's -40 C the operating
+        # point meets a singular matrix at the varactor's bias and converges through gmin stepping.
+        deck_path = work / f"{name}.sp"
+        deck_path.write_text(body)
+        oscillator.run_ngspice(deck_path, work / f"{name}.log")
+        output = (work / f"{name}.log").read_text()
         if vref is None:
             words = [line.split() for line in output.split("\n") if line.startswith("vrefop")]
             try:
