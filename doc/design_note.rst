@@ -188,14 +188,49 @@ The model bench (``benches/model.py``, ``make bench-model CORNER=X``) measures t
      - Tuning curves and the local Kvco at the locked voltage. Other codes borrow the shape of the nearest whole curve through their own mid-rail point.
    * - DC operating points of the pump at five output voltages, trim code 4
      - UP and DN currents and the constant offset current
-   * - AC run of lpf with the varactor network on vtune, at the same five voltages
-     - The transimpedance from the pump node to vtune, from 10 kHz to 1 GHz
+   * - AC and .noise runs of lpf loaded by the whole oscillator at code 16 with its buffer and the buffer's loads, at the same five voltages
+     - The transimpedance from the pump node to vtune, and the open-loop voltage noise on vtune, from 10 kHz to 1 GHz
+   * - .noise of the pump's output current at the same five voltages, with both sources, UP alone, DN alone and neither on
+     - The pump's noise in each state of a locked period
    * - Detector with the pump as its load, the feedback 200 ps late and then early
      - The reset pulse width
+   * - The pn bench's estimate (``pn.phase_noise``) at one locked case, and .noise sweeps of vref, the regulator's own noise at ct and the varactor's bias from 1 kHz to 1 GHz
+     - The free-running oscillator's L(f)
 
-Bandwidth and phase margin come from the open-loop gain Icp·Kvco·Z(f)/(N·s) with the measured Z(f), interpolated to each case's locked voltage. A case is every code that the search ends on at N = 26.67 and 28.00, over 16 seeded counter phases. The bench prints the bandwidth with the least room to 1 or 2 MHz and the smallest margin. The time-domain plant needs five element values, so a fit to the AC run gives them, with R3 tied to R1 by their drawn sizes. The lock time is the worst of 267 start-ups of ``model/sequencer.py`` on that plant, N from 26.67 to 28.00 in steps of 0.005 with a seeded counter phase each. The fractional spur is the largest MASH line below 75 MHz through the widest case's closed loop, over N from 26.67 to 28.00 in steps of 0.02. It contains the MASH pattern alone, without the pump's nonlinearity.
+The filter's load must hold the tank's common mode as the loop does. The varactor network returns its bias divider to ct, so a deck that ties ct to vref pulls vref up through vref's 520 kohm filter (to 1.84 V at tt) and detunes the varactor. The deck therefore carries the whole oscillator cell, whose regulator holds ct at vref. The tank rests at its balanced operating point, and the AC source drives both varactors alike, so the differential mode that oscillates is never excited. The bank code moves only the differential capacitance, so code 16 serves every run.
 
-``model/noise.py`` adds the jitter sources at the output: the MASH lines of the RTL's sequence, the pump's current noise, the open-loop noise on vtune, the reference floor of -150 dBc/Hz and the oscillator's L(f). The bench does not print jitter yet, because the oscillator's L(f) comes from the pn bench and the pump and filter noise runs are not in the bench.
+Bandwidth and phase margin come from the open-loop gain Icp·Kvco·Z(f)/(N·s) with the measured Z(f), interpolated to each case's locked voltage. The cases are every code that the search ends on at N = 26.67 and 28.00, over 16 seeded counter phases, each locked at the target and at both ends of the search's stated residual. The residual is half a bank step plus one count of the search (Nint·150 MHz/256, 15.2 to 16.4 MHz), because the count is uncertain by one, so each code is also locked at its mid-rail frequency plus and minus that bound, with the larger of its neighbouring steps. The bench fails when one of these voltages lies at or past the tuning window's end. It prints the bandwidth with the least room to 1 or 2 MHz, the smallest margin, the spread of Kvco·Icp over the cases, the largest residual the search reached and its share of the bound. The time-domain plant needs five element values, so a fit to the AC run gives them, with R3 tied to R1 by their drawn sizes, and it must match the run within 0.5 dB and 3 degrees up to 50 MHz. The lock time is the worst of 267 start-ups of ``model/sequencer.py`` on that plant, N from 26.67 to 28.00 in steps of 0.005 with a seeded counter phase each. The fractional spur is the largest MASH line below 75 MHz through the widest case's closed loop, over N from 26.67 to 28.00 in steps of 0.02. It contains the MASH pattern alone, without the pump's nonlinearity.
+
+Jitter
+------
+
+The bench prints ``jitter_ps`` from 10 kHz to 40 MHz, the worst over the cases above. It is an estimate: every source comes from .noise runs or from the pn bench's kick estimate, and no noiseless transient enters it. ``model/noise.py`` takes each source to the output through its own transfer:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Taken from
+     - Path to the output
+   * - Reference
+     - A floor of -150 dBc/Hz
+     - N² times the closed loop's low-pass
+   * - Pump
+     - .noise of each state, weighted by its share of a locked period
+     - 2πN/Icp times the low-pass
+   * - Filter
+     - .noise on vtune with the pump open, which holds the filter's resistors, the hold switch and the oscillator's load
+     - Kvco/f times the high-pass
+   * - Oscillator
+     - The pn estimate at the case that the other sources make worst
+     - The high-pass
+   * - MASH
+     - The lines of the RTL's sequence, the worst over N from 26.67 to 28.00 in steps of 0.02 for each case's loop
+     - The low-pass, line by line
+
+In a locked period both pump sources are on for the reset pulse, and the source that returns the offset current's charge is on alone for the offset's share of its current. The pump's broadband floor (its level above 75 MHz) adds in power by each state's share. Its slower noise, flicker and the bias lines' noise up to a few MHz, moves each pulse's charge as a whole, so it scales with the square of the share. One source's slow noise is the same in every state it conducts in, so the states' slow parts are added in amplitude, which bounds them from above.
+
+The oscillator's L(f) keeps the core's 1/f² part with its 1/f³ corner. Each slow source keeps the shape of its own .noise sweep about its 1 MHz value, which matters below 1 MHz because vref's filter pole sits near 10 kHz. The supply's 10 nV/√Hz is assumed white. The pn estimate is made once a corner, at the code and tuning voltage of the case with the largest jitter from the other sources, and it stands for the oscillator at every case. The log gives each case's jitter and each source's share, and the bench prints the worst case's shares as ``jitter_NAME_ps``.
 
 Loop filter
 -----------

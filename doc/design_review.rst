@@ -44,12 +44,12 @@ Findings on the first plan
      - Icp R1 Kvco / (2 pi N) ignores C2 and the R3 C3 pole, so the slow corner crosses at 0.96 MHz.
      - high
      - Take the bandwidth from the exact transfer function of the whole filter. The filter is now R1 = 9.9 kohm, C1 = 52.2 pF, C2 = 2.35 pF, R3 = 10 kohm and C3 = 0.5 pF drawn (see L3).
-     - ``tests/test_loop_model.py`` checks the model, on the formula and on a sampled filter response, against the closed form with C2 and C3 removed. The model bench gives the bandwidth from an AC run of the filter at the locked voltage of every code the search ends on at N = 26.67 and 28.00: 1.28 to 1.50 MHz at tt, 1.34 to 1.47 MHz at slow and 1.54 to 1.70 MHz at fast (schematic, ``signoff sim signoff/pll.toml model --corner X``).
+     - ``tests/test_loop_model.py`` checks the model, on the formula and on a sampled filter response, against the closed form with C2 and C3 removed. The model bench gives the bandwidth from an AC run of the filter at the locked voltage of every code the search ends on at N = 26.67 and 28.00: 1.24 to 1.50 MHz at tt, 1.12 to 1.48 MHz at slow and 1.37 to 1.71 MHz at fast, with the locks at both ends of the search residual included (schematic, ``signoff sim signoff/pll.toml model --corner X``).
    * - R7
      - The MASH noise passes the loop nearly flat between fc and the C2 pole and gives 0.8 to 1.8 ps.
      - medium
      - Budget the MASH at its computed value and keep the pump on one side of zero with a small constant offset current.
-     - The pump's offset current is in ``cells/cp.spice``. ``tests/test_noise.py`` checks the MASH lines of the RTL's sequence against the closed form within 1 dB from 1 to 40 MHz, and their jitter through the loop against the closed form's within 10%. The model bench does not print jitter yet, because it waits for the oscillator's L(f) from the pn bench and for the pump and filter noise runs. Open.
+     - The pump's offset current is in ``cells/cp.spice``. ``tests/test_noise.py`` checks the MASH lines of the RTL's sequence against the closed form within 1 dB from 1 to 40 MHz, and their jitter through the loop against the closed form's within 10%. The model bench prints the jitter from 10 kHz to 40 MHz at every corner, an estimate with the MASH lines of the RTL's sequence at the worst fraction: 2.49, 1.59 and 2.41 ps at tt, slow and fast, of which the MASH gives 1.17, 1.36 and 1.80 ps (schematic, ``signoff sim signoff/pll.toml model --corner X``). The jitter row holds at slow, and the stretch row misses at tt and fast through the oscillator's share.
    * - R8
      - The transistor loop's phase error carries the MASH pattern (up to 180 ps), and a model that treats the MASH as noise misses by 90% of the step.
      - high
@@ -178,12 +178,12 @@ The changes since the plan (the capacitor-assisted drive of the hv device, the A
      - At fast, the local Kvco peaks at 194 MHz/V near 0.55 to 0.6 V (16 tuning points, 0.05 V apart, code 14), and an AC run puts 0.52 to 0.59 pF of varactor on vtune. With about 1.57 pF on vtune, 193 uA and N = 27.75, the closed form of the whole filter gives a margin of 45.9 degrees at 194 MHz/V and 48.9 degrees at 153 MHz/V. The product of Kvco and Icp runs from 131 x 137 to 194 x 193 over the corners and lock voltages, a ratio of 2.09 against the bandwidth's 2:1 window.
      - high
      - Narrow the spread of Kvco times Icp (a pump reference that does not follow vdd, a flatter varactor slope, or a pump level chosen from the gain that the search measures), then size C3 on the measured load on vtune.
-     - The model bench's bandwidth and phase_margin at the local slope at the held voltage and at both worst-residual lock voltages, with the measured load, at every corner.
+     - The model bench's bandwidth and phase_margin at the local slope at the held voltage and at both worst-residual lock voltages, with the measured load, at every corner: 1.12 to 1.71 MHz and at least 55.3 degrees. The bench prints Kvco·Icp over those cases, 18,379 Hz·A/V at slow to 37,223 at fast, still 2.03:1. Open.
    * - N2
      - One count of the search is Nint x 150 MHz / 256, 15.2 to 16.4 MHz, or 61 to 66% of a bank step, so the residual is bounded by about 28.9 MHz, not half a step. The model's own search on a straight-line plant over 200 values of N and 8 counter phases ends off the nearest code in 318 of 1600 cases, with residuals from -24.8 to +26.1 MHz (N = 27.4987 ends on code 16 instead of 15).
      - medium
      - Resolve the last two bits to under a quarter step (a longer count on those bits, or the phase at the count's ends), or state a step plus one count as the residual and carry it into the monitor's window and the loop-gain checks.
-     - A sequencer test with a dense sweep of N and counter phase that asserts the stated residual bound.
+     - The bound is stated as half a step plus one count (``sequencer.residual_bound_hz``, 28.9 MHz at Nint = 28). ``tests/test_sequencer.py`` sweeps 200 values of N with 8 counter phases on a straight-line plant, and the largest residual is 26.1 MHz, 0.92 of the bound. The model bench locks every chosen code at both ends of the bound, fails when one lies at or past the tuning window's end, and judges bandwidth and margin there.
    * - N3
      - With hold asserted, the pump's constant leak flows through the hold switch into the mid-rail divider, and the operating point of bias, cp and lpf puts vtune 46.5, 44 and 49 mV below vdd / 2 at tt, slow and fast (42 mV at ff, 125 C, 1.14 V). The model takes vmid as stiff, and the pump bench's hold rows are measured against the vmid node, which has dropped with it. The search then runs about 0.3 of a step off the model's plant.
      - medium

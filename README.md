@@ -2,7 +2,7 @@
 
 lakvane is a clock PLL IP for the PHY of a wide stacked-memory interface, in IHP SG13G2. It synthesises 4.0 to 4.2 GHz from a 150 MHz reference as a fractional-N charge-pump loop. The oscillator is a Darlington-enhanced LC core on a regulated supply taken from 2.5 V, tuned by a 5-bit binary cap_cmim bank and a MOS varactor. Everything else runs from 1.2 V. A second-order MASH in SystemVerilog dithers a four-cell 2/3 divider chain, with a CML first cell and CMOS cells after it.
 
-The circuits are hand-written SPICE subcircuits on the kit's devices, one block a file under `cells/`. This release has every analog block as a first-cut schematic, with the vtune monitor, and the start-up logic (`pll_ctrl`: sequencer, bank search, lock detection, registers and the MASH) as RTL, described in the document "Start-up logic". The logic's OpenROAD flow, the model's jitter and the drawn CML cell are not built yet; `signoff/pending` lists them with every figure that is not met.
+The circuits are hand-written SPICE subcircuits on the kit's devices, one block a file under `cells/`. This release has every analog block as a first-cut schematic, with the vtune monitor, and the start-up logic (`pll_ctrl`: sequencer, bank search, lock detection, registers and the MASH) as RTL, described in the document "Start-up logic". The logic's OpenROAD flow and the drawn CML cell are not built yet; `signoff/pending` lists them with every figure that is not met.
 
 ## Block diagram
 
@@ -25,7 +25,7 @@ The circuits are hand-written SPICE subcircuits on the kit's devices, one block 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from one run of `.ci/run` on a clean clone of the sources of this release (`signoff run signoff/pll.toml`), whose later changes touch only documents and a project row of `signoff/pending`. A row marked "not built" stands in `signoff/pending` with the part it waits for.
+Every figure below comes from the schematic (no block is drawn yet), from one run of `.ci/run` on a clean clone of the sources of this release (`signoff run signoff/pll.toml`), whose later changes touch only documents and a project row of `signoff/pending`. The model rows are the exception (note 2). A row marked "not built" stands in `signoff/pending` with the part it waits for.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -40,10 +40,10 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | ref_spur | <= -42 dBc | -67.0 | -69.9 | -63.3 | pump |
 | ref_spur_mismatch, 5 samples | <= -42 dBc | -67.7 to -66.8 | - | - | pump |
 | power | <= 50 mW | 28.3 | - | - | power |
-| bandwidth (model) | 1 to 2 MHz | 1.28 | 1.34 | 1.69 | model |
-| phase_margin (model) | >= 50 deg | 55.7 | 54.0 | 55.9 | model |
-| lock_time (model) | <= 15 us | not given | not given | not given | model |
-| jitter | <= 2.0 ps rms | - | not built (the model bench prints no jitter yet) | - | model |
+| bandwidth (model, note 2) | 1 to 2 MHz | 1.24 | 1.12 | 1.71 | model |
+| phase_margin (model, note 2) | >= 50 deg | 56.5 | 55.3 | 56.9 | model |
+| lock_time (model, note 2) | <= 15 us | 12.31 | 12.75 | 11.96 | model |
+| jitter (model, estimate, note 2) | <= 2.0 ps rms | - | 1.59 | - | model |
 | lock_typical | 1 | 1 | - | - | loop |
 | lock_corners | 1 | 1 | 1 | 1 | loop |
 | model_agreement | <= 20 % | 7.64 | 7.22 | 7.99 | loop |
@@ -59,19 +59,22 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | vtune_mon_lo_mismatch, 5 samples (own row) | >= 0 V | 0.047 to 0.061 | - | - | vtune_mon |
 | vtune_mon_hi_mismatch, 5 samples (own row) | >= 0 V | 0.055 to 0.062 | - | - | vtune_mon |
 | vtune_mon_current (own row) | <= 30 uA | 15.6 | 13.1 | 19.1 | vtune_mon |
-| jitter_every_corner (stretch) | <= 2.0 ps rms | not built | not built | not built | model |
-| frac_spur (stretch, model) | <= -45 dBc | not given (note 2) | not given | not given | model |
+| jitter_every_corner (stretch, model, estimate) | <= 2.0 ps rms | 2.49 | 1.59 | 2.41 | model |
+| frac_spur (stretch, model) | <= -45 dBc | -38.2 | -40.0 | -34.9 | model |
 
 The logic rows come from the RTL in Verilator and Icarus with model plants for the slow and fast bank tables, at no process corner.
 
-Note 2: in the clean-clone run the model bench's five-element filter missed the AC run of the filter by 0.2 dB and 3 to 12 degrees at every corner, so the bench gave no lock time and no fractional spur (bandwidth and margin come from the AC run itself). The likely cause, not yet confirmed by a run, is that the filter deck takes the tank's common mode from vref, which now has a 520 kohm, 30 pF filter, so the deck's varactor network no longer sees a low-impedance common mode. Before that change the model bench's own runs gave lock times of 12.31, 12.77 and 11.95 us and fractional spurs of -38.6, -40.6 and -35.4 dBc at tt, slow and fast. Both rows stand in `signoff/pending`.
-
-The model rows come from `signoff sim signoff/pll.toml model --corner X` on the schematic with the loop filter of this release (R1 9.9 kohm, C1 52.2 pF, C3 0.5 pF drawn). They are figures of the loop model on block runs at that corner, not of a closed transistor loop. The bandwidth is the one with the least room to its limits over every code that the search ends on at N = 26.67 and 28.00, and the lock time is the worst of 267 start-ups from reset release over N = 26.67 to 28.00. The fractional spur is the largest MASH line through the linear loop, at N = 27.25 and 18.75 MHz from the carrier at every corner, without the pump's nonlinearity.
+Note 2: the model rows come from `signoff sim signoff/pll.toml model --corner X` at each corner on the schematic (commit 652dd0c at tt and fast, 6064236 at slow, whose later commits change no deck or figure at slow). In the clean-clone run the bench's five-element filter missed the AC run of the filter by 0.2 dB and 3 to 12 degrees, so it gave no lock time and no fractional spur. The filter deck had returned the varactor network's bias to vref, which its divider's current pulled to 1.84 V through vref's 520 kohm filter. The deck now carries the whole oscillator, whose regulator holds the tank's common mode at vref, and the fit misses by 0.03 dB and 0.5 degrees at most. These are figures of the loop model on block runs at that corner, not of a closed transistor loop. The bandwidth is the one with the least room to its limits over every code that the search ends on at N = 26.67 and 28.00, locked at the target and at both ends of the search's stated residual. The lock time is the worst of 267 start-ups from reset release over N = 26.67 to 28.00. The fractional spur is the largest MASH line through the linear loop, at N = 27.25 and 18.75 MHz from the carrier at every corner, without the pump's nonlinearity. The jitter is an estimate from .noise runs and the pn bench's kick estimate (see the design note, "Jitter").
 
 | Model figure | tt | slow | fast |
 |---|---|---|---|
-| Bandwidth over the cases (MHz) | 1.28 to 1.50 | 1.34 to 1.47 | 1.54 to 1.70 |
-| Kvco at the locked voltages (MHz/V) | 144 to 181 | 165 to 193 | 164 to 194 |
+| Bandwidth over the cases (MHz) | 1.24 to 1.50 | 1.12 to 1.48 | 1.37 to 1.71 |
+| Kvco at the locked voltages (MHz/V) | 137 to 182 | 135 to 193 | 144 to 194 |
+| Kvco x Icp over the cases (Hz A/V) | 22,164 to 29,427 | 18,379 to 26,428 | 27,660 to 37,223 |
+| Largest search residual, share of its bound (MHz) | 19.5, 0.72 | 11.3, 0.41 | 7.8, 0.25 |
+| Jitter by source: reference, pump, filter, oscillator, MASH (ps, estimate) | 0.08, 0.38, 0.12, 2.17, 1.17 | 0.09, 0.50, 0.18, 0.62, 1.36 | 0.09, 0.36, 0.11, 1.55, 1.80 |
+| Oscillator L(1 MHz) at the jitter's case (dBc/Hz, estimate) | -90.7 | -100.2 | -91.6 |
+| Bench CPU, of it the jitter's runs (s) | 739, 167 | 610, 154 | 717, 170 |
 | Icp, UP and DN at mid-rail (uA) | 162.3, 162.3 | 137.2, 136.6 | 192.1, 192.7 |
 | Pump offset current (uA) | -8.68 | -7.17 | -10.48 |
 | Detector reset pulse (ps) | 290 | 404 | 210 |
