@@ -64,7 +64,7 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 
 The logic rows come from the RTL in Verilator and Icarus with model plants for the slow and fast bank tables, at no process corner.
 
-Note 2: the model rows come from `signoff sim signoff/pll.toml model --corner X` at each corner on the schematic (commit 652dd0c at tt and fast, 6064236 at slow, whose later commits change no deck or figure at slow). In the clean-clone run the bench's five-element filter missed the AC run of the filter by 0.2 dB and 3 to 12 degrees, so it gave no lock time and no fractional spur. The filter deck had returned the varactor network's bias to vref, which its divider's current pulled to 1.84 V through vref's 520 kohm filter. The deck now carries the whole oscillator, whose regulator holds the tank's common mode at vref, and the fit misses by 0.03 dB and 0.5 degrees at most. These are figures of the loop model on block runs at that corner, not of a closed transistor loop. The bandwidth is the one with the least room to its limits over every code that the search ends on at N = 26.67 and 28.00, locked at the target and at both ends of the search's stated residual. The lock time is the worst of 267 start-ups from reset release over N = 26.67 to 28.00. The fractional spur is the largest MASH line through the linear loop, at N = 27.25 and 18.75 MHz from the carrier at every corner, without the pump's nonlinearity. The jitter is an estimate from .noise runs and the pn bench's kick estimate (see the design note, "Jitter").
+Note 2: the model rows come from `signoff sim signoff/pll.toml model --corner X` at each corner on the schematic (commit 652dd0c). In the clean-clone run the bench's five-element filter missed the AC run of the filter by 0.2 dB and 3 to 12 degrees, so it gave no lock time and no fractional spur. The filter deck had returned the varactor network's bias to vref, which its divider's current pulled to 1.84 V through vref's 520 kohm filter. The deck now carries the whole oscillator, whose regulator holds the tank's common mode at vref, and the fit misses by 0.03 dB and 0.5 degrees at most. These are figures of the loop model on block runs at that corner, not of a closed transistor loop. The bandwidth is the one with the least room to its limits over every code that the search ends on at N = 26.67 and 28.00, locked at the target and at both ends of the search's stated residual. The lock time is the worst of 267 start-ups from reset release over N = 26.67 to 28.00. The fractional spur is the largest MASH line through the linear loop, at N = 27.25 and 18.75 MHz from the carrier at every corner, without the pump's nonlinearity. The jitter is an estimate from .noise runs and the pn bench's kick estimate (see the design note, "Jitter").
 
 | Model figure | tt | slow | fast |
 |---|---|---|---|
@@ -74,7 +74,7 @@ Note 2: the model rows come from `signoff sim signoff/pll.toml model --corner X`
 | Largest search residual, share of its bound (MHz) | 19.5, 0.72 | 11.3, 0.41 | 7.8, 0.25 |
 | Jitter by source: reference, pump, filter, oscillator, MASH (ps, estimate) | 0.08, 0.38, 0.12, 2.17, 1.17 | 0.09, 0.50, 0.18, 0.62, 1.36 | 0.09, 0.36, 0.11, 1.55, 1.80 |
 | Oscillator L(1 MHz) at the jitter's case (dBc/Hz, estimate) | -90.7 | -100.2 | -91.6 |
-| Bench CPU, of it the jitter's runs (s) | 739, 167 | 610, 154 | 717, 170 |
+| Bench CPU, of it the jitter's runs (s) | 739, 167 | 586, 154 | 717, 170 |
 | Icp, UP and DN at mid-rail (uA) | 162.3, 162.3 | 137.2, 136.6 | 192.1, 192.7 |
 | Pump offset current (uA) | -8.68 | -7.17 | -10.48 |
 | Detector reset pulse (ps) | 290 | 404 | 210 |
