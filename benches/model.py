@@ -35,6 +35,9 @@ SEED = 1
 BANDWIDTH_LIMITS_MHZ = (1.0, 2.0)
 REFERENCE_HZ = blocks.REFERENCE_HZ
 
+# oscillator level while the other sources pick the case for the pn estimate
+SILENT_DBC = -250.0
+
 
 def say(text):
     print(f"model: {time.time() - blocks.STARTED:.0f} s, {text}", flush=True)
@@ -56,23 +59,37 @@ def search_codes(plant, ratios):
     return codes
 
 
+def residual_bound(plant, code, nint):
+    """The search's stated residual at code: half the larger neighbouring bank step and one count."""
+    middle = plant.frequency(code, plant.vmid)
+    steps = [abs(plant.frequency(other, plant.vmid) - middle) for other in (code - 1, code + 1) if other in plant.curves]
+    return sequencer.residual_bound_hz(nint, plant.reference_hz, max(steps))
+
+
 def locked_cases(measured, ratios):
-    """Every (N, code) the search can reach at the given ratios, with the loop at its locked voltage."""
+    """Every (N, code) the search can reach at the given ratios, locked at the target and at both ends
+    of the stated residual from the code's mid-rail frequency."""
     plant = measured["plant"]
     cases = []
     for ratio in ratios:
         nint, frac = settings_of(ratio)
         value = td.ratio_value(nint, frac)
+        target = value * plant.reference_hz
         for code in sequencer.chosen_codes(plant, nint, frac, phases=SEARCH_PHASES, seed=SEED):
             if code not in measured["full_codes"]:
                 raise blocks.BlockError(f"the search ends on code {code} at N = {value:.4f}, which has no measured curve")
-            vtune = plant.vtune_for(code, value * plant.reference_hz)
-            if not plant.vtune_low <= vtune <= plant.vtune_high:
-                raise blocks.BlockError(f"code {code} locks N = {value:.4f} at {vtune:.3f} V, outside the window")
-            pump = blocks.pump_at(measured["currents"], vtune)
-            cases.append({"ratio": value, "nint": nint, "frac": frac, "code": code, "vtune": vtune,
-                          "kvco": blocks.kvco_at(plant, code, vtune), "icp": 0.5 * (pump["up"] + pump["down"]),
-                          "impedance": blocks.response_at(measured, vtune)})
+            middle = plant.frequency(code, plant.vmid)
+            bound = residual_bound(plant, code, nint)
+            for kind, frequency in (("target", target), ("low", middle - bound), ("high", middle + bound)):
+                vtune = plant.vtune_for(code, frequency)
+                if not plant.vtune_low < vtune < plant.vtune_high:
+                    raise blocks.BlockError(f"code {code} reaches {frequency / 1e9:.4f} GHz only at {vtune:.3f} V, "
+                                            "at or past the window's end")
+                pump = blocks.pump_at(measured["currents"], vtune)
+                cases.append({"ratio": value, "nint": nint, "frac": frac, "code": code, "vtune": vtune, "kind": kind,
+                              "residual": target - middle, "bound": bound,
+                              "kvco": blocks.kvco_at(plant, code, vtune), "icp": 0.5 * (pump["up"] + pump["down"]),
+                              "impedance": blocks.response_at(measured, vtune)})
     return cases
 
 
@@ -81,7 +98,7 @@ def loop_figures(measured, cases):
     for case in cases:
         case["fc"], case["margin"] = linear.sampled_crossover(measured["frequency"], case["impedance"], case["icp"],
                                                               case["kvco"], case["ratio"])
-        say(f"N = {case['ratio']:.4f}, code {case['code']}: vtune {case['vtune']:.3f} V, "
+        say(f"N = {case['ratio']:.4f}, code {case['code']}, {case['kind']}: vtune {case['vtune']:.3f} V, "
             f"Kvco {case['kvco'] / 1e6:.1f} MHz/V, Icp {case['icp'] * 1e6:.1f} uA, "
             f"fc {case['fc'] / 1e6:.3f} MHz, margin {case['margin']:.2f} deg")
     return cases
@@ -110,6 +127,58 @@ def fractional_spur(measured, cases):
     return worst
 
 
+def mash_worst(frequency, cases):
+    """Each case's largest MASH jitter (s) over N from 26.67 to 28.00 through its own closed loop, with
+    the ratio that gives it, as case["mash"]."""
+    loops = []
+    for case in cases:
+        open_loop = linear.sampled_open_loop(frequency, case["impedance"], case["icp"], case["kvco"], case["ratio"])
+        loops.append(noise.closed_loop(open_loop)[0])
+        case["mash"] = (0.0, None)
+    for ratio in np.arange(BANDWIDTH_RATIOS[0], BANDWIDTH_RATIOS[1], SPUR_STEP):
+        nint, frac = settings_of(ratio)
+        value = td.ratio_value(nint, frac)
+        lines, power = noise.mash_lines(nint, frac, REFERENCE_HZ)
+        for case, low_pass in zip(cases, loops):
+            jitter = noise.mash_jitter_s(lines, power, frequency, low_pass, value * REFERENCE_HZ)
+            if jitter > case["mash"][0]:
+                case["mash"] = (jitter, value)
+
+
+def case_jitter(measured, case, oscillator_level):
+    """Each source's jitter (s) at one locked case, the MASH term at its worst fraction through this loop."""
+    frequency = measured["frequency"]
+    open_loop = linear.sampled_open_loop(frequency, case["impedance"], case["icp"], case["kvco"], case["ratio"])
+    _, jitter = noise.jitter_budget(frequency, open_loop, case["ratio"], REFERENCE_HZ, case["icp"], case["kvco"],
+                                    blocks.pump_noise_at(measured, case["vtune"]),
+                                    blocks.filter_noise_at(measured, case["vtune"]), oscillator_level,
+                                    case["nint"], case["frac"], mash_jitter=case["mash"][0])
+    return jitter
+
+
+def silent(frequency):
+    return np.full_like(np.asarray(frequency, dtype=float), SILENT_DBC)
+
+
+def jitter_figures(settings, measured, cases):
+    """Worst jitter over the cases, with the oscillator's estimate at the case that the other sources make worst."""
+    mash_worst(measured["frequency"], cases)
+    for case in cases:
+        case["jitter"] = case_jitter(measured, case, silent)
+    chosen = max(cases, key=lambda case: case["jitter"]["total"])
+    say(f"oscillator noise at code {chosen['code']}, vtune {chosen['vtune']:.3f} V (N = {chosen['ratio']:.4f})")
+    start = measured["states"][chosen["code"]]
+    result, oscillator_level = blocks.oscillator_noise(settings, chosen["code"], chosen["vtune"], start)
+    say(f"oscillator L(1 MHz) {result['pn_dbc']:.1f} dBc/Hz at {result['freq_hz'] / 1e9:.4f} GHz, core corner "
+        f"{result['corner_hz'] / 1e3:.0f} kHz, estimate from charge kicks and .noise")
+    for case in cases:
+        case["jitter"] = case_jitter(measured, case, oscillator_level)
+        shares = ", ".join(f"{name} {value * 1e15:.0f}" for name, value in case["jitter"].items() if name != "total")
+        say(f"N = {case['ratio']:.4f}, code {case['code']}, {case['kind']}: jitter {case['jitter']['total'] * 1e12:.3f} ps "
+            f"({shares} fs, MASH at N = {case['mash'][1]:.4f})")
+    return max(cases, key=lambda case: case["jitter"]["total"]), result
+
+
 def main():
     settings = simulate.corner()
     say(f"corner {settings['name']}, vdd {settings['vdd']} V")
@@ -127,6 +196,12 @@ def main():
     print(f"phase_margin_deg = {min(case['margin'] for case in cases):.3f}")
     print(f"kvco_min_mhz_per_v = {min(case['kvco'] for case in cases) / 1e6:.2f}")
     print(f"kvco_max_mhz_per_v = {max(case['kvco'] for case in cases) / 1e6:.2f}")
+    gains = [case["kvco"] * case["icp"] for case in cases]
+    print(f"kvco_icp_min_hz_a_per_v = {min(gains):.1f}")
+    print(f"kvco_icp_max_hz_a_per_v = {max(gains):.1f}")
+    print(f"kvco_icp_spread = {max(gains) / min(gains):.3f}")
+    print(f"search_residual_mhz = {max(abs(case['residual']) for case in cases) / 1e6:.2f}")
+    print(f"search_residual_share = {max(abs(case['residual']) / case['bound'] for case in cases):.3f}")
     print(f"icp_up_ua = {plant.pump_up * 1e6:.2f}")
     print(f"icp_down_ua = {plant.pump_down * 1e6:.2f}")
     print(f"pump_offset_ua = {plant.pump_offset * 1e6:.3f}")
@@ -135,27 +210,38 @@ def main():
         scale, unit = (1e-3, "kohm") if key.startswith("r") else (1e12, "pf")
         print(f"filter_{key}_{unit} = {value * scale:.4f}")
 
-    # Bandwidth and margin rest on the AC runs alone, so they stand when the fit misses. The
-    # spur and the lock time need the fitted plant, so they are left unprinted and their rows
-    # fail as not measured, while the exit stays 0 so that the other figures are kept.
+    # Bandwidth, margin and jitter rest on the AC and noise runs alone, so they stand when the fit
+    # misses. The spur and the lock time need the fitted plant, so they are left unprinted and
+    # their rows fail as not measured.
     if measured["fit_misses"]:
         for miss in measured["fit_misses"]:
             print(f"model: {miss}, so the spur and the lock time are not given", file=sys.stderr)
-        return True
+        worst = math.inf
+    else:
+        say("fractional spurs over the N sweep")
+        spur_level, spur_offset, spur_ratio = fractional_spur(measured, cases)
+        print(f"frac_spur_dbc = {spur_level:.2f}")
+        print(f"frac_spur_offset_mhz = {spur_offset / 1e6:.4f}")
+        print(f"frac_spur_ratio = {spur_ratio:.5f}")
 
-    say("fractional spurs over the N sweep")
-    spur_level, spur_offset, spur_ratio = fractional_spur(measured, cases)
-    print(f"frac_spur_dbc = {spur_level:.2f}")
-    print(f"frac_spur_offset_mhz = {spur_offset / 1e6:.4f}")
-    print(f"frac_spur_ratio = {spur_ratio:.5f}")
+        say("lock time over the N sweep")
+        worst, (nint, frac, phase), failed, count = lock_sweep(plant)
+        print(f"lock_us = {worst * 1e6:.3f}")
+        print(f"lock_worst_ratio = {td.ratio_value(nint, frac):.5f}")
+        print(f"lock_cases = {count}")
+        print(f"lock_cal_fail_cases = {failed}")
 
-    say("lock time over the N sweep")
-    worst, (nint, frac, phase), failed, count = lock_sweep(plant)
-    print(f"lock_us = {worst * 1e6:.3f}")
-    print(f"lock_worst_ratio = {td.ratio_value(nint, frac):.5f}")
-    print(f"lock_cases = {count}")
-    print(f"lock_cal_fail_cases = {failed}")
-    return math.isfinite(worst)
+    say("jitter from 10 kHz to 40 MHz, an estimate from .noise runs and the pn bench's method")
+    noisiest, oscillator_result = jitter_figures(settings, measured, cases)
+    print(f"jitter_ps = {noisiest['jitter']['total'] * 1e12:.4f}")
+    for name, value in noisiest["jitter"].items():
+        if name != "total":
+            print(f"jitter_{name}_ps = {value * 1e12:.4f}")
+    print(f"jitter_ratio = {noisiest['ratio']:.5f}")
+    print(f"jitter_mash_ratio = {noisiest['mash'][1]:.5f}")
+    print(f"jitter_pn_1mhz_dbc = {oscillator_result['pn_dbc']:.2f}")
+
+    return bool(measured["fit_misses"]) or math.isfinite(worst)
 
 
 if __name__ == "__main__":
