@@ -324,7 +324,7 @@ def sensitivity_run(work, header, netlist, code, vtune, state, center, settle_ns
     return found
 
 
-def find_setting(work, header, netlist, target, vtunes, seed, slope=150e6, tries=3):
+def find_setting(work, header, netlist, target, vtunes, seed, slope=150e6, tries=5):
     """Bank code and tuning voltage that put the oscillator at target, from a few short runs at mid-rail."""
     middle = vtunes[1]
     code, frequency = 16, None

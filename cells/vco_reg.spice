@@ -8,26 +8,31 @@ xrb nb nbs vss rppd w=0.5u l=180u
 xmbe nbs en vss vss sg13_hv_nmos w=4u l=0.6u
 
 * first stage, vref on the mirror diode side
-xmt ncom nb vdd_osc vdd_osc sg13_hv_pmos w=10u l=1u ng=2
-xm1 nd1 vref ncom ncom sg13_hv_pmos w=20u l=1u ng=4
-xm2 n1 ct ncom ncom sg13_hv_pmos w=20u l=1u ng=4
-xm3 nd1 nd1 vss vss sg13_hv_nmos w=4u l=1u
-xm4 n1 nd1 vss vss sg13_hv_nmos w=4u l=1u
+* The pair's input noise appears on ct inside the loop, so the stage runs 1 mA and the pair is
+* wide enough to sit near weak inversion (about 3 nV/rtHz at ct at 1 MHz, typical).
+xmt ncom nb vdd_osc vdd_osc sg13_hv_pmos w=500u l=1u ng=100
+xm1 nd1 vref ncom ncom sg13_hv_pmos w=2400u l=0.5u ng=240
+xm2 n1 ct ncom ncom sg13_hv_pmos w=2400u l=0.5u ng=240
+* mirror kept at l=1u, a longer one leaves the pair no drain headroom at the slow corner
+xm3 nd1 nd1 vss vss sg13_hv_nmos w=100u l=1u ng=10
+xm4 n1 nd1 vss vss sg13_hv_nmos w=100u l=1u ng=10
 
-* second stage, 200 uA so its pole on the pass gate sits well above crossover
-* the resistor load holds the pass device off while en is low
-xm5 pg n1 nse vss sg13_hv_nmos w=80u l=1u ng=8
-xm5e nse en vss vss sg13_hv_nmos w=80u l=0.6u ng=8
-xrl vdd_osc pg vss rppd w=1u l=20u
+* second stage, about 1 mA
+* The load must recharge the large compensation capacitor faster than n1 drags pg, or a 40 mV step
+* on vref turns the pass device further on for tens of ns. It also holds the pass device off while en is low.
+xm5 pg n1 nse vss sg13_hv_nmos w=400u l=1u ng=40
+xm5e nse en vss vss sg13_hv_nmos w=400u l=0.6u ng=40
+xrl vdd_osc pg vss rppd w=1u l=4.4u
 
 * miller compensation with a nulling resistor
-xcc n1 nz cap_cmim w=12u l=12u
-xrz nz pg vss rppd w=1u l=2u
+* 15 pF keeps the first stage's gain-bandwidth near that of the 20 uA stage it replaced
+xcc n1 nz cap_cmim w=100u l=100u
+xrz nz pg vss rppd w=2u l=2u
 
 * pass device, about 25 ohm when fully on
 xmp vcore pg vdd_osc vdd_osc sg13_hv_pmos w=400u l=0.5u ng=40
 
-* core supply decoupling, the loop crosses at 7 to 19 MHz with about 80 degrees of margin
+* core supply decoupling
 xcd vcore vss cap_cmim w=70u l=70u
 
 * estimated wire load
@@ -35,4 +40,6 @@ cw1 pg vss 20f
 cw2 n1 vss 5f
 cw3 vcore vss 20f
 cw4 ct vss 10f
+cw5 ncom vss 30f
+cw6 nd1 vss 20f
 .ends vco_reg
