@@ -13,7 +13,7 @@ xmbe nbs en vss vss sg13_hv_nmos w=4u l=0.6u
 xmt ncom nb vdd_osc vdd_osc sg13_hv_pmos w=500u l=1u ng=100
 xm1 nd1 vref ncom ncom sg13_hv_pmos w=2400u l=0.5u ng=240
 xm2 n1 ct ncom ncom sg13_hv_pmos w=2400u l=0.5u ng=240
-* mirror kept at l=1u, a longer one leaves the pair no drain headroom at the slow corner
+* mirror at l=1u, so the pole of its gate capacitance on nd1 stays far above crossover
 xm3 nd1 nd1 vss vss sg13_hv_nmos w=100u l=1u ng=10
 xm4 n1 nd1 vss vss sg13_hv_nmos w=100u l=1u ng=10
 

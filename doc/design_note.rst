@@ -56,92 +56,98 @@ The oscillator's figures after these changes are below. Each comes from ``signof
      - fast
      - ss, -40 C, 1.26 V, 2.625 V
    * - Phase noise at 1 MHz (dBc/Hz)
-     - -90.6
-     - -100.3
-     - -91.5
+     - -106.2
+     - -108.0
+     - -106.0
      - not run
    * - Core devices and coil (dBc/Hz)
-     - -107.9
-     - -108.0
-     - -108.9
+     - -109.1
+     - -109.6
+     - -108.3
      - not run
    * - Core 1/f³ corner (kHz)
-     - 920
-     - 1542
-     - 397
+     - 227
+     - 357
+     - 173
      - not run
    * - Regulator (dBc/Hz)
-     - -90.7
-     - -101.4
-     - -91.6
+     - -110.2
+     - -115.5
+     - -111.1
      - not run
    * - vref (dBc/Hz)
-     - -119.4
-     - -132.7
-     - -117.7
+     - -118.4
+     - -125.8
+     - -117.1
      - not run
    * - Varactor bias (dBc/Hz)
-     - -114.2
-     - -112.9
-     - -116.3
+     - -122.4
+     - -122.0
+     - -123.1
      - not run
    * - vdd_osc at 10 nV/√Hz (dBc/Hz)
-     - -133.4
-     - -118.3
-     - -153.5
+     - -134.2
+     - -119.8
+     - -143.2
      - not run
    * - Frequency against vref, code 13, mid-rail (MHz/V)
-     - -1413
-     - -317
-     - -1677
-     - -984
+     - -1425
+     - -555
+     - -1671
+     - -1258
    * - Frequency against vdd_osc (MHz/V)
-     - -30.1
-     - -175.9
-     - -2.4
-     - -78.1
+     - -29.2
+     - -150.7
+     - -10.0
+     - -54.4
    * - Frequency against the varactor's bias (MHz/V)
-     - -181.6
-     - -160.6
-     - -174.3
-     - -189.0
+     - -175.7
+     - -168.5
+     - -167.9
+     - -163.0
    * - Follower's share of the hv gate's drive (%)
-     - 1.1 to 1.2
-     - 0.6 to 0.7
-     - 1.7 to 1.9
-     - 1.4 to 1.6
+     - 2.0 to 2.2
+     - 1.2 to 1.3
+     - 2.9 to 3.2
+     - 2.8 to 3.2
    * - Lowest and highest frequency (GHz)
-     - 3.797, 4.597
-     - 3.770, 4.642
-     - 3.820, 4.546
-     - 3.714, 4.565
+     - 3.861, 4.686
+     - 3.832, 4.722
+     - 3.889, 4.640
+     - 3.775, 4.650
    * - Smallest code overlap (%)
-     - 265.9
-     - 230.9
-     - 322.3
-     - 243.5
+     - 254.5
+     - 207.3
+     - 325.4
+     - 224.6
    * - Swing spread (%)
-     - 2.5
-     - 7.6
-     - 0.9
-     - 2.2
+     - 3.8
+     - 11.0
+     - 1.9
+     - 2.8
    * - lv stress (V)
-     - 1.502
-     - 1.433
-     - 1.550
-     - 1.687
+     - 1.525
+     - 1.454
+     - 1.567
+     - 1.703
 
 .. image:: plots/pn_sources.png
    :alt: Phase noise by source at 4.2 GHz, typical corner, estimate
 
-The plot comes from ``make pn-plot`` at the typical corner. The regulator's share is the largest at every corner, and the sum misses -112 dBc/Hz by 11 to 22 dB. The crossing misses the lv stress row on the varactor's gate-bulk voltage.
+The plot comes from ``make pn-plot`` at the typical corner. The core devices give the largest share at every corner and the regulator the next, and the sum misses -112 dBc/Hz by 4 to 6 dB. The crossing misses the lv stress row on the varactor's gate-bulk voltage.
 
 Changes for phase noise
 -----------------------
 
 The vref filter had its pole at 1.28 MHz, though its comment gave 200 kHz, and passed 41 nV/√Hz at 1 MHz. Against about -1.3 to -1.5 GHz/V from vref to the frequency that alone gave about -88 dBc/Hz. The filter is now 520 kohm of rppd (0.5 by 1000 um) and 30 pF of cap_cmim (141 by 141 um), with its pole near 10 kHz. Above its pole the filter leaves sqrt(4kT/R)/(2πCf) of its own noise, so the resistor was made large rather than the capacitor. vref now carries about 1.1 nV/√Hz at 1 MHz. No DC current flows in the resistor, so the operating point and the tuning curves stay where they were. With the new filter the power deck runs the oscillator at 4.1999 GHz at code 13 (vtune 0.620 V) and gives 28.3 mW at tt (``signoff sim signoff/pll.toml power --corner tt``, schematic). Note that vref now settles with a time constant of about 16 us after enable, which the start-up sequence must wait out before the bank search.
 
-The regulator's own noise and the core remain above the limit. The regulator puts 29 nV/√Hz on ct at 1 MHz at tt, inside its 7 to 19 MHz loop, and the frequency follows ct at -0.3 to -1.7 GHz/V over the corners because the pair clamps the swing near twice ct. The product of the two must fall by more than 20 dB at tt and fast, which needs both a quieter path from the regulator to ct and less conversion of amplitude into frequency. The core devices alone give -108 to -109 dBc/Hz, so the core needs work as well. The follower carries only 0.6 to 1.9% of the hv gate's drive current at the fundamental, and the coupling capacitor carries the rest.
+After the filter the regulator's own noise set the total. It put 29 nV/√Hz on ct at 1 MHz at tt, inside its 7 to 19 MHz loop, and the frequency follows ct at -0.3 to -1.7 GHz/V over the corners because the pair clamps the swing near twice ct. .noise of the bench at its DC point showed that nearly all of it was the thermal noise of the first stage, whose pair and mirror ran 10 uA a side at about 85 uS. The first stage now runs 1 mA, with 2400 by 0.5 um of hv PMOS in each half of the pair (7 mS, close to weak inversion) and a 100 by 1 um mirror. The Miller capacitor grew with the pair's transconductance to 15 pF (100 by 100 um), so the first stage's gain-bandwidth stays near 60 MHz. The second stage now runs about 1 mA into a 1.2 kohm load, because the old 5.2 kohm load could not recharge the larger capacitor and a 40 mV step of vref then dragged the pass gate the wrong way for 25 ns. The regulator leaves 3.2, 4.4 and 2.5 nV/√Hz on ct at 1 MHz at tt, slow and fast, against 28.7, 38.6 and 22.1 before (.noise at the DC point, code 13, mid-rail). It costs about 1.6 mA more from vdd_osc.
+
+Two other ways were weighed and not taken. A loop that crosses below 1 MHz leaves vcore to its decoupling at 1 MHz, where the pass device's own noise and the supply then reach ct without correction, and it would still be settling after each bank step that the search counts. An RC filter inside the loop does not remove the amplifier's input noise inside the loop's bandwidth. Note that the wide pair puts 2.7 pF of gate capacitance on vref. A move of ct reaches vref by a few percent through the pair's source and decays with vref's 16 us filter.
+
+The core devices then set the total. .noise of the core at the cycle's bias points showed that the lv follower, at 8 by 0.13 um, gave about 80% of the core's noise current at 1 MHz, nearly all of it flicker. The follower is now 32 by 0.5 um, with nearly the same W/L, so its drive is kept and its flicker falls with the sixteen times larger gate. Its gate adds capacitance to each tank node, so the coupling capacitor to the hv gate went from 28 by 28 um (1.18 pF) to 20 by 20 um (0.6 pF). That brings the frequencies back up, hangs less of the hv gate's nonlinear capacitance on the tank and leaves the follower a larger share of the drive. The core's 1/f³ corner at tt fell from 1.19 MHz to 0.23 MHz and its share from -107.7 to -109.1 dBc/Hz. Its white part, about -110 dBc/Hz at tt, now limits the oscillator. The tuning curves moved up by 60 to 95 MHz. The lowest and highest frequencies are now 3.861 and 4.686 GHz at tt (3.797 and 4.597 before), 3.832 and 4.722 GHz at slow (3.770 and 4.642) and 3.889 and 4.640 GHz at fast (3.820 and 4.546), and 4.2 GHz at tt moved from code 13 to code 16. The power deck now runs code 16, at 4.2052 GHz with vtune at 0.619 V, and gives 32.3 mW at tt against 28.3 mW before, most of the rise being the regulator's two stages (``signoff sim signoff/pll.toml power --corner tt``, schematic).
+
+The conversion of amplitude into frequency was not reduced. With linear capacitors in place of the varactor the sensitivity to vref at code 13, mid-rail, was -1.09 GHz/V against -1.24 GHz/V with the varactor (own runs at tt with the quiet regulator), so most of the conversion comes from the capacitances of the pair, the hv devices and the bank, which were left as they are. The larger follower and the smaller coupling capacitor together raised the sensitivity to vref at tt, from -1.24 to -1.42 GHz/V at code 13, mid-rail, and from -1.25 to -1.37 GHz/V at the 4.2 GHz setting.
 
 Time-domain model and start-up search
 -------------------------------------

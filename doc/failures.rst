@@ -88,7 +88,17 @@ vref filter pole
    The vref filter was meant to sit at 200 kHz, but 52 kohm and 2.4 pF put its pole at 1.28 MHz, so vref carried 41 nV/√Hz at 1 MHz and the pn bench gave -87 dBc/Hz from vref alone at the typical corner. The filter is now 520 kohm and 30 pF with its pole near 10 kHz, which leaves about 1.1 nV/√Hz.
 
 Phase noise still missed
-   Attempt 1 is the vref filter above. With it the pn bench gives -90.6, -100.3 and -91.5 dBc/Hz at tt, slow and fast (clean-clone CI run, schematic, estimate) against -112, and vref's share falls to -119 to -133 dBc/Hz. The regulator's own 29 nV/√Hz on ct at tt, through the frequency's sensitivity to ct, now sets the total, and the core devices alone give -108 to -109 dBc/Hz. No second attempt has been run.
+   Attempt 1 is the vref filter above. With it the pn bench gives -90.6, -100.3 and -91.5 dBc/Hz at tt, slow and fast (clean-clone CI run, schematic, estimate) against -112, and vref's share falls to -119 to -133 dBc/Hz. The regulator's own 29 nV/√Hz on ct at tt, through the frequency's sensitivity to ct, then sets the total, and the core devices alone give -108 to -109 dBc/Hz.
+
+   Attempt 2 makes the regulator's first stage quiet. .noise of the bench at its DC point showed that the 20 uA pair and its mirror, all four at thermal noise, gave nearly all of the 29 nV/√Hz. The stage now runs 1 mA through a 2400 um hv pair. .noise gives 3.2, 4.4 and 2.5 nV/√Hz on ct at tt, slow and fast, against 28.7, 38.6 and 22.1 before. The pn bench gives -105.7, -107.4 and -104.9 dBc/Hz (``signoff sim signoff/pll.toml pn --corner X``, schematic, estimate), with the regulator's share at -111.0, -118.4 and -111.5 dBc/Hz. The product of the noise on ct and the sensitivity to ct fell by 20.3 dB at tt and 19.9 dB at fast. The core devices now set the total at every corner (-107.7, -108.3 and -106.4 dBc/Hz). The vco bench at tt met every row, with the lowest and highest frequency at 3.798 and 4.601 GHz (3.797 and 4.597 before). The vco bench was run at slow and fast only after attempt 3.
+
+   Attempt 3 makes the core quieter. The lv follower gave about 80% of the core's noise at 1 MHz as flicker, so it is now 32 by 0.5 um in place of 8 by 0.13 um, and the hv gate's coupling capacitor is 0.6 pF in place of 1.18 pF. The pn bench gives -106.2, -108.0 and -106.0 dBc/Hz at tt, slow and fast (``signoff sim signoff/pll.toml pn --corner X``, schematic, estimate), with the core's share at -109.1, -109.6 and -108.3 dBc/Hz and its 1/f³ corner at 227, 357 and 173 kHz. The core's white part, about -110 dBc/Hz at tt, and the regulator's share (-110.2, -115.5 and -111.1 dBc/Hz) keep the total above -112. The smaller capacitor raised the sensitivity to vref at the 4.2 GHz setting, so against attempt 1 the product of the noise on ct and the sensitivity fell by 19.5 dB at tt and 19.5 dB at fast, against the more than 20 dB that was wanted. The conversion of amplitude into frequency is not reduced. The vco bench meets every row at tt, slow and fast with the curves 60 to 95 MHz higher, and the power deck gives 32.3 mW at tt.
+
+pn bench's code search out of tries
+   With a trial follower of 32 by 1 um the frequencies moved down by about 200 MHz, and the pn bench's search for the 4.2 GHz code went from code 16 to 6 and then 4 and stopped after its three tries with "no run settled the code". The search now has five tries.
+
+Regulator held off by its own Miller capacitor
+   The first quiet regulator kept the 200 uA second stage with its 5.2 kohm load and scaled the Miller capacitor with the pair's gm to 21.6 pF. A 40 mV fall of vref in the pn bench's sensitivity run then left ct 33 mV high for 25 ns. n1 fell faster than the load could lift pg, so the capacitor dragged pg down and turned the pass device further on. With 5.4 pF the loop rang instead. The second stage now runs about 1 mA into a 1.2 kohm load, and the capacitor is 15 pF, which keeps the first stage's gain-bandwidth near the old one. ct then follows the same ±20 mV steps as fast as with the old regulator. The second stage's device is 400 um wide because at 200 um its gate sat at 0.99 V at the slow corner, which left the pair 37 mV across drain and source, and ct sat 37 mV under vref.
 
 Model filter fit lost after the vref filter change
    In the clean-clone CI run the model bench's five-element filter missed the AC run of lpf by 0.2 dB and 3 to 12 degrees at every corner, so it printed no lock time or fractional spur. Its runs before the vref filter change had fitted. The filter deck takes the tank's common mode from vref, which now has a 520 kohm source, and that is the likely cause, not yet confirmed by a run.
@@ -100,7 +110,7 @@ Stress read at the seeded start
    Taking lv stress over each whole seeded run gave 1.60 V on the varactor's gate at code 0, 0.28 ns into the run, against 1.45 V in the run from the DC point. The peak comes from starting the tank from .ic, not from the circuit. Stress is now read over the whole start-up run from the DC point and over each seeded run after its start.
 
 Varactor gate over its rating when cold and slow
-   At ss, -40 C, 1.26 V and 2.625 V the vco bench gives 1.687 V from the varactor's gate to its bulk, against 1.65 V. The swing, which follows twice ct, reaches 1.06 to 1.10 V there, and the gate bias takes 0.28 of vdd_osc. Not fixed yet: the gate bias must come without the 2.5 V supply and the swing must be bounded when cold.
+   At ss, -40 C, 1.26 V and 2.625 V the vco bench gives 1.687 V from the varactor's gate to its bulk, against 1.65 V. The swing, which follows twice ct, reaches 1.06 to 1.10 V there, and the gate bias takes 0.28 of vdd_osc. After the core change for phase noise the same run gives 1.703 V with a swing of 1.07 to 1.12 V. Not fixed yet: the gate bias must come without the 2.5 V supply and the swing must be bounded when cold.
 
 Divider
 -------
