@@ -25,7 +25,7 @@ xm5e nse en vss vss sg13_hv_nmos w=400u l=0.6u ng=40
 xrl vdd_osc pg vss rppd w=1u l=4.4u
 
 * miller compensation with a nulling resistor
-* 15 pF keeps the first stage's gain-bandwidth near that of the 20 uA stage it replaced
+* 15 pF holds the first stage's gain-bandwidth near 60 MHz
 xcc n1 nz cap_cmim w=100u l=100u
 xrz nz pg vss rppd w=2u l=2u
 
