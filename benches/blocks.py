@@ -184,7 +184,7 @@ vup up 0 0
 vupb upb 0 {vdd}
 vdn dn 0 0
 vdnb dnb 0 {vdd}
-xcp up upb dn dnb out iref_cp icp0 icp1 trim0 trim1 trim2 vddc 0 cp
+xcp up upb dn dnb out iref_cp icp0 icp1 trim0 trim1 trim2 0 vddc 0 cp
 
 * output held at the locked voltage, its current read as a voltage
 vout out 0 dc {voltages[0]:.5f} ac 1
