@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIG := signoff/pll.toml
 BENCHES := vco pn divider buffer pump power model loop
 
-.PHONY: all setup check test signoff pending pn-plot loop loop-full loop-late loop-behavioural lock-sweep $(addprefix bench-,$(BENCHES))
+.PHONY: all setup check test signoff pending pn-plot loop loop-full loop-fraction loop-late loop-behavioural lock-sweep $(addprefix bench-,$(BENCHES))
 
 all: cosim
 
@@ -33,9 +33,14 @@ loop: setup cosim
 loop-behavioural: setup cosim
 	$(PYTHON) benches/loop_behavioural.py build/loop_behavioural
 
-# full transistor loop, 2.5 us or more, outside CI
+# full transistor loop, outside CI (FULL_SPAN_US=1.5 for the model comparison alone)
+FULL_SPAN_US ?= 3.0
 loop-full: setup cosim
-	signoff sim sweeps/loop_full.toml loop_full --corner tt
+	signoff sim sweeps/loop_full.toml loop_full --corner tt -D span_us=$(FULL_SPAN_US)
+
+# loop bench at N = 27.21, outside CI
+loop-fraction: setup cosim
+	signoff sim sweeps/loop_fraction.toml loop_fraction --corner tt
 
 # loop bench with the first divided edge 800 ps late, outside CI
 loop-late: setup cosim

@@ -51,8 +51,17 @@ PLL_LINE = ("xpll ref p0 p1 p2 p3 hold hold_filter en b0 b1 b2 b3 b4 icp0 icp1 t
             "div_clk clk_out vtune vtune_lo vtune_hi vdd vdd_osc vss pll")
 
 
+TRANSISTOR_NODES = ["v(ref)", "v(div_clk)", "v(vtune)", "v(xpll.tankp)", "v(xpll.tankn)", "v(p3)", "v(p2)", "v(p1)", "v(p0)"]
+
+
 class LoopFailed(RuntimeError):
     pass
+
+
+def set_ratio(nint, nfrac):
+    global NINT, NFRAC, RATIO
+    mash.check_settings(nint, nfrac)
+    NINT, NFRAC, RATIO = nint, nfrac, nint + nfrac / 65536
 
 
 # sources
@@ -213,7 +222,7 @@ def settling_deck(settings, window, frequencies, span_ns, step_index, lag_ps):
 
 
 # transistor runs
-def transistor_deck(settings, code, start, delay_ns, release, stop_ns, name, hold_filter=False):
+def transistor_deck(settings, code, start, delay_ns, release, stop_ns, name, hold_filter=False, probes=()):
     """The whole analog loop on transistors with the MASH RTL, detector held until release.
 
     start holds the filter's preset (vtune, pump) and the oscillator's regulator state;
@@ -256,7 +265,7 @@ def transistor_deck(settings, code, start, delay_ns, release, stop_ns, name, hol
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
-        f"wrdata {name}.txt v(ref) v(div_clk) v(vtune) v(xpll.tankp) v(xpll.tankn) v(p3) v(p2) v(p1) v(p0)",
+        f"wrdata {name}.txt {' '.join(TRANSISTOR_NODES + list(probes))}",
         "let points = length(time)",
         "print points",
         ".endc",
@@ -271,9 +280,8 @@ def device_count(settings):
     return simulate.device_count(texts, [PLL_LINE])
 
 
-def transistor_table(path):
-    names = ["v(ref)", "v(div_clk)", "v(vtune)", "v(xpll.tankp)", "v(xpll.tankn)", "v(p3)", "v(p2)", "v(p1)", "v(p0)"]
-    return lockcheck.read_table(path, names)
+def transistor_table(path, probes=()):
+    return lockcheck.read_table(path, TRANSISTOR_NODES + list(probes))
 
 
 def commanded_ratios(table, edges, vdd, delay=-0.3e-9):
@@ -414,7 +422,11 @@ def model_error(plant, code, record):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="closed loop at one corner")
     parser.add_argument("--start-lag-ps", type=float, default=0.0, help="extra lag of the first divided edge")
+    parser.add_argument("--nint", type=int, default=NINT, help="integer part of the ratio")
+    parser.add_argument("--nfrac", type=int, default=NFRAC, help="fraction of the ratio in 65536ths")
     args = parser.parse_args(argv)
+    set_ratio(args.nint, args.nfrac)
+    print(f"ratio = {RATIO:.6f}")
     settings = simulate.corner()
     work, vdd = settings["dir"], settings["vdd"]
     cpu = {}
