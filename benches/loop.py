@@ -54,6 +54,11 @@ PLL_LINE = ("xpll ref p0 p1 p2 p3 hold hold_filter en b0 b1 b2 b3 b4 icp0 icp1 t
 TRANSISTOR_NODES = ["v(ref)", "v(div_clk)", "v(vtune)", "v(xpll.tankp)", "v(xpll.tankn)", "v(p3)", "v(p2)", "v(p1)", "v(p0)"]
 
 
+FILTER_NODES = ["v(xpll.pump)", "v(xpll.xlpf.nc1)"]
+SLOW_MODE_DECAY = 0.1
+RIPPLE_WINDOW_S = 2e-9
+
+
 class LoopFailed(RuntimeError):
     pass
 
@@ -254,6 +259,8 @@ def transistor_deck(settings, code, start, delay_ns, release, stop_ns, name, hol
     if not hold_filter:
         initial["vtune"] = start["vtune"]
         initial["xpll.pump"] = start["pump"]
+        if "c1" in start:
+            initial["xpll.xlpf.nc1"] = start["c1"]
     lines += [".ic " + " ".join(f"v({net})={value:.6f}" for net, value in initial.items())]
     # The shunt lets gmin stepping find the operating point of the single-phase flip-flops
     # at -40 C, where nothing leaks; without it ngspice falls back to a transient operating
@@ -272,6 +279,38 @@ def transistor_deck(settings, code, start, delay_ns, release, stop_ns, name, hol
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def window_mean(table, name, at_s):
+    """Mean of a node over RIPPLE_WINDOW_S centred on at_s.
+
+    vtune carries about 50 mV peak to peak at the oscillator's frequency through the
+    varactor, so a single sample is no measure of its level.
+    """
+    inside = np.abs(table["time"] - at_s) <= RIPPLE_WINDOW_S / 2
+    if np.count_nonzero(inside) < 8:
+        raise LoopFailed(f"too few points of {name} around {at_s * 1e9:.2f} ns")
+    times = table["time"][inside]
+    return float(np.trapezoid(table[name][inside], times) / (times[-1] - times[0]))
+
+
+def filter_preset(settings, finish, leak, release_s):
+    """Filter voltages at time 0 that reach the settled ones at release_s with the detector held.
+
+    While held, the pump's leak is the only current into the filter. Its pull is worked out
+    on the filter's modes at this corner and carried back to time 0. A mode that decays below
+    SLOW_MODE_DECAY by release_s is left out, because undoing it would need a preset of many
+    times its size; that is the R3 C3 mode, which dies within a few ns of release anyway.
+    """
+    if not release_s > 0:
+        raise LoopFailed(f"a preset needs a release after time 0, not {release_s!r}")
+    modes = timedomain.FilterModes(filter_at_corner(settings["header"]), hold_ohm=1.0, held=False)
+    pull = modes.evolve(np.zeros(3), np.array([-leak, 0.0]), [release_s])[0]
+    decay = np.exp(-modes.rates * release_s)
+    kept = decay >= SLOW_MODE_DECAY
+    start_modes = np.where(kept, -(modes.to_modes @ pull) / np.where(kept, decay, 1.0), 0.0)
+    offset = modes.from_modes @ start_modes
+    return dict(finish, pump=finish["pump"] + offset[0], c1=finish["c1"] + offset[1], vtune=finish["vtune"] + offset[2])
 
 
 def device_count(settings):
@@ -419,6 +458,94 @@ def model_error(plant, code, record):
     return compare.model_error_pct(measured_step, model_step, STEP_PS * 1e-12), measured_step, model_step
 
 
+def transistor_cycles(settings, code, kvco, leak, finish, settled_phase, cpu):
+    """Ten reference cycles of the whole loop on transistors, started in lock with a lag.
+
+    Returns True when every divided period holds its commanded count and vtune moves so as
+    to reduce the lag.
+    """
+    work, vdd = settings["dir"], settings["vdd"]
+
+    # preset the filter against the leak's pull while held
+    finish["c1"] = finish["pump"]
+    preset = filter_preset(settings, finish, leak, WARM_UP_NS * 1e-9)
+    print(f"transistor_preset_pump_mv = {(preset['pump'] - finish['pump']) * 1e3:.2f}")
+
+    # warm-up with the detector held, to find where the divider's edges fall
+    probe_stop = WARM_UP_NS + 1.5 * PERIOD * 1e9 + 1.0
+    deck = transistor_deck(settings, code, preset, REFERENCE_DELAY_NS, probe_stop + 10, probe_stop, "warm_up",
+                           probes=FILTER_NODES)
+    output, cpu["warm_up"] = simulate.run(deck, work, "warm_up")
+    warm = transistor_table(work / "warm_up.txt", FILTER_NODES)
+    div_edges = lockcheck.crossings(warm["time"], warm["v(div_clk)"], vdd / 2)
+
+    # The divider's first edge moves by whole oscillator cycles with the tank's start, so the
+    # cycles run keeps the probe's preset and everything else up to the release.
+    lead = settled_phase + LAG_PS * 1e-12 + PERIOD / 2 - 0.2e-9
+    candidates = div_edges[div_edges - lead > 2 * PERIOD]
+    if len(candidates) == 0:
+        raise LoopFailed("the transistor divider gives no edge after the warm-up")
+    target_edge = float(candidates[np.argmin(np.abs(candidates - lead - WARM_UP_NS * 1e-9))])
+    if abs(target_edge - lead - WARM_UP_NS * 1e-9) > PERIOD / 2 + 0.1e-9:
+        raise LoopFailed("no divided edge of the warm-up puts the release near its planned time")
+
+    # ten cycles from the settled state, the feedback edge LAG_PS later than settled; the
+    # detector is released on the reference's falling edge, after the last feedback edge
+    # it must not see, since the settled feedback edge trails the rising one
+    offset = target_edge - settled_phase - LAG_PS * 1e-12
+    index = math.floor((offset * 1e9 - 0.015) / (PERIOD * 1e9))
+    delay_ns = offset * 1e9 - 0.015 - index * PERIOD * 1e9
+    first_edge_ns = reference_edge_ns(delay_ns, index)
+    release_time = first_edge_ns - PERIOD * 1e9 / 2 + 0.2
+    if not 0 < (target_edge * 1e9 - first_edge_ns) < PERIOD * 1e9 / 2 - 0.4:
+        raise LoopFailed("the settled feedback edge is too far from the reference edge to release between them")
+    stop = first_edge_ns + TRANSISTOR_CYCLES * PERIOD * 1e9 + 1.0
+    deck = transistor_deck(settings, code, preset, delay_ns, release_time, stop, "cycles", probes=FILTER_NODES)
+    output, cpu["cycles"] = simulate.run(deck, work, "cycles")
+    points_cycles = simulate.values(output, ["points"])["points"]
+    late, latest, _ = simulate.reversals(output)
+    run = transistor_table(work / "cycles.txt", FILTER_NODES)
+    ref_edges = lockcheck.crossings(run["time"], run["v(ref)"], vdd / 2)
+    ref_edges = ref_edges[ref_edges > release_time * 1e-9][:TRANSISTOR_CYCLES]
+    div_edges = lockcheck.crossings(run["time"], run["v(div_clk)"], vdd / 2)
+    _, phase = lockcheck.paired_errors(ref_edges, div_edges, PERIOD)
+    tank_edges = lockcheck.crossings(run["time"], run["v(xpll.tankp)"] - run["v(xpll.tankn)"], 0.0)
+    periods = div_edges[(div_edges > release_time * 1e-9 - PERIOD) & (div_edges < run["time"][-1] - 4e-9)]
+    ratios = commanded_ratios(run, periods, vdd)
+    count_errors = lockcheck.count_errors(tank_edges, periods, ratios)
+
+    # oscillator's frequency at release, against N fref
+    near = tank_edges[np.abs(tank_edges - release_time * 1e-9) < 1.5e-9]
+    if len(near) < 8:
+        raise LoopFailed("the run holds too few oscillator cycles around the release")
+    released_hz = (len(near) - 1) / (near[-1] - near[0])
+    vtune_change = window_mean(run, "v(vtune)", run["time"][-1] - RIPPLE_WINDOW_S / 2) - window_mean(run, "v(vtune)", ref_edges[0])
+    release_offset = window_mean(run, "v(vtune)", release_time * 1e-9) - finish["vtune"]
+    pump_offset = window_mean(run, "v(xpll.pump)", release_time * 1e-9) - finish["pump"]
+    c1_offset = window_mean(run, "v(xpll.xlpf.nc1)", release_time * 1e-9) - finish["c1"]
+    print(f"transistor_warm_up_ppm = {(released_hz / (RATIO * REFERENCE_HZ) - 1) * 1e6:.0f}")
+    sign_ok = bool(lockcheck.correction_sign_right(phase[0] - settled_phase, vtune_change, kvco_sign=np.sign(kvco)))
+    devices = device_count(settings)
+    print(f"transistor_devices = {devices['transistors']}")
+    print(f"transistor_elements = {devices['elements']}")
+    print(f"transistor_initial_phase_error_ps = {phase[0] * 1e12:.1f}")
+    print(f"transistor_final_phase_error_ps = {phase[-1] * 1e12:.1f}")
+    print(f"transistor_periods = {len(periods) - 1}")
+    print(f"transistor_ratios_first = {ratios[0]}")
+    print(f"transistor_count_errors = {count_errors}")
+    print(f"transistor_release_ns = {release_time:.2f}")
+    print(f"transistor_vtune_at_release_mv = {release_offset * 1e3:.2f}")
+    print(f"transistor_pump_at_release_mv = {pump_offset * 1e3:.2f}")
+    print(f"transistor_c1_at_release_mv = {c1_offset * 1e3:.2f}")
+    print(f"transistor_vtune_change_mv = {vtune_change * 1e3:.3f}")
+    print(f"transistor_correction_right = {int(sign_ok)}")
+    print(f"transistor_points = {int(points_cycles)}")
+    print(f"transistor_cosim_late_events = {late}")
+    print(f"transistor_cosim_late_max_ps = {latest * 1e12:.2f}")
+    print(f"transistor_cpu_s = {cpu['warm_up'] + cpu['cycles']:.1f}")
+    return count_errors == 0 and sign_ok and len(periods) - 1 >= TRANSISTOR_CYCLES - 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="closed loop at one corner")
     parser.add_argument("--start-lag-ps", type=float, default=0.0, help="extra lag of the first divided edge")
@@ -523,71 +650,11 @@ def main(argv=None):
     print(f"model_error_pct = {error_pct:.2f}")
     print(f"model_cpu_s = {cpu['model']:.1f}")
 
-    # warm-up with the detector held, to find where the divider's edges fall
-    probe_stop = WARM_UP_NS + 3 * PERIOD * 1e9
-    deck = transistor_deck(settings, code, finish, REFERENCE_DELAY_NS, probe_stop + 10, probe_stop, "warm_up")
-    output, cpu["warm_up"] = simulate.run(deck, work, "warm_up")
-    warm = transistor_table(work / "warm_up.txt")
-    div_edges = lockcheck.crossings(warm["time"], warm["v(div_clk)"], vdd / 2)
-    after = div_edges[div_edges > WARM_UP_NS * 1e-9]
-    if len(after) == 0:
-        raise LoopFailed("the transistor divider gives no edge after the warm-up")
-    target_edge = float(after[0])
-
-    # ten cycles from the settled state, the feedback edge LAG_PS later than settled; the
-    # detector is released on the reference's falling edge, after the last feedback edge
-    # it must not see, since the settled feedback edge trails the rising one
-    offset = target_edge - settled_phase - LAG_PS * 1e-12
-    index = math.floor((offset * 1e9 - 0.015) / (PERIOD * 1e9))
-    delay_ns = offset * 1e9 - 0.015 - index * PERIOD * 1e9
-    first_edge_ns = reference_edge_ns(delay_ns, index)
-    release_time = first_edge_ns - PERIOD * 1e9 / 2 + 0.2
-    if not 0 < (target_edge * 1e9 - first_edge_ns) < PERIOD * 1e9 / 2 - 0.4:
-        raise LoopFailed("the settled feedback edge is too far from the reference edge to release between them")
-    # oscillator's frequency at release, against N fref
-    tank = lockcheck.crossings(warm["time"], warm["v(xpll.tankp)"] - warm["v(xpll.tankn)"], 0.0)
-    near = tank[np.abs(tank - release_time * 1e-9) < 1.5e-9]
-    if len(near) < 8:
-        raise LoopFailed("the warm-up holds too few oscillator cycles around the release")
-    released_hz = (len(near) - 1) / (near[-1] - near[0])
-    stop = first_edge_ns + TRANSISTOR_CYCLES * PERIOD * 1e9 + 1.0
-    deck = transistor_deck(settings, code, finish, delay_ns, release_time, stop, "cycles")
-    output, cpu["cycles"] = simulate.run(deck, work, "cycles")
-    points_cycles = simulate.values(output, ["points"])["points"]
-    late, latest, _ = simulate.reversals(output)
-    run = transistor_table(work / "cycles.txt")
-    ref_edges = lockcheck.crossings(run["time"], run["v(ref)"], vdd / 2)
-    ref_edges = ref_edges[ref_edges > release_time * 1e-9][:TRANSISTOR_CYCLES]
-    div_edges = lockcheck.crossings(run["time"], run["v(div_clk)"], vdd / 2)
-    _, phase = lockcheck.paired_errors(ref_edges, div_edges, PERIOD)
-    tank_edges = lockcheck.crossings(run["time"], run["v(xpll.tankp)"] - run["v(xpll.tankn)"], 0.0)
-    periods = div_edges[(div_edges > release_time * 1e-9 - PERIOD) & (div_edges < run["time"][-1] - 4e-9)]
-    ratios = commanded_ratios(run, periods, vdd)
-    count_errors = lockcheck.count_errors(tank_edges, periods, ratios)
-    vtune_at = lambda t: float(np.interp(t, run["time"], run["v(vtune)"]))
-    vtune_change = vtune_at(run["time"][-1]) - vtune_at(ref_edges[0])
-    release_offset = vtune_at(release_time * 1e-9) - finish["vtune"]
-    print(f"transistor_warm_up_ppm = {(released_hz / (RATIO * REFERENCE_HZ) - 1) * 1e6:.0f}")
-    sign_ok = bool(lockcheck.correction_sign_right(phase[0] - settled_phase, vtune_change, kvco_sign=np.sign(kvco)))
-    devices = device_count(settings)
-    print(f"transistor_devices = {devices['transistors']}")
-    print(f"transistor_elements = {devices['elements']}")
-    print(f"transistor_initial_phase_error_ps = {phase[0] * 1e12:.1f}")
-    print(f"transistor_final_phase_error_ps = {phase[-1] * 1e12:.1f}")
-    print(f"transistor_periods = {len(periods) - 1}")
-    print(f"transistor_ratios_first = {ratios[0]}")
-    print(f"transistor_count_errors = {count_errors}")
-    print(f"transistor_release_ns = {release_time:.2f}")
-    print(f"transistor_vtune_at_release_mv = {release_offset * 1e3:.2f}")
-    print(f"transistor_vtune_change_mv = {vtune_change * 1e3:.3f}")
-    print(f"transistor_correction_right = {int(sign_ok)}")
-    print(f"transistor_points = {int(points_cycles)}")
-    print(f"transistor_cosim_late_events = {late}")
-    print(f"transistor_cosim_late_max_ps = {latest * 1e12:.2f}")
-    print(f"transistor_cpu_s = {cpu['warm_up'] + cpu['cycles']:.1f}")
+    # ten transistor cycles from the settled state
+    cycles_ok = transistor_cycles(settings, code, kvco, currents["leak"], finish, settled_phase, cpu)
     print(f"total_cpu_s = {sum(cpu.values()):.1f}")
 
-    locked = settle_locked and count_errors == 0 and sign_ok and len(periods) - 1 >= TRANSISTOR_CYCLES - 1
+    locked = settle_locked and cycles_ok
     print(f"locked = {int(locked)}")
     return span_ok
 

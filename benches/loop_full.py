@@ -146,20 +146,33 @@ def model_error(settings, code, window, frequencies, currents, table, released, 
     # plant at the run's own reset pulse and its start
     reset_s = loop.both_on_s({"time": table["time"], "v(up)": table["v(xpll.up)"], "v(dn)": table["v(xpll.dn)"]},
                              times[0], times[count], vdd)
-    start_vtune = float(np.interp(released[0] - loop.PERIOD, table["time"], table["v(vtune)"]))
+    start_vtune = loop.window_mean(table, "v(vtune)", released[0] - loop.PERIOD)
     print(f"full_reset_ps = {reset_s * 1e12:.1f}")
     print(f"full_release_vtune_v = {start_vtune:.4f}")
     plant = loop.corner_plant(settings, code, window, frequencies, currents, reset_s, start_vtune)
+    error_pct, peak, _ = replay_error(plant, code, errors[:count], sequence[:count], start_vtune)
+    return error_pct, peak, count
+
+
+def replay_error(plant, code, errors, sequence, start_vtune):
+    """The event model's phase error from a released start, against the run's, in % of the run's peak.
+
+    errors[k] and sequence[k] belong to the k-th divided edge after release and the period
+    it ends. Returns the difference, the peak and the model's record.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < 2 or len(sequence) != len(errors):
+        raise loop.LoopFailed(f"{len(errors)} phase errors against {len(sequence)} ratios")
+    count = len(errors)
     frequency = float(plant.frequency(code, start_vtune))
     phase = errors[0] - (sequence[0] / frequency - loop.PERIOD)
     model = timedomain.Loop(dataclasses.replace(plant, divider_latency=0), code, vtune=start_vtune, phase_s=phase)
     edges = np.arange(count + 2) * loop.PERIOD
-    trace = timedomain.drive(model, edges, sequence[:count], release_at=loop.PERIOD / 2)
-    if len(trace.phase_error_s) < count or list(trace.counted_ratios[:count]) != list(sequence[:count]):
+    trace = timedomain.drive(model, edges, list(sequence), release_at=loop.PERIOD / 2)
+    if len(trace.phase_error_s) < count or list(trace.counted_ratios[:count]) != list(sequence):
         raise loop.LoopFailed("the model did not replay the run's divided periods")
-    measured = errors[:count]
-    peak = float(np.max(np.abs(measured)))
-    return compare.model_error_pct(measured, trace.phase_error_s[:count], peak), peak, count
+    peak = float(np.max(np.abs(errors)))
+    return compare.model_error_pct(errors, trace.phase_error_s[:count], peak), peak, trace.phase_error_s[:count]
 
 
 def mean_ratio(table, divided):
