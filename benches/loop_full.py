@@ -80,7 +80,7 @@ def main(argv=None):
         # An earlier run's waveform is judged again with this file's measurements.
         loop.say(f"judging the earlier run {args.table.name}")
         shutil.copyfile(args.table, work / "full.txt")
-        cpu, points = 0.0, 0
+        cpu, points = None, None
     table = loop.transistor_table(work / "full.txt", PROBES)
     ref_edges = lockcheck.crossings(table["time"], table["v(ref)"], vdd / 2)
     fb_edges = lockcheck.crossings(table["time"], table["v(div_clk)"], vdd / 2)
@@ -88,8 +88,9 @@ def main(argv=None):
     _, first = lockcheck.paired_errors(released, fb_edges, loop.PERIOD)
     devices = loop.device_count(settings)
     print(f"full_devices = {devices['transistors']}")
-    print(f"full_points = {int(points)}")
-    print(f"full_cpu_s = {cpu:.0f}")
+    if points is not None:
+        print(f"full_points = {int(points)}")
+        print(f"full_cpu_s = {cpu:.0f}")
     print(f"full_initial_phase_error_ps = {first[0] * 1e12:.1f}")
     plot(table, ref_edges, fb_edges, released, work / "lock_transient.png")
     last = table["time"] > table["time"][-1] - 8 * loop.PERIOD

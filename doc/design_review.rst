@@ -54,7 +54,7 @@ Findings on the first plan
      - The transistor loop's phase error carries the MASH pattern (up to 180 ps), and a model that treats the MASH as noise misses by 90% of the step.
      - high
      - The model replays the RTL's MASH sequence bit for bit, and the comparison starts at the detector's release with the measured initial error.
-     - ``tests/test_mash.py`` compares the Python MASH with the RTL in Icarus, and ``make cosim-check`` compares the co-simulated divider's periods with it. The transistor divider applies a code one period after the MASH registers it, and the behavioural divider does the same. ``tests/test_compare.py`` tests the comparison, and the loop bench prints ``model_error_pct`` after a 500 ps reference step in the settling run (README).
+     - ``tests/test_mash.py`` compares the Python MASH with the RTL in Icarus, and ``make cosim-check`` compares the co-simulated divider's periods with it. The transistor divider applies a code one period after the MASH registers it, and the behavioural divider does the same. ``tests/test_compare.py`` tests the comparison, and the loop bench prints ``model_error_pct`` after a 500 ps reference step in the settling run (README). ``make loop-full FULL_SPAN_US=1.6`` replays the full transistor loop's held start on the model from its release and gives 9.56% of the run's 1,245 ps peak over 238 edges at tt (schematic). ``tests/test_loop_start.py`` tests that replay.
    * - R9
      - The transistor loop run starts from an uncontrolled point, ends before settling and costs 40 to 60 minutes a corner.
      - medium
@@ -143,7 +143,7 @@ The first transistor loop was reviewed as built. The fixes of these findings, ex
      - The lock judgement averages eight-cycle groups, which cancel the MASH only at fractions whose sequence is eight long.
      - high
      - The judgement fits a line over the window to the phase error less the MASH's own accumulated phase, replayed from the Python MASH and aligned to the run by the offset that leaves the straightest residue.
-     - ``tests/test_lockcheck.py`` reads a 25 ppm and a -50 ppm offset back within 0.1 ppm at N = 26.67, 27.21 and 27.75, and fails when the ratios are too few or the replay is left out. The loop bench has run only at N = 27.75. Open in part.
+     - ``tests/test_lockcheck.py`` reads a 25 ppm and a -50 ppm offset back within 0.1 ppm at N = 26.67, 27.21 and 27.75, and fails when the ratios are too few or the replay is left out. ``make loop-fraction`` (N = 27.21) was stopped after the model planned a 43.8 us settling run, so the loop bench has run only at N = 27.75. Open in part.
    * - L6
      - Nothing shows how much of the hv gate's swing the lv follower supplies beside the coupling capacitor.
      - medium
@@ -153,12 +153,12 @@ The first transistor loop was reviewed as built. The fixes of these findings, ex
      - A clean-clone CI run took 112 minutes, because the fast corner's transistor warm-up fell back to a transient operating point and ran into the loop bench's time-out.
      - medium
      - The loop's transistor decks carry the divider deck's 1 Gohm shunt, and the loop bench is listed first. A divided edge placed by interpolation on an integrated phase was tried and stopped with "timestep too small" (see the design failures). Open: the detector and pump, not the oscillator, set the settling run's step.
-     - The loop bench prints the CPU seconds of each part and their total (``total_cpu_s``); the README records them at each corner and CI's wall time. Open.
+     - The loop bench prints the CPU seconds of each part and their total (``total_cpu_s``); the README records them at each corner and CI's wall time. The bench took 1,302 s at slow on this release (settling run 854 s). Open.
    * - L8
      - A start 1.3 ns from the reference settled in 2.49 us, but the run was sized at 3.09 us from a frequency step alone, shorter than settling plus the hold window.
      - medium
      - The event model plans the run from the start's phase and frequency error, the plan is made again from the measured start after the run, and the run is repeated once with the longer span when it is needed.
-     - ``make loop-late``: the loop bench at tt with the first divided edge 800 ps later gave a 1,154 ps start that settled in 2.26 us inside a 4.99 us plan, with no extension (README).
+     - ``make loop-late``: the loop bench at tt with the first divided edge 800 ps later gave a 1,150 ps start that settled in 2.25 us inside a 5.02 us plan, with no extension, and its transistor part passed (``locked = 1``, README).
 
 Findings on the changes since the plan
 --------------------------------------

@@ -51,6 +51,21 @@ Transistor cycles released early
 Phase-integrator divider in the settling run
    A settling run with the oscillator and divider as one accumulated phase (an XSPICE pwl of the fitted curve into an XSPICE integrator, and the divided clock as a pwl of that phase) and a 200 ps largest step stopped at 0.52 us with "timestep too small" on the detector's reference input. Up to there it took 55 s of CPU, no less a microsecond than the XSPICE oscillator with its 20 ps largest step, because the detector and pump set the step. The settling run keeps the XSPICE oscillator and state-machine divider.
 
+Held warm-up pulled by the pump's leak
+   While the detector is held, the pump's idle leak (7.3 to 10.4 uA over the corners) is the only current into the filter. Over the 30 ns held warm-up it pulled vtune by -36, -26 and -46 mV at tt, slow and fast (2 ns means of the clean-clone run's waveforms), so the ten transistor cycles began off lock and vtune's rise of 79 to 108 mV over them mostly undid the pull. The filter now starts from a preset that the leak brings to the settled voltages at release, worked out from the measured leak on the filter's modes at the corner.
+
+Divided edges moved by the filter's preset
+   The first preset run took the divided edges from a warm-up started at the settled voltages and moved them by the preset's predicted frequency offset (-75 ps at slow). The divider's first edge came two oscillator cycles earlier than that, because the number of tank cycles before the divider's first edge depends on the tank's start, and the first lag read 311 ps instead of 790 ps. The held warm-up now runs from the same preset as the cycles run, so both are the same deck up to the release.
+
+vtune read from one sample
+   vtune carries about 50 mV peak to peak at the oscillator's frequency through the varactor, so its value at one instant is no measure of its level. At slow the bench printed -44.5 mV at release where the 2 ns mean was -25.6 mV. The loop benches now read the filter's nodes as 2 ns means.
+
+Full-loop bench shadowed by the model bench
+   ``benches/loop_full.py`` put only ``benches/`` on the path, so ``import lockcheck`` found ``benches/model.py`` before the package ``model`` and ``make loop-full`` stopped at once with a circular import. The bench now puts the root first, as ``benches/loop.py`` does.
+
+Settling run at N = 27.21 planned at 44 us
+   ``make loop-fraction`` at tt planned a settling run of 43.8 us, about seven times the run at N = 27.75, and was stopped. At fractions whose MASH sequence is long, the sequence's slow content moves the oscillator's frequency over a 64-cycle window by up to 10 to 16 ppm after settling (event model on the straight-line plant: 3.9 ppm rms and 9.8 ppm peak at N = 27.21, 3.7 and 12.3 ppm at N = 26.67), so the model's last window outside 10 ppm comes late. Not fixed: the settling criterion and the plan at such fractions.
+
 Oscillator
 ----------
 
