@@ -52,8 +52,6 @@ PLL_LINE = ("xpll ref p0 p1 p2 p3 hold hold_filter en b0 b1 b2 b3 b4 icp0 icp1 t
 
 
 TRANSISTOR_NODES = ["v(ref)", "v(div_clk)", "v(vtune)", "v(xpll.tankp)", "v(xpll.tankn)", "v(p3)", "v(p2)", "v(p1)", "v(p0)"]
-
-
 FILTER_NODES = ["v(xpll.pump)", "v(xpll.xlpf.nc1)"]
 SLOW_MODE_DECAY = 0.1
 RIPPLE_WINDOW_S = 2e-9
@@ -230,7 +228,7 @@ def settling_deck(settings, window, frequencies, span_ns, step_index, lag_ps):
 def transistor_deck(settings, code, start, delay_ns, release, stop_ns, name, hold_filter=False, probes=()):
     """The whole analog loop on transistors with the MASH RTL, detector held until release.
 
-    start holds the filter's preset (vtune, pump) and the oscillator's regulator state;
+    start holds the filter's preset (vtune, pump and, if given, c1) and the oscillator's regulator state;
     with hold_filter the filter is held at mid-rail too, as the logic does at start-up.
     """
     vdd = settings["vdd"]

@@ -153,7 +153,7 @@ The first transistor loop was reviewed as built. The fixes of these findings, ex
      - A clean-clone CI run took 112 minutes, because the fast corner's transistor warm-up fell back to a transient operating point and ran into the loop bench's time-out.
      - medium
      - The loop's transistor decks carry the divider deck's 1 Gohm shunt, and the loop bench is listed first. A divided edge placed by interpolation on an integrated phase was tried and stopped with "timestep too small" (see the design failures). Open: the detector and pump, not the oscillator, set the settling run's step.
-     - The loop bench prints the CPU seconds of each part and their total (``total_cpu_s``); the README records them at each corner and CI's wall time. The bench took 1,302 s at slow on this release (settling run 854 s). Open.
+     - The loop bench prints the CPU seconds of each part and their total (``total_cpu_s``); the README records them at each corner and CI's wall time. The bench took 1,393, 1,302 and 1,432 s at tt, slow and fast on this release (settling run 708 to 854 s). Open.
    * - L8
      - A start 1.3 ns from the reference settled in 2.49 us, but the run was sized at 3.09 us from a frequency step alone, shorter than settling plus the hold window.
      - medium

@@ -52,7 +52,7 @@ Phase-integrator divider in the settling run
    A settling run with the oscillator and divider as one accumulated phase (an XSPICE pwl of the fitted curve into an XSPICE integrator, and the divided clock as a pwl of that phase) and a 200 ps largest step stopped at 0.52 us with "timestep too small" on the detector's reference input. Up to there it took 55 s of CPU, no less a microsecond than the XSPICE oscillator with its 20 ps largest step, because the detector and pump set the step. The settling run keeps the XSPICE oscillator and state-machine divider.
 
 Held warm-up pulled by the pump's leak
-   While the detector is held, the pump's idle leak (7.3 to 10.4 uA over the corners) is the only current into the filter. Over the 30 ns held warm-up it pulled vtune by -36, -26 and -46 mV at tt, slow and fast (2 ns means of the clean-clone run's waveforms), so the ten transistor cycles began off lock and vtune's rise of 79 to 108 mV over them mostly undid the pull. The filter now starts from a preset that the leak brings to the settled voltages at release, worked out from the measured leak on the filter's modes at the corner.
+   While the detector is held, the pump's idle leak (7.3 to 10.4 uA over the corners) is the only current into the filter. Over the 30 ns held warm-up it pulled vtune by -36, -26 and -46 mV at tt, slow and fast (2 ns means of the clean-clone run's waveforms), so the ten transistor cycles began off lock and vtune's rise of 79 to 108 mV over them mostly undid the pull. The filter now starts from a preset that the leak brings to the settled voltages at release, worked out from the measured leak on the filter's modes at the corner. The loop bench then puts C1 within 0.6 mV of its settled voltage at release at every corner. The transistor oscillator still starts 1,206 to 2,353 ppm above N fref, partly from the R3 C3 mode that the preset leaves out and partly from its offset against the fitted curve.
 
 Divided edges moved by the filter's preset
    The first preset run took the divided edges from a warm-up started at the settled voltages and moved them by the preset's predicted frequency offset (-75 ps at slow). The divider's first edge came two oscillator cycles earlier than that, because the number of tank cycles before the divider's first edge depends on the tank's start, and the first lag read 311 ps instead of 790 ps. The held warm-up now runs from the same preset as the cycles run, so both are the same deck up to the release.

@@ -98,9 +98,25 @@ In the clean-clone run the loop bench locked at every corner, with settling time
 | Transistor run: vtune change over ten cycles (mV), oscillator at release (ppm) | +43.2, -425 | +48.9, -623 |
 | CPU of the fit, the transistor run and the whole bench (s) | 134, 460, 1,489 | 124, 334, 1,398 |
 
-`make loop-late` at tt gave an initial phase error of 1,153.7 ps, settling in 2.26 us within a planned 4.99 us (re-planned 4.37 us, no extension, no slip), -0.150 ppm over the 128 cycles before the step and model_error_pct 11.88 (settling run, 832 s of CPU). Its transistor part stopped on a count threshold that has since been fixed, so it printed no `locked`. The fast corner has not been run with this bench. Its last run, with the former eight-cycle judgement and a span from the linear model, locked with 1.86 us of settling.
+The transistor cycles now start from a filter preset against the pump's leak (see Verification). The table compares them with the clean-clone run, whose cycles started from the settled voltages. The new runs are of commit 0872628 (the bench locked at every corner), and both come from `signoff sim signoff/pll.toml loop --corner X` on the schematic. The clean-clone figures at release are 2 ns means read again from that run's waveforms, because it printed single samples (-39.3, -44.5 and -82.3 mV).
 
-Other figures of the same runs: Kvco 137 to 177 MHz/V for the codes that cover 4.0 to 4.2 GHz, as slopes averaged over the lower and the upper half of the tuning window, and at least 1.64 bank steps of reach each way from mid-rail at the slow corner (vco); the divider chain draws 3.7 mA at tt (divider); the output buffer's duty cycle is 49.95, 48.2 and 50.5% (buffer); the whole chain draws 15.8 mW from 2.5 V and 12.5 mW from 1.2 V at tt with the oscillator at 4.200 GHz, with bank code 13 and vtune held at mid-rail (power); Icp is 162 and 137 uA and the detector's reset pulse 294 and 410 ps at tt and slow (pump).
+| Transistor cycles (schematic) | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| vtune at release less settled (mV) | -36.3 | +12.2 | -25.6 | +18.6 | -46.0 | +17.5 |
+| pump node, C1 at release less settled (mV) | - | -11.4, +0.3 | - | -4.5, +0.3 | - | -9.8, +0.6 |
+| oscillator at release against N fref (ppm) | -391 | +1,809 | -812 | +1,206 | -811 | +2,353 |
+| lag at the first and the tenth cycle (ps) | 770 to 521 | 770 to 461 | 790 to 617 | 791 to 554 | 738 to 475 | 738 to 397 |
+| vtune change over ten cycles (mV) | +86.7 | +34.8 | +79.0 | +8.9 | +108.3 | +32.0 |
+| settling, model_error_pct, locked | 2.41 us, 7.64, 1 | 2.41 us, 7.64, 1 | 3.01 us, 7.22, 1 | 3.01 us, 7.22, 1 | 1.87 us, 7.99, 1 | 1.87 us, 7.99, 1 |
+| CPU of the transistor part and the whole bench (s) | 453, 1,381 | 439, 1,393 | 345, 1,290 | 312, 1,302 | 520, 1,339 | 592, 1,432 |
+
+The C1 node ends within 0.6 mV of its settled voltage at every corner, so the filter's charge starts in lock. The pump node and vtune keep the R3 C3 mode that the preset leaves out, which dies within a few ns of release. The transistor oscillator still runs more than 1,000 ppm above N fref at release. Up to half of that is the R3 C3 mode on vtune. The rest is the transistor oscillator running above its fitted curve at the same vtune in the loop, which the preset does not see (see the design failures), so the cycles do not yet start in lock in frequency. The ten raw phase errors carry the MASH pattern, so the lag at the tenth cycle is one sample of it.
+
+`make loop-late` at tt (same bench, first divided edge 800 ps later) gave an initial phase error of 1,150.0 ps, settling in 2.25 us within a planned 5.02 us (re-planned 4.37 us, no extension, no slip), -0.113 ppm over the 128 cycles before the step and model_error_pct 7.51. Its transistor part started at a lag of 770.0 ps with C1 0.3 mV and the pump node -11.4 mV from settled, kept every count and moved vtune up by 34.9 mV, so it printed `locked = 1` (1,294 s of CPU, 768 s of it the settling run).
+
+`make loop-fraction` (N = 27.21) at tt was stopped after its plan. The event model planned a 43.8 us settling run, about seven times the run at N = 27.75, because at fractions whose MASH sequence is long the oscillator's frequency over a 64-cycle window keeps moving by up to 10 to 16 ppm after settling (see the design failures). The bench has therefore still run only at N = 27.75.
+
+Other figures of the runs in the first loop table: Kvco 137 to 177 MHz/V for the codes that cover 4.0 to 4.2 GHz, as slopes averaged over the lower and the upper half of the tuning window, and at least 1.64 bank steps of reach each way from mid-rail at the slow corner (vco); the divider chain draws 3.7 mA at tt (divider); the output buffer's duty cycle is 49.95, 48.2 and 50.5% (buffer); the whole chain draws 15.8 mW from 2.5 V and 12.5 mW from 1.2 V at tt with the oscillator at 4.200 GHz, with bank code 13 and vtune held at mid-rail (power); Icp is 162 and 137 uA and the detector's reset pulse 294 and 410 ps at tt and slow (pump).
 
 ## Set-up and use
 
@@ -118,7 +134,7 @@ The second installs the same packages, builds from source and passes the project
 make check
 ```
 
-Other targets run one bench at one corner (`make bench-vco CORNER=slow`, and likewise `bench-divider`, `bench-buffer`, `bench-pump`, `bench-power`, `bench-model`, `bench-loop`), every check of the configuration (`make signoff`), the behavioural loop (`make loop-behavioural`) and the full transistor loop (`make loop-full`). `.ci/run` runs `make check`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+Other targets run one bench at one corner (`make bench-vco CORNER=slow`, and likewise `bench-divider`, `bench-buffer`, `bench-pump`, `bench-power`, `bench-model`, `bench-loop`), every check of the configuration (`make signoff`), the behavioural loop (`make loop-behavioural`), the full transistor loop (`make loop-full`, `FULL_SPAN_US` sets its span after release, 3 us unless given), and the loop bench at a second ratio (`make loop-fraction`) or a late start (`make loop-late`). `.ci/run` runs `make check`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
 `.ci/run` took 51 minutes (3,078 s) of wall time and 230 minutes of CPU (228 user, 2 system) on a clean clone of this release on this 8-core machine, with `SIGNOFF OPEN` as its last line. The loop bench (about 1,300 s of CPU a corner) and the four faults (841 s, the model bench's three corners among them) set that time. signoff starts the benches in the order of the specification's rows, so the loop bench began about 14 minutes into the run. A CI machine under load has run the vco and divider benches past their 30-minute time-out, though each takes about 11 minutes alone at tt here, so `signoff/pll.toml` doubles every time-out. Before the loop's transistor decks had their shunt, a clean-clone run took 112 minutes, because the fast corner's loop bench ran into its time-out.
 
@@ -149,24 +165,34 @@ The model comparison replays the phase step on the event model (`model/timedomai
 
 over the 150 edges from the step (`model/compare.py`). The MASH pattern is in both records and cancels. A difference in static phase is left out by the reference to each record's own mean.
 
-The transistor run starts every block from the settled filter voltages with the detector held and the MASH running, finds where the divider's edges fall after a 30 ns warm-up, and is then repeated with the reference placed 300 ps ahead of the settled phase and the detector released on the reference's falling edge before it. The bench prints the transistor oscillator's frequency at that release against N x 150 MHz (`transistor_warm_up_ppm`). Over ten reference cycles every divided period must hold the commanded number of oscillator cycles and vtune must move the way that reduces the lag. `loop.locked` is 1 only when the settling run holds 10 ppm over its 128 cycles before the step and the transistor run passes both checks. The bench prints the CPU seconds of each part (fit, pump, settle, model, transistor) and their total.
+The transistor run starts every block from the settling run's settled state with the detector held and the MASH running. While the detector is held, the pump's leak is the only current into the filter, so the filter starts from a preset that the leak brings to the settled voltages at 30 ns. The preset comes from the measured leak on the filter's modes at the corner. It leaves out the R3 C3 mode, which would need a preset many times its size and decays within a few ns of release. A held warm-up from this preset finds where the divider's edges fall. The run is then repeated with the reference placed 300 ps ahead of the settled phase and the detector released on the reference's falling edge nearest 30 ns. Both runs keep the same preset, because the divider's first edge moves by whole oscillator cycles with the tank's start. The bench prints the filter's distance from the settled state at release (`transistor_c1_at_release_mv`, `transistor_pump_at_release_mv` and `transistor_vtune_at_release_mv`) and the transistor oscillator's frequency at release against N x 150 MHz (`transistor_warm_up_ppm`). Each is a 2 ns mean, because vtune carries about 50 mV peak to peak at the oscillator's frequency through the varactor. Over ten reference cycles every divided period must hold the commanded number of oscillator cycles and vtune must move the way that reduces the lag. `loop.locked` is 1 only when the settling run holds 10 ppm over its 128 cycles before the step and the transistor run passes both checks. The bench prints the CPU seconds of each part (fit, pump, settle, model, transistor) and their total.
+
+`benches/loop.py` takes the ratio as `--nint` and `--nfrac` (in 65536ths, 27 and 49152 unless given). `make loop-fraction` runs the bench at the typical corner at N = 27.21 (NFRAC 13763, `sweeps/loop_fraction.toml`), a fraction whose MASH sequence does not repeat within the run.
 
 `make loop-late` runs the same bench at the typical corner with the first divided edge 800 ps later (`sweeps/loop_late.toml`), a start with about a nanosecond of phase error.
 
 ## Full transistor loop
 
-`make loop-full` runs the whole loop on transistors at the typical corner for 3 us after a held start (detector and filter held for 100 ns, released on a reference edge, MASH released with them), with `sweeps/loop_full.toml`, and writes a plot of vtune and the phase error. On the current sources it was run twice, with the fit's bank code 15 and 420 transistors. The first run was cut off by the target's 150-minute limit after 139 minutes of ngspice CPU. The second, with a 240-minute limit, locked.
+`make loop-full` runs the whole loop on transistors at the typical corner after a held start (detector and filter held for 100 ns, released on a reference edge, MASH released with them), with `sweeps/loop_full.toml`, and writes a plot of vtune and the phase error. The span after release is 3 us unless `FULL_SPAN_US` gives another. The bench fits the oscillator and measures the pump's currents as the loop bench does, and after the run it replays the start on the event model. The model starts from the run's vtune at release (a 2 ns mean), its first phase error and the ratio that the run's divider was given for each period, with the pump currents, the run's own reset pulse and the filter at the corner. Over every reference edge of the run after release,
 
-| Figure (`make loop-full`, typical corner, schematic) | Value |
-|---|---|
-| Initial phase error at release | -122 ps |
-| Settling time to 10 ppm after release | 2.54 us |
-| Frequency error over the last 128 cycles | -6.4 ppm |
-| Mean phase error over the last 128 cycles | 455 ps |
-| vtune at the end (settling run: 0.668 V) | 0.656 V |
-| Time points, ngspice CPU | 933,880, 9,957 s |
+    full_model_error_pct = 100 max |e_t[k] - e_m[k]| / max |e_t[k]|
 
-The loop locked, but only 4 ppm inside the 10 ppm bound, because the 3 us span leaves the 128-cycle window little time after settling. The vtune trace carries the MASH pattern's ripple on top of the settled voltage.
+where e_t is the run's phase error and e_m the model's. The peak error stands in for the step of the loop bench's comparison, because a held start has no step of its own and its frequency error at release sets the peak. `benches/loop_full.py --table FILE` judges an earlier run's waveform again without a new run.
+
+| Figure (`make loop-full`, typical corner, schematic) | 3 us run | 1.6 us run |
+|---|---|---|
+| Initial phase error at release | -122 ps | -158.1 ps |
+| vtune at release (2 ns mean) | - | 0.553 V |
+| Settling time to 10 ppm after release | 2.54 us | not settled within 1.6 us |
+| Frequency error over the last 128 cycles | -6.4 ppm | - |
+| Mean phase error over the last 128 cycles | 455 ps | - |
+| vtune at the end (settling run: 0.668 V) | 0.656 V | 0.646 V |
+| Divided periods off their commanded count | - | 0 of 237 |
+| Peak phase error after release | - | 1,245 ps |
+| full_model_error_pct over the edges after release | - | 9.56 (238 edges) |
+| Time points, ngspice CPU | 933,880, 9,957 s | 507,705, 4,778 s |
+
+The 3 us run locked, but only 4 ppm inside the 10 ppm bound, because the span leaves the 128-cycle window little time after settling. The vtune trace carries the MASH pattern's ripple on top of the settled voltage. The 1.6 us run (`make loop-full FULL_SPAN_US=1.6`, on the sources of this release) was made for the model comparison, which it covers through the peak and most of the acquisition. It ends before the loop settles, so it prints `full_locked = 0`. Its figures were printed again by `--table` on the same waveform after the model's start voltage became a 2 ns mean (9.77% with a single sample).
 
 ![Full transistor loop lock transient](doc/lock_transient_full.png)
 
