@@ -2,11 +2,11 @@
 
 .subckt lpf in vtune hold vmid vdd vss
 
-* zero, 9.9 kohm and 52.2 pF
-* R1 sits 10% under the first plan's 11 kohm and C1 10% over, so the zero stays put and the
-* loop gain follows the 165 to 195 MHz/V measured at the locked voltage rather than 150.
-xr1 in nc1 vss rppd w=1u l=38.3u
-xc1 nc1 vss cap_cmim w=186.5u l=186.5u
+* zero, 10.9 kohm and 47.4 pF
+* R1 and C1 keep the zero in place while the loop gain follows Kvco at the locked voltage, 120 to
+* 180 MHz/V over the corners, so the bandwidth sits in the middle of its 1 to 2 MHz window.
+xr1 in nc1 vss rppd w=1u l=42.2u
+xc1 nc1 vss cap_cmim w=177.9u l=177.9u
 
 * ripple pole, 2.35 pF
 xc2 in vss cap_cmim w=39.55u l=39.55u

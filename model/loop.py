@@ -8,7 +8,7 @@ from scipy import optimize, signal
 REFERENCE_HZ = 150e6
 
 # filter of the design
-FILTER = {"r1": 9.9e3, "c1": 52.2e-12, "c2": 2.35e-12, "r3": 10e3, "c3": 1.0e-12}
+FILTER = {"r1": 10.9e3, "c1": 47.4e-12, "c2": 2.35e-12, "r3": 10e3, "c3": 1.0e-12}
 
 
 def filter_impedance(s, r1, c1, c2, r3, c3):

@@ -27,15 +27,15 @@ def test_crossover_matches_second_order_closed_form():
 def test_design_point_bandwidth_and_margin():
     fc, margin = loop.crossover(160e-6, 180e6, 27.75)
     # the whole filter crosses lower than Icp R1 Kvco / (2 pi N), which reads 10% high
-    assert 1.40e6 < fc < 1.58e6
+    assert 1.52e6 < fc < 1.68e6
     assert fc < 160e-6 * loop.FILTER["r1"] * 180e6 / (2 * np.pi * 27.75)
-    assert 55 < margin < 59
+    assert 53 < margin < 57
 
 
 def test_bandwidth_scales_with_oscillator_gain():
     low, _ = loop.crossover(160e-6, 120e6, 28)
     high, _ = loop.crossover(160e-6, 180e6, 28)
-    assert 0.95e6 < low < 1.1e6
+    assert 1.05e6 < low < 1.2e6
     assert high > 1.35 * low
 
 
