@@ -49,8 +49,7 @@ class Plant:
     Currents are magnitudes except pump_offset, which is the signed constant current into the
     filter (positive raises vtune). c3 is the whole capacitance on vtune. Each curve maps a
     bank code to rising vtune points (V) and oscillator frequencies (Hz). hold_ohm is the hold
-    switch. The mid-rail divider is taken as stiff, because the pump bench held vtune within
-    a few mV of vmid with the offset current flowing.
+    switch. The pump cuts its offset current while held, so a held filter settles to vmid.
     """
 
     reference_hz: float
@@ -258,8 +257,9 @@ class Loop:
     def pump_current(self, up=None, down=None):
         up = self.up if up is None else up
         down = self.down if down is None else down
+        # the pump cuts its offset current while the filter is held
         if self._hold:
-            return self.plant.pump_offset
+            return 0.0
         return self.plant.pump_up * up - self.plant.pump_down * down + self.plant.pump_offset
 
     # integration

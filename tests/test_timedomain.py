@@ -259,3 +259,10 @@ def test_settling_span_grows_with_the_start_phase_error():
 def test_settling_span_refuses_an_unreachable_start():
     with pytest.raises(ValueError):
         td.settle_span_s(TYPICAL, 0.0, 1e5)
+
+
+def test_held_filter_settles_to_mid_rail():
+    loop = td.Loop(PLANT, 12, vtune=PLANT.vmid - 0.05)
+    loop.hold = True
+    loop.advance(5e-6)
+    assert loop.vtune == pytest.approx(PLANT.vmid, abs=0.5e-3)
