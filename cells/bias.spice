@@ -80,7 +80,8 @@ xmsf nfast npulse vref vss sg13_lv_nmos w=8u l=0.13u ng=2
 * vref filter, pole near 10 kHz
 * The oscillator turns vref into frequency at about 1.3 GHz/V, so vref must stay near 1 nV/rtHz at 1 MHz.
 * Above its pole the filter leaves sqrt(4kT/R)/(2 pi C f) of its own noise, so a large R serves as well
-* as a large C. Only the open start switch's leakage flows in the resistor (under 1 nA at 125 C, 0.37 mV).
+* as a large C. Only the open start switch's leakage flows in the resistor: 0.64 nA (0.45 mV) at slow,
+* but 12.5 nA (5.9 mV) at ff, 125 C and 1.14 V.
 * Alone the filter would settle with a 16 us time constant,
 * so the start leg above charges vref directly while the pulse lasts.
 xrf nrep vref vss rppd w=0.5u l=1000u

@@ -17,7 +17,8 @@ xmp1 outp gp vcore vcore sg13_hv_pmos w=600u l=0.5u ng=120
 xmp2 outp outn gp gp sg13_lv_pmos w=32u l=0.5u ng=4
 xrg1 vcore gp vss rppd w=0.5u l=48u
 * the follower alone cannot drive the hv gate at 4 GHz, so the far node also reaches it through a capacitor
-* 0.6 pF leaves the follower a larger share and hangs less of the hv gate's nonlinear capacitance on the tank
+* At 0.6 pF the capacitor still carries about 97% of the hv gate's drive at the fundamental (98 to 99%
+* at 1.18 pF), and it hangs less of the hv gate's nonlinear capacitance on the tank.
 xcf1 outn gp cap_cmim w=20u l=20u
 
 * composite pmos, outn side

@@ -199,3 +199,43 @@ The changes since the plan (the capacitor-assisted drive of the hv device, the A
      - medium
      - Give the CMOS cells' dynamic nodes initial conditions or a reset, and check the loop decks, which hold the same cells.
      - The crossings configuration, with this case kept as a row.
+
+Findings on the changes of this release
+---------------------------------------
+
+A fresh reviewer, given only the specification and the design, checked the regulator, the core follower, the bias cell's start leg, the pump's hold cut and the loop model of this release on the schematic at tt, slow and fast and at the fast, hot, low-supply crossing (ff, 125 °C, 1.14 V and 2.375 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Q1
+     - The regulator's first stage has no headroom. Its PMOS pair takes its inputs at vref (0.41 to 0.53 V) and drives an hv NMOS mirror whose diode sits at 0.83 to 0.90 V. At ff, 125 °C and low supply (the regulated core at its DC operating point, with the loop broken at the pair's ct input for AC), xm1 has 68 mV and xm2 118 mV from source to drain against a saturation voltage of about 150 mV, and xm2's gds is 0.72 mS against a gm of 5.7 mS. The DC loop gain falls from 44.3 dB (tt) to 22.6 dB, ct sits 14.1 mV above vref (0.8 mV at tt), and vdd_osc reaches ct at 1 kHz with -29.3 dB against -54.5 dB at tt. At slow, xm1 has 160 mV against 149 mV. Loop stability is not the problem, since the phase margin is 91 to 98° at the three corners.
+     - medium
+     - Give the pair room. Lower the mirror's Vgs (xm3 and xm4 at l=0.6u and four times wider) or lift both inputs through matched hv PMOS source followers, so xm1 and xm2 keep at least 100 mV above saturation everywhere.
+     - Operating point of the regulated core at the three corners and the crossing, printing each pair device's margin to saturation beside the vco bench's ct_offset_mv. Rerun the vco and pn benches at slow.
+   * - Q2
+     - The bias cell's start switch (xmsf) leaks 12.5 nA into the vref filter at ff, 125 °C and 1.14 V. The settled vref then sits 5.9 mV below nrep, while the cell's own comment gives under 1 nA and 0.37 mV (true at slow only, with 0.64 nA and 0.45 mV). The offset builds up with the filter's 12.6 us time constant, so vref falls from 419.5 mV at 1 us to 416.0 mV at 15 us and 414.6 mV at 40 us after enable. At the -1.4 to -1.7 GHz/V that the oscillator shows against vref, this moves it by 5 to 6 MHz between 1 and 15 us, while the search and the lock run.
+     - low
+     - Split the switch into two in series and hold their middle node at nrep while the pulse is off, so the switch next to vref sees no drain-source voltage. Correct the comment.
+     - Operating point of the bias cell at the crossing with abs(vref - nrep) at most 0.5 mV, and the startup bench run once at the crossing. The comment now gives the measured leakage; the switch is not split yet.
+   * - Q3
+     - The core's lv follower no longer drives the hv gate. The vco bench at fast gives follower_share_min_pct = 2.8 and follower_share_max_pct = 3.2 over every code, and the design note's table gives 1.2 to 1.3% at slow. The 0.6 pF coupling capacitor carries about 97% of the drive, and the follower only sets the hv gate's bias. The specification's composite stage, in which the lv common-drain device drives the hv device, is met in name only, and the core's comment claims that the 0.6 pF capacitor leaves the follower a larger share.
+     - medium
+     - Rebalance the drive toward the follower (a smaller coupling capacitor with more follower current through a lower xrg1 and xrg2), then rerun pn. If the capacitor must keep the drive, record this as a change from the 130 nm design with its reason, and give the share a bound.
+     - vco bench at tt, slow and fast with a row on follower_share_min_pct, and the pn bench at the worst corner.
+   * - Q4
+     - The README's vco rows do not describe this release. The slow and fast rows come from the clean-clone run before the regulator and follower changes, and the tt rows come from a run before the follower change. The current design at fast (signoff sim signoff/pll.toml vco --corner fast) gives lv_stress 1.564 V, f_low 3.891 GHz, f_high 4.643 GHz and swing_spread 1.9%, while the README shows 1.550 V, 3.820 GHz, 4.546 GHz and 0.9%. The power row also shows 28.2 mW, while the design note gives 32.3 mW at code 16. Every row is still met.
+     - low
+     - Fill the README table from one whole run of this release on a clean clone.
+     - signoff run signoff/pll.toml, whole, on a clean clone. The README's table now comes from the clean-clone run of this release.
+   * - Q5
+     - The loop model keeps the pump's offset flowing under hold. Loop.pump_current returns pump_offset while held, but cp now cuts its leak while hold_filter is high. With the tt offset of -8.508 uA, the model holds vtune 2.13 mV under vmid through the search (about -84 ppm at 167 MHz/V), where the pump bench's hold_vtune reads 0.72 mV.
+     - low
+     - Return zero (or the held leak measured by the pump bench) while held, and drop the stiff-vmid remark from the Plant docstring.
+     - A model unit test that holds the loop for 5 us and requires vtune within 0.5 mV of vmid, and the model bench at the three corners. The model now takes no pump current while held, and ``tests/test_timedomain.py`` holds the loop for 5 us from 50 mV under vmid and requires vtune within 0.5 mV of it.
