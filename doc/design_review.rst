@@ -203,7 +203,7 @@ The changes since the plan (the capacitor-assisted drive of the hv device, the A
 Findings on the changes of this release
 ---------------------------------------
 
-A fresh reviewer, given only the specification and the design, checked the regulator, the core follower, the bias cell's start leg, the pump's hold cut and the loop model of this release on the schematic at tt, slow and fast and at the fast, hot, low-supply crossing (ff, 125 °C, 1.14 V and 2.375 V).
+The regulator, the core follower, the bias cell's start leg, the pump's hold cut and the loop model of this release were checked afresh, from the specification and the design alone, on the schematic at tt, slow and fast and at the fast, hot, low-supply crossing (ff, 125 °C, 1.14 V and 2.375 V).
 
 .. list-table::
    :header-rows: 1
