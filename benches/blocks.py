@@ -181,7 +181,7 @@ rhold hold_src hold {SOURCE_OHM}
 xlpf in vtune hold vmid vdd 0 lpf
 
 * varactor with its bias, the tank at its common mode vref
-xtune tankp tankn vtune vref vdd_osc 0 tuning
+xtune tankp tankn vtune vref vdd_osc en 0 tuning
 xrtp vref tankp 0 rppd w=0.5u l=4u
 xrtn vref tankn 0 rppd w=0.5u l=4u
 

@@ -170,7 +170,7 @@ def settling_deck(settings, window, frequencies, span_ns, step_index, lag_ps):
         "xcp up upb dn dnb pump iref_cp icp0 icp1 trim0 trim1 trim2 hold vdd vss cp",
         "xlpf pump vtune hold vmid vdd vss lpf",
         "* the varactor and its bias load vtune as in the oscillator, the tank held at its common mode",
-        "xtune tankp tankn vtune vref vdd_osc vss tuning",
+        "xtune tankp tankn vtune vref vdd_osc en vss tuning",
         "xrtp vref tankp vss rppd w=0.5u l=4u",
         "xrtn vref tankn vss rppd w=0.5u l=4u",
         "* the divider's unused bias and the buffer's, as their blocks load them",

@@ -234,7 +234,7 @@ xcp up upb dn dnb out iref_cp icp0 icp1 trim0 trim1 trim2 {filter_hold} vddc 0 c
 * varactor with its bias on vtune, the tank held at its common mode vref
 vddosc vdd_osc 0 {{vdd_osc}}
 xrtank vref tank 0 rppd w=0.5u l=4u
-xtune tank tank vtune vref vdd_osc 0 tuning
+xtune tank tank vtune vref vdd_osc en 0 tuning
 """
 
 

@@ -94,7 +94,7 @@ def deck_text(header, netlist, vdd):
     kicks = " ".join(f"{start:.4e} 0 {start + 5e-12:.4e} {KICK_A} {start + 5e-12 + KICK_WIDTH:.4e} {KICK_A} "
                      f"{start + 10e-12 + KICK_WIDTH:.4e} 0" for start in (ENABLE_AT + kick for kick in KICKS))
     stop = ENABLE_AT + SPAN
-    saves = "v(tankp) v(tankn) v(vref) v(xbias.nrep) v(x1.x3.vbias) v(x1.x3.vdiv)"
+    saves = "v(tankp) v(tankn) v(vref) v(xbias.nrep) v(x1.x3.vbias) v(x1.x3.vdiv) v(x1.ct) v(x1.x3.npulse)"
     return f"""* start-up from enable, code {CODE}
 .include {header}
 .include {netlist}

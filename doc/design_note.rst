@@ -152,6 +152,12 @@ The pulse comes from a delay of rppd and cap_cmim on en (about 0.36 us) and a NA
 
 Once open, the switch has its gate at ground and nfast near 30 mV. Its leakage through the filter resistor puts vref 0.37 mV low at slow (125 C) and under 0.04 mV low at tt and fast. .noise of the bias cell alone gives 1.057, 1.055 and 1.090 nV/√Hz on vref at 1 MHz at tt, slow and fast, within 0.3% of the cell without the start leg, so the phase noise should not move. The pn bench was not run again after this change.
 
+The varactor's gate bias (vbias in the oscillator's tuning subcircuit) comes from a divider between vdd_osc and ct through a filter of about 200 kohm, which alone settles with a time constant of 1.5 to 2.2 us. While its own start pulse lasts, the subcircuit connects a second divider of a tenth of the resistance to vbias, which then follows ct within a few tens of ns. A PMOS switch (40 um) feeds this divider from vdd_osc during the pulse only, so its 85 uA flow for about 0.26 us at tt. An NMOS switch (8 um) connects its tap to vbias. No current flows in that switch once vbias has settled, so its resistance sets no error. The top resistor is 0.2 um short of a tenth, which lifts the tap by about 2 mV and makes up for the PMOS switch's drop and the NMOS switch's channel charge at turn-off.
+
+The pulse is made in the vdd_osc domain. en comes from the 1.2 V logic, so an NMOS with a weak PMOS load moves it to vdd_osc (the load draws 1 to 2 uA while en is high). Two inverters drive a delay of rppd and cap_cmim, and a NOR gate gives the pulse. In transient runs of the tuning subcircuit alone, with ct ramped to 0.43 V, the pulse lasts 0.26 us at tt, 0.31 us at slow and 0.22 us at fast. A second enable 1 us after a disable gives a pulse 2 to 9% shorter than the first, because the inverters recharge the delay. The weak load alone would need about 4 us by estimate.
+
+Once open, the NMOS switch has its gate at ground and both ends at or above ct, and the PMOS switch has its gate at vdd_osc. .op of the subcircuit alone with en high and ct at 0.43 V puts vbias within 0.1 uV of the subcircuit without the start path at tt, slow and fast. .noise of the same deck gives 6.131, 6.550 and 5.928 nV/√Hz on vbias at 1 MHz at tt, slow and fast, against 6.134, 6.554 and 5.931 nV/√Hz without the start path, so the phase noise should not move. The pn bench was not run after this change.
+
 The startup bench (``signoff sim signoff/pll.toml startup --corner X``) runs the bias cell and the oscillator with their loads for 1.2 us from an enable edge of 30 ps through 100 ohm, at code 16 with vtune held at mid-rail. Three short current pulses across the tank start the oscillation, because a noiseless run does not start by itself. The bench prints the time after enable at which vref last leaves 1 mV of nrep's final value and vref's error at 0.43 us. The varactor's bias is judged by the drop across its filter resistor, which falls to zero as it settles. A straight-line fit of the frequency in 20 ns windows from 0.5 us on against that drop gives the settled frequency, and the bench prints the frequency's error at 0.43 us against it. The row ``startup_vref`` requires vref to settle within 430 ns.
 
 .. list-table::
@@ -166,27 +172,27 @@ The startup bench (``signoff sim signoff/pll.toml startup --corner X``) runs the
      - 257
      - 105
    * - vref error at 0.43 us (mV)
-     - -0.40
-     - -0.48
-     - -0.45
+     - -0.44
+     - -0.47
+     - -0.43
    * - Drop across the varactor bias's filter resistor at 0.43 us (mV)
-     - -48.4
-     - -59.6
-     - -42.1
+     - 0.20
+     - -3.04
+     - 1.07
    * - Frequency at 0.43 us (GHz)
-     - 4.1384
-     - 4.1388
-     - 4.1335
+     - 4.1286
+     - 4.1269
+     - 4.1247
    * - Settled frequency, fitted (GHz)
      - 4.1287
-     - 4.1263
-     - 4.1248
+     - 4.1261
+     - 4.1247
    * - Frequency error at 0.43 us (MHz)
-     - 9.75
-     - 12.44
-     - 8.66
+     - -0.03
+     - 0.73
+     - -0.04
 
-vref's remaining error moves the frequency by less than 1 MHz through the sensitivities above. The varactor's bias is still far from settled when the search counts. Its filter (about 200 kohm) settles with a time constant of 1.7, 2.2 and 1.5 us at tt, slow and fast, read from the drop between 0.43 and 1.2 us. It sits in the oscillator's tuning subcircuit, which has no start path yet, and the error in the table comes almost entirely from it. The lock-time model does not carry this drift yet.
+The figures come from the tuning subcircuit with its start path. Before it, the drop was -48.4, -59.6 and -42.1 mV and the frequency error 9.75, 12.44 and 8.66 MHz at tt, slow and fast. vref's remaining error moves the frequency by less than 1 MHz through the sensitivities above. The error left at slow comes from the start divider's tap, which the subcircuit alone puts 2.2 mV under the bias divider's at slow and 0.7 mV over it at fast, most likely because the PMOS switch's drop changes over the corners (its drop was not read apart). A PMOS of a tenth of its size in series with the bias divider's top would make both drops equal. At fast the drop changes too little after 0.5 us for the fit to give a firm slope (the bench prints -0.04 MHz/mV against about -0.2 MHz/mV at tt and slow), so the drop of 1.07 mV bounds the error there near 0.2 MHz. After the pulse the drop grows slowly while the oscillation's swing builds up (to about +1.8 mV at 1.2 us at tt), and the fit reads the settled frequency at zero drop. The lock-time model does not carry the start-up drift yet.
 
 Time-domain model and start-up search
 -------------------------------------

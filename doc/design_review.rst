@@ -193,7 +193,7 @@ The changes since the plan (the capacitor-assisted drive of the hv device, the A
      - The varactor's bias filter settles with a time constant of about 2 us, and the sequencer waits 0.43 us after enable. A transient from enable at tt (code 16, vtune 0.6 V) moves the frequency from 4.1487 GHz at 0.6 us to 4.1393 GHz at 2.5 us, which adds 7.4 MHz to the first count. Injected into the model's search, this drift changes the chosen code in 89 of 400 cases. vref's new 10 kHz filter adds a time constant of about 16 us.
      - low
      - Shorten the bias filters' settling at start-up (a lower resistance or a switch that bypasses the resistor while the bias settles), or wait for them, and model the drift.
-     - A lock-time sweep that takes the enable transient from a block run. The bias cell now charges vref from a start leg, and ``signoff sim signoff/pll.toml startup`` gives vref settled 105 to 257 ns after enable at the three corners (schematic). The varactor's bias still leaves 8.7 to 12.4 MHz of frequency error at 0.43 us. Open.
+     - A lock-time sweep that takes the enable transient from a block run. The bias cell now charges vref from a start leg, and ``signoff sim signoff/pll.toml startup`` gives vref settled 105 to 257 ns after enable at the three corners (schematic). The oscillator's tuning subcircuit now charges the varactor's bias from a start divider during its own pulse, and the same bench gives a frequency error at 0.43 us of -0.03, 0.73 and -0.04 MHz at tt, slow and fast, against 9.75, 12.44 and 8.66 MHz before (schematic). The lock-time sweep with the enable transient is not built. Open in part.
    * - N5
      - ``signoff sim signoff/pll.toml divider --corner fast --at temp=125 --at vdd=1.14`` fails its operating point (gmin stepping, source stepping and the transient start all fail), and so does ff at 125 C and 1.26 V. Without the three CMOS 2/3 cells it converges. A 120 ns run with uic divides correctly.
      - medium

@@ -102,6 +102,12 @@ Stress read at the seeded start
 Varactor gate over its rating when cold and slow
    At ss, -40 C, 1.26 V and 2.625 V the vco bench gives 1.687 V from the varactor's gate to its bulk, against 1.65 V. The swing, which follows twice ct, reaches 1.06 to 1.10 V there, and the gate bias takes 0.28 of vdd_osc. Not fixed yet: the gate bias must come without the 2.5 V supply and the swing must be bounded when cold.
 
+Varactor bias started 4.7 mV low
+   In the first transient of the tuning subcircuit alone at tt, the start divider brought vbias to 4.7 mV under its settled value, because its PMOS supply switch (20 um) dropped 31 mV in series with the top resistor. The switch is now 40 um wide and the top resistor 0.2 um shorter, which also makes up for the output switch's channel charge. The startup bench at tt now gives 0.26 mV of drop across the filter resistor at 0.43 us.
+
+Start pulse of the varactor bias ending inside the first count
+   With 500 um of rppd in its delay the pulse lasted 0.41 us at slow in the subcircuit alone, so vbias would have been released just before the first count's window. The delay resistor is now 375 um and the pulse lasts 0.22 to 0.31 us over the corners.
+
 Divider
 -------
 
