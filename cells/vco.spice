@@ -61,7 +61,7 @@ xmsi2n npulseb npulse vss vss sg13_hv_nmos w=1u l=0.6u
 
 * start divider, a tenth of the bias divider, on only while the pulse lasts
 * It charges vbias with a time constant of a few tens of ns, against 1.5 to 2.2 us through the filter resistor.
-* wide, so its drop moves the tap by under 1 mV over corners
+* wide to keep its drop small, though the tap still moves -2.2 to +0.7 mV against the bias divider over corners
 xmst nstt npulseb vdd_osc vdd_osc sg13_hv_pmos w=40u l=0.5u ng=8
 * 0.2 um short of a tenth, which lifts the tap about 2 mV to make up for the switch's drop and the
 * output switch's channel charge at turn-off
