@@ -156,7 +156,7 @@ The varactor's gate bias (vbias in the oscillator's tuning subcircuit) comes fro
 
 The pulse is made in the vdd_osc domain. en comes from the 1.2 V logic, so an NMOS with a weak PMOS load moves it to vdd_osc (the load draws 1 to 2 uA while en is high). Two inverters drive a delay of rppd and cap_cmim, and a NOR gate gives the pulse. In transient runs of the tuning subcircuit alone, with ct ramped to 0.43 V, the pulse lasts 0.26 us at tt, 0.31 us at slow and 0.22 us at fast. A second enable 1 us after a disable gives a pulse 2 to 9% shorter than the first, because the inverters recharge the delay. The weak load alone would need about 4 us by estimate.
 
-Once open, the NMOS switch has its gate at ground and both ends at or above ct, and the PMOS switch has its gate at vdd_osc. .op of the subcircuit alone with en high and ct at 0.43 V puts vbias within 0.1 uV of the subcircuit without the start path at tt, slow and fast. .noise of the same deck gives 6.131, 6.550 and 5.928 nV/√Hz on vbias at 1 MHz at tt, slow and fast, against 6.134, 6.554 and 5.931 nV/√Hz without the start path, so the phase noise should not move. The pn bench was not run after this change.
+Once open, the NMOS switch has its gate at ground and both ends at or above ct, and the PMOS switch has its gate at vdd_osc. .op of the subcircuit alone with en high and ct at 0.43 V puts vbias within 0.1 uV of the subcircuit without the start path at tt, slow and fast. .noise of the same deck gives 6.131, 6.550 and 5.928 nV/√Hz on vbias at 1 MHz at tt, slow and fast, against 6.134, 6.554 and 5.931 nV/√Hz without the start path, so the phase noise should not move. The pn bench was not run after this change. With the start path the vco bench at tt (``signoff sim signoff/pll.toml vco --corner tt``, schematic) meets every vco row, with 3.7992 to 4.6002 GHz, 267.3% overlap, 2.5% swing spread and 1.498 V of lv stress.
 
 The startup bench (``signoff sim signoff/pll.toml startup --corner X``) runs the bias cell and the oscillator with their loads for 1.2 us from an enable edge of 30 ps through 100 ohm, at code 16 with vtune held at mid-rail. Three short current pulses across the tank start the oscillation, because a noiseless run does not start by itself. The bench prints the time after enable at which vref last leaves 1 mV of nrep's final value and vref's error at 0.43 us. The varactor's bias is judged by the drop across its filter resistor, which falls to zero as it settles. A straight-line fit of the frequency in 20 ns windows from 0.5 us on against that drop gives the settled frequency, and the bench prints the frequency's error at 0.43 us against it. The row ``startup_vref`` requires vref to settle within 430 ns.
 
