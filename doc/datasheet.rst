@@ -104,7 +104,7 @@ Blocks
      - current-steering pump with a unity-gain buffer on its dummy branch, 3-bit trim, two-bit level and a constant DN offset current that is cut while the filter is held
    * - lpf
      - none
-     - R1 9.9 kohm and C1 52.2 pF, C2 2.35 pF, R3 10 kohm and C3 0.5 pF of rppd and cap_cmim (about 1 pF on vtune with the varactor network), with the hold switch to a mid-rail rppd divider
+     - R1 10.9 kohm and C1 47.4 pF, C2 2.35 pF, R3 10 kohm and C3 0.5 pF of rppd and cap_cmim (about 1 pF on vtune with the varactor network), with the hold switch to a mid-rail rppd divider
    * - out_buf
      - vdd
      - two CML stages, a self-biased inverter and a tapered inverter chain into 200 fF

@@ -292,7 +292,9 @@ The oscillator's L(f) keeps the core's 1/f² part with its 1/f³ corner. Each sl
 Loop filter
 -----------
 
-The varactor network adds 0.4 to 0.7 pF on vtune across the window, which the AC run sees in parallel with C3. The first filter drew the whole 1.0 pF as C3, and its loop gain assumed 150 MHz/V where the locked voltages give 145 to 195 MHz/V, so the margin came out at 49.4 degrees at tt. C3 is now drawn at 0.5 pF, R1 is 9.9 kohm and C1 52.2 pF. The zero stays at 308 kHz and the loop gain falls by 10%.
+The varactor network adds 0.4 to 0.7 pF on vtune across the window, which the AC run sees in parallel with C3. The first filter drew the whole 1.0 pF as C3, and its loop gain assumed 150 MHz/V where the locked voltages give 145 to 195 MHz/V, so the margin came out at 49.4 degrees at tt. C3 was then drawn at 0.5 pF, with R1 at 9.9 kohm and C1 at 52.2 pF, which kept the zero at 308 kHz and lowered the loop gain by 10%.
+
+The oscillator's change for phase noise moved the tuning curves up and lowered Kvco at the locked voltages to 120 to 180 MHz/V, and the model bench then gave a bandwidth of 1.01 MHz at slow. R1 is now 10.9 kohm and C1 47.4 pF, so the zero stays in place and the loop gain rises by 10%. The model bench (``signoff sim signoff/pll.toml model --corner X``, schematic) then gives 1.28, 1.09 and 1.72 MHz and 55.3, 54.0 and 55.6 degrees at tt, slow and fast, each the case with the least room over N = 26.67 and 28.00 and the search's residual.
 
 .. list-table::
    :header-rows: 1
@@ -302,10 +304,10 @@ The varactor network adds 0.4 to 0.7 pF on vtune across the window, which the AC
      - Now
    * - R1
      - 11 kohm (rppd 1 by 42.55 um)
-     - 9.9 kohm (rppd 1 by 38.3 um)
+     - 10.9 kohm (rppd 1 by 42.2 um)
    * - C1
      - 47 pF (cap_cmim 177 by 177 um)
-     - 52.2 pF (cap_cmim 186.5 by 186.5 um)
+     - 47.4 pF (cap_cmim 177.9 by 177.9 um)
    * - C2, R3
      - 2.35 pF, 10 kohm
      - unchanged

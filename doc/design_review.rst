@@ -43,7 +43,7 @@ Findings on the first plan
    * - R6
      - Icp R1 Kvco / (2 pi N) ignores C2 and the R3 C3 pole, so the slow corner crosses at 0.96 MHz.
      - high
-     - Take the bandwidth from the exact transfer function of the whole filter. The filter is now R1 = 9.9 kohm, C1 = 52.2 pF, C2 = 2.35 pF, R3 = 10 kohm and C3 = 0.5 pF drawn (see L3).
+     - Take the bandwidth from the exact transfer function of the whole filter. The filter is now R1 = 10.9 kohm, C1 = 47.4 pF, C2 = 2.35 pF, R3 = 10 kohm and C3 = 0.5 pF drawn (see L3).
      - ``tests/test_loop_model.py`` checks the model, on the formula and on a sampled filter response, against the closed form with C2 and C3 removed. The model bench gives the bandwidth from an AC run of the filter at the locked voltage of every code the search ends on at N = 26.67 and 28.00: 1.24 to 1.50 MHz at tt, 1.12 to 1.48 MHz at slow and 1.37 to 1.71 MHz at fast, with the locks at both ends of the search residual included (schematic, ``signoff sim signoff/pll.toml model --corner X``).
    * - R7
      - The MASH noise passes the loop nearly flat between fc and the C2 pole and gives 0.8 to 1.8 ps.
@@ -132,7 +132,7 @@ The first transistor loop was reviewed as built. The fixes of these findings, ex
    * - L3
      - With the varactor's 0.41 to 0.57 pF on vtune and the local Kvco of 180 to 193 MHz/V, an AC run of lpf gives 46.9 degrees of margin at slow.
      - high
-     - C3 is drawn at 0.5 pF so that the total on vtune stays near 1 pF, and R1 (9.9 kohm) and C1 (52.2 pF) lower the loop gain by 10% with the zero in place.
+     - C3 is drawn at 0.5 pF so that the total on vtune stays near 1 pF, and R1 (9.9 kohm) and C1 (52.2 pF) lowered the loop gain by 10% with the zero in place. After the oscillator's change for phase noise lowered Kvco to 120 to 180 MHz/V, R1 went to 10.9 kohm and C1 to 47.4 pF, raising the loop gain by 10% with the zero in place.
      - The model bench at every corner, from an AC run of lpf with the varactor network and the local Kvco at each locked voltage (schematic): margin 56.0 degrees at tt, 54.5 at slow and 56.1 at fast, against 49.4 at tt and 50.0 at fast with the first filter.
    * - L4
      - The pump bench releases the detector 0.2 ns after a reference edge, ahead of the settled feedback edge, so at the fast corner the pairing stays wrong and vtune sits at 0.07 V.

@@ -221,7 +221,7 @@ Search ending on a code without a curve
    At the slow corner the search at N = 26.67 ended on code 21, which had only its mid-rail point. The codes had been chosen on a plant whose mid-rail points came from short runs, and the whole-window runs moved those points by a few MHz. The choice is now repeated on the new plant, at most three times, and the bench fails if a chosen code still lacks its curve.
 
 Jitter over the limit at tt and fast
-   The model bench's jitter estimate gives 2.49 ps at tt and 2.41 ps at fast against 2.0 ps, while slow holds with 1.59 ps. The oscillator's share is 2.17 ps at tt and 1.55 ps at fast, because the pn estimate at the jitter's case is -90.7 and -91.6 dBc/Hz at 1 MHz, set by the regulator's noise on ct (see "Phase noise still missed"). At fast the MASH adds 1.80 ps through the widest loop (1.71 MHz). No fix has been tried. Without the oscillator's share the other sources give 1.24 ps at tt and 1.84 ps at fast, so fast also needs less MASH noise through the loop, from a narrower loop or a smaller Kvco·Icp spread.
+   The model bench's jitter estimate gives 2.49 ps at tt and 2.41 ps at fast against 2.0 ps, while slow holds with 1.59 ps. The oscillator's share is 2.17 ps at tt and 1.55 ps at fast, because the pn estimate at the jitter's case is -90.7 and -91.6 dBc/Hz at 1 MHz, set by the regulator's noise on ct (see "Phase noise still missed"). At fast the MASH adds 1.80 ps through the widest loop (1.71 MHz). No change aimed at the jitter alone was made. Without the oscillator's share the other sources give 1.24 ps at tt and 1.84 ps at fast, so fast also needs less MASH noise through the loop, from a narrower loop or a smaller Kvco·Icp spread. The regulator's and the core's changes for phase noise (see "Phase noise still missed") then brought the oscillator to -106 to -108 dBc/Hz, and with the re-centred filter (R1 10.9 kohm) the model bench gives 1.58, 1.44 and 1.84 ps at tt, slow and fast (``signoff sim signoff/pll.toml model --corner X``, schematic, estimate).
 
 Bias
 ----
