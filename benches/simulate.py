@@ -24,8 +24,33 @@ REVERSAL = re.compile(r"^Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) i
 LARGEST_REVERSAL = 1e-9
 
 
+SINGULAR = re.compile(r"^Warning: singular matrix.*$", re.IGNORECASE | re.MULTILINE)
+STEPPING_DONE = re.compile(r"stepping completed", re.IGNORECASE)
+STEPPING_LOST = re.compile(r"(source stepping failed|simulation interrupted|^error|\berror:)", re.IGNORECASE)
+
+
 class SimulationFailed(RuntimeError):
     pass
+
+
+def failure_in(output):
+    """First error in the output, or None.
+
+    A singular matrix met during gmin stepping is no error when a later stepping of the same
+    operating point completes, because ngspice then goes on from the converged point.
+    """
+    kept = []
+    lines = output.splitlines()
+    for index, line in enumerate(lines):
+        if SINGULAR.match(line):
+            for later in lines[index + 1:]:
+                if STEPPING_LOST.search(later):
+                    break
+                if STEPPING_DONE.search(later):
+                    line = ""
+                    break
+        kept.append(line)
+    return FAILURE.search("\n".join(kept))
 
 
 def reversals(output):
@@ -83,7 +108,7 @@ def run(deck_text, folder, name):
     count, largest, remaining = reversals(output)
     if largest > LARGEST_REVERSAL:
         raise SimulationFailed(f"{name}: a co-simulation event came {largest * 1e12:.1f} ps late; see {name}.log")
-    failure = FAILURE.search(remaining)
+    failure = failure_in(remaining)
     if failure:
         raise SimulationFailed(f"{name}: '{failure.group(0)}' in {name}.log")
     return output, cpu
