@@ -66,6 +66,9 @@ Full-loop bench shadowed by the model bench
 Settling run at N = 27.21 planned at 44 us
    ``make loop-fraction`` at tt planned a settling run of 43.8 us, about seven times the run at N = 27.75, and was stopped. At fractions whose MASH sequence is long, the sequence's slow content moves the oscillator's frequency over a 64-cycle window by up to 10 to 16 ppm after settling (event model on the straight-line plant: 3.9 ppm rms and 9.8 ppm peak at N = 27.21, 3.7 and 12.3 ppm at N = 26.67), so the model's last window outside 10 ppm comes late. Not fixed: the settling criterion and the plan at such fractions.
 
+Settling run stopped on a resolved singular matrix
+   In a clean-clone CI run the loop bench stopped at tt and slow with "singular matrix" in the settling run's log, after the varactor bias gained its start path and R1 became 10.9 kohm. The settling run had finished its 352,739 points: ngspice met the singular matrix at the pump node's R1 during true gmin stepping of the starting point, and source stepping then completed. The command benches took any singular-matrix line as an error. They now take it as one only when no later stepping of the same point completes, and tests cover both logs.
+
 Oscillator
 ----------
 

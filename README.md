@@ -25,28 +25,28 @@ The circuits are hand-written SPICE subcircuits on the kit's devices, one block 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from one run of `.ci/run` on a clean clone of the sources of this release (`signoff run signoff/pll.toml`), whose later changes touch only documents and a project row of `signoff/pending`. The model rows are the exception (note 2). A row marked "not built" stands in `signoff/pending` with the part it waits for.
+Every figure below comes from the schematic (no block is drawn yet), from one run of `.ci/run` on a clean clone of the sources of this release (`signoff run signoff/pll.toml`), whose later changes touch only documents. The loop tables below name their own runs. A row marked "not built" stands in `signoff/pending` with the part it waits for.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| range_low | <= 4.0 GHz | 3.799 | 3.770 | 3.820 | vco |
-| range_high | >= 4.2 GHz | 4.600 | 4.642 | 4.546 | vco |
-| code_overlap | >= 10 % | 267 | 231 | 322 | vco |
-| swing_spread | <= 25 % | 2.5 | 7.6 | 0.9 | vco |
-| lv_stress | <= 1.65 V | 1.498 | 1.433 | 1.550 | vco |
-| phase_noise | <= -112 dBc/Hz | -90.6 (estimate) | -100.2 (estimate) | -91.5 (estimate) | pn |
+| range_low | <= 4.0 GHz | 3.863 | 3.835 | 3.891 | vco |
+| range_high | >= 4.2 GHz | 4.690 | 4.727 | 4.643 | vco |
+| code_overlap | >= 10 % | 257 | 208 | 327 | vco |
+| swing_spread | <= 25 % | 3.8 | 11.2 | 1.9 | vco |
+| lv_stress | <= 1.65 V | 1.521 | 1.447 | 1.564 | vco |
+| phase_noise | <= -112 dBc/Hz | -106.3 (estimate) | -108.1 (estimate) | -106.1 (estimate) | pn |
 | divider (4.6 and 3.9 GHz) | 0 errors | 0 | 0 | 0 | divider |
 | clock_out | >= 90 % | 101.5 | 98.9 | 100.2 | buffer |
-| ref_spur | <= -42 dBc | -67.2 | -69.9 | -63.5 | pump |
-| ref_spur_mismatch, 5 samples | <= -42 dBc | -67.9 to -67.0 | - | - | pump |
-| power | <= 50 mW | 28.2 | - | - | power |
-| bandwidth (model, note 2) | 1 to 2 MHz | 1.24 | 1.12 | 1.71 | model |
-| phase_margin (model, note 2) | >= 50 deg | 56.5 | 55.3 | 56.9 | model |
-| lock_time (model, note 2) | <= 15 us | 12.31 | 12.75 | 11.96 | model |
-| jitter (model, estimate, note 2) | <= 2.0 ps rms | - | 1.59 | - | model |
+| ref_spur | <= -42 dBc | -67.7 | -70.8 | -64.0 | pump |
+| ref_spur_mismatch, 5 samples | <= -42 dBc | -68.3 to -67.6 | - | - | pump |
+| power | <= 50 mW | 32.2 | - | - | power |
+| bandwidth (model, note 2) | 1 to 2 MHz | 1.28 | 1.09 | 1.72 | model |
+| phase_margin (model, note 2) | >= 50 deg | 55.3 | 54.0 | 55.6 | model |
+| lock_time (model, note 2) | <= 15 us | 12.30 | 12.86 | 11.97 | model |
+| jitter (model, estimate, note 2) | <= 2.0 ps rms | - | 1.44 | - | model |
 | lock_typical | 1 | 1 | - | - | loop |
 | lock_corners | 1 | 1 | 1 | 1 | loop |
-| model_agreement | <= 20 % | 7.64 | 7.22 | 7.99 | loop |
+| model_agreement | <= 20 % | 6.86 | 7.88 | 8.27 | loop |
 | logic_bench | 0 failures | 0 | - | - | logic |
 | calibration_failure | 1 | 1 | - | - | logic |
 | reset_unknowns | 0 | 0 | - | - | logic |
@@ -55,34 +55,29 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | hold_c1 (own row) | <= 10 mV | 0.06 | 0.05 | 0.08 | pump |
 | hold_mid (own row) | <= 10 mV | 0.96 | 0.49 | 1.92 | pump |
 | hold_pulses (own row) | 0 | 0 | 0 | 0 | pump |
-| startup_vref (own row) | <= 430 ns | 157 | 257 | 105 | startup |
+| startup_vref (own row) | <= 430 ns | 162 | 190 | 223 | startup |
 | vtune_mon_lo (own row) | >= 0 V | 0.055 | 0.066 | 0.044 | vtune_mon |
 | vtune_mon_hi (own row) | >= 0 V | 0.057 | 0.068 | 0.045 | vtune_mon |
 | vtune_mon_lo_mismatch, 5 samples (own row) | >= 0 V | 0.047 to 0.061 | - | - | vtune_mon |
 | vtune_mon_hi_mismatch, 5 samples (own row) | >= 0 V | 0.055 to 0.062 | - | - | vtune_mon |
 | vtune_mon_current (own row) | <= 30 uA | 15.6 | 13.1 | 19.1 | vtune_mon |
-| jitter_every_corner (stretch, model, estimate) | <= 2.0 ps rms | 2.49 | 1.59 | 2.41 | model |
-| frac_spur (stretch, model) | <= -45 dBc | -38.2 | -40.0 | -34.9 | model |
-
-The startup row comes from `signoff sim signoff/pll.toml startup --corner X` on the schematic, run after the clean-clone run.
-
-The vco rows at tt and the power row come from `signoff sim signoff/pll.toml vco --corner tt` and `signoff sim signoff/pll.toml power --corner tt` after the bias cell gained its start leg and the pump its hold cut, and the vco rows at slow and fast from the clean-clone run before them.
+| jitter_every_corner (stretch, model, estimate) | <= 2.0 ps rms | 1.58 | 1.44 | 1.84 | model |
+| frac_spur (stretch, model) | <= -45 dBc | -38.3 | -40.7 | -35.4 | model |
 
 The logic rows come from the RTL in Verilator and Icarus with model plants for the slow and fast bank tables, at no process corner.
 
-Note 2: the model rows come from `signoff sim signoff/pll.toml model --corner X` at each corner on the schematic (commit 652dd0c). In the clean-clone run the bench's five-element filter missed the AC run of the filter by 0.2 dB and 3 to 12 degrees, so it gave no lock time and no fractional spur. The filter deck had returned the varactor network's bias to vref, which its divider's current pulled to 1.84 V through vref's 520 kohm filter. The deck now carries the whole oscillator, whose regulator holds the tank's common mode at vref, and the fit misses by 0.03 dB and 0.5 degrees at most. These are figures of the loop model on block runs at that corner, not of a closed transistor loop. The bandwidth is the one with the least room to its limits over every code that the search ends on at N = 26.67 and 28.00, locked at the target and at both ends of the search's stated residual. The lock time is the worst of 267 start-ups from reset release over N = 26.67 to 28.00. The fractional spur is the largest MASH line through the linear loop, at N = 27.25 and 18.75 MHz from the carrier at every corner, without the pump's nonlinearity. The jitter is an estimate from .noise runs and the pn bench's kick estimate (see the design note, "Jitter").
+Note 2: the model rows come from the model bench in the clean-clone run, on the schematic, with R1 at 10.9 kohm and C1 at 47.4 pF. In an earlier clean-clone run the bench's five-element filter missed the AC run of the filter by 0.2 dB and 3 to 12 degrees, so it gave no lock time and no fractional spur. The filter deck had returned the varactor network's bias to vref, which its divider's current pulled to 1.84 V through vref's 520 kohm filter. The deck now carries the whole oscillator, whose regulator holds the tank's common mode at vref, and the fit misses by 0.03 dB and 0.5 degrees at most. These are figures of the loop model on block runs at that corner, not of a closed transistor loop. The bandwidth is the one with the least room to its limits over every code that the search ends on at N = 26.67 and 28.00, locked at the target and at both ends of the search's stated residual. The lock time is the worst of 267 start-ups from reset release over N = 26.67 to 28.00. The fractional spur is the largest MASH line through the linear loop, at N = 27.25 and 18.75 MHz from the carrier at every corner, without the pump's nonlinearity. The jitter is an estimate from .noise runs and the pn bench's kick estimate (see the design note, "Jitter").
 
 | Model figure | tt | slow | fast |
 |---|---|---|---|
-| Bandwidth over the cases (MHz) | 1.24 to 1.50 | 1.12 to 1.48 | 1.37 to 1.71 |
-| Kvco, local slope at the locked voltages (MHz/V) | 137 to 182 | 135 to 193 | 144 to 194 |
-| Kvco x Icp over the cases (Hz A/V) | 22,164 to 29,427 | 18,379 to 26,428 | 27,660 to 37,223 |
-| Largest search residual, share of its bound (MHz) | 19.5, 0.72 | 11.3, 0.41 | 7.8, 0.25 |
-| Jitter by source: reference, pump, filter, oscillator, MASH (ps, estimate) | 0.08, 0.38, 0.12, 2.17, 1.17 | 0.09, 0.50, 0.18, 0.62, 1.36 | 0.09, 0.36, 0.11, 1.55, 1.80 |
-| Oscillator L(1 MHz) at the jitter's case (dBc/Hz, estimate) | -90.7 | -100.2 | -91.6 |
-| Bench CPU, of it the jitter's runs (s) | 739, 167 | 586, 154 | 717, 170 |
+| Bandwidth over the cases (MHz) | 1.28 to 1.55 | 1.09 to 1.46 | 1.42 to 1.72 |
+| Kvco, local slope at the locked voltages (MHz/V) | 132 to 172 | 120 to 175 | 138 to 179 |
+| Kvco x Icp over the cases (Hz A/V) | 21,409 to 27,982 | 16,366 to 23,944 | 26,412 to 34,480 |
+| Largest search residual, share of its bound (MHz) | 4.9, 0.19 | 7.6, 0.28 | 16.9, 0.70 |
+| Jitter by source: reference, pump, filter, oscillator, MASH (ps, estimate) | 0.09, 0.42, 0.13, 0.33, 1.48 | 0.09, 0.50, 0.16, 0.27, 1.31 | 0.09, 0.36, 0.10, 0.31, 1.77 |
+| Oscillator L(1 MHz) at the jitter's case (dBc/Hz, estimate) | -106.2 | -108.0 | -106.0 |
 | Icp, UP and DN at mid-rail (uA) | 162.3, 162.3 | 137.2, 136.6 | 192.1, 192.7 |
-| Pump offset current (uA) | -8.68 | -7.17 | -10.48 |
+| Pump offset current (uA) | -8.51 | -7.04 | -10.23 |
 | Detector reset pulse (ps) | 290 | 404 | 210 |
 | Start-ups that raised cal_fail | 0 of 267 | 0 of 267 | 0 of 267 |
 
@@ -90,7 +85,7 @@ The pump rows come from later runs than the rest of the table: `signoff sim sign
 
 The vtune_mon rows come from `signoff sim signoff/pll.toml vtune_mon --corner X` at each corner on the schematic. The monitor was added to `pll` after the loop runs below, which were not repeated with it.
 
-In the clean-clone run the loop bench locked at every corner, with settling times of 2.41, 3.01 and 1.87 us, model_error_pct of 7.64, 7.22 and 7.99% and whole-bench CPU of about 1,300 s a corner (tt, slow, fast). The table below comes from earlier runs at tt and slow, `signoff sim signoff/pll.toml loop --corner X` on the schematic, before the loop filter was resized and the monitor was added:
+In the clean-clone run the loop bench locked at every corner, with settling times of 2.13, 2.90 and 1.68 us, model_error_pct of 6.86, 7.88 and 8.27% and whole-bench CPU of 1,828, 1,799 and 1,805 s (tt, slow, fast). The table below comes from earlier runs at tt and slow, `signoff sim signoff/pll.toml loop --corner X` on the schematic, before the loop filter was resized and the monitor was added:
 
 | Figure | tt | slow |
 |---|---|---|
