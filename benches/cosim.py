@@ -1,5 +1,6 @@
 """Co-simulation lines for the MASH (and the behavioural divider) in ngspice decks."""
 
+import shutil
 from pathlib import Path
 
 import behavioural
@@ -8,11 +9,20 @@ ROOT = Path(__file__).resolve().parents[1]
 LIBRARIES = ROOT / "build" / "cosim"
 
 
-def library(top):
+def library(top, folder):
+    """Copy the library into the run folder and return the name that the deck gives d_cosim.
+
+    ngspice lowercases the whole netlist, sim_args included, so an absolute path through a
+    folder with a capital letter never loads. The deck runs in folder and names the copy alone.
+    """
     path = LIBRARIES / f"{top}.vvp"
     if not path.is_file():
         raise SystemExit(f"{path.relative_to(ROOT)} is missing: run 'make cosim' first")
-    return path
+    name = path.name
+    if name != name.lower():
+        raise ValueError(f"co-simulation library {name} would not survive ngspice's lowercasing")
+    shutil.copyfile(path, Path(folder) / name)
+    return name
 
 
 def input_lines(name, analog_nodes, digital_nodes, vdd):
@@ -43,16 +53,17 @@ def divided_loop_lines(name, vco_clk, reset, run, divided, vdd, nint, nfrac, fol
     lines += [
         f"a{name} [{divided} {name}_rst {name}_run] [{' '.join(codes)}] {name}_model",
         f".model {name}_model d_cosim simulation=\"ivlng\" "
-        f"sim_args=[\"{library('loop_logic')}\" \"+nint={nint}\" \"+nfrac={nfrac}\"] delay=200e-12",
+        f"sim_args=[\"{library('loop_logic', folder)}\" \"+nint={nint}\" \"+nfrac={nfrac}\"] delay=200e-12",
     ]
     return lines
 
 
-def logic_lines(name, divided, reset, run, code_nodes, vdd, nint, nfrac, buffer_cell="sg13g2_buf_1"):
+def logic_lines(name, divided, reset, run, code_nodes, vdd, nint, nfrac, folder, buffer_cell="sg13g2_buf_1"):
     """MASH alone: analog div_clk in, p3..p0 out through kit buffers onto the analog nodes code_nodes.
 
     The MASH registers p on div_clk; the register's clock-to-output delay stands in the
-    co-simulation's output delay, and the kit buffers give real edges and drive.
+    co-simulation's output delay, and the kit buffers give real edges and drive. The deck
+    must run in folder, where the library is copied.
     """
     lines = input_lines(name, [divided, reset, run], [f"{name}_clk", f"{name}_rst", f"{name}_run"], vdd)
     digital = [f"{name}_{node}" for node in code_nodes]
@@ -60,7 +71,7 @@ def logic_lines(name, divided, reset, run, code_nodes, vdd, nint, nfrac, buffer_
     lines += [
         f"a{name} [{name}_clk {name}_rst {name}_run] [{' '.join(digital)}] {name}_model",
         f".model {name}_model d_cosim simulation=\"ivlng\" "
-        f"sim_args=[\"{library('loop_logic')}\" \"+nint={nint}\" \"+nfrac={nfrac}\"] delay=200e-12",
+        f"sim_args=[\"{library('loop_logic', folder)}\" \"+nint={nint}\" \"+nfrac={nfrac}\"] delay=200e-12",
         f"a{name}_out [{' '.join(digital)}] [{' '.join(raw)}] {name}_out_model",
         f".model {name}_out_model dac_bridge(out_low=0 out_high={vdd:.4g} t_rise=40e-12 t_fall=40e-12)",
     ]

@@ -250,7 +250,7 @@ def transistor_deck(settings, code, start, delay_ns, release, stop_ns, name, hol
     lines += logic_step("run", "run", vdd, release if hold_filter else 2.0, rising=True)
     lines += logic_step("rst", "rst", vdd, 1.0, rising=True)
     lines += cosim.logic_lines("logic", divided="div_clk", reset="rst", run="run", code_nodes=["p3", "p2", "p1", "p0"],
-                               vdd=vdd, nint=NINT, nfrac=NFRAC)
+                               vdd=vdd, nint=NINT, nfrac=NFRAC, folder=settings["dir"])
     initial = {f"xpll.xvco.{net[3:]}" if net.startswith("x1.") else net: value for net, value in start["state"].items()}
     initial["xpll.tankp"] = start["centre"] + oscillator.KICK_V
     initial["xpll.tankn"] = start["centre"] - oscillator.KICK_V

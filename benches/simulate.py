@@ -24,6 +24,14 @@ REVERSAL = re.compile(r"^Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) i
 LARGEST_REVERSAL = 1e-9
 
 
+# A co-simulation library that does not load leaves the logic out, and ngspice runs on.
+COSIM_LOAD = re.compile(r"(unable to open input file|mismatched XSPICE/co-simulator (input|output) counts)",
+                        re.IGNORECASE)
+
+# Line buffering lets run() see a load failure as ngspice prints it, not at exit.
+NGSPICE = ["stdbuf", "-oL", "-eL", "ngspice", "-b"]
+
+
 SINGULAR = re.compile(r"^Warning: singular matrix.*$", re.IGNORECASE | re.MULTILINE)
 STEPPING_DONE = re.compile(r"stepping completed", re.IGNORECASE)
 STEPPING_LOST = re.compile(r"(source stepping failed|simulation interrupted|^error|\berror:)", re.IGNORECASE)
@@ -39,6 +47,9 @@ def failure_in(output):
     A singular matrix met during gmin stepping is no error when a later stepping of the same
     operating point completes, because ngspice then goes on from the converged point.
     """
+    load = COSIM_LOAD.search(output)
+    if load:
+        return load
     kept = []
     lines = output.splitlines()
     for index, line in enumerate(lines):
@@ -91,18 +102,31 @@ def run(deck_text, folder, name):
     """Write and run one deck; return its output and the CPU seconds it took.
 
     Raises SimulationFailed on a non-zero exit or any error line in the output, except
-    the co-simulation's late events up to LARGEST_REVERSAL, which reversals() counts.
+    the co-simulation's late events up to LARGEST_REVERSAL, which reversals() counts. A
+    co-simulation load failure stops ngspice at once.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    lines = []
+    load = None
+    with subprocess.Popen(NGSPICE + [deck.name], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          text=True, errors="replace") as process:
+        for line in process.stdout:
+            lines.append(line)
+            load = COSIM_LOAD.search(line)
+            if load:
+                process.kill()
+                break
+        process.wait()
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    output = process.stdout + process.stderr
+    output = "".join(lines)
     (folder / f"{name}.log").write_text(output)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if load:
+        raise SimulationFailed(f"{name}: the co-simulation did not load ('{load.group(0)}'); see {name}.log")
     if process.returncode != 0:
         raise SimulationFailed(f"{name}: ngspice exited {process.returncode}; see {name}.log")
     count, largest, remaining = reversals(output)

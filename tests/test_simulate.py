@@ -43,3 +43,50 @@ def test_resolved_warning_does_not_hide_a_later_error():
 def test_other_errors_still_fail():
     assert simulate.failure_in("doAnalyses: iteration limit reached\n") is not None
     assert simulate.failure_in("Note: all fine\n") is None
+
+
+UNOPENED = "/home/user/proj/build/cosim/loop_logic.vvp: Unable to open input file.\n"
+MISMATCHED = "Instance: alogic   Message: Warning: mismatched XSPICE/co-simulator input counts: 3/0.\n"
+MISMATCHED_OUT = "Instance: alogic   Message: Warning: mismatched XSPICE/co-simulator output counts: 4/0.\n"
+
+
+def test_cosim_load_warnings_fail():
+    print("checking the co-simulation's load warnings, each alone")
+    for line in (UNOPENED, MISMATCHED, MISMATCHED_OUT):
+        assert simulate.failure_in("Note: start\n" + line + "No. of Data Rows : 2122\n") is not None
+    assert simulate.failure_in("Note: start\nNo. of Data Rows : 2122\n") is None
+
+
+FAKE_NGSPICE = """import sys
+from pathlib import Path
+print("Circuit: fake", flush=True)
+print("/home/user/proj/build/cosim/loop_logic.vvp: Unable to open input file.", flush=True)
+for index in range(20000):
+    print(f"tick {index} " + "x" * 60)
+Path("finished").write_text("ran to the end")
+"""
+
+
+def test_run_stops_at_a_load_warning(tmp_path, monkeypatch):
+    print("checking that a run stops at the co-simulation's load warning")
+    fake = tmp_path / "fake_ngspice.py"
+    fake.write_text(FAKE_NGSPICE)
+    monkeypatch.setattr(simulate, "NGSPICE", [sys.executable, str(fake)])
+    folder = tmp_path / "Run"
+    try:
+        simulate.run("Fake deck\n.end\n", folder, "fake")
+    except simulate.SimulationFailed as failure:
+        assert "did not load" in str(failure)
+    else:
+        raise AssertionError("the load warning did not fail the run")
+    # The fake writes more than a pipe holds after the warning, so it cannot finish unless run() reads on.
+    assert not (folder / "finished").exists()
+    assert "Unable to open input file" in (folder / "fake.log").read_text()
+
+
+def test_run_passes_a_clean_output(tmp_path, monkeypatch):
+    fake = tmp_path / "fake_ngspice.py"
+    fake.write_text('print("points = 12")\n')
+    monkeypatch.setattr(simulate, "NGSPICE", [sys.executable, str(fake)])
+    output, _ = simulate.run("Fake deck\n.end\n", tmp_path / "run", "fake")
+    assert simulate.values(output, ["points"]) == {"points": 12.0}
