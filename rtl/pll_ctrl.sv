@@ -29,6 +29,7 @@ module pll_ctrl (
   localparam int COUNT_CYCLES  = 256;
   localparam int STEP_CYCLES   = WAIT_CYCLES + COUNT_CYCLES;
   localparam int LOCK_CYCLES   = 1024;
+  localparam int YOUNG_LOCK_CYCLES = 576;
   localparam int ACQUIRE_CYCLES = 256;
   localparam int WATCHDOG_LIMIT = 8;
   localparam logic [4:0] START_CODE = 5'd16;
@@ -77,7 +78,8 @@ module pll_ctrl (
   logic [9:0]  ref_count, difference, baseline, drift;
   logic [9:0]  stable_count;
   logic [8:0]  acquire_count;
-  logic        locked_q, slip, window_ok, acquired, lol_event;
+  logic        locked_q, slip, window_ok, acquired, lol_event, young;
+  logic [9:0]  lock_last;
   logic [1:0]  vtune_seen;
   logic [1:0]  ref_phase, ref_phase_seen, ref_phase_last;
   logic [3:0]  watchdog;
@@ -147,6 +149,11 @@ module pll_ctrl (
   assign window_ok  = vtune_seen == 2'b00;
   assign acquired   = acquire_count == 9'(ACQUIRE_CYCLES);
 
+  // A count that starts before the acquisition window closes needs only 576 cycles, so locked
+  // rises within 15 us of reset release. That is still above the 500-cycle run between slips of a
+  // loop railed 0.4% off. After a loss of lock the full 1024 cycles apply.
+  assign lock_last  = young ? 10'(YOUNG_LOCK_CYCLES - 1) : 10'(LOCK_CYCLES - 1);
+
   // The divider counts NINT for a few periods after release while the MASH starts, and the
   // detector's kick can take vtune out of the window for tens of cycles. For 256 cycles a slip
   // or a monitor trip only restarts the lock count instead of raising lol.
@@ -157,17 +164,20 @@ module pll_ctrl (
       ref_count     <= '0;
       acquire_count <= '0;
       baseline      <= '0;
-      stable_count <= '0;
-      locked_q     <= 1'b0;
+      stable_count  <= '0;
+      locked_q      <= 1'b0;
+      young         <= 1'b1;
     end else begin
       ref_count <= ref_count + 10'd1;
       if (state != TRACK) acquire_count <= '0;
       else if (!acquired) acquire_count <= acquire_count + 9'd1;
+      if (state != TRACK) young <= 1'b1;
+      else if (lol_event) young <= 1'b0;
       if (state != TRACK || slip || !window_ok || lol_event) begin
         baseline     <= difference;
         stable_count <= '0;
         locked_q     <= 1'b0;
-      end else if (stable_count == 10'(LOCK_CYCLES - 1)) begin
+      end else if (stable_count >= lock_last) begin
         locked_q <= 1'b1;
       end else begin
         stable_count <= stable_count + 10'd1;
