@@ -38,6 +38,10 @@ module pll_ctrl (
   // rounded. The threshold sits this far below the target because a set bit lowers the frequency.
   localparam logic [31:0] HALF_STEP = 32'd1398101;
 
+  // accepted ratios, NINT x 2^16 + NFRAC, with 26.67 and 28.00 rounded to the nearest NFRAC step
+  localparam logic [20:0] RATIO_LOW  = 21'd1747845;
+  localparam logic [20:0] RATIO_HIGH = 21'd1835008;
+
   // register addresses
   localparam logic [2:0] ADDR_CTRL   = 3'd0;
   localparam logic [2:0] ADDR_NINT   = 3'd1;
@@ -66,11 +70,13 @@ module pll_ctrl (
   logic        keep, above_target, below_target;
 
   logic        ctrl_enable, ctrl_auto;
-  logic [4:0]  nint_q;
+  logic [4:0]  nint_q, nint_next;
   logic [15:0] nfrac_q;
   logic [4:0]  override_code;
   logic        override_enable;
-  logic        nint_error, setting_error, recal_error;
+  logic        nint_error, setting_error, recal_error, ratio_error;
+  logic [20:0] ratio_written;
+  logic        ratio_ok;
   logic        lol_flag, cal_fail_q;
   logic        settable, recal_request;
 
@@ -78,7 +84,7 @@ module pll_ctrl (
   logic [9:0]  ref_count, difference, baseline, drift;
   logic [9:0]  stable_count;
   logic [8:0]  acquire_count;
-  logic        locked_q, slip, window_ok, acquired, lol_event, young;
+  logic        locked_q, locked_state, slip, window_ok, acquired, lol_event, young;
   logic [9:0]  lock_last;
   logic [1:0]  vtune_seen;
   logic [1:0]  ref_phase, ref_phase_seen, ref_phase_last;
@@ -141,6 +147,8 @@ module pll_ctrl (
   // register rules
   assign settable      = state == IDLE || state == SETTLE || state == START || state == FAIL;
   assign recal_request = wr && addr == ADDR_CTRL && wdata[1];
+  assign ratio_written = {nint_next, wdata};
+  assign ratio_ok      = ratio_written >= RATIO_LOW && ratio_written <= RATIO_HIGH;
 
   // lock detector
   assign difference = ref_count - div_seen;
@@ -286,6 +294,7 @@ module pll_ctrl (
       ctrl_enable     <= 1'b1;
       ctrl_auto       <= 1'b0;
       nint_q          <= 5'd28;
+      nint_next       <= 5'd28;
       nfrac_q         <= '0;
       override_code   <= START_CODE;
       override_enable <= 1'b0;
@@ -294,6 +303,7 @@ module pll_ctrl (
       nint_error      <= 1'b0;
       setting_error   <= 1'b0;
       recal_error     <= 1'b0;
+      ratio_error     <= 1'b0;
       lol_flag        <= 1'b0;
     end else begin
       // clear the sticky flags on a write of ones to STATUS
@@ -302,6 +312,7 @@ module pll_ctrl (
         if (wdata[3]) nint_error <= 1'b0;
         if (wdata[4]) setting_error <= 1'b0;
         if (wdata[5]) recal_error <= 1'b0;
+        if (wdata[7]) ratio_error <= 1'b0;
       end
 
       // A new calibration starts with lol clear. An automatic one keeps it, so the loss stays visible.
@@ -320,10 +331,19 @@ module pll_ctrl (
           ADDR_NINT:
             if (!settable) setting_error <= 1'b1;
             else if (wdata < 16'd26 || wdata > 16'd28) nint_error <= 1'b1;
-            else nint_q <= wdata[4:0];
+            else nint_next <= wdata[4:0];
+
+          // An NFRAC write takes the written NINT with it. A ratio outside the range is refused
+          // as a pair, so the loop keeps the last good ratio.
           ADDR_NFRAC:
             if (!settable) setting_error <= 1'b1;
-            else nfrac_q <= wdata;
+            else if (ratio_ok) begin
+              nint_q  <= nint_next;
+              nfrac_q <= wdata;
+            end else begin
+              nint_next   <= nint_q;
+              ratio_error <= 1'b1;
+            end
           ADDR_BANK: begin
             override_code   <= wdata[4:0];
             override_enable <= wdata[5];
@@ -342,12 +362,12 @@ module pll_ctrl (
     else
       case (addr)
         ADDR_CTRL:   rdata <= {13'd0, ctrl_auto, 1'b0, ctrl_enable};
-        ADDR_NINT:   rdata <= {11'd0, nint_q};
+        ADDR_NINT:   rdata <= {11'd0, nint_next};
         ADDR_NFRAC:  rdata <= nfrac_q;
         ADDR_BANK:   rdata <= {3'd0, found, 2'd0, override_enable, override_code};
         ADDR_PUMP:   rdata <= {11'd0, trim, icp};
-        ADDR_STATUS: rdata <= {5'd0, state, 1'b0, ref_lost_seen, recal_error, setting_error, nint_error,
-                               cal_fail_q, lol_flag, locked_q};
+        ADDR_STATUS: rdata <= {5'd0, state, ratio_error, ref_lost_seen, recal_error, setting_error, nint_error,
+                               cal_fail_q, lol_flag, locked_state};
         default:     rdata <= '0;
       endcase
 
@@ -361,7 +381,10 @@ module pll_ctrl (
 
   // outputs
   assign cal_fail = cal_fail_q;
-  assign locked   = locked_q & ~hold & ~ref_lost;
+  // STATUS reads the pin's state. ref_lost comes from the divided-clock domain, so a read near
+  // its fall can show either value.
+  assign locked_state = locked_q & ~hold & ~ref_lost;
+  assign locked       = locked_state;
   assign lol      = lol_flag | ref_lost;
 
 endmodule
