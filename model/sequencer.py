@@ -22,6 +22,20 @@ LOCK_WINDOW_CYCLES = 128
 SETTLE_LIMIT_CYCLES = 1500
 N_SWEEP = (26.67, 28.00)
 
+# NINT x 2^16 + NFRAC that the logic accepts, 26.67 and 28.00 rounded to the nearest step
+RATIO_UNITS = (1747845, 1835008)
+
+
+def ratio_accepted(nint, frac):
+    """True when the logic takes the ratio NINT + NFRAC / 2^16; it refuses one outside RATIO_UNITS."""
+    mash.check_settings(nint, frac)
+    return RATIO_UNITS[0] <= nint * mash.MODULUS + frac <= RATIO_UNITS[1]
+
+
+def check_ratio(nint, frac):
+    if not ratio_accepted(nint, frac):
+        raise ValueError(f"N = {td.ratio_value(nint, frac):.6f} lies outside 26.67 to 28.00, which the logic refuses")
+
 
 def half_step(reference_hz=150e6, bank_step_hz=BANK_STEP_HZ):
     """Half a bank step in the search's comparison units: 256 counts times 2^16, over fref."""
@@ -62,6 +76,7 @@ def beyond_target(count, nint, frac, code):
 
 def chosen_codes(plant, nint, frac, phases=16, seed=1):
     """Codes the search ends on at N = nint + frac / 2^16 over seeded counter phases, held at vmid."""
+    check_ratio(nint, frac)
     generator = np.random.default_rng(seed)
     start = SETTLE_CYCLES + ENABLE_CYCLES
     codes = set()
@@ -119,7 +134,7 @@ def startup(plant, nint, frac, counter_phase, offset=None, settle_cycles=SETTLE_
     16 cycles later. A search ending at code 31 is judged on its last count; one ending at
     code 0 counts once more at code 0 before it is judged, since code 0 was never tried.
     """
-    mash.check_settings(nint, frac)
+    check_ratio(nint, frac)
     if not 0 <= counter_phase < 1:
         raise ValueError(f"counter_phase must lie in [0, 1), not {counter_phase!r}")
     missing = set(range(32)) - set(plant.curves)

@@ -1,4 +1,6 @@
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -160,3 +162,32 @@ def test_residual_bound_is_half_a_step_and_one_count():
     assert sq.count_hz(28) == pytest.approx(16.40625e6)
     assert sq.residual_bound_hz(28) == pytest.approx(28.90625e6)
     assert sq.residual_bound_hz(26, bank_step_hz=40e6) == pytest.approx(20e6 + 26 * 150e6 / 256)
+
+
+# accepted ratios
+def test_ratio_range_ends_in_both_directions():
+    assert sq.ratio_accepted(26, 43909)
+    assert not sq.ratio_accepted(26, 43908)
+    assert sq.ratio_accepted(28, 0)
+    assert not sq.ratio_accepted(28, 1)
+    assert sq.ratio_accepted(27, 0) and sq.ratio_accepted(27, 65535)
+    assert not sq.ratio_accepted(26, 0)
+
+    # each end is the step nearest 26.67 and 28.00, inside 4.0 to 4.2 GHz
+    assert sq.RATIO_UNITS == (round(26.67 * mash.MODULUS), round(28.00 * mash.MODULUS))
+    assert 4.0e9 < td.ratio_value(26, 43909) * 150e6 < 4.0005e9
+
+
+def test_ratio_range_matches_the_rtl():
+    text = (Path(__file__).resolve().parents[1] / "rtl" / "pll_ctrl.sv").read_text()
+    found = {name: int(value) for name, value in re.findall(r"(RATIO_LOW|RATIO_HIGH)\s*=\s*21'd(\d+)", text)}
+    print(f"RTL {found}, model {sq.RATIO_UNITS}")
+    assert (found["RATIO_LOW"], found["RATIO_HIGH"]) == sq.RATIO_UNITS
+
+
+@pytest.mark.parametrize("nint, frac", [(26, 43908), (28, 1), (26, 0)])
+def test_refused_ratio_never_starts(nint, frac):
+    with pytest.raises(ValueError):
+        sq.startup(PLANT, nint, frac, 0.3)
+    with pytest.raises(ValueError):
+        sq.chosen_codes(PLANT, nint, frac, phases=2)
