@@ -96,3 +96,44 @@ def test_reset_unknowns_reads_the_count():
 def test_reset_unknowns_refuses_garbled_output(text):
     with pytest.raises(ValueError):
         bench.reset_unknowns(text)
+
+
+# first rise of locked after reset release
+def test_latest_first_lock_in_any_order():
+    release = bench.RESET_RELEASE_S
+    rises = [10e-6, 14e-6, 12e-6]
+    assert bench.latest_first_lock_us(rises) == pytest.approx(14 - release * 1e6)
+    assert bench.latest_first_lock_us(rises[::-1]) == pytest.approx(14 - release * 1e6)
+
+    # reset release lies 2.5 reference periods before time 0
+    assert bench.latest_first_lock_us([0.0]) == pytest.approx(2.5 / 150)
+    assert bench.latest_first_lock_us([5e-6], release_s=1e-6) == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("rises", [[], [10e-6, None], [float("nan")], [float("inf"), 1e-6], [-1e-6]])
+def test_latest_first_lock_refuses_a_missing_rise(rises):
+    with pytest.raises(ValueError):
+        bench.latest_first_lock_us(rises)
+
+
+# STATUS against the pin
+def test_status_mismatches_counts_either_way():
+    assert bench.status_mismatches([(1, 1), (0, 0)]) == 0
+    assert bench.status_mismatches([(1, 0), (0, 0), (0, 1)]) == 2
+
+
+@pytest.mark.parametrize("pairs", [[], [(None, 0)], [(1, 2)]])
+def test_status_mismatches_refuses_bad_reads(pairs):
+    with pytest.raises(ValueError):
+        bench.status_mismatches(pairs)
+
+
+def test_ratio_cases_straddle_the_accepted_ends():
+    from model import sequencer
+
+    low, high = sequencer.RATIO_UNITS
+    units = {name: (nint * 65536 + frac, accepted) for name, nint, frac, accepted in bench.RATIO_CASES}
+    assert units["ratio just below 26.67"] == (low - 1, False)
+    assert units["ratio at 26.67"] == (low, True)
+    assert units["ratio at 28.00"] == (high, True)
+    assert units["ratio just above 28.00"] == (high + 1, False)

@@ -33,7 +33,7 @@ WINDOW_MARGIN_V = 0.3
 PUMP_MARGIN_V = 0.1
 RESET_CYCLES = 4
 SEARCH_BOUND_CYCLES = 64 + 16 + 6 * 260 + 8
-LOCK_CYCLES = 1024
+LOL_BOUND_CYCLES = 1024
 LOCK_BOUND_CYCLES = 3000
 HOLD_LOCKED_CYCLES = 300
 LOCKED_PPM = 10
@@ -41,6 +41,18 @@ WATCHDOG_BOUND_CYCLES = 4
 SWEEP = (26.67, 28.00, 0.005)
 CLOSED_LOOP_EVERY = 1
 SEED = 1
+STATUS_READS = 48
+
+# rst_n rises half a period before the first of the reset synchroniser's two edges
+RESET_RELEASE_S = -2.5 * PERIOD
+
+# ratios at and just outside the accepted range, NINT and NFRAC
+RATIO_CASES = (
+    ("ratio just below 26.67", 26, 43908, False),
+    ("ratio at 26.67", 26, 43909, True),
+    ("ratio at 28.00", 28, 0, True),
+    ("ratio just above 28.00", 28, 1, False),
+)
 
 # Straight-line bank tables for the slow and fast corners: Kvco at the ends of its range and the
 # bank moved 5% in frequency by the MIM's 10%, with the step scaled alike.
@@ -54,6 +66,7 @@ TYPICAL = {"kvco": 150e6, "top_hz": 4.5e9, "step_hz": 25e6, "vdd": 1.2}
 CTRL, NINT, NFRAC, BANK, PUMP, STATUS = range(6)
 ENABLE, RECALIBRATE, AUTO = 1, 2, 4
 LOCKED_BIT, LOL_BIT, CAL_FAIL_BIT, NINT_ERROR_BIT, SETTING_ERROR_BIT, RECAL_ERROR_BIT = (1 << bit for bit in range(6))
+RATIO_ERROR_BIT = 1 << 7
 
 
 def bank_plant(kvco, top_hz, step_hz, vdd):
@@ -116,6 +129,28 @@ def residual_bounds(nint, step_hz, reference_hz=REFERENCE_HZ):
     return -(HALF_STEP_HZ + count_hz) / step_hz, (step_hz - HALF_STEP_HZ + count_hz) / step_hz
 
 
+def latest_first_lock_us(rises, release_s=RESET_RELEASE_S):
+    """Latest first rise of locked after reset release (us); rises holds each start-up's rise time (s) or None."""
+    if not rises:
+        raise ValueError("no start-up to judge")
+    never = sum(1 for rise in rises if rise is None or not math.isfinite(rise))
+    if never:
+        raise ValueError(f"{never} of {len(rises)} start-ups never raised locked")
+    if min(rises) <= release_s:
+        raise ValueError("locked rose before reset release")
+    return (max(rises) - release_s) * 1e6
+
+
+def status_mismatches(pairs):
+    """Reads whose STATUS lock bit differs from the pin; pairs holds (pin, bit) for each read."""
+    if not pairs:
+        raise ValueError("no STATUS read to compare")
+    for pin, bit in pairs:
+        if pin not in (0, 1) or bit not in (0, 1):
+            raise ValueError(f"a read gave pin {pin!r} and bit {bit!r}, not 0 or 1")
+    return sum(pin != bit for pin, bit in pairs)
+
+
 @dataclass
 class Record:
     """What one run saw, with times in s from the first reference edge after reset."""
@@ -131,6 +166,7 @@ class Record:
     cal_fail_rise: list = field(default_factory=list)
     first_pulse: str = ""
     reads: dict = field(default_factory=dict)
+    status_pairs: list = field(default_factory=list)
 
 
 class Run:
@@ -213,11 +249,16 @@ class Run:
     def read(self, address, key):
         self.writes.append(("read", address, key))
 
+    def read_status(self, count):
+        """Read STATUS on the next count edges, each against the pin as it stood before the edge."""
+        self.writes.extend(("status", STATUS, None) for _ in range(count))
+
     # event handlers
     def reference_edge(self, now):
         loop = self.loop
         loop.advance(now)
         action = self.writes.popleft() if self.writes else None
+        pin = self.state.get("locked")
         if action:
             self.logic.set("addr", action[1])
             if action[0] == "write":
@@ -234,6 +275,8 @@ class Run:
             self.logic.set("wr", 0)
         if action and action[0] == "read":
             self.record.reads[action[2]] = self.logic.get("rdata")
+        if action and action[0] == "status":
+            self.record.status_pairs.append((pin, self.logic.get("rdata") & LOCKED_BIT))
 
         before = dict(self.state)
         seen = self.observe(now)
@@ -369,14 +412,24 @@ class Bench:
             return None
         return run.state["bank"]
 
+    def held_error_ppm(self, run, ratio):
+        """Oscillator's mean frequency error against ratio times fref over the next 300 cycles."""
+        cycles, start = run.loop.oscillator_cycles, run.loop.time
+        run.run(HOLD_LOCKED_CYCLES)
+        return ((run.loop.oscillator_cycles - cycles) / (run.loop.time - start) / (ratio * REFERENCE_HZ) - 1) * 1e6
+
     def startup(self, case, plant, ratio, phase, step_hz, closed):
-        """One start-up at ratio: search, then lock when closed. Returns the residual in steps."""
+        """One start-up at ratio: search, then lock when closed.
+
+        Returns the residual in steps, the lock claim after release (us) and the time of the first
+        rise of locked (s), or None when locked never rose.
+        """
         nint, frac = settings(ratio)
         run = self.new_run(plant, nint, frac, phase)
         code = self.search(run, case)
         self.cases += 1
         if code is None:
-            return math.nan, math.nan
+            return math.nan, math.nan, None
         vtune = needed_vtune(plant, code, td.ratio_value(nint, frac))
         residual = residual_steps(plant, code, td.ratio_value(nint, frac), step_hz)
         self.check(case, not run.record.cal_fail_rise, "cal_fail rose")
@@ -385,27 +438,25 @@ class Bench:
         self.check(case, low <= residual <= high, f"code {code} lies {residual:+.2f} steps from the target")
         self.check(case, run.record.bank_unheld == 0, "the bank moved while hold was low")
         if not closed:
-            return residual, math.nan
+            return residual, math.nan, None
 
         # closed loop to the lock claim, then hold it
         released = run.record.release[0]
         run.run(LOCK_BOUND_CYCLES, until=lambda: run.record.locked_rise)
         if not self.check(case, run.record.locked_rise, f"locked never rose (vtune {run.loop.vtune:.3f} V)"):
-            return residual, math.nan
+            return residual, math.nan, None
         claim = run.record.locked_rise[0]
-        cycles, start = run.loop.oscillator_cycles, run.loop.time
-        run.run(HOLD_LOCKED_CYCLES)
-        error = ((run.loop.oscillator_cycles - cycles) / (run.loop.time - start) / (td.ratio_value(nint, frac) * REFERENCE_HZ) - 1) * 1e6
+        error = self.held_error_ppm(run, td.ratio_value(nint, frac))
         self.check(case, abs(error) < LOCKED_PPM, f"oscillator {error:.1f} ppm off after the lock claim")
         self.check(case, not run.record.lol_rise, "lol rose in a good start-up")
         self.check(case, not run.record.locked_fall, "locked fell while the loop held")
         self.check(case, run.record.hold_off_edge == 0, "hold changed away from a falling reference edge")
-        return residual, (claim - released) * 1e6
+        return residual, (claim - released) * 1e6, claim
 
     def sweep(self, closed_every):
         """Every ratio of the sweep against both bank tables."""
         generator = np.random.default_rng(SEED)
-        worst_residual, worst_claim, closed_count = 0.0, 0.0, 0
+        worst_residual, worst_claim, closed_count, rises = 0.0, 0.0, 0, []
         for corner, values in CORNERS.items():
             plant = bank_plant(**values)
             ratios = sweep_ratios()
@@ -413,16 +464,19 @@ class Bench:
                 phase = float(generator.random())
                 closed = index % closed_every == 0 or index == len(ratios) - 1
                 case = f"sweep {corner} N={ratio:.3f} phase={phase:.3f}"
-                residual, claim = self.startup(case, plant, ratio, phase, values["step_hz"], closed)
+                residual, claim, rise = self.startup(case, plant, ratio, phase, values["step_hz"], closed)
                 closed_count += closed
                 if math.isfinite(residual):
                     worst_residual = max(worst_residual, abs(residual))
                 if math.isfinite(claim):
                     worst_claim = max(worst_claim, claim)
                 if closed:
-                    print(f"{case}: residual {residual:+.2f} steps, locked {claim:.2f} us after release")
+                    rises.append(rise)
+                    first = f"{(rise - RESET_RELEASE_S) * 1e6:.2f}" if rise is not None else "never"
+                    print(f"{case}: residual {residual:+.2f} steps, locked {claim:.2f} us after hold fell, "
+                          f"{first} us after reset release")
             print(f"sweep {corner}: {len(ratios)} searches, failures so far {len(self.failures)}")
-        return worst_residual, worst_claim, closed_count
+        return worst_residual, worst_claim, closed_count, rises
 
     def calibration_failure(self):
         """Targets beyond either end of the bank: cal_fail and never locked."""
@@ -459,7 +513,7 @@ class Bench:
             offset = (run.loop.frequency / target - 1) * 100
             lol = run.record.lol_rise[0] - released if run.record.lol_rise else math.inf
             self.check(case, not run.record.locked_rise, "locked rose on a railed loop")
-            self.check(case, lol <= LOCK_CYCLES * PERIOD, f"lol {lol / PERIOD:.0f} cycles after release")
+            self.check(case, lol <= LOL_BOUND_CYCLES * PERIOD, f"lol {lol / PERIOD:.0f} cycles after release")
             self.check(case, abs(offset - 0.4) < 0.05, f"the loop rails {offset:.3f}% off, not 0.4%")
             print(f"{case}: code {run.state['bank']}, rails {offset:+.3f}% at vtune {run.loop.vtune:.3f} V, "
                   f"lol {lol / PERIOD:.0f} cycles after release")
@@ -558,6 +612,70 @@ class Bench:
         self.cases += 1
         print(f"{case}: {run.record.reads}, code {run.state['bank']} against {reference_code}")
 
+    def ratio_range(self):
+        """Ratios at and just outside 26.67 to 28.00, written over 27.75 before the search."""
+        plant = bank_plant(**TYPICAL)
+        kept = settings(27.75)
+        for case, nint, frac, accepted in RATIO_CASES:
+            run = self.new_run(plant, *kept, 0.3)
+            run.write(NINT, nint)
+            run.write(NFRAC, frac)
+            for address, key in ((NINT, "nint"), (NFRAC, "nfrac"), (STATUS, "status")):
+                run.read(address, key)
+            self.search(run, case)
+            self.cases += 1
+            expected = (nint, frac) if accepted else kept
+            reads = run.record.reads
+            self.check(case, (reads.get("nint"), reads.get("nfrac")) == expected,
+                       f"NINT and NFRAC read {reads.get('nint')} and {reads.get('nfrac')}, not {expected}")
+            flagged = bool(reads.get("status", 0) & RATIO_ERROR_BIT)
+            self.check(case, flagged != accepted, "the ratio error flag is wrong" + (" (set)" if flagged else " (clear)"))
+
+            # the lock holds at the ratio in use, and the flag stays until cleared
+            run.run(LOCK_BOUND_CYCLES, until=lambda: run.record.locked_rise)
+            if not self.check(case, run.record.locked_rise, "locked never rose"):
+                continue
+            ratio = td.ratio_value(*expected)
+            error = self.held_error_ppm(run, ratio)
+            self.check(case, abs(error) < LOCKED_PPM, f"oscillator {error:.1f} ppm off N = {ratio:.6f}")
+            run.read(STATUS, "status locked")
+            run.write(STATUS, RATIO_ERROR_BIT)
+            run.read(STATUS, "status cleared")
+            run.run(6)
+            sticky = bool(reads.get("status locked", 0) & RATIO_ERROR_BIT)
+            self.check(case, sticky != accepted, "the ratio error flag did not hold until cleared")
+            self.check(case, not reads.get("status cleared", RATIO_ERROR_BIT) & RATIO_ERROR_BIT, "the flag did not clear")
+            print(f"{case}: NINT {nint} NFRAC {frac} {'accepted' if accepted else 'refused'}, reads {reads}, "
+                  f"locked at N = {ratio:.6f}, {error:+.2f} ppm")
+
+    def status_against_pin(self):
+        """STATUS bit 0 read on every edge against the locked pin, after a recalibration and a disable."""
+        for case, first, then in (("STATUS against the pin after a recalibration", ENABLE | RECALIBRATE, None),
+                                  ("STATUS against the pin after a disable", 0, ENABLE)):
+            run = self.locked_run(case)
+            if not run.record.locked_rise:
+                continue
+            run.read_status(4)
+            run.write(CTRL, first)
+            run.read_status(STATUS_READS)
+            if then is not None:
+                run.write(CTRL, then)
+            run.run(STATUS_READS + 8)
+
+            # follow through the search to the next lock claim
+            rises = len(run.record.locked_rise)
+            run.read_status(SEARCH_BOUND_CYCLES + LOCK_BOUND_CYCLES)
+            run.run(SEARCH_BOUND_CYCLES + LOCK_BOUND_CYCLES, until=lambda: len(run.record.locked_rise) > rises)
+            run.run(4)
+            run.writes.clear()
+            pairs = run.record.status_pairs
+            pins = {pin for pin, _ in pairs}
+            mismatches = status_mismatches(pairs)
+            self.check(case, mismatches == 0, f"{mismatches} of {len(pairs)} reads differ from the pin")
+            self.check(case, pins == {0, 1}, f"the reads saw the pin only at {sorted(pins)}")
+            self.check(case, len(run.record.locked_rise) > rises, "no lock after the restart")
+            print(f"{case}: {len(pairs)} reads, {mismatches} differ from the pin")
+
 
 def reset_test(directory):
     """Icarus reset test of the whole logic; returns the count of unknown outputs."""
@@ -601,12 +719,14 @@ def main(argv=None):
     bench = Bench(library)
     unknowns = reset_test(directory)
     print(f"running the sweep: every N searched, one N in {args.closed_every} closed to lock")
-    worst_residual, worst_claim, closed = bench.sweep(args.closed_every)
+    worst_residual, worst_claim, closed, rises = bench.sweep(args.closed_every)
     flagged = bench.calibration_failure()
     bench.railed()
     bench.reference_stop()
     bench.hold_sequence()
     bench.registers()
+    bench.ratio_range()
+    bench.status_against_pin()
 
     # figures
     print(f"cases = {bench.cases}")
@@ -614,6 +734,10 @@ def main(argv=None):
     print(f"checks = {bench.checks}")
     print(f"worst_residual_steps = {worst_residual:.3f}")
     print(f"worst_lock_claim_us = {worst_claim:.3f}")
+    try:
+        print(f"first_lock_us = {latest_first_lock_us(rises):.3f}")
+    except ValueError as error:
+        print(f"first_lock_us not given: {error}")
     print(f"cal_fail_flagged = {flagged}")
     print(f"reset_unknowns = {unknowns}")
     print(f"failures = {len(bench.failures)}")
