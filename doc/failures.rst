@@ -208,6 +208,15 @@ Lock claimed through a recalibration
 Asynchronous resets that never acted
    The reset test first started with rst_n low at time zero, which makes no falling edge, so the divided-clock flip-flops kept unknown values until their first clock and the bank went unknown in the search. In the verilated bench the reset synchronisers start at zero, so their outputs made no edge either and the MASH began from p = 0 in the first run of each instance. Both benches now release the synchronisers and then take rst_n low, as a real reset pulse does. The RTL was not changed, because a real asynchronous reset acts on its level.
 
+Lock flag after 16 us
+   With a single count of 1024 stable cycles, ``locked`` could rise no earlier than edge 2,404 after the sequencer's start, about 16.04 us after reset release, although the frequency was within 10 ppm by 12.0 to 12.9 us. A count that starts within the 256-cycle acquisition window now needs 576 cycles, which bounds the rise at 14.77 us and still exceeds the 500-cycle run between slips of a loop railed 0.4% off. After a loss of lock the count stays at 1024.
+
+Ratio taken outside the range
+   Only NINT was checked when written, so any N from 26.0 to 28.99998 was taken and the loop could lock outside 4.0 to 4.2 GHz. Checking each register write against the ratio it forms with the other register would refuse some changes in either order (28.00 to 26.80, for example), so the NFRAC write now takes the written NINT with it and refuses a pair outside 26.67 to 28.00 with a sticky flag.
+
+STATUS locked while the pin was low
+   STATUS bit 0 read the detector's state before the gating by hold, so a read in the cycle after a recalibration or a disable showed locked while the pin was already low. It now reads the pin's state.
+
 Loop model
 ----------
 

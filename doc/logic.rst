@@ -19,7 +19,9 @@ Otherwise ``hold`` falls on the falling reference edge after the last count. The
 Lock detection
 --------------
 
-The detector compares the reference count with the synchronised divided count. Their difference is taken as a baseline when tracking starts and again after every disturbance. Lock is claimed when the difference has stayed within one of its baseline for 1024 cycles with both monitor inputs (``vtune_lo``, ``vtune_hi``) low. Any move by two or any monitor trip restarts the count and drops ``locked``.
+The detector compares the reference count with the synchronised divided count. Their difference is taken as a baseline when tracking starts and again after every disturbance. Lock is claimed when the difference has stayed within one of its baseline with both monitor inputs (``vtune_lo``, ``vtune_hi``) low for 576 cycles, if the count started within the first 256 cycles of tracking, or for 1024 cycles after a loss of lock. Any move by two or any monitor trip restarts the count and drops ``locked``.
+
+The shorter first count bounds the flag's latency, which is what a PHY waits on. The sequencer's first edge comes at most three reference cycles after reset release, the search ends on edge 1,380, and the last restart that keeps the 576-cycle count falls on edge 1,636, so ``locked`` rises by edge 2,212, 14.77 us after reset release. A search that ends at code 0 counts once more (260 cycles), but code 0 lies above 4.5 GHz at every corner in the vco bench, so no ratio of the range reaches it. A loop railed 0.4% off moves the difference by one count every 250 cycles, so its count restarts at least every 500 cycles and it never claims lock, even with the monitor blind.
 
 ``lol`` is set when the difference moves by two, when vtune leaves the window, or when the watchdog sees the reference stop. The first two rules are armed 256 cycles after release, because the divider counts NINT for a few periods after release while the MASH starts, and the detector's kick can then take vtune out of the window for some tens of cycles. Before that, a slip or a monitor trip only restarts the lock count. ``lol`` stays set until you clear it, start a new calibration or disable the loop.
 
@@ -92,11 +94,11 @@ Registers
    * - NINT
      - 1
      - 28
-     - bits 4:0, 26 to 28
+     - bits 4:0, 26 to 28, taken with the next NFRAC write
    * - NFRAC
      - 2
      - 0
-     - bits 15:0
+     - bits 15:0, takes NINT and NFRAC together when N lies in the accepted range
    * - BANK
      - 3
      - 0x0010
@@ -108,13 +110,14 @@ Registers
    * - STATUS
      - 5
      - 0
-     - bit 0 locked, bit 1 lol, bit 2 cal_fail, bit 3 NINT error, bit 4 setting error, bit 5 recalibration error, bit 6 reference lost, bits 10:8 sequencer state; write 1 to bits 1, 3, 4 or 5 to clear them
+     - bit 0 locked (as on the pin), bit 1 lol, bit 2 cal_fail, bit 3 NINT error, bit 4 setting error, bit 5 recalibration error, bit 6 reference lost, bit 7 ratio error, bits 10:8 sequencer state; write 1 to bits 1, 3, 4, 5 or 7 to clear them
 
-Addresses 6 and 7 read zero. With the override enabled, the next calibration skips the search and uses the override code. A write to BANK takes effect at the next calibration. PUMP can be written at any time.
+Addresses 6 and 7 read zero. STATUS bit 0 reads the same state as the ``locked`` pin, so it reads 0 from the cycle after a recalibration or a disable. With the override enabled, the next calibration skips the search and uses the override code. A write to BANK takes effect at the next calibration. PUMP can be written at any time.
 
 Register input that the logic cannot take gets a defined answer and a flag, and it never leads to a false lock:
 
 * NINT outside 26 to 28 is refused, NINT keeps its value and the NINT error bit is set.
+* The ratio is checked when NFRAC is written, so you must write NINT first and NFRAC after it. The NFRAC write takes both when N = NINT + NFRAC / 65536 lies from 26.67 to 28.00, with each end rounded to the nearest NFRAC step. The lowest ratio accepted is NINT 26 with NFRAC 43909 (26.669998, 4000.4997 MHz) and the highest is NINT 28 with NFRAC 0. Any other pair is refused, NINT reads its value in use again, the loop keeps the last good ratio and the ratio error bit is set. A NINT write that no NFRAC write follows has no effect on the loop.
 * NINT or NFRAC written while the search runs or the loop tracks is refused and sets the setting error bit, because the MASH and the search target read them. You can write them while the loop is disabled, in the first 80 cycles after enable, or after ``cal_fail``, and then recalibrate.
 * A recalibration requested while disabled or before the search has ended is ignored and sets the recalibration error bit. While tracking or after ``cal_fail`` it restarts from the step at code 16. ``hold`` rises first and the bank returns to code 16 one cycle later.
 
@@ -148,7 +151,9 @@ The logic bench (``benches/logic/bench.py``) verilates ``pll_ctrl`` into a share
      - 25 MHz
      - 1.2 V
 
-The sweep runs N from 26.67 to 28.00 in steps of 0.005 against the slow and the fast table, with a seeded random phase of the divided clock, and closes every case to lock. Every search must end with the code's vtune inside 0.3 V to vdd - 0.3 V and within half a step plus one count of the target. Every loop must then claim lock, keep it for 300 cycles within 10 ppm, and never raise ``lol``. The other cases are named in the bench's output: the two calibration failures, the railed loop with and without the monitor, the stopped reference, hold through a recalibration, and the register cases. The Icarus reset test (``benches/logic/pll_ctrl_reset_tb.sv``) counts unknown outputs after reset with the clocks stopped, with the reference alone, during the search and after a reset with both clocks running.
+The sweep runs N from 26.67 to 28.00 in steps of 0.005 against the slow and the fast table, with a seeded random phase of the divided clock, and closes every case to lock. Every search must end with the code's vtune inside 0.3 V to vdd - 0.3 V and within half a step plus one count of the target. Every loop must then claim lock, keep it for 300 cycles within 10 ppm, and never raise ``lol``. The bench prints ``first_lock_us``, the latest first rise of ``locked`` over the sweep, timed from reset release, which it takes 2.5 reference cycles before the sequencer's first edge. The other cases are named in the bench's output: the two calibration failures, the railed loop with and without the monitor, the stopped reference, hold through a recalibration, the register cases, the four ratio cases and STATUS against the pin.
+
+The ratio cases write NINT and NFRAC over a good ratio of 27.75 before the search, at NFRAC 43908 and 43909 with NINT 26 and at NFRAC 0 and 1 with NINT 28. Each reads the registers back, checks the ratio error bit, runs to lock and checks the oscillator within 10 ppm of the ratio in use. The STATUS cases read STATUS on every reference edge from a locked loop through a recalibration, or a disable and a new enable, to the next lock claim, and compare bit 0 with the pin as it stood before each edge. The Icarus reset test (``benches/logic/pll_ctrl_reset_tb.sv``) counts unknown outputs after reset with the clocks stopped, with the reference alone, during the search and after a reset with both clocks running.
 
 .. list-table::
    :header-rows: 1
@@ -166,32 +171,38 @@ The sweep runs N from 26.67 to 28.00 in steps of 0.005 against the slow and the 
    * - logic.reset_unknowns
      - 0 in 522 checks
      - same run
-   * - cases (sweep start-ups closed to lock)
-     - 543 (534)
+   * - cases (sweep start-ups closed to lock), checks
+     - 549 (534), 5420
      - same run
    * - worst search residual
      - 1.00 steps
      - same run, model plants
-   * - worst lock claim after release
-     - 7.20 us
+   * - worst lock claim after hold fell
+     - 4.20 us
      - same run, model plants
+   * - logic.first_lock_us, latest first rise of locked after reset release
+     - 13.42 us (bound 14.77 us)
+     - same run, model plants
+   * - ratio cases, STATUS reads that differ from the pin
+     - refused and accepted as stated, 0 of 3929
+     - same run
    * - railed loop 0.4% high, lol after release
-     - 256 cycles (462 with the monitor blind)
+     - 256 cycles (454 with the monitor blind), never locked
      - same run, model plants
    * - stopped reference, lol after the last edge
      - 68 ns
      - same run
    * - CPU time of the bench
-     - 188 s
+     - 126 s
      - same run
    * - Verilator lint with -Wall
      - no warning
      - ``make logic-lint``
    * - Yosys generic synthesis
-     - 1568 cells, no latch, check clean
+     - 1632 cells, no latch, check clean
      - ``make logic-synth``
    * - threshold fault, logic.failures
-     - 238 (205 residuals, 27 codes out of the window, 6 never locked)
+     - 240 (207 residuals, 27 codes out of the window, 6 never locked), no first_lock_us
      - the same bench on a patched copy
 
 You can run the pieces with ``make logic-lint`` (Verilator lint), ``make logic-synth`` (Yosys with its built-in ``read_slang``), ``make logic-reset`` (the reset test alone) and ``make logic-bench``. The fault ``logic_threshold`` in ``signoff/pll.toml`` moves the threshold half a step above the target, and the bench must fail with it.
