@@ -151,7 +151,9 @@ The logic bench (``benches/logic/bench.py``) verilates ``pll_ctrl`` into a share
      - 25 MHz
      - 1.2 V
 
-The sweep runs N from 26.67 to 28.00 in steps of 0.005 against the slow and the fast table, with a seeded random phase of the divided clock, and closes every case to lock. Every search must end with the code's vtune inside 0.3 V to vdd - 0.3 V and within half a step plus one count of the target. Every loop must then claim lock, keep it for 300 cycles within 10 ppm, and never raise ``lol``. The bench prints ``first_lock_us``, the latest first rise of ``locked`` over the sweep, timed from reset release, which it takes 2.5 reference cycles before the sequencer's first edge. The other cases are named in the bench's output: the two calibration failures, the railed loop with and without the monitor, the stopped reference, hold through a recalibration, the register cases, the four ratio cases and STATUS against the pin.
+The sweep runs N from 26.67 to 28.00 in steps of 0.005 against the slow and the fast table, with a seeded random phase of the divided clock, and closes every case to lock. Every search must end with the code's vtune inside 0.3 V to vdd - 0.3 V and within half a step plus one count of the target. Every loop must then claim lock, keep it for 300 cycles within 10 ppm, and never raise ``lol``. The bench prints ``first_lock_us``, the latest first rise of ``locked`` over the sweep, timed from reset release, which it takes 2.5 reference cycles before the sequencer's first edge. The other cases are named in the bench's output: the two calibration failures, the railed loop with and without the monitor, the stopped reference, hold through a recalibration, the register cases, the two monitor trips at the end of acquisition, the four ratio cases and STATUS against the pin.
+
+The monitor trips check the latency bound on the RTL. A one-cycle trip that reaches the detector on edge 1,636 must give ``locked`` on edge 2,212 without ``lol``, and one that reaches it on edge 1,637 must raise ``lol`` and give ``locked`` 1024 cycles later, on edge 2,661.
 
 The ratio cases write NINT and NFRAC over a good ratio of 27.75 before the search, at NFRAC 43908 and 43909 with NINT 26 and at NFRAC 0 and 1 with NINT 28. Each reads the registers back, checks the ratio error bit, runs to lock and checks the oscillator within 10 ppm of the ratio in use. The STATUS cases read STATUS on every reference edge from a locked loop through a recalibration, or a disable and a new enable, to the next lock claim, and compare bit 0 with the pin as it stood before each edge. The Icarus reset test (``benches/logic/pll_ctrl_reset_tb.sv``) counts unknown outputs after reset with the clocks stopped, with the reference alone, during the search and after a reset with both clocks running.
 
@@ -172,7 +174,7 @@ The ratio cases write NINT and NFRAC over a good ratio of 27.75 before the searc
      - 0 in 522 checks
      - same run
    * - cases (sweep start-ups closed to lock), checks
-     - 549 (534), 5420
+     - 551 (534), 5426
      - same run
    * - worst search residual
      - 1.00 steps
@@ -183,6 +185,9 @@ The ratio cases write NINT and NFRAC over a good ratio of 27.75 before the searc
    * - logic.first_lock_us, latest first rise of locked after reset release
      - 13.42 us (bound 14.77 us)
      - same run, model plants
+   * - monitor trip at the end of acquisition, locked after reset release
+     - 14.763 us (edge 2,212)
+     - same run
    * - ratio cases, STATUS reads that differ from the pin
      - refused and accepted as stated, 0 of 3929
      - same run
@@ -193,7 +198,7 @@ The ratio cases write NINT and NFRAC over a good ratio of 27.75 before the searc
      - 68 ns
      - same run
    * - CPU time of the bench
-     - 126 s
+     - 124 s
      - same run
    * - Verilator lint with -Wall
      - no warning

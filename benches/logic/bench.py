@@ -46,6 +46,15 @@ STATUS_READS = 48
 # rst_n rises half a period before the first of the reset synchroniser's two edges
 RESET_RELEASE_S = -2.5 * PERIOD
 
+# Edges of the lock count after reset, counted from the sequencer's first edge: the detector sees
+# tracking from the edge after the fifth search step, the count restarted on the last edge of the
+# acquisition window still needs 576 cycles, and a monitor trip reaches it two edges late.
+TRACK_EDGE = 64 + 16 + 5 * 260 + 1
+LAST_YOUNG_RESTART_EDGE = TRACK_EDGE + 255
+YOUNG_LOCK_CYCLES = 576
+MATURE_LOCK_CYCLES = 1024
+MONITOR_SYNC_EDGES = 2
+
 # ratios at and just outside the accepted range, NINT and NFRAC
 RATIO_CASES = (
     ("ratio just below 26.67", 26, 43908, False),
@@ -181,6 +190,7 @@ class Run:
         self.vdd = 2 * plant.vmid
         self.phase = phase
         self.monitor_on = monitor_on
+        self.trips = set()
         self.loop = td.Loop(plant, START_CODE, vtune=plant.vmid)
         self.loop.hold = True
         self.closed = False
@@ -266,7 +276,7 @@ class Run:
                 self.logic.set("wr", 1)
         if self.monitor_on:
             low, high = monitor(loop.vtune, self.vdd)
-            self.logic.set("vtune_lo", low)
+            self.logic.set("vtune_lo", low or self.ref_cycle in self.trips)
             self.logic.set("vtune_hi", high)
         if self.closed:
             loop.reference_edge()
@@ -612,6 +622,26 @@ class Bench:
         self.cases += 1
         print(f"{case}: {run.record.reads}, code {run.state['bank']} against {reference_code}")
 
+    def acquisition_end(self):
+        """A one-cycle monitor trip seen on the last edge of the acquisition window, and one edge later."""
+        plant = bank_plant(**TYPICAL)
+        restarts = (("monitor trip at the end of acquisition", LAST_YOUNG_RESTART_EDGE, False),
+                    ("monitor trip after acquisition", LAST_YOUNG_RESTART_EDGE + 1, True))
+        for case, restart, lost in restarts:
+            run = self.new_run(plant, *settings(27.75), 0.2)
+            run.trips = {restart - MONITOR_SYNC_EDGES}
+            run.run(restart + YOUNG_LOCK_CYCLES + MATURE_LOCK_CYCLES, until=lambda: run.record.locked_rise)
+            self.cases += 1
+            if not self.check(case, run.record.locked_rise, "locked never rose"):
+                continue
+            edge = run.record.locked_rise[0] / PERIOD
+            expected = restart + (MATURE_LOCK_CYCLES if lost else YOUNG_LOCK_CYCLES)
+            self.check(case, abs(edge - expected) < 1e-6, f"locked rose on edge {edge:.1f}, not {expected}")
+            self.check(case, bool(run.record.lol_rise) == lost, "lol " + ("stayed low" if lost else "rose"))
+            print(f"{case}: restart on edge {restart}, locked on edge {edge:.0f}, "
+                  f"{(run.record.locked_rise[0] - RESET_RELEASE_S) * 1e6:.3f} us after reset release, "
+                  f"lol {int(bool(run.record.lol_rise))}")
+
     def ratio_range(self):
         """Ratios at and just outside 26.67 to 28.00, written over 27.75 before the search."""
         plant = bank_plant(**TYPICAL)
@@ -725,6 +755,7 @@ def main(argv=None):
     bench.reference_stop()
     bench.hold_sequence()
     bench.registers()
+    bench.acquisition_end()
     bench.ratio_range()
     bench.status_against_pin()
 

@@ -65,7 +65,7 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | jitter_every_corner (stretch, model, estimate) | <= 2.0 ps rms | 1.58 | 1.44 | 1.84 | model |
 | frac_spur (stretch, model) | <= -45 dBc | -38.3 | -40.7 | -35.4 | model |
 
-The logic rows come from the RTL in Verilator and Icarus with model plants for the slow and fast bank tables, at no process corner, in a later run (`signoff sim signoff/pll.toml logic --corner tt`) after the lock count and the ratio check were changed. That run had 549 cases and 5,420 checks.
+The logic rows come from the RTL in Verilator and Icarus with model plants for the slow and fast bank tables, at no process corner, in a later run (`signoff sim signoff/pll.toml logic --corner tt`) after the lock count and the ratio check were changed. That run had 551 cases and 5,426 checks.
 
 Note 2: the model rows come from the model bench in the clean-clone run, on the schematic, with R1 at 10.9 kohm and C1 at 47.4 pF. In an earlier clean-clone run the bench's five-element filter missed the AC run of the filter by 0.2 dB and 3 to 12 degrees, so it gave no lock time and no fractional spur. The filter deck had returned the varactor network's bias to vref, which its divider's current pulled to 1.84 V through vref's 520 kohm filter. The deck now carries the whole oscillator, whose regulator holds the tank's common mode at vref, and the fit misses by 0.03 dB and 0.5 degrees at most. These are figures of the loop model on block runs at that corner, not of a closed transistor loop. The bandwidth is the one with the least room to its limits over every code that the search ends on at N = 26.67 and 28.00, locked at the target and at both ends of the search's stated residual. The lock time is the worst of 267 start-ups from reset release over N = 26.67 to 28.00. The fractional spur is the largest MASH line through the linear loop, at N = 27.25 and 18.75 MHz from the carrier at every corner, without the pump's nonlinearity. The jitter is an estimate from .noise runs and the pn bench's kick estimate (see the design note, "Jitter").
 
