@@ -117,7 +117,7 @@ Addresses 6 and 7 read zero. STATUS bit 0 reads the same state as the ``locked``
 Register input that the logic cannot take gets a defined answer and a flag, and it never leads to a false lock:
 
 * NINT outside 26 to 28 is refused, NINT keeps its value and the NINT error bit is set.
-* The ratio is checked when NFRAC is written, so you must write NINT first and NFRAC after it. The NFRAC write takes both when N = NINT + NFRAC / 65536 lies from 26.67 to 28.00, with each end rounded to the nearest NFRAC step. The lowest ratio accepted is NINT 26 with NFRAC 43909 (26.669998, 4000.4997 MHz) and the highest is NINT 28 with NFRAC 0. Any other pair is refused, NINT reads its value in use again, the loop keeps the last good ratio and the ratio error bit is set. A NINT write that no NFRAC write follows has no effect on the loop.
+* The ratio is checked when NFRAC is written, so you must write NINT first and NFRAC after it. The NFRAC write takes both when N = NINT + NFRAC / 65536 lies from 26.67 to 28.00, with each end rounded to the nearest NFRAC step. The lowest ratio accepted is NINT 26 with NFRAC 43909, the step nearest 26.67 (4000.5 MHz), and the highest is NINT 28 with NFRAC 0. Any other pair is refused, NINT reads its value in use again, the loop keeps the last good ratio and the ratio error bit is set. A NINT write that no NFRAC write follows has no effect on the loop.
 * NINT or NFRAC written while the search runs or the loop tracks is refused and sets the setting error bit, because the MASH and the search target read them. You can write them while the loop is disabled, in the first 80 cycles after enable, or after ``cal_fail``, and then recalibrate.
 * A recalibration requested while disabled or before the search has ended is ignored and sets the recalibration error bit. While tracking or after ``cal_fail`` it restarts from the step at code 16. ``hold`` rises first and the bank returns to code 16 one cycle later.
 

@@ -175,7 +175,8 @@ def test_ratio_range_ends_in_both_directions():
 
     # each end is the step nearest 26.67 and 28.00, inside 4.0 to 4.2 GHz
     assert sq.RATIO_UNITS == (round(26.67 * mash.MODULUS), round(28.00 * mash.MODULUS))
-    assert 4.0e9 < td.ratio_value(26, 43909) * 150e6 < 4.0005e9
+    assert abs(td.ratio_value(26, 43909) - 26.67) < 1 / mash.MODULUS
+    assert td.ratio_value(26, 43909) * 150e6 > 4.0e9
 
 
 def test_ratio_range_matches_the_rtl():
