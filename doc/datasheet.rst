@@ -156,7 +156,7 @@ Start-up logic
 
 The start-up logic ``pll_ctrl`` is RTL. Its ports, rules and bench results are in the document "Start-up logic".
 
-After reset release the logic searches the bank, releases the loop and raises ``locked``. By the sequence's cycle counts ``locked`` rises at most 14.77 us after reset release at any ratio of the range, unless the loop loses lock after its 256-cycle acquisition window. In the logic bench (``signoff sim signoff/pll.toml logic --corner tt``, RTL against the model plants of the slow and fast bank tables, N from 26.67 to 28.00 in steps of 0.005) the latest first rise came 13.42 us after reset release. STATUS bit 0 reads the same state as the pin.
+After reset release the logic searches the bank, releases the loop and raises ``locked``. By the sequence's cycle counts ``locked`` rises at most 14.77 us after reset release at any ratio of the range, unless the loop loses lock after its 256-cycle acquisition window. In the logic bench (``signoff sim signoff/pll.toml logic --corner tt``, RTL against the model plants of the slow and fast bank tables, N from 26.67 to 28.00 in steps of 0.005) the latest first rise came 13.42 us after reset release. The same run passed all 5,426 checks of its 551 cases (``logic.failures`` 0), flagged both calibration failures (``logic.cal_fail_flagged`` 1) and left no output unknown after reset (``logic.reset_unknowns`` 0). STATUS bit 0 reads the same state as the pin.
 
 .. list-table::
    :header-rows: 1
