@@ -1,10 +1,16 @@
-"""MASH 1-1 sequence, bit for bit as the RTL produces it."""
+"""Dithered MASH 1-1 sequence, bit for bit as the RTL produces it."""
 
 import argparse
+import fractions
+import functools
 import sys
+
+import numpy as np
 
 FRACTION_BITS = 16
 MODULUS = 1 << FRACTION_BITS
+ACCUMULATOR_BITS = FRACTION_BITS + 1
+ACCUMULATOR_MODULUS = 1 << ACCUMULATOR_BITS
 NINT_RANGE = (26, 28)
 PRESCALE = 16
 PIPELINE_EDGES = 2
@@ -12,50 +18,73 @@ PIPELINE_EDGES = 2
 
 def check_frac(frac):
     """Raise ValueError unless frac is a 16-bit NFRAC."""
-    if not isinstance(frac, int) or not 0 <= frac < MODULUS:
+    if not isinstance(frac, (int, np.integer)) or isinstance(frac, bool) or not 0 <= frac < MODULUS:
         raise ValueError(f"frac must be an integer from 0 to {MODULUS - 1}, not {frac!r}")
 
 
 def check_settings(nint, frac):
     """Raise ValueError unless nint and frac are settings the RTL accepts."""
-    if not isinstance(nint, int) or not NINT_RANGE[0] <= nint <= NINT_RANGE[1]:
+    if (not isinstance(nint, (int, np.integer)) or isinstance(nint, bool)
+            or not NINT_RANGE[0] <= nint <= NINT_RANGE[1]):
         raise ValueError(f"nint must be an integer from {NINT_RANGE[0]} to {NINT_RANGE[1]}, not {nint!r}")
     check_frac(frac)
 
 
-def mash_output(frac, count):
-    """Return y for the first count div_clk edges at which the MASH runs.
-
-    Element 0 is the value registered at the first edge after the
-    synchronised run is seen high. The second stage adds the first stage's
-    registered residue and y is formed from registered carries, so the
-    sequence is the textbook MASH 1-1 PIPELINE_EDGES edges later. The first
-    state period of the textbook sequence sums exactly to its share of frac.
-    """
+def accumulator_input(frac):
+    """The first accumulator's input 2F + 1, odd for every NFRAC."""
     check_frac(frac)
-    if not isinstance(count, int) or count < 0:
+    return 2 * int(frac) + 1
+
+
+def mean_ratio(nint, frac):
+    """Mean divider ratio NINT + (2F + 1) / 2^17 (float)."""
+    return nint + accumulator_input(frac) / ACCUMULATOR_MODULUS
+
+
+def exact_mean_ratio(nint, frac):
+    """Mean divider ratio as an exact fraction."""
+    return nint + fractions.Fraction(accumulator_input(frac), ACCUMULATOR_MODULUS)
+
+
+def output_array(frac, count):
+    """Return y for the first count div_clk edges at which the MASH runs, as an int64 array.
+
+    Element 0 is the value registered at the first edge after the synchronised
+    run is seen high. Both accumulators are 17 bits wide and the first adds
+    2F + 1 at every edge. The second stage adds the first stage's registered
+    residue and y is formed from registered carries, so y[k] = c1[k - 2] +
+    c2[k - 1] - c2[k - 2], where c1[j] and c2[j] are the carries out of edge j.
+    The running sums are taken in int64, which holds them for any count below
+    about 7e13.
+    """
+    step = accumulator_input(frac)
+    if not isinstance(count, (int, np.integer)) or isinstance(count, bool) or count < 0:
         raise ValueError(f"count must be a non-negative integer, not {count!r}")
 
-    acc1 = acc2 = 0
-    carry1 = carry2 = 0
-    carry1_delayed = carry2_delayed = 0
-    sequence = []
-    for _ in range(count):
-        sequence.append(carry1_delayed + carry2 - carry2_delayed)
+    # carries of both stages at each edge
+    edge = np.arange(count + 1, dtype=np.int64)
+    first = edge * step
+    carry1 = np.diff(first // ACCUMULATOR_MODULUS)
+    residue_sum = np.concatenate(([0], np.cumsum(first[:-1] % ACCUMULATOR_MODULUS)))
+    carry2 = np.diff(residue_sum // ACCUMULATOR_MODULUS)
 
-        # registers at the edge
-        sum1 = acc1 + frac
-        sum2 = acc2 + acc1
-        carry1_delayed, carry2_delayed = carry1, carry2
-        acc1, carry1 = sum1 % MODULUS, sum1 >> FRACTION_BITS
-        acc2, carry2 = sum2 % MODULUS, sum2 >> FRACTION_BITS
+    # registered carries into y
+    sequence = np.zeros(count, dtype=np.int64)
+    sequence[2:] += carry1[:count - 2]
+    sequence[1:] += carry2[:count - 1]
+    sequence[2:] -= carry2[:count - 2]
     return sequence
+
+
+def mash_output(frac, count):
+    """Return y for the first count div_clk edges at which the MASH runs, as a list."""
+    return output_array(frac, count).tolist()
 
 
 def divider_ratios(nint, frac, count):
     """Return the divider ratio Nint + y for each of count edges."""
     check_settings(nint, frac)
-    return [nint + y for y in mash_output(frac, count)]
+    return [int(nint) + y for y in mash_output(frac, count)]
 
 
 def divider_codes(nint, frac, count):
@@ -63,20 +92,22 @@ def divider_codes(nint, frac, count):
     return [ratio - PRESCALE for ratio in divider_ratios(nint, frac, count)]
 
 
+@functools.lru_cache(maxsize=None)
 def state_period(frac):
     """Return the number of edges after which the accumulators repeat.
 
     The update is a bijection on the accumulator pair, so the orbit returns to
-    the cleared state. For odd frac it is 131072 edges long, and the search is
-    bounded at twice that.
+    the cleared state. The input 2F + 1 is odd, so the orbit is 2^18 edges long
+    for every NFRAC. The search is bounded at twice that.
     """
-    check_frac(frac)
-    acc1 = acc2 = 0
-    for edges in range(1, 4 * MODULUS + 1):
-        acc1, acc2 = (acc1 + frac) % MODULUS, (acc2 + acc1) % MODULUS
-        if acc1 == 0 and acc2 == 0:
-            return edges
-    raise RuntimeError("the accumulators did not repeat within the search bound")
+    step = accumulator_input(frac)
+    edge = np.arange(1, 4 * ACCUMULATOR_MODULUS + 1, dtype=np.int64)
+    acc1 = (edge * step) % ACCUMULATOR_MODULUS
+    acc2 = np.cumsum((edge - 1) * step % ACCUMULATOR_MODULUS) % ACCUMULATOR_MODULUS
+    cleared = np.flatnonzero((acc1 == 0) & (acc2 == 0))
+    if len(cleared) == 0:
+        raise RuntimeError("the accumulators did not repeat within the search bound")
+    return int(edge[cleared[0]])
 
 
 def main(argv=None):

@@ -10,7 +10,7 @@ BOLTZMANN = 1.380649e-23
 REFERENCE_FLOOR_DBC = -150.0
 JITTER_BAND_HZ = (10e3, 40e6)
 OFFSET_HZ = 1e6
-MASH_RECORD = 2 * mash.MODULUS
+MASH_RECORD = 2 * mash.ACCUMULATOR_MODULUS
 
 
 def mash_closed_form(frequency, reference_hz):
@@ -19,21 +19,37 @@ def mash_closed_form(frequency, reference_hz):
     return (2 * np.pi) ** 2 / (12 * reference_hz) * (2 * np.sin(np.pi * frequency / reference_hz)) ** 2
 
 
-def mash_lines(nint, frac, reference_hz, count=MASH_RECORD):
-    """Spectral lines of the MASH's quantisation phase at the oscillator, from the RTL's sequence.
+def sequence_lines(offsets, mean, reference_hz):
+    """Spectral lines of a periodic divider sequence's quantisation phase at the oscillator.
 
-    The phase after divided period k is 2 pi times the running sum of y - F / 2^16 in oscillator
-    cycles. Over a whole state period of the accumulators it is periodic, so the DFT of exactly
-    count samples gives its lines without leakage. Returns the line frequencies (Hz) and the
+    offsets holds y over exactly one or more whole periods and mean its mean. The phase after
+    divided period k is 2 pi times the running sum of y - mean in oscillator cycles, so the DFT
+    of the record gives its lines without leakage. Returns the line frequencies (Hz) and the
     power of each line on one side of the carrier (rad^2).
     """
-    if count % mash.state_period(frac):
-        raise ValueError(f"a record of {count} edges holds no whole state period of frac {frac}")
-    ratios = np.asarray(mash.divider_ratios(nint, frac, count), dtype=float)
-    phase = 2 * np.pi * np.cumsum(ratios - nint - frac / mash.MODULUS)
-    spectrum = np.fft.rfft(phase - phase.mean()) / count
-    frequency = np.arange(len(spectrum)) * reference_hz / count
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or len(offsets) < 2 or not np.all(np.isfinite(offsets)):
+        raise ValueError("the divider sequence needs at least two finite values")
+    phase = 2 * np.pi * np.cumsum(offsets - mean)
+    if abs(phase[-1]) > 1e-6 * len(offsets):
+        raise ValueError(f"the record does not hold whole periods of mean {mean}")
+    spectrum = np.fft.rfft(phase - phase.mean()) / len(offsets)
+    frequency = np.arange(len(spectrum)) * reference_hz / len(offsets)
     return frequency[1:], np.abs(spectrum[1:]) ** 2
+
+
+def mash_lines(nint, frac, reference_hz, count=MASH_RECORD):
+    """Lines of the MASH's quantisation phase at the oscillator (Hz, rad^2 on one side), from the RTL's
+    sequence over count edges once the pipeline has filled.
+
+    The dithered sequence repeats every 2^18 edges for every NFRAC, so count must hold whole state
+    periods. At 150 MHz the lines are then 572 Hz apart, well inside the jitter band's lower end.
+    """
+    mash.check_settings(nint, frac)
+    if not isinstance(count, int) or count <= 0 or count % mash.state_period(frac):
+        raise ValueError(f"a record of {count} edges holds no whole state period of frac {frac}")
+    offsets = mash.output_array(frac, count + mash.PIPELINE_EDGES)[mash.PIPELINE_EDGES:]
+    return sequence_lines(offsets, mash.mean_ratio(nint, frac) - nint, reference_hz)
 
 
 def line_density(frequency, power, reference_hz, count=MASH_RECORD, bands_per_decade=10):
@@ -191,9 +207,8 @@ def jitter_budget(frequency, open_loop, ratio, reference_hz, pump_current, kvco,
 
 def largest_spur_dbc(nint, frac, frequency, low_pass, reference_hz):
     """Largest fractional spur at the output (dBc) and its offset (Hz): each MASH line below fref / 2
-    through the loop's low-pass response on the grid frequency. None when the ratio is whole."""
-    if frac == 0:
-        return None
+    through the loop's low-pass response on the grid frequency. The dither runs at every NFRAC, so a
+    whole ratio has its lines too."""
     lines, power = mash_lines(nint, frac, reference_hz)
     below = (lines < reference_hz / 2) & (lines >= frequency[0]) & (lines <= frequency[-1])
     gain = np.interp(np.log(lines[below]), np.log(frequency), np.abs(np.asarray(low_pass)))

@@ -483,7 +483,7 @@ def run(plant, ratios, code, vtune=None, phase_s=0.0, hold_cycles=0, release="fa
 
 # MASH and the lock judgement
 def ratio_value(nint, frac):
-    return nint + frac / mash.MODULUS
+    return mash.mean_ratio(nint, frac)
 
 
 def mash_ratios(nint, frac, count):

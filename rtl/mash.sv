@@ -1,4 +1,4 @@
-// MASH 1-1 divider control
+// Dithered MASH 1-1 divider control
 `timescale 1ns / 1ps
 
 module mash (
@@ -14,10 +14,11 @@ module mash (
   logic        running;
   logic [4:0]  nint_q;
   logic [15:0] nfrac_q;
-  logic [15:0] acc1, acc2;
+  logic [16:0] step;
+  logic [16:0] acc1, acc2;
   logic        carry1_q, carry2_q;
   logic        carry1_qq, carry2_qq;
-  logic [16:0] sum1, sum2;
+  logic [17:0] sum1, sum2;
   logic [5:0]  ratio_plus_one;
   logic [3:0]  code;
 
@@ -38,10 +39,15 @@ module mash (
       nfrac_q <= nfrac;
     end
 
+  // Both accumulators are 17 bits and the first adds 2F + 1, so its input is
+  // always odd and every NFRAC gives the full 2^18-edge orbit instead of a
+  // short pattern with strong lines. The mean ratio is NINT + (2F + 1) / 2^17.
+  assign step = {nfrac_q, 1'b1};
+
   // The second stage adds the first stage's registered residue, and y is
-  // formed from registered carries. Only one 16-bit adder then sits in any
+  // formed from registered carries. Only one 17-bit adder then sits in any
   // div_clk cycle, and the sequence is the textbook MASH 1-1 two edges later.
-  assign sum1 = {1'b0, acc1} + {1'b0, nfrac_q};
+  assign sum1 = {1'b0, acc1} + {1'b0, step};
   assign sum2 = {1'b0, acc2} + {1'b0, acc1};
 
   // The MASH output y = carry1_qq + carry2_q - carry2_qq cancels the first
@@ -60,24 +66,24 @@ module mash (
   // accumulators
   always_ff @(posedge div_clk or negedge rst_n)
     if (!rst_n) begin
-      acc1      <= 16'd0;
-      acc2      <= 16'd0;
+      acc1      <= 17'd0;
+      acc2      <= 17'd0;
       carry1_q  <= 1'b0;
       carry2_q  <= 1'b0;
       carry1_qq <= 1'b0;
       carry2_qq <= 1'b0;
     end else if (!running) begin
-      acc1      <= 16'd0;
-      acc2      <= 16'd0;
+      acc1      <= 17'd0;
+      acc2      <= 17'd0;
       carry1_q  <= 1'b0;
       carry2_q  <= 1'b0;
       carry1_qq <= 1'b0;
       carry2_qq <= 1'b0;
     end else begin
-      acc1      <= sum1[15:0];
-      acc2      <= sum2[15:0];
-      carry1_q  <= sum1[16];
-      carry2_q  <= sum2[16];
+      acc1      <= sum1[16:0];
+      acc2      <= sum2[16:0];
+      carry1_q  <= sum1[17];
+      carry2_q  <= sum2[17];
       carry1_qq <= carry1_q;
       carry2_qq <= carry2_q;
     end

@@ -7,6 +7,7 @@ import shutil
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -67,24 +68,43 @@ def test_rtl_matches_model(rtl_image, nint, frac):
 
 
 def test_plan_pattern_at_27_75(rtl_image):
-    _, codes = run_sequence(rtl_image, 27, 49152, 40)
+    _, codes = run_sequence(rtl_image, 27, 49152, 400)
     offsets = [code + mash.PRESCALE - 27 for code in codes]
     assert offsets[:3] == [0, 0, 0]
     assert offsets[2:10] == [0, 2, 0, 1, 1, 0, 2, 0]
     assert offsets[2:34] == offsets[2:10] * 4
-    assert mash.state_period(49152) == 8
+
+    # the dither breaks the 8-edge pattern within a few hundred edges
+    assert offsets[2:386] != offsets[2:10] * 48
+    assert mash.state_period(49152) == 2 ** 18
 
 
 def test_mean_ratio_over_whole_period(rtl_image):
-    _, codes = run_sequence(rtl_image, 27, 49152, 10 + 8 * 20)
-    ratios = [code + mash.PRESCALE for code in codes[10:]]
-    assert fractions.Fraction(sum(ratios), len(ratios)) == fractions.Fraction(27 * 4 + 3, 4)
+    # the RTL over one whole state period once the pipeline has filled
+    period = mash.state_period(49152)
+    _, codes = run_sequence(rtl_image, 27, 49152, period + 2)
+    assert codes == mash.divider_codes(27, 49152, period + 2)
+    ratios = [code + mash.PRESCALE for code in codes[2:]]
+    assert fractions.Fraction(sum(ratios), period) == 27 + fractions.Fraction(2 * 49152 + 1, 2 ** 17)
+    assert mash.exact_mean_ratio(27, 49152) == fractions.Fraction(27 * 2 ** 17 + 98305, 2 ** 17)
+    assert mash.mean_ratio(27, 49152) == pytest.approx(27.75 + 2 ** -17, abs=1e-12)
 
-    # model over long periods, once the carries are periodic
-    for nint, frac in [(26, 12345), (28, 1), (27, 65535), (26, 16384)]:
+    # the model over long periods, once the carries are periodic
+    for nint, frac in [(26, 12345), (28, 1), (27, 65535), (26, 16384), (28, 0)]:
         period = mash.state_period(frac)
+        assert period == 2 ** 18
         ratios = mash.divider_ratios(nint, frac, 2 * period + 2)[period + 2:]
-        assert fractions.Fraction(sum(ratios), period) == nint + fractions.Fraction(frac, mash.MODULUS)
+        assert fractions.Fraction(sum(ratios), period) == mash.exact_mean_ratio(nint, frac)
+        error = mash.exact_mean_ratio(nint, frac) - nint - fractions.Fraction(frac, mash.MODULUS)
+        assert error == fractions.Fraction(1, 2 ** 17)
+
+
+def test_accumulated_phase_stays_bounded():
+    # a MASH 1-1 keeps its running phase within two oscillator cycles of the mean
+    for frac in (0, 8192, 49152, 65535):
+        offsets = mash.output_array(frac, 3 * 2 ** 18)
+        phase = np.cumsum(offsets) - np.arange(1, len(offsets) + 1) * (2 * frac + 1) / 2 ** 17
+        assert np.ptp(phase) <= 2.0 and np.ptp(phase) > 0.5
 
 
 def test_ratio_range(rtl_image):
@@ -125,17 +145,19 @@ def test_changed_frac_changes_sequence(rtl_image):
 
 
 @pytest.mark.parametrize("original, mutant", [
-    ("assign sum2 = {1'b0, acc2} + {1'b0, acc1};", "assign sum2 = {1'b0, acc2} + {1'b0, nfrac_q};"),
-    ("assign sum1 = {1'b0, acc1} + {1'b0, nfrac_q};", "assign sum1 = {1'b0, acc2} + {1'b0, nfrac_q};"),
+    ("assign sum2 = {1'b0, acc2} + {1'b0, acc1};", "assign sum2 = {1'b0, acc2} + {1'b0, step};"),
+    ("assign sum1 = {1'b0, acc1} + {1'b0, step};", "assign sum1 = {1'b0, acc2} + {1'b0, step};"),
     ("- {5'd0, carry2_qq}", "- {5'd0, carry1_qq}"),
     ("carry1_qq <= carry1_q;", "carry1_qq <= carry2_q;"),
+    ("assign step = {nfrac_q, 1'b1};", "assign step = {nfrac_q, 1'b0};"),
+    ("carry2_q  <= sum2[17];", "carry2_q  <= sum2[16];"),
 ])
 def test_comparison_catches_mutants(tmp_path, original, mutant):
     text = RTL.read_text()
     assert original in text
     image = compile_bench(SEQUENCE_BENCH, text.replace(original, mutant), tmp_path, "mash_tb")
-    _, codes = run_sequence(image, 27, 12345, 200)
-    assert codes != mash.divider_codes(27, 12345, 200)
+    _, codes = run_sequence(image, 27, 12345, 400)
+    assert codes != mash.divider_codes(27, 12345, 400)
 
 
 # reset test
@@ -194,7 +216,17 @@ def test_checker_divider_known_answer():
     assert result["passed"]
     assert result["mismatches"] == 0
     assert abs(result["span_error"]) < 1e-6
-    assert result["mean_ratio"] == pytest.approx(27.75, abs=1e-9)
+    assert abs(result["drift"]) <= cosim_check.PHASE_SPAN
+    assert result["mean_ratio"] == pytest.approx(27.75, abs=cosim_check.PHASE_SPAN / (result["periods"] - 2))
+
+
+def test_checker_divider_catches_a_slow_drift():
+    # a vco period 0.02% long moves every period by under the rounding limit
+    values = cosim_check.read_prints(divider_log(27, 49152))
+    values["vco_period"] = [VCO_PERIOD / 1.0002]
+    result = cosim_check.check_divider(values, 27, 49152)
+    assert result["worst_rounding"] < cosim_check.ROUNDING_LIMIT
+    assert result["mismatches"] == 0 and not result["passed"]
 
 
 def test_checker_divider_catches_errors():
@@ -247,7 +279,9 @@ def codes_log(nint, frac, count=100, run_edge=4, corrupt=None):
 
 def test_checker_codes():
     assert cosim_check.check_codes(cosim_check.read_prints(codes_log(28, 12345)), 28, 12345)["passed"]
-    assert not cosim_check.check_codes(cosim_check.read_prints(codes_log(28, 12345)), 28, 12346)["passed"]
+    # one NFRAC step moves the first accumulator by 2 of 2^17, so the codes part after about 100 edges
+    log = cosim_check.read_prints(codes_log(28, 12345, count=200))
+    assert not cosim_check.check_codes(log, 28, 12346)["passed"]
     result = cosim_check.check_codes(cosim_check.read_prints(codes_log(28, 12345, corrupt=30)), 28, 12345)
     assert result["mismatches"] == 1 and not result["passed"]
     result = cosim_check.check_codes(cosim_check.read_prints(codes_log(26, 12345, corrupt=4)), 26, 12345)

@@ -43,14 +43,32 @@ def test_mash_jitter_matches_the_closed_form_through_the_loop():
     assert 0.8e-12 < jitter["mash"] < 2.0e-12
 
 
-def test_integer_ratio_has_no_mash_noise():
-    _, jitter = budget(frac=0)
-    assert jitter["mash"] == 0.0
+def test_whole_ratio_keeps_the_dither_noise():
+    # the dither runs at F = 0 too, and its shaped noise is as large as at any fraction
+    _, whole = budget(frac=0)
+    _, fraction = budget()
+    assert whole["mash"] == pytest.approx(fraction["mash"], rel=0.05)
 
 
 def test_record_must_hold_whole_state_periods():
+    assert noise.MASH_RECORD % noise.mash.state_period(FRAC) == 0
     with pytest.raises(ValueError):
         noise.mash_lines(NINT, FRAC, FREF, count=1000)
+    with pytest.raises(ValueError):
+        noise.mash_lines(NINT, FRAC, FREF, count=noise.MASH_RECORD // 2)
+
+
+@pytest.mark.parametrize("damage", ["nan", "short", "mean"])
+def test_sequence_lines_refuse_bad_input(damage):
+    offsets, mean = [1, 0, 0, 0] * 4, 0.25
+    if damage == "nan":
+        offsets[3] = float("nan")
+    elif damage == "short":
+        offsets = offsets[:1]
+    else:
+        mean = 0.3
+    with pytest.raises(ValueError):
+        noise.sequence_lines(offsets, mean, FREF)
 
 
 # integration
@@ -114,16 +132,59 @@ def test_total_is_the_sum_of_squares():
 
 
 # fractional spurs
-def test_quarter_fraction_spur_is_its_largest_pattern_harmonic():
-    # the pattern of F = 0.25 repeats every 8 divided periods
+def textbook_mash(frac, count, bits=16):
+    """Undithered MASH 1-1 with the RTL's two-edge pipeline, edge by edge."""
+    modulus = 1 << bits
+    acc1 = acc2 = carry1 = carry2 = carry1_delayed = carry2_delayed = 0
+    sequence = []
+    for _ in range(count):
+        sequence.append(carry1_delayed + carry2 - carry2_delayed)
+        sum1, sum2 = acc1 + frac, acc2 + acc1
+        carry1_delayed, carry2_delayed = carry1, carry2
+        acc1, carry1 = sum1 % modulus, sum1 >> bits
+        acc2, carry2 = sum2 % modulus, sum2 >> bits
+    return sequence
+
+
+def test_simple_sequence_lines_have_their_known_power():
+    # y = 1, 0, 0, 0: the phase steps 3/4, -1/4, -1/4, -1/4 cycles, so the fref / 4 line holds pi^2 / 8
+    frequency, power = noise.sequence_lines([1, 0, 0, 0] * 4, 0.25, FREF)
+    assert frequency[np.argmax(power)] == pytest.approx(FREF / 4)
+    assert power.max() == pytest.approx(math.pi**2 / 8, rel=1e-9)
+    assert np.sum(power > 1e-20) == 2
+    assert frequency[power > 1e-20][1] == pytest.approx(FREF / 2)
+
+
+def test_undithered_eighth_has_its_known_line():
+    # the textbook MASH 1-1 at F = 1/8 repeats every 16 edges, with -9.55 dBc at 9.375 MHz
+    sequence = textbook_mash(8192, 16 * 8 + 2)[2:]
+    frequency, power = noise.sequence_lines(sequence, 1 / 8, FREF)
+    line = power[np.argmin(np.abs(frequency - 9.375e6))]
+    assert 10 * np.log10(line) == pytest.approx(-9.55, abs=0.05)
+
+
+def test_dither_keeps_the_eighth_far_below_its_undithered_lines():
+    sequence = textbook_mash(8192, 16 * 8 + 2)[2:]
+    plain_frequency, plain_power = noise.sequence_lines(sequence, 1 / 8, FREF)
+    frequency, power = noise.mash_lines(NINT, 8192, FREF)
+    band = (frequency > 1e6) & (frequency < 40e6)
+    plain_band = (plain_frequency > 1e6) & (plain_frequency < 40e6)
+    assert 10 * np.log10(power[band].max()) < 10 * np.log10(plain_power[plain_band].max()) - 25
+    assert 10 * np.log10(power[band].max()) < -33
+
+    # near the undithered 9.375 MHz line
+    near = np.abs(frequency - 9.375e6) < 0.4e6
+    plain = plain_power[np.argmin(np.abs(plain_frequency - 9.375e6))]
+    assert 10 * np.log10(power[near].max()) < 10 * np.log10(plain) - 35
+
+
+def test_dithered_spur_is_the_largest_line_through_the_loop():
     frequency = np.logspace(3, 8, 501)
     level, offset = noise.largest_spur_dbc(NINT, 16384, frequency, np.ones_like(frequency), FREF)
-    ratios = np.array(noise.mash.divider_ratios(NINT, 16384, 64), dtype=float)
-    period = (2 * np.pi * np.cumsum(ratios - NINT - 0.25))[-8:]
-    harmonics = [abs(np.sum((period - period.mean()) * np.exp(-2j * np.pi * k * np.arange(8) / 8)) / 8) ** 2
-                 for k in (1, 2, 3)]
-    assert offset == pytest.approx(FREF / 8 * (1 + int(np.argmax(harmonics))))
-    assert level == pytest.approx(10 * np.log10(max(harmonics)), abs=0.01)
+    lines, power = noise.mash_lines(NINT, 16384, FREF)
+    below = (lines < FREF / 2) & (lines >= 1e3)
+    assert level == pytest.approx(10 * np.log10(power[below].max()), abs=0.01)
+    assert offset == pytest.approx(lines[below][np.argmax(power[below])])
 
 
 def test_spur_falls_with_the_loop():
@@ -131,7 +192,6 @@ def test_spur_falls_with_the_loop():
     wide, _ = noise.largest_spur_dbc(NINT, 16384, frequency, np.ones_like(frequency), FREF)
     narrow, _ = noise.largest_spur_dbc(NINT, 16384, frequency, np.full_like(frequency, 0.1), FREF)
     assert narrow == pytest.approx(wide - 20, abs=0.01)
-    assert noise.largest_spur_dbc(NINT, 0, frequency, np.ones_like(frequency), FREF) is None
 
 
 # MASH lines through a given loop

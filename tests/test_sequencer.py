@@ -109,7 +109,8 @@ def test_sweep_settings_are_seeded_and_span_the_range():
     assert first == sq.sweep_settings(12, seed=3)
     assert first != sq.sweep_settings(12, seed=4)
     ratios = [td.ratio_value(nint, frac) for nint, frac, _ in first]
-    assert ratios[0] == pytest.approx(26.67, abs=1 / mash.MODULUS) and ratios[-1] == 28.0
+    assert ratios[0] == pytest.approx(26.67, abs=1 / mash.MODULUS)
+    assert ratios[-1] == pytest.approx(28.0, abs=1 / mash.MODULUS)
 
 
 @pytest.mark.parametrize("times", [(9e-6, 12e-6, 11e-6), (12e-6, 9e-6, 11e-6), (11e-6, 9e-6, 12e-6)])

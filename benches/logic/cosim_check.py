@@ -14,6 +14,7 @@ SYNC_EDGES = 2
 # divider and in the behavioural one
 DIVIDER_LATENCY = 1
 ROUNDING_LIMIT = 0.05
+PHASE_SPAN = 2.0
 
 
 class CheckError(Exception):
@@ -57,8 +58,8 @@ def first_running_edge(edges, run_time):
     return later[0] + SYNC_EDGES
 
 
-def check_divider(values, nint, frac, state_period=None):
-    """Compare each div_clk period with the MASH ratio and the mean with N.
+def check_divider(values, nint, frac):
+    """Compare each div_clk period with the MASH ratio and the span with N.
 
     Returns a dict of results and raises CheckError on any failure.
     """
@@ -72,10 +73,9 @@ def check_divider(values, nint, frac, state_period=None):
 
     # every period from the first one that the running MASH sets
     start = first_running_edge(edges, run_time) + DIVIDER_LATENCY
-    state_period = state_period or mash.state_period(frac)
     count = len(edges) - 1 - start
-    if count < 1:
-        raise CheckError("no whole period after the MASH starts")
+    if count <= mash.PIPELINE_EDGES:
+        raise CheckError("no whole period after the MASH's pipeline fills")
 
     # each period in vco cycles against the model
     cycles = [(edges[i + 1] - edges[i]) / vco_period for i in range(start, start + count)]
@@ -85,14 +85,13 @@ def check_divider(values, nint, frac, state_period=None):
     expected = mash.divider_ratios(nint, frac, count)
     mismatches = sum(round(c) != e for c, e in zip(cycles, expected))
 
-    # span against N over whole state periods once the pipeline has filled
+    # Judge the span once the pipeline has filled against the model's periods, and against
+    # the mean ratio within the two vco cycles that a MASH 1-1's running phase can span.
     first = start + mash.PIPELINE_EDGES
-    whole = (start + count - first) // state_period * state_period
-    if whole < state_period:
-        raise CheckError("the run is shorter than one MASH period after the pipeline fills")
-    ratio = nint + frac / mash.MODULUS
-    span = (edges[first + whole] - edges[first]) / vco_period
-    span_error = span - whole * ratio
+    periods = start + count - first
+    span = (edges[start + count] - edges[first]) / vco_period
+    span_error = span - sum(expected[mash.PIPELINE_EDGES:])
+    drift = span - periods * mash.mean_ratio(nint, frac)
 
     # held periods before the MASH runs
     held = [(edges[i + 1] - edges[i]) / vco_period for i in range(max(start - SYNC_EDGES, 0), start)]
@@ -102,10 +101,12 @@ def check_divider(values, nint, frac, state_period=None):
         "periods": count,
         "mismatches": mismatches,
         "held_mismatches": held_mismatches,
-        "mean_ratio": span / whole,
+        "mean_ratio": span / periods,
         "span_error": span_error,
+        "drift": drift,
         "worst_rounding": worst_rounding,
-        "passed": mismatches == 0 and held_mismatches == 0 and abs(span_error) < 1.0,
+        "passed": (mismatches == 0 and held_mismatches == 0 and abs(span_error) < 0.5
+                   and abs(drift) <= PHASE_SPAN + ROUNDING_LIMIT),
     }
 
 
@@ -154,8 +155,8 @@ def main(argv=None):
             result = check_divider(values, args.nint, args.frac)
             print(f"div_clk periods compared with the MASH: {result['periods']}, "
                   f"mismatches {result['mismatches']}, held mismatches {result['held_mismatches']}")
-            print(f"mean ratio {result['mean_ratio']:.6f} for N {args.nint + args.frac / mash.MODULUS}, "
-                  f"span error {result['span_error']:+.4f} vco periods")
+            print(f"mean ratio {result['mean_ratio']:.6f} for N {mash.mean_ratio(args.nint, args.frac):.6f}, "
+                  f"span error {result['span_error']:+.4f} and drift {result['drift']:+.3f} vco periods")
         else:
             result = check_codes(values, args.nint, args.frac)
             print(f"codes compared with the MASH: {result['codes']}, "
