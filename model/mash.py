@@ -14,6 +14,7 @@ ACCUMULATOR_MODULUS = 1 << ACCUMULATOR_BITS
 NINT_RANGE = (26, 28)
 PRESCALE = 16
 PIPELINE_EDGES = 2
+FIRST_START = 0xAAAA
 
 
 def check_frac(frac):
@@ -50,8 +51,8 @@ def output_array(frac, count):
     """Return y for the first count div_clk edges at which the MASH runs, as an int64 array.
 
     Element 0 is the value registered at the first edge after the synchronised
-    run is seen high. Both accumulators are 17 bits wide and the first adds
-    2F + 1 at every edge. The second stage adds the first stage's registered
+    run is seen high. Both accumulators are 17 bits wide, the first starts at
+    0xAAAA (FIRST_START) and adds 2F + 1 at every edge. The second stage adds the first stage's registered
     residue and y is formed from registered carries, so y[k] = c1[k - 2] +
     c2[k - 1] - c2[k - 2], where c1[j] and c2[j] are the carries out of edge j.
     The running sums are taken in int64, which holds them for any count below
@@ -63,7 +64,7 @@ def output_array(frac, count):
 
     # carries of both stages at each edge
     edge = np.arange(count + 1, dtype=np.int64)
-    first = edge * step
+    first = FIRST_START + edge * step
     carry1 = np.diff(first // ACCUMULATOR_MODULUS)
     residue_sum = np.concatenate(([0], np.cumsum(first[:-1] % ACCUMULATOR_MODULUS)))
     carry2 = np.diff(residue_sum // ACCUMULATOR_MODULUS)
@@ -97,14 +98,14 @@ def state_period(frac):
     """Return the number of edges after which the accumulators repeat.
 
     The update is a bijection on the accumulator pair, so the orbit returns to
-    the cleared state. The input 2F + 1 is odd, so the orbit is 2^18 edges long
+    the held state. The input 2F + 1 is odd, so the orbit is 2^18 edges long
     for every NFRAC. The search is bounded at twice that.
     """
     step = accumulator_input(frac)
     edge = np.arange(1, 4 * ACCUMULATOR_MODULUS + 1, dtype=np.int64)
-    acc1 = (edge * step) % ACCUMULATOR_MODULUS
-    acc2 = np.cumsum((edge - 1) * step % ACCUMULATOR_MODULUS) % ACCUMULATOR_MODULUS
-    cleared = np.flatnonzero((acc1 == 0) & (acc2 == 0))
+    acc1 = (FIRST_START + edge * step) % ACCUMULATOR_MODULUS
+    acc2 = np.cumsum((FIRST_START + (edge - 1) * step) % ACCUMULATOR_MODULUS) % ACCUMULATOR_MODULUS
+    cleared = np.flatnonzero((acc1 == FIRST_START) & (acc2 == 0))
     if len(cleared) == 0:
         raise RuntimeError("the accumulators did not repeat within the search bound")
     return int(edge[cleared[0]])

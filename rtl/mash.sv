@@ -63,17 +63,23 @@ module mash (
     else if (ratio_plus_one > 6'd31) code = 4'd14;
     else                             code = 4'(ratio_plus_one - 6'd17);
 
-  // accumulators
+  // The first accumulator starts near a third of full scale (0x0aaaa). At
+  // F = k / 2^m the second stage gains 2^m * acc1_start + 2^16 (mod 2^17) per
+  // pattern, and where that is near zero its carries come only every few
+  // hundred edges at first. Each lone carry kicks the loop by about 28 ppm, so
+  // from zero N = 27.000 took 16.9 us to lock in the model, and from 2^14
+  // N = 27.75 did not settle. From 0x0aaaa the gain stays at least 2^17 / 6
+  // away from zero for every m.
   always_ff @(posedge div_clk or negedge rst_n)
     if (!rst_n) begin
-      acc1      <= 17'd0;
+      acc1      <= 17'h0aaaa;
       acc2      <= 17'd0;
       carry1_q  <= 1'b0;
       carry2_q  <= 1'b0;
       carry1_qq <= 1'b0;
       carry2_qq <= 1'b0;
     end else if (!running) begin
-      acc1      <= 17'd0;
+      acc1      <= 17'h0aaaa;
       acc2      <= 17'd0;
       carry1_q  <= 1'b0;
       carry2_q  <= 1'b0;

@@ -67,15 +67,15 @@ def test_rtl_matches_model(rtl_image, nint, frac):
     assert codes == mash.divider_codes(nint, frac, 400)
 
 
-def test_plan_pattern_at_27_75(rtl_image):
+def test_first_edges_at_27_75(rtl_image):
+    # From acc1 = 43690 with a step of 98305 the carries are c1 = 1, 0, 1, 1 and c2 = 0, 0, 1, 0.
     _, codes = run_sequence(rtl_image, 27, 49152, 400)
     offsets = [code + mash.PRESCALE - 27 for code in codes]
-    assert offsets[:3] == [0, 0, 0]
-    assert offsets[2:10] == [0, 2, 0, 1, 1, 0, 2, 0]
-    assert offsets[2:34] == offsets[2:10] * 4
+    assert offsets[:5] == [0, 0, 1, 1, 0]
+    assert sum(offsets[2:398]) == pytest.approx(396 * 0.75, abs=2)
 
-    # the dither breaks the 8-edge pattern within a few hundred edges
-    assert offsets[2:386] != offsets[2:10] * 48
+    # the dither moves the 8-edge pattern within a few hundred edges
+    assert offsets[2:394] != offsets[2:10] * 49
     assert mash.state_period(49152) == 2 ** 18
 
 
@@ -97,6 +97,14 @@ def test_mean_ratio_over_whole_period(rtl_image):
         assert fractions.Fraction(sum(ratios), period) == mash.exact_mean_ratio(nint, frac)
         error = mash.exact_mean_ratio(nint, frac) - nint - fractions.Fraction(frac, mash.MODULUS)
         assert error == fractions.Fraction(1, 2 ** 17)
+
+
+def test_carries_start_at_once_near_whole_ratios():
+    # from 43690 the second stage carries about every third edge at F = 0 and F = 65535
+    for frac in (0, 65535):
+        offsets = mash.output_array(frac, 66)[2:]
+        assert np.count_nonzero(offsets) >= 32
+    assert list(mash.output_array(0, 12)) == [0, 0, 0, 1, -1, 0, 1, -1, 0, 1, -1, 0]
 
 
 def test_accumulated_phase_stays_bounded():
@@ -151,6 +159,7 @@ def test_changed_frac_changes_sequence(rtl_image):
     ("carry1_qq <= carry1_q;", "carry1_qq <= carry2_q;"),
     ("assign step = {nfrac_q, 1'b1};", "assign step = {nfrac_q, 1'b0};"),
     ("carry2_q  <= sum2[17];", "carry2_q  <= sum2[16];"),
+    ("acc1      <= 17'h0aaaa;", "acc1      <= 17'd0;"),
 ])
 def test_comparison_catches_mutants(tmp_path, original, mutant):
     text = RTL.read_text()
@@ -232,8 +241,8 @@ def test_checker_divider_catches_a_slow_drift():
 def test_checker_divider_catches_errors():
     # two unequal periods swapped, in both orders
     ratios = mash.divider_ratios(27, 49152, 10)
-    assert ratios[3] != ratios[4] != ratios[5]
-    for swap in (10, 11):
+    assert ratios[4] < ratios[5] > ratios[6]
+    for swap in (12, 13):
         result = cosim_check.check_divider(cosim_check.read_prints(divider_log(27, 49152, swap=swap)), 27, 49152)
         assert not result["passed"] and result["mismatches"] == 2
 
