@@ -31,6 +31,7 @@ CURVE_RATIOS = (26.67, 27.335, 28.00)
 SEARCH_PHASES = 16
 SWEEP_STEP = 0.005
 SPUR_STEP = 0.02
+FRACTION_DEPTH = 7
 SEED = 1
 BANDWIDTH_LIMITS_MHZ = (1.0, 2.0)
 REFERENCE_HZ = blocks.REFERENCE_HZ
@@ -112,37 +113,46 @@ def lock_sweep(plant):
     return worst, setting, failed, len(results)
 
 
-def fractional_spur(measured, cases):
-    """Largest MASH line at the output over N from 26.67 to 28.00, through the widest case's loop."""
+def fraction_settings():
+    """The N sweep of the spur and the MASH jitter: steps of SPUR_STEP, both ends and every NINT + k / 128."""
+    return noise.fraction_sweep(BANDWIDTH_RATIOS[0], BANDWIDTH_RATIOS[1], SPUR_STEP, depth=FRACTION_DEPTH)
+
+
+def fractional_spur(measured, cases, settings):
+    """Largest MASH line at the output over the N sweep, through the widest case's loop, with its offset and N."""
     widest = max(cases, key=lambda case: case["fc"])
     open_loop = linear.sampled_open_loop(measured["frequency"], widest["impedance"], widest["icp"], widest["kvco"],
                                          widest["ratio"])
     low_pass, _ = noise.closed_loop(open_loop)
-    worst = None
-    for ratio in np.arange(BANDWIDTH_RATIOS[0], BANDWIDTH_RATIOS[1], SPUR_STEP):
-        nint, frac = settings_of(ratio)
-        spur_line = noise.largest_spur_dbc(nint, frac, measured["frequency"], low_pass, REFERENCE_HZ)
-        if spur_line is not None and (worst is None or spur_line[0] > worst[0]):
-            worst = (spur_line[0], spur_line[1], td.ratio_value(nint, frac))
-    return worst
+    offsets = {}
+
+    def level(setting):
+        spur_level, offsets[setting] = noise.largest_spur_dbc(*setting, measured["frequency"], low_pass, REFERENCE_HZ)
+        return spur_level
+
+    spur_level, setting = noise.worst_of(settings, level)
+    return spur_level, offsets[setting], td.ratio_value(*setting)
 
 
-def mash_worst(frequency, cases):
-    """Each case's largest MASH jitter (s) over N from 26.67 to 28.00 through its own closed loop, with
-    the ratio that gives it, as case["mash"]."""
+def mash_worst(frequency, cases, settings):
+    """Each case's largest MASH jitter (s) over the N sweep through its own closed loop, with the ratio
+    that gives it, as case["mash"]."""
     loops = []
     for case in cases:
         open_loop = linear.sampled_open_loop(frequency, case["impedance"], case["icp"], case["kvco"], case["ratio"])
         loops.append(noise.closed_loop(open_loop)[0])
-        case["mash"] = (0.0, None)
-    for ratio in np.arange(BANDWIDTH_RATIOS[0], BANDWIDTH_RATIOS[1], SPUR_STEP):
-        nint, frac = settings_of(ratio)
-        value = td.ratio_value(nint, frac)
-        lines, power = noise.mash_lines(nint, frac, REFERENCE_HZ)
-        for case, low_pass in zip(cases, loops):
-            jitter = noise.mash_jitter_s(lines, power, frequency, low_pass, value * REFERENCE_HZ)
-            if jitter > case["mash"][0]:
-                case["mash"] = (jitter, value)
+
+    # every case's MASH jitter at each setting, from one sequence a setting
+    table = {}
+    for setting in settings:
+        carrier = td.ratio_value(*setting) * REFERENCE_HZ
+        lines, power = noise.mash_lines(*setting, REFERENCE_HZ)
+        table[setting] = [noise.mash_jitter_s(lines, power, frequency, low_pass, carrier) for low_pass in loops]
+
+    # worst setting for each case
+    for index, case in enumerate(cases):
+        jitter, setting = noise.worst_of(settings, lambda setting: table[setting][index])
+        case["mash"] = (jitter, td.ratio_value(*setting))
 
 
 def case_jitter(measured, case, oscillator_level):
@@ -162,7 +172,7 @@ def silent(frequency):
 
 def jitter_figures(settings, measured, cases):
     """Worst jitter over the cases, with the oscillator's estimate at the case that the other sources make worst."""
-    mash_worst(measured["frequency"], cases)
+    mash_worst(measured["frequency"], cases, fraction_settings())
     for case in cases:
         case["jitter"] = case_jitter(measured, case, silent)
     chosen = max(cases, key=lambda case: case["jitter"]["total"])
@@ -218,8 +228,9 @@ def main():
             print(f"model: {miss}, so the spur and the lock time are not given", file=sys.stderr)
         worst = math.inf
     else:
-        say("fractional spurs over the N sweep")
-        spur_level, spur_offset, spur_ratio = fractional_spur(measured, cases)
+        sweep = fraction_settings()
+        say(f"fractional spurs over {len(sweep)} settings of N")
+        spur_level, spur_offset, spur_ratio = fractional_spur(measured, cases, sweep)
         print(f"frac_spur_dbc = {spur_level:.2f}")
         print(f"frac_spur_offset_mhz = {spur_offset / 1e6:.4f}")
         print(f"frac_spur_ratio = {spur_ratio:.5f}")

@@ -52,6 +52,44 @@ def mash_lines(nint, frac, reference_hz, count=MASH_RECORD):
     return sequence_lines(offsets, mash.mean_ratio(nint, frac) - nint, reference_hz)
 
 
+def fraction_sweep(low, high, step, depth=7):
+    """Settings (nint, frac) for the ratios from low in steps of step, both ends, and every
+    NINT + k / 2^depth from low to high, sorted and without repeats.
+
+    The undithered MASH put its strongest lines at the fractions k / 2^m, which a decimal step
+    misses, so every one of them down to 2^-depth is swept too.
+    """
+    if not (math.isfinite(low) and math.isfinite(high) and low < high and step > 0):
+        raise ValueError(f"the sweep needs low < high and a positive step, not {low}, {high}, {step}")
+    if not isinstance(depth, int) or not 0 <= depth <= mash.FRACTION_BITS:
+        raise ValueError(f"depth must be an integer from 0 to {mash.FRACTION_BITS}, not {depth!r}")
+    scale = 1 << depth
+    ratios = list(np.arange(low, high, step)) + [low, high]
+    ratios += [units / scale for units in range(math.ceil(low * scale), math.floor(high * scale) + 1)]
+    settings = set()
+    for ratio in ratios:
+        nint, frac = divmod(round(ratio * mash.MODULUS), mash.MODULUS)
+        if nint > mash.NINT_RANGE[1]:
+            nint, frac = mash.NINT_RANGE[1], 0
+        mash.check_settings(int(nint), int(frac))
+        settings.add((int(nint), int(frac)))
+    return sorted(settings)
+
+
+def worst_of(settings, score):
+    """The largest score over settings and the setting that gives it; the first one on a tie."""
+    worst = None
+    for setting in settings:
+        value = float(score(setting))
+        if not math.isfinite(value):
+            raise ValueError(f"the score at {setting} is {value}")
+        if worst is None or value > worst[0]:
+            worst = (value, setting)
+    if worst is None:
+        raise ValueError("the sweep has no settings")
+    return worst
+
+
 def line_density(frequency, power, reference_hz, count=MASH_RECORD, bands_per_decade=10):
     """Mean density (rad^2/Hz) of the lines in bands of 1/bands_per_decade decade, with the band centres."""
     spacing = reference_hz / count

@@ -160,3 +160,49 @@ def test_filter_noise_is_interpolated():
     measured = {"window": [0.3, 0.6, 0.9], "filter_noise": [np.array([1e-16]), np.array([2e-16]), np.array([4e-16])]}
     assert blocks.filter_noise_at(measured, 0.75)[0] == pytest.approx(3e-16)
     assert blocks.filter_noise_at(measured, 0.3)[0] == pytest.approx(1e-16)
+
+
+# N sweep of the spur and the MASH jitter
+def test_fraction_sweep_holds_every_fraction_down_to_a_128th():
+    from model import noise
+
+    settings = noise.fraction_sweep(26.67, 28.00, 0.02)
+    assert settings == sorted(set(settings))
+    assert settings[0] == (26, 43909) and settings[-1] == (28, 0)
+    for units in range(3414, 3585):
+        nint, k = divmod(units, 128)
+        assert (nint, k * 512) in settings
+    assert (26, 45220) in settings and (27, 64881) in settings
+    assert (26, 43520) not in settings
+    assert len(settings) == 235
+
+
+@pytest.mark.parametrize("low, high, step, depth", [(28.0, 26.67, 0.02, 7), (26.67, 28.0, 0.0, 7),
+                                                    (26.67, 28.0, 0.02, 17), (26.67, float("nan"), 0.02, 7)])
+def test_fraction_sweep_refuses_bad_ranges(low, high, step, depth):
+    from model import noise
+
+    with pytest.raises(ValueError):
+        noise.fraction_sweep(low, high, step, depth=depth)
+
+
+@pytest.mark.parametrize("order", ["first", "last"])
+def test_sweep_picks_the_worst_setting(order):
+    from model import noise
+
+    scores = {(26, 100): -52.0, (27, 8192): -31.5, (27, 0): -60.0, (28, 0): -44.0}
+    settings = list(scores)
+    worst = (27, 8192)
+    settings.remove(worst)
+    settings = [worst] + settings if order == "first" else settings + [worst]
+    assert noise.worst_of(settings, scores.get) == (-31.5, worst)
+
+
+def test_sweep_refuses_a_score_that_is_not_finite():
+    from model import noise
+
+    with pytest.raises(ValueError):
+        noise.worst_of([(26, 1), (27, 2)], lambda setting: float("nan") if setting == (27, 2) else -50.0)
+    with pytest.raises(ValueError):
+        noise.worst_of([], lambda setting: 0.0)
+
