@@ -1,8 +1,10 @@
 # Block runs for the loop model
 
 import math
+import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -63,6 +65,9 @@ PUMP_STATES = (("both", 1, 1), ("up", 1, 0), ("dn", 0, 1), ("off", 0, 0))
 RESET_LAG_PS = 200
 RESET_PERIODS = 8
 
+# Block runs at once in measure(), each a single-threaded ngspice. LAKVANE_BLOCK_RUNS sets another count.
+BLOCK_RUNS = 3
+
 STARTED = time.time()
 
 
@@ -85,23 +90,22 @@ def borrowed_curve(window, shape, middle_hz, vmid):
     return np.asarray(window, dtype=float), middle_hz * shape / np.interp(vmid, window, shape)
 
 
-def middle_frequencies(settings, work):
-    """Every code at mid-rail in short runs, with the regulator state that seeds later runs."""
+def middle_frequencies(settings, work, pool, start):
+    """Every code at mid-rail in short runs from start, the settled run at code 16, with the regulator
+    state that seeds later runs."""
     header, netlist, vmid = settings["header"], settings["netlist"], settings["vdd"] / 2
 
-    # start-up at code 16, then each code from its state
-    start = oscillator.settle_vco(work, header, netlist, code=16, vtune=vmid, span_ns=60.0)
+    # each code from the state of code 16
     seed = {"state": start["state"], "centre": start["ct_v"]}
     say(f"code 16 at mid-rail: {start['freq_hz'][0] / 1e9:.4f} GHz")
 
     middles = {16: start["freq_hz"][0]}
-    for code in range(32):
-        if code in middles:
-            continue
-        run = oscillator.run_vco(work, header, netlist, code, [vmid], first_ns=FAR_FIRST_NS, settle_ns=0.0,
-                                 measure_ns=FAR_MEASURE_NS, initial=dict(seed["state"]), kick_center=seed["centre"],
-                                 tag=f"mid_c{code:02d}")
-        middles[code] = run["freq_hz"][0]
+    runs = {code: pool.submit(oscillator.run_vco, work, header, netlist, code, [vmid], first_ns=FAR_FIRST_NS,
+                              settle_ns=0.0, measure_ns=FAR_MEASURE_NS, initial=dict(seed["state"]),
+                              kick_center=seed["centre"], tag=f"mid_c{code:02d}")
+            for code in range(32) if code not in middles}
+    for code, run in runs.items():
+        middles[code] = run.result()["freq_hz"][0]
     codes = sorted(middles)
     if any(middles[lower] <= middles[upper] for lower, upper in zip(codes, codes[1:])):
         raise BlockError("the mid-rail frequency does not fall as the code rises")
@@ -109,14 +113,17 @@ def middle_frequencies(settings, work):
     return middles, seed
 
 
-def whole_curves(settings, work, codes, seed, states):
+def whole_curves(settings, work, codes, seed, states, pool):
     """Each code over the whole tuning window, as {code: frequencies}. states takes each code's
     regulator state and tank common mode at the run's end."""
     window = tuning_window(settings["vdd"])
+    runs = {code: pool.submit(oscillator.run_vco, work, settings["header"], settings["netlist"], code, window,
+                              first_ns=12.0, initial=dict(seed["state"]), kick_center=seed["centre"],
+                              tag=f"curve_c{code:02d}")
+            for code in sorted(codes)}
     full = {}
-    for code in sorted(codes):
-        run = oscillator.run_vco(work, settings["header"], settings["netlist"], code, window, first_ns=12.0,
-                                 initial=dict(seed["state"]), kick_center=seed["centre"], tag=f"curve_c{code:02d}")
+    for code, job in runs.items():
+        run = job.result()
         frequencies = np.asarray(run["freq_hz"])
         if np.any(np.diff(frequencies) <= 0):
             raise BlockError(f"code {code}: the frequency does not rise with vtune ({frequencies})")
@@ -546,6 +553,24 @@ def reset_width(settings, vout):
 
 
 # the measured plant
+def block_runs():
+    """How many block runs measure() keeps going at once."""
+    text = os.environ.get("LAKVANE_BLOCK_RUNS", str(BLOCK_RUNS))
+    try:
+        count = int(text)
+    except ValueError:
+        raise BlockError(f"LAKVANE_BLOCK_RUNS must be a whole number, not {text!r}") from None
+    if not 1 <= count <= 8:
+        raise BlockError(f"LAKVANE_BLOCK_RUNS must lie from 1 to 8, not {count}")
+    return count
+
+
+def filter_and_pump_noise(settings, window):
+    """The filter's AC and noise runs, then the pump's noise on the same frequencies."""
+    frequency, responses, vmid, filter_noise = filter_responses(settings, window)
+    return frequency, responses, vmid, filter_noise, pump_noise(settings, window, frequency)
+
+
 def measure(settings, choose):
     """Block runs at the corner, returned as a dict with the plant and the raw responses.
 
@@ -555,19 +580,36 @@ def measure(settings, choose):
     choose(plant) names the codes to measure over the whole window, given a plant whose curves
     are true at mid-rail only.
     """
+    runs = block_runs()
+    with ThreadPoolExecutor(max_workers=runs) as pool:
+        try:
+            return measure_on(pool, runs, settings, choose)
+        except BaseException:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
+
+
+def measure_on(pool, runs, settings, choose):
     work = Path(settings["dir"])
     vdd = settings["vdd"]
     window = tuning_window(vdd)
     middle = window.index(vdd / 2)
 
-    say("pump currents over the window")
-    currents = pump_table(settings, window)
+    # Start the oscillator's settling run first, because the 31 mid-rail runs wait on it.
+    say(f"oscillator at mid-rail, pump, filter and detector runs, up to {runs} at once")
+    start = pool.submit(oscillator.settle_vco, work / "vco", settings["header"], settings["netlist"], code=16,
+                        vtune=vdd / 2, span_ns=60.0)
+    currents_job = pool.submit(pump_table, settings, window)
+    filter_job = pool.submit(filter_and_pump_noise, settings, window)
+    reset_job = pool.submit(reset_width, settings, vdd / 2)
+    middles, seed = middle_frequencies(settings, work / "vco", pool, start.result())
+
+    currents = currents_job.result()
     for row in currents:
         say(f"pump at {row['vtune']:.3f} V: UP {row['up'] * 1e6:.2f} uA, DN {row['down'] * 1e6:.2f} uA, "
             f"offset {row['offset'] * 1e6:.3f} uA")
 
-    say("filter AC with the varactor network on vtune")
-    frequency, responses, vmid, filter_noise = filter_responses(settings, window)
+    frequency, responses, vmid, filter_noise, pump_noises = filter_job.result()
     fits, misses = [], []
     for bias, response in zip(window, responses):
         values, misfit_db, misfit_deg = fit_filter(frequency, response)
@@ -578,15 +620,8 @@ def measure(settings, choose):
         say(f"filter at {bias:.3f} V: " + ", ".join(f"{key} {value:.4g}" for key, value in values.items())
             + f", misfit {misfit_db:.3f} dB, {misfit_deg:.2f} deg")
 
-    say("pump output noise over the window")
-    pump_noises = pump_noise(settings, window, frequency)
-
-    say("detector reset pulse")
-    reset = reset_width(settings, vdd / 2)
+    reset = reset_job.result()
     say(f"reset pulse {reset * 1e12:.1f} ps")
-
-    say("oscillator at mid-rail, every code")
-    middles, seed = middle_frequencies(settings, work / "vco")
 
     # The time-domain plant takes one filter and one pump, both at mid-rail.
     at_mid = pump_at(currents, vdd / 2)
@@ -606,7 +641,7 @@ def measure(settings, choose):
         if not codes:
             break
         say("whole tuning window for codes " + ", ".join(str(code) for code in codes))
-        full.update(whole_curves(settings, work / "vco", codes, seed, states))
+        full.update(whole_curves(settings, work / "vco", codes, seed, states, pool))
         for code, frequencies in full.items():
             middles[code] = float(frequencies[middle])
         plant = plant_of(assemble_curves(window, middles, full, vdd / 2))

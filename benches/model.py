@@ -2,6 +2,7 @@
 
 import math
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -251,6 +252,12 @@ def main():
     print(f"jitter_ratio = {noisiest['ratio']:.5f}")
     print(f"jitter_mash_ratio = {noisiest['mash'][1]:.5f}")
     print(f"jitter_pn_1mhz_dbc = {oscillator_result['pn_dbc']:.2f}")
+
+    # own CPU, with every ngspice run, and wall time
+    cpu = sum(usage.ru_utime + usage.ru_stime for usage in (resource.getrusage(resource.RUSAGE_SELF),
+                                                            resource.getrusage(resource.RUSAGE_CHILDREN)))
+    print(f"model_cpu_s = {cpu:.0f}")
+    print(f"model_wall_s = {time.time() - blocks.STARTED:.0f}")
 
     return bool(measured["fit_misses"]) or math.isfinite(worst)
 

@@ -206,3 +206,17 @@ def test_sweep_refuses_a_score_that_is_not_finite():
     with pytest.raises(ValueError):
         noise.worst_of([], lambda setting: 0.0)
 
+
+# concurrent block runs
+def test_block_runs_default_and_setting(monkeypatch):
+    monkeypatch.delenv("LAKVANE_BLOCK_RUNS", raising=False)
+    assert blocks.block_runs() == 3
+    monkeypatch.setenv("LAKVANE_BLOCK_RUNS", "2")
+    assert blocks.block_runs() == 2
+
+
+@pytest.mark.parametrize("text", ["", "two", "0", "9", "1.5"])
+def test_block_runs_refuse_a_bad_setting(monkeypatch, text):
+    monkeypatch.setenv("LAKVANE_BLOCK_RUNS", text)
+    with pytest.raises(blocks.BlockError):
+        blocks.block_runs()
