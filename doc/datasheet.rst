@@ -1,7 +1,7 @@
 lakvane clock PLL datasheet
 ===========================
 
-lakvane multiplies a 150 MHz reference to 4.0 to 4.2 GHz for the PHY of a wide stacked-memory interface. The oscillator runs from a regulated core supply taken from 2.5 V and every other block from 1.2 V, each within 5%, from -40 to 125 C. The frequency is N x 150 MHz with N = NINT + NFRAC / 65536, NINT from 26 to 28, so one step of NFRAC is 2.29 kHz.
+lakvane multiplies a 150 MHz reference to 4.0 to 4.2 GHz for the PHY of a wide stacked-memory interface. The oscillator runs from a regulated core supply taken from 2.5 V and every other block from 1.2 V, each within 5%, from -40 to 125 C. The frequency is N x 150 MHz with N = NINT + (2 NFRAC + 1) / 131072, NINT from 26 to 28, so one step of NFRAC is 2.29 kHz. The MASH's dither adds 1/131072 to the NINT + NFRAC / 65536 that you program, which puts the output 1.14 kHz (0.28 ppm of N) high at every setting, and NFRAC = 0 does not give a whole ratio.
 
 Analog top
 ----------

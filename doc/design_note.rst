@@ -200,6 +200,17 @@ The startup bench (``signoff sim signoff/pll.toml startup --corner X``) runs the
 
 The figures come from the tuning subcircuit with its start path. Before it, the drop was -48.4, -59.6 and -42.1 mV and the frequency error 9.75, 12.44 and 8.66 MHz at tt, slow and fast. vref's remaining error moves the frequency by less than 1 MHz through the sensitivities above. The error left at slow comes from the start divider's tap, which the subcircuit alone puts 2.2 mV under the bias divider's at slow and 0.7 mV over it at fast, most likely because the PMOS switch's drop changes over the corners (its drop was not read apart). A PMOS of a tenth of its size in series with the bias divider's top would make both drops equal. At fast the drop changes too little after 0.5 us for the fit to give a firm slope (the bench prints -0.04 MHz/mV against about -0.2 MHz/mV at tt and slow), so the drop of 1.07 mV bounds the error there near 0.2 MHz. After the pulse the drop grows slowly while the oscillation's swing builds up (to about +1.8 mV at 1.2 us at tt), and the fit reads the settled frequency at zero drop. The lock-time model does not carry the start-up drift yet.
 
+MASH
+----
+
+The divider's control (``rtl/mash.sv``) is a MASH 1-1 on div_clk whose output y swings -1 to +2, so the ratio NINT + y spans 25 to 30 for NINT 26 to 28. Both accumulators are 17 bits wide and the first adds 2·NFRAC + 1 at every edge. Its input is therefore always odd, and the accumulator pair runs through 2^18 states before it repeats, at every NFRAC. The mean ratio is NINT + (2F + 1)/2^17, which is 2^-17 (0.28 ppm of N) above the NINT + F/2^16 that you program. The second stage adds the first stage's registered residue and y is formed from registered carries, so one 17-bit adder sits in any div_clk cycle and the sequence runs two edges behind the textbook MASH.
+
+The undithered MASH on 16 bits repeated every 2^m edges at F = k/2^m and put strong lines there. At F = 1/8 its pattern is 16 edges long, with a line of -9.55 dBc at 9.375 MHz before the loop. The dithered sequence at the same setting has no line above -37.0 dBc from 1 to 40 MHz and none above -47.9 dBc within 0.4 MHz of 9.375 MHz (``tests/test_noise.py``).
+
+While held the carries are clear, so the ratio is NINT, and the first accumulator is loaded with 0x0aaaa. From zero, N = 27.000 and 28.000 took 16.9 us to lock in the model bench at tt, because at F = 0 the second stage then carries only every few hundred edges at first and each lone carry moves the frequency by about 28 ppm. At F = k/2^m the second stage gains 2^m times the start value plus 2^16 (mod 2^17) over one pattern, and the carries are sparse wherever that is near zero. An eighth of full scale left N = 27.75 unsettled in the event model for that reason. Near a third of full scale the gain stays about 2^17/6 or more from zero for every m.
+
+``model/mash.py`` produces the same sequence bit for bit (``mash_output``, ``divider_ratios`` and ``divider_codes``), and ``mean_ratio`` gives the mean that the models and benches use. ``tests/test_mash.py`` compares the RTL in Icarus with the model at eight settings for 400 edges and at N = 27.75 over one whole period of 2^18 edges, and ``make cosim-check`` compares the RTL inside ngspice's co-simulation with the divider deck.
+
 Time-domain model and start-up search
 -------------------------------------
 
@@ -254,9 +265,11 @@ The model bench (``benches/model.py``, ``make bench-model CORNER=X``) measures t
    * - The pn bench's estimate (``pn.phase_noise``) at one locked case, and .noise sweeps of vref, the regulator's own noise at ct and the varactor's bias from 1 kHz to 1 GHz
      - The free-running oscillator's L(f)
 
+The bench keeps up to three block runs going at once, each a single-threaded ngspice, and ``LAKVANE_BLOCK_RUNS`` sets another count from 1 to 8. The oscillator's settling run at code 16 starts first, because the 31 mid-rail runs start from its state, and the pump, filter and detector runs share the other places. The whole curves then run side by side, and the pn estimate runs last on its own. The order of the runs moves no figure. The bench prints its own CPU and wall seconds (``model_cpu_s``, ``model_wall_s``). At tt the bench took 744 s of CPU and 745 s of wall time with the runs one after another, before this change, and 848 s of CPU and 577 s of wall time with two at once. Both ran on a machine shared with other jobs, which also slows each run when two share it.
+
 The filter's load must hold the tank's common mode as the loop does. The varactor network returns its bias divider to ct, so a deck that ties ct to vref pulls vref up through vref's 520 kohm filter (to 1.84 V at tt) and detunes the varactor. The deck therefore carries the whole oscillator cell, whose regulator holds ct at vref. The tank rests at its balanced operating point, and the AC source drives both varactors alike, so the differential mode that oscillates is never excited. The bank code moves only the differential capacitance, so code 16 serves every run.
 
-Bandwidth and phase margin come from the open-loop gain Icp·Kvco·Z(f)/(N·s) with the measured Z(f), interpolated to each case's locked voltage. The cases are every code that the search ends on at N = 26.67 and 28.00, over 16 seeded counter phases, each locked at the target and at both ends of the search's stated residual. The residual is half a bank step plus one count of the search (Nint·150 MHz/256, 15.2 to 16.4 MHz), because the count is uncertain by one, so each code is also locked at its mid-rail frequency plus and minus that bound, with the larger of its neighbouring steps. The bench fails when one of these voltages lies at or past the tuning window's end. It prints the bandwidth with the least room to 1 or 2 MHz, the smallest margin, the spread of Kvco·Icp over the cases, the largest residual the search reached and its share of the bound. The time-domain plant needs five element values, so a fit to the AC run gives them, with R3 tied to R1 by their drawn sizes, and it must match the run within 0.5 dB and 3 degrees up to 50 MHz. The lock time is the worst of 267 start-ups of ``model/sequencer.py`` on that plant, N from 26.67 to 28.00 in steps of 0.005 with a seeded counter phase each. The fractional spur is the largest MASH line below 75 MHz through the widest case's closed loop, over N from 26.67 to 28.00 in steps of 0.02. It contains the MASH pattern alone, without the pump's nonlinearity.
+Bandwidth and phase margin come from the open-loop gain Icp·Kvco·Z(f)/(N·s) with the measured Z(f), interpolated to each case's locked voltage. The cases are every code that the search ends on at N = 26.67 and 28.00, over 16 seeded counter phases, each locked at the target and at both ends of the search's stated residual. The residual is half a bank step plus one count of the search (Nint·150 MHz/256, 15.2 to 16.4 MHz), because the count is uncertain by one, so each code is also locked at its mid-rail frequency plus and minus that bound, with the larger of its neighbouring steps. The bench fails when one of these voltages lies at or past the tuning window's end. It prints the bandwidth with the least room to 1 or 2 MHz, the smallest margin, the spread of Kvco·Icp over the cases, the largest residual the search reached and its share of the bound. The time-domain plant needs five element values, so a fit to the AC run gives them, with R3 tied to R1 by their drawn sizes, and it must match the run within 0.5 dB and 3 degrees up to 50 MHz. The lock time is the worst of 267 start-ups of ``model/sequencer.py`` on that plant, N from 26.67 to 28.00 in steps of 0.005 with a seeded counter phase each. The fractional spur is the largest MASH line below 75 MHz through the widest case's closed loop, the worst over 235 settings of N: 26.67 to 28.00 in steps of 0.02, both ends, and every NINT + k/128 in between, which holds every fraction k/2^m with m up to 7. The bench prints it with its N (``frac_spur_ratio``). Each setting's lines come from one whole period of the RTL's sequence (2^18 divided periods), so they lie 572 Hz apart and the figure is the largest line of a dense comb. It contains the MASH alone, without the pump's nonlinearity.
 
 Jitter
 ------
@@ -282,12 +295,34 @@ The bench prints ``jitter_ps`` from 10 kHz to 40 MHz, the worst over the cases a
      - The pn estimate at the case that the other sources make worst
      - The high-pass
    * - MASH
-     - The lines of the RTL's sequence, the worst over N from 26.67 to 28.00 in steps of 0.02 for each case's loop
+     - The lines of the RTL's sequence over one whole period, the worst over the spur's 235 settings of N for each case's loop
      - The low-pass, line by line
 
 In a locked period both pump sources are on for the reset pulse, and the source that returns the offset current's charge is on alone for the offset's share of its current. The pump's broadband floor (its level above 75 MHz) adds in power by each state's share. Its slower noise, flicker and the bias lines' noise up to a few MHz, moves each pulse's charge as a whole, so it scales with the square of the share. One source's slow noise is the same in every state it conducts in, so the states' slow parts are added in amplitude, which bounds them from above.
 
 The oscillator's L(f) keeps the core's 1/f² part with its 1/f³ corner. Each slow source keeps the shape of its own .noise sweep about its 1 MHz value, which matters below 1 MHz because vref's filter pole sits near 10 kHz. The supply's 10 nV/√Hz is assumed white. The pn estimate is made once a corner, at the code and tuning voltage of the case with the largest jitter from the other sources, and it stands for the oscillator at every case. The log gives each case's jitter and each source's share, and the bench prints the worst case's shares as ``jitter_NAME_ps``.
+
+With the dithered MASH every fraction gives close to the shaped noise of a second-order MASH, and the MASH's share differs by a few percent at most over the sweep. The model bench (``signoff sim signoff/pll.toml model --corner X``, schematic) gives the estimates below. The MASH's share is worst at N = 26.67188 at every corner, and the worst case is N = 28.00001 at code 16 locked at the target. The undithered MASH gave 1.44 ps at slow, with 1.31 ps from the MASH at the fractions of the 0.02 steps only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Jitter, 10 kHz to 40 MHz (ps rms, estimate)
+     - 1.57
+     - 1.42
+     - 1.83
+   * - MASH's share (ps rms, estimate)
+     - 1.47
+     - 1.29
+     - 1.76
+   * - Largest fractional spur at the output (dBc), at N = 26.69001 and 2.53 MHz
+     - -60.9
+     - -61.4
+     - -60.0
 
 Loop filter
 -----------

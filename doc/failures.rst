@@ -226,6 +226,12 @@ Search ending on a code without a curve
 Jitter over the limit at tt and fast
    The model bench's jitter estimate gives 2.49 ps at tt and 2.41 ps at fast against 2.0 ps, while slow holds with 1.59 ps. The oscillator's share is 2.17 ps at tt and 1.55 ps at fast, because the pn estimate at the jitter's case is -90.7 and -91.6 dBc/Hz at 1 MHz, set by the regulator's noise on ct (see "Phase noise still missed"). At fast the MASH adds 1.80 ps through the widest loop (1.71 MHz). No change aimed at the jitter alone was made. Without the oscillator's share the other sources give 1.24 ps at tt and 1.84 ps at fast, so fast also needs less MASH noise through the loop, from a narrower loop or a smaller Kvco·Icp spread. The regulator's and the core's changes for phase noise (see "Phase noise still missed") then brought the oscillator to -106 to -108 dBc/Hz, and with the re-centred filter (R1 10.9 kohm) the model bench gives 1.58, 1.44 and 1.84 ps at tt, slow and fast (``signoff sim signoff/pll.toml model --corner X``, schematic, estimate).
 
+Spur and jitter swept past the fractions k/2^m
+   The model bench stepped N by 0.02 from 26.67, so its spur and MASH jitter sweeps reached only odd hundredths and never F = 1/2, 1/8, 3/8 or 1/16, where the undithered MASH 1-1 repeats in a few edges. At F = 1/8 its pattern gave a line of -9.55 dBc at 9.375 MHz before the loop, inside the loop's skirt. The MASH is now dithered (a 17-bit first accumulator fed with 2F + 1), and both sweeps take every NINT + k/128 and both ends as well.
+
+Sparse carries after release with the dithered MASH
+   With the dithered accumulators cleared on hold, the model bench at tt gave 16.9 us of lock time at N = 27.000 and 28.000 against 15 us. At F = 0 the second stage then carries only every few hundred edges at first, and each lone carry moves the frequency by about 28 ppm. Loading the first accumulator with 2^14 cured those ratios but left N = 27.75 unsettled in the event model, because at F = k/2^m the second stage's gain over one pattern is 2^m times the start value plus 2^16. The first accumulator is now loaded with 0x0aaaa, near a third of full scale, which keeps that gain about 2^17/6 or more from zero for every m.
+
 Bias
 ----
 
