@@ -63,13 +63,11 @@ module mash (
     else if (ratio_plus_one > 6'd31) code = 4'd14;
     else                             code = 4'(ratio_plus_one - 6'd17);
 
-  // The first accumulator starts near a third of full scale (0x0aaaa). At
-  // F = k / 2^m the second stage gains 2^m * acc1_start + 2^16 (mod 2^17) per
-  // pattern, and where that is near zero its carries come only every few
-  // hundred edges at first. Each lone carry kicks the loop by about 28 ppm, so
-  // from zero N = 27.000 took 16.9 us to lock in the model, and from 2^14
-  // N = 27.75 did not settle. From 0x0aaaa the gain stays at least 2^17 / 6
-  // away from zero for every m.
+  // The first accumulator starts near a third of full scale. At F = k / 2^m
+  // the second stage gains 2^m * start + 2^16 (mod 2^17) per pattern, and the
+  // start alone at F = 0. Where that is near zero it carries only every few
+  // hundred edges after release, and each lone carry kicks the loop by about
+  // 28 ppm. From 0x0aaaa the gain stays about 2^17 / 6 or more from zero.
   always_ff @(posedge div_clk or negedge rst_n)
     if (!rst_n) begin
       acc1      <= 17'h0aaaa;
