@@ -12,8 +12,12 @@ from model import mash
 FILTER_KEYS = ("r1", "c1", "c2", "r3", "c3")
 GAUSS_NODES, GAUSS_WEIGHTS = np.polynomial.legendre.leggauss(4)
 PHASE_TOLERANCE_CYCLES = 1e-9
-NEWTON_STEPS = 12
+EDGE_MISS_CYCLES = 1e-3
+SPAN_TOLERANCE_S = 1e-16
+EDGE_SEARCH_STEPS = 200
+RAIL_SEARCH_STEPS = 60
 SETTLE_WINDOW_CYCLES = 64
+HOLD_WINDOW_CYCLES = 128
 EXTENSION_V = 10.0
 SERIES_LIMIT = 1e-4
 
@@ -50,6 +54,8 @@ class Plant:
     filter (positive raises vtune). c3 is the whole capacitance on vtune. Each curve maps a
     bank code to rising vtune points (V) and oscillator frequencies (Hz). hold_ohm is the hold
     switch. The pump cuts its offset current while held, so a held filter settles to vmid.
+    vtune_low and vtune_high are the pump's rails: its output stops there and the pump then
+    carries only what the filter draws, as its output devices leave saturation.
     """
 
     reference_hz: float
@@ -223,6 +229,8 @@ class Loop:
         self.counting = None
         self.presented = None
         self.pending = deque()
+        self.edge_misses = 0
+        self.worst_edge_miss_cycles = 0.0
 
     # controls
     @property
@@ -263,16 +271,85 @@ class Loop:
         return self.plant.pump_up * up - self.plant.pump_down * down + self.plant.pump_offset
 
     # integration
+    def _rail(self, state, current):
+        """The rail that holds the pump node, or None while the node is free.
+
+        The node stays on a rail while the pump pushes outward and the filter draws less
+        than the pump can carry there.
+        """
+        if self._hold:
+            return None
+        g1, g3 = 1 / self.plant.filter["r1"], 1 / self.plant.filter["r3"]
+        for rail, sign in ((self.plant.vtune_low, -1.0), (self.plant.vtune_high, 1.0)):
+            if sign * (state[0] - rail) < 0 or sign * current <= 0:
+                continue
+            draw = sign * (g1 * (rail - state[1]) + g3 * (rail - state[2]))
+            if draw <= sign * current * (1 + 1e-9):
+                return rail
+        return None
+
+    def _railed(self, state, span, rail):
+        """State and cycles after span with the pump node on a rail.
+
+        C1 and C3 then discharge towards the rail on their own time constants, so vtune is an
+        exponential, and the phase is integrated exactly piece by piece of the tuning curve.
+        """
+        r1c1 = self.plant.filter["r1"] * self.plant.filter["c1"]
+        r3c3 = self.plant.filter["r3"] * self.plant.filter["c3"]
+        start = state[2] - rail
+        end = np.array([rail, rail + (state[1] - rail) * math.exp(-span / r1c1),
+                        rail + start * math.exp(-span / r3c3)])
+        tuning = self.plant._tuning[self._code]
+
+        # cut the span where vtune crosses a breakpoint of the curve
+        cuts = [0.0]
+        for point in tuning.points[1:-1]:
+            if start != 0 and 0 < (point - rail) / start < 1:
+                cuts.append(r3c3 * math.log(start / (point - rail)))
+        cuts = sorted(time for time in cuts if time < span) + [span]
+
+        cycles = 0.0
+        for begin, finish in zip(cuts, cuts[1:]):
+            middle = rail + start * math.exp(-(begin + finish) / 2 / r3c3)
+            piece = min(max(tuning.piece(middle), 0), len(tuning.slopes) - 1)
+            area = rail * (finish - begin) + start * r3c3 * (math.exp(-begin / r3c3) - math.exp(-finish / r3c3))
+            cycles += tuning.slopes[piece] * area + tuning.intercepts[piece] * (finish - begin)
+        return end, cycles
+
+    def _rail_reached(self, state, inputs, span):
+        """First time within span (s) at which the free pump node reaches a rail, or None."""
+        modes = self.modes[self._hold]
+        low, high = self.plant.vtune_low, self.plant.vtune_high
+        steps = max(1, math.ceil(span / self.step_limit[self._hold]))
+        grid = np.arange(1, steps + 1) * (span / steps)
+        pump = modes.evolve(state, inputs, grid)[:, 0]
+        outside = np.nonzero((pump < low) | (pump > high))[0]
+        if len(outside) == 0:
+            return None
+        inside, beyond = (grid[outside[0] - 1] if outside[0] > 0 else 0.0), grid[outside[0]]
+        for _ in range(RAIL_SEARCH_STEPS):
+            middle = (inside + beyond) / 2
+            node = modes.evolve(state, inputs, [middle])[0, 0]
+            if low <= node <= high:
+                inside = middle
+            else:
+                beyond = middle
+        return beyond
+
     def _segment(self, state, span, current):
         """State and oscillator cycles after span (s) at a constant pump current.
 
         While vtune stays on one linear piece of the curve and the pump node inside its range,
-        the phase is the exact integral of that piece. Otherwise the span is cut into steps of
-        at most twice the fastest filter time constant, the phase taken at Gauss-Legendre points
-        and the pump node clipped to its range after each step.
+        the phase is the exact integral of that piece. A pump node that reaches a rail is held
+        there (see _railed). Otherwise the span is cut into steps of at most twice the fastest
+        filter time constant and the phase taken at Gauss-Legendre points.
         """
         if span <= 0:
             return state, 0.0
+        rail = self._rail(state, current)
+        if rail is not None:
+            return self._railed(state, span, rail)
+
         modes = self.modes[self._hold]
         inputs = np.array([current, self.plant.vmid])
         tuning = self.plant._tuning[self._code]
@@ -281,6 +358,23 @@ class Loop:
         if self.plant.vtune_low <= end[0] <= self.plant.vtune_high and tuning.piece(end[2]) == piece:
             return end, tuning.slopes[piece] * area + tuning.intercepts[piece] * span
 
+        # The pump node goes on at the rail from the first time it reaches one.
+        reached = None if self._hold else self._rail_reached(state, inputs, span)
+        if reached is not None:
+            edge, cycles = self._free(state, reached, inputs)
+            edge = edge.copy()
+            edge[0] = min(max(edge[0], self.plant.vtune_low), self.plant.vtune_high)
+            if self._rail(edge, current) is not None:
+                rest, more = self._railed(edge, span - reached, edge[0])
+                return rest, cycles + more
+        return self._free(state, span, inputs)
+
+    def _free(self, state, span, inputs):
+        """State and cycles after span on the free filter by Gauss-Legendre steps."""
+        if span <= 0:
+            return state, 0.0
+        modes = self.modes[self._hold]
+        tuning = self.plant._tuning[self._code]
         steps = max(1, math.ceil(span / self.step_limit[self._hold]))
         step = span / steps
         offsets = np.concatenate([(GAUSS_NODES + 1) * step / 2, [step]])
@@ -289,9 +383,6 @@ class Loop:
             nodes = modes.evolve(state, inputs, offsets)
             cycles += step / 2 * float(GAUSS_WEIGHTS @ tuning.frequency(nodes[:-1, 2]))
             state = nodes[-1]
-            if not self.plant.vtune_low <= state[0] <= self.plant.vtune_high:
-                state = state.copy()
-                state[0] = min(max(state[0], self.plant.vtune_low), self.plant.vtune_high)
         return state, cycles
 
     def _future(self, span):
@@ -367,16 +458,47 @@ class Loop:
             self.counting = self.presented
             self.pending = deque([self.presented] * max(self.plant.divider_latency - 1, 0))
 
-        # solve cycles + phase(span) = counting by Newton steps on the phase integral
+        # Solve cycles + phase(span) = counting by Newton steps kept inside a shrinking bracket.
+        # The phase can jump by up to about 1e-4 cycles where vtune meets a breakpoint of the
+        # curve, and the edge is then placed at the jump.
         remaining = self.counting - self.cycles
-        span = max(remaining, 0.0) / self.frequency
-        for _ in range(NEWTON_STEPS):
+        if remaining <= PHASE_TOLERANCE_CYCLES:
+            return self.time
+        tuning = self.plant._tuning[self._code]
+        low, high = 0.0, math.inf
+        span = remaining / self.frequency
+        bisect = False
+        for _ in range(EDGE_SEARCH_STEPS):
             state, cycles = self._future(span)
             error = remaining - cycles
             if abs(error) < PHASE_TOLERANCE_CYCLES:
                 return self.time + span
-            span = max(span + error / float(self.plant._tuning[self._code].frequency(state[2])), 0.0)
-        raise RuntimeError("the divided edge prediction did not converge")
+            width = high - low
+            if error > 0:
+                low = span
+            else:
+                high = span
+            if high - low <= SPAN_TOLERANCE_S:
+                break
+
+            # Newton step, or bisection when it leaves the bracket or the bracket shrinks slowly
+            guess = span + error / float(tuning.frequency(state[2]))
+            if math.isinf(high):
+                span = guess if guess > low else 2 * low
+            elif bisect or not low < guess < high:
+                span = (low + high) / 2
+            else:
+                span = guess
+            bisect = high - low > width / 2
+
+        # count an edge that lands further from its count than a jump can explain
+        span = high if math.isfinite(high) else span
+        _, cycles = self._future(span)
+        miss = abs(remaining - cycles)
+        if miss > EDGE_MISS_CYCLES:
+            self.edge_misses += 1
+            self.worst_edge_miss_cycles = max(self.worst_edge_miss_cycles, miss)
+        return self.time + span
 
 
 @dataclass
@@ -391,6 +513,7 @@ class Trace:
     oscillator_cycles: np.ndarray
     released_at: float
     first_pulse: str
+    edge_misses: int = 0
 
     def __iter__(self):
         return iter((self.reference_edges, self.divided_edges, self.phase_error_s, self.vtune))
@@ -458,7 +581,7 @@ def drive(loop, reference_edges, ratios, release_at, held_ratio=None, stop_at=No
     references, divided = np.array(references), np.array(divided)
     count = min(len(references), len(divided))
     return Trace(references, divided, divided[:count] - references[:count], np.array(vtunes), np.array(counted),
-                 np.array(cycles), float(release_at), first_pulse)
+                 np.array(cycles), float(release_at), first_pulse, loop.edge_misses)
 
 
 def run(plant, ratios, code, vtune=None, phase_s=0.0, hold_cycles=0, release="falling", held_ratio=None):
@@ -558,14 +681,16 @@ def settle_time_s(times, error_ppm, window, tolerance_ppm):
 
 
 def settle_span_s(plant, phase_error_s, frequency_error_ppm, tolerance_ppm=10.0, nint=27, frac=49152, code=None,
-                  cycles=3000, window=SETTLE_WINDOW_CYCLES):
+                  cycles=3000, window=HOLD_WINDOW_CYCLES):
     """Settling time after release from a measured initial phase and frequency error together (s).
 
     The oscillator starts frequency_error_ppm off N fref with every filter node at that vtune,
     the first divided edge after release lags its reference edge by phase_error_s, and the
     MASH runs from release. Settling is judged as the loop bench judges it, on the least-squares
-    frequency over windows of 64 reference periods, and ends with the last window outside
-    tolerance.
+    slope of the phase error less the MASH's quantisation phase over windows of the hold
+    window's length, and ends with the last window outside tolerance. Shorter windows would
+    read the loop's own response to a long MASH sequence (7 to 9 ppm rms over 64 cycles at
+    N = 26.80) as a frequency error. Raises RuntimeError when the run ends unsettled.
     """
     ratio = ratio_value(nint, frac)
     target = ratio * plant.reference_hz
@@ -578,13 +703,29 @@ def settle_span_s(plant, phase_error_s, frequency_error_ppm, tolerance_ppm=10.0,
     ratios = mash_ratios(nint, frac, cycles)
     first_step = mash_phase_s(ratios[:1], ratio, plant.reference_hz)[0]
     trace = run(plant, ratios, code, vtune=vtune, phase_s=phase_error_s - first_step)
-    error = oscillator_error_ppm(trace, ratio, plant.reference_hz, window)
+    if trace.edge_misses:
+        raise RuntimeError(f"{trace.edge_misses} divided edges of the planning run missed their count")
+    error = frequency_error_ppm_of(trace, ratio, plant.reference_hz, window)
     return settle_time_s(trace.reference_edges, error, window, tolerance_ppm)
 
 
-def settling_run_s(plant, phase_error_s, frequency_error_ppm, hold_window_cycles=128, **options):
-    """Length of a settling run: twice the model's settling, and at least settling plus the hold window."""
-    settle = settle_span_s(plant, phase_error_s, frequency_error_ppm, **options)
+def frequency_error_ppm_of(trace, ratio_mean, reference_hz, window=HOLD_WINDOW_CYCLES):
+    """frequency_error_ppm over a trace's paired edges and the ratios its divider counted."""
+    count = len(trace.phase_error_s)
+    return frequency_error_ppm(trace.reference_edges[:count], trace.divided_edges[:count],
+                               trace.counted_ratios[:count], ratio_mean, reference_hz, window)
+
+
+def settling_run_s(plant, phase_error_s, frequency_error_ppm, hold_window_cycles=HOLD_WINDOW_CYCLES, **options):
+    """Length of a settling run: twice the model's settling, and at least settling plus the hold window.
+
+    phase_error_s may be a sequence of initial phase errors, and the run is then planned for
+    the one that settles last.
+    """
+    phases = np.atleast_1d(np.asarray(phase_error_s, dtype=float))
+    if len(phases) == 0 or not np.all(np.isfinite(phases)):
+        raise ValueError("the plan needs at least one finite initial phase error")
+    settle = max(settle_span_s(plant, float(phase), frequency_error_ppm, **options) for phase in phases)
     return max(2 * settle, settle + hold_window_cycles * plant.period)
 
 
