@@ -29,12 +29,13 @@ RATIO = NINT + NFRAC / 65536
 PUMP_CURRENT = 160e-6
 REFERENCE_DELAY_NS = 1.0
 HOLD_NS = 100.0
-HOLD_WINDOW_CYCLES = 128
+HOLD_WINDOW_CYCLES = timedomain.HOLD_WINDOW_CYCLES
 TOLERANCE_PPM = 10.0
 WARM_UP_NS = 30.0
 TRANSISTOR_CYCLES = 10
 LAG_PS = 300.0
-SETTLE_WINDOW_CYCLES = 64
+SETTLE_WINDOW_CYCLES = HOLD_WINDOW_CYCLES
+START_SPREAD_S = 0.5e-9
 STEP_PS = 500.0
 STEP_CYCLES = 150
 PREROLL_CYCLES = 256
@@ -380,6 +381,15 @@ def both_on_s(table, start, stop, vdd):
 
 
 # settling run and its judgement
+def plan_settling(plant, phase_errors_s, frequency_error_ppm, code):
+    """Settling run from the event model for the start that settles last of phase_errors_s (s)."""
+    try:
+        return timedomain.settling_run_s(plant, phase_errors_s, frequency_error_ppm, HOLD_WINDOW_CYCLES,
+                                         tolerance_ppm=TOLERANCE_PPM, nint=NINT, frac=NFRAC, code=code)
+    except RuntimeError as reason:
+        raise LoopFailed(f"the event model cannot plan the settling run: {reason}") from None
+
+
 def settling(settings, window, frequencies, plan_s, lag_ps):
     """Run the settling run with the phase step plan_s after release and judge it."""
     work, vdd = settings["dir"], settings["vdd"]
@@ -587,9 +597,11 @@ def main(argv=None):
     model_started = time.process_time()
     vmid = vdd / 2 - currents["leak"] * VMID_OHM
     plant = corner_plant(settings, code, window, frequencies, currents, RESET_GUESS_S, vmid)
-    # The margin covers the divider's own start error, which is known only after the run.
-    plan = PLAN_MARGIN * timedomain.settling_run_s(plant, args.start_lag_ps * 1e-12, start_ppm(window, frequencies, vmid),
-                                                   HOLD_WINDOW_CYCLES, nint=NINT, frac=NFRAC, code=code)
+    # The divider's own start error is known only after the run, so the plan takes the later
+    # settling of a start START_SPREAD_S either side of the lag, and a margin on top.
+    lag = args.start_lag_ps * 1e-12
+    plan = PLAN_MARGIN * plan_settling(plant, [lag - START_SPREAD_S, lag + START_SPREAD_S],
+                                       start_ppm(window, frequencies, vmid), code)
     cpu["model"] = time.process_time() - model_started
     print(f"model_planned_run_us = {plan * 1e6:.3f}")
 
@@ -600,8 +612,7 @@ def main(argv=None):
     model_started = time.process_time()
     plant = corner_plant(settings, code, window, frequencies, currents, record["reset_s"], record["start_vtune"])
     measured_ppm = start_ppm(window, frequencies, record["start_vtune"])
-    needed = timedomain.settling_run_s(plant, record["first_error"], measured_ppm, HOLD_WINDOW_CYCLES,
-                                       nint=NINT, frac=NFRAC, code=code)
+    needed = plan_settling(plant, record["first_error"], measured_ppm, code)
     cpu["model"] += time.process_time() - model_started
     hold_window = HOLD_WINDOW_CYCLES * PERIOD
     extended = needed > plan or record["settle_s"] + hold_window > record["available_s"]
@@ -657,9 +668,14 @@ def main(argv=None):
     return span_ok
 
 
-if __name__ == "__main__":
+def entry(argv=None):
+    """Exit status of the bench, with a failure as one line on stderr."""
     try:
-        sys.exit(0 if main() else 1)
+        return 0 if main(argv) else 1
     except (simulate.SimulationFailed, oscillator.MeasureError, LoopFailed, ValueError) as failure:
         print(f"loop: {failure}", file=sys.stderr)
-        sys.exit(1)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(entry())
