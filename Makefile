@@ -4,8 +4,9 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/pll.toml
 BENCHES := vco pn startup divider buffer pump power model loop
+LOOP_STARTS := low-early low-late high-early high-late
 
-.PHONY: all setup check test signoff pending pn-plot loop loop-full loop-fraction loop-late loop-behavioural lock-sweep $(addprefix bench-,$(BENCHES))
+.PHONY: all setup check test signoff pending pn-plot loop loop-full loop-fraction loop-late $(addprefix loop-,$(LOOP_STARTS)) loop-behavioural lock-sweep $(addprefix bench-,$(BENCHES))
 
 all: cosim
 
@@ -40,11 +41,20 @@ loop-full: setup cosim
 
 # loop bench at N = 27.21, outside CI
 loop-fraction: setup cosim
-	signoff sim sweeps/loop_fraction.toml loop_fraction --corner tt
+	signoff sim sweeps/loop_fraction.toml loop_fraction --corner tt --out build/loop_fraction
 
 # loop bench with the first divided edge 800 ps late, outside CI
 loop-late: setup cosim
-	signoff sim sweeps/loop_late.toml loop_late --corner tt
+	signoff sim sweeps/loop_late.toml loop_late --corner tt --out build/loop_late
+
+# loop bench about 1 ns early and late at N = 26.67 and 28.00, outside CI (NINT, NFRAC, start lag in ps)
+start_low-early := 26 43909 -1370
+start_low-late := 26 43909 630
+start_high-early := 28 0 -1530
+start_high-late := 28 0 470
+$(addprefix loop-,$(LOOP_STARTS)): loop-%: setup cosim
+	signoff sim sweeps/loop_start.toml loop_start --corner tt --out build/loop_$* \
+		-D nint=$(word 1,$(start_$*)) -D nfrac=$(word 2,$(start_$*)) -D lag_ps=$(word 3,$(start_$*))
 
 # worst lock time of the event model over the N sweep, straight-line plant
 lock-sweep: setup
