@@ -1,5 +1,6 @@
 """Event-level time-domain loop model."""
 
+import bisect
 import math
 from collections import deque
 from dataclasses import dataclass, field
@@ -39,11 +40,19 @@ class Tuning:
         self.slopes = np.diff(self.frequencies) / np.diff(self.points)
         self.intercepts = self.frequencies[:-1] - self.slopes * self.points[:-1]
 
+        # number the straight runs, so that a breakpoint without a kink needs no care
+        kinks = ~np.isclose(self.slopes[1:], self.slopes[:-1], rtol=1e-12, atol=0.0)
+        self.runs = np.concatenate([[0], np.cumsum(kinks)]).tolist()
+        self.breakpoints = self.points.tolist()
+
     def frequency(self, vtune):
         return np.interp(vtune, self.points, self.frequencies)
 
     def piece(self, vtune):
-        return int(np.searchsorted(self.points, vtune)) - 1
+        return bisect.bisect_left(self.breakpoints, vtune) - 1
+
+    def run(self, vtune):
+        return self.runs[bisect.bisect_left(self.breakpoints, vtune) - 1]
 
 
 @dataclass(frozen=True, eq=False)
@@ -171,6 +180,7 @@ class FilterModes:
         self.input = vectors.T @ (scale[:, None] * drive)
         self.rate_list = rates.tolist()
         self.vtune_weights = self.from_modes[2].tolist()
+        self.pump_weights = self.from_modes[0].tolist()
 
     def shortest_time_constant(self):
         return 1 / self.rates.max()
@@ -184,7 +194,11 @@ class FilterModes:
         return modes @ self.from_modes.T
 
     def solve(self, state, inputs, span):
-        """Node voltages after span (s) and the integral of vtune over it (V s)."""
+        """Node voltages after span (s), the integral of vtune over it (V s) and bounds on every node.
+
+        Each mode moves monotonically under a constant input, so the sum of each mode's smaller
+        and larger end bounds a node over the whole span.
+        """
         start, drive = self.to_modes @ state, self.input @ inputs
         modes, areas = [], []
         for rate, begin, push in zip(self.rate_list, start.tolist(), drive.tolist()):
@@ -199,7 +213,11 @@ class FilterModes:
             areas.append(growth * begin + area * push)
         end = self.from_modes @ np.array(modes)
         integral = sum(weight * area for weight, area in zip(self.vtune_weights, areas))
-        return end, integral
+        bounds = []
+        for weights in (self.pump_weights, self.vtune_weights):
+            pairs = [(weight * begin, weight * mode) for weight, begin, mode in zip(weights, start.tolist(), modes)]
+            bounds.append((sum(min(pair) for pair in pairs), sum(max(pair) for pair in pairs)))
+        return end, integral, bounds
 
 
 class Loop:
@@ -339,8 +357,8 @@ class Loop:
     def _segment(self, state, span, current):
         """State and oscillator cycles after span (s) at a constant pump current.
 
-        While vtune stays on one linear piece of the curve and the pump node inside its range,
-        the phase is the exact integral of that piece. A pump node that reaches a rail is held
+        While vtune is bound to one linear piece of the curve and the pump node to its range
+        over the whole span, the phase is the exact integral of that piece. A pump node that reaches a rail is held
         there (see _railed). Otherwise the span is cut into steps of at most twice the fastest
         filter time constant and the phase taken at Gauss-Legendre points.
         """
@@ -353,9 +371,10 @@ class Loop:
         modes = self.modes[self._hold]
         inputs = np.array([current, self.plant.vmid])
         tuning = self.plant._tuning[self._code]
-        end, area = modes.solve(state, inputs, span)
+        end, area, ((pump_low, pump_high), (vtune_low, vtune_high)) = modes.solve(state, inputs, span)
         piece = tuning.piece(state[2])
-        if self.plant.vtune_low <= end[0] <= self.plant.vtune_high and tuning.piece(end[2]) == piece:
+        inside = self.plant.vtune_low <= pump_low and pump_high <= self.plant.vtune_high
+        if inside and tuning.run(vtune_low) == tuning.runs[piece] == tuning.run(vtune_high):
             return end, tuning.slopes[piece] * area + tuning.intercepts[piece] * span
 
         # The pump node goes on at the rail from the first time it reaches one.
