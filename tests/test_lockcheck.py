@@ -153,3 +153,51 @@ def test_cosimulation_reversals_are_counted_and_bounded():
     assert largest == pytest.approx(5.91e-12, rel=0.01)
     assert "Error" not in rest
     assert simulate.reversals("no events\n")[:2] == (0, 0.0)
+
+
+def event_model_edges(nint, frac, start_s, cycles=1500):
+    """Reference and divided edges of the event model from a start start_s late, with its MASH ratios."""
+    from model import timedomain
+
+    plant = timedomain.linear_plant(kvco=164.6e6, pump_current=162e-6)
+    ratio = timedomain.ratio_value(nint, frac)
+    code = plant.centred_code(ratio / PERIOD)
+    ratios = timedomain.mash_ratios(nint, frac, cycles + 80)
+    first = timedomain.mash_phase_s(ratios[:1], ratio, 1 / PERIOD)[0]
+    trace = timedomain.run(plant, ratios[:cycles], code, vtune=plant.vtune_for(code, ratio / PERIOD),
+                           phase_s=start_s - first)
+
+    # the model's divider counts each ratio one period after it is presented, its first one twice
+    assert list(trace.counted_ratios[1:20]) == ratios[:19]
+    return trace.reference_edges, trace.divided_edges, ratios[:1] + ratios, ratio
+
+
+@pytest.mark.parametrize("nint, frac", [(26, 52429), (27, 13763)])
+@pytest.mark.parametrize("start_s", [1e-9, -1e-9])
+def test_lock_judgement_at_a_long_mash_sequence(nint, frac, start_s):
+    reference, divided, ratios, ratio = event_model_edges(nint, frac, start_s)
+    assert divided[0] - reference[0] == pytest.approx(start_s, abs=50e-12)
+
+    # over the hold window's length the loop's own response to the sequence stays inside 10 ppm
+    settled = lockcheck.settling_time(reference, divided, PERIOD, 128, 10.0, ratios, ratio) - reference[0]
+    error, _ = lockcheck.window_frequency_error_ppm(reference, divided, PERIOD, 128, ratios, ratio)
+    print(f"N = {ratio:.5f}, start {start_s * 1e9:+.1f} ns: settled in {settled * 1e6:.2f} us, "
+          f"{error:+.2f} ppm over the last 128 cycles")
+    assert 1.5e-6 < settled < 3.5e-6
+    assert abs(error) < 5.0
+
+
+@pytest.mark.parametrize("offset_ppm", [20.0, -20.0])
+def test_lock_judgement_sees_an_offset_at_a_long_mash_sequence(offset_ppm):
+    reference, divided, ratios, ratio = event_model_edges(26, 52429, 1e-9)
+    count = min(len(reference), len(divided))
+    reference, divided = reference[:count], divided[:count]
+    clean, _ = lockcheck.window_frequency_error_ppm(reference, divided, PERIOD, 128, ratios, ratio)
+
+    # divided edges that fall behind by offset_ppm of the elapsed time
+    drifting = divided + offset_ppm * 1e-6 * (reference - reference[0])
+    error, _ = lockcheck.window_frequency_error_ppm(reference, drifting, PERIOD, 128, ratios, ratio)
+    print(f"{offset_ppm:+.0f} ppm drift reads {error:+.2f} ppm, {clean:+.2f} ppm without it")
+    assert error - clean == pytest.approx(offset_ppm, abs=0.5)
+    with pytest.raises(ValueError, match="not settled"):
+        lockcheck.settling_time(reference, drifting, PERIOD, 128, 10.0, ratios, ratio)

@@ -111,3 +111,44 @@ def test_model_comparison_needs_the_preroll(plant):
     record = stepped_run(plant, code, step_at=100)
     with pytest.raises(loop.LoopFailed):
         loop.model_error(plant, code, record)
+
+
+# settling plan
+@pytest.fixture
+def long_sequence(monkeypatch):
+    for name, value in (("NINT", 26), ("NFRAC", 52429), ("RATIO", 26 + 52429 / 65536)):
+        monkeypatch.setattr(loop, name, value)
+
+
+def test_settling_is_judged_over_the_hold_window():
+    assert loop.SETTLE_WINDOW_CYCLES == loop.HOLD_WINDOW_CYCLES == 128
+
+
+@pytest.mark.parametrize("lag_s", [1e-9, -1e-9])
+def test_plan_at_a_long_mash_sequence(long_sequence, lag_s):
+    plant = td.linear_plant(kvco=164.6e6, pump_current=162e-6)
+    code = plant.centred_code(loop.RATIO * plant.reference_hz)
+    both = loop.plan_settling(plant, [lag_s - loop.START_SPREAD_S, lag_s + loop.START_SPREAD_S], 0.0, code)
+    alone = loop.plan_settling(plant, lag_s, 0.0, code)
+    print(f"N = 26.80, lag {lag_s * 1e9:+.1f} ns: {alone * 1e6:.2f} us, {both * 1e6:.2f} us for the spread")
+    assert 3e-6 < alone <= both < 7e-6
+
+
+def test_plan_that_never_settles_is_the_bench_error(long_sequence):
+    # 2 uA of pump against 1.5 uA of leak leaves the loop far from settled after 20 us
+    plant = td.linear_plant(pump_current=2e-6, pump_offset=-1.5e-6)
+    code = plant.centred_code(loop.RATIO * plant.reference_hz)
+    with pytest.raises(loop.LoopFailed, match="cannot plan the settling run: the loop has not settled"):
+        loop.plan_settling(plant, 1e-9, 0.0, code)
+
+
+@pytest.mark.parametrize("failure", [loop.LoopFailed("the event model cannot plan the settling run: reason"),
+                                     ValueError("a feedback edge is missing in the window: the loop slipped")])
+def test_bench_error_is_one_line(monkeypatch, capsys, failure):
+    def fails(argv=None):
+        raise failure
+
+    monkeypatch.setattr(loop, "main", fails)
+    assert loop.entry([]) == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert lines == [f"loop: {failure}"]

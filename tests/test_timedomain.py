@@ -266,3 +266,216 @@ def test_held_filter_settles_to_mid_rail():
     loop.hold = True
     loop.advance(5e-6)
     assert loop.vtune == pytest.approx(PLANT.vmid, abs=0.5e-3)
+
+
+# divided edge on a breakpoint of the curve
+KINK_V = 0.6
+
+
+def kinked_loop():
+    """vtune exactly on a kink, pulled above it by the pump node and back below by C1."""
+    curve = (np.array([0.3, KINK_V, 0.9]), np.array([4.0e9, 4.03e9, 4.15e9]))
+    plant = dataclasses.replace(PLANT, pump_offset=0.0, curves={12: curve})
+    loop = td.Loop(plant, 12, vtune=KINK_V)
+    loop.state = np.array([KINK_V + 0.05, KINK_V - 0.01, KINK_V])
+    return loop
+
+
+def return_to_kink_s(loop):
+    """Time at which vtune falls back through the kink, by bisection on the filter's modes."""
+    modes, inputs = loop.modes[False], np.array([0.0, loop.plant.vmid])
+    above, below = 1e-9, 200e-9
+    assert modes.evolve(loop.state, inputs, [above])[0, 2] > KINK_V > modes.evolve(loop.state, inputs, [below])[0, 2]
+    for _ in range(80):
+        middle = (above + below) / 2
+        if modes.evolve(loop.state, inputs, [middle])[0, 2] > KINK_V:
+            above = middle
+        else:
+            below = middle
+    return above, below
+
+
+def reference_cycles(loop, span, points=400001):
+    """Oscillator cycles over span by the trapezoid rule on the filter's modes."""
+    times = np.linspace(0.0, span, points)
+    vtune = loop.modes[False].evolve(loop.state, np.array([0.0, loop.plant.vmid]), times)[:, 2]
+    return float(np.trapezoid(loop.plant.frequency(12, vtune), times))
+
+
+def test_phase_counts_an_excursion_over_a_kink():
+    loop = kinked_loop()
+    above, below = return_to_kink_s(loop)
+    print(f"vtune leaves the kink upwards and returns at {below * 1e9:.3f} ns")
+
+    # Judged on its end alone, a span past the return looks straight and misses the
+    # excursion's extra cycles, about 0.2 here, so the phase jumped at the return.
+    for span in (above, below, 1.5 * below):
+        _, cycles = loop._future(span)
+        expected = reference_cycles(loop, span)
+        print(f"{span * 1e9:.3f} ns: {cycles:.6f} cycles against {expected:.6f}")
+        assert cycles == pytest.approx(expected, abs=1e-5)
+
+
+def test_divided_edge_on_a_kink_converges():
+    loop = kinked_loop()
+    above, below = return_to_kink_s(loop)
+    _, target = loop._future(below)
+    loop.next_divided_edge(28)
+    loop.cycles = 28 - target
+    edge = loop.next_divided_edge(28)
+    print(f"edge {edge * 1e9:.6f} ns, return to the kink {below * 1e9:.6f} ns")
+    assert edge == pytest.approx(below, abs=1e-15)
+    assert loop.edge_misses == 0
+
+
+def test_phase_jump_moves_the_edge_but_is_counted(monkeypatch):
+    print("a jump of the phase at the root places the edge there and counts it, never raises")
+    loop = kinked_loop()
+    above, below = return_to_kink_s(loop)
+    _, target = loop._future(below)
+    loop.next_divided_edge(28)
+    loop.cycles = 28 - target
+
+    # a phase that steps by 1e-3 cycles at the return, as a coarse integral of the kink would
+    exact = loop._future
+
+    def stepped(span):
+        state, cycles = exact(span)
+        return state, cycles + (1e-3 if span > below - 0.1e-12 else 0.0)
+
+    monkeypatch.setattr(loop, "_future", stepped)
+    monkeypatch.setattr(td, "EDGE_MISS_CYCLES", 1e-4)
+    edge = loop.next_divided_edge(28)
+    assert edge == pytest.approx(below - 0.1e-12, abs=1e-15)
+    assert loop.edge_misses == 1
+    assert 1e-4 < loop.worst_edge_miss_cycles < 1e-3
+
+
+def test_edge_now_when_the_count_is_already_reached():
+    loop = td.Loop(PLANT, 12)
+    loop.next_divided_edge(28)
+    loop.advance(1e-9)
+    loop.cycles = 28 + 1e-6
+    assert loop.next_divided_edge(28) == loop.time
+
+
+# pump rails
+def no_reference(plant, code, ratio, edges):
+    """Divided edges with the reference stopped: every edge starts a DN pulse that never ends."""
+    loop = td.Loop(plant, code, vtune=plant.vmid)
+    nodes = []
+    for _ in range(edges):
+        loop.advance(loop.next_divided_edge(ratio))
+        loop.divided_edge()
+        nodes.append(loop.state.copy())
+    return loop, np.array(nodes)
+
+
+def test_stopped_reference_leaves_vtune_at_the_low_rail():
+    plant = td.linear_plant(vtune_low=0.1, vtune_high=1.1)
+    loop, nodes = no_reference(plant, 14, 27, 500)
+    print(f"after {loop.time * 1e6:.2f} us: pump node {nodes[-1, 0]:.4f} V, C1 {nodes[-1, 1]:.4f} V, "
+          f"vtune {nodes[-1, 2]:.4f} V, lowest vtune {nodes[:, 2].min():.4f} V")
+    assert nodes.min() >= plant.vtune_low - 1e-9
+    assert loop.down and not loop.up
+    assert nodes[-1, 2] == pytest.approx(plant.vtune_low, abs=5e-3)
+    assert loop.edge_misses == 0
+
+
+def test_stopped_divider_leaves_vtune_at_the_high_rail():
+    plant = td.linear_plant(vtune_low=0.1, vtune_high=1.1)
+    loop = td.Loop(plant, 14, vtune=plant.vmid)
+    highest = loop.vtune
+    for edge in range(1, 600):
+        loop.advance(edge * plant.period)
+        loop.reference_edge()
+        highest = max(highest, loop.state.max())
+    print(f"vtune {loop.vtune:.4f} V after {loop.time * 1e6:.2f} us of UP, highest node {highest:.4f} V")
+    assert highest <= plant.vtune_high + 1e-9
+    assert loop.vtune == pytest.approx(plant.vtune_high, abs=5e-3)
+    assert loop.up and not loop.down
+
+
+@pytest.mark.parametrize("rail, current", [("vtune_low", -160e-6), ("vtune_high", 160e-6)])
+def test_railed_filter_decays_to_the_rail(rail, current):
+    loop = td.Loop(PLANT, 12)
+    level = getattr(PLANT, rail)
+    sign = np.sign(current)
+    loop.state = np.array([level, level - sign * 0.05, level - sign * 0.02])
+    assert loop._rail(loop.state, current) == level
+
+    # C1 and C3 discharge into the rail on their own time constants
+    span = 10e-9
+    state, cycles = loop._segment(loop.state, span, current)
+    r1c1 = PLANT.filter["r1"] * PLANT.filter["c1"]
+    r3c3 = PLANT.filter["r3"] * PLANT.filter["c3"]
+    assert state[0] == level
+    assert state[1] - level == pytest.approx(-sign * 0.05 * np.exp(-span / r1c1), rel=1e-9)
+    assert state[2] - level == pytest.approx(-sign * 0.02 * np.exp(-span / r3c3), rel=1e-9)
+    times = np.linspace(0.0, span, 100001)
+    vtune = level - sign * 0.02 * np.exp(-times / r3c3)
+    assert cycles == pytest.approx(np.trapezoid(PLANT.frequency(12, vtune), times), abs=1e-6)
+
+
+@pytest.mark.parametrize("rail, current", [("vtune_low", -8e-6), ("vtune_high", 8e-6)])
+def test_filter_lifts_the_node_off_a_weak_pump(rail, current):
+    loop = td.Loop(PLANT, 12)
+    level = getattr(PLANT, rail)
+    sign = np.sign(current)
+
+    # 50 mV across R1 draws about 4.6 uA, and 200 mV about 18 uA, more than the 8 uA pump
+    loop.state = np.array([level, level - sign * 0.05, level])
+    assert loop._rail(loop.state, current) == level
+    loop.state = np.array([level, level - sign * 0.2, level])
+    assert loop._rail(loop.state, current) is None
+    assert loop._rail(loop.state, -current) is None
+
+
+# settling at a fraction with a long MASH sequence
+@pytest.mark.parametrize("nint, frac", [(26, 52429), (27, 13763)])
+@pytest.mark.parametrize("start_s", [1e-9, -1e-9])
+def test_plan_settles_at_a_long_mash_sequence(nint, frac, start_s):
+    span = td.settle_span_s(TYPICAL, start_s, 0.0, nint=nint, frac=frac)
+    run = td.settling_run_s(TYPICAL, start_s, 0.0, nint=nint, frac=frac)
+    print(f"N = {td.ratio_value(nint, frac):.5f}, start {start_s * 1e9:+.1f} ns: settled in {span * 1e6:.2f} us, "
+          f"run {run * 1e6:.2f} us")
+    assert 1.5e-6 < span < 3.5e-6
+    assert run == pytest.approx(max(2 * span, span + 128 * PERIOD))
+
+
+def test_plan_takes_the_later_start():
+    early = td.settling_run_s(TYPICAL, -2e-9, 0.0, nint=26, frac=52429)
+    late = td.settling_run_s(TYPICAL, 0.5e-9, 0.0, nint=26, frac=52429)
+    assert early != pytest.approx(late, rel=0.02)
+    for phases in ([-2e-9, 0.5e-9], [0.5e-9, -2e-9]):
+        assert td.settling_run_s(TYPICAL, phases, 0.0, nint=26, frac=52429) == max(early, late)
+    with pytest.raises(ValueError):
+        td.settling_run_s(TYPICAL, [], 0.0)
+    with pytest.raises(ValueError):
+        td.settling_run_s(TYPICAL, [float("nan")], 0.0)
+
+
+def settled_trace(nint, frac, start_s, cycles=1500):
+    ratio = td.ratio_value(nint, frac)
+    code = TYPICAL.centred_code(ratio * TYPICAL.reference_hz)
+    ratios = td.mash_ratios(nint, frac, cycles)
+    first = td.mash_phase_s(ratios[:1], ratio, TYPICAL.reference_hz)[0]
+    vtune = TYPICAL.vtune_for(code, ratio * TYPICAL.reference_hz)
+    return td.run(TYPICAL, ratios, code, vtune=vtune, phase_s=start_s - first), ratio
+
+
+@pytest.mark.parametrize("offset_ppm", [20.0, -20.0])
+def test_offset_trace_is_judged_unsettled(offset_ppm):
+    trace, ratio = settled_trace(26, 52429, 1e-9)
+    count = len(trace.phase_error_s)
+    times = trace.reference_edges[:count]
+    settled = td.frequency_error_ppm_of(trace, ratio, TYPICAL.reference_hz)
+    assert np.all(np.abs(settled[-400:]) < 10)
+
+    # divided edges that fall behind by offset_ppm of the elapsed time read as a slow clock
+    drifting = dataclasses.replace(trace, divided_edges=trace.divided_edges[:count] + offset_ppm * 1e-6 * (times - times[0]))
+    error = td.frequency_error_ppm_of(drifting, ratio, TYPICAL.reference_hz)
+    print(f"{offset_ppm:+.0f} ppm drift reads {error[-1]:+.2f} ppm over the last window")
+    assert error[-1] == pytest.approx(settled[-1] - offset_ppm, abs=1.0)
+    with pytest.raises(RuntimeError):
+        td.settle_time_s(times, error, td.HOLD_WINDOW_CYCLES, 10.0)
