@@ -25,7 +25,7 @@ from model import loop as loop_model
 REFERENCE_HZ = 150e6
 PERIOD = 1 / REFERENCE_HZ
 NINT, NFRAC = 27, 49152
-RATIO = NINT + NFRAC / 65536
+RATIO = timedomain.ratio_value(NINT, NFRAC)
 PUMP_CURRENT = 160e-6
 REFERENCE_DELAY_NS = 1.0
 HOLD_NS = 100.0
@@ -65,7 +65,7 @@ class LoopFailed(RuntimeError):
 def set_ratio(nint, nfrac):
     global NINT, NFRAC, RATIO
     mash.check_settings(nint, nfrac)
-    NINT, NFRAC, RATIO = nint, nfrac, nint + nfrac / 65536
+    NINT, NFRAC, RATIO = nint, nfrac, timedomain.ratio_value(nint, nfrac)
 
 
 # sources
@@ -390,8 +390,43 @@ def plan_settling(plant, phase_errors_s, frequency_error_ppm, code):
         raise LoopFailed(f"the event model cannot plan the settling run: {reason}") from None
 
 
-def settling(settings, window, frequencies, plan_s, lag_ps):
-    """Run the settling run with the phase step plan_s after release and judge it."""
+def judge_settling(before, fb_edges, ratios, plant, code):
+    """Judge the edges before the step: the MASH offset, the hold window's frequency error less
+    the model's response and less the replay alone (ppm), the window's phase errors and the
+    settling time (inf when the last window misses).
+    """
+    times, errors = lockcheck.paired_errors(before, fb_edges, PERIOD)
+    count = len(before)
+    if len(times) < count:
+        raise LoopFailed("the settling run has fewer feedback edges than reference edges before the step")
+    _, offset = lockcheck.quantisation_phase(times, errors, ratios, RATIO, HOLD_WINDOW_CYCLES)
+    replay_ppm, window_errors = lockcheck.window_frequency_error_ppm(before, fb_edges, PERIOD, HOLD_WINDOW_CYCLES,
+                                                                     ratios, RATIO)
+
+    # take out the loop's own response to the sequence, from the event model in lock
+    try:
+        response = timedomain.locked_response_s(plant, code, ratios[offset:offset + count + 2], RATIO)
+    except RuntimeError as reason:
+        raise LoopFailed(f"the event model cannot replay the run's sequence: {reason}") from None
+    if len(response) < count:
+        raise LoopFailed("the event model's locked run is shorter than the settling run")
+    transient = before + errors - response[:count]
+    error_ppm, _ = lockcheck.window_frequency_error_ppm(before, transient, PERIOD, HOLD_WINDOW_CYCLES, ratios, RATIO)
+    try:
+        settled_at = lockcheck.settling_time(before, transient, PERIOD, SETTLE_WINDOW_CYCLES, TOLERANCE_PPM, ratios,
+                                             RATIO)
+    except ValueError as reason:
+        say(f"settling run: {reason}")
+        settled_at = math.inf
+    return offset, error_ppm, replay_ppm, window_errors, settled_at
+
+
+def settling(settings, window, frequencies, plan_s, lag_ps, plant, code):
+    """Run the settling run with the phase step plan_s after release and judge it.
+
+    Settling and the hold window are judged on the phase error less the event model's own
+    response to the same MASH sequence in lock, so that only the start's transient is left.
+    """
     work, vdd = settings["dir"], settings["vdd"]
     release = release_ns(REFERENCE_DELAY_NS, HOLD_NS)
     first_index = round((release - 0.2 - REFERENCE_DELAY_NS - 0.015) / (PERIOD * 1e9)) + 1
@@ -409,22 +444,16 @@ def settling(settings, window, frequencies, plan_s, lag_ps):
     ratios = mash.divider_ratios(NINT, NFRAC, len(released) + lockcheck.SEARCH_EDGES)
     times, errors = lockcheck.paired_errors(released, fb_edges, PERIOD)
     count = len(before)
-    _, offset = lockcheck.quantisation_phase(times[:count], errors[:count], ratios, RATIO, HOLD_WINDOW_CYCLES)
-    error_ppm, window_errors = lockcheck.window_frequency_error_ppm(before, fb_edges, PERIOD, HOLD_WINDOW_CYCLES,
-                                                                    ratios, RATIO)
-    try:
-        settled_at = lockcheck.settling_time(before, fb_edges, PERIOD, SETTLE_WINDOW_CYCLES, TOLERANCE_PPM, ratios,
-                                             RATIO)
-    except ValueError as reason:
-        say(f"settling run: {reason}")
-        settled_at = math.inf
+    judged = judge_settling(before, fb_edges, ratios, plant, code)
+    offset, error_ppm, replay_ppm, window_errors, settled_at = judged
     turns = np.round(np.median(errors[count - HOLD_WINDOW_CYCLES:count]) / PERIOD)
     vtune = lambda t: float(np.interp(t, table["time"], table["v(vtune)"]))
     last = (table["time"] > before[-1] - 8 * PERIOD) & (table["time"] < before[-1])
     return {
         "table": table, "times": times, "errors": errors - turns * PERIOD, "offset": offset, "step_index": count,
         "slipped_periods": int(turns),
-        "released": released[0], "error_ppm": error_ppm, "settled_phase": float(window_errors.mean()),
+        "released": released[0], "error_ppm": error_ppm, "replay_ppm": replay_ppm,
+        "settled_phase": float(window_errors.mean()),
         "settle_s": settled_at - released[0], "available_s": before[-1] - released[0],
         "first_error": float(errors[0]), "start_vtune": vtune(release * 1e-9),
         "reset_s": both_on_s(table, before[-HOLD_WINDOW_CYCLES], before[-1], vdd),
@@ -607,7 +636,7 @@ def main(argv=None):
 
     # settling run, extended once when the measured start needs longer
     say(f"settling run of {plan * 1e6:.2f} us before the phase step")
-    record = settling(settings, window, frequencies, plan, args.start_lag_ps)
+    record = settling(settings, window, frequencies, plan, args.start_lag_ps, plant, code)
     cpu["settle"] = record["cpu"]
     model_started = time.process_time()
     plant = corner_plant(settings, code, window, frequencies, currents, record["reset_s"], record["start_vtune"])
@@ -620,7 +649,7 @@ def main(argv=None):
         plan = max(needed, record["settle_s"] + hold_window if math.isfinite(record["settle_s"]) else 2 * plan)
         plan *= 1.1
         say(f"extending the settling run to {plan * 1e6:.2f} us")
-        record = settling(settings, window, frequencies, plan, args.start_lag_ps)
+        record = settling(settings, window, frequencies, plan, args.start_lag_ps, plant, code)
         cpu["settle"] += record["cpu"]
     settle_us = record["settle_s"] * 1e6
     span_us = record["available_s"] * 1e6
@@ -635,6 +664,7 @@ def main(argv=None):
     print(f"settle_extended = {int(extended)}")
     print(f"settle_slipped_periods = {record['slipped_periods']}")
     print(f"settle_frequency_error_ppm = {record['error_ppm']:.3f}")
+    print(f"settle_replay_frequency_error_ppm = {record['replay_ppm']:.3f}")
     print(f"settle_phase_error_ps = {settled_phase * 1e12:.1f}")
     print(f"settle_mash_offset_edges = {record['offset']}")
     print(f"settle_reset_ps = {record['reset_s'] * 1e12:.1f}")

@@ -1,6 +1,7 @@
 """Event-level time-domain loop model."""
 
 import bisect
+import dataclasses
 import math
 from collections import deque
 from dataclasses import dataclass, field
@@ -699,17 +700,22 @@ def settle_time_s(times, error_ppm, window, tolerance_ppm):
     return float(times[outside[-1] + window - 1] - times[0])
 
 
+def static_lag_s(plant):
+    """Phase error at which UP pulses cancel the pump's offset current once a period (s)."""
+    return -plant.pump_offset * plant.period / plant.pump_up
+
+
 def settle_span_s(plant, phase_error_s, frequency_error_ppm, tolerance_ppm=10.0, nint=27, frac=49152, code=None,
                   cycles=3000, window=HOLD_WINDOW_CYCLES):
     """Settling time after release from a measured initial phase and frequency error together (s).
 
     The oscillator starts frequency_error_ppm off N fref with every filter node at that vtune,
     the first divided edge after release lags its reference edge by phase_error_s, and the
-    MASH runs from release. Settling is judged as the loop bench judges it, on the least-squares
-    slope of the phase error less the MASH's quantisation phase over windows of the hold
-    window's length, and ends with the last window outside tolerance. Shorter windows would
-    read the loop's own response to a long MASH sequence (7 to 9 ppm rms over 64 cycles at
-    N = 26.80) as a frequency error. Raises RuntimeError when the run ends unsettled.
+    MASH runs from release. A second run starts in lock with the same MASH sequence, and
+    settling is judged on the difference of the two phase errors, so only the start's
+    transient is left. As in the loop bench, its least-squares slope over windows of the hold
+    window's length must stay within tolerance, and settling ends with the last window outside.
+    Raises RuntimeError when the run ends unsettled.
     """
     ratio = ratio_value(nint, frac)
     target = ratio * plant.reference_hz
@@ -722,17 +728,50 @@ def settle_span_s(plant, phase_error_s, frequency_error_ppm, tolerance_ppm=10.0,
     ratios = mash_ratios(nint, frac, cycles)
     first_step = mash_phase_s(ratios[:1], ratio, plant.reference_hz)[0]
     trace = run(plant, ratios, code, vtune=vtune, phase_s=phase_error_s - first_step)
+    locked = run(plant, ratios, code, vtune=plant.vtune_for(code, target), phase_s=static_lag_s(plant) - first_step)
+    misses = trace.edge_misses + locked.edge_misses
+    if misses:
+        raise RuntimeError(f"{misses} divided edges of the planning runs missed their count")
+
+    times, error = transient_error_ppm(trace, locked, window)
+    return settle_time_s(times, error, window, tolerance_ppm)
+
+
+def transient_error_ppm(trace, locked, window=HOLD_WINDOW_CYCLES):
+    """Frequency error of the divided clock over each window (ppm), less a locked run's response.
+
+    Both traces must count the same ratio sequence. Returns the reference edges and the error
+    of each window that starts at them.
+    """
+    count = min(len(trace.phase_error_s), len(locked.phase_error_s))
+    if count < window or list(trace.counted_ratios[:count]) != list(locked.counted_ratios[:count]):
+        raise ValueError("the two runs must count the same ratios over at least one window")
+    times = trace.reference_edges[:count]
+    transient = trace.phase_error_s[:count] - locked.phase_error_s[:count]
+    return times, -sliding_slope(times, transient, window) * 1e6
+
+
+def locked_response_s(plant, code, ratios, ratio_mean):
+    """The locked loop's own phase response to a ratio sequence at each divided edge (s).
+
+    The model starts in lock at ratio_mean, its divider counts ratios[k] in the period that
+    ends at divided edge k, and the phase error is returned less the MASH's open-loop
+    quantisation phase and the static lag. What is left is what the loop itself does about
+    the sequence (up to tens of ppm over 128 cycles where a dithered sequence is sparse).
+    """
+    ratios = [int(value) for value in ratios]
+    model = dataclasses.replace(plant, divider_latency=0)
+    loop = Loop(model, code, vtune=plant.vtune_for(code, ratio_mean * plant.reference_hz),
+                phase_s=static_lag_s(plant))
+    edges = np.arange(len(ratios) + 4) * plant.period
+    trace = drive(loop, edges, ratios, release_at=plant.period / 2)
     if trace.edge_misses:
-        raise RuntimeError(f"{trace.edge_misses} divided edges of the planning run missed their count")
-    error = frequency_error_ppm_of(trace, ratio, plant.reference_hz, window)
-    return settle_time_s(trace.reference_edges, error, window, tolerance_ppm)
-
-
-def frequency_error_ppm_of(trace, ratio_mean, reference_hz, window=HOLD_WINDOW_CYCLES):
-    """frequency_error_ppm over a trace's paired edges and the ratios its divider counted."""
+        raise RuntimeError(f"{trace.edge_misses} divided edges of the locked run missed their count")
     count = len(trace.phase_error_s)
-    return frequency_error_ppm(trace.reference_edges[:count], trace.divided_edges[:count],
-                               trace.counted_ratios[:count], ratio_mean, reference_hz, window)
+    if count < len(ratios) - 2 or list(trace.counted_ratios[:count]) != ratios[:count]:
+        raise RuntimeError("the locked run did not count the sequence it was given")
+    quantisation = mash_phase_s(ratios[:count], ratio_mean, plant.reference_hz)
+    return trace.phase_error_s - quantisation - static_lag_s(plant)
 
 
 def settling_run_s(plant, phase_error_s, frequency_error_ppm, hold_window_cycles=HOLD_WINDOW_CYCLES, **options):

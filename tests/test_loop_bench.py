@@ -152,3 +152,52 @@ def test_bench_error_is_one_line(monkeypatch, capsys, failure):
     assert loop.entry([]) == 1
     lines = capsys.readouterr().err.splitlines()
     assert lines == [f"loop: {failure}"]
+
+
+# settling judgement against the model's own response to the sequence
+def model_settling(nint, frac, start_s, cycles=1500):
+    plant = td.linear_plant(kvco=164.6e6, pump_current=162e-6)
+    ratio = td.ratio_value(nint, frac)
+    code = plant.centred_code(ratio * plant.reference_hz)
+    ratios = mash.divider_ratios(nint, frac, cycles + 80)
+    first = td.mash_phase_s(ratios[:1], ratio, plant.reference_hz)[0]
+    trace = td.run(plant, ratios[:cycles], code, vtune=plant.vtune_for(code, ratio * plant.reference_hz),
+                   phase_s=start_s - first)
+    count = len(trace.phase_error_s)
+    # the model's divider counts its first ratio twice, one period before the sequence
+    return plant, code, trace.reference_edges[:count], trace.divided_edges[:count], ratios[:1] + ratios
+
+
+@pytest.mark.parametrize("nint, frac", [(28, 0), (26, 52429)])
+@pytest.mark.parametrize("start_s", [1e-9, -1e-9])
+def test_settling_judged_less_the_loops_own_response(monkeypatch, nint, frac, start_s):
+    for name, value in (("NINT", nint), ("NFRAC", frac), ("RATIO", td.ratio_value(nint, frac))):
+        monkeypatch.setattr(loop, name, value)
+    plant, code, before, divided, ratios = model_settling(nint, frac, start_s)
+    offset, error_ppm, replay_ppm, window, settled_at = loop.judge_settling(before, divided, ratios, plant, code)
+    print(f"N = {loop.RATIO:.5f}, start {start_s * 1e9:+.1f} ns: settled in {(settled_at - before[0]) * 1e6:.2f} us, "
+          f"{error_ppm:+.3f} ppm over the hold window, {replay_ppm:+.3f} ppm less the replay alone")
+    assert offset == 0
+    assert 1.5e-6 < settled_at - before[0] < 3.5e-6
+    assert abs(error_ppm) < 0.5
+    assert len(window) == loop.HOLD_WINDOW_CYCLES
+
+
+@pytest.mark.parametrize("offset_ppm", [20.0, -20.0])
+def test_settling_judgement_sees_a_frequency_offset(monkeypatch, offset_ppm):
+    for name, value in (("NINT", 28), ("NFRAC", 0), ("RATIO", td.ratio_value(28, 0))):
+        monkeypatch.setattr(loop, name, value)
+    plant, code, before, divided, ratios = model_settling(28, 0, 1e-9)
+    drifting = divided + offset_ppm * 1e-6 * (before - before[0])
+    _, error_ppm, _, _, settled_at = loop.judge_settling(before, drifting, ratios, plant, code)
+    print(f"{offset_ppm:+.0f} ppm drift reads {error_ppm:+.2f} ppm")
+    assert error_ppm == pytest.approx(offset_ppm, abs=0.5)
+    assert settled_at == np.inf
+
+
+def test_settling_judgement_needs_every_feedback_edge(monkeypatch):
+    for name, value in (("NINT", 28), ("NFRAC", 0), ("RATIO", td.ratio_value(28, 0))):
+        monkeypatch.setattr(loop, name, value)
+    plant, code, before, divided, ratios = model_settling(28, 0, 1e-9, cycles=600)
+    with pytest.raises(loop.LoopFailed):
+        loop.judge_settling(before, divided[:-40], ratios, plant, code)

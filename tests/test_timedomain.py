@@ -455,27 +455,52 @@ def test_plan_takes_the_later_start():
         td.settling_run_s(TYPICAL, [float("nan")], 0.0)
 
 
-def settled_trace(nint, frac, start_s, cycles=1500):
+def start_and_locked(nint, frac, start_s, cycles=1500):
     ratio = td.ratio_value(nint, frac)
     code = TYPICAL.centred_code(ratio * TYPICAL.reference_hz)
     ratios = td.mash_ratios(nint, frac, cycles)
     first = td.mash_phase_s(ratios[:1], ratio, TYPICAL.reference_hz)[0]
     vtune = TYPICAL.vtune_for(code, ratio * TYPICAL.reference_hz)
-    return td.run(TYPICAL, ratios, code, vtune=vtune, phase_s=start_s - first), ratio
+    start = td.run(TYPICAL, ratios, code, vtune=vtune, phase_s=start_s - first)
+    locked = td.run(TYPICAL, ratios, code, vtune=vtune, phase_s=td.static_lag_s(TYPICAL) - first)
+    return start, locked
+
+
+def test_locked_run_leaves_the_loops_own_response():
+    # at N = 28.00 the dithered MASH sends sparse 29, 27 pairs, which the loop answers in band
+    start, locked = start_and_locked(28, 0, 1e-9)
+    count = len(locked.phase_error_s)
+    times = locked.reference_edges[:count]
+    replay = td.frequency_error_ppm(times, locked.divided_edges[:count], locked.counted_ratios[:count],
+                                    td.ratio_value(28, 0), TYPICAL.reference_hz, td.HOLD_WINDOW_CYCLES)
+    _, transient = td.transient_error_ppm(start, locked)
+    print(f"in lock, less the replay alone: up to {np.abs(replay).max():.1f} ppm over 128 cycles; "
+          f"the start less the locked run: {np.abs(transient[-400:]).max():.3f} ppm at the end")
+    assert np.abs(replay).max() > 10
+    assert np.abs(transient[-400:]).max() < 0.1
 
 
 @pytest.mark.parametrize("offset_ppm", [20.0, -20.0])
 def test_offset_trace_is_judged_unsettled(offset_ppm):
-    trace, ratio = settled_trace(26, 52429, 1e-9)
-    count = len(trace.phase_error_s)
-    times = trace.reference_edges[:count]
-    settled = td.frequency_error_ppm_of(trace, ratio, TYPICAL.reference_hz)
-    assert np.all(np.abs(settled[-400:]) < 10)
+    start, locked = start_and_locked(26, 52429, 1e-9)
+    times, settled = td.transient_error_ppm(start, locked)
+    assert np.all(np.abs(settled[-400:]) < 0.1)
 
     # divided edges that fall behind by offset_ppm of the elapsed time read as a slow clock
-    drifting = dataclasses.replace(trace, divided_edges=trace.divided_edges[:count] + offset_ppm * 1e-6 * (times - times[0]))
-    error = td.frequency_error_ppm_of(drifting, ratio, TYPICAL.reference_hz)
+    count = len(start.phase_error_s)
+    late = offset_ppm * 1e-6 * (start.reference_edges[:count] - start.reference_edges[0])
+    drifting = dataclasses.replace(start, phase_error_s=start.phase_error_s + late)
+    _, error = td.transient_error_ppm(drifting, locked)
     print(f"{offset_ppm:+.0f} ppm drift reads {error[-1]:+.2f} ppm over the last window")
-    assert error[-1] == pytest.approx(settled[-1] - offset_ppm, abs=1.0)
+    assert error[-1] == pytest.approx(-offset_ppm, abs=0.1)
     with pytest.raises(RuntimeError):
         td.settle_time_s(times, error, td.HOLD_WINDOW_CYCLES, 10.0)
+
+
+def test_transient_needs_the_same_sequence():
+    start, _ = start_and_locked(26, 52429, 1e-9, cycles=300)
+    _, other = start_and_locked(27, 13763, 0.0, cycles=300)
+    with pytest.raises(ValueError):
+        td.transient_error_ppm(start, other)
+    with pytest.raises(ValueError):
+        td.transient_error_ppm(start, start, window=1000)
