@@ -64,7 +64,16 @@ Full-loop bench shadowed by the model bench
    ``benches/loop_full.py`` put only ``benches/`` on the path, so ``import lockcheck`` found ``benches/model.py`` before the package ``model`` and ``make loop-full`` stopped at once with a circular import. The bench now puts the root first, as ``benches/loop.py`` does.
 
 Settling run at N = 27.21 planned at 44 us
-   ``make loop-fraction`` at tt planned a settling run of 43.8 us, about seven times the run at N = 27.75, and was stopped. At fractions whose MASH sequence is long, the sequence's slow content moves the oscillator's frequency over a 64-cycle window by up to 10 to 16 ppm after settling (event model on the straight-line plant: 3.9 ppm rms and 9.8 ppm peak at N = 27.21, 3.7 and 12.3 ppm at N = 26.67), so the model's last window outside 10 ppm comes late. Not fixed: the settling criterion and the plan at such fractions.
+   ``make loop-fraction`` at tt planned a settling run of 43.8 us, about seven times the run at N = 27.75, and was stopped. At fractions whose MASH sequence is long, the sequence's slow content moves the oscillator's frequency over a 64-cycle window by up to 10 to 16 ppm after settling (event model on the straight-line plant: 3.9 ppm rms and 9.8 ppm peak at N = 27.21, 3.7 and 12.3 ppm at N = 26.67), so the model's last window outside 10 ppm comes late. At N = 26.80 the planner then stopped with a traceback before it printed a plan, because the model's 20 us run ended with a 64-cycle window above 10 ppm. See the next entry for the fix.
+
+Settling judged on the loop's own response to the MASH
+   Judged over the 128-cycle hold window instead, the plan at N = 26.80 came to about 5 us, but the dithered MASH at N = 28.00 sends sparse 29, 27 pairs, and the loop's answer to each moves a 128-cycle window by up to 12.5 ppm in lock (event model on the straight-line plant), so the loop bench planned a 16.9 us settling run there. The planner now runs the event model twice with the same MASH sequence, once from the start and once in lock, and judges the difference of the two phase errors over 128-cycle windows. The loop bench subtracts the model's locked response to the run's own aligned sequence in the same way before it judges settling and the hold window. On the straight-line plant (Kvco 164.6 MHz/V, Icp 162 uA) every start of ±1 and ±2 ns, with 0 or -4,700 ppm of frequency error, at N = 26.67, 26.80, 27.21, 27.75 and 28.00 then settles in 1.7 to 3.0 us. A plan or replay that fails now ends the bench with one line that gives the reason.
+
+Divided edge prediction stopped at a breakpoint
+   Over about 4,000 start-ups of the event model at the slow corner one stopped with "the divided edge prediction did not converge". vtune sat on a breakpoint of the fitted curve, where the exact piecewise integral and the stepped fallback differed by 9e-5 cycles, so the phase jumped with the span and Newton's method alternated between two spans 22 fs apart. The exact integral was also taken whenever a span ended on the piece where it started, so an excursion over a breakpoint inside the span was integrated on the wrong slope. A constructed case (vtune on a kink, pulled 21 mV above it and back) jumped by 0.22 cycles there. The exact integral is now taken only where the filter's modes, each monotonic over the span, bound vtune to one straight run of the curve. The edge is found by Newton steps inside a bracket that halves at least every second step, so it lands on any remaining jump. An edge left more than 1e-3 cycles from its count is counted on the loop (``edge_misses``) and never raises.
+
+vtune below ground with the reference stopped
+   With the reference absent the detector holds DN on, and the model drove vtune to -0.1 to -0.18 V. The pump node was clipped to its range only at the end of each integration step, while C1 and C3 followed it beyond the range within the step. The pump node is now held on its rail (the plant's vtune_low and vtune_high, 0.1 V from ground and from vdd in the loop bench) once it reaches it, and C1 and C3 then discharge into the rail on their own time constants, until the filter draws more than the pump carries. With the reference stopped vtune now ends at the rail and never below it.
 
 Settling run stopped on a resolved singular matrix
    In a clean-clone CI run the loop bench stopped at tt and slow with "singular matrix" in the settling run's log, after the varactor bias gained its start path and R1 became 10.9 kohm. The settling run had finished its 352,739 points: ngspice met the singular matrix at the pump node's R1 during true gmin stepping of the starting point, and source stepping then completed. The command benches took any singular-matrix line as an error. They now take it as one only when no later stepping of the same point completes, and tests cover both logs.
