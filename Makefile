@@ -51,7 +51,7 @@ loop-late: setup cosim
 start_low-early := 26 43909 -1370
 start_low-late := 26 43909 630
 start_high-early := 28 0 -1530
-start_high-late := 28 0 470
+start_high-late := 28 0 810
 $(addprefix loop-,$(LOOP_STARTS)): loop-%: setup cosim
 	signoff sim sweeps/loop_start.toml loop_start --corner tt --out build/loop_$* \
 		-D nint=$(word 1,$(start_$*)) -D nfrac=$(word 2,$(start_$*)) -D lag_ps=$(word 3,$(start_$*))

@@ -6,6 +6,7 @@ import waveforms
 from model import timedomain
 
 SEARCH_EDGES = 64
+LEAD_EDGES = 8
 
 
 def read_table(path, names):
@@ -50,12 +51,30 @@ def phase_errors(reference_edges, feedback_edges, period):
     return np.array(times), np.array(errors)
 
 
+def aligned_ratios(ratios, offset, count, lead_ratio):
+    """Ratios of count divided edges, the first one being ratios[offset].
+
+    A negative offset means that the MASH's sequence starts -offset edges into the run, and
+    the edges before it count lead_ratio.
+    """
+    if not -LEAD_EDGES <= offset:
+        raise ValueError(f"the MASH cannot start {-offset} edges into the run")
+    lead = [lead_ratio] * max(-offset, 0)
+    start = max(offset, 0)
+    body = list(ratios[start:start + count - len(lead)])
+    if len(lead) + len(body) < count:
+        raise ValueError(f"{len(ratios)} ratios do not cover {count} edges from offset {offset}")
+    return lead + body
+
+
 def quantisation_phase(times, errors, ratios, ratio_mean, fit_cycles, search=SEARCH_EDGES):
     """The MASH's own accumulated phase at each paired edge, aligned to the run.
 
     errors[k] belongs to the k-th divided edge after release, which ended a period of
-    ratios[k + offset]. The offset (0 to search - 1) is the one that leaves the straightest
-    residue over the last fit_cycles edges. Returns the phase (s) and the offset.
+    ratios[k + offset]. The offset (-LEAD_EDGES to search - 1) is the one that leaves the
+    straightest residue over the last fit_cycles edges. A negative offset covers a run whose
+    MASH starts after its first divided edges, which then count the ratio's integer part.
+    Returns the phase (s) and the offset.
     """
     times, errors = np.asarray(times, dtype=float), np.asarray(errors, dtype=float)
     count = len(errors)
@@ -66,8 +85,9 @@ def quantisation_phase(times, errors, ratios, ratio_mean, fit_cycles, search=SEA
     reference_hz = 1 / (times[-1] - times[0]) * (count - 1)
     tail = times[-fit_cycles:] - times[-fit_cycles]
     best = None
-    for offset in range(search):
-        quantisation = timedomain.mash_phase_s(ratios[offset:offset + count], ratio_mean, reference_hz)
+    for offset in range(-LEAD_EDGES, search):
+        sequence = aligned_ratios(ratios, offset, count, int(np.floor(ratio_mean)))
+        quantisation = timedomain.mash_phase_s(sequence, ratio_mean, reference_hz)
         residue = (errors - quantisation)[-fit_cycles:]
         line = np.polyval(np.polyfit(tail, residue, 1), tail)
         spread = float(np.sum((residue - line) ** 2))

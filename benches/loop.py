@@ -35,7 +35,7 @@ WARM_UP_NS = 30.0
 TRANSISTOR_CYCLES = 10
 LAG_PS = 300.0
 SETTLE_WINDOW_CYCLES = HOLD_WINDOW_CYCLES
-START_SPREAD_S = 0.5e-9
+START_SPREAD_S = 1.0e-9
 STEP_PS = 500.0
 STEP_CYCLES = 150
 PREROLL_CYCLES = 256
@@ -405,7 +405,8 @@ def judge_settling(before, fb_edges, ratios, plant, code):
 
     # take out the loop's own response to the sequence, from the event model in lock
     try:
-        response = timedomain.locked_response_s(plant, code, ratios[offset:offset + count + 2], RATIO)
+        sequence = lockcheck.aligned_ratios(ratios, offset, count + 2, NINT)
+        response = timedomain.locked_response_s(plant, code, sequence, RATIO)
     except RuntimeError as reason:
         raise LoopFailed(f"the event model cannot replay the run's sequence: {reason}") from None
     if len(response) < count:
@@ -477,7 +478,8 @@ def model_error(plant, code, record):
         raise LoopFailed("the settling run is too short for the model comparison")
     earlier = (table["time"] > times[start] - 16 * PERIOD) & (table["time"] <= times[start])
     vtune = float(table["v(vtune)"][earlier].mean())
-    sequence = mash.divider_ratios(NINT, NFRAC, record["offset"] + start + length + 8)[record["offset"] + start:]
+    ratios = mash.divider_ratios(NINT, NFRAC, record["offset"] + start + length + 8)
+    sequence = lockcheck.aligned_ratios(ratios, record["offset"] + start, length + 8, NINT)
     frequency = float(plant.frequency(code, vtune))
     phase = errors[start] - (sequence[0] / frequency - PERIOD)
     # The sequence is the one each divided edge of the run counted, so the model's divider takes it without latency.

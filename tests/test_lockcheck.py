@@ -201,3 +201,32 @@ def test_lock_judgement_sees_an_offset_at_a_long_mash_sequence(offset_ppm):
     assert error - clean == pytest.approx(offset_ppm, abs=0.5)
     with pytest.raises(ValueError, match="not settled"):
         lockcheck.settling_time(reference, drifting, PERIOD, 128, 10.0, ratios, ratio)
+
+
+@pytest.mark.parametrize("nint, frac", [(26, 43909), (27, 13763)])
+@pytest.mark.parametrize("lead", [4, 0])
+def test_mash_that_starts_after_the_first_edges(nint, frac, lead):
+    from model import mash, timedomain
+
+    # the first lead divided periods count NINT before the sequence starts, as in the settling run
+    ratio = timedomain.ratio_value(nint, frac)
+    ratios = mash.divider_ratios(nint, frac, 400)
+    counted = [nint] * lead + ratios[:300 - lead]
+    reference = np.arange(300) * PERIOD
+    for offset_ppm in (25.0, -50.0):
+        feedback = reference * (1 - offset_ppm * 1e-6) + timedomain.mash_phase_s(counted, ratio, 1 / PERIOD)
+        times, errors = lockcheck.paired_errors(reference, feedback, PERIOD)
+        _, offset = lockcheck.quantisation_phase(times, errors, ratios, ratio, 128)
+        error, _ = lockcheck.window_frequency_error_ppm(reference, feedback, PERIOD, 128, ratios, ratio)
+        assert offset == -lead
+        assert error == pytest.approx(-offset_ppm, abs=0.1)
+
+
+def test_aligned_ratios():
+    ratios = [27, 28, 26, 29, 27, 28]
+    assert lockcheck.aligned_ratios(ratios, -2, 5, 27) == [27, 27, 27, 28, 26]
+    assert lockcheck.aligned_ratios(ratios, 1, 4, 27) == [28, 26, 29, 27]
+    with pytest.raises(ValueError):
+        lockcheck.aligned_ratios(ratios, 3, 4, 27)
+    with pytest.raises(ValueError):
+        lockcheck.aligned_ratios(ratios, -lockcheck.LEAD_EDGES - 1, 4, 27)
