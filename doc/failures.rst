@@ -69,6 +69,9 @@ Settling run at N = 27.21 planned at 44 us
 Settling judged on the loop's own response to the MASH
    Judged over the 128-cycle hold window instead, the plan at N = 26.80 came to about 5 us, but the dithered MASH at N = 28.00 sends sparse 29, 27 pairs, and the loop's answer to each moves a 128-cycle window by up to 12.5 ppm in lock (event model on the straight-line plant), so the loop bench planned a 16.9 us settling run there. The planner now runs the event model twice with the same MASH sequence, once from the start and once in lock, and judges the difference of the two phase errors over 128-cycle windows. The loop bench subtracts the model's locked response to the run's own aligned sequence in the same way before it judges settling and the hold window. On the straight-line plant (Kvco 164.6 MHz/V, Icp 162 uA) every start of ±1 and ±2 ns, with 0 or -4,700 ppm of frequency error, at N = 26.67, 26.80, 27.21, 27.75 and 28.00 then settles in 1.7 to 3.0 us. A plan or replay that fails now ends the bench with one line that gives the reason.
 
+MASH replay aligned only at N = 27.75
+   The first settling runs at N = 26.67, 27.21 and 28.00 on the dithered MASH all asked for a longer run (two of them "the loop has not settled by the end of the run") and were stopped. In the settling run the MASH's sequence starts four divided edges after release, and the edges before it count NINT, but the replay searched only offsets of 0 to 63 edges into the sequence. At N = 27.75 the sequence repeats every eight edges, so an offset of 4 stood in for -4 and the residue was 0.2 ps rms. At the other ratios no offset fitted (about 125 ps rms at best) and the pattern read as up to 15 ppm. The replay now also tries a start up to eight edges into the run, with NINT before it. Judged again on the stopped runs' waveforms, all four then found -4 and settled in 1.9 to 2.5 us, and the hold window read 0.13 to 0.54 ppm (straight-line plant at the fitted Kvco for the model's response).
+
 Divided edge prediction stopped at a breakpoint
    Over about 4,000 start-ups of the event model at the slow corner one stopped with "the divided edge prediction did not converge". vtune sat on a breakpoint of the fitted curve, where the exact piecewise integral and the stepped fallback differed by 9e-5 cycles, so the phase jumped with the span and Newton's method alternated between two spans 22 fs apart. The exact integral was also taken whenever a span ended on the piece where it started, so an excursion over a breakpoint inside the span was integrated on the wrong slope. A constructed case (vtune on a kink, pulled 21 mV above it and back) jumped by 0.22 cycles there. The exact integral is now taken only where the filter's modes, each monotonic over the span, bound vtune to one straight run of the curve. The edge is found by Newton steps inside a bracket that halves at least every second step, so it lands on any remaining jump. An edge left more than 1e-3 cycles from its count is counted on the loop (``edge_misses``) and never raises.
 

@@ -160,9 +160,9 @@ Each bench prints the figures of its rows as `name = value`, and `signoff` runs 
 
 The loop bench uses the two-run form at every corner, because a full transistor run takes well over an hour. It first fits the oscillator: it picks the bank code that puts 27.75 x 150 MHz nearest mid-rail and runs the transistor oscillator, with its real loads, at five tuning voltages. It then measures the pump's UP, DN and leak currents at the locked voltage with the pump bench's DC deck. These, the filter scaled to the kit's resistor and capacitor corner, and the detector's reset pulse form the event model's plant at that corner.
 
-The settling run closes the loop with the transistor detector, pump, filter and bias around an XSPICE oscillator that follows the fitted tuning curve and an XSPICE state-machine divider, with the MASH RTL co-simulated in Icarus. The detector and filter are held for 100 ns and released on a reference edge. The event model plans the run from the start's phase and frequency error: twice its settling time to 10 ppm, and at least settling plus 128 reference cycles, with a 10% margin. The divider's own start error is known only after the run, so the first plan takes the later of two starts 0.5 ns either side of the requested lag. The model judges its own settling as the bench does (below), on the difference between a run from the start and a run in lock with the same MASH sequence. The reference is then delayed by a 500 ps phase step, and 150 reference cycles follow. After the run the plan is made again from the measured initial phase error and the fitted curve's frequency error at the measured held vtune. When that plan is longer, or the measured settling plus 128 cycles does not fit before the step, the run is repeated once with the longer span (`settle_extended = 1`). The bench fails when the span before the step is shorter than settling plus the 128-cycle hold window.
+The settling run closes the loop with the transistor detector, pump, filter and bias around an XSPICE oscillator that follows the fitted tuning curve and an XSPICE state-machine divider, with the MASH RTL co-simulated in Icarus. The detector and filter are held for 100 ns and released on a reference edge. The event model plans the run from the start's phase and frequency error: twice its settling time to 10 ppm, and at least settling plus 128 reference cycles, with a 10% margin. The divider's own start error is known only after the run, so the first plan takes the later of two starts 1 ns either side of the requested lag (the divider adds 0.2 to 0.6 ns to the lag at N = 26.67 to 28.00). The model judges its own settling as the bench does (below), on the difference between a run from the start and a run in lock with the same MASH sequence. The reference is then delayed by a 500 ps phase step, and 150 reference cycles follow. After the run the plan is made again from the measured initial phase error and the fitted curve's frequency error at the measured held vtune. When that plan is longer, or the measured settling plus 128 cycles does not fit before the step, the run is repeated once with the longer span (`settle_extended = 1`). The bench fails when the span before the step is shorter than settling plus the 128-cycle hold window.
 
-Lock is judged on the 128 reference cycles before the step. The MASH's own accumulated quantisation phase is replayed from `model/mash.py` for the run's NINT and NFRAC and aligned to the run by the offset (0 to 63 divided edges) that leaves the straightest residue. The loop's own answer to the sequence is taken out as well: the event model runs in lock on the corner's plant with the same aligned sequence, and its phase error less the same replay is subtracted from the run's. What is left is the start's transient, so the judgement holds at any fraction. This matters near an integer ratio, where the dithered MASH sends sparse 29, 27 pairs and the loop's answer moves a 128-cycle window by up to 12.5 ppm in lock (event model, straight-line plant, N = 28.00). The frequency error is the least-squares slope of the remainder over the window, and the settling time ends with the last 128-cycle window outside 10 ppm. The bench also prints the error less the replay alone (`settle_replay_frequency_error_ppm`). A plan or replay that fails ends the bench with one line that gives the reason.
+Lock is judged on the 128 reference cycles before the step. The MASH's own accumulated quantisation phase is replayed from `model/mash.py` for the run's NINT and NFRAC and aligned to the run by the offset that leaves the straightest residue. The offset runs from -8 to 63 divided edges, because in the settling run the sequence starts four edges after release and the edges before it count NINT. The loop's own answer to the sequence is taken out as well: the event model runs in lock on the corner's plant with the same aligned sequence, and its phase error less the same replay is subtracted from the run's. What is left is the start's transient, so the judgement holds at any fraction. This matters near an integer ratio, where the dithered MASH sends sparse 29, 27 pairs and the loop's answer moves a 128-cycle window by up to 12.5 ppm in lock (event model, straight-line plant, N = 28.00). The frequency error is the least-squares slope of the remainder over the window, and the settling time ends with the last 128-cycle window outside 10 ppm. The bench also prints the error less the replay alone (`settle_replay_frequency_error_ppm`). A plan or replay that fails ends the bench with one line that gives the reason.
 
 The model comparison replays the phase step on the event model (`model/timedomain.py`). The model starts 256 reference cycles before the step with the settling run's vtune, phase error and MASH sequence, and its reference takes the same step. With e_t the settling run's phase error (divided edge minus reference edge), e_m the model's, and each taken relative to its own mean over the 64 edges before the step,
 
