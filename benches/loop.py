@@ -25,16 +25,17 @@ from model import loop as loop_model
 REFERENCE_HZ = 150e6
 PERIOD = 1 / REFERENCE_HZ
 NINT, NFRAC = 27, 49152
-RATIO = NINT + NFRAC / 65536
+RATIO = timedomain.ratio_value(NINT, NFRAC)
 PUMP_CURRENT = 160e-6
 REFERENCE_DELAY_NS = 1.0
 HOLD_NS = 100.0
-HOLD_WINDOW_CYCLES = 128
+HOLD_WINDOW_CYCLES = timedomain.HOLD_WINDOW_CYCLES
 TOLERANCE_PPM = 10.0
 WARM_UP_NS = 30.0
 TRANSISTOR_CYCLES = 10
 LAG_PS = 300.0
-SETTLE_WINDOW_CYCLES = 64
+SETTLE_WINDOW_CYCLES = HOLD_WINDOW_CYCLES
+START_SPREAD_S = 1.0e-9
 STEP_PS = 500.0
 STEP_CYCLES = 150
 PREROLL_CYCLES = 256
@@ -64,7 +65,7 @@ class LoopFailed(RuntimeError):
 def set_ratio(nint, nfrac):
     global NINT, NFRAC, RATIO
     mash.check_settings(nint, nfrac)
-    NINT, NFRAC, RATIO = nint, nfrac, nint + nfrac / 65536
+    NINT, NFRAC, RATIO = nint, nfrac, timedomain.ratio_value(nint, nfrac)
 
 
 # sources
@@ -380,8 +381,53 @@ def both_on_s(table, start, stop, vdd):
 
 
 # settling run and its judgement
-def settling(settings, window, frequencies, plan_s, lag_ps):
-    """Run the settling run with the phase step plan_s after release and judge it."""
+def plan_settling(plant, phase_errors_s, frequency_error_ppm, code):
+    """Settling run from the event model for the start that settles last of phase_errors_s (s)."""
+    try:
+        return timedomain.settling_run_s(plant, phase_errors_s, frequency_error_ppm, HOLD_WINDOW_CYCLES,
+                                         tolerance_ppm=TOLERANCE_PPM, nint=NINT, frac=NFRAC, code=code)
+    except RuntimeError as reason:
+        raise LoopFailed(f"the event model cannot plan the settling run: {reason}") from None
+
+
+def judge_settling(before, fb_edges, ratios, plant, code):
+    """Judge the edges before the step: the MASH offset, the hold window's frequency error less
+    the model's response and less the replay alone (ppm), the window's phase errors and the
+    settling time (inf when the last window misses).
+    """
+    times, errors = lockcheck.paired_errors(before, fb_edges, PERIOD)
+    count = len(before)
+    if len(times) < count:
+        raise LoopFailed("the settling run has fewer feedback edges than reference edges before the step")
+    _, offset = lockcheck.quantisation_phase(times, errors, ratios, RATIO, HOLD_WINDOW_CYCLES)
+    replay_ppm, window_errors = lockcheck.window_frequency_error_ppm(before, fb_edges, PERIOD, HOLD_WINDOW_CYCLES,
+                                                                     ratios, RATIO)
+
+    # take out the loop's own response to the sequence, from the event model in lock
+    try:
+        sequence = lockcheck.aligned_ratios(ratios, offset, count + 2, NINT)
+        response = timedomain.locked_response_s(plant, code, sequence, RATIO)
+    except RuntimeError as reason:
+        raise LoopFailed(f"the event model cannot replay the run's sequence: {reason}") from None
+    if len(response) < count:
+        raise LoopFailed("the event model's locked run is shorter than the settling run")
+    transient = before + errors - response[:count]
+    error_ppm, _ = lockcheck.window_frequency_error_ppm(before, transient, PERIOD, HOLD_WINDOW_CYCLES, ratios, RATIO)
+    try:
+        settled_at = lockcheck.settling_time(before, transient, PERIOD, SETTLE_WINDOW_CYCLES, TOLERANCE_PPM, ratios,
+                                             RATIO)
+    except ValueError as reason:
+        say(f"settling run: {reason}")
+        settled_at = math.inf
+    return offset, error_ppm, replay_ppm, window_errors, settled_at
+
+
+def settling(settings, window, frequencies, plan_s, lag_ps, plant, code):
+    """Run the settling run with the phase step plan_s after release and judge it.
+
+    Settling and the hold window are judged on the phase error less the event model's own
+    response to the same MASH sequence in lock, so that only the start's transient is left.
+    """
     work, vdd = settings["dir"], settings["vdd"]
     release = release_ns(REFERENCE_DELAY_NS, HOLD_NS)
     first_index = round((release - 0.2 - REFERENCE_DELAY_NS - 0.015) / (PERIOD * 1e9)) + 1
@@ -399,22 +445,16 @@ def settling(settings, window, frequencies, plan_s, lag_ps):
     ratios = mash.divider_ratios(NINT, NFRAC, len(released) + lockcheck.SEARCH_EDGES)
     times, errors = lockcheck.paired_errors(released, fb_edges, PERIOD)
     count = len(before)
-    _, offset = lockcheck.quantisation_phase(times[:count], errors[:count], ratios, RATIO, HOLD_WINDOW_CYCLES)
-    error_ppm, window_errors = lockcheck.window_frequency_error_ppm(before, fb_edges, PERIOD, HOLD_WINDOW_CYCLES,
-                                                                    ratios, RATIO)
-    try:
-        settled_at = lockcheck.settling_time(before, fb_edges, PERIOD, SETTLE_WINDOW_CYCLES, TOLERANCE_PPM, ratios,
-                                             RATIO)
-    except ValueError as reason:
-        say(f"settling run: {reason}")
-        settled_at = math.inf
+    judged = judge_settling(before, fb_edges, ratios, plant, code)
+    offset, error_ppm, replay_ppm, window_errors, settled_at = judged
     turns = np.round(np.median(errors[count - HOLD_WINDOW_CYCLES:count]) / PERIOD)
     vtune = lambda t: float(np.interp(t, table["time"], table["v(vtune)"]))
     last = (table["time"] > before[-1] - 8 * PERIOD) & (table["time"] < before[-1])
     return {
         "table": table, "times": times, "errors": errors - turns * PERIOD, "offset": offset, "step_index": count,
         "slipped_periods": int(turns),
-        "released": released[0], "error_ppm": error_ppm, "settled_phase": float(window_errors.mean()),
+        "released": released[0], "error_ppm": error_ppm, "replay_ppm": replay_ppm,
+        "settled_phase": float(window_errors.mean()),
         "settle_s": settled_at - released[0], "available_s": before[-1] - released[0],
         "first_error": float(errors[0]), "start_vtune": vtune(release * 1e-9),
         "reset_s": both_on_s(table, before[-HOLD_WINDOW_CYCLES], before[-1], vdd),
@@ -438,7 +478,8 @@ def model_error(plant, code, record):
         raise LoopFailed("the settling run is too short for the model comparison")
     earlier = (table["time"] > times[start] - 16 * PERIOD) & (table["time"] <= times[start])
     vtune = float(table["v(vtune)"][earlier].mean())
-    sequence = mash.divider_ratios(NINT, NFRAC, record["offset"] + start + length + 8)[record["offset"] + start:]
+    ratios = mash.divider_ratios(NINT, NFRAC, record["offset"] + start + length + 8)
+    sequence = lockcheck.aligned_ratios(ratios, record["offset"] + start, length + 8, NINT)
     frequency = float(plant.frequency(code, vtune))
     phase = errors[start] - (sequence[0] / frequency - PERIOD)
     # The sequence is the one each divided edge of the run counted, so the model's divider takes it without latency.
@@ -587,21 +628,22 @@ def main(argv=None):
     model_started = time.process_time()
     vmid = vdd / 2 - currents["leak"] * VMID_OHM
     plant = corner_plant(settings, code, window, frequencies, currents, RESET_GUESS_S, vmid)
-    # The margin covers the divider's own start error, which is known only after the run.
-    plan = PLAN_MARGIN * timedomain.settling_run_s(plant, args.start_lag_ps * 1e-12, start_ppm(window, frequencies, vmid),
-                                                   HOLD_WINDOW_CYCLES, nint=NINT, frac=NFRAC, code=code)
+    # The divider's own start error is known only after the run, so the plan takes the later
+    # settling of a start START_SPREAD_S either side of the lag, and a margin on top.
+    lag = args.start_lag_ps * 1e-12
+    plan = PLAN_MARGIN * plan_settling(plant, [lag - START_SPREAD_S, lag + START_SPREAD_S],
+                                       start_ppm(window, frequencies, vmid), code)
     cpu["model"] = time.process_time() - model_started
     print(f"model_planned_run_us = {plan * 1e6:.3f}")
 
     # settling run, extended once when the measured start needs longer
     say(f"settling run of {plan * 1e6:.2f} us before the phase step")
-    record = settling(settings, window, frequencies, plan, args.start_lag_ps)
+    record = settling(settings, window, frequencies, plan, args.start_lag_ps, plant, code)
     cpu["settle"] = record["cpu"]
     model_started = time.process_time()
     plant = corner_plant(settings, code, window, frequencies, currents, record["reset_s"], record["start_vtune"])
     measured_ppm = start_ppm(window, frequencies, record["start_vtune"])
-    needed = timedomain.settling_run_s(plant, record["first_error"], measured_ppm, HOLD_WINDOW_CYCLES,
-                                       nint=NINT, frac=NFRAC, code=code)
+    needed = plan_settling(plant, record["first_error"], measured_ppm, code)
     cpu["model"] += time.process_time() - model_started
     hold_window = HOLD_WINDOW_CYCLES * PERIOD
     extended = needed > plan or record["settle_s"] + hold_window > record["available_s"]
@@ -609,7 +651,7 @@ def main(argv=None):
         plan = max(needed, record["settle_s"] + hold_window if math.isfinite(record["settle_s"]) else 2 * plan)
         plan *= 1.1
         say(f"extending the settling run to {plan * 1e6:.2f} us")
-        record = settling(settings, window, frequencies, plan, args.start_lag_ps)
+        record = settling(settings, window, frequencies, plan, args.start_lag_ps, plant, code)
         cpu["settle"] += record["cpu"]
     settle_us = record["settle_s"] * 1e6
     span_us = record["available_s"] * 1e6
@@ -624,6 +666,7 @@ def main(argv=None):
     print(f"settle_extended = {int(extended)}")
     print(f"settle_slipped_periods = {record['slipped_periods']}")
     print(f"settle_frequency_error_ppm = {record['error_ppm']:.3f}")
+    print(f"settle_replay_frequency_error_ppm = {record['replay_ppm']:.3f}")
     print(f"settle_phase_error_ps = {settled_phase * 1e12:.1f}")
     print(f"settle_mash_offset_edges = {record['offset']}")
     print(f"settle_reset_ps = {record['reset_s'] * 1e12:.1f}")
@@ -657,9 +700,14 @@ def main(argv=None):
     return span_ok
 
 
-if __name__ == "__main__":
+def entry(argv=None):
+    """Exit status of the bench, with a failure as one line on stderr."""
     try:
-        sys.exit(0 if main() else 1)
+        return 0 if main(argv) else 1
     except (simulate.SimulationFailed, oscillator.MeasureError, LoopFailed, ValueError) as failure:
         print(f"loop: {failure}", file=sys.stderr)
-        sys.exit(1)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(entry())

@@ -111,3 +111,93 @@ def test_model_comparison_needs_the_preroll(plant):
     record = stepped_run(plant, code, step_at=100)
     with pytest.raises(loop.LoopFailed):
         loop.model_error(plant, code, record)
+
+
+# settling plan
+@pytest.fixture
+def long_sequence(monkeypatch):
+    for name, value in (("NINT", 26), ("NFRAC", 52429), ("RATIO", 26 + 52429 / 65536)):
+        monkeypatch.setattr(loop, name, value)
+
+
+def test_settling_is_judged_over_the_hold_window():
+    assert loop.SETTLE_WINDOW_CYCLES == loop.HOLD_WINDOW_CYCLES == 128
+
+
+@pytest.mark.parametrize("lag_s", [1e-9, -1e-9])
+def test_plan_at_a_long_mash_sequence(long_sequence, lag_s):
+    plant = td.linear_plant(kvco=164.6e6, pump_current=162e-6)
+    code = plant.centred_code(loop.RATIO * plant.reference_hz)
+    both = loop.plan_settling(plant, [lag_s - loop.START_SPREAD_S, lag_s + loop.START_SPREAD_S], 0.0, code)
+    alone = loop.plan_settling(plant, lag_s, 0.0, code)
+    print(f"N = 26.80, lag {lag_s * 1e9:+.1f} ns: {alone * 1e6:.2f} us, {both * 1e6:.2f} us for the spread")
+    assert 3e-6 < alone <= both < 7e-6
+
+
+def test_plan_that_never_settles_is_the_bench_error(long_sequence):
+    # 2 uA of pump against 1.5 uA of leak leaves the loop far from settled after 20 us
+    plant = td.linear_plant(pump_current=2e-6, pump_offset=-1.5e-6)
+    code = plant.centred_code(loop.RATIO * plant.reference_hz)
+    with pytest.raises(loop.LoopFailed, match="cannot plan the settling run: the loop has not settled"):
+        loop.plan_settling(plant, 1e-9, 0.0, code)
+
+
+@pytest.mark.parametrize("failure", [loop.LoopFailed("the event model cannot plan the settling run: reason"),
+                                     ValueError("a feedback edge is missing in the window: the loop slipped")])
+def test_bench_error_is_one_line(monkeypatch, capsys, failure):
+    def fails(argv=None):
+        raise failure
+
+    monkeypatch.setattr(loop, "main", fails)
+    assert loop.entry([]) == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert lines == [f"loop: {failure}"]
+
+
+# settling judgement against the model's own response to the sequence
+def model_settling(nint, frac, start_s, cycles=1500):
+    plant = td.linear_plant(kvco=164.6e6, pump_current=162e-6)
+    ratio = td.ratio_value(nint, frac)
+    code = plant.centred_code(ratio * plant.reference_hz)
+    ratios = mash.divider_ratios(nint, frac, cycles + 80)
+    first = td.mash_phase_s(ratios[:1], ratio, plant.reference_hz)[0]
+    trace = td.run(plant, ratios[:cycles], code, vtune=plant.vtune_for(code, ratio * plant.reference_hz),
+                   phase_s=start_s - first)
+    count = len(trace.phase_error_s)
+    # the model's divider counts its first ratio twice, one period before the sequence
+    return plant, code, trace.reference_edges[:count], trace.divided_edges[:count], ratios[:1] + ratios
+
+
+@pytest.mark.parametrize("nint, frac", [(28, 0), (26, 52429)])
+@pytest.mark.parametrize("start_s", [1e-9, -1e-9])
+def test_settling_judged_less_the_loops_own_response(monkeypatch, nint, frac, start_s):
+    for name, value in (("NINT", nint), ("NFRAC", frac), ("RATIO", td.ratio_value(nint, frac))):
+        monkeypatch.setattr(loop, name, value)
+    plant, code, before, divided, ratios = model_settling(nint, frac, start_s)
+    offset, error_ppm, replay_ppm, window, settled_at = loop.judge_settling(before, divided, ratios, plant, code)
+    print(f"N = {loop.RATIO:.5f}, start {start_s * 1e9:+.1f} ns: settled in {(settled_at - before[0]) * 1e6:.2f} us, "
+          f"{error_ppm:+.3f} ppm over the hold window, {replay_ppm:+.3f} ppm less the replay alone")
+    assert offset == 0
+    assert 1.5e-6 < settled_at - before[0] < 3.5e-6
+    assert abs(error_ppm) < 0.5
+    assert len(window) == loop.HOLD_WINDOW_CYCLES
+
+
+@pytest.mark.parametrize("offset_ppm", [20.0, -20.0])
+def test_settling_judgement_sees_a_frequency_offset(monkeypatch, offset_ppm):
+    for name, value in (("NINT", 28), ("NFRAC", 0), ("RATIO", td.ratio_value(28, 0))):
+        monkeypatch.setattr(loop, name, value)
+    plant, code, before, divided, ratios = model_settling(28, 0, 1e-9)
+    drifting = divided + offset_ppm * 1e-6 * (before - before[0])
+    _, error_ppm, _, _, settled_at = loop.judge_settling(before, drifting, ratios, plant, code)
+    print(f"{offset_ppm:+.0f} ppm drift reads {error_ppm:+.2f} ppm")
+    assert error_ppm == pytest.approx(offset_ppm, abs=0.5)
+    assert settled_at == np.inf
+
+
+def test_settling_judgement_needs_every_feedback_edge(monkeypatch):
+    for name, value in (("NINT", 28), ("NFRAC", 0), ("RATIO", td.ratio_value(28, 0))):
+        monkeypatch.setattr(loop, name, value)
+    plant, code, before, divided, ratios = model_settling(28, 0, 1e-9, cycles=600)
+    with pytest.raises(loop.LoopFailed):
+        loop.judge_settling(before, divided[:-40], ratios, plant, code)
