@@ -154,7 +154,35 @@ The ``vtune_mon`` bench drives the filter's pump node through 10 kohm and sweeps
 Start-up logic
 --------------
 
-The start-up logic ``pll_ctrl`` is RTL. Its ports, registers, rules and bench results are in the document "Start-up logic".
+The start-up logic ``pll_ctrl`` is RTL. Its ports, rules and bench results are in the document "Start-up logic".
+
+After reset release the logic searches the bank, releases the loop and raises ``locked``. By the sequence's cycle counts ``locked`` rises at most 14.77 us after reset release at any ratio of the range, unless the loop loses lock after its 256-cycle acquisition window. In the logic bench (``signoff sim signoff/pll.toml logic --corner tt``, RTL against the model plants of the slow and fast bank tables, N from 26.67 to 28.00 in steps of 0.005) the latest first rise came 13.42 us after reset release. The same run passed all 5,426 checks of its 551 cases (``logic.failures`` 0), flagged both calibration failures (``logic.cal_fail_flagged`` 1) and left no output unknown after reset (``logic.reset_unknowns`` 0). STATUS bit 0 reads the same state as the pin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 80
+
+   * - Register
+     - Addr
+     - Fields
+   * - CTRL
+     - 0
+     - bit 0 enable, bit 1 recalibrate, bit 2 recalibrate on loss of lock
+   * - NINT
+     - 1
+     - bits 4:0, 26 to 28, taken with the next NFRAC write
+   * - NFRAC
+     - 2
+     - bits 15:0; the write takes NINT and NFRAC when NINT x 65536 + NFRAC lies from 1747845 (NINT 26, NFRAC 43909) to 1835008 (NINT 28, NFRAC 0), and otherwise keeps the last good ratio and sets the ratio error
+   * - BANK
+     - 3
+     - bits 4:0 override code, bit 5 override enable, bits 12:8 found code
+   * - PUMP
+     - 4
+     - bits 1:0 pump level, bits 4:2 trim
+   * - STATUS
+     - 5
+     - bit 0 locked, bit 1 lol, bit 2 cal_fail, bit 3 NINT error, bit 4 setting error, bit 5 recalibration error, bit 6 reference lost, bit 7 ratio error, bits 10:8 sequencer state; write 1 to bits 1, 3, 4, 5 or 7 to clear them
 
 Figures
 -------
