@@ -118,7 +118,18 @@ The C1 node ends within 0.6 mV of its settled voltage at every corner, so the fi
 
 `make loop-late` at tt (same bench, first divided edge 800 ps later) gave an initial phase error of 1,150.0 ps, settling in 2.25 us within a planned 5.02 us (re-planned 4.37 us, no extension, no slip), -0.113 ppm over the 128 cycles before the step and model_error_pct 7.51. Its transistor part started at a lag of 770.0 ps with C1 0.3 mV and the pump node -11.4 mV from settled, kept every count and moved vtune up by 34.9 mV, so it printed `locked = 1` (1,294 s of CPU, 768 s of it the settling run).
 
-`make loop-fraction` (N = 27.21) at tt was stopped after its plan. The event model planned a 43.8 us settling run, about seven times the run at N = 27.75, because at fractions whose MASH sequence is long the oscillator's frequency over a 64-cycle window keeps moving by up to 10 to 16 ppm after settling (see the design failures). The bench has therefore still run only at N = 27.75.
+The loop bench has now locked at N = 27.21, 26.67 and 28.00 on the dithered MASH, from about a nanosecond of initial phase error of either sign at the two ends of the range. Each row below is one run at tt on the schematic, of commit 9b29d4b, with `make loop-fraction`, `make loop-low-early`, `make loop-low-late`, `make loop-high-early`, `make loop-high-late` and the default bench (`signoff sim signoff/pll.toml loop --corner tt`). No run was extended or slipped a cycle, and every transistor part kept its counts and corrected in the right direction.
+
+| Ratio, start lag (ps) | Initial phase error (ps) | Planned, re-planned run (us) | Settling (us) | Hold window, less the model and less the replay alone (ppm) | model_error_pct | locked | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| 27.21, 0 | 409.7 | 5.91, 4.07 | 1.93 | 0.291, -1.939 | 7.13 | 1 | 1,684 |
+| 26.67, -1370 | -794.1 | 6.42, 5.04 | 2.41 | 0.047, 0.370 | 6.83 | 1 | 1,767 |
+| 26.67, 630 | 1,205.8 | 5.60, 3.92 | 2.30 | -0.081, 0.487 | 6.81 | 1 | 1,628 |
+| 28.00, -1530 | -1,339.6 | 6.34, 4.91 | 2.53 | -0.937, -5.967 | 6.73 | 1 | 1,781 |
+| 28.00, 810 | 1,000.4 | 5.30, 4.68 | 2.33 | -1.144, -4.025 | 6.71 | 1 | 1,572 |
+| 27.75, 0 (default bench) | 136.1 | 5.82, 3.87 | 1.76 | -0.000, -0.340 | 6.79 | 1 | 1,640 |
+
+Earlier attempts at these ratios failed on the plan and on the replay's alignment (see the design failures).
 
 Other figures of the runs in the first loop table: Kvco 137 to 177 MHz/V for the codes that cover 4.0 to 4.2 GHz, as slopes averaged over the lower and the upper half of the tuning window, and at least 1.64 bank steps of reach each way from mid-rail at the slow corner (vco); the divider chain draws 3.7 mA at tt (divider); the output buffer's duty cycle is 49.95, 48.2 and 50.5% (buffer); the whole chain draws 15.8 mW from 2.5 V and 12.5 mW from 1.2 V at tt with the oscillator at 4.200 GHz, with bank code 13 and vtune held at mid-rail (power); Icp is 162 and 137 uA and the detector's reset pulse 294 and 410 ps at tt and slow (pump).
 
