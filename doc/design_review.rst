@@ -239,3 +239,98 @@ The regulator, the core follower, the bias cell's start leg, the pump's hold cut
      - low
      - Return zero (or the held leak measured by the pump bench) while held, and drop the stiff-vmid remark from the Plant docstring.
      - A model unit test that holds the loop for 5 us and requires vtune within 0.5 mV of vmid, and the model bench at the three corners. The model now takes no pump current while held, and ``tests/test_timedomain.py`` holds the loop for 5 us from 50 mV under vmid and requires vtune within 0.5 mV of it.
+
+Findings of the model and logic release
+---------------------------------------
+
+The release with the pn bench, the model, the start-up logic and the monitor was read as built and rerun in a clean clone, with cases run on the loop, the logic and the model. Each finding is recorded with the fix of this release and the test or run that covers it. Open findings stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The pn bench reads the core's noise current at 200 MHz and takes it as white near every harmonic, 2.9 times its density near f0, and reads each slow source's frequency one to three of the regulator's time constants after its move.
+     - high
+     - Weight the noise at the offset, at f0 and at 2 f0 by the matching Fourier coefficients of the measured sensitivity, and read the slow sources after five time constants. A method of this kind was built and checked on a coil tank at Q 10 with a noiseless tanh limiter (-127.10 against -127.16 dBc/Hz, a factor of 2 in charge, density or sides failing). It gave -106.95 and -107.12 dBc/Hz at tt and fast, but at slow the regulator settles with about 30 ns and the bench's own five-time-constant check failed, so it is not in this release.
+     - The known-answer tank test and the pn bench at three corners. Open.
+   * - T2
+     - The core is voltage-limited. Its devices inject about six times the coil's noise near f0, the swing follows ct, and the follower supplies 1.2 to 3.2% of the hv gate's drive.
+     - high
+     - Run the core at the edge of current limiting, with the swing set by its current and the regulator and a smaller hv device driven by the follower, and consider the bottom noise filter of the 130 nm design.
+     - The pn bench's groups and the core's noise factor, and the vco bench's follower share and sensitivity to vref, at every corner. Open.
+   * - T3
+     - The spur and jitter sweeps step N by 0.02 and never reach the fractions k/2^m, where the undithered MASH 1-1 puts its largest lines (at F = 1/8 a -9.5 dBc line at 9.375 MHz before the loop).
+     - high
+     - The MASH is dithered in the RTL and the model bit for bit. Both accumulators are 17 bits, the first is fed with 2F + 1 and loaded with 0x0aaaa while held, and the mean ratio is NINT + (2F + 1) / 131072. The model bench sweeps every NINT + k/128 and both ends of N beside the 0.02 steps, and prints the worst N.
+     - ``tests/test_mash.py`` (the RTL in Icarus against the model over a whole 2^18-edge period at 27.75), ``make cosim-check``, ``tests/test_noise.py`` (the dithered lines at F = 1/8 at least 25 dB below the undithered line), and the model bench at tt, slow and fast: jitter 1.57, 1.42 and 1.83 ps (estimate) and frac_spur -60.9, -61.4 and -60.0 dBc (model, worst at N = 26.69).
+   * - T4
+     - ``locked`` rises about 16 us after reset release at the earliest, because TRACK starts near edge 1,383 and the lock count is 1,024 cycles.
+     - medium
+     - A count that starts within the 256-cycle acquisition window claims lock after 576 stable cycles, and 1,024 still apply after a loss of lock, so ``locked`` rises by edge 2,212 (14.77 us) while a loop railed 0.4% off still never locks.
+     - The project's row first_lock (logic bench ``first_lock_us``, 13.42 us over the N sweep on the slow and fast bank tables), and the bench's monitor-trip cases at the end of acquisition and one edge later.
+   * - T5
+     - Only NINT is range-checked, so any ratio from 26.0 to 28.99998 is taken with no flag, and STATUS bit 0 reads the ungated lock state.
+     - medium
+     - The NFRAC write takes NINT and NFRAC together only when NINT x 65536 + NFRAC lies from 1,747,845 to 1,835,008. Otherwise the last good ratio is kept and the sticky ratio error (STATUS bit 7) is set. STATUS bit 0 reads the pin's state.
+     - Logic bench cases for ratios just below and at 26.67, at and just above 28.00, and STATUS against the pin after a recalibration and after a disable, and the sequencer's tests of the range's ends against the RTL. See U1 and U3 for what remains.
+   * - T6
+     - The event model stopped on a breakpoint of the fitted curve, where Newton's method alternated between two spans, and its DN current drove vtune below ground with the reference stopped.
+     - medium
+     - The exact phase integral is taken only where the filter's modes keep vtune on one straight run of the curve, the divided edge is found by Newton steps inside a bracket, and an edge that still misses its count is counted (``edge_misses``), never raised. The pump node is held at its rails, 0.1 V from ground and from vdd.
+     - ``tests/test_timedomain.py``: a divided edge on a kink, an excursion over a kink, and a stopped reference and a stopped divider leaving vtune at the rails. The model bench's lock sweep does not print the count yet. Open in part.
+   * - T7
+     - At a fraction with a long MASH sequence (N = 26.80) the loop bench stopped in its own planner with a traceback, because 64-cycle windows of the locked loop move by 7 to 9 ppm rms with the MASH.
+     - high
+     - The planner and the bench judge settling and the 128-cycle hold window on the phase error less the event model's own locked response to the same aligned MASH sequence, the replay's alignment allows the sequence to start up to 8 edges after release, and a failed plan is the bench's one-line error.
+     - The loop bench at tt (schematic, dithered MASH) locked at N = 27.21 from 410 ps, at 26.67 from -794 and +1,206 ps, at 28.00 from -1,340 and +1,000 ps, and at 27.75, with model_error_pct 6.7 to 7.1 (``make loop-fraction``, ``loop-low-early``, ``loop-low-late``, ``loop-high-early``, ``loop-high-late``, README), and the unit tests of the judgement at a long MASH sequence with both signs and a 20 ppm offset.
+   * - T8
+     - From a checkout whose path has a capital letter, ngspice lowercases the library's path in d_cosim's sim_args, the MASH never loads and the loop bench runs 25 minutes before an unrelated failure.
+     - high
+     - The library is copied into each run folder under its lowercase name and the deck names the copy alone. The run helper reads ngspice's output as it comes and stops the run at the first "Unable to open input file" or "mismatched XSPICE/co-simulator ... counts" line.
+     - ``tests/test_simulate.py`` (each load line fails, and a stand-in simulator that prints the warning and then more than a pipe holds is stopped before it finishes) and ``tests/test_cosim.py``. ``make cosim-check`` and the behavioural loop test passed from a clone in a folder with capital letters, and the behavioural loop test failed there without the fix.
+
+Findings on the changes of this release
+---------------------------------------
+
+The dithered MASH, the lock flag's shorter first count, the ratio check and the co-simulation's copy were checked afresh from the specification and the design alone, with the RTL in Icarus and Verilator, the model and the logic bench's harness. No fault was found in the co-simulation's copy or in the lock flag on the linear plants. The findings below are open and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - The ratio check refuses 4.000 GHz. The lowest accepted pair is NINT 26 with NFRAC 43909 (4000.5 MHz), and NFRAC 43690 and 43691 are refused, so the loop stays at its last good ratio of 27.75 with ``locked`` asserted.
+     - high
+     - Set the low end to the NFRAC step nearest 4.000 GHz (NINT 26, NFRAC 43691, 4000.0019 MHz with the dither) in the RTL and the sequencer, and start the logic bench's sweep at 26.6667.
+     - Logic bench ratio cases at NINT 26 with NFRAC 43690 (refused) and 43691 (accepted, within 10 ppm of 4.000 GHz). Open.
+   * - U2
+     - With the dithered MASH, NINT 28 with NFRAC 0 gives ratios 27, 28 and 29 (``vvp -n mash_tb.vvp +nint=28 +nfrac=0``) with a mean of 28 + 2^-17, so N = 28.00 runs 1.1 kHz above 4.2 GHz with 0.8 to 1.7 ps of MASH jitter where the undithered MASH gave none.
+     - medium
+     - An integer mode. When NFRAC is 0, the MASH feeds 0 and holds its accumulators cleared, so y = 0 on every edge and the mean is exactly NINT.
+     - A MASH test in Icarus and in the model that NFRAC 0 gives the held code on every edge at NINT 26, 27 and 28. Open.
+   * - U3
+     - An NFRAC write after a refused NINT write takes a ratio nobody wrote. With 27.75 set, NINT 29 (refused) then NFRAC 0 locks at 27.00004 (4.05 GHz) with ``locked`` asserted.
+     - medium
+     - A refused NINT write marks the pending pair invalid, so the next NFRAC write is refused with the ratio error and the last good ratio is kept.
+     - Logic bench cases NINT 29 then NFRAC 0, and NINT 25 then NFRAC 49152, each over 27.75. Open.
+   * - U4
+     - With ``auto`` set, the relock count after a loss of lock is 576 cycles, not the documented 1,024, because the automatic recalibration enters TRACK with the young flag set.
+     - low
+     - Clear the young flag on a loss of lock and set it only on reset, enable or a manual recalibration.
+     - Logic bench case "loss with auto set". Open.
+   * - U5
+     - The README's model rows describe the MASH that this release replaced.
+     - low
+     - Take the results table from one clean-clone run of this release.
+     - ``.ci/run`` on a clean clone of this release.
