@@ -152,7 +152,7 @@ make check
 
 Other targets run one bench at one corner (`make bench-vco CORNER=slow`, and likewise `bench-divider`, `bench-buffer`, `bench-pump`, `bench-power`, `bench-startup`, `bench-model`, `bench-loop`), every check of the configuration (`make signoff`), the behavioural loop (`make loop-behavioural`), the full transistor loop (`make loop-full`, `FULL_SPAN_US` sets its span after release, 3 us unless given), and the loop bench at a second ratio (`make loop-fraction`) or a late start (`make loop-late`). `.ci/run` runs `make check`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
-`.ci/run` took 51 minutes (3,078 s) of wall time and 230 minutes of CPU (228 user, 2 system) on a clean clone of this release on this 8-core machine, with `SIGNOFF OPEN` as its last line. The loop bench (about 1,300 s of CPU a corner) and the four faults (841 s, the model bench's three corners among them) set that time. signoff starts the benches in the order of the specification's rows, so the loop bench began about 14 minutes into the run. A CI machine under load has run the vco and divider benches past their 30-minute time-out, though each takes about 11 minutes alone at tt here, so `signoff/pll.toml` doubles every time-out. Before the loop's transistor decks had their shunt, a clean-clone run took 112 minutes, because the fast corner's loop bench ran into its time-out.
+`.ci/run` took 72 minutes (4,309 s) of wall time and 368 minutes of CPU (365 user, 3 system) on a clean clone of this release on this 8-core machine, with `SIGNOFF OPEN` as its last line (31 of 35 items passed, the four failing all on the pending list). The results table above was taken before the dithered MASH and has not been refreshed from that run. The loop bench (about 1,700 s of CPU a corner) and the model bench set that time.
 
 ## Verification
 
