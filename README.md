@@ -42,11 +42,11 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | power | <= 50 mW | 32.2 | - | - | power |
 | bandwidth (model, note 2) | 1 to 2 MHz | 1.28 | 1.09 | 1.72 | model |
 | phase_margin (model, note 2) | >= 50 deg | 55.3 | 54.0 | 55.6 | model |
-| lock_time (model, note 2) | <= 15 us | 12.27 | 12.83 | 11.95 | model |
+| lock_time (model, note 2) | <= 15 us | 12.30 | 12.87 | 11.98 | model |
 | jitter (model, estimate, note 2) | <= 2.0 ps rms | - | 1.42 | - | model |
 | lock_typical | 1 | 1 | - | - | loop |
 | lock_corners | 1 | 1 | 1 | 1 | loop |
-| model_agreement | <= 20 % | 6.86 | 7.88 | 8.27 | loop |
+| model_agreement | <= 20 % | 7.00 | 7.82 | 8.28 | loop |
 | logic_bench | 0 failures | 0 | - | - | logic |
 | calibration_failure | 1 | 1 | - | - | logic |
 | reset_unknowns | 0 | 0 | - | - | logic |
@@ -152,7 +152,7 @@ make check
 
 Other targets run one bench at one corner (`make bench-vco CORNER=slow`, and likewise `bench-divider`, `bench-buffer`, `bench-pump`, `bench-power`, `bench-startup`, `bench-model`, `bench-loop`), every check of the configuration (`make signoff`), the behavioural loop (`make loop-behavioural`), the full transistor loop (`make loop-full`, `FULL_SPAN_US` sets its span after release, 3 us unless given), and the loop bench at a second ratio (`make loop-fraction`) or a late start (`make loop-late`). `.ci/run` runs `make check`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
-`.ci/run` took 72 minutes (4,309 s) of wall time and 368 minutes of CPU (365 user, 3 system) on a clean clone of this release on this 8-core machine, with `SIGNOFF OPEN` as its last line (31 of 35 items passed, the four failing all on the pending list). The results table above was taken before the dithered MASH and has not been refreshed from that run. The loop bench (about 1,700 s of CPU a corner) and the model bench set that time.
+`.ci/run` took 72 minutes (4,309 s) of wall time and 368 minutes of CPU (365 user, 3 system) on a clean clone of this release on this 8-core machine, with `SIGNOFF OPEN` as its last line (31 of 35 items passed, the four failing all on the pending list). From that run the table above takes the model, loop and first_lock rows, which it gave with the dithered MASH (lock_time 12.30, 12.87 and 11.98 us, model_agreement 7.00, 7.82 and 8.28%). The oscillator, divider, buffer, pump, power and vtune_mon rows still come from the earlier runs that the table names, and were not compared with it row by row. The loop bench (about 1,700 s of CPU a corner) and the model bench set that time.
 
 ## Verification
 
