@@ -214,7 +214,7 @@ While held the carries are clear, so the ratio is NINT, and the first accumulato
 Time-domain model and start-up search
 -------------------------------------
 
-The loop's time-domain model (``model/timedomain.py``) steps the tri-state detector, the pump and the filter from edge to edge. Between events the pump current is constant, so the filter's three nodes are solved exactly from the modes of its RC network, and the oscillator's phase is the exact integral of the current code's piecewise-linear tuning curve. The divider counts whole oscillator cycles and uses each ratio one divided period after the MASH sets it, as the transistor divider does. You build a ``Plant`` from one corner's block runs and drive a ``Loop`` from your own events, or call ``run`` with a ratio sequence.
+The loop's time-domain model (``model/timedomain.py``) steps the tri-state detector, the pump and the filter from edge to edge. Between events the pump current is constant, so the filter's three nodes are solved exactly from the modes of its RC network. While vtune stays on one linear piece of the current code's tuning curve, the oscillator's phase is the exact integral of that piece. A span that crosses a breakpoint is cut into steps of at most twice the fastest filter time constant and the phase is taken at Gauss-Legendre points, and a pump node that reaches a rail is held there as the circuit holds it. The divided edge is then found by Newton steps kept inside a shrinking bracket. An edge that still lands off its count is counted in the loop's ``edge_misses``, and the settling planner stops with that count when any of its runs has one. The divider counts whole oscillator cycles and uses each ratio one divided period after the MASH sets it, as the transistor divider does. You build a ``Plant`` from one corner's block runs and drive a ``Loop`` from your own events, or call ``run`` with a ratio sequence.
 
 While hold is asserted, the detector is reset and the pump node is tied to vmid through the switch alone. The mid-rail divider is taken as stiff. The pump's offset current is cut while the filter is held, because through the divider it pulled vtune 44 to 49 mV below vdd / 2, and the pump bench now holds vtune within 1 mV of vdd / 2 (``hold_mid_mv``).
 
