@@ -40,6 +40,9 @@ REFERENCE_HZ = blocks.REFERENCE_HZ
 # oscillator level while the other sources pick the case for the pn estimate
 SILENT_DBC = -250.0
 
+# A failure of the event model costs its lock case, never the bench.
+MODEL_FAILURES = (RuntimeError, ValueError, ArithmeticError)
+
 
 def say(text):
     print(f"model: {time.time() - blocks.STARTED:.0f} s, {text}", flush=True)
@@ -106,12 +109,69 @@ def loop_figures(measured, cases):
     return cases
 
 
+def lock_case(plant, nint, frac, phase):
+    """One start-up from reset release, with the event model's failure kept as text."""
+    case = {"ratio": td.ratio_value(nint, frac), "phase": phase, "code": None, "cal_fail": False,
+            "lock_s": math.inf, "misses": 0, "worst_miss": 0.0, "failure": ""}
+    try:
+        result = sequencer.startup(plant, nint, frac, phase)
+    except MODEL_FAILURES as failure:
+        case["failure"] = str(failure) or type(failure).__name__
+        return case
+    case.update(code=result.code, cal_fail=result.cal_fail, lock_s=result.lock_time_s)
+    if result.trace is not None:
+        case.update(misses=result.trace.edge_misses, worst_miss=result.trace.worst_edge_miss_cycles)
+    return case
+
+
+def counted_lock_s(case):
+    """Lock time that the row sees: never for a failed search, a failed model or a divided edge off its count."""
+    if case["cal_fail"] or case["failure"] or case["misses"]:
+        return math.inf
+    return case["lock_s"]
+
+
+def lock_summary(cases):
+    """Worst counted lock time over the sweep, with its N and the counts of failed and missed cases."""
+    if not cases:
+        raise ValueError("the lock sweep has no cases")
+    for case in cases:
+        misses, worst_miss, lock_s = case["misses"], case["worst_miss"], case["lock_s"]
+        if isinstance(misses, bool) or not isinstance(misses, (int, np.integer)) or misses < 0:
+            raise ValueError(f"N = {case['ratio']:.5f}: edge misses {misses!r} is not a count")
+        if not math.isfinite(worst_miss) or worst_miss < 0 or (misses == 0) != (worst_miss == 0):
+            raise ValueError(f"N = {case['ratio']:.5f}: worst edge miss {worst_miss!r} does not match {misses} misses")
+        if math.isnan(lock_s) or lock_s < 0:
+            raise ValueError(f"N = {case['ratio']:.5f}: lock time {lock_s!r} is not a time")
+
+    worst = max(cases, key=counted_lock_s)
+    return {"lock_s": counted_lock_s(worst), "ratio": worst["ratio"], "cases": len(cases),
+            "cal_fail_cases": sum(bool(case["cal_fail"]) for case in cases),
+            "model_fail_cases": sum(bool(case["failure"]) for case in cases),
+            "edge_miss_cases": sum(case["misses"] > 0 for case in cases),
+            "edge_misses": int(sum(case["misses"] for case in cases)),
+            "worst_edge_miss_cycles": max(case["worst_miss"] for case in cases)}
+
+
+def describe_lock_case(case):
+    text = f"N = {case['ratio']:.5f}, counter phase {case['phase']:.3f}: "
+    if case["failure"]:
+        return text + f"the event model failed ({case['failure']}), counted as never locking"
+    text += f"code {case['code']}, lock {case['lock_s'] * 1e6:.2f} us"
+    if case["misses"]:
+        text += (f", {case['misses']} divided edges missed their count by up to {case['worst_miss']:.2e} cycles, "
+                 "counted as never locking")
+    return text
+
+
 def lock_sweep(plant):
-    """Worst lock time over N from 26.67 to 28.00 in steps of 0.005, each with a seeded counter phase."""
+    """Lock figures over N from 26.67 to 28.00 in steps of 0.005, each case with a seeded counter phase."""
     count = round((BANDWIDTH_RATIOS[1] - BANDWIDTH_RATIOS[0]) / SWEEP_STEP) + 1
-    worst, setting, results = sequencer.worst_lock_time(plant, cases=count, seed=SEED)
-    failed = sum(result.cal_fail for _, result in results)
-    return worst, setting, failed, len(results)
+    cases = []
+    for nint, frac, phase in sequencer.sweep_settings(count, seed=SEED):
+        cases.append(lock_case(plant, nint, frac, phase))
+        say(describe_lock_case(cases[-1]))
+    return lock_summary(cases)
 
 
 def fraction_settings():
@@ -237,11 +297,16 @@ def main():
         print(f"frac_spur_ratio = {spur_ratio:.5f}")
 
         say("lock time over the N sweep")
-        worst, (nint, frac, phase), failed, count = lock_sweep(plant)
+        lock = lock_sweep(plant)
+        worst = lock["lock_s"]
         print(f"lock_us = {worst * 1e6:.3f}")
-        print(f"lock_worst_ratio = {td.ratio_value(nint, frac):.5f}")
-        print(f"lock_cases = {count}")
-        print(f"lock_cal_fail_cases = {failed}")
+        print(f"lock_worst_ratio = {lock['ratio']:.5f}")
+        print(f"lock_cases = {lock['cases']}")
+        print(f"lock_cal_fail_cases = {lock['cal_fail_cases']}")
+        print(f"lock_model_fail_cases = {lock['model_fail_cases']}")
+        print(f"lock_edge_miss_cases = {lock['edge_miss_cases']}")
+        print(f"lock_edge_misses = {lock['edge_misses']}")
+        print(f"lock_worst_edge_miss_cycles = {lock['worst_edge_miss_cycles']:.3e}")
 
     say("jitter from 10 kHz to 40 MHz, an estimate from .noise runs and the pn bench's method")
     noisiest, oscillator_result = jitter_figures(settings, measured, cases)

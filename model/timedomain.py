@@ -534,6 +534,7 @@ class Trace:
     released_at: float
     first_pulse: str
     edge_misses: int = 0
+    worst_edge_miss_cycles: float = 0.0
 
     def __iter__(self):
         return iter((self.reference_edges, self.divided_edges, self.phase_error_s, self.vtune))
@@ -601,7 +602,7 @@ def drive(loop, reference_edges, ratios, release_at, held_ratio=None, stop_at=No
     references, divided = np.array(references), np.array(divided)
     count = min(len(references), len(divided))
     return Trace(references, divided, divided[:count] - references[:count], np.array(vtunes), np.array(counted),
-                 np.array(cycles), float(release_at), first_pulse, loop.edge_misses)
+                 np.array(cycles), float(release_at), first_pulse, loop.edge_misses, loop.worst_edge_miss_cycles)
 
 
 def run(plant, ratios, code, vtune=None, phase_s=0.0, hold_cycles=0, release="falling", held_ratio=None):
