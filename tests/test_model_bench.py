@@ -1,11 +1,20 @@
+import importlib.util
+import math
+
 import numpy as np
 import pytest
 
 import blocks
 from model import loop
+from model import sequencer
 from model import timedomain as td
 
 CASES = blocks.Path(__file__).resolve().parent / "cases"
+
+# load the bench under its own name, since the package model owns the name
+_spec = importlib.util.spec_from_file_location("model_bench", blocks.Path(__file__).resolve().parents[1] / "benches" / "model.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
 
 
 def write_table(path, frequency, impedance):
@@ -220,3 +229,93 @@ def test_block_runs_refuse_a_bad_setting(monkeypatch, text):
     monkeypatch.setenv("LAKVANE_BLOCK_RUNS", text)
     with pytest.raises(blocks.BlockError):
         blocks.block_runs()
+
+
+# lock sweep: edge misses and model failures
+def lock_case(ratio, lock_us, misses=0, worst_miss=0.0, cal_fail=False, failure=""):
+    return {"ratio": ratio, "phase": 0.5, "code": 16, "cal_fail": cal_fail, "lock_s": lock_us * 1e-6,
+            "misses": misses, "worst_miss": worst_miss, "failure": failure}
+
+
+@pytest.mark.parametrize("order", ["forward", "reverse"])
+def test_lock_summary_without_misses_takes_the_slowest_case(order):
+    cases = [lock_case(26.67, 11.5), lock_case(27.3, 12.9), lock_case(28.0, 12.1)]
+    cases = cases if order == "forward" else cases[::-1]
+    summary = bench.lock_summary(cases)
+    print(f"{order}: lock {summary['lock_s'] * 1e6:.2f} us at N = {summary['ratio']}")
+    assert summary["lock_s"] == pytest.approx(12.9e-6)
+    assert summary["ratio"] == 27.3
+    assert summary["cases"] == 3
+    assert summary["edge_miss_cases"] == summary["edge_misses"] == summary["model_fail_cases"] == 0
+    assert summary["worst_edge_miss_cycles"] == 0.0
+
+
+@pytest.mark.parametrize("order", ["forward", "reverse"])
+def test_lock_summary_counts_known_misses_and_fails_their_case(order):
+    cases = [lock_case(26.67, 11.5, misses=3, worst_miss=2.0e-3), lock_case(27.3, 12.9),
+             lock_case(27.9, 10.2, misses=1, worst_miss=5.0e-3), lock_case(28.0, 12.1)]
+    cases = cases if order == "forward" else cases[::-1]
+    summary = bench.lock_summary(cases)
+    print(f"{order}: {summary['edge_miss_cases']} cases, {summary['edge_misses']} misses, "
+          f"worst {summary['worst_edge_miss_cycles']:.1e} cycles")
+    assert summary["edge_miss_cases"] == 2
+    assert summary["edge_misses"] == 4
+    assert summary["worst_edge_miss_cycles"] == pytest.approx(5.0e-3)
+    assert math.isinf(summary["lock_s"])
+    assert summary["ratio"] in (26.67, 27.9)
+
+
+def test_lock_summary_counts_model_failures_and_failed_searches():
+    cases = [lock_case(26.67, math.inf, failure="timestep too small"), lock_case(27.3, 12.9),
+             lock_case(28.0, math.inf, cal_fail=True)]
+    summary = bench.lock_summary(cases)
+    assert summary["model_fail_cases"] == 1
+    assert summary["cal_fail_cases"] == 1
+    assert math.isinf(summary["lock_s"])
+
+
+@pytest.mark.parametrize("change", [{"misses": -1, "worst_miss": 2e-3}, {"misses": 1.5, "worst_miss": 2e-3},
+                                    {"misses": True, "worst_miss": 2e-3}, {"misses": 2, "worst_miss": 0.0},
+                                    {"misses": 0, "worst_miss": 2e-3}, {"misses": 2, "worst_miss": math.nan},
+                                    {"lock_us": math.nan}, {"lock_us": -1.0}])
+def test_lock_summary_refuses_a_garbled_case(change):
+    case = lock_case(27.3, change.pop("lock_us", 12.9), **change)
+    with pytest.raises(ValueError):
+        bench.lock_summary([lock_case(26.67, 11.5), case])
+
+
+def test_lock_summary_refuses_an_empty_sweep():
+    with pytest.raises(ValueError):
+        bench.lock_summary([])
+
+
+def test_lock_case_on_the_event_model_has_no_misses():
+    case = bench.lock_case(td.linear_plant(), 27, 10069, 0.312)
+    print(bench.describe_lock_case(case))
+    assert case["misses"] == 0 and case["worst_miss"] == 0.0 and not case["failure"]
+    assert 5e-6 < case["lock_s"] < 15e-6
+
+
+def test_lock_case_takes_the_misses_from_the_trace(monkeypatch):
+    trace = td.Trace(*(np.zeros(0),) * 6, released_at=0.0, first_pulse="up", edge_misses=4,
+                     worst_edge_miss_cycles=3.5e-3)
+    result = sequencer.Startup(14, False, [], [], 1e-6, 9e-6, 0.6, trace)
+    monkeypatch.setattr(sequencer, "startup", lambda *arguments: result)
+    case = bench.lock_case(td.linear_plant(), 27, 10069, 0.312)
+    text = bench.describe_lock_case(case)
+    print(text)
+    assert case["misses"] == 4 and case["worst_miss"] == 3.5e-3
+    assert "4 divided edges missed" in text and "never locking" in text
+    assert math.isinf(bench.lock_summary([case])["lock_s"])
+
+
+def test_lock_case_keeps_a_failed_model_with_its_ratio(monkeypatch):
+    def fail(*arguments):
+        raise RuntimeError("the loop has not settled by the end of the run")
+
+    monkeypatch.setattr(sequencer, "startup", fail)
+    case = bench.lock_case(td.linear_plant(), 28, 0, 0.5)
+    text = bench.describe_lock_case(case)
+    print(text)
+    assert text.startswith("N = 28.00001") and "not settled" in text
+    assert bench.lock_summary([case])["model_fail_cases"] == 1

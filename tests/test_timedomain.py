@@ -351,6 +351,19 @@ def test_phase_jump_moves_the_edge_but_is_counted(monkeypatch):
     assert 1e-4 < loop.worst_edge_miss_cycles < 1e-3
 
 
+def test_trace_carries_the_loop_misses():
+    print("a run's trace reports the misses its loop counted, and none on a straight curve")
+    edges = np.arange(40) * PERIOD
+    clean = td.drive(td.Loop(PLANT, 12, phase_s=100e-12), edges, [27] * 36, release_at=PERIOD / 2)
+    assert clean.edge_misses == 0 and clean.worst_edge_miss_cycles == 0.0
+
+    # misses already counted before the run stay in its trace
+    loop = td.Loop(PLANT, 12, phase_s=100e-12)
+    loop.edge_misses, loop.worst_edge_miss_cycles = 3, 4e-3
+    trace = td.drive(loop, edges, [27] * 36, release_at=PERIOD / 2)
+    assert trace.edge_misses == 3 and trace.worst_edge_miss_cycles == 4e-3
+
+
 def test_edge_now_when_the_count_is_already_reached():
     loop = td.Loop(PLANT, 12)
     loop.next_divided_edge(28)
