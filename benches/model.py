@@ -331,6 +331,6 @@ if __name__ == "__main__":
     try:
         sys.exit(0 if main() else 1)
     except (simulate.SimulationFailed, oscillator.MeasureError, spur.MeasureError, blocks.BlockError,
-            td.PlantError, ValueError, RuntimeError) as failure:
+            td.PlantError, ValueError, RuntimeError, ArithmeticError) as failure:
         print(f"model: {failure}", file=sys.stderr)
         sys.exit(1)
