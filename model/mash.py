@@ -31,14 +31,24 @@ def check_settings(nint, frac):
     check_frac(frac)
 
 
-def accumulator_input(frac):
-    """The first accumulator's input 2F + 1, odd for every NFRAC."""
+def is_whole(frac):
+    """True at NFRAC 0, where the MASH runs in integer mode with its accumulators held clear."""
     check_frac(frac)
-    return 2 * int(frac) + 1
+    return frac == 0
+
+
+def accumulator_input(frac):
+    """The first accumulator's input: 2F + 1, or 0 in integer mode."""
+    return 0 if is_whole(frac) else 2 * int(frac) + 1
+
+
+def first_start(frac):
+    """The first accumulator's value while held: 0xAAAA, or 0 in integer mode."""
+    return 0 if is_whole(frac) else FIRST_START
 
 
 def mean_ratio(nint, frac):
-    """Mean divider ratio NINT + (2F + 1) / 2^17 (float)."""
+    """Mean divider ratio NINT + (2F + 1) / 2^17, exactly NINT at NFRAC 0 (float)."""
     return nint + accumulator_input(frac) / ACCUMULATOR_MODULUS
 
 
@@ -52,19 +62,21 @@ def output_array(frac, count):
 
     Element 0 is the value registered at the first edge after the synchronised
     run is seen high. Both accumulators are 17 bits wide, the first starts at
-    0xAAAA (FIRST_START) and adds 2F + 1 at every edge. The second stage adds the first stage's registered
-    residue and y is formed from registered carries, so y[k] = c1[k - 2] +
-    c2[k - 1] - c2[k - 2], where c1[j] and c2[j] are the carries out of edge j.
-    The running sums are taken in int64, which holds them for any count below
-    about 7e13.
+    0xAAAA (FIRST_START) and adds 2F + 1 at every edge. The second stage adds
+    the first stage's registered residue and y is formed from registered
+    carries, so y[k] = c1[k - 2] + c2[k - 1] - c2[k - 2], where c1[j] and c2[j]
+    are the carries out of edge j. At NFRAC 0 both accumulators stay clear and
+    y is 0 on every edge. The running sums are taken in int64, which holds
+    them for any count below about 7e13.
     """
     step = accumulator_input(frac)
+    start = first_start(frac)
     if not isinstance(count, (int, np.integer)) or isinstance(count, bool) or count < 0:
         raise ValueError(f"count must be a non-negative integer, not {count!r}")
 
     # carries of both stages at each edge
     edge = np.arange(count + 1, dtype=np.int64)
-    first = FIRST_START + edge * step
+    first = start + edge * step
     carry1 = np.diff(first // ACCUMULATOR_MODULUS)
     residue_sum = np.concatenate(([0], np.cumsum(first[:-1] % ACCUMULATOR_MODULUS)))
     carry2 = np.diff(residue_sum // ACCUMULATOR_MODULUS)
@@ -99,13 +111,15 @@ def state_period(frac):
 
     The update is a bijection on the accumulator pair, so the orbit returns to
     the held state. The input 2F + 1 is odd, so the orbit is 2^18 edges long
-    for every NFRAC. The search is bounded at twice that.
+    for every NFRAC but 0, where the held state never moves and the period is
+    one edge. The search is bounded at twice 2^18.
     """
     step = accumulator_input(frac)
+    start = first_start(frac)
     edge = np.arange(1, 4 * ACCUMULATOR_MODULUS + 1, dtype=np.int64)
-    acc1 = (FIRST_START + edge * step) % ACCUMULATOR_MODULUS
-    acc2 = np.cumsum((FIRST_START + (edge - 1) * step) % ACCUMULATOR_MODULUS) % ACCUMULATOR_MODULUS
-    cleared = np.flatnonzero((acc1 == FIRST_START) & (acc2 == 0))
+    acc1 = (start + edge * step) % ACCUMULATOR_MODULUS
+    acc2 = np.cumsum((start + (edge - 1) * step) % ACCUMULATOR_MODULUS) % ACCUMULATOR_MODULUS
+    cleared = np.flatnonzero((acc1 == start) & (acc2 == 0))
     if len(cleared) == 0:
         raise RuntimeError("the accumulators did not repeat within the search bound")
     return int(edge[cleared[0]])

@@ -14,6 +14,7 @@ module mash (
   logic        running;
   logic [4:0]  nint_q;
   logic [15:0] nfrac_q;
+  logic        whole;
   logic [16:0] step;
   logic [16:0] acc1, acc2;
   logic        carry1_q, carry2_q;
@@ -42,7 +43,10 @@ module mash (
   // Both accumulators are 17 bits and the first adds 2F + 1, so its input is
   // always odd and every NFRAC gives the full 2^18-edge orbit instead of a
   // short pattern with strong lines. The mean ratio is NINT + (2F + 1) / 2^17.
-  assign step = {nfrac_q, 1'b1};
+  // At NFRAC 0 the input is 0 and the accumulators stay clear, so the ratio
+  // is exactly NINT on every edge.
+  assign whole = nfrac_q == 16'd0;
+  assign step  = whole ? 17'd0 : {nfrac_q, 1'b1};
 
   // The second stage adds the first stage's registered residue, and y is
   // formed from registered carries. Only one 17-bit adder then sits in any
@@ -64,20 +68,21 @@ module mash (
     else                             code = 4'(ratio_plus_one - 6'd17);
 
   // The first accumulator starts near a third of full scale. At F = k / 2^m
-  // the second stage gains 2^m * start + 2^16 (mod 2^17) per pattern, and the
-  // start alone at F = 0. Where that is near zero it carries only every few
-  // hundred edges after release, and each lone carry kicks the loop by about
-  // 28 ppm. From 0x0aaaa the gain stays about 2^17 / 6 or more from zero.
+  // the second stage gains 2^m * start + 2^16 (mod 2^17) per pattern. Where
+  // that is near zero it carries only every few hundred edges after release,
+  // and each lone carry kicks the loop by about 28 ppm. From 0x0aaaa the gain
+  // stays about 2^17 / 6 or more from zero. The hold load reads the NFRAC
+  // input, because nfrac_q takes the same value on the same edge.
   always_ff @(posedge div_clk or negedge rst_n)
     if (!rst_n) begin
-      acc1      <= 17'h0aaaa;
+      acc1      <= 17'd0;
       acc2      <= 17'd0;
       carry1_q  <= 1'b0;
       carry2_q  <= 1'b0;
       carry1_qq <= 1'b0;
       carry2_qq <= 1'b0;
     end else if (!running) begin
-      acc1      <= 17'h0aaaa;
+      acc1      <= nfrac == 16'd0 ? 17'd0 : 17'h0aaaa;
       acc2      <= 17'd0;
       carry1_q  <= 1'b0;
       carry2_q  <= 1'b0;
