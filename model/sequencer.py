@@ -20,21 +20,23 @@ BANK_STEP_HZ = 25e6
 LOCK_TOLERANCE_PPM = 10.0
 LOCK_WINDOW_CYCLES = 128
 SETTLE_LIMIT_CYCLES = 1500
-N_SWEEP = (26.67, 28.00)
+N_SWEEP = (26.6667, 28.00)
 
-# NINT x 2^16 + NFRAC that the logic accepts, 26.67 and 28.00 rounded to the nearest step
-RATIO_UNITS = (1747845, 1835008)
+# NINT x 2^16 + NFRAC that the logic accepts: NINT 26 with NFRAC 43691, the step nearest 4.000 GHz
+# with the dither, up to NINT 28 in integer mode
+RATIO_UNITS = (1747627, 1835008)
 
 
 def ratio_accepted(nint, frac):
-    """True when the logic takes the ratio NINT + NFRAC / 2^16; it refuses one outside RATIO_UNITS."""
+    """True when the logic takes NINT and NFRAC; it refuses a pair outside RATIO_UNITS."""
     mash.check_settings(nint, frac)
     return RATIO_UNITS[0] <= nint * mash.MODULUS + frac <= RATIO_UNITS[1]
 
 
 def check_ratio(nint, frac):
     if not ratio_accepted(nint, frac):
-        raise ValueError(f"N = {td.ratio_value(nint, frac):.6f} lies outside 26.67 to 28.00, which the logic refuses")
+        raise ValueError(f"N = {td.ratio_value(nint, frac):.6f} lies outside the range the logic accepts, "
+                         f"NINT 26 with NFRAC 43691 to NINT 28 with NFRAC 0")
 
 
 def half_step(reference_hz=150e6, bank_step_hz=BANK_STEP_HZ):
@@ -58,24 +60,35 @@ def residual_bound_hz(nint, reference_hz=150e6, bank_step_hz=BANK_STEP_HZ):
     return bank_step_hz / 2 + count_hz(nint, reference_hz)
 
 
+def count_target(nint, frac):
+    """The search's target 256 N 2^16 for the MASH's mean ratio N, an integer as in the logic.
+
+    The dither adds 128 to 256 (Nint 2^16 + F) at every NFRAC but 0, where N is exactly Nint.
+    """
+    target = COUNT_CYCLES * mash.MODULUS * mash.exact_mean_ratio(nint, frac)
+    if target.denominator != 1:
+        raise ValueError(f"the target at NINT {nint}, NFRAC {frac} is not a whole number of units")
+    return int(target)
+
+
 def keep_bit(count, nint, frac, offset):
     """True when the count is still above the target less half a bank step.
 
     The target is 256 N / Nint. Both sides are scaled by Nint 2^16, so the comparison is in
-    integers: count Nint 2^16 > 256 (Nint 2^16 + F) - offset. The frequency falls as the code
-    rises, so a count above the threshold asks for the bit to stay set.
+    integers: count Nint 2^16 > 256 N 2^16 - offset. The frequency falls as the code rises, so a
+    count above the threshold asks for the bit to stay set.
     """
-    return count * nint * mash.MODULUS > COUNT_CYCLES * (nint * mash.MODULUS + frac) - offset
+    return count * nint * mash.MODULUS > count_target(nint, frac) - offset
 
 
 def beyond_target(count, nint, frac, code):
     """True when the count at an end code still lies beyond the target on that end's side."""
-    scaled, target = count * nint * mash.MODULUS, COUNT_CYCLES * (nint * mash.MODULUS + frac)
+    scaled, target = count * nint * mash.MODULUS, count_target(nint, frac)
     return scaled > target if code == 31 else scaled < target
 
 
 def chosen_codes(plant, nint, frac, phases=16, seed=1):
-    """Codes the search ends on at N = nint + frac / 2^16 over seeded counter phases, held at vmid."""
+    """Codes the search ends on at NINT and NFRAC over seeded counter phases, held at vmid."""
     check_ratio(nint, frac)
     generator = np.random.default_rng(seed)
     start = SETTLE_CYCLES + ENABLE_CYCLES
@@ -197,7 +210,7 @@ def sweep_settings(count, low=N_SWEEP[0], high=N_SWEEP[1], seed=1):
 
 
 def worst_lock_time(plant, cases=24, seed=1, **options):
-    """Worst lock time over an N sweep from 26.67 to 28.00 with at most `cases` start-ups.
+    """Worst lock time over the N sweep N_SWEEP with at most `cases` start-ups.
 
     Returns the worst lock time (s), its (nint, frac, counter_phase) and every result. A
     case with cal_fail counts as never locking.

@@ -38,8 +38,9 @@ module pll_ctrl (
   // rounded. The threshold sits this far below the target because a set bit lowers the frequency.
   localparam logic [31:0] HALF_STEP = 32'd1398101;
 
-  // accepted ratios, NINT x 2^16 + NFRAC, with 26.67 and 28.00 rounded to the nearest NFRAC step
-  localparam logic [20:0] RATIO_LOW  = 21'd1747845;
+  // Accepted ratios in NINT x 2^16 + NFRAC. The low end is NINT 26 with NFRAC 43691, the step
+  // nearest 4.000 GHz with the dither (4000.0019 MHz), and the high end is NINT 28 in integer mode.
+  localparam logic [20:0] RATIO_LOW  = 21'd1747627;
   localparam logic [20:0] RATIO_HIGH = 21'd1835008;
 
   // register addresses
@@ -71,6 +72,7 @@ module pll_ctrl (
 
   logic        ctrl_enable, ctrl_auto;
   logic [4:0]  nint_q, nint_next;
+  logic        nint_pending_ok;
   logic [15:0] nfrac_q;
   logic [4:0]  override_code;
   logic        override_enable;
@@ -138,7 +140,8 @@ module pll_ctrl (
   assign count        = div_seen - count_start;
   assign scaled       = 15'(count) * 15'(nint_q);
   assign scaled_full  = {1'b0, scaled, 16'd0};
-  assign target       = {3'd0, nint_q, 24'd0} + {8'd0, nfrac_q, 8'd0};
+  // The target is 256 x 2^16 times the MASH's mean ratio, so the dither adds 128 to every NFRAC but 0.
+  assign target       = {3'd0, nint_q, 24'd0} + {8'd0, nfrac_q, 8'd0} + {24'd0, nfrac_q != 16'd0, 7'd0};
   assign threshold    = target - HALF_STEP;
   assign keep         = scaled_full > threshold;
   assign above_target = scaled_full > target;
@@ -148,7 +151,7 @@ module pll_ctrl (
   assign settable      = state == IDLE || state == SETTLE || state == START || state == FAIL;
   assign recal_request = wr && addr == ADDR_CTRL && wdata[1];
   assign ratio_written = {nint_next, wdata};
-  assign ratio_ok      = ratio_written >= RATIO_LOW && ratio_written <= RATIO_HIGH;
+  assign ratio_ok      = nint_pending_ok && ratio_written >= RATIO_LOW && ratio_written <= RATIO_HIGH;
 
   // lock detector
   assign difference = ref_count - div_seen;
@@ -159,7 +162,8 @@ module pll_ctrl (
 
   // A count that starts before the acquisition window closes needs only 576 cycles, so locked
   // rises within 15 us of reset release. That is still above the 500-cycle run between slips of a
-  // loop railed 0.4% off. After a loss of lock the full 1024 cycles apply.
+  // loop railed 0.4% off. After a loss of lock the full 1024 cycles apply, through an automatic
+  // recalibration too, so only reset, enable and a written recalibration set young.
   assign lock_last  = young ? 10'(YOUNG_LOCK_CYCLES - 1) : 10'(LOCK_CYCLES - 1);
 
   // The divider counts NINT for a few periods after release while the MASH starts, and the
@@ -179,7 +183,7 @@ module pll_ctrl (
       ref_count <= ref_count + 10'd1;
       if (state != TRACK) acquire_count <= '0;
       else if (!acquired) acquire_count <= acquire_count + 9'd1;
-      if (state != TRACK) young <= 1'b1;
+      if (state == IDLE || (recal_request && (state == TRACK || state == FAIL))) young <= 1'b1;
       else if (lol_event) young <= 1'b0;
       if (state != TRACK || slip || !window_ok || lol_event) begin
         baseline     <= difference;
@@ -295,6 +299,7 @@ module pll_ctrl (
       ctrl_auto       <= 1'b0;
       nint_q          <= 5'd28;
       nint_next       <= 5'd28;
+      nint_pending_ok <= 1'b1;
       nfrac_q         <= '0;
       override_code   <= START_CODE;
       override_enable <= 1'b0;
@@ -328,21 +333,30 @@ module pll_ctrl (
             ctrl_enable <= wdata[0];
             ctrl_auto   <= wdata[2];
           end
+          // A refused NINT write voids the pending NINT, so the next NFRAC write cannot pair a
+          // kept NINT with a fraction written for another one.
           ADDR_NINT:
-            if (!settable) setting_error <= 1'b1;
-            else if (wdata < 16'd26 || wdata > 16'd28) nint_error <= 1'b1;
-            else nint_next <= wdata[4:0];
+            if (!settable || wdata < 16'd26 || wdata > 16'd28) begin
+              if (!settable) setting_error <= 1'b1;
+              else nint_error <= 1'b1;
+              nint_next       <= nint_q;
+              nint_pending_ok <= 1'b0;
+            end else begin
+              nint_next       <= wdata[4:0];
+              nint_pending_ok <= 1'b1;
+            end
 
-          // An NFRAC write takes the written NINT with it. A ratio outside the range is refused
-          // as a pair, so the loop keeps the last good ratio.
+          // An NFRAC write takes the written NINT with it. A ratio outside the range, or one
+          // whose NINT was refused, is refused as a pair, so the loop keeps the last good ratio.
           ADDR_NFRAC:
             if (!settable) setting_error <= 1'b1;
             else if (ratio_ok) begin
               nint_q  <= nint_next;
               nfrac_q <= wdata;
             end else begin
-              nint_next   <= nint_q;
-              ratio_error <= 1'b1;
+              nint_next       <= nint_q;
+              nint_pending_ok <= 1'b0;
+              ratio_error     <= 1'b1;
             end
           ADDR_BANK: begin
             override_code   <= wdata[4:0];
