@@ -38,7 +38,7 @@ LOCK_BOUND_CYCLES = 3000
 HOLD_LOCKED_CYCLES = 300
 LOCKED_PPM = 10
 WATCHDOG_BOUND_CYCLES = 4
-SWEEP = (26.67, 28.00, 0.005)
+SWEEP = (26.6667, 28.00, 0.005)
 CLOSED_LOOP_EVERY = 1
 SEED = 1
 STATUS_READS = 48
@@ -53,14 +53,22 @@ TRACK_EDGE = 64 + 16 + 5 * 260 + 1
 LAST_YOUNG_RESTART_EDGE = TRACK_EDGE + 255
 YOUNG_LOCK_CYCLES = 576
 MATURE_LOCK_CYCLES = 1024
+ACQUIRE_CYCLES = 256
 MONITOR_SYNC_EDGES = 2
 
-# ratios at and just outside the accepted range, NINT and NFRAC
+# ratios at and just outside the accepted range: NINT, NFRAC, accepted, and a frequency to hold
 RATIO_CASES = (
-    ("ratio just below 26.67", 26, 43908, False),
-    ("ratio at 26.67", 26, 43909, True),
-    ("ratio at 28.00", 28, 0, True),
-    ("ratio just above 28.00", 28, 1, False),
+    ("26 43690 refused", 26, 43690, False, None),
+    ("26 43691 accepted, within 10 ppm of 4.000 GHz", 26, 43691, True, 4.0e9),
+    ("28 0 accepted, exactly 4.200 GHz", 28, 0, True, 4.2e9),
+    ("28 1 refused", 28, 1, False, None),
+)
+
+# a refused NINT, then NFRAC, over 27.75: NINT, NFRAC and the NINT written after them, if any
+VOIDED_PAIR_CASES = (
+    ("NINT 29 then NFRAC 0 over 27.75", 29, 0, None),
+    ("NINT 25 then NFRAC 49152 over 27.75", 25, 49152, None),
+    ("NINT 29 then NFRAC 0, then NINT 26 and NFRAC 43691", 29, 0, 26),
 )
 
 # Straight-line bank tables for the slow and fast corners: Kvco at the ends of its range and the
@@ -101,8 +109,27 @@ def settings(ratio):
 
 
 def sweep_ratios(low=SWEEP[0], high=SWEEP[1], step=SWEEP[2]):
-    count = round((high - low) / step) + 1
-    return [round(low + index * step, 6) for index in range(count)]
+    """Ratios from low in steps of step below high, then high itself."""
+    count = math.ceil(round((high - low) / step, 6))
+    return [round(low + index * step, 6) for index in range(count)] + [high]
+
+
+def claim_cycles(release_s, rise_s):
+    """Reference cycles from hold falling to locked rising."""
+    return (rise_s - release_s) / PERIOD
+
+
+def lock_count_ok(cycles, lock_cycles):
+    """True when a claim cycles after release fits a lock count of lock_cycles.
+
+    With no restart locked rises lock_cycles - 0.5 cycles after hold falls, because hold falls on
+    the falling edge before the first tracking edge. A restart inside the acquisition window can
+    add up to its 256 cycles, and a later one raises lol instead.
+    """
+    if not math.isfinite(cycles):
+        raise ValueError(f"the claim took {cycles!r} cycles")
+    earliest = lock_cycles - 0.5
+    return earliest - 1e-6 <= cycles <= earliest + ACQUIRE_CYCLES + 1e-6
 
 
 def monitor(vtune, vdd):
@@ -572,8 +599,44 @@ class Bench:
         run.run(LOCK_BOUND_CYCLES, until=lambda: len(record.locked_rise) > 1)
         self.check(case, len(record.locked_rise) > 1, "no lock after recalibration")
         self.check(case, record.bank_unheld == 0, "the bank moved while hold was low")
+
+        # a written recalibration starts a young count again
+        relock = claim_cycles(record.release[1], record.locked_rise[1]) if len(record.locked_rise) > 1 else math.inf
+        if math.isfinite(relock):
+            self.check(case, lock_count_ok(relock, YOUNG_LOCK_CYCLES), f"relock {relock:.1f} cycles after release")
         print(f"{case}: released at {[f'{t * 1e6:.4f}' for t in record.release]} us, "
-              f"hold rose at {[f'{t * 1e6:.4f}' for t in record.hold_rise]} us")
+              f"hold rose at {[f'{t * 1e6:.4f}' for t in record.hold_rise]} us, "
+              f"relock {relock:.1f} cycles after release")
+
+    def auto_relock(self):
+        """A loss of lock with auto set recalibrates and relocks on the full 1024-cycle count."""
+        case = "loss with auto set"
+        plant = bank_plant(**TYPICAL)
+        run = self.new_run(plant, *settings(27.75), 0.2)
+        run.write(CTRL, ENABLE | AUTO)
+        record = run.record
+        self.search(run, case)
+        self.cases += 1
+        run.run(LOCK_BOUND_CYCLES, until=lambda: record.locked_rise)
+        if not self.check(case, record.locked_rise, "locked never rose"):
+            return
+        first = claim_cycles(record.release[0], record.locked_rise[0])
+        self.check(case, lock_count_ok(first, YOUNG_LOCK_CYCLES), f"first lock {first:.1f} cycles after release")
+
+        # trip the monitor for one cycle, then follow the automatic recalibration to the next claim
+        run.trips = {run.ref_cycle + 16}
+        run.run(64, until=lambda: record.hold_rise)
+        self.check(case, record.hold_rise, "hold did not rise after the loss")
+        self.check(case, record.lol_rise, "lol did not rise")
+        run.run(SEARCH_BOUND_CYCLES, until=lambda: len(record.release) > 1)
+        run.run(LOCK_BOUND_CYCLES + ACQUIRE_CYCLES, until=lambda: len(record.locked_rise) > 1)
+        if not self.check(case, len(record.locked_rise) > 1, "no lock after the automatic recalibration"):
+            return
+        relock = claim_cycles(record.release[1], record.locked_rise[1])
+        self.check(case, lock_count_ok(relock, MATURE_LOCK_CYCLES), f"relock {relock:.1f} cycles after release")
+        self.check(case, run.state["lol"] == 1, "lol cleared through the automatic recalibration")
+        print(f"{case}: first lock {first:.1f} cycles after release, relock {relock:.1f} cycles after release, "
+              f"lol {run.state['lol']}")
 
     def registers(self):
         """Bad register input: a defined answer, a flag, and never a false lock."""
@@ -642,41 +705,66 @@ class Bench:
                   f"{(run.record.locked_rise[0] - RESET_RELEASE_S) * 1e6:.3f} us after reset release, "
                   f"lol {int(bool(run.record.lol_rise))}")
 
-    def ratio_range(self):
-        """Ratios at and just outside 26.67 to 28.00, written over 27.75 before the search."""
-        plant = bank_plant(**TYPICAL)
-        kept = settings(27.75)
-        for case, nint, frac, accepted in RATIO_CASES:
-            run = self.new_run(plant, *kept, 0.3)
-            run.write(NINT, nint)
-            run.write(NFRAC, frac)
-            for address, key in ((NINT, "nint"), (NFRAC, "nfrac"), (STATUS, "status")):
-                run.read(address, key)
-            self.search(run, case)
-            self.cases += 1
-            expected = (nint, frac) if accepted else kept
-            reads = run.record.reads
-            self.check(case, (reads.get("nint"), reads.get("nfrac")) == expected,
-                       f"NINT and NFRAC read {reads.get('nint')} and {reads.get('nfrac')}, not {expected}")
-            flagged = bool(reads.get("status", 0) & RATIO_ERROR_BIT)
-            self.check(case, flagged != accepted, "the ratio error flag is wrong" + (" (set)" if flagged else " (clear)"))
+    def ratio_case(self, case, writes, expected, errors, frequency_hz=None):
+        """Register writes over 27.75 before the search, then lock at the ratio expected.
 
-            # the lock holds at the ratio in use, and the flag stays until cleared
-            run.run(LOCK_BOUND_CYCLES, until=lambda: run.record.locked_rise)
-            if not self.check(case, run.record.locked_rise, "locked never rose"):
-                continue
-            ratio = td.ratio_value(*expected)
-            error = self.held_error_ppm(run, ratio)
-            self.check(case, abs(error) < LOCKED_PPM, f"oscillator {error:.1f} ppm off N = {ratio:.6f}")
-            run.read(STATUS, "status locked")
-            run.write(STATUS, RATIO_ERROR_BIT)
-            run.read(STATUS, "status cleared")
-            run.run(6)
-            sticky = bool(reads.get("status locked", 0) & RATIO_ERROR_BIT)
-            self.check(case, sticky != accepted, "the ratio error flag did not hold until cleared")
-            self.check(case, not reads.get("status cleared", RATIO_ERROR_BIT) & RATIO_ERROR_BIT, "the flag did not clear")
-            print(f"{case}: NINT {nint} NFRAC {frac} {'accepted' if accepted else 'refused'}, reads {reads}, "
-                  f"locked at N = {ratio:.6f}, {error:+.2f} ppm")
+        errors holds the sticky STATUS bits the writes must set, and frequency_hz a frequency the
+        oscillator must hold within 10 ppm as well.
+        """
+        plant = bank_plant(**TYPICAL)
+        run = self.new_run(plant, *settings(27.75), 0.3)
+        for address, value in writes:
+            run.write(address, value)
+        for address, key in ((NINT, "nint"), (NFRAC, "nfrac"), (STATUS, "status")):
+            run.read(address, key)
+        self.search(run, case)
+        self.cases += 1
+        reads = run.record.reads
+        self.check(case, (reads.get("nint"), reads.get("nfrac")) == expected,
+                   f"NINT and NFRAC read {reads.get('nint')} and {reads.get('nfrac')}, not {expected}")
+        flags = reads.get("status", 0) & (RATIO_ERROR_BIT | NINT_ERROR_BIT)
+        self.check(case, flags == errors, f"error bits {flags:#x}, not {errors:#x}")
+
+        # hold the lock at the ratio in use, then clear the flags
+        run.run(LOCK_BOUND_CYCLES, until=lambda: run.record.locked_rise)
+        if not self.check(case, run.record.locked_rise, "locked never rose"):
+            return
+        ratio = td.ratio_value(*expected)
+        error = self.held_error_ppm(run, ratio)
+        self.check(case, abs(error) < LOCKED_PPM, f"oscillator {error:.1f} ppm off N = {ratio:.6f}")
+        held_hz = ratio * REFERENCE_HZ * (1 + error * 1e-6)
+        if frequency_hz is not None:
+            offset = (held_hz / frequency_hz - 1) * 1e6
+            self.check(case, abs(offset) < LOCKED_PPM, f"oscillator {offset:.1f} ppm off {frequency_hz / 1e6:.1f} MHz")
+        run.read(STATUS, "status locked")
+        run.write(STATUS, RATIO_ERROR_BIT | NINT_ERROR_BIT)
+        run.read(STATUS, "status cleared")
+        run.run(6)
+        sticky = reads.get("status locked", 0) & (RATIO_ERROR_BIT | NINT_ERROR_BIT)
+        self.check(case, sticky == errors, "the error bits did not hold until cleared")
+        cleared = reads.get("status cleared", RATIO_ERROR_BIT) & (RATIO_ERROR_BIT | NINT_ERROR_BIT)
+        self.check(case, not cleared, "the error bits did not clear")
+        print(f"{case}: reads NINT {reads.get('nint')} NFRAC {reads.get('nfrac')} STATUS {reads.get('status', 0):#06x}, "
+              f"locked at N = {ratio:.6f}, {error:+.2f} ppm, {held_hz / 1e6:.4f} MHz")
+
+    def ratio_range(self):
+        """Pairs at and just outside the accepted range, written over 27.75 before the search."""
+        kept = settings(27.75)
+        for case, nint, frac, accepted, frequency_hz in RATIO_CASES:
+            expected = (nint, frac) if accepted else kept
+            errors = 0 if accepted else RATIO_ERROR_BIT
+            self.ratio_case(case, ((NINT, nint), (NFRAC, frac)), expected, errors, frequency_hz)
+
+    def voided_pairs(self):
+        """A refused NINT voids the pending pair, so the NFRAC after it is refused too."""
+        kept = settings(27.75)
+        for case, nint, frac, then in VOIDED_PAIR_CASES:
+            writes = [(NINT, nint), (NFRAC, frac)]
+            expected, errors = kept, RATIO_ERROR_BIT | NINT_ERROR_BIT
+            if then is not None:
+                writes += [(NINT, then), (NFRAC, 43691)]
+                expected = (then, 43691)
+            self.ratio_case(case, writes, expected, errors)
 
     def status_against_pin(self):
         """STATUS bit 0 read on every edge against the locked pin, after a recalibration and a disable."""
@@ -756,7 +844,9 @@ def main(argv=None):
     bench.hold_sequence()
     bench.registers()
     bench.acquisition_end()
+    bench.auto_relock()
     bench.ratio_range()
+    bench.voided_pairs()
     bench.status_against_pin()
 
     # figures
