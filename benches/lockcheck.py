@@ -72,9 +72,9 @@ def quantisation_phase(times, errors, ratios, ratio_mean, fit_cycles, search=SEA
 
     errors[k] belongs to the k-th divided edge after release, which ended a period of
     ratios[k + offset]. The offset (-LEAD_EDGES to search - 1) is the one that leaves the
-    straightest residue over the last fit_cycles edges. A negative offset covers a run whose
-    MASH starts after its first divided edges, which then count the ratio's integer part.
-    Returns the phase (s) and the offset.
+    straightest residue over the last fit_cycles edges, and the one nearest 0 on a tie, as at
+    a whole ratio. A negative offset covers a run whose MASH starts after its first divided
+    edges, which then count the ratio's integer part. Returns the phase (s) and the offset.
     """
     times, errors = np.asarray(times, dtype=float), np.asarray(errors, dtype=float)
     count = len(errors)
@@ -85,7 +85,7 @@ def quantisation_phase(times, errors, ratios, ratio_mean, fit_cycles, search=SEA
     reference_hz = 1 / (times[-1] - times[0]) * (count - 1)
     tail = times[-fit_cycles:] - times[-fit_cycles]
     best = None
-    for offset in range(-LEAD_EDGES, search):
+    for offset in sorted(range(-LEAD_EDGES, search), key=abs):
         sequence = aligned_ratios(ratios, offset, count, int(np.floor(ratio_mean)))
         quantisation = timedomain.mash_phase_s(sequence, ratio_mean, reference_hz)
         residue = (errors - quantisation)[-fit_cycles:]

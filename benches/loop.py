@@ -25,7 +25,7 @@ from model import loop as loop_model
 REFERENCE_HZ = 150e6
 PERIOD = 1 / REFERENCE_HZ
 NINT, NFRAC = 27, 49152
-RATIO = timedomain.ratio_value(NINT, NFRAC)
+RATIO = mash.mean_ratio(NINT, NFRAC)
 PUMP_CURRENT = 160e-6
 REFERENCE_DELAY_NS = 1.0
 HOLD_NS = 100.0
@@ -65,7 +65,7 @@ class LoopFailed(RuntimeError):
 def set_ratio(nint, nfrac):
     global NINT, NFRAC, RATIO
     mash.check_settings(nint, nfrac)
-    NINT, NFRAC, RATIO = nint, nfrac, timedomain.ratio_value(nint, nfrac)
+    NINT, NFRAC, RATIO = nint, nfrac, mash.mean_ratio(nint, nfrac)
 
 
 # sources

@@ -77,11 +77,14 @@ def fraction_sweep(low, high, step, depth=7):
 
 
 def worst_of(settings, score):
-    """The largest score over settings and the setting that gives it; the first one on a tie."""
+    """The largest score over settings and the setting that gives it; the first one on a tie.
+
+    A score of -inf stands for nothing to measure, such as the spur of a whole ratio.
+    """
     worst = None
     for setting in settings:
         value = float(score(setting))
-        if not math.isfinite(value):
+        if math.isnan(value) or value == math.inf:
             raise ValueError(f"the score at {setting} is {value}")
         if worst is None or value > worst[0]:
             worst = (value, setting)
@@ -245,11 +248,13 @@ def jitter_budget(frequency, open_loop, ratio, reference_hz, pump_current, kvco,
 
 def largest_spur_dbc(nint, frac, frequency, low_pass, reference_hz):
     """Largest fractional spur at the output (dBc) and its offset (Hz): each MASH line below fref / 2
-    through the loop's low-pass response on the grid frequency. The dither runs at every NFRAC, so a
-    whole ratio has its lines too."""
+    through the loop's low-pass response on the grid frequency. At NFRAC 0 the MASH runs in integer
+    mode and has no line, which gives -inf dBc at no offset (nan)."""
     lines, power = mash_lines(nint, frac, reference_hz)
     below = (lines < reference_hz / 2) & (lines >= frequency[0]) & (lines <= frequency[-1])
     gain = np.interp(np.log(lines[below]), np.log(frequency), np.abs(np.asarray(low_pass)))
     level = power[below] * gain**2
+    if mash.is_whole(frac):
+        return -math.inf, math.nan
     index = int(np.argmax(level))
     return float(10 * np.log10(level[index])), float(lines[below][index])

@@ -32,7 +32,7 @@ def mash_feedback(nint, frac, count, offset_ppm, skip=0, lag=-300e-12):
     """Feedback edges of a clock offset_ppm fast, dithered by the MASH sequence from its edge skip."""
     from model import mash, timedomain
 
-    ratio = nint + frac / mash.MODULUS
+    ratio = mash.mean_ratio(nint, frac)
     ratios = mash.divider_ratios(nint, frac, count + 80)
     reference = np.arange(count) * PERIOD
     quantisation = timedomain.mash_phase_s(ratios[skip:skip + count], ratio, 1 / PERIOD)
@@ -120,7 +120,7 @@ def test_settling_time_of_decaying_frequency_error(nint, frac):
     from model import mash, timedomain
 
     cycles = 600
-    ratio = nint + frac / mash.MODULUS
+    ratio = mash.mean_ratio(nint, frac)
     ratios = mash.divider_ratios(nint, frac, cycles + 80)
     reference = np.arange(cycles) * PERIOD
     dither = timedomain.mash_phase_s(ratios[2:cycles + 2], ratio, 1 / PERIOD)
@@ -220,6 +220,19 @@ def test_mash_that_starts_after_the_first_edges(nint, frac, lead):
         error, _ = lockcheck.window_frequency_error_ppm(reference, feedback, PERIOD, 128, ratios, ratio)
         assert offset == -lead
         assert error == pytest.approx(-offset_ppm, abs=0.1)
+
+
+def test_whole_ratio_aligns_at_no_offset():
+    from model import mash, timedomain
+
+    # every offset fits an integer-mode sequence alike, so the nearest one is taken
+    ratios = mash.divider_ratios(28, 0, 400)
+    reference = np.arange(300) * PERIOD
+    feedback = reference * (1 - 25e-6) + timedomain.mash_phase_s(ratios[:300], 28.0, 1 / PERIOD)
+    times, errors = lockcheck.paired_errors(reference, feedback, PERIOD)
+    phase, offset = lockcheck.quantisation_phase(times, errors, ratios, 28.0, 128)
+    assert offset == 0
+    assert np.all(phase == 0)
 
 
 def test_aligned_ratios():

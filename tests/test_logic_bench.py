@@ -70,8 +70,11 @@ def test_residual_bounds():
 
 def test_sweep_ratios_and_settings():
     ratios = bench.sweep_ratios()
-    assert len(ratios) == 267
-    assert ratios[0] == 26.67 and ratios[-1] == 28.0
+    assert len(ratios) == 268
+    assert ratios[0] == 26.6667 and ratios[-1] == 28.0
+    assert ratios[-2] == pytest.approx(27.9967)
+    assert bench.sweep_ratios(26.67, 28.0, 0.005)[-2:] == [27.995, 28.0]
+    assert bench.settings(26.6667) == (26, 43693)
     assert bench.settings(27.75) == (27, 49152)
     assert bench.settings(28.0) == (28, 0)
     with pytest.raises(ValueError):
@@ -132,8 +135,23 @@ def test_ratio_cases_straddle_the_accepted_ends():
     from model import sequencer
 
     low, high = sequencer.RATIO_UNITS
-    units = {name: (nint * 65536 + frac, accepted) for name, nint, frac, accepted in bench.RATIO_CASES}
-    assert units["ratio just below 26.67"] == (low - 1, False)
-    assert units["ratio at 26.67"] == (low, True)
-    assert units["ratio at 28.00"] == (high, True)
-    assert units["ratio just above 28.00"] == (high + 1, False)
+    units = [(nint * 65536 + frac, accepted) for _, nint, frac, accepted, _ in bench.RATIO_CASES]
+    assert units == [(low - 1, False), (low, True), (high, True), (high + 1, False)]
+
+
+# lock count after release
+def test_lock_count_tells_young_from_mature_in_either_order():
+    # without a restart locked rises 575.5 and 1023.5 cycles after hold falls
+    assert bench.lock_count_ok(575.5, 576) and bench.lock_count_ok(1023.5, 1024)
+    assert not bench.lock_count_ok(1023.5, 576) and not bench.lock_count_ok(575.5, 1024)
+
+    # a restart inside the acquisition window adds up to 256 cycles
+    assert bench.lock_count_ok(575.5 + 256, 576) and not bench.lock_count_ok(575.5 + 257, 576)
+    assert not bench.lock_count_ok(574.5, 576)
+    assert bench.claim_cycles(1e-6, 1e-6 + 1023.5 / 150e6) == pytest.approx(1023.5)
+
+
+@pytest.mark.parametrize("cycles", [float("nan"), float("inf")])
+def test_lock_count_refuses_a_missing_claim(cycles):
+    with pytest.raises(ValueError):
+        bench.lock_count_ok(cycles, 1024)

@@ -90,7 +90,7 @@ def test_mean_ratio_over_whole_period(rtl_image):
     assert mash.mean_ratio(27, 49152) == pytest.approx(27.75 + 2 ** -17, abs=1e-12)
 
     # the model over long periods, once the carries are periodic
-    for nint, frac in [(26, 12345), (28, 1), (27, 65535), (26, 16384), (28, 0)]:
+    for nint, frac in [(26, 12345), (28, 1), (27, 65535), (26, 16384)]:
         period = mash.state_period(frac)
         assert period == 2 ** 18
         ratios = mash.divider_ratios(nint, frac, 2 * period + 2)[period + 2:]
@@ -100,16 +100,38 @@ def test_mean_ratio_over_whole_period(rtl_image):
 
 
 def test_carries_start_at_once_near_whole_ratios():
-    # from 43690 the second stage carries about every third edge at F = 0 and F = 65535
-    for frac in (0, 65535):
+    # from 43690 the second stage carries about every third edge at F = 1 and F = 65535
+    for frac in (1, 65535):
         offsets = mash.output_array(frac, 66)[2:]
         assert np.count_nonzero(offsets) >= 32
-    assert list(mash.output_array(0, 12)) == [0, 0, 0, 1, -1, 0, 1, -1, 0, 1, -1, 0]
+    assert list(mash.output_array(1, 12)) == [0, 0, 0, 1, -1, 0, 1, -1, 0, 1, -1, 0]
+
+
+# integer mode
+@pytest.mark.parametrize("nint", [26, 27, 28])
+def test_whole_ratio_holds_its_code_on_every_edge(rtl_image, nint):
+    print(f"running the RTL at NINT {nint}, NFRAC 0")
+    held, codes = run_sequence(rtl_image, nint, 0, 2000)
+    assert held == nint - mash.PRESCALE
+    assert codes == [held] * 2000
+    assert mash.divider_codes(nint, 0, 2000) == codes
+    assert mash.exact_mean_ratio(nint, 0) == nint
+    assert mash.mean_ratio(nint, 0) == nint
+    assert mash.state_period(0) == 1
+
+
+def test_smallest_fraction_keeps_the_dither():
+    # one NFRAC step above a whole ratio runs the full orbit with its mean 3 / 2^17 above NINT
+    assert mash.exact_mean_ratio(28, 1) == 28 + fractions.Fraction(3, 2 ** 17)
+    assert mash.state_period(1) == 2 ** 18
+    offsets = mash.output_array(1, 2 ** 18 + 2)[2:]
+    assert offsets.sum() == 3 * 2
+    assert set(offsets.tolist()) == {-1, 0, 1}
 
 
 def test_accumulated_phase_stays_bounded():
     # a MASH 1-1 keeps its running phase within two oscillator cycles of the mean
-    for frac in (0, 8192, 49152, 65535):
+    for frac in (1, 8192, 49152, 65535):
         offsets = mash.output_array(frac, 3 * 2 ** 18)
         phase = np.cumsum(offsets) - np.arange(1, len(offsets) + 1) * (2 * frac + 1) / 2 ** 17
         assert np.ptp(phase) <= 2.0 and np.ptp(phase) > 0.5
@@ -157,9 +179,10 @@ def test_changed_frac_changes_sequence(rtl_image):
     ("assign sum1 = {1'b0, acc1} + {1'b0, step};", "assign sum1 = {1'b0, acc2} + {1'b0, step};"),
     ("- {5'd0, carry2_qq}", "- {5'd0, carry1_qq}"),
     ("carry1_qq <= carry1_q;", "carry1_qq <= carry2_q;"),
-    ("assign step = {nfrac_q, 1'b1};", "assign step = {nfrac_q, 1'b0};"),
+    ("whole ? 17'd0 : {nfrac_q, 1'b1};", "whole ? 17'd0 : {nfrac_q, 1'b0};"),
     ("carry2_q  <= sum2[17];", "carry2_q  <= sum2[16];"),
-    ("acc1      <= 17'h0aaaa;", "acc1      <= 17'd0;"),
+    ("nfrac == 16'd0 ? 17'd0 : 17'h0aaaa;", "nfrac == 16'd0 ? 17'd0 : 17'd0;"),
+    ("assign whole = nfrac_q == 16'd0;", "assign whole = nfrac_q == 16'd12345;"),
 ])
 def test_comparison_catches_mutants(tmp_path, original, mutant):
     text = RTL.read_text()
@@ -167,6 +190,20 @@ def test_comparison_catches_mutants(tmp_path, original, mutant):
     image = compile_bench(SEQUENCE_BENCH, text.replace(original, mutant), tmp_path, "mash_tb")
     _, codes = run_sequence(image, 27, 12345, 400)
     assert codes != mash.divider_codes(27, 12345, 400)
+
+
+@pytest.mark.parametrize("original, mutant", [
+    ("assign whole = nfrac_q == 16'd0;", "assign whole = 1'b0;"),
+    ("nfrac == 16'd0 ? 17'd0 : 17'h0aaaa;", "17'h0aaaa;"),
+])
+def test_integer_mode_catches_mutants(tmp_path, original, mutant):
+    text = RTL.read_text()
+    assert original in text
+    image = compile_bench(SEQUENCE_BENCH, text.replace(original, mutant), tmp_path, "mash_tb")
+
+    # A step of 1 from a clear accumulator first carries out of the second stage after about 512 edges.
+    _, codes = run_sequence(image, 28, 0, 2000)
+    assert codes != [12] * 2000
 
 
 # reset test

@@ -4,11 +4,12 @@ import numpy as np
 import pytest
 
 from model import loop
+from model import mash
 from model import noise
 
 FREF = 150e6
 NINT, FRAC = 27, 0x5A5B
-RATIO = NINT + FRAC / 65536
+RATIO = mash.mean_ratio(NINT, FRAC)
 GRID = np.logspace(3, 8, 2001)
 
 
@@ -43,11 +44,27 @@ def test_mash_jitter_matches_the_closed_form_through_the_loop():
     assert 0.8e-12 < jitter["mash"] < 2.0e-12
 
 
-def test_whole_ratio_keeps_the_dither_noise():
-    # the dither runs at F = 0 too, and its shaped noise is as large as at any fraction
+def test_whole_ratio_has_no_mash_noise():
+    # NFRAC 0 runs in integer mode, and one step above it the shaped noise is back in full
     _, whole = budget(frac=0)
+    _, smallest = budget(frac=1)
     _, fraction = budget()
-    assert whole["mash"] == pytest.approx(fraction["mash"], rel=0.05)
+    assert whole["mash"] == 0.0
+    assert smallest["mash"] == pytest.approx(fraction["mash"], rel=0.05)
+    assert fraction["mash"] > 0.8e-12
+
+
+def test_whole_ratio_has_no_spur_and_is_never_the_worst():
+    frequency = np.logspace(3, 8, 501)
+    level, offset = noise.largest_spur_dbc(28, 0, frequency, np.ones_like(frequency), FREF)
+    assert level == -math.inf and math.isnan(offset)
+
+    # the whole ratio loses to a fraction in either order
+    scores = {(28, 0): level, (27, 16384): -40.0}
+    assert noise.worst_of([(28, 0), (27, 16384)], scores.get) == (-40.0, (27, 16384))
+    assert noise.worst_of([(27, 16384), (28, 0)], scores.get) == (-40.0, (27, 16384))
+    with pytest.raises(ValueError):
+        noise.worst_of([(28, 0)], lambda setting: math.inf)
 
 
 def test_record_must_hold_whole_state_periods():

@@ -111,8 +111,9 @@ def test_sweep_settings_are_seeded_and_span_the_range():
     assert first == sq.sweep_settings(12, seed=3)
     assert first != sq.sweep_settings(12, seed=4)
     ratios = [td.ratio_value(nint, frac) for nint, frac, _ in first]
-    assert ratios[0] == pytest.approx(26.67, abs=1 / mash.MODULUS)
-    assert ratios[-1] == pytest.approx(28.0, abs=1 / mash.MODULUS)
+    assert ratios[0] == pytest.approx(26.6667, abs=1 / mash.MODULUS)
+    assert ratios[-1] == 28.0
+    assert first[-1][:2] == (28, 0)
 
 
 @pytest.mark.parametrize("times", [(9e-6, 12e-6, 11e-6), (12e-6, 9e-6, 11e-6), (11e-6, 9e-6, 12e-6)])
@@ -165,19 +166,44 @@ def test_residual_bound_is_half_a_step_and_one_count():
     assert sq.residual_bound_hz(26, bank_step_hz=40e6) == pytest.approx(20e6 + 26 * 150e6 / 256)
 
 
+# search target
+def test_count_target_takes_the_dithered_mean():
+    # 256 x 2^16 x (27 + 98305 / 2^17) and exactly 256 x 2^16 x 28 in integer mode
+    assert sq.count_target(27, 49152) == 256 * (27 * 65536 + 49152) + 128
+    assert sq.count_target(28, 0) == 256 * 28 * 65536
+    assert sq.count_target(28, 0) < sq.count_target(27, 65535) + 256
+    assert sq.count_target(27, 1) - sq.count_target(27, 0) == 384
+
+    # a count one unit either side of a whole ratio's target, in both orders
+    scaled = sq.count_target(28, 0) // (28 * mash.MODULUS)
+    assert sq.beyond_target(scaled + 1, 28, 0, 31) and not sq.beyond_target(scaled, 28, 0, 31)
+    assert sq.beyond_target(scaled - 1, 28, 0, 0) and not sq.beyond_target(scaled, 28, 0, 0)
+
+
+def test_count_target_matches_the_rtl():
+    text = (Path(__file__).resolve().parents[1] / "rtl" / "pll_ctrl.sv").read_text()
+    assert "assign target       = {3'd0, nint_q, 24'd0} + {8'd0, nfrac_q, 8'd0} + {24'd0, nfrac_q != 16'd0, 7'd0};" in text
+    for nint, frac in [(26, 43691), (27, 49152), (28, 0), (27, 1)]:
+        rtl = (nint << 24) + (frac << 8) + (128 if frac else 0)
+        assert sq.count_target(nint, frac) == rtl
+
+
 # accepted ratios
 def test_ratio_range_ends_in_both_directions():
-    assert sq.ratio_accepted(26, 43909)
-    assert not sq.ratio_accepted(26, 43908)
+    assert sq.ratio_accepted(26, 43691)
+    assert not sq.ratio_accepted(26, 43690)
     assert sq.ratio_accepted(28, 0)
     assert not sq.ratio_accepted(28, 1)
     assert sq.ratio_accepted(27, 0) and sq.ratio_accepted(27, 65535)
     assert not sq.ratio_accepted(26, 0)
 
-    # each end is the step nearest 26.67 and 28.00, inside 4.0 to 4.2 GHz
-    assert sq.RATIO_UNITS == (round(26.67 * mash.MODULUS), round(28.00 * mash.MODULUS))
-    assert abs(td.ratio_value(26, 43909) - 26.67) < 1 / mash.MODULUS
-    assert td.ratio_value(26, 43909) * 150e6 > 4.0e9
+    # the low end is the step nearest 4.000 GHz with the dither, the high end exactly 4.200 GHz
+    assert sq.RATIO_UNITS == (26 * mash.MODULUS + 43691, 28 * mash.MODULUS)
+    low, below = (td.ratio_value(26, frac) * 150e6 for frac in (43691, 43690))
+    print(f"NFRAC 43691 gives {low / 1e6:.4f} MHz, 43690 gives {below / 1e6:.4f} MHz")
+    assert 4.0e9 < low < 4.0e9 + 2.29e3 and below < 4.0e9
+    assert abs(low / 4.0e9 - 1) < 1e-6
+    assert td.ratio_value(28, 0) * 150e6 == 4.2e9
 
 
 def test_ratio_range_matches_the_rtl():
@@ -187,7 +213,7 @@ def test_ratio_range_matches_the_rtl():
     assert (found["RATIO_LOW"], found["RATIO_HIGH"]) == sq.RATIO_UNITS
 
 
-@pytest.mark.parametrize("nint, frac", [(26, 43908), (28, 1), (26, 0)])
+@pytest.mark.parametrize("nint, frac", [(26, 43690), (28, 1), (26, 0)])
 def test_refused_ratio_never_starts(nint, frac):
     with pytest.raises(ValueError):
         sq.startup(PLANT, nint, frac, 0.3)

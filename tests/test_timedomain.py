@@ -466,18 +466,29 @@ def start_and_locked(nint, frac, start_s, cycles=1500):
     return start, locked
 
 
-def test_locked_run_leaves_the_loops_own_response():
-    # at N = 28.00 the dithered MASH sends sparse 29, 27 pairs, which the loop answers in band
-    start, locked = start_and_locked(28, 0, 1e-9)
+def locked_response_ppm(nint, frac):
+    """The start and locked runs' frequency error less the replay alone, and the start less the locked run."""
+    start, locked = start_and_locked(nint, frac, 1e-9)
     count = len(locked.phase_error_s)
     times = locked.reference_edges[:count]
     replay = td.frequency_error_ppm(times, locked.divided_edges[:count], locked.counted_ratios[:count],
-                                    td.ratio_value(28, 0), TYPICAL.reference_hz, td.HOLD_WINDOW_CYCLES)
+                                    td.ratio_value(nint, frac), TYPICAL.reference_hz, td.HOLD_WINDOW_CYCLES)
     _, transient = td.transient_error_ppm(start, locked)
+    return replay, transient
+
+
+def test_locked_run_leaves_the_loops_own_response():
+    # one NFRAC step above 28 the MASH runs its full sequence, which the loop answers in band
+    replay, transient = locked_response_ppm(28, 1)
     print(f"in lock, less the replay alone: up to {np.abs(replay).max():.1f} ppm over 128 cycles; "
           f"the start less the locked run: {np.abs(transient[-400:]).max():.3f} ppm at the end")
     assert np.abs(replay).max() > 10
     assert np.abs(transient[-400:]).max() < 0.1
+
+    # at NFRAC 0 the MASH is in integer mode and the loop has no response of its own
+    replay, _ = locked_response_ppm(28, 0)
+    print(f"N = 28.00: up to {np.abs(replay).max():.2f} ppm")
+    assert np.abs(replay).max() < 1
 
 
 @pytest.mark.parametrize("offset_ppm", [20.0, -20.0])
