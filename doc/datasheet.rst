@@ -1,7 +1,7 @@
 lakvane clock PLL datasheet
 ===========================
 
-lakvane multiplies a 150 MHz reference to 4.0 to 4.2 GHz for the PHY of a wide stacked-memory interface. The oscillator runs from a regulated core supply taken from 2.5 V and every other block from 1.2 V, each within 5%, from -40 to 125 C. The frequency is N x 150 MHz with N = NINT + (2 NFRAC + 1) / 131072, NINT from 26 to 28, so one step of NFRAC is 2.29 kHz. The MASH's dither adds 1/131072 to the NINT + NFRAC / 65536 that you program, which puts the output 1.14 kHz (0.28 ppm of N) high at every setting, and NFRAC = 0 does not give a whole ratio.
+lakvane multiplies a 150 MHz reference to 4.0 to 4.2 GHz for the PHY of a wide stacked-memory interface. The oscillator runs from a regulated core supply taken from 2.5 V and every other block from 1.2 V, each within 5%, from -40 to 125 C. The frequency is N x 150 MHz with NINT from 26 to 28. With NFRAC above 0, N = NINT + (2 NFRAC + 1) / 131072, so one step of NFRAC is 2.29 kHz and the MASH's dither puts the output 1.14 kHz (0.28 ppm of N) above the NINT + NFRAC / 65536 that you program. With NFRAC = 0 the MASH runs in integer mode and N is exactly NINT. The logic accepts N from NINT 26 with NFRAC 43691 (4000.0019 MHz) to NINT 28 with NFRAC 0 (4200 MHz).
 
 Analog top
 ----------
@@ -156,7 +156,7 @@ Start-up logic
 
 The start-up logic ``pll_ctrl`` is RTL. Its ports, rules and bench results are in the document "Start-up logic".
 
-After reset release the logic searches the bank, releases the loop and raises ``locked``. By the sequence's cycle counts ``locked`` rises at most 14.77 us after reset release at any ratio of the range, unless the loop loses lock after its 256-cycle acquisition window. In the logic bench (``signoff sim signoff/pll.toml logic --corner tt``, RTL against the model plants of the slow and fast bank tables, N from 26.67 to 28.00 in steps of 0.005) the latest first rise came 13.42 us after reset release. The same run passed all 5,426 checks of its 551 cases (``logic.failures`` 0), flagged both calibration failures (``logic.cal_fail_flagged`` 1) and left no output unknown after reset (``logic.reset_unknowns`` 0). STATUS bit 0 reads the same state as the pin.
+After reset release the logic searches the bank, releases the loop and raises ``locked``. By the sequence's cycle counts ``locked`` rises at most 14.77 us after reset release at any ratio of the range, unless the loop loses lock after its 256-cycle acquisition window. After a loss of lock ``locked`` rises again only after 1,024 stable cycles, also when ``auto`` recalibrates. In the logic bench (``signoff sim signoff/pll.toml logic --corner tt``, RTL against the model plants of the slow and fast bank tables, N from 26.6667 in steps of 0.005 and then exactly 28.00) the latest first rise came 13.42 us after reset release. The same run passed all 5,478 checks of its 557 cases (``logic.failures`` 0), flagged both calibration failures (``logic.cal_fail_flagged`` 1) and left no output unknown after reset (``logic.reset_unknowns`` 0). It locked NINT 26 with NFRAC 43691 at 4000.0085 MHz and NINT 28 with NFRAC 0 at 4200.0001 MHz, and relocked 1,043.5 cycles after release following a loss of lock with ``auto`` set. STATUS bit 0 reads the same state as the pin.
 
 .. list-table::
    :header-rows: 1
@@ -167,13 +167,13 @@ After reset release the logic searches the bank, releases the loop and raises ``
      - Fields
    * - CTRL
      - 0
-     - bit 0 enable, bit 1 recalibrate, bit 2 recalibrate on loss of lock
+     - bit 0 enable, bit 1 recalibrate, bit 2 recalibrate on loss of lock (relock after 1024 stable cycles)
    * - NINT
      - 1
-     - bits 4:0, 26 to 28, taken with the next NFRAC write
+     - bits 4:0, 26 to 28, taken with the next NFRAC write. A refused NINT write sets the NINT error and the next NFRAC write is refused too.
    * - NFRAC
      - 2
-     - bits 15:0; the write takes NINT and NFRAC when NINT x 65536 + NFRAC lies from 1747845 (NINT 26, NFRAC 43909) to 1835008 (NINT 28, NFRAC 0), and otherwise keeps the last good ratio and sets the ratio error
+     - bits 15:0, 0 selects integer mode. The write takes NINT and NFRAC when NINT x 65536 + NFRAC lies from 1747627 (NINT 26, NFRAC 43691, 4000.0019 MHz) to 1835008 (NINT 28, NFRAC 0, 4200 MHz) and the last NINT write was accepted. Otherwise it keeps the last good ratio and sets the ratio error.
    * - BANK
      - 3
      - bits 4:0 override code, bit 5 override enable, bits 12:8 found code

@@ -203,13 +203,13 @@ The figures come from the tuning subcircuit with its start path. Before it, the 
 MASH
 ----
 
-The divider's control (``rtl/mash.sv``) is a MASH 1-1 on div_clk whose output y swings -1 to +2, so the ratio NINT + y spans 25 to 30 for NINT 26 to 28. Both accumulators are 17 bits wide and the first adds 2·NFRAC + 1 at every edge. Its input is therefore always odd, and the accumulator pair runs through 2^18 states before it repeats, at every NFRAC. The mean ratio is NINT + (2F + 1)/2^17, which is 2^-17 (0.28 ppm of N) above the NINT + F/2^16 that you program. The second stage adds the first stage's registered residue and y is formed from registered carries, so one 17-bit adder sits in any div_clk cycle and the sequence runs two edges behind the textbook MASH.
+The divider's control (``rtl/mash.sv``) is a MASH 1-1 on div_clk whose output y swings -1 to +2, so the ratio NINT + y spans 25 to 30 for NINT 26 to 28. Both accumulators are 17 bits wide and the first adds 2·NFRAC + 1 at every edge. Its input is therefore always odd, and the accumulator pair runs through 2^18 states before it repeats, at every NFRAC. The mean ratio is NINT + (2F + 1)/2^17, which is 2^-17 (0.28 ppm of N) above the NINT + F/2^16 that you program. At NFRAC 0 the MASH runs in integer mode instead: its input is 0 and both accumulators are held clear, so y is 0 on every edge and the ratio is exactly NINT. The second stage adds the first stage's registered residue and y is formed from registered carries, so one 17-bit adder sits in any div_clk cycle and the sequence runs two edges behind the textbook MASH.
 
 The undithered MASH on 16 bits repeated every 2^m edges at F = k/2^m and put strong lines there. At F = 1/8 its pattern is 16 edges long, with a line of -9.55 dBc at 9.375 MHz before the loop. The dithered sequence at the same setting has no line above -37.0 dBc from 1 to 40 MHz and none above -47.9 dBc within 0.4 MHz of 9.375 MHz (``tests/test_noise.py``).
 
-While held the carries are clear, so the ratio is NINT, and the first accumulator is loaded with 0x0aaaa. From zero, N = 27.000 and 28.000 took 16.9 us to lock in the model bench at tt, because at F = 0 the second stage then carries only every few hundred edges at first and each lone carry moves the frequency by about 28 ppm. At F = k/2^m the second stage gains 2^m times the start value plus 2^16 (mod 2^17) over one pattern, and the carries are sparse wherever that is near zero. An eighth of full scale left N = 27.75 unsettled in the event model for that reason. Near a third of full scale the gain stays about 2^17/6 or more from zero for every m.
+While held the carries are clear, so the ratio is NINT, and the first accumulator is loaded with 0x0aaaa (with 0 in integer mode). Before integer mode was added, the dither also ran at NFRAC 0. From zero, N = 27.000 and 28.000 took 16.9 us to lock in the model bench at tt, because at F = 0 the second stage then carries only every few hundred edges at first and each lone carry moves the frequency by about 28 ppm. At F = k/2^m the second stage gains 2^m times the start value plus 2^16 (mod 2^17) over one pattern, and the carries are sparse wherever that is near zero. An eighth of full scale left N = 27.75 unsettled in the event model for that reason. Near a third of full scale the gain stays about 2^17/6 or more from zero for every m.
 
-``model/mash.py`` produces the same sequence bit for bit (``mash_output``, ``divider_ratios`` and ``divider_codes``), and ``mean_ratio`` gives the mean that the models and benches use. ``tests/test_mash.py`` compares the RTL in Icarus with the model at eight settings for 400 edges and at N = 27.75 over one whole period of 2^18 edges, and ``make cosim-check`` compares the RTL inside ngspice's co-simulation with the divider deck.
+``model/mash.py`` produces the same sequence bit for bit (``mash_output``, ``divider_ratios`` and ``divider_codes``), and ``mean_ratio`` gives the mean that the models and benches use. ``tests/test_mash.py`` compares the RTL in Icarus with the model at eight settings for 400 edges, at N = 27.75 over one whole period of 2^18 edges and at NFRAC 0 with NINT 26, 27 and 28 for 2,000 edges, and ``make cosim-check`` compares the RTL inside ngspice's co-simulation with the divider deck.
 
 Time-domain model and start-up search
 -------------------------------------

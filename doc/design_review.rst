@@ -267,7 +267,7 @@ The release with the pn bench, the model, the start-up logic and the monitor was
    * - T3
      - The spur and jitter sweeps step N by 0.02 and never reach the fractions k/2^m, where the undithered MASH 1-1 puts its largest lines (at F = 1/8 a -9.5 dBc line at 9.375 MHz before the loop).
      - high
-     - The MASH is dithered in the RTL and the model bit for bit. Both accumulators are 17 bits, the first is fed with 2F + 1 and loaded with 0x0aaaa while held, and the mean ratio is NINT + (2F + 1) / 131072. The model bench sweeps every NINT + k/128 and both ends of N beside the 0.02 steps, and prints the worst N.
+     - The MASH is dithered in the RTL and the model bit for bit. Both accumulators are 17 bits, the first is fed with 2F + 1 and loaded with 0x0aaaa while held, and the mean ratio is NINT + (2F + 1) / 131072. U2 later added the integer mode at NFRAC 0. The model bench sweeps every NINT + k/128 and both ends of N beside the 0.02 steps, and prints the worst N.
      - ``tests/test_mash.py`` (the RTL in Icarus against the model over a whole 2^18-edge period at 27.75), ``make cosim-check``, ``tests/test_noise.py`` (the dithered lines at F = 1/8 at least 25 dB below the undithered line), and the model bench at tt, slow and fast: jitter 1.57, 1.42 and 1.83 ps (estimate) and frac_spur -60.9, -61.4 and -60.0 dBc (model, worst at N = 26.69).
    * - T4
      - ``locked`` rises about 16 us after reset release at the earliest, because TRACK starts near edge 1,383 and the lock count is 1,024 cycles.
@@ -278,7 +278,7 @@ The release with the pn bench, the model, the start-up logic and the monitor was
      - Only NINT is range-checked, so any ratio from 26.0 to 28.99998 is taken with no flag, and STATUS bit 0 reads the ungated lock state.
      - medium
      - The NFRAC write takes NINT and NFRAC together only when NINT x 65536 + NFRAC lies from 1,747,845 to 1,835,008. Otherwise the last good ratio is kept and the sticky ratio error (STATUS bit 7) is set. STATUS bit 0 reads the pin's state.
-     - Logic bench cases for ratios just below and at 26.67, at and just above 28.00, and STATUS against the pin after a recalibration and after a disable, and the sequencer's tests of the range's ends against the RTL. See U1 and U3 for what remains.
+     - Logic bench cases for ratios just below and at 26.67, at and just above 28.00, and STATUS against the pin after a recalibration and after a disable, and the sequencer's tests of the range's ends against the RTL. U1 later moved the low end, and U3 voided the pair after a refused NINT.
    * - T6
      - The event model stopped on a breakpoint of the fitted curve, where Newton's method alternated between two spans, and its DN current drove vtune below ground with the reference stopped.
      - medium
@@ -298,7 +298,7 @@ The release with the pn bench, the model, the start-up logic and the monitor was
 Findings on the changes of this release
 ---------------------------------------
 
-The dithered MASH, the lock flag's shorter first count, the ratio check and the co-simulation's copy were checked afresh from the specification and the design alone, with the RTL in Icarus and Verilator, the model and the logic bench's harness. No fault was found in the co-simulation's copy or in the lock flag on the linear plants. The findings below are open and stand in ``signoff/pending``.
+The dithered MASH, the lock flag's shorter first count, the ratio check and the co-simulation's copy were checked afresh from the specification and the design alone, with the RTL in Icarus and Verilator, the model and the logic bench's harness. No fault was found in the co-simulation's copy or in the lock flag on the linear plants. U1 to U4 were fixed afterwards, and their rows give the fix and the runs that show it.
 
 .. list-table::
    :header-rows: 1
@@ -312,23 +312,23 @@ The dithered MASH, the lock flag's shorter first count, the ratio check and the 
    * - U1
      - The ratio check refuses 4.000 GHz. The lowest accepted pair is NINT 26 with NFRAC 43909 (4000.5 MHz), and NFRAC 43690 and 43691 are refused, so the loop stays at its last good ratio of 27.75 with ``locked`` asserted.
      - high
-     - Set the low end to the NFRAC step nearest 4.000 GHz (NINT 26, NFRAC 43691, 4000.0019 MHz with the dither) in the RTL and the sequencer, and start the logic bench's sweep at 26.6667.
-     - Logic bench ratio cases at NINT 26 with NFRAC 43690 (refused) and 43691 (accepted, within 10 ppm of 4.000 GHz). Open.
+     - The low end is NINT x 65536 + NFRAC = 1,747,627 (NINT 26, NFRAC 43691, 4000.0019 MHz with the dither) in ``RATIO_LOW`` and in the sequencer's ``RATIO_UNITS``. The search's target takes the dithered mean. The logic bench's sweep and the model's lock sweep start at 26.6667, and the logic bench's sweep ends exactly at 28.00.
+     - Logic bench cases "26 43690 refused" and "26 43691 accepted, within 10 ppm of 4.000 GHz" (locked at 4000.0085 MHz), ``signoff sim signoff/pll.toml logic --corner tt`` with every row met, and ``tests/test_sequencer.py`` (both ends in both directions, and the target against the RTL's expression). The previous RTL fails the accepted case.
    * - U2
      - With the dithered MASH, NINT 28 with NFRAC 0 gives ratios 27, 28 and 29 (``vvp -n mash_tb.vvp +nint=28 +nfrac=0``) with a mean of 28 + 2^-17, so N = 28.00 runs 1.1 kHz above 4.2 GHz with 0.8 to 1.7 ps of MASH jitter where the undithered MASH gave none.
      - medium
-     - An integer mode. When NFRAC is 0, the MASH feeds 0 and holds its accumulators cleared, so y = 0 on every edge and the mean is exactly NINT.
-     - A MASH test in Icarus and in the model that NFRAC 0 gives the held code on every edge at NINT 26, 27 and 28. Open.
+     - An integer mode in ``rtl/mash.sv`` and ``model/mash.py``. When NFRAC is 0 the MASH feeds 0 and holds its accumulators clear, so y = 0 on every edge and the mean is exactly NINT. The noise model gives a whole ratio no MASH jitter and no spur.
+     - ``tests/test_mash.py`` (the held code on every one of 2,000 edges at NINT 26, 27 and 28 in Icarus and the model, and two integer-mode mutants caught), ``tests/test_noise.py``, ``make cosim-check``, and the logic bench case "28 0 accepted, exactly 4.200 GHz" (4200.0001 MHz). ``make lock-sweep`` now gives 11.72 us at N = 28.00 (16.9 us before) and 12.23 us at worst over 48 cases. The model and loop benches were not rerun.
    * - U3
      - An NFRAC write after a refused NINT write takes a ratio nobody wrote. With 27.75 set, NINT 29 (refused) then NFRAC 0 locks at 27.00004 (4.05 GHz) with ``locked`` asserted.
      - medium
-     - A refused NINT write marks the pending pair invalid, so the next NFRAC write is refused with the ratio error and the last good ratio is kept.
-     - Logic bench cases NINT 29 then NFRAC 0, and NINT 25 then NFRAC 49152, each over 27.75. Open.
+     - A refused NINT write, for its range or while the loop tracks, voids the pending NINT, and so does a refused pair. The next NFRAC write is then refused with the ratio error and the last good ratio is kept until NINT is written again.
+     - Logic bench cases "NINT 29 then NFRAC 0 over 27.75" and "NINT 25 then NFRAC 49152 over 27.75" (both refused with the NINT and ratio errors, locked at 27.75), and "NINT 29 then NFRAC 0, then NINT 26 and NFRAC 43691" (accepted). The previous RTL locks the first at 4050 MHz.
    * - U4
      - With ``auto`` set, the relock count after a loss of lock is 576 cycles, not the documented 1,024, because the automatic recalibration enters TRACK with the young flag set.
      - low
-     - Clear the young flag on a loss of lock and set it only on reset, enable or a manual recalibration.
-     - Logic bench case "loss with auto set". Open.
+     - The young flag is cleared on a loss of lock and set only on reset, enable or a written recalibration.
+     - Logic bench case "loss with auto set" (first lock 575.5 cycles after release, relock 1,043.5 cycles, against 595.5 on the previous RTL), and the short count after a written recalibration in "hold follows the sequencer" (596.5 cycles). first_lock stays 13.42 us.
    * - U5
      - The README's model rows describe the MASH that this release replaced.
      - low

@@ -8,9 +8,9 @@ Start-up
 
 After reset, or when you set ``enable``, the sequencer raises ``en`` and waits 64 reference cycles for the bias and the regulator. It then holds the bank at code 16 for 16 cycles with ``hold`` high, so the detector is reset and vtune sits at mid-rail. The search follows in five steps of 260 cycles. Each step sets the next bank bit from the top, waits 4 cycles and counts divided edges over 256 cycles while the MASH is held at NINT. The bit is kept when
 
-   count x NINT x 2^16 > 256 x (NINT x 2^16 + NFRAC) - 1398101
+   count x NINT x 2^16 > 256 x 2^16 x N - 1398101
 
-where 1398101 is half a 25 MHz bank step at 150 MHz in the same units. A set bit lowers the frequency, so the threshold lies below the target and the search ends on the code nearer the target. The count is taken from the divided-edge counter, which crosses to the reference domain in Gray code through two flip-flops, so the counted window trails the bank change by about two cycles.
+where N is the MASH's mean ratio (see "Divider control") and 1398101 is half a 25 MHz bank step at 150 MHz in the same units. A set bit lowers the frequency, so the threshold lies below the target and the search ends on the code nearer the target. The count is taken from the divided-edge counter, which crosses to the reference domain in Gray code through two flip-flops, so the counted window trails the bank change by about two cycles.
 
 A search that ends at code 31 with its last count above the target raises ``cal_fail``. A search that ends at code 0 never tried code 0, so it counts once more there and raises ``cal_fail`` when that count is below the target. After ``cal_fail`` the loop stays held and ``locked`` never rises.
 
@@ -19,7 +19,7 @@ Otherwise ``hold`` falls on the falling reference edge after the last count. The
 Lock detection
 --------------
 
-The detector compares the reference count with the synchronised divided count. Their difference is taken as a baseline when tracking starts and again after every disturbance. Lock is claimed when the difference has stayed within one of its baseline with both monitor inputs (``vtune_lo``, ``vtune_hi``) low for 576 cycles, if the count started within the first 256 cycles of tracking, or for 1024 cycles after a loss of lock. Any move by two or any monitor trip restarts the count and drops ``locked``.
+The detector compares the reference count with the synchronised divided count. Their difference is taken as a baseline when tracking starts and again after every disturbance. Lock is claimed when the difference has stayed within one of its baseline with both monitor inputs (``vtune_lo``, ``vtune_hi``) low for 576 cycles, if the count started within the first 256 cycles of tracking, or for 1024 cycles after a loss of lock. Any move by two or any monitor trip restarts the count and drops ``locked``. The shorter count is armed by reset, by enable and by a written recalibration only. A loss of lock disarms it, so the relock after an automatic recalibration also needs 1024 cycles.
 
 The shorter first count bounds the flag's latency, which is what a PHY waits on. The sequencer's first edge comes at most three reference cycles after reset release, the search ends on edge 1,380, and the last restart that keeps the 576-cycle count falls on edge 1,636, so ``locked`` rises by edge 2,212, 14.77 us after reset release. A search that ends at code 0 counts once more (260 cycles), but code 0 lies above 4.5 GHz at every corner in the vco bench, so no ratio of the range reaches it. A loop railed 0.4% off moves the difference by one count every 250 cycles, so its count restarts at least every 500 cycles and it never claims lock, even with the monitor blind.
 
@@ -27,7 +27,12 @@ The shorter first count bounds the flag's latency, which is what a PHY waits on.
 
 The watchdog counts divided cycles in which a two-bit Gray count of reference cycles does not change. After eight such cycles it sets ``lol`` and drops ``locked`` directly from the divided-clock domain, because the reference domain has no clock left to do so.
 
-With ``auto`` set in CTRL, a loss of lock starts a new calibration from the step at code 16. ``lol`` then stays set, so the loss remains visible.
+With ``auto`` set in CTRL, a loss of lock starts a new calibration from the step at code 16. ``lol`` then stays set, so the loss remains visible, and ``locked`` rises again after the full count of 1024 cycles.
+
+Divider control
+---------------
+
+The MASH reads NINT and NFRAC while it is held and runs from the release. With NFRAC above 0 it is dithered and the mean ratio is NINT + (2 NFRAC + 1) / 131072. With NFRAC 0 it runs in integer mode, with its input at 0 and both accumulators held clear, so the ratio is exactly NINT on every divided edge. The search's count target uses the same mean ratio, which adds 128 to 256 x (NINT x 2^16 + NFRAC) at every NFRAC but 0.
 
 Ports
 -----
@@ -116,9 +121,9 @@ Addresses 6 and 7 read zero. STATUS bit 0 reads the same state as the ``locked``
 
 Register input that the logic cannot take gets a defined answer and a flag, and it never leads to a false lock:
 
-* NINT outside 26 to 28 is refused, NINT keeps its value and the NINT error bit is set.
-* The ratio is checked when NFRAC is written, so you must write NINT first and NFRAC after it. The NFRAC write takes both when N = NINT + NFRAC / 65536 lies from 26.67 to 28.00, with each end rounded to the nearest NFRAC step. The lowest ratio accepted is NINT 26 with NFRAC 43909, the step nearest 26.67 (4000.5 MHz), and the highest is NINT 28 with NFRAC 0. Any other pair is refused, NINT reads its value in use again, the loop keeps the last good ratio and the ratio error bit is set. A NINT write that no NFRAC write follows has no effect on the loop.
-* NINT or NFRAC written while the search runs or the loop tracks is refused and sets the setting error bit, because the MASH and the search target read them. You can write them while the loop is disabled, in the first 80 cycles after enable, or after ``cal_fail``, and then recalibrate.
+* The ratio is checked when NFRAC is written, so you must write NINT first and NFRAC after it. The NFRAC write takes both when NINT x 65536 + NFRAC lies from 1747627 to 1835008. The lowest pair accepted is NINT 26 with NFRAC 43691, the step nearest 4.000 GHz (4000.0019 MHz with the dither), and the highest is NINT 28 with NFRAC 0 (exactly 4200 MHz in integer mode). Any other pair is refused, NINT reads its value in use again, the loop keeps the last good ratio and the ratio error bit is set. A NINT write that no NFRAC write follows has no effect on the loop.
+* NINT outside 26 to 28 is refused, NINT reads its value in use and the NINT error bit is set. The refused write also voids the pending NINT, so the next NFRAC write is refused with the ratio error and the loop keeps the last good ratio. A refused pair voids it in the same way. Write NINT again before NFRAC to set a new ratio.
+* NINT or NFRAC written while the search runs or the loop tracks is refused and sets the setting error bit, because the MASH and the search target read them. A refused NINT write voids the pending NINT here too. You can write them while the loop is disabled, in the first 80 cycles after enable, or after ``cal_fail``, and then recalibrate.
 * A recalibration requested while disabled or before the search has ended is ignored and sets the recalibration error bit. While tracking or after ``cal_fail`` it restarts from the step at code 16. ``hold`` rises first and the bank returns to code 16 one cycle later.
 
 Verification
@@ -151,11 +156,13 @@ The logic bench (``benches/logic/bench.py``) verilates ``pll_ctrl`` into a share
      - 25 MHz
      - 1.2 V
 
-The sweep runs N from 26.67 to 28.00 in steps of 0.005 against the slow and the fast table, with a seeded random phase of the divided clock, and closes every case to lock. Every search must end with the code's vtune inside 0.3 V to vdd - 0.3 V and within half a step plus one count of the target. Every loop must then claim lock, keep it for 300 cycles within 10 ppm, and never raise ``lol``. The bench prints ``first_lock_us``, the latest first rise of ``locked`` over the sweep, timed from reset release, which it takes 2.5 reference cycles before the sequencer's first edge. The other cases are named in the bench's output: the two calibration failures, the railed loop with and without the monitor, the stopped reference, hold through a recalibration, the register cases, the two monitor trips at the end of acquisition, the four ratio cases and STATUS against the pin.
+The sweep runs N from 26.6667 in steps of 0.005, and then exactly 28.00, against the slow and the fast table, with a seeded random phase of the divided clock, and closes every case to lock. Every search must end with the code's vtune inside 0.3 V to vdd - 0.3 V and within half a step plus one count of the target. Every loop must then claim lock, keep it for 300 cycles within 10 ppm, and never raise ``lol``. The bench prints ``first_lock_us``, the latest first rise of ``locked`` over the sweep, timed from reset release, which it takes 2.5 reference cycles before the sequencer's first edge. The other cases are named in the bench's output: the two calibration failures, the railed loop with and without the monitor, the stopped reference, hold through a recalibration, the register cases, the two monitor trips at the end of acquisition, the loss with auto set, the four ratio cases, the three voided pairs and STATUS against the pin.
 
 The monitor trips check the latency bound on the RTL. A one-cycle trip that reaches the detector on edge 1,636 must give ``locked`` on edge 2,212 without ``lol``, and one that reaches it on edge 1,637 must raise ``lol`` and give ``locked`` 1024 cycles later, on edge 2,661.
 
-The ratio cases write NINT and NFRAC over a good ratio of 27.75 before the search, at NFRAC 43908 and 43909 with NINT 26 and at NFRAC 0 and 1 with NINT 28. Each reads the registers back, checks the ratio error bit, runs to lock and checks the oscillator within 10 ppm of the ratio in use. The STATUS cases read STATUS on every reference edge from a locked loop through a recalibration, or a disable and a new enable, to the next lock claim, and compare bit 0 with the pin as it stood before each edge. The Icarus reset test (``benches/logic/pll_ctrl_reset_tb.sv``) counts unknown outputs after reset with the clocks stopped, with the reference alone, during the search and after a reset with both clocks running.
+Without a restart, ``locked`` rises 575.5 or 1023.5 reference cycles after ``hold`` falls, and a restart inside the acquisition window can add up to 256 cycles. The case "hold follows the sequencer" checks the short count after a written recalibration. The case "loss with auto set" checks it on the first lock, trips the monitor for one cycle in lock and checks the full count on the relock that the automatic recalibration starts, with ``lol`` still set.
+
+The ratio cases write NINT and NFRAC over a good ratio of 27.75 before the search, at NFRAC 43690 and 43691 with NINT 26 and at NFRAC 0 and 1 with NINT 28. Each reads the registers back, checks the error bits, runs to lock and checks the oscillator within 10 ppm of the ratio in use, and the two accepted ends also within 10 ppm of 4.000 and 4.200 GHz. The voided pairs write NINT 29 then NFRAC 0, and NINT 25 then NFRAC 49152, over 27.75, where both must be refused with the NINT and ratio errors. The third writes NINT 29 then NFRAC 0, and then NINT 26 and NFRAC 43691, which must be accepted. The STATUS cases read STATUS on every reference edge from a locked loop through a recalibration, or a disable and a new enable, to the next lock claim, and compare bit 0 with the pin as it stood before each edge. The Icarus reset test (``benches/logic/pll_ctrl_reset_tb.sv``) counts unknown outputs after reset with the clocks stopped, with the reference alone, during the search and after a reset with both clocks running.
 
 .. list-table::
    :header-rows: 1
@@ -174,10 +181,10 @@ The ratio cases write NINT and NFRAC over a good ratio of 27.75 before the searc
      - 0 in 522 checks
      - same run
    * - cases (sweep start-ups closed to lock), checks
-     - 551 (534), 5426
+     - 557 (536), 5478
      - same run
    * - worst search residual
-     - 1.00 steps
+     - 0.98 steps
      - same run, model plants
    * - worst lock claim after hold fell
      - 4.20 us
@@ -188,17 +195,26 @@ The ratio cases write NINT and NFRAC over a good ratio of 27.75 before the searc
    * - monitor trip at the end of acquisition, locked after reset release
      - 14.763 us (edge 2,212)
      - same run
-   * - ratio cases, STATUS reads that differ from the pin
-     - refused and accepted as stated, 0 of 3929
+   * - ratio cases and voided pairs
+     - refused and accepted as stated, NINT 26 with NFRAC 43691 at 4000.0085 MHz, NINT 28 with NFRAC 0 at 4200.0001 MHz
+     - same run, model plants
+   * - loss with auto set, locked after hold fell
+     - first lock 575.5 cycles, relock 1,043.5 cycles, ``lol`` still set
+     - same run, model plants
+   * - written recalibration, locked after hold fell
+     - 596.5 cycles
+     - same run, model plants
+   * - STATUS reads that differ from the pin
+     - 0 of 3929
      - same run
    * - railed loop 0.4% high, lol after release
-     - 256 cycles (454 with the monitor blind), never locked
+     - 256 cycles (415 with the monitor blind), never locked
      - same run, model plants
    * - stopped reference, lol after the last edge
      - 68 ns
      - same run
    * - CPU time of the bench
-     - 124 s
+     - 176 s (with the unit tests running beside it)
      - same run
    * - Verilator lint with -Wall
      - no warning

@@ -67,7 +67,7 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 
 The logic rows come from the RTL in Verilator and Icarus with model plants for the slow and fast bank tables, at no process corner, in a later run (`signoff sim signoff/pll.toml logic --corner tt`) after the lock count and the ratio check were changed. That run had 551 cases and 5,426 checks.
 
-Note 2: the model rows come from the model bench with the dithered MASH (`signoff sim signoff/pll.toml model --corner X`, one run at each corner), on the schematic, with R1 at 10.9 kohm and C1 at 47.4 pF. In an earlier clean-clone run the bench's five-element filter missed the AC run of the filter by 0.2 dB and 3 to 12 degrees, so it gave no lock time and no fractional spur. The filter deck had returned the varactor network's bias to vref, which its divider's current pulled to 1.84 V through vref's 520 kohm filter. The deck now carries the whole oscillator, whose regulator holds the tank's common mode at vref, and the fit misses by 0.03 dB and 0.5 degrees at most. These are figures of the loop model on block runs at that corner, not of a closed transistor loop. The bandwidth is the one with the least room to its limits over every code that the search ends on at N = 26.67 and 28.00, locked at the target and at both ends of the search's stated residual. The lock time is the worst of 267 start-ups from reset release over N = 26.67 to 28.00. The fractional spur and the MASH's share of the jitter are the worst over 235 settings of N, which hold every NINT + k/128 and both ends of the range besides the steps of 0.02. The fractional spur is the largest MASH line through the linear loop, at N = 26.69001 and 2.53 MHz from the carrier at every corner, without the pump's nonlinearity. The dithered sequence repeats every 2^18 divided periods, so this is the largest line of a comb 572 Hz apart. The MASH's share of the jitter is worst at N = 26.67188 at every corner, and the worst case's total is at N = 28.00001 (the ratio that NINT 28 and NFRAC 0 give). The jitter is an estimate from .noise runs and the pn bench's kick estimate (see the design note, "Jitter").
+Note 2: the model rows come from the model bench with the dithered MASH (`signoff sim signoff/pll.toml model --corner X`, one run at each corner), on the schematic, with R1 at 10.9 kohm and C1 at 47.4 pF. In an earlier clean-clone run the bench's five-element filter missed the AC run of the filter by 0.2 dB and 3 to 12 degrees, so it gave no lock time and no fractional spur. The filter deck had returned the varactor network's bias to vref, which its divider's current pulled to 1.84 V through vref's 520 kohm filter. The deck now carries the whole oscillator, whose regulator holds the tank's common mode at vref, and the fit misses by 0.03 dB and 0.5 degrees at most. These are figures of the loop model on block runs at that corner, not of a closed transistor loop. The bandwidth is the one with the least room to its limits over every code that the search ends on at N = 26.67 and 28.00, locked at the target and at both ends of the search's stated residual. The lock time is the worst of 267 start-ups from reset release over N = 26.67 to 28.00. The fractional spur and the MASH's share of the jitter are the worst over 235 settings of N, which hold every NINT + k/128 and both ends of the range besides the steps of 0.02. The fractional spur is the largest MASH line through the linear loop, at N = 26.69001 and 2.53 MHz from the carrier at every corner, without the pump's nonlinearity. The dithered sequence repeats every 2^18 divided periods, so this is the largest line of a comb 572 Hz apart. The MASH's share of the jitter is worst at N = 26.67188 at every corner, and the worst case's total is at N = 28.00001 (the ratio that NINT 28 and NFRAC 0 gave before the integer mode, which these runs predate). The jitter is an estimate from .noise runs and the pn bench's kick estimate (see the design note, "Jitter").
 
 | Model figure | tt | slow | fast |
 |---|---|---|---|
@@ -174,7 +174,7 @@ The loop bench uses the two-run form at every corner, because a full transistor 
 
 The settling run closes the loop with the transistor detector, pump, filter and bias around an XSPICE oscillator that follows the fitted tuning curve and an XSPICE state-machine divider, with the MASH RTL co-simulated in Icarus. The detector and filter are held for 100 ns and released on a reference edge. The event model plans the run from the start's phase and frequency error: twice its settling time to 10 ppm, and at least settling plus 128 reference cycles, with a 10% margin. The divider's own start error is known only after the run, so the first plan takes the later of two starts 1 ns either side of the requested lag (the divider adds 0.2 to 0.6 ns to the lag at N = 26.67 to 28.00). The model judges its own settling as the bench does (below), on the difference between a run from the start and a run in lock with the same MASH sequence. The reference is then delayed by a 500 ps phase step, and 150 reference cycles follow. After the run the plan is made again from the measured initial phase error and the fitted curve's frequency error at the measured held vtune. When that plan is longer, or the measured settling plus 128 cycles does not fit before the step, the run is repeated once with the longer span (`settle_extended = 1`). The bench fails when the span before the step is shorter than settling plus the 128-cycle hold window.
 
-Lock is judged on the 128 reference cycles before the step. The MASH's own accumulated quantisation phase is replayed from `model/mash.py` for the run's NINT and NFRAC and aligned to the run by the offset that leaves the straightest residue. The offset runs from -8 to 63 divided edges, because in the settling run the sequence starts four edges after release and the edges before it count NINT. The loop's own answer to the sequence is taken out as well: the event model runs in lock on the corner's plant with the same aligned sequence, and its phase error less the same replay is subtracted from the run's. What is left is the start's transient, so the judgement holds at any fraction. This matters near an integer ratio, where the dithered MASH sends sparse 29, 27 pairs and the loop's answer moves a 128-cycle window by up to 12.5 ppm in lock (event model, straight-line plant, N = 28.00). The frequency error is the least-squares slope of the remainder over the window, and the settling time ends with the last 128-cycle window outside 10 ppm. The bench also prints the error less the replay alone (`settle_replay_frequency_error_ppm`). A plan or replay that fails ends the bench with one line that gives the reason.
+Lock is judged on the 128 reference cycles before the step. The MASH's own accumulated quantisation phase is replayed from `model/mash.py` for the run's NINT and NFRAC and aligned to the run by the offset that leaves the straightest residue. The offset runs from -8 to 63 divided edges, because in the settling run the sequence starts four edges after release and the edges before it count NINT. The loop's own answer to the sequence is taken out as well: the event model runs in lock on the corner's plant with the same aligned sequence, and its phase error less the same replay is subtracted from the run's. What is left is the start's transient, so the judgement holds at any fraction. Before the integer mode this mattered most at N = 28.00, where the dithered MASH sent sparse 29, 27 pairs and the loop's answer moved a 128-cycle window by up to 12.5 ppm in lock (event model, straight-line plant). At NFRAC 0 the sequence is now constant and every alignment fits alike, so the replay takes the offset nearest 0. The frequency error is the least-squares slope of the remainder over the window, and the settling time ends with the last 128-cycle window outside 10 ppm. The bench also prints the error less the replay alone (`settle_replay_frequency_error_ppm`). A plan or replay that fails ends the bench with one line that gives the reason.
 
 The model comparison replays the phase step on the event model (`model/timedomain.py`). The model starts 256 reference cycles before the step with the settling run's vtune, phase error and MASH sequence, and its reference takes the same step. With e_t the settling run's phase error (divided edge minus reference edge), e_m the model's, and each taken relative to its own mean over the 64 edges before the step,
 
