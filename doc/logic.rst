@@ -220,10 +220,10 @@ The ratio cases write NINT and NFRAC over a good ratio of 27.75 before the searc
      - no warning
      - ``make logic-lint``
    * - Yosys generic synthesis
-     - 1632 cells, no latch, check clean
+     - 1683 cells, no latch, check clean
      - ``make logic-synth``
    * - threshold fault, logic.failures
-     - 240 (207 residuals, 27 codes out of the window, 6 never locked), no first_lock_us
+     - 246 (210 residuals, 29 codes out of the window, 7 never locked), no first_lock_us
      - the same bench on a patched copy
 
 You can run the pieces with ``make logic-lint`` (Verilator lint), ``make logic-synth`` (Yosys with its built-in ``read_slang``), ``make logic-reset`` (the reset test alone) and ``make logic-bench``. The fault ``logic_threshold`` in ``signoff/pll.toml`` moves the threshold half a step above the target, and the bench must fail with it.
