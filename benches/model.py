@@ -107,7 +107,8 @@ def loop_figures(measured, cases):
 
 
 def lock_sweep(plant):
-    """Worst lock time over N from 26.67 to 28.00 in steps of 0.005, each with a seeded counter phase."""
+    """Worst lock time over the sequencer's N sweep in as many cases as steps of 0.005 from 26.67 to 28.00,
+    each with a seeded counter phase."""
     count = round((BANDWIDTH_RATIOS[1] - BANDWIDTH_RATIOS[0]) / SWEEP_STEP) + 1
     worst, setting, results = sequencer.worst_lock_time(plant, cases=count, seed=SEED)
     failed = sum(result.cal_fail for _, result in results)

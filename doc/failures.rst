@@ -232,6 +232,18 @@ Ratio taken outside the range
 STATUS locked while the pin was low
    STATUS bit 0 read the detector's state before the gating by hold, so a read in the cycle after a recalibration or a disable showed locked while the pin was already low. It now reads the pin's state.
 
+Low end of the ratio range above 4.000 GHz
+   The low end was the NFRAC step nearest 26.67 (NINT 26, NFRAC 43909, 4000.5 MHz), so a request for 4.000 GHz was refused and the loop stayed at its last good ratio. The end is now the step nearest 4.000 GHz with the dither (NFRAC 43691, 4000.0019 MHz), and the search's target takes the same dithered mean.
+
+Fraction paired with a kept NINT
+   A refused NINT write left the NINT in use pending, so the next NFRAC write formed a ratio that was never written (NINT 29 then NFRAC 0 over 27.75 locked at 4050 MHz). A refused NINT write or a refused pair now voids the pending NINT until NINT is written again.
+
+Short relock count after an automatic recalibration
+   The flag that selects the 576-cycle count was set whenever the sequencer left tracking, so the relock after an automatic recalibration needed only 576 cycles, not 1024. The flag is now cleared on a loss of lock and set only by reset, enable or a written recalibration.
+
+Dither running at a whole ratio
+   With the dithered MASH, NFRAC 0 gave ratios 27 to 29 with a mean of NINT + 2^-17, so 4.2 GHz ran 1.1 kHz high with MASH noise and sparse early carries, and the lock sweep took 16.9 us at N = 28.00. At NFRAC 0 the MASH now feeds 0 and holds its accumulators clear. A first Icarus check of the integer mode ran 400 edges and passed a copy whose mode was disabled, because a step of 1 from a clear accumulator first carries out of the second stage after about 512 edges. The check now runs 2,000 edges.
+
 Loop model
 ----------
 
