@@ -165,7 +165,8 @@ def describe_lock_case(case):
 
 
 def lock_sweep(plant):
-    """Lock figures over N from 26.67 to 28.00 in steps of 0.005, each case with a seeded counter phase."""
+    """Lock figures over the sequencer's N sweep in as many cases as steps of 0.005 from 26.67 to 28.00,
+    each case with a seeded counter phase."""
     count = round((BANDWIDTH_RATIOS[1] - BANDWIDTH_RATIOS[0]) / SWEEP_STEP) + 1
     cases = []
     for nint, frac, phase in sequencer.sweep_settings(count, seed=SEED):
