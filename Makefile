@@ -48,8 +48,8 @@ loop-late: setup cosim
 	signoff sim sweeps/loop_late.toml loop_late --corner tt --out build/loop_late
 
 # loop bench about 1 ns early and late at N = 26.67 and 28.00, outside CI (NINT, NFRAC, start lag in ps)
-start_low-early := 26 43909 -1370
-start_low-late := 26 43909 630
+start_low-early := 26 43691 -1370
+start_low-late := 26 43691 630
 start_high-early := 28 0 -1530
 start_high-late := 28 0 810
 $(addprefix loop-,$(LOOP_STARTS)): loop-%: setup cosim

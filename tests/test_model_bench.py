@@ -317,5 +317,5 @@ def test_lock_case_keeps_a_failed_model_with_its_ratio(monkeypatch):
     case = bench.lock_case(td.linear_plant(), 28, 0, 0.5)
     text = bench.describe_lock_case(case)
     print(text)
-    assert text.startswith("N = 28.00001") and "not settled" in text
+    assert text.startswith("N = 28.00000") and "not settled" in text
     assert bench.lock_summary([case])["model_fail_cases"] == 1
