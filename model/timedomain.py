@@ -17,6 +17,7 @@ PHASE_TOLERANCE_CYCLES = 1e-9
 EDGE_MISS_CYCLES = 1e-3
 SPAN_TOLERANCE_S = 1e-16
 EDGE_SEARCH_STEPS = 200
+CROSSINGS_PER_STEP = 8
 RAIL_SEARCH_STEPS = 60
 SETTLE_WINDOW_CYCLES = 64
 HOLD_WINDOW_CYCLES = 128
@@ -45,6 +46,7 @@ class Tuning:
         kinks = ~np.isclose(self.slopes[1:], self.slopes[:-1], rtol=1e-12, atol=0.0)
         self.runs = np.concatenate([[0], np.cumsum(kinks)]).tolist()
         self.breakpoints = self.points.tolist()
+        self._run_array = np.array(self.runs)
 
     def frequency(self, vtune):
         return np.interp(vtune, self.points, self.frequencies)
@@ -54,6 +56,10 @@ class Tuning:
 
     def run(self, vtune):
         return self.runs[bisect.bisect_left(self.breakpoints, vtune) - 1]
+
+    def runs_at(self, vtunes):
+        indices = np.searchsorted(self.points, vtunes, side="left") - 1
+        return self._run_array[np.clip(indices, 0, len(self._run_array) - 1)]
 
 
 @dataclass(frozen=True, eq=False)
@@ -397,13 +403,45 @@ class Loop:
         tuning = self.plant._tuning[self._code]
         steps = max(1, math.ceil(span / self.step_limit[self._hold]))
         step = span / steps
-        offsets = np.concatenate([(GAUSS_NODES + 1) * step / 2, [step]])
         cycles = 0.0
         for _ in range(steps):
-            nodes = modes.evolve(state, inputs, offsets)
-            cycles += step / 2 * float(GAUSS_WEIGHTS @ tuning.frequency(nodes[:-1, 2]))
-            state = nodes[-1]
+            state, more = self._smooth_step(modes, tuning, state, inputs, step)
+            cycles += more
         return state, cycles
+
+    def _smooth_step(self, modes, tuning, state, inputs, step):
+        """State and cycles after one step, cut wherever vtune moves onto another straight run.
+
+        A kink inside a Gauss-Legendre step costs up to a few thousandths of a cycle, and the
+        error changes with the step count, so the phase would jump as the edge search moves its span.
+        """
+        cycles = 0.0
+        for _ in range(CROSSINGS_PER_STEP):
+            offsets = np.concatenate([[0.0], (GAUSS_NODES + 1) * step / 2, [step]])
+            nodes = modes.evolve(state, inputs, offsets)
+            runs = tuning.runs_at(nodes[:, 2])
+            changed = np.flatnonzero(runs != runs[0])
+            if len(changed) == 0:
+                break
+
+            # bisect for the first crossing, then integrate up to it
+            low, high = offsets[changed[0] - 1], offsets[changed[0]]
+            while high - low > SPAN_TOLERANCE_S:
+                middle = (low + high) / 2
+                if tuning.runs_at(modes.evolve(state, inputs, [middle])[:, 2])[0] == runs[0]:
+                    low = middle
+                else:
+                    high = middle
+            part = high
+            inner = modes.evolve(state, inputs, (GAUSS_NODES + 1) * part / 2)
+            cycles += part / 2 * float(GAUSS_WEIGHTS @ tuning.frequency(inner[:, 2]))
+            state = modes.evolve(state, inputs, [part])[0]
+            step -= part
+            if step <= 0:
+                return state, cycles
+        nodes = modes.evolve(state, inputs, np.concatenate([(GAUSS_NODES + 1) * step / 2, [step]]))
+        cycles += step / 2 * float(GAUSS_WEIGHTS @ tuning.frequency(nodes[:-1, 2]))
+        return nodes[-1], cycles
 
     def _future(self, span):
         """State and cycles after span (s) with no edge, the detector's reset ending on its own."""

@@ -1,4 +1,5 @@
 import dataclasses
+import math
 from fractions import Fraction
 
 import numpy as np
@@ -314,6 +315,21 @@ def test_phase_counts_an_excursion_over_a_kink():
         expected = reference_cycles(loop, span)
         print(f"{span * 1e9:.3f} ns: {cycles:.6f} cycles against {expected:.6f}")
         assert cycles == pytest.approx(expected, abs=1e-5)
+
+
+def test_phase_is_continuous_where_the_step_count_changes():
+    print("a kink inside a Gauss step must not make the phase jump as the span's step count changes")
+    loop = kinked_loop()
+    _, below = return_to_kink_s(loop)
+    limit = loop.step_limit[False]
+    for steps in range(math.ceil(below / limit), math.ceil(below / limit) + 5):
+        span = steps * limit
+        _, short = loop._future(span * (1 - 1e-12))
+        _, long = loop._future(span * (1 + 1e-12))
+        expected = reference_cycles(loop, span)
+        print(f"{steps} steps: jump {long - short:.2e} cycles, error {short - expected:.2e}")
+        assert abs(long - short) < 1e-7
+        assert short == pytest.approx(expected, abs=1e-6)
 
 
 def test_divided_edge_on_a_kink_converges():
