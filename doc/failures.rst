@@ -268,6 +268,9 @@ Spur and jitter swept past the fractions k/2^m
 Sparse carries after release with the dithered MASH
    With the dithered accumulators cleared on hold, the model bench at tt gave 16.9 us of lock time at N = 27.000 and 28.000 against 15 us. At F = 0 the second stage then carries only every few hundred edges at first, and each lone carry moves the frequency by about 28 ppm. Loading the first accumulator with 2^14 cured those ratios but left N = 27.75 unsettled in the event model, because at F = k/2^m the second stage's gain over one pattern is 2^m times the start value plus 2^16. The first accumulator is now loaded with 0x0aaaa, near a third of full scale, which keeps that gain about 2^17/6 or more from zero for every m.
 
+Planner's divided edge off its count at N = 28.00
+   With the integer mode, ``make loop-high-early`` (N = 28.00, start lag -1,530 ps) ran its settling run and then stopped in the re-plan with "1 divided edges of the planning runs missed their count". The start pulls vtune down to 0.27 V, past the curve's first breakpoint at 0.25 V. Inside a Gauss-Legendre step the kink cost up to 0.003 cycles, and that error changed whenever the edge search moved its span across a change of step count, so the phase jumped near the root. The event model now cuts a step where vtune crosses onto another straight run of the curve, found by bisection on the filter's modes, so every part is smooth. On the run's own plant the re-plan then gave 4.91 us, and a unit test holds the phase within 1e-7 cycles across changes of step count next to a kink.
+
 Bias
 ----
 
