@@ -477,15 +477,15 @@ def slow_shapes(settings, work, code, vtune):
 def oscillator_noise(settings, code, vtune, start):
     """The pn bench's estimate at code and vtune, and the free-running L(f) it gives (dBc/Hz).
 
-    The core keeps its 1/f^2 and 1/f^3 parts, the slow sources the shape of their .noise sweeps,
-    and the supply, whose noise is assumed, stays white.
+    The tank (coil and core devices) keeps its 1/f^2 and 1/f^3 parts, the slow sources the shape of
+    their .noise sweeps, and the supply, whose noise is assumed, stays white.
     """
     work = Path(settings["dir"]) / "pn"
     result = pn.phase_noise(work, settings["header"], settings["netlist"], code, vtune, dict(start["state"]),
                             start["centre"], temperature=settings["temp"])
     shapes = slow_shapes(settings, work, code, vtune)
-    slow = {source: (result[f"density_{source}"], shapes.get(source)) for source in pn.GROUPS[1:]}
-    return result, noise.oscillator_profile(result["density_core"], result["corner_hz"], slow, offset=pn.OFFSET_HZ)
+    slow = {source: (result[f"density_{source}"], shapes.get(source)) for source in pn.SLOW_GROUPS}
+    return result, noise.oscillator_profile(result["density_tank"], result["corner_hz"], slow, offset=pn.OFFSET_HZ)
 
 
 # detector reset

@@ -24,20 +24,33 @@ KICK_WIDTH = 4e-12
 # crossings skipped after each kick while the amplitude recovers
 RECOVERY = 5
 
-# bias points of the cycle for .noise, and the white-noise frequency
-NOISE_PHASES = 8
-WHITE_HZ = 200e6
+# bias points of the cycle for .noise, and the harmonics of f0 that are weighted
+NOISE_PHASES = 16
+HARMONICS = 2
+
+# the coil as the core sees it (models/coil.spice, Q set at 4.1 GHz)
+COIL_HENRY = 1e-9
+COIL_Q = 10.0
+COIL_Q_HZ = 4.1e9
 
 # moves of the slow sources for their sensitivities
 SHIFT_V = 0.02
-SEGMENT_NS = 25.0
+SEGMENT_NS = 60.0
+# Fit each segment from this long after its move, because the regulator's first few nanoseconds
+# are not a single exponential.
+FIT_SKIP_NS = 6.0
+# bound on a segment's fit, a share of its move but never under the floor
+FIT_TOLERANCE = 0.05
+FIT_FLOOR_HZ = 100e3
 WINDOW_NS = 3.0
 
 # The supply is outside the IP, so its noise is assumed, not simulated: 10 nV/rtHz at 1 MHz,
 # the floor of a quiet low-dropout regulator.
 SUPPLY_NOISE = 10e-9
 
-GROUPS = ("core", "vref", "regulator", "varactor_bias", "supply")
+TANK_GROUPS = ("coil", "core")
+SLOW_GROUPS = ("vref", "regulator", "varactor_bias", "supply")
+GROUPS = TANK_GROUPS + SLOW_GROUPS
 
 
 class MeasureError(oscillator.MeasureError):
@@ -114,29 +127,142 @@ def periodic_interp(phases, values, points):
     return np.interp(np.asarray(points, dtype=float) % 1.0, phases, values, period=1.0)
 
 
-def device_phase_density(isf, white, flicker, frequency, offset=OFFSET_HZ):
-    """Phase density in rad^2/Hz at offset from one noisy node.
+def harmonic_amplitude(values, harmonic):
+    """Amplitude of one harmonic of samples spread evenly over a period: the mean for harmonic 0,
+    otherwise the peak of its cosine."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or harmonic < 0 or len(values) <= 2 * harmonic or not np.all(np.isfinite(values)):
+        raise MeasureError(f"harmonic {harmonic} needs more than {2 * harmonic} finite samples over the period")
+    if harmonic == 0:
+        return abs(float(np.mean(values)))
+    turns = np.arange(len(values)) / len(values)
+    return 2.0 * abs(complex(np.mean(values * np.exp(-2j * math.pi * harmonic * turns))))
 
-    isf: timing shift per charge (s/C) at each bias point, evenly spread over a period. white,
-    flicker: single-sided noise current densities (A^2/Hz) injected there at each point, flicker
-    at the offset. Returns (white part, flicker part).
+
+def harmonic_phase_density(isf, densities, frequency, offset=OFFSET_HZ):
+    """Phase density in rad^2/Hz at offset from one noisy node, one part for each harmonic.
+
+    isf: timing shift per charge (s/C) at each bias point, evenly spread over a period. densities:
+    one row for each harmonic n from 0, the single-sided noise current density (A^2/Hz) injected
+    at each bias point, read at the offset for n = 0 and at n f0 otherwise.
     """
-    isf, white, flicker = (np.asarray(item, dtype=float) for item in (isf, white, flicker))
-    if not len(isf) == len(white) == len(flicker) or len(isf) < 3:
-        raise MeasureError("one sensitivity and one density are needed for each bias point")
-    if np.any(white < 0) or np.any(flicker < 0) or frequency <= 0 or offset <= 0:
-        raise MeasureError("densities and frequencies must not be negative")
+    isf = np.asarray(isf, dtype=float)
+    densities = np.asarray(densities, dtype=float)
+    if densities.ndim != 2 or densities.shape[1] != len(isf) or len(isf) < 3:
+        raise MeasureError("one sensitivity and one density for each harmonic are needed at each bias point")
+    if not np.all(np.isfinite(densities)) or np.any(densities < 0):
+        raise MeasureError("noise densities must be finite and not negative")
+    if not (frequency > 0 and offset > 0):
+        raise MeasureError("frequency and offset must be positive")
+
+    # Weight the root density before taking the coefficient, so a source that only speaks in part
+    # of the cycle keeps its own timing against the sensitivity.
     scale = (frequency / offset) ** 2
-    white_part = scale * float(np.mean(isf ** 2 * white))
-    flicker_part = scale * float(np.mean(isf * np.sqrt(flicker))) ** 2
-    return white_part, flicker_part
+    parts = []
+    for harmonic, density in enumerate(densities):
+        amplitude = harmonic_amplitude(isf * np.sqrt(density), harmonic)
+        parts.append(scale * amplitude ** 2 * (1.0 if harmonic == 0 else 0.5))
+    return np.array(parts)
 
 
 def flicker_corner(white_part, flicker_part, offset=OFFSET_HZ):
     """Offset where the 1/f^3 part equals the 1/f^2 part, from their values at offset."""
-    if white_part <= 0:
-        raise MeasureError("no white part")
+    if not white_part > 0 or flicker_part < 0:
+        raise MeasureError("no white part, or a negative flicker part")
     return offset * flicker_part / white_part
+
+
+def tank_limit(frequency, swing, temperature, offset=OFFSET_HZ, inductance=COIL_HENRY, quality=COIL_Q,
+               quality_hz=COIL_Q_HZ):
+    """Single-sideband phase noise in dBc/Hz of the coil's own loss at a differential peak swing,
+    kT / (Rp C^2 A^2 (2 pi df)^2), with C from the frequency and Rp from the coil's Q at it."""
+    if not (frequency > 0 and swing > 0 and offset > 0 and temperature > -273.15):
+        raise MeasureError("the tank limit needs a positive frequency, swing and offset")
+    omega = 2 * math.pi * frequency
+    series = 2 * math.pi * quality_hz * inductance / quality
+    parallel = ((omega * inductance) ** 2 + series ** 2) / series
+    capacitance = 1.0 / (omega ** 2 * inductance)
+    thermal = BOLTZMANN * (temperature + 273.15)
+    return 10.0 * math.log10(thermal / (parallel * capacitance ** 2 * swing ** 2 * (2 * math.pi * offset) ** 2))
+
+
+def kick_times(frequency, first, kicks=KICKS, spacing=KICK_SPACING):
+    """Kick times from first, spacing periods apart plus one part in kicks of a period, so the
+    kicks step once round the cycle at frequency."""
+    if not frequency > 0 or kicks < 2:
+        raise MeasureError("kicks need a positive frequency and at least two kicks")
+    period = 1.0 / frequency
+    return first + np.arange(kicks) * (spacing + 1.0 / kicks) * period
+
+
+def check_coverage(phases, kicks=KICKS):
+    """Fail when the kick phases leave a gap in the cycle wider than two of their steps."""
+    phases = np.sort(np.asarray(phases, dtype=float) % 1.0)
+    if len(phases) < 3:
+        raise MeasureError("too few kicks to cover the cycle")
+    gaps = np.diff(np.r_[phases, phases[0] + 1.0])
+    if gaps.max() > 2.0 / kicks:
+        raise MeasureError(f"the kicks leave {gaps.max():.2f} of the cycle unsampled; the kick spacing "
+                           f"does not match the frequency")
+    return float(gaps.max())
+
+
+def period_samples(edges):
+    """Frequency of each cycle between rising crossings, at the cycle's middle."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 3 or np.any(np.diff(edges) <= 0):
+        raise MeasureError("cycle frequencies need rising crossings in order")
+    return 0.5 * (edges[1:] + edges[:-1]), 1.0 / np.diff(edges)
+
+
+def exponential_fit(times, values, start):
+    """Fit values = final + amplitude exp(-(t - start) / tau) by least squares over a grid of tau.
+
+    Returns (final, amplitude, tau, rms residual).
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(times) < 8 or len(times) != len(values) or not np.all(np.isfinite(values)):
+        raise MeasureError("an exponential fit needs eight finite samples or more")
+    span = times[-1] - start
+    if not span > 0:
+        raise MeasureError("the fit's samples must follow its start")
+    best = None
+    for tau in span * np.logspace(-2.5, 1.5, 161):
+        matrix = np.column_stack([np.ones_like(times), np.exp(-(times - start) / tau)])
+        solution, _, _, _ = np.linalg.lstsq(matrix, values, rcond=None)
+        residual = float(np.sqrt(np.mean((matrix @ solution - values) ** 2)))
+        if best is None or residual < best[3]:
+            best = (float(solution[0]), float(solution[1]), float(tau), residual)
+    return best
+
+
+def settled_value(times, values, start, stop, reference, tolerance=FIT_TOLERANCE, floor=FIT_FLOOR_HZ):
+    """Value that a segment settles to, from an exponential fit of its part from start to stop.
+
+    The bound is tolerance times the move from reference (the value before the move), or floor
+    where that is larger. The fit over the whole part and the fit over its later half must agree
+    within the bound, the fit's rms residual must stay under it, and what is left unsettled at
+    stop must be under four times it. Returns (final, tau).
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    inside = (times >= start) & (times <= stop)
+    late = (times >= 0.5 * (start + stop)) & (times <= stop)
+    final, amplitude, tau, residual = exponential_fit(times[inside], values[inside], start)
+    later, _, _, _ = exponential_fit(times[late], values[late], start)
+    move = abs(final - reference)
+    bound = max(tolerance * move, floor)
+    if abs(later - final) > bound:
+        raise MeasureError(f"the settled value moves by {abs(later - final) / 1e3:.0f} kHz (bound {bound / 1e3:.0f}) "
+                           f"when only the later half is fitted")
+    if residual > bound:
+        raise MeasureError(f"the exponential fit leaves {residual / 1e3:.0f} kHz rms (bound {bound / 1e3:.0f})")
+    left = abs(amplitude) * math.exp(-(stop - start) / tau)
+    if left > 4 * bound:
+        raise MeasureError(f"{left / 1e3:.0f} kHz is still unsettled at the end (bound {4 * bound / 1e3:.0f}, "
+                           f"tau {tau * 1e9:.1f} ns)")
+    return final, tau
 
 
 # decks
@@ -164,36 +290,47 @@ def _transient(work, header, netlist, code, vtune, state, center, stop_ns, name,
     return table
 
 
-def kick_run(work, header, netlist, code, vtune, state, center, settle_ns=15.0, name="kick"):
-    """Charge kicks into tankp; returns timing shift per charge at each kick, the kick phases, the
-    frequency and the tank's bias points over one settled cycle."""
-    period = 1.0 / 4.1e9
-    first = settle_ns * 1e-9
-    kicks = [first + index * (KICK_SPACING + 1.0 / KICKS) * period for index in range(KICKS)]
-    stop_ns = (kicks[-1] + (KICK_SPACING + 1) * period) * 1e9
-    current = KICK_CHARGE / KICK_WIDTH
+def kick_source(kicks, node="tankp", charge=KICK_CHARGE):
+    """PWL current source that puts charge into node at each kick time."""
+    current = charge / KICK_WIDTH
     points = ["0 0"]
     for kick in kicks:
         points += [f"{kick - 1e-12:.6e} 0", f"{kick:.6e} {current:.6e}", f"{kick + KICK_WIDTH - 1e-12:.6e} {current:.6e}",
                    f"{kick + KICK_WIDTH:.6e} 0"]
-    extra = "* charge kicks into tankp\nikick 0 tankp pwl(" + " ".join(points) + ")"
-    saves = ["v(tankp)", "v(tankn)", "v(x1.vcore)", "v(x1.ct)"]
-    table = _transient(work, header, netlist, code, vtune, state, center, stop_ns, name, saves,
-                       {"extra": extra, "step": "2p"})
-    t = table["time"]
-    differential = table["v(tankp)"] - table["v(tankn)"]
+    return f"* charge kicks into {node}\nikick 0 {node} pwl(" + " ".join(points) + ")"
+
+
+def read_kicks(t, differential, kicks, voltages=None):
+    """Timing shift per charge at each kick, the kick phases, the frequency and swing before the
+    first kick, and the waveforms in voltages at NOISE_PHASES points of the last settled cycle."""
+    kicks = np.asarray(kicks, dtype=float)
     edges = oscillator.rising_crossings(t, differential)
     steps = kick_steps(edges, kicks)
     phases = kick_phases(edges, kicks)
-    before = edges[(edges > first - 6 * period) & (edges < kicks[0])]
+    check_coverage(phases)
+    before = edges[edges < kicks[0]]
+    before = before[-(KICK_SPACING + 1):]
     if len(before) < 3:
         raise MeasureError("too few crossings before the first kick")
     frequency = (len(before) - 1) / (before[-1] - before[0])
     start, end = before[-2], before[-1]
     grid = start + (end - start) * np.arange(NOISE_PHASES) / NOISE_PHASES
-    bias = {net: np.interp(grid, t, table[f"v({net})"]) for net in ("tankp", "tankn", "x1.vcore")}
+    bias = {net: np.interp(grid, t, values) for net, values in (voltages or {}).items()}
     return {"isf": steps / KICK_CHARGE, "phases": phases, "freq_hz": frequency, "bias": bias,
-            "amp_v": oscillator.amplitude(t, differential, start - 2 * period, end)}
+            "amp_v": oscillator.amplitude(t, differential, before[0], end)}
+
+
+def kick_run(work, header, netlist, code, vtune, state, center, frequency, settle_ns=15.0, name="kick"):
+    """Charge kicks into tankp spaced for frequency; returns what read_kicks returns."""
+    kicks = kick_times(frequency, settle_ns * 1e-9)
+    stop_ns = (kicks[-1] + (KICK_SPACING + 1) / frequency) * 1e9
+    saves = ["v(tankp)", "v(tankn)", "v(x1.vcore)", "v(x1.ct)"]
+    table = _transient(work, header, netlist, code, vtune, state, center, stop_ns, name, saves,
+                       {"extra": kick_source(kicks), "step": "2p"})
+    t = table["time"]
+    differential = table["v(tankp)"] - table["v(tankn)"]
+    nets = ("tankp", "tankn", "x1.vcore")
+    return read_kicks(t, differential, kicks, {net: table[f"v({net})"] for net in nets})
 
 
 def _noise_values(log_path, names):
@@ -211,38 +348,62 @@ def _noise_values(log_path, names):
     return values
 
 
-def core_noise(work, header, netlist, bias, name="core_noise"):
-    """Noise current density into tankp (A^2/Hz) at each bias point, at the offset and at WHITE_HZ.
+def _noise_lines(index, frequencies):
+    """Noise commands that echo the density (A^2/Hz) at each of frequencies as value NAME_K."""
+    lines = []
+    for number, frequency in enumerate(frequencies):
+        # Each noise command makes a spectrum plot and an integrated one, so the spectra are odd.
+        plot = len(frequencies) * index + number
+        lines += [f"noise v(sense) vfp lin 2 {frequency:.9g} {2 * frequency:.9g}", f"setplot noise{2 * plot + 1}",
+                  f"let d{index}_{number} = onoise_spectrum[0]^2", f"echo value d{index}_{number} $&d{index}_{number}"]
+    return lines
+
+
+def noise_frequencies(frequency):
+    return [OFFSET_HZ] + [harmonic * frequency for harmonic in range(1, HARMONICS + 1)]
+
+
+def core_noise(work, header, netlist, bias, frequency, name="core_noise"):
+    """Noise current density into tankp (A^2/Hz) at each bias point, one row for the offset and one
+    for each harmonic of frequency.
 
     The tank nodes and vcore are held at their values of that instant by sources whose current is read,
     so each core device sees its bias of that point of the cycle."""
+    frequencies = noise_frequencies(frequency)
     lines = [f"* core noise at {NOISE_PHASES} bias points", f".include {header}", f".include {netlist}",
              ".option sparse", "vfp outp 0 dc 0 ac 1", "vfn outn 0 0", "vfc vcore 0 0", "hsense sense 0 vfp 1",
              "x1 outp outn vcore 0 vco_core", ".control", "set num_threads=1"]
-    names = []
     for index in range(NOISE_PHASES):
         lines += [f"alter vfp dc = {bias['tankp'][index]:.5f}", f"alter vfn dc = {bias['tankn'][index]:.5f}",
-                  f"alter vfc dc = {bias['x1.vcore'][index]:.5f}",
-                  f"noise v(sense) vfp lin 2 {OFFSET_HZ:.6g} {WHITE_HZ:.6g}",
-                  f"setplot noise{2 * index + 1}", f"let low{index} = onoise_spectrum[0]^2", f"let high{index} = onoise_spectrum[1]^2",
-                  f"echo value low{index} $&low{index}", f"echo value high{index} $&high{index}"]
-        names += [f"low{index}", f"high{index}"]
+                  f"alter vfc dc = {bias['x1.vcore'][index]:.5f}"]
+        lines += _noise_lines(index, frequencies)
     lines += [".endc", ".end"]
     deck_path = work / f"{name}.sp"
     deck_path.write_text("\n".join(lines) + "\n")
     oscillator.run_ngspice(deck_path, work / f"{name}.log")
+    names = [f"d{index}_{number}" for index in range(NOISE_PHASES) for number in range(len(frequencies))]
     values = _noise_values(work / f"{name}.log", names)
-    high = np.array([values[f"high{index}"] for index in range(NOISE_PHASES)])
-    low = np.array([values[f"low{index}"] for index in range(NOISE_PHASES)])
-    return high, np.maximum(low - high, 0.0)
+    return np.array([[values[f"d{index}_{number}"] for index in range(NOISE_PHASES)]
+                     for number in range(len(frequencies))])
 
 
-def coil_noise(frequency, temperature):
-    """Noise current density (A^2/Hz) of one half winding, as its parallel loss at the oscillation frequency."""
-    half = 0.5e-9
-    series = 2 * math.pi * 4.1e9 * half / 10.0
-    parallel = (2 * math.pi * frequency * half) ** 2 / series + series
-    return 4 * BOLTZMANN * (temperature + 273.15) / parallel
+def coil_noise(work, header, frequency, name="coil_noise"):
+    """Noise current density (A^2/Hz) of the coil into tankp at each harmonic of frequency, the
+    other side and the centre tap held.
+
+    The row for the offset is zero. Held there, the winding gives its short-circuit current, which
+    in the circuit flows round the winding itself, and its series voltage (under 0.2 nV/rtHz) is
+    far below the regulator's noise on ct."""
+    frequencies = noise_frequencies(frequency)[1:]
+    lines = ["* coil noise into one held side", f".include {header}", ".option sparse",
+             "vfp outp 0 dc 0 ac 1", "vfn outn 0 0", "vct ct 0 0", "hsense sense 0 vfp 1",
+             f"xcoil outp outn ct 0 coil q={COIL_Q:g}", ".control", "set num_threads=1"]
+    lines += _noise_lines(0, frequencies) + [".endc", ".end"]
+    deck_path = Path(work) / f"{name}.sp"
+    deck_path.write_text("\n".join(lines) + "\n")
+    oscillator.run_ngspice(deck_path, Path(work) / f"{name}.log")
+    values = _noise_values(Path(work) / f"{name}.log", [f"d0_{number}" for number in range(len(frequencies))])
+    return np.array([0.0] + [values[f"d0_{number}"] for number in range(len(frequencies))])
 
 
 def _noise_deck(work, header, netlist, code, vtune, nodes, name, probes=None):
@@ -283,63 +444,103 @@ def _pwl(levels, edges, base=""):
     return "pwl(" + " ".join(points) + ")"
 
 
+def segment_plan(settle_ns=10.0, length_ns=SEGMENT_NS):
+    """Start times (s) of the segments, the run's stop, and the level of each source in each segment.
+
+    Each source moves up by SHIFT_V and back in turn, so every move is one small step from a level
+    that has settled, and the regulator stays near its own operating point.
+    """
+    sources = ("varactor_bias", "vref", "supply")
+    count = 2 * len(sources)
+    starts = [(settle_ns + index * length_ns) * 1e-9 for index in range(count)]
+    levels = {source: [SHIFT_V if index == 2 * number else 0.0 for index in range(count)]
+              for number, source in enumerate(sources)}
+    return starts, (settle_ns + count * length_ns) * 1e-9, levels
+
+
 def sensitivity_run(work, header, netlist, code, vtune, state, center, settle_ns=10.0, name="shift"):
     """Frequency sensitivity (Hz/V) to vref, vdd_osc and the varactor's bias, from one run that moves
-    each by +-SHIFT_V in turn, the frequency read at the end of each segment."""
-    segment = SEGMENT_NS * 1e-9
-    edges = [settle_ns * 1e-9 + index * segment for index in range(6)]
-    stop = edges[-1] + segment
-    vref = [0, SHIFT_V, -SHIFT_V, 0, 0, 0, 0]
-    supply = [0, 0, 0, SHIFT_V, -SHIFT_V, 0, 0]
+    each up by SHIFT_V and back in turn.
+
+    Each segment's frequency is the value it settles to, from an exponential fit checked by
+    settled_value, and each source's level is its mean over the segment's last WINDOW_NS. Returns
+    the sensitivities, freq_hz (the last segment's) and tau_s, the longest fitted time constant.
+    """
+    starts, stop, levels = segment_plan(settle_ns)
+    vref = [0] + levels["vref"]
+    supply = [0] + levels["supply"]
 
     # Move the varactor bias by charge, because its filter holds it for far longer than a segment.
     # The moved value is read from the run, so the capacitance here only sizes the charge.
     capacitance = 4.5e-12
     pulses = ["0 0"]
-    for edge, amount in ((edges[4], SHIFT_V), (edges[5], -2 * SHIFT_V)):
-        current = amount * capacitance / 1e-9
-        pulses += [f"{edge:.6e} 0", f"{edge + 0.1e-9:.6e} {current:.6e}", f"{edge + 0.9e-9:.6e} {current:.6e}",
-                   f"{edge + 1.0e-9:.6e} 0"]
+    bias = [0] + levels["varactor_bias"]
+    for start, before, after in zip(starts, bias[:-1], bias[1:]):
+        if after == before:
+            continue
+        current = (after - before) * capacitance / 1e-9
+        pulses += [f"{start:.6e} 0", f"{start + 0.1e-9:.6e} {current:.6e}", f"{start + 0.9e-9:.6e} {current:.6e}",
+                   f"{start + 1.0e-9:.6e} 0"]
     probes = {
-        "vref": "* vref and the varactor bias moved in turn\nvshift vref vref_bias " + _pwl(vref, edges),
+        "vref": "* vref and the varactor bias moved in turn\nvshift vref vref_bias " + _pwl(vref, starts),
         "extra": "ivbias 0 x1.x3.vbias pwl(" + " ".join(pulses) + ")",
-        "supply": _pwl(supply, edges, base="vdd_osc"),
+        "supply": _pwl(supply, starts, base="vdd_osc"),
     }
     saves = ["v(tankp)", "v(tankn)", "v(vref)", "v(vdd_osc)", "v(x1.x3.vbias)", "v(x1.ct)"]
     table = _transient(work, header, netlist, code, vtune, state, center, stop * 1e9, name, saves, probes)
     t = table["time"]
     differential = table["v(tankp)"] - table["v(tankn)"]
-    windows = [(edge - WINDOW_NS * 1e-9, edge) for edge in edges[1:] + [stop]]
-    frequency = [oscillator.frequency(t, differential, *span) for span in windows]
+    times, frequencies = period_samples(oscillator.rising_crossings(t, differential))
+
+    # settled frequency of each segment, each move judged against the segment before it
+    ends = starts[1:] + [stop]
+    reference = oscillator.frequency(t, differential, starts[0] - WINDOW_NS * 1e-9, starts[0])
+    settled, taus = [], []
+    for index, (start, end) in enumerate(zip(starts, ends)):
+        try:
+            final, tau = settled_value(times, frequencies, start + FIT_SKIP_NS * 1e-9, end, reference)
+        except MeasureError as error:
+            raise MeasureError(f"segment {index} of the sensitivity run: {error}") from None
+        settled.append(final)
+        taus.append(tau)
+        reference = final
+
+    windows = [(end - WINDOW_NS * 1e-9, end) for end in ends]
     level = {net: [oscillator.mean(t, table[f"v({net})"], *span) for span in windows]
              for net in ("vref", "vdd_osc", "x1.x3.vbias")}
     found = {}
-    for source, net, up, down in (("vref", "vref", 0, 1), ("supply", "vdd_osc", 2, 3),
-                                  ("varactor_bias", "x1.x3.vbias", 4, 5)):
-        moved = level[net][up] - level[net][down]
+    for source, net, up, back in (("varactor_bias", "x1.x3.vbias", 0, 1), ("vref", "vref", 2, 3),
+                                  ("supply", "vdd_osc", 4, 5)):
+        moved = level[net][up] - level[net][back]
         if abs(moved) < 0.25 * SHIFT_V:
             raise MeasureError(f"{net} moved only {moved * 1e3:.1f} mV in the sensitivity run")
-        found[source] = (frequency[up] - frequency[down]) / moved
-    found["freq_hz"] = frequency[-1]
+        found[source] = (settled[up] - settled[back]) / moved
+    found["freq_hz"] = settled[-1]
+    found["tau_s"] = max(taus)
     return found
 
 
+def setting_run(work, header, netlist, code, vtune, state, center, tag):
+    """Short run at one setting; returns its frequency, regulator state and tank common mode."""
+    run = oscillator.run_vco(work, header, netlist, code, [vtune], ROOT, first_ns=8.0, settle_ns=1.0,
+                             measure_ns=2.0, initial=state, kick_center=center, tag=tag)
+    return run["freq_hz"][0], run["state"], run["ct_v"]
+
+
 def find_setting(work, header, netlist, target, vtunes, seed, slope=150e6, tries=5):
-    """Bank code and tuning voltage that put the oscillator at target, from a few short runs at mid-rail."""
+    """Bank code and tuning voltage that put the oscillator near target, from a few short runs at
+    mid-rail and one at the chosen voltage. Returns (code, vtune, state, centre, frequency there)."""
     middle = vtunes[1]
-    code, frequency = 16, None
+    code = 16
     state, center = seed["state"], seed["ct_v"]
     step = 25e6
     tried = {}
     for _ in range(tries):
-        run = oscillator.run_vco(work, header, netlist, code, [middle], ROOT, first_ns=8.0, settle_ns=1.0,
-                                 measure_ns=2.0, initial=state, kick_center=center, tag=f"find_c{code:02d}")
-        frequency = run["freq_hz"][0]
-        tried[code] = run
-        state, center = run["state"], run["ct_v"]
+        frequency, state, center = setting_run(work, header, netlist, code, middle, state, center, f"find_c{code:02d}")
+        tried[code] = (frequency, state, center)
         if len(tried) > 1:
             codes = sorted(tried)
-            step = abs(tried[codes[0]]["freq_hz"][0] - tried[codes[-1]]["freq_hz"][0]) / max(codes[-1] - codes[0], 1)
+            step = abs(tried[codes[0]][0] - tried[codes[-1]][0]) / max(codes[-1] - codes[0], 1)
         guess = int(round(code + (frequency - target) / step))
         guess = min(max(guess, 0), 31)
         if guess == code:
@@ -347,21 +548,26 @@ def find_setting(work, header, netlist, target, vtunes, seed, slope=150e6, tries
         code = guess
     if code not in tried:
         raise MeasureError(f"no run settled the code for {target / 1e9:.2f} GHz")
-    run = tried[code]
-    vtune = middle + (target - run["freq_hz"][0]) / slope
+    frequency, state, center = tried[code]
+    vtune = middle + (target - frequency) / slope
     vtune = min(max(vtune, vtunes[0]), vtunes[-1])
-    return code, vtune, run["state"], run["ct_v"]
+
+    # measure the chosen setting, whose frequency spaces the kicks
+    frequency, state, center = setting_run(work, header, netlist, code, vtune, state, center, f"found_c{code:02d}")
+    return code, vtune, state, center, frequency
 
 
-def phase_noise(work, header, netlist, code, vtune, state=None, center=None, temperature=None):
+def phase_noise(work, header, netlist, code, vtune, state=None, center=None, temperature=None, frequency=None):
     """Phase noise estimate at OFFSET_HZ of the oscillator at one bank code and tuning voltage.
 
     work: folder for decks and logs. header, netlist: the model header and the cells netlist. state,
     center: regulator state and tank common mode to start from (as run_vco returns them), found by a
-    settling run when left out. Returns a dict with pn_dbc (all groups), freq_hz, corner_hz (the
-    core's 1/f^3 corner), the phase density in rad^2/Hz of each group in GROUPS (keys density_NAME),
-    each group's dBc/Hz (keys NAME_dbc), and sensitivity_NAME in Hz/V and noise_NAME in V/rtHz of
-    each slow source.
+    settling run when left out. frequency: the setting's frequency, measured by a short run when
+    left out. Returns a dict with pn_dbc (all groups), freq_hz, amp_v, corner_hz (the 1/f^3 corner
+    of the tank's part), tank_dbc (the coil's own limit at the swing), noise_factor, the phase
+    density in rad^2/Hz of each group in GROUPS (keys density_NAME), density_tank (coil and core)
+    and flicker_core (the core's 1/f^3 part), each group's dBc/Hz (keys NAME_dbc), and
+    sensitivity_NAME in Hz/V and noise_NAME in V/rtHz of each slow source.
     """
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
@@ -371,32 +577,51 @@ def phase_noise(work, header, netlist, code, vtune, state=None, center=None, tem
         seed = oscillator.settle_vco(work, header, netlist, code=code, vtune=vtune, root=ROOT, span_ns=60.0)
         state, center = seed["state"], seed["ct_v"]
     tag = f"c{code:02d}_{int(round(vtune * 1000)):04d}"
+    if frequency is None:
+        frequency, state, center = setting_run(work, header, netlist, code, vtune, state, center, f"setting_{tag}")
 
-    kicked = kick_run(work, header, netlist, code, vtune, state, center, name=f"kick_{tag}")
+    kicked = kick_run(work, header, netlist, code, vtune, state, center, frequency, name=f"kick_{tag}")
     frequency = kicked["freq_hz"]
     points = np.arange(NOISE_PHASES) / NOISE_PHASES
     isf = periodic_interp(kicked["phases"], kicked["isf"], points)
-    white, flicker = core_noise(work, header, netlist, kicked["bias"], name=f"core_noise_{tag}")
+    devices = core_noise(work, header, netlist, kicked["bias"], frequency, name=f"core_noise_{tag}")
+    coil = coil_noise(work, header, frequency, name=f"coil_noise_{tag}")
 
-    # add the coil, and count both sides of the tank alike
-    white = white + coil_noise(frequency, temperature)
-    white_part, flicker_part = device_phase_density(isf, white, flicker, frequency)
-    result = {"freq_hz": frequency, "amp_v": kicked["amp_v"], "density_core": 2 * (white_part + flicker_part),
-              "corner_hz": flicker_corner(white_part, flicker_part)}
+    # count both sides of the tank alike
+    device_parts = 2 * harmonic_phase_density(isf, devices, frequency)
+    coil_parts = 2 * harmonic_phase_density(isf, np.outer(coil, np.ones(NOISE_PHASES)), frequency)
+    white = float(np.sum(device_parts[1:]) + np.sum(coil_parts[1:]))
+    result = {"freq_hz": frequency, "amp_v": kicked["amp_v"], "density_coil": float(np.sum(coil_parts)),
+              "density_core": float(np.sum(device_parts)), "flicker_core": float(device_parts[0]),
+              "corner_hz": flicker_corner(white, float(device_parts[0])),
+              "tank_dbc": tank_limit(frequency, kicked["amp_v"], temperature)}
+    result["density_tank"] = result["density_coil"] + result["density_core"]
+
+    # The noise factor is (coil + devices) / coil of what reaches the phase from near f0, each
+    # weighted by the sensitivity, not a ratio of raw densities.
+    result["noise_factor"] = float((coil_parts[1] + device_parts[1]) / coil_parts[1])
 
     moved = sensitivity_run(work, header, netlist, code, vtune, state, center, name=f"shift_{tag}")
     noise = slow_noise(work, header, netlist, code, vtune, name=f"slow_noise_{tag}")
     noise["supply"] = SUPPLY_NOISE
     sensitivity = dict(moved)
     sensitivity["regulator"] = moved["vref"]
-    for source in GROUPS[1:]:
+    for source in SLOW_GROUPS:
         result[f"sensitivity_{source}"] = sensitivity[source]
         result[f"noise_{source}"] = noise[source]
         result[f"density_{source}"] = slow_source_density(sensitivity[source], noise[source])
     for source in GROUPS:
         result[f"{source}_dbc"] = to_dbc(result[f"density_{source}"])
     result["pn_dbc"] = to_dbc(sum(result[f"density_{source}"] for source in GROUPS))
+    result["settle_tau_s"] = moved["tau_s"]
     return result
+
+
+def worst_setting(results):
+    """The result with the highest pn_dbc."""
+    if not results:
+        raise MeasureError("no setting was measured")
+    return max(results, key=lambda item: item["pn_dbc"])
 
 
 def prepare(work):
@@ -422,33 +647,38 @@ def main():
     results = []
     for target in TARGETS_HZ:
         begin = time.time()
-        code, vtune, state, center = find_setting(work, header, netlist, target, vtunes, seed)
-        print(f"{target / 1e9:.1f} GHz: code {code}, vtune {vtune:.3f} V")
-        result = phase_noise(work, header, netlist, code, vtune, state, center)
+        code, vtune, state, center, frequency = find_setting(work, header, netlist, target, vtunes, seed)
+        print(f"{target / 1e9:.1f} GHz: code {code}, vtune {vtune:.3f} V, {frequency / 1e9:.4f} GHz")
+        result = phase_noise(work, header, netlist, code, vtune, state, center, frequency=frequency)
         shares = " ".join(f"{source} {result[source + '_dbc']:.1f}" for source in GROUPS)
         print(f"{target / 1e9:.1f} GHz: runs at {result['freq_hz'] / 1e9:.4f} GHz, swing {result['amp_v']:.3f} V, "
-              f"L(1 MHz) {result['pn_dbc']:.1f} dBc/Hz ({shares}), {time.time() - begin:.0f} s")
+              f"L(1 MHz) {result['pn_dbc']:.1f} dBc/Hz ({shares}), tank limit {result['tank_dbc']:.1f}, "
+              f"noise factor {result['noise_factor']:.2f}, slow sources settled with tau up to "
+              f"{result['settle_tau_s'] * 1e9:.1f} ns, {time.time() - begin:.0f} s")
         result["target"] = target
         results.append(result)
 
     # keep each group's density for the plot
-    rows = ["target_ghz,freq_hz,corner_hz," + ",".join(f"density_{source}" for source in GROUPS)]
+    columns = ["freq_hz", "amp_v", "corner_hz", "flicker_core"] + [f"density_{source}" for source in GROUPS]
+    rows = ["target_ghz," + ",".join(columns)]
     for result in results:
-        rows.append(f"{result['target'] / 1e9:.1f},{result['freq_hz']:.6e},{result['corner_hz']:.6e},"
-                    + ",".join(f"{result['density_' + source]:.6e}" for source in GROUPS))
+        rows.append(f"{result['target'] / 1e9:.1f}," + ",".join(f"{result[column]:.6e}" for column in columns))
     (work / "pn_sources.csv").write_text("\n".join(rows) + "\n")
 
-    worst = max(results, key=lambda item: item["pn_dbc"])
-    label = f"{worst['target'] / 1e9:.1f}"
-    print(f"worse of the two at {label} GHz; every figure is an estimate")
+    worst = worst_setting(results)
+    print(f"worse of the two at {worst['target'] / 1e9:.1f} GHz; every figure is an estimate")
     print(f"pn_1mhz_dbc = {worst['pn_dbc']:.2f}")
     for source in GROUPS:
         print(f"pn_{source}_dbc = {worst[source + '_dbc']:.2f}")
+    print(f"pn_tank_dbc = {worst['tank_dbc']:.2f}")
+    print(f"core_noise_factor = {worst['noise_factor']:.2f}")
     print(f"pn_core_corner_khz = {worst['corner_hz'] / 1e3:.1f}")
     for result in results:
         band = f"{result['target'] / 1e9:.1f}".replace(".", "p")
         print(f"pn_{band}ghz_dbc = {result['pn_dbc']:.2f}")
-        for source in GROUPS[1:]:
+        print(f"pn_tank_{band}ghz_dbc = {result['tank_dbc']:.2f}")
+        print(f"core_noise_factor_{band}ghz = {result['noise_factor']:.2f}")
+        for source in SLOW_GROUPS:
             print(f"sens_{source}_{band}ghz_mhz_per_v = {result['sensitivity_' + source] / 1e6:.1f}")
             print(f"noise_{source}_{band}ghz_nv = {result['noise_' + source] * 1e9:.2f}")
 

@@ -1,10 +1,13 @@
 # Phase noise measurement tests
 
 import math
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
+import oscillator
 import pn
 from oscillator import MeasureError
 
@@ -65,27 +68,70 @@ def test_periodic_interp_wraps():
     assert values == pytest.approx([5.0, 2.5, 7.0])
 
 
-# phase noise arithmetic
+# harmonic weighting
 
-def test_white_noise_on_a_constant_sensitivity():
-    print("checking the 1/f^2 term against the closed form")
-    isf = np.full(8, 2e-12 / 1e-12)
-    white = np.full(8, 1e-22)
-    white_part, flicker_part = pn.device_phase_density(isf, white, np.zeros(8), 4e9)
-    assert white_part == pytest.approx((4e9 / 1e6) ** 2 * 4.0 * 1e-22)
-    assert flicker_part == 0
+TURNS = np.arange(16) / 16
 
 
-def test_flicker_cancels_on_an_odd_sensitivity():
-    isf = np.sin(2 * math.pi * np.arange(8) / 8)
-    _, flicker_part = pn.device_phase_density(isf, np.zeros(8), np.full(8, 1e-20), 4e9)
-    assert flicker_part == pytest.approx(0.0, abs=1e-30)
+def test_harmonic_amplitudes_of_a_known_wave():
+    print("checking the mean, a cosine of 2 and a sine of 0.5 at the second harmonic")
+    wave = 1.0 + 2.0 * np.cos(2 * math.pi * TURNS) + 0.5 * np.sin(4 * math.pi * TURNS)
+    assert pn.harmonic_amplitude(wave, 0) == pytest.approx(1.0)
+    assert pn.harmonic_amplitude(wave, 1) == pytest.approx(2.0)
+    assert pn.harmonic_amplitude(wave, 2) == pytest.approx(0.5)
 
 
-def test_flicker_follows_the_mean_sensitivity():
-    isf = 1.0 + np.sin(2 * math.pi * np.arange(8) / 8)
-    _, flicker_part = pn.device_phase_density(isf, np.zeros(8), np.full(8, 4e-20), 4e9)
-    assert flicker_part == pytest.approx((4e9 / 1e6) ** 2 * 4e-20)
+def test_harmonic_needs_enough_points():
+    with pytest.raises(MeasureError):
+        pn.harmonic_amplitude(np.ones(4), 2)
+
+
+def test_garbled_samples_fail():
+    with pytest.raises(MeasureError):
+        pn.harmonic_amplitude([1.0, float("nan"), 2.0, 3.0, 4.0], 1)
+
+
+def test_each_harmonic_takes_its_own_density():
+    print("checking each part against its coefficient and the density at its harmonic")
+    isf = 1.0 + 2.0 * np.cos(2 * math.pi * TURNS) + 0.5 * np.sin(4 * math.pi * TURNS)
+    densities = np.outer([3e-22, 5e-22, 7e-22], np.ones(16))
+    parts = pn.harmonic_phase_density(isf, densities, 4e9)
+    scale = (4e9 / 1e6) ** 2
+    assert parts == pytest.approx([scale * 3e-22, scale * 4.0 / 2 * 5e-22, scale * 0.25 / 2 * 7e-22])
+
+
+def test_swapped_densities_give_other_parts():
+    isf = 1.0 + 2.0 * np.cos(2 * math.pi * TURNS)
+    low, high = np.outer([1e-22, 4e-22, 0], np.ones(16)), np.outer([4e-22, 1e-22, 0], np.ones(16))
+    assert pn.harmonic_phase_density(isf, low, 4e9)[1] == pytest.approx(4 * pn.harmonic_phase_density(isf, high, 4e9)[1])
+
+
+def test_a_modulated_source_keeps_its_timing():
+    print("checking a source that follows (1 + cos)^2 against a cosine sensitivity")
+    isf = np.cos(2 * math.pi * TURNS)
+    density = (1.0 + np.cos(2 * math.pi * TURNS)) ** 2 * 1e-22
+    parts = pn.harmonic_phase_density(isf, np.vstack([density] * 3), 4e9)
+    scale = (4e9 / 1e6) ** 2 * 1e-22
+    # isf (1 + cos) = 0.5 + cos + 0.5 cos 2
+    assert parts == pytest.approx([scale * 0.25, scale * 0.5, scale * 0.125])
+
+    # the same source half a cycle later meets the sensitivity's other sign, and its mean turns over
+    shifted = np.roll(density, 8)
+    parts = pn.harmonic_phase_density(isf, np.vstack([shifted] * 3), 4e9)
+    assert parts == pytest.approx([scale * 0.25, scale * 0.5, scale * 0.125])
+    assert pn.harmonic_amplitude(isf * np.sqrt(shifted), 0) == pytest.approx(0.5e-11)
+
+
+def test_mismatched_points_fail():
+    with pytest.raises(MeasureError):
+        pn.harmonic_phase_density(np.ones(16), np.ones((3, 15)), 4e9)
+
+
+def test_negative_density_fails():
+    densities = np.ones((3, 16))
+    densities[1, 4] = -1.0
+    with pytest.raises(MeasureError):
+        pn.harmonic_phase_density(np.ones(16), densities, 4e9)
 
 
 def test_corner_where_the_parts_meet():
@@ -93,15 +139,123 @@ def test_corner_where_the_parts_meet():
     assert pn.flicker_corner(1.0, 2.0) == pytest.approx(2e6)
 
 
-def test_mismatched_points_fail():
+def test_tank_limit_of_a_q10_coil():
+    print("checking the tank limit at 4.1 GHz and 0.9 V against the closed form")
+    omega = 2 * math.pi * 4.1e9
+    series = omega * 1e-9 / 10
+    parallel = (omega * 1e-9) ** 2 / series + series
+    capacitance = 1 / (omega ** 2 * 1e-9)
+    expected = 1.380649e-23 * 300.15 / (parallel * capacitance ** 2 * 0.81 * (2 * math.pi * 1e6) ** 2)
+    assert pn.tank_limit(4.1e9, 0.9, 27.0) == pytest.approx(10 * math.log10(expected), abs=1e-6)
+    assert pn.tank_limit(4.1e9, 1.8, 27.0) == pytest.approx(10 * math.log10(expected) - 6.02, abs=0.01)
+
+
+def test_tank_limit_needs_a_swing():
     with pytest.raises(MeasureError):
-        pn.device_phase_density([1, 2, 3], [1, 2], [1, 2, 3], 4e9)
+        pn.tank_limit(4.1e9, 0.0, 27.0)
 
 
-def test_negative_density_fails():
+def test_worse_setting_in_either_order():
+    low, high = {"pn_dbc": -110.0}, {"pn_dbc": -106.0}
+    assert pn.worst_setting([low, high]) is high
+    assert pn.worst_setting([high, low]) is high
     with pytest.raises(MeasureError):
-        pn.device_phase_density([1, 2, 3], [1, -2, 3], [0, 0, 0], 4e9)
+        pn.worst_setting([])
 
+
+# kick spacing
+
+def test_kicks_step_round_the_cycle_at_their_frequency():
+    kicks = pn.kick_times(4.08e9, 15e-9)
+    edges = np.arange(400) / 4.08e9
+    gap = pn.check_coverage(pn.kick_phases(edges, kicks))
+    assert gap == pytest.approx(1 / pn.KICKS, rel=1e-6)
+
+
+def test_kicks_spaced_for_another_frequency_bunch():
+    print("checking that kicks spaced for 4.1 GHz on a 4.08 GHz oscillator fail")
+    kicks = pn.kick_times(4.1e9, 15e-9)
+    edges = np.arange(400) / 4.08e9
+    with pytest.raises(MeasureError):
+        pn.check_coverage(pn.kick_phases(edges, kicks))
+
+
+def test_coverage_in_either_order():
+    phases = np.arange(20) / 20
+    assert pn.check_coverage(phases) == pytest.approx(0.05)
+    assert pn.check_coverage(phases[::-1]) == pytest.approx(0.05)
+    with pytest.raises(MeasureError):
+        pn.check_coverage(np.r_[phases[:5], phases[10:]])
+
+
+# settling of the slow sources
+
+def settling(tau, final=4.1e9, move=-20e6, span=60e-9, ripple=0.0):
+    times = np.arange(0.2e-9, span, 0.244e-9)
+    values = final - move * np.exp(-times / tau) + ripple * np.sin(2 * math.pi * times / 7e-9)
+    return times, values
+
+
+def test_fit_finds_the_settled_value_past_the_window():
+    print("checking a 30 ns settling read over 54 ns")
+    times, values = settling(30e-9)
+    final, tau = pn.settled_value(times, values, 6e-9, 60e-9, 4.1e9 + 20e6)
+    assert final == pytest.approx(4.1e9, abs=0.2e6)
+    assert tau == pytest.approx(30e-9, rel=0.05)
+
+
+def test_fit_works_for_a_move_of_either_sign():
+    times, values = settling(30e-9, move=20e6)
+    final, _ = pn.settled_value(times, values, 6e-9, 60e-9, 4.1e9 - 20e6)
+    assert final == pytest.approx(4.1e9, abs=0.2e6)
+
+
+def test_segment_far_too_short_fails():
+    times, values = settling(30e-9, span=15e-9)
+    with pytest.raises(MeasureError):
+        pn.settled_value(times, values, 3e-9, 15e-9, 4.1e9 + 20e6)
+
+
+def test_two_time_constants_fail():
+    print("checking that a fast and a slow part together fail the fit")
+    times = np.arange(0.2e-9, 60e-9, 0.244e-9)
+    values = 4.1e9 + 10e6 * np.exp(-times / 4e-9) - 10e6 * (1 - np.exp(-times / 200e-9))
+    with pytest.raises(MeasureError):
+        pn.settled_value(times, values, 2e-9, 60e-9, 4.1e9 + 10e6)
+
+
+def test_ripple_larger_than_the_tolerance_fails():
+    times, values = settling(30e-9, ripple=3e6)
+    with pytest.raises(MeasureError):
+        pn.settled_value(times, values, 6e-9, 60e-9, 4.1e9 + 20e6)
+
+
+def test_garbled_frequencies_fail():
+    times, values = settling(30e-9)
+    values[40] = float("nan")
+    with pytest.raises(MeasureError):
+        pn.settled_value(times, values, 6e-9, 60e-9, 4.1e9 + 20e6)
+
+
+def test_each_source_moves_up_and_back_alone():
+    starts, stop, levels = pn.segment_plan(10.0)
+    assert len(starts) == 6 and np.all(np.diff(starts) > 0) and stop > starts[-1]
+    raised = []
+    for source in ("varactor_bias", "vref", "supply"):
+        up = [index for index, level in enumerate(levels[source]) if level]
+        assert len(up) == 1 and levels[source][up[0]] == pn.SHIFT_V and levels[source][up[0] + 1] == 0
+        raised.append(up[0])
+    assert len(set(raised)) == 3
+
+
+def test_small_move_is_judged_on_the_floor():
+    print("checking a 200 kHz move with 50 kHz of ripple against the 100 kHz floor")
+    times, values = settling(8e-9, move=-0.2e6, ripple=50e3)
+    final, _ = pn.settled_value(times, values, 6e-9, 60e-9, 4.1e9 + 0.2e6)
+    assert final == pytest.approx(4.1e9, abs=50e3)
+
+
+# slow sources
 
 def test_slow_source_reading():
     print("checking 1.8 Hz/rtHz at 1 MHz against -117.9 dBc/Hz")
@@ -124,12 +278,6 @@ def test_zero_density_has_no_dbc():
         pn.to_dbc(0.0)
 
 
-def test_coil_noise_of_a_q10_coil():
-    # 0.5 nH at 4.1 GHz with Q 10 is about 1.3 kohm in parallel
-    expected = 4 * 1.380649e-23 * 300.15 / (10 * 2 * math.pi * 4.1e9 * 0.5e-9 * (1 + 1 / 100))
-    assert pn.coil_noise(4.1e9, 27.0) == pytest.approx(expected, rel=1e-6)
-
-
 # noise listing
 
 def test_noise_values_read_from_the_log(tmp_path):
@@ -150,3 +298,91 @@ def test_garbled_noise_value_fails(tmp_path):
     log.write_text("value total0 banana\n")
     with pytest.raises(MeasureError):
         pn._noise_values(log, ["total0"])
+
+
+# known-answer tank
+
+ROOT = Path(__file__).resolve().parents[1]
+TANK = ROOT / "tests" / "cases" / "tank_q10.spice"
+
+
+def tank_run(work, name, stop, extra=""):
+    deck = f"""Coil tank at Q 10 with a noiseless limiter
+.include {work / 'header.spice'}
+.include {TANK}
+{extra}
+.ic v(tankp)=0.4 v(tankn)=-0.4
+.option method=trap
+.control
+set num_threads=1
+tran 2p {stop:.6e} 0 2p
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata {name}.txt v(tankp) v(tankn)
+.endc
+.end
+"""
+    (work / f"{name}.sp").write_text(deck)
+    oscillator.run_ngspice(work / f"{name}.sp", work / f"{name}.log")
+    table = oscillator.read_table(work / f"{name}.txt")
+    return table["time"], table["v(tankp)"] - table["v(tankn)"]
+
+
+def tank_kicks(work, frequency, charge=pn.KICK_CHARGE):
+    kicks = pn.kick_times(frequency, 15e-9)
+    t, differential = tank_run(work, f"kick_{charge * 1e15:.0f}f", kicks[-1] + 11 / frequency,
+                               pn.kick_source(kicks, charge=charge))
+    kicked = pn.read_kicks(t, differential, kicks)
+    kicked["isf"] = pn.periodic_interp(kicked["phases"], kicked["isf"], np.arange(pn.NOISE_PHASES) / pn.NOISE_PHASES)
+    return kicked
+
+
+@pytest.fixture(scope="module")
+def tank(tmp_path_factory):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is needed")
+    work = tmp_path_factory.mktemp("tank")
+    (work / "header.spice").write_text(f".temp 27\n.include {ROOT / 'models' / 'coil.spice'}\n")
+    print("running the tank free, then with kicks")
+    t, differential = tank_run(work, "free", 12e-9)
+    frequency = oscillator.frequency(t, differential, 6e-9, 12e-9)
+    kicked = tank_kicks(work, frequency)
+    coil = pn.coil_noise(work, work / "header.spice", kicked["freq_hz"])
+    limit = pn.tank_limit(kicked["freq_hz"], kicked["amp_v"], 27.0)
+    print(f"tank at {kicked['freq_hz'] / 1e9:.4f} GHz, swing {kicked['amp_v']:.3f} V, limit {limit:.2f} dBc/Hz")
+    return {"work": work, "frequency": frequency, "kicked": kicked, "coil": coil, "limit": limit}
+
+
+def tank_density(kicked, coil):
+    densities = np.outer(coil, np.ones(pn.NOISE_PHASES))
+    return float(np.sum(2 * pn.harmonic_phase_density(kicked["isf"], densities, kicked["freq_hz"])))
+
+
+def test_tank_meets_its_formula(tank):
+    estimate = pn.to_dbc(tank_density(tank["kicked"], tank["coil"]))
+    print(f"method {estimate:.2f} dBc/Hz against {tank['limit']:.2f}")
+    assert abs(estimate - tank["limit"]) < 1.0
+
+
+def test_coil_speaks_only_near_its_harmonics(tank):
+    coil = tank["coil"]
+    assert coil[0] == 0 and coil[1] > 3 * coil[2] > 0
+
+
+def test_kick_charge_twice_its_stated_value_fails(tank):
+    print("rerunning the kicks with twice the charge the method divides by")
+    kicked = tank_kicks(tank["work"], tank["frequency"], charge=2 * pn.KICK_CHARGE)
+    estimate = pn.to_dbc(tank_density(kicked, tank["coil"]))
+    assert abs(estimate - tank["limit"]) > 1.0
+
+
+def test_noise_density_twice_or_half_fails(tank):
+    for factor in (2.0, 0.5):
+        estimate = pn.to_dbc(tank_density(tank["kicked"], factor * tank["coil"]))
+        assert abs(estimate - tank["limit"]) > 1.0
+
+
+def test_double_sideband_reading_fails(tank):
+    density = tank_density(tank["kicked"], tank["coil"])
+    assert abs(10 * math.log10(density) - tank["limit"]) > 1.0

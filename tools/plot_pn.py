@@ -11,8 +11,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-GROUPS = ("core", "vref", "regulator", "varactor_bias", "supply")
-LABELS = {"core": "core devices and coil", "vref": "vref", "regulator": "regulator", "varactor_bias": "varactor bias",
+GROUPS = ("coil", "core", "vref", "regulator", "varactor_bias", "supply")
+LABELS = {"coil": "coil", "core": "core devices", "vref": "vref", "regulator": "regulator", "varactor_bias": "varactor bias",
           "supply": "vdd_osc (assumed 10 nV/rtHz)"}
 OFFSET_HZ = 1e6
 
@@ -23,7 +23,7 @@ def read_rows(path):
     if not rows:
         raise SystemExit(f"{path} holds no rows")
     for row in rows:
-        for key in ["freq_hz", "corner_hz"] + [f"density_{group}" for group in GROUPS]:
+        for key in ["freq_hz", "flicker_core"] + [f"density_{group}" for group in GROUPS]:
             if key not in row:
                 raise SystemExit(f"{path} lacks {key}")
             value = float(row[key])
@@ -46,8 +46,8 @@ def main():
     for group in GROUPS:
         density = float(worst[f"density_{group}"]) * (OFFSET_HZ / offsets) ** 2
         if group == "core":
-            corner = float(worst["corner_hz"])
-            density = density * (1 + corner / offsets) / (1 + corner / OFFSET_HZ)
+            flicker = float(worst["flicker_core"])
+            density = density + flicker * (OFFSET_HZ / offsets) ** 2 * (OFFSET_HZ / offsets - 1)
         total += density
         axis.semilogx(offsets, 10 * np.log10(density / 2), label=LABELS[group])
     axis.semilogx(offsets, 10 * np.log10(total / 2), "k", linewidth=2, label="sum")
