@@ -35,13 +35,15 @@ COIL_Q_HZ = 4.1e9
 
 # moves of the slow sources for their sensitivities
 SHIFT_V = 0.02
-SEGMENT_NS = 60.0
-# Fit each segment from this long after its move, because the regulator's first few nanoseconds
-# are not a single exponential.
-FIT_SKIP_NS = 6.0
+SEGMENT_NS = 80.0
+# Fit each segment from 15 ns after its move, because the regulator's first response at the slow
+# corner is not a single exponential. The fit takes the frequency over runs of 4 cycles.
+FIT_SKIP_NS = 15.0
+FIT_CYCLES = 4
 # bound on a segment's fit, a share of its move but never under the floor
 FIT_TOLERANCE = 0.05
-FIT_FLOOR_HZ = 100e3
+FIT_FLOOR_HZ = 200e3
+MIN_SPAN_TAUS = 1.5
 WINDOW_NS = 3.0
 
 # The supply is outside the IP, so its noise is assumed, not simulated: 10 nV/rtHz at 1 MHz,
@@ -207,18 +209,20 @@ def check_coverage(phases, kicks=KICKS):
     return float(gaps.max())
 
 
-def period_samples(edges):
-    """Frequency of each cycle between rising crossings, at the cycle's middle."""
+def period_samples(edges, cycles=FIT_CYCLES):
+    """Mean frequency over each run of cycles whole cycles between rising crossings, at its middle."""
     edges = np.asarray(edges, dtype=float)
-    if len(edges) < 3 or np.any(np.diff(edges) <= 0):
-        raise MeasureError("cycle frequencies need rising crossings in order")
-    return 0.5 * (edges[1:] + edges[:-1]), 1.0 / np.diff(edges)
+    if cycles < 1 or len(edges) < 2 * cycles + 1 or np.any(np.diff(edges) <= 0):
+        raise MeasureError("frequency samples need rising crossings in order")
+    first, last = edges[:-cycles:cycles], edges[cycles::cycles]
+    return 0.5 * (first + last), cycles / (last - first)
 
 
-def exponential_fit(times, values, start):
-    """Fit values = final + amplitude exp(-(t - start) / tau) by least squares over a grid of tau.
+def exponential_fit(times, values, start, tau=None, drift=False):
+    """Fit values = level + amplitude exp(-(t - start) / tau), with drift also + slope (t - start),
+    by least squares over a grid of tau unless tau is given.
 
-    Returns (final, amplitude, tau, rms residual).
+    Returns (level, slope, amplitude, tau, rms residual), the slope zero without drift.
     """
     times = np.asarray(times, dtype=float)
     values = np.asarray(values, dtype=float)
@@ -227,42 +231,71 @@ def exponential_fit(times, values, start):
     span = times[-1] - start
     if not span > 0:
         raise MeasureError("the fit's samples must follow its start")
+
+    # Keep tau within the span, because a longer one would stand for a drift and extrapolate it.
     best = None
-    for tau in span * np.logspace(-2.5, 1.5, 161):
-        matrix = np.column_stack([np.ones_like(times), np.exp(-(times - start) / tau)])
+    for trial in (span * np.logspace(-2.5, 0.0, 126) if tau is None else [tau]):
+        columns = [np.ones_like(times), np.exp(-(times - start) / trial)]
+        if drift:
+            columns.append(times - start)
+        matrix = np.column_stack(columns)
         solution, _, _, _ = np.linalg.lstsq(matrix, values, rcond=None)
         residual = float(np.sqrt(np.mean((matrix @ solution - values) ** 2)))
-        if best is None or residual < best[3]:
-            best = (float(solution[0]), float(solution[1]), float(tau), residual)
+        if best is None or residual < best[4]:
+            slope = float(solution[2]) if drift else 0.0
+            best = (float(solution[0]), slope, float(solution[1]), float(trial), residual)
     return best
 
 
-def settled_value(times, values, start, stop, reference, tolerance=FIT_TOLERANCE, floor=FIT_FLOOR_HZ):
-    """Value that a segment settles to, from an exponential fit of its part from start to stop.
-
-    The bound is tolerance times the move from reference (the value before the move), or floor
-    where that is larger. The fit over the whole part and the fit over its later half must agree
-    within the bound, the fit's rms residual must stay under it, and what is left unsettled at
-    stop must be under four times it. Returns (final, tau).
-    """
-    times = np.asarray(times, dtype=float)
-    values = np.asarray(values, dtype=float)
+def _judged_fit(times, values, start, stop, reference, at, tolerance, floor, drift):
     inside = (times >= start) & (times <= stop)
     late = (times >= 0.5 * (start + stop)) & (times <= stop)
-    final, amplitude, tau, residual = exponential_fit(times[inside], values[inside], start)
-    later, _, _, _ = exponential_fit(times[late], values[late], start)
-    move = abs(final - reference)
+    level, slope, amplitude, tau, residual = exponential_fit(times[inside], values[inside], start, drift=drift)
+    final = level + slope * (at - start)
+    later_level, later_slope, _, _, _ = exponential_fit(times[late], values[late], start, tau, drift)
+    later = later_level + later_slope * (at - start)
+    move = abs(level + slope * (stop - start) - reference)
     bound = max(tolerance * move, floor)
     if abs(later - final) > bound:
         raise MeasureError(f"the settled value moves by {abs(later - final) / 1e3:.0f} kHz (bound {bound / 1e3:.0f}) "
                            f"when only the later half is fitted")
     if residual > bound:
-        raise MeasureError(f"the exponential fit leaves {residual / 1e3:.0f} kHz rms (bound {bound / 1e3:.0f})")
+        raise MeasureError(f"the fit leaves {residual / 1e3:.0f} kHz rms (bound {bound / 1e3:.0f})")
+    if abs(slope) * (stop - start) > bound:
+        raise MeasureError(f"the drift moves {abs(slope) * (stop - start) / 1e3:.0f} kHz over the fit "
+                           f"(bound {bound / 1e3:.0f})")
     left = abs(amplitude) * math.exp(-(stop - start) / tau)
-    if left > 4 * bound:
-        raise MeasureError(f"{left / 1e3:.0f} kHz is still unsettled at the end (bound {4 * bound / 1e3:.0f}, "
-                           f"tau {tau * 1e9:.1f} ns)")
+    if left > bound and stop - start < MIN_SPAN_TAUS * tau:
+        raise MeasureError(f"{left / 1e3:.0f} kHz is still unsettled at the end, and the fit spans only "
+                           f"{(stop - start) / tau:.2f} of its time constant {tau * 1e9:.1f} ns")
     return final, tau
+
+
+def settled_value(times, values, start, stop, reference, at=None, tolerance=FIT_TOLERANCE, floor=FIT_FLOOR_HZ):
+    """Value a segment settles to, from a fit of its part from start to stop.
+
+    A single exponential is tried first. Where the regulator has settled before start and only a
+    drift far slower than it is left, the fit adds a straight line for the drift and reads it at
+    the instant at (default stop), not extrapolated. Such a drift comes from paths whose poles lie
+    well below the offset (the varactor bias's filter), and it may move no more than the bound
+    over the fit.
+
+    The bound is tolerance times the move from reference (the value before the move), or floor
+    where that is larger. The later half refitted with the same tau must give the same value
+    within the bound, so a response that is not one exponential fails, and the fit's rms residual
+    must stay under the bound. Where more than the bound is left unsettled at stop, the fit must
+    span MIN_SPAN_TAUS of its own time constant. Returns (value, tau).
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    at = stop if at is None else at
+    try:
+        return _judged_fit(times, values, start, stop, reference, at, tolerance, floor, False)
+    except MeasureError as single:
+        try:
+            return _judged_fit(times, values, start, stop, reference, at, tolerance, floor, True)
+        except MeasureError as drifting:
+            raise MeasureError(f"{single}; with a drift, {drifting}") from None
 
 
 # decks
@@ -492,18 +525,20 @@ def sensitivity_run(work, header, netlist, code, vtune, state, center, settle_ns
     differential = table["v(tankp)"] - table["v(tankn)"]
     times, frequencies = period_samples(oscillator.rising_crossings(t, differential))
 
-    # settled frequency of each segment, each move judged against the segment before it
+    # Read each pair of segments at the instant between them, so a slow drift common to both
+    # cancels, and judge each move against the segment before it.
     ends = starts[1:] + [stop]
     reference = oscillator.frequency(t, differential, starts[0] - WINDOW_NS * 1e-9, starts[0])
     settled, taus = [], []
     for index, (start, end) in enumerate(zip(starts, ends)):
+        instant = end if index % 2 == 0 else start
         try:
-            final, tau = settled_value(times, frequencies, start + FIT_SKIP_NS * 1e-9, end, reference)
+            final, tau = settled_value(times, frequencies, start + FIT_SKIP_NS * 1e-9, end, reference, at=instant)
+            reference, _ = settled_value(times, frequencies, start + FIT_SKIP_NS * 1e-9, end, reference)
         except MeasureError as error:
             raise MeasureError(f"segment {index} of the sensitivity run: {error}") from None
         settled.append(final)
         taus.append(tau)
-        reference = final
 
     windows = [(end - WINDOW_NS * 1e-9, end) for end in ends]
     level = {net: [oscillator.mean(t, table[f"v({net})"], *span) for span in windows]

@@ -217,11 +217,21 @@ def test_segment_far_too_short_fails():
 
 
 def test_two_time_constants_fail():
-    print("checking that a fast and a slow part together fail the fit")
-    times = np.arange(0.2e-9, 60e-9, 0.244e-9)
-    values = 4.1e9 + 10e6 * np.exp(-times / 4e-9) - 10e6 * (1 - np.exp(-times / 200e-9))
+    print("checking that a 4 ns part against a 40 ns part fails the fit")
+    times = np.arange(0.2e-9, 80e-9, 0.976e-9)
+    values = 4.1e9 + 10e6 * np.exp(-times / 4e-9) - 6e6 * np.exp(-times / 40e-9)
     with pytest.raises(MeasureError):
-        pn.settled_value(times, values, 2e-9, 60e-9, 4.1e9 + 10e6)
+        pn.settled_value(times, values, 15e-9, 80e-9, 4.1e9 + 4e6)
+
+
+def test_a_slow_drift_is_read_where_it_stands():
+    print("checking a settled 5 ns response under a 1 us drift")
+    times = np.arange(0.2e-9, 80e-9, 0.976e-9)
+    values = 4.1e9 + 20e6 * np.exp(-times / 5e-9) - 0.2e6 * np.exp(-times / 1e-6)
+    final, _ = pn.settled_value(times, values, 15e-9, 80e-9, 4.12e9)
+    assert final == pytest.approx(4.1e9 - 0.2e6 * math.exp(-0.08), abs=30e3)
+    start, _ = pn.settled_value(times, values, 15e-9, 80e-9, 4.12e9, at=15e-9)
+    assert start == pytest.approx(4.1e9 - 0.2e6 * math.exp(-0.015), abs=30e3)
 
 
 def test_ripple_larger_than_the_tolerance_fails():
@@ -249,7 +259,7 @@ def test_each_source_moves_up_and_back_alone():
 
 
 def test_small_move_is_judged_on_the_floor():
-    print("checking a 200 kHz move with 50 kHz of ripple against the 100 kHz floor")
+    print("checking a 200 kHz move with 50 kHz of ripple against the 200 kHz floor")
     times, values = settling(8e-9, move=-0.2e6, ripple=50e3)
     final, _ = pn.settled_value(times, values, 6e-9, 60e-9, 4.1e9 + 0.2e6)
     assert final == pytest.approx(4.1e9, abs=50e3)
