@@ -27,6 +27,9 @@ RECOVERY = 5
 # bias points of the cycle for .noise, and the harmonics of f0 that are weighted
 NOISE_PHASES = 16
 HARMONICS = 2
+# The core's density is also read at ten times the offset, where its flicker has fallen tenfold
+# and the flat part below the hv gate's pole (near 20 MHz) has not.
+FLICKER_RATIO = 10
 
 # the coil as the core sees it (models/coil.spice, Q set at 4.1 GHz)
 COIL_HENRY = 1e-9
@@ -165,6 +168,28 @@ def harmonic_phase_density(isf, densities, frequency, offset=OFFSET_HZ):
         amplitude = harmonic_amplitude(isf * np.sqrt(density), harmonic)
         parts.append(scale * amplitude ** 2 * (1.0 if harmonic == 0 else 0.5))
     return np.array(parts)
+
+
+def flicker_share(isf, at_offset, decade_up, ratio=FLICKER_RATIO):
+    """Share of the mean coefficient's part at the offset that is flicker.
+
+    at_offset, decade_up: noise current density (A^2/Hz) at each bias point at the offset and at
+    ratio times it. The flicker falls by ratio between them and the rest is taken as flat, so
+    each splits into its flicker and its flat part, and each part gets its own mean coefficient.
+    """
+    isf, at_offset, decade_up = (np.asarray(item, dtype=float) for item in (isf, at_offset, decade_up))
+    if not len(isf) == len(at_offset) == len(decade_up) or len(isf) < 3 or not ratio > 1:
+        raise MeasureError("the flicker share needs both densities at each bias point")
+    if not (np.all(np.isfinite(at_offset)) and np.all(np.isfinite(decade_up))) or np.any(at_offset < 0) \
+            or np.any(decade_up < 0):
+        raise MeasureError("noise densities must be finite and not negative")
+    flicker = np.clip((at_offset - decade_up) * ratio / (ratio - 1), 0.0, at_offset)
+    flat = at_offset - flicker
+    flicker_part = harmonic_amplitude(isf * np.sqrt(flicker), 0) ** 2
+    flat_part = harmonic_amplitude(isf * np.sqrt(flat), 0) ** 2
+    if flicker_part + flat_part == 0:
+        return 0.0
+    return flicker_part / (flicker_part + flat_part)
 
 
 def flicker_corner(white_part, flicker_part, offset=OFFSET_HZ):
@@ -396,13 +421,17 @@ def noise_frequencies(frequency):
     return [OFFSET_HZ] + [harmonic * frequency for harmonic in range(1, HARMONICS + 1)]
 
 
+def _core_frequencies(frequency):
+    return noise_frequencies(frequency) + [FLICKER_RATIO * OFFSET_HZ]
+
+
 def core_noise(work, header, netlist, bias, frequency, name="core_noise"):
-    """Noise current density into tankp (A^2/Hz) at each bias point, one row for the offset and one
-    for each harmonic of frequency.
+    """Noise current density into tankp (A^2/Hz) at each bias point, one row for the offset, one for
+    each harmonic of frequency and a last one at FLICKER_RATIO times the offset.
 
     The tank nodes and vcore are held at their values of that instant by sources whose current is read,
     so each core device sees its bias of that point of the cycle."""
-    frequencies = noise_frequencies(frequency)
+    frequencies = _core_frequencies(frequency)
     lines = [f"* core noise at {NOISE_PHASES} bias points", f".include {header}", f".include {netlist}",
              ".option sparse", "vfp outp 0 dc 0 ac 1", "vfn outn 0 0", "vfc vcore 0 0", "hsense sense 0 vfp 1",
              "x1 outp outn vcore 0 vco_core", ".control", "set num_threads=1"]
@@ -598,10 +627,10 @@ def phase_noise(work, header, netlist, code, vtune, state=None, center=None, tem
     work: folder for decks and logs. header, netlist: the model header and the cells netlist. state,
     center: regulator state and tank common mode to start from (as run_vco returns them), found by a
     settling run when left out. frequency: the setting's frequency, measured by a short run when
-    left out. Returns a dict with pn_dbc (all groups), freq_hz, amp_v, corner_hz (the 1/f^3 corner
-    of the tank's part), tank_dbc (the coil's own limit at the swing), noise_factor, the phase
-    density in rad^2/Hz of each group in GROUPS (keys density_NAME), density_tank (coil and core)
-    and flicker_core (the core's 1/f^3 part), each group's dBc/Hz (keys NAME_dbc), and
+    left out. Returns a dict with pn_dbc (all groups), freq_hz, amp_v, tank_dbc (the coil's own
+    limit at the swing), noise_factor, the phase density in rad^2/Hz of each group in GROUPS (keys
+    density_NAME), density_tank (coil and core), flicker_core (its 1/f^3 part) and corner_hz (where
+    that part meets the rest of density_tank), each group's dBc/Hz (keys NAME_dbc), and
     sensitivity_NAME in Hz/V and noise_NAME in V/rtHz of each slow source.
     """
     work = Path(work)
@@ -619,16 +648,18 @@ def phase_noise(work, header, netlist, code, vtune, state=None, center=None, tem
     frequency = kicked["freq_hz"]
     points = np.arange(NOISE_PHASES) / NOISE_PHASES
     isf = periodic_interp(kicked["phases"], kicked["isf"], points)
-    devices = core_noise(work, header, netlist, kicked["bias"], frequency, name=f"core_noise_{tag}")
+    readings = core_noise(work, header, netlist, kicked["bias"], frequency, name=f"core_noise_{tag}")
+    devices, decade_up = readings[:-1], readings[-1]
     coil = coil_noise(work, header, frequency, name=f"coil_noise_{tag}")
 
     # count both sides of the tank alike
     device_parts = 2 * harmonic_phase_density(isf, devices, frequency)
     coil_parts = 2 * harmonic_phase_density(isf, np.outer(coil, np.ones(NOISE_PHASES)), frequency)
-    white = float(np.sum(device_parts[1:]) + np.sum(coil_parts[1:]))
+    flicker = float(device_parts[0]) * flicker_share(isf, devices[0], decade_up)
+    white = float(np.sum(device_parts) + np.sum(coil_parts)) - flicker
     result = {"freq_hz": frequency, "amp_v": kicked["amp_v"], "density_coil": float(np.sum(coil_parts)),
-              "density_core": float(np.sum(device_parts)), "flicker_core": float(device_parts[0]),
-              "corner_hz": flicker_corner(white, float(device_parts[0])),
+              "density_core": float(np.sum(device_parts)), "flicker_core": flicker,
+              "corner_hz": flicker_corner(white, flicker),
               "tank_dbc": tank_limit(frequency, kicked["amp_v"], temperature)}
     result["density_tank"] = result["density_coil"] + result["density_core"]
 

@@ -134,6 +134,35 @@ def test_negative_density_fails():
         pn.harmonic_phase_density(np.ones(16), densities, 4e9)
 
 
+def test_flicker_share_of_a_known_split():
+    print("checking a flat part of 1 and a flicker part of 2 at the offset")
+    isf = np.full(16, 3.0)
+    share = pn.flicker_share(isf, np.full(16, 3.0), np.full(16, 1.2))
+    assert share == pytest.approx(2.0 / 3.0)
+
+
+def test_flicker_share_follows_where_each_part_speaks():
+    isf = np.cos(2 * math.pi * TURNS) + 0.5
+    flat = np.where(isf > 0, 1.0, 0.0)
+    flicker = np.where(isf > 0, 0.0, 1.0)
+    share = pn.flicker_share(isf, flat + flicker, flat + flicker / 10)
+    flicker_part = np.mean(isf * np.sqrt(flicker)) ** 2
+    flat_part = np.mean(isf * np.sqrt(flat)) ** 2
+    assert share == pytest.approx(flicker_part / (flicker_part + flat_part))
+
+
+def test_no_flicker_when_the_higher_reading_is_larger():
+    assert pn.flicker_share(np.ones(16), np.full(16, 1.0), np.full(16, 1.5)) == 0.0
+    assert pn.flicker_share(np.ones(16), np.full(16, 1.5), np.full(16, 1.0)) == pytest.approx(1 / 1.5 * 0.5 * 10 / 9)
+
+
+def test_garbled_flicker_readings_fail():
+    with pytest.raises(MeasureError):
+        pn.flicker_share(np.ones(16), np.full(16, float("nan")), np.ones(16))
+    with pytest.raises(MeasureError):
+        pn.flicker_share(np.ones(16), np.ones(16), np.ones(15))
+
+
 def test_corner_where_the_parts_meet():
     assert pn.flicker_corner(2.0, 1.0) == pytest.approx(0.5e6)
     assert pn.flicker_corner(1.0, 2.0) == pytest.approx(2e6)
