@@ -35,17 +35,21 @@ Phase noise
 
 The pn bench estimates the oscillator's phase noise at 1 MHz at the code and tuning voltage that give 4.0 GHz and at those that give 4.2 GHz, and prints the worse as ``pn_1mhz_dbc``. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure of this section is an estimate.
 
-The core devices and the coil are taken through the impulse sensitivity function. One transient places 20 kicks of 30 fC into tankp, each 10 periods and a twentieth of a period after the one before, so together they cover one cycle. The step in the rising crossings at each kick gives the timing shift per coulomb at that phase. The noise current into tankp comes from .noise of the core at 8 bias points of one cycle, with the tank nodes and vcore held at their values of that instant. The white part is read at 200 MHz and the flicker part at 1 MHz, and the coil adds its parallel loss. The tankn side counts the same as tankp. Noise that reaches the tank only through a capacitor (the bank's switches, the buffer) is left out.
+The coil and the core devices are taken through the impulse sensitivity function. A short run at the chosen code and tuning voltage gives the frequency. One transient then places 20 kicks of 30 fC into tankp, each 10 periods and a twentieth of a period of that frequency after the one before, so together they step once round the cycle. The step in the rising crossings at each kick gives the timing shift per coulomb at that phase, and the bench fails when the kicks leave more than a tenth of the cycle unsampled. The sensitivity is interpolated to 16 bias points of one cycle. .noise of the core at each point, with the tank nodes and vcore held at their values of that instant, gives the noise current into tankp at the offset, at f0 and at 2 f0. .noise of the coil model, with the other side and the centre tap held, gives its noise at f0 and 2 f0.
 
-The slow sources reach the frequency through the tank's common mode. One run moves vref, vdd_osc and the varactor's bias by 20 mV each way in turn and reads the frequency over the last 3 ns of the 25 ns that follow each move. .noise of the bench at its DC point gives the density at 1 MHz of vref and of the varactor's bias, and a second deck with a quiet source in place of the bias cell's output gives the regulator's own noise at ct. The regulator's share uses the sensitivity to vref, because the regulator holds ct at vref. The supply is outside the IP, so its density is taken as 10 nV/√Hz rather than simulated.
+Each reading is weighted by the matching Fourier coefficient of the sensitivity times the root of the density at each bias point, so a device that is noisy in only part of the cycle keeps its timing against the sensitivity. With c_n the amplitude of the n-th harmonic of Γ(φ)·√S(n f0, φ) over the cycle, where Γ is the timing shift per coulomb and S the density at bias point φ, the phase density is (f0/Δf)² (c_0² + c_1²/2 + c_2²/2), with c_0 taken from the density at the offset Δf. The tankn side counts the same as tankp. The coil gives nothing at the offset, because its current held there only circulates in the winding. The core's reading at the offset also holds a flat part below the hv gate's pole near 20 MHz, so the core is read again at 10 MHz, the density is split into a flicker part that falls tenfold and a flat part, and the 1/f³ part is the share of c_0² that the flicker part gives. Noise that reaches the tank only through a capacitor (the bank's switches, the buffer) is left out.
+
+The bench also prints the tank's own limit at the measured swing, kT / (Rp C² A² (2π Δf)²), with C from the frequency and the coil's 1 nH and Rp from the coil's Q at that frequency, and the core's noise factor. The noise factor is (coil + devices) / coil of the part that reaches the phase from near f0, both weighted by the sensitivity. A test deck (``tests/cases/tank_q10.spice``) holds the coil with ideal capacitors and a tanh current source, which ngspice treats as noiseless, and the same kicks, coil reading and weighting must give its closed-form figure within 1 dB. They give -126.28 against -126.46 dBc/Hz, and twice the kick charge, twice or half the density or a double-sideband reading each miss by more than 1 dB.
+
+The slow sources reach the frequency through the tank's common mode. One run moves the varactor's bias, vref and vdd_osc up by 20 mV and back in turn, each move followed by 80 ns. The frequency over runs of four cycles is fitted from 15 ns after each move by an exponential, which gives the value the regulator settles to. Where the regulator has settled before the fit starts and only a much slower drift is left (1 to 2 kHz/ns at tt and fast), a straight line is added and read at the instant between the up and the back segment, so the drift is neither extrapolated nor counted as part of the move. A drift that slow comes from a pole far below the 1 MHz offset. The fit fails the bench when the later half, refitted with the same time constant, moves the value by more than 5% of the move (never less than 200 kHz), when its residual exceeds that bound, or when more than the bound is left unsettled and the fit spans less than 1.5 of its own time constants. At slow the fitted time constant reaches 32 ns, and the fit spans 65 ns. .noise of the bench at its DC point gives the density at 1 MHz of vref and of the varactor's bias, and a second deck with a quiet source in place of the bias cell's output gives the regulator's own noise at ct. The regulator's share uses the sensitivity to vref, because the regulator holds ct at vref. The supply is outside the IP, so its density is taken as 10 nV/√Hz rather than simulated.
 
 Another bench can call the estimate directly::
 
-    pn.phase_noise(work, header, netlist, code, vtune, state=None, center=None, temperature=None)
+    pn.phase_noise(work, header, netlist, code, vtune, state=None, center=None, temperature=None, frequency=None)
 
-It returns a dict with ``pn_dbc``, ``freq_hz``, ``corner_hz`` (the core's 1/f³ corner), each group's phase density in rad²/Hz (``density_core``, ``density_vref``, ``density_regulator``, ``density_varactor_bias``, ``density_supply``), each group's ``NAME_dbc``, and ``sensitivity_NAME`` (Hz/V) and ``noise_NAME`` (V/√Hz) of each slow source. Without ``state`` it first runs 60 ns from the DC point. ``make pn-plot`` runs the bench at the typical corner and draws ``doc/plots/pn_sources.png`` from its ``pn_sources.csv``. The plot extends each slow source from 1 MHz with a 1/f² slope, which takes its density as flat.
+It returns a dict with ``pn_dbc``, ``freq_hz``, ``amp_v``, ``tank_dbc``, ``noise_factor``, each group's phase density in rad²/Hz (``density_coil``, ``density_core``, ``density_vref``, ``density_regulator``, ``density_varactor_bias``, ``density_supply``), ``density_tank`` (coil and core) with its 1/f³ part ``flicker_core`` and its corner ``corner_hz``, each group's ``NAME_dbc``, and ``sensitivity_NAME`` (Hz/V) and ``noise_NAME`` (V/√Hz) of each slow source. Without ``state`` it first runs 60 ns from the DC point, and without ``frequency`` it measures the setting first. ``make pn-plot`` runs the bench at the typical corner and draws ``doc/plots/pn_sources.png`` from its ``pn_sources.csv``. The plot extends each slow source from 1 MHz with a 1/f² slope, which takes its density as flat.
 
-The oscillator's figures after these changes are below. Each comes from ``signoff sim signoff/pll.toml BENCH --corner CORNER`` on the schematic, and the crossing is the same vco bench with ``--corner slow --at temp=-40 --at vdd=1.26 --at vdd_osc=2.625``. The phase noise figures are estimates at the worse of 4.0 and 4.2 GHz.
+The oscillator's figures after these changes are below. Each comes from ``signoff sim signoff/pll.toml BENCH --corner CORNER`` on the schematic, and the crossing is the same vco bench with ``--corner slow --at temp=-40 --at vdd=1.26 --at vdd_osc=2.625``. The phase noise figures are estimates at the worse of 4.0 and 4.2 GHz, which is 4.2 GHz at every corner, from the harmonic method above (``signoff sim signoff/pll.toml pn --corner CORNER``, one run at each corner after the method change, 785 to 857 s of CPU each).
 
 .. list-table::
    :header-rows: 1
@@ -56,39 +60,54 @@ The oscillator's figures after these changes are below. Each comes from ``signof
      - fast
      - ss, -40 C, 1.26 V, 2.625 V
    * - Phase noise at 1 MHz (dBc/Hz)
-     - -106.2
-     - -108.0
-     - -106.0
+     - -107.12
+     - -106.76
+     - -107.27
      - not run
-   * - Core devices and coil (dBc/Hz)
-     - -109.1
-     - -109.6
-     - -108.3
+   * - Coil (dBc/Hz)
+     - -125.45
+     - -123.58
+     - -126.23
      - not run
-   * - Core 1/f³ corner (kHz)
-     - 227
-     - 357
-     - 173
+   * - Tank limit at the swing (dBc/Hz)
+     - -126.55
+     - -124.27
+     - -127.78
+     - not run
+   * - Core devices (dBc/Hz)
+     - -111.22
+     - -111.70
+     - -110.42
+     - not run
+   * - Core noise factor
+     - 6.31
+     - 5.49
+     - 6.81
+     - not run
+   * - 1/f³ corner of coil and core (kHz)
+     - 154
+     - 122
+     - 177
      - not run
    * - Regulator (dBc/Hz)
-     - -110.2
-     - -115.5
-     - -111.1
+     - -110.19
+     - -109.17
+     - -111.47
      - not run
    * - vref (dBc/Hz)
-     - -118.4
-     - -125.8
-     - -117.1
+     - -118.39
+     - -119.52
+     - -117.48
      - not run
    * - Varactor bias (dBc/Hz)
-     - -122.4
-     - -122.0
-     - -123.1
+     - -122.64
+     - -121.84
+     - -122.80
      - not run
    * - vdd_osc at 10 nV/√Hz (dBc/Hz)
-     - -134.2
-     - -119.8
-     - -143.2
+     - -149.29
+     - -140.92
+     - -148.58
      - not run
    * - Frequency against vref, code 13, mid-rail (MHz/V)
      - -1425
@@ -134,7 +153,7 @@ The oscillator's figures after these changes are below. Each comes from ``signof
 .. image:: plots/pn_sources.png
    :alt: Phase noise by source at 4.2 GHz, typical corner, estimate
 
-The plot comes from ``make pn-plot`` at the typical corner. The core devices give the largest share at every corner and the regulator the next, and the sum misses -112 dBc/Hz by 4 to 6 dB. The crossing misses the lv stress row on the varactor's gate-bulk voltage.
+The plot comes from the pn bench's ``pn_sources.csv`` of the typical-corner run above, drawn by ``tools/plot_pn.py`` as ``make pn-plot`` does. The regulator gives the largest share at tt and slow and the core devices at fast, within 2.6 dB of each other, and the sum misses -112 dBc/Hz by 4.7 to 5.3 dB. The coil alone sits 0.7 to 1.6 dB above the tank limit at the swing, which takes the sensitivity of an ideal tank. The crossing misses the lv stress row on the varactor's gate-bulk voltage.
 
 Changes for phase noise
 -----------------------
@@ -300,7 +319,7 @@ The bench prints ``jitter_ps`` from 10 kHz to 40 MHz, the worst over the cases a
 
 In a locked period both pump sources are on for the reset pulse, and the source that returns the offset current's charge is on alone for the offset's share of its current. The pump's broadband floor (its level above 75 MHz) adds in power by each state's share. Its slower noise, flicker and the bias lines' noise up to a few MHz, moves each pulse's charge as a whole, so it scales with the square of the share. One source's slow noise is the same in every state it conducts in, so the states' slow parts are added in amplitude, which bounds them from above.
 
-The oscillator's L(f) keeps the core's 1/f² part with its 1/f³ corner. Each slow source keeps the shape of its own .noise sweep about its 1 MHz value, which matters below 1 MHz because vref's filter pole sits near 10 kHz. The supply's 10 nV/√Hz is assumed white. The pn estimate is made once a corner, at the code and tuning voltage of the case with the largest jitter from the other sources, and it stands for the oscillator at every case. The log gives each case's jitter and each source's share, and the bench prints the worst case's shares as ``jitter_NAME_ps``.
+The oscillator's L(f) keeps the 1/f² part of the coil and the core with its 1/f³ corner. Each slow source keeps the shape of its own .noise sweep about its 1 MHz value, which matters below 1 MHz because vref's filter pole sits near 10 kHz. The supply's 10 nV/√Hz is assumed white. The pn estimate is made once a corner, at the code and tuning voltage of the case with the largest jitter from the other sources, and it stands for the oscillator at every case. The log gives each case's jitter and each source's share, and the bench prints the worst case's shares as ``jitter_NAME_ps``.
 
 With the dithered MASH every fraction gives close to the shaped noise of a second-order MASH, and the MASH's share differs by a few percent at most over the sweep. The model bench (``signoff sim signoff/pll.toml model --corner X``, schematic) gives the estimates below. The MASH's share is worst at N = 26.67188 at every corner, and the worst case is N = 28.00001 at code 16 locked at the target. The undithered MASH gave 1.44 ps at slow, with 1.31 ps from the MASH at the fractions of the 0.02 steps only.
 

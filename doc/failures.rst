@@ -124,8 +124,13 @@ Phase noise still missed
 
    Attempt 3 makes the core quieter. The lv follower gave about 80% of the core's noise at 1 MHz as flicker, so it is now 32 by 0.5 um in place of 8 by 0.13 um, and the hv gate's coupling capacitor is 0.6 pF in place of 1.18 pF. The pn bench gives -106.2, -108.0 and -106.0 dBc/Hz at tt, slow and fast (``signoff sim signoff/pll.toml pn --corner X``, schematic, estimate), with the core's share at -109.1, -109.6 and -108.3 dBc/Hz and its 1/f³ corner at 227, 357 and 173 kHz. The core's white part, about -110 dBc/Hz at tt, and the regulator's share (-110.2, -115.5 and -111.1 dBc/Hz) keep the total above -112. The smaller capacitor raised the sensitivity to vref at the 4.2 GHz setting, so against attempt 1 the product of the noise on ct and the sensitivity fell by 19.5 dB at tt and 19.5 dB at fast, against the more than 20 dB that was wanted. The conversion of amplitude into frequency is not reduced. The vco bench meets every row at tt, slow and fast with the curves 60 to 95 MHz higher, and the power deck gives 32.3 mW at tt.
 
-pn bench's harmonic method stopped at the slow corner
-   A method that reads the core's and the coil's noise at the offset and at f0 to 8 f0 and weights each by the matching Fourier coefficient of the kick sensitivity agreed with a coil tank at Q 10 and a noiseless tanh limiter within 0.1 dB (-127.10 against -127.16 dBc/Hz). On the oscillator it gave -106.95 and -107.12 dBc/Hz at tt and fast (``signoff sim signoff/pll.toml pn --corner X``, schematic, estimate), with the coil at -125.4 and -126.3 dBc/Hz and a noise factor of 6.3 and 6.8. It requires each slow source's frequency to be read after five fitted time constants of the regulator. At slow that constant is about 30 ns, so a 150 ns segment failed the check, and a 175 ns segment (about 25 minutes a corner) was not run to its end. The method is not in this release. The same runs showed that kicks spaced for 4.1 GHz all land at one phase near 4.08 GHz, which put the tank case 20 dB off, so the kick spacing must follow the measured frequency.
+pn bench's harmonic method and its settling check
+   A first method that read the core's and the coil's noise at the offset and at f0 to 8 f0 and weighted each by the matching Fourier coefficient of the kick sensitivity agreed with a coil tank at Q 10 and a noiseless tanh limiter within 0.1 dB (-127.10 against -127.16 dBc/Hz). On the oscillator it gave -106.95 and -107.12 dBc/Hz at tt and fast (``signoff sim signoff/pll.toml pn --corner X``, schematic, estimate). It required each slow source's frequency to be read after five fitted time constants of the regulator, which is about 30 ns at slow, so a 150 ns segment failed the check and a 175 ns segment (about 25 minutes a corner) was not run to its end. The same runs showed that kicks spaced for 4.1 GHz all land at one phase near 4.08 GHz, which put the tank case 20 dB off. The kicks are now spaced for the frequency measured at the setting, and the bench fails when they leave more than a tenth of the cycle unsampled.
+
+   A single exponential fitted from 6 ns after each move then replaced the five time constants. In scratch runs of the sensitivity run at code 16 on the schematic, at slow it did not describe the regulator's answer to the old 40 mV fall of vref (0.5 MHz rms, and the later half alone moved the value by 10 to 22% of the move), because the first nanoseconds and the tail have different time constants. Each source now moves up by 20 mV and back, the fit starts 15 ns after the move, and each segment lasts 80 ns, so the fit spans 65 ns, about twice the longest time constant fitted at slow (32 ns). At tt and fast the regulator settles within 15 ns, and a single exponential then followed a drift of 1 to 2 kHz/ns with a time constant of up to 1.4 us and extrapolated it by about 0.9 MHz. The fit now keeps its time constant within the span and, where that fails the check, adds a straight line that is read at the instant between the up and the back segment.
+
+Core's 1/f³ corner counted its flat noise
+   The first runs of the harmonic method gave a 1/f³ corner of 3.3, 1.9 and 4.6 MHz at tt, slow and fast, because the whole mean coefficient's part at the offset was counted as flicker. A .noise sweep of the core at the rising crossing (tt, 4.2 GHz setting) gives 2.15e-20 A²/Hz at 1 MHz but a flat 1.1e-20 to 1.2e-20 from 4 to 20 MHz, so about half of the reading at the offset is not flicker. The core is now read at 10 MHz as well, and only the part that falls tenfold counts toward the corner. The phase noise at 1 MHz does not change.
 
 pn bench's code search out of tries
    With a trial follower of 32 by 1 um the frequencies moved down by about 200 MHz, and the pn bench's search for the 4.2 GHz code went from code 16 to 6 and then 4 and stopped after its three tries with "no run settled the code". The search now has five tries.

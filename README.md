@@ -34,7 +34,7 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | code_overlap | >= 10 % | 257 | 208 | 327 | vco |
 | swing_spread | <= 25 % | 3.8 | 11.2 | 1.9 | vco |
 | lv_stress | <= 1.65 V | 1.521 | 1.447 | 1.564 | vco |
-| phase_noise | <= -112 dBc/Hz | -106.3 (estimate) | -108.1 (estimate) | -106.1 (estimate) | pn |
+| phase_noise (note 3) | <= -112 dBc/Hz | -107.12 (estimate) | -106.76 (estimate) | -107.27 (estimate) | pn |
 | divider (4.6 and 3.9 GHz) | 0 errors | 0 | 0 | 0 | divider |
 | clock_out | >= 90 % | 101.5 | 98.9 | 100.2 | buffer |
 | ref_spur | <= -42 dBc | -67.7 | -70.8 | -64.0 | pump |
@@ -154,6 +154,20 @@ Other targets run one bench at one corner (`make bench-vco CORNER=slow`, and lik
 
 `.ci/run` took 72 minutes (4,309 s) of wall time and 368 minutes of CPU (365 user, 3 system) on a clean clone of this release on this 8-core machine, with `SIGNOFF OPEN` as its last line (31 of 35 items passed, the four failing all on the pending list). From that run the table above takes the model, loop and first_lock rows, which it gave with the dithered MASH (lock_time 12.30, 12.87 and 11.98 us, model_agreement 7.00, 7.82 and 8.28%). The oscillator, divider, buffer, pump, power and vtune_mon rows still come from the earlier runs that the table names, and were not compared with it row by row. The loop bench (about 1,700 s of CPU a corner) and the model bench set that time.
 
+Note 3: the phase_noise row comes from the pn bench after its method changed (`signoff sim signoff/pll.toml pn --corner X`, one run at each corner, 785 to 857 s of CPU each), on the schematic, and like every phase noise figure it is an estimate. The bench weights the noise of the coil and of the core devices at the offset, at f0 and at 2 f0 by the matching Fourier coefficients of the kick sensitivity, and reads each slow source's frequency from a checked fit of its settling. The worse setting is 4.2 GHz at every corner.
+
+| pn figure at 4.2 GHz, estimate | tt | slow | fast |
+|---|---|---|---|
+| Total at 1 MHz (dBc/Hz) | -107.12 | -106.76 | -107.27 |
+| Coil (dBc/Hz) | -125.45 | -123.58 | -126.23 |
+| Tank limit at the swing, kT / (Rp C² A² (2π Δf)²) (dBc/Hz) | -126.55 | -124.27 | -127.78 |
+| Core devices (dBc/Hz) | -111.22 | -111.70 | -110.42 |
+| Core noise factor, (coil + devices) / coil near f0 | 6.31 | 5.49 | 6.81 |
+| Regulator (dBc/Hz) | -110.19 | -109.17 | -111.47 |
+| vref (dBc/Hz) | -118.39 | -119.52 | -117.48 |
+| Varactor bias (dBc/Hz) | -122.64 | -121.84 | -122.80 |
+| vdd_osc, assumed 10 nV/√Hz (dBc/Hz) | -149.29 | -140.92 | -148.58 |
+
 ## Verification
 
 Each bench prints the figures of its rows as `name = value`, and `signoff` runs it at the three corners of `signoff/pll.limits.toml`: typical (27 C, 1.2 V and 2.5 V), slow (ss, 125 C, 1.14 V and 2.375 V) and fast (ff, -40 C, 1.26 V and 2.625 V).
@@ -161,7 +175,7 @@ Each bench prints the figures of its rows as `name = value`, and `signoff` runs 
 | Bench | What it simulates |
 |---|---|
 | vco | every bank code in one transient each, stepping vtune through 0.3 V, mid-rail and vdd - 0.3 V, with the regulator, bias and the real buffer, divider cell and output buffer as loads |
-| pn | phase noise at 1 MHz at 4.0 and 4.2 GHz, an estimate from charge kicks, .noise at the cycle's bias points and the measured sensitivity to each slow source |
+| pn | phase noise at 1 MHz at 4.0 and 4.2 GHz, an estimate from charge kicks, .noise of the core and the coil at the offset, f0 and 2 f0 at the cycle's bias points, and the settled sensitivity to each slow source |
 | divider | the buffer and the divider chain through ratios 25 to 30 from a tank-like drive |
 | buffer | the output buffer at 4.2 GHz into 200 fF |
 | pump | integer lock at N = 28 around a behavioural oscillator fitted to the transistor oscillator, the trim search, the coherent 150 MHz ripple, and the hold case |
