@@ -180,7 +180,7 @@ def jitter_figures(settings, measured, cases):
     say(f"oscillator noise at code {chosen['code']}, vtune {chosen['vtune']:.3f} V (N = {chosen['ratio']:.4f})")
     start = measured["states"][chosen["code"]]
     result, oscillator_level = blocks.oscillator_noise(settings, chosen["code"], chosen["vtune"], start)
-    say(f"oscillator L(1 MHz) {result['pn_dbc']:.1f} dBc/Hz at {result['freq_hz'] / 1e9:.4f} GHz, core corner "
+    say(f"oscillator L(1 MHz) {result['pn_dbc']:.1f} dBc/Hz at {result['freq_hz'] / 1e9:.4f} GHz, 1/f^3 corner "
         f"{result['corner_hz'] / 1e3:.0f} kHz, estimate from charge kicks and .noise")
     for case in cases:
         case["jitter"] = case_jitter(measured, case, oscillator_level)

@@ -153,6 +153,8 @@ The oscillator's figures after these changes are below. Each comes from ``signof
 .. image:: plots/pn_sources.png
    :alt: Phase noise by source at 4.2 GHz, typical corner, estimate
 
+The sensitivity rows come from the vco bench before the pn bench's method change, read 22 to 25 ns after each move. With the fitted settling the vco bench at tt (``signoff sim signoff/pll.toml vco --corner tt``, schematic, 830 s of CPU) gives -1440, -4.1 and -170.2 MHz/V against vref, vdd_osc and the varactor's bias, and meets every vco row with the same figures. It was not rerun at slow and fast.
+
 The plot comes from the pn bench's ``pn_sources.csv`` of the typical-corner run above, drawn by ``tools/plot_pn.py`` as ``make pn-plot`` does. The regulator gives the largest share at tt and slow and the core devices at fast, within 2.6 dB of each other, and the sum misses -112 dBc/Hz by 4.7 to 5.3 dB. The coil alone sits 0.7 to 1.6 dB above the tank limit at the swing, which takes the sensitivity of an ideal tank. The crossing misses the lv stress row on the varactor's gate-bulk voltage.
 
 Changes for phase noise
@@ -321,7 +323,7 @@ In a locked period both pump sources are on for the reset pulse, and the source 
 
 The oscillator's L(f) keeps the 1/f² part of the coil and the core with its 1/f³ corner. Each slow source keeps the shape of its own .noise sweep about its 1 MHz value, which matters below 1 MHz because vref's filter pole sits near 10 kHz. The supply's 10 nV/√Hz is assumed white. The pn estimate is made once a corner, at the code and tuning voltage of the case with the largest jitter from the other sources, and it stands for the oscillator at every case. The log gives each case's jitter and each source's share, and the bench prints the worst case's shares as ``jitter_NAME_ps``.
 
-With the dithered MASH every fraction gives close to the shaped noise of a second-order MASH, and the MASH's share differs by a few percent at most over the sweep. The model bench (``signoff sim signoff/pll.toml model --corner X``, schematic) gives the estimates below. The MASH's share is worst at N = 26.67188 at every corner, and the worst case is N = 28.00001 at code 16 locked at the target. The undithered MASH gave 1.44 ps at slow, with 1.31 ps from the MASH at the fractions of the 0.02 steps only.
+With the dithered MASH every fraction gives close to the shaped noise of a second-order MASH, and the MASH's share differs by a few percent at most over the sweep. The model bench (``signoff sim signoff/pll.toml model --corner X``, schematic) gives the estimates below. The MASH's share is worst at N = 26.67188 at every corner, and the worst case is N = 28.00001 at code 16 locked at the target. The undithered MASH gave 1.44 ps at slow, with 1.31 ps from the MASH at the fractions of the 0.02 steps only. The slow column's jitter comes from a run after the pn bench's method change, which raised the oscillator's share at slow from 0.27 to 0.32 ps. The tt and fast jitter was not rerun.
 
 .. list-table::
    :header-rows: 1
@@ -332,7 +334,7 @@ With the dithered MASH every fraction gives close to the shaped noise of a secon
      - fast
    * - Jitter, 10 kHz to 40 MHz (ps rms, estimate)
      - 1.57
-     - 1.42
+     - 1.43
      - 1.83
    * - MASH's share (ps rms, estimate)
      - 1.47

@@ -43,7 +43,7 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | bandwidth (model, note 2) | 1 to 2 MHz | 1.28 | 1.09 | 1.72 | model |
 | phase_margin (model, note 2) | >= 50 deg | 55.3 | 54.0 | 55.6 | model |
 | lock_time (model, note 2) | <= 15 us | 12.30 | 12.87 | 11.98 | model |
-| jitter (model, estimate, note 2) | <= 2.0 ps rms | - | 1.42 | - | model |
+| jitter (model, estimate, note 2) | <= 2.0 ps rms | - | 1.43 | - | model |
 | lock_typical | 1 | 1 | - | - | loop |
 | lock_corners | 1 | 1 | 1 | 1 | loop |
 | model_agreement | <= 20 % | 7.00 | 7.82 | 8.28 | loop |
@@ -62,12 +62,12 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | vtune_mon_lo_mismatch, 5 samples (own row) | >= 0 V | 0.047 to 0.061 | - | - | vtune_mon |
 | vtune_mon_hi_mismatch, 5 samples (own row) | >= 0 V | 0.055 to 0.062 | - | - | vtune_mon |
 | vtune_mon_current (own row) | <= 30 uA | 15.6 | 13.1 | 19.1 | vtune_mon |
-| jitter_every_corner (stretch, model, estimate) | <= 2.0 ps rms | 1.57 | 1.42 | 1.83 | model |
+| jitter_every_corner (stretch, model, estimate) | <= 2.0 ps rms | 1.57 | 1.43 | 1.83 | model |
 | frac_spur (stretch, model) | <= -45 dBc | -60.9 | -61.4 | -60.0 | model |
 
 The logic rows come from the RTL in Verilator and Icarus with model plants for the slow and fast bank tables, at no process corner, in a later run (`signoff sim signoff/pll.toml logic --corner tt`) after the lock count and the ratio check were changed. That run had 551 cases and 5,426 checks.
 
-Note 2: the model rows come from the model bench with the dithered MASH (`signoff sim signoff/pll.toml model --corner X`, one run at each corner), on the schematic, with R1 at 10.9 kohm and C1 at 47.4 pF. In an earlier clean-clone run the bench's five-element filter missed the AC run of the filter by 0.2 dB and 3 to 12 degrees, so it gave no lock time and no fractional spur. The filter deck had returned the varactor network's bias to vref, which its divider's current pulled to 1.84 V through vref's 520 kohm filter. The deck now carries the whole oscillator, whose regulator holds the tank's common mode at vref, and the fit misses by 0.03 dB and 0.5 degrees at most. These are figures of the loop model on block runs at that corner, not of a closed transistor loop. The bandwidth is the one with the least room to its limits over every code that the search ends on at N = 26.67 and 28.00, locked at the target and at both ends of the search's stated residual. The lock time is the worst of 267 start-ups from reset release over N = 26.67 to 28.00. The fractional spur and the MASH's share of the jitter are the worst over 235 settings of N, which hold every NINT + k/128 and both ends of the range besides the steps of 0.02. The fractional spur is the largest MASH line through the linear loop, at N = 26.69001 and 2.53 MHz from the carrier at every corner, without the pump's nonlinearity. The dithered sequence repeats every 2^18 divided periods, so this is the largest line of a comb 572 Hz apart. The MASH's share of the jitter is worst at N = 26.67188 at every corner, and the worst case's total is at N = 28.00001 (the ratio that NINT 28 and NFRAC 0 give). The jitter is an estimate from .noise runs and the pn bench's kick estimate (see the design note, "Jitter").
+Note 2: the model rows come from the model bench with the dithered MASH (`signoff sim signoff/pll.toml model --corner X`, one run at each corner), on the schematic, with R1 at 10.9 kohm and C1 at 47.4 pF. In an earlier clean-clone run the bench's five-element filter missed the AC run of the filter by 0.2 dB and 3 to 12 degrees, so it gave no lock time and no fractional spur. The filter deck had returned the varactor network's bias to vref, which its divider's current pulled to 1.84 V through vref's 520 kohm filter. The deck now carries the whole oscillator, whose regulator holds the tank's common mode at vref, and the fit misses by 0.03 dB and 0.5 degrees at most. These are figures of the loop model on block runs at that corner, not of a closed transistor loop. The bandwidth is the one with the least room to its limits over every code that the search ends on at N = 26.67 and 28.00, locked at the target and at both ends of the search's stated residual. The lock time is the worst of 267 start-ups from reset release over N = 26.67 to 28.00. The fractional spur and the MASH's share of the jitter are the worst over 235 settings of N, which hold every NINT + k/128 and both ends of the range besides the steps of 0.02. The fractional spur is the largest MASH line through the linear loop, at N = 26.69001 and 2.53 MHz from the carrier at every corner, without the pump's nonlinearity. The dithered sequence repeats every 2^18 divided periods, so this is the largest line of a comb 572 Hz apart. The MASH's share of the jitter is worst at N = 26.67188 at every corner, and the worst case's total is at N = 28.00001 (the ratio that NINT 28 and NFRAC 0 give). The jitter is an estimate from .noise runs and the pn bench's kick estimate (see the design note, "Jitter"). The jitter rows and the jitter and oscillator figures of the slow column below come from a later run at slow with the pn bench's harmonic method (`LAKVANE_BLOCK_RUNS=1 signoff sim signoff/pll.toml model --corner slow`, 956 s of CPU), in which every other model row gave the figure of the table. The tt and fast jitter figures come from the older method and were not rerun.
 
 | Model figure | tt | slow | fast |
 |---|---|---|---|
@@ -75,8 +75,8 @@ Note 2: the model rows come from the model bench with the dithered MASH (`signof
 | Kvco, local slope at the locked voltages (MHz/V) | 132 to 172 | 120 to 175 | 138 to 179 |
 | Kvco x Icp over the cases (Hz A/V) | 21,409 to 27,982 | 16,366 to 23,944 | 26,412 to 34,480 |
 | Largest search residual, share of its bound (MHz) | 4.9, 0.19 | 7.6, 0.28 | 16.9, 0.70 |
-| Jitter by source: reference, pump, filter, oscillator, MASH (ps, estimate) | 0.09, 0.42, 0.13, 0.33, 1.47 | 0.09, 0.50, 0.16, 0.27, 1.29 | 0.09, 0.36, 0.10, 0.31, 1.76 |
-| Oscillator L(1 MHz) at the jitter's case (dBc/Hz, estimate) | -106.2 | -108.0 | -106.0 |
+| Jitter by source: reference, pump, filter, oscillator, MASH (ps, estimate) | 0.09, 0.42, 0.13, 0.33, 1.47 | 0.09, 0.50, 0.16, 0.32, 1.29 | 0.09, 0.36, 0.10, 0.31, 1.76 |
+| Oscillator L(1 MHz) at the jitter's case (dBc/Hz, estimate) | -106.2 | -106.75 | -106.0 |
 | Icp, UP and DN at mid-rail (uA) | 162.3, 162.3 | 137.2, 136.6 | 192.1, 192.7 |
 | Pump offset current (uA) | -8.51 | -7.04 | -10.23 |
 | Detector reset pulse (ps) | 290 | 404 | 210 |
