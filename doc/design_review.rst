@@ -257,7 +257,7 @@ The release with the pn bench, the model, the start-up logic and the monitor was
    * - T1
      - The pn bench reads the core's noise current at 200 MHz and takes it as white near every harmonic, 2.9 times its density near f0, and reads each slow source's frequency one to three of the regulator's time constants after its move.
      - high
-     - The core's noise current and the coil's are read at the offset, at f0 and at 2 f0 at 16 bias points, and each is weighted by the matching Fourier coefficient of the kick sensitivity times the root of its density, with the coil as its own group. The kicks are spaced for the frequency measured at the setting, and the bench fails when they leave more than a tenth of the cycle unsampled. Each slow source moves up by 20 mV and back, and its frequency is the settled value of an exponential fit over 65 ns of an 80 ns segment, which fails the bench when the later half disagrees, the residual is large or the fit spans under 1.5 of its time constants with more than the bound left. The bench prints ``pn_coil_dbc``, ``pn_tank_dbc`` and ``core_noise_factor``.
+     - The core's noise current is read at the offset, at f0 and at 2 f0 at 16 bias points, and the coil's at f0 and 2 f0, and each is weighted by the matching Fourier coefficient of the kick sensitivity times the root of its density, with the coil as its own group. A second reading of the core at 10 MHz splits its flicker from its flat part for the 1/f³ corner. The kicks are spaced for the frequency measured at the setting, and the bench fails when they leave more than a tenth of the cycle unsampled. Each slow source moves up by 20 mV and back, and its frequency is the settled value of an exponential fit over 65 ns of an 80 ns segment, which fails the bench when the later half disagrees, the residual is large or the fit spans under 1.5 of its time constants with more than the bound left. The bench prints ``pn_coil_dbc``, ``pn_tank_dbc`` and ``core_noise_factor``.
      - ``tests/test_pn.py``: the coil tank at Q 10 with ideal capacitors and a noiseless tanh limiter (``tests/cases/tank_q10.spice``) through the bench's kicks, coil reading and weighting gives -126.28 against -126.46 dBc/Hz, and twice the kick charge, twice or half the density or a double-sideband reading each miss by more than 1 dB; kicks spaced for 4.1 GHz on a 4.08 GHz oscillator fail; the fit's known-answer and failing cases. The pn bench at tt, slow and fast (``signoff sim signoff/pll.toml pn --corner X``, schematic, estimate) gives -107.12, -106.76 and -107.27 dBc/Hz, with the coil at -125.45, -123.58 and -126.23, the tank limit at -126.55, -124.27 and -127.78 and a noise factor of 6.31, 5.49 and 6.81, the fitted time constants reaching 19, 32 and 11 ns.
    * - T2
      - The core is voltage-limited. Its devices inject about six times the coil's noise near f0, the swing follows ct, and the follower supplies 1.2 to 3.2% of the hv gate's drive.
