@@ -153,7 +153,7 @@ The oscillator's figures after these changes are below. Each comes from ``signof
 .. image:: plots/pn_sources.png
    :alt: Phase noise by source at 4.2 GHz, typical corner, estimate
 
-The sensitivity rows come from the vco bench before the pn bench's method change, read 22 to 25 ns after each move. With the fitted settling the vco bench at tt (``signoff sim signoff/pll.toml vco --corner tt``, schematic, 830 s of CPU) gives -1440, -4.1 and -170.2 MHz/V against vref, vdd_osc and the varactor's bias, and meets every vco row with the same figures. It was not rerun at slow and fast.
+The sensitivity rows come from the vco bench before the pn bench's method change, read 22 to 25 ns after each move. With the fitted settling the vco bench (``signoff sim signoff/pll.toml vco --corner X``, schematic, 830 to 939 s of CPU) gives -1440, -1189 and -1600 MHz/V against vref, -4.1, -16.3 and -5.2 MHz/V against vdd_osc and -170.2, -171.4 and -174.8 MHz/V against the varactor's bias at tt, slow and fast, and meets every vco row with the same figures as before. The early reading had understated the sensitivity to vref at slow by half.
 
 The plot comes from the pn bench's ``pn_sources.csv`` of the typical-corner run above, drawn by ``tools/plot_pn.py`` as ``make pn-plot`` does. The regulator gives the largest share at tt and slow and the core devices at fast, within 2.6 dB of each other, and the sum misses -112 dBc/Hz by 4.7 to 5.3 dB. The coil alone sits 0.7 to 1.6 dB above the tank limit at the swing, which takes the sensitivity of an ideal tank. The crossing misses the lv stress row on the varactor's gate-bulk voltage.
 
