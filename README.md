@@ -34,7 +34,7 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | code_overlap | >= 10 % | 257 | 208 | 327 | vco |
 | swing_spread | <= 25 % | 3.8 | 11.2 | 1.9 | vco |
 | lv_stress | <= 1.65 V | 1.521 | 1.447 | 1.564 | vco |
-| phase_noise | <= -112 dBc/Hz | -106.3 (estimate) | -108.1 (estimate) | -106.1 (estimate) | pn |
+| phase_noise (note 3) | <= -112 dBc/Hz | -107.12 (estimate) | -106.76 (estimate) | -107.27 (estimate) | pn |
 | divider (4.6 and 3.9 GHz) | 0 errors | 0 | 0 | 0 | divider |
 | clock_out | >= 90 % | 101.5 | 98.9 | 100.2 | buffer |
 | ref_spur | <= -42 dBc | -67.7 | -70.8 | -64.0 | pump |
@@ -43,7 +43,7 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | bandwidth (model, note 2) | 1 to 2 MHz | 1.28 | 1.09 | 1.72 | model |
 | phase_margin (model, note 2) | >= 50 deg | 55.3 | 54.0 | 55.6 | model |
 | lock_time (model, note 2) | <= 15 us | 12.30 | 12.87 | 11.98 | model |
-| jitter (model, estimate, note 2) | <= 2.0 ps rms | - | 1.42 | - | model |
+| jitter (model, estimate, note 2) | <= 2.0 ps rms | - | 1.43 | - | model |
 | lock_typical | 1 | 1 | - | - | loop |
 | lock_corners | 1 | 1 | 1 | 1 | loop |
 | model_agreement | <= 20 % | 7.00 | 7.82 | 8.28 | loop |
@@ -62,12 +62,12 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | vtune_mon_lo_mismatch, 5 samples (own row) | >= 0 V | 0.047 to 0.061 | - | - | vtune_mon |
 | vtune_mon_hi_mismatch, 5 samples (own row) | >= 0 V | 0.055 to 0.062 | - | - | vtune_mon |
 | vtune_mon_current (own row) | <= 30 uA | 15.6 | 13.1 | 19.1 | vtune_mon |
-| jitter_every_corner (stretch, model, estimate) | <= 2.0 ps rms | 1.57 | 1.42 | 1.83 | model |
+| jitter_every_corner (stretch, model, estimate) | <= 2.0 ps rms | 1.57 | 1.43 | 1.83 | model |
 | frac_spur (stretch, model) | <= -45 dBc | -60.9 | -61.4 | -60.0 | model |
 
 The logic rows come from the RTL in Verilator and Icarus with model plants for the slow and fast bank tables, at no process corner, in a later run (`signoff sim signoff/pll.toml logic --corner tt`) after the lock count and the ratio check were changed. That run had 551 cases and 5,426 checks.
 
-Note 2: the model rows come from the model bench with the dithered MASH (`signoff sim signoff/pll.toml model --corner X`, one run at each corner), on the schematic, with R1 at 10.9 kohm and C1 at 47.4 pF. In an earlier clean-clone run the bench's five-element filter missed the AC run of the filter by 0.2 dB and 3 to 12 degrees, so it gave no lock time and no fractional spur. The filter deck had returned the varactor network's bias to vref, which its divider's current pulled to 1.84 V through vref's 520 kohm filter. The deck now carries the whole oscillator, whose regulator holds the tank's common mode at vref, and the fit misses by 0.03 dB and 0.5 degrees at most. These are figures of the loop model on block runs at that corner, not of a closed transistor loop. The bandwidth is the one with the least room to its limits over every code that the search ends on at N = 26.67 and 28.00, locked at the target and at both ends of the search's stated residual. The lock time is the worst of 267 start-ups from reset release over N = 26.67 to 28.00. The fractional spur and the MASH's share of the jitter are the worst over 235 settings of N, which hold every NINT + k/128 and both ends of the range besides the steps of 0.02. The fractional spur is the largest MASH line through the linear loop, at N = 26.69001 and 2.53 MHz from the carrier at every corner, without the pump's nonlinearity. The dithered sequence repeats every 2^18 divided periods, so this is the largest line of a comb 572 Hz apart. The MASH's share of the jitter is worst at N = 26.67188 at every corner, and the worst case's total is at N = 28.00001 (the ratio that NINT 28 and NFRAC 0 gave before the integer mode, which these runs predate). The jitter is an estimate from .noise runs and the pn bench's kick estimate (see the design note, "Jitter").
+Note 2: the model rows come from the model bench with the dithered MASH (`signoff sim signoff/pll.toml model --corner X`, one run at each corner), on the schematic, with R1 at 10.9 kohm and C1 at 47.4 pF. In an earlier clean-clone run the bench's five-element filter missed the AC run of the filter by 0.2 dB and 3 to 12 degrees, so it gave no lock time and no fractional spur. The filter deck had returned the varactor network's bias to vref, which its divider's current pulled to 1.84 V through vref's 520 kohm filter. The deck now carries the whole oscillator, whose regulator holds the tank's common mode at vref, and the fit misses by 0.03 dB and 0.5 degrees at most. These are figures of the loop model on block runs at that corner, not of a closed transistor loop. The bandwidth is the one with the least room to its limits over every code that the search ends on at N = 26.67 and 28.00, locked at the target and at both ends of the search's stated residual. The lock time is the worst of 267 start-ups from reset release over N = 26.67 to 28.00. The fractional spur and the MASH's share of the jitter are the worst over 235 settings of N, which hold every NINT + k/128 and both ends of the range besides the steps of 0.02. The fractional spur is the largest MASH line through the linear loop, at N = 26.69001 and 2.53 MHz from the carrier at every corner, without the pump's nonlinearity. The dithered sequence repeats every 2^18 divided periods, so this is the largest line of a comb 572 Hz apart. The MASH's share of the jitter is worst at N = 26.67188 at every corner, and the worst case's total is at N = 28.00001 (the ratio that NINT 28 and NFRAC 0 gave before the integer mode, which these runs predate). The jitter is an estimate from .noise runs and the pn bench's kick estimate (see the design note, "Jitter"). The jitter rows and the jitter and oscillator figures of the slow column below come from a later run at slow with the pn bench's harmonic method (`LAKVANE_BLOCK_RUNS=1 signoff sim signoff/pll.toml model --corner slow`, 956 s of CPU), in which every other model row gave the figure of the table. The tt and fast jitter figures come from the older method and were not rerun.
 
 | Model figure | tt | slow | fast |
 |---|---|---|---|
@@ -75,8 +75,8 @@ Note 2: the model rows come from the model bench with the dithered MASH (`signof
 | Kvco, local slope at the locked voltages (MHz/V) | 132 to 172 | 120 to 175 | 138 to 179 |
 | Kvco x Icp over the cases (Hz A/V) | 21,409 to 27,982 | 16,366 to 23,944 | 26,412 to 34,480 |
 | Largest search residual, share of its bound (MHz) | 4.9, 0.19 | 7.6, 0.28 | 16.9, 0.70 |
-| Jitter by source: reference, pump, filter, oscillator, MASH (ps, estimate) | 0.09, 0.42, 0.13, 0.33, 1.47 | 0.09, 0.50, 0.16, 0.27, 1.29 | 0.09, 0.36, 0.10, 0.31, 1.76 |
-| Oscillator L(1 MHz) at the jitter's case (dBc/Hz, estimate) | -106.2 | -108.0 | -106.0 |
+| Jitter by source: reference, pump, filter, oscillator, MASH (ps, estimate) | 0.09, 0.42, 0.13, 0.33, 1.47 | 0.09, 0.50, 0.16, 0.32, 1.29 | 0.09, 0.36, 0.10, 0.31, 1.76 |
+| Oscillator L(1 MHz) at the jitter's case (dBc/Hz, estimate) | -106.2 | -106.75 | -106.0 |
 | Icp, UP and DN at mid-rail (uA) | 162.3, 162.3 | 137.2, 136.6 | 192.1, 192.7 |
 | Pump offset current (uA) | -8.51 | -7.04 | -10.23 |
 | Detector reset pulse (ps) | 290 | 404 | 210 |
@@ -154,6 +154,20 @@ Other targets run one bench at one corner (`make bench-vco CORNER=slow`, and lik
 
 `.ci/run` took 72 minutes (4,309 s) of wall time and 368 minutes of CPU (365 user, 3 system) on a clean clone of this release on this 8-core machine, with `SIGNOFF OPEN` as its last line (31 of 35 items passed, the four failing all on the pending list). From that run the table above takes the model, loop and first_lock rows, which it gave with the dithered MASH (lock_time 12.30, 12.87 and 11.98 us, model_agreement 7.00, 7.82 and 8.28%). The oscillator, divider, buffer, pump, power and vtune_mon rows still come from the earlier runs that the table names, and were not compared with it row by row. The loop bench (about 1,700 s of CPU a corner) and the model bench set that time.
 
+Note 3: the phase_noise row comes from the pn bench after its method changed (`signoff sim signoff/pll.toml pn --corner X`, one run at each corner, 785 to 857 s of CPU each), on the schematic, and like every phase noise figure it is an estimate. The bench weights the noise of the coil and of the core devices at the offset, at f0 and at 2 f0 by the matching Fourier coefficients of the kick sensitivity, and reads each slow source's frequency from a checked fit of its settling. The worse setting is 4.2 GHz at every corner.
+
+| pn figure at 4.2 GHz, estimate | tt | slow | fast |
+|---|---|---|---|
+| Total at 1 MHz (dBc/Hz) | -107.12 | -106.76 | -107.27 |
+| Coil (dBc/Hz) | -125.45 | -123.58 | -126.23 |
+| Tank limit at the swing, kT / (Rp C² A² (2π Δf)²) (dBc/Hz) | -126.55 | -124.27 | -127.78 |
+| Core devices (dBc/Hz) | -111.22 | -111.70 | -110.42 |
+| Core noise factor, (coil + devices) / coil near f0 | 6.31 | 5.49 | 6.81 |
+| Regulator (dBc/Hz) | -110.19 | -109.17 | -111.47 |
+| vref (dBc/Hz) | -118.39 | -119.52 | -117.48 |
+| Varactor bias (dBc/Hz) | -122.64 | -121.84 | -122.80 |
+| vdd_osc, assumed 10 nV/√Hz (dBc/Hz) | -149.29 | -140.92 | -148.58 |
+
 ## Verification
 
 Each bench prints the figures of its rows as `name = value`, and `signoff` runs it at the three corners of `signoff/pll.limits.toml`: typical (27 C, 1.2 V and 2.5 V), slow (ss, 125 C, 1.14 V and 2.375 V) and fast (ff, -40 C, 1.26 V and 2.625 V).
@@ -161,7 +175,7 @@ Each bench prints the figures of its rows as `name = value`, and `signoff` runs 
 | Bench | What it simulates |
 |---|---|
 | vco | every bank code in one transient each, stepping vtune through 0.3 V, mid-rail and vdd - 0.3 V, with the regulator, bias and the real buffer, divider cell and output buffer as loads |
-| pn | phase noise at 1 MHz at 4.0 and 4.2 GHz, an estimate from charge kicks, .noise at the cycle's bias points and the measured sensitivity to each slow source |
+| pn | phase noise at 1 MHz at 4.0 and 4.2 GHz, an estimate from charge kicks, .noise of the core and the coil at the offset, f0 and 2 f0 at the cycle's bias points, and the settled sensitivity to each slow source |
 | divider | the buffer and the divider chain through ratios 25 to 30 from a tank-like drive |
 | buffer | the output buffer at 4.2 GHz into 200 fF |
 | pump | integer lock at N = 28 around a behavioural oscillator fitted to the transistor oscillator, the trim search, the coherent 150 MHz ripple, and the hold case |
