@@ -119,16 +119,18 @@ The C1 node ends within 0.6 mV of its settled voltage at every corner, so the fi
 
 `make loop-late` at tt (same bench, first divided edge 800 ps later) gave an initial phase error of 1,150.0 ps, settling in 2.25 us within a planned 5.02 us (re-planned 4.37 us, no extension, no slip), -0.113 ppm over the 128 cycles before the step and model_error_pct 7.51. Its transistor part started at a lag of 770.0 ps with C1 0.3 mV and the pump node -11.4 mV from settled, kept every count and moved vtune up by 34.9 mV, so it printed `locked = 1` (1,294 s of CPU, 768 s of it the settling run).
 
-The loop bench has now locked at N = 27.21, 26.67 and 28.00 on the dithered MASH, from about a nanosecond of initial phase error of either sign at the two ends of the range. Each row below is one run at tt on the schematic, of commit 9b29d4b, with `make loop-fraction`, `make loop-low-early`, `make loop-low-late`, `make loop-high-early`, `make loop-high-late` and the default bench (`signoff sim signoff/pll.toml loop --corner tt`). No run was extended or slipped a cycle, and every transistor part kept its counts and corrected in the right direction.
+The loop bench has locked at N = 27.21, 26.67 and 28.00, from about a nanosecond of initial phase error of either sign at the two ends of the range. Each row below is one run at tt on the schematic, with `make loop-fraction`, `make loop-low-early`, `make loop-low-late`, `make loop-high-early`, `make loop-high-late` and the default bench (`signoff sim signoff/pll.toml loop --corner tt`). The runs at 27.21 and 27.75 are of commit 9b29d4b. The runs at the ends are of this release, at NINT 26 with NFRAC 43691 (the accepted ratio nearest 4.000 GHz) and at NINT 28 with NFRAC 0 in the MASH's integer mode: the late start at 28.00 and both starts at 26.67 of commit 1d85029, and the early start at 28.00 of commit cd76b44. Its first run, of commit 1d85029, stopped in the re-plan after its settling run with a divided edge of the event model off its count, and the rerun followed the cut of the model's steps at the curve's breakpoints (see the design failures). Their CPU times were taken with other jobs on the machine. No run was extended or slipped a cycle, and every transistor part kept its counts and corrected in the right direction.
 
 | Ratio, start lag (ps) | Initial phase error (ps) | Planned, re-planned run (us) | Settling (us) | Hold window, less the model and less the replay alone (ppm) | model_error_pct | locked | CPU (s) |
 |---|---|---|---|---|---|---|---|
 | 27.21, 0 | 409.7 | 5.91, 4.07 | 1.93 | 0.291, -1.939 | 7.13 | 1 | 1,684 |
-| 26.67, -1370 | -794.1 | 6.42, 5.04 | 2.41 | 0.047, 0.370 | 6.83 | 1 | 1,767 |
-| 26.67, 630 | 1,205.8 | 5.60, 3.92 | 2.30 | -0.081, 0.487 | 6.81 | 1 | 1,628 |
-| 28.00, -1530 | -1,339.6 | 6.34, 4.91 | 2.53 | -0.937, -5.967 | 6.73 | 1 | 1,781 |
-| 28.00, 810 | 1,000.4 | 5.30, 4.68 | 2.33 | -1.144, -4.025 | 6.71 | 1 | 1,572 |
+| 26.67, -1370 | -794.1 | 6.41, 5.00 | 2.37 | 0.149, -0.279 | 6.86 | 1 | 1,778 |
+| 26.67, 630 | 1,205.8 | 5.57, 4.03 | 2.35 | 0.174, -2.388 | 6.92 | 1 | 1,648 |
+| 28.00, -1530 | -1,339.6 | 6.32, 4.91 | 2.53 | -0.119, -0.119 | 6.73 | 1 | 2,145 |
+| 28.00, 810 | 1,000.4 | 5.30, 4.68 | 2.33 | 0.048, 0.048 | 6.73 | 1 | 1,630 |
 | 27.75, 0 (default bench) | 136.1 | 5.82, 3.87 | 1.76 | -0.000, -0.340 | 6.79 | 1 | 1,640 |
+
+At 28.00 the integer mode leaves no sequence to take out, so both hold-window figures agree. With the dithered MASH at NFRAC 0 the same starts had given -0.937 and -1.144 ppm less the model and -5.967 and -4.025 ppm less the replay alone.
 
 Earlier attempts at these ratios failed on the plan and on the replay's alignment (see the design failures).
 
