@@ -334,3 +334,43 @@ The dithered MASH, the lock flag's shorter first count, the ratio check and the 
      - low
      - Take the results table from one clean-clone run of this release.
      - ``.ci/run`` on a clean clone of this release.
+
+Findings on the fixes of this release
+-------------------------------------
+
+The MASH's integer mode, the ratio check with its voided pair, the young flag, the pn bench's harmonic method and the event model's cut steps were read against the specification, the datasheet and the documents "Start-up logic" and "Design note". The cases ran on ``pll_ctrl`` in Icarus with a divided clock at the reference's frequency, on the event model's straight-line plant and on the pn bench's weighting functions alone. No ``signoff sim`` run was made, and the pn, model, loop and logic benches were not rerun. On the straight-line plant, start-ups at NINT 27 and 28 in integer mode, at NINT 26 with NFRAC 43691 and 65535, and at NINT 27 with NFRAC 1 to 4, 8192, 16384, 32768 and 65532 to 65535 locked in 11.3 to 12.3 us with no edge miss (``sequencer.startup``, two to four counter phases each, about 25 s of CPU in all). Neither lock sweep holds NINT 27 with NFRAC 0, so these are the only integer-mode start-ups below 28.00. No fault was found by reading in the integer mode, the young flag or the cut steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The pn bench weights the core's noise at the offset, f0 and 2 f0 only, and drops the harmonics from 3 f0 up that its 16 bias points resolve. Take a white source that conducts over 5/16 of the cycle centred on the voltage peak, with a sinusoidal sensitivity. ``harmonic_phase_density`` then gives 2.75 dB less than the sum over every harmonic, (f0/Δf)² times the cycle mean of Γ²S, and 0.50 dB less when the source conducts over half the cycle. The core's devices conduct in such pulses, so the phase noise and jitter estimates can be optimistic by a few dB.
+     - medium
+     - Read the core's density at every harmonic that the bias points resolve (up to 7 f0 with 16 points) and sum them all, or take the flat part from the cycle mean of Γ²S and keep the harmonic readings for the rest. Until then, state the truncation with the pn and jitter figures.
+     - A unit test in ``tests/test_pn.py`` that holds the pulsed white source against the all-harmonic sum within 0.1 dB, then the pn bench and the model bench at tt, slow and fast. Open.
+   * - V2
+     - The datasheet's NFRAC row says that a write is taken when the ratio is in range and the last NINT write was accepted. With 27 + 100/65536 set while disabled, NINT 28 (accepted), NFRAC 5 (refused) and then NFRAC 0 leave NINT reading 27, NFRAC reading 100 and the ratio error set (Icarus). The refused pair voided the pending NINT, as the document "Start-up logic" states. The datasheet's NINT row also says that a refused NINT write sets the NINT error, but a write while the loop tracks sets the setting error.
+     - low
+     - Word the datasheet's rule as the logic document does. A refused NINT write or a refused pair voids the pending NINT, and NINT must be written again before NFRAC. Name the setting error for a write while the search runs or the loop tracks.
+     - A logic bench case with an accepted NINT, a refused pair and a bare NFRAC write that must be refused, and the datasheet read against the register rules. Open.
+   * - V3
+     - The document "Start-up logic" says that ``lol`` stays set until you clear it, start a new calibration or disable the loop. With the bank override set and the monitor tripped for one cycle after the acquisition window, ``lol`` rises. After CTRL is written 0, the pin and STATUS bit 1 still read 1 for 50 cycles in IDLE (Icarus). The flag clears only when the loop is enabled again.
+     - low
+     - Either clear the flag while enable is low, or state that ``lol`` holds through a disable and clears on the next enable. The second keeps the loss visible to a PHY that reads STATUS after a disable.
+     - A logic bench case that disables the loop after a loss and checks ``lol`` against the stated rule, and again after the next enable. Open.
+   * - V4
+     - NINT and NFRAC written in the 16 cycles of START that follow every recalibration are taken, although the document "Start-up logic" lists only a disabled loop, the first 80 cycles after enable and ``cal_fail``. With the override set and the loop tracking at NFRAC 0, a recalibration followed 2 cycles later by NINT 27 and NFRAC 102 is taken with no flag. The same writes 20 cycles after the recalibration are refused with the setting error (Icarus). The same register sequence thus succeeds or fails on the bus's latency, and an automatic recalibration opens the same window.
+     - low
+     - Take the ratio in START only when START follows SETTLE, or document the 16-cycle window after every recalibration so that software can use it on purpose.
+     - Logic bench cases that write the ratio 2 and 20 cycles after a written recalibration and after an automatic one, each held to the stated rule. Open.
+   * - V5
+     - The design note gives the search's comparison as count · Nint · 2^16 > 256 · (Nint · 2^16 + F) - 1398101. The RTL and ``count_target`` compare against 256 · 2^16 times the dithered mean, which is 128 more at every NFRAC but 0 (465,567,872 against 465,567,744 at NINT 27, NFRAC 49152). The difference is far below one count (about 1.8 million units), and no decision changed over counts 250 to 269 there, but the note does not state the design's rule. The same note still gives ratios of 25 to 30, while the accepted settings reach 29 at most, and its description of the event model does not mention the cut at each crossing onto another straight run.
+     - low
+     - Write the target as 256 · 2^16 · N with N the MASH's mean ratio, as the document "Start-up logic" does. Give the ratios as 25 to 29, and describe the cut steps.
+     - ``tests/test_sequencer.py`` already holds the target against the RTL's expression. The note is read against ``count_target``, ``model/mash.py`` and ``Loop._smooth_step``. Open.
