@@ -338,7 +338,7 @@ The dithered MASH, the lock flag's shorter first count, the ratio check and the 
 Findings on the fixes of this release
 -------------------------------------
 
-The MASH's integer mode, the ratio check with its voided pair, the young flag, the pn bench's harmonic method and the event model's cut steps were read against the specification, the datasheet and the documents "Start-up logic" and "Design note". The cases ran on ``pll_ctrl`` in Icarus with a divided clock at the reference's frequency, on the event model's straight-line plant and on the pn bench's weighting functions alone. No ``signoff sim`` run was made, and the pn, model, loop and logic benches were not rerun. On the straight-line plant, start-ups at NINT 27 and 28 in integer mode, at NINT 26 with NFRAC 43691 and 65535, and at NINT 27 with NFRAC 1 to 4, 8192, 16384, 32768 and 65532 to 65535 locked in 11.3 to 12.3 us with no edge miss (``sequencer.startup``, two to four counter phases each, about 25 s of CPU in all). Neither lock sweep holds NINT 27 with NFRAC 0, so these are the only integer-mode start-ups below 28.00. No fault was found by reading in the integer mode, the young flag or the cut steps.
+The MASH's integer mode, the ratio check with its voided pair, the young flag, the pn bench's harmonic method and the event model's cut steps were read against the specification, the datasheet and the documents "Start-up logic" and "Design note". The cases ran on ``pll_ctrl`` in Icarus with a divided clock at the reference's frequency, on the event model's straight-line plant and on the pn bench's weighting functions alone. No ``signoff sim`` run was made, and the pn, model, loop and logic benches were not rerun. On the straight-line plant, start-ups at NINT 27 and 28 in integer mode, at NINT 26 with NFRAC 43691 and 65535, and at NINT 27 with NFRAC 1 to 4, 8192, 16384, 32768 and 65532 to 65535 locked in 11.3 to 12.3 us with no edge miss (``sequencer.startup``, two to four counter phases each, about 25 s of CPU in all). Neither lock sweep holds NINT 27 with NFRAC 0, so these are the only integer-mode start-ups below 28.00. With the upper half of every curve at 100 MHz/V instead of 150, so that N = 28.00 locks on the kink at vmid, the start-ups locked in 11.6 us with no edge miss but took 7.5 to 9.8 s of CPU each, against 0.3 to 0.4 s on the straight plant. No fault was found by reading in the integer mode, the young flag or the cut steps.
 
 .. list-table::
    :header-rows: 1
@@ -350,15 +350,15 @@ The MASH's integer mode, the ratio check with its voided pair, the young flag, t
      - Fix
      - Test or run
    * - V1
-     - The pn bench weights the core's noise at the offset, f0 and 2 f0 only, and drops the harmonics from 3 f0 up that its 16 bias points resolve. Take a white source that conducts over 5/16 of the cycle centred on the voltage peak, with a sinusoidal sensitivity. ``harmonic_phase_density`` then gives 2.75 dB less than the sum over every harmonic, (f0/Δf)² times the cycle mean of Γ²S, and 0.50 dB less when the source conducts over half the cycle. The core's devices conduct in such pulses, so the phase noise and jitter estimates can be optimistic by a few dB.
+     - The pn bench weights the core's noise at the offset, f0 and 2 f0 only, and drops the harmonics from 3 f0 up that its 16 bias points resolve. Take a white source that conducts over 5/16 of the cycle centred on the voltage peak, with a sinusoidal sensitivity. ``harmonic_phase_density`` then gives 2.75 dB less than the sum over every harmonic, (f0/Δf)² times the cycle mean of Γ²S, and 0.50 dB less when the source conducts over half the cycle. A density that follows the positive part of a cosine over 0.3, 0.4 and 0.5 of the cycle gives 2.82, 0.93 and 0.71 dB less. The core's devices conduct in such pulses, so the phase noise and jitter estimates can be optimistic by a few dB.
      - medium
      - Read the core's density at every harmonic that the bias points resolve (up to 7 f0 with 16 points) and sum them all, or take the flat part from the cycle mean of Γ²S and keep the harmonic readings for the rest. Until then, state the truncation with the pn and jitter figures.
      - A unit test in ``tests/test_pn.py`` that holds the pulsed white source against the all-harmonic sum within 0.1 dB, then the pn bench and the model bench at tt, slow and fast. Open.
    * - V2
-     - The datasheet's NFRAC row says that a write is taken when the ratio is in range and the last NINT write was accepted. With 27 + 100/65536 set while disabled, NINT 28 (accepted), NFRAC 5 (refused) and then NFRAC 0 leave NINT reading 27, NFRAC reading 100 and the ratio error set (Icarus). The refused pair voided the pending NINT, as the document "Start-up logic" states. The datasheet's NINT row also says that a refused NINT write sets the NINT error, but a write while the loop tracks sets the setting error.
+     - The datasheet's NFRAC row says that a write is taken when the ratio is in range and the last NINT write was accepted. With 27 + 100/65536 set while disabled, NINT 28 (accepted), NFRAC 5 (refused) and then NFRAC 0 leave NINT reading 27, NFRAC reading 100 and the ratio error set (Icarus). The refused pair voided the pending NINT, as the document "Start-up logic" states. The datasheet's NINT row also says that a refused NINT write sets the NINT error, but a write while the loop tracks sets the setting error. Its start-up section says that after a loss of lock ``locked`` rises again only after 1,024 stable cycles, but a recalibration written after the loss rearms the short count, and ``locked`` rose 575.5 cycles after ``hold`` fell (Icarus).
      - low
-     - Word the datasheet's rule as the logic document does. A refused NINT write or a refused pair voids the pending NINT, and NINT must be written again before NFRAC. Name the setting error for a write while the search runs or the loop tracks.
-     - A logic bench case with an accepted NINT, a refused pair and a bare NFRAC write that must be refused, and the datasheet read against the register rules. Open.
+     - Word the datasheet's rule as the logic document does. A refused NINT write or a refused pair voids the pending NINT, and NINT must be written again before NFRAC. Name the setting error for a write while the search runs or the loop tracks, and say that a written recalibration rearms the 576-cycle count.
+     - A logic bench case with an accepted NINT, a refused pair and a bare NFRAC write that must be refused, a case that recalibrates by a write after a loss and expects the short count, and the datasheet read against the register rules. Open.
    * - V3
      - The document "Start-up logic" says that ``lol`` stays set until you clear it, start a new calibration or disable the loop. With the bank override set and the monitor tripped for one cycle after the acquisition window, ``lol`` rises. After CTRL is written 0, the pin and STATUS bit 1 still read 1 for 50 cycles in IDLE (Icarus). The flag clears only when the loop is enabled again.
      - low
