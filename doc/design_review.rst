@@ -338,7 +338,7 @@ The dithered MASH, the lock flag's shorter first count, the ratio check and the 
 Findings on the fixes of this release
 -------------------------------------
 
-The MASH's integer mode, the ratio check with its voided pair, the young flag, the pn bench's harmonic method and the event model's cut steps were read against the specification, the datasheet and the documents "Start-up logic" and "Design note". The cases ran on ``pll_ctrl`` in Icarus with a divided clock at the reference's frequency, on the event model's straight-line plant and on the pn bench's weighting functions alone. No ``signoff sim`` run was made, and the pn, model, loop and logic benches were not rerun. On the straight-line plant, start-ups at NINT 27 and 28 in integer mode, at NINT 26 with NFRAC 43691 and 65535, and at NINT 27 with NFRAC 1 to 4, 8192, 16384, 32768 and 65532 to 65535 locked in 11.3 to 12.3 us with no edge miss (``sequencer.startup``, two to four counter phases each, about 25 s of CPU in all). Neither lock sweep holds NINT 27 with NFRAC 0, so these are the only integer-mode start-ups below 28.00. With the upper half of every curve at 100 MHz/V instead of 150, so that N = 28.00 locks on the kink at vmid, the start-ups locked in 11.6 us with no edge miss but took 7.5 to 9.8 s of CPU each, against 0.3 to 0.4 s on the straight plant. No fault was found by reading in the integer mode, the young flag or the cut steps.
+The MASH's integer mode, the ratio check with its voided pair, the young flag, the pn bench's harmonic method and the event model's cut steps were read against the specification, the datasheet and the documents "Start-up logic" and "Design note". The cases ran on ``pll_ctrl`` in Icarus with a divided clock at the reference's frequency, on the event model's straight-line plant and on the pn bench's weighting functions alone. No ``signoff sim`` run was made, and the pn, model, loop and logic benches were not rerun. On the straight-line plant, start-ups at NINT 27 and 28 in integer mode, at NINT 26 with NFRAC 43691 and 65535, and at NINT 27 with NFRAC 1 to 4, 8192, 16384, 32768, 65532, 65534 and 65535 locked in 11.3 to 12.3 us with no edge miss (``sequencer.startup``, two to four counter phases each, about 25 s of CPU in all). Neither lock sweep holds NINT 27 with NFRAC 0, so these are the only integer-mode start-ups below 28.00. With the upper half of every curve at 100 MHz/V instead of 150, so that N = 28.00 locks on the kink at vmid, the start-ups locked in 11.6 us with no edge miss but took 7.5 to 9.8 s of CPU each, against 0.3 to 0.4 s on the straight plant. No fault was found by reading in the integer mode, the young flag or the cut steps.
 
 .. list-table::
    :header-rows: 1
