@@ -224,7 +224,7 @@ The figures come from the tuning subcircuit with its start path. Before it, the 
 MASH
 ----
 
-The divider's control (``rtl/mash.sv``) is a MASH 1-1 on div_clk whose output y swings -1 to +2, so the ratio NINT + y spans 25 to 30 for NINT 26 to 28. Both accumulators are 17 bits wide and the first adds 2·NFRAC + 1 at every edge. Its input is therefore always odd, and the accumulator pair runs through 2^18 states before it repeats, at every NFRAC. The mean ratio is NINT + (2F + 1)/2^17, which is 2^-17 (0.28 ppm of N) above the NINT + F/2^16 that you program. At NFRAC 0 the MASH runs in integer mode instead: its input is 0 and both accumulators are held clear, so y is 0 on every edge and the ratio is exactly NINT. The second stage adds the first stage's registered residue and y is formed from registered carries, so one 17-bit adder sits in any div_clk cycle and the sequence runs two edges behind the textbook MASH.
+The divider's control (``rtl/mash.sv``) is a MASH 1-1 on div_clk whose output y swings -1 to +2, so the ratio NINT + y spans 25 to 29 over the accepted settings, since NINT 28 is accepted only with NFRAC 0 in integer mode. Both accumulators are 17 bits wide and the first adds 2·NFRAC + 1 at every edge. Its input is therefore always odd, and the accumulator pair runs through 2^18 states before it repeats, at every NFRAC. The mean ratio is NINT + (2F + 1)/2^17, which is 2^-17 (0.28 ppm of N) above the NINT + F/2^16 that you program. At NFRAC 0 the MASH runs in integer mode instead: its input is 0 and both accumulators are held clear, so y is 0 on every edge and the ratio is exactly NINT. The second stage adds the first stage's registered residue and y is formed from registered carries, so one 17-bit adder sits in any div_clk cycle and the sequence runs two edges behind the textbook MASH.
 
 The undithered MASH on 16 bits repeated every 2^m edges at F = k/2^m and put strong lines there. At F = 1/8 its pattern is 16 edges long, with a line of -9.55 dBc at 9.375 MHz before the loop. The dithered sequence at the same setting has no line above -37.0 dBc from 1 to 40 MHz and none above -47.9 dBc within 0.4 MHz of 9.375 MHz (``tests/test_noise.py``).
 
@@ -235,15 +235,15 @@ While held the carries are clear, so the ratio is NINT, and the first accumulato
 Time-domain model and start-up search
 -------------------------------------
 
-The loop's time-domain model (``model/timedomain.py``) steps the tri-state detector, the pump and the filter from edge to edge. Between events the pump current is constant, so the filter's three nodes are solved exactly from the modes of its RC network. While vtune stays on one linear piece of the current code's tuning curve, the oscillator's phase is the exact integral of that piece. A span that crosses a breakpoint is cut into steps of at most twice the fastest filter time constant and the phase is taken at Gauss-Legendre points, and a pump node that reaches a rail is held there as the circuit holds it. The divided edge is then found by Newton steps kept inside a shrinking bracket. An edge that still lands off its count is counted in the loop's ``edge_misses``, and the settling planner stops with that count when any of its runs has one. The divider counts whole oscillator cycles and uses each ratio one divided period after the MASH sets it, as the transistor divider does. You build a ``Plant`` from one corner's block runs and drive a ``Loop`` from your own events, or call ``run`` with a ratio sequence.
+The loop's time-domain model (``model/timedomain.py``) steps the tri-state detector, the pump and the filter from edge to edge. Between events the pump current is constant, so the filter's three nodes are solved exactly from the modes of its RC network. While vtune stays on one linear piece of the current code's tuning curve, the oscillator's phase is the exact integral of that piece. A span that crosses a breakpoint is cut into steps of at most twice the fastest filter time constant, each step is cut again where vtune crosses onto another straight run (found by bisection on the modes), and the phase of every smooth part is taken at Gauss-Legendre points, and a pump node that reaches a rail is held there as the circuit holds it. The divided edge is then found by Newton steps kept inside a shrinking bracket. An edge that still lands off its count is counted in the loop's ``edge_misses``, and the settling planner stops with that count when any of its runs has one. The divider counts whole oscillator cycles and uses each ratio one divided period after the MASH sets it, as the transistor divider does. You build a ``Plant`` from one corner's block runs and drive a ``Loop`` from your own events, or call ``run`` with a ratio sequence.
 
 While hold is asserted, the detector is reset and the pump node is tied to vmid through the switch alone. The mid-rail divider is taken as stiff. The pump's offset current is cut while the filter is held, because through the divider it pulled vtune 44 to 49 mV below vdd / 2, and the pump bench now holds vtune within 1 mV of vdd / 2 (``hold_mid_mv``).
 
 The search in ``model/sequencer.py`` keeps a bit when the count is above the target less half a bank step, in integers, so the RTL can compare the same way::
 
-    count · Nint · 2^16 > 256 · (Nint · 2^16 + F) - 1398101
+    count · Nint · 2^16 > 256 · 2^16 · N - 1398101
 
-The constant is 256 · 2^16 · 12.5 MHz / 150 MHz, half of a 25 MHz bank step. A search that ends at code 31 is judged on the count it took there. A search that ends at code 0 never tried code 0, so the sequence counts once more there (4 + 256 cycles) before it raises cal_fail. Lock time is judged on the oscillator's least-squares frequency over windows of 128 reference periods, because near N = 26.67 the MASH's in-band tone moves the frequency by 9 to 13 ppm over 64 periods even in lock. During the search the divided edges are counted from the oscillator's phase without events, which is exact while the detector is held.
+N is the MASH's mean ratio, so 256 · 2^16 · N is 256 · (Nint · 2^16 + F) + 128 for every F but 0, where the integer mode makes it 256 · Nint · 2^16. The constant is 256 · 2^16 · 12.5 MHz / 150 MHz, half of a 25 MHz bank step. A search that ends at code 31 is judged on the count it took there. A search that ends at code 0 never tried code 0, so the sequence counts once more there (4 + 256 cycles) before it raises cal_fail. Lock time is judged on the oscillator's least-squares frequency over windows of 128 reference periods, because near N = 26.67 the MASH's in-band tone moves the frequency by 9 to 13 ppm over 64 periods even in lock. During the search the divided edges are counted from the oscillator's phase without events, which is exact while the detector is held.
 
 .. list-table::
    :header-rows: 1

@@ -23,7 +23,7 @@ The detector compares the reference count with the synchronised divided count. T
 
 The shorter first count bounds the flag's latency, which is what a PHY waits on. The sequencer's first edge comes at most three reference cycles after reset release, the search ends on edge 1,380, and the last restart that keeps the 576-cycle count falls on edge 1,636, so ``locked`` rises by edge 2,212, 14.77 us after reset release. A search that ends at code 0 counts once more (260 cycles), but code 0 lies above 4.5 GHz at every corner in the vco bench, so no ratio of the range reaches it. A loop railed 0.4% off moves the difference by one count every 250 cycles, so its count restarts at least every 500 cycles and it never claims lock, even with the monitor blind.
 
-``lol`` is set when the difference moves by two, when vtune leaves the window, or when the watchdog sees the reference stop. The first two rules are armed 256 cycles after release, because the divider counts NINT for a few periods after release while the MASH starts, and the detector's kick can then take vtune out of the window for some tens of cycles. Before that, a slip or a monitor trip only restarts the lock count. ``lol`` stays set until you clear it, start a new calibration or disable the loop.
+``lol`` is set when the difference moves by two, when vtune leaves the window, or when the watchdog sees the reference stop. The first two rules are armed 256 cycles after release, because the divider counts NINT for a few periods after release while the MASH starts, and the detector's kick can then take vtune out of the window for some tens of cycles. Before that, a slip or a monitor trip only restarts the lock count. ``lol`` stays set until you clear it or start a new calibration. It holds through a disable, so a loss stays visible when you read STATUS after disabling the loop, and it clears on the next enable.
 
 The watchdog counts divided cycles in which a two-bit Gray count of reference cycles does not change. After eight such cycles it sets ``lol`` and drops ``locked`` directly from the divided-clock domain, because the reference domain has no clock left to do so.
 
@@ -123,7 +123,7 @@ Register input that the logic cannot take gets a defined answer and a flag, and 
 
 * The ratio is checked when NFRAC is written, so you must write NINT first and NFRAC after it. The NFRAC write takes both when NINT x 65536 + NFRAC lies from 1747627 to 1835008. The lowest pair accepted is NINT 26 with NFRAC 43691, the step nearest 4.000 GHz (4000.0019 MHz with the dither), and the highest is NINT 28 with NFRAC 0 (exactly 4200 MHz in integer mode). Any other pair is refused, NINT reads its value in use again, the loop keeps the last good ratio and the ratio error bit is set. A NINT write that no NFRAC write follows has no effect on the loop.
 * NINT outside 26 to 28 is refused, NINT reads its value in use and the NINT error bit is set. The refused write also voids the pending NINT, so the next NFRAC write is refused with the ratio error and the loop keeps the last good ratio. A refused pair voids it in the same way. Write NINT again before NFRAC to set a new ratio.
-* NINT or NFRAC written while the search runs or the loop tracks is refused and sets the setting error bit, because the MASH and the search target read them. A refused NINT write voids the pending NINT here too. You can write them while the loop is disabled, in the first 80 cycles after enable, or after ``cal_fail``, and then recalibrate.
+* NINT or NFRAC written while the search runs or the loop tracks is refused and sets the setting error bit, because the MASH and the search target read them. A refused NINT write voids the pending NINT here too. You can write them while the loop is disabled, in the first 80 cycles after enable, or after ``cal_fail``, and then recalibrate. They are also taken in the 16 cycles of START that open every recalibration, written or automatic, so a write that follows a recalibration at once can land there. Write the ratio before you recalibrate to avoid depending on the bus's latency.
 * A recalibration requested while disabled or before the search has ended is ignored and sets the recalibration error bit. While tracking or after ``cal_fail`` it restarts from the step at code 16. ``hold`` rises first and the bank returns to code 16 one cycle later.
 
 Verification
