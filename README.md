@@ -156,7 +156,7 @@ Other targets run one bench at one corner (`make bench-vco CORNER=slow`, and lik
 
 `.ci/run` took 72 minutes (4,309 s) of wall time and 368 minutes of CPU (365 user, 3 system) on a clean clone of this release on this 8-core machine, with `SIGNOFF OPEN` as its last line (31 of 35 items passed, the four failing all on the pending list). From that run the table above takes the model, loop and first_lock rows, which it gave with the dithered MASH (lock_time 12.30, 12.87 and 11.98 us, model_agreement 7.00, 7.82 and 8.28%). The oscillator, divider, buffer, pump, power and vtune_mon rows still come from the earlier runs that the table names, and were not compared with it row by row. The loop bench (about 1,700 s of CPU a corner) and the model bench set that time.
 
-Note 3: the phase_noise row comes from the pn bench after its method changed (`signoff sim signoff/pll.toml pn --corner X`, one run at each corner, 785 to 857 s of CPU each), on the schematic, and like every phase noise figure it is an estimate. The bench weights the noise of the coil and of the core devices at the offset, at f0 and at 2 f0 by the matching Fourier coefficients of the kick sensitivity, and reads each slow source's frequency from a checked fit of its settling. The worse setting is 4.2 GHz at every corner.
+Note 3: the phase_noise row comes from the pn bench after its method changed (`signoff sim signoff/pll.toml pn --corner X`, one run at each corner, 785 to 857 s of CPU each), on the schematic, and like every phase noise figure it is an estimate. The bench weights the noise of the coil and of the core devices at the offset, at f0 and at 2 f0 by the matching Fourier coefficients of the kick sensitivity, and reads each slow source's frequency from a checked fit of its settling. The worse setting is 4.2 GHz at every corner. The core's noise near 3 f0 and above is not counted. For a device that conducts over a third to a half of the cycle, a case with a sinusoidal sensitivity loses 0.5 to 2.8 dB by this against the sum over every harmonic (design review, V1), so the core's share and the total may be optimistic by up to that much.
 
 | pn figure at 4.2 GHz, estimate | tt | slow | fast |
 |---|---|---|---|
