@@ -164,6 +164,20 @@ def describe_lock_case(case):
     return text
 
 
+def lock_lines(lock):
+    """Printed figures of the lock sweep.
+
+    A sweep with a case that never locks leaves lock_us out, so its row fails as not measured
+    while the bench's other rows keep their figures.
+    """
+    lines = [f"lock_us = {lock['lock_s'] * 1e6:.3f}"] if math.isfinite(lock["lock_s"]) else []
+    lines += [f"lock_worst_ratio = {lock['ratio']:.5f}", f"lock_cases = {lock['cases']}",
+              f"lock_cal_fail_cases = {lock['cal_fail_cases']}", f"lock_model_fail_cases = {lock['model_fail_cases']}",
+              f"lock_edge_miss_cases = {lock['edge_miss_cases']}", f"lock_edge_misses = {lock['edge_misses']}",
+              f"lock_worst_edge_miss_cycles = {lock['worst_edge_miss_cycles']:.3e}"]
+    return lines
+
+
 def lock_sweep(plant):
     """Lock figures over the sequencer's N sweep in as many cases as steps of 0.005 from 26.67 to 28.00,
     each case with a seeded counter phase."""
@@ -288,7 +302,6 @@ def main():
     if measured["fit_misses"]:
         for miss in measured["fit_misses"]:
             print(f"model: {miss}, so the spur and the lock time are not given", file=sys.stderr)
-        worst = math.inf
     else:
         sweep = fraction_settings()
         say(f"fractional spurs over {len(sweep)} settings of N")
@@ -299,15 +312,10 @@ def main():
 
         say("lock time over the N sweep")
         lock = lock_sweep(plant)
-        worst = lock["lock_s"]
-        print(f"lock_us = {worst * 1e6:.3f}")
-        print(f"lock_worst_ratio = {lock['ratio']:.5f}")
-        print(f"lock_cases = {lock['cases']}")
-        print(f"lock_cal_fail_cases = {lock['cal_fail_cases']}")
-        print(f"lock_model_fail_cases = {lock['model_fail_cases']}")
-        print(f"lock_edge_miss_cases = {lock['edge_miss_cases']}")
-        print(f"lock_edge_misses = {lock['edge_misses']}")
-        print(f"lock_worst_edge_miss_cycles = {lock['worst_edge_miss_cycles']:.3e}")
+        for line in lock_lines(lock):
+            print(line)
+        if not math.isfinite(lock["lock_s"]):
+            print(f"model: no lock time, N = {lock['ratio']:.5f} never locked", file=sys.stderr)
 
     say("jitter from 10 kHz to 40 MHz, an estimate from .noise runs and the pn bench's method")
     noisiest, oscillator_result = jitter_figures(settings, measured, cases)
@@ -325,7 +333,7 @@ def main():
     print(f"model_cpu_s = {cpu:.0f}")
     print(f"model_wall_s = {time.time() - blocks.STARTED:.0f}")
 
-    return bool(measured["fit_misses"]) or math.isfinite(worst)
+    return True
 
 
 if __name__ == "__main__":

@@ -276,6 +276,9 @@ Sparse carries after release with the dithered MASH
 Planner's divided edge off its count at N = 28.00
    With the integer mode, ``make loop-high-early`` (N = 28.00, start lag -1,530 ps) ran its settling run and then stopped in the re-plan with "1 divided edges of the planning runs missed their count". The start pulls vtune down to 0.27 V, past the curve's first breakpoint at 0.25 V. Inside a Gauss-Legendre step the kink cost up to 0.003 cycles, and that error changed whenever the edge search moved its span across a change of step count, so the phase jumped near the root. The event model now cuts a step where vtune crosses onto another straight run of the curve, found by bisection on the filter's modes, so every part is smooth. On the run's own plant the re-plan then gave 4.91 us, and a unit test holds the phase within 1e-7 cycles across changes of step count next to a kink.
 
+C1 fault lost at slow through a counted edge miss
+   In the clean-clone run of commit aa5dc38 the C1 fault (``lpf_c1_area``, C1 at a tenth of its area) was caught at tt and fast but not at slow, so the run ended with ``SIGNOFF FAIL``. With the patched filter the phase margin falls to about 10 degrees, and at slow one of the lock sweep's 267 start-ups (N = 27.49375) had a divided edge 0.013 cycles off its count in the event model. The sweep counted that case as never locking, and the bench then exited with an error, so signoff discarded every figure of that corner, phase_margin among them. The bench now leaves lock_us out when a case never locks, so the lock_time row fails as not measured, and exits normally, as it already did when the filter fit missed. Why the event model misses that edge with the patched filter is not known yet.
+
 Bias
 ----
 

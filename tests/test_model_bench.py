@@ -289,6 +289,22 @@ def test_lock_summary_refuses_an_empty_sweep():
         bench.lock_summary([])
 
 
+def test_lock_lines_give_the_worst_lock_time():
+    lines = bench.lock_lines(bench.lock_summary([lock_case(26.67, 11.5), lock_case(27.3, 12.9)]))
+    print("\n".join(lines))
+    assert lines[0] == "lock_us = 12.900"
+    assert "lock_worst_ratio = 27.30000" in lines
+
+
+def test_lock_lines_leave_out_a_lock_time_that_never_came():
+    print("a sweep with a case that never locks must print no lock_us, so the row fails as not measured")
+    summary = bench.lock_summary([lock_case(26.67, 11.5), lock_case(27.3, 10.2, misses=1, worst_miss=1.3e-2)])
+    lines = bench.lock_lines(summary)
+    assert not any(line.startswith("lock_us") for line in lines)
+    assert "lock_edge_miss_cases = 1" in lines
+    assert "lock_worst_ratio = 27.30000" in lines
+
+
 def test_lock_case_on_the_event_model_has_no_misses():
     case = bench.lock_case(td.linear_plant(), 27, 10069, 0.312)
     print(bench.describe_lock_case(case))

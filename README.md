@@ -25,7 +25,7 @@ The circuits are hand-written SPICE subcircuits on the kit's devices, one block 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from one run of `.ci/run` on a clean clone of the sources of this release (`signoff run signoff/pll.toml`), whose later changes touch only documents. The loop tables below name their own runs. A row marked "not built" stands in `signoff/pending` with the part it waits for.
+Every figure below comes from the schematic (no block is drawn yet), from the rows of one run of `.ci/run` on a clean clone of commit aa5dc38 (`signoff run signoff/pll.toml`). The commits after it change documents and the model bench's handling of a lock case that never locks (see the CI paragraph below). The loop tables below name their own runs. A row marked "not built" stands in `signoff/pending` with the part it waits for.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -42,7 +42,7 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | power | <= 50 mW | 32.2 | - | - | power |
 | bandwidth (model, note 2) | 1 to 2 MHz | 1.28 | 1.09 | 1.72 | model |
 | phase_margin (model, note 2) | >= 50 deg | 55.3 | 54.0 | 55.6 | model |
-| lock_time (model, note 2) | <= 15 us | 12.30 | 12.87 | 11.98 | model |
+| lock_time (model, note 2) | <= 15 us | 12.32 | 12.92 | 12.01 | model |
 | jitter (model, estimate, note 2) | <= 2.0 ps rms | - | 1.43 | - | model |
 | lock_typical | 1 | 1 | - | - | loop |
 | lock_corners | 1 | 1 | 1 | 1 | loop |
@@ -62,12 +62,12 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | vtune_mon_lo_mismatch, 5 samples (own row) | >= 0 V | 0.047 to 0.061 | - | - | vtune_mon |
 | vtune_mon_hi_mismatch, 5 samples (own row) | >= 0 V | 0.055 to 0.062 | - | - | vtune_mon |
 | vtune_mon_current (own row) | <= 30 uA | 15.6 | 13.1 | 19.1 | vtune_mon |
-| jitter_every_corner (stretch, model, estimate) | <= 2.0 ps rms | 1.57 | 1.43 | 1.83 | model |
+| jitter_every_corner (stretch, model, estimate) | <= 2.0 ps rms | 1.56 | 1.43 | 1.82 | model |
 | frac_spur (stretch, model) | <= -45 dBc | -60.9 | -61.4 | -60.0 | model |
 
-The logic rows come from the RTL in Verilator and Icarus with model plants for the slow and fast bank tables, at no process corner, in a later run (`signoff sim signoff/pll.toml logic --corner tt`) after the lock count and the ratio check were changed. That run had 551 cases and 5,426 checks.
+The logic rows come from the RTL in Verilator and Icarus with model plants for the slow and fast bank tables, at no process corner, in the same clean-clone run, with 557 cases and 5,478 checks.
 
-Note 2: the model rows come from the model bench with the dithered MASH (`signoff sim signoff/pll.toml model --corner X`, one run at each corner), on the schematic, with R1 at 10.9 kohm and C1 at 47.4 pF. In an earlier clean-clone run the bench's five-element filter missed the AC run of the filter by 0.2 dB and 3 to 12 degrees, so it gave no lock time and no fractional spur. The filter deck had returned the varactor network's bias to vref, which its divider's current pulled to 1.84 V through vref's 520 kohm filter. The deck now carries the whole oscillator, whose regulator holds the tank's common mode at vref, and the fit misses by 0.03 dB and 0.5 degrees at most. These are figures of the loop model on block runs at that corner, not of a closed transistor loop. The bandwidth is the one with the least room to its limits over every code that the search ends on at N = 26.67 and 28.00, locked at the target and at both ends of the search's stated residual. The lock time is the worst of 267 start-ups from reset release over N = 26.67 to 28.00. The fractional spur and the MASH's share of the jitter are the worst over 235 settings of N, which hold every NINT + k/128 and both ends of the range besides the steps of 0.02. The fractional spur is the largest MASH line through the linear loop, at N = 26.69001 and 2.53 MHz from the carrier at every corner, without the pump's nonlinearity. The dithered sequence repeats every 2^18 divided periods, so this is the largest line of a comb 572 Hz apart. The MASH's share of the jitter is worst at N = 26.67188 at every corner, and the worst case's total is at N = 28.00001 (the ratio that NINT 28 and NFRAC 0 gave before the integer mode, which these runs predate). The jitter is an estimate from .noise runs and the pn bench's kick estimate (see the design note, "Jitter"). The jitter rows and the jitter and oscillator figures of the slow column below come from a later run at slow with the pn bench's harmonic method (`LAKVANE_BLOCK_RUNS=1 signoff sim signoff/pll.toml model --corner slow`, 956 s of CPU), in which every other model row gave the figure of the table. The tt and fast jitter figures come from the older method and were not rerun.
+Note 2: the model rows come from the model bench of the clean-clone run, with the dithered MASH and its integer mode, on the schematic, with R1 at 10.9 kohm and C1 at 47.4 pF. In an earlier clean-clone run the bench's five-element filter missed the AC run of the filter by 0.2 dB and 3 to 12 degrees, so it gave no lock time and no fractional spur. The filter deck had returned the varactor network's bias to vref, which its divider's current pulled to 1.84 V through vref's 520 kohm filter. The deck now carries the whole oscillator, whose regulator holds the tank's common mode at vref, and the fit misses by 0.03 dB and 0.5 degrees at most. These are figures of the loop model on block runs at that corner, not of a closed transistor loop. The bandwidth is the one with the least room to its limits over every code that the search ends on at N = 26.67 and 28.00, locked at the target and at both ends of the search's stated residual. The lock time is the worst of 267 start-ups from reset release over N = 26.6667 to 28.00, none with a divided edge off its count in the event model. The fractional spur and the MASH's share of the jitter are the worst over 235 settings of N, which hold every NINT + k/128 and both ends of the range besides the steps of 0.02. The fractional spur is the largest MASH line through the linear loop, at N = 26.69001 and 2.53 MHz from the carrier at every corner, without the pump's nonlinearity. The dithered sequence repeats every 2^18 divided periods, so this is the largest line of a comb 572 Hz apart. The MASH's share of the jitter is worst at N = 26.67188 at every corner, and the other sources give their largest total at N = 28.00000 (NINT 28 in integer mode). The jitter row adds the MASH's worst share to that total. The jitter is an estimate from .noise runs and the pn bench's kick estimate (see the design note, "Jitter"). The oscillator's share comes from the pn bench's harmonic method.
 
 | Model figure | tt | slow | fast |
 |---|---|---|---|
@@ -75,8 +75,8 @@ Note 2: the model rows come from the model bench with the dithered MASH (`signof
 | Kvco, local slope at the locked voltages (MHz/V) | 132 to 172 | 120 to 175 | 138 to 179 |
 | Kvco x Icp over the cases (Hz A/V) | 21,409 to 27,982 | 16,366 to 23,944 | 26,412 to 34,480 |
 | Largest search residual, share of its bound (MHz) | 4.9, 0.19 | 7.6, 0.28 | 16.9, 0.70 |
-| Jitter by source: reference, pump, filter, oscillator, MASH (ps, estimate) | 0.09, 0.42, 0.13, 0.33, 1.47 | 0.09, 0.50, 0.16, 0.32, 1.29 | 0.09, 0.36, 0.10, 0.31, 1.76 |
-| Oscillator L(1 MHz) at the jitter's case (dBc/Hz, estimate) | -106.2 | -106.75 | -106.0 |
+| Jitter by source: reference, pump, filter, oscillator, MASH (ps, estimate) | 0.09, 0.42, 0.13, 0.30, 1.47 | 0.09, 0.50, 0.16, 0.32, 1.29 | 0.09, 0.36, 0.10, 0.27, 1.76 |
+| Oscillator L(1 MHz) at the jitter's case (dBc/Hz, estimate) | -107.1 | -106.8 | -107.3 |
 | Icp, UP and DN at mid-rail (uA) | 162.3, 162.3 | 137.2, 136.6 | 192.1, 192.7 |
 | Pump offset current (uA) | -8.51 | -7.04 | -10.23 |
 | Detector reset pulse (ps) | 290 | 404 | 210 |
@@ -86,7 +86,7 @@ The pump rows come from later runs than the rest of the table: `signoff sim sign
 
 The vtune_mon rows come from `signoff sim signoff/pll.toml vtune_mon --corner X` at each corner on the schematic. The monitor was added to `pll` after the loop runs below, which were not repeated with it.
 
-In the clean-clone run the loop bench locked at every corner, with settling times of 2.13, 2.90 and 1.68 us, model_error_pct of 6.86, 7.88 and 8.27% and whole-bench CPU of 1,828, 1,799 and 1,805 s (tt, slow, fast). The table below comes from earlier runs at tt and slow, `signoff sim signoff/pll.toml loop --corner X` on the schematic, before the loop filter was resized and the monitor was added:
+In the clean-clone run the loop bench locked at every corner, with settling times of 1.75, 2.85 and 1.81 us, model_error_pct of 7.00, 7.82 and 8.28% and whole-bench CPU of 2,244, 2,228 and 2,238 s (tt, slow, fast, beside the other benches). The table below comes from earlier runs at tt and slow, `signoff sim signoff/pll.toml loop --corner X` on the schematic, before the loop filter was resized and the monitor was added:
 
 | Figure | tt | slow |
 |---|---|---|
@@ -154,7 +154,7 @@ make check
 
 Other targets run one bench at one corner (`make bench-vco CORNER=slow`, and likewise `bench-divider`, `bench-buffer`, `bench-pump`, `bench-power`, `bench-startup`, `bench-model`, `bench-loop`), every check of the configuration (`make signoff`), the behavioural loop (`make loop-behavioural`), the full transistor loop (`make loop-full`, `FULL_SPAN_US` sets its span after release, 3 us unless given), and the loop bench at a second ratio (`make loop-fraction`) or a late start (`make loop-late`). `.ci/run` runs `make check`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
-`.ci/run` took 72 minutes (4,309 s) of wall time and 368 minutes of CPU (365 user, 3 system) on a clean clone of this release on this 8-core machine, with `SIGNOFF OPEN` as its last line (31 of 35 items passed, the four failing all on the pending list). From that run the table above takes the model, loop and first_lock rows, which it gave with the dithered MASH (lock_time 12.30, 12.87 and 11.98 us, model_agreement 7.00, 7.82 and 8.28%). The oscillator, divider, buffer, pump, power and vtune_mon rows still come from the earlier runs that the table names, and were not compared with it row by row. The loop bench (about 1,700 s of CPU a corner) and the model bench set that time.
+`.ci/run` took 101.5 minutes (6,090 s) of wall time and 514 minutes of CPU (510 user, 4 system) on a clean clone of commit aa5dc38 on this 8-core machine, with four loop bench runs of its own beside it for the first minutes. Its rows took 4,054 s and passed 31 of 35 items, the four failing all on the pending list. Its faults took 1,917 s, and its last line was `SIGNOFF FAIL`, because the C1 fault (`lpf_c1_area`) was not caught at slow. There the patched loop's event model missed one divided edge by 0.013 cycles at N = 27.49375, the lock sweep counted that case as never locking, and the model bench exited with an error, so signoff took none of its figures at that corner, phase_margin's 10 degrees among them. The model bench now leaves lock_us unprinted in that case, so the lock_time row fails as not measured, and exits normally. `signoff sim signoff/pll.toml model --corner slow` on a copy with the fault's patch then gave the same miss, phase_margin 10.865 degrees (missed), lock_time not measured and jitter 2.518 ps (missed), so the fault's row fails there (see the design failures). The full `.ci/run` was not repeated after that change. The time grew from 72 minutes because the pn bench's harmonic method takes 13 to 18 minutes a corner and the model bench runs the same method for its jitter, in its row run and again in the C1 fault's run. The loop bench (about 2,200 s of CPU a corner beside the other benches) and the model bench set that time.
 
 Note 3: the phase_noise row comes from the pn bench after its method changed (`signoff sim signoff/pll.toml pn --corner X`, one run at each corner, 785 to 857 s of CPU each), on the schematic, and like every phase noise figure it is an estimate. The bench weights the noise of the coil and of the core devices at the offset, at f0 and at 2 f0 by the matching Fourier coefficients of the kick sensitivity, and reads each slow source's frequency from a checked fit of its settling. The worse setting is 4.2 GHz at every corner. The core's noise near 3 f0 and above is not counted. For a device that conducts over a third to a half of the cycle, a case with a sinusoidal sensitivity loses 0.5 to 2.8 dB by this against the sum over every harmonic (design review, V1), so the core's share and the total may be optimistic by up to that much.
 
