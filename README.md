@@ -154,7 +154,7 @@ make check
 
 Other targets run one bench at one corner (`make bench-vco CORNER=slow`, and likewise `bench-divider`, `bench-buffer`, `bench-pump`, `bench-power`, `bench-startup`, `bench-model`, `bench-loop`), every check of the configuration (`make signoff`), the behavioural loop (`make loop-behavioural`), the full transistor loop (`make loop-full`, `FULL_SPAN_US` sets its span after release, 3 us unless given), and the loop bench at a second ratio (`make loop-fraction`) or a late start (`make loop-late`). `.ci/run` runs `make check`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
-`.ci/run` took 101.5 minutes (6,090 s) of wall time and 514 minutes of CPU (510 user, 4 system) on a clean clone of commit aa5dc38 on this 8-core machine, with four loop bench runs of its own beside it for the first minutes. Its rows took 4,054 s and passed 31 of 35 items, the four failing all on the pending list. Its faults took 1,917 s, and its last line was `SIGNOFF FAIL`, because the C1 fault (`lpf_c1_area`) was not caught at slow. There the patched loop's event model missed one divided edge by 0.013 cycles at N = 27.49375, the lock sweep counted that case as never locking, and the model bench exited with an error, so signoff took none of its figures at that corner, phase_margin's 10 degrees among them. The model bench now leaves lock_us unprinted in that case, so the lock_time row fails as not measured, and exits normally. `signoff sim signoff/pll.toml model --corner slow` on a copy with the fault's patch then gave the same miss, phase_margin 10.865 degrees (missed), lock_time not measured and jitter 2.518 ps (missed), so the fault's row fails there (see the design failures). The full `.ci/run` was not repeated after that change. The time grew from 72 minutes because the pn bench's harmonic method takes 13 to 18 minutes a corner and the model bench runs the same method for its jitter, in its row run and again in the C1 fault's run. The loop bench (about 2,200 s of CPU a corner beside the other benches) and the model bench set that time.
+`.ci/run` took 101.5 minutes (6,090 s) of wall time and 514 minutes of CPU (510 user, 4 system) on a clean clone of commit aa5dc38 on this 8-core machine, with four loop bench runs of its own beside it for the first minutes. Its rows took 4,054 s and passed 31 of 35 items, the four failing all on the pending list. Its faults took 1,917 s, and its last line was `SIGNOFF FAIL`, because the C1 fault (`lpf_c1_area`) was not caught at slow. There the patched loop's event model missed one divided edge by 0.013 cycles at N = 27.49375, the lock sweep counted that case as never locking, and the model bench exited with an error, so signoff took none of its figures at that corner, phase_margin's 10 degrees among them. The model bench now leaves lock_us unprinted in that case, so the lock_time row fails as not measured, and exits normally. `signoff sim signoff/pll.toml model --corner slow` on a copy with the fault's patch then gave the same miss, phase_margin 10.865 degrees (missed), lock_time not measured and jitter 2.518 ps (missed), so the fault's row fails there (see the design failures). A clean-clone `.ci/run` of that change (commit eacad77) then passed, with all four faults caught, in 6,458 s (107.6 minutes) of wall time; its CPU time was not recorded. The time grew from 72 minutes because the pn bench's harmonic method takes 13 to 18 minutes a corner and the model bench runs the same method for its jitter, in its row run and again in the C1 fault's run. The loop bench (about 2,200 s of CPU a corner beside the other benches) and the model bench set that time.
 
 Note 3: the phase_noise row comes from the pn bench after its method changed (`signoff sim signoff/pll.toml pn --corner X`, one run at each corner, 785 to 857 s of CPU each), on the schematic, and like every phase noise figure it is an estimate. The bench weights the noise of the coil and of the core devices at the offset, at f0 and at 2 f0 by the matching Fourier coefficients of the kick sensitivity, and reads each slow source's frequency from a checked fit of its settling. The worse setting is 4.2 GHz at every corner. The core's noise near 3 f0 and above is not counted. For a device that conducts over a third to a half of the cycle, a case with a sinusoidal sensitivity loses 0.5 to 2.8 dB by this against the sum over every harmonic (design review, V1), so the core's share and the total may be optimistic by up to that much.
 
