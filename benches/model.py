@@ -5,6 +5,7 @@ import os
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 # one thread for every numerical library
@@ -246,15 +247,18 @@ def silent(frequency):
     return np.full_like(np.asarray(frequency, dtype=float), SILENT_DBC)
 
 
-def jitter_figures(settings, measured, cases):
-    """Worst jitter over the cases, with the oscillator's estimate at the case that the other sources make worst."""
+def noisiest_case(measured, cases):
+    """The case that the sources other than the oscillator make worst, after each case's MASH term."""
     mash_worst(measured["frequency"], cases, fraction_settings())
     for case in cases:
         case["jitter"] = case_jitter(measured, case, silent)
-    chosen = max(cases, key=lambda case: case["jitter"]["total"])
-    say(f"oscillator noise at code {chosen['code']}, vtune {chosen['vtune']:.3f} V (N = {chosen['ratio']:.4f})")
-    start = measured["states"][chosen["code"]]
-    result, oscillator_level = blocks.oscillator_noise(settings, chosen["code"], chosen["vtune"], start)
+    return max(cases, key=lambda case: case["jitter"]["total"])
+
+
+def jitter_figures(measured, cases, oscillator_run):
+    """Worst jitter over the cases, with the oscillator's estimate (result and level, from
+    blocks.oscillator_noise) at the noisiest case."""
+    result, oscillator_level = oscillator_run
     say(f"oscillator L(1 MHz) {result['pn_dbc']:.1f} dBc/Hz at {result['freq_hz'] / 1e9:.4f} GHz, 1/f^3 corner "
         f"{result['corner_hz'] / 1e3:.0f} kHz, estimate from charge kicks and .noise")
     for case in cases:
@@ -263,6 +267,30 @@ def jitter_figures(settings, measured, cases):
         say(f"N = {case['ratio']:.4f}, code {case['code']}, {case['kind']}: jitter {case['jitter']['total'] * 1e12:.3f} ps "
             f"({shares} fs, MASH at N = {case['mash'][1]:.4f})")
     return max(cases, key=lambda case: case["jitter"]["total"]), result
+
+
+def sweeps(measured, cases, plant):
+    """Fractional spur and lock time, printed, or left unprinted where the filter's fit misses."""
+    # Bandwidth, margin and jitter rest on the AC and noise runs alone, so they stand when the fit
+    # misses. The spur and the lock time need the fitted plant, so they are left unprinted and
+    # their rows fail as not measured.
+    if measured["fit_misses"]:
+        for miss in measured["fit_misses"]:
+            print(f"model: {miss}, so the spur and the lock time are not given", file=sys.stderr)
+    else:
+        sweep = fraction_settings()
+        say(f"fractional spurs over {len(sweep)} settings of N")
+        spur_level, spur_offset, spur_ratio = fractional_spur(measured, cases, sweep)
+        print(f"frac_spur_dbc = {spur_level:.2f}")
+        print(f"frac_spur_offset_mhz = {spur_offset / 1e6:.4f}")
+        print(f"frac_spur_ratio = {spur_ratio:.5f}")
+
+        say("lock time over the N sweep")
+        lock = lock_sweep(plant)
+        for line in lock_lines(lock):
+            print(line)
+        if not math.isfinite(lock["lock_s"]):
+            print(f"model: no lock time, N = {lock['ratio']:.5f} never locked", file=sys.stderr)
 
 
 def main():
@@ -296,29 +324,21 @@ def main():
         scale, unit = (1e-3, "kohm") if key.startswith("r") else (1e12, "pf")
         print(f"filter_{key}_{unit} = {value * scale:.4f}")
 
-    # Bandwidth, margin and jitter rest on the AC and noise runs alone, so they stand when the fit
-    # misses. The spur and the lock time need the fitted plant, so they are left unprinted and
-    # their rows fail as not measured.
-    if measured["fit_misses"]:
-        for miss in measured["fit_misses"]:
-            print(f"model: {miss}, so the spur and the lock time are not given", file=sys.stderr)
-    else:
-        sweep = fraction_settings()
-        say(f"fractional spurs over {len(sweep)} settings of N")
-        spur_level, spur_offset, spur_ratio = fractional_spur(measured, cases, sweep)
-        print(f"frac_spur_dbc = {spur_level:.2f}")
-        print(f"frac_spur_offset_mhz = {spur_offset / 1e6:.4f}")
-        print(f"frac_spur_ratio = {spur_ratio:.5f}")
-
-        say("lock time over the N sweep")
-        lock = lock_sweep(plant)
-        for line in lock_lines(lock):
-            print(line)
-        if not math.isfinite(lock["lock_s"]):
-            print(f"model: no lock time, N = {lock['ratio']:.5f} never locked", file=sys.stderr)
+    # Run the oscillator's noise beside the spur and lock sweeps, which need no ngspice.
+    chosen = noisiest_case(measured, cases)
+    say(f"oscillator noise at code {chosen['code']}, vtune {chosen['vtune']:.3f} V (N = {chosen['ratio']:.4f}), "
+        "beside the sweeps")
+    pool = ThreadPoolExecutor(max_workers=1)
+    try:
+        oscillator_job = pool.submit(blocks.oscillator_noise, settings, chosen["code"], chosen["vtune"],
+                                     measured["states"][chosen["code"]])
+        sweeps(measured, cases, plant)
+        oscillator_run = oscillator_job.result()
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
 
     say("jitter from 10 kHz to 40 MHz, an estimate from .noise runs and the pn bench's method")
-    noisiest, oscillator_result = jitter_figures(settings, measured, cases)
+    noisiest, oscillator_result = jitter_figures(measured, cases, oscillator_run)
     print(f"jitter_ps = {noisiest['jitter']['total'] * 1e12:.4f}")
     for name, value in noisiest["jitter"].items():
         if name != "total":

@@ -4,6 +4,7 @@ import math
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -621,6 +622,11 @@ def find_setting(work, header, netlist, target, vtunes, seed, slope=150e6, tries
     return code, vtune, state, center, frequency
 
 
+def _slow_sources(work, header, netlist, code, vtune, state, center, tag):
+    moved = sensitivity_run(work, header, netlist, code, vtune, state, center, name=f"shift_{tag}")
+    return moved, slow_noise(work, header, netlist, code, vtune, name=f"slow_noise_{tag}")
+
+
 def phase_noise(work, header, netlist, code, vtune, state=None, center=None, temperature=None, frequency=None):
     """Phase noise estimate at OFFSET_HZ of the oscillator at one bank code and tuning voltage.
 
@@ -644,13 +650,17 @@ def phase_noise(work, header, netlist, code, vtune, state=None, center=None, tem
     if frequency is None:
         frequency, state, center = setting_run(work, header, netlist, code, vtune, state, center, f"setting_{tag}")
 
-    kicked = kick_run(work, header, netlist, code, vtune, state, center, frequency, name=f"kick_{tag}")
-    frequency = kicked["freq_hz"]
-    points = np.arange(NOISE_PHASES) / NOISE_PHASES
-    isf = periodic_interp(kicked["phases"], kicked["isf"], points)
-    readings = core_noise(work, header, netlist, kicked["bias"], frequency, name=f"core_noise_{tag}")
-    devices, decade_up = readings[:-1], readings[-1]
-    coil = coil_noise(work, header, frequency, name=f"coil_noise_{tag}")
+    # Run the slow sources beside the kicks, because neither needs the other's result.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        slow_job = pool.submit(_slow_sources, work, header, netlist, code, vtune, state, center, tag)
+        kicked = kick_run(work, header, netlist, code, vtune, state, center, frequency, name=f"kick_{tag}")
+        frequency = kicked["freq_hz"]
+        points = np.arange(NOISE_PHASES) / NOISE_PHASES
+        isf = periodic_interp(kicked["phases"], kicked["isf"], points)
+        readings = core_noise(work, header, netlist, kicked["bias"], frequency, name=f"core_noise_{tag}")
+        devices, decade_up = readings[:-1], readings[-1]
+        coil = coil_noise(work, header, frequency, name=f"coil_noise_{tag}")
+        moved, noise = slow_job.result()
 
     # count both sides of the tank alike
     device_parts = 2 * harmonic_phase_density(isf, devices, frequency)
@@ -667,8 +677,6 @@ def phase_noise(work, header, netlist, code, vtune, state=None, center=None, tem
     # weighted by the sensitivity, not a ratio of raw densities.
     result["noise_factor"] = float((coil_parts[1] + device_parts[1]) / coil_parts[1])
 
-    moved = sensitivity_run(work, header, netlist, code, vtune, state, center, name=f"shift_{tag}")
-    noise = slow_noise(work, header, netlist, code, vtune, name=f"slow_noise_{tag}")
     noise["supply"] = SUPPLY_NOISE
     sensitivity = dict(moved)
     sensitivity["regulator"] = moved["vref"]
@@ -697,8 +705,31 @@ def prepare(work):
         init.write_text(kit.read_text() + "\nset num_threads=1\n")
 
 
+def band_name(target):
+    return f"{target / 1e9:.1f}".replace(".", "p") + "ghz"
+
+
+def measure_target(work, header, netlist, target, vtunes, seed):
+    """Setting and phase noise at one target frequency, with its runs in a subfolder of work."""
+    begin = time.time()
+    folder = work / band_name(target)
+    folder.mkdir(parents=True, exist_ok=True)
+    prepare(folder)
+    code, vtune, state, center, frequency = find_setting(folder, header, netlist, target, vtunes, seed)
+    print(f"{target / 1e9:.1f} GHz: code {code}, vtune {vtune:.3f} V, {frequency / 1e9:.4f} GHz", flush=True)
+    result = phase_noise(folder, header, netlist, code, vtune, state, center, frequency=frequency)
+    shares = " ".join(f"{source} {result[source + '_dbc']:.1f}" for source in GROUPS)
+    print(f"{target / 1e9:.1f} GHz: runs at {result['freq_hz'] / 1e9:.4f} GHz, swing {result['amp_v']:.3f} V, "
+          f"L(1 MHz) {result['pn_dbc']:.1f} dBc/Hz ({shares}), tank limit {result['tank_dbc']:.1f}, "
+          f"noise factor {result['noise_factor']:.2f}, slow sources settled with tau up to "
+          f"{result['settle_tau_s'] * 1e9:.1f} ns, {time.time() - begin:.0f} s", flush=True)
+    result["target"] = target
+    return result
+
+
 def main():
     header, netlist, work = _environment()
+    header, netlist = str(Path(header).resolve()), str(Path(netlist).resolve())
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "")
     work.mkdir(parents=True, exist_ok=True)
@@ -710,19 +741,10 @@ def main():
     seed = oscillator.settle_vco(work, header, netlist, code=16, vtune=vtunes[1], root=ROOT, span_ns=60.0)
     print(f"start-up run done in {time.time() - begin:.0f} s")
 
-    results = []
-    for target in TARGETS_HZ:
-        begin = time.time()
-        code, vtune, state, center, frequency = find_setting(work, header, netlist, target, vtunes, seed)
-        print(f"{target / 1e9:.1f} GHz: code {code}, vtune {vtune:.3f} V, {frequency / 1e9:.4f} GHz")
-        result = phase_noise(work, header, netlist, code, vtune, state, center, frequency=frequency)
-        shares = " ".join(f"{source} {result[source + '_dbc']:.1f}" for source in GROUPS)
-        print(f"{target / 1e9:.1f} GHz: runs at {result['freq_hz'] / 1e9:.4f} GHz, swing {result['amp_v']:.3f} V, "
-              f"L(1 MHz) {result['pn_dbc']:.1f} dBc/Hz ({shares}), tank limit {result['tank_dbc']:.1f}, "
-              f"noise factor {result['noise_factor']:.2f}, slow sources settled with tau up to "
-              f"{result['settle_tau_s'] * 1e9:.1f} ns, {time.time() - begin:.0f} s")
-        result["target"] = target
-        results.append(result)
+    # measure both targets at once, each in a folder of its own
+    with ThreadPoolExecutor(max_workers=len(TARGETS_HZ)) as pool:
+        jobs = [pool.submit(measure_target, work, header, netlist, target, vtunes, seed) for target in TARGETS_HZ]
+        results = [job.result() for job in jobs]
 
     # keep each group's density for the plot
     columns = ["freq_hz", "amp_v", "corner_hz", "flicker_core"] + [f"density_{source}" for source in GROUPS]
@@ -740,7 +762,7 @@ def main():
     print(f"core_noise_factor = {worst['noise_factor']:.2f}")
     print(f"pn_core_corner_khz = {worst['corner_hz'] / 1e3:.1f}")
     for result in results:
-        band = f"{result['target'] / 1e9:.1f}".replace(".", "p")
+        band = band_name(result["target"])[:-3]
         print(f"pn_{band}ghz_dbc = {result['pn_dbc']:.2f}")
         print(f"pn_tank_{band}ghz_dbc = {result['tank_dbc']:.2f}")
         print(f"core_noise_factor_{band}ghz = {result['noise_factor']:.2f}")

@@ -3,6 +3,7 @@
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import oscillator
@@ -42,6 +43,39 @@ def stress_devices(netlist):
     return devices
 
 
+def sensitivities(work, header, netlist, vtunes, middle):
+    begin = time.time()
+    moved = pn.sensitivity_run(work, header, netlist, SENSITIVITY_CODE, vtunes[1], middle["states"][1],
+                               middle["ct_values"][1], name=f"shift_c{SENSITIVITY_CODE:02d}")
+    print(f"sensitivity run at code {SENSITIVITY_CODE}, mid-rail, done in {time.time() - begin:.0f} s", flush=True)
+    return moved
+
+
+def sweep_codes(work, header, netlist, vtunes, seed, devices, pool):
+    """Runs of every code, and the slow sources' sensitivities at SENSITIVITY_CODE, which run in pool
+    beside the later codes."""
+    states = [seed["state"]] * len(vtunes)
+    centers = [seed["ct_v"]] * len(vtunes)
+    results, sensitivity_job = {}, None
+    for code in CODES:
+        begin = time.time()
+        first = 30.0 if code == CODES[0] else FIRST_NS
+        run = oscillator.run_vco(work, header, netlist, code, vtunes, root=ROOT, first_ns=first, settle_ns=2.0,
+                                 measure_ns=2.0, initial=states, kick_center=centers, stress_devices=devices,
+                                 kick_v=KICK_V, drive_share=True)
+        states, centers = run["states"], run["ct_values"]
+        results[code] = run
+        frequencies = " ".join(f"{value / 1e9:.4f}" for value in run["freq_hz"])
+        swings = " ".join(f"{value:.3f}" for value in run["amp_v"])
+        volts, device, pair = run["stress"]
+        shares = " ".join(f"{value * 100:.0f}" for value in run["follower_share"])
+        print(f"code {code:2d}: {frequencies} GHz, swing {swings} V, stress {volts:.3f} V on {device} ({pair}), "
+              f"follower share {shares} %, {time.time() - begin:.0f} s")
+        if code == SENSITIVITY_CODE:
+            sensitivity_job = pool.submit(sensitivities, work, header, netlist, vtunes, run)
+    return results, sensitivity_job.result()
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -58,34 +92,15 @@ def main():
     start = time.time()
     seed = oscillator.settle_vco(work, header, netlist, code=CODES[0], vtune=vtunes[0], root=ROOT, span_ns=60.0,
                                  stress_devices=devices)
-    states = [seed["state"]] * len(vtunes)
-    centers = [seed["ct_v"]] * len(vtunes)
     volts, device, pair = seed["stress"]
     print(f"start-up run done in {time.time() - start:.0f} s, stress {volts:.3f} V on {device} ({pair}) from enable")
 
     # run every code at each tuning voltage, each point seeded by the same point of the last code
-    results = {}
-    for code in CODES:
-        begin = time.time()
-        first = 30.0 if code == CODES[0] else FIRST_NS
-        run = oscillator.run_vco(work, header, netlist, code, vtunes, root=ROOT, first_ns=first, settle_ns=2.0,
-                                 measure_ns=2.0, initial=states, kick_center=centers, stress_devices=devices,
-                                 kick_v=KICK_V, drive_share=True)
-        states, centers = run["states"], run["ct_values"]
-        results[code] = run
-        frequencies = " ".join(f"{value / 1e9:.4f}" for value in run["freq_hz"])
-        swings = " ".join(f"{value:.3f}" for value in run["amp_v"])
-        volts, device, pair = run["stress"]
-        shares = " ".join(f"{value * 100:.0f}" for value in run["follower_share"])
-        print(f"code {code:2d}: {frequencies} GHz, swing {swings} V, stress {volts:.3f} V on {device} ({pair}), "
-              f"follower share {shares} %, {time.time() - begin:.0f} s")
-
-    # slow sources, each moved in turn at one code
-    begin = time.time()
-    middle = results[SENSITIVITY_CODE]
-    moved = pn.sensitivity_run(work, header, netlist, SENSITIVITY_CODE, vtunes[1], middle["states"][1],
-                               middle["ct_values"][1], name=f"shift_c{SENSITIVITY_CODE:02d}")
-    print(f"sensitivity run at code {SENSITIVITY_CODE}, mid-rail, done in {time.time() - begin:.0f} s")
+    pool = ThreadPoolExecutor(max_workers=1)
+    try:
+        results, moved = sweep_codes(work, header, netlist, vtunes, seed, devices, pool)
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
 
     # figures over codes
     frequencies = [value for run in results.values() for value in run["freq_hz"]]
