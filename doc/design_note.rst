@@ -47,7 +47,7 @@ Another bench can call the estimate directly::
 
     pn.phase_noise(work, header, netlist, code, vtune, state=None, center=None, temperature=None, frequency=None)
 
-It returns a dict with ``pn_dbc``, ``freq_hz``, ``amp_v``, ``tank_dbc``, ``noise_factor``, each group's phase density in rad²/Hz (``density_coil``, ``density_core``, ``density_vref``, ``density_regulator``, ``density_varactor_bias``, ``density_supply``), ``density_tank`` (coil and core) with its 1/f³ part ``flicker_core`` and its corner ``corner_hz``, each group's ``NAME_dbc``, and ``sensitivity_NAME`` (Hz/V) and ``noise_NAME`` (V/√Hz) of each slow source. Without ``state`` it first runs 60 ns from the DC point, and without ``frequency`` it measures the setting first. ``make pn-plot`` runs the bench at the typical corner and draws ``doc/plots/pn_sources.png`` from its ``pn_sources.csv``. The plot extends each slow source from 1 MHz with a 1/f² slope, which takes its density as flat.
+It returns a dict with ``pn_dbc``, ``freq_hz``, ``amp_v``, ``tank_dbc``, ``noise_factor``, each group's phase density in rad²/Hz (``density_coil``, ``density_core``, ``density_vref``, ``density_regulator``, ``density_varactor_bias``, ``density_supply``), ``density_tank`` (coil and core) with its 1/f³ part ``flicker_core`` and its corner ``corner_hz``, each group's ``NAME_dbc``, and ``sensitivity_NAME`` (Hz/V) and ``noise_NAME`` (V/√Hz) of each slow source. Without ``state`` it first runs 60 ns from the DC point, and without ``frequency`` it measures the setting first. The slow sources' run goes beside the kick run and the core's and coil's noise decks, and the bench measures 4.0 and 4.2 GHz at once, each in a folder of its own (``4p0ghz``, ``4p2ghz``), so up to four ngspice runs go at once. At tt the bench then took 411 s of wall time and printed the same figures as when its runs went one after another. ``make pn-plot`` runs the bench at the typical corner and draws ``doc/plots/pn_sources.png`` from its ``pn_sources.csv``. The plot extends each slow source from 1 MHz with a 1/f² slope, which takes its density as flat.
 
 The oscillator's figures after these changes are below. Each comes from ``signoff sim signoff/pll.toml BENCH --corner CORNER`` on the schematic, and the crossing is the same vco bench with ``--corner slow --at temp=-40 --at vdd=1.26 --at vdd_osc=2.625``. The phase noise figures are estimates at the worse of 4.0 and 4.2 GHz, which is 4.2 GHz at every corner, from the harmonic method above (``signoff sim signoff/pll.toml pn --corner CORNER``, one run at each corner after the method change, 785 to 857 s of CPU each).
 
@@ -153,7 +153,7 @@ The oscillator's figures after these changes are below. Each comes from ``signof
 .. image:: plots/pn_sources.png
    :alt: Phase noise by source at 4.2 GHz, typical corner, estimate
 
-The sensitivity rows come from the vco bench before the pn bench's method change, read 22 to 25 ns after each move. With the fitted settling the vco bench (``signoff sim signoff/pll.toml vco --corner X``, schematic, 830 to 939 s of CPU) gives -1440, -1189 and -1600 MHz/V against vref, -4.1, -16.3 and -5.2 MHz/V against vdd_osc and -170.2, -171.4 and -174.8 MHz/V against the varactor's bias at tt, slow and fast, and meets every vco row with the same figures as before. The early reading had understated the sensitivity to vref at slow by half.
+The sensitivity rows come from the vco bench before the pn bench's method change, read 22 to 25 ns after each move. With the fitted settling the vco bench (``signoff sim signoff/pll.toml vco --corner X``, schematic, 830 to 939 s of CPU) gives -1440, -1189 and -1600 MHz/V against vref, -4.1, -16.3 and -5.2 MHz/V against vdd_osc and -170.2, -171.4 and -174.8 MHz/V against the varactor's bias at tt, slow and fast, and meets every vco row with the same figures as before. The early reading had understated the sensitivity to vref at slow by half. The vco bench now starts the sensitivity run as soon as code 13 is done, beside the later codes, and at tt took 675 s of wall time beside one other worker with the same figures.
 
 The plot comes from the pn bench's ``pn_sources.csv`` of the typical-corner run above, drawn by ``tools/plot_pn.py`` as ``make pn-plot`` does. The regulator gives the largest share at tt and slow and the core devices at fast, within 2.6 dB of each other, and the sum misses -112 dBc/Hz by 4.7 to 5.3 dB. The coil alone sits 0.7 to 1.6 dB above the tank limit at the swing, which takes the sensitivity of an ideal tank. The crossing misses the lv stress row on the varactor's gate-bulk voltage.
 
@@ -286,7 +286,7 @@ The model bench (``benches/model.py``, ``make bench-model CORNER=X``) measures t
    * - The pn bench's estimate (``pn.phase_noise``) at one locked case, and .noise sweeps of vref, the regulator's own noise at ct and the varactor's bias from 1 kHz to 1 GHz
      - The free-running oscillator's L(f)
 
-The bench keeps up to three block runs going at once, each a single-threaded ngspice, and ``LAKVANE_BLOCK_RUNS`` sets another count from 1 to 8. The oscillator's settling run at code 16 starts first, because the 31 mid-rail runs start from its state, and the pump, filter and detector runs share the other places. The whole curves then run side by side, and the pn estimate runs last on its own. The order of the runs moves no figure. The bench prints its own CPU and wall seconds (``model_cpu_s``, ``model_wall_s``). At tt the bench took 744 s of CPU and 745 s of wall time with the runs one after another, before this change, and 848 s of CPU and 577 s of wall time with two at once. Both ran on a machine shared with other jobs, which also slows each run when two share it.
+The bench keeps up to three block runs going at once, each a single-threaded ngspice, and ``LAKVANE_BLOCK_RUNS`` sets another count from 1 to 8. The oscillator's settling run at code 16 starts first, because the 31 mid-rail runs start from its state, and the pump, filter and detector runs share the other places. The whole curves then run side by side. The pn estimate runs beside the fractional-spur and lock-time sweeps, which use no ngspice, and inside it the slow sources' run goes beside the kick run and the core's noise decks. The order of the runs moves no figure. The bench prints its own CPU and wall seconds (``model_cpu_s``, ``model_wall_s``). At tt the bench took 744 s of CPU and 745 s of wall time with the runs one after another, before this change, and 848 s of CPU and 577 s of wall time with two at once. Both ran on a machine shared with other jobs, which also slows each run when two share it. With the pn estimate beside the sweeps, `signoff sim signoff/pll.toml model --corner tt` took 659 s of wall time on a machine shared with one other worker (1,273 s in the last clean-clone run, where it ran after the sweeps among the other benches), and printed the same figures.
 
 The filter's load must hold the tank's common mode as the loop does. The varactor network returns its bias divider to ct, so a deck that ties ct to vref pulls vref up through vref's 520 kohm filter (to 1.84 V at tt) and detunes the varactor. The deck therefore carries the whole oscillator cell, whose regulator holds ct at vref. The tank rests at its balanced operating point, and the AC source drives both varactors alike, so the differential mode that oscillates is never excited. The bank code moves only the differential capacitance, so code 16 serves every run.
 
