@@ -507,29 +507,32 @@ def _pwl(levels, edges, base=""):
     return "pwl(" + " ".join(points) + ")"
 
 
-def segment_plan(settle_ns=10.0, length_ns=SEGMENT_NS):
-    """Start times (s) of the segments, the run's stop, and the level of each source in each segment.
+SHIFT_SOURCES = ("varactor_bias", "vref", "supply")
 
-    Each source moves up by SHIFT_V and back in turn, so every move is one small step from a level
-    that has settled, and the regulator stays near its own operating point.
+
+def segment_plan(source, settle_ns=10.0, length_ns=SEGMENT_NS):
+    """Start times (s) of the up and back segments of one source's run, the run's stop, and the
+    level of each source in each segment.
+
+    The source moves up by SHIFT_V and back, so each move is one small step from a level that has
+    settled, and the regulator stays near its own operating point. The others stay put.
     """
-    sources = ("varactor_bias", "vref", "supply")
-    count = 2 * len(sources)
-    starts = [(settle_ns + index * length_ns) * 1e-9 for index in range(count)]
-    levels = {source: [SHIFT_V if index == 2 * number else 0.0 for index in range(count)]
-              for number, source in enumerate(sources)}
-    return starts, (settle_ns + count * length_ns) * 1e-9, levels
+    if source not in SHIFT_SOURCES:
+        raise MeasureError(f"no sensitivity run for {source}")
+    starts = [settle_ns * 1e-9, (settle_ns + length_ns) * 1e-9]
+    levels = {name: [SHIFT_V if name == source else 0.0, 0.0] for name in SHIFT_SOURCES}
+    return starts, (settle_ns + 2 * length_ns) * 1e-9, levels
 
 
-def sensitivity_run(work, header, netlist, code, vtune, state, center, settle_ns=10.0, name="shift"):
-    """Frequency sensitivity (Hz/V) to vref, vdd_osc and the varactor's bias, from one run that moves
-    each up by SHIFT_V and back in turn.
+def shift_run(work, header, netlist, code, vtune, state, center, source, settle_ns=10.0, name="shift"):
+    """One source moved up by SHIFT_V and back. Returns its sensitivity (Hz/V), freq_hz (the back
+    segment's settled value) and tau_s (the longer fitted time constant).
 
     Each segment's frequency is the value it settles to, from an exponential fit checked by
-    settled_value, and each source's level is its mean over the segment's last WINDOW_NS. Returns
-    the sensitivities, freq_hz (the last segment's) and tau_s, the longest fitted time constant.
+    settled_value, read at the instant between the segments, so a slow drift common to both
+    cancels. The source's level is its mean over each segment's last WINDOW_NS.
     """
-    starts, stop, levels = segment_plan(settle_ns)
+    starts, stop, levels = segment_plan(source, settle_ns)
     vref = [0] + levels["vref"]
     supply = [0] + levels["supply"]
 
@@ -545,7 +548,7 @@ def sensitivity_run(work, header, netlist, code, vtune, state, center, settle_ns
         pulses += [f"{start:.6e} 0", f"{start + 0.1e-9:.6e} {current:.6e}", f"{start + 0.9e-9:.6e} {current:.6e}",
                    f"{start + 1.0e-9:.6e} 0"]
     probes = {
-        "vref": "* vref and the varactor bias moved in turn\nvshift vref vref_bias " + _pwl(vref, starts),
+        "vref": f"* {source} moved up and back\nvshift vref vref_bias " + _pwl(vref, starts),
         "extra": "ivbias 0 x1.x3.vbias pwl(" + " ".join(pulses) + ")",
         "supply": _pwl(supply, starts, base="vdd_osc"),
     }
@@ -555,33 +558,39 @@ def sensitivity_run(work, header, netlist, code, vtune, state, center, settle_ns
     differential = table["v(tankp)"] - table["v(tankn)"]
     times, frequencies = period_samples(oscillator.rising_crossings(t, differential))
 
-    # Read each pair of segments at the instant between them, so a slow drift common to both
-    # cancels, and judge each move against the segment before it.
-    ends = starts[1:] + [stop]
+    # judge the move against the level before it, and the return against the moved level
+    ends = [starts[1], stop]
     reference = oscillator.frequency(t, differential, starts[0] - WINDOW_NS * 1e-9, starts[0])
     settled, taus = [], []
     for index, (start, end) in enumerate(zip(starts, ends)):
-        instant = end if index % 2 == 0 else start
         try:
-            final, tau = settled_value(times, frequencies, start + FIT_SKIP_NS * 1e-9, end, reference, at=instant)
+            final, tau = settled_value(times, frequencies, start + FIT_SKIP_NS * 1e-9, end, reference, at=starts[1])
             reference, _ = settled_value(times, frequencies, start + FIT_SKIP_NS * 1e-9, end, reference)
         except MeasureError as error:
-            raise MeasureError(f"segment {index} of the sensitivity run: {error}") from None
+            raise MeasureError(f"segment {index} of the {source} run: {error}") from None
         settled.append(final)
         taus.append(tau)
 
-    windows = [(end - WINDOW_NS * 1e-9, end) for end in ends]
-    level = {net: [oscillator.mean(t, table[f"v({net})"], *span) for span in windows]
-             for net in ("vref", "vdd_osc", "x1.x3.vbias")}
-    found = {}
-    for source, net, up, back in (("varactor_bias", "x1.x3.vbias", 0, 1), ("vref", "vref", 2, 3),
-                                  ("supply", "vdd_osc", 4, 5)):
-        moved = level[net][up] - level[net][back]
-        if abs(moved) < 0.25 * SHIFT_V:
-            raise MeasureError(f"{net} moved only {moved * 1e3:.1f} mV in the sensitivity run")
-        found[source] = (settled[up] - settled[back]) / moved
-    found["freq_hz"] = settled[-1]
-    found["tau_s"] = max(taus)
+    net = {"varactor_bias": "x1.x3.vbias", "vref": "vref", "supply": "vdd_osc"}[source]
+    up, back = (oscillator.mean(t, table[f"v({net})"], end - WINDOW_NS * 1e-9, end) for end in ends)
+    moved = up - back
+    if abs(moved) < 0.25 * SHIFT_V:
+        raise MeasureError(f"{net} moved only {moved * 1e3:.1f} mV in the sensitivity run")
+    return {"sensitivity": (settled[0] - settled[1]) / moved, "freq_hz": settled[1], "tau_s": max(taus)}
+
+
+def sensitivity_run(work, header, netlist, code, vtune, state, center, settle_ns=10.0, name="shift"):
+    """Frequency sensitivity (Hz/V) to vref, vdd_osc and the varactor's bias, from one run a source,
+    all at once. Returns the sensitivities, freq_hz (the supply's run) and tau_s, the longest
+    fitted time constant."""
+    with ThreadPoolExecutor(max_workers=len(SHIFT_SOURCES)) as pool:
+        jobs = {source: pool.submit(shift_run, work, header, netlist, code, vtune, state, center, source,
+                                    settle_ns, f"{name}_{source}")
+                for source in SHIFT_SOURCES}
+        runs = {source: job.result() for source, job in jobs.items()}
+    found = {source: runs[source]["sensitivity"] for source in SHIFT_SOURCES}
+    found["freq_hz"] = runs["supply"]["freq_hz"]
+    found["tau_s"] = max(run["tau_s"] for run in runs.values())
     return found
 
 

@@ -41,13 +41,13 @@ Each reading is weighted by the matching Fourier coefficient of the sensitivity 
 
 The bench also prints the tank's own limit at the measured swing, kT / (Rp C² A² (2π Δf)²), with C from the frequency and the coil's 1 nH and Rp from the coil's Q at that frequency, and the core's noise factor. The noise factor is (coil + devices) / coil of the part that reaches the phase from near f0, both weighted by the sensitivity. A test deck (``tests/cases/tank_q10.spice``) holds the coil with ideal capacitors and a tanh current source, which ngspice treats as noiseless, and the same kicks, coil reading and weighting must give its closed-form figure within 1 dB. They give -126.28 against -126.46 dBc/Hz, and twice the kick charge, twice or half the density or a double-sideband reading each miss by more than 1 dB.
 
-The slow sources reach the frequency through the tank's common mode. One run moves the varactor's bias, vref and vdd_osc up by 20 mV and back in turn, each move followed by 80 ns. The frequency over runs of four cycles is fitted from 15 ns after each move by an exponential, which gives the value the regulator settles to. Where the regulator has settled before the fit starts and only a much slower drift is left (1 to 2 kHz/ns at tt and fast), a straight line is added and read at the instant between the up and the back segment, so the drift is neither extrapolated nor counted as part of the move. A drift that slow comes from a pole far below the 1 MHz offset. The fit fails the bench when the later half, refitted with the same time constant, moves the value by more than 5% of the move (never less than 200 kHz), when its residual exceeds that bound, or when more than the bound is left unsettled and the fit spans less than 1.5 of its own time constants. At slow the fitted time constant reaches 32 ns, and the fit spans 65 ns. .noise of the bench at its DC point gives the density at 1 MHz of vref and of the varactor's bias, and a second deck with a quiet source in place of the bias cell's output gives the regulator's own noise at ct. The regulator's share uses the sensitivity to vref, because the regulator holds ct at vref. The supply is outside the IP, so its density is taken as 10 nV/√Hz rather than simulated.
+The slow sources reach the frequency through the tank's common mode. The varactor's bias, vref and vdd_osc each get a run of their own from the setting's state, all three at once, which moves the source up by 20 mV and back, each move followed by 80 ns. The frequency over runs of four cycles is fitted from 15 ns after each move by an exponential, which gives the value the regulator settles to. Where the regulator has settled before the fit starts and only a much slower drift is left (1 to 2 kHz/ns at tt and fast), a straight line is added and read at the instant between the up and the back segment, so the drift is neither extrapolated nor counted as part of the move. A drift that slow comes from a pole far below the 1 MHz offset. The fit fails the bench when the later half, refitted with the same time constant, moves the value by more than 5% of the move (never less than 200 kHz), when its residual exceeds that bound, or when more than the bound is left unsettled and the fit spans less than 1.5 of its own time constants. At slow the fitted time constant reaches 32 ns, and the fit spans 65 ns. .noise of the bench at its DC point gives the density at 1 MHz of vref and of the varactor's bias, and a second deck with a quiet source in place of the bias cell's output gives the regulator's own noise at ct. The regulator's share uses the sensitivity to vref, because the regulator holds ct at vref. The supply is outside the IP, so its density is taken as 10 nV/√Hz rather than simulated.
 
 Another bench can call the estimate directly::
 
     pn.phase_noise(work, header, netlist, code, vtune, state=None, center=None, temperature=None, frequency=None)
 
-It returns a dict with ``pn_dbc``, ``freq_hz``, ``amp_v``, ``tank_dbc``, ``noise_factor``, each group's phase density in rad²/Hz (``density_coil``, ``density_core``, ``density_vref``, ``density_regulator``, ``density_varactor_bias``, ``density_supply``), ``density_tank`` (coil and core) with its 1/f³ part ``flicker_core`` and its corner ``corner_hz``, each group's ``NAME_dbc``, and ``sensitivity_NAME`` (Hz/V) and ``noise_NAME`` (V/√Hz) of each slow source. Without ``state`` it first runs 60 ns from the DC point, and without ``frequency`` it measures the setting first. The slow sources' run goes beside the kick run and the core's and coil's noise decks, and the bench measures 4.0 and 4.2 GHz at once, each in a folder of its own (``4p0ghz``, ``4p2ghz``), so up to four ngspice runs go at once. At tt the bench then took 411 s of wall time and printed the same figures as when its runs went one after another. ``make pn-plot`` runs the bench at the typical corner and draws ``doc/plots/pn_sources.png`` from its ``pn_sources.csv``. The plot extends each slow source from 1 MHz with a 1/f² slope, which takes its density as flat.
+It returns a dict with ``pn_dbc``, ``freq_hz``, ``amp_v``, ``tank_dbc``, ``noise_factor``, each group's phase density in rad²/Hz (``density_coil``, ``density_core``, ``density_vref``, ``density_regulator``, ``density_varactor_bias``, ``density_supply``), ``density_tank`` (coil and core) with its 1/f³ part ``flicker_core`` and its corner ``corner_hz``, each group's ``NAME_dbc``, and ``sensitivity_NAME`` (Hz/V) and ``noise_NAME`` (V/√Hz) of each slow source. Without ``state`` it first runs 60 ns from the DC point, and without ``frequency`` it measures the setting first. The slow sources' runs go beside the kick run and the core's and coil's noise decks, and the bench measures 4.0 and 4.2 GHz at once, each in a folder of its own (``4p0ghz``, ``4p2ghz``), so up to eight ngspice runs go at once. With one run for all three sources, going beside the kicks, the bench took 411 s of wall time at tt and printed the same figures as when its runs went one after another. With a run for each source it took 150 to 185 s a setting at the three corners (``signoff sim signoff/pll.toml pn --corner X``, schematic, beside one other worker), and the phase noise moved by 0.04 dB at most (-107.12, -106.72 and -107.27 dBc/Hz at tt, slow and fast), the sensitivity to vref by 0.8% at most and that to the varactor's bias by 0.1%. ``make pn-plot`` runs the bench at the typical corner and draws ``doc/plots/pn_sources.png`` from its ``pn_sources.csv``. The plot extends each slow source from 1 MHz with a 1/f² slope, which takes its density as flat.
 
 The oscillator's figures after these changes are below. Each comes from ``signoff sim signoff/pll.toml BENCH --corner CORNER`` on the schematic, and the crossing is the same vco bench with ``--corner slow --at temp=-40 --at vdd=1.26 --at vdd_osc=2.625``. The phase noise figures are estimates at the worse of 4.0 and 4.2 GHz, which is 4.2 GHz at every corner, from the harmonic method above (``signoff sim signoff/pll.toml pn --corner CORNER``, one run at each corner after the method change, 785 to 857 s of CPU each).
 

@@ -277,14 +277,16 @@ def test_garbled_frequencies_fail():
 
 
 def test_each_source_moves_up_and_back_alone():
-    starts, stop, levels = pn.segment_plan(10.0)
-    assert len(starts) == 6 and np.all(np.diff(starts) > 0) and stop > starts[-1]
-    raised = []
-    for source in ("varactor_bias", "vref", "supply"):
-        up = [index for index, level in enumerate(levels[source]) if level]
-        assert len(up) == 1 and levels[source][up[0]] == pn.SHIFT_V and levels[source][up[0] + 1] == 0
-        raised.append(up[0])
-    assert len(set(raised)) == 3
+    for source in pn.SHIFT_SOURCES:
+        starts, stop, levels = pn.segment_plan(source, 10.0)
+        assert len(starts) == 2 and starts[1] > starts[0] > 0 and stop > starts[-1]
+        assert levels[source] == [pn.SHIFT_V, 0.0]
+        assert all(levels[other] == [0.0, 0.0] for other in pn.SHIFT_SOURCES if other != source)
+
+
+def test_unknown_source_has_no_plan():
+    with pytest.raises(MeasureError):
+        pn.segment_plan("vdd", 10.0)
 
 
 def test_small_move_is_judged_on_the_floor():
