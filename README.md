@@ -25,7 +25,7 @@ The circuits are hand-written SPICE subcircuits on the kit's devices, one block 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the rows of one run of `.ci/run` on a clean clone of commit aa5dc38 (`signoff run signoff/pll.toml`). The commits after it change documents and the model bench's handling of a lock case that never locks (see the CI paragraph below). The loop tables below name their own runs. A row marked "not built" stands in `signoff/pending` with the part it waits for.
+Every figure below comes from the schematic (no block is drawn yet), from the rows of one run of `.ci/run` on a clean clone of commit b624e10 (`signoff run signoff/pll.toml`). The loop tables below name their own runs. A row marked "not built" stands in `signoff/pending` with the part it waits for.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -34,7 +34,7 @@ Every figure below comes from the schematic (no block is drawn yet), from the ro
 | code_overlap | >= 10 % | 257 | 208 | 327 | vco |
 | swing_spread | <= 25 % | 3.8 | 11.2 | 1.9 | vco |
 | lv_stress | <= 1.65 V | 1.521 | 1.447 | 1.564 | vco |
-| phase_noise (note 3) | <= -112 dBc/Hz | -107.12 (estimate) | -106.76 (estimate) | -107.27 (estimate) | pn |
+| phase_noise (note 3) | <= -112 dBc/Hz | -107.12 (estimate) | -106.72 (estimate) | -107.27 (estimate) | pn |
 | divider (4.6 and 3.9 GHz) | 0 errors | 0 | 0 | 0 | divider |
 | clock_out | >= 90 % | 101.5 | 98.9 | 100.2 | buffer |
 | ref_spur | <= -42 dBc | -67.7 | -70.8 | -64.0 | pump |
@@ -86,7 +86,7 @@ The pump rows come from later runs than the rest of the table: `signoff sim sign
 
 The vtune_mon rows come from `signoff sim signoff/pll.toml vtune_mon --corner X` at each corner on the schematic. The monitor was added to `pll` after the loop runs below, which were not repeated with it.
 
-In the clean-clone run the loop bench locked at every corner, with settling times of 1.75, 2.85 and 1.81 us, model_error_pct of 7.00, 7.82 and 8.28% and whole-bench CPU of 2,244, 2,228 and 2,238 s (tt, slow, fast, beside the other benches). The table below comes from earlier runs at tt and slow, `signoff sim signoff/pll.toml loop --corner X` on the schematic, before the loop filter was resized and the monitor was added:
+In the clean-clone run the loop bench locked at every corner, with settling times of 1.75, 2.85 and 1.81 us, model_error_pct of 7.00, 7.82 and 8.28% and whole-bench CPU of 2,225, 2,161 and 2,257 s (tt, slow, fast, beside the other benches). The table below comes from earlier runs at tt and slow, `signoff sim signoff/pll.toml loop --corner X` on the schematic, before the loop filter was resized and the monitor was added:
 
 | Figure | tt | slow |
 |---|---|---|
@@ -154,21 +154,21 @@ make check
 
 Other targets run one bench at one corner (`make bench-vco CORNER=slow`, and likewise `bench-divider`, `bench-buffer`, `bench-pump`, `bench-power`, `bench-startup`, `bench-model`, `bench-loop`), every check of the configuration (`make signoff`), the behavioural loop (`make loop-behavioural`), the full transistor loop (`make loop-full`, `FULL_SPAN_US` sets its span after release, 3 us unless given), and the loop bench at a second ratio (`make loop-fraction`) or a late start (`make loop-late`). `.ci/run` runs `make check`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
-`.ci/run` took 101.5 minutes (6,090 s) of wall time and 514 minutes of CPU (510 user, 4 system) on a clean clone of commit aa5dc38 on this 8-core machine, with four loop bench runs of its own beside it for the first minutes. Its rows took 4,054 s and passed 31 of 35 items, the four failing all on the pending list. Its faults took 1,917 s, and its last line was `SIGNOFF FAIL`, because the C1 fault (`lpf_c1_area`) was not caught at slow. There the patched loop's event model missed one divided edge by 0.013 cycles at N = 27.49375, the lock sweep counted that case as never locking, and the model bench exited with an error, so signoff took none of its figures at that corner, phase_margin's 10 degrees among them. The model bench now leaves lock_us unprinted in that case, so the lock_time row fails as not measured, and exits normally. `signoff sim signoff/pll.toml model --corner slow` on a copy with the fault's patch then gave the same miss, phase_margin 10.865 degrees (missed), lock_time not measured and jitter 2.518 ps (missed), so the fault's row fails there (see the design failures). A clean-clone `.ci/run` of that change (commit eacad77) then passed, with all four faults caught, in 6,458 s (107.6 minutes) of wall time; its CPU time was not recorded. The time grew from 72 minutes because the pn bench's harmonic method takes 13 to 18 minutes a corner and the model bench runs the same method for its jitter, in its row run and again in the C1 fault's run. The loop bench (about 2,200 s of CPU a corner beside the other benches) and the model bench set that time.
+`.ci/run` took 99.9 minutes (5,995 s) of wall time and 530 minutes of CPU (526 user, 4 system) on a clean clone of commit b624e10 on this 8-core machine, with one other worker running up to two ngspice runs beside it throughout. Its rows took 4,804 s and passed 31 of 35 items, the four failing all on the pending list, and its faults took 1,102 s and caught all four, so its last line was `SIGNOFF OPEN`. Against the run of commit aa5dc38 (6,090 s, rows 4,054 s, faults 1,917 s, run beside four loop bench runs for its first minutes) the faults took 815 s less, because the model bench, which the C1 fault reruns at every corner two at a time, now runs its oscillator noise beside its sweeps and the pn method's runs side by side (1,047 to 1,175 s of wall time a corner in the rows, 538 to 658 s in the fault). The rows did not get shorter. They are bound by CPU (about 25,000 s over 8 cores) and by the loop bench (2,161 to 2,257 s of CPU a corner), which signoff starts after the vco, pn, divider, buffer, pump, power and model benches, so it runs last with most cores idle. Earlier runs: commit eacad77 passed in 6,458 s and commit aa5dc38 ended `SIGNOFF FAIL` because the C1 fault was not caught at slow, where the patched loop's event model missed one divided edge by 0.013 cycles at N = 27.49375 and the model bench exited with an error; the bench now leaves lock_us unprinted in that case and exits normally (see the design failures).
 
-Note 3: the phase_noise row comes from the pn bench after its method changed (`signoff sim signoff/pll.toml pn --corner X`, one run at each corner, 785 to 857 s of CPU each), on the schematic, and like every phase noise figure it is an estimate. The bench weights the noise of the coil and of the core devices at the offset, at f0 and at 2 f0 by the matching Fourier coefficients of the kick sensitivity, and reads each slow source's frequency from a checked fit of its settling. The worse setting is 4.2 GHz at every corner. The core's noise near 3 f0 and above is not counted. For a device that conducts over a third to a half of the cycle, a case with a sinusoidal sensitivity loses 0.5 to 2.8 dB by this against the sum over every harmonic (design review, V1), so the core's share and the total may be optimistic by up to that much.
+Note 3: the phase_noise row and the table below come from the pn bench of the clean-clone run, on the schematic, and like every phase noise figure it is an estimate. The bench weights the noise of the coil and of the core devices at the offset, at f0 and at 2 f0 by the matching Fourier coefficients of the kick sensitivity, and reads each slow source's frequency from a checked fit of its settling. The worse setting is 4.2 GHz at every corner. Each slow source now has a run of its own, and the figures moved by 0.04 dB at most against the single run that moved the three in turn. The core's noise near 3 f0 and above is not counted. For a device that conducts over a third to a half of the cycle, a case with a sinusoidal sensitivity loses 0.5 to 2.8 dB by this against the sum over every harmonic (design review, V1), so the core's share and the total may be optimistic by up to that much.
 
 | pn figure at 4.2 GHz, estimate | tt | slow | fast |
 |---|---|---|---|
-| Total at 1 MHz (dBc/Hz) | -107.12 | -106.76 | -107.27 |
+| Total at 1 MHz (dBc/Hz) | -107.12 | -106.72 | -107.27 |
 | Coil (dBc/Hz) | -125.45 | -123.58 | -126.23 |
 | Tank limit at the swing, kT / (Rp C² A² (2π Δf)²) (dBc/Hz) | -126.55 | -124.27 | -127.78 |
 | Core devices (dBc/Hz) | -111.22 | -111.70 | -110.42 |
 | Core noise factor, (coil + devices) / coil near f0 | 6.31 | 5.49 | 6.81 |
-| Regulator (dBc/Hz) | -110.19 | -109.17 | -111.47 |
-| vref (dBc/Hz) | -118.39 | -119.52 | -117.48 |
+| Regulator (dBc/Hz) | -110.19 | -109.11 | -111.47 |
+| vref (dBc/Hz) | -118.39 | -119.45 | -117.48 |
 | Varactor bias (dBc/Hz) | -122.64 | -121.84 | -122.80 |
-| vdd_osc, assumed 10 nV/√Hz (dBc/Hz) | -149.29 | -140.92 | -148.58 |
+| vdd_osc, assumed 10 nV/√Hz (dBc/Hz) | -150.80 | -138.66 | -149.38 |
 
 ## Verification
 
