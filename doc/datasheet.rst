@@ -156,7 +156,7 @@ Start-up logic
 
 The start-up logic ``pll_ctrl`` is RTL. Its ports, rules and bench results are in the document "Start-up logic".
 
-After reset release the logic searches the bank, releases the loop and raises ``locked``. By the sequence's cycle counts ``locked`` rises at most 14.77 us after reset release at any ratio of the range, unless the loop loses lock after its 256-cycle acquisition window. After a loss of lock ``locked`` rises again only after 1,024 stable cycles, also when ``auto`` recalibrates. A recalibration that you write rearms the short count of 576 cycles. In the logic bench (``signoff sim signoff/pll.toml logic --corner tt``, RTL against the model plants of the slow and fast bank tables, N from 26.6667 in steps of 0.005 and then exactly 28.00) the latest first rise came 13.42 us after reset release. The same run passed all 5,478 checks of its 557 cases (``logic.failures`` 0), flagged both calibration failures (``logic.cal_fail_flagged`` 1) and left no output unknown after reset (``logic.reset_unknowns`` 0). It locked NINT 26 with NFRAC 43691 at 4000.0085 MHz and NINT 28 with NFRAC 0 at 4200.0001 MHz, and relocked 1,043.5 cycles after release following a loss of lock with ``auto`` set. STATUS bit 0 reads the same state as the pin.
+After reset release the logic searches the bank, releases the loop and raises ``locked``. By the sequence's cycle counts ``locked`` rises at most 14.77 us after reset release at any ratio of the range, unless the loop loses lock after its 256-cycle acquisition window. After a loss of lock ``locked`` rises again only after 1,024 stable cycles, also when ``auto`` recalibrates. A recalibration that you write rearms the short count of 576 cycles. In the logic bench (``signoff sim signoff/pll.toml logic --corner tt``, RTL against the model plants of the slow and fast bank tables, N from 26.6667 in steps of 0.005 and then exactly 28.00) the latest first rise came 13.42 us after reset release. The same run passed all 5,556 checks of its 567 cases (``logic.failures`` 0), flagged both calibration failures (``logic.cal_fail_flagged`` 1) and left no output unknown after reset (``logic.reset_unknowns`` 0). It locked NINT 26 with NFRAC 43691 at 4000.0085 MHz and NINT 28 with NFRAC 0 at 4200.0001 MHz, and relocked 1,043.5 cycles after release following a loss of lock with ``auto`` set. STATUS bit 0 reads the same state as the pin.
 
 .. list-table::
    :header-rows: 1
@@ -170,7 +170,7 @@ After reset release the logic searches the bank, releases the loop and raises ``
      - bit 0 enable, bit 1 recalibrate, bit 2 recalibrate on loss of lock (relock after 1024 stable cycles; a written recalibration relocks after 576)
    * - NINT
      - 1
-     - bits 4:0, 26 to 28, taken with the next NFRAC write. A value outside 26 to 28 sets the NINT error, and a write while the search runs or the loop tracks sets the setting error. A refused NINT write voids the pending NINT, so the next NFRAC write is refused too.
+     - bits 4:0, 26 to 28, taken with the next NFRAC write. NINT reads the value in use, so a NINT written alone stays pending and reads back only once an NFRAC write has taken it. A value outside 26 to 28 sets the NINT error, and a write while the search runs or the loop tracks sets the setting error. A refused NINT write voids the pending NINT, so the next NFRAC write is refused too.
    * - NFRAC
      - 2
      - bits 15:0, 0 selects integer mode. The write takes NINT and NFRAC when NINT x 65536 + NFRAC lies from 1747627 (NINT 26, NFRAC 43691, 4000.0019 MHz) to 1835008 (NINT 28, NFRAC 0, 4200 MHz) and the pending NINT has not been voided. Otherwise it keeps the last good ratio and sets the ratio error. A refused NINT write or a refused pair voids the pending NINT, so you must write NINT again before NFRAC.

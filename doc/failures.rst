@@ -252,6 +252,12 @@ Short relock count after an automatic recalibration
 Dither running at a whole ratio
    With the dithered MASH, NFRAC 0 gave ratios 27 to 29 with a mean of NINT + 2^-17, so 4.2 GHz ran 1.1 kHz high with MASH noise and sparse early carries, and the lock sweep took 16.9 us at N = 28.00. At NFRAC 0 the MASH now feeds 0 and holds its accumulators clear. A first Icarus check of the integer mode ran 400 edges and passed a copy whose mode was disabled, because a step of 1 from a clear accumulator first carries out of the second stage after about 512 edges. The check now runs 2,000 edges.
 
+NINT read back the pending value
+   NINT read the value last written, not the one in use, so NINT 26 written alone in SETTLE over 28.00 read 26 while the loop searched and locked at 28 (STATUS 0x0501). NINT now reads the ratio in use, as NFRAC does, and a NINT written alone does not read back until an NFRAC write takes it.
+
+Make targets in a folder with a space
+   ``mk/logic.mk`` named its targets and prerequisites from ``$(abspath ...)``, and make splits every name at a space, so ``make check`` stopped at once in a clone whose path had one ("No rule to make target"). The targets are now named from the project root, where make runs. The logic bench's Verilator build failed in the same folder, because Verilator's make refuses a build folder whose path has a space. The objects are now built in a temporary folder, and only the library and the build log are kept.
+
 Loop model
 ----------
 

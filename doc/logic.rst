@@ -99,7 +99,7 @@ Registers
    * - NINT
      - 1
      - 28
-     - bits 4:0, 26 to 28, taken with the next NFRAC write
+     - bits 4:0, 26 to 28, taken with the next NFRAC write, reads the value in use
    * - NFRAC
      - 2
      - 0
@@ -121,9 +121,9 @@ Addresses 6 and 7 read zero. STATUS bit 0 reads the same state as the ``locked``
 
 Register input that the logic cannot take gets a defined answer and a flag, and it never leads to a false lock:
 
-* The ratio is checked when NFRAC is written, so you must write NINT first and NFRAC after it. The NFRAC write takes both when NINT x 65536 + NFRAC lies from 1747627 to 1835008. The lowest pair accepted is NINT 26 with NFRAC 43691, the step nearest 4.000 GHz (4000.0019 MHz with the dither), and the highest is NINT 28 with NFRAC 0 (exactly 4200 MHz in integer mode). Any other pair is refused, NINT reads its value in use again, the loop keeps the last good ratio and the ratio error bit is set. A NINT write that no NFRAC write follows has no effect on the loop.
-* NINT outside 26 to 28 is refused, NINT reads its value in use and the NINT error bit is set. The refused write also voids the pending NINT, so the next NFRAC write is refused with the ratio error and the loop keeps the last good ratio. A refused pair voids it in the same way. Write NINT again before NFRAC to set a new ratio.
-* NINT or NFRAC written while the search runs or the loop tracks is refused and sets the setting error bit, because the MASH and the search target read them. A refused NINT write voids the pending NINT here too. You can write them while the loop is disabled, in the first 80 cycles after enable, or after ``cal_fail``, and then recalibrate. They are also taken in the 16 cycles of START that open every recalibration, written or automatic, so a write that follows a recalibration at once can land there. Write the ratio before you recalibrate to avoid depending on the bus's latency.
+* The ratio is checked when NFRAC is written, so you must write NINT first and NFRAC after it. The NFRAC write takes both when NINT x 65536 + NFRAC lies from 1747627 to 1835008. The lowest pair accepted is NINT 26 with NFRAC 43691, the step nearest 4.000 GHz (4000.0019 MHz with the dither), and the highest is NINT 28 with NFRAC 0 (exactly 4200 MHz in integer mode). Any other pair is refused, the loop keeps the last good ratio and the ratio error bit is set. NINT and NFRAC both read the ratio in use, so a NINT write that no NFRAC write follows has no effect on the loop and does not read back.
+* NINT outside 26 to 28 is refused and the NINT error bit is set. The refused write also voids the pending NINT, so the next NFRAC write is refused with the ratio error and the loop keeps the last good ratio. A refused pair voids it in the same way. Write NINT again before NFRAC to set a new ratio.
+* NINT or NFRAC written while the search runs or the loop tracks is refused and sets the setting error bit, because the MASH and the search target read them. A refused NINT write voids the pending NINT here too. You can write them while the loop is disabled, in the first 80 cycles after enable, or after ``cal_fail``, and then recalibrate. To change the ratio of a loop that tracks, disable it, write NINT and NFRAC and enable it again. The ratio is also taken in the 16 cycles of START that open every recalibration, written or automatic, because the search that follows reads it. Whether a write that follows a recalibration lands there depends on the bus's latency, so use the window only when you can place the write within 16 reference cycles of the recalibration.
 * A recalibration requested while disabled or before the search has ended is ignored and sets the recalibration error bit. While tracking or after ``cal_fail`` it restarts from the step at code 16. ``hold`` rises first and the bank returns to code 16 one cycle later.
 
 Verification
@@ -156,13 +156,15 @@ The logic bench (``benches/logic/bench.py``) verilates ``pll_ctrl`` into a share
      - 25 MHz
      - 1.2 V
 
-The sweep runs N from 26.6667 in steps of 0.005, and then exactly 28.00, against the slow and the fast table, with a seeded random phase of the divided clock, and closes every case to lock. Every search must end with the code's vtune inside 0.3 V to vdd - 0.3 V and within half a step plus one count of the target. Every loop must then claim lock, keep it for 300 cycles within 10 ppm, and never raise ``lol``. The bench prints ``first_lock_us``, the latest first rise of ``locked`` over the sweep, timed from reset release, which it takes 2.5 reference cycles before the sequencer's first edge. The other cases are named in the bench's output: the two calibration failures, the railed loop with and without the monitor, the stopped reference, hold through a recalibration, the register cases, the two monitor trips at the end of acquisition, the loss with auto set, the four ratio cases, the three voided pairs and STATUS against the pin.
+The sweep runs N from 26.6667 in steps of 0.005, and then exactly 28.00, against the slow and the fast table, with a seeded random phase of the divided clock, and closes every case to lock. Every search must end with the code's vtune inside 0.3 V to vdd - 0.3 V and within half a step plus one count of the target. Every loop must then claim lock, keep it for 300 cycles within 10 ppm, and never raise ``lol``. The bench prints ``first_lock_us``, the latest first rise of ``locked`` over the sweep, timed from reset release, which it takes 2.5 reference cycles before the sequencer's first edge. The other cases are named in the bench's output: the two calibration failures, the railed loop with and without the monitor, the stopped reference, hold through a recalibration, the register cases, the two monitor trips at the end of acquisition, the loss with auto set, the four ratio cases, the four voided pairs, the register rules, the START window and STATUS against the pin.
 
 The monitor trips check the latency bound on the RTL. A one-cycle trip that reaches the detector on edge 1,636 must give ``locked`` on edge 2,212 without ``lol``, and one that reaches it on edge 1,637 must raise ``lol`` and give ``locked`` 1024 cycles later, on edge 2,661.
 
 Without a restart, ``locked`` rises 575.5 or 1023.5 reference cycles after ``hold`` falls, and a restart inside the acquisition window can add up to 256 cycles. The case "hold follows the sequencer" checks the short count after a written recalibration. The case "loss with auto set" checks it on the first lock, trips the monitor for one cycle in lock and checks the full count on the relock that the automatic recalibration starts, with ``lol`` still set.
 
-The ratio cases write NINT and NFRAC over a good ratio of 27.75 before the search, at NFRAC 43690 and 43691 with NINT 26 and at NFRAC 0 and 1 with NINT 28. Each reads the registers back, checks the error bits, runs to lock and checks the oscillator within 10 ppm of the ratio in use, and the two accepted ends also within 10 ppm of 4.000 and 4.200 GHz. The voided pairs write NINT 29 then NFRAC 0, and NINT 25 then NFRAC 49152, over 27.75, where both must be refused with the NINT and ratio errors. The third writes NINT 29 then NFRAC 0, and then NINT 26 and NFRAC 43691, which must be accepted. The STATUS cases read STATUS on every reference edge from a locked loop through a recalibration, or a disable and a new enable, to the next lock claim, and compare bit 0 with the pin as it stood before each edge. The Icarus reset test (``benches/logic/pll_ctrl_reset_tb.sv``) counts unknown outputs after reset with the clocks stopped, with the reference alone, during the search and after a reset with both clocks running.
+The ratio cases write NINT and NFRAC over a good ratio of 27.75 before the search, at NFRAC 43690 and 43691 with NINT 26 and at NFRAC 0 and 1 with NINT 28. Each reads the registers back, checks the error bits, runs to lock and checks the oscillator within 10 ppm of the ratio in use, and the two accepted ends also within 10 ppm of 4.000 and 4.200 GHz. The voided pairs write NINT 29 then NFRAC 0, and NINT 25 then NFRAC 49152, over 27.75, where both must be refused with the NINT and ratio errors. The third writes NINT 29 then NFRAC 0, and then NINT 26 and NFRAC 43691, which must be accepted. The fourth writes NINT 28 and NFRAC 5, a pair above the range, and then NFRAC 0 alone, which must be refused with the ratio error alone because the refused pair voided the pending NINT.
+
+The register rule cases hold the rules above one at a time. NINT 26 written alone in SETTLE over 28.00 must read 28 in SETTLE, in the search and in lock, with no error bit, while the loop locks within 10 ppm of 28.00. NINT written in the search and in lock must set the setting error and not the NINT error, and after the write in lock an NFRAC written alone while disabled must be refused with the ratio error. After a one-cycle monitor trip in lock with ``auto`` clear, a written recalibration must clear ``lol`` and relock on the 576-cycle count. After the same trip, ``lol`` must read 1 on the pin and in STATUS through 48 cycles of disable, clear on the next enable and stay clear while the loop relocks on the 576-cycle count. The START window cases write NINT 28 and NFRAC 0 over 27.75, 2 and 20 cycles after a written and after an automatic recalibration. The writes 2 cycles after must be taken with no flag and the loop must relock at 28.00. Those 20 cycles after fall in the search, so they must be refused with the setting error while the loop relocks at 27.75. The STATUS cases read STATUS on every reference edge from a locked loop through a recalibration, or a disable and a new enable, to the next lock claim, and compare bit 0 with the pin as it stood before each edge. The Icarus reset test (``benches/logic/pll_ctrl_reset_tb.sv``) counts unknown outputs after reset with the clocks stopped, with the reference alone, during the search and after a reset with both clocks running.
 
 .. list-table::
    :header-rows: 1
@@ -181,7 +183,7 @@ The ratio cases write NINT and NFRAC over a good ratio of 27.75 before the searc
      - 0 in 522 checks
      - same run
    * - cases (sweep start-ups closed to lock), checks
-     - 557 (536), 5478
+     - 567 (536), 5556
      - same run
    * - worst search residual
      - 0.98 steps
@@ -203,6 +205,21 @@ The ratio cases write NINT and NFRAC over a good ratio of 27.75 before the searc
      - same run, model plants
    * - written recalibration, locked after hold fell
      - 596.5 cycles
+     - same run, model plants
+   * - written recalibration after a loss, locked after hold fell
+     - 594.5 cycles, ``lol`` cleared
+     - same run, model plants
+   * - NINT 26 written alone over 28.00, NINT read in SETTLE, in the search and in lock
+     - 28 each time (STATUS 0x0501 in lock), locked 0.01 ppm off N = 28
+     - same run, model plants
+   * - NINT written in the search and in lock
+     - setting error alone and NINT kept at 27, then NFRAC written alone while disabled refused with the ratio error
+     - same run
+   * - ``lol`` through a disable
+     - set on the pin and in STATUS for 48 cycles of disable, clear 1 cycle after the enable, relock 575.5 cycles after hold fell
+     - same run, model plants
+   * - ratio written 2 and 20 cycles after a written and an automatic recalibration
+     - taken at 2 cycles (relocked at 28.00), refused with the setting error at 20 cycles (relocked at 27.75)
      - same run, model plants
    * - STATUS reads that differ from the pin
      - 0 of 3929

@@ -1,7 +1,8 @@
 # MASH co-simulation build and checks
 
-LOGIC_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
-COSIM_DIR := $(LOGIC_ROOT)/build/cosim
+# Targets are named from the project root, where make runs, because make splits an absolute
+# path at every space.
+COSIM_DIR := build/cosim
 
 IVERILOG ?= iverilog
 IVERILOG_FLAGS ?= -g2012 -Wall
@@ -9,8 +10,8 @@ VVP ?= vvp
 NGSPICE ?= ngspice
 PYTHON ?= python3
 
-MASH_RTL := $(LOGIC_ROOT)/rtl/mash.sv
-LOGIC_BENCHES := $(LOGIC_ROOT)/benches/logic
+MASH_RTL := rtl/mash.sv
+LOGIC_BENCHES := benches/logic
 
 COSIM_TOPS := $(COSIM_DIR)/loop_logic.vvp
 
@@ -25,30 +26,30 @@ $(COSIM_DIR):
 $(COSIM_DIR)/loop_logic.vvp: $(LOGIC_BENCHES)/loop_logic.sv $(MASH_RTL) | $(COSIM_DIR)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s loop_logic -o $@ $^
 
-$(COSIM_DIR)/divider_states.txt: $(LOGIC_ROOT)/benches/behavioural.py | $(COSIM_DIR)
+$(COSIM_DIR)/divider_states.txt: benches/behavioural.py | $(COSIM_DIR)
 	$(PYTHON) $< divider-states $@
 
 $(COSIM_DIR)/mash_reset_tb.vvp: $(LOGIC_BENCHES)/mash_reset_tb.sv $(MASH_RTL) | $(COSIM_DIR)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s mash_reset_tb -o $@ $^
 
-# The decks name the libraries relative to the project root, so ngspice
-# runs there. The second deck sets NINT 28 and NFRAC 12345 in its sim_args.
+# The decks name the libraries from the project root. The second deck sets NINT 28 and NFRAC
+# 12345 in its sim_args.
 cosim-check: $(COSIM_TOPS) $(COSIM_DIR)/divider_states.txt
-	cd $(LOGIC_ROOT) && $(NGSPICE) -b benches/logic/cosim_check.sp > build/cosim/cosim_check.log 2>&1
-	cd $(LOGIC_ROOT) && $(PYTHON) benches/logic/cosim_check.py divider build/cosim/cosim_check.log --nint 27 --frac 49152
-	cd $(LOGIC_ROOT) && $(NGSPICE) -b benches/logic/cosim_check_codes.sp > build/cosim/cosim_check_codes.log 2>&1
-	cd $(LOGIC_ROOT) && $(PYTHON) benches/logic/cosim_check.py codes build/cosim/cosim_check_codes.log --nint 28 --frac 12345
+	$(NGSPICE) -b benches/logic/cosim_check.sp > build/cosim/cosim_check.log 2>&1
+	$(PYTHON) benches/logic/cosim_check.py divider build/cosim/cosim_check.log --nint 27 --frac 49152
+	$(NGSPICE) -b benches/logic/cosim_check_codes.sp > build/cosim/cosim_check_codes.log 2>&1
+	$(PYTHON) benches/logic/cosim_check.py codes build/cosim/cosim_check_codes.log --nint 28 --frac 12345
 
 # reset test and unit tests
 mash-reset: $(COSIM_DIR)/mash_reset_tb.vvp
 	$(VVP) -n $<
 
 mash-test:
-	cd $(LOGIC_ROOT) && $(PYTHON) -m pytest -q tests/test_mash.py
+	$(PYTHON) -m pytest -q tests/test_mash.py
 
 # pll_ctrl
-LOGIC_RTL := $(addprefix $(LOGIC_ROOT)/rtl/,pll_ctrl.sv pll_sync.sv pll_reset_sync.sv mash.sv)
-LOGIC_DIR := $(LOGIC_ROOT)/build/logic
+LOGIC_RTL := $(addprefix rtl/,pll_ctrl.sv pll_sync.sv pll_reset_sync.sv mash.sv)
+LOGIC_DIR := build/logic
 
 $(LOGIC_DIR):
 	mkdir -p $@
@@ -70,4 +71,4 @@ logic-reset: $(LOGIC_DIR)/pll_ctrl_reset_tb.vvp
 
 # the logic bench through signoff, about 4 minutes of one core
 logic-bench:
-	cd $(LOGIC_ROOT) && signoff sim signoff/pll.toml logic --corner tt
+	signoff sim signoff/pll.toml logic --corner tt

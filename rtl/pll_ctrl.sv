@@ -339,7 +339,6 @@ module pll_ctrl (
             if (!settable || wdata < 16'd26 || wdata > 16'd28) begin
               if (!settable) setting_error <= 1'b1;
               else nint_error <= 1'b1;
-              nint_next       <= nint_q;
               nint_pending_ok <= 1'b0;
             end else begin
               nint_next       <= wdata[4:0];
@@ -354,7 +353,6 @@ module pll_ctrl (
               nint_q  <= nint_next;
               nfrac_q <= wdata;
             end else begin
-              nint_next       <= nint_q;
               nint_pending_ok <= 1'b0;
               ratio_error     <= 1'b1;
             end
@@ -371,12 +369,13 @@ module pll_ctrl (
     end
 
   // read port
+  // NINT reads the ratio in use, as NFRAC does. A NINT written alone stays pending and unread.
   always_ff @(posedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n) rdata <= '0;
     else
       case (addr)
         ADDR_CTRL:   rdata <= {13'd0, ctrl_auto, 1'b0, ctrl_enable};
-        ADDR_NINT:   rdata <= {11'd0, nint_next};
+        ADDR_NINT:   rdata <= {11'd0, nint_q};
         ADDR_NFRAC:  rdata <= nfrac_q;
         ADDR_BANK:   rdata <= {3'd0, found, 2'd0, override_enable, override_code};
         ADDR_PUMP:   rdata <= {11'd0, trim, icp};

@@ -139,6 +139,22 @@ def test_ratio_cases_straddle_the_accepted_ends():
     assert units == [(low - 1, False), (low, True), (high, True), (high + 1, False)]
 
 
+def test_start_window_cases_straddle_the_16_cycles():
+    # START samples the write on its first 16 edges after the recalibration's own
+    for _, _, delay, taken in bench.START_WINDOW_CASES:
+        assert taken == (1 <= delay and delay + 1 <= 16)
+    assert {taken for *_, taken in bench.START_WINDOW_CASES} == {True, False}
+    assert {automatic for _, automatic, _, _ in bench.START_WINDOW_CASES} == {True, False}
+
+
+def test_voided_pair_cases_end_refused_or_rewritten():
+    for case, writes, expected, errors in bench.VOIDED_PAIR_CASES:
+        assert errors & bench.RATIO_ERROR_BIT, case
+        assert writes[-1][0] == bench.NFRAC, case
+        if expected is not None:
+            assert writes[-2:] == ((bench.NINT, expected[0]), (bench.NFRAC, expected[1])), case
+
+
 # lock count after release
 def test_lock_count_tells_young_from_mature_in_either_order():
     # without a restart locked rises 575.5 and 1023.5 cycles after hold falls

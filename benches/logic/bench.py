@@ -3,9 +3,9 @@
 import argparse
 import math
 import os
+import resource
 import subprocess
 import sys
-import time
 from collections import deque
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -56,6 +56,14 @@ MATURE_LOCK_CYCLES = 1024
 ACQUIRE_CYCLES = 256
 MONITOR_SYNC_EDGES = 2
 
+# register map
+CTRL, NINT, NFRAC, BANK, PUMP, STATUS = range(6)
+ENABLE, RECALIBRATE, AUTO = 1, 2, 4
+LOCKED_BIT, LOL_BIT, CAL_FAIL_BIT, NINT_ERROR_BIT, SETTING_ERROR_BIT, RECAL_ERROR_BIT = (1 << bit for bit in range(6))
+RATIO_ERROR_BIT = 1 << 7
+STATE_SHIFT = 8
+IDLE_STATE, SEARCH_STATE, TRACK_STATE = 0, 3, 5
+
 # ratios at and just outside the accepted range: NINT, NFRAC, accepted, and a frequency to hold
 RATIO_CASES = (
     ("26 43690 refused", 26, 43690, False, None),
@@ -64,11 +72,23 @@ RATIO_CASES = (
     ("28 1 refused", 28, 1, False, None),
 )
 
-# a refused NINT, then NFRAC, over 27.75: NINT, NFRAC and the NINT written after them, if any
+# writes over 27.75 that void the pending NINT: the writes, the pair then in use (None for 27.75)
+# and the sticky error bits
 VOIDED_PAIR_CASES = (
-    ("NINT 29 then NFRAC 0 over 27.75", 29, 0, None),
-    ("NINT 25 then NFRAC 49152 over 27.75", 25, 49152, None),
-    ("NINT 29 then NFRAC 0, then NINT 26 and NFRAC 43691", 29, 0, 26),
+    ("NINT 29 then NFRAC 0 over 27.75", ((NINT, 29), (NFRAC, 0)), None, NINT_ERROR_BIT | RATIO_ERROR_BIT),
+    ("NINT 25 then NFRAC 49152 over 27.75", ((NINT, 25), (NFRAC, 49152)), None, NINT_ERROR_BIT | RATIO_ERROR_BIT),
+    ("NINT 29 then NFRAC 0, then NINT 26 and NFRAC 43691", ((NINT, 29), (NFRAC, 0), (NINT, 26), (NFRAC, 43691)),
+     (26, 43691), NINT_ERROR_BIT | RATIO_ERROR_BIT),
+    ("NINT 28, NFRAC 5 refused, then NFRAC 0 over 27.75", ((NINT, 28), (NFRAC, 5), (NFRAC, 0)), None, RATIO_ERROR_BIT),
+)
+
+# NINT 28 and NFRAC 0 written over 27.75 some cycles after a recalibration: automatic, the cycles,
+# and whether START takes them
+START_WINDOW_CASES = (
+    ("ratio written 2 cycles after a written recalibration", False, 2, True),
+    ("ratio written 20 cycles after a written recalibration", False, 20, False),
+    ("ratio written 2 cycles after an automatic recalibration", True, 2, True),
+    ("ratio written 20 cycles after an automatic recalibration", True, 20, False),
 )
 
 # Straight-line bank tables for the slow and fast corners: Kvco at the ends of its range and the
@@ -78,13 +98,6 @@ CORNERS = {
     "fast": {"kvco": 180e6, "top_hz": 4.725e9, "step_hz": 26.25e6, "vdd": 1.26},
 }
 TYPICAL = {"kvco": 150e6, "top_hz": 4.5e9, "step_hz": 25e6, "vdd": 1.2}
-
-# register map
-CTRL, NINT, NFRAC, BANK, PUMP, STATUS = range(6)
-ENABLE, RECALIBRATE, AUTO = 1, 2, 4
-LOCKED_BIT, LOL_BIT, CAL_FAIL_BIT, NINT_ERROR_BIT, SETTING_ERROR_BIT, RECAL_ERROR_BIT = (1 << bit for bit in range(6))
-RATIO_ERROR_BIT = 1 << 7
-
 
 def bank_plant(kvco, top_hz, step_hz, vdd):
     """Plant whose codes are straight lines of slope kvco, code 0 at top_hz at mid-rail.
@@ -199,9 +212,11 @@ class Record:
     locked_rise: list = field(default_factory=list)
     locked_fall: list = field(default_factory=list)
     lol_rise: list = field(default_factory=list)
+    lol_fall: list = field(default_factory=list)
     cal_fail_rise: list = field(default_factory=list)
     first_pulse: str = ""
     reads: dict = field(default_factory=dict)
+    writes: list = field(default_factory=list)
     status_pairs: list = field(default_factory=list)
 
 
@@ -244,8 +259,8 @@ class Run:
                 continue
             if name == "locked":
                 (self.record.locked_rise if value else self.record.locked_fall).append(now)
-            elif name == "lol" and value:
-                self.record.lol_rise.append(now)
+            elif name == "lol":
+                (self.record.lol_rise if value else self.record.lol_fall).append(now)
             elif name == "cal_fail" and value:
                 self.record.cal_fail_rise.append(now)
             elif name == "hold":
@@ -301,6 +316,7 @@ class Run:
             if action[0] == "write":
                 self.logic.set("wdata", action[2])
                 self.logic.set("wr", 1)
+                self.record.writes.append((now, action[1], action[2]))
         if self.monitor_on:
             low, high = monitor(loop.vtune, self.vdd)
             self.logic.set("vtune_lo", low or self.ref_cycle in self.trips)
@@ -756,15 +772,199 @@ class Bench:
             self.ratio_case(case, ((NINT, nint), (NFRAC, frac)), expected, errors, frequency_hz)
 
     def voided_pairs(self):
-        """A refused NINT voids the pending pair, so the NFRAC after it is refused too."""
+        """A refused NINT or pair voids the pending NINT, so a bare NFRAC after it is refused too."""
         kept = settings(27.75)
-        for case, nint, frac, then in VOIDED_PAIR_CASES:
-            writes = [(NINT, nint), (NFRAC, frac)]
-            expected, errors = kept, RATIO_ERROR_BIT | NINT_ERROR_BIT
-            if then is not None:
-                writes += [(NINT, then), (NFRAC, 43691)]
-                expected = (then, 43691)
-            self.ratio_case(case, writes, expected, errors)
+        for case, writes, expected, errors in VOIDED_PAIR_CASES:
+            self.ratio_case(case, writes, expected or kept, errors)
+
+    def pending_nint(self):
+        """NINT 26 written alone in SETTLE reads 28, the NINT in use, through the search and the lock."""
+        case = "NINT 26 written alone over 28.00"
+        run = self.new_run(bank_plant(**TYPICAL), *settings(28.0), 0.35)
+        run.run(20)
+        run.write(NINT, 26)
+        run.read(NINT, "nint settle")
+        run.run(64 + 16 + 260)
+        run.read(NINT, "nint search")
+        run.read(STATUS, "status search")
+        self.search(run, case)
+        self.cases += 1
+        run.run(LOCK_BOUND_CYCLES, until=lambda: run.record.locked_rise)
+        if not self.check(case, run.record.locked_rise, "locked never rose"):
+            return
+        run.read(NINT, "nint locked")
+        run.read(STATUS, "status locked")
+        error = self.held_error_ppm(run, 28.0)
+        reads = run.record.reads
+        for key in ("nint settle", "nint search", "nint locked"):
+            self.check(case, reads.get(key) == 28, f"{key} read {reads.get(key)}, not 28")
+        searching, locked = reads.get("status search", 0), reads.get("status locked", 0)
+        self.check(case, searching >> STATE_SHIFT & 7 == SEARCH_STATE, f"STATUS {searching:#06x} not in the search")
+        self.check(case, locked >> STATE_SHIFT & 7 == TRACK_STATE and locked & LOCKED_BIT, f"STATUS {locked:#06x} not locked")
+        flags = locked & (NINT_ERROR_BIT | SETTING_ERROR_BIT | RATIO_ERROR_BIT)
+        self.check(case, flags == 0, f"error bits {flags:#x}")
+        self.check(case, abs(error) < LOCKED_PPM, f"oscillator {error:.1f} ppm off N = 28")
+        print(f"{case}: NINT read {reads.get('nint settle')}, {reads.get('nint search')} and {reads.get('nint locked')}, "
+              f"STATUS {searching:#06x} searching and {locked:#06x} locked, {error:+.2f} ppm off N = 28")
+
+    def setting_errors(self):
+        """NINT written in the search or in lock sets the setting error alone and voids the pending NINT."""
+        kept = settings(27.75)
+        case = "NINT written while searching"
+        run = self.new_run(bank_plant(**TYPICAL), *kept, 0.4)
+        run.run(64 + 16 + 2 * 260)
+        run.write(NINT, 26)
+        run.read(NINT, "nint")
+        run.read(STATUS, "status")
+        self.search(run, case)
+        self.cases += 1
+        run.run(LOCK_BOUND_CYCLES, until=lambda: run.record.locked_rise)
+        reads = run.record.reads
+        flags = reads.get("status", 0) & (NINT_ERROR_BIT | SETTING_ERROR_BIT)
+        self.check(case, flags == SETTING_ERROR_BIT, f"error bits {flags:#x}, not the setting error alone")
+        self.check(case, reads.get("nint") == kept[0], f"NINT read {reads.get('nint')}")
+        self.check(case, run.record.locked_rise, "locked never rose")
+        print(f"{case}: NINT read {reads.get('nint')}, STATUS {reads.get('status', 0):#06x}")
+
+        # the refused write leaves no NINT for a bare NFRAC once the loop is disabled
+        case = "NINT written while locked, then NFRAC alone while disabled"
+        run = self.locked_run(case)
+        run.write(NINT, 26)
+        run.read(NINT, "nint")
+        run.read(STATUS, "status")
+        run.run(HOLD_LOCKED_CYCLES)
+        self.check(case, run.state["locked"] == 1 and not run.record.locked_fall, "the lock was lost")
+        run.write(CTRL, 0)
+        run.write(STATUS, SETTING_ERROR_BIT)
+        run.write(NFRAC, 43691)
+        for address, key in ((NINT, "nint disabled"), (NFRAC, "nfrac disabled"), (STATUS, "status disabled")):
+            run.read(address, key)
+        run.run(8)
+        reads = run.record.reads
+        flags = reads.get("status", 0) & (NINT_ERROR_BIT | SETTING_ERROR_BIT)
+        self.check(case, flags == SETTING_ERROR_BIT, f"error bits {flags:#x}, not the setting error alone")
+        self.check(case, reads.get("nint") == kept[0], f"NINT read {reads.get('nint')}")
+        pair = (reads.get("nint disabled"), reads.get("nfrac disabled"))
+        self.check(case, pair == kept, f"NINT and NFRAC read {pair}, not {kept}")
+        flags = reads.get("status disabled", 0) & (RATIO_ERROR_BIT | SETTING_ERROR_BIT)
+        self.check(case, flags == RATIO_ERROR_BIT, f"error bits {flags:#x} after NFRAC alone, not the ratio error")
+        print(f"{case}: NINT read {reads.get('nint')}, STATUS {reads.get('status', 0):#06x}, "
+              f"then {pair} and STATUS {reads.get('status disabled', 0):#06x}")
+
+    def relock_after_written_recalibration(self):
+        """A loss clears the short count, and a recalibration written after it arms it again and clears lol."""
+        case = "written recalibration after a loss"
+        run = self.locked_run(case)
+        record = run.record
+        if not record.locked_rise:
+            return
+        run.trips = {run.ref_cycle + 16}
+        run.run(64, until=lambda: record.lol_rise)
+        self.check(case, record.lol_rise, "lol did not rise")
+        run.run(32)
+        self.check(case, len(record.locked_fall) == 1 and not record.hold_rise, "the loss did not leave the loop tracking unlocked")
+        run.write(CTRL, ENABLE | RECALIBRATE)
+        run.run(8, until=lambda: record.hold_rise)
+        self.check(case, record.hold_rise, "hold did not rise on the recalibration")
+        run.run(SEARCH_BOUND_CYCLES, until=lambda: len(record.release) > 1)
+        run.run(LOCK_BOUND_CYCLES + ACQUIRE_CYCLES, until=lambda: len(record.locked_rise) > 1)
+        if not self.check(case, len(record.locked_rise) > 1, "no lock after the recalibration"):
+            return
+        relock = claim_cycles(record.release[1], record.locked_rise[1])
+        self.check(case, lock_count_ok(relock, YOUNG_LOCK_CYCLES), f"relock {relock:.1f} cycles after release")
+        self.check(case, run.state["lol"] == 0 and len(record.lol_rise) == 1, "lol not cleared by the recalibration")
+        print(f"{case}: relock {relock:.1f} cycles after release, lol {run.state['lol']}")
+
+    def lol_through_disable(self):
+        """lol set in lock holds while the loop is disabled and clears on the next enable."""
+        case = "lol through a disable"
+        run = self.locked_run(case)
+        record = run.record
+        if not record.locked_rise:
+            return
+        run.trips = {run.ref_cycle + 16}
+        run.run(64, until=lambda: record.lol_rise)
+        if not self.check(case, record.lol_rise, "lol did not rise"):
+            return
+        run.write(CTRL, 0)
+        for index in range(STATUS_READS):
+            run.read(STATUS, f"disabled {index}")
+        run.run(STATUS_READS + 4)
+        reads = [record.reads.get(f"disabled {index}", 0) for index in range(STATUS_READS)]
+        self.check(case, all(read & LOL_BIT for read in reads), "STATUS lost lol while disabled")
+        self.check(case, reads[-1] >> STATE_SHIFT & 7 == IDLE_STATE, f"STATUS {reads[-1]:#06x} not idle")
+        self.check(case, run.state["en"] == 0 and run.state["lol"] == 1 and not record.lol_fall,
+                   "the lol pin fell while disabled")
+
+        # enable again: lol clears, and the relock takes the short count without a new loss
+        releases, rises = len(record.release), len(record.locked_rise)
+        run.write(CTRL, ENABLE)
+        run.run(4)
+        enabled = record.writes[-1][0]
+        run.read(STATUS, "enabled")
+        run.run(4)
+        self.check(case, run.state["lol"] == 0 and len(record.lol_fall) == 1 and record.lol_fall[0] > enabled,
+                   "lol did not clear on the enable")
+        self.check(case, not record.reads.get("enabled", LOL_BIT) & LOL_BIT, "STATUS kept lol after the enable")
+        run.run(SEARCH_BOUND_CYCLES, until=lambda: len(record.release) > releases)
+        run.run(LOCK_BOUND_CYCLES + ACQUIRE_CYCLES, until=lambda: len(record.locked_rise) > rises)
+        if not self.check(case, len(record.locked_rise) > rises, "no lock after the enable"):
+            return
+        relock = claim_cycles(record.release[-1], record.locked_rise[-1])
+        self.check(case, lock_count_ok(relock, YOUNG_LOCK_CYCLES), f"relock {relock:.1f} cycles after release")
+        self.check(case, len(record.lol_rise) == 1, "lol rose again after the enable")
+        fall = f"{(record.lol_fall[0] - enabled) / PERIOD:.1f}" if record.lol_fall else "never"
+        print(f"{case}: STATUS {reads[0]:#06x} to {reads[-1]:#06x} while disabled, "
+              f"lol fell {fall} cycles after the enable write, relock {relock:.1f} cycles after release")
+
+    def start_window(self):
+        """The ratio is taken in the 16 cycles of START after a recalibration and refused after them."""
+        kept, new = settings(27.75), settings(28.0)
+        for case, automatic, delay, taken in START_WINDOW_CASES:
+            run = self.new_run(bank_plant(**TYPICAL), *kept, 0.25)
+            record = run.record
+            if automatic:
+                run.write(CTRL, ENABLE | AUTO)
+            self.search(run, case)
+            self.cases += 1
+            run.run(LOCK_BOUND_CYCLES, until=lambda: record.locked_rise)
+            if not self.check(case, record.locked_rise, "locked never rose"):
+                continue
+
+            # Hold rises on the falling edge after the sequencer enters START, so the next rising
+            # edge is the first of the 16.
+            if automatic:
+                run.trips = {run.ref_cycle + 16}
+            else:
+                run.write(CTRL, ENABLE | RECALIBRATE)
+            run.run(64, until=lambda: record.hold_rise)
+            if not self.check(case, record.hold_rise, "hold did not rise on the recalibration"):
+                continue
+            for _ in range(delay - 1):
+                run.read(CTRL, "wait")
+            run.write(NINT, new[0])
+            run.write(NFRAC, new[1])
+            for address, key in ((NINT, "nint"), (NFRAC, "nfrac"), (STATUS, "status")):
+                run.read(address, key)
+            run.run(delay + 4)
+            written = next(time for time, address, _ in record.writes if address == NINT and time > record.hold_rise[-1])
+            cycles = (written - record.hold_rise[-1]) / PERIOD + 0.5
+            self.check(case, abs(cycles - delay) < 1e-6, f"NINT written {cycles:.2f} cycles after START began")
+            run.run(SEARCH_BOUND_CYCLES, until=lambda: len(record.release) > 1)
+            run.run(LOCK_BOUND_CYCLES + ACQUIRE_CYCLES, until=lambda: len(record.locked_rise) > 1)
+
+            reads = record.reads
+            expected = new if taken else kept
+            pair = (reads.get("nint"), reads.get("nfrac"))
+            self.check(case, pair == expected, f"NINT and NFRAC read {pair}, not {expected}")
+            flags = reads.get("status", 0) & (SETTING_ERROR_BIT | RATIO_ERROR_BIT | NINT_ERROR_BIT)
+            self.check(case, flags == (0 if taken else SETTING_ERROR_BIT), f"error bits {flags:#x}")
+            if not self.check(case, len(record.locked_rise) > 1, "no lock after the recalibration"):
+                continue
+            error = self.held_error_ppm(run, td.ratio_value(*expected))
+            self.check(case, abs(error) < LOCKED_PPM, f"oscillator {error:.1f} ppm off N = {td.ratio_value(*expected):.4f}")
+            print(f"{case}: NINT and NFRAC read {pair}, STATUS {reads.get('status', 0):#06x}, "
+                  f"relocked {error:+.2f} ppm off N = {td.ratio_value(*expected):.4f}")
 
     def status_against_pin(self):
         """STATUS bit 0 read on every edge against the locked pin, after a recalibration and a disable."""
@@ -827,7 +1027,6 @@ def main(argv=None):
     parser.add_argument("--closed-every", type=int, default=CLOSED_LOOP_EVERY)
     parser.add_argument("--directory", default=os.environ.get("SIGNOFF_DIR", "build/logic"))
     args = parser.parse_args(argv)
-    start = time.process_time()
 
     # build
     directory = Path(args.directory).resolve()
@@ -847,6 +1046,11 @@ def main(argv=None):
     bench.auto_relock()
     bench.ratio_range()
     bench.voided_pairs()
+    bench.pending_nint()
+    bench.setting_errors()
+    bench.relock_after_written_recalibration()
+    bench.lol_through_disable()
+    bench.start_window()
     bench.status_against_pin()
 
     # figures
@@ -862,9 +1066,12 @@ def main(argv=None):
     print(f"cal_fail_flagged = {flagged}")
     print(f"reset_unknowns = {unknowns}")
     print(f"failures = {len(bench.failures)}")
-    print(f"cpu_seconds = {time.process_time() - start:.1f}")
     for failure in bench.failures:
         print(f"miss: {failure}")
+
+    # own CPU and every waited-for child's (the Verilator build and the Icarus reset test)
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(part.ru_utime + part.ru_stime for part in usage):.1f}")
     return 0
 
 

@@ -2,7 +2,9 @@
 
 import ctypes
 import os
+import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -29,24 +31,33 @@ def run_step(command, log, cwd):
 
 
 def build(directory):
-    """Verilate the RTL and link it with the harness into a shared library; returns its path."""
+    """Verilate the RTL and link it with the harness into a shared library; returns its path.
+
+    Verilator's make refuses a folder whose path has a space, so the objects are built in a
+    temporary folder and only the library and the log are kept in directory.
+    """
     directory = Path(directory).resolve()
     directory.mkdir(parents=True, exist_ok=True)
     log = directory / "build.log"
     log.write_text("")
-    objects = directory / "obj"
     library = directory / "libpll_ctrl.so"
+    with tempfile.TemporaryDirectory(prefix="pll_ctrl_") as scratch:
+        if " " in scratch:
+            raise BuildError(f"the temporary folder {scratch!r} has a space: set TMPDIR to one without")
+        objects = Path(scratch) / "obj"
+        built = Path(scratch) / library.name
 
-    # verilate on one core, no host-specific code
-    run_step(["verilator", "--cc", "--build", "-j", "1", "--Mdir", str(objects), "-CFLAGS", "-fPIC -O1",
-              "--top-module", "pll_ctrl", *map(str, RTL)], log, directory)
+        # verilate on one core, no host-specific code
+        run_step(["verilator", "--cc", "--build", "-j", "1", "--Mdir", str(objects), "-CFLAGS", "-fPIC -O1",
+                  "--top-module", "pll_ctrl", *map(str, RTL)], log, scratch)
 
-    # link the harness
-    include = subprocess.run(["verilator", "--getenv", "VERILATOR_ROOT"], capture_output=True, text=True,
-                             check=True).stdout.strip() + "/include"
-    run_step(["g++", "-shared", "-fPIC", "-O1", "-o", str(library), str(HARNESS), f"-I{objects}",
-              f"-I{include}", f"-I{include}/vltstd", str(objects / "Vpll_ctrl__ALL.a"),
-              str(objects / "libverilated.a"), "-pthread", "-latomic"], log, directory)
+        # link the harness
+        include = subprocess.run(["verilator", "--getenv", "VERILATOR_ROOT"], capture_output=True, text=True,
+                                 check=True).stdout.strip() + "/include"
+        run_step(["g++", "-shared", "-fPIC", "-O1", "-o", str(built), str(HARNESS), f"-I{objects}",
+                  f"-I{include}", f"-I{include}/vltstd", str(objects / "Vpll_ctrl__ALL.a"),
+                  str(objects / "libverilated.a"), "-pthread", "-latomic"], log, scratch)
+        shutil.copyfile(built, library)
     return library
 
 
