@@ -230,8 +230,8 @@ The register rule cases hold the rules above one at a time. NINT 26 written alon
    * - stopped reference, lol after the last edge
      - 68 ns
      - same run
-   * - CPU time of the bench
-     - 176 s (with the unit tests running beside it)
+   * - CPU time of the bench (``cpu_s``, with the Verilator build and the reset test)
+     - 262 s (with ``make check`` running beside it)
      - same run
    * - Verilator lint with -Wall
      - no warning
