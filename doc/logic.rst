@@ -237,7 +237,7 @@ The register rule cases hold the rules above one at a time. NINT 26 written alon
      - no warning
      - ``make logic-lint``
    * - Yosys generic synthesis
-     - 1683 cells, no latch, check clean
+     - 1669 cells, no latch, check clean
      - ``make logic-synth``
    * - threshold fault, logic.failures
      - 246 (210 residuals, 29 codes out of the window, 7 never locked), no first_lock_us
