@@ -358,17 +358,17 @@ The MASH's integer mode, the ratio check with its voided pair, the young flag, t
      - The datasheet's NFRAC row says that a write is taken when the ratio is in range and the last NINT write was accepted. With 27 + 100/65536 set while disabled, NINT 28 (accepted), NFRAC 5 (refused) and then NFRAC 0 leave NINT reading 27, NFRAC reading 100 and the ratio error set (Icarus). The refused pair voided the pending NINT, as the document "Start-up logic" states. The datasheet's NINT row also says that a refused NINT write sets the NINT error, but a write while the loop tracks sets the setting error. Its start-up section says that after a loss of lock ``locked`` rises again only after 1,024 stable cycles, but a recalibration written after the loss rearms the short count, and ``locked`` rose 575.5 cycles after ``hold`` fell (Icarus).
      - low
      - Word the datasheet's rule as the logic document does. A refused NINT write or a refused pair voids the pending NINT, and NINT must be written again before NFRAC. Name the setting error for a write while the search runs or the loop tracks, and say that a written recalibration rearms the 576-cycle count.
-     - A logic bench case with an accepted NINT, a refused pair and a bare NFRAC write that must be refused, a case that recalibrates by a write after a loss and expects the short count, and the datasheet read against the register rules. The datasheet now words the rules as the document "Start-up logic" does and gives the short count after a written recalibration. The logic bench cases are not built. Open in part.
+     - A logic bench case with an accepted NINT, a refused pair and a bare NFRAC write that must be refused, a case that recalibrates by a write after a loss and expects the short count, and the datasheet read against the register rules. The datasheet now words the rules as the document "Start-up logic" does and gives the short count after a written recalibration. The logic bench cases "NINT 28, NFRAC 5 refused, then NFRAC 0 over 27.75" (refused, with the ratio error alone), "NINT written while searching" and "NINT written while locked, then NFRAC alone while disabled" (the setting error alone, then the ratio error) and "written recalibration after a loss" (relock 594.5 cycles after release, lol cleared) pass (``signoff sim signoff/pll.toml logic``, RTL). Closed.
    * - V3
      - The document "Start-up logic" says that ``lol`` stays set until you clear it, start a new calibration or disable the loop. With the bank override set and the monitor tripped for one cycle after the acquisition window, ``lol`` rises. After CTRL is written 0, the pin and STATUS bit 1 still read 1 for 50 cycles in IDLE (Icarus). The flag clears only when the loop is enabled again.
      - low
      - Either clear the flag while enable is low, or state that ``lol`` holds through a disable and clears on the next enable. The second keeps the loss visible to a PHY that reads STATUS after a disable.
-     - A logic bench case that disables the loop after a loss and checks ``lol`` against the stated rule, and again after the next enable. The document "Start-up logic" now states that ``lol`` holds through a disable and clears on the next enable. The logic bench case is not built. Open in part.
+     - A logic bench case that disables the loop after a loss and checks ``lol`` against the stated rule, and again after the next enable. The document "Start-up logic" now states that ``lol`` holds through a disable and clears on the next enable. In the logic bench case "lol through a disable", lol stays set on the pin and in STATUS for 48 cycles of disable, clears one cycle after the enable, and the loop relocks after 575.5 cycles (``signoff sim signoff/pll.toml logic``, RTL). Closed.
    * - V4
      - NINT and NFRAC written in the 16 cycles of START that follow every recalibration are taken, although the document "Start-up logic" lists only a disabled loop, the first 80 cycles after enable and ``cal_fail``. With the override set and the loop tracking at NFRAC 0, a recalibration followed 2 cycles later by NINT 27 and NFRAC 102 is taken with no flag. The same writes 20 cycles after the recalibration are refused with the setting error (Icarus). The same register sequence thus succeeds or fails on the bus's latency, and an automatic recalibration opens the same window.
      - low
      - Take the ratio in START only when START follows SETTLE, or document the 16-cycle window after every recalibration so that software can use it on purpose.
-     - Logic bench cases that write the ratio 2 and 20 cycles after a written recalibration and after an automatic one, each held to the stated rule. The document "Start-up logic" now states the 16-cycle window of START after every recalibration and advises writing the ratio before recalibrating. The RTL is unchanged and the logic bench cases are not built. Open in part.
+     - Logic bench cases that write the ratio 2 and 20 cycles after a written recalibration and after an automatic one, each held to the stated rule. The RTL is kept, since a ratio taken in START comes before the search that reads it. The document "Start-up logic" states the 16-cycle window of START after every recalibration and now tells you to disable, write and enable to change the ratio of a tracking loop. In the logic bench's four START-window cases, NINT 28 and NFRAC 0 written 2 cycles after a written or an automatic recalibration are taken and the loop relocks at 28.00, and the same writes 20 cycles after are refused with the setting error and the loop relocks at 27.75 (``signoff sim signoff/pll.toml logic``, RTL). Closed.
    * - V5
      - The design note gives the search's comparison as count · Nint · 2^16 > 256 · (Nint · 2^16 + F) - 1398101. The RTL and ``count_target`` compare against 256 · 2^16 times the dithered mean, which is 128 more at every NFRAC but 0 (465,567,872 against 465,567,744 at NINT 27, NFRAC 49152). The difference is far below one count (about 1.8 million units), and no decision changed over counts 250 to 269 there, but the note does not state the design's rule. The same note still gives ratios of 25 to 30, while the accepted settings reach 29 at most, and its description of the event model does not mention the cut at each crossing onto another straight run.
      - low
