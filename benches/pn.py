@@ -2,9 +2,9 @@
 
 import math
 import os
+import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -24,10 +24,18 @@ KICK_CHARGE = 30e-15
 KICK_WIDTH = 4e-12
 # crossings skipped after each kick while the amplitude recovers
 RECOVERY = 5
+# Largest time steps of the kick run and of the slow sources' runs. Twice either step moved the
+# core's or vref's share by 0.3 to 0.4 dB, because trap's frequency error grows with the step.
+KICK_STEP = "2p"
+SHIFT_STEP = "5p"
 
-# bias points of the cycle for .noise, and the harmonics of f0 that are weighted
+# bias points of the cycle for .noise, and every harmonic of f0 that they resolve
 NOISE_PHASES = 16
-HARMONICS = 2
+HARMONICS = NOISE_PHASES // 2
+# harmonics in the comparison sum that stops at 2 f0
+SHORT_HARMONICS = 2
+# tankn counts the same as tankp
+SIDES = 2
 # The core's density is also read at ten times the offset, where its flicker has fallen tenfold
 # and the flat part below the hv gate's pole (near 20 MHz) has not.
 FLICKER_RATIO = 10
@@ -134,15 +142,21 @@ def periodic_interp(phases, values, points):
 
 
 def harmonic_amplitude(values, harmonic):
-    """Amplitude of one harmonic of samples spread evenly over a period: the mean for harmonic 0,
-    otherwise the peak of its cosine."""
+    """Amplitude of one harmonic of samples spread evenly over a period: the mean for harmonic 0
+    and for the highest one that the samples resolve (half their count), otherwise the peak of its
+    cosine."""
     values = np.asarray(values, dtype=float)
-    if values.ndim != 1 or harmonic < 0 or len(values) <= 2 * harmonic or not np.all(np.isfinite(values)):
-        raise MeasureError(f"harmonic {harmonic} needs more than {2 * harmonic} finite samples over the period")
-    if harmonic == 0:
-        return abs(float(np.mean(values)))
+    if values.ndim != 1 or harmonic < 0 or len(values) < max(2 * harmonic, 3) or not np.all(np.isfinite(values)):
+        raise MeasureError(f"harmonic {harmonic} needs at least {max(2 * harmonic, 3)} finite samples over the period")
     turns = np.arange(len(values)) / len(values)
-    return 2.0 * abs(complex(np.mean(values * np.exp(-2j * math.pi * harmonic * turns))))
+    mean = abs(complex(np.mean(values * np.exp(-2j * math.pi * harmonic * turns))))
+    return mean if harmonic == 0 or 2 * harmonic == len(values) else 2.0 * mean
+
+
+def harmonic_weight(harmonic, points):
+    """Share of a harmonic's squared amplitude that is its mean square over the cycle, so that the
+    weighted sum over every harmonic of points samples is their mean square."""
+    return 1.0 if harmonic == 0 or 2 * harmonic == points else 0.5
 
 
 def harmonic_phase_density(isf, densities, frequency, offset=OFFSET_HZ):
@@ -150,7 +164,9 @@ def harmonic_phase_density(isf, densities, frequency, offset=OFFSET_HZ):
 
     isf: timing shift per charge (s/C) at each bias point, evenly spread over a period. densities:
     one row for each harmonic n from 0, the single-sided noise current density (A^2/Hz) injected
-    at each bias point, read at the offset for n = 0 and at n f0 otherwise.
+    at each bias point, read at the offset for n = 0 and at n f0 otherwise. With a row for every
+    harmonic up to half the points and one density throughout, the parts add up to the cycle's
+    mean of isf^2 times the density.
     """
     isf = np.asarray(isf, dtype=float)
     densities = np.asarray(densities, dtype=float)
@@ -167,7 +183,7 @@ def harmonic_phase_density(isf, densities, frequency, offset=OFFSET_HZ):
     parts = []
     for harmonic, density in enumerate(densities):
         amplitude = harmonic_amplitude(isf * np.sqrt(density), harmonic)
-        parts.append(scale * amplitude ** 2 * (1.0 if harmonic == 0 else 0.5))
+        parts.append(scale * amplitude ** 2 * harmonic_weight(harmonic, len(isf)))
     return np.array(parts)
 
 
@@ -212,6 +228,68 @@ def tank_limit(frequency, swing, temperature, offset=OFFSET_HZ, inductance=COIL_
     capacitance = 1.0 / (omega ** 2 * inductance)
     thermal = BOLTZMANN * (temperature + 273.15)
     return 10.0 * math.log10(thermal / (parallel * capacitance ** 2 * swing ** 2 * (2 * math.pi * offset) ** 2))
+
+
+def tank_groups(isf, devices, decade_up, coil, frequency, offset=OFFSET_HZ, short=SHORT_HARMONICS):
+    """Phase densities in rad^2/Hz at offset of the coil and the core devices, from their readings.
+
+    isf: timing shift per charge (s/C) at each bias point. devices: the core's noise current
+    density into tankp (A^2/Hz), one row for each harmonic from 0 as harmonic_phase_density takes
+    them. decade_up: the core's density at FLICKER_RATIO times the offset at each bias point. coil:
+    the coil's density at each harmonic, the same at every bias point, zero for harmonic 0.
+    Both sides of the tank count alike, and every harmonic given is summed.
+
+    Returns density_core, density_coil, density_tank (both), flicker_core (the core's 1/f^3 part),
+    corner_hz (where that part meets the rest of density_tank), noise_factor ((coil + devices) /
+    coil of the part from near f0), and density_core_short, density_coil_short and
+    density_tank_short, the same sums stopped at short f0.
+    """
+    devices = np.asarray(devices, dtype=float)
+    coil = np.asarray(coil, dtype=float)
+    if devices.ndim != 2 or coil.shape != (len(devices),) or len(devices) < 2:
+        raise MeasureError("the core and the coil need a reading at the offset and at f0 or more, one each")
+    core_parts = SIDES * harmonic_phase_density(isf, devices, frequency, offset)
+    coil_parts = SIDES * harmonic_phase_density(isf, np.outer(coil, np.ones(len(isf))), frequency, offset)
+    if not coil_parts[1] > 0:
+        raise MeasureError("the coil gives no noise near f0")
+
+    flicker = float(core_parts[0]) * flicker_share(isf, devices[0], decade_up)
+    white = float(np.sum(core_parts) + np.sum(coil_parts)) - flicker
+    result = {"density_core": float(np.sum(core_parts)), "density_coil": float(np.sum(coil_parts)),
+              "flicker_core": flicker, "corner_hz": flicker_corner(white, flicker, offset),
+              "noise_factor": float((coil_parts[1] + core_parts[1]) / coil_parts[1]),
+              "density_core_short": float(np.sum(core_parts[:short + 1])),
+              "density_coil_short": float(np.sum(coil_parts[:short + 1]))}
+    result["density_tank"] = result["density_coil"] + result["density_core"]
+    result["density_tank_short"] = result["density_coil_short"] + result["density_core_short"]
+    return result
+
+
+def combine_readings(isf, devices, decade_up, coil, frequency, swing, temperature, moved, noise):
+    """Every group's phase density and dBc/Hz and the total, from the readings of phase_noise.
+
+    isf, devices, decade_up, coil: as tank_groups takes them. swing: differential peak swing (V).
+    moved: sensitivity_run's result. noise: slow_noise's result. Returns what phase_noise returns.
+    """
+    result = tank_groups(isf, devices, decade_up, coil, frequency)
+    result.update({"freq_hz": frequency, "amp_v": swing, "tank_dbc": tank_limit(frequency, swing, temperature),
+                   "settle_tau_s": moved["tau_s"]})
+
+    # The regulator holds ct at vref, so its own noise moves f as vref does.
+    noise = dict(noise, supply=SUPPLY_NOISE)
+    sensitivity = dict(moved, regulator=moved["vref"])
+    for source in SLOW_GROUPS:
+        result[f"sensitivity_{source}"] = sensitivity[source]
+        result[f"noise_{source}"] = noise[source]
+        result[f"density_{source}"] = slow_source_density(sensitivity[source], noise[source])
+    for source in GROUPS:
+        result[f"{source}_dbc"] = to_dbc(result[f"density_{source}"])
+
+    slow = sum(result[f"density_{source}"] for source in SLOW_GROUPS)
+    result["pn_dbc"] = to_dbc(result["density_tank"] + slow)
+    result["pn_short_dbc"] = to_dbc(result["density_tank_short"] + slow)
+    result["core_short_dbc"] = to_dbc(result["density_core_short"])
+    return result
 
 
 def kick_times(frequency, first, kicks=KICKS, spacing=KICK_SPACING):
@@ -385,7 +463,7 @@ def kick_run(work, header, netlist, code, vtune, state, center, frequency, settl
     stop_ns = (kicks[-1] + (KICK_SPACING + 1) / frequency) * 1e9
     saves = ["v(tankp)", "v(tankn)", "v(x1.vcore)", "v(x1.ct)"]
     table = _transient(work, header, netlist, code, vtune, state, center, stop_ns, name, saves,
-                       {"extra": kick_source(kicks), "step": "2p"})
+                       {"extra": kick_source(kicks), "step": KICK_STEP})
     t = table["time"]
     differential = table["v(tankp)"] - table["v(tankn)"]
     nets = ("tankp", "tankn", "x1.vcore")
@@ -407,23 +485,33 @@ def _noise_values(log_path, names):
     return values
 
 
-def _noise_lines(index, frequencies):
-    """Noise commands that echo the density (A^2/Hz) at each of frequencies as value NAME_K."""
-    lines = []
-    for number, frequency in enumerate(frequencies):
-        # Each noise command makes a spectrum plot and an integrated one, so the spectra are odd.
-        plot = len(frequencies) * index + number
-        lines += [f"noise v(sense) vfp lin 2 {frequency:.9g} {2 * frequency:.9g}", f"setplot noise{2 * plot + 1}",
-                  f"let d{index}_{number} = onoise_spectrum[0]^2", f"echo value d{index}_{number} $&d{index}_{number}"]
+def _noise_sweep(plot, label, start, stop, count):
+    """Noise command over count evenly spaced points from start to stop, which echoes the density
+    (A^2/Hz) at point K as value LABEL_K and its frequency as value fLABEL_K."""
+    # Each noise command makes a spectrum plot and an integrated one, so the spectra are odd.
+    lines = [f"noise v(sense) vfp lin {count} {start:.9g} {stop:.9g}", f"setplot noise{2 * plot + 1}",
+             "let fr = real(frequency)"]
+    for point in range(count):
+        name = f"{label}_{point}"
+        lines += [f"let {name} = onoise_spectrum[{point}]^2", f"echo value {name} $&{name}",
+                  f"let f{name} = fr[{point}]", f"echo value f{name} $&f{name}"]
     return lines
 
 
-def noise_frequencies(frequency):
-    return [OFFSET_HZ] + [harmonic * frequency for harmonic in range(1, HARMONICS + 1)]
-
-
-def _core_frequencies(frequency):
-    return noise_frequencies(frequency) + [FLICKER_RATIO * OFFSET_HZ]
+def _swept_values(log_path, sweeps):
+    """Densities of each sweep (label, start, stop, count) from the log, in order, after checking
+    that every point sits at its frequency."""
+    names = [f"{prefix}{label}_{point}" for label, _, _, count in sweeps for point in range(count)
+             for prefix in ("", "f")]
+    values = _noise_values(log_path, names)
+    found = []
+    for label, start, stop, count in sweeps:
+        for point, expected in enumerate(np.linspace(start, stop, count)):
+            if abs(values[f"f{label}_{point}"] - expected) > 1e-4 * expected:
+                raise MeasureError(f"{log_path.name}: point {point} of sweep {label} is at "
+                                   f"{values[f'f{label}_{point}']:.6g} Hz, not {expected:.6g} Hz")
+            found.append(values[f"{label}_{point}"])
+    return found
 
 
 def core_noise(work, header, netlist, bias, frequency, name="core_noise"):
@@ -432,22 +520,26 @@ def core_noise(work, header, netlist, bias, frequency, name="core_noise"):
 
     The tank nodes and vcore are held at their values of that instant by sources whose current is read,
     so each core device sees its bias of that point of the cycle."""
-    frequencies = _core_frequencies(frequency)
     lines = [f"* core noise at {NOISE_PHASES} bias points", f".include {header}", f".include {netlist}",
              ".option sparse", "vfp outp 0 dc 0 ac 1", "vfn outn 0 0", "vfc vcore 0 0", "hsense sense 0 vfp 1",
              "x1 outp outn vcore 0 vco_core", ".control", "set num_threads=1"]
+    sweeps = []
     for index in range(NOISE_PHASES):
         lines += [f"alter vfp dc = {bias['tankp'][index]:.5f}", f"alter vfn dc = {bias['tankn'][index]:.5f}",
                   f"alter vfc dc = {bias['x1.vcore'][index]:.5f}"]
-        lines += _noise_lines(index, frequencies)
+        low = (f"o{index}", OFFSET_HZ, FLICKER_RATIO * OFFSET_HZ, 2)
+        high = (f"h{index}", frequency, HARMONICS * frequency, HARMONICS)
+        for plot, sweep in enumerate((low, high), start=2 * index):
+            lines += _noise_sweep(plot, *sweep)
+        sweeps += [low, high]
     lines += [".endc", ".end"]
     deck_path = work / f"{name}.sp"
     deck_path.write_text("\n".join(lines) + "\n")
     oscillator.run_ngspice(deck_path, work / f"{name}.log")
-    names = [f"d{index}_{number}" for index in range(NOISE_PHASES) for number in range(len(frequencies))]
-    values = _noise_values(work / f"{name}.log", names)
-    return np.array([[values[f"d{index}_{number}"] for index in range(NOISE_PHASES)]
-                     for number in range(len(frequencies))])
+
+    # columns per bias point: offset, decade up, then f0 to HARMONICS f0
+    values = np.array(_swept_values(work / f"{name}.log", sweeps)).reshape(NOISE_PHASES, HARMONICS + 2)
+    return np.vstack([values[:, 0], values[:, 2:].T, values[:, 1]])
 
 
 def coil_noise(work, header, frequency, name="coil_noise"):
@@ -457,16 +549,15 @@ def coil_noise(work, header, frequency, name="coil_noise"):
     The row for the offset is zero. Held there, the winding gives its short-circuit current, which
     in the circuit flows round the winding itself, and its series voltage (under 0.2 nV/rtHz) is
     far below the regulator's noise on ct."""
-    frequencies = noise_frequencies(frequency)[1:]
     lines = ["* coil noise into one held side", f".include {header}", ".option sparse",
              "vfp outp 0 dc 0 ac 1", "vfn outn 0 0", "vct ct 0 0", "hsense sense 0 vfp 1",
              f"xcoil outp outn ct 0 coil q={COIL_Q:g}", ".control", "set num_threads=1"]
-    lines += _noise_lines(0, frequencies) + [".endc", ".end"]
+    sweep = ("h", frequency, HARMONICS * frequency, HARMONICS)
+    lines += _noise_sweep(0, *sweep) + [".endc", ".end"]
     deck_path = Path(work) / f"{name}.sp"
     deck_path.write_text("\n".join(lines) + "\n")
     oscillator.run_ngspice(deck_path, Path(work) / f"{name}.log")
-    values = _noise_values(Path(work) / f"{name}.log", [f"d0_{number}" for number in range(len(frequencies))])
-    return np.array([0.0] + [values[f"d0_{number}"] for number in range(len(frequencies))])
+    return np.array([0.0] + _swept_values(Path(work) / f"{name}.log", [sweep]))
 
 
 def _noise_deck(work, header, netlist, code, vtune, nodes, name, probes=None):
@@ -508,31 +599,58 @@ def _pwl(levels, edges, base=""):
 
 
 SHIFT_SOURCES = ("varactor_bias", "vref", "supply")
+SHIFT_NETS = {"varactor_bias": "x1.x3.vbias", "vref": "vref", "supply": "vdd_osc"}
+
+# Levels of each source in each segment of the sensitivity run, in units of SHIFT_V, and the
+# boundary at which each source goes back alone, which gives its sensitivity. The varactor's bias
+# moves up and back before vref does, because vref's move drags the bias through its divider to ct
+# for far longer than a segment.
+SHIFT_PLAN = {"varactor_bias": (1, 0, 0, 0, 0), "vref": (0, 0, 1, 1, 0), "supply": (0, 0, 1, 0, 0)}
+SHIFT_READINGS = {"varactor_bias": 1, "supply": 3, "vref": 4}
 
 
-def segment_plan(source, settle_ns=10.0, length_ns=SEGMENT_NS):
-    """Start times (s) of the up and back segments of one source's run, the run's stop, and the
-    level of each source in each segment.
+def segment_plan(settle_ns=10.0, length_ns=SEGMENT_NS):
+    """Start times (s) of the sensitivity run's segments, the run's stop, and the level of each
+    source in each segment.
 
-    The source moves up by SHIFT_V and back, so each move is one small step from a level that has
-    settled, and the regulator stays near its own operating point. The others stay put.
+    Each source moves by SHIFT_V from a level that has settled, so the regulator stays near its own
+    operating point, and goes back alone at its boundary in SHIFT_READINGS.
     """
-    if source not in SHIFT_SOURCES:
-        raise MeasureError(f"no sensitivity run for {source}")
-    starts = [settle_ns * 1e-9, (settle_ns + length_ns) * 1e-9]
-    levels = {name: [SHIFT_V if name == source else 0.0, 0.0] for name in SHIFT_SOURCES}
-    return starts, (settle_ns + 2 * length_ns) * 1e-9, levels
+    count = len(SHIFT_PLAN["vref"])
+    starts = [(settle_ns + index * length_ns) * 1e-9 for index in range(count)]
+    levels = {source: [SHIFT_V * level for level in SHIFT_PLAN[source]] for source in SHIFT_SOURCES}
+    return starts, (settle_ns + count * length_ns) * 1e-9, levels
 
 
-def shift_run(work, header, netlist, code, vtune, state, center, source, settle_ns=10.0, name="shift"):
-    """One source moved up by SHIFT_V and back. Returns its sensitivity (Hz/V), freq_hz (the back
-    segment's settled value) and tau_s (the longer fitted time constant).
+def chain_sensitivities(steps, levels):
+    """Sensitivity (Hz/V) of f to each source from the steps of the sensitivity run.
+
+    steps: the frequency step (Hz) at each boundary after the first segment. levels: {source: its
+    net's level (V) at the end of each segment}. Each source's sensitivity is the step at its
+    boundary in SHIFT_READINGS over its own move there.
+    """
+    count = len(SHIFT_PLAN["vref"])
+    if len(steps) != count - 1 or not all(len(levels[source]) == count for source in SHIFT_SOURCES):
+        raise MeasureError("the sensitivity run needs a step at each boundary and each level in each segment")
+    found = {}
+    for source, boundary in SHIFT_READINGS.items():
+        moved = levels[source][boundary] - levels[source][boundary - 1]
+        if abs(moved) < 0.25 * SHIFT_V:
+            raise MeasureError(f"{SHIFT_NETS[source]} moved only {moved * 1e3:.1f} mV in the sensitivity run")
+        found[source] = steps[boundary - 1] / moved
+    return found
+
+
+def sensitivity_run(work, header, netlist, code, vtune, state, center, settle_ns=10.0, name="shift"):
+    """Frequency sensitivity (Hz/V) to vref, vdd_osc and the varactor's bias from one run, which
+    moves each by SHIFT_V as segment_plan gives. Returns the sensitivities, freq_hz (the last
+    segment's settled value) and tau_s, the longest fitted time constant.
 
     Each segment's frequency is the value it settles to, from an exponential fit checked by
-    settled_value, read at the instant between the segments, so a slow drift common to both
-    cancels. The source's level is its mean over each segment's last WINDOW_NS.
+    settled_value. The two sides of each boundary are read at that instant, so a slow drift common
+    to both cancels. Each source's level is its net's mean over a segment's last WINDOW_NS.
     """
-    starts, stop, levels = segment_plan(source, settle_ns)
+    starts, stop, levels = segment_plan(settle_ns)
     vref = [0] + levels["vref"]
     supply = [0] + levels["supply"]
 
@@ -548,9 +666,10 @@ def shift_run(work, header, netlist, code, vtune, state, center, source, settle_
         pulses += [f"{start:.6e} 0", f"{start + 0.1e-9:.6e} {current:.6e}", f"{start + 0.9e-9:.6e} {current:.6e}",
                    f"{start + 1.0e-9:.6e} 0"]
     probes = {
-        "vref": f"* {source} moved up and back\nvshift vref vref_bias " + _pwl(vref, starts),
+        "vref": "* sources moved up and back\nvshift vref vref_bias " + _pwl(vref, starts),
         "extra": "ivbias 0 x1.x3.vbias pwl(" + " ".join(pulses) + ")",
         "supply": _pwl(supply, starts, base="vdd_osc"),
+        "step": SHIFT_STEP,
     }
     saves = ["v(tankp)", "v(tankn)", "v(vref)", "v(vdd_osc)", "v(x1.x3.vbias)", "v(x1.ct)"]
     table = _transient(work, header, netlist, code, vtune, state, center, stop * 1e9, name, saves, probes)
@@ -558,39 +677,28 @@ def shift_run(work, header, netlist, code, vtune, state, center, source, settle_
     differential = table["v(tankp)"] - table["v(tankn)"]
     times, frequencies = period_samples(oscillator.rising_crossings(t, differential))
 
-    # judge the move against the level before it, and the return against the moved level
-    ends = [starts[1], stop]
+    # judge each move against the settled level before it, and read both sides of each boundary there
+    ends = starts[1:] + [stop]
     reference = oscillator.frequency(t, differential, starts[0] - WINDOW_NS * 1e-9, starts[0])
-    settled, taus = [], []
+    steps, taus, last = [], [], None
     for index, (start, end) in enumerate(zip(starts, ends)):
+        fit_start = start + FIT_SKIP_NS * 1e-9
         try:
-            final, tau = settled_value(times, frequencies, start + FIT_SKIP_NS * 1e-9, end, reference, at=starts[1])
-            reference, _ = settled_value(times, frequencies, start + FIT_SKIP_NS * 1e-9, end, reference)
+            if last is not None:
+                value, tau = settled_value(times, frequencies, fit_start, end, reference, at=start)
+                steps.append(value - last)
+            reference, tau = settled_value(times, frequencies, fit_start, end, reference)
         except MeasureError as error:
-            raise MeasureError(f"segment {index} of the {source} run: {error}") from None
-        settled.append(final)
+            raise MeasureError(f"segment {index} of the sensitivity run: {error}") from None
+        last = reference
         taus.append(tau)
 
-    net = {"varactor_bias": "x1.x3.vbias", "vref": "vref", "supply": "vdd_osc"}[source]
-    up, back = (oscillator.mean(t, table[f"v({net})"], end - WINDOW_NS * 1e-9, end) for end in ends)
-    moved = up - back
-    if abs(moved) < 0.25 * SHIFT_V:
-        raise MeasureError(f"{net} moved only {moved * 1e3:.1f} mV in the sensitivity run")
-    return {"sensitivity": (settled[0] - settled[1]) / moved, "freq_hz": settled[1], "tau_s": max(taus)}
-
-
-def sensitivity_run(work, header, netlist, code, vtune, state, center, settle_ns=10.0, name="shift"):
-    """Frequency sensitivity (Hz/V) to vref, vdd_osc and the varactor's bias, from one run a source,
-    all at once. Returns the sensitivities, freq_hz (the supply's run) and tau_s, the longest
-    fitted time constant."""
-    with ThreadPoolExecutor(max_workers=len(SHIFT_SOURCES)) as pool:
-        jobs = {source: pool.submit(shift_run, work, header, netlist, code, vtune, state, center, source,
-                                    settle_ns, f"{name}_{source}")
-                for source in SHIFT_SOURCES}
-        runs = {source: job.result() for source, job in jobs.items()}
-    found = {source: runs[source]["sensitivity"] for source in SHIFT_SOURCES}
-    found["freq_hz"] = runs["supply"]["freq_hz"]
-    found["tau_s"] = max(run["tau_s"] for run in runs.values())
+    found_levels = {source: [oscillator.mean(t, table[f"v({SHIFT_NETS[source]})"], end - WINDOW_NS * 1e-9, end)
+                             for end in ends]
+                    for source in SHIFT_SOURCES}
+    found = chain_sensitivities(steps, found_levels)
+    found["freq_hz"] = last
+    found["tau_s"] = max(taus)
     return found
 
 
@@ -601,17 +709,21 @@ def setting_run(work, header, netlist, code, vtune, state, center, tag):
     return run["freq_hz"][0], run["state"], run["ct_v"]
 
 
-def find_setting(work, header, netlist, target, vtunes, seed, slope=150e6, tries=5):
+def find_setting(work, header, netlist, target, vtunes, seed, slope=150e6, tries=5, tried=None):
     """Bank code and tuning voltage that put the oscillator near target, from a few short runs at
-    mid-rail and one at the chosen voltage. Returns (code, vtune, state, centre, frequency there)."""
+    mid-rail and one at the chosen voltage. Returns (code, vtune, state, centre, frequency there).
+
+    tried: {code: (frequency, state, centre)} of mid-rail runs made before, which is read and added
+    to, so that a later target reuses the runs of an earlier one."""
     middle = vtunes[1]
+    tried = {} if tried is None else tried
     code = 16
     state, center = seed["state"], seed["ct_v"]
-    step = 25e6
-    tried = {}
     for _ in range(tries):
-        frequency, state, center = setting_run(work, header, netlist, code, middle, state, center, f"find_c{code:02d}")
-        tried[code] = (frequency, state, center)
+        if code not in tried:
+            tried[code] = setting_run(work, header, netlist, code, middle, state, center, f"find_c{code:02d}")
+        frequency, state, center = tried[code]
+        step = 25e6
         if len(tried) > 1:
             codes = sorted(tried)
             step = abs(tried[codes[0]][0] - tried[codes[-1]][0]) / max(codes[-1] - codes[0], 1)
@@ -631,11 +743,6 @@ def find_setting(work, header, netlist, target, vtunes, seed, slope=150e6, tries
     return code, vtune, state, center, frequency
 
 
-def _slow_sources(work, header, netlist, code, vtune, state, center, tag):
-    moved = sensitivity_run(work, header, netlist, code, vtune, state, center, name=f"shift_{tag}")
-    return moved, slow_noise(work, header, netlist, code, vtune, name=f"slow_noise_{tag}")
-
-
 def phase_noise(work, header, netlist, code, vtune, state=None, center=None, temperature=None, frequency=None):
     """Phase noise estimate at OFFSET_HZ of the oscillator at one bank code and tuning voltage.
 
@@ -644,9 +751,11 @@ def phase_noise(work, header, netlist, code, vtune, state=None, center=None, tem
     settling run when left out. frequency: the setting's frequency, measured by a short run when
     left out. Returns a dict with pn_dbc (all groups), freq_hz, amp_v, tank_dbc (the coil's own
     limit at the swing), noise_factor, the phase density in rad^2/Hz of each group in GROUPS (keys
-    density_NAME), density_tank (coil and core), flicker_core (its 1/f^3 part) and corner_hz (where
-    that part meets the rest of density_tank), each group's dBc/Hz (keys NAME_dbc), and
-    sensitivity_NAME in Hz/V and noise_NAME in V/rtHz of each slow source.
+    density_NAME), density_tank (coil and core) with its 1/f^3 part flicker_core and its corner
+    corner_hz, each group's dBc/Hz (keys NAME_dbc), sensitivity_NAME in Hz/V and noise_NAME in
+    V/rtHz of each slow source, pn_short_dbc and core_short_dbc, the total and the core with the
+    coil and the core summed to SHORT_HARMONICS f0 only, and cpu_tank_s and cpu_slow_s, the CPU
+    seconds of the tank's and the slow sources' runs. The runs go one after another.
     """
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
@@ -659,44 +768,22 @@ def phase_noise(work, header, netlist, code, vtune, state=None, center=None, tem
     if frequency is None:
         frequency, state, center = setting_run(work, header, netlist, code, vtune, state, center, f"setting_{tag}")
 
-    # Run the slow sources beside the kicks, because neither needs the other's result.
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        slow_job = pool.submit(_slow_sources, work, header, netlist, code, vtune, state, center, tag)
-        kicked = kick_run(work, header, netlist, code, vtune, state, center, frequency, name=f"kick_{tag}")
-        frequency = kicked["freq_hz"]
-        points = np.arange(NOISE_PHASES) / NOISE_PHASES
-        isf = periodic_interp(kicked["phases"], kicked["isf"], points)
-        readings = core_noise(work, header, netlist, kicked["bias"], frequency, name=f"core_noise_{tag}")
-        devices, decade_up = readings[:-1], readings[-1]
-        coil = coil_noise(work, header, frequency, name=f"coil_noise_{tag}")
-        moved, noise = slow_job.result()
+    # sensitivity and noise of the tank
+    begin = children_cpu()
+    kicked = kick_run(work, header, netlist, code, vtune, state, center, frequency, name=f"kick_{tag}")
+    frequency = kicked["freq_hz"]
+    isf = periodic_interp(kicked["phases"], kicked["isf"], np.arange(NOISE_PHASES) / NOISE_PHASES)
+    readings = core_noise(work, header, netlist, kicked["bias"], frequency, name=f"core_noise_{tag}")
+    coil = coil_noise(work, header, frequency, name=f"coil_noise_{tag}")
 
-    # count both sides of the tank alike
-    device_parts = 2 * harmonic_phase_density(isf, devices, frequency)
-    coil_parts = 2 * harmonic_phase_density(isf, np.outer(coil, np.ones(NOISE_PHASES)), frequency)
-    flicker = float(device_parts[0]) * flicker_share(isf, devices[0], decade_up)
-    white = float(np.sum(device_parts) + np.sum(coil_parts)) - flicker
-    result = {"freq_hz": frequency, "amp_v": kicked["amp_v"], "density_coil": float(np.sum(coil_parts)),
-              "density_core": float(np.sum(device_parts)), "flicker_core": flicker,
-              "corner_hz": flicker_corner(white, flicker),
-              "tank_dbc": tank_limit(frequency, kicked["amp_v"], temperature)}
-    result["density_tank"] = result["density_coil"] + result["density_core"]
+    # sensitivity and noise of the slow sources
+    middle = children_cpu()
+    moved = sensitivity_run(work, header, netlist, code, vtune, state, center, name=f"shift_{tag}")
+    noise = slow_noise(work, header, netlist, code, vtune, name=f"slow_noise_{tag}")
 
-    # The noise factor is (coil + devices) / coil of what reaches the phase from near f0, each
-    # weighted by the sensitivity, not a ratio of raw densities.
-    result["noise_factor"] = float((coil_parts[1] + device_parts[1]) / coil_parts[1])
-
-    noise["supply"] = SUPPLY_NOISE
-    sensitivity = dict(moved)
-    sensitivity["regulator"] = moved["vref"]
-    for source in SLOW_GROUPS:
-        result[f"sensitivity_{source}"] = sensitivity[source]
-        result[f"noise_{source}"] = noise[source]
-        result[f"density_{source}"] = slow_source_density(sensitivity[source], noise[source])
-    for source in GROUPS:
-        result[f"{source}_dbc"] = to_dbc(result[f"density_{source}"])
-    result["pn_dbc"] = to_dbc(sum(result[f"density_{source}"] for source in GROUPS))
-    result["settle_tau_s"] = moved["tau_s"]
+    result = combine_readings(isf, readings[:-1], readings[-1], coil, frequency, kicked["amp_v"], temperature, moved,
+                              noise)
+    result.update({"cpu_tank_s": middle - begin, "cpu_slow_s": children_cpu() - middle})
     return result
 
 
@@ -718,20 +805,26 @@ def band_name(target):
     return f"{target / 1e9:.1f}".replace(".", "p") + "ghz"
 
 
-def measure_target(work, header, netlist, target, vtunes, seed):
-    """Setting and phase noise at one target frequency, with its runs in a subfolder of work."""
+def measure_target(work, header, netlist, target, vtunes, seed, tried=None):
+    """Setting and phase noise at one target frequency, with its runs in a subfolder of work.
+    tried: as find_setting takes it."""
     begin = time.time()
     folder = work / band_name(target)
     folder.mkdir(parents=True, exist_ok=True)
     prepare(folder)
-    code, vtune, state, center, frequency = find_setting(folder, header, netlist, target, vtunes, seed)
-    print(f"{target / 1e9:.1f} GHz: code {code}, vtune {vtune:.3f} V, {frequency / 1e9:.4f} GHz", flush=True)
+    search = children_cpu()
+    code, vtune, state, center, frequency = find_setting(folder, header, netlist, target, vtunes, seed, tried=tried)
+    print(f"{target / 1e9:.1f} GHz: code {code}, vtune {vtune:.3f} V, {frequency / 1e9:.4f} GHz, "
+          f"{children_cpu() - search:.0f} s of CPU", flush=True)
     result = phase_noise(folder, header, netlist, code, vtune, state, center, frequency=frequency)
     shares = " ".join(f"{source} {result[source + '_dbc']:.1f}" for source in GROUPS)
     print(f"{target / 1e9:.1f} GHz: runs at {result['freq_hz'] / 1e9:.4f} GHz, swing {result['amp_v']:.3f} V, "
-          f"L(1 MHz) {result['pn_dbc']:.1f} dBc/Hz ({shares}), tank limit {result['tank_dbc']:.1f}, "
+          f"L(1 MHz) {result['pn_dbc']:.1f} dBc/Hz ({shares}), to {SHORT_HARMONICS} f0 only "
+          f"{result['pn_short_dbc']:.1f}, tank limit {result['tank_dbc']:.1f}, "
           f"noise factor {result['noise_factor']:.2f}, slow sources settled with tau up to "
           f"{result['settle_tau_s'] * 1e9:.1f} ns, {time.time() - begin:.0f} s", flush=True)
+    print(f"{target / 1e9:.1f} GHz: CPU {result['cpu_tank_s']:.0f} s for the kicks and the tank's noise, "
+          f"{result['cpu_slow_s']:.0f} s for the slow sources", flush=True)
     result["target"] = target
     return result
 
@@ -750,10 +843,9 @@ def main():
     seed = oscillator.settle_vco(work, header, netlist, code=16, vtune=vtunes[1], root=ROOT, span_ns=60.0)
     print(f"start-up run done in {time.time() - begin:.0f} s")
 
-    # measure both targets at once, each in a folder of its own
-    with ThreadPoolExecutor(max_workers=len(TARGETS_HZ)) as pool:
-        jobs = [pool.submit(measure_target, work, header, netlist, target, vtunes, seed) for target in TARGETS_HZ]
-        results = [job.result() for job in jobs]
+    # measure each target in a folder of its own, the code search starting from the start-up run
+    tried = {16: (seed["freq_hz"][0], seed["state"], seed["ct_v"])}
+    results = [measure_target(work, header, netlist, target, vtunes, seed, tried) for target in TARGETS_HZ]
 
     # keep each group's density for the plot
     columns = ["freq_hz", "amp_v", "corner_hz", "flicker_core"] + [f"density_{source}" for source in GROUPS]
@@ -765,6 +857,8 @@ def main():
     worst = worst_setting(results)
     print(f"worse of the two at {worst['target'] / 1e9:.1f} GHz; every figure is an estimate")
     print(f"pn_1mhz_dbc = {worst['pn_dbc']:.2f}")
+    print(f"pn_1mhz_to_{SHORT_HARMONICS}f0_dbc = {worst['pn_short_dbc']:.2f}")
+    print(f"pn_core_to_{SHORT_HARMONICS}f0_dbc = {worst['core_short_dbc']:.2f}")
     for source in GROUPS:
         print(f"pn_{source}_dbc = {worst[source + '_dbc']:.2f}")
     print(f"pn_tank_dbc = {worst['tank_dbc']:.2f}")
@@ -773,11 +867,26 @@ def main():
     for result in results:
         band = band_name(result["target"])[:-3]
         print(f"pn_{band}ghz_dbc = {result['pn_dbc']:.2f}")
+        print(f"pn_{band}ghz_to_{SHORT_HARMONICS}f0_dbc = {result['pn_short_dbc']:.2f}")
+        for source in GROUPS:
+            print(f"pn_{source}_{band}ghz_dbc = {result[source + '_dbc']:.2f}")
         print(f"pn_tank_{band}ghz_dbc = {result['tank_dbc']:.2f}")
         print(f"core_noise_factor_{band}ghz = {result['noise_factor']:.2f}")
         for source in SLOW_GROUPS:
             print(f"sens_{source}_{band}ghz_mhz_per_v = {result['sensitivity_' + source] / 1e6:.1f}")
             print(f"noise_{source}_{band}ghz_nv = {result['noise_' + source] * 1e9:.2f}")
+
+
+def children_cpu():
+    """User and system CPU of every child process that has been waited for."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return children.ru_utime + children.ru_stime
+
+
+def cpu_seconds():
+    """User and system CPU of this process and of every child that has been waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return own.ru_utime + own.ru_stime + children_cpu()
 
 
 if __name__ == "__main__":
@@ -786,3 +895,5 @@ if __name__ == "__main__":
     except (oscillator.MeasureError, KeyError, OSError) as error:
         print(f"pn bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print(f"cpu_s = {cpu_seconds():.1f}", flush=True)

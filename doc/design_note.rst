@@ -35,21 +35,23 @@ Phase noise
 
 The pn bench estimates the oscillator's phase noise at 1 MHz at the code and tuning voltage that give 4.0 GHz and at those that give 4.2 GHz, and prints the worse as ``pn_1mhz_dbc``. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure of this section is an estimate.
 
-The coil and the core devices are taken through the impulse sensitivity function. A short run at the chosen code and tuning voltage gives the frequency. One transient then places 20 kicks of 30 fC into tankp, each 10 periods and a twentieth of a period of that frequency after the one before, so together they step once round the cycle. The step in the rising crossings at each kick gives the timing shift per coulomb at that phase, and the bench fails when the kicks leave more than a tenth of the cycle unsampled. The sensitivity is interpolated to 16 bias points of one cycle. .noise of the core at each point, with the tank nodes and vcore held at their values of that instant, gives the noise current into tankp at the offset, at f0 and at 2 f0. .noise of the coil model, with the other side and the centre tap held, gives its noise at f0 and 2 f0.
+The coil and the core devices are taken through the impulse sensitivity function. A short run at the chosen code and tuning voltage gives the frequency. One transient then places 20 kicks of 30 fC into tankp, each 10 periods and a twentieth of a period of that frequency after the one before, so together they step once round the cycle. The step in the rising crossings at each kick gives the timing shift per coulomb at that phase, and the bench fails when the kicks leave more than a tenth of the cycle unsampled. The sensitivity is interpolated to 16 bias points of one cycle. .noise of the core at each point, with the tank nodes and vcore held at their values of that instant, gives the noise current into tankp at the offset, at ten times the offset and at every harmonic from f0 to 8 f0, in two sweeps a point. .noise of the coil model, with the other side and the centre tap held, gives its noise at f0 to 8 f0 in one sweep.
 
-Each reading is weighted by the matching Fourier coefficient of the sensitivity times the root of the density at each bias point, so a device that is noisy in only part of the cycle keeps its timing against the sensitivity. With c_n the amplitude of the n-th harmonic of Γ(φ)·√S(n f0, φ) over the cycle, where Γ is the timing shift per coulomb and S the density at bias point φ, the phase density is (f0/Δf)² (c_0² + c_1²/2 + c_2²/2), with c_0 taken from the density at the offset Δf. The tankn side counts the same as tankp. The coil gives nothing at the offset, because its current held there only circulates in the winding. The core's reading at the offset also holds a flat part below the hv gate's pole near 20 MHz, so the core is read again at 10 MHz, the density is split into a flicker part that falls tenfold and a flat part, and the 1/f³ part is the share of c_0² that the flicker part gives. Noise that reaches the tank only through a capacitor (the bank's switches, the buffer) is left out.
+Each reading is weighted by the matching Fourier coefficient of the sensitivity times the root of the density at each bias point, so a device that is noisy in only part of the cycle keeps its timing against the sensitivity. With c_n the amplitude of the n-th harmonic of Γ(φ)·√S(n f0, φ) over the cycle, where Γ is the timing shift per coulomb and S the density at bias point φ, the phase density is (f0/Δf)² (c_0² + c_1²/2 + ... + c_7²/2 + c_8²), with c_0 taken from the density at the offset Δf. The 16 bias points hold the eighth harmonic only as an alternating sign, so its whole square counts. The sum thus takes every harmonic that the bias points resolve, and where S is the same at every harmonic it equals the cycle's mean of (f0/Δf)² Γ²S. The bench also prints the sum stopped at 2 f0 (``pn_1mhz_to_2f0_dbc``, ``pn_core_to_2f0_dbc``), which an earlier version of the method used. The tankn side counts the same as tankp. The coil gives nothing at the offset, because its current held there only circulates in the winding. The core's reading at the offset also holds a flat part below the hv gate's pole near 20 MHz, so the core is read again at 10 MHz, the density is split into a flicker part that falls tenfold and a flat part, and the 1/f³ part is the share of c_0² that the flicker part gives. Noise that reaches the tank only through a capacitor (the bank's switches, the buffer) is left out.
 
-The bench also prints the tank's own limit at the measured swing, kT / (Rp C² A² (2π Δf)²), with C from the frequency and the coil's 1 nH and Rp from the coil's Q at that frequency, and the core's noise factor. The noise factor is (coil + devices) / coil of the part that reaches the phase from near f0, both weighted by the sensitivity. A test deck (``tests/cases/tank_q10.spice``) holds the coil with ideal capacitors and a tanh current source, which ngspice treats as noiseless, and the same kicks, coil reading and weighting must give its closed-form figure within 1 dB. They give -126.28 against -126.46 dBc/Hz, and twice the kick charge, twice or half the density or a double-sideband reading each miss by more than 1 dB.
+The bench also prints the tank's own limit at the measured swing, kT / (Rp C² A² (2π Δf)²), with C from the frequency and the coil's 1 nH and Rp from the coil's Q at that frequency, and the core's noise factor. The noise factor is (coil + devices) / coil of the part that reaches the phase from near f0, both weighted by the sensitivity. A test deck (``tests/cases/tank_q10.spice``) holds the coil with ideal capacitors and a tanh current source, which ngspice treats as noiseless, and the same kicks, coil reading and weighting must give its closed-form figure within 1 dB. They give -126.27 against -126.46 dBc/Hz, and twice the kick charge, twice or half the density or a double-sideband reading each miss by more than 1 dB. The test and the bench combine the readings with the same function (``pn.tank_groups``). A unit test runs ``pn.phase_noise`` on stub readings and holds every group and the total to a hand sum within 0.1 dB, so it fails when the factor of 2 for either side of the tank or a harmonic's 1/2 is removed.
 
-The slow sources reach the frequency through the tank's common mode. The varactor's bias, vref and vdd_osc each get a run of their own from the setting's state, all three at once, which moves the source up by 20 mV and back, each move followed by 80 ns. The frequency over runs of four cycles is fitted from 15 ns after each move by an exponential, which gives the value the regulator settles to. Where the regulator has settled before the fit starts and only a much slower drift is left (1 to 2 kHz/ns at tt and fast), a straight line is added and read at the instant between the up and the back segment, so the drift is neither extrapolated nor counted as part of the move. A drift that slow comes from a pole far below the 1 MHz offset. The fit fails the bench when the later half, refitted with the same time constant, moves the value by more than 5% of the move (never less than 200 kHz), when its residual exceeds that bound, or when more than the bound is left unsettled and the fit spans less than 1.5 of its own time constants. At slow the fitted time constant reaches 32 ns, and the fit spans 65 ns. .noise of the bench at its DC point gives the density at 1 MHz of vref and of the varactor's bias, and a second deck with a quiet source in place of the bias cell's output gives the regulator's own noise at ct. The regulator's share uses the sensitivity to vref, because the regulator holds ct at vref. The supply is outside the IP, so its density is taken as 10 nV/√Hz rather than simulated.
+The slow sources reach the frequency through the tank's common mode. One run from the setting's state moves the varactor's bias up by 20 mV and back, then vref and vdd_osc up together, then vdd_osc back and last vref back, each move followed by 80 ns. Each source's sensitivity is the step at the move where it goes back alone. The bias moves before vref does, because vref's move drags the bias through its divider to ct for far longer than a segment. The frequency over runs of four cycles is fitted from 15 ns after each move by an exponential, which gives the value the regulator settles to. Where the regulator has settled before the fit starts and only a much slower drift is left (1 to 2 kHz/ns at tt and fast), a straight line is added, and both sides of a move are read at the instant of the move, so the drift is neither extrapolated nor counted as part of the move. A drift that slow comes from a pole far below the 1 MHz offset. The fit fails the bench when the later half, refitted with the same time constant, moves the value by more than 5% of the move (never less than 200 kHz), when its residual exceeds that bound, or when more than the bound is left unsettled and the fit spans less than 1.5 of its own time constants. At slow the fitted time constant reaches 32 ns, and the fit spans 65 ns. .noise of the bench at its DC point gives the density at 1 MHz of vref and of the varactor's bias, and a second deck with a quiet source in place of the bias cell's output gives the regulator's own noise at ct. The regulator's share uses the sensitivity to vref, because the regulator holds ct at vref. The supply is outside the IP, so its density is taken as 10 nV/√Hz rather than simulated.
 
 Another bench can call the estimate directly::
 
     pn.phase_noise(work, header, netlist, code, vtune, state=None, center=None, temperature=None, frequency=None)
 
-It returns a dict with ``pn_dbc``, ``freq_hz``, ``amp_v``, ``tank_dbc``, ``noise_factor``, each group's phase density in rad²/Hz (``density_coil``, ``density_core``, ``density_vref``, ``density_regulator``, ``density_varactor_bias``, ``density_supply``), ``density_tank`` (coil and core) with its 1/f³ part ``flicker_core`` and its corner ``corner_hz``, each group's ``NAME_dbc``, and ``sensitivity_NAME`` (Hz/V) and ``noise_NAME`` (V/√Hz) of each slow source. Without ``state`` it first runs 60 ns from the DC point, and without ``frequency`` it measures the setting first. The slow sources' runs go beside the kick run and the core's and coil's noise decks, and the bench measures 4.0 and 4.2 GHz at once, each in a folder of its own (``4p0ghz``, ``4p2ghz``), so up to eight ngspice runs go at once. With one run for all three sources, going beside the kicks, the bench took 411 s of wall time at tt and printed the same figures as when its runs went one after another. With a run for each source it took 150 to 185 s a setting at the three corners (``signoff sim signoff/pll.toml pn --corner X``, schematic, beside one other worker), and the phase noise moved by 0.04 dB at most (-107.12, -106.72 and -107.27 dBc/Hz at tt, slow and fast), the sensitivity to vref by 0.8% at most and that to the varactor's bias by 0.1%. ``make pn-plot`` runs the bench at the typical corner and draws ``doc/plots/pn_sources.png`` from its ``pn_sources.csv``. The plot extends each slow source from 1 MHz with a 1/f² slope, which takes its density as flat.
+It returns a dict with ``pn_dbc``, ``freq_hz``, ``amp_v``, ``tank_dbc``, ``noise_factor``, each group's phase density in rad²/Hz (``density_coil``, ``density_core``, ``density_vref``, ``density_regulator``, ``density_varactor_bias``, ``density_supply``), ``density_tank`` (coil and core) with its 1/f³ part ``flicker_core`` and its corner ``corner_hz``, each group's ``NAME_dbc``, ``sensitivity_NAME`` (Hz/V) and ``noise_NAME`` (V/√Hz) of each slow source, ``pn_short_dbc`` and ``core_short_dbc`` (the total and the core with the coil and the core summed to 2 f0 only), and the CPU seconds of the tank's and the slow sources' runs (``cpu_tank_s``, ``cpu_slow_s``). Without ``state`` it first runs 60 ns from the DC point, and without ``frequency`` it measures the setting first. Its runs go one after another, one ngspice at a time. The bench measures 4.0 GHz and then 4.2 GHz, each in a folder of its own (``4p0ghz``, ``4p2ghz``), and the code search starts from the start-up run and reuses the mid-rail runs of the first target. It prints its own CPU as ``cpu_s``.
 
-The oscillator's figures after these changes are below. Each comes from ``signoff sim signoff/pll.toml BENCH --corner CORNER`` on the schematic, and the crossing is the same vco bench with ``--corner slow --at temp=-40 --at vdd=1.26 --at vdd_osc=2.625``. The phase noise figures are estimates at the worse of 4.0 and 4.2 GHz, which is 4.2 GHz at every corner, from the harmonic method above (``signoff sim signoff/pll.toml pn --corner CORNER``, one run at each corner after the method change, 785 to 857 s of CPU each).
+On a machine shared with other jobs the bench took 1,367, 1,284 and 1,141 s of CPU at tt, slow and fast (``signoff sim signoff/pll.toml pn --corner X``, schematic), against 1,408 s at tt for the earlier bench that ran up to eight decks at once and a run for each slow source (held to two cores). The transients set the CPU. A corner now takes about 251,000 time points against 296,000, of which the sensitivity runs take 164,000 and the kick runs 65,000. Against the same bench with a run for each slow source, at tt, every group moved by 0.02 dB at most except vdd_osc, whose sensitivity of -2.6 to -12 MHz/V moves f by 50 to 240 kHz, under the fit's 200 kHz floor, so its share moves by a few dB between any two runs and stays more than 30 dB under the total. Summed over every harmonic, the core's share is 0.01 to 0.02 dB above the sum to 2 f0 at every corner, and the total by 0.01 dB at most, so the core's pulses carry little noise above 2 f0. ``make pn-plot`` runs the bench at the typical corner and draws ``doc/plots/pn_sources.png`` from its ``pn_sources.csv``. The plot extends each slow source from 1 MHz with a 1/f² slope, which takes its density as flat.
+
+The oscillator's figures after these changes are below. Each comes from ``signoff sim signoff/pll.toml BENCH --corner CORNER`` on the schematic, and the crossing is the same vco bench with ``--corner slow --at temp=-40 --at vdd=1.26 --at vdd_osc=2.625``. The phase noise figures are estimates at the worse of 4.0 and 4.2 GHz, which is 4.2 GHz at every corner, from the harmonic method summed to 2 f0 with a run for each slow source (``signoff sim signoff/pll.toml pn --corner CORNER``, one run at each corner after the method change, 785 to 857 s of CPU each).
 
 .. list-table::
    :header-rows: 1

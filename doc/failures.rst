@@ -156,6 +156,15 @@ Varactor bias started 4.7 mV low
 Start pulse of the varactor bias ending inside the first count
    With 500 um of rppd in its delay the pulse lasted 0.41 us at slow in the subcircuit alone, so vbias would have been released just before the first count's window. The delay resistor is now 375 um and the pulse lasts 0.22 to 0.31 us over the corners.
 
+Coarser steps in the pn bench's runs
+   To cut the pn bench's CPU, scratch copies of the bench ran the slow sources' runs at a 10 ps step in place of 5 ps and the kick run at 4 ps in place of 2 ps (``signoff sim signoff/pll.toml pn --corner tt``, schematic, 4.0 GHz setting). The 10 ps step read the sensitivity to vref 4% low, which moved vref's and the regulator's shares by 0.34 dB, and because each time point then took more iterations the three runs took 327 s of CPU against 441 s. The 4 ps kick run, with 16 or with 20 kicks, put the core's share 0.4 dB low and ran 2.5 MHz lower, as trap's frequency error grows with the square of the step. Both steps stay as they were.
+
+Sensitivity run with the sources moved in turn
+   A single sensitivity run that moved vref, the varactor's bias and vdd_osc up one after another and took all three back together read the bias's share 0.6 dB low against a run for each source (scratch copy of the pn bench at tt, schematic, 4.0 GHz setting). Once vref has moved, its divider to ct drags the varactor's bias through the bias filter for far longer than a segment, and the level at the end of the next segment counted that drift as part of the bias's own move. The bias now moves up and back before vref moves, and vref and vdd_osc then move up together and go back one at a time.
+
+pn bench over its CPU budget
+   CI's CPU budget allows the pn bench 400 s of CPU a corner. With its decks side by side it took 1,408 s at tt, and with one ngspice at a time, a single sensitivity run in place of three and the code search reusing its runs it took 1,367, 1,284 and 1,141 s at tt, slow and fast, on a machine shared with other jobs. Each corner makes about 251,000 time points of 4 to 6 ms each on the full oscillator with its loads, and the sensitivity runs make two thirds of them, because each move needs 80 ns to settle at slow. The coarser steps tried above moved the figures by more than the 0.3 dB that a cut may move them. Not fixed yet.
+
 Divider
 -------
 

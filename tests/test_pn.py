@@ -83,7 +83,21 @@ def test_harmonic_amplitudes_of_a_known_wave():
 
 def test_harmonic_needs_enough_points():
     with pytest.raises(MeasureError):
-        pn.harmonic_amplitude(np.ones(4), 2)
+        pn.harmonic_amplitude(np.ones(4), 3)
+
+
+def test_highest_harmonic_is_read_as_sampled():
+    print("checking the eighth harmonic of 16 samples, which the samples hold as an alternating sign")
+    wave = 0.5 + 0.7 * np.cos(16 * math.pi * TURNS)
+    assert pn.harmonic_amplitude(wave, 8) == pytest.approx(0.7)
+    assert pn.harmonic_weight(8, 16) == 1.0 and pn.harmonic_weight(7, 16) == 0.5 and pn.harmonic_weight(0, 16) == 1.0
+
+
+def test_every_harmonic_adds_up_to_the_mean_square():
+    print("checking that the weighted harmonics of a random wave give its mean square")
+    wave = np.random.default_rng(7).normal(size=16)
+    total = sum(pn.harmonic_weight(n, 16) * pn.harmonic_amplitude(wave, n) ** 2 for n in range(9))
+    assert total == pytest.approx(np.mean(wave ** 2), rel=1e-9)
 
 
 def test_garbled_samples_fail():
@@ -120,6 +134,26 @@ def test_a_modulated_source_keeps_its_timing():
     parts = pn.harmonic_phase_density(isf, np.vstack([shifted] * 3), 4e9)
     assert parts == pytest.approx([scale * 0.25, scale * 0.5, scale * 0.125])
     assert pn.harmonic_amplitude(isf * np.sqrt(shifted), 0) == pytest.approx(0.5e-11)
+
+
+def pulsed_source(width):
+    """A white source that conducts over width of the 16 bias points, centred on the voltage peak."""
+    density = np.zeros(16)
+    density[[(index - width // 2) % 16 for index in range(width)]] = 1e-22
+    return density
+
+
+def test_pulsed_source_sums_every_harmonic():
+    print("checking a white source conducting over 5/16 of the cycle against the cycle's mean of isf^2 S")
+    isf = np.sin(2 * math.pi * TURNS) + 0.3
+    density = pulsed_source(5)
+    parts = pn.harmonic_phase_density(isf, np.vstack([density] * (pn.HARMONICS + 1)), 4e9)
+    expected = (4e9 / 1e6) ** 2 * np.mean(isf ** 2 * density)
+    assert len(parts) == 9
+    assert 10 * math.log10(np.sum(parts) / expected) == pytest.approx(0.0, abs=0.1)
+
+    # the sum to 2 f0 alone is optimistic by more than a decibel here
+    assert 10 * math.log10(expected / np.sum(parts[:3])) > 1.0
 
 
 def test_mismatched_points_fail():
@@ -190,6 +224,102 @@ def test_worse_setting_in_either_order():
     assert pn.worst_setting([high, low]) is high
     with pytest.raises(MeasureError):
         pn.worst_setting([])
+
+
+# combining the readings
+
+F0 = 4e9
+GAIN = 30.0
+# Every harmonic carries enough of the core's part that a slip in its weight moves the core by
+# more than 0.2 dB.
+SHAPE = {0: 0.2, 1: 1.0, 2: 0.5, 3: 0.45, 4: 0.4, 5: 0.45, 6: 0.4, 7: 0.4, 8: 0.3}
+CORE = {"offset": 4e-22, "decade": 2.5e-22, "harmonic": 1e-22}
+COIL = 5e-23
+MOVED = {"vref": -1.4e9, "varactor_bias": -170e6, "supply": -5e6, "tau_s": 20e-9, "freq_hz": F0}
+SLOW = {"vref": 1.1e-9, "regulator": 3e-9, "varactor_bias": 6e-9}
+
+
+def stub_isf():
+    """SHAPE as cosines of the odd harmonics and sines of the even ones, but a cosine at the eighth,
+    which 16 points hold only as an alternating sign, times GAIN (s/C)."""
+    wave = np.full(16, SHAPE[0])
+    for harmonic, amplitude in SHAPE.items():
+        if harmonic:
+            wave += amplitude * (np.sin if harmonic % 2 == 0 and harmonic < 8 else np.cos)(
+                2 * math.pi * harmonic * TURNS)
+    return GAIN * wave
+
+
+def expected_groups(short=False):
+    """Each group's dBc/Hz by hand, both sides of the tank, the core white above the offset and the
+    coil falling as 1/n^2 above f0. A harmonic's mean square is half its amplitude squared, but the
+    whole of it at the eighth."""
+    scale = 2 * (F0 / 1e6) ** 2 * GAIN ** 2
+    harmonics = [n for n in SHAPE if n and (n <= 2 or not short)]
+    square = {n: SHAPE[n] ** 2 * (1.0 if n == 8 else 0.5) for n in harmonics}
+    core = scale * (SHAPE[0] ** 2 * CORE["offset"] + sum(square[n] * CORE["harmonic"] for n in harmonics))
+    coil = scale * sum(square[n] * COIL / n ** 2 for n in harmonics)
+    slow = {"vref": (MOVED["vref"] * SLOW["vref"] / 1e6) ** 2,
+            "regulator": (MOVED["vref"] * SLOW["regulator"] / 1e6) ** 2,
+            "varactor_bias": (MOVED["varactor_bias"] * SLOW["varactor_bias"] / 1e6) ** 2,
+            "supply": (MOVED["supply"] * 10e-9 / 1e6) ** 2}
+    groups = dict(slow, core=core, coil=coil)
+    found = {name: 10 * math.log10(value / 2) for name, value in groups.items()}
+    found["total"] = 10 * math.log10(sum(groups.values()) / 2)
+    return found
+
+
+@pytest.fixture
+def stubbed(tmp_path, monkeypatch):
+    """phase_noise with every run replaced by known readings."""
+    points = np.arange(pn.NOISE_PHASES) / pn.NOISE_PHASES
+    flat = np.ones(pn.NOISE_PHASES)
+    core = np.vstack([CORE["offset"] * flat] + [CORE["harmonic"] * flat] * pn.HARMONICS + [CORE["decade"] * flat])
+    coil = np.array([0.0] + [COIL / n ** 2 for n in range(1, pn.HARMONICS + 1)])
+    kicked = {"isf": stub_isf(), "phases": points, "freq_hz": F0, "amp_v": 1.0, "bias": {}}
+    monkeypatch.setattr(pn, "kick_run", lambda *args, **kwargs: kicked)
+    monkeypatch.setattr(pn, "core_noise", lambda *args, **kwargs: core)
+    monkeypatch.setattr(pn, "coil_noise", lambda *args, **kwargs: coil)
+    monkeypatch.setattr(pn, "sensitivity_run", lambda *args, **kwargs: dict(MOVED))
+    monkeypatch.setattr(pn, "slow_noise", lambda *args, **kwargs: dict(SLOW))
+    return pn.phase_noise(tmp_path, "header.spice", "cells.spice", 16, 0.6, state={}, center=0.5, temperature=27.0,
+                          frequency=F0)
+
+
+def test_phase_noise_of_known_readings(stubbed):
+    expected = expected_groups()
+    print("checking every group and the total against the hand sum: " +
+          ", ".join(f"{name} {value:.2f}" for name, value in expected.items()))
+    for source in pn.GROUPS:
+        assert stubbed[f"{source}_dbc"] == pytest.approx(expected[source], abs=0.1)
+    assert stubbed["pn_dbc"] == pytest.approx(expected["total"], abs=0.1)
+
+
+def test_phase_noise_sum_to_2f0(stubbed):
+    print("checking the sum that stops at 2 f0, which leaves out the harmonics above it")
+    short = expected_groups(short=True)
+    assert stubbed["core_short_dbc"] == pytest.approx(short["core"], abs=0.1)
+    assert stubbed["pn_short_dbc"] == pytest.approx(short["total"], abs=0.1)
+    assert stubbed["core_dbc"] - stubbed["core_short_dbc"] > 0.3
+
+
+def test_phase_noise_flicker_split(stubbed):
+    print("checking the 1/f^3 part: 1.67 of the 4 at the offset falls tenfold")
+    scale = 2 * (F0 / 1e6) ** 2 * GAIN ** 2
+    flicker = scale * SHAPE[0] ** 2 * (CORE["offset"] - CORE["decade"]) * 10 / 9
+    assert stubbed["flicker_core"] == pytest.approx(flicker, rel=1e-3)
+    white = stubbed["density_tank"] - flicker
+    assert stubbed["corner_hz"] == pytest.approx(1e6 * flicker / white, rel=1e-3)
+
+
+def test_phase_noise_noise_factor(stubbed):
+    print("checking the noise factor from the parts near f0")
+    assert stubbed["noise_factor"] == pytest.approx(1 + CORE["harmonic"] / COIL, rel=1e-6)
+
+
+def test_tank_groups_refuse_a_short_coil():
+    with pytest.raises(MeasureError):
+        pn.tank_groups(stub_isf(), np.ones((9, 16)), np.ones(16), np.ones(3), F0)
 
 
 # kick spacing
@@ -276,17 +406,57 @@ def test_garbled_frequencies_fail():
         pn.settled_value(times, values, 6e-9, 60e-9, 4.1e9 + 20e6)
 
 
-def test_each_source_moves_up_and_back_alone():
-    for source in pn.SHIFT_SOURCES:
-        starts, stop, levels = pn.segment_plan(source, 10.0)
-        assert len(starts) == 2 and starts[1] > starts[0] > 0 and stop > starts[-1]
-        assert levels[source] == [pn.SHIFT_V, 0.0]
-        assert all(levels[other] == [0.0, 0.0] for other in pn.SHIFT_SOURCES if other != source)
+def test_each_source_goes_back_alone_at_its_boundary():
+    starts, stop, levels = pn.segment_plan(10.0)
+    print(f"checking the plan of {len(starts)} segments")
+    assert np.all(np.diff(starts) > 0) and starts[0] > 0 and stop > starts[-1]
+    for source, boundary in pn.SHIFT_READINGS.items():
+        assert levels[source][boundary - 1] - levels[source][boundary] == pn.SHIFT_V
+        assert all(levels[other][boundary] == levels[other][boundary - 1] for other in pn.SHIFT_SOURCES
+                   if other != source)
+    assert all(levels[source][-1] == 0 for source in levels)
 
 
-def test_unknown_source_has_no_plan():
+def chain_levels(moves):
+    """Each source's level at the end of each segment for moves {source: volts}."""
+    plan = pn.segment_plan(10.0)[2]
+    return {source: [0.5 + moves[source] * level / pn.SHIFT_V for level in plan[source]] for source in pn.SHIFT_SOURCES}
+
+
+def chain_steps(sensitivity, moves):
+    """Frequency step at each boundary of the plan for sensitivities and moves by source."""
+    levels = chain_levels(moves)
+    count = len(levels["vref"])
+    return [sum(sensitivity[source] * (levels[source][index] - levels[source][index - 1]) for source in levels)
+            for index in range(1, count)]
+
+
+def test_chain_gives_each_sensitivity():
+    print("checking -1.4 GHz/V, -170 MHz/V and -5 MHz/V from their steps")
+    moves = {"vref": 0.02, "varactor_bias": 0.009, "supply": 0.02}
+    sensitivity = {"vref": -1.4e9, "varactor_bias": -170e6, "supply": -5e6}
+    found = pn.chain_sensitivities(chain_steps(sensitivity, moves), chain_levels(moves))
+    for source in sensitivity:
+        assert found[source] == pytest.approx(sensitivity[source], rel=1e-9)
+
+
+def test_chain_keeps_each_sign():
+    moves = {"vref": 0.02, "varactor_bias": 0.009, "supply": 0.02}
+    sensitivity = {"vref": -1.4e9, "varactor_bias": 170e6, "supply": -5e6}
+    found = pn.chain_sensitivities(chain_steps(sensitivity, moves), chain_levels(moves))
+    assert found["varactor_bias"] > 0 > found["supply"] and found["vref"] == pytest.approx(-1.4e9)
+    sensitivity = {"vref": 1.4e9, "varactor_bias": -170e6, "supply": 5e6}
+    found = pn.chain_sensitivities(chain_steps(sensitivity, moves), chain_levels(moves))
+    assert found["varactor_bias"] < 0 < found["supply"] and found["vref"] == pytest.approx(1.4e9)
+
+
+def test_chain_fails_on_a_source_that_did_not_move():
+    moves = {"vref": 0.02, "varactor_bias": 0.001, "supply": 0.02}
+    steps = chain_steps({"vref": -1.4e9, "varactor_bias": -170e6, "supply": -5e6}, moves)
     with pytest.raises(MeasureError):
-        pn.segment_plan("vdd", 10.0)
+        pn.chain_sensitivities(steps, chain_levels(moves))
+    with pytest.raises(MeasureError):
+        pn.chain_sensitivities(steps[:-1], chain_levels({"vref": 0.02, "varactor_bias": 0.01, "supply": 0.02}))
 
 
 def test_small_move_is_judged_on_the_floor():
@@ -320,6 +490,40 @@ def test_zero_density_has_no_dbc():
 
 
 # noise listing
+
+def test_swept_values_check_their_frequencies(tmp_path):
+    log = tmp_path / "noise.log"
+    log.write_text("value a_0 1e-22\nvalue fa_0 1e6\nvalue a_1 2e-22\nvalue fa_1 1e7\n")
+    assert pn._swept_values(log, [("a", 1e6, 1e7, 2)]) == [1e-22, 2e-22]
+    log.write_text("value a_0 1e-22\nvalue fa_0 1e6\nvalue a_1 2e-22\nvalue fa_1 5.5e6\n")
+    with pytest.raises(MeasureError):
+        pn._swept_values(log, [("a", 1e6, 1e7, 2)])
+
+
+def test_core_readings_land_in_their_rows(tmp_path, monkeypatch):
+    print("checking that the core deck holds each bias point and that its readings land in their rows")
+    bias = {net: np.linspace(0.1, 0.4, 16) + shift for net, shift in (("tankp", 0.0), ("tankn", 0.5),
+                                                                      ("x1.vcore", 1.0))}
+
+    def fake_ngspice(deck_path, log_path):
+        deck = deck_path.read_text()
+        assert deck.count("alter vfp dc = ") == 16 and "alter vfc dc = 1.10000" in deck
+        lines = []
+        for index in range(16):
+            for label, start, stop, count in ((f"o{index}", 1e6, 1e7, 2), (f"h{index}", 4e9, 32e9, 8)):
+                for point, frequency in enumerate(np.linspace(start, stop, count)):
+                    value = (index + 1) * 1e-22 * (10 + point if label[0] == "h" else 1 + 8 * point)
+                    lines += [f"value {label}_{point} {value:.6e}", f"value f{label}_{point} {frequency:.9e}"]
+        log_path.write_text("\n".join(lines) + "\n")
+
+    monkeypatch.setattr(oscillator, "run_ngspice", fake_ngspice)
+    rows = pn.core_noise(tmp_path, "header.spice", "cells.spice", bias, 4e9)
+    assert rows.shape == (pn.HARMONICS + 2, 16)
+    scale = (np.arange(16) + 1) * 1e-22
+    assert rows[0] == pytest.approx(scale)
+    assert rows[3] == pytest.approx(12 * scale)
+    assert rows[-1] == pytest.approx(9 * scale)
+
 
 def test_noise_values_read_from_the_log(tmp_path):
     log = tmp_path / "noise.log"
@@ -396,8 +600,8 @@ def tank(tmp_path_factory):
 
 
 def tank_density(kicked, coil):
-    densities = np.outer(coil, np.ones(pn.NOISE_PHASES))
-    return float(np.sum(2 * pn.harmonic_phase_density(kicked["isf"], densities, kicked["freq_hz"])))
+    silent = np.zeros((len(coil), pn.NOISE_PHASES))
+    return pn.tank_groups(kicked["isf"], silent, silent[0], coil, kicked["freq_hz"])["density_coil"]
 
 
 def test_tank_meets_its_formula(tank):
@@ -408,7 +612,8 @@ def test_tank_meets_its_formula(tank):
 
 def test_coil_speaks_only_near_its_harmonics(tank):
     coil = tank["coil"]
-    assert coil[0] == 0 and coil[1] > 3 * coil[2] > 0
+    assert len(coil) == pn.HARMONICS + 1
+    assert coil[0] == 0 and coil[1] > 3 * coil[2] > 0 and coil[2] > coil[-1] > 0
 
 
 def test_kick_charge_twice_its_stated_value_fails(tank):
