@@ -1,10 +1,9 @@
 # Block runs for the loop model
 
 import math
-import os
+import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -31,14 +30,18 @@ TRIM = 4
 SOURCE_OHM = 100
 EDGE_PS = 30
 
-# Codes away from the band get a shorter run, because the search needs them to a fraction of a
-# step and 1.5 ns still holds six periods.
+# Codes the search only tries get a shorter run, because it needs them to a fraction of a step
+# and 1.5 ns still holds six periods.
 FAR_FIRST_NS = 6.0
+FAR_MEASURE_NS = 1.5
 
 # A whole curve moves its code's mid-rail point by a few MHz, which can move the search, so the
 # choice is repeated on the new plant.
 CHOICE_ROUNDS = 3
-FAR_MEASURE_NS = 1.5
+
+# first guesses of the bank step and the oscillator gain, for codes with no run yet
+BANK_STEP_GUESS_HZ = 25e6
+STAND_IN_SLOPE = 150e6
 
 # AC sweep of the filter
 AC_START_HZ = 10e3
@@ -61,14 +64,16 @@ SHAPE_SWEEP = "dec 10 1e3 1e9"
 # pump states for .noise: name, UP, DN
 PUMP_STATES = (("both", 1, 1), ("up", 1, 0), ("dn", 0, 1), ("off", 0, 0))
 
-# reset pulse run
+# Reset pulse run. From the second period on every pulse is the same within 0.01 ps, so three
+# periods are run and the first is left out.
 RESET_LAG_PS = 200
-RESET_PERIODS = 8
-
-# Block runs at once in measure(), each a single-threaded ngspice. LAKVANE_BLOCK_RUNS sets another count.
-BLOCK_RUNS = 3
+RESET_PERIODS = 3
+RESET_SKIP_PERIODS = 1
 
 STARTED = time.time()
+
+# CPU seconds of each part of the bench, its own and its simulators'
+CPU_PARTS = {}
 
 
 class BlockError(RuntimeError):
@@ -77,6 +82,21 @@ class BlockError(RuntimeError):
 
 def say(text):
     print(f"blocks: {time.time() - STARTED:.0f} s, {text}", flush=True)
+
+
+def cpu_seconds():
+    """User and system CPU of this process and of its waited-for children."""
+    return sum(usage.ru_utime + usage.ru_stime for usage in (resource.getrusage(resource.RUSAGE_SELF),
+                                                            resource.getrusage(resource.RUSAGE_CHILDREN)))
+
+
+def charged(part, function, *arguments, **options):
+    """function's result, with the CPU it took added to CPU_PARTS[part]."""
+    before = cpu_seconds()
+    try:
+        return function(*arguments, **options)
+    finally:
+        CPU_PARTS[part] = CPU_PARTS.get(part, 0.0) + cpu_seconds() - before
 
 
 def tuning_window(vdd):
@@ -90,40 +110,52 @@ def borrowed_curve(window, shape, middle_hz, vmid):
     return np.asarray(window, dtype=float), middle_hz * shape / np.interp(vmid, window, shape)
 
 
-def middle_frequencies(settings, work, pool, start):
-    """Every code at mid-rail in short runs from start, the settled run at code 16, with the regulator
-    state that seeds later runs."""
-    header, netlist, vmid = settings["header"], settings["netlist"], settings["vdd"] / 2
+def middle_runs(settings, work, codes, seed, middles):
+    """Each of codes at mid-rail in a short run from the state of code 16, added to middles."""
+    vmid = settings["vdd"] / 2
+    for code in sorted(codes):
+        run = oscillator.run_vco(work, settings["header"], settings["netlist"], code, [vmid], first_ns=FAR_FIRST_NS,
+                                 settle_ns=0.0, measure_ns=FAR_MEASURE_NS, initial=dict(seed["state"]),
+                                 kick_center=seed["centre"], tag=f"mid_c{code:02d}")
+        middles[code] = run["freq_hz"][0]
 
-    # each code from the state of code 16
-    seed = {"state": start["state"], "centre": start["ct_v"]}
-    say(f"code 16 at mid-rail: {start['freq_hz'][0] / 1e9:.4f} GHz")
 
-    middles = {16: start["freq_hz"][0]}
-    runs = {code: pool.submit(oscillator.run_vco, work, header, netlist, code, [vmid], first_ns=FAR_FIRST_NS,
-                              settle_ns=0.0, measure_ns=FAR_MEASURE_NS, initial=dict(seed["state"]),
-                              kick_center=seed["centre"], tag=f"mid_c{code:02d}")
-            for code in range(32) if code not in middles}
-    for code, run in runs.items():
-        middles[code] = run.result()["freq_hz"][0]
+def provisional_middles(middles):
+    """Mid-rail frequencies of all 32 codes: the measured ones, and between them 1 / f^2 taken as
+    linear in the code, which the bank's capacitance is. With one measured code the step is guessed.
+
+    Only codes that no search reads keep a provisional value, so none of them reaches a figure.
+    """
     codes = sorted(middles)
+    if not codes:
+        raise BlockError("no code was measured at mid-rail")
     if any(middles[lower] <= middles[upper] for lower, upper in zip(codes, codes[1:])):
-        raise BlockError("the mid-rail frequency does not fall as the code rises")
-    say("mid-rail frequencies " + ", ".join(f"{code}: {middles[code] / 1e9:.3f}" for code in codes) + " GHz")
-    return middles, seed
+        raise BlockError("the mid-rail frequency does not fall as the code rises: "
+                         + ", ".join(f"{code}: {middles[code] / 1e9:.4f}" for code in codes) + " GHz")
+    if len(codes) == 1:
+        only = codes[0]
+        return {code: middles[only] - BANK_STEP_GUESS_HZ * (code - only) for code in range(32)}
+    inverse = np.array([middles[code] ** -2 for code in codes])
+    found = {}
+    for code in range(32):
+        if code in middles:
+            found[code] = middles[code]
+            continue
+        upper = int(np.clip(np.searchsorted(codes, code), 1, len(codes) - 1))
+        lower = upper - 1
+        slope = (inverse[upper] - inverse[lower]) / (codes[upper] - codes[lower])
+        found[code] = float((inverse[lower] + slope * (code - codes[lower])) ** -0.5)
+    return found
 
 
-def whole_curves(settings, work, codes, seed, states, pool):
+def whole_curves(settings, work, codes, seed, states):
     """Each code over the whole tuning window, as {code: frequencies}. states takes each code's
     regulator state and tank common mode at the run's end."""
     window = tuning_window(settings["vdd"])
-    runs = {code: pool.submit(oscillator.run_vco, work, settings["header"], settings["netlist"], code, window,
-                              first_ns=12.0, initial=dict(seed["state"]), kick_center=seed["centre"],
-                              tag=f"curve_c{code:02d}")
-            for code in sorted(codes)}
     full = {}
-    for code, job in runs.items():
-        run = job.result()
+    for code in sorted(codes):
+        run = oscillator.run_vco(work, settings["header"], settings["netlist"], code, window, first_ns=12.0,
+                                 initial=dict(seed["state"]), kick_center=seed["centre"], tag=f"curve_c{code:02d}")
         frequencies = np.asarray(run["freq_hz"])
         if np.any(np.diff(frequencies) <= 0):
             raise BlockError(f"code {code}: the frequency does not rise with vtune ({frequencies})")
@@ -248,7 +280,7 @@ def pump_at(rows, vtune):
 
 
 # loop filter with its real load
-def filter_deck(settings, biases, table, noise_table):
+def filter_deck(settings, biases, table, noise_table=None):
     vdd = settings["vdd"]
     bits = " ".join(f"b{bit}" for bit in range(5))
     bank = "\n".join(f"vb{bit} b{bit} 0 {vdd if FILTER_CODE >> bit & 1 else 0}" for bit in range(5))
@@ -258,9 +290,10 @@ def filter_deck(settings, biases, table, noise_table):
         runs.append(f"alter vbias dc={bias:.5f}\nac {sweep}\n"
                     f"let zr = real(v(vtune))\nlet zi = imag(v(vtune))\nlet fr = real(frequency)\n"
                     f"wrdata {table}{index}.txt fr zr zi\n"
-                    f"op\nlet vmid_op = v(vmid)\nlet vtune_op = v(vtune)\necho filterop {index} $&vmid_op $&vtune_op\n"
-                    f"noise v(vtune) iac {sweep}\nsetplot noise{2 * index + 1}\n"
-                    f"let fr = real(frequency)\nlet density = onoise_spectrum\nwrdata {noise_table}{index}.txt fr density")
+                    f"op\nlet vmid_op = v(vmid)\nlet vtune_op = v(vtune)\necho filterop {index} $&vmid_op $&vtune_op"
+                    + (f"\nnoise v(vtune) iac {sweep}\nsetplot noise{2 * index + 1}\n"
+                       f"let fr = real(frequency)\nlet density = onoise_spectrum\nwrdata {noise_table}{index}.txt fr density"
+                       if noise_table else ""))
     return f"""* loop filter with the varactor network on vtune
 .include {settings['header']}
 .include {settings['netlist']}
@@ -301,14 +334,15 @@ iac 0 in dc 0 ac 1
 {noise_control(runs)}"""
 
 
-def filter_responses(settings, biases):
+def filter_responses(settings, biases, noise=True):
     """Measured transimpedance from the pump node to vtune at each bias: (frequencies, [Z], vmid, [noise]).
 
     The noise is the open-loop voltage noise on vtune (V^2/Hz) of the filter and its load, with
-    the pump's output left open.
+    the pump's output left open. noise=False leaves the noise runs out and gives no noise.
     """
     work = settings["dir"]
-    output, _ = simulate.run(filter_deck(settings, biases, "filter_ac", "filter_noise"), work, "filter_ac")
+    output, _ = simulate.run(filter_deck(settings, biases, "filter_ac", "filter_noise" if noise else None), work,
+                             "filter_ac")
     mids = {}
     for line in output.split("\n"):
         words = line.split()
@@ -329,6 +363,8 @@ def filter_responses(settings, biases):
         if abs(mids[index][1] - bias) > 5e-3:
             raise BlockError(f"vtune sits at {mids[index][1]:.4f} V, not at the bias {bias:.4f} V")
         responses.append(rows[:, 1] + 1j * rows[:, 2])
+        if not noise:
+            continue
         noise_frequency, density = read_noise(work / f"filter_noise{index}.txt")
         if not np.allclose(noise_frequency, frequency, rtol=1e-6):
             raise BlockError("the filter's noise run and AC run differ in frequency")
@@ -544,72 +580,43 @@ def reset_width(settings, vout):
     table = spur.read_table(settings["dir"] / "reset.txt")
     if table["time"][-1] < stop - 1e-12:
         raise BlockError("the reset run stopped early")
-    start = 3 * PERIOD
+    start = RESET_SKIP_PERIODS * PERIOD
     late_dn = pulse_widths(table["time"], table["v(dn)"], settings["vdd"] / 2, start)
     late_up = pulse_widths(table["time"], table["v(up2)"], settings["vdd"] / 2, start)
-    if len(late_dn) < RESET_PERIODS - 4 or len(late_up) < RESET_PERIODS - 4:
+    if min(len(late_dn), len(late_up)) < RESET_PERIODS - RESET_SKIP_PERIODS:
         raise BlockError(f"the reset run gives {len(late_dn)} DN and {len(late_up)} UP pulses")
     return float(np.mean(np.concatenate([late_dn, late_up])))
 
 
 # the measured plant
-def block_runs():
-    """How many block runs measure() keeps going at once."""
-    text = os.environ.get("LAKVANE_BLOCK_RUNS", str(BLOCK_RUNS))
-    try:
-        count = int(text)
-    except ValueError:
-        raise BlockError(f"LAKVANE_BLOCK_RUNS must be a whole number, not {text!r}") from None
-    if not 1 <= count <= 8:
-        raise BlockError(f"LAKVANE_BLOCK_RUNS must lie from 1 to 8, not {count}")
-    return count
-
-
-def filter_and_pump_noise(settings, window):
-    """The filter's AC and noise runs, then the pump's noise on the same frequencies."""
-    frequency, responses, vmid, filter_noise = filter_responses(settings, window)
-    return frequency, responses, vmid, filter_noise, pump_noise(settings, window, frequency)
-
-
-def measure(settings, choose):
-    """Block runs at the corner, returned as a dict with the plant and the raw responses.
+def measure(settings, choose, reads):
+    """Block runs at the corner, one ngspice run at a time, returned as a dict with the plant and
+    the raw responses.
 
     fit_misses lists each AC run that the five-element fit misses by more than FIT_LIMIT_DB or
     FIT_LIMIT_DEG. The plant's filter is then not to be trusted, though the AC runs are.
 
-    choose(plant) names the codes to measure over the whole window, given a plant whose curves
-    are true at mid-rail only.
+    choose(plant) names the codes to measure over the whole window, and reads(plant) the codes
+    whose mid-rail frequency the searches read, given a plant whose other codes are provisional.
     """
-    runs = block_runs()
-    with ThreadPoolExecutor(max_workers=runs) as pool:
-        try:
-            return measure_on(pool, runs, settings, choose)
-        except BaseException:
-            pool.shutdown(wait=True, cancel_futures=True)
-            raise
-
-
-def measure_on(pool, runs, settings, choose):
     work = Path(settings["dir"])
     vdd = settings["vdd"]
     window = tuning_window(vdd)
     middle = window.index(vdd / 2)
 
-    # Start the oscillator's settling run first, because the 31 mid-rail runs wait on it.
-    say(f"oscillator at mid-rail, pump, filter and detector runs, up to {runs} at once")
-    start = pool.submit(oscillator.settle_vco, work / "vco", settings["header"], settings["netlist"], code=16,
-                        vtune=vdd / 2, span_ns=60.0)
-    currents_job = pool.submit(pump_table, settings, window)
-    filter_job = pool.submit(filter_and_pump_noise, settings, window)
-    reset_job = pool.submit(reset_width, settings, vdd / 2)
-    middles, seed = middle_frequencies(settings, work / "vco", pool, start.result())
+    say("oscillator at mid-rail, pump, filter and detector runs, one at a time")
+    start = charged("oscillator settling", oscillator.settle_vco, work / "vco", settings["header"],
+                    settings["netlist"], code=16, vtune=vdd / 2, span_ns=60.0)
+    seed = {"state": start["state"], "centre": start["ct_v"]}
+    say(f"code 16 at mid-rail: {start['freq_hz'][0] / 1e9:.4f} GHz")
 
-    currents = currents_job.result()
+    currents = charged("pump currents", pump_table, settings, window)
     for row in currents:
         say(f"pump at {row['vtune']:.3f} V: UP {row['up'] * 1e6:.2f} uA, DN {row['down'] * 1e6:.2f} uA, "
             f"offset {row['offset'] * 1e6:.3f} uA")
 
-    frequency, responses, vmid, filter_noise, pump_noises = filter_job.result()
+    frequency, responses, vmid, filter_noise = charged("filter AC and noise", filter_responses, settings, window)
+    pump_noises = charged("pump noise", pump_noise, settings, window, frequency)
     fits, misses = [], []
     for bias, response in zip(window, responses):
         values, misfit_db, misfit_deg = fit_filter(frequency, response)
@@ -620,37 +627,52 @@ def measure_on(pool, runs, settings, choose):
         say(f"filter at {bias:.3f} V: " + ", ".join(f"{key} {value:.4g}" for key, value in values.items())
             + f", misfit {misfit_db:.3f} dB, {misfit_deg:.2f} deg")
 
-    reset = reset_job.result()
+    reset = charged("detector reset", reset_width, settings, vdd / 2)
     say(f"reset pulse {reset * 1e12:.1f} ps")
 
     # The time-domain plant takes one filter and one pump, both at mid-rail.
     at_mid = pump_at(currents, vdd / 2)
 
-    def plant_of(curves):
+    # A straight stand-in slope through each mid-rail point serves until a whole curve is measured.
+    def plant_of(middles, full):
+        points = provisional_middles(middles)
+        if full:
+            curves = assemble_curves(window, points, full, vdd / 2)
+        else:
+            ends = np.array([window[0], window[-1]])
+            curves = {code: (ends, value + STAND_IN_SLOPE * (ends - vdd / 2)) for code, value in points.items()}
         return td.Plant(reference_hz=REFERENCE_HZ, pump_up=at_mid["up"], pump_down=at_mid["down"],
                         pump_offset=at_mid["offset"], reset_s=reset, filter=fits[middle], vmid=vmid,
                         vtune_low=window[0], vtune_high=window[-1], curves=curves)
 
-    # a straight stand-in slope through each mid-rail point picks the codes
-    provisional = {code: (np.array([window[0], window[-1]]),
-                          value + 150e6 * (np.array([window[0], window[-1]]) - vdd / 2))
-                   for code, value in middles.items()}
-    plant, full, states = plant_of(provisional), {}, {}
+    # Measure the codes the searches read until none is left, then the whole curves of the codes
+    # they end on, and again while a new curve moves the choice.
+    middles, full, states = {16: start["freq_hz"][0]}, {}, {}
     for _ in range(CHOICE_ROUNDS):
+        for _ in range(32):
+            plant = plant_of(middles, full)
+            wanted = sorted(set(reads(plant)) - set(middles))
+            if not wanted:
+                break
+            say("mid-rail runs for codes " + ", ".join(str(code) for code in wanted))
+            charged("oscillator at mid-rail", middle_runs, settings, work / "vco", wanted, seed, middles)
         codes = sorted(set(choose(plant)) - set(full))
         if not codes:
             break
         say("whole tuning window for codes " + ", ".join(str(code) for code in codes))
-        full.update(whole_curves(settings, work / "vco", codes, seed, states, pool))
+        full.update(charged("whole tuning curves", whole_curves, settings, work / "vco", codes, seed, states))
         for code, frequencies in full.items():
             middles[code] = float(frequencies[middle])
-        plant = plant_of(assemble_curves(window, middles, full, vdd / 2))
     else:
-        if set(choose(plant)) - set(full):
-            raise BlockError(f"the search still ends on codes without a whole curve after {CHOICE_ROUNDS} rounds")
-    return {"plant": plant, "fit_misses": misses, "full_codes": set(full), "window": window, "currents": currents, "frequency": frequency,
-            "responses": responses, "fits": fits, "reset_s": reset, "vmid": vmid, "filter_noise": filter_noise,
-            "pump_noise": pump_noises, "seed": seed, "states": states}
+        plant = plant_of(middles, full)
+        if set(choose(plant)) - set(full) or set(reads(plant)) - set(middles):
+            raise BlockError(f"the search still reads codes without a run after {CHOICE_ROUNDS} rounds")
+    say("mid-rail frequencies " + ", ".join(f"{code}: {middles[code] / 1e9:.4f}" for code in sorted(middles))
+        + " GHz; the other codes are never read")
+    return {"plant": plant, "fit_misses": misses, "full_codes": set(full), "middle_codes": set(middles),
+            "window": window, "currents": currents, "frequency": frequency, "responses": responses, "fits": fits,
+            "reset_s": reset, "vmid": vmid, "filter_noise": filter_noise, "pump_noise": pump_noises, "seed": seed,
+            "states": states}
 
 
 def response_at(blocks, vtune):

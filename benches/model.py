@@ -2,10 +2,8 @@
 
 import math
 import os
-import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 # one thread for every numerical library
@@ -32,6 +30,10 @@ BANDWIDTH_RATIOS = (26.67, 28.00)
 CURVE_RATIOS = (26.67, 27.335, 28.00)
 SEARCH_PHASES = 16
 SWEEP_STEP = 0.005
+
+# Each start-up runs 1,100 reference cycles after release, past 15 us by more than a lock window.
+# At tt the 267 start-ups gave the same lock times with 800 to 1,500 cycles.
+LOCK_RECORD_CYCLES = 1100
 SPUR_STEP = 0.02
 FRACTION_DEPTH = 7
 SEED = 1
@@ -62,6 +64,21 @@ def search_codes(plant, ratios):
     codes = set()
     for ratio in ratios:
         codes.update(sequencer.chosen_codes(plant, *settings_of(ratio), phases=SEARCH_PHASES, seed=SEED))
+    return codes
+
+
+def read_codes(plant):
+    """Codes whose mid-rail frequency the model reads: every trial of the lock sweep's searches and
+    of the curve choice's, and both neighbours of each code chosen where the loop is judged, whose
+    steps bound the residual."""
+    settings = sequencer.sweep_settings(lock_case_count(), seed=SEED)
+    for ratio in CURVE_RATIOS:
+        settings += sequencer.phase_settings(*settings_of(ratio), phases=SEARCH_PHASES, seed=SEED)
+    codes = set()
+    for setting in settings:
+        codes |= sequencer.read_codes(plant, *setting)
+    for code in search_codes(plant, BANDWIDTH_RATIOS):
+        codes |= {other for other in (code - 1, code + 1) if 0 <= other <= 31}
     return codes
 
 
@@ -115,7 +132,7 @@ def lock_case(plant, nint, frac, phase):
     case = {"ratio": td.ratio_value(nint, frac), "phase": phase, "code": None, "cal_fail": False,
             "lock_s": math.inf, "misses": 0, "worst_miss": 0.0, "failure": ""}
     try:
-        result = sequencer.startup(plant, nint, frac, phase)
+        result = sequencer.startup(plant, nint, frac, phase, settle_cycles=LOCK_RECORD_CYCLES)
     except MODEL_FAILURES as failure:
         case["failure"] = str(failure) or type(failure).__name__
         return case
@@ -179,12 +196,16 @@ def lock_lines(lock):
     return lines
 
 
+def lock_case_count():
+    """As many lock cases as steps of SWEEP_STEP from 26.67 to 28.00."""
+    return round((BANDWIDTH_RATIOS[1] - BANDWIDTH_RATIOS[0]) / SWEEP_STEP) + 1
+
+
 def lock_sweep(plant):
-    """Lock figures over the sequencer's N sweep in as many cases as steps of 0.005 from 26.67 to 28.00,
-    each case with a seeded counter phase."""
-    count = round((BANDWIDTH_RATIOS[1] - BANDWIDTH_RATIOS[0]) / SWEEP_STEP) + 1
+    """Lock figures over the sequencer's N sweep in lock_case_count() cases, each with a seeded
+    counter phase."""
     cases = []
-    for nint, frac, phase in sequencer.sweep_settings(count, seed=SEED):
+    for nint, frac, phase in sequencer.sweep_settings(lock_case_count(), seed=SEED):
         cases.append(lock_case(plant, nint, frac, phase))
         say(describe_lock_case(cases[-1]))
     return lock_summary(cases)
@@ -195,7 +216,12 @@ def fraction_settings():
     return noise.fraction_sweep(BANDWIDTH_RATIOS[0], BANDWIDTH_RATIOS[1], SPUR_STEP, depth=FRACTION_DEPTH)
 
 
-def fractional_spur(measured, cases, settings):
+def mash_table(settings):
+    """The MASH's lines at each setting, {setting: (frequencies, powers)}, for the spur and the jitter alike."""
+    return {setting: noise.mash_lines(*setting, REFERENCE_HZ) for setting in settings}
+
+
+def fractional_spur(measured, cases, table):
     """Largest MASH line at the output over the N sweep, through the widest case's loop, with its offset and N."""
     widest = max(cases, key=lambda case: case["fc"])
     open_loop = linear.sampled_open_loop(measured["frequency"], widest["impedance"], widest["icp"], widest["kvco"],
@@ -204,27 +230,28 @@ def fractional_spur(measured, cases, settings):
     offsets = {}
 
     def level(setting):
-        spur_level, offsets[setting] = noise.largest_spur_dbc(*setting, measured["frequency"], low_pass, REFERENCE_HZ)
+        spur_level, offsets[setting] = noise.largest_spur_dbc(*setting, measured["frequency"], low_pass, REFERENCE_HZ,
+                                                              lines=table[setting])
         return spur_level
 
-    spur_level, setting = noise.worst_of(settings, level)
+    spur_level, setting = noise.worst_of(sorted(table), level)
     return spur_level, offsets[setting], td.ratio_value(*setting)
 
 
-def mash_worst(frequency, cases, settings):
+def mash_worst(frequency, cases, lines):
     """Each case's largest MASH jitter (s) over the N sweep through its own closed loop, with the ratio
-    that gives it, as case["mash"]."""
+    that gives it, as case["mash"]. lines is mash_table's result."""
     loops = []
     for case in cases:
         open_loop = linear.sampled_open_loop(frequency, case["impedance"], case["icp"], case["kvco"], case["ratio"])
         loops.append(noise.closed_loop(open_loop)[0])
 
     # every case's MASH jitter at each setting, from one sequence a setting
+    settings = sorted(lines)
     table = {}
     for setting in settings:
         carrier = td.ratio_value(*setting) * REFERENCE_HZ
-        lines, power = noise.mash_lines(*setting, REFERENCE_HZ)
-        table[setting] = [noise.mash_jitter_s(lines, power, frequency, low_pass, carrier) for low_pass in loops]
+        table[setting] = [noise.mash_jitter_s(*lines[setting], frequency, low_pass, carrier) for low_pass in loops]
 
     # worst setting for each case
     for index, case in enumerate(cases):
@@ -247,9 +274,9 @@ def silent(frequency):
     return np.full_like(np.asarray(frequency, dtype=float), SILENT_DBC)
 
 
-def noisiest_case(measured, cases):
+def noisiest_case(measured, cases, lines):
     """The case that the sources other than the oscillator make worst, after each case's MASH term."""
-    mash_worst(measured["frequency"], cases, fraction_settings())
+    mash_worst(measured["frequency"], cases, lines)
     for case in cases:
         case["jitter"] = case_jitter(measured, case, silent)
     return max(cases, key=lambda case: case["jitter"]["total"])
@@ -269,7 +296,7 @@ def jitter_figures(measured, cases, oscillator_run):
     return max(cases, key=lambda case: case["jitter"]["total"]), result
 
 
-def sweeps(measured, cases, plant):
+def sweeps(measured, cases, plant, lines):
     """Fractional spur and lock time, printed, or left unprinted where the filter's fit misses."""
     # Bandwidth, margin and jitter rest on the AC and noise runs alone, so they stand when the fit
     # misses. The spur and the lock time need the fitted plant, so they are left unprinted and
@@ -278,15 +305,14 @@ def sweeps(measured, cases, plant):
         for miss in measured["fit_misses"]:
             print(f"model: {miss}, so the spur and the lock time are not given", file=sys.stderr)
     else:
-        sweep = fraction_settings()
-        say(f"fractional spurs over {len(sweep)} settings of N")
-        spur_level, spur_offset, spur_ratio = fractional_spur(measured, cases, sweep)
+        say(f"fractional spurs over {len(lines)} settings of N")
+        spur_level, spur_offset, spur_ratio = blocks.charged("fractional spur", fractional_spur, measured, cases, lines)
         print(f"frac_spur_dbc = {spur_level:.2f}")
         print(f"frac_spur_offset_mhz = {spur_offset / 1e6:.4f}")
         print(f"frac_spur_ratio = {spur_ratio:.5f}")
 
         say("lock time over the N sweep")
-        lock = lock_sweep(plant)
+        lock = blocks.charged("lock sweep", lock_sweep, plant)
         for line in lock_lines(lock):
             print(line)
         if not math.isfinite(lock["lock_s"]):
@@ -298,7 +324,7 @@ def main():
     say(f"corner {settings['name']}, vdd {settings['vdd']} V")
 
     # whole curves where the loop is judged, and at the band's middle for the lock sweep
-    measured = blocks.measure(settings, lambda plant: search_codes(plant, CURVE_RATIOS))
+    measured = blocks.measure(settings, lambda plant: search_codes(plant, CURVE_RATIOS), read_codes)
     plant = measured["plant"]
 
     say("bandwidth and margin at the locked voltages")
@@ -324,18 +350,13 @@ def main():
         scale, unit = (1e-3, "kohm") if key.startswith("r") else (1e12, "pf")
         print(f"filter_{key}_{unit} = {value * scale:.4f}")
 
-    # Run the oscillator's noise beside the spur and lock sweeps, which need no ngspice.
-    chosen = noisiest_case(measured, cases)
-    say(f"oscillator noise at code {chosen['code']}, vtune {chosen['vtune']:.3f} V (N = {chosen['ratio']:.4f}), "
-        "beside the sweeps")
-    pool = ThreadPoolExecutor(max_workers=1)
-    try:
-        oscillator_job = pool.submit(blocks.oscillator_noise, settings, chosen["code"], chosen["vtune"],
-                                     measured["states"][chosen["code"]])
-        sweeps(measured, cases, plant)
-        oscillator_run = oscillator_job.result()
-    finally:
-        pool.shutdown(wait=True, cancel_futures=True)
+    lines = blocks.charged("MASH lines", mash_table, fraction_settings())
+    chosen = blocks.charged("jitter without the oscillator", noisiest_case, measured, cases, lines)
+    sweeps(measured, cases, plant, lines)
+
+    say(f"oscillator noise at code {chosen['code']}, vtune {chosen['vtune']:.3f} V (N = {chosen['ratio']:.4f})")
+    oscillator_run = blocks.charged("oscillator noise", blocks.oscillator_noise, settings, chosen["code"],
+                                    chosen["vtune"], measured["states"][chosen["code"]])
 
     say("jitter from 10 kHz to 40 MHz, an estimate from .noise runs and the pn bench's method")
     noisiest, oscillator_result = jitter_figures(measured, cases, oscillator_run)
@@ -348,10 +369,12 @@ def main():
     print(f"jitter_pn_1mhz_dbc = {oscillator_result['pn_dbc']:.2f}")
 
     # own CPU, with every ngspice run, and wall time
-    cpu = sum(usage.ru_utime + usage.ru_stime for usage in (resource.getrusage(resource.RUSAGE_SELF),
-                                                            resource.getrusage(resource.RUSAGE_CHILDREN)))
-    print(f"model_cpu_s = {cpu:.0f}")
+    cpu = blocks.cpu_seconds()
+    say("CPU by part: " + ", ".join(f"{part} {seconds:.0f} s" for part, seconds in blocks.CPU_PARTS.items())
+        + f", the rest {cpu - sum(blocks.CPU_PARTS.values()):.0f} s")
     print(f"model_wall_s = {time.time() - blocks.STARTED:.0f}")
+    print(f"model_cpu_s = {cpu:.0f}")
+    print(f"cpu_s = {cpu:.0f}")
 
     return True
 

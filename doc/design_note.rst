@@ -271,8 +271,8 @@ The model bench (``benches/model.py``, ``make bench-model CORNER=X``) measures t
 
    * - Block run
      - What it gives the model
-   * - Oscillator with its regulator, bias and real loads, every code at mid-rail (6 ns start and 1.5 ns window)
-     - The mid-rail frequency of every code, which is all the bank search sees
+   * - Oscillator with its regulator, bias and real loads at mid-rail (6 ns start and 1.5 ns window), for every code that a search of the lock sweep or of the curve choice tries, and both neighbours of each code chosen at N = 26.67 and 28.00
+     - The mid-rail frequency of each code the bank search reads
    * - The same over the whole window (0.3 V, 0.45 V, mid-rail, vdd - 0.45 V, vdd - 0.3 V) for each code the search ends on at N = 26.67, 27.335 and 28.00
      - Tuning curves and the local Kvco at the locked voltage. Other codes borrow the shape of the nearest whole curve through their own mid-rail point.
    * - DC operating points of the pump at five output voltages, trim code 4
@@ -281,16 +281,41 @@ The model bench (``benches/model.py``, ``make bench-model CORNER=X``) measures t
      - The transimpedance from the pump node to vtune, and the open-loop voltage noise on vtune, from 10 kHz to 1 GHz
    * - .noise of the pump's output current at the same five voltages, with both sources, UP alone, DN alone and neither on
      - The pump's noise in each state of a locked period
-   * - Detector with the pump as its load, the feedback 200 ps late and then early
-     - The reset pulse width
+   * - Detector with the pump as its load, the feedback 200 ps late and then early, over three reference periods
+     - The reset pulse width, the mean of the pulses after the first period
    * - The pn bench's estimate (``pn.phase_noise``) at one locked case, and .noise sweeps of vref, the regulator's own noise at ct and the varactor's bias from 1 kHz to 1 GHz
      - The free-running oscillator's L(f)
 
-The bench keeps up to three block runs going at once, each a single-threaded ngspice, and ``LAKVANE_BLOCK_RUNS`` sets another count from 1 to 8. The oscillator's settling run at code 16 starts first, because the 31 mid-rail runs start from its state, and the pump, filter and detector runs share the other places. The whole curves then run side by side. The pn estimate runs beside the fractional-spur and lock-time sweeps, which use no ngspice, and inside it the slow sources' run goes beside the kick run and the core's noise decks. The order of the runs moves no figure. The bench prints its own CPU and wall seconds (``model_cpu_s``, ``model_wall_s``). At tt the bench took 744 s of CPU and 745 s of wall time with the runs one after another, before this change, and 848 s of CPU and 577 s of wall time with two at once. Both ran on a machine shared with other jobs, which also slows each run when two share it. With the pn estimate beside the sweeps, `signoff sim signoff/pll.toml model --corner tt` took 659 s of wall time on a machine shared with one other worker (1,273 s in the last clean-clone run, where it ran after the sweeps among the other benches), and printed the same figures.
+The bench's own block runs go one at a time, because signoff already keeps every core busy and runs side by side cost more CPU through contention. The pn estimate runs after the sweeps, as ``pn.phase_noise`` runs its own decks. The settling run at code 16 comes first, since the other oscillator runs start from its state. The codes that the bank search reads are then found on a plant whose codes without a run take a provisional frequency, with 1/f² linear in the code between measured codes. Each code that a search tries gets its mid-rail run, and the search is repeated until it tries no code without one. The codes that are never tried keep their provisional value, which no figure reads. The whole curves follow for the codes the search ends on, and the choice is repeated on the new curves. The bench prints its CPU by part and in all as ``cpu_s`` (``model_cpu_s`` is the same figure), with its wall time as ``model_wall_s``.
 
 The filter's load must hold the tank's common mode as the loop does. The varactor network returns its bias divider to ct, so a deck that ties ct to vref pulls vref up through vref's 520 kohm filter (to 1.84 V at tt) and detunes the varactor. The deck therefore carries the whole oscillator cell, whose regulator holds ct at vref. The tank rests at its balanced operating point, and the AC source drives both varactors alike, so the differential mode that oscillates is never excited. The bank code moves only the differential capacitance, so code 16 serves every run.
 
-Bandwidth and phase margin come from the open-loop gain Icp·Kvco·Z(f)/(N·s) with the measured Z(f), interpolated to each case's locked voltage. The cases are every code that the search ends on at N = 26.67 and 28.00, over 16 seeded counter phases, each locked at the target and at both ends of the search's stated residual. The residual is half a bank step plus one count of the search (Nint·150 MHz/256, 15.2 to 16.4 MHz), because the count is uncertain by one, so each code is also locked at its mid-rail frequency plus and minus that bound, with the larger of its neighbouring steps. The bench fails when one of these voltages lies at or past the tuning window's end. It prints the bandwidth with the least room to 1 or 2 MHz, the smallest margin, the spread of Kvco·Icp over the cases, the largest residual the search reached and its share of the bound. The time-domain plant needs five element values, so a fit to the AC run gives them, with R3 tied to R1 by their drawn sizes, and it must match the run within 0.5 dB and 3 degrees up to 50 MHz. The lock time is the worst of 267 start-ups of ``model/sequencer.py`` on that plant, N from 26.67 to 28.00 in steps of 0.005 with a seeded counter phase each. A start-up counts as never locking when its search ends in cal_fail, when the event model fails on it, or when one of its divided edges lands more than 0.001 oscillator cycles from its count, because its lock time is then not the model's answer. One such case makes ``lock_us`` infinite and fails the lock_time row. The bench prints every case with its N and gives the counts ``lock_cal_fail_cases``, ``lock_model_fail_cases``, ``lock_edge_miss_cases`` and ``lock_edge_misses``, with the largest miss in ``lock_worst_edge_miss_cycles``. The fractional spur is the largest MASH line below 75 MHz through the widest case's closed loop, the worst over 235 settings of N: 26.67 to 28.00 in steps of 0.02, both ends, and every NINT + k/128 in between, which holds every fraction k/2^m with m up to 7. The bench prints it with its N (``frac_spur_ratio``). Each setting's lines come from one whole period of the RTL's sequence (2^18 divided periods), so they lie 572 Hz apart and the figure is the largest line of a dense comb. It contains the MASH alone, without the pump's nonlinearity.
+Bandwidth and phase margin come from the open-loop gain Icp·Kvco·Z(f)/(N·s) with the measured Z(f), interpolated to each case's locked voltage. The cases are every code that the search ends on at N = 26.67 and 28.00, over 16 seeded counter phases, each locked at the target and at both ends of the search's stated residual. The residual is half a bank step plus one count of the search (Nint·150 MHz/256, 15.2 to 16.4 MHz), because the count is uncertain by one, so each code is also locked at its mid-rail frequency plus and minus that bound, with the larger of its neighbouring steps. The bench fails when one of these voltages lies at or past the tuning window's end. It prints the bandwidth with the least room to 1 or 2 MHz, the smallest margin, the spread of Kvco·Icp over the cases, the largest residual the search reached and its share of the bound. The time-domain plant needs five element values, so a fit to the AC run gives them, with R3 tied to R1 by their drawn sizes, and it must match the run within 0.5 dB and 3 degrees up to 50 MHz. The lock time is the worst of 267 start-ups of ``model/sequencer.py`` on that plant, N from 26.67 to 28.00 in steps of 0.005 with a seeded counter phase each. Each start-up runs 1,100 reference cycles after release, which reaches past 15 us with more than a lock window to spare. A start-up counts as never locking when its search ends in cal_fail, when the event model fails on it, or when one of its divided edges lands more than 0.001 oscillator cycles from its count, because its lock time is then not the model's answer. One such case makes ``lock_us`` infinite and fails the lock_time row. The bench prints every case with its N and gives the counts ``lock_cal_fail_cases``, ``lock_model_fail_cases``, ``lock_edge_miss_cases`` and ``lock_edge_misses``, with the largest miss in ``lock_worst_edge_miss_cycles``. The fractional spur is the largest MASH line below 75 MHz through the widest case's closed loop, the worst over 235 settings of N: 26.67 to 28.00 in steps of 0.02, both ends, and every NINT + k/128 in between, which holds every fraction k/2^m with m up to 7. The bench prints it with its N (``frac_spur_ratio``). Each setting's lines come from one whole period of the RTL's sequence (2^18 divided periods), so they lie 572 Hz apart and the figure is the largest line of a dense comb. It contains the MASH alone, without the pump's nonlinearity.
+
+Loop gain bench
+---------------
+
+The loop gain bench (``benches/loop_gain.py``) judges one locked case of the loop at every corner in about two minutes of CPU, so a fault in the filter, the pump or the oscillator's gain can be caught without the model bench. It runs the filter's AC deck at mid-rail with the whole oscillator on vtune, the pump's DC deck at mid-rail, and the oscillator at code 16 settled at mid-rail and then 0.15 V either side. The case is code 16 locked at mid-rail, with N its mid-rail frequency over 150 MHz. The two-point gain equals the slope that the model bench takes at mid-rail from the parabola through its three nearest points. The bench prints the phase margin of the exact open-loop gain Icp·Kvco·Z(f)/(N·s) on the measured Z(f) (``loop_gain.phase_margin_deg``, row ``loop_gain_margin``, at least 50 degrees), with the crossover, Kvco, Icp, N and ``cpu_s``. The C1 fault (``lpf_c1_area``, C1 drawn at a tenth of its area) is judged on this row. The table gives ``signoff sim signoff/pll.toml loop_gain --corner X`` on the schematic, and the same bench on a copy of the project with the fault's patch applied.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Phase margin (degrees)
+     - 55.54
+     - 54.20
+     - 55.75
+   * - Phase margin with C1 at a tenth (degrees)
+     - 11.77
+     - 12.75
+     - 10.71
+   * - CPU of the bench (s)
+     - 113
+     - 128
+     - 140
 
 Jitter
 ------

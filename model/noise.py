@@ -246,11 +246,12 @@ def jitter_budget(frequency, open_loop, ratio, reference_hz, pump_current, kvco,
     return sources, jitter
 
 
-def largest_spur_dbc(nint, frac, frequency, low_pass, reference_hz):
+def largest_spur_dbc(nint, frac, frequency, low_pass, reference_hz, lines=None):
     """Largest fractional spur at the output (dBc) and its offset (Hz): each MASH line below fref / 2
-    through the loop's low-pass response on the grid frequency. At NFRAC 0 the MASH runs in integer
-    mode and has no line, which gives -inf dBc at no offset (nan)."""
-    lines, power = mash_lines(nint, frac, reference_hz)
+    through the loop's low-pass response on the grid frequency. lines takes mash_lines' result where
+    it is at hand. At NFRAC 0 the MASH runs in integer mode and has no line, which gives -inf dBc at
+    no offset (nan)."""
+    lines, power = mash_lines(nint, frac, reference_hz) if lines is None else lines
     below = (lines < reference_hz / 2) & (lines >= frequency[0]) & (lines <= frequency[-1])
     gain = np.interp(np.log(lines[below]), np.log(frequency), np.abs(np.asarray(low_pass)))
     level = power[below] * gain**2

@@ -87,19 +87,37 @@ def beyond_target(count, nint, frac, code):
     return scaled > target if code == 31 else scaled < target
 
 
+def held_search(plant, nint, frac, counter_phase, offset=None):
+    """Reset release to the search's end with the detector held: the loop, the chosen code, the
+    trial codes, their counts and the reference cycle after the last step."""
+    offset = half_step(plant.reference_hz) if offset is None else offset
+    loop = td.Loop(plant, START_CODE, vtune=plant.vmid, phase_s=counter_phase * plant.period)
+    loop.hold = True
+    loop.count_divided_edges((SETTLE_CYCLES + ENABLE_CYCLES) * plant.period, nint)
+    code, trials, counts, cycle = search(loop, nint, frac, offset, SETTLE_CYCLES + ENABLE_CYCLES)
+    return loop, code, trials, counts, cycle
+
+
+def read_codes(plant, nint, frac, counter_phase):
+    """Every code whose mid-rail frequency the search reads at NINT and NFRAC from one counter phase.
+
+    These are the trials, and code 0 when the search clears every bit, since it is counted once more.
+    """
+    check_ratio(nint, frac)
+    _, code, trials, _, _ = held_search(plant, nint, frac, counter_phase)
+    return set(trials) | {code}
+
+
+def phase_settings(nint, frac, phases=16, seed=1):
+    """(nint, frac, counter_phase) for each of chosen_codes' seeded counter phases."""
+    generator = np.random.default_rng(seed)
+    return [(nint, frac, float(phase)) for phase in generator.random(phases)]
+
+
 def chosen_codes(plant, nint, frac, phases=16, seed=1):
     """Codes the search ends on at NINT and NFRAC over seeded counter phases, held at vmid."""
     check_ratio(nint, frac)
-    generator = np.random.default_rng(seed)
-    start = SETTLE_CYCLES + ENABLE_CYCLES
-    codes = set()
-    for phase in generator.random(phases):
-        loop = td.Loop(plant, START_CODE, vtune=plant.vmid, phase_s=phase * plant.period)
-        loop.hold = True
-        loop.count_divided_edges(start * plant.period, nint)
-        code, *_ = search(loop, nint, frac, half_step(plant.reference_hz), start)
-        codes.add(code)
-    return sorted(codes)
+    return sorted({held_search(plant, *setting)[1] for setting in phase_settings(nint, frac, phases, seed)})
 
 
 @dataclass
@@ -153,16 +171,10 @@ def startup(plant, nint, frac, counter_phase, offset=None, settle_cycles=SETTLE_
     missing = set(range(32)) - set(plant.curves)
     if missing:
         raise td.PlantError(f"the search needs a curve for every code; missing {sorted(missing)}")
-    offset = half_step(plant.reference_hz) if offset is None else offset
     period = plant.period
 
-    # bias settling and the oscillator's start at code 16, all held
-    loop = td.Loop(plant, START_CODE, vtune=plant.vmid, phase_s=counter_phase * period)
-    loop.hold = True
-    loop.count_divided_edges((SETTLE_CYCLES + ENABLE_CYCLES) * period, nint)
-
-    # bank search
-    code, trials, counts, cycle = search(loop, nint, frac, offset, SETTLE_CYCLES + ENABLE_CYCLES)
+    # bias settling, the oscillator's start at code 16 and the bank search, all held
+    loop, code, trials, counts, cycle = held_search(plant, nint, frac, counter_phase, offset)
     cal_fail = False
     if code == 31:
         cal_fail = beyond_target(counts[-1], nint, frac, code)

@@ -23,6 +23,7 @@ SETTLE_WINDOW_CYCLES = 64
 HOLD_WINDOW_CYCLES = 128
 EXTENSION_V = 10.0
 SERIES_LIMIT = 1e-4
+KINK_TOLERANCE_CYCLES = 1e-12
 
 
 class PlantError(ValueError):
@@ -47,6 +48,7 @@ class Tuning:
         self.runs = np.concatenate([[0], np.cumsum(kinks)]).tolist()
         self.breakpoints = self.points.tolist()
         self._run_array = np.array(self.runs)
+        self.largest_kink = float(np.max(np.abs(np.diff(self.slopes)), initial=0.0))
 
     def frequency(self, vtune):
         return np.interp(vtune, self.points, self.frequencies)
@@ -56,6 +58,11 @@ class Tuning:
 
     def run(self, vtune):
         return self.runs[bisect.bisect_left(self.breakpoints, vtune) - 1]
+
+    def run_span(self, run):
+        """The vtune span (bottom, top] of one straight run of the curve."""
+        pieces = [index for index, number in enumerate(self.runs) if number == run]
+        return self.breakpoints[pieces[0]], self.breakpoints[pieces[-1] + 1]
 
     def runs_at(self, vtunes):
         indices = np.searchsorted(self.points, vtunes, side="left") - 1
@@ -189,6 +196,61 @@ class FilterModes:
         self.vtune_weights = self.from_modes[2].tolist()
         self.pump_weights = self.from_modes[0].tolist()
 
+    def vtune_path(self, state, inputs):
+        """vtune and its slope as functions of time (s) from state under constant inputs, on floats."""
+        start = (self.to_modes @ state).tolist()
+        drive = (self.input @ inputs).tolist()
+        terms = list(zip(self.rate_list, self.vtune_weights, start, drive))
+
+        def value(time):
+            total, slope = 0.0, 0.0
+            for rate, weight, begin, push in terms:
+                if rate == 0.0:
+                    total += weight * (begin + push * time)
+                    slope += weight * push
+                else:
+                    decay = math.exp(-rate * time)
+                    total += weight * (decay * begin - math.expm1(-rate * time) / rate * push)
+                    slope += weight * decay * (push - rate * begin)
+            return total, slope
+
+        return value
+
+    def crossing(self, state, inputs, low, high, bottom, top):
+        """First time in (low, high] (s) at which vtune leaves the span (bottom, top], to SPAN_TOLERANCE_S.
+
+        vtune lies inside at low and outside at high. Newton steps from both ends of the bracket,
+        with a probe just past each step and bisection when the bracket shrinks slowly, do in a
+        few evaluations what bisection alone does in fifty.
+        """
+        path = self.vtune_path(state, inputs)
+        ends = {"low": (low, path(low)), "high": (high, path(high))}
+        level = top if ends["high"][1][0] > top else bottom
+
+        def place(time):
+            reading = path(time)
+            side = "low" if bottom < reading[0] <= top else "high"
+            ends[side] = (time, reading)
+            return side
+
+        for _ in range(EDGE_SEARCH_STEPS):
+            low, high = ends["low"][0], ends["high"][0]
+            if high - low <= SPAN_TOLERANCE_S:
+                return high
+            width = high - low
+            for name in ("low", "high"):
+                time, (value, slope) = ends[name]
+                guess = time - (value - level) / slope if slope != 0.0 else math.nan
+                if not ends["low"][0] < guess < ends["high"][0]:
+                    continue
+                side = place(guess)
+                probe = guess + SPAN_TOLERANCE_S / 2 if side == "low" else guess - SPAN_TOLERANCE_S / 2
+                if ends["low"][0] < probe < ends["high"][0]:
+                    place(probe)
+            if ends["high"][0] - ends["low"][0] > width / 2:
+                place((ends["low"][0] + ends["high"][0]) / 2)
+        raise RuntimeError("the crossing of a breakpoint of the tuning curve did not converge")
+
     def shortest_time_constant(self):
         return 1 / self.rates.max()
 
@@ -256,6 +318,7 @@ class Loop:
         self.pending = deque()
         self.edge_misses = 0
         self.worst_edge_miss_cycles = 0.0
+        self._last_future = None
 
     # controls
     @property
@@ -381,7 +444,12 @@ class Loop:
         end, area, ((pump_low, pump_high), (vtune_low, vtune_high)) = modes.solve(state, inputs, span)
         piece = tuning.piece(state[2])
         inside = self.plant.vtune_low <= pump_low and pump_high <= self.plant.vtune_high
-        if inside and tuning.run(vtune_low) == tuning.runs[piece] == tuning.run(vtune_high):
+
+        # A vtune that stays on a breakpoint within rounding, as a held filter does at vmid, takes
+        # its piece's line, whose error is bounded by the kink times the excursion.
+        straight = tuning.run(vtune_low) == tuning.runs[piece] == tuning.run(vtune_high)
+        still = (vtune_high - vtune_low) * tuning.largest_kink * span < KINK_TOLERANCE_CYCLES
+        if inside and (straight or still):
             return end, tuning.slopes[piece] * area + tuning.intercepts[piece] * span
 
         # The pump node goes on at the rail from the first time it reaches one.
@@ -424,15 +492,9 @@ class Loop:
             if len(changed) == 0:
                 break
 
-            # bisect for the first crossing, then integrate up to it
-            low, high = offsets[changed[0] - 1], offsets[changed[0]]
-            while high - low > SPAN_TOLERANCE_S:
-                middle = (low + high) / 2
-                if tuning.runs_at(modes.evolve(state, inputs, [middle])[:, 2])[0] == runs[0]:
-                    low = middle
-                else:
-                    high = middle
-            part = high
+            # find the first crossing, then integrate up to it
+            part = modes.crossing(state, inputs, offsets[changed[0] - 1], offsets[changed[0]],
+                                  *tuning.run_span(runs[0]))
             inner = modes.evolve(state, inputs, (GAUSS_NODES + 1) * part / 2)
             cycles += part / 2 * float(GAUSS_WEIGHTS @ tuning.frequency(inner[:, 2]))
             state = modes.evolve(state, inputs, [part])[0]
@@ -443,6 +505,9 @@ class Loop:
         cycles += step / 2 * float(GAUSS_WEIGHTS @ tuning.frequency(nodes[:-1, 2]))
         return nodes[-1], cycles
 
+    def _controls(self):
+        return self.time, self.up, self.down, self.reset_at, self._hold, self._code
+
     def _future(self, span):
         """State and cycles after span (s) with no edge, the detector's reset ending on its own."""
         state, cycles = self.state, 0.0
@@ -450,21 +515,35 @@ class Loop:
             first = max(self.reset_at - self.time, 0.0)
             state, cycles = self._segment(state, first, self.pump_current())
             state, more = self._segment(state, span - first, self.pump_current(False, False))
-            return state, cycles + more
-        return self._segment(state, span, self.pump_current())
+            cycles += more
+        else:
+            state, cycles = self._segment(state, span, self.pump_current())
+        self._last_future = (self._controls(), self.state, self.time + span, state, cycles)
+        return state, cycles
 
     def advance(self, t):
         """Integrate to absolute time t (s)."""
         if t < self.time - 1e-18:
             raise ValueError(f"cannot advance backwards from {self.time} to {t}")
-        if self.reset_at is not None and self.reset_at <= t:
-            self.state, cycles = self._segment(self.state, self.reset_at - self.time, self.pump_current())
-            self.cycles += cycles
-            self.oscillator_cycles += cycles
-            self.time = max(self.time, self.reset_at)
-            self.up = self.down = False
-            self.reset_at = None
-        self.state, cycles = self._segment(self.state, t - self.time, self.pump_current())
+
+        # Take the edge search's last span when it ends at t, because the driver advances to
+        # the edge it was just given and the integration would otherwise be done twice.
+        last = self._last_future
+        if last is not None and last[0] == self._controls() and last[1] is self.state and last[2] == t:
+            if self.reset_at is not None and self.reset_at <= t:
+                self.up = self.down = False
+                self.reset_at = None
+            self.state, cycles = last[3], last[4]
+        else:
+            if self.reset_at is not None and self.reset_at <= t:
+                self.state, cycles = self._segment(self.state, self.reset_at - self.time, self.pump_current())
+                self.cycles += cycles
+                self.oscillator_cycles += cycles
+                self.time = max(self.time, self.reset_at)
+                self.up = self.down = False
+                self.reset_at = None
+            self.state, cycles = self._segment(self.state, t - self.time, self.pump_current())
+        self._last_future = None
         self.cycles += cycles
         self.oscillator_cycles += cycles
         self.time = max(self.time, t)

@@ -216,19 +216,59 @@ def test_sweep_refuses_a_score_that_is_not_finite():
         noise.worst_of([], lambda setting: 0.0)
 
 
-# concurrent block runs
-def test_block_runs_default_and_setting(monkeypatch):
-    monkeypatch.delenv("LAKVANE_BLOCK_RUNS", raising=False)
-    assert blocks.block_runs() == 3
-    monkeypatch.setenv("LAKVANE_BLOCK_RUNS", "2")
-    assert blocks.block_runs() == 2
+# provisional mid-rail frequencies
+def test_provisional_middles_keep_the_measured_codes_and_fill_between():
+    bank = {code: (4.6e9 ** -2 + code * 4.0e-22) ** -0.5 for code in range(32)}
+    measured = {code: bank[code] for code in (4, 16, 20)}
+    found = blocks.provisional_middles(measured)
+    assert sorted(found) == list(range(32))
+    for code in (4, 16, 20):
+        assert found[code] == measured[code]
+    for code in (0, 10, 18, 31):
+        assert found[code] == pytest.approx(bank[code], rel=1e-9)
+    assert all(found[code] > found[code + 1] for code in range(31))
 
 
-@pytest.mark.parametrize("text", ["", "two", "0", "9", "1.5"])
-def test_block_runs_refuse_a_bad_setting(monkeypatch, text):
-    monkeypatch.setenv("LAKVANE_BLOCK_RUNS", text)
+def test_provisional_middles_from_one_code_step_by_the_guess():
+    found = blocks.provisional_middles({16: 4.2e9})
+    assert found[16] == 4.2e9
+    assert found[17] == pytest.approx(4.2e9 - blocks.BANK_STEP_GUESS_HZ)
+    assert found[0] == pytest.approx(4.2e9 + 16 * blocks.BANK_STEP_GUESS_HZ)
+
+
+@pytest.mark.parametrize("measured", [{}, {3: 4.1e9, 5: 4.2e9}, {3: 4.1e9, 4: 4.1e9}])
+def test_provisional_middles_refuse_no_code_or_a_rising_bank(measured):
     with pytest.raises(blocks.BlockError):
-        blocks.block_runs()
+        blocks.provisional_middles(measured)
+
+
+# CPU ledger
+def test_charged_adds_each_part_and_keeps_the_result():
+    blocks.CPU_PARTS.pop("test part", None)
+    assert blocks.charged("test part", sum, range(200000)) == sum(range(200000))
+    first = blocks.CPU_PARTS["test part"]
+    blocks.charged("test part", sum, range(200000))
+    assert blocks.CPU_PARTS["test part"] >= first >= 0
+    del blocks.CPU_PARTS["test part"]
+
+
+def test_charged_counts_a_part_that_fails():
+    blocks.CPU_PARTS.pop("failing part", None)
+    with pytest.raises(ZeroDivisionError):
+        blocks.charged("failing part", lambda: 1 / 0)
+    assert "failing part" in blocks.CPU_PARTS
+    del blocks.CPU_PARTS["failing part"]
+
+
+# codes the model reads
+def test_read_codes_cover_every_chosen_code_and_its_neighbours():
+    plant = td.linear_plant()
+    codes = bench.read_codes(plant)
+    for code in bench.search_codes(plant, bench.BANDWIDTH_RATIOS):
+        assert {code - 1, code, code + 1} <= codes
+    for nint, frac, phase in sequencer.sweep_settings(bench.lock_case_count(), seed=bench.SEED)[::20]:
+        assert sequencer.startup(plant, nint, frac, phase).code in codes
+    assert len(codes) < 32
 
 
 # lock sweep: edge misses and model failures
@@ -316,7 +356,7 @@ def test_lock_case_takes_the_misses_from_the_trace(monkeypatch):
     trace = td.Trace(*(np.zeros(0),) * 6, released_at=0.0, first_pulse="up", edge_misses=4,
                      worst_edge_miss_cycles=3.5e-3)
     result = sequencer.Startup(14, False, [], [], 1e-6, 9e-6, 0.6, trace)
-    monkeypatch.setattr(sequencer, "startup", lambda *arguments: result)
+    monkeypatch.setattr(sequencer, "startup", lambda *arguments, **options: result)
     case = bench.lock_case(td.linear_plant(), 27, 10069, 0.312)
     text = bench.describe_lock_case(case)
     print(text)
@@ -326,7 +366,7 @@ def test_lock_case_takes_the_misses_from_the_trace(monkeypatch):
 
 
 def test_lock_case_keeps_a_failed_model_with_its_ratio(monkeypatch):
-    def fail(*arguments):
+    def fail(*arguments, **options):
         raise RuntimeError("the loop has not settled by the end of the run")
 
     monkeypatch.setattr(sequencer, "startup", fail)
@@ -335,3 +375,56 @@ def test_lock_case_keeps_a_failed_model_with_its_ratio(monkeypatch):
     print(text)
     assert text.startswith("N = 28.00000") and "not settled" in text
     assert bench.lock_summary([case])["model_fail_cases"] == 1
+
+
+# block runs on stub simulations
+def stub_bank(code, vtune):
+    """A bank of 25 MHz steps from 4.6 GHz at mid-rail, with 150 MHz/V and a slight bow."""
+    return 4.6e9 - 25e6 * code + 150e6 * (vtune - 0.6) - 40e6 * (vtune - 0.6) ** 2
+
+
+def stub_measure(monkeypatch, tmp_path):
+    runs = {"middle": [], "curve": []}
+
+    def run_vco(work, header, netlist, code, vtunes, **options):
+        runs["curve" if len(vtunes) > 1 else "middle"].append(code)
+        return {"freq_hz": [stub_bank(code, vtune) for vtune in vtunes], "state": {}, "ct_v": 0.47}
+
+    def settle_vco(work, header, netlist, code=16, vtune=0.6, **options):
+        return {"freq_hz": [stub_bank(code, vtune)], "state": {}, "ct_v": 0.47}
+
+    frequency = np.logspace(4, 9, 201)
+    impedance = loop.filter_impedance(2j * np.pi * frequency, **loop.FILTER)
+    rows = [{"vtune": v, "up": 160e-6, "down": 160e-6, "offset": -8e-6, "net": 0.0} for v in (0.3, 0.45, 0.6, 0.75, 0.9)]
+    monkeypatch.setattr(blocks.oscillator, "run_vco", run_vco)
+    monkeypatch.setattr(blocks.oscillator, "settle_vco", settle_vco)
+    monkeypatch.setattr(blocks, "pump_table", lambda settings, window: rows)
+    monkeypatch.setattr(blocks, "filter_responses", lambda settings, window: (frequency, [impedance] * 5, 0.6, [frequency * 0] * 5))
+    monkeypatch.setattr(blocks, "pump_noise", lambda settings, window, frequency: {})
+    monkeypatch.setattr(blocks, "reset_width", lambda settings, vout: 290e-12)
+    settings = {"dir": tmp_path, "vdd": 1.2, "header": "h", "netlist": "n"}
+    measured = blocks.measure(settings, lambda plant: bench.search_codes(plant, bench.CURVE_RATIOS), bench.read_codes)
+    return measured, runs
+
+
+def test_measure_runs_only_the_codes_the_searches_read_and_searches_alike(monkeypatch, tmp_path):
+    measured, runs = stub_measure(monkeypatch, tmp_path)
+    plant = measured["plant"]
+    print(f"mid-rail runs {sorted(runs['middle'])}, whole curves {sorted(runs['curve'])}")
+    assert len(set(runs["middle"])) == len(runs["middle"]) < 31
+    assert set(bench.read_codes(plant)) <= measured["middle_codes"]
+    assert set(bench.search_codes(plant, bench.CURVE_RATIOS)) <= measured["full_codes"] == set(runs["curve"])
+    for code in measured["middle_codes"]:
+        assert plant.frequency(code, 0.6) == pytest.approx(stub_bank(code, 0.6), rel=1e-12)
+
+    # the searches end alike on a plant with every code measured
+    window = blocks.tuning_window(1.2)
+    full = {code: np.array([stub_bank(code, v) for v in window]) for code in measured["full_codes"]}
+    middles = {code: stub_bank(code, 0.6) for code in range(32)}
+    every = td.Plant(**{**{field: getattr(measured["plant"], field) for field in
+                           ("reference_hz", "pump_up", "pump_down", "pump_offset", "reset_s", "filter", "vmid",
+                            "vtune_low", "vtune_high")},
+                        "curves": blocks.assemble_curves(window, middles, full, 0.6)})
+    for nint, frac, phase in sequencer.sweep_settings(bench.lock_case_count(), seed=bench.SEED)[::7]:
+        assert (sequencer.held_search(measured["plant"], nint, frac, phase)[1:4]
+                == sequencer.held_search(every, nint, frac, phase)[1:4])

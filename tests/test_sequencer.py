@@ -219,3 +219,30 @@ def test_refused_ratio_never_starts(nint, frac):
         sq.startup(PLANT, nint, frac, 0.3)
     with pytest.raises(ValueError):
         sq.chosen_codes(PLANT, nint, frac, phases=2)
+
+
+# codes the search reads
+def test_read_codes_are_the_trials_on_the_way_to_the_code():
+    # 4.1 GHz sits at code 16 of this bank, so the search tries 16, 24, 20, 18 and 17 and keeps 16
+    plant = td.linear_plant(top_hz=4.5e9, step_hz=25e6)
+    nint, frac = 27, 21845
+    codes = sq.read_codes(plant, nint, frac, 0.3)
+    print(f"codes read at N = {td.ratio_value(nint, frac):.4f}: {sorted(codes)}")
+    assert codes == {16, 24, 20, 18, 17}
+    assert sq.startup(plant, nint, frac, 0.3).code == 16
+
+
+def test_read_codes_hold_code_zero_when_every_bit_is_cleared():
+    plant = td.linear_plant(top_hz=4.15e9, step_hz=25e6)
+    codes = sq.read_codes(plant, 28, 0, 0.5)
+    print(f"codes read with the target above the bank: {sorted(codes)}")
+    assert codes == {16, 8, 4, 2, 1, 0}
+
+
+def test_chosen_codes_come_from_the_phase_settings():
+    settings = sq.phase_settings(27, 21845, phases=4, seed=3)
+    assert len(settings) == 4 and all(setting[:2] == (27, 21845) for setting in settings)
+    assert settings == sq.phase_settings(27, 21845, phases=4, seed=3)
+    plant = td.linear_plant(top_hz=4.5e9, step_hz=25e6)
+    chosen = {sq.held_search(plant, *setting)[1] for setting in settings}
+    assert sq.chosen_codes(plant, 27, 21845, phases=4, seed=3) == sorted(chosen)

@@ -544,3 +544,35 @@ def test_transient_needs_the_same_sequence():
         td.transient_error_ppm(start, other)
     with pytest.raises(ValueError):
         td.transient_error_ppm(start, start, window=1000)
+
+
+def test_crossing_matches_bisection_on_either_side():
+    print("the crossing of a run's end by Newton steps lands where bisection does, upwards and downwards")
+    modes = td.FilterModes(linear.FILTER, 250.0, False)
+    state = np.array([0.60, 0.60, 0.60])
+    for current, level in ((100e-6, 0.62), (-100e-6, 0.58)):
+        inputs = np.array([current, 0.6])
+        times = np.linspace(0, 200e-9, 2001)
+        vtune = modes.evolve(state, inputs, times)[:, 2]
+        after = int(np.argmax(vtune > level) if current > 0 else np.argmax(vtune <= level))
+        low, high = times[after - 1], times[after]
+        bottom, top = (0.5, level) if current > 0 else (level, 0.7)
+        found = modes.crossing(state, inputs, low, high, bottom, top)
+
+        # plain bisection on the same test
+        while high - low > td.SPAN_TOLERANCE_S:
+            middle = (low + high) / 2
+            inside = bottom < modes.evolve(state, inputs, [middle])[0, 2] <= top
+            low, high = (middle, high) if inside else (low, middle)
+        print(f"{current * 1e6:+.0f} uA: crossing at {found * 1e9:.6f} ns, bisection {high * 1e9:.6f} ns")
+        assert abs(found - high) <= 2 * td.SPAN_TOLERANCE_S
+        assert not bottom < modes.evolve(state, inputs, [found])[0, 2] <= top
+
+
+def test_run_span_of_a_kinked_curve():
+    tuning = td.Tuning(np.array([0.3, 0.45, 0.6, 0.75, 0.9]), np.array([4.00, 4.02, 4.05, 4.08, 4.10]) * 1e9)
+    # 0.45 to 0.75 is one straight run, 0.2 GHz/V
+    middle = tuning.run(0.5)
+    assert tuning.run(0.7) == middle
+    assert tuning.run_span(middle) == (0.45, 0.75)
+    assert tuning.run(0.8) != middle and tuning.run(0.4) != middle
