@@ -288,6 +288,44 @@ The model bench (``benches/model.py``, ``make bench-model CORNER=X``) measures t
 
 The bench's own block runs go one at a time, because signoff already keeps every core busy and runs side by side cost more CPU through contention. The pn estimate runs after the sweeps, as ``pn.phase_noise`` runs its own decks. The settling run at code 16 comes first, since the other oscillator runs start from its state. The codes that the bank search reads are then found on a plant whose codes without a run take a provisional frequency, with 1/f² linear in the code between measured codes. Each code that a search tries gets its mid-rail run, and the search is repeated until it tries no code without one. The codes that are never tried keep their provisional value, which no figure reads. The whole curves follow for the codes the search ends on, and the choice is repeated on the new curves. The bench prints its CPU by part and in all as ``cpu_s`` (``model_cpu_s`` is the same figure), with its wall time as ``model_wall_s``.
 
+The table gives the CPU by part from ``signoff sim signoff/pll.toml model --corner X`` on the schematic, one corner at a time while other jobs kept the machine's eight cores nearly busy, which raises every part's CPU. The same command at tt before this arrangement took 1,648 s, with every code's mid-rail run (about 230 s), an eight-period reset run (about 50 s) and the pn estimate beside the sweeps. Every printed figure at tt was the same in both runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part (CPU seconds)
+     - tt
+     - slow
+     - fast
+   * - Settling run at code 16
+     - 75
+     - 76
+     - 76
+   * - Pump currents, filter AC and noise, pump noise, detector reset
+     - 90
+     - 73
+     - 101
+   * - Mid-rail runs (codes read by the search)
+     - 138 (13 codes)
+     - 76 (12 codes)
+     - 134 (15 codes)
+   * - Whole tuning curves
+     - 502 (5 codes)
+     - 287 (4 codes)
+     - 412 (5 codes)
+   * - Lock sweep, MASH lines, spur and jitter in Python
+     - 208
+     - 160
+     - 166
+   * - pn estimate at the jitter's case (``pn.phase_noise`` and the shape runs)
+     - 741
+     - 669
+     - 681
+   * - Whole bench (``cpu_s``)
+     - 1,756
+     - 1,344
+     - 1,574
+
 The filter's load must hold the tank's common mode as the loop does. The varactor network returns its bias divider to ct, so a deck that ties ct to vref pulls vref up through vref's 520 kohm filter (to 1.84 V at tt) and detunes the varactor. The deck therefore carries the whole oscillator cell, whose regulator holds ct at vref. The tank rests at its balanced operating point, and the AC source drives both varactors alike, so the differential mode that oscillates is never excited. The bank code moves only the differential capacitance, so code 16 serves every run.
 
 Bandwidth and phase margin come from the open-loop gain Icp·Kvco·Z(f)/(N·s) with the measured Z(f), interpolated to each case's locked voltage. The cases are every code that the search ends on at N = 26.67 and 28.00, over 16 seeded counter phases, each locked at the target and at both ends of the search's stated residual. The residual is half a bank step plus one count of the search (Nint·150 MHz/256, 15.2 to 16.4 MHz), because the count is uncertain by one, so each code is also locked at its mid-rail frequency plus and minus that bound, with the larger of its neighbouring steps. The bench fails when one of these voltages lies at or past the tuning window's end. It prints the bandwidth with the least room to 1 or 2 MHz, the smallest margin, the spread of Kvco·Icp over the cases, the largest residual the search reached and its share of the bound. The time-domain plant needs five element values, so a fit to the AC run gives them, with R3 tied to R1 by their drawn sizes, and it must match the run within 0.5 dB and 3 degrees up to 50 MHz. The lock time is the worst of 267 start-ups of ``model/sequencer.py`` on that plant, N from 26.67 to 28.00 in steps of 0.005 with a seeded counter phase each. Each start-up runs 1,100 reference cycles after release, which reaches past 15 us with more than a lock window to spare. A start-up counts as never locking when its search ends in cal_fail, when the event model fails on it, or when one of its divided edges lands more than 0.001 oscillator cycles from its count, because its lock time is then not the model's answer. One such case makes ``lock_us`` infinite and fails the lock_time row. The bench prints every case with its N and gives the counts ``lock_cal_fail_cases``, ``lock_model_fail_cases``, ``lock_edge_miss_cases`` and ``lock_edge_misses``, with the largest miss in ``lock_worst_edge_miss_cycles``. The fractional spur is the largest MASH line below 75 MHz through the widest case's closed loop, the worst over 235 settings of N: 26.67 to 28.00 in steps of 0.02, both ends, and every NINT + k/128 in between, which holds every fraction k/2^m with m up to 7. The bench prints it with its N (``frac_spur_ratio``). Each setting's lines come from one whole period of the RTL's sequence (2^18 divided periods), so they lie 572 Hz apart and the figure is the largest line of a dense comb. It contains the MASH alone, without the pump's nonlinearity.

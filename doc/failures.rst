@@ -283,7 +283,7 @@ C1 fault lost at slow through a counted edge miss
    In the clean-clone run of commit aa5dc38 the C1 fault (``lpf_c1_area``, C1 at a tenth of its area) was caught at tt and fast but not at slow, so the run ended with ``SIGNOFF FAIL``. With the patched filter the phase margin falls to about 10 degrees, and at slow one of the lock sweep's 267 start-ups (N = 27.49375) had a divided edge 0.013 cycles off its count in the event model. The sweep counted that case as never locking, and the bench then exited with an error, so signoff discarded every figure of that corner, phase_margin among them. The bench now leaves lock_us out when a case never locks, so the lock_time row fails as not measured, and exits normally, as it already did when the filter fit missed. Why the event model misses that edge with the patched filter is not known yet.
 
 Model bench over its share of the CI run's CPU
-   With its block runs one at a time, ``signoff sim signoff/pll.toml model --corner tt`` took 1,648 s of CPU (schematic), and the C1 fault reran the bench at every corner, so the bench and its fault took about 7,800 s of the CI run's 12,000 s. Three causes stood out. The event model of the lock sweep bisected for every crossing of a breakpoint of the tuning curve in about fifty filter evaluations, and the driver integrated every span twice, once in the edge search and again when it advanced to the edge it had found. The bench ran every code at mid-rail, though the search reads about half of them. The reset run held eight periods, though every pulse from the second period on is the same within 0.01 ps. The crossing is now found by Newton steps from both ends of the bracket in about ten evaluations, the driver takes the edge search's last span, the search's codes alone get a mid-rail run, and the reset run holds three periods. Each start-up also stops 1,100 reference cycles after release instead of 1,500. Over 21 start-ups of the tt plant the faster event model gave the same lock times, and over the 267 start-ups every record length from 800 to 1,500 cycles gave the same lock time in every case (scratch runs of ``model/sequencer.py`` on the plant that the bench printed at tt). The C1 fault moved to the loop gain bench, which takes about two minutes a corner.
+   With its block runs one at a time, ``signoff sim signoff/pll.toml model --corner tt`` took 1,648 s of CPU (schematic), and the C1 fault reran the bench at every corner, so the bench and its fault took about 7,800 s of the CI run's 12,000 s. Three causes stood out. The event model of the lock sweep bisected for every crossing of a breakpoint of the tuning curve in about fifty filter evaluations, and the driver integrated every span twice, once in the edge search and again when it advanced to the edge it had found. The bench ran every code at mid-rail, though the search reads about half of them. The reset run held eight periods, though every pulse from the second period on is the same within 0.01 ps. The crossing is now found by Newton steps from both ends of the bracket in about ten evaluations, the driver takes the edge search's last span, the search's codes alone get a mid-rail run, and the reset run holds three periods. Each start-up also stops 1,100 reference cycles after release instead of 1,500. Over 21 start-ups of the tt plant the faster event model gave the same lock times, and over the 267 start-ups every record length from 800 to 1,500 cycles gave the same lock time in every case (scratch runs of ``model/sequencer.py`` on the plant that the bench printed at tt). The C1 fault moved to the loop gain bench, which takes about two minutes a corner. The model bench then took 1,756, 1,344 and 1,574 s of CPU at tt, slow and fast on a machine loaded near its eight cores, with the same figures at tt as before. Of that, the pn estimate at the jitter's case took 669 to 741 s and the whole tuning curves 287 to 502 s, so the bench stays over its 500 s share until both are cheaper (see the design note, "Model bench").
 
 Shorter oscillator runs for the tuning curves
    Cutting each curve point's start from 12 ns with 3 ns of settling to 6 ns with none moved code 26's frequencies by up to 2.9 MHz at tt and lowered its Kvco from 0.45 to 0.75 V by 4.5%, against 0.9% for a tenth of the bandwidth's room at slow. A start from a 0.4 V kick, near the tank's swing, stopped at the third point with "timestep too small". Neither cut was kept. A 30 ns start moved the same points by 0.08 to 0.89 MHz from the 12 ns start and raised that Kvco by 1.8%, so the curves' Kvco reads slightly low, which narrows the loop by about as much (scratch runs of ``run_vco`` at tt, schematic).
