@@ -74,9 +74,9 @@ cwp3 p3 0 5f
 
 * the single-phase flip-flops leave nodes floating at DC, so a 1 Gohm shunt on every node
 * lets the operating point converge (it is far too weak to matter within a clock period)
-* reltol 2e-3 keeps the run short, and a period is judged to half an input cycle
+* reltol 2e-3 and a 16 ps largest step keep the run short, and a period is judged to half an input cycle
 .option method=trap rshunt=1e9 reltol=2e-3
-.tran 5p 898n 0 8p
+.tran 5p 898n 0 16p
 
 .control
 set wr_singlescale

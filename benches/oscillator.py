@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -27,6 +28,13 @@ DRIVE_CURRENTS = ("@n.x1.x1.xmp2.nsg13_lv_pmos[ids]", "@c.x1.x1.xcf1.c1[i]")
 
 class MeasureError(RuntimeError):
     pass
+
+
+def cpu_seconds():
+    """User and system CPU of this process and of every child it has waited for, in seconds."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # waveform tables
@@ -292,6 +300,7 @@ def bench_instances(loads=True):
 def _deck(header, netlist, root, code, vtune, timing, initial, kick_center, saves, table, loads, probes=None):
     first, measure = timing
     probes = probes or {}
+    step = probes.get("step", "5p")
     supply = probes.get("supply", "{vdd_osc}")
     reference = "vref"
     if "vref" in probes:
@@ -357,7 +366,7 @@ x1 tankp tankn vtune b0 b1 b2 b3 b4 vref en vdd_osc 0 vco
 .control
 set num_threads=1
 save {' '.join(saves)}
-tran {probes.get("step", "5p")} {stop:.4e} 0 {probes.get("step", "5p")}
+tran {step} {stop:.4e} 0 {step}
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
@@ -380,7 +389,7 @@ def run_ngspice(deck_path, log_path):
 
 def run_vco(work, header, netlist, code, vtunes, root=ROOT, first_ns=None, settle_ns=3.0, measure_ns=2.5,
             initial=None, kick_center=None, stress_devices=None, loads=True, tag=None, kick_v=KICK_V,
-            whole_stress=False, drive_share=False):
+            whole_stress=False, drive_share=False, step_ps=None):
     """Run the oscillator with its regulator, bias and loads at one bank code, for each tuning voltage.
 
     Every tuning voltage gets a transient of its own from its own operating point, because the
@@ -398,6 +407,7 @@ def run_vco(work, header, netlist, code, vtunes, root=ROOT, first_ns=None, settl
     kick_v: differential kick on each tank side. whole_stress: take the stress over each whole run
     (for a run from the DC state) rather than from the end of first_ns (after the seeded start).
     drive_share: measure the follower's share of the hv gate drive (follower_share in the result).
+    step_ps: largest transient step in ps (default 5).
     loads: False replaces the real loads by estimated capacitance (only for early exploration).
 
     Returns a dict with lists over vtunes of freq_hz, amp_v (peak differential), vcore_v, dropout_v
@@ -439,6 +449,9 @@ def run_vco(work, header, netlist, code, vtunes, root=ROOT, first_ns=None, settl
     if len(initial) != len(vtunes) or len(kick_center) != len(vtunes):
         raise MeasureError("one state and one kick centre are needed for each tuning voltage")
 
+    probes = {"kick": kick_v}
+    if step_ps is not None:
+        probes["step"] = f"{step_ps:g}p"
     result = {"freq_hz": [], "amp_v": [], "vcore_v": [], "dropout_v": [], "ct_offset_v": [], "supply_a": [],
               "states": [], "ct_values": [], "stress": None, "follower_share": []}
     for index, vtune in enumerate(vtunes):
@@ -447,7 +460,7 @@ def run_vco(work, header, netlist, code, vtunes, root=ROOT, first_ns=None, settl
         if table_path.exists():
             table_path.unlink()
         deck, stop = _deck(header, netlist, Path(root), code, vtune, ((first_ns + settle_ns) * 1e-9, measure_ns * 1e-9),
-                           initial[index], kick_center[index], saves, table_path.name, loads, {"kick": kick_v})
+                           initial[index], kick_center[index], saves, table_path.name, loads, probes)
         deck_path = work / f"{point}.sp"
         deck_path.write_text(deck)
         run_ngspice(deck_path, work / f"{point}.log")
@@ -482,7 +495,8 @@ def run_vco(work, header, netlist, code, vtunes, root=ROOT, first_ns=None, settl
     return result
 
 
-def settle_vco(work, header, netlist, code=16, vtune=None, root=ROOT, span_ns=120.0, loads=True, stress_devices=None):
+def settle_vco(work, header, netlist, code=16, vtune=None, root=ROOT, span_ns=120.0, loads=True, stress_devices=None,
+               step_ps=None):
     """Run one long point from the bench's DC state to find the regulator's oscillating state.
 
     Returns the run_vco result, whose state and ct_v seed the short runs.
@@ -495,7 +509,7 @@ def settle_vco(work, header, netlist, code=16, vtune=None, root=ROOT, span_ns=12
     center = initial.pop("x1.ct")
     return run_vco(work, header, netlist, code, [point], root, first_ns=span_ns, initial=initial,
                    kick_center=center, loads=loads, tag=f"settle_c{code:02d}", stress_devices=stress_devices,
-                   whole_stress=True)
+                   whole_stress=True, step_ps=step_ps)
 
 
 def operating_point(work, header, netlist, code, vtune, root=ROOT, loads=True):

@@ -29,8 +29,16 @@ BANK_STEP_GUESS = 25e6
 LEVEL = (1, 0)
 # closed loop: hold, settling and measure window in reference periods
 HOLD_PERIODS = 1
-SETTLE_PERIODS = 120
-MEASURE_PERIODS = 60
+SETTLE_PERIODS = 30
+MEASURE_PERIODS = 20
+# oscillator runs for the tuning curve, each point started near its swing as in the vco bench
+START_UP_NS = 30.0
+CURVE_FIRST_NS = 3.0
+CURVE_SETTLE_NS = 1.0
+CURVE_MEASURE_NS = 1.5
+CURVE_KICK_V = 0.045
+# An 8 ps step reads the curve about 10 MHz low, which moves the spur by well under a dB.
+CURVE_STEP_PS = 8.0
 # hold case
 HOLD_CYCLES = 128
 FAST_FEEDBACK = 1.03
@@ -119,7 +127,8 @@ def tuning_curve(env):
     work = env["dir"] / "vco"
     vtunes = [0.3, 0.45, vdd / 2, vdd - 0.45, vdd - 0.3]
     first = 16
-    start = oscillator.settle_vco(work, env["header"], env["netlist"], code=first, vtune=vdd / 2, span_ns=60.0)
+    start = oscillator.settle_vco(work, env["header"], env["netlist"], code=first, vtune=vdd / 2, span_ns=START_UP_NS,
+                                  step_ps=CURVE_STEP_PS)
     state, centre = start["state"], start["ct_v"]
     middle = {first: start["freq_hz"][0]}
     say(f"code {first}: {middle[first] / 1e9:.4f} GHz at mid-rail")
@@ -128,8 +137,10 @@ def tuning_curve(env):
     curves = {}
     code = int(min(31, max(0, first + round((middle[first] - TARGET) / BANK_STEP_GUESS))))
     for attempt in range(2):
-        run = oscillator.run_vco(work, env["header"], env["netlist"], code, vtunes, first_ns=15.0,
-                                 initial=state, kick_center=centre, tag=f"vco_curve{attempt}")
+        run = oscillator.run_vco(work, env["header"], env["netlist"], code, vtunes, first_ns=CURVE_FIRST_NS,
+                                 settle_ns=CURVE_SETTLE_NS, measure_ns=CURVE_MEASURE_NS, initial=state,
+                                 kick_center=centre, tag=f"vco_curve{attempt}", kick_v=CURVE_KICK_V,
+                                 step_ps=CURVE_STEP_PS)
         curves[code] = run["freq_hz"]
         middle[code] = run["freq_hz"][2]
         say(f"code {code}: " + ", ".join(f"{f / 1e9:.4f}" for f in run["freq_hz"]) + " GHz over the window")
@@ -441,6 +452,7 @@ def main():
     print(f"hold_c1_mv = {hold['c1'] * 1e3:.3f}")
     print(f"hold_mid_mv = {hold['mid'] * 1e3:.3f}")
     print(f"hold_pulses = {hold['pulses']}")
+    print(f"cpu_s = {oscillator.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -19,10 +19,10 @@ ENABLE_AT = 20e-9
 EDGE = 30e-12
 SOURCE_OHM = 100
 BUDGET = 0.43e-6
-SPAN = 1.2e-6
-# windows for the frequency, and where the fit of the drift starts
+SPAN = 0.55e-6
+# windows for the frequency, and where the fit of the drift starts, after both start pulses have ended
 WINDOW = 20e-9
-FIT_FROM = 0.5e-6
+FIT_FROM = 0.45e-6
 # settled means within this of the final value
 TOLERANCE_V = 1e-3
 
@@ -191,7 +191,7 @@ def main():
     except KeyError as missing:
         raise SystemExit(f"startup: not started by signoff, {missing} is not set") from None
 
-    say(f"corner {corner}, vdd {vdd} V, code {CODE}, {SPAN * 1e6:.1f} us from enable")
+    say(f"corner {corner}, vdd {vdd} V, code {CODE}, {SPAN * 1e6:.2f} us from enable")
     deck, stop = deck_text(header, netlist, vdd)
     deck_path = work / "startup.sp"
     deck_path.write_text(deck)
@@ -213,6 +213,7 @@ def main():
     print(f"f_final_ghz = {result['f_final'] / 1e9:.5f}")
     print(f"f_error_mhz = {(result['f_budget'] - result['f_final']) / 1e6:.2f}")
     print(f"drift_slope_mhz_per_mv = {result['slope'] / 1e9:.3f}")
+    print(f"cpu_s = {oscillator.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import oscillator
@@ -18,10 +17,19 @@ BAND_HZ = (4.0e9, 4.2e9)
 # Start each point with the tank's energy in the coil, about the swing over twice Q, so it reaches
 # its full swing within a few nanoseconds instead of growing from a small kick.
 KICK_V = 0.045
-FIRST_NS = 3.0
+
+# Time each point from its seeded start. The first code starts from the start-up run's state at the
+# low end of the window, so its other two points need longer for the varactor's gate feeds.
+FIRST_CODE_NS = 15.0
+FIRST_NS = 2.0
+SETTLE_NS = 1.0
+MEASURE_NS = 1.5
+START_UP_NS = 45.0
 
 # code for the slow sources' sensitivities, mid-rail
 SENSITIVITY_CODE = 13
+# The sensitivity runs start from the code's settled run, so they need little settling of their own.
+SENSITIVITY_SETTLE_NS = 3.0
 
 
 def prepare(work):
@@ -44,24 +52,27 @@ def stress_devices(netlist):
 
 
 def sensitivities(work, header, netlist, vtunes, middle):
+    """Slow sources' sensitivities at SENSITIVITY_CODE and mid-rail, one source's run after another."""
     begin = time.time()
-    moved = pn.sensitivity_run(work, header, netlist, SENSITIVITY_CODE, vtunes[1], middle["states"][1],
-                               middle["ct_values"][1], name=f"shift_c{SENSITIVITY_CODE:02d}")
-    print(f"sensitivity run at code {SENSITIVITY_CODE}, mid-rail, done in {time.time() - begin:.0f} s", flush=True)
-    return moved
+    runs = {}
+    for source in pn.SHIFT_SOURCES:
+        runs[source] = pn.shift_run(work, header, netlist, SENSITIVITY_CODE, vtunes[1], middle["states"][1],
+                                    middle["ct_values"][1], source, settle_ns=SENSITIVITY_SETTLE_NS,
+                                    name=f"shift_c{SENSITIVITY_CODE:02d}_{source}")
+    print(f"sensitivity runs at code {SENSITIVITY_CODE}, mid-rail, done in {time.time() - begin:.0f} s", flush=True)
+    return {source: run["sensitivity"] for source, run in runs.items()}
 
 
-def sweep_codes(work, header, netlist, vtunes, seed, devices, pool):
-    """Runs of every code, and the slow sources' sensitivities at SENSITIVITY_CODE, which run in pool
-    beside the later codes."""
+def sweep_codes(work, header, netlist, vtunes, seed, devices):
+    """Runs of every code, each point seeded by the same point of the code before."""
     states = [seed["state"]] * len(vtunes)
     centers = [seed["ct_v"]] * len(vtunes)
-    results, sensitivity_job = {}, None
+    results = {}
     for code in CODES:
         begin = time.time()
-        first = 30.0 if code == CODES[0] else FIRST_NS
-        run = oscillator.run_vco(work, header, netlist, code, vtunes, root=ROOT, first_ns=first, settle_ns=2.0,
-                                 measure_ns=2.0, initial=states, kick_center=centers, stress_devices=devices,
+        first = FIRST_CODE_NS if code == CODES[0] else FIRST_NS
+        run = oscillator.run_vco(work, header, netlist, code, vtunes, root=ROOT, first_ns=first, settle_ns=SETTLE_NS,
+                                 measure_ns=MEASURE_NS, initial=states, kick_center=centers, stress_devices=devices,
                                  kick_v=KICK_V, drive_share=True)
         states, centers = run["states"], run["ct_values"]
         results[code] = run
@@ -70,10 +81,8 @@ def sweep_codes(work, header, netlist, vtunes, seed, devices, pool):
         volts, device, pair = run["stress"]
         shares = " ".join(f"{value * 100:.0f}" for value in run["follower_share"])
         print(f"code {code:2d}: {frequencies} GHz, swing {swings} V, stress {volts:.3f} V on {device} ({pair}), "
-              f"follower share {shares} %, {time.time() - begin:.0f} s")
-        if code == SENSITIVITY_CODE:
-            sensitivity_job = pool.submit(sensitivities, work, header, netlist, vtunes, run)
-    return results, sensitivity_job.result()
+              f"follower share {shares} %, {time.time() - begin:.0f} s", flush=True)
+    return results
 
 
 def main():
@@ -90,17 +99,16 @@ def main():
 
     # find the regulator's oscillating state once
     start = time.time()
-    seed = oscillator.settle_vco(work, header, netlist, code=CODES[0], vtune=vtunes[0], root=ROOT, span_ns=60.0,
-                                 stress_devices=devices)
+    seed = oscillator.settle_vco(work, header, netlist, code=CODES[0], vtune=vtunes[0], root=ROOT,
+                                 span_ns=START_UP_NS, stress_devices=devices)
     volts, device, pair = seed["stress"]
     print(f"start-up run done in {time.time() - start:.0f} s, stress {volts:.3f} V on {device} ({pair}) from enable")
 
-    # run every code at each tuning voltage, each point seeded by the same point of the last code
-    pool = ThreadPoolExecutor(max_workers=1)
-    try:
-        results, moved = sweep_codes(work, header, netlist, vtunes, seed, devices, pool)
-    finally:
-        pool.shutdown(wait=True, cancel_futures=True)
+    # run every code at each tuning voltage
+    results = sweep_codes(work, header, netlist, vtunes, seed, devices)
+
+    # move each slow source in turn at one code
+    moved = sensitivities(work, header, netlist, vtunes, results[SENSITIVITY_CODE])
 
     # figures over codes
     frequencies = [value for run in results.values() for value in run["freq_hz"]]
@@ -140,6 +148,7 @@ def main():
         print(f"vcore_v_c{code:02d} = {max(run['vcore_v']):.3f}")
         print(f"dropout_v_c{code:02d} = {min(run['dropout_v']):.3f}")
         print(f"ct_offset_mv_c{code:02d} = {offset * 1e3:.1f}")
+    print(f"cpu_s = {oscillator.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

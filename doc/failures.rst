@@ -156,6 +156,12 @@ Varactor bias started 4.7 mV low
 Start pulse of the varactor bias ending inside the first count
    With 500 um of rppd in its delay the pulse lasted 0.41 us at slow in the subcircuit alone, so vbias would have been released just before the first count's window. The delay resistor is now 375 um and the pulse lasts 0.22 to 0.31 us over the corners.
 
+Code sweep in one run a tuning voltage
+   To save CPU, the vco bench was tried with the bank stepped through every code in one transient at each tuning voltage, each code getting 3.5 ns. At the fast corner the codes after a change of many bits (7 to 8, 15 to 16, 23 to 24) read up to 13 MHz low, and code 16 read 25 mV low in swing, against runs of their own. The bank's step disturbs the varactor's gate feeds, which settle over about 10 ns, and the next codes start from that state. Each point keeps its own run from its own operating point.
+
+Oscillator runs at coarser steps
+   Steps longer than 5 ps were tried on the oscillator to save CPU. At 8 ps the trapezoidal rule read the tank about 12 MHz lower near 4.5 GHz at the fast corner (vco bench, code 1), and every step took more iterations, so a nanosecond of simulation cost only about 17% less. At 15 ps the sensitivity run for the varactor's bias at the fast corner and the start-up run at tt both stopped with "timestep too small" on vtune. At 12 ps the start-up run finished, but the drop across the varactor bias's filter resistor at 0.43 us moved from -0.07 to -0.66 mV and the frequency error there from 0.02 to -1.01 MHz, so coarse steps also move the varactor's mean charge. The vco, pn and startup benches keep 5 ps. Only the pump bench's tuning curve runs at 8 ps, where its reference spur moved by 0.4 dB against a margin of 22 dB.
+
 Divider
 -------
 

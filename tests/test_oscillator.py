@@ -1,6 +1,8 @@
 # Oscillator measurement tests
 
 import math
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -325,3 +327,28 @@ def test_fundamental_needs_a_whole_cycle():
     t = np.arange(0.0, 5e-9, 1e-12)
     with pytest.raises(MeasureError):
         oscillator.fundamental(t, np.sin(2 * math.pi * 4e9 * t), 4e9, 1e-9, 1.1e-9)
+
+
+# transient step and CPU
+
+def deck_step(probes=None):
+    deck, _ = oscillator._deck("header.spice", "cells.spice", ROOT, 13, 0.6, (3e-9, 1e-9), {}, 0.5, ["v(tankp)"],
+                               "table.txt", True, probes)
+    lines = [line.split() for line in deck.split("\n") if line.startswith("tran ")]
+    assert len(lines) == 1
+    return lines[0][1], lines[0][4]
+
+
+def test_deck_takes_the_named_step():
+    print("checking the deck's step: 5 ps unless the caller names one")
+    assert deck_step() == ("5p", "5p")
+    assert deck_step({"step": "8p"}) == ("8p", "8p")
+
+
+def test_cpu_seconds_counts_a_waited_child():
+    print("checking that a child's CPU is counted once it has been waited for")
+    before = oscillator.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "sum(range(30_000_000))"], check=True)
+    spent = oscillator.cpu_seconds() - before
+    assert 0.2 < spent < 60
+
