@@ -165,6 +165,12 @@ Sensitivity run with the sources moved in turn
 pn bench over its CPU budget
    CI's CPU budget allows the pn bench 400 s of CPU a corner. With its decks side by side it took 1,408 s at tt, and with one ngspice at a time, a single sensitivity run in place of three and the code search reusing its runs it took 1,367, 1,284 and 1,141 s at tt, slow and fast, on a machine shared with other jobs. Each corner makes about 251,000 time points of 4 to 6 ms each on the full oscillator with its loads, and the sensitivity runs make two thirds of them, because each move needs 80 ns to settle at slow. The coarser steps tried above moved the figures by more than the 0.3 dB that a cut may move them. Not fixed yet.
 
+Code sweep in one run a tuning voltage
+   To save CPU, the vco bench was tried with the bank stepped through every code in one transient at each tuning voltage, each code getting 3.5 ns. At the fast corner the codes after a change of many bits (7 to 8, 15 to 16, 23 to 24) read up to 13 MHz low, and code 16 read 25 mV low in swing, against runs of their own. The bank's step disturbs the varactor's gate feeds, which settle over about 10 ns, and the next codes start from that state. Each point keeps its own run from its own operating point.
+
+Oscillator runs at coarser steps
+   Steps longer than 5 ps were tried on the oscillator to save CPU. At 8 ps the trapezoidal rule read the tank about 12 MHz lower near 4.5 GHz at the fast corner (vco bench, code 1), and every step took more iterations, so a nanosecond of simulation cost only about 17% less. At 15 ps the sensitivity run for the varactor's bias at the fast corner and the start-up run at tt both stopped with "timestep too small" on vtune. At 12 ps the start-up run finished, but the drop across the varactor bias's filter resistor at 0.43 us moved from -0.07 to -0.66 mV and the frequency error there from 0.02 to -1.01 MHz, so coarse steps also move the varactor's mean charge. The vco, pn and startup benches keep 5 ps. Only the pump bench's tuning curve runs at 8 ps, where its reference spur moved by 0.4 dB against a margin of 22 dB.
+
 Divider
 -------
 
