@@ -42,6 +42,7 @@ PREROLL_CYCLES = 256
 BASE_CYCLES = 64
 RESET_GUESS_S = 300e-12
 PLAN_MARGIN = 1.1
+SETTLE_STEP_PS = 40.0
 VMID_OHM = 5e3
 SHEET_OHM = {"res_typ": 260.0, "res_bcs": 234.0, "res_wcs": 286.0}
 CAP_SCALE = {"cap_typ": 1.0, "cap_bcs": 0.9, "cap_wcs": 1.1}
@@ -212,7 +213,7 @@ def settling_deck(settings, window, frequencies, span_ns, step_index, lag_ps):
     lines += [
         ".option method=trap",
         ".control",
-        f"tran 20p {stop_ns:.1f}n 0 20p",
+        f"tran {SETTLE_STEP_PS:g}p {stop_ns:.1f}n 0 {SETTLE_STEP_PS:g}p",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
@@ -382,12 +383,18 @@ def both_on_s(table, start, stop, vdd):
 
 # settling run and its judgement
 def plan_settling(plant, phase_errors_s, frequency_error_ppm, code):
-    """Settling run from the event model for the start that settles last of phase_errors_s (s)."""
+    """Span before the step from the event model: settling of the start that settles last of
+    phase_errors_s (s), then the hold window, which is all the lock judgement reads.
+    """
+    phases = np.atleast_1d(np.asarray(phase_errors_s, dtype=float))
+    if len(phases) == 0 or not np.all(np.isfinite(phases)):
+        raise LoopFailed("the settling plan needs at least one finite initial phase error")
     try:
-        return timedomain.settling_run_s(plant, phase_errors_s, frequency_error_ppm, HOLD_WINDOW_CYCLES,
-                                         tolerance_ppm=TOLERANCE_PPM, nint=NINT, frac=NFRAC, code=code)
+        settle = max(timedomain.settle_span_s(plant, float(phase), frequency_error_ppm, tolerance_ppm=TOLERANCE_PPM,
+                                              nint=NINT, frac=NFRAC, code=code) for phase in phases)
     except RuntimeError as reason:
         raise LoopFailed(f"the event model cannot plan the settling run: {reason}") from None
+    return settle + HOLD_WINDOW_CYCLES * PERIOD
 
 
 def judge_settling(before, fb_edges, ratios, plant, code):
@@ -700,13 +707,21 @@ def main(argv=None):
     return span_ok
 
 
+def bench_cpu():
+    """CPU seconds of this process and every child it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def entry(argv=None):
-    """Exit status of the bench, with a failure as one line on stderr."""
+    """Exit status of the bench, with a failure as one line on stderr, and the bench's CPU last."""
     try:
         return 0 if main(argv) else 1
     except (simulate.SimulationFailed, oscillator.MeasureError, LoopFailed, ValueError) as failure:
         print(f"loop: {failure}", file=sys.stderr)
         return 1
+    finally:
+        print(f"cpu_s = {bench_cpu():.1f}", flush=True)
 
 
 if __name__ == "__main__":

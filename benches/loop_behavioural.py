@@ -1,5 +1,6 @@
 """Behavioural loop at the typical corner: every block behavioural, the MASH as RTL."""
 
+import resource
 import sys
 import tempfile
 from pathlib import Path
@@ -111,9 +112,18 @@ def main():
     print(f"phase_error_ps = {errors.mean() * 1e12:.2f}")
     print(f"vtune_v = {table['v(vtune)'][end].mean():.4f} (expected {lock_voltage:.4f})")
     print(f"settle_us = {settle * 1e6:.3f} (linear model {model_settle * 1e6:.3f})")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"ngspice_cpu_s = {cpu:.1f}")
     return abs(error_ppm) <= 10
 
 
+def bench_cpu():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 if __name__ == "__main__":
-    sys.exit(0 if main() else 1)
+    try:
+        passed = main()
+    finally:
+        print(f"cpu_s = {bench_cpu():.1f}", flush=True)
+    sys.exit(0 if passed else 1)

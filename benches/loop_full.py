@@ -190,3 +190,5 @@ if __name__ == "__main__":
     except (simulate.SimulationFailed, loop.LoopFailed, ValueError) as failure:
         print(f"loop_full: {failure}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print(f"cpu_s = {loop.bench_cpu():.1f}", flush=True)

@@ -130,8 +130,18 @@ def test_plan_at_a_long_mash_sequence(long_sequence, lag_s):
     code = plant.centred_code(loop.RATIO * plant.reference_hz)
     both = loop.plan_settling(plant, [lag_s - loop.START_SPREAD_S, lag_s + loop.START_SPREAD_S], 0.0, code)
     alone = loop.plan_settling(plant, lag_s, 0.0, code)
+    settle = td.settle_span_s(plant, lag_s, 0.0, nint=loop.NINT, frac=loop.NFRAC, code=code)
     print(f"N = 26.80, lag {lag_s * 1e9:+.1f} ns: {alone * 1e6:.2f} us, {both * 1e6:.2f} us for the spread")
-    assert 3e-6 < alone <= both < 7e-6
+    assert alone == pytest.approx(settle + loop.HOLD_WINDOW_CYCLES * plant.period)
+    assert 2e-6 < alone <= both < 5e-6
+
+
+def test_plan_needs_a_finite_start():
+    plant = td.linear_plant()
+    with pytest.raises(loop.LoopFailed):
+        loop.plan_settling(plant, [], 0.0, 12)
+    with pytest.raises(loop.LoopFailed):
+        loop.plan_settling(plant, [float("nan")], 0.0, 12)
 
 
 def test_plan_that_never_settles_is_the_bench_error(long_sequence):
