@@ -184,3 +184,88 @@ def settling_time(reference_edges, feedback_edges, period, cycles, tolerance_ppm
     if outside[-1] == len(slope) - 1:
         raise ValueError("the loop has not settled by the end of the run")
     return float(times[outside[-1] + cycles])
+
+
+def cycle_frequencies(oscillator_edges, reference_edges):
+    """Mean oscillator frequency over each reference period (Hz), from its rising edges inside the period.
+
+    Returns one value for each pair of consecutive reference edges, each the number of whole
+    oscillator cycles between the period's first and last edge over their distance. Raises
+    when a period holds fewer than two oscillator edges or the edges are out of order.
+    """
+    oscillator_edges = np.asarray(oscillator_edges, dtype=float)
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    if len(reference_edges) < 2:
+        raise ValueError("fewer than two reference edges")
+    if not (np.all(np.isfinite(oscillator_edges)) and np.all(np.isfinite(reference_edges))):
+        raise ValueError("an edge time is not finite")
+    if np.any(np.diff(oscillator_edges) <= 0) or np.any(np.diff(reference_edges) <= 0):
+        raise ValueError("edge times must rise")
+    frequencies = []
+    for start, stop in zip(reference_edges[:-1], reference_edges[1:]):
+        inside = oscillator_edges[(oscillator_edges >= start) & (oscillator_edges < stop)]
+        if len(inside) < 2:
+            raise ValueError(f"the period from {start * 1e9:.3f} ns holds {len(inside)} oscillator edges")
+        frequencies.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    return np.array(frequencies)
+
+
+def worst_ppm(frequencies, target_hz, first, last):
+    """Signed error against target_hz (ppm) of the cycle furthest from it among cycles first to last.
+
+    Cycles count from 1, so first = 3 and last = 10 take frequencies[2:10].
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    if not target_hz > 0:
+        raise ValueError("the target frequency must be positive")
+    if not 1 <= first <= last:
+        raise ValueError(f"cycles {first} to {last} are no range")
+    if len(frequencies) < last:
+        raise ValueError(f"{len(frequencies)} cycles do not reach cycle {last}")
+    errors = (frequencies[first - 1:last] / target_hz - 1) * 1e6
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("a cycle's frequency is not finite")
+    return float(errors[np.argmax(np.abs(errors))])
+
+
+def cycle_means(time, value, reference_edges):
+    """Time mean of a node over each reference period, by the trapezoidal rule on the samples inside it."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    if len(reference_edges) < 2 or np.any(np.diff(reference_edges) <= 0):
+        raise ValueError("the periods need two or more rising reference edges")
+    means = []
+    for start, stop in zip(reference_edges[:-1], reference_edges[1:]):
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 8:
+            raise ValueError(f"too few samples in the period from {start * 1e9:.3f} ns")
+        times, values = time[inside], value[inside]
+        means.append(float(np.trapezoid(values, times) / (times[-1] - times[0])))
+    return np.array(means)
+
+
+def referred_frequencies(frequencies, vtunes, curve_vtunes, curve_frequencies, at_vtune):
+    """Each cycle's frequency moved along the tuning curve from the cycle's vtune to at_vtune.
+
+    This takes out the loop's own correction, which moves vtune, and leaves the oscillator's
+    offset from its curve as it would be at at_vtune. The curve is the parabola through the
+    three fitted points nearest at_vtune, because straight pieces between points 175 mV
+    apart miss a curve that bends by 10 MHz/V over the window by up to 50 ppm.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    vtunes = np.asarray(vtunes, dtype=float)
+    curve_vtunes = np.asarray(curve_vtunes, dtype=float)
+    curve_frequencies = np.asarray(curve_frequencies, dtype=float)
+    if len(frequencies) != len(vtunes):
+        raise ValueError("one vtune is needed for each cycle")
+    if len(curve_vtunes) != len(curve_frequencies) or len(curve_vtunes) < 3 or np.any(np.diff(curve_vtunes) <= 0):
+        raise ValueError("the curve needs three or more points in rising vtune")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(vtunes)) and np.isfinite(at_vtune)):
+        raise ValueError("a cycle's frequency or vtune is not finite")
+    low, high = curve_vtunes[0], curve_vtunes[-1]
+    if np.any(vtunes < low) or np.any(vtunes > high) or not low <= at_vtune <= high:
+        raise ValueError("a vtune lies outside the fitted curve")
+    nearest = np.sort(np.argsort(np.abs(curve_vtunes - at_vtune))[:3])
+    parabola = np.polyfit(curve_vtunes[nearest] - at_vtune, curve_frequencies[nearest], 2)
+    return frequencies - (np.polyval(parabola, vtunes - at_vtune) - parabola[-1])

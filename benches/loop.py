@@ -33,6 +33,8 @@ HOLD_WINDOW_CYCLES = timedomain.HOLD_WINDOW_CYCLES
 TOLERANCE_PPM = 10.0
 WARM_UP_NS = 30.0
 TRANSISTOR_CYCLES = 10
+FREQUENCY_CYCLES = (3, 10)
+FREQUENCY_PPM = 100.0
 LAG_PS = 300.0
 SETTLE_WINDOW_CYCLES = HOLD_WINDOW_CYCLES
 START_SPREAD_S = 1.0e-9
@@ -43,6 +45,11 @@ BASE_CYCLES = 64
 RESET_GUESS_S = 300e-12
 PLAN_MARGIN = 1.1
 SETTLE_STEP_PS = 40.0
+FIT_STEP_PS = 4.2
+FIT_START_NS = 15.0
+FIT_MEASURE_NS = 2.5
+SETTLE_VCO_NS = 80.0
+SEED_NS = 40.0
 VMID_OHM = 5e3
 SHEET_OHM = {"res_typ": 260.0, "res_bcs": 234.0, "res_wcs": 286.0}
 CAP_SCALE = {"cap_typ": 1.0, "cap_bcs": 0.9, "cap_wcs": 1.1}
@@ -128,32 +135,68 @@ def controls(vdd, code=None, trim=4, level=2):
 
 
 # block runs: the oscillator at this corner
+def fit_point(work, header, netlist, code, vtune, state, centre, name):
+    """Frequency of the oscillator with its loads at one tuning voltage, stepped as in the transistor runs.
+
+    The trapezoidal rule runs an LC tank slow by about (2 pi f h)^2 / 12 at step h, some 1,500 ppm
+    at 5 ps. The transistor runs take a time-weighted rms step of about FIT_STEP_PS because their
+    logic and edges cut many steps short, so the fit takes that step. It also carries their 1 Gohm
+    shunt on every node, which pulls vref about 1 mV down through its filter (about 450 ppm).
+    """
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    first_ns, measure_ns = FIT_START_NS, FIT_MEASURE_NS
+    saves = ["v(tankp)", "v(tankn)", "v(vtune)"]
+    probes = {"extra": ".option rshunt=1e9", "step": f"{FIT_STEP_PS:g}p", "kick": oscillator.KICK_V}
+    deck, stop = oscillator._deck(header, netlist, ROOT, code, vtune, (first_ns * 1e-9, measure_ns * 1e-9),
+                                  dict(state), centre, saves, f"{name}.txt", True, probes)
+    deck_path = work / f"{name}.sp"
+    deck_path.write_text(deck)
+    oscillator.run_ngspice(deck_path, work / f"{name}.log")
+    table = oscillator.read_table(work / f"{name}.txt")
+    if abs(table["time"][-1] - stop) > 1e-12:
+        raise LoopFailed(f"{name} stopped at {table['time'][-1]:.4g} s, expected {stop:.4g} s")
+    return oscillator.frequency(table["time"], table["v(tankp)"] - table["v(tankn)"], stop - measure_ns * 1e-9, stop)
+
+
 def fit_oscillator(settings, work):
     """Pick the bank code that puts the locked frequency nearest mid-rail and fit its tuning curve.
 
-    Returns the code, the tuning voltages and frequencies of the fit, the oscillator's
-    regulator state and tank common mode for later starts, and the CPU time.
+    Returns the code, the tuning voltages and frequencies of the fit, and the oscillator's
+    regulator state and tank common mode at that code and mid-rail, which seed the fit's
+    points and the transistor runs.
     """
     header, netlist, vdd = settings["header"], settings["netlist"], settings["vdd"]
     target = RATIO * REFERENCE_HZ
     middle = vdd / 2
-    start = oscillator.settle_vco(work, header, netlist, code=16, vtune=middle)
+    start = oscillator.settle_vco(work, header, netlist, code=16, vtune=middle, span_ns=SETTLE_VCO_NS)
     state, centre = start["state"], start["ct_v"]
 
-    def curve(code, vtunes):
-        result = oscillator.run_vco(work, header, netlist, code, vtunes, initial=dict(state), kick_center=centre,
-                                    tag=f"fit_c{code:02d}_{len(vtunes)}")
-        return np.asarray(result["freq_hz"])
+    # regulator state at each code tried, so its points and the transistor runs start near their own
+    def seed(code):
+        result = oscillator.run_vco(work, header, netlist, code, [middle], initial=dict(state), kick_center=centre,
+                                    first_ns=SEED_NS, tag=f"seed_c{code:02d}")
+        return result["state"], result["ct_v"]
+
+    def ends(code):
+        result = oscillator.run_vco(work, header, netlist, code, [middle], initial=dict(state), kick_center=centre,
+                                    tag=f"fit_c{code:02d}_1")
+        return result["freq_hz"][0]
+
+    def curve(code, vtunes, code_state, code_centre):
+        return np.array([fit_point(work, header, netlist, code, vtune, code_state, code_centre,
+                                   f"fit_c{code:02d}_p{index}") for index, vtune in enumerate(vtunes)])
 
     # 1/f^2 is linear in the bank's capacitance, so two ends place the code
-    low, high = curve(31, [middle])[0], curve(0, [middle])[0]
+    low, high = ends(31), ends(0)
     share = (1 / target**2 - 1 / high**2) / (1 / low**2 - 1 / high**2)
     code = int(np.clip(round(share * 31), 0, 31))
     window = np.linspace(0.25, vdd - 0.25, 5)
     tried = set()
     while code not in tried:
         tried.add(code)
-        frequencies = curve(code, list(window))
+        code_state, code_centre = seed(code)
+        frequencies = curve(code, list(window), code_state, code_centre)
         if np.any(np.diff(frequencies) <= 0):
             raise LoopFailed(f"code {code}: frequency does not rise with vtune ({frequencies})")
         lock = np.interp(target, frequencies, window)
@@ -162,7 +205,7 @@ def fit_oscillator(settings, work):
         elif target > frequencies[-1] - 0.1 * (frequencies[-1] - frequencies[0]) and code > 0:
             code -= 1
         else:
-            return code, window, frequencies, float(lock), state, centre
+            return code, window, frequencies, float(lock), code_state, code_centre
     raise LoopFailed("no bank code puts the target inside the tuning window")
 
 
@@ -504,11 +547,13 @@ def model_error(plant, code, record):
     return compare.model_error_pct(measured_step, model_step, STEP_PS * 1e-12), measured_step, model_step
 
 
-def transistor_cycles(settings, code, kvco, leak, finish, settled_phase, cpu):
+def transistor_cycles(settings, code, kvco, leak, finish, settled_phase, curve, cpu):
     """Ten reference cycles of the whole loop on transistors, started in lock with a lag.
 
-    Returns True when every divided period holds its commanded count and vtune moves so as
-    to reduce the lag.
+    curve holds the fitted tuning voltages and frequencies that the settling run followed.
+    Returns True when every divided period holds its commanded count and vtune moves so as to
+    reduce the lag. The oscillator's frequency over cycles 3 to 10, less its move along the
+    curve, is printed against FREQUENCY_PPM but does not gate the result yet.
     """
     work, vdd = settings["dir"], settings["vdd"]
 
@@ -524,6 +569,18 @@ def transistor_cycles(settings, code, kvco, leak, finish, settled_phase, cpu):
     output, cpu["warm_up"] = simulate.run(deck, work, "warm_up")
     warm = transistor_table(work / "warm_up.txt", FILTER_NODES)
     div_edges = lockcheck.crossings(warm["time"], warm["v(div_clk)"], vdd / 2)
+
+    # fit's miss: the held transistor oscillator against the curve at its own mean vtune
+    miss_start, miss_stop = (WARM_UP_NS - 2.0) * 1e-9, (probe_stop - 1.0) * 1e-9
+    held_edges = lockcheck.crossings(warm["time"], warm["v(xpll.tankp)"] - warm["v(xpll.tankn)"], 0.0)
+    held_edges = held_edges[(held_edges >= miss_start) & (held_edges <= miss_stop)]
+    if len(held_edges) < 16:
+        raise LoopFailed("the warm-up holds too few oscillator cycles to check the fit")
+    held_hz = (len(held_edges) - 1) / (held_edges[-1] - held_edges[0])
+    held_vtune = lockcheck.cycle_means(warm["time"], warm["v(vtune)"], [held_edges[0], held_edges[-1]])[0]
+    miss_ppm = (held_hz / np.interp(held_vtune, *curve) - 1) * 1e6
+    print(f"fit_miss_ppm = {miss_ppm:.0f}")
+    print(f"fit_miss_vtune_v = {held_vtune:.4f}")
 
     # The divider's first edge moves by whole oscillator cycles with the tank's start, so the
     # cycles run keeps the probe's preset and everything else up to the release.
@@ -551,8 +608,11 @@ def transistor_cycles(settings, code, kvco, leak, finish, settled_phase, cpu):
     points_cycles = simulate.values(output, ["points"])["points"]
     late, latest, _ = simulate.reversals(output)
     run = transistor_table(work / "cycles.txt", FILTER_NODES)
-    ref_edges = lockcheck.crossings(run["time"], run["v(ref)"], vdd / 2)
-    ref_edges = ref_edges[ref_edges > release_time * 1e-9][:TRANSISTOR_CYCLES]
+    released_edges = lockcheck.crossings(run["time"], run["v(ref)"], vdd / 2)
+    released_edges = released_edges[released_edges > release_time * 1e-9]
+    if len(released_edges) <= TRANSISTOR_CYCLES:
+        raise LoopFailed("the run ends before the tenth reference cycle ends")
+    ref_edges = released_edges[:TRANSISTOR_CYCLES]
     div_edges = lockcheck.crossings(run["time"], run["v(div_clk)"], vdd / 2)
     _, phase = lockcheck.paired_errors(ref_edges, div_edges, PERIOD)
     tank_edges = lockcheck.crossings(run["time"], run["v(xpll.tankp)"] - run["v(xpll.tankn)"], 0.0)
@@ -570,6 +630,18 @@ def transistor_cycles(settings, code, kvco, leak, finish, settled_phase, cpu):
     pump_offset = window_mean(run, "v(xpll.pump)", release_time * 1e-9) - finish["pump"]
     c1_offset = window_mean(run, "v(xpll.xlpf.nc1)", release_time * 1e-9) - finish["c1"]
     print(f"transistor_warm_up_ppm = {(released_hz / (RATIO * REFERENCE_HZ) - 1) * 1e6:.0f}")
+
+    # oscillator over cycles 3 to 10, as run and less its move along the curve from the settled vtune
+    periods_ref = released_edges[:TRANSISTOR_CYCLES + 1]
+    cycle_hz = lockcheck.cycle_frequencies(tank_edges, periods_ref)
+    cycle_vtunes = lockcheck.cycle_means(run["time"], run["v(vtune)"], periods_ref)
+    referred = lockcheck.referred_frequencies(cycle_hz, cycle_vtunes, curve[0], curve[1], finish["vtune"])
+    raw_ppm = lockcheck.worst_ppm(cycle_hz, RATIO * REFERENCE_HZ, FREQUENCY_CYCLES[0], FREQUENCY_CYCLES[1])
+    frequency_ppm = lockcheck.worst_ppm(referred, RATIO * REFERENCE_HZ, FREQUENCY_CYCLES[0], FREQUENCY_CYCLES[1])
+    frequency_ok = abs(frequency_ppm) <= FREQUENCY_PPM
+    print(f"transistor_raw_frequency_error_ppm = {raw_ppm:.0f}")
+    print(f"transistor_frequency_error_ppm = {frequency_ppm:.0f}")
+    print(f"transistor_frequency_right = {int(frequency_ok)}")
     sign_ok = bool(lockcheck.correction_sign_right(phase[0] - settled_phase, vtune_change, kvco_sign=np.sign(kvco)))
     devices = device_count(settings)
     print(f"transistor_devices = {devices['transistors']}")
@@ -699,7 +771,8 @@ def main(argv=None):
     print(f"model_cpu_s = {cpu['model']:.1f}")
 
     # ten transistor cycles from the settled state
-    cycles_ok = transistor_cycles(settings, code, kvco, currents["leak"], finish, settled_phase, cpu)
+    cycles_ok = transistor_cycles(settings, code, kvco, currents["leak"], finish, settled_phase, (window, frequencies),
+                                  cpu)
     print(f"total_cpu_s = {sum(cpu.values()):.1f}")
 
     locked = settle_locked and cycles_ok

@@ -243,3 +243,107 @@ def test_aligned_ratios():
         lockcheck.aligned_ratios(ratios, 3, 4, 27)
     with pytest.raises(ValueError):
         lockcheck.aligned_ratios(ratios, -lockcheck.LEAD_EDGES - 1, 4, 27)
+
+
+# oscillator frequency over the transistor cycles
+TARGET_HZ = 27.75 * 150e6
+
+
+def tank_edges(ppm_by_cycle, cycles=10, phase=0.37):
+    """Rising edges of an oscillator that runs ppm_by_cycle[k] off TARGET_HZ over reference period k."""
+    edges, time = [], phase / TARGET_HZ
+    for k in range(cycles):
+        period = 1 / (TARGET_HZ * (1 + ppm_by_cycle[k] * 1e-6))
+        while time < (k + 1) * PERIOD:
+            edges.append(time)
+            time += period
+    return np.array(edges), np.arange(cycles + 1) * PERIOD
+
+
+def test_cycle_frequency_of_a_known_offset():
+    ppm = [0, 0, 250, 250, -80, 120, 0, 40, 0, 60]
+    edges, reference = tank_edges(ppm)
+    frequencies = lockcheck.cycle_frequencies(edges, reference)
+    print("read ppm:", np.round((frequencies / TARGET_HZ - 1) * 1e6, 2))
+    assert len(frequencies) == 10
+    # the first edge of each period still follows the one before, so allow 2 ppm
+    assert np.allclose((frequencies / TARGET_HZ - 1) * 1e6, ppm, atol=2.0)
+
+
+def test_cycle_frequency_sees_a_factor_of_two():
+    edges, reference = tank_edges([0] * 10)
+    frequencies = lockcheck.cycle_frequencies(edges[::2], reference)
+    assert np.allclose(frequencies, TARGET_HZ / 2, rtol=1e-4)
+
+
+@pytest.mark.parametrize("ppm, worst", [([0, 0, 90, -120, 0, 0, 0, 0, 0, 0], -120.0),
+                                        ([0, 0, -120, 90, 0, 0, 0, 0, 0, 0], -120.0),
+                                        ([0, 0, -90, 120, 0, 0, 0, 0, 0, 0], 120.0),
+                                        ([0, 0, 120, -90, 0, 0, 0, 0, 0, 0], 120.0)])
+def test_worst_cycle_in_either_order(ppm, worst):
+    frequencies = TARGET_HZ * (1 + np.array(ppm) * 1e-6)
+    found = lockcheck.worst_ppm(frequencies, TARGET_HZ, 3, 10)
+    print(f"cycles {ppm[2:4]}: worst {found:+.1f} ppm")
+    assert found == pytest.approx(worst, abs=1e-6)
+
+
+def test_worst_cycle_leaves_out_the_first_two():
+    frequencies = TARGET_HZ * (1 + np.array([3000, -2000, 10, 20, -30, 5, 0, 0, 0, 0]) * 1e-6)
+    assert lockcheck.worst_ppm(frequencies, TARGET_HZ, 3, 10) == pytest.approx(-30.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("frequencies", [[TARGET_HZ] * 9, [TARGET_HZ] * 9 + [float("nan")]])
+def test_worst_cycle_needs_every_cycle(frequencies):
+    with pytest.raises(ValueError):
+        lockcheck.worst_ppm(frequencies, TARGET_HZ, 3, 10)
+
+
+def test_cycle_frequency_needs_edges_in_every_period():
+    edges, reference = tank_edges([0] * 10)
+    with pytest.raises(ValueError):
+        lockcheck.cycle_frequencies(edges[edges < 5 * PERIOD], reference)
+    with pytest.raises(ValueError):
+        lockcheck.cycle_frequencies(edges[::-1], reference)
+    with pytest.raises(ValueError):
+        lockcheck.cycle_frequencies(edges, reference[:1])
+
+
+def test_cycle_means_of_a_ramp():
+    time = np.linspace(0, 3 * PERIOD, 3001)
+    value = 0.6 + 1e7 * time
+    means = lockcheck.cycle_means(time, value, np.arange(4) * PERIOD)
+    assert np.allclose(means, 0.6 + 1e7 * (np.arange(3) + 0.5) * PERIOD, atol=1e-6)
+    with pytest.raises(ValueError):
+        lockcheck.cycle_means(time[:5], value[:5], np.arange(4) * PERIOD)
+
+
+def test_referred_frequency_takes_out_the_move_along_the_curve():
+    curve_vtunes = np.array([0.25, 0.425, 0.6, 0.775, 0.95])
+    curve = 4.16e9 + 170e6 * (curve_vtunes - 0.6) - 30e6 * (curve_vtunes - 0.6) ** 2
+    # an oscillator 50 ppm above its curve, moved 20 and 60 mV up and 20 mV down by the loop
+    vtunes = np.array([0.62, 0.66, 0.58])
+    true = 4.16e9 + 170e6 * (vtunes - 0.6) - 30e6 * (vtunes - 0.6) ** 2
+    frequencies = true * (1 + 50e-6)
+    referred = lockcheck.referred_frequencies(frequencies, vtunes, curve_vtunes, curve, 0.6)
+    print("referred ppm:", np.round((referred / 4.16e9 - 1) * 1e6, 2))
+    assert np.allclose((referred / 4.16e9 - 1) * 1e6, 50, atol=1.0)
+    # the same oscillator read without the move is off by about 800 ppm for each 20 mV
+    raw = (frequencies / 4.16e9 - 1) * 1e6
+    assert raw[0] > 800 and raw[2] < -700
+
+
+def test_referred_frequency_sign_of_the_offset():
+    curve_vtunes = [0.25, 0.425, 0.6, 0.775, 0.95]
+    curve = [4.10e9, 4.13e9, 4.16e9, 4.19e9, 4.22e9]
+    slow = lockcheck.referred_frequencies([4.16e9 * (1 - 80e-6)], [0.6], curve_vtunes, curve, 0.6)
+    assert (slow[0] / 4.16e9 - 1) * 1e6 == pytest.approx(-80, abs=0.5)
+
+
+@pytest.mark.parametrize("vtunes, at, curve_vtunes", [([0.2, 0.6], 0.6, [0.25, 0.6, 0.95]),
+                                                      ([0.6, 0.6], 1.0, [0.25, 0.6, 0.95]),
+                                                      ([0.6, float("nan")], 0.6, [0.25, 0.6, 0.95]),
+                                                      ([0.6, 0.6], 0.6, [0.25, 0.95])])
+def test_referred_frequency_needs_the_curve(vtunes, at, curve_vtunes):
+    curve = np.linspace(4.1e9, 4.22e9, len(curve_vtunes))
+    with pytest.raises(ValueError):
+        lockcheck.referred_frequencies([4.16e9, 4.16e9], vtunes, curve_vtunes, curve, at)
