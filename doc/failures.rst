@@ -85,7 +85,7 @@ Fitted curve below the transistor oscillator in the loop
    The transistor deck at tt, held at code 18 with the filter at mid-rail, ran at 4.16422 GHz at a vtune of 0.6026 V, where the loop bench's fit gave 4.16095 GHz, 786 ppm low (own runs from the same regulator state, 37.5 ns after the start). Two things set the decks apart, and neither was the bias or the loads. The transistor decks carry a 1 Gohm shunt on every node for the fast corner's operating point, which pulls vref 1.0 mV down through its 520 kohm filter and vcore 3 mV down. Added to the fit's deck, the shunt raised it by 449 ppm. The trapezoidal rule also runs the tank slow by about (2π f h)² / 12 at step h, and the transistor deck's logic, detector and divider edges cut its steps to a time-weighted rms of 4.2 ps against the fit's 5 ps. That gave the transistor deck another 474 ppm over a deck of the pll's own blocks, filter and wire loads with the shunt, which itself stayed within about 120 ppm of the fit's deck with the shunt. Static divider codes of 27 and 28 gave the same frequency within 1 ppm. The fit now runs each point of the chosen code with the shunt and a largest step of 4.2 ps, and gives 4.16431 GHz at 0.6026 V. The loop bench prints the fit's miss against the held warm-up (``fit_miss_ppm``). Over the ten transistor cycles the oscillator still runs above the new curve, see the next entry.
 
 Transistor cycles above their fitted curve
-   With the fit above, the loop bench's first frequency check of the ten transistor cycles read the oscillator 107 to 180 ppm above N fref over cycles 3 to 10 at tt, after its move along the fitted curve from the settled vtune was taken out, against the 100 ppm required. As run, the cycles read 1,055 to 2,736 ppm above N fref, because the loop's answer to the 300 ps lag raises vtune by 58 mV over the ten cycles. The straight pieces of the curve between points 175 mV apart missed its bend by up to 50 ppm, so the move is now taken along the parabola through the three points nearest the settled vtune. Each code tried also gets its own settled regulator state, since a code-16 state had left the fit's deck drifting by about 40 ppm over its first 40 ns at code 18. With both, the cycles read 141 to 191 ppm at tt and 573 to 622 ppm at fast, and the held warm-up 342 and 837 ppm (``signoff sim signoff/pll.toml loop --corner X``, schematic). The seeding runs lack the shunt, so the seeded state is not that of the fit's points. The cause of the rest is not found. The figure is printed as ``transistor_frequency_error_ppm`` and does not gate ``locked`` until it is met.
+   With the fit above, the loop bench's first frequency check of the ten transistor cycles read the oscillator 107 to 180 ppm above N fref over cycles 3 to 10 at tt, after its move along the fitted curve from the settled vtune was taken out, against the 100 ppm required. As run, the cycles read 1,055 to 2,736 ppm above N fref, because the loop's answer to the 300 ps lag raises vtune by 58 mV over the ten cycles. The straight pieces of the curve between points 175 mV apart missed its bend by up to 50 ppm, so the move is now taken along the parabola through the three points nearest the settled vtune. Each code tried also gets its own settled regulator state, since a code-16 state had left the fit's deck drifting by about 40 ppm over its first 40 ns at code 18. With both, the cycles read 141 to 191 ppm at tt, -160 to -173 ppm at slow and 573 to 622 ppm at fast, and the held warm-up 342, -104 and 837 ppm (``signoff sim signoff/pll.toml loop --corner X``, schematic). The seeding runs lack the shunt, so the seeded state is not that of the fit's points. The cause of the rest is not found. The figure is printed as ``transistor_frequency_error_ppm`` and does not gate ``locked`` until it is met.
 
 Transistor warm-up of 15 ns
    To cut the transistor runs' CPU, the held warm-up was shortened from 30 to 15 ns. At tt the bench then stopped with "no divided edge of the warm-up puts the release near its planned time". The bench takes the divided edge nearest the planned release from those more than two reference periods after the first placement, and with 15 ns the edge at 16.5 ns fell under that bound, so the nearest one left lay 4.1 ns from the plan. The 30 ns warm-up is kept.
