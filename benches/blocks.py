@@ -295,9 +295,9 @@ def filter_deck(settings, biases, table, noise_table=None):
                        f"let fr = real(frequency)\nlet density = onoise_spectrum\nwrdata {noise_table}{index}.txt fr density"
                        if noise_table else ""))
     return f"""* loop filter with the varactor network on vtune
-.include {settings['header']}
-.include {settings['netlist']}
-.include {simulate.ROOT / 'cells' / 'vco.spice'}
+.include "{settings['header']}"
+.include "{settings['netlist']}"
+.include "{simulate.ROOT / 'cells' / 'vco.spice'}"
 
 vdd vdd 0 {vdd}
 vddo vdd_osc 0 {{vdd_osc}}
@@ -531,8 +531,8 @@ def reset_deck(settings, vout, table):
     lag = RESET_LAG_PS * 1e-12
     stop = (RESET_PERIODS + 0.5) * PERIOD
     return f"""* detector reset pulse, the feedback lagging then leading
-.include {settings['header']}
-.include {settings['netlist']}
+.include "{settings['header']}"
+.include "{settings['netlist']}"
 {pump.fixed_lines(env, TRIM)}
 {pump.clock_source('ref', 'ref', vdd, 1e-9, PERIOD)}
 {pump.clock_source('fb', 'fb', vdd, 1e-9 + lag, PERIOD)}

@@ -216,9 +216,9 @@ def settling_deck(settings, window, frequencies, span_ns, step_index, lag_ps):
     stop_ns = release + span_ns
     lines = [
         "Loop settling run: transistor detector, pump and filter, behavioural oscillator and divider",
-        f".include {settings['header']}",
-        f".include {settings['netlist']}",
-        f".include {ROOT / 'cells' / 'vco.spice'}",
+        f".include \"{settings['header']}\"",
+        f".include \"{settings['netlist']}\"",
+        f".include \"{ROOT / 'cells' / 'vco.spice'}\"",
         "vdd vdd 0 {vdd}",
         "vddosc vdd_osc 0 {vdd_osc}",
         "vss vss 0 0",
@@ -277,8 +277,8 @@ def transistor_deck(settings, code, start, delay_ns, release, stop_ns, name, hol
     with hold_filter the filter is held at mid-rail too, as the logic does at start-up.
     """
     vdd = settings["vdd"]
-    lines = [f"Loop transistor run {name}", f".include {settings['header']}", f".include {settings['netlist']}"]
-    lines += [f".include {path}" for path in HIERARCHY] + [f".include {simulate.kit_cells()}"]
+    lines = [f"Loop transistor run {name}", f".include \"{settings['header']}\"", f".include \"{settings['netlist']}\""]
+    lines += [f".include \"{path}\"" for path in HIERARCHY] + [f".include \"{simulate.kit_cells()}\""]
     lines += ["vdd vdd 0 {vdd}", "vddosc vdd_osc 0 {vdd_osc}", "vss vss 0 0", PLL_LINE]
     lines += ["* clock tree", "cload clk_out vss 200f"]
     lines += ["* logic inputs of the monitor", "xlogiclo vtune_lo_q vtune_lo vdd vss sg13g2_inv_1",

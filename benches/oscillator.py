@@ -339,9 +339,9 @@ xldb iref_buf iref_buf 0 0 sg13_lv_nmos w=5u l=1u
 """
 
     return f"""* vco run, code {code}
-.include {header}
-.include {netlist}
-.include {root / 'cells' / 'vco.spice'}
+.include "{header}"
+.include "{netlist}"
+.include "{root / 'cells' / 'vco.spice'}"
 
 vdd vdd 0 {{vdd}}
 vddo vdd_osc 0 {supply}

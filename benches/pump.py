@@ -103,9 +103,9 @@ xldb iref_buf iref_buf 0 0 sg13_lv_nmos w=5u l=1u
 
 def header_lines(env, title):
     return f"""* {title}
-.include {env['header']}
-.include {env['netlist']}
-.include {ROOT / 'cells' / 'vco.spice'}
+.include "{env['header']}"
+.include "{env['netlist']}"
+.include "{ROOT / 'cells' / 'vco.spice'}"
 """
 
 

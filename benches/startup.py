@@ -96,9 +96,9 @@ def deck_text(header, netlist, vdd):
     stop = ENABLE_AT + SPAN
     saves = "v(tankp) v(tankn) v(vref) v(xbias.nrep) v(x1.x3.vbias) v(x1.x3.vdiv) v(x1.ct) v(x1.x3.npulse)"
     return f"""* start-up from enable, code {CODE}
-.include {header}
-.include {netlist}
-.include {ROOT / 'cells' / 'vco.spice'}
+.include "{header}"
+.include "{netlist}"
+.include "{ROOT / 'cells' / 'vco.spice'}"
 
 vdd vdd 0 {vdd}
 vddo vdd_osc 0 {{vdd_osc}}
