@@ -32,8 +32,9 @@ HOLD_PERIODS = 1
 SETTLE_PERIODS = 30
 MEASURE_PERIODS = 20
 # oscillator runs for the tuning curve, each point started near its swing as in the vco bench
+# A first point 3 ns from the mid-rail state read Kvco 11% low at tt, so it gets 15 ns.
 START_UP_NS = 30.0
-CURVE_FIRST_NS = 3.0
+CURVE_FIRST_NS = 15.0
 CURVE_SETTLE_NS = 1.0
 CURVE_MEASURE_NS = 1.5
 CURVE_KICK_V = 0.045

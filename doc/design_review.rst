@@ -374,3 +374,43 @@ The MASH's integer mode, the ratio check with its voided pair, the young flag, t
      - low
      - Write the target as 256 · 2^16 · N with N the MASH's mean ratio, as the document "Start-up logic" does. Give the ratios as 25 to 29, and describe the cut steps.
      - ``tests/test_sequencer.py`` already holds the target against the RTL's expression. The note is read against ``count_target``, ``model/mash.py`` and ``Loop._smooth_step``. The design note now gives the target as 256 · 2^16 times the mean ratio, the ratios as 25 to 29 and the cut steps, read against ``count_target``, ``model/mash.py`` and ``Loop._smooth_step``. Closed.
+
+Findings of the dithered release
+--------------------------------
+
+The release with the dithered MASH, the harmonic pn method and the loop bench at both ends of the range was rerun in a clean clone and read as built. Each finding below had its failing case shown before it was recorded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - From a clone whose path has a space, ``make check`` stopped after two seconds with "No rule to make target", because the logic's make file named its targets by absolute path and make splits a name at a space. Verilator's own make refused such a build folder too, and the benches' decks included files by unquoted absolute path, which ngspice splits at the space.
+     - medium
+     - The make targets are named from the project root, where make runs. The Verilator objects are built in a temporary folder and only the library is kept. Every deck that a bench writes quotes the paths it includes.
+     - ``make check``, ``make cosim-check`` (427 periods and 200 codes with no mismatch), the logic bench (no failure) and ``make loop-behavioural`` (0.489 ppm) ran from a clone at a path with a space and a capital letter. pytest there gave 541 passed and 5 errors from the unquoted includes of the pn tank test, which now quotes them like the benches. The rerun of ``make check`` there after the quoting is recorded in the README.
+   * - W2
+     - ``phase_noise()`` doubled the core's and the coil's parts for the two sides of the tank, but no test called it. With both factors deleted, which makes the core and the coil 3 dB optimistic, the pn tests still passed.
+     - high
+     - One function (``pn.tank_groups``) combines the readings for both sides, every harmonic and the flicker split, and the bench and the tank test both call it.
+     - ``tests/test_pn.py``: ``phase_noise()`` on stub readings against a hand sum within 0.1 dB. The test fails with either factor of 2, every harmonic's 1/2, or the 7th harmonic's 1/2 alone removed, each tried in a scratch copy.
+   * - W3
+     - The pn bench summed the core's and the coil's noise to 2 f0 only, which is up to 2.8 dB optimistic for a device that conducts over a third of the cycle (V1).
+     - medium
+     - The bench reads the densities at f0 to 8 f0 at each bias point, the 8th harmonic counted whole, and prints the sum to 2 f0 beside the full sum.
+     - ``tests/test_pn.py``: a source conducting over 5/16 of the cycle matches the sum over every harmonic, and the tank case gives -126.27 against -126.46 dBc/Hz. The pn bench at tt, slow and fast (schematic, estimate) gives the full sum 0.01 to 0.02 dB above the sum to 2 f0 on the core. V1 is closed by this.
+   * - W4
+     - ``locked = 1`` while the transistor oscillator ran 1,300 to 2,500 ppm off N fref at release. The fit sat 780 to 930 ppm below the in-loop oscillator at the same vtune.
+     - high
+     - The fit now runs each point with the transistor decks' 1 Gohm shunt (which moves vref by 1 mV, 449 ppm at tt) and their 4.2 ps largest step (the trapezoidal rule's slowing of the tank, 474 ppm at tt), and seeds each code with its own regulator state. The bench prints the fit's miss against the held warm-up (``fit_miss_ppm``) and the oscillator's frequency over cycles 3 to 10 less its move along the fitted curve from the settled vtune (``transistor_frequency_error_ppm``), beside the raw figure, which carries the loop's answer to the 300 ps lag. The frequency figure misses 100 ppm at tt and fast, so it does not gate ``locked`` yet.
+     - ``tests/test_lockcheck.py`` for the figure (known answer, a factor of 2, its sign, both orders, missing and garbled input). The loop bench at tt, slow and fast, with the figures in the document "Verification". Open in part: review_W4 in ``signoff/pending``.
+   * - W5
+     - NINT read the pending value, so NINT 26 written alone in SETTLE read 26 while the loop searched and locked at 28.
+     - low
+     - NINT reads the ratio in use, as NFRAC does. A NINT written alone stays pending and reads back only once an NFRAC write takes it. The datasheet and the document "Start-up logic" say so.
+     - Logic bench case "NINT 26 written alone over 28.00": NINT reads 28 in SETTLE, in the search and in lock, with no error bit, and the loop locks 0.01 ppm off N = 28 (``signoff sim signoff/pll.toml logic``, RTL). A copy with the old read misses all three reads. Closed.
