@@ -48,6 +48,11 @@ COIL_Q_HZ = 4.1e9
 # moves of the slow sources for their sensitivities
 SHIFT_V = 0.02
 SEGMENT_NS = 80.0
+# A later setting's segments last this many of the regulator's time constants fitted at the first
+# setting, within SHORTEST_SEGMENT_NS and SEGMENT_NS, because the slow corner needs all of 80 ns
+# while tt settles about four times faster.
+SEGMENT_TAUS = 4.0
+SHORTEST_SEGMENT_NS = 30.0
 # Fit each segment from 15 ns after its move, because the regulator's first response at the slow
 # corner is not a single exponential. The fit takes the frequency over runs of 4 cycles.
 FIT_SKIP_NS = 15.0
@@ -641,16 +646,18 @@ def chain_sensitivities(steps, levels):
     return found
 
 
-def sensitivity_run(work, header, netlist, code, vtune, state, center, settle_ns=10.0, name="shift"):
+def sensitivity_run(work, header, netlist, code, vtune, state, center, settle_ns=10.0, name="shift",
+                    length_ns=SEGMENT_NS):
     """Frequency sensitivity (Hz/V) to vref, vdd_osc and the varactor's bias from one run, which
-    moves each by SHIFT_V as segment_plan gives. Returns the sensitivities, freq_hz (the last
-    segment's settled value) and tau_s, the longest fitted time constant.
+    moves each by SHIFT_V as segment_plan gives, each segment length_ns long. Returns the
+    sensitivities, freq_hz (the last segment's settled value), tau_s, the longest fitted time
+    constant, and regulator_tau_s, as regulator_tau reads it.
 
     Each segment's frequency is the value it settles to, from an exponential fit checked by
     settled_value. The two sides of each boundary are read at that instant, so a slow drift common
     to both cancels. Each source's level is its net's mean over a segment's last WINDOW_NS.
     """
-    starts, stop, levels = segment_plan(settle_ns)
+    starts, stop, levels = segment_plan(settle_ns, length_ns)
     vref = [0] + levels["vref"]
     supply = [0] + levels["supply"]
 
@@ -699,7 +706,29 @@ def sensitivity_run(work, header, netlist, code, vtune, state, center, settle_ns
     found = chain_sensitivities(steps, found_levels)
     found["freq_hz"] = last
     found["tau_s"] = max(taus)
+    found["regulator_tau_s"] = regulator_tau(taus)
     return found
+
+
+def regulator_tau(taus):
+    """The regulator's time constant (s), the median of the fitted ones from vref's first move on.
+
+    Where the regulator settles before the fit starts (tt and fast), a segment's fit can follow a
+    slow drift with a time constant of up to 64 ns, so the longest would overstate the settling.
+    """
+    after = np.asarray(taus[list(SHIFT_PLAN["vref"]).index(1):], dtype=float)
+    if len(taus) != len(SHIFT_PLAN["vref"]) or not np.all(np.isfinite(after)) or np.any(after <= 0):
+        raise MeasureError("the regulator's time constant needs a positive one for each segment")
+    return float(np.median(after))
+
+
+def segment_length(tau, taus=SEGMENT_TAUS):
+    """Segment length in whole ns of at least taus regulator time constants tau (s), within
+    SHORTEST_SEGMENT_NS and SEGMENT_NS."""
+    if not (math.isfinite(tau) and tau > 0):
+        raise MeasureError("a segment length needs a positive time constant")
+    # Whole ns keep the run's stop exact in the deck, which prints it to four decimals.
+    return float(min(max(math.ceil(taus * tau * 1e9 - 1e-6), SHORTEST_SEGMENT_NS), SEGMENT_NS))
 
 
 def setting_run(work, header, netlist, code, vtune, state, center, tag):
@@ -743,19 +772,22 @@ def find_setting(work, header, netlist, target, vtunes, seed, slope=150e6, tries
     return code, vtune, state, center, frequency
 
 
-def phase_noise(work, header, netlist, code, vtune, state=None, center=None, temperature=None, frequency=None):
+def phase_noise(work, header, netlist, code, vtune, state=None, center=None, temperature=None, frequency=None,
+                length_ns=SEGMENT_NS):
     """Phase noise estimate at OFFSET_HZ of the oscillator at one bank code and tuning voltage.
 
     work: folder for decks and logs. header, netlist: the model header and the cells netlist. state,
     center: regulator state and tank common mode to start from (as run_vco returns them), found by a
     settling run when left out. frequency: the setting's frequency, measured by a short run when
-    left out. Returns a dict with pn_dbc (all groups), freq_hz, amp_v, tank_dbc (the coil's own
-    limit at the swing), noise_factor, the phase density in rad^2/Hz of each group in GROUPS (keys
-    density_NAME), density_tank (coil and core) with its 1/f^3 part flicker_core and its corner
-    corner_hz, each group's dBc/Hz (keys NAME_dbc), sensitivity_NAME in Hz/V and noise_NAME in
-    V/rtHz of each slow source, pn_short_dbc and core_short_dbc, the total and the core with the
+    left out. length_ns: the sensitivity run's segment length, which falls back to SEGMENT_NS when
+    a shorter run's fit fails. Returns a dict with pn_dbc (all groups), freq_hz, amp_v, tank_dbc
+    (the coil's own limit at the swing), noise_factor, the phase density in rad^2/Hz of each group
+    in GROUPS (keys density_NAME), density_tank (coil and core) with its 1/f^3 part flicker_core and
+    its corner corner_hz, each group's dBc/Hz (keys NAME_dbc), sensitivity_NAME in Hz/V and
+    noise_NAME in V/rtHz of each slow source, pn_short_dbc and core_short_dbc, the total and the core with the
     coil and the core summed to SHORT_HARMONICS f0 only, and cpu_tank_s and cpu_slow_s, the CPU
-    seconds of the tank's and the slow sources' runs. The runs go one after another.
+    seconds of the tank's and the slow sources' runs, regulator_tau_s and segment_ns, the length the
+    sensitivity run took. The runs go one after another.
     """
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
@@ -778,12 +810,24 @@ def phase_noise(work, header, netlist, code, vtune, state=None, center=None, tem
 
     # sensitivity and noise of the slow sources
     middle = children_cpu()
-    moved = sensitivity_run(work, header, netlist, code, vtune, state, center, name=f"shift_{tag}")
+    try:
+        moved = sensitivity_run(work, header, netlist, code, vtune, state, center, name=f"shift_{tag}",
+                                length_ns=length_ns)
+    except oscillator.MeasureError as error:
+        if length_ns >= SEGMENT_NS:
+            raise
+        # rerun at the full length
+        print(f"sensitivity run with {length_ns:.0f} ns segments failed ({error}); rerun with {SEGMENT_NS:.0f} ns",
+              flush=True)
+        length_ns = SEGMENT_NS
+        moved = sensitivity_run(work, header, netlist, code, vtune, state, center, name=f"shift_{tag}",
+                                length_ns=length_ns)
     noise = slow_noise(work, header, netlist, code, vtune, name=f"slow_noise_{tag}")
 
     result = combine_readings(isf, readings[:-1], readings[-1], coil, frequency, kicked["amp_v"], temperature, moved,
                               noise)
-    result.update({"cpu_tank_s": middle - begin, "cpu_slow_s": children_cpu() - middle})
+    result.update({"cpu_tank_s": middle - begin, "cpu_slow_s": children_cpu() - middle,
+                   "regulator_tau_s": moved["regulator_tau_s"], "segment_ns": length_ns})
     return result
 
 
@@ -805,9 +849,9 @@ def band_name(target):
     return f"{target / 1e9:.1f}".replace(".", "p") + "ghz"
 
 
-def measure_target(work, header, netlist, target, vtunes, seed, tried=None):
+def measure_target(work, header, netlist, target, vtunes, seed, tried=None, length_ns=SEGMENT_NS):
     """Setting and phase noise at one target frequency, with its runs in a subfolder of work.
-    tried: as find_setting takes it."""
+    tried: as find_setting takes it. length_ns: the sensitivity run's segment length."""
     begin = time.time()
     folder = work / band_name(target)
     folder.mkdir(parents=True, exist_ok=True)
@@ -816,13 +860,14 @@ def measure_target(work, header, netlist, target, vtunes, seed, tried=None):
     code, vtune, state, center, frequency = find_setting(folder, header, netlist, target, vtunes, seed, tried=tried)
     print(f"{target / 1e9:.1f} GHz: code {code}, vtune {vtune:.3f} V, {frequency / 1e9:.4f} GHz, "
           f"{children_cpu() - search:.0f} s of CPU", flush=True)
-    result = phase_noise(folder, header, netlist, code, vtune, state, center, frequency=frequency)
+    result = phase_noise(folder, header, netlist, code, vtune, state, center, frequency=frequency, length_ns=length_ns)
     shares = " ".join(f"{source} {result[source + '_dbc']:.1f}" for source in GROUPS)
     print(f"{target / 1e9:.1f} GHz: runs at {result['freq_hz'] / 1e9:.4f} GHz, swing {result['amp_v']:.3f} V, "
           f"L(1 MHz) {result['pn_dbc']:.1f} dBc/Hz ({shares}), to {SHORT_HARMONICS} f0 only "
           f"{result['pn_short_dbc']:.1f}, tank limit {result['tank_dbc']:.1f}, "
           f"noise factor {result['noise_factor']:.2f}, slow sources settled with tau up to "
-          f"{result['settle_tau_s'] * 1e9:.1f} ns, {time.time() - begin:.0f} s", flush=True)
+          f"{result['settle_tau_s'] * 1e9:.1f} ns ({result['regulator_tau_s'] * 1e9:.1f} ns after vref's move) "
+          f"in {result['segment_ns']:.0f} ns segments, {time.time() - begin:.0f} s", flush=True)
     print(f"{target / 1e9:.1f} GHz: CPU {result['cpu_tank_s']:.0f} s for the kicks and the tank's noise, "
           f"{result['cpu_slow_s']:.0f} s for the slow sources", flush=True)
     result["target"] = target
@@ -845,7 +890,11 @@ def main():
 
     # measure each target in a folder of its own, the code search starting from the start-up run
     tried = {16: (seed["freq_hz"][0], seed["state"], seed["ct_v"])}
-    results = [measure_target(work, header, netlist, target, vtunes, seed, tried) for target in TARGETS_HZ]
+    results = [measure_target(work, header, netlist, TARGETS_HZ[0], vtunes, seed, tried)]
+
+    # size the later sensitivity runs from the regulator's settling at the first setting
+    length = segment_length(results[0]["regulator_tau_s"])
+    results += [measure_target(work, header, netlist, target, vtunes, seed, tried, length) for target in TARGETS_HZ[1:]]
 
     # keep each group's density for the plot
     columns = ["freq_hz", "amp_v", "corner_hz", "flicker_core"] + [f"density_{source}" for source in GROUPS]

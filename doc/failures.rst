@@ -165,6 +165,12 @@ Sensitivity run with the sources moved in turn
 pn bench over its CPU budget
    CI's CPU budget allows the pn bench 400 s of CPU a corner. With its decks side by side it took 1,408 s at tt, and with one ngspice at a time, a single sensitivity run in place of three and the code search reusing its runs it took 1,367, 1,284 and 1,141 s at tt, slow and fast, on a machine shared with other jobs. Each corner makes about 251,000 time points of 4 to 6 ms each on the full oscillator with its loads, and the sensitivity runs make two thirds of them, because each move needs 80 ns to settle at slow. The coarser steps tried above moved the figures by more than the 0.3 dB that a cut may move them. Not fixed yet.
 
+Shorter kick spacing in the pn bench
+   Kicks eight periods apart in place of ten, which leaves three settled crossings on each side of a kick, put the core's share at the 4.0 GHz setting 0.40 dB lower at tt (-112.74 against -112.34 dBc/Hz, ``signoff sim signoff/pll.toml pn --corner tt``, schematic, estimate) and left the coil's within 0.01 dB. Refitting the ten-period kick runs of tt and slow with only three crossings on each side had moved the core's share by 0.03 dB at most. In those refits the crossings before a kick lay seven to ten periods after the one before, but in the eight-period run they lie five to eight periods after it, where the amplitude is probably still recovering. The kicks stay ten periods apart.
+
+Shortened sensitivity run stopped early
+   The first run that sized the 4.2 GHz setting's sensitivity run from the regulator's time constant gave segments of 38.8 ns, and the bench rejected the run as stopped early (tt, schematic). The deck prints the stop time to four digits, so the run ended more than the allowed 1 ps away from the planned stop near 204.04 ns. The bench then reran the setting with 80 ns segments, as it does whenever a shortened run fails. Segment lengths are now rounded up to whole nanoseconds.
+
 Divider
 -------
 

@@ -235,7 +235,8 @@ GAIN = 30.0
 SHAPE = {0: 0.2, 1: 1.0, 2: 0.5, 3: 0.45, 4: 0.4, 5: 0.45, 6: 0.4, 7: 0.4, 8: 0.3}
 CORE = {"offset": 4e-22, "decade": 2.5e-22, "harmonic": 1e-22}
 COIL = 5e-23
-MOVED = {"vref": -1.4e9, "varactor_bias": -170e6, "supply": -5e6, "tau_s": 20e-9, "freq_hz": F0}
+MOVED = {"vref": -1.4e9, "varactor_bias": -170e6, "supply": -5e6, "tau_s": 20e-9, "regulator_tau_s": 9e-9,
+         "freq_hz": F0}
 SLOW = {"vref": 1.1e-9, "regulator": 3e-9, "varactor_bias": 6e-9}
 
 
@@ -284,6 +285,49 @@ def stubbed(tmp_path, monkeypatch):
     monkeypatch.setattr(pn, "slow_noise", lambda *args, **kwargs: dict(SLOW))
     return pn.phase_noise(tmp_path, "header.spice", "cells.spice", 16, 0.6, state={}, center=0.5, temperature=27.0,
                           frequency=F0)
+
+
+def shortened(tmp_path, monkeypatch, fails, length=40.0):
+    """phase_noise at length ns segments through stubbed runs whose sensitivity run fails below
+    fails ns; returns the result and the lengths each sensitivity run was given."""
+    points = np.arange(pn.NOISE_PHASES) / pn.NOISE_PHASES
+    core = np.vstack([CORE["offset"] * np.ones(pn.NOISE_PHASES)] * (pn.HARMONICS + 2))
+    coil = np.array([0.0] + [COIL] * pn.HARMONICS)
+    lengths = []
+
+    def sensitivity(*args, length_ns, **kwargs):
+        lengths.append(length_ns)
+        if length_ns < fails:
+            raise MeasureError("segment 2 of the sensitivity run: the fit leaves 900 kHz rms")
+        return dict(MOVED)
+
+    monkeypatch.setattr(pn, "kick_run", lambda *args, **kwargs: {"isf": stub_isf(), "phases": points, "freq_hz": F0,
+                                                                 "amp_v": 1.0, "bias": {}})
+    monkeypatch.setattr(pn, "core_noise", lambda *args, **kwargs: core)
+    monkeypatch.setattr(pn, "coil_noise", lambda *args, **kwargs: coil)
+    monkeypatch.setattr(pn, "sensitivity_run", sensitivity)
+    monkeypatch.setattr(pn, "slow_noise", lambda *args, **kwargs: dict(SLOW))
+    result = pn.phase_noise(tmp_path, "header.spice", "cells.spice", 16, 0.6, state={}, center=0.5, temperature=27.0,
+                            frequency=F0, length_ns=length)
+    return result, lengths
+
+
+def test_shortened_sensitivity_run_is_kept_when_it_holds(tmp_path, monkeypatch):
+    print("checking that a shortened sensitivity run that fits is used as it is")
+    result, lengths = shortened(tmp_path, monkeypatch, fails=0.0)
+    assert lengths == [40.0] and result["segment_ns"] == 40.0
+    assert result["regulator_tau_s"] == MOVED["regulator_tau_s"]
+
+
+def test_failed_shortened_sensitivity_run_is_rerun_at_full_length(tmp_path, monkeypatch):
+    print("checking that a shortened sensitivity run whose fit fails is rerun at the full length")
+    result, lengths = shortened(tmp_path, monkeypatch, fails=pn.SEGMENT_NS)
+    assert lengths == [40.0, pn.SEGMENT_NS] and result["segment_ns"] == pn.SEGMENT_NS
+
+
+def test_failed_full_sensitivity_run_fails(tmp_path, monkeypatch):
+    with pytest.raises(MeasureError):
+        shortened(tmp_path, monkeypatch, fails=2 * pn.SEGMENT_NS, length=pn.SEGMENT_NS)
 
 
 def test_phase_noise_of_known_readings(stubbed):
@@ -415,6 +459,41 @@ def test_each_source_goes_back_alone_at_its_boundary():
         assert all(levels[other][boundary] == levels[other][boundary - 1] for other in pn.SHIFT_SOURCES
                    if other != source)
     assert all(levels[source][-1] == 0 for source in levels)
+
+
+def test_segments_take_their_count_of_time_constants():
+    print("checking segment lengths from the regulator's time constant")
+    assert pn.segment_length(10e-9) == pytest.approx(pn.SEGMENT_TAUS * 10.0)
+    assert pn.segment_length(9.7e-9) == 39.0
+    assert pn.segment_length(9e-9) < pn.segment_length(12e-9)
+    assert pn.segment_length(34e-9) == pn.SEGMENT_NS
+    assert pn.segment_length(1e-9) == pn.SHORTEST_SEGMENT_NS
+
+
+def test_shorter_segments_keep_their_plan():
+    long_starts, long_stop, long_levels = pn.segment_plan(10.0)
+    starts, stop, levels = pn.segment_plan(10.0, 40.0)
+    assert levels == long_levels and len(starts) == len(long_starts)
+    assert np.diff(starts) == pytest.approx(40e-9) and stop == pytest.approx(starts[-1] + 40e-9)
+
+
+def test_regulator_tau_is_the_median_after_vref_moves():
+    print("checking the regulator's time constant against a drift fitted at 64 ns")
+    assert pn.regulator_tau([2.5e-9, 2.7e-9, 64e-9, 8.5e-9, 3.7e-9]) == pytest.approx(8.5e-9)
+    assert pn.regulator_tau([2.5e-9, 2.7e-9, 3.7e-9, 64e-9, 8.5e-9]) == pytest.approx(8.5e-9)
+    assert pn.regulator_tau([90e-9, 90e-9, 29e-9, 34e-9, 33e-9]) == pytest.approx(33e-9)
+
+
+@pytest.mark.parametrize("taus", [[1e-9] * 4, [1e-9, 1e-9, float("nan"), 1e-9, 1e-9], [1e-9, 1e-9, 0.0, 1e-9, 1e-9]])
+def test_garbled_regulator_taus_fail(taus):
+    with pytest.raises(MeasureError):
+        pn.regulator_tau(taus)
+
+
+@pytest.mark.parametrize("tau", [0.0, -9e-9, float("nan"), float("inf")])
+def test_garbled_time_constant_fails(tau):
+    with pytest.raises(MeasureError):
+        pn.segment_length(tau)
 
 
 def chain_levels(moves):
