@@ -180,6 +180,12 @@ Code sweep in one run a tuning voltage
 Oscillator runs at coarser steps
    Steps longer than 5 ps were tried on the oscillator to save CPU. At 8 ps the trapezoidal rule read the tank about 12 MHz lower near 4.5 GHz at the fast corner (vco bench, code 1), and every step took more iterations, so a nanosecond of simulation cost only about 17% less. At 15 ps the sensitivity run for the varactor's bias at the fast corner and the start-up run at tt both stopped with "timestep too small" on vtune. At 12 ps the start-up run finished, but the drop across the varactor bias's filter resistor at 0.43 us moved from -0.07 to -0.66 mV and the frequency error there from 0.02 to -1.01 MHz, so coarse steps also move the varactor's mean charge. The vco, pn and startup benches keep 5 ps. Only the pump bench's tuning curve runs at 8 ps, where its reference spur moved by 0.4 dB against a margin of 22 dB.
 
+Shorter kick spacing in the pn bench
+   Kicks eight periods apart in place of ten, which leaves three settled crossings on each side of a kick, put the core's share at the 4.0 GHz setting 0.40 dB lower at tt (-112.74 against -112.34 dBc/Hz, ``signoff sim signoff/pll.toml pn --corner tt``, schematic, estimate) and left the coil's within 0.01 dB. Refitting the ten-period kick runs of tt and slow with only three crossings on each side had moved the core's share by 0.03 dB at most. In those refits the crossings before a kick lay seven to ten periods after the one before, but in the eight-period run they lie five to eight periods after it, where the amplitude is probably still recovering. The kicks stay ten periods apart.
+
+Shortened sensitivity run stopped early
+   The first run that sized the 4.2 GHz setting's sensitivity run from the regulator's time constant gave segments of 38.8 ns, and the bench rejected the run as stopped early (tt, schematic). The deck prints the stop time to four digits, so the run ended more than the allowed 1 ps away from the planned stop near 204.04 ns. The bench then reran the setting with 80 ns segments, as it does whenever a shortened run fails. Segment lengths are now rounded up to whole nanoseconds.
+
 Divider
 -------
 
