@@ -525,7 +525,7 @@ def core_noise(work, header, netlist, bias, frequency, name="core_noise"):
 
     The tank nodes and vcore are held at their values of that instant by sources whose current is read,
     so each core device sees its bias of that point of the cycle."""
-    lines = [f"* core noise at {NOISE_PHASES} bias points", f".include {header}", f".include {netlist}",
+    lines = [f"* core noise at {NOISE_PHASES} bias points", f".include \"{header}\"", f".include \"{netlist}\"",
              ".option sparse", "vfp outp 0 dc 0 ac 1", "vfn outn 0 0", "vfc vcore 0 0", "hsense sense 0 vfp 1",
              "x1 outp outn vcore 0 vco_core", ".control", "set num_threads=1"]
     sweeps = []
@@ -554,7 +554,7 @@ def coil_noise(work, header, frequency, name="coil_noise"):
     The row for the offset is zero. Held there, the winding gives its short-circuit current, which
     in the circuit flows round the winding itself, and its series voltage (under 0.2 nV/rtHz) is
     far below the regulator's noise on ct."""
-    lines = ["* coil noise into one held side", f".include {header}", ".option sparse",
+    lines = ["* coil noise into one held side", f".include \"{header}\"", ".option sparse",
              "vfp outp 0 dc 0 ac 1", "vfn outn 0 0", "vct ct 0 0", "hsense sense 0 vfp 1",
              f"xcoil outp outn ct 0 coil q={COIL_Q:g}", ".control", "set num_threads=1"]
     sweep = ("h", frequency, HARMONICS * frequency, HARMONICS)

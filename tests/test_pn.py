@@ -632,8 +632,8 @@ TANK = ROOT / "tests" / "cases" / "tank_q10.spice"
 
 def tank_run(work, name, stop, extra=""):
     deck = f"""Coil tank at Q 10 with a noiseless limiter
-.include {work / 'header.spice'}
-.include {TANK}
+.include "{work / 'header.spice'}"
+.include "{TANK}"
 {extra}
 .ic v(tankp)=0.4 v(tankn)=-0.4
 .option method=trap
@@ -667,7 +667,7 @@ def tank(tmp_path_factory):
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is needed")
     work = tmp_path_factory.mktemp("tank")
-    (work / "header.spice").write_text(f".temp 27\n.include {ROOT / 'models' / 'coil.spice'}\n")
+    (work / "header.spice").write_text(f".temp 27\n.include \"{ROOT / 'models' / 'coil.spice'}\"\n")
     print("running the tank free, then with kicks")
     t, differential = tank_run(work, "free", 12e-9)
     frequency = oscillator.frequency(t, differential, 6e-9, 12e-9)
