@@ -28,8 +28,6 @@ START_UP_NS = 45.0
 
 # code for the slow sources' sensitivities, mid-rail
 SENSITIVITY_CODE = 13
-# The sensitivity runs start from the code's settled run, so they need little settling of their own.
-SENSITIVITY_SETTLE_NS = 3.0
 
 
 def prepare(work):
@@ -52,15 +50,12 @@ def stress_devices(netlist):
 
 
 def sensitivities(work, header, netlist, vtunes, middle):
-    """Slow sources' sensitivities at SENSITIVITY_CODE and mid-rail, one source's run after another."""
+    """Slow sources' sensitivities at SENSITIVITY_CODE and mid-rail, from the pn bench's single run."""
     begin = time.time()
-    runs = {}
-    for source in pn.SHIFT_SOURCES:
-        runs[source] = pn.shift_run(work, header, netlist, SENSITIVITY_CODE, vtunes[1], middle["states"][1],
-                                    middle["ct_values"][1], source, settle_ns=SENSITIVITY_SETTLE_NS,
-                                    name=f"shift_c{SENSITIVITY_CODE:02d}_{source}")
-    print(f"sensitivity runs at code {SENSITIVITY_CODE}, mid-rail, done in {time.time() - begin:.0f} s", flush=True)
-    return {source: run["sensitivity"] for source, run in runs.items()}
+    moved = pn.sensitivity_run(work, header, netlist, SENSITIVITY_CODE, vtunes[1], middle["states"][1],
+                               middle["ct_values"][1], name=f"shift_c{SENSITIVITY_CODE:02d}")
+    print(f"sensitivity run at code {SENSITIVITY_CODE}, mid-rail, done in {time.time() - begin:.0f} s", flush=True)
+    return {source: moved[source] for source in pn.SHIFT_SOURCES}
 
 
 def sweep_codes(work, header, netlist, vtunes, seed, devices):
@@ -107,7 +102,7 @@ def main():
     # run every code at each tuning voltage
     results = sweep_codes(work, header, netlist, vtunes, seed, devices)
 
-    # move each slow source in turn at one code
+    # move the slow sources at one code
     moved = sensitivities(work, header, netlist, vtunes, results[SENSITIVITY_CODE])
 
     # figures over codes
