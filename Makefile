@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/pll.toml
-BENCHES := vco pn startup divider buffer pump power model loop
+BENCHES := vco pn startup divider buffer pump power vtune_mon model loop_gain loop
 LOOP_STARTS := low-early low-late high-early high-late
 
 .PHONY: all setup check test signoff pending pn-plot loop loop-full loop-fraction loop-late $(addprefix loop-,$(LOOP_STARTS)) loop-behavioural lock-sweep $(addprefix bench-,$(BENCHES))

@@ -49,7 +49,7 @@ Another bench can call the estimate directly::
 
 It returns a dict with ``pn_dbc``, ``freq_hz``, ``amp_v``, ``tank_dbc``, ``noise_factor``, each group's phase density in rad²/Hz (``density_coil``, ``density_core``, ``density_vref``, ``density_regulator``, ``density_varactor_bias``, ``density_supply``), ``density_tank`` (coil and core) with its 1/f³ part ``flicker_core`` and its corner ``corner_hz``, each group's ``NAME_dbc``, ``sensitivity_NAME`` (Hz/V) and ``noise_NAME`` (V/√Hz) of each slow source, ``pn_short_dbc`` and ``core_short_dbc`` (the total and the core with the coil and the core summed to 2 f0 only), and the CPU seconds of the tank's and the slow sources' runs (``cpu_tank_s``, ``cpu_slow_s``). Without ``state`` it first runs 60 ns from the DC point, and without ``frequency`` it measures the setting first. Its runs go one after another, one ngspice at a time. The bench measures 4.0 GHz and then 4.2 GHz, each in a folder of its own (``4p0ghz``, ``4p2ghz``), and the code search starts from the start-up run and reuses the mid-rail runs of the first target. It prints its own CPU as ``cpu_s``.
 
-On a machine shared with other jobs the bench took 1,367, 1,284 and 1,141 s of CPU at tt, slow and fast (``signoff sim signoff/pll.toml pn --corner X``, schematic), against 1,408 s at tt for the earlier bench that ran up to eight decks at once and a run for each slow source (held to two cores). The transients set the CPU. A corner now takes about 251,000 time points against 296,000, of which the sensitivity runs take 164,000 and the kick runs 65,000. Against the same bench with a run for each slow source, at tt, every group moved by 0.02 dB at most except vdd_osc, whose sensitivity of -2.6 to -12 MHz/V moves f by 50 to 240 kHz, under the fit's 200 kHz floor, so its share moves by a few dB between any two runs and stays more than 30 dB under the total. Summed over every harmonic, the core's share is 0.01 to 0.02 dB above the sum to 2 f0 at every corner, and the total by 0.01 dB at most, so the core's pulses carry little noise above 2 f0. ``make pn-plot`` runs the bench at the typical corner and draws ``doc/plots/pn_sources.png`` from its ``pn_sources.csv``. The plot extends each slow source from 1 MHz with a 1/f² slope, which takes its density as flat.
+On a machine shared with other jobs the bench took 1,367, 1,284 and 1,141 s of CPU at tt, slow and fast (``signoff sim signoff/pll.toml pn --corner X``, schematic), against 1,408 s at tt for the earlier bench that ran up to eight decks at once and a run for each slow source (held to two cores). The transients set the CPU. A corner took about 251,000 time points against 296,000, of which the sensitivity runs took 164,000 and the kick runs 65,000. The 4.2 GHz setting's sensitivity run is now sized from the 4.0 GHz run as four of the regulator's fitted time constants in whole nanoseconds, from 30 to 80 ns a segment, and is run again at 80 ns if its fit fails. That gives 38, 80 and 35 ns segments and about 209,000, 251,000 and 206,000 time points at tt, slow and fast. Every group at 4.2 GHz moved by 0.2 dB at most against the 80 ns run, except vdd_osc's (below), and slow is unchanged (``signoff sim signoff/pll.toml pn --corner X``, schematic, estimate). Against the same bench with a run for each slow source, at tt, every group moved by 0.02 dB at most except vdd_osc, whose sensitivity of -2.6 to -12 MHz/V moves f by 50 to 240 kHz, under the fit's 200 kHz floor, so its share moves by a few dB between any two runs and stays more than 30 dB under the total. Summed over every harmonic, the core's share is 0.01 to 0.02 dB above the sum to 2 f0 at every corner, and the total by 0.01 dB at most, so the core's pulses carry little noise above 2 f0. ``make pn-plot`` runs the bench at the typical corner and draws ``doc/plots/pn_sources.png`` from its ``pn_sources.csv``. The plot extends each slow source from 1 MHz with a 1/f² slope, which takes its density as flat.
 
 The oscillator's figures after these changes are below. Each comes from ``signoff sim signoff/pll.toml BENCH --corner CORNER`` on the schematic, and the crossing is the same vco bench with ``--corner slow --at temp=-40 --at vdd=1.26 --at vdd_osc=2.625``. The phase noise figures are estimates at the worse of 4.0 and 4.2 GHz, which is 4.2 GHz at every corner, from the harmonic method summed to 2 f0 with a run for each slow source (``signoff sim signoff/pll.toml pn --corner CORNER``, one run at each corner after the method change, 785 to 857 s of CPU each).
 
