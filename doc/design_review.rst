@@ -393,7 +393,7 @@ The release with the dithered MASH, the harmonic pn method and the loop bench at
      - From a clone whose path has a space, ``make check`` stopped after two seconds with "No rule to make target", because the logic's make file named its targets by absolute path and make splits a name at a space. Verilator's own make refused such a build folder too, and the benches' decks included files by unquoted absolute path, which ngspice splits at the space.
      - medium
      - The make targets are named from the project root, where make runs. The Verilator objects are built in a temporary folder and only the library is kept. Every deck that a bench writes quotes the paths it includes.
-     - ``make check``, ``make cosim-check`` (427 periods and 200 codes with no mismatch), the logic bench (no failure) and ``make loop-behavioural`` (0.489 ppm) ran from a clone at a path with a space and a capital letter. pytest there gave 541 passed and 5 errors from the unquoted includes of the pn tank test, which now quotes them like the benches. The rerun of ``make check`` there after the quoting is recorded in the README.
+     - ``make check``, ``make cosim-check`` (427 periods and 200 codes with no mismatch), the logic bench (no failure) and ``make loop-behavioural`` (0.489 ppm) ran from a clone at a path with a space and a capital letter. pytest there first gave 541 passed and 5 errors from the unquoted includes of the pn tank test. After the quoting, ``make check`` there passed (613 passed, commit 8657d75) and ``make loop`` locked at tt with model_error_pct 6.90 (commit 8c6bdbd). Closed.
    * - W2
      - ``phase_noise()`` doubled the core's and the coil's parts for the two sides of the tank, but no test called it. With both factors deleted, which makes the core and the coil 3 dB optimistic, the pn tests still passed.
      - high
@@ -414,3 +414,8 @@ The release with the dithered MASH, the harmonic pn method and the loop bench at
      - low
      - NINT reads the ratio in use, as NFRAC does. A NINT written alone stays pending and reads back only once an NFRAC write takes it. The datasheet and the document "Start-up logic" say so.
      - Logic bench case "NINT 26 written alone over 28.00": NINT reads 28 in SETTLE, in the search and in lock, with no error bit, and the loop locks 0.01 ppm off N = 28 (``signoff sim signoff/pll.toml logic``, RTL). A copy with the old read misses all three reads. Closed.
+   * - W6
+     - ``.ci/run`` took 368 to 530 minutes of CPU on a clean clone, so a two-core machine would run past CI's 120 minutes and nothing would land.
+     - high
+     - Every bench runs one ngspice run at a time. The model bench measures only the codes that the search reads and runs a faster event model, and the C1 fault moved to the short loop gain bench. The loop bench's settling run lasts the model's settling plus the hold window at a 40 ps largest step. The pn bench sizes its later sensitivity run from the regulator's fitted time constant. The oscillator, start-up, pump and divider benches run shorter where a recorded run showed each figure move by less than a tenth of its margin. Every command bench prints its own CPU, and ``.ci/run`` prints a table of every bench run.
+     - The clean-clone ``.ci/run`` of commit 8c6bdbd printed 302.6 minutes of CPU against 530 before, with 3,186 s of wall time on 8 cores, every row met before still met and all four faults caught. Its CPU by bench and corner is in the README. Open: ``review_W6`` in ``signoff/pending`` until it is at most 200 minutes.

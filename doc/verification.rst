@@ -1,0 +1,459 @@
+Verification
+============
+
+Every figure in this document comes from the schematic, since no block is drawn yet. The closed loop is judged in the two-run form at every corner, and the full transistor loop at the typical corner is a make target whose runs are recorded here.
+
+Benches
+-------
+
+Each bench prints the figures of its rows as ``name = value``, and ``signoff`` runs it at the three corners of ``signoff/pll.limits.toml``: typical (27 C, 1.2 V and 2.5 V), slow (ss, 125 C, 1.14 V and 2.375 V) and fast (ff, -40 C, 1.26 V and 2.625 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it simulates
+   * - vco
+     - every bank code in one transient each, stepping vtune through 0.3 V, mid-rail and vdd - 0.3 V, with the regulator, bias and the real buffer, divider cell and output buffer as loads
+   * - pn
+     - phase noise at 1 MHz at 4.0 and 4.2 GHz, an estimate from charge kicks, .noise of the core and the coil at the offset and at f0 to 8 f0 at the cycle's bias points, and the settled sensitivity to each slow source
+   * - divider
+     - the buffer and the divider chain through ratios 25 to 30 from a tank-like drive
+   * - buffer
+     - the output buffer at 4.2 GHz into 200 fF
+   * - pump
+     - integer lock at N = 28 around a behavioural oscillator fitted to the transistor oscillator, the trim search, the coherent 150 MHz ripple, and the hold case
+   * - power
+     - the whole analog chain, open loop at code 13 near 4.2 GHz, with the detector and pump switching against the divider and the filter held
+   * - startup
+     - bias and oscillator with their loads for 1.2 us from the enable edge: vref's settling, the drop across the varactor bias's filter resistor and the frequency's drift
+   * - model
+     - the oscillator at the codes that the search reads, the pump's currents, an AC run of the filter with the varactor network and the detector's reset pulse, then the loop model on them
+   * - loop_gain
+     - the filter's AC run with the whole oscillator on vtune, the pump's currents and the oscillator's gain at code 16 around mid-rail, then the loop model's phase margin (the C1 fault's row)
+   * - loop
+     - the settling run and ten reference cycles on transistors
+
+
+The loop bench uses the two-run form at every corner, because a full transistor run takes well over an hour. It first fits the oscillator. It picks the bank code that puts 27.75 x 150 MHz nearest mid-rail, settles the regulator at that code, and runs the transistor oscillator with its real loads at five tuning voltages. Each point carries the transistor runs' 1 Gohm shunt and a 4.2 ps largest step, because the shunt moves vref by 1 mV and the trapezoidal rule's slowing of the tank depends on the step (together 786 ppm at tt). It then measures the pump's UP, DN and leak currents at the locked voltage with the pump bench's DC deck. These, the filter scaled to the kit's resistor and capacitor corner, and the detector's reset pulse form the event model's plant at that corner.
+
+The settling run closes the loop with the transistor detector, pump, filter and bias around an XSPICE oscillator that follows the fitted tuning curve and an XSPICE state-machine divider, with the MASH RTL co-simulated in Icarus. The detector and filter are held for 100 ns and released on a reference edge. The event model plans the run from the start's phase and frequency error as its settling time to 10 ppm plus the 128 reference cycles that the lock judgement reads. The run's largest step is 40 ps. The divider's own start error is known only after the run, so the first plan takes the later of two starts 1 ns either side of the requested lag (the divider adds 0.2 to 0.6 ns to the lag at N = 26.67 to 28.00). The model judges its own settling as the bench does (below), on the difference between a run from the start and a run in lock with the same MASH sequence. The reference is then delayed by a 500 ps phase step, and 150 reference cycles follow. After the run the plan is made again from the measured initial phase error and the fitted curve's frequency error at the measured held vtune. When that plan is longer, or the measured settling plus 128 cycles does not fit before the step, the run is repeated once with the longer span (``settle_extended = 1``). The bench fails when the span before the step is shorter than settling plus the 128-cycle hold window.
+
+Lock is judged on the 128 reference cycles before the step. The MASH's own accumulated quantisation phase is replayed from ``model/mash.py`` for the run's NINT and NFRAC and aligned to the run by the offset that leaves the straightest residue. The offset runs from -8 to 63 divided edges, because in the settling run the sequence starts four edges after release and the edges before it count NINT. The loop's own answer to the sequence is taken out as well: the event model runs in lock on the corner's plant with the same aligned sequence, and its phase error less the same replay is subtracted from the run's. What is left is the start's transient, so the judgement holds at any fraction. Before the integer mode this mattered most at N = 28.00, where the dithered MASH sent sparse 29, 27 pairs and the loop's answer moved a 128-cycle window by up to 12.5 ppm in lock (event model, straight-line plant). At NFRAC 0 the sequence is now constant and every alignment fits alike, so the replay takes the offset nearest 0. The frequency error is the least-squares slope of the remainder over the window, and the settling time ends with the last 128-cycle window outside 10 ppm. The bench also prints the error less the replay alone (``settle_replay_frequency_error_ppm``). A plan or replay that fails ends the bench with one line that gives the reason.
+
+The model comparison replays the phase step on the event model (``model/timedomain.py``). The model starts 256 reference cycles before the step with the settling run's vtune, phase error and MASH sequence, and its reference takes the same step. With e_t the settling run's phase error (divided edge minus reference edge), e_m the model's, and each taken relative to its own mean over the 64 edges before the step::
+
+    model_error_pct = 100 max |e_t[k] - e_m[k]| / 500 ps
+
+over the 150 edges from the step (``model/compare.py``). The MASH pattern is in both records and cancels. A difference in static phase is left out by the reference to each record's own mean.
+
+The transistor run starts every block from the settling run's settled state with the detector held and the MASH running. While the detector is held, the pump's leak is the only current into the filter, so the filter starts from a preset that the leak brings to the settled voltages at 30 ns. The preset comes from the measured leak on the filter's modes at the corner. It leaves out the R3 C3 mode, which would need a preset many times its size and decays within a few ns of release. A held warm-up from this preset finds where the divider's edges fall. The run is then repeated with the reference placed 300 ps ahead of the settled phase and the detector released on the reference's falling edge nearest 30 ns. Both runs keep the same preset, because the divider's first edge moves by whole oscillator cycles with the tank's start. The bench prints the filter's distance from the settled state at release (``transistor_c1_at_release_mv``, ``transistor_pump_at_release_mv`` and ``transistor_vtune_at_release_mv``), the fit's miss against the held warm-up (``fit_miss_ppm``) and the transistor oscillator's frequency at release against N x 150 MHz (``transistor_warm_up_ppm``). Over cycles 3 to 10 it prints the oscillator's frequency against N x 150 MHz as run (``transistor_raw_frequency_error_ppm``), which carries the loop's answer to the 300 ps lag, and the same less the move along the fitted curve from the settled vtune (``transistor_frequency_error_ppm``, the worst cycle). The second is held to 100 ppm in ``signoff/pending`` and does not gate ``loop.locked`` yet. Each is a 2 ns mean, because vtune carries about 50 mV peak to peak at the oscillator's frequency through the varactor. Over ten reference cycles every divided period must hold the commanded number of oscillator cycles and vtune must move the way that reduces the lag. ``loop.locked`` is 1 only when the settling run holds 10 ppm over its 128 cycles before the step and the transistor run passes both checks. The bench prints the CPU seconds of each part (fit, pump, settle, model, transistor) and their total.
+
+``benches/loop.py`` takes the ratio as ``--nint`` and ``--nfrac`` (in 65536ths, 27 and 49152 unless given). ``make loop-fraction`` runs the bench at the typical corner at N = 27.21 (NFRAC 13763, ``sweeps/loop_fraction.toml``), a fraction whose MASH sequence does not repeat within the run.
+
+``make loop-late`` runs the same bench at the typical corner with the first divided edge 800 ps later (``sweeps/loop_late.toml``), a start with about a nanosecond of phase error. ``make loop-low-early``, ``loop-low-late``, ``loop-high-early`` and ``loop-high-late`` run it at N = 26.67 and 28.00 with a start lag chosen for about a nanosecond of initial phase error either way (``sweeps/loop_start.toml``, lags in the Makefile). Each of these targets writes to its own folder under ``build/``.
+
+
+Loop runs
+---------
+
+The clean-clone run of commit 8c6bdbd (``.ci/run``, ``signoff run signoff/pll.toml``, schematic) gave the figures below. The fit now runs with the transistor decks' shunt and step, and the settling run's span is the model's settling plus the hold window at a 40 ps largest step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop bench, commit 8c6bdbd
+     - tt
+     - slow
+     - fast
+   * - locked, model_error_pct
+     - 1, 6.90
+     - 1, 7.21
+     - 1, 8.36
+   * - Settling after release, planned span before the step (us)
+     - 1.807, 3.793
+     - 2.607, 4.380
+     - 1.967, 3.433
+   * - Frequency error over the hold window (ppm)
+     - 0.421
+     - -0.597
+     - 0.324
+   * - Fit's miss against the held warm-up (ppm)
+     - 342
+     - -104
+     - 837
+   * - Transistor oscillator at release against N fref (ppm)
+     - 984
+     - 622
+     - 1,741
+   * - Cycles 3 to 10 against N fref, as run and less the move along the curve (ppm)
+     - 2,775, 190
+     - 1,129, -172
+     - 3,496, 623
+   * - CPU of the fit, the settling run, the transistor runs and the whole bench (s)
+     - 184, 759, 535, 1,503
+     - 174, 816, 379, 1,379
+     - 195, 737, 613, 1,555
+
+The figure less the move along the curve misses 100 ppm at tt and fast, so it is printed and does not gate ``loop.locked`` (``review_W4`` in ``signoff/pending``). ``make loop`` from a clone in a folder named with a space and a capital letter gave the same tt figures (locked, 6.90%, 190 ppm).
+
+The runs below are of earlier releases.
+
+In the clean-clone run the loop bench locked at every corner, with settling times of 1.75, 2.85 and 1.81 us, model_error_pct of 7.00, 7.82 and 8.28% and whole-bench CPU of 2,225, 2,161 and 2,257 s (tt, slow, fast, beside the other benches). The table below comes from earlier runs at tt and slow, ``signoff sim signoff/pll.toml loop --corner X`` on the schematic, before the loop filter was resized and the monitor was added:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+   * - Bank code chosen by the fit, Kvco as the local slope at the locked voltage (MHz/V)
+     - 15, 164.6
+     - 15, 170.5
+   * - Pump UP, DN and leak at the locked voltage (uA)
+     - 162.2, 162.5, 8.86
+     - 137.1, 136.8, 7.30
+   * - Settling run: initial phase error (ps), frequency error at release (ppm)
+     - 353.7, -4722
+     - 347.6, -4667
+   * - Settling run: planned and re-planned span before the step (us)
+     - 5.30, 4.71
+     - 6.12, 5.52
+   * - Settling run: settling time after release (us)
+     - 2.40
+     - 2.89
+   * - Settling run: frequency error over the 128 cycles before the step (ppm)
+     - 0.067
+     - -0.071
+   * - Settling run: settled phase (ps), reset pulse (ps)
+     - 472.2, 297.8
+     - 491.5, 413.2
+   * - Settling run: time points, CPU (s)
+     - 376,030, 892
+     - 406,348, 938
+   * - Model comparison after the 500 ps step: model_error_pct
+     - 11.96
+     - 12.10
+   * - Transistor run: lag at the first and the tenth cycle (ps)
+     - 772 to 550
+     - 791 to 631
+   * - Transistor run: vtune change over ten cycles (mV), oscillator at release (ppm)
+     - +43.2, -425
+     - +48.9, -623
+   * - CPU of the fit, the transistor run and the whole bench (s)
+     - 134, 460, 1,489
+     - 124, 334, 1,398
+
+
+The transistor cycles now start from a filter preset against the pump's leak (see Verification). The table compares them with the clean-clone run, whose cycles started from the settled voltages. The new runs are of commit 0872628 (the bench locked at every corner), and both come from ``signoff sim signoff/pll.toml loop --corner X`` on the schematic. The clean-clone figures at release are 2 ns means read again from that run's waveforms, because it printed single samples (-39.3, -44.5 and -82.3 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transistor cycles (schematic)
+     - tt before
+     - tt after
+     - slow before
+     - slow after
+     - fast before
+     - fast after
+   * - vtune at release less settled (mV)
+     - -36.3
+     - +12.2
+     - -25.6
+     - +18.6
+     - -46.0
+     - +17.5
+   * - pump node, C1 at release less settled (mV)
+     - \-
+     - -11.4, +0.3
+     - \-
+     - -4.5, +0.3
+     - \-
+     - -9.8, +0.6
+   * - oscillator at release against N fref (ppm)
+     - -391
+     - +1,809
+     - -812
+     - +1,206
+     - -811
+     - +2,353
+   * - lag at the first and the tenth cycle (ps)
+     - 770 to 521
+     - 770 to 461
+     - 790 to 617
+     - 791 to 554
+     - 738 to 475
+     - 738 to 397
+   * - vtune change over ten cycles (mV)
+     - +86.7
+     - +34.8
+     - +79.0
+     - +8.9
+     - +108.3
+     - +32.0
+   * - settling, model_error_pct, locked
+     - 2.41 us, 7.64, 1
+     - 2.41 us, 7.64, 1
+     - 3.01 us, 7.22, 1
+     - 3.01 us, 7.22, 1
+     - 1.87 us, 7.99, 1
+     - 1.87 us, 7.99, 1
+   * - CPU of the transistor part and the whole bench (s)
+     - 453, 1,381
+     - 439, 1,393
+     - 345, 1,290
+     - 312, 1,302
+     - 520, 1,339
+     - 592, 1,432
+
+
+The C1 node ends within 0.6 mV of its settled voltage at every corner, so the filter's charge starts in lock. The pump node and vtune keep the R3 C3 mode that the preset leaves out, which dies within a few ns of release. The transistor oscillator still runs more than 1,000 ppm above N fref at release. Up to half of that is the R3 C3 mode on vtune. The rest is the transistor oscillator running above its fitted curve at the same vtune in the loop, which the preset does not see (see the design failures), so the cycles do not yet start in lock in frequency. The ten raw phase errors carry the MASH pattern, so the lag at the tenth cycle is one sample of it.
+
+``make loop-late`` at tt (same bench, first divided edge 800 ps later) gave an initial phase error of 1,150.0 ps, settling in 2.25 us within a planned 5.02 us (re-planned 4.37 us, no extension, no slip), -0.113 ppm over the 128 cycles before the step and model_error_pct 7.51. Its transistor part started at a lag of 770.0 ps with C1 0.3 mV and the pump node -11.4 mV from settled, kept every count and moved vtune up by 34.9 mV, so it printed ``locked = 1`` (1,294 s of CPU, 768 s of it the settling run).
+
+The loop bench has locked at N = 27.21, 26.67 and 28.00, from about a nanosecond of initial phase error of either sign at the two ends of the range. Each row below is one run at tt on the schematic, with ``make loop-fraction``, ``make loop-low-early``, ``make loop-low-late``, ``make loop-high-early``, ``make loop-high-late`` and the default bench (``signoff sim signoff/pll.toml loop --corner tt``). The runs at 27.21 and 27.75 are of commit 9b29d4b. The runs at the ends are of this release, at NINT 26 with NFRAC 43691 (the accepted ratio nearest 4.000 GHz) and at NINT 28 with NFRAC 0 in the MASH's integer mode: the late start at 28.00 and both starts at 26.67 of commit 1d85029, and the early start at 28.00 of commit cd76b44. Its first run, of commit 1d85029, stopped in the re-plan after its settling run with a divided edge of the event model off its count, and the rerun followed the cut of the model's steps at the curve's breakpoints (see the design failures). Their CPU times were taken with other jobs on the machine. No run was extended or slipped a cycle, and every transistor part kept its counts and corrected in the right direction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ratio, start lag (ps)
+     - Initial phase error (ps)
+     - Planned, re-planned run (us)
+     - Settling (us)
+     - Hold window, less the model and less the replay alone (ppm)
+     - model_error_pct
+     - locked
+     - CPU (s)
+   * - 27.21, 0
+     - 409.7
+     - 5.91, 4.07
+     - 1.93
+     - 0.291, -1.939
+     - 7.13
+     - 1
+     - 1,684
+   * - 26.67, -1370
+     - -794.1
+     - 6.41, 5.00
+     - 2.37
+     - 0.149, -0.279
+     - 6.86
+     - 1
+     - 1,778
+   * - 26.67, 630
+     - 1,205.8
+     - 5.57, 4.03
+     - 2.35
+     - 0.174, -2.388
+     - 6.92
+     - 1
+     - 1,648
+   * - 28.00, -1530
+     - -1,339.6
+     - 6.32, 4.91
+     - 2.53
+     - -0.119, -0.119
+     - 6.73
+     - 1
+     - 2,145
+   * - 28.00, 810
+     - 1,000.4
+     - 5.30, 4.68
+     - 2.33
+     - 0.048, 0.048
+     - 6.73
+     - 1
+     - 1,630
+   * - 27.75, 0 (default bench)
+     - 136.1
+     - 5.82, 3.87
+     - 1.76
+     - -0.000, -0.340
+     - 6.79
+     - 1
+     - 1,640
+
+
+At 28.00 the integer mode leaves no sequence to take out, so both hold-window figures agree. With the dithered MASH at NFRAC 0 the same starts had given -0.937 and -1.144 ppm less the model and -5.967 and -4.025 ppm less the replay alone.
+
+Earlier attempts at these ratios failed on the plan and on the replay's alignment (see the design failures).
+
+Other figures of the runs in the first loop table: Kvco 137 to 177 MHz/V for the codes that cover 4.0 to 4.2 GHz, as slopes averaged over the lower and the upper half of the tuning window, and at least 1.64 bank steps of reach each way from mid-rail at the slow corner (vco); the divider chain draws 3.7 mA at tt (divider); the output buffer's duty cycle is 49.95, 48.2 and 50.5% (buffer); the whole chain draws 15.8 mW from 2.5 V and 12.5 mW from 1.2 V at tt with the oscillator at 4.200 GHz, with bank code 13 and vtune held at mid-rail (power); Icp is 162 and 137 uA and the detector's reset pulse 294 and 410 ps at tt and slow (pump).
+
+Model figures
+-------------
+
+The model rows come from the model bench, which measures the blocks at the corner and runs the loop model on them. The bandwidth is the one with the least room to its limits over every code that the search ends on at N = 26.67 and 28.00, locked at the target and at both ends of the search's stated residual. The lock time is the worst of 267 start-ups from reset release over N = 26.6667 to 28.00. The fractional spur and the MASH's share of the jitter are the worst over 235 settings of N, which hold every NINT + k/128 and both ends of the range besides the steps of 0.02. The fractional spur is the largest MASH line through the linear loop, without the pump's nonlinearity. The jitter row adds the MASH's worst share to the other sources' largest total, and it is an estimate from .noise runs and the pn bench's kick method (see the design note, "Jitter"). The table comes from the clean-clone run of commit 8c6bdbd (schematic, model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model figure
+     - tt
+     - slow
+     - fast
+   * - Bandwidth over the cases (MHz)
+     - 1.28 to 1.55
+     - 1.09 to 1.46
+     - 1.42 to 1.72
+   * - Kvco, local slope at the locked voltages (MHz/V)
+     - 132 to 172
+     - 120 to 175
+     - 138 to 179
+   * - Kvco x Icp over the cases (Hz A/V)
+     - 21,409 to 27,982
+     - 16,366 to 23,944
+     - 26,412 to 34,480
+   * - Largest search residual, share of its bound (MHz)
+     - 4.9, 0.19
+     - 7.6, 0.28
+     - 16.9, 0.70
+   * - Jitter by source: reference, pump, filter, oscillator, MASH (ps, estimate)
+     - 0.09, 0.42, 0.13, 0.30, 1.47
+     - 0.09, 0.50, 0.16, 0.33, 1.29
+     - 0.09, 0.36, 0.10, 0.27, 1.76
+   * - Oscillator L(1 MHz) at the jitter's case (dBc/Hz, estimate)
+     - -107.1
+     - -106.6
+     - -107.3
+   * - Icp, UP and DN at mid-rail (uA)
+     - 162.3, 162.3
+     - 137.2, 136.6
+     - 192.1, 192.7
+   * - Pump offset current (uA)
+     - -8.51
+     - -7.04
+     - -10.23
+   * - Detector reset pulse (ps)
+     - 290
+     - 404
+     - 210
+   * - Start-ups that raised cal_fail or missed an edge
+     - 0 of 267
+     - 0 of 267
+     - 0 of 267
+
+The loop gain bench gives the C1 fault's row, ``loop_gain_margin``, from the filter's AC run with the whole oscillator on vtune, the pump's currents at mid-rail and the oscillator's gain at code 16: 55.5, 54.2 and 55.8 degrees at tt, slow and fast. With the filter's C1 drawn at a tenth of its area the same bench gives 11.8, 12.8 and 10.7 degrees.
+
+Phase noise
+-----------
+
+The pn bench weights the noise of the coil and of the core devices at the offset and at f0 to 8 f0 by the matching Fourier coefficients of the kick sensitivity, and reads each slow source's frequency from a checked fit of its settling in one run that moves each source in turn. Like every phase noise figure here it is an estimate. The worse setting is 4.2 GHz at every corner. The table comes from the clean-clone run of commit 8c6bdbd (schematic, estimate).
+
+.. list-table::
+   :header-rows: 1
+
+   * - pn figure at 4.2 GHz, estimate
+     - tt
+     - slow
+     - fast
+   * - Total at 1 MHz (dBc/Hz)
+     - -107.16
+     - -106.60
+     - -107.33
+   * - Total summed to 2 f0 only (dBc/Hz)
+     - -107.17
+     - -106.60
+     - -107.34
+   * - Coil (dBc/Hz)
+     - -125.38
+     - -123.58
+     - -126.25
+   * - Tank limit at the swing, kT / (Rp C² A² (2π Δf)²) (dBc/Hz)
+     - -126.55
+     - -124.27
+     - -127.78
+   * - Core devices (dBc/Hz)
+     - -111.32
+     - -111.71
+     - -110.52
+   * - Core noise factor, (coil + devices) / coil near f0
+     - 6.32
+     - 5.49
+     - 6.83
+   * - Regulator (dBc/Hz)
+     - -110.18
+     - -108.91
+     - -111.49
+   * - vref (dBc/Hz)
+     - -118.38
+     - -119.25
+     - -117.50
+   * - Varactor bias (dBc/Hz)
+     - -122.82
+     - -121.84
+     - -122.96
+   * - vdd_osc, assumed 10 nV/√Hz (dBc/Hz)
+     - -153.40
+     - -144.01
+     - -144.75
+   * - Sensitivity to vref (MHz/V)
+     - -1,372
+     - -1,162
+     - -1,526
+   * - Total at 4.0 GHz (dBc/Hz)
+     - -108.09
+     - -107.46
+     - -108.28
+
+Earlier runs
+------------
+
+The pump's detector release was moved to the reference's falling edge (design review L4), and its offset current is cut while the filter is held, which holds vtune within 2 mV of vdd / 2 (``hold_mid``). Before the loop filter of the dithered release, ref_spur read -70.0, -73.2 and -65.9 dBc. The pump bench fails unless the first pulse after release is UP.
+
+The clean-clone run of commit b624e10 took 5,995 s and 530 minutes of CPU, with its decks side by side inside each bench. The run of commit eacad77 passed in 6,458 s. The run of commit aa5dc38 ended ``SIGNOFF FAIL`` because the C1 fault, then on the model bench, was not caught at slow, where the patched loop's event model missed one divided edge by 0.013 cycles at N = 27.49375 and the model bench exited with an error.
+
+Full transistor loop
+--------------------
+
+``make loop-full`` runs the whole loop on transistors at the typical corner after a held start (detector and filter held for 100 ns, released on a reference edge, MASH released with them), with ``sweeps/loop_full.toml``, and writes a plot of vtune and the phase error. The span after release is 3 us unless ``FULL_SPAN_US`` gives another. The bench fits the oscillator and measures the pump's currents as the loop bench does, and after the run it replays the start on the event model. The model starts from the run's vtune at release (a 2 ns mean), its first phase error and the ratio that the run's divider was given for each period, with the pump currents, the run's own reset pulse and the filter at the corner. Over every reference edge of the run after release::
+
+    full_model_error_pct = 100 max |e_t[k] - e_m[k]| / max |e_t[k]|
+
+where e_t is the run's phase error and e_m the model's. The peak error stands in for the step of the loop bench's comparison, because a held start has no step of its own and its frequency error at release sets the peak. ``benches/loop_full.py --table FILE`` judges an earlier run's waveform again without a new run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (``make loop-full``, typical corner, schematic)
+     - 3 us run
+     - 1.6 us run
+   * - Initial phase error at release
+     - -122 ps
+     - -158.1 ps
+   * - vtune at release (2 ns mean)
+     - \-
+     - 0.553 V
+   * - Settling time to 10 ppm after release
+     - 2.54 us
+     - not settled within 1.6 us
+   * - Frequency error over the last 128 cycles
+     - -6.4 ppm
+     - \-
+   * - Mean phase error over the last 128 cycles
+     - 455 ps
+     - \-
+   * - vtune at the end (settling run: 0.668 V)
+     - 0.656 V
+     - 0.646 V
+   * - Divided periods off their commanded count
+     - \-
+     - 0 of 237
+   * - Peak phase error after release
+     - \-
+     - 1,245 ps
+   * - full_model_error_pct over the edges after release
+     - \-
+     - 9.56 (238 edges)
+   * - Time points, ngspice CPU
+     - 933,880, 9,957 s
+     - 507,705, 4,778 s
+
+
+The 3 us run locked, but only 4 ppm inside the 10 ppm bound, because the span leaves the 128-cycle window little time after settling. The vtune trace carries the MASH pattern's ripple on top of the settled voltage. The 1.6 us run (``make loop-full FULL_SPAN_US=1.6``, on the sources of this release) was made for the model comparison, which it covers through the peak and most of the acquisition. It ends before the loop settles, so it prints ``full_locked = 0``. Its figures were printed again by ``--table`` on the same waveform after the model's start voltage became a 2 ns mean (9.77% with a single sample).
+
+.. image:: lock_transient_full.png
+   :alt: Full transistor loop lock transient
+
+
