@@ -17,8 +17,9 @@ BOLTZMANN = 1.380649e-23
 OFFSET_HZ = 1e6
 TARGETS_HZ = (4.0e9, 4.2e9)
 
-# kicks for the impulse sensitivity function
+# kicks for the impulse sensitivity function, and the bench's own count, one at each bias point
 KICKS = 20
+BENCH_KICKS = 16
 KICK_SPACING = 10
 KICK_CHARGE = 30e-15
 KICK_WIDTH = 4e-12
@@ -48,6 +49,11 @@ COIL_Q_HZ = 4.1e9
 # moves of the slow sources for their sensitivities
 SHIFT_V = 0.02
 SEGMENT_NS = 80.0
+# The frequency settles within 5 ns of the varactor bias's return (fitted time constants 2.6 to
+# 4.9 ns at every corner), so the bench gives that segment this length in place of a full 80 ns one.
+# A shortened run keeps its own length there, because at fast a 30 ns return segment inside a
+# 38 ns plan failed its later-half check and the setting was rerun at 80 ns.
+BIAS_RETURN_NS = 30.0
 # A later setting's segments last this many of the regulator's time constants fitted at the first
 # setting, within SHORTEST_SEGMENT_NS and SEGMENT_NS, because the slow corner needs all of 80 ns
 # while tt settles about four times faster.
@@ -449,7 +455,7 @@ def read_kicks(t, differential, kicks, voltages=None):
     edges = oscillator.rising_crossings(t, differential)
     steps = kick_steps(edges, kicks)
     phases = kick_phases(edges, kicks)
-    check_coverage(phases)
+    check_coverage(phases, len(kicks))
     before = edges[edges < kicks[0]]
     before = before[-(KICK_SPACING + 1):]
     if len(before) < 3:
@@ -462,9 +468,9 @@ def read_kicks(t, differential, kicks, voltages=None):
             "amp_v": oscillator.amplitude(t, differential, before[0], end)}
 
 
-def kick_run(work, header, netlist, code, vtune, state, center, frequency, settle_ns=15.0, name="kick"):
-    """Charge kicks into tankp spaced for frequency; returns what read_kicks returns."""
-    kicks = kick_times(frequency, settle_ns * 1e-9)
+def kick_run(work, header, netlist, code, vtune, state, center, frequency, settle_ns=15.0, name="kick", count=KICKS):
+    """count charge kicks into tankp spaced for frequency; returns what read_kicks returns."""
+    kicks = kick_times(frequency, settle_ns * 1e-9, count)
     stop_ns = (kicks[-1] + (KICK_SPACING + 1) / frequency) * 1e9
     saves = ["v(tankp)", "v(tankn)", "v(x1.vcore)", "v(x1.ct)"]
     table = _transient(work, header, netlist, code, vtune, state, center, stop_ns, name, saves,
@@ -614,17 +620,22 @@ SHIFT_PLAN = {"varactor_bias": (1, 0, 0, 0, 0), "vref": (0, 0, 1, 1, 0), "supply
 SHIFT_READINGS = {"varactor_bias": 1, "supply": 3, "vref": 4}
 
 
-def segment_plan(settle_ns=10.0, length_ns=SEGMENT_NS):
+def segment_plan(settle_ns=10.0, length_ns=SEGMENT_NS, return_ns=None):
     """Start times (s) of the sensitivity run's segments, the run's stop, and the level of each
-    source in each segment.
+    source in each segment. return_ns, when given, is the length of the segment after the
+    varactor bias's return in place of length_ns.
 
     Each source moves by SHIFT_V from a level that has settled, so the regulator stays near its own
     operating point, and goes back alone at its boundary in SHIFT_READINGS.
     """
     count = len(SHIFT_PLAN["vref"])
-    starts = [(settle_ns + index * length_ns) * 1e-9 for index in range(count)]
+    lengths = [length_ns] * count
+    if return_ns is not None:
+        lengths[SHIFT_READINGS["varactor_bias"]] = return_ns
+    edges = settle_ns + np.cumsum([0.0] + lengths)
+    starts = [float(edge) * 1e-9 for edge in edges[:-1]]
     levels = {source: [SHIFT_V * level for level in SHIFT_PLAN[source]] for source in SHIFT_SOURCES}
-    return starts, (settle_ns + count * length_ns) * 1e-9, levels
+    return starts, float(edges[-1]) * 1e-9, levels
 
 
 def chain_sensitivities(steps, levels):
@@ -647,7 +658,7 @@ def chain_sensitivities(steps, levels):
 
 
 def sensitivity_run(work, header, netlist, code, vtune, state, center, settle_ns=10.0, name="shift",
-                    length_ns=SEGMENT_NS):
+                    length_ns=SEGMENT_NS, return_ns=None):
     """Frequency sensitivity (Hz/V) to vref, vdd_osc and the varactor's bias from one run, which
     moves each by SHIFT_V as segment_plan gives, each segment length_ns long. Returns the
     sensitivities, freq_hz (the last segment's settled value), tau_s, the longest fitted time
@@ -657,7 +668,7 @@ def sensitivity_run(work, header, netlist, code, vtune, state, center, settle_ns
     settled_value. The two sides of each boundary are read at that instant, so a slow drift common
     to both cancels. Each source's level is its net's mean over a segment's last WINDOW_NS.
     """
-    starts, stop, levels = segment_plan(settle_ns, length_ns)
+    starts, stop, levels = segment_plan(settle_ns, length_ns, return_ns)
     vref = [0] + levels["vref"]
     supply = [0] + levels["supply"]
 
@@ -773,15 +784,17 @@ def find_setting(work, header, netlist, target, vtunes, seed, slope=150e6, tries
 
 
 def phase_noise(work, header, netlist, code, vtune, state=None, center=None, temperature=None, frequency=None,
-                length_ns=SEGMENT_NS):
+                length_ns=SEGMENT_NS, kicks=KICKS, return_ns=None):
     """Phase noise estimate at OFFSET_HZ of the oscillator at one bank code and tuning voltage.
 
     work: folder for decks and logs. header, netlist: the model header and the cells netlist. state,
     center: regulator state and tank common mode to start from (as run_vco returns them), found by a
     settling run when left out. frequency: the setting's frequency, measured by a short run when
     left out. length_ns: the sensitivity run's segment length, which falls back to SEGMENT_NS when
-    a shorter run's fit fails. Returns a dict with pn_dbc (all groups), freq_hz, amp_v, tank_dbc
-    (the coil's own limit at the swing), noise_factor, the phase density in rad^2/Hz of each group
+    a shorter run's fit fails. kicks: the kick run's count. return_ns: the length of the sensitivity
+    run's segment after the varactor bias's return, a full segment when left out. Returns a dict
+    with pn_dbc (all groups), freq_hz, amp_v, tank_dbc (the coil's own limit at the swing),
+    noise_factor, the phase density in rad^2/Hz of each group
     in GROUPS (keys density_NAME), density_tank (coil and core) with its 1/f^3 part flicker_core and
     its corner corner_hz, each group's dBc/Hz (keys NAME_dbc), sensitivity_NAME in Hz/V and
     noise_NAME in V/rtHz of each slow source, pn_short_dbc and core_short_dbc, the total and the core with the
@@ -802,7 +815,7 @@ def phase_noise(work, header, netlist, code, vtune, state=None, center=None, tem
 
     # sensitivity and noise of the tank
     begin = children_cpu()
-    kicked = kick_run(work, header, netlist, code, vtune, state, center, frequency, name=f"kick_{tag}")
+    kicked = kick_run(work, header, netlist, code, vtune, state, center, frequency, name=f"kick_{tag}", count=kicks)
     frequency = kicked["freq_hz"]
     isf = periodic_interp(kicked["phases"], kicked["isf"], np.arange(NOISE_PHASES) / NOISE_PHASES)
     readings = core_noise(work, header, netlist, kicked["bias"], frequency, name=f"core_noise_{tag}")
@@ -812,7 +825,7 @@ def phase_noise(work, header, netlist, code, vtune, state=None, center=None, tem
     middle = children_cpu()
     try:
         moved = sensitivity_run(work, header, netlist, code, vtune, state, center, name=f"shift_{tag}",
-                                length_ns=length_ns)
+                                length_ns=length_ns, return_ns=return_ns)
     except oscillator.MeasureError as error:
         if length_ns >= SEGMENT_NS:
             raise
@@ -821,7 +834,7 @@ def phase_noise(work, header, netlist, code, vtune, state=None, center=None, tem
               flush=True)
         length_ns = SEGMENT_NS
         moved = sensitivity_run(work, header, netlist, code, vtune, state, center, name=f"shift_{tag}",
-                                length_ns=length_ns)
+                                length_ns=length_ns, return_ns=return_ns)
     noise = slow_noise(work, header, netlist, code, vtune, name=f"slow_noise_{tag}")
 
     result = combine_readings(isf, readings[:-1], readings[-1], coil, frequency, kicked["amp_v"], temperature, moved,
@@ -860,7 +873,8 @@ def measure_target(work, header, netlist, target, vtunes, seed, tried=None, leng
     code, vtune, state, center, frequency = find_setting(folder, header, netlist, target, vtunes, seed, tried=tried)
     print(f"{target / 1e9:.1f} GHz: code {code}, vtune {vtune:.3f} V, {frequency / 1e9:.4f} GHz, "
           f"{children_cpu() - search:.0f} s of CPU", flush=True)
-    result = phase_noise(folder, header, netlist, code, vtune, state, center, frequency=frequency, length_ns=length_ns)
+    result = phase_noise(folder, header, netlist, code, vtune, state, center, frequency=frequency, length_ns=length_ns,
+                         kicks=BENCH_KICKS, return_ns=BIAS_RETURN_NS if length_ns >= SEGMENT_NS else None)
     shares = " ".join(f"{source} {result[source + '_dbc']:.1f}" for source in GROUPS)
     print(f"{target / 1e9:.1f} GHz: runs at {result['freq_hz'] / 1e9:.4f} GHz, swing {result['amp_v']:.3f} V, "
           f"L(1 MHz) {result['pn_dbc']:.1f} dBc/Hz ({shares}), to {SHORT_HARMONICS} f0 only "

@@ -15,14 +15,14 @@ from oscillator import MeasureError  # noqa: E402
 
 # bank code and times from the rising en, in seconds
 CODE = 16
-ENABLE_AT = 20e-9
+ENABLE_AT = 2e-9
 EDGE = 30e-12
 SOURCE_OHM = 100
 BUDGET = 0.43e-6
-SPAN = 0.55e-6
+SPAN = 0.49e-6
 # windows for the frequency, and where the fit of the drift starts, after both start pulses have ended
 WINDOW = 20e-9
-FIT_FROM = 0.45e-6
+FIT_FROM = 0.43e-6
 # settled means within this of the final value
 TOLERANCE_V = 1e-3
 
@@ -91,8 +91,8 @@ def final_by_fit(drive, values):
 
 def deck_text(header, netlist, vdd):
     bits = "\n".join(f"vb{bit} b{bit} 0 {vdd if CODE >> bit & 1 else 0}" for bit in range(5))
-    kicks = " ".join(f"{start:.4e} 0 {start + 5e-12:.4e} {KICK_A} {start + 5e-12 + KICK_WIDTH:.4e} {KICK_A} "
-                     f"{start + 10e-12 + KICK_WIDTH:.4e} 0" for start in (ENABLE_AT + kick for kick in KICKS))
+    kicks = " ".join(f"{start:.6e} 0 {start + 5e-12:.6e} {KICK_A} {start + 5e-12 + KICK_WIDTH:.6e} {KICK_A} "
+                     f"{start + 10e-12 + KICK_WIDTH:.6e} 0" for start in (ENABLE_AT + kick for kick in KICKS))
     stop = ENABLE_AT + SPAN
     saves = "v(tankp) v(tankn) v(vref) v(xbias.nrep) v(x1.x3.vbias) v(x1.x3.vdiv) v(x1.ct) v(x1.x3.npulse)"
     return f"""* start-up from enable, code {CODE}

@@ -6,7 +6,6 @@ import time
 from pathlib import Path
 
 import oscillator
-import pn
 
 ROOT = Path(__file__).resolve().parents[1]
 CODES = range(32)
@@ -26,9 +25,6 @@ SETTLE_NS = 1.0
 MEASURE_NS = 1.5
 START_UP_NS = 45.0
 
-# code for the slow sources' sensitivities, mid-rail
-SENSITIVITY_CODE = 13
-
 
 def prepare(work):
     # give ngspice the kit's start-up file when the run folder has none
@@ -47,15 +43,6 @@ def stress_devices(netlist):
     if not devices:
         raise oscillator.MeasureError("no sg13_lv device found for the stress figure")
     return devices
-
-
-def sensitivities(work, header, netlist, vtunes, middle):
-    """Slow sources' sensitivities at SENSITIVITY_CODE and mid-rail, from the pn bench's single run."""
-    begin = time.time()
-    moved = pn.sensitivity_run(work, header, netlist, SENSITIVITY_CODE, vtunes[1], middle["states"][1],
-                               middle["ct_values"][1], name=f"shift_c{SENSITIVITY_CODE:02d}")
-    print(f"sensitivity run at code {SENSITIVITY_CODE}, mid-rail, done in {time.time() - begin:.0f} s", flush=True)
-    return {source: moved[source] for source in pn.SHIFT_SOURCES}
 
 
 def sweep_codes(work, header, netlist, vtunes, seed, devices):
@@ -102,9 +89,6 @@ def main():
     # run every code at each tuning voltage
     results = sweep_codes(work, header, netlist, vtunes, seed, devices)
 
-    # move the slow sources at one code
-    moved = sensitivities(work, header, netlist, vtunes, results[SENSITIVITY_CODE])
-
     # figures over codes
     frequencies = [value for run in results.values() for value in run["freq_hz"]]
     ranges = [(min(results[code]["freq_hz"]), max(results[code]["freq_hz"])) for code in CODES]
@@ -134,9 +118,6 @@ def main():
     print(f"reach_down_steps = {reach_down:.2f}")
     print(f"follower_share_min_pct = {min(shares) * 100:.1f}")
     print(f"follower_share_max_pct = {max(shares) * 100:.1f}")
-    print(f"sens_vref_mhz_per_v = {moved['vref'] / 1e6:.1f}")
-    print(f"sens_vdd_osc_mhz_per_v = {moved['supply'] / 1e6:.1f}")
-    print(f"sens_varactor_bias_mhz_per_v = {moved['varactor_bias'] / 1e6:.1f}")
     for code in CODES:
         run = results[code]
         offset = max(run["ct_offset_v"], key=abs)

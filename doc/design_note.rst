@@ -35,13 +35,13 @@ Phase noise
 
 The pn bench estimates the oscillator's phase noise at 1 MHz at the code and tuning voltage that give 4.0 GHz and at those that give 4.2 GHz, and prints the worse as ``pn_1mhz_dbc``. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure of this section is an estimate.
 
-The coil and the core devices are taken through the impulse sensitivity function. A short run at the chosen code and tuning voltage gives the frequency. One transient then places 20 kicks of 30 fC into tankp, each 10 periods and a twentieth of a period of that frequency after the one before, so together they step once round the cycle. The step in the rising crossings at each kick gives the timing shift per coulomb at that phase, and the bench fails when the kicks leave more than a tenth of the cycle unsampled. The sensitivity is interpolated to 16 bias points of one cycle. .noise of the core at each point, with the tank nodes and vcore held at their values of that instant, gives the noise current into tankp at the offset, at ten times the offset and at every harmonic from f0 to 8 f0, in two sweeps a point. .noise of the coil model, with the other side and the centre tap held, gives its noise at f0 to 8 f0 in one sweep.
+The coil and the core devices are taken through the impulse sensitivity function. A short run at the chosen code and tuning voltage gives the frequency. One transient then places 16 kicks of 30 fC into tankp, each 10 periods and a sixteenth of a period of that frequency after the one before, so together they step once round the cycle and land on the 16 bias points below. Called from the model bench, ``pn.phase_noise`` keeps its 20 kicks unless it is given a count. The step in the rising crossings at each kick gives the timing shift per coulomb at that phase, and the bench fails when the kicks leave more than two of their steps of the cycle unsampled. The sensitivity is interpolated to 16 bias points of one cycle. .noise of the core at each point, with the tank nodes and vcore held at their values of that instant, gives the noise current into tankp at the offset, at ten times the offset and at every harmonic from f0 to 8 f0, in two sweeps a point. .noise of the coil model, with the other side and the centre tap held, gives its noise at f0 to 8 f0 in one sweep.
 
 Each reading is weighted by the matching Fourier coefficient of the sensitivity times the root of the density at each bias point, so a device that is noisy in only part of the cycle keeps its timing against the sensitivity. With c_n the amplitude of the n-th harmonic of Γ(φ)·√S(n f0, φ) over the cycle, where Γ is the timing shift per coulomb and S the density at bias point φ, the phase density is (f0/Δf)² (c_0² + c_1²/2 + ... + c_7²/2 + c_8²), with c_0 taken from the density at the offset Δf. The 16 bias points hold the eighth harmonic only as an alternating sign, so its whole square counts. The sum thus takes every harmonic that the bias points resolve, and where S is the same at every harmonic it equals the cycle's mean of (f0/Δf)² Γ²S. The bench also prints the sum stopped at 2 f0 (``pn_1mhz_to_2f0_dbc``, ``pn_core_to_2f0_dbc``), which an earlier version of the method used. The tankn side counts the same as tankp. The coil gives nothing at the offset, because its current held there only circulates in the winding. The core's reading at the offset also holds a flat part below the hv gate's pole near 20 MHz, so the core is read again at 10 MHz, the density is split into a flicker part that falls tenfold and a flat part, and the 1/f³ part is the share of c_0² that the flicker part gives. Noise that reaches the tank only through a capacitor (the bank's switches, the buffer) is left out.
 
 The bench also prints the tank's own limit at the measured swing, kT / (Rp C² A² (2π Δf)²), with C from the frequency and the coil's 1 nH and Rp from the coil's Q at that frequency, and the core's noise factor. The noise factor is (coil + devices) / coil of the part that reaches the phase from near f0, both weighted by the sensitivity. A test deck (``tests/cases/tank_q10.spice``) holds the coil with ideal capacitors and a tanh current source, which ngspice treats as noiseless, and the same kicks, coil reading and weighting must give its closed-form figure within 1 dB. They give -126.27 against -126.46 dBc/Hz, and twice the kick charge, twice or half the density or a double-sideband reading each miss by more than 1 dB. The test and the bench combine the readings with the same function (``pn.tank_groups``). A unit test runs ``pn.phase_noise`` on stub readings and holds every group and the total to a hand sum within 0.1 dB, so it fails when the factor of 2 for either side of the tank or a harmonic's 1/2 is removed.
 
-The slow sources reach the frequency through the tank's common mode. One run from the setting's state moves the varactor's bias up by 20 mV and back, then vref and vdd_osc up together, then vdd_osc back and last vref back, each move followed by 80 ns. Each source's sensitivity is the step at the move where it goes back alone. The bias moves before vref does, because vref's move drags the bias through its divider to ct for far longer than a segment. The frequency over runs of four cycles is fitted from 15 ns after each move by an exponential, which gives the value the regulator settles to. Where the regulator has settled before the fit starts and only a much slower drift is left (1 to 2 kHz/ns at tt and fast), a straight line is added, and both sides of a move are read at the instant of the move, so the drift is neither extrapolated nor counted as part of the move. A drift that slow comes from a pole far below the 1 MHz offset. The fit fails the bench when the later half, refitted with the same time constant, moves the value by more than 5% of the move (never less than 200 kHz), when its residual exceeds that bound, or when more than the bound is left unsettled and the fit spans less than 1.5 of its own time constants. At slow the fitted time constant reaches 32 ns, and the fit spans 65 ns. .noise of the bench at its DC point gives the density at 1 MHz of vref and of the varactor's bias, and a second deck with a quiet source in place of the bias cell's output gives the regulator's own noise at ct. The regulator's share uses the sensitivity to vref, because the regulator holds ct at vref. The supply is outside the IP, so its density is taken as 10 nV/√Hz rather than simulated.
+The slow sources reach the frequency through the tank's common mode. One run from the setting's state moves the varactor's bias up by 20 mV and back, then vref and vdd_osc up together, then vdd_osc back and last vref back, each move followed by 80 ns. The frequency settles within 5 ns of the bias's return, so the pn bench gives that segment 30 ns in its 80 ns runs (``BIAS_RETURN_NS``), and the model bench keeps full segments. Each source's sensitivity is the step at the move where it goes back alone. The bias moves before vref does, because vref's move drags the bias through its divider to ct for far longer than a segment. The frequency over runs of four cycles is fitted from 15 ns after each move by an exponential, which gives the value the regulator settles to. Where the regulator has settled before the fit starts and only a much slower drift is left (1 to 2 kHz/ns at tt and fast), a straight line is added, and both sides of a move are read at the instant of the move, so the drift is neither extrapolated nor counted as part of the move. A drift that slow comes from a pole far below the 1 MHz offset. The fit fails the bench when the later half, refitted with the same time constant, moves the value by more than 5% of the move (never less than 200 kHz), when its residual exceeds that bound, or when more than the bound is left unsettled and the fit spans less than 1.5 of its own time constants. At slow the fitted time constant reaches 32 ns, and the fit spans 65 ns. .noise of the bench at its DC point gives the density at 1 MHz of vref and of the varactor's bias, and a second deck with a quiet source in place of the bias cell's output gives the regulator's own noise at ct. The regulator's share uses the sensitivity to vref, because the regulator holds ct at vref. The supply is outside the IP, so its density is taken as 10 nV/√Hz rather than simulated.
 
 Another bench can call the estimate directly::
 
@@ -155,7 +155,7 @@ The oscillator's figures after these changes are below. Each comes from ``signof
 .. image:: plots/pn_sources.png
    :alt: Phase noise by source at 4.2 GHz, typical corner, estimate
 
-The sensitivity rows come from the vco bench before the pn bench's method change, read 22 to 25 ns after each move. With the fitted settling the vco bench (``signoff sim signoff/pll.toml vco --corner X``, schematic, 830 to 939 s of CPU) gives -1440, -1189 and -1600 MHz/V against vref, -4.1, -16.3 and -5.2 MHz/V against vdd_osc and -170.2, -171.4 and -174.8 MHz/V against the varactor's bias at tt, slow and fast, and meets every vco row with the same figures as before. The early reading had understated the sensitivity to vref at slow by half. The vco bench now starts the sensitivity run as soon as code 13 is done, beside the later codes, and at tt took 675 s of wall time beside one other worker with the same figures.
+The sensitivity rows come from the vco bench before the pn bench's method change, read 22 to 25 ns after each move. With the fitted settling the vco bench (``signoff sim signoff/pll.toml vco --corner X``, schematic, 830 to 939 s of CPU) gives -1440, -1189 and -1600 MHz/V against vref, -4.1, -16.3 and -5.2 MHz/V against vdd_osc and -170.2, -171.4 and -174.8 MHz/V against the varactor's bias at tt, slow and fast, and meets every vco row with the same figures as before. The early reading had understated the sensitivity to vref at slow by half. The vco bench no longer runs the sensitivity run, because no vco row reads it. The pn bench prints the sensitivity to each slow source at both of its settings (``sens_vref_4p0ghz_mhz_per_v`` and the like), and those are the figures to quote.
 
 The plot comes from the pn bench's ``pn_sources.csv`` of the typical-corner run above, drawn by ``tools/plot_pn.py`` as ``make pn-plot`` does. The regulator gives the largest share at tt and slow and the core devices at fast, within 2.6 dB of each other, and the sum misses -112 dBc/Hz by 4.7 to 5.3 dB. The coil alone sits 0.7 to 1.6 dB above the tank limit at the swing, which takes the sensitivity of an ideal tank. The crossing misses the lv stress row on the varactor's gate-bulk voltage.
 
@@ -187,7 +187,7 @@ The pulse is made in the vdd_osc domain. en comes from the 1.2 V logic, so an NM
 
 Once open, the NMOS switch has its gate at ground and both ends at or above ct, and the PMOS switch has its gate at vdd_osc. .op of the subcircuit alone with en high and ct at 0.43 V puts vbias within 0.1 uV of the subcircuit without the start path at tt, slow and fast. .noise of the same deck gives 6.131, 6.550 and 5.928 nV/√Hz on vbias at 1 MHz at tt, slow and fast, against 6.134, 6.554 and 5.931 nV/√Hz without the start path, so the phase noise should not move. The pn bench was not run after this change. With the start path the vco bench at tt (``signoff sim signoff/pll.toml vco --corner tt``, schematic) meets every vco row, with 3.7992 to 4.6002 GHz, 267.3% overlap, 2.5% swing spread and 1.498 V of lv stress.
 
-The startup bench (``signoff sim signoff/pll.toml startup --corner X``) runs the bias cell and the oscillator with their loads for 1.2 us from an enable edge of 30 ps through 100 ohm, at code 16 with vtune held at mid-rail. Three short current pulses across the tank start the oscillation, because a noiseless run does not start by itself. The bench prints the time after enable at which vref last leaves 1 mV of nrep's final value and vref's error at 0.43 us. The varactor's bias is judged by the drop across its filter resistor, which falls to zero as it settles. A straight-line fit of the frequency in 20 ns windows from 0.5 us on against that drop gives the settled frequency, and the bench prints the frequency's error at 0.43 us against it. The row ``startup_vref`` requires vref to settle within 430 ns.
+The startup bench (``signoff sim signoff/pll.toml startup --corner X``) runs the bias cell and the oscillator with their loads for 0.49 us from an enable edge of 30 ps through 100 ohm, at code 16 with vtune held at mid-rail. Three short current pulses across the tank start the oscillation, because a noiseless run does not start by itself. The bench prints the time after enable at which vref last leaves 1 mV of nrep's final value and vref's error at 0.43 us. The varactor's bias is judged by the drop across its filter resistor, which falls to zero as it settles. A straight-line fit of the frequency in 20 ns windows from 0.43 us on against that drop gives the settled frequency, and the bench prints the frequency's error at 0.43 us against it. The row ``startup_vref`` requires vref to settle within 430 ns.
 
 .. list-table::
    :header-rows: 1
@@ -221,7 +221,7 @@ The startup bench (``signoff sim signoff/pll.toml startup --corner X``) runs the
      - 0.73
      - -0.04
 
-The figures come from the tuning subcircuit with its start path. Before it, the drop was -48.4, -59.6 and -42.1 mV and the frequency error 9.75, 12.44 and 8.66 MHz at tt, slow and fast. vref's remaining error moves the frequency by less than 1 MHz through the sensitivities above. The error left at slow comes from the start divider's tap, which the subcircuit alone puts 2.2 mV under the bias divider's at slow and 0.7 mV over it at fast, most likely because the PMOS switch's drop changes over the corners (its drop was not read apart). A PMOS of a tenth of its size in series with the bias divider's top would make both drops equal. At fast the drop changes too little after 0.5 us for the fit to give a firm slope (the bench prints -0.04 MHz/mV against about -0.2 MHz/mV at tt and slow), so the drop of 1.07 mV bounds the error there near 0.2 MHz. After the pulse the drop grows slowly while the oscillation's swing builds up (to about +1.8 mV at 1.2 us at tt), and the fit reads the settled frequency at zero drop. The lock-time model does not carry the start-up drift yet.
+The figures come from the tuning subcircuit with its start path. Before it, the drop was -48.4, -59.6 and -42.1 mV and the frequency error 9.75, 12.44 and 8.66 MHz at tt, slow and fast. vref's remaining error moves the frequency by less than 1 MHz through the sensitivities above. The error left at slow comes from the start divider's tap, which the subcircuit alone puts 2.2 mV under the bias divider's at slow and 0.7 mV over it at fast, most likely because the PMOS switch's drop changes over the corners (its drop was not read apart). A PMOS of a tenth of its size in series with the bias divider's top would make both drops equal. At fast the drop changes too little over the fit's windows to give a firm slope (the bench prints -0.04 MHz/mV against about -0.2 MHz/mV at tt and slow), so the drop of 1.07 mV bounds the error there near 0.2 MHz. After the pulse the drop grows slowly while the oscillation's swing builds up (to about +1.8 mV at 1.2 us at tt), and the fit reads the settled frequency at zero drop. The lock-time model does not carry the start-up drift yet.
 
 MASH
 ----

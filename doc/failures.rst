@@ -186,6 +186,21 @@ Shorter kick spacing in the pn bench
 Shortened sensitivity run stopped early
    The first run that sized the 4.2 GHz setting's sensitivity run from the regulator's time constant gave segments of 38.8 ns, and the bench rejected the run as stopped early (tt, schematic). The deck prints the stop time to four digits, so the run ended more than the allowed 1 ps away from the planned stop near 204.04 ns. The bench then reran the setting with 80 ns segments, as it does whenever a shortened run fails. Segment lengths are now rounded up to whole nanoseconds.
 
+Short return segment inside a shortened sensitivity run
+   With the segment after the varactor bias's return cut to 30 ns, the 4.2 GHz setting's run at fast, sized at 38 ns a segment, failed its later-half check on that segment (299 kHz against 200 kHz) and was rerun with 80 ns segments, so the pn bench took 827 s of CPU at fast against 692 s before (``signoff sim signoff/pll.toml pn --corner fast``, schematic). The figure moved by 0.04 dB. The 30 ns return segment now applies only to full 80 ns runs, and a shortened run keeps its own length there, as before the cut. The bench has not been run at fast since that change.
+
+Start-up drift fitted from earlier
+   Refitting the clean-clone start-up runs with the frequency's drift fit starting at 0.35 us in place of 0.45 us put the frequency's error at 0.43 us at 5.38 MHz at slow against 0.73 MHz, because the varactor bias's start pulse lasts until 0.31 us after enable there and its end is still in the fit. The fit now starts at 0.43 us.
+
+vref read at its move up
+   To save a segment of the pn bench's sensitivity run, vref and vdd_osc could each be read where they move up. Rereading the clean-clone runs of commit 8c6bdbd, the sensitivity to vref from its move up differed from the move back by -0.15 and -0.23 dB at slow and by up to 0.1 dB at tt and fast, which would move the total by about 0.1 dB at slow. The run keeps its five moves.
+
+Start-up kicks with merged time points
+   The startup bench printed the three start kicks' times to five digits, so the second and third kicks' points at 140 and 200 ns rounded onto each other and ngspice warned of non-increasing PWL time points. The times are now printed to seven digits.
+
+Oscillator benches over their CPU budgets
+   CI's budget allows the vco bench 350 s, the pn bench 500 s and the startup bench 150 s of CPU a corner. After the cuts in the document "Verification" (section "Bench CPU") they take 366 to 420 s, 556 to 827 s and 257 to 296 s. Every vco point is a run of its own, and each one's operating point from the seeded state takes dynamic gmin stepping, about 0.7 s of its 4 s. The pn bench's sensitivity runs need 80 ns a move at slow and at the first setting, and the startup bench must run at 5 ps to 0.44 us after enable for the frequency figures of review N4. Not fixed yet.
+
 Divider
 -------
 

@@ -26,7 +26,7 @@ Each bench prints the figures of its rows as ``name = value``, and ``signoff`` r
    * - power
      - the whole analog chain, open loop at code 13 near 4.2 GHz, with the detector and pump switching against the divider and the filter held
    * - startup
-     - bias and oscillator with their loads for 1.2 us from the enable edge: vref's settling, the drop across the varactor bias's filter resistor and the frequency's drift
+     - bias and oscillator with their loads for 0.49 us from the enable edge: vref's settling, the drop across the varactor bias's filter resistor and the frequency's drift
    * - model
      - the oscillator at the codes that the search reads, the pump's currents, an AC run of the filter with the varactor network and the detector's reset pulse, then the loop model on them
    * - loop_gain
@@ -396,6 +396,93 @@ The pn bench weights the noise of the coil and of the core devices at the offset
      - -108.09
      - -107.46
      - -108.28
+
+Bench CPU
+---------
+
+The vco, pn and startup benches were shortened to bring CI's CPU down. Each cut was run at tt, slow and fast with ``signoff sim signoff/pll.toml BENCH --corner X`` (schematic, each bench alone, beside up to three other ngspice runs on the machine) and compared with the clean-clone run of commit 8c6bdbd. No figure moved by more than a tenth of its margin to its limit.
+
+The vco bench no longer runs the sensitivity run at code 13, mid-rail, because no vco row reads it. The pn bench prints the sensitivity to each slow source at its 4.0 and 4.2 GHz settings (``sens_vref_4p2ghz_mhz_per_v`` and the like), and those are the figures to quote. Every code's frequencies, swings, stress and follower share and every row printed exactly as before at all three corners.
+
+The pn bench places 16 kicks in place of 20, one at each bias point, and in its 80 ns runs gives the sensitivity run's segment after the varactor bias's return 30 ns. The frequency settles within 5 ns of that return at every corner (fitted time constants 2.6 to 4.9 ns). The varactor bias's own reading moves by about 5%, because its level is now read 30 ns after the return, while its share stays 15 dB under the total. The model bench calls ``pn.phase_noise`` with 20 kicks and full segments, as before.
+
+The startup bench raises enable at 2 ns in place of 20 ns, stops 0.49 us after it in place of 0.55 us, and fits the frequency's drift from 0.43 us in place of 0.45 us. The varactor bias's start pulse ends by 0.31 us after enable at slow, so the fit still starts after it. The fit at fast finds no firm slope, so its error there changes sign within 0.1 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, before / after
+     - tenth of the margin
+     - tt
+     - slow
+     - fast
+   * - vco: f_low_ghz, f_high_ghz, overlap_pct, swing_spread_pct, lv_stress_v
+     - 11 MHz, 44 MHz, 20 %, 1.3 %, 8.6 mV
+     - unchanged
+     - unchanged
+     - unchanged
+   * - vco: ``cpu_s``
+     - \-
+     - 693 / 366
+     - 641 / 376
+     - 712 / 420
+   * - pn: total at 1 MHz, the worse setting (dBc/Hz)
+     - 0.1 dB
+     - -107.16 / -107.19
+     - -106.60 / -106.65
+     - -107.33 / -107.37
+   * - pn: total at 4.0 GHz (dBc/Hz)
+     - \-
+     - -108.09 / -108.08
+     - -107.46 / -107.44
+     - -108.28 / -108.32
+   * - pn: core devices at 4.2 GHz (dBc/Hz)
+     - \-
+     - -111.32 / -111.35
+     - -111.71 / -111.72
+     - -110.52 / -110.58
+   * - pn: regulator at 4.2 GHz (dBc/Hz)
+     - \-
+     - -110.18 / -110.20
+     - -108.91 / -108.95
+     - -111.49 / -111.50
+   * - pn: varactor bias at 4.2 GHz (dBc/Hz)
+     - \-
+     - -122.82 / -123.16
+     - -121.84 / -122.41
+     - -122.96 / -123.04
+   * - pn: sensitivity to vref at 4.2 GHz (MHz/V)
+     - \-
+     - -1,372 / -1,370
+     - -1,162 / -1,156
+     - -1,526 / -1,524
+   * - pn: ``cpu_s``
+     - \-
+     - 755 / 556
+     - 865 / 640
+     - 692 / 827
+   * - startup: vref_settle_ns
+     - 20.7 ns
+     - 161.7 / 161.7
+     - 189.6 / 189.4
+     - 222.9 / 222.9
+   * - startup: drop across the bias filter at 0.43 us (mV)
+     - \-
+     - -0.069 / -0.081
+     - -3.058 / -3.066
+     - 1.173 / 1.172
+   * - startup: frequency from its settled value at 0.43 us (MHz)
+     - \-
+     - 0.02 / 0.03
+     - 0.73 / 0.88
+     - -0.06 / 0.06
+   * - startup: ``cpu_s``
+     - \-
+     - 310 / 268
+     - 300 / 257
+     - 346 / 296
+
+The 'before' CPU comes from the CI run, which shared the machine with up to three other ngspice runs, so part of each drop is the quieter machine. The benches still exceed the CPU they are allowed in CI's budget of 200 minutes: the vco bench 350 s, the pn bench 500 s and the startup bench 150 s a corner. The design failures ("Oscillator benches over their CPU budgets") give what is left.
 
 Earlier runs
 ------------

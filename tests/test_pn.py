@@ -375,6 +375,17 @@ def test_kicks_step_round_the_cycle_at_their_frequency():
     assert gap == pytest.approx(1 / pn.KICKS, rel=1e-6)
 
 
+def test_bench_kicks_land_on_the_bias_points():
+    print(f"checking {pn.BENCH_KICKS} kicks against the {pn.NOISE_PHASES} bias points")
+    kicks = pn.kick_times(4.2e9, 15e-9, pn.BENCH_KICKS)
+    edges = np.arange(400) / 4.2e9
+    phases = pn.kick_phases(edges, kicks)
+    assert pn.check_coverage(phases, pn.BENCH_KICKS) == pytest.approx(1 / pn.BENCH_KICKS, rel=1e-6)
+    assert np.sort(phases % 1.0) == pytest.approx(np.arange(pn.NOISE_PHASES) / pn.NOISE_PHASES, abs=1e-6)
+    with pytest.raises(MeasureError):
+        pn.check_coverage(np.r_[phases[:4], phases[8:]], pn.BENCH_KICKS)
+
+
 def test_kicks_spaced_for_another_frequency_bunch():
     print("checking that kicks spaced for 4.1 GHz on a 4.08 GHz oscillator fail")
     kicks = pn.kick_times(4.1e9, 15e-9)
@@ -475,6 +486,18 @@ def test_shorter_segments_keep_their_plan():
     starts, stop, levels = pn.segment_plan(10.0, 40.0)
     assert levels == long_levels and len(starts) == len(long_starts)
     assert np.diff(starts) == pytest.approx(40e-9) and stop == pytest.approx(starts[-1] + 40e-9)
+
+
+def test_short_return_segment_moves_only_the_later_starts():
+    print("checking the plan with a 30 ns segment after the bias's return")
+    long_starts, long_stop, long_levels = pn.segment_plan(10.0, 80.0)
+    starts, stop, levels = pn.segment_plan(10.0, 80.0, 30.0)
+    assert levels == long_levels and len(starts) == len(long_starts)
+    assert np.array(starts) * 1e9 == pytest.approx([10.0, 90.0, 120.0, 200.0, 280.0])
+    assert stop == pytest.approx(360e-9)
+    returned = pn.SHIFT_READINGS["varactor_bias"]
+    assert starts[returned + 1] - starts[returned] == pytest.approx(30e-9)
+    assert pn.segment_plan(10.0, 80.0, None) == (long_starts, long_stop, long_levels)
 
 
 def test_regulator_tau_is_the_median_after_vref_moves():
