@@ -41,12 +41,16 @@ xlck lclk div_clk vdd 0 sg13g2_buf_1
 clck lclk 0 5f
 
 * ratio plan at the register inputs, p = 15 to start, then 9 14 10 13 11 12 (ratios 25 30 26 29 27 28)
-* the plan repeats from 412 ns with its times stretched by 4.6/3.9
-* each value lasts at least ten div_clk periods whatever the phase of its change
-vd0 d0 0 pwl(0 {vdd} 13.48n {vdd} 13.53n {vdd} 73.59n {vdd} 73.64n 0 142.5n 0 142.55n 0 204.02n 0 204.07n {vdd} 270.65n {vdd} 270.7n {vdd} 333.59n {vdd} 333.64n 0 412n 0 412.05n {vdd} 427.9n {vdd} 427.96n {vdd} 498.8n {vdd} 498.86n 0 580.08n 0 580.14n 0 652.64n 0 652.7n {vdd} 731.23n {vdd} 731.29n {vdd} 805.47n {vdd} 805.52n 0)
-vd1 d1 0 pwl(0 {vdd} 13.48n {vdd} 13.53n 0 73.59n 0 73.64n {vdd} 142.5n {vdd} 142.55n {vdd} 204.02n {vdd} 204.07n 0 270.65n 0 270.7n {vdd} 333.59n {vdd} 333.64n 0 412n 0 412.05n {vdd} 427.9n {vdd} 427.96n 0 498.8n 0 498.86n {vdd} 580.08n {vdd} 580.14n {vdd} 652.64n {vdd} 652.7n 0 731.23n 0 731.29n {vdd} 805.47n {vdd} 805.52n 0)
-vd2 d2 0 pwl(0 {vdd} 13.48n {vdd} 13.53n 0 73.59n 0 73.64n {vdd} 142.5n {vdd} 142.55n 0 204.02n 0 204.07n {vdd} 270.65n {vdd} 270.7n 0 333.59n 0 333.64n {vdd} 412n {vdd} 412.05n {vdd} 427.9n {vdd} 427.96n 0 498.8n 0 498.86n {vdd} 580.08n {vdd} 580.14n 0 652.64n 0 652.7n {vdd} 731.23n {vdd} 731.29n 0 805.47n 0 805.52n {vdd})
-vd3 d3 0 pwl(0 {vdd} 898n {vdd})
+* each value lasts at least ten div_clk periods at 4.6 GHz whatever the phase of its change
+* The plan repeats from 412 ns at 3.9 GHz with each value held at least three periods. The
+* cells are a state machine clocked by the input, so a change can only disturb the last period
+* at the old value, in which the late bits move, and the first at the new one; the middle
+* period shows the chain back in its steady cycle. Every change of the 4.6 GHz plan is seen
+* again with both of those periods, and the count judges every period of each value.
+vd0 d0 0 pwl(0 {vdd} 13.48n {vdd} 13.53n {vdd} 73.59n {vdd} 73.64n 0 142.5n 0 142.55n 0 204.02n 0 204.07n {vdd} 270.65n {vdd} 270.7n {vdd} 333.59n {vdd} 333.64n 0 412n 0 412.05n {vdd} 427.9n {vdd} 427.96n {vdd} 452.24n {vdd} 452.29n 0 474.75n 0 474.8n 0 498.8n 0 498.85n {vdd} 521.57n {vdd} 521.62n {vdd} 545.37n {vdd} 545.42n 0)
+vd1 d1 0 pwl(0 {vdd} 13.48n {vdd} 13.53n 0 73.59n 0 73.64n {vdd} 142.5n {vdd} 142.55n {vdd} 204.02n {vdd} 204.07n 0 270.65n 0 270.7n {vdd} 333.59n {vdd} 333.64n 0 412n 0 412.05n {vdd} 427.9n {vdd} 427.96n 0 452.24n 0 452.29n {vdd} 474.75n {vdd} 474.8n {vdd} 498.8n {vdd} 498.85n 0 521.57n 0 521.62n {vdd} 545.37n {vdd} 545.42n 0)
+vd2 d2 0 pwl(0 {vdd} 13.48n {vdd} 13.53n 0 73.59n 0 73.64n {vdd} 142.5n {vdd} 142.55n 0 204.02n 0 204.07n {vdd} 270.65n {vdd} 270.7n 0 333.59n 0 333.64n {vdd} 412n {vdd} 412.05n {vdd} 427.9n {vdd} 427.96n 0 452.24n 0 452.29n {vdd} 474.75n {vdd} 474.8n 0 498.8n 0 498.85n {vdd} 521.57n {vdd} 521.62n 0 545.37n 0 545.42n {vdd})
+vd3 d3 0 pwl(0 {vdd} 584n {vdd})
 
 * ratio register on div_clk, standing in for the MASH output register
 * p0 and p1 change 100 ps after the logic clock, the earliest the register can
@@ -76,9 +80,11 @@ cwp3 p3 0 5f
 * lets the operating point converge (it is far too weak to matter within a clock period)
 * reltol 2e-3 and a 16 ps largest step keep the run short, and a period is judged to half an input cycle
 .option method=trap rshunt=1e9 reltol=2e-3
-.tran 5p 898n 0 16p
+.tran 5p 584n 0 16p
 
 .control
+* keep trtol at its default of 7, which the XSPICE register would drop to 1 for the whole circuit
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run

@@ -6,7 +6,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from divider_measure import (  # noqa: E402
-    SEGMENTS, MeasureError, count_errors, cycles, input_segments, mean_current, read_wave)
+    LOW_PERIODS, PERIODS, SEGMENTS, MeasureError, count_errors, cycles, input_segments, mean_current,
+    read_wave)
 
 
 def main():
@@ -24,8 +25,9 @@ def main():
     if len(segments) != SEGMENTS:
         raise MeasureError(f"found {len(segments)} input frequencies, expected {SEGMENTS}")
 
-    # count each span on its own input period
+    # count each span on its own input period, ten periods a ratio at the higher frequency
     bits = [wave[f"v(p{index})"] for index in range(4)]
+    shortest = min(period for _, _, period in segments)
     errors = 0
     first_list = None
     for start, end, period in segments:
@@ -35,7 +37,8 @@ def main():
             raise MeasureError("div_clk made fewer than two periods")
         if first_list is None:
             first_list = cycle_list
-        span_errors, report = count_errors(cycle_list)
+        periods = PERIODS if period == shortest else LOW_PERIODS
+        span_errors, report = count_errors(cycle_list, periods=periods)
         errors += span_errors
         for ratio, (lengths, wrong, missing) in report.items():
             shown = " ".join(f"{length:.2f}" for length in lengths)

@@ -4,6 +4,7 @@ import waveforms
 
 RATIOS = range(25, 31)
 PERIODS = 10
+LOW_PERIODS = 3
 BASE = 16
 SEGMENTS = 2
 STEP = 0.05
@@ -118,13 +119,17 @@ def cycles(time, div_clk, bits, period, vdd, span=None):
 
 
 def count_errors(cycle_list, ratios=RATIOS, periods=PERIODS):
-    """Wrong or missing periods among the first ten of each ratio, with a report per ratio."""
+    """Wrong periods among every one of each ratio, and those missing below periods, with a report per ratio.
+
+    Every period is judged, so the last one at a ratio, in which the next value's late bits
+    move, is never left out.
+    """
     errors = 0
     report = {}
     for ratio in ratios:
-        lengths = [length for _, length, expected in cycle_list if expected == ratio][:periods]
+        lengths = [length for _, length, expected in cycle_list if expected == ratio]
         wrong = sum(1 for length in lengths if abs(length - ratio) > 0.5)
-        missing = periods - len(lengths)
+        missing = max(0, periods - len(lengths))
         errors += wrong + missing
         report[ratio] = (lengths, wrong, missing)
     return errors, report

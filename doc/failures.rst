@@ -207,6 +207,9 @@ Second div_clk pulse at the slow corner
 Double swallow at some input frequencies
    In the transistor loop at 4.17 GHz every period with p0 set counted one cycle too many, although the divider bench at 4.6 GHz passed. S (modin and p0) rises 367 ps but falls 456 ps after the first flip-flop switches, so at some input periods one modin pulse reached two swallow points. No single timing point avoids this over 3.8 to 4.65 GHz at every corner. A swallow detector now clears the held p0 from the state that follows a swallow until modin falls, and the divider bench runs at 3.9 GHz as well as 4.6 GHz.
 
+Unjudged periods before a change
+   The divider count judged the first ten periods of each ratio, and the plan holds most ratios for eleven, so the last period before a change, in which the late ratio bits move, went unjudged at 7 of the 10 changes inside a span (clean-clone run of commit 8c6bdbd, every corner). A late bit taken in that period would have passed. The count now judges every period of each ratio and needs at least ten at 4.6 GHz and three at 3.9 GHz.
+
 First drawing of the first CML cell
    The first drawing placed every device of the cell in one row under a routing channel, 326.7 by 87.3 um with 729 fF of extracted wiring and 12 to 31 fF on each latch output, against the 3 to 5 fF that the schematic had estimated. Extracted, it divided at tt and fast but gave no output at 4.65 GHz at slow, and the divider bench at slow lost div_clk. With every extracted capacitor halved it still missed swallows at slow, so the schematic itself had too little speed margin for real wiring. The drawing was not taken into the benches. A resized schematic with a stronger hold tail in each latch passed the cml bench at every corner with 15 fF on each latch output and 30 fF on each clock line. Its first compact drawing (135.2 by 42.7 um, 366.7 fF) still gives one wrong period at 4.65 GHz at slow, because the outputs of latches 2 and 4 carry 21 to 36 fF, so neither is in the benches yet. A load resistor drawn three times its length, first meant as the layout fault, is caught by LVS here, which compares the resistors' lengths.
 

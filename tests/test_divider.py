@@ -161,6 +161,25 @@ def test_dead_divider_misses_everything():
     assert all(missing == 10 for _, _, missing in report.values())
 
 
+def test_period_past_the_tenth_is_judged():
+    print("checking a wrong eleventh period of ratio 26")
+    ratios = plan_for((25, 30)) + [26] * 11 + plan_for((29, 27, 28), warmup=0)
+    lengths = list(ratios)
+    lengths[ratios.index(29) - 1] = 27
+    errors, report = errors_of(make_wave(ratios, lengths))
+    assert errors == 1
+    lengths, wrong, missing = report[26]
+    assert len(lengths) == 11 and wrong == 1 and missing == 0
+
+
+def test_fewer_periods_count_missing():
+    print("checking the count against a smaller least number of periods")
+    cycle_list = [(index * 1e-9, 25.0, 25) for index in range(2)] + [(5e-9, 26.0, 26)] * 3
+    errors, report = count_errors(cycle_list, ratios=(25, 26), periods=3)
+    assert errors == 1
+    assert report[25][2] == 1 and report[26][2] == 0
+
+
 def test_mean_current():
     print("checking the current average")
     time = [0.0, 1.0, 2.0, 3.0]
@@ -238,6 +257,42 @@ def test_post_script_counts_the_low_frequency(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     divider_count.main()
     assert "count_errors = 20\n" in capsys.readouterr().out
+
+
+def run_post_script(tmp_path, monkeypatch, capsys, rows):
+    write_wave(tmp_path / "divider_wave.txt", rows)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    divider_count.main()
+    return capsys.readouterr().out
+
+
+def test_post_script_takes_three_periods_at_the_low_frequency(tmp_path, monkeypatch, capsys):
+    print("checking three periods a ratio at 3.9 GHz")
+    wave = two_frequency_wave(second=(plan_for(ORDER, periods=3) + [28], {}))
+    assert "count_errors = 0\n" in run_post_script(tmp_path, monkeypatch, capsys, wave)
+
+
+def test_post_script_counts_two_periods_at_the_low_frequency(tmp_path, monkeypatch, capsys):
+    print("checking two periods a ratio at 3.9 GHz")
+    wave = two_frequency_wave(second=(plan_for(ORDER, periods=2) + [28], {}))
+    assert "count_errors = 5\n" in run_post_script(tmp_path, monkeypatch, capsys, wave)
+
+
+def test_post_script_needs_ten_periods_at_the_high_frequency(tmp_path, monkeypatch, capsys):
+    print("checking three periods a ratio at 4.6 GHz")
+    wave = two_frequency_wave(first=(plan_for(ORDER, periods=3) + [28], {}))
+    assert "count_errors = 41\n" in run_post_script(tmp_path, monkeypatch, capsys, wave)
+
+
+def test_post_script_takes_the_frequencies_in_either_order(tmp_path, monkeypatch, capsys):
+    print("checking the lower frequency first")
+    rows = make_wave(plan_for(ORDER, periods=3) + [28], fin=FIN_LOW)
+    rows += make_wave(plan_for(ORDER) + [28], offset=rows[-1][0] + TIN / 12)
+    assert "count_errors = 0\n" in run_post_script(tmp_path, monkeypatch, capsys, rows)
+    rows = make_wave(plan_for(ORDER) + [28], fin=FIN_LOW)
+    rows += make_wave(plan_for(ORDER, periods=3) + [28], offset=rows[-1][0] + TIN / 12)
+    assert "count_errors = 41\n" in run_post_script(tmp_path, monkeypatch, capsys, rows)
 
 
 def test_post_script_needs_both_frequencies(tmp_path, monkeypatch):
