@@ -28,9 +28,11 @@ BANK_STEP_GUESS = 25e6
 # icp1, icp0
 LEVEL = (1, 0)
 # closed loop: hold, settling and measure window in reference periods
+# From the preset lock the spur holds within 0.8 dB of its value after 30 periods from
+# 10 periods on, so 10 settling and 10 measured periods serve.
 HOLD_PERIODS = 1
-SETTLE_PERIODS = 30
-MEASURE_PERIODS = 20
+SETTLE_PERIODS = 10
+MEASURE_PERIODS = 10
 # oscillator runs for the tuning curve, each point started near its swing as in the vco bench
 # A first point 3 ns from the mid-rail state read Kvco 11% low at tt, so it gets 15 ns.
 START_UP_NS = 30.0
@@ -38,10 +40,16 @@ CURVE_FIRST_NS = 15.0
 CURVE_SETTLE_NS = 1.0
 CURVE_MEASURE_NS = 1.5
 CURVE_KICK_V = 0.045
+# The gain is a parabola through the three points nearest the lock, and the closed loop kept
+# vtune between 0.51 and 0.68 V at every corner and sample, so the curve needs only the points
+# 0.45 V inside the rails and mid-rail.
+CURVE_INSET_V = 0.45
 # An 8 ps step reads the curve about 10 MHz low, which moves the spur by well under a dB.
 CURVE_STEP_PS = 8.0
 # hold case
-HOLD_CYCLES = 128
+# The feedback slips a whole reference period in 34 cycles, so 40 cycles pass every phase
+# between the clocks. The held filter sets its largest distance within the first 2 ns.
+HOLD_CYCLES = 40
 FAST_FEEDBACK = 1.03
 
 FAILURE = re.compile(r"(^\s*error|\berror:|fatal|aborted|timestep too small|simulation interrupted|"
@@ -126,7 +134,7 @@ def tuning_curve(env):
     """
     vdd = env["vdd"]
     work = env["dir"] / "vco"
-    vtunes = [0.3, 0.45, vdd / 2, vdd - 0.45, vdd - 0.3]
+    vtunes = [CURVE_INSET_V, vdd / 2, vdd - CURVE_INSET_V]
     first = 16
     start = oscillator.settle_vco(work, env["header"], env["netlist"], code=first, vtune=vdd / 2, span_ns=START_UP_NS,
                                   step_ps=CURVE_STEP_PS)
@@ -143,7 +151,7 @@ def tuning_curve(env):
                                  kick_center=centre, tag=f"vco_curve{attempt}", kick_v=CURVE_KICK_V,
                                  step_ps=CURVE_STEP_PS)
         curves[code] = run["freq_hz"]
-        middle[code] = run["freq_hz"][2]
+        middle[code] = run["freq_hz"][1]
         say(f"code {code}: " + ", ".join(f"{f / 1e9:.4f}" for f in run["freq_hz"]) + " GHz over the window")
         if code == first:
             break
@@ -378,7 +386,7 @@ rlpfhold lpfhold 0 1k
 # hold case
 
 def hold_case(env):
-    """Hold asserted with the feedback 3% fast for 128 reference cycles."""
+    """Hold asserted with the feedback 3% fast for HOLD_CYCLES reference cycles."""
     vdd = env["vdd"]
     stop = HOLD_CYCLES * PERIOD
     saves = ["v(vtune)", "v(vmid)", "v(xlpf.nc1)", "v(up)", "v(dn)"]
@@ -431,8 +439,11 @@ def main():
     loop = closed_loop(env, (grid, values), vlock, trim, lag)
     ref_spur = spur.spur_dbc(kvco, loop["amplitude"], FREF)
 
-    say("hold with the feedback 3% fast")
-    hold = hold_case(env)
+    # run the hold at the corners only, since its rows take no mismatch samples
+    hold = None
+    if not env["seed"]:
+        say("hold with the feedback 3% fast")
+        hold = hold_case(env)
 
     print(f"ref_spur_dbc = {ref_spur:.2f}")
     print(f"static_phase_ps = {loop['phase'] * 1e12:.2f}")
@@ -449,10 +460,11 @@ def main():
     print(f"pfd_ma = {loop['currents']['p'] * 1e3:.4f}")
     print(f"lpf_ma = {loop['currents']['f'] * 1e3:.4f}")
     print(f"bias_ma = {loop['currents']['b'] * 1e3:.4f}")
-    print(f"hold_vtune_mv = {hold['vtune'] * 1e3:.3f}")
-    print(f"hold_c1_mv = {hold['c1'] * 1e3:.3f}")
-    print(f"hold_mid_mv = {hold['mid'] * 1e3:.3f}")
-    print(f"hold_pulses = {hold['pulses']}")
+    if hold:
+        print(f"hold_vtune_mv = {hold['vtune'] * 1e3:.3f}")
+        print(f"hold_c1_mv = {hold['c1'] * 1e3:.3f}")
+        print(f"hold_mid_mv = {hold['mid'] * 1e3:.3f}")
+        print(f"hold_pulses = {hold['pulses']}")
     print(f"cpu_s = {oscillator.cpu_seconds():.1f}")
 
 

@@ -397,6 +397,107 @@ The pn bench weights the noise of the coil and of the core devices at the offset
      - -107.46
      - -108.28
 
+Divider and pump runs
+---------------------
+
+The divider deck drives the chain at 4.6 GHz to 412 ns and then at 3.9 GHz to 584 ns. At 4.6 GHz each ratio from 25 to 30 is held for at least ten divided periods, as the row asks. At 3.9 GHz the same order of changes (31, 25, 30, 26, 29, 27, 28) is held for at least three periods a ratio. The chain is a state machine clocked by its input, so a change of ratio can only disturb the last period at the old value, in which the late ratio bits move 2.7 ns after the register's clock, and the first period at the new value. The third period shows the chain back in its steady cycle. The count now judges every period of each ratio and needs at least ten at 4.6 GHz and three at 3.9 GHz. The former count judged the first ten only, so the last period before a change, where the late bits move, went unjudged at 7 of the 10 changes inside a span. The deck also sets ngspice's ``xtrtol`` to 7, because the XSPICE register would otherwise lower the truncation tolerance to 1 for the whole circuit and halve the step on every edge. Most steps now sit at the 16 ps limit, which the 4.6 GHz edges set.
+
+The table compares this deck with the clean-clone run of commit 8c6bdbd (898 ns, truncation tolerance 1). Both are ``signoff sim signoff/pll.toml divider --corner X`` on the schematic. The new runs had at most one other simulation beside them, and the clean-clone run shared the machine with the whole sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Divider deck
+     - tt
+     - slow
+     - fast
+   * - count_errors, before and after
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - Periods judged a ratio at 4.6 GHz, after
+     - 10 to 11
+     - 10 to 11
+     - 10 to 11
+   * - Periods judged a ratio at 3.9 GHz, after
+     - 3 to 5
+     - 3 to 5
+     - 3 to 5
+   * - divider_ma, before and after
+     - 3.655, 3.651
+     - 2.884, 2.883
+     - 4.561, 4.559
+   * - div_clk edges at 4.6 GHz, later than before (ps)
+     - 1.35 to 1.83
+     - -0.11 to 1.00
+     - 1.75 to 2.83
+   * - div_clk delay after the input edge at 3.9 GHz, before and after (ps)
+     - 49.8, 51.2
+     - 162.7, 163.4
+     - 239.0, 240.0
+   * - Time points, before and after
+     - 129,118, 39,787
+     - 77,724, 36,879
+     - 148,404, 40,414
+   * - Wall time, before and after (s)
+     - 1,063, 234
+     - 575, 200
+     - 1,102, 259
+
+The 4.6 GHz stimulus is unchanged, so its 69 divided edges can be compared one by one. They move by less than 3 ps against the half input period (109 ps) to which a period is judged. Both frequencies keep every change of the former plan, and at 3.9 GHz each one is seen with the periods on both sides of it. At the slow corner the former run took half the time of tt because the truncation tolerance of 1 let 61% of its 4.6 GHz steps reach 16 ps against none at tt. The cost of a time point was the same (7.4 to 8.2 ms).
+
+The pump bench now measures the tuning curve at 0.45 V, mid-rail and vdd - 0.45 V. Kvco is a parabola through the three points nearest the lock, which were these three at every corner and sample, and the closed loop kept vtune between 0.51 and 0.68 V after release in every run of the table below, inside the span of the curve. The closed loop settles for 10 reference periods and measures over 10, where it settled for 30 and measured over 20. The waveforms of the clean-clone run, read again over every window from 5 to 30 settling periods, put the spur within 0.8 dB of its former figure at every corner. The hold runs for 40 reference cycles in place of 128. The feedback, 3% fast, slips a whole reference period in 34 cycles, so every phase between the clocks is still passed, and the clean-clone hold waveforms reach their largest distances within the first 2 ns. A mismatch sample (``SIGNOFF_SEED`` not empty) skips the hold, because its rows take no samples, and ``signoff`` accepts such a sample for ``ref_spur_mismatch``.
+
+The table compares ``signoff sim signoff/pll.toml pump --corner tt,slow,fast --samples 5 -j 2`` on the schematic with the clean-clone run of commit 8c6bdbd. With ``--corner`` the samples ran at every corner, and CI runs the five at tt only. Bank code, trim code and Kvco are the same in every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pump bench, before and after
+     - tt
+     - slow
+     - fast
+   * - ref_spur_dbc
+     - -67.67, -67.39
+     - -70.54, -70.80
+     - -63.90, -63.19
+   * - kvco_mhz_per_v
+     - 166.30, 166.30
+     - 173.42, 173.42
+     - 176.68, 176.68
+   * - hold_vtune_mv, hold_c1_mv, hold_mid_mv, hold_pulses
+     - 0.722, 0.064, 0.956, 0 (both)
+     - 0.388, 0.051, 0.485, 0 (both)
+     - 1.384, 0.084, 1.915, 0 (both)
+   * - cpu_s
+     - 136.5, 75.0
+     - 137.4, 68.6
+     - 149.4, 76.9
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample at tt
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+   * - ref_spur_dbc, before and after
+     - -67.53, -66.52
+     - -67.47, -67.48
+     - -68.27, -67.80
+     - -68.15, -67.59
+     - -67.42, -66.63
+   * - cpu_s, before and after
+     - 152.9, 57.9
+     - 154.7, 57.6
+     - 149.7, 57.4
+     - 158.1, 59.5
+     - 167.8, 60.3
+
+The spur moves by at most 1.0 dB against a margin of at least 21 dB to the -42 dBc limit, and the hold figures do not move. The samples at slow and fast gave -71.09 to -69.93 and -63.75 to -62.57 dBc in 52.6 to 72.2 s each. Over the three corners and the five samples at tt the bench takes 513 s of CPU in place of 1,206 s.
+
 Earlier runs
 ------------
 
