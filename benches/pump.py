@@ -47,9 +47,9 @@ CURVE_INSET_V = 0.45
 # An 8 ps step reads the curve about 10 MHz low, which moves the spur by well under a dB.
 CURVE_STEP_PS = 8.0
 # hold case
-# The feedback slips a whole reference period in 34 cycles, so 40 cycles pass every phase
-# between the clocks. The held filter sets its largest distance within the first 2 ns.
-HOLD_CYCLES = 40
+# The test of design review R3 names 128 cycles, so the case keeps them though the 3% fast
+# feedback passes every phase between the clocks in 34.
+HOLD_CYCLES = 128
 FAST_FEEDBACK = 1.03
 
 FAILURE = re.compile(r"(^\s*error|\berror:|fatal|aborted|timestep too small|simulation interrupted|"

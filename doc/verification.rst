@@ -446,7 +446,7 @@ The table compares this deck with the clean-clone run of commit 8c6bdbd (898 ns,
 
 The 4.6 GHz stimulus is unchanged, so its 69 divided edges can be compared one by one. They move by less than 3 ps against the half input period (109 ps) to which a period is judged. Both frequencies keep every change of the former plan, and at 3.9 GHz each one is seen with the periods on both sides of it. At the slow corner the former run took half the time of tt because the truncation tolerance of 1 let 61% of its 4.6 GHz steps reach 16 ps against none at tt. The cost of a time point was the same (7.4 to 8.2 ms).
 
-The pump bench now measures the tuning curve at 0.45 V, mid-rail and vdd - 0.45 V. Kvco is a parabola through the three points nearest the lock, which were these three at every corner and sample, and the closed loop kept vtune between 0.51 and 0.68 V after release in every run of the table below, inside the span of the curve. The closed loop settles for 10 reference periods and measures over 10, where it settled for 30 and measured over 20. The waveforms of the clean-clone run, read again over every window from 5 to 30 settling periods, put the spur within 0.8 dB of its former figure at every corner. The hold runs for 40 reference cycles in place of 128. The feedback, 3% fast, slips a whole reference period in 34 cycles, so every phase between the clocks is still passed, and the clean-clone hold waveforms reach their largest distances within the first 2 ns. A mismatch sample (``SIGNOFF_SEED`` not empty) skips the hold, because its rows take no samples, and ``signoff`` accepts such a sample for ``ref_spur_mismatch``.
+The pump bench now measures the tuning curve at 0.45 V, mid-rail and vdd - 0.45 V. Kvco is a parabola through the three points nearest the lock, which were these three at every corner and sample, and the closed loop kept vtune between 0.51 and 0.68 V after release in every run of the table below, inside the span of the curve. The closed loop settles for 10 reference periods and measures over 10, where it settled for 30 and measured over 20. The waveforms of the clean-clone run, read again over every window from 5 to 30 settling periods, put the spur within 0.8 dB of its former figure at every corner. The hold keeps its 128 reference cycles, the length that the test of design review R3 names (96.3 s of CPU for the nominal run at tt with it, own run), though the feedback, 3% fast, slips a whole reference period in 34 cycles and the clean-clone hold waveforms reach their largest distances within the first 2 ns. A mismatch sample (``SIGNOFF_SEED`` not empty) skips the hold, because its rows take no samples, and ``signoff`` accepts such a sample for ``ref_spur_mismatch``.
 
 The table compares ``signoff sim signoff/pll.toml pump --corner tt,slow,fast --samples 5 -j 2`` on the schematic with the clean-clone run of commit 8c6bdbd. With ``--corner`` the samples ran at every corner, and CI runs the five at tt only. Bank code, trim code and Kvco are the same in every run.
 
