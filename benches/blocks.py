@@ -61,6 +61,13 @@ FILTER_CODE = 16
 # slow sources' noise sweep
 SHAPE_SWEEP = "dec 10 1e3 1e9"
 
+# vref's sensitivity run: a segment at rest and one moved. The regulator settles within 15 ns at
+# tt and fast, and its 32 ns time constant at slow needs the pn bench's full segment, so slow
+# starts there rather than paying for a 40 ns run whose fit fails.
+SENSITIVITY_SETTLE_NS = 10.0
+SENSITIVITY_SEGMENTS_NS = (40.0, 80.0)
+SENSITIVITY_FIRST_NS = {"slow": 80.0}
+
 # pump states for .noise: name, UP, DN
 PUMP_STATES = (("both", 1, 1), ("up", 1, 0), ("dn", 0, 1), ("off", 0, 0))
 
@@ -510,17 +517,97 @@ def slow_shapes(settings, work, code, vtune):
     return {"vref": found["vref"], "varactor_bias": found["x1.x3.vbias"], "regulator": found["x1.ct"]}
 
 
-def oscillator_noise(settings, code, vtune, start):
-    """The pn bench's estimate at code and vtune, and the free-running L(f) it gives (dBc/Hz).
+def moved_sensitivity(edges, t, vref, starts, stop):
+    """Sensitivity (Hz/V) of f to vref and the longer fitted time constant (s), from a run at rest
+    until starts[1] and with vref moved from there to stop.
 
-    The tank (coil and core devices) keeps its 1/f^2 and 1/f^3 parts, the slow sources the shape of
-    their .noise sweeps, and the supply, whose noise is assumed, stays white.
+    Both segments are fitted as the pn bench fits its own, from FIT_SKIP_NS after their start, and
+    both are read at starts[1], so a slow drift common to both cancels. vref's move is its mean
+    over the last WINDOW_NS of each segment.
+    """
+    edges = np.asarray(edges, dtype=float)
+    window = pn.WINDOW_NS * 1e-9
+    skip = pn.FIT_SKIP_NS * 1e-9
+    if len(starts) != 2 or not starts[0] < starts[1] < stop:
+        raise BlockError("the sensitivity run needs a rest and a moved segment in order")
+    before = edges[(edges >= starts[0] - window) & (edges <= starts[0])]
+    if len(before) < 3:
+        raise BlockError("too few crossings before the sensitivity run's rest segment")
+    reference = (len(before) - 1) / (before[-1] - before[0])
+    times, frequencies = pn.period_samples(edges)
+    rest, rest_tau = pn.settled_value(times, frequencies, starts[0] + skip, starts[1], reference)
+    moved, moved_tau = pn.settled_value(times, frequencies, starts[1] + skip, stop, rest, at=starts[1])
+    shift = oscillator.mean(t, vref, stop - window, stop) - oscillator.mean(t, vref, starts[1] - window, starts[1])
+    if abs(shift) < 0.25 * pn.SHIFT_V:
+        raise BlockError(f"vref moved only {shift * 1e3:.1f} mV in the sensitivity run")
+    return (moved - rest) / shift, max(rest_tau, moved_tau)
+
+
+def vref_sensitivity(settings, work, code, vtune, state, centre, tag):
+    """Sensitivity (Hz/V) of f to vref at code and vtune, with its segment length (ns) and tau (s).
+
+    vref alone moves up by the pn bench's step after a segment at rest. The first run's segments
+    last SENSITIVITY_SEGMENTS_NS[0], or the corner's own first length in SENSITIVITY_FIRST_NS, and a
+    run whose fit fails is repeated with the next length.
+    """
+    header, netlist = settings["header"], settings["netlist"]
+    first = SENSITIVITY_FIRST_NS.get(settings.get("name"), SENSITIVITY_SEGMENTS_NS[0])
+    for length in [value for value in SENSITIVITY_SEGMENTS_NS if value >= first]:
+        starts = [SENSITIVITY_SETTLE_NS * 1e-9, (SENSITIVITY_SETTLE_NS + length) * 1e-9]
+        stop = (SENSITIVITY_SETTLE_NS + 2 * length) * 1e-9
+        probes = {"vref": "* vref moved up\nvshift vref vref_bias " + pn._pwl([0.0, 0.0, pn.SHIFT_V], starts),
+                  "step": pn.SHIFT_STEP}
+        table = pn._transient(work, header, netlist, code, vtune, state, centre, stop * 1e9, f"shift_{tag}",
+                              ["v(tankp)", "v(tankn)", "v(vref)"], probes)
+        t = table["time"]
+        edges = oscillator.rising_crossings(t, table["v(tankp)"] - table["v(tankn)"])
+        try:
+            sensitivity, tau = moved_sensitivity(edges, t, table["v(vref)"], starts, stop)
+        except (oscillator.MeasureError, BlockError) as failure:
+            if length == SENSITIVITY_SEGMENTS_NS[-1]:
+                raise
+            say(f"sensitivity run with {length:.0f} ns segments failed ({failure}), repeated longer")
+            continue
+        return sensitivity, length, tau
+
+
+def oscillator_noise(settings, code, vtune, start, kvco):
+    """The pn bench's estimate at code and vtune with a shorter slow-source run, and the
+    free-running L(f) it gives (dBc/Hz).
+
+    The kicks and the tank's and the slow sources' noise are the pn bench's own runs. vref's
+    sensitivity comes from one move, which the regulator's noise on ct shares. The varactor's
+    bias moves f as vtune does, so its sensitivity is kvco, the curve's local slope. The supply's
+    assumed noise is left out. The tank keeps its 1/f^2 and 1/f^3 parts and the slow sources the
+    shape of their .noise sweeps.
     """
     work = Path(settings["dir"]) / "pn"
-    result = pn.phase_noise(work, settings["header"], settings["netlist"], code, vtune, dict(start["state"]),
-                            start["centre"], temperature=settings["temp"])
+    work.mkdir(parents=True, exist_ok=True)
+    header, netlist = settings["header"], settings["netlist"]
+    tag = f"c{code:02d}_{int(round(vtune * 1000)):04d}"
+
+    # tank sensitivity and noise
+    frequency, state, centre = pn.setting_run(work, header, netlist, code, vtune, dict(start["state"]),
+                                              start["centre"], f"setting_{tag}")
+    kicked = pn.kick_run(work, header, netlist, code, vtune, state, centre, frequency, name=f"kick_{tag}")
+    frequency = kicked["freq_hz"]
+    isf = pn.periodic_interp(kicked["phases"], kicked["isf"], np.arange(pn.NOISE_PHASES) / pn.NOISE_PHASES)
+    readings = pn.core_noise(work, header, netlist, kicked["bias"], frequency, name=f"core_noise_{tag}")
+    coil = pn.coil_noise(work, header, frequency, name=f"coil_noise_{tag}")
+    result = pn.tank_groups(isf, readings[:-1], readings[-1], coil, frequency)
+
+    # slow sources
+    sensitivity, length, tau = vref_sensitivity(settings, work, code, vtune, state, centre, tag)
+    levels = pn.slow_noise(work, header, netlist, code, vtune, name=f"slow_noise_{tag}")
+    sensitivities = {"vref": sensitivity, "regulator": sensitivity, "varactor_bias": kvco}
+    for source, value in sensitivities.items():
+        result[f"density_{source}"] = pn.slow_source_density(value, levels[source])
+        result[f"sensitivity_{source}"] = value
+    result.update(freq_hz=frequency, segment_ns=length, settle_tau_s=tau,
+                  pn_dbc=pn.to_dbc(result["density_tank"] + sum(result[f"density_{source}"] for source in sensitivities)))
+
     shapes = slow_shapes(settings, work, code, vtune)
-    slow = {source: (result[f"density_{source}"], shapes.get(source)) for source in pn.SLOW_GROUPS}
+    slow = {source: (result[f"density_{source}"], shapes[source]) for source in sensitivities}
     return result, noise.oscillator_profile(result["density_tank"], result["corner_hz"], slow, offset=pn.OFFSET_HZ)
 
 

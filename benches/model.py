@@ -287,7 +287,8 @@ def jitter_figures(measured, cases, oscillator_run):
     blocks.oscillator_noise) at the noisiest case."""
     result, oscillator_level = oscillator_run
     say(f"oscillator L(1 MHz) {result['pn_dbc']:.1f} dBc/Hz at {result['freq_hz'] / 1e9:.4f} GHz, 1/f^3 corner "
-        f"{result['corner_hz'] / 1e3:.0f} kHz, estimate from charge kicks and .noise")
+        f"{result['corner_hz'] / 1e3:.0f} kHz, vref's sensitivity {result['sensitivity_vref'] / 1e6:.0f} MHz/V "
+        f"from {result['segment_ns']:.0f} ns segments, estimate from charge kicks and .noise")
     for case in cases:
         case["jitter"] = case_jitter(measured, case, oscillator_level)
         shares = ", ".join(f"{name} {value * 1e15:.0f}" for name, value in case["jitter"].items() if name != "total")
@@ -356,7 +357,7 @@ def main():
 
     say(f"oscillator noise at code {chosen['code']}, vtune {chosen['vtune']:.3f} V (N = {chosen['ratio']:.4f})")
     oscillator_run = blocks.charged("oscillator noise", blocks.oscillator_noise, settings, chosen["code"],
-                                    chosen["vtune"], measured["states"][chosen["code"]])
+                                    chosen["vtune"], measured["states"][chosen["code"]], chosen["kvco"])
 
     say("jitter from 10 kHz to 40 MHz, an estimate from .noise runs and the pn bench's method")
     noisiest, oscillator_result = jitter_figures(measured, cases, oscillator_run)

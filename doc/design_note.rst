@@ -285,10 +285,10 @@ The model bench (``benches/model.py``, ``make bench-model CORNER=X``) measures t
      - The pump's noise in each state of a locked period
    * - Detector with the pump as its load, the feedback 200 ps late and then early, over three reference periods
      - The reset pulse width, the mean of the pulses after the first period
-   * - The pn bench's estimate (``pn.phase_noise``) at one locked case, and .noise sweeps of vref, the regulator's own noise at ct and the varactor's bias from 1 kHz to 1 GHz
+   * - The pn bench's kick run and tank .noise at one locked case, one move of vref by 20 mV after a segment at rest, the pn bench's .noise of the slow sources at 1 MHz, and .noise sweeps of vref, the regulator's own noise at ct and the varactor's bias from 1 kHz to 1 GHz
      - The free-running oscillator's L(f)
 
-The bench's own block runs go one at a time, because signoff already keeps every core busy and runs side by side cost more CPU through contention. The pn estimate runs after the sweeps, as ``pn.phase_noise`` runs its own decks. The settling run at code 16 comes first, since the other oscillator runs start from its state. The codes that the bank search reads are then found on a plant whose codes without a run take a provisional frequency, with 1/f² linear in the code between measured codes. Each code that a search tries gets its mid-rail run, and the search is repeated until it tries no code without one. The codes that are never tried keep their provisional value, which no figure reads. The whole curves follow for the codes the search ends on, and the choice is repeated on the new curves. The bench prints its CPU by part and in all as ``cpu_s`` (``model_cpu_s`` is the same figure), with its wall time as ``model_wall_s``.
+The bench's own block runs go one at a time, because signoff already keeps every core busy and runs side by side cost more CPU through contention. The oscillator's noise runs after the sweeps, one deck at a time. The settling run at code 16 comes first, since the other oscillator runs start from its state. The codes that the bank search reads are then found on a plant whose codes without a run take a provisional frequency, with 1/f² linear in the code between measured codes. Each code that a search tries gets its mid-rail run, and the search is repeated until it tries no code without one. The codes that are never tried keep their provisional value, which no figure reads. The whole curves follow for the codes the search ends on, and the choice is repeated on the new curves. The bench prints its CPU by part and in all as ``cpu_s`` (``model_cpu_s`` is the same figure), with its wall time as ``model_wall_s``.
 
 The table gives the CPU by part from ``signoff sim signoff/pll.toml model --corner X`` on the schematic, one corner at a time while other jobs kept the machine's eight cores nearly busy, which raises every part's CPU. The same command at tt before this arrangement took 1,648 s, with every code's mid-rail run (about 230 s), an eight-period reset run (about 50 s) and the pn estimate beside the sweeps. Every printed figure at tt was the same in both runs.
 
@@ -386,7 +386,9 @@ The bench prints ``jitter_ps`` from 10 kHz to 40 MHz, the worst over the cases a
 
 In a locked period both pump sources are on for the reset pulse, and the source that returns the offset current's charge is on alone for the offset's share of its current. The pump's broadband floor (its level above 75 MHz) adds in power by each state's share. Its slower noise, flicker and the bias lines' noise up to a few MHz, moves each pulse's charge as a whole, so it scales with the square of the share. One source's slow noise is the same in every state it conducts in, so the states' slow parts are added in amplitude, which bounds them from above.
 
-The oscillator's L(f) keeps the 1/f² part of the coil and the core with its 1/f³ corner. Each slow source keeps the shape of its own .noise sweep about its 1 MHz value, which matters below 1 MHz because vref's filter pole sits near 10 kHz. The supply's 10 nV/√Hz is assumed white. The pn estimate is made once a corner, at the code and tuning voltage of the case with the largest jitter from the other sources, and it stands for the oscillator at every case. The log gives each case's jitter and each source's share, and the bench prints the worst case's shares as ``jitter_NAME_ps``.
+The oscillator's L(f) keeps the 1/f² part of the coil and the core with its 1/f³ corner. Each slow source keeps the shape of its own .noise sweep about its 1 MHz value, which matters below 1 MHz because vref's filter pole sits near 10 kHz. The pn estimate is made once a corner, at the code and tuning voltage of the case with the largest jitter from the other sources, and it stands for the oscillator at every case. The log gives each case's jitter and each source's share, and the bench prints the worst case's shares as ``jitter_NAME_ps``.
+
+The estimate takes the pn bench's kicks and tank .noise as they are, but its slow sources are read more cheaply than in the pn bench, which moves vref, the supply and the varactor's bias in five segments of 80 ns. Here vref alone moves up by 20 mV after a segment at rest, and both segments are fitted as the pn bench fits its own. The segments last 40 ns, which covers the regulator's settling at tt and fast. At slow the regulator's time constant is about 32 ns and the 40 ns fit fails, so slow starts with 80 ns segments. At any other corner a failed 40 ns fit repeats the run with 80 ns segments. The regulator's own noise on ct moves the frequency as vref does. The varactor's bias moves it as vtune does with the opposite sign, so its sensitivity is taken as the local Kvco, which lies 6 to 8% above the pn bench's reading at code 16 near the same voltage (172.5 against 161.0 MHz/V at tt). The supply's assumed 10 nV/√Hz is left out, because the pn bench puts it 34 to 47 dB under the total at 1 MHz.
 
 With the dithered MASH every fraction gives close to the shaped noise of a second-order MASH, and the MASH's share differs by a few percent at most over the sweep. The model bench (``signoff sim signoff/pll.toml model --corner X``, schematic) gives the estimates below. The MASH's share is worst at N = 26.67188 at every corner, and the worst case is N = 28.00001 at code 16 locked at the target. The undithered MASH gave 1.44 ps at slow, with 1.31 ps from the MASH at the fractions of the 0.02 steps only. The slow column's jitter comes from a run after the pn bench's method change, which raised the oscillator's share at slow from 0.27 to 0.32 ps. The tt and fast jitter was not rerun.
 

@@ -327,6 +327,9 @@ Shorter oscillator runs for the tuning curves
 Middle curves dropped from the lock sweep
    Measuring whole curves only at N = 26.67 and 28.00, so that codes 20 and 21 borrowed the shape of a neighbour, raised the worst lock time over the 267 start-ups at tt from 12.33 to 12.59 us, and one case by 0.68 us (scratch run on the plant that the bench printed at tt). That is about a tenth of the room to 15 us at tt and more than a tenth at slow, so the curves at N = 27.335 stay.
 
+Tuning curve points started from their neighbours
+   To shorten the whole curves, each code's mid-rail point was run with the 12 ns start from code 16's state and every other point started from the end of its neighbour towards mid-rail. With a 4 ns start code 26 at tt moved by -1.05, -0.38, 0, -2.37 and -2.95 MHz over the window against the 12 ns starts, and with a 2 ns start by -0.68, 0.06, 0, -2.78 and -3.99 MHz. The Kvco from 0.45 to 0.75 V fell by 4.4 and 6.3%, against 0.9% for a tenth of the bandwidth's room at slow, while a 30 ns start raises it by 1.8% (see the entry above), so the chained points move the wrong way. The cause was not looked into further. The cut saved 40% of the curve's CPU (33 and 30 s against 54 s, scratch runs of ``run_vco`` at tt, schematic) and was not kept.
+
 Bias
 ----
 

@@ -336,6 +336,100 @@ The model rows come from the model bench, which measures the blocks at the corne
 
 The loop gain bench gives the C1 fault's row, ``loop_gain_margin``, from the filter's AC run with the whole oscillator on vtune, the pump's currents at mid-rail and the oscillator's gain at code 16: 55.5, 54.2 and 55.8 degrees at tt, slow and fast. With the filter's C1 drawn at a tenth of its area the same bench gives 11.8, 12.8 and 10.7 degrees.
 
+The model bench reads vref's sensitivity for the oscillator's noise from one move of vref in place of the pn bench's run of five 80 ns segments (see the design note, "Jitter"), and the event model keeps each pump current's drive of the filter's modes and sums its bounds in plain floats. The table compares the clean-clone run of commit 8c6bdbd with ``signoff sim signoff/pll.toml model --corner X`` on this version (schematic, model, jitter and L(f) estimates). The clean-clone run filled all eight cores, while these runs shared the machine at a load of about six, so every part took less CPU, the unchanged whole curves among them. The slow column's run starts with 80 ns segments. An earlier run at slow first tried 40 ns, whose fit failed with 553 kHz still unsettled and was repeated at 80 ns, which gave the same figures with 242 s for the oscillator's noise and 719 s in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model figure
+     - tt, before
+     - tt, after
+     - slow, before
+     - slow, after
+     - fast, before
+     - fast, after
+   * - Bandwidth with the least room (MHz)
+     - 1.2836
+     - 1.2836
+     - 1.0881
+     - 1.0881
+     - 1.7233
+     - 1.7233
+   * - Phase margin (deg)
+     - 55.267
+     - 55.267
+     - 54.040
+     - 54.040
+     - 55.554
+     - 55.554
+   * - Lock time (us)
+     - 12.320
+     - 12.320
+     - 12.920
+     - 12.920
+     - 12.013
+     - 12.013
+   * - Fractional spur (dBc)
+     - -60.89
+     - -60.89
+     - -61.44
+     - -61.44
+     - -60.01
+     - -60.01
+   * - Jitter (ps rms, estimate)
+     - 1.5616
+     - 1.5619
+     - 1.4360
+     - 1.4342
+     - 1.8202
+     - 1.8204
+   * - Oscillator's share of the jitter (ps rms, estimate)
+     - 0.2980
+     - 0.2998
+     - 0.3288
+     - 0.3209
+     - 0.2688
+     - 0.2701
+   * - Oscillator L(1 MHz) at the jitter's case (dBc/Hz, estimate)
+     - -107.08
+     - -107.03
+     - -106.58
+     - -106.79
+     - -107.29
+     - -107.25
+   * - CPU of the oscillator's noise (s)
+     - 397
+     - 153
+     - 400
+     - 204
+     - 399
+     - 163
+   * - CPU of the lock sweep (s)
+     - 158
+     - 117
+     - 172
+     - 107
+     - 154
+     - 113
+   * - CPU of the whole curves (s)
+     - 346
+     - 268
+     - 263
+     - 209
+     - 371
+     - 291
+   * - CPU of the bench (``cpu_s``)
+     - 1,079
+     - 697
+     - 1,001
+     - 682
+     - 1,134
+     - 760
+
+The jitter moves by 0.0003, 0.0018 and 0.0002 ps at tt, slow and fast, against 0.018 ps, a tenth of the room to 2.0 ps at fast, the corner with the least. Every other row's figure is unchanged, and each of the 267 start-ups of the lock sweep printed the same code and lock time as before at every corner. The tt run and the earlier slow run had the event model as before. On plants rebuilt from the figures that the bench printed at tt and slow, the 267 start-ups of the present event model gave the same code, lock time, last vtune and edge misses as before in every case, bit for bit, with 10 to 25% less CPU (scratch runs of ``model/sequencer.py``).
+
+The bench still takes 682 to 760 s a corner here against its share of the CI run, 550 s a corner. The whole curves and the lock sweep are the largest parts left. A shorter start for the curves' points failed (see the design failures, "Tuning curve points started from their neighbours"). The lock sweep's record of 1,100 cycles after release is what a lock just inside 15 us needs with a lock window to spare, so it was not shortened.
+
 Phase noise
 -----------
 

@@ -195,6 +195,7 @@ class FilterModes:
         self.rate_list = rates.tolist()
         self.vtune_weights = self.from_modes[2].tolist()
         self.pump_weights = self.from_modes[0].tolist()
+        self._drives = {}
 
     def vtune_path(self, state, inputs):
         """vtune and its slope as functions of time (s) from state under constant inputs, on floats."""
@@ -268,9 +269,14 @@ class FilterModes:
         Each mode moves monotonically under a constant input, so the sum of each mode's smaller
         and larger end bounds a node over the whole span.
         """
-        start, drive = self.to_modes @ state, self.input @ inputs
+        # A start-up meets only a few pump currents, so each one's drive is kept.
+        key = (float(inputs[0]), float(inputs[1]))
+        drive = self._drives.get(key)
+        if drive is None:
+            drive = self._drives[key] = (self.input @ inputs).tolist()
+        start = (self.to_modes @ state).tolist()
         modes, areas = [], []
-        for rate, begin, push in zip(self.rate_list, start.tolist(), drive.tolist()):
+        for rate, begin, push in zip(self.rate_list, start, drive):
             scaled = rate * span
             if scaled < SERIES_LIMIT:
                 growth = span - scaled * span / 2
@@ -281,11 +287,23 @@ class FilterModes:
             modes.append(math.exp(-scaled) * begin + growth * push)
             areas.append(growth * begin + area * push)
         end = self.from_modes @ np.array(modes)
-        integral = sum(weight * area for weight, area in zip(self.vtune_weights, areas))
+
+        # sum in the modes' order on plain floats
+        integral = 0.0
+        for weight, area in zip(self.vtune_weights, areas):
+            integral += weight * area
         bounds = []
         for weights in (self.pump_weights, self.vtune_weights):
-            pairs = [(weight * begin, weight * mode) for weight, begin, mode in zip(weights, start.tolist(), modes)]
-            bounds.append((sum(min(pair) for pair in pairs), sum(max(pair) for pair in pairs)))
+            low = high = 0.0
+            for weight, begin, mode in zip(weights, start, modes):
+                first, last = weight * begin, weight * mode
+                if first <= last:
+                    low += first
+                    high += last
+                else:
+                    low += last
+                    high += first
+            bounds.append((low, high))
         return end, integral, bounds
 
 

@@ -428,3 +428,81 @@ def test_measure_runs_only_the_codes_the_searches_read_and_searches_alike(monkey
     for nint, frac, phase in sequencer.sweep_settings(bench.lock_case_count(), seed=bench.SEED)[::7]:
         assert (sequencer.held_search(measured["plant"], nint, frac, phase)[1:4]
                 == sequencer.held_search(every, nint, frac, phase)[1:4])
+
+
+# vref's sensitivity from one move
+def moved_run(sensitivity, shift=0.02, tau=5e-9, drop_after=None):
+    """Crossings of an oscillator whose frequency settles after vref moves by shift at 50 ns, and
+    vref's waveform."""
+    starts, stop = [10e-9, 50e-9], 90e-9
+    f0, late = 4.2e9, sensitivity * shift
+    t = np.linspace(0.0, stop, 200001)
+    settling = 3e6 * np.exp(-t / tau)
+    moved = np.where(t > starts[1], late * (1 - np.exp(-(t - starts[1]) / tau)), 0.0)
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (f0 + settling + moved)[1:] * np.diff(t)
+                                             + 0.5 * (f0 + settling + moved)[:-1] * np.diff(t))])
+    edges = np.interp(np.arange(1, math.floor(phase[-1])), phase, t)
+    if drop_after is not None:
+        edges = edges[edges < drop_after]
+    vref = np.where(t > starts[1], 1.2 + shift, 1.2)
+    return edges, t, vref, starts, stop
+
+
+@pytest.mark.parametrize("sensitivity", [-1.3e9, 0.6e9])
+def test_moved_sensitivity_of_a_known_step(sensitivity):
+    found, tau = blocks.moved_sensitivity(*moved_run(sensitivity))
+    assert found == pytest.approx(sensitivity, rel=0.02)
+    assert 1e-9 < tau < 20e-9
+
+
+def test_moved_sensitivity_divides_by_the_measured_move():
+    found, _ = blocks.moved_sensitivity(*moved_run(-1.3e9, shift=0.04))
+    assert found == pytest.approx(-1.3e9, rel=0.02)
+
+
+def test_moved_sensitivity_refuses_a_vref_that_did_not_move():
+    edges, t, vref, starts, stop = moved_run(-1.3e9)
+    with pytest.raises(blocks.BlockError, match="moved only"):
+        blocks.moved_sensitivity(edges, t, np.full_like(t, 1.2), starts, stop)
+
+
+def test_moved_sensitivity_refuses_missing_crossings():
+    with pytest.raises((blocks.BlockError, blocks.oscillator.MeasureError)):
+        blocks.moved_sensitivity(*moved_run(-1.3e9, drop_after=60e-9))
+    edges, t, vref, starts, stop = moved_run(-1.3e9)
+    with pytest.raises(blocks.BlockError, match="too few crossings"):
+        blocks.moved_sensitivity(edges[edges > 12e-9], t, vref, starts, stop)
+
+
+def sensitivity_runs(monkeypatch, failing):
+    """vref_sensitivity on stand-ins, which fail at the segment lengths in failing; the lengths run."""
+    lengths = []
+
+    def transient(work, header, netlist, code, vtune, state, centre, stop_ns, name, saves, probes):
+        lengths.append(round((stop_ns - blocks.SENSITIVITY_SETTLE_NS) / 2, 6))
+        t = np.linspace(0.0, stop_ns * 1e-9, 11)
+        return {"time": t, "v(tankp)": np.sin(t), "v(tankn)": -np.sin(t), "v(vref)": t}
+
+    def moved(edges, t, vref, starts, stop):
+        if lengths[-1] in failing:
+            raise blocks.pn.MeasureError("the fit leaves 300 kHz rms")
+        return -1.3e9, 8e-9
+
+    monkeypatch.setattr(blocks.pn, "_transient", transient)
+    monkeypatch.setattr(blocks, "moved_sensitivity", moved)
+    return lengths
+
+
+@pytest.mark.parametrize("corner, failing, runs", [("tt", (), [40.0]), ("fast", (40.0,), [40.0, 80.0]),
+                                                   ("slow", (), [80.0])])
+def test_vref_sensitivity_starts_at_the_corner_length_and_repeats_longer(monkeypatch, tmp_path, corner, failing, runs):
+    lengths = sensitivity_runs(monkeypatch, failing)
+    settings = {"name": corner, "header": "h", "netlist": "n"}
+    assert blocks.vref_sensitivity(settings, tmp_path, 16, 0.6, {}, 0.5, "c16") == (-1.3e9, runs[-1], 8e-9)
+    assert lengths == runs
+
+
+def test_vref_sensitivity_fails_when_the_longest_run_fails(monkeypatch, tmp_path):
+    sensitivity_runs(monkeypatch, (40.0, 80.0))
+    with pytest.raises(blocks.oscillator.MeasureError):
+        blocks.vref_sensitivity({"name": "tt", "header": "h", "netlist": "n"}, tmp_path, 16, 0.6, {}, 0.5, "c16")
