@@ -109,7 +109,9 @@ The table gives each bench run's seconds as the same run printed them: the comma
 | buffer (deck, wall time) | 17 | 14 | 13 | 13 each (driver fault) |
 | vtune_mon (deck, wall time) | 3, samples 2 to 4 | 2 | 2 | 2 each (tap fault) |
 
-Against the aim of 200 minutes of CPU, which a two-core machine needs to finish inside CI's 120 minutes, this run is about 100 minutes over (`review_W6` in `signoff/pending`). The loop, model and divider benches are the next to cut.
+Since that run the divider deck, the pump bench and the model bench have been cut. Own runs of them, one corner at a time on a shared machine (schematic), took 234, 200 and 259 s (divider, wall time), 96.3 s at tt and 57 to 64 s a sample (pump) and 697, 682 and 760 s (model) at tt, slow and fast, with every row figure within a tenth of its margin of the table above. No clean-clone run of these changes has been made yet.
+
+Against the aim of 200 minutes of CPU, which a two-core machine needs to finish inside CI's 120 minutes, this run is about 100 minutes over (`review_W6` in `signoff/pending`). The cuts since take about 3,700 s off it by the own runs, which leaves the loop, pn, vco and start-up benches to cut.
 
 ## Documents
 
