@@ -49,11 +49,15 @@ COIL_Q_HZ = 4.1e9
 # moves of the slow sources for their sensitivities
 SHIFT_V = 0.02
 SEGMENT_NS = 80.0
-# The frequency settles within 5 ns of the varactor bias's return (fitted time constants 2.6 to
-# 4.9 ns at every corner), so the bench gives that segment this length in place of a full 80 ns one.
-# A shortened run keeps its own length there, because at fast a 30 ns return segment inside a
-# 38 ns plan failed its later-half check and the setting was rerun at 80 ns.
-BIAS_RETURN_NS = 30.0
+# Lengths of the segments after the varactor bias's move up and after its return in a full run.
+# The frequency settles within 5 ns of the return (fitted time constants 1.6 to 4.9 ns at every
+# corner), but at slow the move up leaves a tail of about 8 ns, and 30 ns there put the bias's
+# sensitivity 15% low. The run starts from the kick run's end, because the short setting run leaves
+# the regulator settling with 23 ns at slow. A shortened run keeps its own length, because at fast a 30 ns return
+# segment inside a 38 ns plan failed its later-half check.
+BIAS_SEGMENTS_NS = (50.0, 30.0)
+# tail of the kick run whose mean state starts the sensitivity run
+STATE_WINDOW_NS = 2.0
 # A later setting's segments last this many of the regulator's time constants fitted at the first
 # setting, within SHORTEST_SEGMENT_NS and SEGMENT_NS, because the slow corner needs all of 80 ns
 # while tt settles about four times faster.
@@ -469,16 +473,23 @@ def read_kicks(t, differential, kicks, voltages=None):
 
 
 def kick_run(work, header, netlist, code, vtune, state, center, frequency, settle_ns=15.0, name="kick", count=KICKS):
-    """count charge kicks into tankp spaced for frequency; returns what read_kicks returns."""
+    """count charge kicks into tankp spaced for frequency; returns what read_kicks returns, and state
+    and ct_v, the regulator's state and ct's mean over the run's last STATE_WINDOW_NS."""
     kicks = kick_times(frequency, settle_ns * 1e-9, count)
     stop_ns = (kicks[-1] + (KICK_SPACING + 1) / frequency) * 1e9
-    saves = ["v(tankp)", "v(tankn)", "v(x1.vcore)", "v(x1.ct)"]
-    table = _transient(work, header, netlist, code, vtune, state, center, stop_ns, name, saves,
+    saves = ["v(tankp)", "v(tankn)", "v(x1.vcore)", "v(x1.ct)"] + [f"v({net})" for net in oscillator.STATE_NODES]
+    table = _transient(work, header, netlist, code, vtune, state, center, stop_ns, name, _saved(saves),
                        {"extra": kick_source(kicks), "step": KICK_STEP})
     t = table["time"]
     differential = table["v(tankp)"] - table["v(tankn)"]
     nets = ("tankp", "tankn", "x1.vcore")
-    return read_kicks(t, differential, kicks, {net: table[f"v({net})"] for net in nets})
+    result = read_kicks(t, differential, kicks, {net: table[f"v({net})"] for net in nets})
+
+    # keep the settled end for the next run
+    begin = t[-1] - STATE_WINDOW_NS * 1e-9
+    result["state"] = {net: oscillator.mean(t, table[f"v({net})"], begin, t[-1]) for net in oscillator.STATE_NODES}
+    result["ct_v"] = oscillator.mean(t, table["v(x1.ct)"], begin, t[-1])
+    return result
 
 
 def _noise_values(log_path, names):
@@ -620,18 +631,19 @@ SHIFT_PLAN = {"varactor_bias": (1, 0, 0, 0, 0), "vref": (0, 0, 1, 1, 0), "supply
 SHIFT_READINGS = {"varactor_bias": 1, "supply": 3, "vref": 4}
 
 
-def segment_plan(settle_ns=10.0, length_ns=SEGMENT_NS, return_ns=None):
+def segment_plan(settle_ns=10.0, length_ns=SEGMENT_NS, bias_ns=None):
     """Start times (s) of the sensitivity run's segments, the run's stop, and the level of each
-    source in each segment. return_ns, when given, is the length of the segment after the
-    varactor bias's return in place of length_ns.
+    source in each segment. bias_ns, when given, holds the lengths of the segments after the
+    varactor bias's move up and after its return in place of length_ns.
 
     Each source moves by SHIFT_V from a level that has settled, so the regulator stays near its own
     operating point, and goes back alone at its boundary in SHIFT_READINGS.
     """
     count = len(SHIFT_PLAN["vref"])
     lengths = [length_ns] * count
-    if return_ns is not None:
-        lengths[SHIFT_READINGS["varactor_bias"]] = return_ns
+    if bias_ns is not None:
+        up = list(SHIFT_PLAN["varactor_bias"]).index(1)
+        lengths[up], lengths[SHIFT_READINGS["varactor_bias"]] = bias_ns
     edges = settle_ns + np.cumsum([0.0] + lengths)
     starts = [float(edge) * 1e-9 for edge in edges[:-1]]
     levels = {source: [SHIFT_V * level for level in SHIFT_PLAN[source]] for source in SHIFT_SOURCES}
@@ -658,17 +670,17 @@ def chain_sensitivities(steps, levels):
 
 
 def sensitivity_run(work, header, netlist, code, vtune, state, center, settle_ns=10.0, name="shift",
-                    length_ns=SEGMENT_NS, return_ns=None):
+                    length_ns=SEGMENT_NS, bias_ns=None):
     """Frequency sensitivity (Hz/V) to vref, vdd_osc and the varactor's bias from one run, which
     moves each by SHIFT_V as segment_plan gives, each segment length_ns long. Returns the
     sensitivities, freq_hz (the last segment's settled value), tau_s, the longest fitted time
-    constant, and regulator_tau_s, as regulator_tau reads it.
+    constant, taus_s, each segment's, and regulator_tau_s, as regulator_tau reads it.
 
     Each segment's frequency is the value it settles to, from an exponential fit checked by
     settled_value. The two sides of each boundary are read at that instant, so a slow drift common
     to both cancels. Each source's level is its net's mean over a segment's last WINDOW_NS.
     """
-    starts, stop, levels = segment_plan(settle_ns, length_ns, return_ns)
+    starts, stop, levels = segment_plan(settle_ns, length_ns, bias_ns)
     vref = [0] + levels["vref"]
     supply = [0] + levels["supply"]
 
@@ -717,6 +729,7 @@ def sensitivity_run(work, header, netlist, code, vtune, state, center, settle_ns
     found = chain_sensitivities(steps, found_levels)
     found["freq_hz"] = last
     found["tau_s"] = max(taus)
+    found["taus_s"] = taus
     found["regulator_tau_s"] = regulator_tau(taus)
     return found
 
@@ -784,22 +797,24 @@ def find_setting(work, header, netlist, target, vtunes, seed, slope=150e6, tries
 
 
 def phase_noise(work, header, netlist, code, vtune, state=None, center=None, temperature=None, frequency=None,
-                length_ns=SEGMENT_NS, kicks=KICKS, return_ns=None):
+                length_ns=SEGMENT_NS, kicks=KICKS, bias_ns=None):
     """Phase noise estimate at OFFSET_HZ of the oscillator at one bank code and tuning voltage.
 
     work: folder for decks and logs. header, netlist: the model header and the cells netlist. state,
     center: regulator state and tank common mode to start from (as run_vco returns them), found by a
     settling run when left out. frequency: the setting's frequency, measured by a short run when
-    left out. length_ns: the sensitivity run's segment length, which falls back to SEGMENT_NS when
-    a shorter run's fit fails. kicks: the kick run's count. return_ns: the length of the sensitivity
-    run's segment after the varactor bias's return, a full segment when left out. Returns a dict
+    left out. length_ns: the sensitivity run's segment length. kicks: the kick run's count. bias_ns:
+    the lengths of the sensitivity run's segments after the varactor bias's move up and its return,
+    length_ns when left out. A sensitivity run shortened either way is run again with SEGMENT_NS
+    throughout when its fit fails. The sensitivity run starts from the kick run's end. Returns a dict
     with pn_dbc (all groups), freq_hz, amp_v, tank_dbc (the coil's own limit at the swing),
     noise_factor, the phase density in rad^2/Hz of each group
     in GROUPS (keys density_NAME), density_tank (coil and core) with its 1/f^3 part flicker_core and
     its corner corner_hz, each group's dBc/Hz (keys NAME_dbc), sensitivity_NAME in Hz/V and
     noise_NAME in V/rtHz of each slow source, pn_short_dbc and core_short_dbc, the total and the core with the
     coil and the core summed to SHORT_HARMONICS f0 only, and cpu_tank_s and cpu_slow_s, the CPU
-    seconds of the tank's and the slow sources' runs, regulator_tau_s and segment_ns, the length the
+    seconds of the tank's and the slow sources' runs, regulator_tau_s, segment_taus_s (each
+    segment's fitted time constant), and segment_ns and bias_segment_ns, the lengths the
     sensitivity run took. The runs go one after another.
     """
     work = Path(work)
@@ -823,24 +838,26 @@ def phase_noise(work, header, netlist, code, vtune, state=None, center=None, tem
 
     # sensitivity and noise of the slow sources
     middle = children_cpu()
+    state, center = kicked["state"], kicked["ct_v"]
     try:
         moved = sensitivity_run(work, header, netlist, code, vtune, state, center, name=f"shift_{tag}",
-                                length_ns=length_ns, return_ns=return_ns)
+                                length_ns=length_ns, bias_ns=bias_ns)
     except oscillator.MeasureError as error:
-        if length_ns >= SEGMENT_NS:
+        if length_ns >= SEGMENT_NS and bias_ns is None:
             raise
         # rerun at the full length
-        print(f"sensitivity run with {length_ns:.0f} ns segments failed ({error}); rerun with {SEGMENT_NS:.0f} ns",
-              flush=True)
-        length_ns = SEGMENT_NS
+        print(f"sensitivity run with {length_ns:.0f} ns segments ({'shorter ones' if bias_ns else 'the same'} "
+              f"around the bias's move) failed ({error}); rerun with {SEGMENT_NS:.0f} ns", flush=True)
+        length_ns, bias_ns = SEGMENT_NS, None
         moved = sensitivity_run(work, header, netlist, code, vtune, state, center, name=f"shift_{tag}",
-                                length_ns=length_ns, return_ns=return_ns)
+                                length_ns=length_ns)
     noise = slow_noise(work, header, netlist, code, vtune, name=f"slow_noise_{tag}")
 
     result = combine_readings(isf, readings[:-1], readings[-1], coil, frequency, kicked["amp_v"], temperature, moved,
                               noise)
     result.update({"cpu_tank_s": middle - begin, "cpu_slow_s": children_cpu() - middle,
-                   "regulator_tau_s": moved["regulator_tau_s"], "segment_ns": length_ns})
+                   "regulator_tau_s": moved["regulator_tau_s"], "segment_ns": length_ns, "bias_segment_ns": bias_ns,
+                   "segment_taus_s": moved["taus_s"]})
     return result
 
 
@@ -874,14 +891,17 @@ def measure_target(work, header, netlist, target, vtunes, seed, tried=None, leng
     print(f"{target / 1e9:.1f} GHz: code {code}, vtune {vtune:.3f} V, {frequency / 1e9:.4f} GHz, "
           f"{children_cpu() - search:.0f} s of CPU", flush=True)
     result = phase_noise(folder, header, netlist, code, vtune, state, center, frequency=frequency, length_ns=length_ns,
-                         kicks=BENCH_KICKS, return_ns=BIAS_RETURN_NS if length_ns >= SEGMENT_NS else None)
+                         kicks=BENCH_KICKS, bias_ns=BIAS_SEGMENTS_NS if length_ns >= SEGMENT_NS else None)
     shares = " ".join(f"{source} {result[source + '_dbc']:.1f}" for source in GROUPS)
     print(f"{target / 1e9:.1f} GHz: runs at {result['freq_hz'] / 1e9:.4f} GHz, swing {result['amp_v']:.3f} V, "
           f"L(1 MHz) {result['pn_dbc']:.1f} dBc/Hz ({shares}), to {SHORT_HARMONICS} f0 only "
           f"{result['pn_short_dbc']:.1f}, tank limit {result['tank_dbc']:.1f}, "
-          f"noise factor {result['noise_factor']:.2f}, slow sources settled with tau up to "
-          f"{result['settle_tau_s'] * 1e9:.1f} ns ({result['regulator_tau_s'] * 1e9:.1f} ns after vref's move) "
-          f"in {result['segment_ns']:.0f} ns segments, {time.time() - begin:.0f} s", flush=True)
+          f"noise factor {result['noise_factor']:.2f}, {time.time() - begin:.0f} s", flush=True)
+    around = result["bias_segment_ns"] or (result["segment_ns"],) * 2
+    taus = ", ".join(f"{tau * 1e9:.1f}" for tau in result["segment_taus_s"])
+    print(f"{target / 1e9:.1f} GHz: slow sources settled with tau {taus} ns ({result['regulator_tau_s'] * 1e9:.1f} ns "
+          f"after vref's move) in {result['segment_ns']:.0f} ns segments, {around[0]:.0f} and {around[1]:.0f} ns after the bias's move up and back",
+          flush=True)
     print(f"{target / 1e9:.1f} GHz: CPU {result['cpu_tank_s']:.0f} s for the kicks and the tank's noise, "
           f"{result['cpu_slow_s']:.0f} s for the slow sources", flush=True)
     result["target"] = target

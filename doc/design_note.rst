@@ -41,7 +41,7 @@ Each reading is weighted by the matching Fourier coefficient of the sensitivity 
 
 The bench also prints the tank's own limit at the measured swing, kT / (Rp C² A² (2π Δf)²), with C from the frequency and the coil's 1 nH and Rp from the coil's Q at that frequency, and the core's noise factor. The noise factor is (coil + devices) / coil of the part that reaches the phase from near f0, both weighted by the sensitivity. A test deck (``tests/cases/tank_q10.spice``) holds the coil with ideal capacitors and a tanh current source, which ngspice treats as noiseless, and the same kicks, coil reading and weighting must give its closed-form figure within 1 dB. They give -126.27 against -126.46 dBc/Hz, and twice the kick charge, twice or half the density or a double-sideband reading each miss by more than 1 dB. The test and the bench combine the readings with the same function (``pn.tank_groups``). A unit test runs ``pn.phase_noise`` on stub readings and holds every group and the total to a hand sum within 0.1 dB, so it fails when the factor of 2 for either side of the tank or a harmonic's 1/2 is removed.
 
-The slow sources reach the frequency through the tank's common mode. One run from the setting's state moves the varactor's bias up by 20 mV and back, then vref and vdd_osc up together, then vdd_osc back and last vref back, each move followed by 80 ns. The frequency settles within 5 ns of the bias's return, so the pn bench gives that segment 30 ns in its 80 ns runs (``BIAS_RETURN_NS``), and the model bench keeps full segments. Each source's sensitivity is the step at the move where it goes back alone. The bias moves before vref does, because vref's move drags the bias through its divider to ct for far longer than a segment. The frequency over runs of four cycles is fitted from 15 ns after each move by an exponential, which gives the value the regulator settles to. Where the regulator has settled before the fit starts and only a much slower drift is left (1 to 2 kHz/ns at tt and fast), a straight line is added, and both sides of a move are read at the instant of the move, so the drift is neither extrapolated nor counted as part of the move. A drift that slow comes from a pole far below the 1 MHz offset. The fit fails the bench when the later half, refitted with the same time constant, moves the value by more than 5% of the move (never less than 200 kHz), when its residual exceeds that bound, or when more than the bound is left unsettled and the fit spans less than 1.5 of its own time constants. At slow the fitted time constant reaches 32 ns, and the fit spans 65 ns. .noise of the bench at its DC point gives the density at 1 MHz of vref and of the varactor's bias, and a second deck with a quiet source in place of the bias cell's output gives the regulator's own noise at ct. The regulator's share uses the sensitivity to vref, because the regulator holds ct at vref. The supply is outside the IP, so its density is taken as 10 nV/√Hz rather than simulated.
+The slow sources reach the frequency through the tank's common mode. One run moves the varactor's bias up by 20 mV and back, then vref and vdd_osc up together, then vdd_osc back and last vref back, each move followed by 80 ns. The run starts from the regulator's state at the end of the kick run, because the short setting run leaves the regulator still settling (a time constant of 23 ns at slow). The frequency settles within 5 ns of the bias's return, so in its 80 ns runs the pn bench gives that segment 30 ns and the one after the bias's move up 50 ns, because at slow the move up leaves a tail of about 8 ns (``BIAS_SEGMENTS_NS``). A run shortened this way, or sized from the regulator's time constant as below, is repeated with 80 ns throughout when its fit fails. Each source's sensitivity is the step at the move where it goes back alone. The bias moves before vref does, because vref's move drags the bias through its divider to ct for far longer than a segment. The frequency over runs of four cycles is fitted from 15 ns after each move by an exponential, which gives the value the regulator settles to. Where the regulator has settled before the fit starts and only a much slower drift is left (1 to 2 kHz/ns at tt and fast), a straight line is added, and both sides of a move are read at the instant of the move, so the drift is neither extrapolated nor counted as part of the move. A drift that slow comes from a pole far below the 1 MHz offset. The fit fails the bench when the later half, refitted with the same time constant, moves the value by more than 5% of the move (never less than 200 kHz), when its residual exceeds that bound, or when more than the bound is left unsettled and the fit spans less than 1.5 of its own time constants. At slow the fitted time constant reaches 32 ns, and the fit spans 65 ns. .noise of the bench at its DC point gives the density at 1 MHz of vref and of the varactor's bias, and a second deck with a quiet source in place of the bias cell's output gives the regulator's own noise at ct. The regulator's share uses the sensitivity to vref, because the regulator holds ct at vref. The supply is outside the IP, so its density is taken as 10 nV/√Hz rather than simulated.
 
 Another bench can call the estimate directly::
 

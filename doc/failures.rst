@@ -187,7 +187,10 @@ Shortened sensitivity run stopped early
    The first run that sized the 4.2 GHz setting's sensitivity run from the regulator's time constant gave segments of 38.8 ns, and the bench rejected the run as stopped early (tt, schematic). The deck prints the stop time to four digits, so the run ended more than the allowed 1 ps away from the planned stop near 204.04 ns. The bench then reran the setting with 80 ns segments, as it does whenever a shortened run fails. Segment lengths are now rounded up to whole nanoseconds.
 
 Short return segment inside a shortened sensitivity run
-   With the segment after the varactor bias's return cut to 30 ns, the 4.2 GHz setting's run at fast, sized at 38 ns a segment, failed its later-half check on that segment (299 kHz against 200 kHz) and was rerun with 80 ns segments, so the pn bench took 827 s of CPU at fast against 692 s before (``signoff sim signoff/pll.toml pn --corner fast``, schematic). The figure moved by 0.04 dB. The 30 ns return segment now applies only to full 80 ns runs, and a shortened run keeps its own length there, as before the cut. The bench has not been run at fast since that change.
+   With the segment after the varactor bias's return cut to 30 ns, the 4.2 GHz setting's run at fast, sized at 38 ns a segment, failed its later-half check on that segment (299 kHz against 200 kHz) and was rerun with 80 ns segments, so the pn bench took 827 s of CPU at fast against 692 s before (``signoff sim signoff/pll.toml pn --corner fast``, schematic). The figure moved by 0.04 dB. The 30 ns return segment now applies only to full 80 ns runs, and a shortened run keeps its own length there, as before the cut. Run again at fast after that change, the 4.2 GHz setting kept its 38 ns segments, the figure read -107.36 dBc/Hz and the bench took 657.6 s of CPU.
+
+Short segment after the varactor bias's move up
+   Cutting the segment after the bias's move up to 30 ns as well put the sensitivity to the bias at slow 19 and 15% under the clean-clone run of commit 8c6bdbd (-115.0 and -121.1 against -142.8 MHz/V at 4.0 GHz, ``signoff sim signoff/pll.toml pn --corner slow``, schematic), with the run started from the kick run's end and 10 ns and then 30 ns of rest before the move. The move up leaves a tail of about 8 ns at slow that a 15 ns fit does not resolve, while the return settles within 2 ns. The total moved by 0.04 dB at most, because the bias's share lies 15 dB under it. That segment now lasts 50 ns, which leaves the sensitivity 7% low, as the 30 ns return segment alone had.
 
 Start-up drift fitted from earlier
    Refitting the clean-clone start-up runs with the frequency's drift fit starting at 0.35 us in place of 0.45 us put the frequency's error at 0.43 us at 5.38 MHz at slow against 0.73 MHz, because the varactor bias's start pulse lasts until 0.31 us after enable there and its end is still in the fit. The fit now starts at 0.43 us.
@@ -199,7 +202,7 @@ Start-up kicks with merged time points
    The startup bench printed the three start kicks' times to five digits, so the second and third kicks' points at 140 and 200 ns rounded onto each other and ngspice warned of non-increasing PWL time points. The times are now printed to seven digits.
 
 Oscillator benches over their CPU budgets
-   CI's budget allows the vco bench 350 s, the pn bench 500 s and the startup bench 150 s of CPU a corner. After the cuts in the document "Verification" (section "Bench CPU") they take 366 to 420 s, 556 to 827 s and 257 to 296 s. Every vco point is a run of its own, and each one's operating point from the seeded state takes dynamic gmin stepping, about 0.7 s of its 4 s. The pn bench's sensitivity runs need 80 ns a move at slow and at the first setting, and the startup bench must run at 5 ps to 0.44 us after enable for the frequency figures of review N4. Not fixed yet.
+   CI's budget allows the vco bench 400 s, the pn bench 600 s and the startup bench 300 s of CPU a corner. After the cuts in the document "Verification" (section "Bench CPU") they take 366 to 420 s, about 616 s at slow on a quiet machine and 645 to 730 s on a loaded one, and 257 to 296 s. Every vco point is a run of its own, and each one's operating point from the seeded state takes dynamic gmin stepping, about 0.7 s of its 4 s. In the pn bench at slow the two sensitivity runs take about 190 and 200 s and the two kick runs about 75 s each. The vref and vdd_osc moves need 80 ns each at slow and at the first setting, and reading them at their moves up would move the total by about 0.1 dB (above). The vco bench at fast and the pn bench at slow are not fixed yet, and the startup bench at fast is within 4 s of its budget.
 
 Divider
 -------

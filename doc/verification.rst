@@ -599,7 +599,7 @@ The vco, pn and startup benches were shortened to bring CI's CPU down. Each cut 
 
 The vco bench no longer runs the sensitivity run at code 13, mid-rail, because no vco row reads it. The pn bench prints the sensitivity to each slow source at its 4.0 and 4.2 GHz settings (``sens_vref_4p2ghz_mhz_per_v`` and the like), and those are the figures to quote. Every code's frequencies, swings, stress and follower share and every row printed exactly as before at all three corners.
 
-The pn bench places 16 kicks in place of 20, one at each bias point, and in its 80 ns runs gives the sensitivity run's segment after the varactor bias's return 30 ns. The frequency settles within 5 ns of that return at every corner (fitted time constants 2.6 to 4.9 ns). The varactor bias's own reading moves by about 5%, because its level is now read 30 ns after the return, while its share stays 15 dB under the total. The model bench calls ``pn.phase_noise`` with 20 kicks and full segments, as before.
+The pn bench places 16 kicks in place of 20, one at each bias point. Its sensitivity run starts from the regulator's state at the end of the kick run, and in its 80 ns runs the segment after the varactor bias's move up lasts 50 ns and the one after its return 30 ns, so that run lasts 330 ns in place of 410 ns. The return's fitted time constants are 1.9 to 8.2 ns. The sensitivity to the varactor bias reads up to 7% under the clean-clone run at slow (-132.6 against -142.8 MHz/V at 4.0 GHz), while its share stays 15 dB under the total. The 4.2 GHz setting's segments, sized from the first setting's regulator, are 39, 80 and 36 ns at tt, slow and fast. The model bench calls ``pn.kick_run`` with 20 kicks, as before.
 
 The startup bench raises enable at 2 ns in place of 20 ns, stops 0.49 us after it in place of 0.55 us, and fits the frequency's drift from 0.43 us in place of 0.45 us. The varactor bias's start pulse ends by 0.31 us after enable at slow, so the fit still starts after it. The fit at fast finds no firm slope, so its error there changes sign within 0.1 MHz.
 
@@ -624,8 +624,8 @@ The startup bench raises enable at 2 ns in place of 20 ns, stops 0.49 us after i
    * - pn: total at 1 MHz, the worse setting (dBc/Hz)
      - 0.1 dB
      - -107.16 / -107.19
-     - -106.60 / -106.65
-     - -107.33 / -107.37
+     - -106.60 / -106.61
+     - -107.33 / -107.36
    * - pn: total at 4.0 GHz (dBc/Hz)
      - \-
      - -108.09 / -108.08
@@ -638,24 +638,24 @@ The startup bench raises enable at 2 ns in place of 20 ns, stops 0.49 us after i
      - -110.52 / -110.58
    * - pn: regulator at 4.2 GHz (dBc/Hz)
      - \-
-     - -110.18 / -110.20
-     - -108.91 / -108.95
-     - -111.49 / -111.50
+     - -110.18 / -110.22
+     - -108.91 / -108.90
+     - -111.49 / -111.49
    * - pn: varactor bias at 4.2 GHz (dBc/Hz)
      - \-
-     - -122.82 / -123.16
-     - -121.84 / -122.41
-     - -122.96 / -123.04
+     - -122.82 / -122.69
+     - -121.84 / -122.42
+     - -122.96 / -122.91
    * - pn: sensitivity to vref at 4.2 GHz (MHz/V)
      - \-
-     - -1,372 / -1,370
-     - -1,162 / -1,156
-     - -1,526 / -1,524
+     - -1,372 / -1,366
+     - -1,162 / -1,162
+     - -1,526 / -1,526
    * - pn: ``cpu_s``
      - \-
-     - 755 / 556
-     - 865 / 640
-     - 692 / 827
+     - 755 / 645
+     - 865 / 730
+     - 692 / 682
    * - startup: vref_settle_ns
      - 20.7 ns
      - 161.7 / 161.7
@@ -677,7 +677,9 @@ The startup bench raises enable at 2 ns in place of 20 ns, stops 0.49 us after i
      - 300 / 257
      - 346 / 296
 
-The 'before' CPU comes from the CI run, which shared the machine with up to three other ngspice runs, so part of each drop is the quieter machine. The benches still exceed the CPU they are allowed in CI's budget of 200 minutes: the vco bench 350 s, the pn bench 500 s and the startup bench 150 s a corner. The design failures ("Oscillator benches over their CPU budgets") give what is left.
+The 'before' CPU comes from the CI run, which shared the machine with up to three other ngspice runs, so part of each drop is the quieter machine. The pn runs of the table had a load average of 5 to 8 on the 8 cores, and their kick runs took 81 to 112 s of CPU against 74 s on a quieter machine, so their ``cpu_s`` is high. A slow run with the same 330 ns sensitivity runs whose kick runs took 73 and 76 s gave 615.9 s, against 640 s for 30 ns after the return alone and 864.6 s in the clean-clone run. The vco and startup figures come from quieter runs.
+
+Against the budgets of 400 s for the vco bench, 600 s for the pn bench and 300 s for the startup bench a corner, the vco bench is 20 s over at fast and the pn bench about 16 s over at slow. The design failures ("Oscillator benches over their CPU budgets") give what is left.
 
 Earlier runs
 ------------

@@ -236,7 +236,8 @@ SHAPE = {0: 0.2, 1: 1.0, 2: 0.5, 3: 0.45, 4: 0.4, 5: 0.45, 6: 0.4, 7: 0.4, 8: 0.
 CORE = {"offset": 4e-22, "decade": 2.5e-22, "harmonic": 1e-22}
 COIL = 5e-23
 MOVED = {"vref": -1.4e9, "varactor_bias": -170e6, "supply": -5e6, "tau_s": 20e-9, "regulator_tau_s": 9e-9,
-         "freq_hz": F0}
+         "taus_s": [16e-9, 3e-9, 10e-9, 9e-9, 7e-9], "freq_hz": F0}
+KICK_END = {"state": {"x1.vcore": 1.97, "x1.x5.pg": 1.1, "x1.x5.n1": 0.9, "x1.x5.nz": 0.8}, "ct_v": 0.48}
 SLOW = {"vref": 1.1e-9, "regulator": 3e-9, "varactor_bias": 6e-9}
 
 
@@ -277,7 +278,7 @@ def stubbed(tmp_path, monkeypatch):
     flat = np.ones(pn.NOISE_PHASES)
     core = np.vstack([CORE["offset"] * flat] + [CORE["harmonic"] * flat] * pn.HARMONICS + [CORE["decade"] * flat])
     coil = np.array([0.0] + [COIL / n ** 2 for n in range(1, pn.HARMONICS + 1)])
-    kicked = {"isf": stub_isf(), "phases": points, "freq_hz": F0, "amp_v": 1.0, "bias": {}}
+    kicked = dict(KICK_END, isf=stub_isf(), phases=points, freq_hz=F0, amp_v=1.0, bias={})
     monkeypatch.setattr(pn, "kick_run", lambda *args, **kwargs: kicked)
     monkeypatch.setattr(pn, "core_noise", lambda *args, **kwargs: core)
     monkeypatch.setattr(pn, "coil_noise", lambda *args, **kwargs: coil)
@@ -287,47 +288,94 @@ def stubbed(tmp_path, monkeypatch):
                           frequency=F0)
 
 
-def shortened(tmp_path, monkeypatch, fails, length=40.0):
-    """phase_noise at length ns segments through stubbed runs whose sensitivity run fails below
-    fails ns; returns the result and the lengths each sensitivity run was given."""
+def shortened(tmp_path, monkeypatch, fails, length=40.0, bias=None, starts=None):
+    """phase_noise at length ns segments (bias, the two after the bias's move) through stubbed runs whose
+    sensitivity run fails when any segment is under fails ns; returns the result and the lengths
+    each sensitivity run was given. starts, when given, collects each run's starting state."""
     points = np.arange(pn.NOISE_PHASES) / pn.NOISE_PHASES
     core = np.vstack([CORE["offset"] * np.ones(pn.NOISE_PHASES)] * (pn.HARMONICS + 2))
     coil = np.array([0.0] + [COIL] * pn.HARMONICS)
     lengths = []
 
-    def sensitivity(*args, length_ns, **kwargs):
-        lengths.append(length_ns)
-        if length_ns < fails:
+    def sensitivity(work, header, netlist, code, vtune, state, center, length_ns, bias_ns=None, **kwargs):
+        lengths.append((length_ns, bias_ns))
+        if starts is not None:
+            starts.append((state, center))
+        if min((length_ns,) + tuple(bias_ns or ())) < fails:
             raise MeasureError("segment 2 of the sensitivity run: the fit leaves 900 kHz rms")
         return dict(MOVED)
 
-    monkeypatch.setattr(pn, "kick_run", lambda *args, **kwargs: {"isf": stub_isf(), "phases": points, "freq_hz": F0,
-                                                                 "amp_v": 1.0, "bias": {}})
+    kicked = dict(KICK_END, isf=stub_isf(), phases=points, freq_hz=F0, amp_v=1.0, bias={})
+    monkeypatch.setattr(pn, "kick_run", lambda *args, **kwargs: kicked)
     monkeypatch.setattr(pn, "core_noise", lambda *args, **kwargs: core)
     monkeypatch.setattr(pn, "coil_noise", lambda *args, **kwargs: coil)
     monkeypatch.setattr(pn, "sensitivity_run", sensitivity)
     monkeypatch.setattr(pn, "slow_noise", lambda *args, **kwargs: dict(SLOW))
     result = pn.phase_noise(tmp_path, "header.spice", "cells.spice", 16, 0.6, state={}, center=0.5, temperature=27.0,
-                            frequency=F0, length_ns=length)
+                            frequency=F0, length_ns=length, bias_ns=bias)
     return result, lengths
 
 
 def test_shortened_sensitivity_run_is_kept_when_it_holds(tmp_path, monkeypatch):
     print("checking that a shortened sensitivity run that fits is used as it is")
     result, lengths = shortened(tmp_path, monkeypatch, fails=0.0)
-    assert lengths == [40.0] and result["segment_ns"] == 40.0
+    assert lengths == [(40.0, None)] and result["segment_ns"] == 40.0
     assert result["regulator_tau_s"] == MOVED["regulator_tau_s"]
+    assert result["segment_taus_s"] == MOVED["taus_s"]
 
 
 def test_failed_shortened_sensitivity_run_is_rerun_at_full_length(tmp_path, monkeypatch):
     print("checking that a shortened sensitivity run whose fit fails is rerun at the full length")
     result, lengths = shortened(tmp_path, monkeypatch, fails=pn.SEGMENT_NS)
-    assert lengths == [40.0, pn.SEGMENT_NS] and result["segment_ns"] == pn.SEGMENT_NS
+    assert lengths == [(40.0, None), (pn.SEGMENT_NS, None)] and result["segment_ns"] == pn.SEGMENT_NS
+
+
+def test_short_bias_segments_are_kept_when_they_hold(tmp_path, monkeypatch):
+    result, lengths = shortened(tmp_path, monkeypatch, fails=0.0, length=pn.SEGMENT_NS, bias=(50.0, 30.0))
+    assert lengths == [(pn.SEGMENT_NS, (50.0, 30.0))] and result["bias_segment_ns"] == (50.0, 30.0)
+
+
+def test_failed_short_bias_segments_are_rerun_at_full_length(tmp_path, monkeypatch):
+    print("checking that a full run with short segments around the bias's move falls back to full ones")
+    result, lengths = shortened(tmp_path, monkeypatch, fails=pn.SEGMENT_NS, length=pn.SEGMENT_NS, bias=(50.0, 30.0))
+    assert lengths == [(pn.SEGMENT_NS, (50.0, 30.0)), (pn.SEGMENT_NS, None)]
+    assert result["segment_ns"] == pn.SEGMENT_NS and result["bias_segment_ns"] is None
 
 
 def test_failed_full_sensitivity_run_fails(tmp_path, monkeypatch):
     with pytest.raises(MeasureError):
         shortened(tmp_path, monkeypatch, fails=2 * pn.SEGMENT_NS, length=pn.SEGMENT_NS)
+
+
+def test_sensitivity_run_starts_from_the_kick_run_end(tmp_path, monkeypatch):
+    print("checking that the sensitivity run starts from the kick run's end, not the setting run's")
+    starts = []
+    shortened(tmp_path, monkeypatch, fails=pn.SEGMENT_NS, starts=starts)
+    assert starts == [(KICK_END["state"], KICK_END["ct_v"])] * 2
+
+
+def test_kick_run_keeps_its_settled_end(tmp_path, monkeypatch):
+    print("checking the kick run's end state against a regulator that ramps through the run")
+    frequency = 4.1e9
+
+    def transient(work, header, netlist, code, vtune, state, center, stop_ns, name, saves, probes):
+        t = np.arange(0.0, stop_ns * 1e-9, 2e-12)
+        t[-1] = stop_ns * 1e-9
+        ramp = t / t[-1]
+        table = {"time": t, "v(tankp)": 0.5 + 0.4 * np.sin(2 * math.pi * frequency * t),
+                 "v(tankn)": 0.5 - 0.4 * np.sin(2 * math.pi * frequency * t), "v(x1.ct)": 0.47 + 0.01 * ramp}
+        for index, net in enumerate(oscillator.STATE_NODES):
+            table[f"v({net})"] = 1.0 + index + 0.1 * ramp
+        assert all(name in saves for name in table if name != "time")
+        return table
+
+    monkeypatch.setattr(pn, "_transient", transient)
+    kicked = pn.kick_run(tmp_path, "header.spice", "cells.spice", 16, 0.6, {}, 0.5, frequency, count=16)
+    stop = pn.kick_times(frequency, 15e-9, 16)[-1] + (pn.KICK_SPACING + 1) / frequency
+    late = 1.0 - 0.5 * pn.STATE_WINDOW_NS * 1e-9 / stop
+    for index, net in enumerate(oscillator.STATE_NODES):
+        assert kicked["state"][net] == pytest.approx(1.0 + index + 0.1 * late, abs=2e-5)
+    assert kicked["ct_v"] == pytest.approx(0.47 + 0.01 * late, abs=2e-6)
 
 
 def test_phase_noise_of_known_readings(stubbed):
@@ -488,14 +536,15 @@ def test_shorter_segments_keep_their_plan():
     assert np.diff(starts) == pytest.approx(40e-9) and stop == pytest.approx(starts[-1] + 40e-9)
 
 
-def test_short_return_segment_moves_only_the_later_starts():
-    print("checking the plan with a 30 ns segment after the bias's return")
+def test_short_bias_segments_move_only_the_later_starts():
+    print("checking the plan with 50 and 30 ns segments after the bias's move up and back")
     long_starts, long_stop, long_levels = pn.segment_plan(10.0, 80.0)
-    starts, stop, levels = pn.segment_plan(10.0, 80.0, 30.0)
+    starts, stop, levels = pn.segment_plan(10.0, 80.0, (50.0, 30.0))
     assert levels == long_levels and len(starts) == len(long_starts)
-    assert np.array(starts) * 1e9 == pytest.approx([10.0, 90.0, 120.0, 200.0, 280.0])
-    assert stop == pytest.approx(360e-9)
+    assert np.array(starts) * 1e9 == pytest.approx([10.0, 60.0, 90.0, 170.0, 250.0])
+    assert stop == pytest.approx(330e-9)
     returned = pn.SHIFT_READINGS["varactor_bias"]
+    assert levels["varactor_bias"][returned - 1] != 0 and levels["varactor_bias"][returned] == 0
     assert starts[returned + 1] - starts[returned] == pytest.approx(30e-9)
     assert pn.segment_plan(10.0, 80.0, None) == (long_starts, long_stop, long_levels)
 
