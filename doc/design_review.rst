@@ -123,7 +123,7 @@ The first transistor loop was reviewed as built. The fixes of these findings, ex
      - Moving vref by 20 mV at code 13 moves the frequency by -1.5 GHz/V at tt, and 41 nV/rtHz on vref then gives about -87 dBc/Hz at 1 MHz.
      - high
      - The vref filter is now 520 kohm and 30 pF with its pole near 10 kHz, which leaves about 1.1 nV/rtHz on vref at 1 MHz. Not done: a regulator whose in-band noise reaches ct attenuated, and less amplitude-to-frequency conversion in the tank.
-     - ``signoff sim signoff/pll.toml vco`` prints ``sens_vref_mhz_per_v``, ``sens_vdd_osc_mhz_per_v`` and ``sens_varactor_bias_mhz_per_v`` at every corner (-1413, -317 and -1677 MHz/V from vref at tt, slow and fast), and the pn bench each slow source's share. vref's share is now -119.4, -132.7 and -117.7 dBc/Hz. The regulator's own 29 nV/rtHz at ct still sets the total. Open in part.
+     - The pn bench (``signoff sim signoff/pll.toml pn``) prints the sensitivity to each slow source at its 4.0 and 4.2 GHz settings (``sens_vref_4p2ghz_mhz_per_v`` and the like) and each source's share at every corner. From vref at 4.2 GHz it reads -1,366, -1,162 and -1,526 MHz/V at tt, slow and fast, and vref's share -118.4, -119.3 and -117.5 dBc/Hz (schematic, estimate). The regulator's own noise at ct (2.5 to 4.4 nV/rtHz) sets the largest share at tt and slow. Open in part.
    * - L2
      - At ss, -40 C, 1.26 V and 2.625 V the varactor's gate-bulk voltage reaches 1.672 V, and the bench reads stress only over the last 2 ns.
      - high
@@ -263,7 +263,7 @@ The release with the pn bench, the model, the start-up logic and the monitor was
      - The core is voltage-limited. Its devices inject about six times the coil's noise near f0, the swing follows ct, and the follower supplies 1.2 to 3.2% of the hv gate's drive.
      - high
      - Run the core at the edge of current limiting, with the swing set by its current and the regulator and a smaller hv device driven by the follower, and consider the bottom noise filter of the 130 nm design.
-     - The pn bench's groups and the core's noise factor, and the vco bench's follower share and sensitivity to vref, at every corner. Open.
+     - The pn bench's groups, the core's noise factor and the sensitivity to vref, and the vco bench's follower share, at every corner. Open.
    * - T3
      - The spur and jitter sweeps step N by 0.02 and never reach the fractions k/2^m, where the undithered MASH 1-1 puts its largest lines (at F = 1/8 a -9.5 dBc line at 9.375 MHz before the loop).
      - high
