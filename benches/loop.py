@@ -39,7 +39,8 @@ LAG_PS = 300.0
 SETTLE_WINDOW_CYCLES = HOLD_WINDOW_CYCLES
 START_SPREAD_S = 1.0e-9
 STEP_PS = 500.0
-STEP_CYCLES = 150
+# The model and the run part furthest 17 to 25 cycles after the step at every corner.
+STEP_CYCLES = 60
 PREROLL_CYCLES = 256
 BASE_CYCLES = 64
 RESET_GUESS_S = 300e-12

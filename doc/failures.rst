@@ -90,6 +90,9 @@ Transistor cycles above their fitted curve
 Transistor warm-up of 15 ns
    To cut the transistor runs' CPU, the held warm-up was shortened from 30 to 15 ns. At tt the bench then stopped with "no divided edge of the warm-up puts the release near its planned time". The bench takes the divided edge nearest the planned release from those more than two reference periods after the first placement, and with 15 ns the edge at 16.5 ns fell under that bound, so the nearest one left lay 4.1 ns from the plan. The 30 ns warm-up is kept.
 
+Ten transistor cycles started at the held oscillator's N fref
+   To meet 100 ppm over cycles 3 to 10 as run, the ten cycles were started with no lag at the locked phase that the MASH pattern gives the first released edge, and every filter node was moved by the vtune step that brought the held warm-up's oscillator (28 to 40 ns) to N fref along the fitted curve scaled by its miss. The correction's sign was judged from the charge that the pump gave each cycle against that cycle's phase error, which the MASH spreads over about 320 ps. Replayed on the recorded fit and settling runs of commit 8c6bdbd with new transistor runs, the first phase error landed within 8 ps of plan (364 against 368 ps at tt, 341 against 349 ps at fast), vtune moved 0.3 and -5.0 mV over the ten cycles, and the charge gave 139 and 173 uA against the pump's 162 and 192 uA. The oscillator still read -689 ppm at tt and -640 ppm at fast over cycles 3 to 10, after a held figure of 796 and 1,354 ppm and a step of -19.7 and -31.5 mV. At almost the same vtune the oscillator therefore runs about 700 ppm slower over cycles 3 to 10 (52 to 99 ns) than over the held window, which points at a drift after the tank's start (the regulator's settling) rather than at the curve. This is the first of the three attempts. The change is not in the bench, and ``locked`` is judged as before.
+
 Oscillator
 ----------
 

@@ -97,6 +97,32 @@ The clean-clone run of commit 8c6bdbd (``.ci/run``, ``signoff run signoff/pll.to
 
 The figure less the move along the curve misses 100 ppm at tt and fast, so it is printed and does not gate ``loop.locked`` (``review_W4`` in ``signoff/pending``). ``make loop`` from a clone in a folder named with a space and a capital letter gave the same tt figures (locked, 6.90%, 190 ppm).
 
+The loop bench must stay within 750 s of CPU a corner (its own ``cpu_s``). The settling run ran 152 reference cycles past the 500 ps phase step, but the model comparison reads its largest difference 20, 25 and 17 cycles after the step at tt, slow and fast. The bench now runs 60 cycles past the step. The recorded settling waveforms of commit 8c6bdbd, judged again by the bench's own functions with the comparison cut to 150, 120, 100, 80, 60 and 40 cycles, gave the same model_error_pct within 0.001 at every length (6.900, 7.210 and 8.361%), against a tenth of the margin of 1.3 points. The settling run is then 4.2 us long at tt instead of 4.8 us, which should save about 90 s of its 759 s there. No bench run was made with the cut, so its CPU is an estimate.
+
+The same waveforms, judged as if the step came earlier, show what a shorter span before the step would give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Span before the step (us), hold-window error (ppm), settled phase (ps)
+     - tt
+     - slow
+     - fast
+   * - As run
+     - 3.793, 0.425, 446.3
+     - 4.380, -0.595, 482.1
+     - 3.433, 0.327, 427.6
+   * - 0.5 us shorter
+     - 3.293, 0.364, 444.7
+     - 3.880, -0.820, 482.9
+     - 2.933, 0.687, 425.8
+   * - 0.8 us shorter
+     - 2.993, 0.581, 445.1
+     - 3.580, -1.378, 483.6
+     - 2.633, 1.315, 426.1
+
+Each shorter span keeps the hold-window error within a tenth of its 10 ppm margin, and settling stays at 1.83, 2.61 and 1.97 us. The span is planned on the event model, and planning from starts of 0 to 0.6 ns (the runs measured 127 to 339 ps) instead of -1 to 1 ns gives 3.43, 4.16 and 2.93 us. This change is not in the bench yet, because no run has checked it end to end.
+
 The runs below are of earlier releases.
 
 In the clean-clone run the loop bench locked at every corner, with settling times of 1.75, 2.85 and 1.81 us, model_error_pct of 7.00, 7.82 and 8.28% and whole-bench CPU of 2,225, 2,161 and 2,257 s (tt, slow, fast, beside the other benches). The table below comes from earlier runs at tt and slow, ``signoff sim signoff/pll.toml loop --corner X`` on the schematic, before the loop filter was resized and the monitor was added:
