@@ -362,6 +362,100 @@ The model rows come from the model bench, which measures the blocks at the corne
 
 The loop gain bench gives the C1 fault's row, ``loop_gain_margin``, from the filter's AC run with the whole oscillator on vtune, the pump's currents at mid-rail and the oscillator's gain at code 16: 55.5, 54.2 and 55.8 degrees at tt, slow and fast. With the filter's C1 drawn at a tenth of its area the same bench gives 11.8, 12.8 and 10.7 degrees.
 
+The model bench reads vref's sensitivity for the oscillator's noise from one move of vref in place of the pn bench's run of five 80 ns segments (see the design note, "Jitter"), and the event model keeps each pump current's drive of the filter's modes and sums its bounds in plain floats. The table compares the clean-clone run of commit 8c6bdbd with ``signoff sim signoff/pll.toml model --corner X`` on this version (schematic, model, jitter and L(f) estimates). The clean-clone run filled all eight cores, while these runs shared the machine at a load of about six, so every part took less CPU, the unchanged whole curves among them. The slow column's run starts with 80 ns segments. An earlier run at slow first tried 40 ns, whose fit failed with 553 kHz still unsettled and was repeated at 80 ns, which gave the same figures with 242 s for the oscillator's noise and 719 s in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model figure
+     - tt, before
+     - tt, after
+     - slow, before
+     - slow, after
+     - fast, before
+     - fast, after
+   * - Bandwidth with the least room (MHz)
+     - 1.2836
+     - 1.2836
+     - 1.0881
+     - 1.0881
+     - 1.7233
+     - 1.7233
+   * - Phase margin (deg)
+     - 55.267
+     - 55.267
+     - 54.040
+     - 54.040
+     - 55.554
+     - 55.554
+   * - Lock time (us)
+     - 12.320
+     - 12.320
+     - 12.920
+     - 12.920
+     - 12.013
+     - 12.013
+   * - Fractional spur (dBc)
+     - -60.89
+     - -60.89
+     - -61.44
+     - -61.44
+     - -60.01
+     - -60.01
+   * - Jitter (ps rms, estimate)
+     - 1.5616
+     - 1.5619
+     - 1.4360
+     - 1.4342
+     - 1.8202
+     - 1.8204
+   * - Oscillator's share of the jitter (ps rms, estimate)
+     - 0.2980
+     - 0.2998
+     - 0.3288
+     - 0.3209
+     - 0.2688
+     - 0.2701
+   * - Oscillator L(1 MHz) at the jitter's case (dBc/Hz, estimate)
+     - -107.08
+     - -107.03
+     - -106.58
+     - -106.79
+     - -107.29
+     - -107.25
+   * - CPU of the oscillator's noise (s)
+     - 397
+     - 153
+     - 400
+     - 204
+     - 399
+     - 163
+   * - CPU of the lock sweep (s)
+     - 158
+     - 117
+     - 172
+     - 107
+     - 154
+     - 113
+   * - CPU of the whole curves (s)
+     - 346
+     - 268
+     - 263
+     - 209
+     - 371
+     - 291
+   * - CPU of the bench (``cpu_s``)
+     - 1,079
+     - 697
+     - 1,001
+     - 682
+     - 1,134
+     - 760
+
+The jitter moves by 0.0003, 0.0018 and 0.0002 ps at tt, slow and fast, against 0.018 ps, a tenth of the room to 2.0 ps at fast, the corner with the least. Every other row's figure is unchanged, and each of the 267 start-ups of the lock sweep printed the same code and lock time as before at every corner. The tt run and the earlier slow run had the event model as before. On plants rebuilt from the figures that the bench printed at tt and slow, the 267 start-ups of the present event model gave the same code, lock time, last vtune and edge misses as before in every case, bit for bit, with 10 to 25% less CPU (scratch runs of ``model/sequencer.py``).
+
+The bench still takes 682 to 760 s a corner here against its share of the CI run, 550 s a corner. The whole curves and the lock sweep are the largest parts left. A shorter start for the curves' points failed (see the design failures, "Tuning curve points started from their neighbours"). The lock sweep's record of 1,100 cycles after release is what a lock just inside 15 us needs with a lock window to spare, so it was not shortened.
+
 Phase noise
 -----------
 
@@ -422,6 +516,107 @@ The pn bench weights the noise of the coil and of the core devices at the offset
      - -108.09
      - -107.46
      - -108.28
+
+Divider and pump runs
+---------------------
+
+The divider deck drives the chain at 4.6 GHz to 412 ns and then at 3.9 GHz to 584 ns. At 4.6 GHz each ratio from 25 to 30 is held for at least ten divided periods, as the row asks. At 3.9 GHz the same order of changes (31, 25, 30, 26, 29, 27, 28) is held for at least three periods a ratio. The chain is a state machine clocked by its input, so a change of ratio can only disturb the last period at the old value, in which the late ratio bits move 2.7 ns after the register's clock, and the first period at the new value. The third period shows the chain back in its steady cycle. The count now judges every period of each ratio and needs at least ten at 4.6 GHz and three at 3.9 GHz. The former count judged the first ten only, so the last period before a change, where the late bits move, went unjudged at 7 of the 10 changes inside a span. The deck also sets ngspice's ``xtrtol`` to 7, because the XSPICE register would otherwise lower the truncation tolerance to 1 for the whole circuit and halve the step on every edge. Most steps now sit at the 16 ps limit, which the 4.6 GHz edges set.
+
+The table compares this deck with the clean-clone run of commit 8c6bdbd (898 ns, truncation tolerance 1). Both are ``signoff sim signoff/pll.toml divider --corner X`` on the schematic. The new runs had at most one other simulation beside them, and the clean-clone run shared the machine with the whole sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Divider deck
+     - tt
+     - slow
+     - fast
+   * - count_errors, before and after
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - Periods judged a ratio at 4.6 GHz, after
+     - 10 to 11
+     - 10 to 11
+     - 10 to 11
+   * - Periods judged a ratio at 3.9 GHz, after
+     - 3 to 5
+     - 3 to 5
+     - 3 to 5
+   * - divider_ma, before and after
+     - 3.655, 3.651
+     - 2.884, 2.883
+     - 4.561, 4.559
+   * - div_clk edges at 4.6 GHz, later than before (ps)
+     - 1.35 to 1.83
+     - -0.11 to 1.00
+     - 1.75 to 2.83
+   * - div_clk delay after the input edge at 3.9 GHz, before and after (ps)
+     - 49.8, 51.2
+     - 162.7, 163.4
+     - 239.0, 240.0
+   * - Time points, before and after
+     - 129,118, 39,787
+     - 77,724, 36,879
+     - 148,404, 40,414
+   * - Wall time, before and after (s)
+     - 1,063, 234
+     - 575, 200
+     - 1,102, 259
+
+The 4.6 GHz stimulus is unchanged, so its 69 divided edges can be compared one by one. They move by less than 3 ps against the half input period (109 ps) to which a period is judged. Both frequencies keep every change of the former plan, and at 3.9 GHz each one is seen with the periods on both sides of it. At the slow corner the former run took half the time of tt because the truncation tolerance of 1 let 61% of its 4.6 GHz steps reach 16 ps against none at tt. The cost of a time point was the same (7.4 to 8.2 ms).
+
+The pump bench now measures the tuning curve at 0.45 V, mid-rail and vdd - 0.45 V. Kvco is a parabola through the three points nearest the lock, which were these three at every corner and sample, and the closed loop kept vtune between 0.51 and 0.68 V after release in every run of the table below, inside the span of the curve. The closed loop settles for 10 reference periods and measures over 10, where it settled for 30 and measured over 20. The waveforms of the clean-clone run, read again over every window from 5 to 30 settling periods, put the spur within 0.8 dB of its former figure at every corner. The hold keeps its 128 reference cycles, the length that the test of design review R3 names (96.3 s of CPU for the nominal run at tt with it, own run), though the feedback, 3% fast, slips a whole reference period in 34 cycles and the clean-clone hold waveforms reach their largest distances within the first 2 ns. A mismatch sample (``SIGNOFF_SEED`` not empty) skips the hold, because its rows take no samples, and ``signoff`` accepts such a sample for ``ref_spur_mismatch``.
+
+The table compares ``signoff sim signoff/pll.toml pump --corner tt,slow,fast --samples 5 -j 2`` on the schematic with the clean-clone run of commit 8c6bdbd. With ``--corner`` the samples ran at every corner, and CI runs the five at tt only. Bank code, trim code and Kvco are the same in every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pump bench, before and after
+     - tt
+     - slow
+     - fast
+   * - ref_spur_dbc
+     - -67.67, -67.39
+     - -70.54, -70.80
+     - -63.90, -63.19
+   * - kvco_mhz_per_v
+     - 166.30, 166.30
+     - 173.42, 173.42
+     - 176.68, 176.68
+   * - hold_vtune_mv, hold_c1_mv, hold_mid_mv, hold_pulses
+     - 0.722, 0.064, 0.956, 0 (both)
+     - 0.388, 0.051, 0.485, 0 (both)
+     - 1.384, 0.084, 1.915, 0 (both)
+   * - cpu_s
+     - 136.5, 75.0
+     - 137.4, 68.6
+     - 149.4, 76.9
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample at tt
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+   * - ref_spur_dbc, before and after
+     - -67.53, -66.52
+     - -67.47, -67.48
+     - -68.27, -67.80
+     - -68.15, -67.59
+     - -67.42, -66.63
+   * - cpu_s, before and after
+     - 152.9, 57.9
+     - 154.7, 57.6
+     - 149.7, 57.4
+     - 158.1, 59.5
+     - 167.8, 60.3
+
+The spur moves by at most 1.0 dB against a margin of at least 21 dB to the -42 dBc limit, and the hold figures do not move. The samples at slow and fast gave -71.09 to -69.93 and -63.75 to -62.57 dBc in 52.6 to 72.2 s each. Over the three corners and the five samples at tt the bench takes 513 s of CPU in place of 1,206 s.
 
 Earlier runs
 ------------
