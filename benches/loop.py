@@ -37,7 +37,7 @@ FREQUENCY_CYCLES = (3, 10)
 FREQUENCY_PPM = 100.0
 LAG_PS = 300.0
 SETTLE_WINDOW_CYCLES = HOLD_WINDOW_CYCLES
-START_SPREAD_S = 1.0e-9
+START_SPREAD_S = 0.6e-9
 STEP_PS = 500.0
 # The model and the run part furthest 17 to 25 cycles after the step at every corner.
 STEP_CYCLES = 60
@@ -45,7 +45,9 @@ PREROLL_CYCLES = 256
 BASE_CYCLES = 64
 RESET_GUESS_S = 300e-12
 PLAN_MARGIN = 1.1
-SETTLE_STEP_PS = 40.0
+# At 80 ps the phase error less the MASH's replayed phase stayed within 1.7 ps rms after
+# lock at every corner, with no disturbance of the kind once seen at 50 ps.
+SETTLE_STEP_PS = 80.0
 FIT_STEP_PS = 4.2
 FIT_START_NS = 15.0
 FIT_MEASURE_NS = 2.5
@@ -61,6 +63,7 @@ PLL_LINE = ("xpll ref p0 p1 p2 p3 hold hold_filter en b0 b1 b2 b3 b4 icp0 icp1 t
             "div_clk clk_out vtune vtune_lo vtune_hi vdd vdd_osc vss pll")
 
 
+SETTLE_NODES = ["v(ref)", "v(fb)", "v(vtune)", "v(pump)", "v(up)", "v(dn)"]
 TRANSISTOR_NODES = ["v(ref)", "v(div_clk)", "v(vtune)", "v(xpll.tankp)", "v(xpll.tankn)", "v(p3)", "v(p2)", "v(p1)", "v(p0)"]
 FILTER_NODES = ["v(xpll.pump)", "v(xpll.xlpf.nc1)"]
 SLOW_MODE_DECAY = 0.1
@@ -257,11 +260,13 @@ def settling_deck(settings, window, frequencies, span_ns, step_index, lag_ps):
     lines += [
         ".option method=trap",
         ".control",
+        "set num_threads=1",
+        f"save {' '.join(SETTLE_NODES)}",
         f"tran {SETTLE_STEP_PS:g}p {stop_ns:.1f}n 0 {SETTLE_STEP_PS:g}p",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
-        "wrdata settle.txt v(ref) v(fb) v(vtune) v(pump) v(up) v(dn)",
+        f"wrdata settle.txt {' '.join(SETTLE_NODES)}",
         "let points = length(time)",
         "print points",
         ".endc",
@@ -426,6 +431,18 @@ def both_on_s(table, start, stop, vdd):
 
 
 # settling run and its judgement
+def planned_starts(lag_s):
+    """Initial phase errors (s) that the settling run is planned for, at a start lag of lag_s.
+
+    The preset divider's first edge trailed its reference edge by 127 to 339 ps at every
+    corner, on top of the lag. A start outside the span is caught after the run, which is
+    then extended.
+    """
+    if not math.isfinite(lag_s):
+        raise LoopFailed(f"the start lag must be finite, not {lag_s!r}")
+    return [lag_s, lag_s + START_SPREAD_S]
+
+
 def plan_settling(plant, phase_errors_s, frequency_error_ppm, code):
     """Span before the step from the event model: settling of the start that settles last of
     phase_errors_s (s), then the hold window, which is all the lock judgement reads.
@@ -487,7 +504,7 @@ def settling(settings, window, frequencies, plan_s, lag_ps, plant, code):
     deck, release = settling_deck(settings, window, frequencies, span_ns, step_index, lag_ps)
     output, cpu = simulate.run(deck, work, "settle")
     late, latest, _ = simulate.reversals(output)
-    table = lockcheck.read_table(work / "settle.txt", ["v(ref)", "v(fb)", "v(vtune)", "v(pump)", "v(up)", "v(dn)"])
+    table = lockcheck.read_table(work / "settle.txt", SETTLE_NODES)
     ref_edges = lockcheck.crossings(table["time"], table["v(ref)"], vdd / 2)
     fb_edges = lockcheck.crossings(table["time"], table["v(fb)"], vdd / 2)
     released = ref_edges[ref_edges > release * 1e-9]
@@ -709,9 +726,8 @@ def main(argv=None):
     vmid = vdd / 2 - currents["leak"] * VMID_OHM
     plant = corner_plant(settings, code, window, frequencies, currents, RESET_GUESS_S, vmid)
     # The divider's own start error is known only after the run, so the plan takes the later
-    # settling of a start START_SPREAD_S either side of the lag, and a margin on top.
-    lag = args.start_lag_ps * 1e-12
-    plan = PLAN_MARGIN * plan_settling(plant, [lag - START_SPREAD_S, lag + START_SPREAD_S],
+    # settling of the planned starts and a margin on top.
+    plan = PLAN_MARGIN * plan_settling(plant, planned_starts(args.start_lag_ps * 1e-12),
                                        start_ppm(window, frequencies, vmid), code)
     cpu["model"] = time.process_time() - model_started
     print(f"model_planned_run_us = {plan * 1e6:.3f}")

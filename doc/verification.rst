@@ -37,7 +37,7 @@ Each bench prints the figures of its rows as ``name = value``, and ``signoff`` r
 
 The loop bench uses the two-run form at every corner, because a full transistor run takes well over an hour. It first fits the oscillator. It picks the bank code that puts 27.75 x 150 MHz nearest mid-rail, settles the regulator at that code, and runs the transistor oscillator with its real loads at five tuning voltages. Each point carries the transistor runs' 1 Gohm shunt and a 4.2 ps largest step, because the shunt moves vref by 1 mV and the trapezoidal rule's slowing of the tank depends on the step (together 786 ppm at tt). It then measures the pump's UP, DN and leak currents at the locked voltage with the pump bench's DC deck. These, the filter scaled to the kit's resistor and capacitor corner, and the detector's reset pulse form the event model's plant at that corner.
 
-The settling run closes the loop with the transistor detector, pump, filter and bias around an XSPICE oscillator that follows the fitted tuning curve and an XSPICE state-machine divider, with the MASH RTL co-simulated in Icarus. The detector and filter are held for 100 ns and released on a reference edge. The event model plans the run from the start's phase and frequency error as its settling time to 10 ppm plus the 128 reference cycles that the lock judgement reads. The run's largest step is 40 ps. The divider's own start error is known only after the run, so the first plan takes the later of two starts 1 ns either side of the requested lag (the divider adds 0.2 to 0.6 ns to the lag at N = 26.67 to 28.00). The model judges its own settling as the bench does (below), on the difference between a run from the start and a run in lock with the same MASH sequence. The reference is then delayed by a 500 ps phase step, and 150 reference cycles follow. After the run the plan is made again from the measured initial phase error and the fitted curve's frequency error at the measured held vtune. When that plan is longer, or the measured settling plus 128 cycles does not fit before the step, the run is repeated once with the longer span (``settle_extended = 1``). The bench fails when the span before the step is shorter than settling plus the 128-cycle hold window.
+The settling run closes the loop with the transistor detector, pump, filter and bias around an XSPICE oscillator that follows the fitted tuning curve and an XSPICE state-machine divider, with the MASH RTL co-simulated in Icarus. The detector and filter are held for 100 ns and released on a reference edge. The event model plans the run from the start's phase and frequency error as its settling time to 10 ppm plus the 128 reference cycles that the lock judgement reads. The run's largest step is 80 ps, and it saves only the six nodes that the bench reads. The divider's own start error is known only after the run, so the first plan takes the later of two starts, the requested lag and 0.6 ns after it (the divider adds 0.2 to 0.6 ns to the lag at N = 26.67 to 28.00), and adds a margin of 10%. The model judges its own settling as the bench does (below), on the difference between a run from the start and a run in lock with the same MASH sequence. The reference is then delayed by a 500 ps phase step, and 60 reference cycles follow. After the run the plan is made again from the measured initial phase error and the fitted curve's frequency error at the measured held vtune. When that plan is longer, or the measured settling plus 128 cycles does not fit before the step, the run is repeated once with the longer span (``settle_extended = 1``). The bench fails when the span before the step is shorter than settling plus the 128-cycle hold window.
 
 Lock is judged on the 128 reference cycles before the step. The MASH's own accumulated quantisation phase is replayed from ``model/mash.py`` for the run's NINT and NFRAC and aligned to the run by the offset that leaves the straightest residue. The offset runs from -8 to 63 divided edges, because in the settling run the sequence starts four edges after release and the edges before it count NINT. The loop's own answer to the sequence is taken out as well: the event model runs in lock on the corner's plant with the same aligned sequence, and its phase error less the same replay is subtracted from the run's. What is left is the start's transient, so the judgement holds at any fraction. Before the integer mode this mattered most at N = 28.00, where the dithered MASH sent sparse 29, 27 pairs and the loop's answer moved a 128-cycle window by up to 12.5 ppm in lock (event model, straight-line plant). At NFRAC 0 the sequence is now constant and every alignment fits alike, so the replay takes the offset nearest 0. The frequency error is the least-squares slope of the remainder over the window, and the settling time ends with the last 128-cycle window outside 10 ppm. The bench also prints the error less the replay alone (``settle_replay_frequency_error_ppm``). A plan or replay that fails ends the bench with one line that gives the reason.
 
@@ -97,9 +97,17 @@ The clean-clone run of commit 8c6bdbd (``.ci/run``, ``signoff run signoff/pll.to
 
 The figure less the move along the curve misses 100 ppm at tt and fast, so it is printed and does not gate ``loop.locked`` (``review_W4`` in ``signoff/pending``). ``make loop`` from a clone in a folder named with a space and a capital letter gave the same tt figures (locked, 6.90%, 190 ppm).
 
-The loop bench must stay within 750 s of CPU a corner (its own ``cpu_s``). The settling run ran 152 reference cycles past the 500 ps phase step, but the model comparison reads its largest difference 20, 25 and 17 cycles after the step at tt, slow and fast. The bench now runs 60 cycles past the step. The recorded settling waveforms of commit 8c6bdbd, judged again by the bench's own functions with the comparison cut to 150, 120, 100, 80, 60 and 40 cycles, gave the same model_error_pct within 0.001 at every length (6.900, 7.210 and 8.361%), against a tenth of the margin of 1.3 points. The settling run is then 4.2 us long at tt instead of 4.8 us, which should save about 90 s of its 759 s there. No bench run was made with the cut, so its CPU is an estimate.
+Settling run cut
+~~~~~~~~~~~~~~~~
 
-The same waveforms, judged as if the step came earlier, show what a shorter span before the step would give:
+The settling run was the loop bench's largest part, so it was cut in four ways, and the fit and the transistor cycles were left as they are.
+
+1. The run stops 60 reference cycles after the 500 ps phase step instead of 152, because the model comparison reads its largest difference 20, 25 and 17 cycles after the step at tt, slow and fast. The recorded waveforms of commit 8c6bdbd, judged again with the comparison cut to 150, 120, 100, 80, 60 and 40 cycles, gave the same model_error_pct within 0.001 at every length (6.900, 7.210 and 8.361%).
+2. The span before the step is planned from starts at the lag and 0.6 ns after it instead of 1 ns either side, because the preset divider's first edge trailed by 127 to 339 ps in those runs. The event model settles a later start sooner in this range, so the plan is set by the start at the lag. The 10% margin is kept, and a measured start that needs more still extends the run (``settle_extended``).
+3. The largest step is 80 ps instead of 40 ps. This removes only 26% of the time points at tt for the same span, because the reference, detector and pump edges set many of the steps.
+4. The run saves only the six nodes that the bench reads.
+
+The same waveforms of commit 8c6bdbd, judged as if the step came earlier, showed what a shorter span would give before any run was made:
 
 .. list-table::
    :header-rows: 1
@@ -121,7 +129,71 @@ The same waveforms, judged as if the step came earlier, show what a shorter span
      - 3.580, -1.378, 483.6
      - 2.633, 1.315, 426.1
 
-Each shorter span keeps the hold-window error within a tenth of its 10 ppm margin, and settling stays at 1.83, 2.61 and 1.97 us. The span is planned on the event model, and planning from starts of 0 to 0.6 ns (the runs measured 127 to 339 ps) instead of -1 to 1 ns gives 3.43, 4.16 and 2.93 us. This change is not in the bench yet, because no run has checked it end to end.
+The new plan gives spans of 3.42, 4.15 and 2.93 us, close to the middle row. The table below compares the clean-clone run of commit 8c6bdbd with own runs of ``signoff sim signoff/pll.toml loop --corner X`` on the schematic. The tt run at 40 ps has every cut but the larger step, and the other own runs have all four.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop bench
+     - tt, 8c6bdbd
+     - tt, 40 ps
+     - tt
+     - slow, 8c6bdbd
+     - slow
+     - fast, 8c6bdbd
+     - fast
+   * - locked, model_error_pct
+     - 1, 6.90
+     - 1, 6.89
+     - 1, 6.92
+     - 1, 7.21
+     - 1, 7.35
+     - 1, 8.36
+     - 1, 8.33
+   * - Settling, span before the step (us)
+     - 1.807, 3.793
+     - 1.807, 3.420
+     - 1.807, 3.420
+     - 2.607, 4.380
+     - 2.600, 4.153
+     - 1.967, 3.433
+     - 1.967, 2.933
+   * - Hold-window error (ppm), settled phase (ps)
+     - 0.421, 446.3
+     - 0.198, 444.7
+     - 0.128, 444.9
+     - -0.597, 482.1
+     - -0.074, 482.7
+     - 0.324, 427.6
+     - 0.639, 425.8
+   * - Settling run time points
+     - 188,166
+     - 150,598
+     - 110,981
+     - 202,495
+     - 129,580
+     - 184,903
+     - 105,034
+   * - CPU of the fit, settling run, model and transistor runs (s)
+     - 184, 759, 19, 535
+     - 202, 588, 16, 608
+     - 189, 491, 17, 680
+     - 174, 816, 4, 379
+     - 160, 510, 3, 493
+     - 195, 737, 4, 613
+     - 194, 467, 4, 657
+   * - Whole bench, ``cpu_s`` (s)
+     - 1,503
+     - 1,421
+     - 1,382
+     - 1,379
+     - 1,171
+     - 1,555
+     - 1,327
+
+No run was extended, and model_error_pct and the hold-window error moved by less than a tenth of their margins at every corner. Over the last 256 cycles before the step, the phase error less the MASH's replayed phase stayed at 1.5 to 1.7 ps rms at 80 ps against 1.2 to 1.5 ps at 40 ps, and no edge moved more than 1.3 ps from the one before. The 45 ps disturbance that a 50 ps step once gave (see the failure list) did not appear. Note that the own runs shared the machine with other ngspice runs, so their CPU reads high. The unchanged fit and transistor runs took up to 10% and 30% more than in the clean-clone run, and the time points are the steadier measure of the cut.
+
+The fit was not cut. Its recorded points at tt still move by 0.9% in Kvco and 1.3 mV in the lock vtune between a measurement at 12.5 ns and one at 15 ns, and at slow the code-16 start that seeds it still moves vcore by 7 mV between 60 and 86 ns. A shorter fit would therefore move the curve that the settling run and the transistor cycles follow. Three curve points instead of five read Kvco at tt as 144 instead of 165 MHz/V.
 
 The runs below are of earlier releases.
 

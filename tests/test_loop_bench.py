@@ -128,12 +128,34 @@ def test_settling_is_judged_over_the_hold_window():
 def test_plan_at_a_long_mash_sequence(long_sequence, lag_s):
     plant = td.linear_plant(kvco=164.6e6, pump_current=162e-6)
     code = plant.centred_code(loop.RATIO * plant.reference_hz)
-    both = loop.plan_settling(plant, [lag_s - loop.START_SPREAD_S, lag_s + loop.START_SPREAD_S], 0.0, code)
+    both = loop.plan_settling(plant, loop.planned_starts(lag_s), 0.0, code)
     alone = loop.plan_settling(plant, lag_s, 0.0, code)
     settle = td.settle_span_s(plant, lag_s, 0.0, nint=loop.NINT, frac=loop.NFRAC, code=code)
     print(f"N = 26.80, lag {lag_s * 1e9:+.1f} ns: {alone * 1e6:.2f} us, {both * 1e6:.2f} us for the spread")
     assert alone == pytest.approx(settle + loop.HOLD_WINDOW_CYCLES * plant.period)
     assert 2e-6 < alone <= both < 5e-6
+
+
+@pytest.mark.parametrize("lag_s", [0.0, 300e-12])
+def test_planned_starts_follow_the_lag(lag_s):
+    starts = loop.planned_starts(lag_s)
+    print(f"lag {lag_s * 1e12:.0f} ps: starts {[round(start * 1e12) for start in starts]} ps")
+    assert starts == pytest.approx([lag_s, lag_s + 600e-12], abs=1e-15)
+
+
+def test_planned_starts_need_a_finite_lag():
+    with pytest.raises(loop.LoopFailed):
+        loop.planned_starts(float("nan"))
+
+
+def test_plan_takes_the_start_that_settles_last():
+    plant = td.linear_plant(kvco=164.6e6, pump_current=162e-6)
+    code = plant.centred_code(loop.RATIO * plant.reference_hz)
+    early, late = (loop.plan_settling(plant, start, 0.0, code) for start in loop.planned_starts(0.0))
+    both = loop.plan_settling(plant, loop.planned_starts(0.0), 0.0, code)
+    print(f"N = 27.75: {early * 1e6:.3f} and {late * 1e6:.3f} us for the two starts, {both * 1e6:.3f} us planned")
+    assert early != pytest.approx(late, rel=0.02)
+    assert both == max(early, late)
 
 
 def test_plan_needs_a_finite_start():
@@ -211,3 +233,43 @@ def test_settling_judgement_needs_every_feedback_edge(monkeypatch):
     plant, code, before, divided, ratios = model_settling(28, 0, 1e-9, cycles=600)
     with pytest.raises(loop.LoopFailed):
         loop.judge_settling(before, divided[:-40], ratios, plant, code)
+
+
+# settling deck
+@pytest.fixture
+def settle_deck(tmp_path):
+    settings = {"vdd": 1.2, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "dir": tmp_path}
+    window = list(np.linspace(0.25, 0.95, 5))
+    frequencies = list(np.linspace(4.11e9, 4.21e9, 5))
+    deck, release = loop.settling_deck(settings, window, frequencies, 3000.0, 470, 0.0)
+    return deck.splitlines(), release
+
+
+def test_settling_deck_saves_what_the_judgement_reads(settle_deck):
+    lines, _ = settle_deck
+    saved = [line.split()[1:] for line in lines if line.startswith("save ")]
+    written = [line.split()[2:] for line in lines if line.startswith("wrdata ")]
+    print(f"saved {saved}, written {written}")
+    assert saved == written == [loop.SETTLE_NODES]
+    assert set(loop.SETTLE_NODES) >= {"v(ref)", "v(fb)", "v(vtune)", "v(pump)", "v(up)", "v(dn)"}
+    assert lines.index("set num_threads=1") < lines.index(next(line for line in lines if line.startswith("tran ")))
+
+
+def test_settling_deck_stops_after_its_span(settle_deck):
+    lines, release = settle_deck
+    words = next(line for line in lines if line.startswith("tran ")).split()
+    stop_ns = float(words[2].rstrip("n"))
+    print(f"release {release:.3f} ns, stop {stop_ns:.1f} ns")
+    assert stop_ns == pytest.approx(release + 3000.0, abs=0.05)
+    assert words[1] == words[4] == f"{loop.SETTLE_STEP_PS:g}p"
+
+
+def test_settling_table_without_a_node_fails(tmp_path):
+    path = tmp_path / "settle.txt"
+    names = [name for name in loop.SETTLE_NODES if name != "v(dn)"]
+    rows = [" time " + " ".join(names)] + [f" {index * 1e-11:.4e} " + " ".join("0.6" for _ in names) for index in range(4)]
+    path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(ValueError, match="v\\(dn\\)"):
+        lockcheck.read_table(path, loop.SETTLE_NODES)
+    with pytest.raises(FileNotFoundError):
+        lockcheck.read_table(tmp_path / "absent.txt", loop.SETTLE_NODES)
