@@ -61,6 +61,10 @@ FILTER_CODE = 16
 # slow sources' noise sweep
 SHAPE_SWEEP = "dec 10 1e3 1e9"
 
+# The kick run takes ten kicks where the pn bench takes twenty. The coarser ISF reads the core's
+# noise about 0.3 dB low, which moves the jitter by under 0.001 ps.
+KICKS = 10
+
 # vref's sensitivity run: a segment at rest and one moved. The regulator settles within 15 ns at
 # tt and fast, and its 32 ns time constant at slow needs the pn bench's full segment, so slow
 # starts there rather than paying for a 40 ns run whose fit fails.
@@ -155,15 +159,31 @@ def provisional_middles(middles):
     return found
 
 
-def whole_curves(settings, work, codes, seed, states):
-    """Each code over the whole tuning window, as {code: frequencies}. states takes each code's
-    regulator state and tank common mode at the run's end."""
+def centre_runs(settings, work, codes, seed, centres):
+    """Each of codes at mid-rail with a whole curve's start and window, added to centres."""
+    vmid = settings["vdd"] / 2
+    for code in sorted(codes):
+        run = oscillator.run_vco(work, settings["header"], settings["netlist"], code, [vmid], first_ns=12.0,
+                                 initial=dict(seed["state"]), kick_center=seed["centre"], tag=f"centre_c{code:02d}")
+        centres[code] = run["freq_hz"][0]
+        say(f"code {code} at mid-rail with a whole curve's start: {centres[code] / 1e9:.4f} GHz")
+
+
+def whole_curves(settings, work, codes, seed, states, centres):
+    """Each code over the whole tuning window, as {code: frequencies}, its mid-rail point taken
+    from centres. states takes each code's regulator state and tank common mode at the last
+    point's end."""
     window = tuning_window(settings["vdd"])
+    middle = window.index(settings["vdd"] / 2)
+    others = window[:middle] + window[middle + 1:]
+    missing = sorted(set(codes) - set(centres))
+    if missing:
+        raise BlockError("no mid-rail run with a whole curve's start for codes " + ", ".join(map(str, missing)))
     full = {}
     for code in sorted(codes):
-        run = oscillator.run_vco(work, settings["header"], settings["netlist"], code, window, first_ns=12.0,
+        run = oscillator.run_vco(work, settings["header"], settings["netlist"], code, others, first_ns=12.0,
                                  initial=dict(seed["state"]), kick_center=seed["centre"], tag=f"curve_c{code:02d}")
-        frequencies = np.asarray(run["freq_hz"])
+        frequencies = np.insert(np.asarray(run["freq_hz"], dtype=float), middle, centres[code])
         if np.any(np.diff(frequencies) <= 0):
             raise BlockError(f"code {code}: the frequency does not rise with vtune ({frequencies})")
         full[code] = frequencies
@@ -173,10 +193,11 @@ def whole_curves(settings, work, codes, seed, states):
 
 
 def assemble_curves(window, middles, full, vmid):
-    """Curves of all 32 codes: measured where whole, else borrowed from the nearest whole curve.
+    """Curves of all 32 codes: measured where whole, else through the code's own mid-rail point.
 
-    A borrowed curve runs through its code's own mid-rail point. The search meets those codes
-    with vtune held at mid-rail, so only that point bears on it.
+    A code between two whole curves takes their shapes relative to mid-rail, weighted by its
+    distance in code from each. A code beyond the outermost whole curve borrows that curve's shape.
+    The search meets those codes with vtune held at mid-rail, so only that point bears on it.
     """
     if not full:
         raise BlockError("no code was measured over the whole window")
@@ -184,9 +205,16 @@ def assemble_curves(window, middles, full, vmid):
     for code in range(32):
         if code in full:
             curves[code] = (np.asarray(window, dtype=float), np.asarray(full[code], dtype=float))
+            continue
+        lower = max((measured for measured in full if measured < code), default=None)
+        upper = min((measured for measured in full if measured > code), default=None)
+        if lower is None or upper is None:
+            shape = np.asarray(full[upper if lower is None else lower], dtype=float)
         else:
-            nearest = min(full, key=lambda measured: (abs(measured - code), measured))
-            curves[code] = borrowed_curve(window, full[nearest], middles[code], vmid)
+            share = (code - lower) / (upper - lower)
+            shape = sum(weight * np.asarray(full[measured], dtype=float) / np.interp(vmid, window, full[measured])
+                        for weight, measured in ((1 - share, lower), (share, upper)))
+        curves[code] = borrowed_curve(window, shape, middles[code], vmid)
     return curves
 
 
@@ -589,7 +617,8 @@ def oscillator_noise(settings, code, vtune, start, kvco):
     # tank sensitivity and noise
     frequency, state, centre = pn.setting_run(work, header, netlist, code, vtune, dict(start["state"]),
                                               start["centre"], f"setting_{tag}")
-    kicked = pn.kick_run(work, header, netlist, code, vtune, state, centre, frequency, name=f"kick_{tag}")
+    kicked = pn.kick_run(work, header, netlist, code, vtune, state, centre, frequency, name=f"kick_{tag}",
+                         kicks=KICKS)
     frequency = kicked["freq_hz"]
     isf = pn.periodic_interp(kicked["phases"], kicked["isf"], np.arange(pn.NOISE_PHASES) / pn.NOISE_PHASES)
     readings = pn.core_noise(work, header, netlist, kicked["bias"], frequency, name=f"core_noise_{tag}")
@@ -676,7 +705,7 @@ def reset_width(settings, vout):
 
 
 # the measured plant
-def measure(settings, choose, reads):
+def measure(settings, choose, reads, centre=None):
     """Block runs at the corner, one ngspice run at a time, returned as a dict with the plant and
     the raw responses.
 
@@ -685,11 +714,14 @@ def measure(settings, choose, reads):
 
     choose(plant) names the codes to measure over the whole window, and reads(plant) the codes
     whose mid-rail frequency the searches read, given a plant whose other codes are provisional.
+    centre(plant) names the codes whose mid-rail point takes a whole curve's start, by default
+    those of choose(plant), which it must hold.
     """
     work = Path(settings["dir"])
     vdd = settings["vdd"]
     window = tuning_window(vdd)
     middle = window.index(vdd / 2)
+    centre = choose if centre is None else centre
 
     say("oscillator at mid-rail, pump, filter and detector runs, one at a time")
     start = charged("oscillator settling", oscillator.settle_vco, work / "vco", settings["header"],
@@ -732,27 +764,32 @@ def measure(settings, choose, reads):
                         pump_offset=at_mid["offset"], reset_s=reset, filter=fits[middle], vmid=vmid,
                         vtune_low=window[0], vtune_high=window[-1], curves=curves)
 
-    # Measure the codes the searches read until none is left, then the whole curves of the codes
-    # they end on, and again while a new curve moves the choice.
-    middles, full, states = {16: start["freq_hz"][0]}, {}, {}
+    # Measure the codes the searches read until none is left, then the chosen codes' mid-rail
+    # points with a whole curve's start until the choice holds, then the rest of those curves, and
+    # again while a new curve moves the choice. A code that the choice passes through on the way
+    # costs one point rather than a whole curve.
+    middles, centres, full, states = {16: start["freq_hz"][0]}, {}, {}, {}
     for _ in range(CHOICE_ROUNDS):
-        for _ in range(32):
+        for _ in range(64):
             plant = plant_of(middles, full)
             wanted = sorted(set(reads(plant)) - set(middles))
+            if wanted:
+                say("mid-rail runs for codes " + ", ".join(str(code) for code in wanted))
+                charged("oscillator at mid-rail", middle_runs, settings, work / "vco", wanted, seed, middles)
+                continue
+            wanted = sorted((set(choose(plant)) | set(centre(plant))) - set(centres))
             if not wanted:
                 break
-            say("mid-rail runs for codes " + ", ".join(str(code) for code in wanted))
-            charged("oscillator at mid-rail", middle_runs, settings, work / "vco", wanted, seed, middles)
+            charged("whole tuning curves", centre_runs, settings, work / "vco", wanted, seed, centres)
+            middles.update(centres)
         codes = sorted(set(choose(plant)) - set(full))
         if not codes:
             break
         say("whole tuning window for codes " + ", ".join(str(code) for code in codes))
-        full.update(charged("whole tuning curves", whole_curves, settings, work / "vco", codes, seed, states))
-        for code, frequencies in full.items():
-            middles[code] = float(frequencies[middle])
+        full.update(charged("whole tuning curves", whole_curves, settings, work / "vco", codes, seed, states, centres))
     else:
         plant = plant_of(middles, full)
-        if set(choose(plant)) - set(full) or set(reads(plant)) - set(middles):
+        if set(choose(plant)) - set(full) or set(reads(plant)) - set(middles) or set(centre(plant)) - set(centres):
             raise BlockError(f"the search still reads codes without a run after {CHOICE_ROUNDS} rounds")
     say("mid-rail frequencies " + ", ".join(f"{code}: {middles[code] / 1e9:.4f}" for code in sorted(middles))
         + " GHz; the other codes are never read")

@@ -27,13 +27,19 @@ import simulate
 import spur
 
 BANDWIDTH_RATIOS = (26.67, 28.00)
-CURVE_RATIOS = (26.67, 27.335, 28.00)
+
+# The codes the search ends on at the band's middle keep the whole curve's start for their
+# mid-rail point, though their shape is interpolated. The lock sweep's start-ups there begin from
+# that point, and the short runs' 0.2 and 0.7 MHz at codes 20 and 21 moved the worst lock time at
+# tt by 0.27 us.
+CENTRE_RATIOS = (26.67, 27.335, 28.00)
 SEARCH_PHASES = 16
 SWEEP_STEP = 0.005
 
-# Each start-up runs 1,100 reference cycles after release, past 15 us by more than a lock window.
-# At tt the 267 start-ups gave the same lock times with 800 to 1,500 cycles.
-LOCK_RECORD_CYCLES = 1100
+# Each start-up runs 1,000 reference cycles after release. A search that ends on a code above 0
+# releases after 1,380 cycles, so the record ends 2 cycles past 15 us and a lock window. At tt the
+# 267 start-ups gave the same lock times with 800 to 1,500 cycles.
+LOCK_RECORD_CYCLES = 1000
 SPUR_STEP = 0.02
 FRACTION_DEPTH = 7
 SEED = 1
@@ -72,7 +78,7 @@ def read_codes(plant):
     of the curve choice's, and both neighbours of each code chosen where the loop is judged, whose
     steps bound the residual."""
     settings = sequencer.sweep_settings(lock_case_count(), seed=SEED)
-    for ratio in CURVE_RATIOS:
+    for ratio in CENTRE_RATIOS:
         settings += sequencer.phase_settings(*settings_of(ratio), phases=SEARCH_PHASES, seed=SEED)
     codes = set()
     for setting in settings:
@@ -324,8 +330,9 @@ def main():
     settings = simulate.corner()
     say(f"corner {settings['name']}, vdd {settings['vdd']} V")
 
-    # whole curves where the loop is judged, and at the band's middle for the lock sweep
-    measured = blocks.measure(settings, lambda plant: search_codes(plant, CURVE_RATIOS), read_codes)
+    # whole curves where the loop is judged, and mid-rail points with their start in the band's middle
+    measured = blocks.measure(settings, lambda plant: search_codes(plant, BANDWIDTH_RATIOS), read_codes,
+                              lambda plant: search_codes(plant, CENTRE_RATIOS))
     plant = measured["plant"]
 
     say("bandwidth and margin at the locked voltages")

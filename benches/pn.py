@@ -449,7 +449,7 @@ def read_kicks(t, differential, kicks, voltages=None):
     edges = oscillator.rising_crossings(t, differential)
     steps = kick_steps(edges, kicks)
     phases = kick_phases(edges, kicks)
-    check_coverage(phases)
+    check_coverage(phases, len(kicks))
     before = edges[edges < kicks[0]]
     before = before[-(KICK_SPACING + 1):]
     if len(before) < 3:
@@ -462,9 +462,9 @@ def read_kicks(t, differential, kicks, voltages=None):
             "amp_v": oscillator.amplitude(t, differential, before[0], end)}
 
 
-def kick_run(work, header, netlist, code, vtune, state, center, frequency, settle_ns=15.0, name="kick"):
+def kick_run(work, header, netlist, code, vtune, state, center, frequency, settle_ns=15.0, name="kick", kicks=KICKS):
     """Charge kicks into tankp spaced for frequency; returns what read_kicks returns."""
-    kicks = kick_times(frequency, settle_ns * 1e-9)
+    kicks = kick_times(frequency, settle_ns * 1e-9, kicks)
     stop_ns = (kicks[-1] + (KICK_SPACING + 1) / frequency) * 1e9
     saves = ["v(tankp)", "v(tankn)", "v(x1.vcore)", "v(x1.ct)"]
     table = _transient(work, header, netlist, code, vtune, state, center, stop_ns, name, saves,

@@ -275,8 +275,8 @@ The model bench (``benches/model.py``, ``make bench-model CORNER=X``) measures t
      - What it gives the model
    * - Oscillator with its regulator, bias and real loads at mid-rail (6 ns start and 1.5 ns window), for every code that a search of the lock sweep or of the curve choice tries, and both neighbours of each code chosen at N = 26.67 and 28.00
      - The mid-rail frequency of each code the bank search reads
-   * - The same over the whole window (0.3 V, 0.45 V, mid-rail, vdd - 0.45 V, vdd - 0.3 V) for each code the search ends on at N = 26.67, 27.335 and 28.00
-     - Tuning curves and the local Kvco at the locked voltage. Other codes borrow the shape of the nearest whole curve through their own mid-rail point.
+   * - The same with a 12 ns start, 3 ns of settling and a 2.5 ns window, over the whole window (0.3 V, 0.45 V, mid-rail, vdd - 0.45 V, vdd - 0.3 V), for each code the search ends on at N = 26.67 and 28.00
+     - Tuning curves and the local Kvco at the locked voltage. A code between two whole curves takes their shapes relative to mid-rail, weighted by its distance in code from each, through its own mid-rail point. A code beyond the outermost whole curve borrows that curve's shape.
    * - DC operating points of the pump at five output voltages, trim code 4
      - UP and DN currents and the constant offset current
    * - AC and .noise runs of lpf loaded by the whole oscillator at code 16 with its buffer and the buffer's loads, at the same five voltages
@@ -285,10 +285,10 @@ The model bench (``benches/model.py``, ``make bench-model CORNER=X``) measures t
      - The pump's noise in each state of a locked period
    * - Detector with the pump as its load, the feedback 200 ps late and then early, over three reference periods
      - The reset pulse width, the mean of the pulses after the first period
-   * - The pn bench's kick run and tank .noise at one locked case, one move of vref by 20 mV after a segment at rest, the pn bench's .noise of the slow sources at 1 MHz, and .noise sweeps of vref, the regulator's own noise at ct and the varactor's bias from 1 kHz to 1 GHz
+   * - The pn bench's kick run with ten kicks in place of twenty and its tank .noise at one locked case, one move of vref by 20 mV after a segment at rest, the pn bench's .noise of the slow sources at 1 MHz, and .noise sweeps of vref, the regulator's own noise at ct and the varactor's bias from 1 kHz to 1 GHz
      - The free-running oscillator's L(f)
 
-The bench's own block runs go one at a time, because signoff already keeps every core busy and runs side by side cost more CPU through contention. The oscillator's noise runs after the sweeps, one deck at a time. The settling run at code 16 comes first, since the other oscillator runs start from its state. The codes that the bank search reads are then found on a plant whose codes without a run take a provisional frequency, with 1/f² linear in the code between measured codes. Each code that a search tries gets its mid-rail run, and the search is repeated until it tries no code without one. The codes that are never tried keep their provisional value, which no figure reads. The whole curves follow for the codes the search ends on, and the choice is repeated on the new curves. The bench prints its CPU by part and in all as ``cpu_s`` (``model_cpu_s`` is the same figure), with its wall time as ``model_wall_s``.
+The bench's own block runs go one at a time, because signoff already keeps every core busy and runs side by side cost more CPU through contention. The oscillator's noise runs after the sweeps, one deck at a time. The settling run at code 16 comes first, since the other oscillator runs start from its state. The codes that the bank search reads are then found on a plant whose codes without a run take a provisional frequency, with 1/f² linear in the code between measured codes. Each code that a search tries gets its mid-rail run, and the search is repeated until it tries no code without one. The codes that are never tried keep their provisional value, which no figure reads. The codes that the choice ends on then get their mid-rail point with the whole curve's start, and the choice is repeated on those points until it holds. Only then are the other four points of each chosen curve run, so a code that the choice passes through on the way costs one point. The choice is checked once more on the finished curves, and a code it adds gets the same runs. The bench prints its CPU by part and in all as ``cpu_s`` (``model_cpu_s`` is the same figure), with its wall time as ``model_wall_s``.
 
 The table gives the CPU by part from ``signoff sim signoff/pll.toml model --corner X`` on the schematic, one corner at a time while other jobs kept the machine's eight cores nearly busy, which raises every part's CPU. The same command at tt before this arrangement took 1,648 s, with every code's mid-rail run (about 230 s), an eight-period reset run (about 50 s) and the pn estimate beside the sweeps. Every printed figure at tt was the same in both runs.
 

@@ -68,18 +68,25 @@ def test_resistor_ratio_from_the_cell():
 
 
 # codes and curves
-def test_assembled_curves_borrow_the_nearest_shape():
+@pytest.mark.parametrize("order", [(10, 20), (20, 10)])
+def test_assembled_curves_interpolate_between_whole_curves(order):
+    print("checking codes between, beyond and on two whole curves")
     window = [0.3, 0.6, 0.9]
     middles = {code: 4.5e9 - 25e6 * code for code in range(32)}
-    full = {10: np.array([4.20e9, 4.25e9, 4.29e9]), 20: np.array([3.96e9, 4.00e9, 4.03e9])}
-    curves = blocks.assemble_curves(window, middles, full, 0.6)
+    measured = {10: np.array([4.20e9, 4.25e9, 4.29e9]), 20: np.array([3.96e9, 4.00e9, 4.03e9])}
+    curves = blocks.assemble_curves(window, middles, {code: measured[code] for code in order}, 0.6)
     assert sorted(curves) == list(range(32))
-    assert np.array_equal(curves[10][1], full[10])
+    assert np.array_equal(curves[10][1], measured[10])
     assert curves[14][1][1] == pytest.approx(middles[14])
-    assert curves[14][1][2] / curves[14][1][1] == pytest.approx(4.29 / 4.25)
-    assert curves[16][1][2] / curves[16][1][1] == pytest.approx(4.03 / 4.00)
+    assert curves[14][1][2] / curves[14][1][1] == pytest.approx(0.6 * 4.29 / 4.25 + 0.4 * 4.03 / 4.00)
+    assert curves[14][1][0] / curves[14][1][1] == pytest.approx(0.6 * 4.20 / 4.25 + 0.4 * 3.96 / 4.00)
+    assert curves[4][1][2] / curves[4][1][1] == pytest.approx(4.29 / 4.25)
+    assert curves[26][1][0] / curves[26][1][1] == pytest.approx(3.96 / 4.00)
+
+
+def test_assembled_curves_need_a_whole_curve():
     with pytest.raises(blocks.BlockError):
-        blocks.assemble_curves(window, middles, {}, 0.6)
+        blocks.assemble_curves([0.3, 0.6, 0.9], {code: 4.5e9 - 25e6 * code for code in range(32)}, {}, 0.6)
 
 
 def test_borrowed_curve_runs_through_its_own_middle():
@@ -112,6 +119,44 @@ def test_pulse_widths_of_known_pulses():
 
 
 # filter response between the AC runs' biases
+def reset_table(dn_widths, up_widths, vdd=1.2):
+    """Sampled DN and UP2 outputs with one pulse of the given width after each reference edge at 1 ns."""
+    t = np.arange(0.0, (blocks.RESET_PERIODS + 0.5) * blocks.PERIOD, 1e-12)
+    dn, up = np.zeros_like(t), np.zeros_like(t)
+    for period, (dn_width, up_width) in enumerate(zip(dn_widths, up_widths)):
+        edge = 1e-9 + period * blocks.PERIOD
+        dn[(t >= edge) & (t < edge + dn_width)] = vdd
+        up[(t >= edge) & (t < edge + up_width)] = vdd
+    return {"time": t, "v(dn)": dn, "v(up2)": up}
+
+
+@pytest.mark.parametrize("dn_width, up_width", [(280e-12, 300e-12), (300e-12, 280e-12)])
+def test_reset_width_averages_the_pulses_after_the_first_period(monkeypatch, tmp_path, dn_width, up_width):
+    print(f"checking DN {dn_width * 1e12:.0f} ps and UP {up_width * 1e12:.0f} ps after a first pulse of 600 ps")
+    table = reset_table([600e-12] + [dn_width] * blocks.RESET_PERIODS, [600e-12] + [up_width] * blocks.RESET_PERIODS)
+    monkeypatch.setattr(blocks.simulate, "run", lambda deck, work, name: ("", ""))
+    monkeypatch.setattr(blocks.spur, "read_table", lambda path: table)
+    width = blocks.reset_width({"dir": tmp_path, "vdd": 1.2, "header": "h", "netlist": "n"}, 0.6)
+    assert width == pytest.approx(290e-12, abs=1.5e-12)
+
+
+def test_reset_width_fails_without_a_pulse_after_the_first_period(monkeypatch, tmp_path):
+    table = reset_table([300e-12], [300e-12])
+    monkeypatch.setattr(blocks.simulate, "run", lambda deck, work, name: ("", ""))
+    monkeypatch.setattr(blocks.spur, "read_table", lambda path: table)
+    with pytest.raises(blocks.BlockError):
+        blocks.reset_width({"dir": tmp_path, "vdd": 1.2, "header": "h", "netlist": "n"}, 0.6)
+
+
+def test_lock_record_reaches_a_lock_window_past_15_us():
+    print("checking the record's end for a search released after five steps")
+    period = 1 / bench.REFERENCE_HZ
+    release_cycle = sequencer.SETTLE_CYCLES + sequencer.ENABLE_CYCLES + 5 * (sequencer.WAIT_CYCLES + sequencer.COUNT_CYCLES)
+    end = (release_cycle + bench.LOCK_RECORD_CYCLES) * period
+    assert end >= 15e-6 + sequencer.LOCK_WINDOW_CYCLES * period
+    assert end < 15e-6 + 2 * sequencer.LOCK_WINDOW_CYCLES * period
+
+
 def test_response_is_interpolated_and_bounded():
     measured = {"window": [0.3, 0.6, 0.9], "responses": [np.array([1.0 + 0j]), np.array([2.0 + 0j]),
                                                          np.array([4.0 + 0j])]}
@@ -377,6 +422,44 @@ def test_lock_case_keeps_a_failed_model_with_its_ratio(monkeypatch):
     assert bench.lock_summary([case])["model_fail_cases"] == 1
 
 
+# whole curves
+def test_whole_curve_takes_its_mid_rail_point_from_the_centre_run(monkeypatch, tmp_path):
+    window = blocks.tuning_window(1.2)
+    calls = []
+
+    def run_vco(work, header, netlist, code, vtunes, **options):
+        calls.append(list(vtunes))
+        return {"freq_hz": [stub_bank(code, vtune) for vtune in vtunes], "state": {"x": 1.0}, "ct_v": 0.47}
+
+    monkeypatch.setattr(blocks.oscillator, "run_vco", run_vco)
+    settings = {"vdd": 1.2, "header": "h", "netlist": "n"}
+    seed = {"state": {}, "centre": 0.47}
+    centres, states = {}, {}
+    blocks.centre_runs(settings, tmp_path, [21], seed, centres)
+    full = blocks.whole_curves(settings, tmp_path, [21], seed, states, centres)
+    print(f"runs at {calls}")
+    assert calls == [[0.6], [window[0], window[1], window[3], window[4]]]
+    assert full[21] == pytest.approx([stub_bank(21, vtune) for vtune in window], rel=1e-12)
+    assert states[21]["centre"] == 0.47
+
+
+def test_whole_curve_fails_without_its_centre_run(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks.oscillator, "run_vco", lambda *arguments, **options: {
+        "freq_hz": [stub_bank(21, vtune) for vtune in arguments[4]], "state": {}, "ct_v": 0.47})
+    with pytest.raises(blocks.BlockError):
+        blocks.whole_curves({"vdd": 1.2, "header": "h", "netlist": "n"}, tmp_path, [21], {"state": {}, "centre": 0.47},
+                            {}, {20: 4.1e9})
+
+
+def test_whole_curve_fails_on_a_centre_out_of_order(monkeypatch, tmp_path):
+    print("checking that a mid-rail point above the next point up fails")
+    monkeypatch.setattr(blocks.oscillator, "run_vco", lambda *arguments, **options: {
+        "freq_hz": [stub_bank(21, vtune) for vtune in arguments[4]], "state": {}, "ct_v": 0.47})
+    with pytest.raises(blocks.BlockError):
+        blocks.whole_curves({"vdd": 1.2, "header": "h", "netlist": "n"}, tmp_path, [21], {"state": {}, "centre": 0.47},
+                            {}, {21: stub_bank(21, 0.8)})
+
+
 # block runs on stub simulations
 def stub_bank(code, vtune):
     """A bank of 25 MHz steps from 4.6 GHz at mid-rail, with 150 MHz/V and a slight bow."""
@@ -384,10 +467,10 @@ def stub_bank(code, vtune):
 
 
 def stub_measure(monkeypatch, tmp_path):
-    runs = {"middle": [], "curve": []}
+    runs = {"middle": [], "centre": [], "curve": []}
 
     def run_vco(work, header, netlist, code, vtunes, **options):
-        runs["curve" if len(vtunes) > 1 else "middle"].append(code)
+        runs[options["tag"].split("_")[0].replace("mid", "middle")].append(code)
         return {"freq_hz": [stub_bank(code, vtune) for vtune in vtunes], "state": {}, "ct_v": 0.47}
 
     def settle_vco(work, header, netlist, code=16, vtune=0.6, **options):
@@ -403,17 +486,21 @@ def stub_measure(monkeypatch, tmp_path):
     monkeypatch.setattr(blocks, "pump_noise", lambda settings, window, frequency: {})
     monkeypatch.setattr(blocks, "reset_width", lambda settings, vout: 290e-12)
     settings = {"dir": tmp_path, "vdd": 1.2, "header": "h", "netlist": "n"}
-    measured = blocks.measure(settings, lambda plant: bench.search_codes(plant, bench.CURVE_RATIOS), bench.read_codes)
+    measured = blocks.measure(settings, lambda plant: bench.search_codes(plant, bench.BANDWIDTH_RATIOS), bench.read_codes,
+                              lambda plant: bench.search_codes(plant, bench.CENTRE_RATIOS))
     return measured, runs
 
 
 def test_measure_runs_only_the_codes_the_searches_read_and_searches_alike(monkeypatch, tmp_path):
     measured, runs = stub_measure(monkeypatch, tmp_path)
     plant = measured["plant"]
-    print(f"mid-rail runs {sorted(runs['middle'])}, whole curves {sorted(runs['curve'])}")
+    print(f"mid-rail runs {sorted(runs['middle'])}, centres {sorted(runs['centre'])}, whole curves {sorted(runs['curve'])}")
     assert len(set(runs["middle"])) == len(runs["middle"]) < 31
+    assert len(set(runs["centre"])) == len(runs["centre"])
     assert set(bench.read_codes(plant)) <= measured["middle_codes"]
-    assert set(bench.search_codes(plant, bench.CURVE_RATIOS)) <= measured["full_codes"] == set(runs["curve"])
+    assert set(bench.search_codes(plant, bench.BANDWIDTH_RATIOS)) <= measured["full_codes"] == set(runs["curve"])
+    assert measured["full_codes"] | bench.search_codes(plant, bench.CENTRE_RATIOS) <= set(runs["centre"])
+    assert measured["full_codes"] < set(runs["centre"])
     for code in measured["middle_codes"]:
         assert plant.frequency(code, 0.6) == pytest.approx(stub_bank(code, 0.6), rel=1e-12)
 

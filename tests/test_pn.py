@@ -375,6 +375,30 @@ def test_kicks_step_round_the_cycle_at_their_frequency():
     assert gap == pytest.approx(1 / pn.KICKS, rel=1e-6)
 
 
+def ten_kick_run(kicks):
+    """Sampled waveform of a 4.1 GHz oscillator whose timing steps by 0.1 ps at each kick."""
+    t = np.arange(0.0, kicks[-1] + 12 * PERIOD, PERIOD / 50)
+    shifted = t - 0.1e-12 * np.searchsorted(kicks, t)
+    return t, np.sin(2 * np.pi * shifted / PERIOD)
+
+
+def test_ten_kicks_read_their_steps_and_cover_the_cycle():
+    print("checking ten kicks of 0.1 ps, a tenth of a cycle apart in phase")
+    kicks = pn.kick_times(1 / PERIOD, 15e-9, kicks=10)
+    t, wave = ten_kick_run(kicks)
+    read = pn.read_kicks(t, wave, kicks)
+    assert len(read["phases"]) == 10
+    assert read["isf"] * pn.KICK_CHARGE == pytest.approx(np.full(10, 0.1e-12), rel=0.02)
+
+
+def test_ten_kicks_on_half_the_cycle_fail():
+    print("checking that ten kicks spaced for twenty leave half the cycle unsampled")
+    kicks = pn.kick_times(1 / PERIOD, 15e-9)[:10]
+    t, wave = ten_kick_run(kicks)
+    with pytest.raises(MeasureError):
+        pn.read_kicks(t, wave, kicks)
+
+
 def test_kicks_spaced_for_another_frequency_bunch():
     print("checking that kicks spaced for 4.1 GHz on a 4.08 GHz oscillator fail")
     kicks = pn.kick_times(4.1e9, 15e-9)
