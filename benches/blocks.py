@@ -193,11 +193,10 @@ def whole_curves(settings, work, codes, seed, states, centres):
 
 
 def assemble_curves(window, middles, full, vmid):
-    """Curves of all 32 codes: measured where whole, else through the code's own mid-rail point.
+    """Curves of all 32 codes: measured where whole, else borrowed from the nearest whole curve.
 
-    A code between two whole curves takes their shapes relative to mid-rail, weighted by its
-    distance in code from each. A code beyond the outermost whole curve borrows that curve's shape.
-    The search meets those codes with vtune held at mid-rail, so only that point bears on it.
+    A borrowed curve runs through its code's own mid-rail point. The search meets those codes
+    with vtune held at mid-rail, so only that point bears on it.
     """
     if not full:
         raise BlockError("no code was measured over the whole window")
@@ -205,16 +204,9 @@ def assemble_curves(window, middles, full, vmid):
     for code in range(32):
         if code in full:
             curves[code] = (np.asarray(window, dtype=float), np.asarray(full[code], dtype=float))
-            continue
-        lower = max((measured for measured in full if measured < code), default=None)
-        upper = min((measured for measured in full if measured > code), default=None)
-        if lower is None or upper is None:
-            shape = np.asarray(full[upper if lower is None else lower], dtype=float)
         else:
-            share = (code - lower) / (upper - lower)
-            shape = sum(weight * np.asarray(full[measured], dtype=float) / np.interp(vmid, window, full[measured])
-                        for weight, measured in ((1 - share, lower), (share, upper)))
-        curves[code] = borrowed_curve(window, shape, middles[code], vmid)
+            nearest = min(full, key=lambda measured: (abs(measured - code), measured))
+            curves[code] = borrowed_curve(window, full[nearest], middles[code], vmid)
     return curves
 
 
@@ -705,7 +697,7 @@ def reset_width(settings, vout):
 
 
 # the measured plant
-def measure(settings, choose, reads, centre=None):
+def measure(settings, choose, reads):
     """Block runs at the corner, one ngspice run at a time, returned as a dict with the plant and
     the raw responses.
 
@@ -714,14 +706,11 @@ def measure(settings, choose, reads, centre=None):
 
     choose(plant) names the codes to measure over the whole window, and reads(plant) the codes
     whose mid-rail frequency the searches read, given a plant whose other codes are provisional.
-    centre(plant) names the codes whose mid-rail point takes a whole curve's start, by default
-    those of choose(plant), which it must hold.
     """
     work = Path(settings["dir"])
     vdd = settings["vdd"]
     window = tuning_window(vdd)
     middle = window.index(vdd / 2)
-    centre = choose if centre is None else centre
 
     say("oscillator at mid-rail, pump, filter and detector runs, one at a time")
     start = charged("oscillator settling", oscillator.settle_vco, work / "vco", settings["header"],
@@ -777,7 +766,7 @@ def measure(settings, choose, reads, centre=None):
                 say("mid-rail runs for codes " + ", ".join(str(code) for code in wanted))
                 charged("oscillator at mid-rail", middle_runs, settings, work / "vco", wanted, seed, middles)
                 continue
-            wanted = sorted((set(choose(plant)) | set(centre(plant))) - set(centres))
+            wanted = sorted(set(choose(plant)) - set(centres))
             if not wanted:
                 break
             charged("whole tuning curves", centre_runs, settings, work / "vco", wanted, seed, centres)
@@ -789,7 +778,7 @@ def measure(settings, choose, reads, centre=None):
         full.update(charged("whole tuning curves", whole_curves, settings, work / "vco", codes, seed, states, centres))
     else:
         plant = plant_of(middles, full)
-        if set(choose(plant)) - set(full) or set(reads(plant)) - set(middles) or set(centre(plant)) - set(centres):
+        if set(choose(plant)) - set(full) or set(reads(plant)) - set(middles):
             raise BlockError(f"the search still reads codes without a run after {CHOICE_ROUNDS} rounds")
     say("mid-rail frequencies " + ", ".join(f"{code}: {middles[code] / 1e9:.4f}" for code in sorted(middles))
         + " GHz; the other codes are never read")

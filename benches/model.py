@@ -4,6 +4,7 @@ import math
 import os
 import sys
 import time
+from collections import Counter
 from pathlib import Path
 
 # one thread for every numerical library
@@ -27,12 +28,7 @@ import simulate
 import spur
 
 BANDWIDTH_RATIOS = (26.67, 28.00)
-
-# The codes the search ends on at the band's middle keep the whole curve's start for their
-# mid-rail point, though their shape is interpolated. The lock sweep's start-ups there begin from
-# that point, and the short runs' 0.2 and 0.7 MHz at codes 20 and 21 moved the worst lock time at
-# tt by 0.27 us.
-CENTRE_RATIOS = (26.67, 27.335, 28.00)
+CURVE_RATIOS = (26.67, 27.335, 28.00)
 SEARCH_PHASES = 16
 SWEEP_STEP = 0.005
 
@@ -73,12 +69,25 @@ def search_codes(plant, ratios):
     return codes
 
 
+def curve_codes(plant):
+    """Codes that get a whole curve: every code the search ends on where the loop is judged, and
+    at the band's middle only the code it ends on most often, lowest first on a tie."""
+    codes = search_codes(plant, BANDWIDTH_RATIOS)
+    for ratio in CURVE_RATIOS:
+        if ratio in BANDWIDTH_RATIOS:
+            continue
+        ends = Counter(sequencer.held_search(plant, *setting)[1]
+                       for setting in sequencer.phase_settings(*settings_of(ratio), phases=SEARCH_PHASES, seed=SEED))
+        codes.add(min(ends, key=lambda code: (-ends[code], code)))
+    return codes
+
+
 def read_codes(plant):
     """Codes whose mid-rail frequency the model reads: every trial of the lock sweep's searches and
     of the curve choice's, and both neighbours of each code chosen where the loop is judged, whose
     steps bound the residual."""
     settings = sequencer.sweep_settings(lock_case_count(), seed=SEED)
-    for ratio in CENTRE_RATIOS:
+    for ratio in CURVE_RATIOS:
         settings += sequencer.phase_settings(*settings_of(ratio), phases=SEARCH_PHASES, seed=SEED)
     codes = set()
     for setting in settings:
@@ -330,9 +339,8 @@ def main():
     settings = simulate.corner()
     say(f"corner {settings['name']}, vdd {settings['vdd']} V")
 
-    # whole curves where the loop is judged, and mid-rail points with their start in the band's middle
-    measured = blocks.measure(settings, lambda plant: search_codes(plant, BANDWIDTH_RATIOS), read_codes,
-                              lambda plant: search_codes(plant, CENTRE_RATIOS))
+    # whole curves where the loop is judged, and one at the band's middle for the lock sweep
+    measured = blocks.measure(settings, curve_codes, read_codes)
     plant = measured["plant"]
 
     say("bandwidth and margin at the locked voltages")

@@ -275,8 +275,8 @@ The model bench (``benches/model.py``, ``make bench-model CORNER=X``) measures t
      - What it gives the model
    * - Oscillator with its regulator, bias and real loads at mid-rail (6 ns start and 1.5 ns window), for every code that a search of the lock sweep or of the curve choice tries, and both neighbours of each code chosen at N = 26.67 and 28.00
      - The mid-rail frequency of each code the bank search reads
-   * - The same with a 12 ns start, 3 ns of settling and a 2.5 ns window, over the whole window (0.3 V, 0.45 V, mid-rail, vdd - 0.45 V, vdd - 0.3 V), for each code the search ends on at N = 26.67 and 28.00
-     - Tuning curves and the local Kvco at the locked voltage. A code between two whole curves takes their shapes relative to mid-rail, weighted by its distance in code from each, through its own mid-rail point. A code beyond the outermost whole curve borrows that curve's shape.
+   * - The same with a 12 ns start, 3 ns of settling and a 2.5 ns window, over the whole window (0.3 V, 0.45 V, mid-rail, vdd - 0.45 V, vdd - 0.3 V), for each code the search ends on at N = 26.67 and 28.00, and for the code it ends on most often at N = 27.335
+     - Tuning curves and the local Kvco at the locked voltage. Other codes borrow the shape of the nearest whole curve through their own mid-rail point.
    * - DC operating points of the pump at five output voltages, trim code 4
      - UP and DN currents and the constant offset current
    * - AC and .noise runs of lpf loaded by the whole oscillator at code 16 with its buffer and the buffer's loads, at the same five voltages
@@ -330,7 +330,7 @@ The table gives the CPU by part from ``signoff sim signoff/pll.toml model --corn
 
 The filter's load must hold the tank's common mode as the loop does. The varactor network returns its bias divider to ct, so a deck that ties ct to vref pulls vref up through vref's 520 kohm filter (to 1.84 V at tt) and detunes the varactor. The deck therefore carries the whole oscillator cell, whose regulator holds ct at vref. The tank rests at its balanced operating point, and the AC source drives both varactors alike, so the differential mode that oscillates is never excited. The bank code moves only the differential capacitance, so code 16 serves every run.
 
-Bandwidth and phase margin come from the open-loop gain Icp·Kvco·Z(f)/(N·s) with the measured Z(f), interpolated to each case's locked voltage. The cases are every code that the search ends on at N = 26.67 and 28.00, over 16 seeded counter phases, each locked at the target and at both ends of the search's stated residual. The residual is half a bank step plus one count of the search (Nint·150 MHz/256, 15.2 to 16.4 MHz), because the count is uncertain by one, so each code is also locked at its mid-rail frequency plus and minus that bound, with the larger of its neighbouring steps. The bench fails when one of these voltages lies at or past the tuning window's end. It prints the bandwidth with the least room to 1 or 2 MHz, the smallest margin, the spread of Kvco·Icp over the cases, the largest residual the search reached and its share of the bound. The time-domain plant needs five element values, so a fit to the AC run gives them, with R3 tied to R1 by their drawn sizes, and it must match the run within 0.5 dB and 3 degrees up to 50 MHz. The lock time is the worst of 267 start-ups of ``model/sequencer.py`` on that plant, N from 26.67 to 28.00 in steps of 0.005 with a seeded counter phase each. Each start-up runs 1,100 reference cycles after release, which reaches past 15 us with more than a lock window to spare. A start-up counts as never locking when its search ends in cal_fail, when the event model fails on it, or when one of its divided edges lands more than 0.001 oscillator cycles from its count, because its lock time is then not the model's answer. One such case makes ``lock_us`` infinite and fails the lock_time row. The bench prints every case with its N and gives the counts ``lock_cal_fail_cases``, ``lock_model_fail_cases``, ``lock_edge_miss_cases`` and ``lock_edge_misses``, with the largest miss in ``lock_worst_edge_miss_cycles``. The fractional spur is the largest MASH line below 75 MHz through the widest case's closed loop, the worst over 235 settings of N: 26.67 to 28.00 in steps of 0.02, both ends, and every NINT + k/128 in between, which holds every fraction k/2^m with m up to 7. The bench prints it with its N (``frac_spur_ratio``). Each setting's lines come from one whole period of the RTL's sequence (2^18 divided periods), so they lie 572 Hz apart and the figure is the largest line of a dense comb. It contains the MASH alone, without the pump's nonlinearity.
+Bandwidth and phase margin come from the open-loop gain Icp·Kvco·Z(f)/(N·s) with the measured Z(f), interpolated to each case's locked voltage. The cases are every code that the search ends on at N = 26.67 and 28.00, over 16 seeded counter phases, each locked at the target and at both ends of the search's stated residual. The residual is half a bank step plus one count of the search (Nint·150 MHz/256, 15.2 to 16.4 MHz), because the count is uncertain by one, so each code is also locked at its mid-rail frequency plus and minus that bound, with the larger of its neighbouring steps. The bench fails when one of these voltages lies at or past the tuning window's end. It prints the bandwidth with the least room to 1 or 2 MHz, the smallest margin, the spread of Kvco·Icp over the cases, the largest residual the search reached and its share of the bound. The time-domain plant needs five element values, so a fit to the AC run gives them, with R3 tied to R1 by their drawn sizes, and it must match the run within 0.5 dB and 3 degrees up to 50 MHz. The lock time is the worst of 267 start-ups of ``model/sequencer.py`` on that plant, N from 26.67 to 28.00 in steps of 0.005 with a seeded counter phase each. Each start-up runs 1,000 reference cycles after release, which reaches past 15 us by a lock window when the search ends on a code above 0. A start-up counts as never locking when its search ends in cal_fail, when the event model fails on it, or when one of its divided edges lands more than 0.001 oscillator cycles from its count, because its lock time is then not the model's answer. One such case makes ``lock_us`` infinite and fails the lock_time row. The bench prints every case with its N and gives the counts ``lock_cal_fail_cases``, ``lock_model_fail_cases``, ``lock_edge_miss_cases`` and ``lock_edge_misses``, with the largest miss in ``lock_worst_edge_miss_cycles``. The fractional spur is the largest MASH line below 75 MHz through the widest case's closed loop, the worst over 235 settings of N: 26.67 to 28.00 in steps of 0.02, both ends, and every NINT + k/128 in between, which holds every fraction k/2^m with m up to 7. The bench prints it with its N (``frac_spur_ratio``). Each setting's lines come from one whole period of the RTL's sequence (2^18 divided periods), so they lie 572 Hz apart and the figure is the largest line of a dense comb. It contains the MASH alone, without the pump's nonlinearity.
 
 Loop gain bench
 ---------------

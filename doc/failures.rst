@@ -333,6 +333,12 @@ Middle curves dropped from the lock sweep
 Tuning curve points started from their neighbours
    To shorten the whole curves, each code's mid-rail point was run with the 12 ns start from code 16's state and every other point started from the end of its neighbour towards mid-rail. With a 4 ns start code 26 at tt moved by -1.05, -0.38, 0, -2.37 and -2.95 MHz over the window against the 12 ns starts, and with a 2 ns start by -0.68, 0.06, 0, -2.78 and -3.99 MHz. The Kvco from 0.45 to 0.75 V fell by 4.4 and 6.3%, against 0.9% for a tenth of the bandwidth's room at slow, while a 30 ns start raises it by 1.8% (see the entry above), so the chained points move the wrong way. The cause was not looked into further. The cut saved 40% of the curve's CPU (33 and 30 s against 54 s, scratch runs of ``run_vco`` at tt, schematic) and was not kept.
 
+Mid-band codes left with their short mid-rail runs
+   With the whole curves only for the codes the search ends on at N = 26.67 and 28.00, and the other codes' shapes interpolated between them, codes 20 and 21 at tt took their mid-rail points from the 6 ns runs, which read 0.2 and 0.7 MHz higher than the whole curves' 12 ns start. The worst lock time at tt rose from 12.320 to 12.587 us, a tenth of its room to 15 us, and 202 of the 267 start-ups moved by up to 1.4 us, because every search that tries or ends on those codes counts differently and releases at another phase (``signoff sim signoff/pll.toml model --corner tt``, schematic, model). With those codes' mid-rail points from the 12 ns start again, the same tt run gave 12.320 us, and no start-up moved by more than 0.06 us.
+
+Divided edge missed on interpolated curves at fast
+   With that fix, the fast corner's run gave one divided edge 4.9e-3 cycles off its count in the event model at N = 26.90731 (code 24), so the sweep counted that start-up as never locking and printed no lock time. Code 24 then took a shape interpolated between the whole curves of codes 16 and 27. On the nearest shape the same start-up locks in 11.04 us with no miss. Why the edge search misses on the interpolated curve was not found, as for the miss of the review's finding T6. The interpolated shapes were not kept. The bench keeps one whole curve at N = 27.335, the code the search ends on most often there, and the other codes borrow the nearest shape as before.
+
 Bias
 ----
 

@@ -428,7 +428,106 @@ The model bench reads vref's sensitivity for the oscillator's noise from one mov
 
 The jitter moves by 0.0003, 0.0018 and 0.0002 ps at tt, slow and fast, against 0.018 ps, a tenth of the room to 2.0 ps at fast, the corner with the least. Every other row's figure is unchanged, and each of the 267 start-ups of the lock sweep printed the same code and lock time as before at every corner. The tt run and the earlier slow run had the event model as before. On plants rebuilt from the figures that the bench printed at tt and slow, the 267 start-ups of the present event model gave the same code, lock time, last vtune and edge misses as before in every case, bit for bit, with 10 to 25% less CPU (scratch runs of ``model/sequencer.py``).
 
-The bench still takes 682 to 760 s a corner here against its share of the CI run, 550 s a corner. The whole curves and the lock sweep are the largest parts left. A shorter start for the curves' points failed (see the design failures, "Tuning curve points started from their neighbours"). The lock sweep's record of 1,100 cycles after release is what a lock just inside 15 us needs with a lock window to spare, so it was not shortened.
+The bench still takes 682 to 760 s a corner here against its share of the CI run, 550 s a corner. The whole curves and the lock sweep are the largest parts left. A shorter start for the curves' points failed (see the design failures, "Tuning curve points started from their neighbours"). The lock sweep's record of 1,100 cycles after release reached past 15 us with a lock window to spare, so it was not shortened then.
+
+The model bench now runs a whole curve only for the codes that the search ends on at N = 26.67 and 28.00, and for the code it ends on most often at N = 27.335. Each chosen code's mid-rail point is run first with the curve's start, so a code that the choice passes through on the way costs one point (code 27 at tt). The kick run for the oscillator's noise takes ten kicks in place of twenty, and each start-up of the lock sweep stops 1,000 cycles after release. The table compares the earlier own runs (before) with ``signoff sim signoff/pll.toml model --corner X`` on this version (after), both on the schematic, with model, jitter and L(f) estimates. The after runs shared the machine at a load of seven to eight, so the block runs that did not change took 10 to 50% more CPU than before. A run of the earlier version at tt beside the after run at tt took 825 s, with 338 s for the whole curves, 128 s for the lock sweep and 164 s for the oscillator's noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model figure
+     - tt, before
+     - tt, after
+     - slow, before
+     - slow, after
+     - fast, before
+     - fast, after
+   * - Bandwidth with the least room (MHz)
+     - 1.2836
+     - 1.2836
+     - 1.0881
+     - 1.0881
+     - 1.7233
+     - 1.7233
+   * - Phase margin (deg)
+     - 55.267
+     - 55.267
+     - 54.040
+     - 54.040
+     - 55.554
+     - 55.554
+   * - Lock time (us)
+     - 12.320
+     - 12.427
+     - 12.920
+     - 12.953
+     - 12.013
+     - 12.013
+   * - Fractional spur (dBc)
+     - -60.89
+     - -60.89
+     - -61.44
+     - -61.44
+     - -60.01
+     - -60.01
+   * - Jitter (ps rms, estimate)
+     - 1.5619
+     - 1.5617
+     - 1.4342
+     - 1.4341
+     - 1.8204
+     - 1.8206
+   * - Oscillator's share of the jitter (ps rms, estimate)
+     - 0.2998
+     - 0.2984
+     - 0.3209
+     - 0.3203
+     - 0.2701
+     - 0.2713
+   * - Oscillator L(1 MHz) at the jitter's case (dBc/Hz, estimate)
+     - -107.03
+     - -107.07
+     - -106.79
+     - -106.81
+     - -107.25
+     - -107.20
+   * - Oscillator runs of the whole curves
+     - 25
+     - 16
+     - 20
+     - 15
+     - 25
+     - 20
+   * - CPU of the whole curves (s)
+     - 268
+     - 224
+     - 209
+     - 161
+     - 291
+     - 258
+   * - CPU of the lock sweep (s)
+     - 117
+     - 122
+     - 107
+     - 104
+     - 113
+     - 151
+   * - CPU of the oscillator's noise (s)
+     - 153
+     - 142
+     - 204
+     - 197
+     - 163
+     - 159
+   * - CPU of the bench (``cpu_s``)
+     - 697
+     - 685
+     - 682
+     - 611
+     - 760
+     - 761
+
+The lock time moves by 0.107, 0.033 and 0 us at tt, slow and fast, against 0.21 us, a tenth of the room to 15 us at slow. It moves because code 20 at tt and code 21 at slow lose their whole curves and take their mid-rail points from the 6 ns runs, which changes the count of every search that tries them. The jitter moves by 0.0002 ps at most, and every other row's figure is unchanged. The fast run's lock sweep shared the machine with scratch runs of the event model, so its CPU is high, and with the earlier 113 s for the sweep the fast run would have taken about 720 s. Against the earlier version under the same load at tt, the bench takes 17% less CPU. It stays over its 500 s share at every corner. The whole curves of the codes where the loop is judged, the lock sweep and the oscillator's noise at slow (a 170 ns run of vref's move) are the largest parts left.
 
 Phase noise
 -----------

@@ -68,25 +68,18 @@ def test_resistor_ratio_from_the_cell():
 
 
 # codes and curves
-@pytest.mark.parametrize("order", [(10, 20), (20, 10)])
-def test_assembled_curves_interpolate_between_whole_curves(order):
-    print("checking codes between, beyond and on two whole curves")
+def test_assembled_curves_borrow_the_nearest_shape():
     window = [0.3, 0.6, 0.9]
     middles = {code: 4.5e9 - 25e6 * code for code in range(32)}
-    measured = {10: np.array([4.20e9, 4.25e9, 4.29e9]), 20: np.array([3.96e9, 4.00e9, 4.03e9])}
-    curves = blocks.assemble_curves(window, middles, {code: measured[code] for code in order}, 0.6)
+    full = {10: np.array([4.20e9, 4.25e9, 4.29e9]), 20: np.array([3.96e9, 4.00e9, 4.03e9])}
+    curves = blocks.assemble_curves(window, middles, full, 0.6)
     assert sorted(curves) == list(range(32))
-    assert np.array_equal(curves[10][1], measured[10])
+    assert np.array_equal(curves[10][1], full[10])
     assert curves[14][1][1] == pytest.approx(middles[14])
-    assert curves[14][1][2] / curves[14][1][1] == pytest.approx(0.6 * 4.29 / 4.25 + 0.4 * 4.03 / 4.00)
-    assert curves[14][1][0] / curves[14][1][1] == pytest.approx(0.6 * 4.20 / 4.25 + 0.4 * 3.96 / 4.00)
-    assert curves[4][1][2] / curves[4][1][1] == pytest.approx(4.29 / 4.25)
-    assert curves[26][1][0] / curves[26][1][1] == pytest.approx(3.96 / 4.00)
-
-
-def test_assembled_curves_need_a_whole_curve():
+    assert curves[14][1][2] / curves[14][1][1] == pytest.approx(4.29 / 4.25)
+    assert curves[16][1][2] / curves[16][1][1] == pytest.approx(4.03 / 4.00)
     with pytest.raises(blocks.BlockError):
-        blocks.assemble_curves([0.3, 0.6, 0.9], {code: 4.5e9 - 25e6 * code for code in range(32)}, {}, 0.6)
+        blocks.assemble_curves(window, middles, {}, 0.6)
 
 
 def test_borrowed_curve_runs_through_its_own_middle():
@@ -423,6 +416,15 @@ def test_lock_case_keeps_a_failed_model_with_its_ratio(monkeypatch):
 
 
 # whole curves
+@pytest.mark.parametrize("ends, chosen", [([20] * 9 + [21] * 7, 20), ([21] * 9 + [20] * 7, 21), ([21] * 8 + [20] * 8, 20)])
+def test_curve_codes_take_the_middle_code_found_most_often(monkeypatch, ends, chosen):
+    print(f"checking that {chosen} is taken from {ends.count(20)} searches ending on 20 and {ends.count(21)} on 21")
+    monkeypatch.setattr(bench, "search_codes", lambda plant, ratios: {16, 26})
+    found = iter(ends)
+    monkeypatch.setattr(bench.sequencer, "held_search", lambda plant, nint, frac, phase: (None, next(found)))
+    assert bench.curve_codes(None) == {16, 26, chosen}
+
+
 def test_whole_curve_takes_its_mid_rail_point_from_the_centre_run(monkeypatch, tmp_path):
     window = blocks.tuning_window(1.2)
     calls = []
@@ -486,8 +488,7 @@ def stub_measure(monkeypatch, tmp_path):
     monkeypatch.setattr(blocks, "pump_noise", lambda settings, window, frequency: {})
     monkeypatch.setattr(blocks, "reset_width", lambda settings, vout: 290e-12)
     settings = {"dir": tmp_path, "vdd": 1.2, "header": "h", "netlist": "n"}
-    measured = blocks.measure(settings, lambda plant: bench.search_codes(plant, bench.BANDWIDTH_RATIOS), bench.read_codes,
-                              lambda plant: bench.search_codes(plant, bench.CENTRE_RATIOS))
+    measured = blocks.measure(settings, bench.curve_codes, bench.read_codes)
     return measured, runs
 
 
@@ -499,8 +500,7 @@ def test_measure_runs_only_the_codes_the_searches_read_and_searches_alike(monkey
     assert len(set(runs["centre"])) == len(runs["centre"])
     assert set(bench.read_codes(plant)) <= measured["middle_codes"]
     assert set(bench.search_codes(plant, bench.BANDWIDTH_RATIOS)) <= measured["full_codes"] == set(runs["curve"])
-    assert measured["full_codes"] | bench.search_codes(plant, bench.CENTRE_RATIOS) <= set(runs["centre"])
-    assert measured["full_codes"] < set(runs["centre"])
+    assert bench.curve_codes(plant) <= measured["full_codes"] <= set(runs["centre"])
     for code in measured["middle_codes"]:
         assert plant.frequency(code, 0.6) == pytest.approx(stub_bank(code, 0.6), rel=1e-12)
 
