@@ -527,7 +527,7 @@ The model bench now runs a whole curve only for the codes that the search ends o
      - 760
      - 761
 
-The lock time moves by 0.107, 0.033 and 0 us at tt, slow and fast, against 0.21 us, a tenth of the room to 15 us at slow. It moves because code 20 at tt and code 21 at slow lose their whole curves and take their mid-rail points from the 6 ns runs, which changes the count of every search that tries them. The jitter moves by 0.0002 ps at most, and every other row's figure is unchanged. The fast run's lock sweep shared the machine with scratch runs of the event model, so its CPU is high, and with the earlier 113 s for the sweep the fast run would have taken about 720 s. Against the earlier version under the same load at tt, the bench takes 17% less CPU. It stays over its 500 s share at every corner. The whole curves of the codes where the loop is judged, the lock sweep and the oscillator's noise at slow (a 170 ns run of vref's move) are the largest parts left.
+The lock time moves by 0.107, 0.033 and 0 us at tt, slow and fast, against 0.21 us, a tenth of the room to 15 us at slow. It moves because code 20 at tt and code 21 at slow lose their whole curves and take their mid-rail points from the 6 ns runs, which changes the count of every search that tries them. The jitter moves by 0.0002 ps at most, and every other row's figure is unchanged. The fast run's lock sweep shared the machine with scratch runs of the event model, so its CPU is high, and with the earlier 113 s for the sweep the fast run would have taken about 720 s. Against the earlier version under the same load at tt, the bench takes 17% less CPU. It stays over its 500 s share at every corner. The same command on the committed version repeated tt and fast with every printed figure and every start-up as in the table, at 708 and 868 s of CPU, so the same work here varies by 14% with the machine's load. The whole curves of the codes where the loop is judged, the lock sweep and the oscillator's noise at slow (a 170 ns run of vref's move) are the largest parts left.
 
 Phase noise
 -----------
