@@ -4,6 +4,7 @@ import math
 import os
 import sys
 import time
+from collections import Counter
 from pathlib import Path
 
 # one thread for every numerical library
@@ -31,9 +32,10 @@ CURVE_RATIOS = (26.67, 27.335, 28.00)
 SEARCH_PHASES = 16
 SWEEP_STEP = 0.005
 
-# Each start-up runs 1,100 reference cycles after release, past 15 us by more than a lock window.
-# At tt the 267 start-ups gave the same lock times with 800 to 1,500 cycles.
-LOCK_RECORD_CYCLES = 1100
+# Each start-up runs 1,000 reference cycles after release. A search that ends on a code above 0
+# releases after 1,380 cycles, so the record ends 2 cycles past 15 us and a lock window. At tt the
+# 267 start-ups gave the same lock times with 800 to 1,500 cycles.
+LOCK_RECORD_CYCLES = 1000
 SPUR_STEP = 0.02
 FRACTION_DEPTH = 7
 SEED = 1
@@ -64,6 +66,19 @@ def search_codes(plant, ratios):
     codes = set()
     for ratio in ratios:
         codes.update(sequencer.chosen_codes(plant, *settings_of(ratio), phases=SEARCH_PHASES, seed=SEED))
+    return codes
+
+
+def curve_codes(plant):
+    """Codes that get a whole curve: every code the search ends on where the loop is judged, and
+    at the band's middle only the code it ends on most often, lowest first on a tie."""
+    codes = search_codes(plant, BANDWIDTH_RATIOS)
+    for ratio in CURVE_RATIOS:
+        if ratio in BANDWIDTH_RATIOS:
+            continue
+        ends = Counter(sequencer.held_search(plant, *setting)[1]
+                       for setting in sequencer.phase_settings(*settings_of(ratio), phases=SEARCH_PHASES, seed=SEED))
+        codes.add(min(ends, key=lambda code: (-ends[code], code)))
     return codes
 
 
@@ -324,8 +339,8 @@ def main():
     settings = simulate.corner()
     say(f"corner {settings['name']}, vdd {settings['vdd']} V")
 
-    # whole curves where the loop is judged, and at the band's middle for the lock sweep
-    measured = blocks.measure(settings, lambda plant: search_codes(plant, CURVE_RATIOS), read_codes)
+    # whole curves where the loop is judged, and one at the band's middle for the lock sweep
+    measured = blocks.measure(settings, curve_codes, read_codes)
     plant = measured["plant"]
 
     say("bandwidth and margin at the locked voltages")
