@@ -93,6 +93,9 @@ Transistor warm-up of 15 ns
 Ten transistor cycles started at the held oscillator's N fref
    To meet 100 ppm over cycles 3 to 10 as run, the ten cycles were started with no lag at the locked phase that the MASH pattern gives the first released edge, and every filter node was moved by the vtune step that brought the held warm-up's oscillator (28 to 40 ns) to N fref along the fitted curve scaled by its miss. The correction's sign was judged from the charge that the pump gave each cycle against that cycle's phase error, which the MASH spreads over about 320 ps. Replayed on the recorded fit and settling runs of commit 8c6bdbd with new transistor runs, the first phase error landed within 8 ps of plan (364 against 368 ps at tt, 341 against 349 ps at fast), vtune moved 0.3 and -5.0 mV over the ten cycles, and the charge gave 139 and 173 uA against the pump's 162 and 192 uA. The oscillator still read -689 ppm at tt and -640 ppm at fast over cycles 3 to 10, after a held figure of 796 and 1,354 ppm and a step of -19.7 and -31.5 mV. At almost the same vtune the oscillator therefore runs about 700 ppm slower over cycles 3 to 10 (52 to 99 ns) than over the held window, which points at a drift after the tank's start (the regulator's settling) rather than at the curve. This is the first of the three attempts. The change is not in the bench, and ``locked`` is judged as before.
 
+Ten transistor cycles started from the oscillator's own run
+   Probe runs at tt showed that the regulator does not cause the miss of the first attempt. The oscillator with its regulator, bias and loads, run alone at a fixed vtune with the shunt and a 4.2 ps step, moved by 10 ppm from 30 to 60 ns, and the whole loop deck with the detector and filter held moved by about 25 ppm from 30 to 150 ns. The held window is no steady state. The leak pulls the pump node down by about 2.5 mV/ns there, so vtune's mean over the window lies 10.7 mV above the settled vtune at which the cycles run (about 420 ppm at tt), and the varactor's gates, AC-coupled through their 5 kohm feeds, trail the falling vtune and run the oscillator 200 to 300 ppm fast. The second attempt therefore read the oscillator in a 40 ns run of its own at the settled vtune (with the shunt and the 4.2 ps step), moved every filter voltage by the step of vtune that brings it to N fref along the fitted curve, seeded the transistor decks with that run's regulator state and judged cycles 3 to 10 together, since in lock the MASH moves single cycles by about 120 ppm. With the 30 ns warm-up the bench read +20 ppm at tt (worst single cycle +150 ppm) and +564 ppm at fast over cycles 3 to 10 as run (``signoff sim signoff/pll.toml loop --corner X``, schematic), and a run of the cycles alone from the clean-clone record of commit 8c6bdbd read -61 ppm at slow, where the loop's answer to a growing lag lifted vtune by about 5 mV (-295 ppm less that move). At fast the in-loop oscillator runs about 635 ppm above the oscillator's own run at the same vtune, and the cause is not found. The loads differ (the divider's first stage and the clock buffer against their stand-ins) and so do the time steps. The change also raised the transistor part's CPU from 535 to 704 s at tt on a loaded machine, and with no lag the sign check can stop the bench when the ten phase errors spread by less than 20 ps (sparse MASH pairs at N = 28.00), which the make targets at other ratios were not run to test. It is not in the bench. This is the second of the three attempts. A third could read the held oscillator in the whole loop deck at a steady vtune, or measure its offset within the cycles run, within the transistor part's CPU.
+
 Oscillator
 ----------
 
