@@ -57,45 +57,45 @@ The transistor run starts every block from the settling run's settled state with
 Loop runs
 ---------
 
-The clean-clone run of commit 8c6bdbd (``.ci/run``, ``signoff run signoff/pll.toml``, schematic) gave the figures below. The fit now runs with the transistor decks' shunt and step, and the settling run's span is the model's settling plus the hold window at a 40 ps largest step.
+The clean-clone run of commit 52fdf55 (``.ci/run``, ``signoff run signoff/pll.toml``, schematic) gave the figures below. The fit runs with the transistor decks' shunt and step, and the settling run is planned as the section below describes. The CPU row gives the run of commit 8c6bdbd, whose transistor runs were the same, in parentheses.
 
 .. list-table::
    :header-rows: 1
 
-   * - Loop bench, commit 8c6bdbd
+   * - Loop bench, commit 52fdf55
      - tt
      - slow
      - fast
    * - locked, model_error_pct
-     - 1, 6.90
-     - 1, 7.21
-     - 1, 8.36
+     - 1, 6.92
+     - 1, 7.35
+     - 1, 8.33
    * - Settling after release, planned span before the step (us)
-     - 1.807, 3.793
-     - 2.607, 4.380
-     - 1.967, 3.433
+     - 1.807, 3.420
+     - 2.600, 4.153
+     - 1.967, 2.933
    * - Frequency error over the hold window (ppm)
-     - 0.421
-     - -0.597
-     - 0.324
+     - 0.128
+     - -0.074
+     - 0.639
    * - Fit's miss against the held warm-up (ppm)
-     - 342
-     - -104
-     - 837
+     - 344
+     - -103
+     - 838
    * - Transistor oscillator at release against N fref (ppm)
-     - 984
-     - 622
-     - 1,741
+     - 1,011
+     - 696
+     - 1,720
    * - Cycles 3 to 10 against N fref, as run and less the move along the curve (ppm)
-     - 2,775, 190
-     - 1,129, -172
-     - 3,496, 623
+     - 2,792, 197
+     - 1,196, -144
+     - 3,467, 605
    * - CPU of the fit, the settling run, the transistor runs and the whole bench (s)
-     - 184, 759, 535, 1,503
-     - 174, 816, 379, 1,379
-     - 195, 737, 613, 1,555
+     - 237, 564, 967 (535), 1,795 (1,503)
+     - 223, 698, 719 (379), 1,652 (1,379)
+     - 252, 539, 1,095 (613), 1,897 (1,555)
 
-The figure less the move along the curve misses 100 ppm at tt and fast, so it is printed and does not gate ``loop.locked`` (``review_W4`` in ``signoff/pending``). ``make loop`` from a clone in a folder named with a space and a capital letter gave the same tt figures (locked, 6.90%, 190 ppm).
+The figure less the move along the curve misses 100 ppm at tt and fast, so it is printed and does not gate ``loop.locked`` (``review_W4`` in ``signoff/pending``). ``make loop`` from a clone in a folder named with a space and a capital letter gave the tt figures of commit 8c6bdbd (locked, 6.90%, 190 ppm).
 
 Settling run cut
 ~~~~~~~~~~~~~~~~

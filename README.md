@@ -25,20 +25,20 @@ The circuits are hand-written SPICE subcircuits on the kit's devices, one block 
 
 ## Results
 
-Every figure below comes from the rows of one run of `.ci/run` on a clean clone of commit 8c6bdbd (`signoff run signoff/pll.toml`, last line `SIGNOFF OPEN`), on the schematic, since no block is drawn yet. The model rows are figures of the loop model on block runs at that corner. The logic rows come from the RTL in Verilator and Icarus around model plants of the slow and fast bank tables, at no process corner (567 cases, 5,556 checks). The phase noise and jitter are estimates from kick sensitivities and .noise runs, never from a noiseless transient. A row that is not built or not met stands in `signoff/pending` with its best figure.
+Every figure below comes from the rows of one run of `.ci/run` on a clean clone of commit 52fdf55 (`signoff run signoff/pll.toml`, last line `SIGNOFF OPEN`), on the schematic, since no block is drawn yet. The model rows are figures of the loop model on block runs at that corner. The logic rows come from the RTL in Verilator and Icarus around model plants of the slow and fast bank tables, at no process corner (567 cases, 5,556 checks). The phase noise and jitter are estimates from kick sensitivities and .noise runs, never from a noiseless transient. A row that is not built or not met stands in `signoff/pending` with its best figure.
 
 | Row | Limit | tt | slow | fast | Bench, source |
 |---|---|---|---|---|---|
 | lock_typical | >= 1  | 1 | - | - | loop, schematic |
 | lock_corners | >= 1  | 1 | 1 | 1 | loop, schematic |
-| model_agreement | <= 20 % | 6.9 | 7.21 | 8.36 | loop, schematic |
+| model_agreement | <= 20 % | 6.92 | 7.35 | 8.33 | loop, schematic |
 | bandwidth | >= 1.0 and <= 2.0 MHz | 1.2836 | 1.0881 | 1.7233 | model, schematic |
 | phase_margin | >= 50 deg | 55.267 | 54.04 | 55.554 | model, schematic |
-| lock_time | <= 15 us | 12.32 | 12.92 | 12.013 | model, schematic |
-| jitter | <= 2.0 ps rms | - | 1.436 | - | model, schematic |
-| jitter_every_corner (stretch) | <= 2.0 ps rms | 1.5616 | 1.436 | 1.8202 | model, schematic |
+| lock_time | <= 15 us | 12.427 | 12.953 | 12.013 | model, schematic |
+| jitter | <= 2.0 ps rms | - | 1.4341 | - | model, schematic |
+| jitter_every_corner (stretch) | <= 2.0 ps rms | 1.5617 | 1.4341 | 1.8206 | model, schematic |
 | frac_spur (stretch) | <= -45 dBc | -60.89 | -61.44 | -60.01 | model, schematic |
-| phase_noise | <= -112 dBc/Hz | -107.16 | -106.6 | -107.33 | pn, schematic |
+| phase_noise | <= -112 dBc/Hz | -107.19 | -106.61 | -107.36 | pn, schematic |
 | range_low | <= 4.0 GHz | 3.8647 | 3.8362 | 3.8895 | vco, schematic |
 | range_high | >= 4.2 GHz | 4.6874 | 4.7267 | 4.6429 | vco, schematic |
 | code_overlap | >= 10 % | 254.2 | 210.3 | 314.4 | vco, schematic |
@@ -46,8 +46,8 @@ Every figure below comes from the rows of one run of `.ci/run` on a clean clone 
 | lv_stress | <= 1.65 V | 1.522 | 1.451 | 1.564 | vco, schematic |
 | divider | <= 0  | 0 | 0 | 0 | divider, schematic |
 | clock_out | >= 90 % | 101.55 | 98.93 | 100.23 | buffer, schematic |
-| ref_spur | <= -42 dBc | -67.67 | -70.54 | -63.9 | pump, schematic |
-| ref_spur_mismatch | <= -42 dBc | -68.27 to -67.42 (5 samples) | - | - | pump, schematic |
+| ref_spur | <= -42 dBc | -67.39 | -70.8 | -63.19 | pump, schematic |
+| ref_spur_mismatch | <= -42 dBc | -67.8 to -66.52 (5 samples) | - | - | pump, schematic |
 | power | <= 50 mW | 32.15 | - | - | power, schematic |
 | logic_bench | <= 0  | 0 | - | - | logic, RTL |
 | calibration_failure | >= 1  | 1 | - | - | logic, RTL |
@@ -60,7 +60,7 @@ Every figure below comes from the rows of one run of `.ci/run` on a clean clone 
 | hold_c1 | <= 10 mV | 0.064 | 0.051 | 0.084 | pump, schematic |
 | hold_mid | <= 10 mV | 0.956 | 0.485 | 1.915 | pump, schematic |
 | hold_pulses | <= 0  | 0 | 0 | 0 | pump, schematic |
-| startup_vref | <= 430 ns | 161.7 | 189.6 | 222.9 | startup, schematic |
+| startup_vref | <= 430 ns | 161.7 | 189.4 | 222.9 | startup, schematic |
 | vtune_mon_lo | >= 0 V | 0.0550 | 0.0662 | 0.0437 | vtune_mon, schematic |
 | vtune_mon_hi | >= 0 V | 0.0566 | 0.0683 | 0.0450 | vtune_mon, schematic |
 | vtune_mon_lo_mismatch | >= 0 V | 0.0474 to 0.0604 (5 samples) | - | - | vtune_mon, schematic |
@@ -90,28 +90,26 @@ Both work from a clone in a folder whose name has a space or a capital letter. O
 
 ## Continuous integration
 
-`.ci/run` on a clean clone of commit 8c6bdbd, with an empty HOME, exited 0 after 3,186 s (53 minutes) of wall time on this 8-core machine and printed 302.6 minutes of CPU (300.5 user, 2.0 system). Up to three other ngspice runs shared the machine during its first 45 minutes. `make check` took 110 s of CPU (613 passed), the rows 2,836 s of wall time (32 of 36 items passed, the four failing all on the pending list) and the faults 252 s (all four caught). The run of commit b624e10 before these changes took 5,995 s and 530 minutes of CPU.
+`.ci/run` on a clean clone of commit 52fdf55, with an empty HOME and nothing else running, exited 0 after 2,766 s (46 minutes) of wall time on this 8-core machine and printed 293.0 minutes of CPU (290.9 user, 2.1 system). `make check` took 142 s of CPU (653 passed), the rows 2,386 s of wall time (32 of 36 items passed, the four failing all on the pending list) and the faults 252 s (all four caught). The run of commit 8c6bdbd before the benches were cut took 3,186 s and 302.6 minutes, with up to three other ngspice runs beside it.
 
-The table gives each bench run's seconds as the same run printed them: the command benches' own CPU (`cpu_s`, the bench and every ngspice run it started) and the decks' wall time, which at least equals a single-threaded run's CPU.
+The table gives each bench run's seconds as the run printed them: the command benches' own CPU (`cpu_s`, the bench and every ngspice run it started) and the decks' wall time, which at least equals a single-threaded run's CPU.
 
 | Bench | tt | slow | fast | Faults |
 |---|---|---|---|---|
-| loop | 1,503 | 1,379 | 1,555 | - |
-| model | 1,079 | 1,001 | 1,134 | - |
-| divider (deck, wall time) | 1,063 | 575 | 1,102 | - |
-| pn | 755 | 865 | 692 | - |
-| vco | 693 | 641 | 712 | - |
-| pump | 136, samples 150 to 168 | 137 | 149 | - |
-| startup | 310 | 300 | 346 | - |
-| loop_gain | 77 | 81 | 96 | 62, 61, 71 (C1 fault) |
-| logic | 218 | - | - | 250 (threshold fault) |
-| power (deck, wall time) | 187 | - | - | - |
-| buffer (deck, wall time) | 17 | 14 | 13 | 13 each (driver fault) |
-| vtune_mon (deck, wall time) | 3, samples 2 to 4 | 2 | 2 | 2 each (tap fault) |
+| loop | 1,795 | 1,652 | 1,897 | - |
+| model | 786 | 835 | 944 | - |
+| pn | 782 | 857 | 968 | - |
+| vco | 674 | 652 | 700 | - |
+| divider (deck, wall time) | 524 | 372 | 484 | - |
+| startup | 360 | 361 | 401 | - |
+| pump | 168, samples 90 to 96 | 150 | 179 | - |
+| loop_gain | 93 | 94 | 111 | 80, 81, 94 (C1 fault) |
+| logic | 243 | - | - | 250 (threshold fault) |
+| power (deck, wall time) | 249 | - | - | - |
+| buffer (deck, wall time) | 24 | 23 | 24 | 18, 17, 15 (driver fault) |
+| vtune_mon (deck, wall time) | 3, samples 2 to 4 | 2 | 2 | 4, 2, 4 (tap fault) |
 
-Since that run the divider deck, the pump bench and the model bench have been cut. Own runs of them, one corner at a time on a shared machine (schematic), took 234, 200 and 259 s (divider, wall time), 96.3 s at tt and 57 to 64 s a sample (pump) and 697, 682 and 760 s (model) at tt, slow and fast, with every row figure within a tenth of its margin of the table above. No clean-clone run of these changes has been made yet.
-
-Against the aim of 200 minutes of CPU, which a two-core machine needs to finish inside CI's 120 minutes, this run is about 100 minutes over (`review_W6` in `signoff/pending`). The cuts since take about 3,700 s off it by the own runs, which leaves the loop, pn, vco and start-up benches to cut.
+Against the aim of 200 minutes of CPU, which a two-core machine needs to finish inside CI's 120 minutes, this run is 93 minutes over (`review_W6` in `signoff/pending`). The benches do less work than in the run of 8c6bdbd (the divider deck's 584 ns plan, the pump's three curve points, the model's whole curves only where the search ends, the loop's shorter settling run at an 80 ps step, the pn bench's shorter segments and the vco bench without its unused run), but the CPU a run takes on this machine grows with the runs beside it. The loop bench's ten transistor cycles, whose decks did not change, took 967, 719 and 1,095 s at tt, slow and fast here against 535, 379 and 613 s in the run of 8c6bdbd, and a vco code run took 17 to 22 s here against about 10 s in an own run beside fewer others. A cut is therefore judged only by a clean-clone run.
 
 ## Documents
 
