@@ -60,12 +60,9 @@ BIAS_SEGMENTS_NS = (50.0, 30.0)
 STATE_WINDOW_NS = 2.0
 # A later setting's segments last this many of the regulator's time constants fitted at the first
 # setting, within SHORTEST_SEGMENT_NS and SEGMENT_NS, because the slow corner needs all of 80 ns
-# while tt settles about four times faster. A shortened run at fast failed its later-half check
-# with a 30 ns return segment and held with 36 ns ones, so no shortened segment goes under 36 ns.
+# while tt settles about four times faster.
 SEGMENT_TAUS = 4.0
-SHORTEST_SEGMENT_NS = 36.0
-# A fitted time constant this close to its fit's span stands for a drift, not the regulator.
-DRIFT_SPAN_SHARE = 0.9
+SHORTEST_SEGMENT_NS = 30.0
 # Fit each segment from 15 ns after its move, because the regulator's first response at the slow
 # corner is not a single exponential. The fit takes the frequency over runs of 4 cycles.
 FIT_SKIP_NS = 15.0
@@ -79,8 +76,6 @@ WINDOW_NS = 3.0
 # The supply is outside the IP, so its noise is assumed, not simulated: 10 nV/rtHz at 1 MHz,
 # the floor of a quiet low-dropout regulator.
 SUPPLY_NOISE = 10e-9
-# nets through which vdd_osc reaches the tank, the first two behind the regulator
-REJECTION_NETS = ("x1.ct", "x1.vcore", "x1.x3.vbias")
 
 TANK_GROUPS = ("coil", "core")
 SLOW_GROUPS = ("vref", "regulator", "varactor_bias", "supply")
@@ -285,12 +280,11 @@ def tank_groups(isf, devices, decade_up, coil, frequency, offset=OFFSET_HZ, shor
     return result
 
 
-def combine_readings(isf, devices, decade_up, coil, frequency, swing, temperature, moved, noise, rejection):
+def combine_readings(isf, devices, decade_up, coil, frequency, swing, temperature, moved, noise):
     """Every group's phase density and dBc/Hz and the total, from the readings of phase_noise.
 
     isf, devices, decade_up, coil: as tank_groups takes them. swing: differential peak swing (V).
-    moved: sensitivity_run's result. noise: slow_noise's result. rejection: supply_rejection's result.
-    Returns what phase_noise returns.
+    moved: sensitivity_run's result. noise: slow_noise's result. Returns what phase_noise returns.
     """
     result = tank_groups(isf, devices, decade_up, coil, frequency)
     result.update({"freq_hz": frequency, "amp_v": swing, "tank_dbc": tank_limit(frequency, swing, temperature),
@@ -298,8 +292,7 @@ def combine_readings(isf, devices, decade_up, coil, frequency, swing, temperatur
 
     # The regulator holds ct at vref, so its own noise moves f as vref does.
     noise = dict(noise, supply=SUPPLY_NOISE)
-    sensitivity = dict(moved, regulator=moved["vref"],
-                       supply=supply_bound(moved["vref"], moved["varactor_bias"], rejection))
+    sensitivity = dict(moved, regulator=moved["vref"])
     for source in SLOW_GROUPS:
         result[f"sensitivity_{source}"] = sensitivity[source]
         result[f"noise_{source}"] = noise[source]
@@ -619,55 +612,6 @@ def slow_noise(work, header, netlist, code, vtune, name="slow_noise"):
     return {"vref": reference, "regulator": regulator, "varactor_bias": bias}
 
 
-def _rejection_deck(work, header, netlist, code, vtune, probes, name):
-    deck, _ = oscillator._deck(header, netlist, ROOT, code, vtune, (1e-9, 1e-9), None, 0.0, [], "", True, probes)
-    body = deck.split(".ic ")[0]
-    body += (f".option sparse\n.control\nset num_threads=1\nop\n"
-             f"ac lin 2 {OFFSET_HZ * 0.995:.6g} {OFFSET_HZ * 1.005:.6g}\n")
-    names = []
-    for index, net in enumerate(REJECTION_NETS):
-        body += f"let gain{index} = vecmax(mag(v({net})))\necho value gain{index} $&gain{index}\n"
-        names.append(f"gain{index}")
-    body += ".endc\n.end\n"
-    deck_path = work / f"{name}.sp"
-    deck_path.write_text(body)
-    log_path = work / f"{name}.log"
-    oscillator.run_ngspice(deck_path, log_path)
-    values = _noise_values(log_path, names)
-    return {net: values[f"gain{index}"] for index, net in enumerate(REJECTION_NETS)}
-
-
-def supply_rejection(work, header, netlist, code, vtune, name="rejection"):
-    """Gain at the offset from vdd_osc and from vref to each net of REJECTION_NETS, from AC runs of
-    the bench at its DC point. Returns {"supply": {net: gain}, "vref": {net: gain}}."""
-    supply = _rejection_deck(work, header, netlist, code, vtune, {"supply": "dc {vdd_osc} ac 1"}, name + "_supply")
-    vref = _rejection_deck(work, header, netlist, code, vtune, {"vref": "vshift vref vref_bias dc 0 ac 1"},
-                           name + "_vref")
-    return {"supply": supply, "vref": vref}
-
-
-def supply_bound(sensitivity_vref, sensitivity_bias, rejection):
-    """Upper bound (Hz/V) on the frequency's sensitivity to vdd_osc at the offset.
-
-    The regulator's outputs ct and vcore carry the supply's move at its rejection, so the part
-    through them is the sensitivity to vref scaled by the larger ratio of the supply's gain to
-    vref's gain on either net. The varactor's bias adds its own gain from the supply times its
-    sensitivity. The parts add in magnitude.
-    """
-    regulated, biased = REJECTION_NETS[:2], REJECTION_NETS[2]
-    try:
-        gains = [rejection[source][net] for source in ("supply", "vref") for net in REJECTION_NETS]
-    except (KeyError, TypeError):
-        raise MeasureError("the supply's bound needs the gain from vdd_osc and vref to every net") from None
-    values = gains + [sensitivity_vref, sensitivity_bias]
-    if not all(math.isfinite(value) for value in values) or min(gains) < 0:
-        raise MeasureError("the supply's bound needs finite gains and sensitivities")
-    if min(rejection["vref"][net] for net in regulated) < 0.1:
-        raise MeasureError("vref does not reach the regulator's outputs, so the supply cannot be scaled from it")
-    ratio = max(rejection["supply"][net] / rejection["vref"][net] for net in regulated)
-    return abs(sensitivity_vref) * ratio + abs(sensitivity_bias) * rejection["supply"][biased]
-
-
 def _pwl(levels, edges, base=""):
     points = [f"0 {{{base}{levels[0]:+.4f}}}" if base else f"0 {levels[0]:.4f}"]
     for edge, before, after in zip(edges, levels[:-1], levels[1:]):
@@ -676,32 +620,18 @@ def _pwl(levels, edges, base=""):
     return "pwl(" + " ".join(points) + ")"
 
 
-SHIFT_SOURCES = ("varactor_bias", "vref")
-SHIFT_NETS = {"varactor_bias": "x1.x3.vbias", "vref": "vref"}
+SHIFT_SOURCES = ("varactor_bias", "vref", "supply")
+SHIFT_NETS = {"varactor_bias": "x1.x3.vbias", "vref": "vref", "supply": "vdd_osc"}
 
 # Levels of each source in each segment of the sensitivity run, in units of SHIFT_V, and the
 # boundary at which each source goes back alone, which gives its sensitivity. The varactor's bias
 # moves up and back before vref does, because vref's move drags the bias through its divider to ct
-# for far longer than a segment. vdd_osc is not moved, because its step of 40 to 200 kHz lies under
-# the fit's floor. Its sensitivity is bounded from the regulator's rejection instead.
-SHIFT_PLAN = {"varactor_bias": (1, 0, 0, 0), "vref": (0, 0, 1, 0)}
-SHIFT_READINGS = {"varactor_bias": 1, "vref": 3}
-# A full-length run holds vref up for a second segment before its return. Read straight after one
-# 80 ns segment, the sensitivity to vref at slow came out 2.3% low and the total 0.12 dB low,
-# because the regulator's tail (about 31 ns) is still in the fit of the segment after the move up.
-HOLD_SEGMENT = 3
+# for far longer than a segment.
+SHIFT_PLAN = {"varactor_bias": (1, 0, 0, 0, 0), "vref": (0, 0, 1, 1, 0), "supply": (0, 0, 1, 0, 0)}
+SHIFT_READINGS = {"varactor_bias": 1, "supply": 3, "vref": 4}
 
 
-def shift_plan(hold=False):
-    """The plan's levels and readings, with vref held up for one more segment when hold is set."""
-    if not hold:
-        return SHIFT_PLAN, SHIFT_READINGS
-    plan = {source: levels[:HOLD_SEGMENT] + levels[HOLD_SEGMENT - 1:] for source, levels in SHIFT_PLAN.items()}
-    readings = {source: boundary + (boundary >= HOLD_SEGMENT) for source, boundary in SHIFT_READINGS.items()}
-    return plan, readings
-
-
-def segment_plan(settle_ns=10.0, length_ns=SEGMENT_NS, bias_ns=None, hold=False):
+def segment_plan(settle_ns=10.0, length_ns=SEGMENT_NS, bias_ns=None):
     """Start times (s) of the sensitivity run's segments, the run's stop, and the level of each
     source in each segment. bias_ns, when given, holds the lengths of the segments after the
     varactor bias's move up and after its return in place of length_ns.
@@ -709,31 +639,29 @@ def segment_plan(settle_ns=10.0, length_ns=SEGMENT_NS, bias_ns=None, hold=False)
     Each source moves by SHIFT_V from a level that has settled, so the regulator stays near its own
     operating point, and goes back alone at its boundary in SHIFT_READINGS.
     """
-    plan, readings = shift_plan(hold)
-    count = len(plan["vref"])
+    count = len(SHIFT_PLAN["vref"])
     lengths = [length_ns] * count
     if bias_ns is not None:
-        up = list(plan["varactor_bias"]).index(1)
-        lengths[up], lengths[readings["varactor_bias"]] = bias_ns
+        up = list(SHIFT_PLAN["varactor_bias"]).index(1)
+        lengths[up], lengths[SHIFT_READINGS["varactor_bias"]] = bias_ns
     edges = settle_ns + np.cumsum([0.0] + lengths)
     starts = [float(edge) * 1e-9 for edge in edges[:-1]]
-    levels = {source: [SHIFT_V * level for level in plan[source]] for source in SHIFT_SOURCES}
+    levels = {source: [SHIFT_V * level for level in SHIFT_PLAN[source]] for source in SHIFT_SOURCES}
     return starts, float(edges[-1]) * 1e-9, levels
 
 
-def chain_sensitivities(steps, levels, hold=False):
+def chain_sensitivities(steps, levels):
     """Sensitivity (Hz/V) of f to each source from the steps of the sensitivity run.
 
     steps: the frequency step (Hz) at each boundary after the first segment. levels: {source: its
     net's level (V) at the end of each segment}. Each source's sensitivity is the step at its
     boundary in SHIFT_READINGS over its own move there.
     """
-    plan, readings = shift_plan(hold)
-    count = len(plan["vref"])
+    count = len(SHIFT_PLAN["vref"])
     if len(steps) != count - 1 or not all(len(levels[source]) == count for source in SHIFT_SOURCES):
         raise MeasureError("the sensitivity run needs a step at each boundary and each level in each segment")
     found = {}
-    for source, boundary in readings.items():
+    for source, boundary in SHIFT_READINGS.items():
         moved = levels[source][boundary] - levels[source][boundary - 1]
         if abs(moved) < 0.25 * SHIFT_V:
             raise MeasureError(f"{SHIFT_NETS[source]} moved only {moved * 1e3:.1f} mV in the sensitivity run")
@@ -743,19 +671,18 @@ def chain_sensitivities(steps, levels, hold=False):
 
 def sensitivity_run(work, header, netlist, code, vtune, state, center, settle_ns=10.0, name="shift",
                     length_ns=SEGMENT_NS, bias_ns=None):
-    """Frequency sensitivity (Hz/V) to vref and the varactor's bias from one run, which
+    """Frequency sensitivity (Hz/V) to vref, vdd_osc and the varactor's bias from one run, which
     moves each by SHIFT_V as segment_plan gives, each segment length_ns long. Returns the
     sensitivities, freq_hz (the last segment's settled value), tau_s, the longest fitted time
     constant, taus_s, each segment's, and regulator_tau_s, as regulator_tau reads it.
 
     Each segment's frequency is the value it settles to, from an exponential fit checked by
     settled_value. The two sides of each boundary are read at that instant, so a slow drift common
-    to both cancels. Each source's level is its net's mean over a segment's last WINDOW_NS. A run of
-    full-length segments holds vref up for a second segment, as shift_plan gives.
+    to both cancels. Each source's level is its net's mean over a segment's last WINDOW_NS.
     """
-    hold = length_ns >= SEGMENT_NS
-    starts, stop, levels = segment_plan(settle_ns, length_ns, bias_ns, hold)
+    starts, stop, levels = segment_plan(settle_ns, length_ns, bias_ns)
     vref = [0] + levels["vref"]
+    supply = [0] + levels["supply"]
 
     # Move the varactor bias by charge, because its filter holds it for far longer than a segment.
     # The moved value is read from the run, so the capacitance here only sizes the charge.
@@ -771,9 +698,10 @@ def sensitivity_run(work, header, netlist, code, vtune, state, center, settle_ns
     probes = {
         "vref": "* sources moved up and back\nvshift vref vref_bias " + _pwl(vref, starts),
         "extra": "ivbias 0 x1.x3.vbias pwl(" + " ".join(pulses) + ")",
+        "supply": _pwl(supply, starts, base="vdd_osc"),
         "step": SHIFT_STEP,
     }
-    saves = ["v(tankp)", "v(tankn)", "v(vref)", "v(x1.x3.vbias)", "v(x1.ct)"]
+    saves = ["v(tankp)", "v(tankn)", "v(vref)", "v(vdd_osc)", "v(x1.x3.vbias)", "v(x1.ct)"]
     table = _transient(work, header, netlist, code, vtune, state, center, stop * 1e9, name, saves, probes)
     t = table["time"]
     differential = table["v(tankp)"] - table["v(tankn)"]
@@ -798,33 +726,24 @@ def sensitivity_run(work, header, netlist, code, vtune, state, center, settle_ns
     found_levels = {source: [oscillator.mean(t, table[f"v({SHIFT_NETS[source]})"], end - WINDOW_NS * 1e-9, end)
                              for end in ends]
                     for source in SHIFT_SOURCES}
-    found = chain_sensitivities(steps, found_levels, hold)
+    found = chain_sensitivities(steps, found_levels)
     found["freq_hz"] = last
     found["tau_s"] = max(taus)
     found["taus_s"] = taus
-    spans = [end - start - FIT_SKIP_NS * 1e-9 for start, end in zip(starts, ends)]
-    found["regulator_tau_s"] = regulator_tau(taus, spans, hold)
+    found["regulator_tau_s"] = regulator_tau(taus)
     return found
 
 
-def regulator_tau(taus, spans, hold=False):
-    """The regulator's time constant (s), the longest fitted one from vref's first move on whose fit
-    is not a drift.
+def regulator_tau(taus):
+    """The regulator's time constant (s), the median of the fitted ones from vref's first move on.
 
     Where the regulator settles before the fit starts (tt and fast), a segment's fit can follow a
-    slow drift with a time constant close to its span (s), up to 64 ns, which would overstate the
-    settling. A fit whose tau reaches DRIFT_SPAN_SHARE of its span counts as a drift. When every fit
-    from vref's move on is a drift, the longest of them is kept.
+    slow drift with a time constant of up to 64 ns, so the longest would overstate the settling.
     """
-    plan = shift_plan(hold)[0]
-    first = list(plan["vref"]).index(1)
-    after = np.asarray(taus[first:], dtype=float)
-    spans = np.asarray(spans[first:], dtype=float)
-    if (len(taus) != len(plan["vref"]) or len(spans) != len(after) or not np.all(np.isfinite(after))
-            or np.any(after <= 0) or not np.all(spans > 0)):
-        raise MeasureError("the regulator's time constant needs a positive one and a span for each segment")
-    settling = after[after < DRIFT_SPAN_SHARE * spans]
-    return float(settling.max() if len(settling) else after.max())
+    after = np.asarray(taus[list(SHIFT_PLAN["vref"]).index(1):], dtype=float)
+    if len(taus) != len(SHIFT_PLAN["vref"]) or not np.all(np.isfinite(after)) or np.any(after <= 0):
+        raise MeasureError("the regulator's time constant needs a positive one for each segment")
+    return float(np.median(after))
 
 
 def segment_length(tau, taus=SEGMENT_TAUS):
@@ -933,13 +852,12 @@ def phase_noise(work, header, netlist, code, vtune, state=None, center=None, tem
         moved = sensitivity_run(work, header, netlist, code, vtune, state, center, name=f"shift_{tag}",
                                 length_ns=length_ns)
     noise = slow_noise(work, header, netlist, code, vtune, name=f"slow_noise_{tag}")
-    rejection = supply_rejection(work, header, netlist, code, vtune, name=f"rejection_{tag}")
 
     result = combine_readings(isf, readings[:-1], readings[-1], coil, frequency, kicked["amp_v"], temperature, moved,
-                              noise, rejection)
+                              noise)
     result.update({"cpu_tank_s": middle - begin, "cpu_slow_s": children_cpu() - middle,
                    "regulator_tau_s": moved["regulator_tau_s"], "segment_ns": length_ns, "bias_segment_ns": bias_ns,
-                   "segment_taus_s": moved["taus_s"], "rejection": rejection})
+                   "segment_taus_s": moved["taus_s"]})
     return result
 
 
@@ -984,10 +902,6 @@ def measure_target(work, header, netlist, target, vtunes, seed, tried=None, leng
     print(f"{target / 1e9:.1f} GHz: slow sources settled with tau {taus} ns ({result['regulator_tau_s'] * 1e9:.1f} ns "
           f"after vref's move) in {result['segment_ns']:.0f} ns segments, {around[0]:.0f} and {around[1]:.0f} ns after the bias's move up and back",
           flush=True)
-    gains = ", ".join(f"{net} {20 * math.log10(max(result['rejection']['supply'][net], 1e-30)):.1f} dB"
-                      for net in REJECTION_NETS)
-    print(f"{target / 1e9:.1f} GHz: supply bounded at {result['sensitivity_supply'] / 1e6:.1f} MHz/V from its gain "
-          f"at 1 MHz ({gains}), share {result['supply_dbc']:.1f} dBc/Hz", flush=True)
     print(f"{target / 1e9:.1f} GHz: CPU {result['cpu_tank_s']:.0f} s for the kicks and the tank's noise, "
           f"{result['cpu_slow_s']:.0f} s for the slow sources", flush=True)
     result["target"] = target

@@ -41,7 +41,7 @@ Each reading is weighted by the matching Fourier coefficient of the sensitivity 
 
 The bench also prints the tank's own limit at the measured swing, kT / (Rp C² A² (2π Δf)²), with C from the frequency and the coil's 1 nH and Rp from the coil's Q at that frequency, and the core's noise factor. The noise factor is (coil + devices) / coil of the part that reaches the phase from near f0, both weighted by the sensitivity. A test deck (``tests/cases/tank_q10.spice``) holds the coil with ideal capacitors and a tanh current source, which ngspice treats as noiseless, and the same kicks, coil reading and weighting must give its closed-form figure within 1 dB. They give -126.27 against -126.46 dBc/Hz, and twice the kick charge, twice or half the density or a double-sideband reading each miss by more than 1 dB. The test and the bench combine the readings with the same function (``pn.tank_groups``). A unit test runs ``pn.phase_noise`` on stub readings and holds every group and the total to a hand sum within 0.1 dB, so it fails when the factor of 2 for either side of the tank or a harmonic's 1/2 is removed.
 
-The slow sources reach the frequency through the tank's common mode. One run moves the varactor's bias up by 20 mV and back, then vref up and back, each move followed by 80 ns. In a run of 80 ns segments vref stays up for a second segment before it goes back, because at slow the regulator's tail is still in the fit of the first (design failures, "vref returned straight after its move up"). The run starts from the regulator's state at the end of the kick run, because the short setting run leaves the regulator still settling (a time constant of 23 ns at slow). The frequency settles within 5 ns of the bias's return, so in its 80 ns runs the pn bench gives that segment 30 ns and the one after the bias's move up 50 ns, because at slow the move up leaves a tail of about 8 ns (``BIAS_SEGMENTS_NS``). A run shortened this way, or sized from the regulator's time constant as below, is repeated with 80 ns throughout when its fit fails. Each source's sensitivity is the step at the move where it goes back alone. The bias moves before vref does, because vref's move drags the bias through its divider to ct for far longer than a segment. The frequency over runs of four cycles is fitted from 15 ns after each move by an exponential, which gives the value the regulator settles to. Where the regulator has settled before the fit starts and only a much slower drift is left (1 to 2 kHz/ns at tt and fast), a straight line is added, and both sides of a move are read at the instant of the move, so the drift is neither extrapolated nor counted as part of the move. A drift that slow comes from a pole far below the 1 MHz offset. The fit fails the bench when the later half, refitted with the same time constant, moves the value by more than 5% of the move (never less than 200 kHz), when its residual exceeds that bound, or when more than the bound is left unsettled and the fit spans less than 1.5 of its own time constants. At slow the fitted time constant reaches 32 ns, and the fit spans 65 ns. .noise of the bench at its DC point gives the density at 1 MHz of vref and of the varactor's bias, and a second deck with a quiet source in place of the bias cell's output gives the regulator's own noise at ct. The regulator's share uses the sensitivity to vref, because the regulator holds ct at vref. The supply is outside the IP, so its density is taken as 10 nV/√Hz rather than simulated. vdd_osc is not moved in the sensitivity run, because its 20 mV step moved f by only 40 to 200 kHz, under the fit's 200 kHz floor. Two AC runs of the bench at its DC point give the gain at 1 MHz from vdd_osc and from vref to ct, vcore and the varactor's bias. The sensitivity to vdd_osc is then bounded by the sensitivity to vref times the larger of the supply's and vref's gain ratios on ct and vcore, plus the sensitivity to the bias times the supply's gain to the bias. The bench uses that bound for the supply's share and prints it as ``sens_supply_4p0ghz_mhz_per_v`` and the like, together with the three gains. At tt the supply reaches ct and vcore at -35.4 and -25.9 dB while vref reaches them at about 0 and +9.3 dB, so the two ratios agree within 1%.
+The slow sources reach the frequency through the tank's common mode. One run moves the varactor's bias up by 20 mV and back, then vref and vdd_osc up together, then vdd_osc back and last vref back, each move followed by 80 ns. The run starts from the regulator's state at the end of the kick run, because the short setting run leaves the regulator still settling (a time constant of 23 ns at slow). The frequency settles within 5 ns of the bias's return, so in its 80 ns runs the pn bench gives that segment 30 ns and the one after the bias's move up 50 ns, because at slow the move up leaves a tail of about 8 ns (``BIAS_SEGMENTS_NS``). A run shortened this way, or sized from the regulator's time constant as below, is repeated with 80 ns throughout when its fit fails. Each source's sensitivity is the step at the move where it goes back alone. The bias moves before vref does, because vref's move drags the bias through its divider to ct for far longer than a segment. The frequency over runs of four cycles is fitted from 15 ns after each move by an exponential, which gives the value the regulator settles to. Where the regulator has settled before the fit starts and only a much slower drift is left (1 to 2 kHz/ns at tt and fast), a straight line is added, and both sides of a move are read at the instant of the move, so the drift is neither extrapolated nor counted as part of the move. A drift that slow comes from a pole far below the 1 MHz offset. The fit fails the bench when the later half, refitted with the same time constant, moves the value by more than 5% of the move (never less than 200 kHz), when its residual exceeds that bound, or when more than the bound is left unsettled and the fit spans less than 1.5 of its own time constants. At slow the fitted time constant reaches 32 ns, and the fit spans 65 ns. .noise of the bench at its DC point gives the density at 1 MHz of vref and of the varactor's bias, and a second deck with a quiet source in place of the bias cell's output gives the regulator's own noise at ct. The regulator's share uses the sensitivity to vref, because the regulator holds ct at vref. The supply is outside the IP, so its density is taken as 10 nV/√Hz rather than simulated.
 
 Another bench can call the estimate directly::
 
@@ -49,7 +49,7 @@ Another bench can call the estimate directly::
 
 It returns a dict with ``pn_dbc``, ``freq_hz``, ``amp_v``, ``tank_dbc``, ``noise_factor``, each group's phase density in rad²/Hz (``density_coil``, ``density_core``, ``density_vref``, ``density_regulator``, ``density_varactor_bias``, ``density_supply``), ``density_tank`` (coil and core) with its 1/f³ part ``flicker_core`` and its corner ``corner_hz``, each group's ``NAME_dbc``, ``sensitivity_NAME`` (Hz/V) and ``noise_NAME`` (V/√Hz) of each slow source, ``pn_short_dbc`` and ``core_short_dbc`` (the total and the core with the coil and the core summed to 2 f0 only), and the CPU seconds of the tank's and the slow sources' runs (``cpu_tank_s``, ``cpu_slow_s``). Without ``state`` it first runs 60 ns from the DC point, and without ``frequency`` it measures the setting first. Its runs go one after another, one ngspice at a time. The bench measures 4.0 GHz and then 4.2 GHz, each in a folder of its own (``4p0ghz``, ``4p2ghz``), and the code search starts from the start-up run and reuses the mid-rail runs of the first target. It prints its own CPU as ``cpu_s``.
 
-On a machine shared with other jobs the bench took 1,367, 1,284 and 1,141 s of CPU at tt, slow and fast (``signoff sim signoff/pll.toml pn --corner X``, schematic), against 1,408 s at tt for the earlier bench that ran up to eight decks at once and a run for each slow source (held to two cores). The transients set the CPU. A corner took about 251,000 time points against 296,000, of which the sensitivity runs took 164,000 and the kick runs 65,000. The 4.2 GHz setting's sensitivity run is now sized from the 4.0 GHz run as four of the regulator's fitted time constants in whole nanoseconds, from 30 to 80 ns a segment, and is run again at 80 ns if its fit fails. That gives 38, 80 and 35 ns segments and about 209,000, 251,000 and 206,000 time points at tt, slow and fast. With vdd_osc no longer moved, the time constant is the longer of the two fitted after vref's moves, leaving out a fit whose time constant reaches 90% of its span because such a fit follows a drift, and no segment of a shortened run goes under 36 ns, because a 30 ns return segment failed at fast (design failures, "Short return segment inside a shortened sensitivity run"). Every group at 4.2 GHz moved by 0.2 dB at most against the 80 ns run, except vdd_osc's (below), and slow is unchanged (``signoff sim signoff/pll.toml pn --corner X``, schematic, estimate). Against the same bench with a run for each slow source, at tt, every group moved by 0.02 dB at most except vdd_osc, whose sensitivity of -2.6 to -12 MHz/V moves f by 50 to 240 kHz, under the fit's 200 kHz floor, so its share moves by a few dB between any two runs and stays more than 30 dB under the total. Summed over every harmonic, the core's share is 0.01 to 0.02 dB above the sum to 2 f0 at every corner, and the total by 0.01 dB at most, so the core's pulses carry little noise above 2 f0. ``make pn-plot`` runs the bench at the typical corner and draws ``doc/plots/pn_sources.png`` from its ``pn_sources.csv``. The plot extends each slow source from 1 MHz with a 1/f² slope, which takes its density as flat.
+On a machine shared with other jobs the bench took 1,367, 1,284 and 1,141 s of CPU at tt, slow and fast (``signoff sim signoff/pll.toml pn --corner X``, schematic), against 1,408 s at tt for the earlier bench that ran up to eight decks at once and a run for each slow source (held to two cores). The transients set the CPU. A corner took about 251,000 time points against 296,000, of which the sensitivity runs took 164,000 and the kick runs 65,000. The 4.2 GHz setting's sensitivity run is now sized from the 4.0 GHz run as four of the regulator's fitted time constants in whole nanoseconds, from 30 to 80 ns a segment, and is run again at 80 ns if its fit fails. That gives 38, 80 and 35 ns segments and about 209,000, 251,000 and 206,000 time points at tt, slow and fast. Every group at 4.2 GHz moved by 0.2 dB at most against the 80 ns run, except vdd_osc's (below), and slow is unchanged (``signoff sim signoff/pll.toml pn --corner X``, schematic, estimate). Against the same bench with a run for each slow source, at tt, every group moved by 0.02 dB at most except vdd_osc, whose sensitivity of -2.6 to -12 MHz/V moves f by 50 to 240 kHz, under the fit's 200 kHz floor, so its share moves by a few dB between any two runs and stays more than 30 dB under the total. Summed over every harmonic, the core's share is 0.01 to 0.02 dB above the sum to 2 f0 at every corner, and the total by 0.01 dB at most, so the core's pulses carry little noise above 2 f0. ``make pn-plot`` runs the bench at the typical corner and draws ``doc/plots/pn_sources.png`` from its ``pn_sources.csv``. The plot extends each slow source from 1 MHz with a 1/f² slope, which takes its density as flat.
 
 The oscillator's figures after these changes are below. Each comes from ``signoff sim signoff/pll.toml BENCH --corner CORNER`` on the schematic, and the crossing is the same vco bench with ``--corner slow --at temp=-40 --at vdd=1.26 --at vdd_osc=2.625``. The phase noise figures are estimates at the worse of 4.0 and 4.2 GHz, which is 4.2 GHz at every corner, from the harmonic method summed to 2 f0 with a run for each slow source (``signoff sim signoff/pll.toml pn --corner CORNER``, one run at each corner after the method change, 785 to 857 s of CPU each).
 

@@ -204,8 +204,8 @@ Start-up drift fitted from earlier
 vref read at its move up
    To save a segment of the pn bench's sensitivity run, vref and vdd_osc could each be read where they move up. Rereading the clean-clone runs of commit 8c6bdbd, the sensitivity to vref from its move up differed from the move back by -0.15 and -0.23 dB at slow and by up to 0.1 dB at tt and fast, which would move the total by about 0.1 dB at slow. The run keeps its five moves.
 
-vref returned straight after its move up
-   With vdd_osc no longer moved in the pn bench's sensitivity run, vref went back right after the segment that followed its move up, which left four segments (250 ns in the 80 ns runs). At tt every figure stayed within 0.03 dB and the sensitivities within 0.7% of the same bench before the change, run beside it. At slow the sensitivity to vref read 2.3 to 2.5% low (-1136.1 against -1162.3 MHz/V at 4.2 GHz), the regulator's share 0.20 dB low and the total 0.12 dB low (-106.73 against -106.61 dBc/Hz), because the regulator's tail of about 31 ns is still in the fit of the segment after the move up, as when vref is read at its move up (above). ``signoff sim signoff/pll.toml pn --corner X``, schematic, estimate. A run of 80 ns segments now holds vref up for a second segment before it goes back, and only a run shortened from a fast regulator returns it straight away.
+vdd_osc bounded in place of its own segment
+   To cut the pn bench's sensitivity runs, vdd_osc was no longer moved, because its 20 mV step moves f by only 40 to 200 kHz, under the fit's 200 kHz floor. Its sensitivity was bounded from two AC runs of the bench at its DC point as the sensitivity to vref times the larger ratio of the supply's gain to vref's gain on ct and vcore, plus the sensitivity to the varactor's bias times the supply's gain to the bias, all at 1 MHz. The bound read 20 to 39 MHz/V against -1.9 to -10.4 MHz/V from the step, because the regulator rejects the supply at 1 MHz about ten times less than after settling, and it put the supply's share at -131 to -137 dBc/Hz, which moved the total by 0.02 dB at most. With vref going back straight after the segment that follows its move up, each run had four segments. At tt every other figure stayed within 0.03 dB and the sensitivities within 0.7% of the bench before the change, run beside it, with 22% fewer time points in the sensitivity runs. At slow the sensitivity to vref read 2.3 to 2.5% low (-1136.1 against -1162.3 MHz/V at 4.2 GHz) and the total 0.12 dB low (-106.73 against -106.61 dBc/Hz), because the regulator's tail of about 31 ns is still in the fit of the segment after the move up, as when vref is read at its move up (above). Holding vref up for a second segment in runs of 80 ns segments put slow back within 0.03 dB (-106.58 dBc/Hz, -1166.6 MHz/V), but then slow runs as long as before, and at fast the longest time constant after vref's moves (13.4 ns) sized the 4.2 GHz run at 54 ns a segment against 36 ns before. ``signoff sim signoff/pll.toml pn --corner X``, schematic, estimate. The bench keeps its five moves.
 
 Start-up kicks with merged time points
    The startup bench printed the three start kicks' times to five digits, so the second and third kicks' points at 140 and 200 ns rounded onto each other and ngspice warned of non-increasing PWL time points. The times are now printed to seven digits.

@@ -235,12 +235,8 @@ GAIN = 30.0
 SHAPE = {0: 0.2, 1: 1.0, 2: 0.5, 3: 0.45, 4: 0.4, 5: 0.45, 6: 0.4, 7: 0.4, 8: 0.3}
 CORE = {"offset": 4e-22, "decade": 2.5e-22, "harmonic": 1e-22}
 COIL = 5e-23
-MOVED = {"vref": -1.4e9, "varactor_bias": -170e6, "tau_s": 20e-9, "regulator_tau_s": 9e-9,
-         "taus_s": [16e-9, 3e-9, 10e-9, 7e-9], "freq_hz": F0}
-REJECTION = {"supply": {"x1.ct": 0.017, "x1.vcore": 0.051, "x1.x3.vbias": 0.0166},
-             "vref": {"x1.ct": 0.97, "x1.vcore": 2.92, "x1.x3.vbias": 0.47}}
-# 1.4 GHz/V times 0.017/0.97 through ct, the larger ratio, and 170 MHz/V times 0.0166
-SUPPLY_BOUND = 1.4e9 * 0.017 / 0.97 + 170e6 * 0.0166
+MOVED = {"vref": -1.4e9, "varactor_bias": -170e6, "supply": -5e6, "tau_s": 20e-9, "regulator_tau_s": 9e-9,
+         "taus_s": [16e-9, 3e-9, 10e-9, 9e-9, 7e-9], "freq_hz": F0}
 KICK_END = {"state": {"x1.vcore": 1.97, "x1.x5.pg": 1.1, "x1.x5.n1": 0.9, "x1.x5.nz": 0.8}, "ct_v": 0.48}
 SLOW = {"vref": 1.1e-9, "regulator": 3e-9, "varactor_bias": 6e-9}
 
@@ -268,7 +264,7 @@ def expected_groups(short=False):
     slow = {"vref": (MOVED["vref"] * SLOW["vref"] / 1e6) ** 2,
             "regulator": (MOVED["vref"] * SLOW["regulator"] / 1e6) ** 2,
             "varactor_bias": (MOVED["varactor_bias"] * SLOW["varactor_bias"] / 1e6) ** 2,
-            "supply": (SUPPLY_BOUND * 10e-9 / 1e6) ** 2}
+            "supply": (MOVED["supply"] * 10e-9 / 1e6) ** 2}
     groups = dict(slow, core=core, coil=coil)
     found = {name: 10 * math.log10(value / 2) for name, value in groups.items()}
     found["total"] = 10 * math.log10(sum(groups.values()) / 2)
@@ -288,7 +284,6 @@ def stubbed(tmp_path, monkeypatch):
     monkeypatch.setattr(pn, "coil_noise", lambda *args, **kwargs: coil)
     monkeypatch.setattr(pn, "sensitivity_run", lambda *args, **kwargs: dict(MOVED))
     monkeypatch.setattr(pn, "slow_noise", lambda *args, **kwargs: dict(SLOW))
-    monkeypatch.setattr(pn, "supply_rejection", lambda *args, **kwargs: REJECTION)
     return pn.phase_noise(tmp_path, "header.spice", "cells.spice", 16, 0.6, state={}, center=0.5, temperature=27.0,
                           frequency=F0)
 
@@ -316,7 +311,6 @@ def shortened(tmp_path, monkeypatch, fails, length=40.0, bias=None, starts=None)
     monkeypatch.setattr(pn, "coil_noise", lambda *args, **kwargs: coil)
     monkeypatch.setattr(pn, "sensitivity_run", sensitivity)
     monkeypatch.setattr(pn, "slow_noise", lambda *args, **kwargs: dict(SLOW))
-    monkeypatch.setattr(pn, "supply_rejection", lambda *args, **kwargs: REJECTION)
     result = pn.phase_noise(tmp_path, "header.spice", "cells.spice", 16, 0.6, state={}, center=0.5, temperature=27.0,
                             frequency=F0, length_ns=length, bias_ns=bias)
     return result, lengths
@@ -571,41 +565,25 @@ def test_short_bias_segments_move_only_the_later_starts():
     long_starts, long_stop, long_levels = pn.segment_plan(10.0, 80.0)
     starts, stop, levels = pn.segment_plan(10.0, 80.0, (50.0, 30.0))
     assert levels == long_levels and len(starts) == len(long_starts)
-    assert np.array(starts) * 1e9 == pytest.approx([10.0, 60.0, 90.0, 170.0])
-    assert stop == pytest.approx(250e-9)
+    assert np.array(starts) * 1e9 == pytest.approx([10.0, 60.0, 90.0, 170.0, 250.0])
+    assert stop == pytest.approx(330e-9)
     returned = pn.SHIFT_READINGS["varactor_bias"]
     assert levels["varactor_bias"][returned - 1] != 0 and levels["varactor_bias"][returned] == 0
     assert starts[returned + 1] - starts[returned] == pytest.approx(30e-9)
     assert pn.segment_plan(10.0, 80.0, None) == (long_starts, long_stop, long_levels)
 
 
-SPANS = [35e-9, 15e-9, 65e-9, 65e-9]
+def test_regulator_tau_is_the_median_after_vref_moves():
+    print("checking the regulator's time constant against a drift fitted at 64 ns")
+    assert pn.regulator_tau([2.5e-9, 2.7e-9, 64e-9, 8.5e-9, 3.7e-9]) == pytest.approx(8.5e-9)
+    assert pn.regulator_tau([2.5e-9, 2.7e-9, 3.7e-9, 64e-9, 8.5e-9]) == pytest.approx(8.5e-9)
+    assert pn.regulator_tau([90e-9, 90e-9, 29e-9, 34e-9, 33e-9]) == pytest.approx(33e-9)
 
 
-def test_regulator_tau_is_the_longest_after_vref_moves():
-    print("checking the regulator's time constant against a drift fitted at 64 ns in either segment")
-    assert pn.regulator_tau([2.5e-9, 2.7e-9, 64e-9, 8.5e-9], SPANS) == pytest.approx(8.5e-9)
-    assert pn.regulator_tau([2.5e-9, 2.7e-9, 8.5e-9, 64e-9], SPANS) == pytest.approx(8.5e-9)
-    assert pn.regulator_tau([2.5e-9, 2.7e-9, 3.7e-9, 8.5e-9], SPANS) == pytest.approx(8.5e-9)
-    assert pn.regulator_tau([2.5e-9, 2.7e-9, 8.5e-9, 3.7e-9], SPANS) == pytest.approx(8.5e-9)
-    assert pn.regulator_tau([90e-9, 90e-9, 29e-9, 34e-9], SPANS) == pytest.approx(34e-9)
-
-
-def test_regulator_tau_of_drifts_only_keeps_the_longest():
-    assert pn.regulator_tau([2e-9, 2e-9, 62e-9, 64e-9], SPANS) == pytest.approx(64e-9)
-
-
-@pytest.mark.parametrize("taus", [[1e-9] * 3, [1e-9, 1e-9, float("nan"), 1e-9], [1e-9, 1e-9, 0.0, 1e-9]])
+@pytest.mark.parametrize("taus", [[1e-9] * 4, [1e-9, 1e-9, float("nan"), 1e-9, 1e-9], [1e-9, 1e-9, 0.0, 1e-9, 1e-9]])
 def test_garbled_regulator_taus_fail(taus):
     with pytest.raises(MeasureError):
-        pn.regulator_tau(taus, SPANS)
-
-
-def test_regulator_tau_needs_every_span():
-    with pytest.raises(MeasureError):
-        pn.regulator_tau([1e-9] * 4, SPANS[:3])
-    with pytest.raises(MeasureError):
-        pn.regulator_tau([1e-9] * 4, [35e-9, 15e-9, 0.0, 65e-9])
+        pn.regulator_tau(taus)
 
 
 @pytest.mark.parametrize("tau", [0.0, -9e-9, float("nan"), float("inf")])
@@ -614,9 +592,9 @@ def test_garbled_time_constant_fails(tau):
         pn.segment_length(tau)
 
 
-def chain_levels(moves, hold=False):
+def chain_levels(moves):
     """Each source's level at the end of each segment for moves {source: volts}."""
-    plan = pn.segment_plan(10.0, hold=hold)[2]
+    plan = pn.segment_plan(10.0)[2]
     return {source: [0.5 + moves[source] * level / pn.SHIFT_V for level in plan[source]] for source in pn.SHIFT_SOURCES}
 
 
@@ -629,63 +607,31 @@ def chain_steps(sensitivity, moves):
 
 
 def test_chain_gives_each_sensitivity():
-    print("checking -1.4 GHz/V and -170 MHz/V from their steps")
-    moves = {"vref": 0.02, "varactor_bias": 0.009}
-    sensitivity = {"vref": -1.4e9, "varactor_bias": -170e6}
+    print("checking -1.4 GHz/V, -170 MHz/V and -5 MHz/V from their steps")
+    moves = {"vref": 0.02, "varactor_bias": 0.009, "supply": 0.02}
+    sensitivity = {"vref": -1.4e9, "varactor_bias": -170e6, "supply": -5e6}
     found = pn.chain_sensitivities(chain_steps(sensitivity, moves), chain_levels(moves))
     for source in sensitivity:
         assert found[source] == pytest.approx(sensitivity[source], rel=1e-9)
 
 
-def test_held_plan_keeps_vref_up_for_two_segments():
-    print("checking the full-length plan, which holds vref up for a second segment before its return")
-    starts, stop, levels = pn.segment_plan(10.0, 80.0, (50.0, 30.0), hold=True)
-    assert np.array(starts) * 1e9 == pytest.approx([10.0, 60.0, 90.0, 170.0, 250.0])
-    assert stop == pytest.approx(330e-9)
-    assert levels["vref"] == [0.0, 0.0, pn.SHIFT_V, pn.SHIFT_V, 0.0]
-    assert levels["varactor_bias"] == [pn.SHIFT_V, 0.0, 0.0, 0.0, 0.0]
-    assert pn.shift_plan(True)[1] == {"varactor_bias": 1, "vref": 4}
-    assert pn.shift_plan(False) == (pn.SHIFT_PLAN, pn.SHIFT_READINGS)
-
-
-def test_held_chain_reads_vref_at_its_return():
-    moves = {"vref": 0.02, "varactor_bias": 0.009}
-    sensitivity = {"vref": -1.4e9, "varactor_bias": -170e6}
-    levels = chain_levels(moves, hold=True)
-    steps = [sum(sensitivity[source] * (levels[source][index] - levels[source][index - 1]) for source in levels)
-             for index in range(1, 5)]
-    steps[2] += 0.3e6
-    found = pn.chain_sensitivities(steps, levels, hold=True)
-    assert found["vref"] == pytest.approx(-1.4e9, rel=1e-9)
-    assert found["varactor_bias"] == pytest.approx(-170e6, rel=1e-9)
-    with pytest.raises(MeasureError):
-        pn.chain_sensitivities(steps, levels)
-
-
-def test_held_regulator_tau_reads_every_segment_after_vref_moves():
-    spans = [35e-9, 15e-9, 65e-9, 65e-9, 65e-9]
-    assert pn.regulator_tau([2e-9, 2e-9, 64e-9, 9e-9, 31e-9], spans, hold=True) == pytest.approx(31e-9)
-    with pytest.raises(MeasureError):
-        pn.regulator_tau([2e-9, 2e-9, 64e-9, 9e-9], SPANS, hold=True)
-
-
 def test_chain_keeps_each_sign():
-    moves = {"vref": 0.02, "varactor_bias": 0.009}
-    sensitivity = {"vref": -1.4e9, "varactor_bias": 170e6}
+    moves = {"vref": 0.02, "varactor_bias": 0.009, "supply": 0.02}
+    sensitivity = {"vref": -1.4e9, "varactor_bias": 170e6, "supply": -5e6}
     found = pn.chain_sensitivities(chain_steps(sensitivity, moves), chain_levels(moves))
-    assert found["varactor_bias"] > 0 > found["vref"] and found["vref"] == pytest.approx(-1.4e9)
-    sensitivity = {"vref": 1.4e9, "varactor_bias": -170e6}
+    assert found["varactor_bias"] > 0 > found["supply"] and found["vref"] == pytest.approx(-1.4e9)
+    sensitivity = {"vref": 1.4e9, "varactor_bias": -170e6, "supply": 5e6}
     found = pn.chain_sensitivities(chain_steps(sensitivity, moves), chain_levels(moves))
-    assert found["varactor_bias"] < 0 < found["vref"] and found["vref"] == pytest.approx(1.4e9)
+    assert found["varactor_bias"] < 0 < found["supply"] and found["vref"] == pytest.approx(1.4e9)
 
 
 def test_chain_fails_on_a_source_that_did_not_move():
-    moves = {"vref": 0.02, "varactor_bias": 0.001}
-    steps = chain_steps({"vref": -1.4e9, "varactor_bias": -170e6}, moves)
+    moves = {"vref": 0.02, "varactor_bias": 0.001, "supply": 0.02}
+    steps = chain_steps({"vref": -1.4e9, "varactor_bias": -170e6, "supply": -5e6}, moves)
     with pytest.raises(MeasureError):
         pn.chain_sensitivities(steps, chain_levels(moves))
     with pytest.raises(MeasureError):
-        pn.chain_sensitivities(steps[:-1], chain_levels({"vref": 0.02, "varactor_bias": 0.01}))
+        pn.chain_sensitivities(steps[:-1], chain_levels({"vref": 0.02, "varactor_bias": 0.01, "supply": 0.02}))
 
 
 def test_small_move_is_judged_on_the_floor():
@@ -696,65 +642,6 @@ def test_small_move_is_judged_on_the_floor():
 
 
 # slow sources
-
-def test_supply_bound_of_known_gains():
-    print(f"checking the supply's bound against {SUPPLY_BOUND / 1e6:.2f} MHz/V by hand")
-    assert pn.supply_bound(-1.4e9, -170e6, REJECTION) == pytest.approx(SUPPLY_BOUND, rel=1e-9)
-    assert pn.supply_bound(1.4e9, 170e6, REJECTION) == pytest.approx(SUPPLY_BOUND, rel=1e-9)
-
-
-def test_supply_bound_takes_the_larger_ratio_in_either_order():
-    print("checking that the larger of the two regulated nets' ratios is taken, whichever net holds it")
-    through_core = {"supply": dict(REJECTION["supply"], **{"x1.vcore": 0.102}), "vref": REJECTION["vref"]}
-    expected = 1.4e9 * 0.102 / 2.92 + 170e6 * 0.0166
-    assert pn.supply_bound(-1.4e9, -170e6, through_core) == pytest.approx(expected, rel=1e-9)
-    through_ct = {"supply": dict(REJECTION["supply"], **{"x1.ct": 0.034}), "vref": REJECTION["vref"]}
-    expected = 1.4e9 * 0.034 / 0.97 + 170e6 * 0.0166
-    assert pn.supply_bound(-1.4e9, -170e6, through_ct) == pytest.approx(expected, rel=1e-9)
-
-
-def test_supply_bound_catches_a_doubled_gain():
-    doubled = {"supply": {net: 2 * gain for net, gain in REJECTION["supply"].items()}, "vref": REJECTION["vref"]}
-    assert pn.supply_bound(-1.4e9, -170e6, doubled) == pytest.approx(2 * SUPPLY_BOUND, rel=1e-9)
-    halved = {"supply": REJECTION["supply"], "vref": {net: 2 * gain for net, gain in REJECTION["vref"].items()}}
-    assert pn.supply_bound(-1.4e9, 0.0, halved) == pytest.approx(0.5 * 1.4e9 * 0.017 / 0.97, rel=1e-9)
-
-
-@pytest.mark.parametrize("rejection", [
-    {"supply": REJECTION["supply"]},
-    {"supply": {"x1.ct": 0.017, "x1.vcore": 0.051}, "vref": REJECTION["vref"]},
-    {"supply": dict(REJECTION["supply"], **{"x1.ct": float("nan")}), "vref": REJECTION["vref"]},
-    {"supply": REJECTION["supply"], "vref": dict(REJECTION["vref"], **{"x1.vcore": 0.0})},
-    None])
-def test_garbled_rejection_fails(rejection):
-    with pytest.raises(MeasureError):
-        pn.supply_bound(-1.4e9, -170e6, rejection)
-
-
-def test_rejection_decks_move_their_own_source(tmp_path, monkeypatch):
-    print("checking that each rejection deck drives only its own source and reads every net")
-    decks = []
-
-    def fake_ngspice(deck_path, log_path):
-        deck = deck_path.read_text()
-        decks.append(deck)
-        scale = 0.01 if "supply" in deck_path.name else 1.0
-        log_path.write_text("".join(f"value gain{index} {scale * (index + 1):.6e}\n"
-                                    for index in range(len(pn.REJECTION_NETS))))
-
-    monkeypatch.setattr(oscillator, "run_ngspice", fake_ngspice)
-    found = pn.supply_rejection(tmp_path, "header.spice", "cells.spice", 16, 0.6)
-    assert "vddo vdd_osc 0 dc {vdd_osc} ac 1" in decks[0] and "ac 1" not in decks[0].split("vddo")[0]
-    assert "vshift vref vref_bias dc 0 ac 1" in decks[1] and "vddo vdd_osc 0 {vdd_osc}" in decks[1]
-    assert all("ac lin 2 995000 1.005e+06" in deck for deck in decks)
-    assert found["supply"]["x1.vcore"] == pytest.approx(0.02) and found["vref"]["x1.x3.vbias"] == pytest.approx(3.0)
-
-
-def test_rejection_deck_without_a_reading_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(oscillator, "run_ngspice",
-                        lambda deck_path, log_path: log_path.write_text("value gain0 0.01\nvalue gain1 oops\n"))
-    with pytest.raises(MeasureError):
-        pn.supply_rejection(tmp_path, "header.spice", "cells.spice", 16, 0.6)
 
 def test_slow_source_reading():
     print("checking 1.8 Hz/rtHz at 1 MHz against -117.9 dBc/Hz")
