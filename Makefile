@@ -6,7 +6,7 @@ CONFIG := signoff/pll.toml
 BENCHES := vco pn startup divider buffer pump power vtune_mon model loop_gain loop
 LOOP_STARTS := low-early low-late high-early high-late
 
-.PHONY: all setup check test signoff pending pn-plot loop loop-full loop-fraction loop-late $(addprefix loop-,$(LOOP_STARTS)) loop-behavioural lock-sweep $(addprefix bench-,$(BENCHES))
+.PHONY: all setup check test signoff pending crossings pn-plot loop loop-full loop-fraction loop-late $(addprefix loop-,$(LOOP_STARTS)) loop-behavioural lock-sweep $(addprefix bench-,$(BENCHES))
 
 all: cosim
 
@@ -55,6 +55,11 @@ start_high-late := 28 0 810
 $(addprefix loop-,$(LOOP_STARTS)): loop-%: setup cosim
 	signoff sim sweeps/loop_start.toml loop_start --corner tt --out build/loop_$* \
 		-D nint=$(word 1,$(start_$*)) -D nfrac=$(word 2,$(start_$*)) -D lag_ps=$(word 3,$(start_$*))
+
+# crossings of the supply, temperature and passive ranges, outside CI
+CROSSING_BENCHES ?= buffer
+crossings: setup cosim
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner tt,slow,fast,ss_bcs,ff_wcs --out build/crossings
 
 # worst lock time of the event model over the N sweep, straight-line plant
 lock-sweep: setup

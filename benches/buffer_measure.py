@@ -13,6 +13,10 @@ import waveforms  # noqa: E402
 
 WAVEFORM_FILE = "buffer_out.txt"
 MIN_CYCLES = 10
+FREQUENCY = 4.2e9
+
+# a stretch this many periods long without a rising crossing holds a lost cycle
+LOST_PERIODS = 1.5
 
 # share of each phase, after its vdd/2 crossing, where the level is read
 LEVEL_WINDOW = (0.35, 0.75)
@@ -54,16 +58,29 @@ def phase_level(time, value, start, stop):
 
 
 def measure(time, out, supply):
+    """Smallest swing as a share of the supply and mean duty cycle, both in percent, with the
+    number of whole cycles read and of cycles lost. A lost cycle counts as no swing, so an output
+    that stops or drops pulses reads 0. The duty cycle is None when no whole cycle is left."""
     vdd = float(np.mean(supply))
     if not 0.5 < vdd < 2.0:
         raise MeasureError(f"supply of {vdd:.3g} V is not a 1.2 V domain")
+    period = 1 / FREQUENCY
+    if time[-1] - time[0] < MIN_CYCLES * period:
+        raise MeasureError(f"window of {time[-1] - time[0]:.4g} s holds fewer than {MIN_CYCLES} periods")
     threshold = vdd / 2
     rises = crossings(time, out, threshold, rising=True)
     falls = crossings(time, out, threshold, rising=False)
 
+    # gaps without a rise, the window's ends included
+    gaps = np.diff(np.concatenate([[time[0]], rises, [time[-1]]])) / period
+    long_gaps = gaps[gaps > LOST_PERIODS]
+    lost = int(np.sum(np.maximum(np.round(long_gaps) - 1, 1)))
+
     swings = []
     duties = []
     for start, end in zip(rises[:-1], rises[1:]):
+        if end - start > LOST_PERIODS * period:
+            continue
         fall = falls[(falls > start) & (falls < end)]
         if len(fall) != 1:
             raise MeasureError(f"{len(fall)} falling crossings in the cycle from {start:.4g} s")
@@ -72,22 +89,26 @@ def measure(time, out, supply):
         swings.append((high - low) / vdd)
         duties.append((fall[0] - start) / (end - start))
 
-    if len(swings) < MIN_CYCLES:
-        raise MeasureError(f"only {len(swings)} whole cycles, at least {MIN_CYCLES} needed")
-    return 100 * min(swings), 100 * float(np.mean(duties)), len(swings)
+    swing = 0.0 if lost or not swings else 100 * min(swings)
+    duty = 100 * float(np.mean(duties)) if duties else None
+    return swing, duty, len(swings), lost
 
 
 def main():
     run_folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     path = Path(sys.argv[1]) if len(sys.argv) > 1 else run_folder / WAVEFORM_FILE
     try:
-        swing_pct, duty_pct, cycles = measure(*read_waveform(path))
+        swing_pct, duty_pct, cycles, lost = measure(*read_waveform(path))
     except MeasureError as error:
         print(f"buffer measure failed: {error}", file=sys.stderr)
         return 1
-    print(f"measured {cycles} cycles from {path}")
+    print(f"measured {cycles} whole cycles and {lost} lost from {path}")
     print(f"swing_pct = {swing_pct:.2f}")
-    print(f"duty_pct = {duty_pct:.2f}")
+    print(f"lost_cycles = {lost}")
+    if duty_pct is None:
+        print("no whole cycle, so no duty cycle")
+    else:
+        print(f"duty_pct = {duty_pct:.2f}")
     return 0
 
 

@@ -107,7 +107,7 @@ Blocks
      - R1 10.9 kohm and C1 47.4 pF, C2 2.35 pF, R3 10 kohm and C3 0.5 pF of rppd and cap_cmim (about 1 pF on vtune with the varactor network), with the hold switch to a mid-rail rppd divider
    * - out_buf
      - vdd
-     - two CML stages, a self-biased inverter and a tapered inverter chain into 200 fF
+     - a CML stage, a differential pair with a mirror load, a self-biased inverter and a tapered inverter chain into 200 fF
    * - vtune_mon
      - vdd
      - two comparators on vtune against 0.2 vdd and 0.8 vdd from an rppd divider, each a differential pair, a gain stage and an inverter
@@ -150,6 +150,37 @@ The ``vtune_mon`` bench drives the filter's pump node through 10 kohm and sweeps
      - 12.4
      - 12.6
      - 12.4
+
+Clock output
+------------
+
+clk_out is a CMOS clock for a 200 fF clock tree. The output buffer takes the oscillator buffer's differential output through one CML stage into a differential pair with a mirror load, whose tail current slews the single-ended output through most of the supply whatever the inverters' thresholds. A self-biased inverter centres that swing on its own threshold, and a tapered inverter chain drives the load. No duty-cycle corrector is built.
+
+The figures below come from the buffer bench on the schematic: a 4.2 GHz sine of 0.8 V peak differential through 100 ohm a side drives vco_buf, whose other load is the first divider cell with its converter, and clk_out carries 200 fF. Swing is the smallest share of vdd between the low and high levels over 24 cycles. The corners are those of the README's results, and the crossings are tt, ss and ff devices, ss devices with bcs passives and ff devices with wcs passives, each at 1.14 and 1.26 V and at -40, 27 and 125 C (``make crossings``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - 30 crossings
+   * - Swing (% of vdd)
+     - 101.99
+     - 101.17
+     - 100.36
+     - 100.36 to 104.43
+   * - Duty cycle (%)
+     - 49.27
+     - 47.89
+     - 49.58
+     - 47.62 to 51.11
+   * - Supply current (mA)
+     - 4.50
+     - 3.73
+     - 5.12
+     - 3.68 to 5.25
 
 Start-up logic
 --------------

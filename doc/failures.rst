@@ -252,6 +252,9 @@ Duty drift
 Divider cell as a load
    The divider cell's input coupling capacitors cut the oscillator buffer's swing at the slow corner, and the output swing fell to 85%. The second CML stage restored it.
 
+No clock at the slow corner's supplies when cold
+   With ss devices and 1.14 V the buffer passed no clock at -40 C and kept 10 of 25 pulses at 27 C, and with bcs passives it stopped at 125 C too (buffer bench on the crossings, schematic). The slow corner itself, at 125 C, passed. An inverter held at its own threshold draws only 8 uA at ss, -40 C and 1.14 V, where both of its devices sit below threshold, and gains less than one at 4.2 GHz. The two self-biased inverters still passed the clock, but the DC-coupled stages after them could not overcome their own offsets, and the duty cycle collapsed along the taper. Re-centring every inverter on its own threshold did not help, because the swing then shrank from stage to stage. A differential pair with a mirror load now converts the CML swing. Its tail current does not depend on the inverters' thresholds, so its output slews through most of the supply. One self-biased inverter re-centres that output and a taper drives the load, and the second CML stage is no longer needed. Over tt, ss and ff devices, ss with bcs and ff with wcs passives, 1.14 and 1.26 V and -40, 27 and 125 C the swing is at least 100.4% and the duty cycle 47.6 to 51.1% (``make crossings``, schematic). The row clock_out_cold keeps the slow corner's supplies at -40 and 27 C in CI.
+
 Operating point of the power deck
    The power deck's operating point failed at mid-rail and at the fast corner, and without the regulator's .ic it settled with the regulator off. The detector is held through the operating point, a 10 Gohm shunt is set on every node, and the regulator keeps its .ic.
 

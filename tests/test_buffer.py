@@ -53,6 +53,13 @@ def write_waveform(path, time, value, supply=VDD):
 
 def measure_wave(tmp_path, time, value, supply=VDD):
     path = write_waveform(tmp_path / "buffer_out.txt", time, value, supply)
+    swing, duty, count, lost = buffer_measure.measure(*buffer_measure.read_waveform(path))
+    assert lost == 0
+    return swing, duty, count
+
+
+def measure_with_losses(tmp_path, time, value):
+    path = write_waveform(tmp_path / "buffer_out.txt", time, value)
     return buffer_measure.measure(*buffer_measure.read_waveform(path))
 
 
@@ -159,10 +166,41 @@ def test_non_finite_value_raises(tmp_path):
         buffer_measure.read_waveform(path)
 
 
-def test_flat_output_raises(tmp_path):
+# a stopped output or a dropped pulse reads no swing
+@pytest.mark.parametrize("level", [0.0, VDD])
+def test_stopped_output_reads_zero(tmp_path, level):
     time = np.arange(0, 25 * PERIOD, STEP)
-    with pytest.raises(buffer_measure.MeasureError):
-        measure_wave(tmp_path, time, np.full_like(time, 1.2))
+    swing, duty, count, lost = measure_with_losses(tmp_path, time, np.full_like(time, level))
+    print(f"stopped at {level} V: swing {swing} %, {lost} lost")
+    assert swing == 0.0
+    assert duty is None
+    assert count == 0
+    assert lost >= 23
+
+
+@pytest.mark.parametrize("dropped", [4, 19])
+def test_dropped_pulse_reads_zero(tmp_path, dropped):
+    cycles = 25
+    highs = [1.2] * cycles
+    highs[dropped] = 0.0
+    time, value = trapezoid(highs, [0.0] * cycles, 0.5, start=-EDGE)
+    _, _, whole_count = measure_wave(tmp_path, *trapezoid([1.2] * cycles, [0.0] * cycles, 0.5, start=-EDGE))
+    swing, duty, count, lost = measure_with_losses(tmp_path, time, value)
+    print(f"pulse {dropped} dropped: swing {swing} %, {count} whole cycles, {lost} lost")
+    assert swing == 0.0
+    assert lost == 1
+    assert count == whole_count - 2
+    assert duty == pytest.approx(50.0, abs=0.3)
+
+
+def test_pulse_below_threshold_reads_zero(tmp_path):
+    cycles = 25
+    highs = [1.2] * cycles
+    highs[12] = 0.55
+    time, value = trapezoid(highs, [0.0] * cycles, 0.5, start=-EDGE)
+    swing, _, _, lost = measure_with_losses(tmp_path, time, value)
+    assert swing == 0.0
+    assert lost == 1
 
 
 def test_too_few_cycles_raise(tmp_path):
@@ -182,6 +220,18 @@ def test_script_output(tmp_path):
     assert result.returncode == 0
     assert "swing_pct = 91.67" in result.stdout
     assert "duty_pct = 50.0" in result.stdout
+    assert "lost_cycles = 0" in result.stdout
+
+
+def test_script_output_stopped(tmp_path):
+    time = np.arange(0, 25 * PERIOD, STEP)
+    write_waveform(tmp_path / "buffer_out.txt", time, np.full_like(time, VDD))
+    result = subprocess.run([sys.executable, str(SCRIPT)], cwd=tmp_path, capture_output=True, text=True,
+                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    print(result.stdout)
+    assert result.returncode == 0
+    assert "swing_pct = 0.00" in result.stdout
+    assert "duty_pct" not in result.stdout
 
 
 def test_script_fails_without_file(tmp_path):

@@ -86,7 +86,7 @@ The second installs the same packages, builds from source and passes the project
 make check
 ```
 
-Both work from a clone in a folder whose name has a space or a capital letter. Other targets run one bench at one corner (`make bench-vco CORNER=slow`, and likewise `bench-pn`, `bench-startup`, `bench-divider`, `bench-buffer`, `bench-pump`, `bench-power`, `bench-vtune_mon`, `bench-model`, `bench-loop_gain`, `bench-loop`), every check of the configuration (`make signoff`), the behavioural loop (`make loop-behavioural`), the full transistor loop (`make loop-full`, `FULL_SPAN_US` sets its span after release, 3 us unless given), and the loop bench at a second ratio (`make loop-fraction`) or a late start (`make loop-late`). `.ci/run` runs `make check`, then `signoff run` on each configuration in `signoff/`, prints the CPU of every bench run and `signoff/pending`.
+Both work from a clone in a folder whose name has a space or a capital letter. Other targets run one bench at one corner (`make bench-vco CORNER=slow`, and likewise `bench-pn`, `bench-startup`, `bench-divider`, `bench-buffer`, `bench-pump`, `bench-power`, `bench-vtune_mon`, `bench-model`, `bench-loop_gain`, `bench-loop`), every check of the configuration (`make signoff`), the behavioural loop (`make loop-behavioural`), the full transistor loop (`make loop-full`, `FULL_SPAN_US` sets its span after release, 3 us unless given), the loop bench at a second ratio (`make loop-fraction`) or a late start (`make loop-late`), and the crossings of supply, temperature and passives outside CI (`make crossings`). `.ci/run` runs `make check`, then `signoff run` on each configuration in `signoff/`, prints the CPU of every bench run and `signoff/pending`.
 
 ## Continuous integration
 
