@@ -283,7 +283,7 @@ The release with the pn bench, the model, the start-up logic and the monitor was
      - The event model stopped on a breakpoint of the fitted curve, where Newton's method alternated between two spans, and its DN current drove vtune below ground with the reference stopped.
      - medium
      - The exact phase integral is taken only where the filter's modes keep vtune on one straight run of the curve, the divided edge is found by Newton steps inside a bracket, and an edge that still misses its count is counted (``edge_misses``), never raised. The pump node is held at its rails, 0.1 V from ground and from vdd.
-     - ``tests/test_timedomain.py``: a divided edge on a kink, an excursion over a kink, and a stopped reference and a stopped divider leaving vtune at the rails. ``tests/test_model_bench.py``: a sweep with known misses in either order, one with none, a failed event model and garbled cases. The model bench's lock sweep counts a start-up with a missed edge or a failed event model as never locking, and at tt (``signoff sim signoff/pll.toml model --corner tt``, schematic) it printed lock_edge_miss_cases 0, lock_edge_misses 0, lock_worst_edge_miss_cycles 0 and lock_model_fail_cases 0 over 267 start-ups, with lock_us 12.30 (864 s of CPU). Slow and fast were not run with the counts before the clean-clone run. The straight-line lock sweep (``make lock-sweep``, 48 cases) gave 16.9 us at N = 28.00 with the dither running at NFRAC 0, and 11.72 us there (12.23 us at worst, N = 27.574) with the integer mode of U2. The loop bench's early start at N = 28.00 (``make loop-high-early``) then stopped in its re-plan on a divided edge 0.003 cycles off its count, where a kink of the curve inside a Gauss-Legendre step made the phase jump with the step count. The steps are now cut where vtune crosses a breakpoint, ``tests/test_timedomain.py`` holds the phase within 1e-7 cycles across changes of step count next to a kink, and the rerun locked (README, loop table). In the clean-clone run of commit aa5dc38, the C1 fault's filter (about 10 degrees of margin) left one divided edge 0.013 cycles off its count at N = 27.49375 at slow, and the bench's exit on that case hid the fault's phase margin. The bench now leaves the lock time unprinted and exits normally (``tests/test_model_bench.py``, the lock lines). The cause of that miss is open.
+     - ``tests/test_timedomain.py``: a divided edge on a kink, an excursion over a kink, and a stopped reference and a stopped divider leaving vtune at the rails. ``tests/test_model_bench.py``: a sweep with known misses in either order, one with none, a failed event model and garbled cases. The model bench's lock sweep counts a start-up with a missed edge or a failed event model as never locking, and at tt (``signoff sim signoff/pll.toml model --corner tt``, schematic) it printed lock_edge_miss_cases 0, lock_edge_misses 0, lock_worst_edge_miss_cycles 0 and lock_model_fail_cases 0 over 267 start-ups, with lock_us 12.30 (864 s of CPU). Slow and fast were not run with the counts before the clean-clone run. The straight-line lock sweep (``make lock-sweep``, 48 cases) gave 16.9 us at N = 28.00 with the dither running at NFRAC 0, and 11.72 us there (12.23 us at worst, N = 27.574) with the integer mode of U2. The loop bench's early start at N = 28.00 (``make loop-high-early``) then stopped in its re-plan on a divided edge 0.003 cycles off its count, where a kink of the curve inside a Gauss-Legendre step made the phase jump with the step count. The steps are now cut where vtune crosses a breakpoint, ``tests/test_timedomain.py`` holds the phase within 1e-7 cycles across changes of step count next to a kink, and the rerun locked (README, loop table). In the clean-clone run of commit aa5dc38, the C1 fault's filter (about 10 degrees of margin) left one divided edge 0.013 cycles off its count at N = 27.49375 at slow, and the bench's exit on that case hid the fault's phase margin. The bench now leaves the lock time unprinted and exits normally (``tests/test_model_bench.py``, the lock lines). A miss of the same size at N = 27.60403 at slow, in the clean-clone run of commit 7bfb7f8 with the normal filter, came from the pump node's arrival at a rail, where a rounding error could leave it free for some spans. It is fixed (design failures, loop model section), but the C1 fault's case was not rerun.
    * - T7
      - At a fraction with a long MASH sequence (N = 26.80) the loop bench stopped in its own planner with a traceback, because 64-cycle windows of the locked loop move by 7 to 9 ppm rms with the MASH.
      - high

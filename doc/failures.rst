@@ -253,7 +253,7 @@ Divider cell as a load
    The divider cell's input coupling capacitors cut the oscillator buffer's swing at the slow corner, and the output swing fell to 85%. The second CML stage restored it.
 
 No clock at the slow corner's supplies when cold
-   With ss devices and 1.14 V the buffer passed no clock at -40 C and kept 10 of 25 pulses at 27 C, and with bcs passives it stopped at 125 C too (buffer bench on the crossings, schematic). The slow corner itself, at 125 C, passed. An inverter held at its own threshold draws only 8 uA at ss, -40 C and 1.14 V, where both of its devices sit below threshold, and gains less than one at 4.2 GHz. The two self-biased inverters still passed the clock, but the DC-coupled stages after them could not overcome their own offsets, and the duty cycle collapsed along the taper. Re-centring every inverter on its own threshold did not help, because the swing then shrank from stage to stage. A differential pair with a mirror load now converts the CML swing. Its tail current does not depend on the inverters' thresholds, so its output slews through most of the supply. One self-biased inverter re-centres that output and a taper drives the load, and the second CML stage is no longer needed. Over tt, ss and ff devices, ss with bcs and ff with wcs passives, 1.14 and 1.26 V and -40, 27 and 125 C the swing is at least 100.4% and the duty cycle 47.6 to 51.1% (``make crossings``, schematic). The row clock_out_cold keeps the slow corner's supplies at -40 and 27 C in CI.
+   With ss devices and 1.14 V the buffer passed no clock at -40 C and kept 10 of 25 pulses at 27 C, and with bcs passives it stopped at 125 C too (buffer bench on the crossings, schematic). The slow corner itself, at 125 C, passed. An inverter held at its own threshold draws only 8 uA at ss, -40 C and 1.14 V, where both of its devices sit below threshold, and gains less than one at 4.2 GHz. The two self-biased inverters still passed the clock, but the DC-coupled stages after them could not overcome their own offsets, and the duty cycle collapsed along the taper. Re-centring every inverter on its own threshold did not help, because the swing then shrank from stage to stage. A differential pair with a mirror load now converts the CML swing. Its tail current does not depend on the inverters' thresholds, so its output slews through most of the supply. One self-biased inverter re-centres that output and a taper drives the load, and the second CML stage is no longer needed. Over tt, ss and ff devices, ss with bcs and ff with wcs passives, 1.14 and 1.26 V and -40, 27 and 125 C the swing is at least 100.4% and the duty cycle 47.6 to 51.1% (``make crossings``, schematic). Driven by the oscillator itself at code 16 with vtune held near mid-rail (the power deck with clk_out recorded, schematic), the output swings 104.3% of vdd at ss, -40 C and 1.14 V (4.17 GHz), 103.3% at 27 C and 100.0% with bcs passives at 125 C (4.34 GHz). The row clock_out_cold keeps the slow corner's supplies at -40 and 27 C in CI.
 
 Operating point of the power deck
    The power deck's operating point failed at mid-rail and at the fast corner, and without the regulator's .ic it settled with the regulator off. The detector is held through the operating point, a 10 Gohm shunt is set on every node, and the regulator keeps its .ic.
@@ -368,6 +368,9 @@ Mid-band codes left with their short mid-rail runs
 
 Divided edge missed on interpolated curves at fast
    With that fix, the fast corner's run gave one divided edge 4.9e-3 cycles off its count in the event model at N = 26.90731 (code 24), so the sweep counted that start-up as never locking and printed no lock time. Code 24 then took a shape interpolated between the whole curves of codes 16 and 27. On the nearest shape the same start-up locks in 11.04 us with no miss. Why the edge search misses on the interpolated curve was not found, as for the miss of the review's finding T6. The interpolated shapes were not kept. The bench keeps one whole curve at N = 27.335, the code the search ends on most often there, and the other codes borrow the nearest shape as before.
+
+Pump node run past its rail for some spans
+   In the clean-clone run of commit 7bfb7f8 the model bench's lock sweep at slow left one divided edge 0.0129 cycles off its count at N = 27.60403 (code 19), so the sweep counted that start-up as never locking and printed no lock time. The pump node reached the low rail 0.77 ns into the span with DN on. The stepped solution to that moment could leave the node a rounding error above the rail, where it did not count as held, and the span then ran on with the node free, down to 0.03 V. Whether it did changed from one span to the next in the last digits, so the phase jumped by 0.011 to 0.013 cycles as the edge search moved its span. The node is now put exactly on the rail it reaches. The same plant, measured again by the model bench's block runs at slow, gives no miss over the 267 start-ups and a lock time of 12.953 us, and ``tests/test_timedomain.py`` holds every span past the arrival on the rail with the node left 1 pV inside at its arrival.
 
 Bias
 ----

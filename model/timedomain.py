@@ -475,7 +475,10 @@ class Loop:
         if reached is not None:
             edge, cycles = self._free(state, reached, inputs)
             edge = edge.copy()
-            edge[0] = min(max(edge[0], self.plant.vtune_low), self.plant.vtune_high)
+            # Put the node on the rail it reached. The stepped solution can leave it a rounding
+            # error inside the range, where it would not count as held, and the node would then
+            # run on past the rail for some spans and not for others.
+            edge[0] = self.plant.vtune_low if edge[0] < self.plant.vmid else self.plant.vtune_high
             if self._rail(edge, current) is not None:
                 rest, more = self._railed(edge, span - reached, edge[0])
                 return rest, cycles + more

@@ -446,6 +446,40 @@ def test_railed_filter_decays_to_the_rail(rail, current):
     assert cycles == pytest.approx(np.trapezoid(PLANT.frequency(12, vtune), times), abs=1e-6)
 
 
+@pytest.mark.parametrize("rail", ["vtune_low", "vtune_high"])
+@pytest.mark.parametrize("rounding_v", [0.0, 1e-12])
+def test_node_stays_on_the_rail_it_reaches(monkeypatch, rail, rounding_v):
+    print("every span past the pump node's arrival at a rail ends on the rail, so the phase has no jump")
+    level = getattr(PLANT, rail)
+    sign = -1.0 if rail == "vtune_low" else 1.0
+    loop = td.Loop(PLANT, 12)
+    loop.state = np.array([level - sign * 0.046, level - sign * 0.266, level - sign * 0.151])
+    loop.up, loop.down = sign > 0, sign < 0
+    current = loop.pump_current()
+    reached = loop._rail_reached(loop.state, np.array([current, PLANT.vmid]), 20e-9)
+    assert reached is not None
+
+    # the stepped solution may leave the node a rounding error inside the range at its arrival
+    exact = loop._free
+
+    def rounded(state, span, inputs):
+        end, cycles = exact(state, span, inputs)
+        end = end.copy()
+        end[0] -= sign * rounding_v
+        return end, cycles
+
+    monkeypatch.setattr(loop, "_free", rounded)
+    spans = reached + np.linspace(0.05e-9, 6e-9, 400)
+    ends, cycles = zip(*(loop._future(span) for span in spans))
+    pump_nodes = np.array([end[0] for end in ends])
+    off_rail = np.count_nonzero(pump_nodes != level)
+    steps = np.diff(cycles) / np.diff(spans) / PLANT.frequency(12, level)
+    print(f"arrival {reached * 1e9:.4f} ns, {rounding_v} V inside: {off_rail} of {len(spans)} spans end off the "
+          f"rail, cycles per span step {steps.min():.4f} to {steps.max():.4f} of the rail's frequency")
+    assert off_rail == 0
+    assert np.all(np.abs(steps - 1) < 0.05)
+
+
 @pytest.mark.parametrize("rail, current", [("vtune_low", -8e-6), ("vtune_high", 8e-6)])
 def test_filter_lifts_the_node_off_a_weak_pump(rail, current):
     loop = td.Loop(PLANT, 12)
