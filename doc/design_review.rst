@@ -418,7 +418,7 @@ The release with the dithered MASH, the harmonic pn method and the loop bench at
      - ``.ci/run`` took 368 to 530 minutes of CPU on a clean clone, so a two-core machine would run past CI's 120 minutes and nothing would land.
      - high
      - Every bench runs one ngspice run at a time. The model bench measures only the codes that the search reads and runs a faster event model, and the C1 fault moved to the short loop gain bench. The loop bench's settling run lasts the model's settling from the start it uses, plus the hold window and 60 cycles after the step, at an 80 ps largest step (own runs at tt, slow and fast, Verification, section Settling run cut). The pn bench sizes its later sensitivity run from the regulator's fitted time constant. The oscillator, start-up, pump and divider benches run shorter where a recorded run showed each figure move by less than a tenth of its margin. The divider deck keeps ngspice's default truncation tolerance, holds each ratio three periods at 3.9 GHz and judges every period. The pump bench reads Kvco from three curve points and skips the hold in mismatch samples. The model bench reads the oscillator's slow sources from one move of vref. Every command bench prints its own CPU, and ``.ci/run`` prints a table of every bench run.
-     - The clean-clone ``.ci/run`` of commit 52fdf55 printed 293.0 minutes of CPU, against 302.6 for commit 8c6bdbd and 530 before, with 2,766 s of wall time on 8 cores, every row met before still met and all four faults caught. Its CPU by bench and corner is in the README. The benches do less work than before, but a run's CPU on this machine grows with the runs beside it, so the loop bench's unchanged transistor cycles took 967, 719 and 1,095 s there against 535, 379 and 613 s in the run of 8c6bdbd. Own runs of the cut benches are in the document "Verification" (section Bench CPU). Open: ``review_W6`` in ``signoff/pending`` until it is at most 200 minutes.
+     - The clean-clone ``.ci/run`` of commit 52fdf55 printed 293.0 minutes of CPU, against 302.6 for commit 8c6bdbd and 530 before, with 2,766 s of wall time on 8 cores, every row met before still met and all four faults caught. Its CPU by bench and corner is in the README. The benches do less work than before, but a run's CPU on this machine grows with the runs beside it, so the loop bench's unchanged transistor cycles took 967, 719 and 1,095 s there against 535, 379 and 613 s in the run of 8c6bdbd. Own runs of the cut benches are in the document "Verification" (section Bench CPU). The clean-clone run of commit 0f15c8e, whose benches did the same work but for the output buffer's, printed 199.6 minutes in 1,871 s, only 0.4 minutes under the aim, and that of commit 7bfb7f8 213.2 minutes. Open: ``review_W6`` in ``signoff/pending`` until it is at most 200 minutes with margin.
 
 Findings at the crossings
 -------------------------

@@ -57,43 +57,43 @@ The transistor run starts every block from the settling run's settled state with
 Loop runs
 ---------
 
-The clean-clone run of commit 52fdf55 (``.ci/run``, ``signoff run signoff/pll.toml``, schematic) gave the figures below. The fit runs with the transistor decks' shunt and step, and the settling run is planned as the section below describes. The CPU row gives the run of commit 8c6bdbd, whose transistor runs were the same, in parentheses.
+The clean-clone run of commit 0f15c8e (``.ci/run``, ``signoff run signoff/pll.toml``, schematic) gave the figures below. The fit runs with the transistor decks' shunt and step, and the settling run is planned as the section below describes. The CPU row gives the run of commit 52fdf55, whose runs were the same but for the output buffer, in parentheses.
 
 .. list-table::
    :header-rows: 1
 
-   * - Loop bench, commit 52fdf55
+   * - Loop bench, commit 0f15c8e
      - tt
      - slow
      - fast
    * - locked, model_error_pct
      - 1, 6.92
-     - 1, 7.35
-     - 1, 8.33
+     - 1, 7.37
+     - 1, 8.32
    * - Settling after release, planned span before the step (us)
      - 1.807, 3.420
-     - 2.600, 4.153
-     - 1.967, 2.933
+     - 2.607, 4.153
+     - 1.960, 2.933
    * - Frequency error over the hold window (ppm)
-     - 0.128
-     - -0.074
-     - 0.639
+     - 0.147
+     - -0.326
+     - 0.850
    * - Fit's miss against the held warm-up (ppm)
-     - 344
-     - -103
-     - 838
+     - 338
+     - -121
+     - 877
    * - Transistor oscillator at release against N fref (ppm)
-     - 1,011
-     - 696
-     - 1,720
+     - 998
+     - 637
+     - 1,760
    * - Cycles 3 to 10 against N fref, as run and less the move along the curve (ppm)
-     - 2,792, 197
-     - 1,196, -144
-     - 3,467, 605
+     - 2,780, 181
+     - 1,167, -171
+     - 3,526, 677
    * - CPU of the fit, the settling run, the transistor runs and the whole bench (s)
-     - 237, 564, 967 (535), 1,795 (1,503)
-     - 223, 698, 719 (379), 1,652 (1,379)
-     - 252, 539, 1,095 (613), 1,897 (1,555)
+     - 162 (237), 399 (564), 633 (967), 1,209 (1,795)
+     - 164 (223), 440 (698), 457 (719), 1,068 (1,652)
+     - 176 (252), 370 (539), 795 (1,095), 1,348 (1,897)
 
 The figure less the move along the curve misses 100 ppm at tt and fast, so it is printed and does not gate ``loop.locked`` (``review_W4`` in ``signoff/pending``). ``make loop`` from a clone in a folder named with a space and a capital letter gave the tt figures of commit 8c6bdbd (locked, 6.90%, 190 ppm).
 
