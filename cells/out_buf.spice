@@ -17,12 +17,15 @@ xta ta vss vss rppd w=1u l=1.5u
 xm1 mir ap tc vss sg13_lv_nmos w=12u l=0.13u ng=6
 xm2 conv an tc vss sg13_lv_nmos w=12u l=0.13u ng=6
 xrt tc vss vss rppd w=3u l=3.7u
+* the mirror equals the pair, so the output pulls up with the current that pulls it down
 xm3 mir mir vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
 xm4 conv mir vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
 
 * first inverter, re-centred on its own threshold by the feedback resistor
 * The converter's output is large but not centred, so the coupling sets the duty cycle at the crossing.
 * coupling capacitor about ten times the inverter's gate
+* half as wide again as the 4 um inverter first tried here, which left the duty cycle at 62% at ss,
+* -40 C and 1.14 V because it drove the taper short of the rails
 xc1 conv g1 cap_cmim w=14u l=14u
 xf1 g1 n1 vss rhigh w=0.5u l=4u
 xn1 n1 g1 vss vss sg13_lv_nmos w=6u l=0.13u ng=2

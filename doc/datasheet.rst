@@ -156,7 +156,7 @@ Clock output
 
 clk_out is a CMOS clock for a 200 fF clock tree. The output buffer takes the oscillator buffer's differential output through one CML stage into a differential pair with a mirror load, whose tail current slews the single-ended output through most of the supply whatever the inverters' thresholds. A self-biased inverter centres that swing on its own threshold, and a tapered inverter chain drives the load. No duty-cycle corrector is built.
 
-The figures below come from the buffer bench on the schematic: a 4.2 GHz sine of 0.8 V peak differential through 100 ohm a side drives vco_buf, whose other load is the first divider cell with its converter, and clk_out carries 200 fF. Swing is the smallest share of vdd between the low and high levels over 24 cycles. The corners are those of the README's results, and the crossings are tt, ss and ff devices, ss devices with bcs passives and ff devices with wcs passives, each at 1.14 and 1.26 V and at -40, 27 and 125 C (``make crossings``).
+The figures below come from the buffer bench on the schematic: a 4.2 GHz sine of 0.8 V peak differential through 100 ohm a side drives vco_buf, whose other load is the first divider cell with its converter, and clk_out carries 200 fF. Swing is the smallest share of vdd between the low and high levels over 24 cycles. The tt, slow and fast columns come from the clean-clone CI run of commit 0f15c8e, and the crossings, run on the same cell, are tt, ss and ff devices, ss devices with bcs passives and ff devices with wcs passives, each at 1.14 and 1.26 V and at -40, 27 and 125 C (``make crossings``).
 
 .. list-table::
    :header-rows: 1
