@@ -57,7 +57,7 @@ $(addprefix loop-,$(LOOP_STARTS)): loop-%: setup cosim
 		-D nint=$(word 1,$(start_$*)) -D nfrac=$(word 2,$(start_$*)) -D lag_ps=$(word 3,$(start_$*))
 
 # crossings of the supply, temperature and passive ranges, outside CI
-CROSSING_BENCHES ?= buffer
+CROSSING_BENCHES ?= buffer vco model
 crossings: setup cosim
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner tt,slow,fast,ss_bcs,ff_wcs --out build/crossings
 

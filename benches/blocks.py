@@ -684,7 +684,9 @@ def pulse_widths(t, v, level, start):
 def reset_width(settings, vout):
     """Mean width of the late output's pulse, which lasts the detector's reset delay."""
     deck, stop = reset_deck(settings, vout, "reset.txt")
-    simulate.run(deck, settings["dir"], "reset")
+    _, _, shunted = simulate.run_or_shunt(deck, settings["dir"], "reset")
+    if shunted:
+        say("reset: ngspice stopped on its time step, so the run was repeated with the 10 Gohm shunt")
     table = spur.read_table(settings["dir"] / "reset.txt")
     if table["time"][-1] < stop - 1e-12:
         raise BlockError("the reset run stopped early")

@@ -30,6 +30,10 @@ class MeasureError(RuntimeError):
     pass
 
 
+class StepError(MeasureError):
+    """ngspice stopped with its time step too small."""
+
+
 def cpu_seconds():
     """User and system CPU of this process and of every child it has waited for, in seconds."""
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -383,8 +387,34 @@ def run_ngspice(deck_path, log_path):
                             capture_output=True, text=True, env=environment)
     log_path.write_text(result.stdout + result.stderr)
     text = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"(?im)^\s*error|aborted|timestep too small", text):
+    if re.search(r"(?i)timestep too small", text):
+        raise StepError(f"ngspice stopped with its time step too small on {deck_path.name}, see {log_path.name}")
+    if result.returncode != 0 or re.search(r"(?im)^\s*error|aborted", text):
         raise MeasureError(f"ngspice failed on {deck_path.name}, see {log_path.name}")
+
+
+# 10 Gohm from every node to ground, under 1 nA a node
+SHUNT_OPTION = ".option method=trap rshunt=1e10"
+
+
+def run_point(deck, deck_path, log_path, run=None):
+    """Run one oscillator deck, and once more with SHUNT_OPTION when ngspice stops on its time step.
+
+    A seeded start has stopped ngspice 50 fs into its run (ff, wcs passives, 125 C, 1.26 V,
+    2.625 V, code 2 at 0.3 V), and the shunt lets gmin stepping find the same start. Returns True
+    when the deck ran with the shunt. Any other failure, or a second stop, raises MeasureError.
+    """
+    run = run or run_ngspice
+    deck_path.write_text(deck)
+    try:
+        run(deck_path, log_path)
+        return False
+    except StepError:
+        if deck.count(".option method=trap\n") != 1:
+            raise MeasureError(f"{deck_path.name} has no single trapezoidal option line to add the shunt to")
+        deck_path.write_text(deck.replace(".option method=trap\n", SHUNT_OPTION + "\n"))
+        run(deck_path, log_path)
+        return True
 
 
 def run_vco(work, header, netlist, code, vtunes, root=ROOT, first_ns=None, settle_ns=3.0, measure_ns=2.5,
@@ -411,7 +441,8 @@ def run_vco(work, header, netlist, code, vtunes, root=ROOT, first_ns=None, settl
     loads: False replaces the real loads by estimated capacitance (only for early exploration).
 
     Returns a dict with lists over vtunes of freq_hz, amp_v (peak differential), vcore_v, dropout_v
-    (vdd_osc - vcore) and ct_offset_v (ct - vref); stress as (volts, device, pair) or None; states and
+    (vdd_osc - vcore) and ct_offset_v (ct - vref); shunted, the indexes of the points that ran with
+    SHUNT_OPTION (see run_point); stress as (volts, device, pair) or None; states and
     ct_values, the STATE_NODES' and ct's means over each point's window for chaining; state and ct_v,
     the same for the last point. Raises
     MeasureError when ngspice fails or a measure cannot be made.
@@ -453,7 +484,7 @@ def run_vco(work, header, netlist, code, vtunes, root=ROOT, first_ns=None, settl
     if step_ps is not None:
         probes["step"] = f"{step_ps:g}p"
     result = {"freq_hz": [], "amp_v": [], "vcore_v": [], "dropout_v": [], "ct_offset_v": [], "supply_a": [],
-              "states": [], "ct_values": [], "stress": None, "follower_share": []}
+              "states": [], "ct_values": [], "stress": None, "follower_share": [], "shunted": []}
     for index, vtune in enumerate(vtunes):
         point = f"{name}_p{index}"
         table_path = work / f"{point}.txt"
@@ -462,8 +493,8 @@ def run_vco(work, header, netlist, code, vtunes, root=ROOT, first_ns=None, settl
         deck, stop = _deck(header, netlist, Path(root), code, vtune, ((first_ns + settle_ns) * 1e-9, measure_ns * 1e-9),
                            initial[index], kick_center[index], saves, table_path.name, loads, probes)
         deck_path = work / f"{point}.sp"
-        deck_path.write_text(deck)
-        run_ngspice(deck_path, work / f"{point}.log")
+        if run_point(deck, deck_path, work / f"{point}.log"):
+            result["shunted"].append(index)
         table = read_table(table_path)
         t = table["time"]
         if abs(t[-1] - stop) > 1e-12:

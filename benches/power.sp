@@ -2,7 +2,7 @@ Whole analog chain at 4.2 GHz dividing by 28
 
 * The detector and pump switch at 150 MHz against the divider's output while the filter's hold
 * switch ties the pump node to a mid-rail source. The loop is open, and vtune stays near mid-rail
-* through R3. Bank code 16 gives 4.20 GHz there at the typical corner, where the row holds.
+* through R3. Bank code 8 gives 4.21 GHz there at the typical corner, where the row holds.
 
 .include cells/vco.spice
 .include cells/mmd.spice
@@ -26,8 +26,8 @@ rref refsrc ref 100
 * references
 xbias vdd 0 vdd iref_cp iref_div iref_buf vref bias
 
-* oscillator at bank code 16, and its buffer
-xvco tankp tankn vtune 0 0 0 0 vdd vref vdd vdd_osc 0 vco
+* oscillator at bank code 8, and its buffer
+xvco tankp tankn vtune 0 0 0 vdd 0 vref vdd vdd_osc 0 vco
 xvcobuf tankp tankn clkp clkn iref_buf 0 vdd vco_buf
 
 * divider at ratio 28 (p = 12)

@@ -138,6 +138,33 @@ def run(deck_text, folder, name):
     return output, cpu
 
 
+# 10 Gohm from every node to ground, under 1 nA a node
+SHUNT_OPTION = ".option method=trap rshunt=1e10"
+STEP_STOP = re.compile(r"timestep too small", re.IGNORECASE)
+
+
+def run_or_shunt(deck_text, folder, name, runner=None):
+    """run(), and once more with SHUNT_OPTION when ngspice stops on its time step.
+
+    With ss devices and bcs passives at -40 C the detector's reset deck stopped in its operating
+    point, where the shunt lets gmin stepping converge. Returns the output, the CPU seconds of
+    both runs and whether the shunt was used. Any other failure, or a second stop, raises
+    SimulationFailed.
+    """
+    runner = runner or run
+    try:
+        output, cpu = runner(deck_text, folder, name)
+        return output, cpu, False
+    except SimulationFailed:
+        log = Path(folder) / f"{name}.log"
+        if not log.exists() or not STEP_STOP.search(log.read_text()):
+            raise
+    if deck_text.count(".option method=trap\n") != 1:
+        raise SimulationFailed(f"{name}: no single trapezoidal option line to add the shunt to")
+    output, cpu = runner(deck_text.replace(".option method=trap\n", SHUNT_OPTION + "\n"), folder, name)
+    return output, cpu, True
+
+
 def values(output, names):
     """Read 'name = number' lines that a deck printed; a missing or non-numeric one raises."""
     found = {}

@@ -64,6 +64,9 @@ def sweep_codes(work, header, netlist, vtunes, seed, devices):
         shares = " ".join(f"{value * 100:.0f}" for value in run["follower_share"])
         print(f"code {code:2d}: {frequencies} GHz, swing {swings} V, stress {volts:.3f} V on {device} ({pair}), "
               f"follower share {shares} %, {time.time() - begin:.0f} s", flush=True)
+        for index in run["shunted"]:
+            print(f"code {code:2d}: point at vtune {vtunes[index]:.2f} V ran with the 10 Gohm shunt after ngspice stopped "
+                  f"on its time step", flush=True)
     return results
 
 
@@ -118,6 +121,7 @@ def main():
     print(f"reach_down_steps = {reach_down:.2f}")
     print(f"follower_share_min_pct = {min(shares) * 100:.1f}")
     print(f"follower_share_max_pct = {max(shares) * 100:.1f}")
+    print(f"shunted_points = {sum(len(results[code]['shunted']) for code in CODES)}")
     for code in CODES:
         run = results[code]
         offset = max(run["ct_offset_v"], key=abs)

@@ -2,8 +2,10 @@
 
 .subckt cap_bank outp outn b0 b1 b2 b3 b4 vss
 
-* fixed part of the tank capacitance
-xcf outp outn cap_cmim w=6.4u l=6.4u
+* fixed part of the tank capacitance, about 180 fF: it sets where the band sits, so that code 31 at
+* mid-rail with ss devices and bcs passives at 125 C and code 0 at mid-rail with ff devices and
+* wcs passives at -40 C lie about equally far outside 4.0 to 4.2 GHz
+xcf outp outn cap_cmim w=10.9u l=10.9u
 
 * the lower bits are drawn a few percent above binary, because each carries the same
 * pull-down, bias resistors and wiring, which hold part of their capacitance off

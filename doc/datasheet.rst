@@ -71,7 +71,7 @@ Blocks
      - lv NMOS cross-coupled pair; on each side an sg13_hv PMOS carries the tank current and its gate is driven by a small sg13_lv common-drain device from the opposite tank node, with a cap_cmim from that node to the gate for speed
    * - cap_bank
      - none
-     - 5-bit binary cap_cmim pairs with lv NMOS switches; the lower bits are drawn slightly above binary so adjacent codes overlap
+     - 5-bit binary cap_cmim pairs with lv NMOS switches; the lower bits are drawn slightly above binary so adjacent codes overlap. A fixed cap_cmim of about 180 fF places the band between its two passive crossings
    * - varactor
      - none
      - lv NMOS with rfmode=1 on each tank node
@@ -111,6 +111,52 @@ Blocks
    * - vtune_mon
      - vdd
      - two comparators on vtune against 0.2 vdd and 0.8 vdd from an rppd divider, each a differential pair, a gain stage and an inverter
+
+Tuning range
+------------
+
+The bank search needs code 31's mid-rail frequency one count (15.2 MHz) under 4.0 GHz and code 0's one count (16.4 MHz) over 4.2 GHz, or it raises ``cal_fail`` at the band's ends. The bank's fixed capacitor splits the room between the two passive crossings: the least tank capacitance (ss devices, bcs passives, 125 C) sets code 31's highest frequency and the most (ff devices, wcs passives, -40 C) sets code 0's lowest. The figures below come from the vco bench on the schematic, every code at vtune 0.3 V, mid-rail and vdd - 0.3 V. The columns come from the vco bench of the crossings configuration, run at each corner and crossing. The crossings are tt, ss and ff devices, ss devices with bcs passives and ff devices with wcs passives, each at -40 and 125 C with vdd at 1.14 and 1.26 V and vdd_osc at 2.375 and 2.625 V (``signoff sim sweeps/crossings.toml vco``, as ``make crossings`` runs it).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - 40 crossings
+   * - Lowest frequency, code 31 at 0.3 V (GHz)
+     - 3.7346
+     - 3.6971
+     - 3.7693
+     - 3.5922 to 3.8873
+   * - Highest frequency, code 0 at vdd - 0.3 V (GHz)
+     - 4.4597
+     - 4.4731
+     - 4.4419
+     - 4.3344 to 4.5813
+   * - Code 31 at mid-rail (GHz)
+     - 3.7706
+     - 3.7289
+     - 3.8079
+     - 3.6284 to 3.9214
+   * - Code 0 at mid-rail (GHz)
+     - 4.4072
+     - 4.4265
+     - 4.3816
+     - 4.2795 to 4.5346
+   * - Codes that reach 4.0 to 4.2 GHz
+     - 7 to 20
+     - 7 to 18
+     - 6 to 21
+     - 1 to 13 (ff, wcs, -40 C, 1.26 V, 2.625 V) up to 14 to 28 (ss, bcs, 125 C, 1.14 V, 2.375 V)
+   * - Smallest overlap of adjacent codes (% of the step)
+     - 257.1
+     - 215.3
+     - 317.8
+     - 183.1 to 323.6
+
+The window does not hold the search's largest residual everywhere. At ff devices, 125 C, vdd 1.14 V and vdd_osc 2.625 V code 17 reaches from 4.0430 GHz at mid-rail down to 4.0177 GHz at 0.3 V, so a target at the search's stated residual bound, 27.7 MHz under its mid-rail frequency, would lock about 30 mV under 0.3 V. The varactor's gate bias follows vdd_osc while the window follows vdd, and the window's lower half tunes least when hot. This is open.
 
 vtune monitor
 -------------

@@ -20,10 +20,10 @@ The core is regulated from 2.5 V in place of 2.8 V, because the product's oscill
 Tuning
 ------
 
-- The transformer band switch is dropped. The product needs 4.0 to 4.2 GHz, a 5% span, where the reference design covers an octave. A single coil with a binary bank covers 3.8 to 4.6 GHz at every corner, and a switched secondary winding would add loss and area for range that is not needed.
+- The transformer band switch is dropped. The product needs 4.0 to 4.2 GHz, a 5% span, where the reference design covers an octave. A single coil with a binary bank covers 3.59 to 4.58 GHz over the corners and the crossings of passives, supplies and temperature, and a switched secondary winding would add loss and area for range that is not needed.
 - The coarse bank is 5 binary bits of cap_cmim pairs with lv NMOS switches in place of 10 bits. Five bits give steps of about 25 MHz, which the varactor spans with overlap. The lower bits are drawn 1 to 15% above binary, because every bit carries the same switch, pull-down and bias parasitics that hold part of its capacitance off.
 - The fine tuning element is an sg13_lv_nmos with rfmode=1 in place of the reference design's PMOS varactor and of the kit's svaricap, whose model stops a transient above 50 C.
-- The varactor's gates are AC-coupled to the tank through cap_cmim (36 by 36 um) and biased at about 1.0 V through 5 kohm rppd feeds. With its gates on the tank's 0.47 V common mode, the device inverted only when vtune was a threshold below the tank, so it tuned almost only in the lower half of the window (105 to 179 MHz/V there, 11 to 77 MHz/V above mid-rail). The bias comes from an rppd divider from vdd_osc that returns to the tank's common mode, so it follows the threshold across corners and takes about a quarter of the supply's ripple; an rppd and cap_cmim filter puts its pole near 80 kHz. The feeds' pole with the coupling capacitors sits near 14 MHz, well above the loop bandwidth. The vco bench gives 137 to 177 MHz/V at both ends of the window for the codes that cover 4.0 to 4.2 GHz, and at least 1.64 bank steps of reach each way from mid-rail at the slow corner.
+- The varactor's gates are AC-coupled to the tank through cap_cmim (36 by 36 um) and biased at about 1.0 V through 5 kohm rppd feeds. With its gates on the tank's 0.47 V common mode, the device inverted only when vtune was a threshold below the tank, so it tuned almost only in the lower half of the window (105 to 179 MHz/V there, 11 to 77 MHz/V above mid-rail). The bias comes from an rppd divider from vdd_osc that returns to the tank's common mode, so it follows the threshold across corners and takes about a quarter of the supply's ripple; an rppd and cap_cmim filter puts its pole near 80 kHz. The feeds' pole with the coupling capacitors sits near 14 MHz, well above the loop bandwidth. The vco bench gives 131 to 167 MHz/V at both ends of the window for the codes that cover 4.0 to 4.2 GHz at tt, slow and fast, and at least 1.58 bank steps of reach each way from mid-rail at the slow corner (``signoff sim sweeps/crossings.toml vco --corner X``, schematic).
 
 Coil
 ----
@@ -168,7 +168,7 @@ After the filter the regulator's own noise set the total. It put 29 nV/√Hz on 
 
 Two other ways were weighed and not taken. A loop that crosses below 1 MHz leaves vcore to its decoupling at 1 MHz, where the pass device's own noise and the supply then reach ct without correction, and it would still be settling after each bank step that the search counts. An RC filter inside the loop does not remove the amplifier's input noise inside the loop's bandwidth. Note that the wide pair puts 2.7 pF of gate capacitance on vref. A move of ct reaches vref by a few percent through the pair's source and decays with vref's 16 us filter.
 
-The core devices then set the total. .noise of the core at the cycle's bias points showed that the lv follower, at 8 by 0.13 um, gave about 80% of the core's noise current at 1 MHz, nearly all of it flicker. The follower is now 32 by 0.5 um, with nearly the same W/L, so its drive is kept and its flicker falls with the sixteen times larger gate. Its gate adds capacitance to each tank node, so the coupling capacitor to the hv gate went from 28 by 28 um (1.18 pF) to 20 by 20 um (0.6 pF). That brings the frequencies back up, hangs less of the hv gate's nonlinear capacitance on the tank and leaves the follower a larger share of the drive. The core's 1/f³ corner at tt fell from 1.19 MHz to 0.23 MHz and its share from -107.7 to -109.1 dBc/Hz. Its white part, about -110 dBc/Hz at tt, now limits the oscillator. The tuning curves moved up by 60 to 95 MHz. The lowest and highest frequencies are now 3.861 and 4.686 GHz at tt (3.797 and 4.597 before), 3.832 and 4.722 GHz at slow (3.770 and 4.642) and 3.889 and 4.640 GHz at fast (3.820 and 4.546), and 4.2 GHz at tt moved from code 13 to code 16. The power deck now runs code 16, at 4.2052 GHz with vtune at 0.619 V, and gives 32.3 mW at tt against 28.3 mW before, most of the rise being the regulator's two stages (``signoff sim signoff/pll.toml power --corner tt``, schematic).
+The core devices then set the total. .noise of the core at the cycle's bias points showed that the lv follower, at 8 by 0.13 um, gave about 80% of the core's noise current at 1 MHz, nearly all of it flicker. The follower is now 32 by 0.5 um, with nearly the same W/L, so its drive is kept and its flicker falls with the sixteen times larger gate. Its gate adds capacitance to each tank node, so the coupling capacitor to the hv gate went from 28 by 28 um (1.18 pF) to 20 by 20 um (0.6 pF). That brings the frequencies back up, hangs less of the hv gate's nonlinear capacitance on the tank and leaves the follower a larger share of the drive. The core's 1/f³ corner at tt fell from 1.19 MHz to 0.23 MHz and its share from -107.7 to -109.1 dBc/Hz. Its white part, about -110 dBc/Hz at tt, now limits the oscillator. The tuning curves moved up by 60 to 95 MHz. The lowest and highest frequencies are now 3.861 and 4.686 GHz at tt (3.797 and 4.597 before), 3.832 and 4.722 GHz at slow (3.770 and 4.642) and 3.889 and 4.640 GHz at fast (3.820 and 4.546), and 4.2 GHz at tt moved from code 13 to code 16. The power deck then ran code 16, at 4.2052 GHz with vtune at 0.619 V, and gave 32.3 mW at tt against 28.3 mW before, most of the rise being the regulator's two stages (``signoff sim signoff/pll.toml power --corner tt``, schematic).
 
 The conversion of amplitude into frequency was not reduced. With linear capacitors in place of the varactor the sensitivity to vref at code 13, mid-rail, was -1.09 GHz/V against -1.24 GHz/V with the varactor (own runs at tt with the quiet regulator), so most of the conversion comes from the capacitances of the pair, the hv devices and the bank, which were left as they are. The larger follower and the smaller coupling capacitor together raised the sensitivity to vref at tt, from -1.24 to -1.42 GHz/V at code 13, mid-rail, and from -1.25 to -1.37 GHz/V at the 4.2 GHz setting.
 

@@ -19,7 +19,7 @@ Findings on the first plan
      - At N = 27.21 a 128-cycle count reads one high in 14% of window phases, the search ends one code low and vtune rails.
      - high
      - Count 256 reference cycles a step, offset the threshold by half a bank step so the search rounds to the nearer code, and give the varactor at least 1.3 steps of reach each way at the slow corner and 1.14 V.
-     - The vco bench prints the varactor's reach from mid-rail in bank steps (``reach_up_steps``, ``reach_down_steps``: 1.64 and 1.66 at the slow corner) and Kvco at the window's ends. The logic bench sweeps N from 26.67 to 28 in steps of 0.005 with a seeded random counter phase against the slow and fast bank tables and closes every case to lock: every code needs vtune inside the tuning window, the worst residual is 1.00 step, and ``logic.failures`` is 0 (``signoff sim signoff/pll.toml logic``, model plants).
+     - The vco bench prints the varactor's reach from mid-rail in bank steps (``reach_up_steps``, ``reach_down_steps``: 1.58 and 1.58 at the slow corner, ``signoff sim sweeps/crossings.toml vco --corner slow``) and Kvco at the window's ends. The logic bench sweeps N from 26.67 to 28 in steps of 0.005 with a seeded random counter phase against the slow and fast bank tables and closes every case to lock: every code needs vtune inside the tuning window, the worst residual is 1.00 step, and ``logic.failures`` is 0 (``signoff sim signoff/pll.toml logic``, model plants).
    * - R2
      - A loop railed 0.4% off counts 64.25 of 64 and asserts locked, and loss of lock can never fire.
      - high
@@ -437,3 +437,8 @@ Findings at the crossings
      - high
      - A pair with a mirror load converts the CML swing ahead of the inverters.
      - Row clock_out_cold, and the buffer bench at every crossing (``make crossings``).
+   * - X2
+     - At ss, bcs, 125 C, code 31 reached only 4.019 GHz: 4.0 GHz ended in cal_fail.
+     - high
+     - Fixed tank capacitor 62 to 180 fF, centring the band between the passive crossings.
+     - Row range_low_ss_bcs; vco and model benches at the crossings.

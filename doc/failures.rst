@@ -213,6 +213,12 @@ Start-up kicks with merged time points
 Oscillator benches over their CPU budgets
    CI's budget allows the vco bench 400 s, the pn bench 600 s and the startup bench 300 s of CPU a corner. After the cuts in the document "Verification" (section "Bench CPU") they take 366 to 420 s, about 616 s at slow on a quiet machine and 645 to 730 s on a loaded one, and 257 to 296 s. Every vco point is a run of its own, and each one's operating point from the seeded state takes dynamic gmin stepping, about 0.7 s of its 4 s. In the pn bench at slow the two sensitivity runs take about 190 and 200 s and the two kick runs about 75 s each. The vref and vdd_osc moves need 80 ns each at slow and at the first setting, and reading them at their moves up would move the total by about 0.1 dB (above). The vco bench at fast and the pn bench at slow are not fixed yet, and the startup bench at fast is within 4 s of its budget.
 
+Band's low end lost with bcs passives when hot
+   With ss devices and bcs passives at 125 C, vdd 1.14 V and vdd_osc 2.375 V, the vco bench gave 4.0190 GHz at code 31 with vtune at 0.3 V and 4.0566 GHz at mid-rail, so the bank search ended at code 31 with its count above the target and raised cal_fail for every N below about 27.05. The fixed capacitor had been sized at the three corners, where the slow corner's wcs capacitors hid the 10% spread of cap_cmim: the bcs capacitors raised code 31 by 4.8% over the slow corner. At the other passive crossing, ff devices with wcs passives at -40 C, code 0 sat at 4.5203 GHz at mid-rail (1.14 V, 2.375 V), so the band had room to move down. The fixed capacitor xcf is now 10.9 by 10.9 um (about 180 fF) in place of 6.4 by 6.4 um (62 fF). A first size of 11.3 by 11.3 um put code 31 at 3.9069 GHz at mid-rail at the low end's crossing but code 0 at 4.2562 GHz at the high end's (ff, wcs, -40 C, 1.26 V, 2.625 V), 40 MHz above the 4.2164 GHz that the search needs there against 78 MHz of room at the low end, so the capacitor was cut to split the room. The search needs code 31's mid-rail frequency one count (15.2 MHz) under 4.0 GHz and code 0's one count (16.4 MHz) over 4.2 GHz. With 10.9 um the vco bench gives code 31 at 3.9214 GHz and code 0 at 4.2795 GHz at mid-rail at those two crossings, 64 and 63 MHz past those bounds (``signoff sim sweeps/crossings.toml vco --corner ss_bcs,ff_wcs``, schematic). The fault went unseen because the vco bench ran only at the project's three corners; the crossings configuration now runs it, and the model bench, at the passive crossings and the supply and temperature ends. At a given frequency the tank's total capacitance, the bank step and Kvco stay as they were, so the bandwidth and phase margin move only with the codes: 1.273, 1.098 and 1.731 MHz and 54.9, 53.7 and 55.4 degrees at tt, slow and fast (``signoff sim sweeps/crossings.toml model --corner X``, schematic) against 1.284, 1.088 and 1.724 MHz and 55.3, 54.0 and 55.6 degrees in the clean-clone CI run of commit 446ad64. The pn bench gives -107.31, -106.90 and -107.50 dBc/Hz (``signoff sim signoff/pll.toml pn --corner X``, schematic, estimate) against -107.17, -106.61 and -107.38 in that run, and lv_stress at ss, -40 C, 1.26 V and 2.625 V stays at 1.702 V (own runs before and after).
+
+vco bench stopped on its first step at a crossing
+   With ff devices and wcs passives at 125 C, 1.26 V and 2.625 V the vco bench stopped at code 2 with vtune at 0.3 V: ngspice gave "Timestep too small" on vtune 50 fs into the seeded run. The same deck ran without the tank's kick, and with 10 Gohm from every node to ground (``.option rshunt=1e10``, as the power deck has), which draws under 1 nA a node. A point that stops on its time step now runs once more with that shunt, and the bench names such points and prints their count (``shunted_points``). Any other failure, or a second stop, still fails the bench.
+
 Divider
 -------
 
@@ -371,6 +377,9 @@ Divided edge missed on interpolated curves at fast
 
 Pump node run past its rail for some spans
    In the clean-clone run of commit 7bfb7f8 the model bench's lock sweep at slow left one divided edge 0.0129 cycles off its count at N = 27.60403 (code 19), so the sweep counted that start-up as never locking and printed no lock time. The pump node reached the low rail 0.77 ns into the span with DN on. The stepped solution to that moment could leave the node a rounding error above the rail, where it did not count as held, and the span then ran on with the node free, down to 0.03 V. Whether it did changed from one span to the next in the last digits, so the phase jumped by 0.011 to 0.013 cycles as the edge search moved its span. The node is now put exactly on the rail it reaches. The same plant, measured again by the model bench's block runs at slow, gives no miss over the 267 start-ups and a lock time of 12.953 us, and ``tests/test_timedomain.py`` holds every span past the arrival on the rail with the node left 1 pV inside at its arrival.
+
+Reset run stopped at its operating point when cold
+   With ss devices and bcs passives at -40 C, 1.14 V and 2.375 V the model bench's reset deck stopped in its operating point ("Timestep too small", trouble with node xbias.ntail), so the bench gave no figures there. The same deck converges with 1 or 10 Gohm from every node to ground. The run is now repeated once with the 10 Gohm shunt when ngspice stops on its time step, and the bench says so in its output. Any other failure, or a second stop, still fails the bench.
 
 Bias
 ----

@@ -129,7 +129,7 @@ Register input that the logic cannot take gets a defined answer and a flag, and 
 Verification
 ------------
 
-The logic bench (``benches/logic/bench.py``) verilates ``pll_ctrl`` into a shared library and drives it edge by edge from the event-level loop model (``model/timedomain.py``). The model takes the RTL's ``bank``, ``hold`` and ``p`` and returns the divided edges and vtune, and the bench turns vtune into the monitor inputs at 0.25 V and vdd - 0.25 V. The bank tables are model plants, not corner runs. Each is a set of straight tuning lines.
+The logic bench (``benches/logic/bench.py``) verilates ``pll_ctrl`` into a shared library and drives it edge by edge from the event-level loop model (``model/timedomain.py``). The model takes the RTL's ``bank``, ``hold`` and ``p`` and returns the divided edges and vtune, and the bench turns vtune into the monitor inputs at 0.25 V and vdd - 0.25 V. The bank tables are model plants, not corner runs. Each is a set of straight tuning lines. The slow table puts 4.2 and 4.0 GHz at mid-rail at codes 3.2 and 11.6 and the fast table at codes 20.0 and 27.6. The vco bench puts them near codes 3.0 and 11.4 with ff devices and wcs passives at -40 C, the circuit's lowest bank, and near codes 15.4 and 26.2 with ss devices and bcs passives at 125 C, its highest (``signoff sim sweeps/crossings.toml vco --corner ff_wcs,ss_bcs``, schematic). So the slow table matches the lowest bank within 0.2 codes and the fast table reaches past the highest.
 
 .. list-table::
    :header-rows: 1

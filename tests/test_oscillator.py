@@ -352,3 +352,65 @@ def test_cpu_seconds_counts_a_waited_child():
     spent = oscillator.cpu_seconds() - before
     assert 0.2 < spent < 60
 
+
+
+DECK = "* test deck\nr1 a 0 1k\n.option method=trap\n.control\ntran 5p 1n\n.endc\n.end\n"
+
+
+def scripted_runs(outcomes):
+    """A stand-in for run_ngspice that raises each listed error in turn (None runs) and keeps the decks."""
+    decks = []
+
+    def run(deck_path, log_path):
+        decks.append(deck_path.read_text())
+        outcome = outcomes[len(decks) - 1]
+        if outcome is not None:
+            raise outcome
+    return run, decks
+
+
+def test_point_runs_once_when_ngspice_finishes(tmp_path):
+    run, decks = scripted_runs([None])
+    assert oscillator.run_point(DECK, tmp_path / "p.sp", tmp_path / "p.log", run=run) is False
+    assert decks == [DECK]
+
+
+def test_point_stopped_on_its_step_runs_again_with_the_shunt(tmp_path):
+    run, decks = scripted_runs([oscillator.StepError("stopped"), None])
+    assert oscillator.run_point(DECK, tmp_path / "p.sp", tmp_path / "p.log", run=run) is True
+    assert len(decks) == 2
+    assert "rshunt" not in decks[0]
+    assert oscillator.SHUNT_OPTION + "\n" in decks[1]
+    assert decks[1].count(".option") == 1
+
+
+def test_point_stopped_twice_fails(tmp_path):
+    run, _ = scripted_runs([oscillator.StepError("stopped"), oscillator.StepError("stopped again")])
+    with pytest.raises(MeasureError):
+        oscillator.run_point(DECK, tmp_path / "p.sp", tmp_path / "p.log", run=run)
+
+
+def test_point_other_failure_is_not_repeated(tmp_path):
+    run, decks = scripted_runs([MeasureError("no convergence"), None])
+    with pytest.raises(MeasureError):
+        oscillator.run_point(DECK, tmp_path / "p.sp", tmp_path / "p.log", run=run)
+    assert len(decks) == 1
+
+
+def test_point_without_the_option_line_fails(tmp_path):
+    run, _ = scripted_runs([oscillator.StepError("stopped"), None])
+    with pytest.raises(MeasureError, match="no single"):
+        oscillator.run_point(DECK.replace(".option method=trap\n", ""), tmp_path / "p.sp", tmp_path / "p.log", run=run)
+
+
+def test_step_stop_is_told_from_other_failures(tmp_path):
+    deck = tmp_path / "stop.sp"
+    deck.write_text("* stopped on its step\nv1 a 0 1\nr1 a 0 1k\n.control\necho doAnalyses: TRAN:  Timestep too small; "
+                    "time = 5e-14\n.endc\n.end\n")
+    with pytest.raises(oscillator.StepError):
+        oscillator.run_ngspice(deck, tmp_path / "stop.log")
+    other = tmp_path / "other.sp"
+    other.write_text("* other failure\nv1 a 0 1\nr1 a 0 1k\n.control\necho tran simulation(s) aborted\n.endc\n.end\n")
+    with pytest.raises(MeasureError) as failure:
+        oscillator.run_ngspice(other, tmp_path / "other.log")
+    assert not isinstance(failure.value, oscillator.StepError)

@@ -1,6 +1,8 @@
 import sys
 from pathlib import Path
 
+import pytest
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import simulate
@@ -90,3 +92,56 @@ def test_run_passes_a_clean_output(tmp_path, monkeypatch):
     monkeypatch.setattr(simulate, "NGSPICE", [sys.executable, str(fake)])
     output, _ = simulate.run("Fake deck\n.end\n", tmp_path / "run", "fake")
     assert simulate.values(output, ["points"]) == {"points": 12.0}
+
+
+DECK = "* test deck\nr1 a 0 1k\n.option method=trap\n.control\ntran 5p 1n\n.endc\n.end\n"
+
+
+def scripted_runner(logs):
+    """A stand-in for run() that writes each listed log in turn and fails when the log has an error."""
+    decks = []
+
+    def runner(deck_text, folder, name):
+        decks.append(deck_text)
+        log = logs[len(decks) - 1]
+        (Path(folder) / f"{name}.log").write_text(log)
+        if "rror" in log or "too small" in log:
+            raise simulate.SimulationFailed(f"{name}: failed")
+        return log, 1.5
+    return runner, decks
+
+
+STOPPED = "Error: Transient op failed, timestep too small\n"
+
+
+def test_finished_run_takes_no_shunt(tmp_path):
+    runner, decks = scripted_runner(["done\n"])
+    assert simulate.run_or_shunt(DECK, tmp_path, "reset", runner=runner) == ("done\n", 1.5, False)
+    assert decks == [DECK]
+
+
+def test_step_stop_is_run_again_with_the_shunt(tmp_path):
+    runner, decks = scripted_runner([STOPPED, "done\n"])
+    output, _, shunted = simulate.run_or_shunt(DECK, tmp_path, "reset", runner=runner)
+    assert shunted and output == "done\n"
+    assert "rshunt" not in decks[0]
+    assert simulate.SHUNT_OPTION + "\n" in decks[1] and decks[1].count(".option") == 1
+
+
+def test_second_step_stop_fails(tmp_path):
+    runner, _ = scripted_runner([STOPPED, STOPPED])
+    with pytest.raises(simulate.SimulationFailed):
+        simulate.run_or_shunt(DECK, tmp_path, "reset", runner=runner)
+
+
+def test_other_failure_is_not_run_again(tmp_path):
+    runner, decks = scripted_runner(["Error: no such vector v(dn)\n", "done\n"])
+    with pytest.raises(simulate.SimulationFailed):
+        simulate.run_or_shunt(DECK, tmp_path, "reset", runner=runner)
+    assert len(decks) == 1
+
+
+def test_deck_without_the_option_line_fails(tmp_path):
+    runner, _ = scripted_runner([STOPPED, "done\n"])
+    with pytest.raises(simulate.SimulationFailed, match="no single"):
+        simulate.run_or_shunt(DECK.replace(".option method=trap\n", ""), tmp_path, "reset", runner=runner)

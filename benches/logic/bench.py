@@ -93,6 +93,9 @@ START_WINDOW_CASES = (
 
 # Straight-line bank tables for the slow and fast corners: Kvco at the ends of its range and the
 # bank moved 5% in frequency by the MIM's 10%, with the step scaled alike.
+# They put 4.2 and 4.0 GHz at mid-rail at codes 3.2 and 11.6 (slow) and 20.0 and 27.6 (fast). The
+# vco bench puts them near codes 3.0 and 11.4 with ff devices and wcs passives at -40 C, the
+# circuit's lowest bank, and near 15.4 and 26.2 with ss devices and bcs passives at 125 C, its highest.
 CORNERS = {
     "slow": {"kvco": 135e6, "top_hz": 4.275e9, "step_hz": 23.75e6, "vdd": 1.14},
     "fast": {"kvco": 180e6, "top_hz": 4.725e9, "step_hz": 26.25e6, "vdd": 1.26},
