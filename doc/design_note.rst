@@ -51,7 +51,7 @@ It returns a dict with ``pn_dbc``, ``freq_hz``, ``amp_v``, ``tank_dbc``, ``noise
 
 On a machine shared with other jobs the bench took 1,367, 1,284 and 1,141 s of CPU at tt, slow and fast (``signoff sim signoff/pll.toml pn --corner X``, schematic), against 1,408 s at tt for the earlier bench that ran up to eight decks at once and a run for each slow source (held to two cores). The transients set the CPU. A corner took about 251,000 time points against 296,000, of which the sensitivity runs took 164,000 and the kick runs 65,000. The 4.2 GHz setting's sensitivity run is now sized from the 4.0 GHz run as four of the regulator's fitted time constants in whole nanoseconds, from 30 to 80 ns a segment, and is run again at 80 ns if its fit fails. That gives 38, 80 and 35 ns segments and about 209,000, 251,000 and 206,000 time points at tt, slow and fast. Every group at 4.2 GHz moved by 0.2 dB at most against the 80 ns run, except vdd_osc's (below), and slow is unchanged (``signoff sim signoff/pll.toml pn --corner X``, schematic, estimate). Against the same bench with a run for each slow source, at tt, every group moved by 0.02 dB at most except vdd_osc, whose sensitivity of -2.6 to -12 MHz/V moves f by 50 to 240 kHz, under the fit's 200 kHz floor, so its share moves by a few dB between any two runs and stays more than 30 dB under the total. Summed over every harmonic, the core's share is 0.01 to 0.02 dB above the sum to 2 f0 at every corner, and the total by 0.01 dB at most, so the core's pulses carry little noise above 2 f0. ``make pn-plot`` runs the bench at the typical corner and draws ``doc/plots/pn_sources.png`` from its ``pn_sources.csv``. The plot extends each slow source from 1 MHz with a 1/f² slope, which takes its density as flat.
 
-The oscillator's figures after these changes are below. Each comes from ``signoff sim signoff/pll.toml BENCH --corner CORNER`` on the schematic, and the crossing is the same vco bench with ``--corner slow --at temp=-40 --at vdd=1.26 --at vdd_osc=2.625``. The phase noise figures are estimates at the worse of 4.0 and 4.2 GHz, which is 4.2 GHz at every corner, from the harmonic method summed to 2 f0 with a run for each slow source (``signoff sim signoff/pll.toml pn --corner CORNER``, one run at each corner after the method change, 785 to 857 s of CPU each).
+The oscillator's figures are below. The tt, slow and fast columns of the pn and vco rows come from the clean-clone CI run of commit c0484d7 (``signoff run signoff/pll.toml``, schematic), and the crossing is the vco bench of the crossings configuration at ``--corner slow --at temp=-40 --at vdd=1.26 --at vdd_osc=2.625`` on the same design. The phase noise figures are estimates at the worse of 4.0 and 4.2 GHz, which is 4.2 GHz at every corner, from the harmonic method summed to 2 f0 with the sensitivity runs described above (575 to 768 s of CPU a corner). The sensitivity rows come from earlier runs, as the paragraph after the table says.
 
 .. list-table::
    :header-rows: 1
@@ -62,54 +62,54 @@ The oscillator's figures after these changes are below. Each comes from ``signof
      - fast
      - ss, -40 C, 1.26 V, 2.625 V
    * - Phase noise at 1 MHz (dBc/Hz)
-     - -107.12
-     - -106.76
-     - -107.27
+     - -107.31
+     - -106.90
+     - -107.50
      - not run
    * - Coil (dBc/Hz)
-     - -125.45
-     - -123.58
-     - -126.23
+     - -125.50
+     - -123.78
+     - -126.38
      - not run
    * - Tank limit at the swing (dBc/Hz)
-     - -126.55
-     - -124.27
-     - -127.78
+     - -126.58
+     - -124.37
+     - -127.80
      - not run
    * - Core devices (dBc/Hz)
-     - -111.22
-     - -111.70
-     - -110.42
+     - -111.36
+     - -111.98
+     - -110.69
      - not run
    * - Core noise factor
-     - 6.31
-     - 5.49
-     - 6.81
+     - 6.33
+     - 5.50
+     - 6.83
      - not run
    * - 1/f³ corner of coil and core (kHz)
-     - 154
-     - 122
-     - 177
+     - 152
+     - 120
+     - 172
      - not run
    * - Regulator (dBc/Hz)
-     - -110.19
-     - -109.17
-     - -111.47
+     - -110.42
+     - -109.21
+     - -111.68
      - not run
    * - vref (dBc/Hz)
-     - -118.39
-     - -119.52
-     - -117.48
+     - -118.62
+     - -119.55
+     - -117.68
      - not run
    * - Varactor bias (dBc/Hz)
-     - -122.64
-     - -121.84
-     - -122.80
+     - -122.83
+     - -122.54
+     - -122.77
      - not run
    * - vdd_osc at 10 nV/√Hz (dBc/Hz)
-     - -149.29
-     - -140.92
-     - -148.58
+     - -144.38
+     - -139.95
+     - -147.44
      - not run
    * - Frequency against vref, code 13, mid-rail (MHz/V)
      - -1425
@@ -128,36 +128,36 @@ The oscillator's figures after these changes are below. Each comes from ``signof
      - -163.0
    * - Follower's share of the hv gate's drive (%)
      - 2.0 to 2.2
-     - 1.2 to 1.3
+     - 1.1 to 1.4
+     - 3.0 to 3.3
      - 2.9 to 3.2
-     - 2.8 to 3.2
    * - Lowest and highest frequency (GHz)
-     - 3.861, 4.686
-     - 3.832, 4.722
-     - 3.889, 4.640
-     - 3.775, 4.650
+     - 3.735, 4.460
+     - 3.697, 4.473
+     - 3.769, 4.442
+     - 3.645, 4.406
    * - Smallest code overlap (%)
-     - 254.5
-     - 207.3
-     - 325.4
-     - 224.6
+     - 257.1
+     - 215.3
+     - 317.8
+     - 226.7
    * - Swing spread (%)
-     - 3.8
-     - 11.0
-     - 1.9
-     - 2.8
+     - 4.9
+     - 12.8
+     - 2.3
+     - 3.7
    * - lv stress (V)
-     - 1.525
-     - 1.454
-     - 1.567
-     - 1.703
+     - 1.522
+     - 1.450
+     - 1.564
+     - 1.702
 
 .. image:: plots/pn_sources.png
    :alt: Phase noise by source at 4.2 GHz, typical corner, estimate
 
 The sensitivity rows come from the vco bench before the pn bench's method change, read 22 to 25 ns after each move. With the fitted settling the vco bench (``signoff sim signoff/pll.toml vco --corner X``, schematic, 830 to 939 s of CPU) gives -1440, -1189 and -1600 MHz/V against vref, -4.1, -16.3 and -5.2 MHz/V against vdd_osc and -170.2, -171.4 and -174.8 MHz/V against the varactor's bias at tt, slow and fast, and meets every vco row with the same figures as before. The early reading had understated the sensitivity to vref at slow by half. The vco bench no longer runs the sensitivity run, because no vco row reads it. The pn bench prints the sensitivity to each slow source at both of its settings (``sens_vref_4p0ghz_mhz_per_v`` and the like), and those are the figures to quote.
 
-The plot comes from the pn bench's ``pn_sources.csv`` of the typical-corner run above, drawn by ``tools/plot_pn.py`` as ``make pn-plot`` does. The regulator gives the largest share at tt and slow and the core devices at fast, within 2.6 dB of each other, and the sum misses -112 dBc/Hz by 4.7 to 5.3 dB. The coil alone sits 0.7 to 1.6 dB above the tank limit at the swing, which takes the sensitivity of an ideal tank. The crossing misses the lv stress row on the varactor's gate-bulk voltage.
+The plot comes from the pn bench's ``pn_sources.csv`` of the typical-corner run above, drawn by ``tools/plot_pn.py`` as ``make pn-plot`` does. The regulator gives the largest share at tt and slow and the core devices at fast, within 2.8 dB of each other, and the sum misses -112 dBc/Hz by 4.5 to 5.1 dB. The coil alone sits 0.6 to 1.4 dB above the tank limit at the swing, which takes the sensitivity of an ideal tank. The crossing misses the lv stress row on the varactor's gate-bulk voltage.
 
 Changes for phase noise
 -----------------------

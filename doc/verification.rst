@@ -24,7 +24,7 @@ Each bench prints the figures of its rows as ``name = value``, and ``signoff`` r
    * - pump
      - integer lock at N = 28 around a behavioural oscillator fitted to the transistor oscillator, the trim search, the coherent 150 MHz ripple, and the hold case
    * - power
-     - the whole analog chain, open loop at code 13 near 4.2 GHz, with the detector and pump switching against the divider and the filter held
+     - the whole analog chain, open loop at code 8 near 4.2 GHz, with the detector and pump switching against the divider and the filter held
    * - startup
      - bias and oscillator with their loads for 0.49 us from the enable edge: vref's settling, the drop across the varactor bias's filter resistor and the frequency's drift
    * - model
@@ -57,43 +57,43 @@ The transistor run starts every block from the settling run's settled state with
 Loop runs
 ---------
 
-The clean-clone run of commit 0f15c8e (``.ci/run``, ``signoff run signoff/pll.toml``, schematic) gave the figures below. The fit runs with the transistor decks' shunt and step, and the settling run is planned as the section below describes. The CPU row gives the run of commit 52fdf55, whose runs were the same but for the output buffer, in parentheses.
+The clean-clone run of commit c0484d7 (``.ci/run``, ``signoff run signoff/pll.toml``, schematic) gave the figures below, with bank code 10 at every corner. The fit runs with the transistor decks' shunt and step, and the settling run is planned as the section below describes. At tt and fast the measured start needed a longer span than the plan, so the settling run ran a second time (``settle_extended`` 1). The CPU row gives the run of commit 0f15c8e, before the bank's larger fixed capacitor, in parentheses.
 
 .. list-table::
    :header-rows: 1
 
-   * - Loop bench, commit 0f15c8e
+   * - Loop bench, commit c0484d7
      - tt
      - slow
      - fast
    * - locked, model_error_pct
-     - 1, 6.92
-     - 1, 7.37
-     - 1, 8.32
+     - 1, 7.08
+     - 1, 6.20
+     - 1, 8.38
    * - Settling after release, planned span before the step (us)
-     - 1.807, 3.420
-     - 2.607, 4.153
-     - 1.960, 2.933
+     - 2.273, 3.427
+     - 1.700, 3.793
+     - 2.133, 3.280
    * - Frequency error over the hold window (ppm)
-     - 0.147
-     - -0.326
-     - 0.850
+     - 0.760
+     - 0.092
+     - 0.627
    * - Fit's miss against the held warm-up (ppm)
-     - 338
-     - -121
-     - 877
+     - 336
+     - -131
+     - 804
    * - Transistor oscillator at release against N fref (ppm)
-     - 998
-     - 637
-     - 1,760
+     - 1,061
+     - 660
+     - 1,724
    * - Cycles 3 to 10 against N fref, as run and less the move along the curve (ppm)
-     - 2,780, 181
-     - 1,167, -171
-     - 3,526, 677
+     - 2,866, 173
+     - 1,183, -195
+     - 3,470, 588
    * - CPU of the fit, the settling run, the transistor runs and the whole bench (s)
-     - 162 (237), 399 (564), 633 (967), 1,209 (1,795)
-     - 164 (223), 440 (698), 457 (719), 1,068 (1,652)
-     - 176 (252), 370 (539), 795 (1,095), 1,348 (1,897)
+     - 169 (162), 794 (399), 610 (633), 1,580 (1,209)
+     - 156 (164), 503 (440), 396 (457), 1,070 (1,068)
+     - 175 (176), 839 (370), 774 (795), 1,796 (1,348)
 
 The figure less the move along the curve misses 100 ppm at tt and fast, so it is printed and does not gate ``loop.locked`` (``review_W4`` in ``signoff/pending``). ``make loop`` from a clone in a folder named with a space and a capital letter gave the tt figures of commit 8c6bdbd (locked, 6.90%, 190 ppm).
 

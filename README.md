@@ -25,43 +25,43 @@ The circuits are hand-written SPICE subcircuits on the kit's devices, one block 
 
 ## Results
 
-Every figure below comes from the rows of one run of `.ci/run` on a clean clone of commit 0f15c8e (`signoff run signoff/pll.toml`, last line `SIGNOFF OPEN`), on the schematic, since no block is drawn yet. The model rows are figures of the loop model on block runs at that corner. The logic rows come from the RTL in Verilator and Icarus around model plants of the slow and fast bank tables, at no process corner (567 cases, 5,556 checks). The phase noise and jitter are estimates from kick sensitivities and .noise runs, never from a noiseless transient. A row that is not built or not met stands in `signoff/pending` with its best figure.
+Every figure below comes from the rows of one run of `.ci/run` on a clean clone of commit c0484d7 (`signoff run signoff/pll.toml`, last line `SIGNOFF OPEN`), on the schematic, since no block is drawn yet. The model rows are figures of the loop model on block runs at that corner. The logic rows come from the RTL in Verilator and Icarus around model plants of the slow and fast bank tables, at no process corner (567 cases, 5,556 checks). The phase noise and jitter are estimates from kick sensitivities and .noise runs, never from a noiseless transient. A row that is not built or not met stands in `signoff/pending` with its best figure.
 
 | Row | Limit | tt | slow | fast | Bench, source |
 |---|---|---|---|---|---|
 | lock_typical | >= 1  | 1 | - | - | loop, schematic |
 | lock_corners | >= 1  | 1 | 1 | 1 | loop, schematic |
-| model_agreement | <= 20 % | 6.92 | 7.37 | 8.32 | loop, schematic |
-| bandwidth | >= 1.0 and <= 2.0 MHz | 1.2836 | 1.0882 | 1.7240 | model, schematic |
-| phase_margin | >= 50 deg | 55.267 | 54.04 | 55.551 | model, schematic |
-| lock_time | <= 15 us | 12.433 | 12.953 | 12.013 | model, schematic |
-| jitter | <= 2.0 ps rms | - | 1.4341 | - | model, schematic |
-| jitter_every_corner (stretch) | <= 2.0 ps rms | 1.5617 | 1.4341 | 1.8214 | model, schematic |
-| frac_spur (stretch) | <= -45 dBc | -60.89 | -61.44 | -60.01 | model, schematic |
-| phase_noise | <= -112 dBc/Hz | -107.17 | -106.61 | -107.38 | pn, schematic |
-| range_low | <= 4.0 GHz | 3.8647 | 3.8362 | 3.8895 | vco, schematic |
-| range_high | >= 4.2 GHz | 4.6874 | 4.7267 | 4.6429 | vco, schematic |
-| code_overlap | >= 10 % | 254.2 | 210.3 | 314.3 | vco, schematic |
-| swing_spread | <= 25 % | 4.3 | 11.7 | 2.0 | vco, schematic |
-| lv_stress | <= 1.65 V | 1.522 | 1.451 | 1.564 | vco, schematic |
+| model_agreement | <= 20 % | 7.08 | 6.20 | 8.38 | loop, schematic |
+| bandwidth | >= 1.0 and <= 2.0 MHz | 1.2734 | 1.0982 | 1.7314 | model, schematic |
+| phase_margin | >= 50 deg | 54.919 | 53.706 | 55.387 | model, schematic |
+| lock_time | <= 15 us | 12.300 | 12.867 | 11.920 | model, schematic |
+| jitter | <= 2.0 ps rms | - | 1.4319 | - | model, schematic |
+| jitter_every_corner (stretch) | <= 2.0 ps rms | 1.5700 | 1.4319 | 1.8264 | model, schematic |
+| frac_spur (stretch) | <= -45 dBc | -60.77 | -61.39 | -59.95 | model, schematic |
+| phase_noise | <= -112 dBc/Hz | -107.31 | -106.90 | -107.50 | pn, schematic |
+| range_low | <= 4.0 GHz | 3.7346 | 3.6971 | 3.7693 | vco, schematic |
+| range_high | >= 4.2 GHz | 4.4597 | 4.4731 | 4.4419 | vco, schematic |
+| code_overlap | >= 10 % | 257.1 | 215.3 | 317.8 | vco, schematic |
+| swing_spread | <= 25 % | 4.9 | 12.8 | 2.3 | vco, schematic |
+| lv_stress | <= 1.65 V | 1.522 | 1.450 | 1.564 | vco, schematic |
 | divider | <= 0  | 0 | 0 | 0 | divider, schematic |
 | clock_out | >= 90 % | 101.99 | 101.17 | 100.36 | buffer, schematic |
-| ref_spur | <= -42 dBc | -67.35 | -70.8 | -63.15 | pump, schematic |
-| ref_spur_mismatch | <= -42 dBc | -67.82 to -66.48 (5 samples) | - | - | pump, schematic |
-| power | <= 50 mW | 31.63 | - | - | power, schematic |
+| ref_spur | <= -42 dBc | -67.23 | -70.84 | -63.07 | pump, schematic |
+| ref_spur_mismatch | <= -42 dBc | -67.81 to -66.82 (5 samples) | - | - | pump, schematic |
+| power | <= 50 mW | 31.47 | - | - | power, schematic |
 | logic_bench | <= 0  | 0 | - | - | logic, RTL |
 | calibration_failure | >= 1  | 1 | - | - | logic, RTL |
 | reset_unknowns | <= 0  | 0 | - | - | logic, RTL |
 | logic_routed | <= 0  | not built | - | - | flow |
 | logic_setup | >= 0 ns | not built | - | - | flow |
 | logic_hold | >= 0 ns | not built | - | - | flow |
-| loop_gain_margin | >= 50 deg | 55.535 | 54.201 | 55.747 | loop_gain, schematic |
+| loop_gain_margin | >= 50 deg | 56.091 | 54.948 | 56.142 | loop_gain, schematic |
 | hold_vtune | <= 10 mV | 0.722 | 0.388 | 1.384 | pump, schematic |
 | hold_c1 | <= 10 mV | 0.064 | 0.051 | 0.084 | pump, schematic |
 | hold_mid | <= 10 mV | 0.956 | 0.485 | 1.915 | pump, schematic |
 | hold_pulses | <= 0  | 0 | 0 | 0 | pump, schematic |
 | clock_out_cold | >= 90 % | - | 104.41 | - | buffer, schematic |
-| startup_vref | <= 430 ns | 161.6 | 189.4 | 222.9 | startup, schematic |
+| startup_vref | <= 430 ns | 162.1 | 189.6 | 223.5 | startup, schematic |
 | vtune_mon_lo | >= 0 V | 0.0550 | 0.0662 | 0.0437 | vtune_mon, schematic |
 | vtune_mon_hi | >= 0 V | 0.0566 | 0.0683 | 0.0450 | vtune_mon, schematic |
 | vtune_mon_lo_mismatch | >= 0 V | 0.0474 to 0.0604 (5 samples) | - | - | vtune_mon, schematic |
@@ -91,26 +91,26 @@ Both work from a clone in a folder whose name has a space or a capital letter. O
 
 ## Continuous integration
 
-`.ci/run` on a clean clone of commit 0f15c8e, with an empty HOME and nothing else running, exited 0 after 1,871 s (31 minutes) of wall time on this 8-core machine and printed 199.6 minutes of CPU (197.7 user, 1.9 system). `make check` took 102 s of CPU (662 passed), the rows 1,584 s of wall time (33 of 37 items passed, the four failing all on the pending list) and the faults 188 s (all four caught).
+`.ci/run` on a clean clone of commit c0484d7, with an empty HOME, exited 0 after 2,269 s (38 minutes) of wall time on this 8-core machine and printed 224.6 minutes of CPU (222.3 user, 2.3 system). One model bench run of the crossings, a single process, was still finishing in the run's first three minutes. `make check` took 105 s of CPU (673 passed), the rows 1,907 s of wall time (33 of 37 items passed, the four failing all on the pending list) and the faults 258 s (all four caught).
 
 The table gives each bench run's seconds as the run printed them: the command benches' own CPU (`cpu_s`, the bench and every ngspice run it started) and the decks' wall time, which at least equals a single-threaded run's CPU.
 
 | Bench | tt | slow | fast | Faults |
 |---|---|---|---|---|
-| loop | 1,209 | 1,068 | 1,348 | - |
-| model | 538 | 533 | 612 | - |
-| pn | 536 | 551 | 841 | - |
-| vco | 392 | 365 | 406 | - |
-| divider (deck, wall time) | 299 | 277 | 353 | - |
-| startup | 261 | 244 | 274 | - |
-| pump | 118, samples 66 to 73 | 108 | 131 | - |
-| loop_gain | 73 | 67 | 72 | 66, 63, 68 (C1 fault) |
-| logic | 142 | - | - | 186 (threshold fault) |
-| power (deck, wall time) | 185 | - | - | - |
-| buffer (deck, wall time) | 16 | 16, and 14 at -40 and 27 C | 19 | 12, 12, 12 (driver fault) |
-| vtune_mon (deck, wall time) | 2, samples 2 to 3 | 2 | 2 | 2, 2, 2 (tap fault) |
+| loop | 1,580 | 1,070 | 1,796 | - |
+| model | 699 | 650 | 719 | - |
+| pn | 575 | 639 | 768 | - |
+| vco | 373 | 346 | 373 | - |
+| divider (deck, wall time) | 255 | 221 | 283 | - |
+| startup | 328 | 316 | 353 | - |
+| pump | 122, samples 86 to 91 | 118 | 136 | - |
+| loop_gain | 74 | 68 | 69 | 80, 77, 82 (C1 fault) |
+| logic | 140 | - | - | 239 (threshold fault) |
+| power (deck, wall time) | 208 | - | - | - |
+| buffer (deck, wall time) | 12 | 13, and 15 and 17 at -40 and 27 C | 11 | 24, 25, 19 (driver fault) |
+| vtune_mon (deck, wall time) | 2, samples 2 | 2 | 2 | 4, 4, 4 (tap fault) |
 
-This run meets the aim of 200 minutes of CPU, which a two-core machine needs to finish inside CI's 120 minutes, by 0.4 minutes only. The run of commit 7bfb7f8 before it printed 213.2 minutes and that of commit 52fdf55 293.0 minutes, with benches that did the same work, because the CPU a run takes on this machine grows with the runs beside it (the loop bench's ten transistor cycles took 457 to 795 s here against 719 to 1,095 s in the run of 52fdf55). `review_W6` in `signoff/pending` stays open for that reason, and a cut is judged only by a clean-clone run.
+This run misses the aim of 200 minutes of CPU, which a two-core machine needs to finish inside CI's 120 minutes. At tt and fast the loop bench's settling run, now at bank code 10, was planned too short and ran a second time (`settle_extended` 1), which took 794 and 839 s of CPU against 399 and 370 s in the run of commit 0f15c8e. The other benches' totals moved by -18 to +28% against that run. `review_W6` in `signoff/pending` stays open, and a cut is judged only by a clean-clone run.
 
 ## Documents
 
