@@ -233,7 +233,7 @@ Start-up logic
 
 The start-up logic ``pll_ctrl`` is RTL. Its ports, rules and bench results are in the document "Start-up logic".
 
-After reset release the logic searches the bank, releases the loop and raises ``locked``. By the sequence's cycle counts ``locked`` rises at most 14.77 us after reset release at any ratio of the range, unless the loop loses lock after its 256-cycle acquisition window. After a loss of lock ``locked`` rises again only after 1,024 stable cycles, also when ``auto`` recalibrates. A recalibration that you write rearms the short count of 576 cycles. In the logic bench (``signoff sim signoff/pll.toml logic --corner tt``, RTL against the model plants of the slow and fast bank tables, N from 26.6667 in steps of 0.005 and then exactly 28.00) the latest first rise came 13.42 us after reset release. The same run passed all 5,556 checks of its 567 cases (``logic.failures`` 0), flagged both calibration failures (``logic.cal_fail_flagged`` 1) and left no output unknown after reset (``logic.reset_unknowns`` 0). It locked NINT 26 with NFRAC 43691 at 4000.0085 MHz and NINT 28 with NFRAC 0 at 4200.0001 MHz, and relocked 1,043.5 cycles after release following a loss of lock with ``auto`` set. STATUS bit 0 reads the same state as the pin.
+After reset release the logic searches the bank, releases the loop and raises ``locked``. By the sequence's cycle counts ``locked`` rises at most 14.77 us after reset release at any ratio of the range, unless the loop loses lock after its 256-cycle acquisition window. After a loss of lock ``locked`` rises again only after 1,024 stable cycles, also when ``auto`` recalibrates. The bank code found at calibration is kept as the temperature changes, and the tuning window leaves room for the search's residual alone, so a large temperature change after calibration can take vtune out of the window and raise ``lol``. With ss devices and wcs passives each code's mid-rail frequency falls by 29 to 50 MHz from 125 C to -40 C, more than a bank step (vco bench with both supplies low and with both high, ``signoff sim sweeps/crossings.toml vco --corner slow``, schematic). Set ``auto`` (CTRL bit 2), or recalibrate after such a change. A recalibration that you write rearms the short count of 576 cycles. In the logic bench (``signoff sim signoff/pll.toml logic --corner tt``, RTL against the model plants of the slow and fast bank tables, N from 26.6667 in steps of 0.005 and then exactly 28.00) the latest first rise came 13.42 us after reset release. The same run passed all 5,556 checks of its 567 cases (``logic.failures`` 0), flagged both calibration failures (``logic.cal_fail_flagged`` 1) and left no output unknown after reset (``logic.reset_unknowns`` 0). It locked NINT 26 with NFRAC 43691 at 4000.0085 MHz and NINT 28 with NFRAC 0 at 4200.0001 MHz, and relocked 1,043.5 cycles after release following a loss of lock with ``auto`` set. STATUS bit 0 reads the same state as the pin.
 
 .. list-table::
    :header-rows: 1
