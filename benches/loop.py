@@ -44,7 +44,9 @@ STEP_CYCLES = 60
 PREROLL_CYCLES = 256
 BASE_CYCLES = 64
 RESET_GUESS_S = 300e-12
-PLAN_MARGIN = 1.1
+# The transistor loop at bank code 10 settled 20 to 24% later than the event model's plan at tt
+# and fast, so a 10% margin made the bench run its settling run twice there.
+PLAN_MARGIN = 1.25
 # At 80 ps the phase error less the MASH's replayed phase stayed within 1.7 ps rms after
 # lock at every corner, with no disturbance of the kind once seen at 50 ps.
 SETTLE_STEP_PS = 80.0

@@ -115,7 +115,7 @@ Blocks
 Tuning range
 ------------
 
-The bank search needs code 31's mid-rail frequency one count (15.2 MHz) under 4.0 GHz and code 0's one count (16.4 MHz) over 4.2 GHz, or it raises ``cal_fail`` at the band's ends. The bank's fixed capacitor splits the room between the two passive crossings: the least tank capacitance (ss devices, bcs passives, 125 C) sets code 31's highest frequency and the most (ff devices, wcs passives, -40 C) sets code 0's lowest. The figures below come from the vco bench on the schematic, every code at vtune 0.3 V, mid-rail and vdd - 0.3 V. The columns come from the vco bench of the crossings configuration, run at each corner and crossing. The crossings are tt, ss and ff devices, ss devices with bcs passives and ff devices with wcs passives, each at -40 and 125 C with vdd at 1.14 and 1.26 V and vdd_osc at 2.375 and 2.625 V (``signoff sim sweeps/crossings.toml vco``, as ``make crossings`` runs it).
+The bank search needs code 31's mid-rail frequency one count (15.2 MHz) under 4.0 GHz and code 0's one count (16.4 MHz) over 4.2 GHz, or it raises ``cal_fail`` at the band's ends. The bank's fixed capacitor splits the room between the two passive crossings: the least tank capacitance (ss devices, bcs passives, 125 C) sets code 31's highest frequency and the most (ff devices, wcs passives, -40 C) sets code 0's lowest. The figures below come from the vco bench of the crossings configuration on the schematic, every code at vtune 0.3 V, mid-rail and vdd - 0.3 V, run at each corner and crossing. The tt, slow and fast columns equal those of the clean-clone CI run of commit c0484d7. The crossings are tt, ss and ff devices, ss devices with bcs passives and ff devices with wcs passives, each at -40 and 125 C with vdd at 1.14 and 1.26 V and vdd_osc at 2.375 and 2.625 V (``signoff sim sweeps/crossings.toml vco``, as ``make crossings`` runs it).
 
 .. list-table::
    :header-rows: 1

@@ -37,7 +37,7 @@ Each bench prints the figures of its rows as ``name = value``, and ``signoff`` r
 
 The loop bench uses the two-run form at every corner, because a full transistor run takes well over an hour. It first fits the oscillator. It picks the bank code that puts 27.75 x 150 MHz nearest mid-rail, settles the regulator at that code, and runs the transistor oscillator with its real loads at five tuning voltages. Each point carries the transistor runs' 1 Gohm shunt and a 4.2 ps largest step, because the shunt moves vref by 1 mV and the trapezoidal rule's slowing of the tank depends on the step (together 786 ppm at tt). It then measures the pump's UP, DN and leak currents at the locked voltage with the pump bench's DC deck. These, the filter scaled to the kit's resistor and capacitor corner, and the detector's reset pulse form the event model's plant at that corner.
 
-The settling run closes the loop with the transistor detector, pump, filter and bias around an XSPICE oscillator that follows the fitted tuning curve and an XSPICE state-machine divider, with the MASH RTL co-simulated in Icarus. The detector and filter are held for 100 ns and released on a reference edge. The event model plans the run from the start's phase and frequency error as its settling time to 10 ppm plus the 128 reference cycles that the lock judgement reads. The run's largest step is 80 ps, and it saves only the six nodes that the bench reads. The divider's own start error is known only after the run, so the first plan takes the later of two starts, the requested lag and 0.6 ns after it (the divider adds 0.2 to 0.6 ns to the lag at N = 26.67 to 28.00), and adds a margin of 10%. The model judges its own settling as the bench does (below), on the difference between a run from the start and a run in lock with the same MASH sequence. The reference is then delayed by a 500 ps phase step, and 60 reference cycles follow. After the run the plan is made again from the measured initial phase error and the fitted curve's frequency error at the measured held vtune. When that plan is longer, or the measured settling plus 128 cycles does not fit before the step, the run is repeated once with the longer span (``settle_extended = 1``). The bench fails when the span before the step is shorter than settling plus the 128-cycle hold window.
+The settling run closes the loop with the transistor detector, pump, filter and bias around an XSPICE oscillator that follows the fitted tuning curve and an XSPICE state-machine divider, with the MASH RTL co-simulated in Icarus. The detector and filter are held for 100 ns and released on a reference edge. The event model plans the run from the start's phase and frequency error as its settling time to 10 ppm plus the 128 reference cycles that the lock judgement reads. The run's largest step is 80 ps, and it saves only the six nodes that the bench reads. The divider's own start error is known only after the run, so the first plan takes the later of two starts, the requested lag and 0.6 ns after it (the divider adds 0.2 to 0.6 ns to the lag at N = 26.67 to 28.00), and adds a margin of 25%, because the transistor loop has settled up to 24% later than the event model's plan. The model judges its own settling as the bench does (below), on the difference between a run from the start and a run in lock with the same MASH sequence. The reference is then delayed by a 500 ps phase step, and 60 reference cycles follow. After the run the plan is made again from the measured initial phase error and the fitted curve's frequency error at the measured held vtune. When that plan is longer, or the measured settling plus 128 cycles does not fit before the step, the run is repeated once with the longer span (``settle_extended = 1``). The bench fails when the span before the step is shorter than settling plus the 128-cycle hold window.
 
 Lock is judged on the 128 reference cycles before the step. The MASH's own accumulated quantisation phase is replayed from ``model/mash.py`` for the run's NINT and NFRAC and aligned to the run by the offset that leaves the straightest residue. The offset runs from -8 to 63 divided edges, because in the settling run the sequence starts four edges after release and the edges before it count NINT. The loop's own answer to the sequence is taken out as well: the event model runs in lock on the corner's plant with the same aligned sequence, and its phase error less the same replay is subtracted from the run's. What is left is the start's transient, so the judgement holds at any fraction. Before the integer mode this mattered most at N = 28.00, where the dithered MASH sent sparse 29, 27 pairs and the loop's answer moved a 128-cycle window by up to 12.5 ppm in lock (event model, straight-line plant). At NFRAC 0 the sequence is now constant and every alignment fits alike, so the replay takes the offset nearest 0. The frequency error is the least-squares slope of the remainder over the window, and the settling time ends with the last 128-cycle window outside 10 ppm. The bench also prints the error less the replay alone (``settle_replay_frequency_error_ppm``). A plan or replay that fails ends the bench with one line that gives the reason.
 
@@ -103,7 +103,7 @@ Settling run cut
 The settling run was the loop bench's largest part, so it was cut in four ways, and the fit and the transistor cycles were left as they are.
 
 1. The run stops 60 reference cycles after the 500 ps phase step instead of 152, because the model comparison reads its largest difference 20, 25 and 17 cycles after the step at tt, slow and fast. The recorded waveforms of commit 8c6bdbd, judged again with the comparison cut to 150, 120, 100, 80, 60 and 40 cycles, gave the same model_error_pct within 0.001 at every length (6.900, 7.210 and 8.361%).
-2. The span before the step is planned from starts at the lag and 0.6 ns after it instead of 1 ns either side, because the preset divider's first edge trailed by 127 to 339 ps in those runs. The event model settles a later start sooner in this range, so the plan is set by the start at the lag. The 10% margin is kept, and a measured start that needs more still extends the run (``settle_extended``).
+2. The span before the step is planned from starts at the lag and 0.6 ns after it instead of 1 ns either side, because the preset divider's first edge trailed by 127 to 339 ps in those runs. The event model settles a later start sooner in this range, so the plan is set by the start at the lag. This cut left the plan's margin as it was, and a measured start that needs more still extends the run (``settle_extended``).
 3. The largest step is 80 ps instead of 40 ps. This removes only 26% of the time points at tt for the same span, because the reference, detector and pump edges set many of the steps.
 4. The run saves only the six nodes that the bench reads.
 
