@@ -97,7 +97,7 @@ Ten transistor cycles started from the oscillator's own run
    Probe runs at tt showed that the regulator does not cause the miss of the first attempt. The oscillator with its regulator, bias and loads, run alone at a fixed vtune with the shunt and a 4.2 ps step, moved by 10 ppm from 30 to 60 ns, and the whole loop deck with the detector and filter held moved by about 25 ppm from 30 to 150 ns. The held window is no steady state. The leak pulls the pump node down by about 2.5 mV/ns there, so vtune's mean over the window lies 10.7 mV above the settled vtune at which the cycles run (about 420 ppm at tt), and the varactor's gates, AC-coupled through their 5 kohm feeds, trail the falling vtune and run the oscillator 200 to 300 ppm fast. The second attempt therefore read the oscillator in a 40 ns run of its own at the settled vtune (with the shunt and the 4.2 ps step), moved every filter voltage by the step of vtune that brings it to N fref along the fitted curve, seeded the transistor decks with that run's regulator state and judged cycles 3 to 10 together, since in lock the MASH moves single cycles by about 120 ppm. With the 30 ns warm-up the bench read +20 ppm at tt (worst single cycle +150 ppm) and +564 ppm at fast over cycles 3 to 10 as run (``signoff sim signoff/pll.toml loop --corner X``, schematic), and a run of the cycles alone from the clean-clone record of commit 8c6bdbd read -61 ppm at slow, where the loop's answer to a growing lag lifted vtune by about 5 mV (-295 ppm less that move). At fast the in-loop oscillator runs about 635 ppm above the oscillator's own run at the same vtune, and the cause is not found. The loads differ (the divider's first stage and the clock buffer against their stand-ins) and so do the time steps. The change also raised the transistor part's CPU from 535 to 704 s at tt on a loaded machine, and with no lag the sign check can stop the bench when the ten phase errors spread by less than 20 ps (sparse MASH pairs at N = 28.00), which the make targets at other ratios were not run to test. It is not in the bench. This is the second of the three attempts. A third could read the held oscillator in the whole loop deck at a steady vtune, or measure its offset within the cycles run, within the transistor part's CPU.
 
 Settling run planned too short at bank code 10
-   After the bank's larger fixed capacitor the loop bench runs at bank code 10. In the clean-clone runs of commits c0484d7 and 9b88c23 the transistor loop settled in 2.273 us at tt and 2.133 us at fast, 20 to 24% later than the event model's plan, so the measured settling and the 128-cycle hold window did not fit in the span that the 10% margin gave, and the settling run ran a second time (``settle_extended`` 1). That took 877 and 895 s of CPU at tt and fast in the second run, against 399 and 370 s in the run of commit 0f15c8e, and the whole CI run printed 237.1 minutes. The plan's margin is now 25%.
+   After the bank's larger fixed capacitor the loop bench runs at bank code 10. In the clean-clone runs of commits c0484d7 and 9b88c23 the transistor loop settled in 2.273 us at tt and 2.133 us at fast, 20 to 24% later than the event model's plan, so the measured settling and the 128-cycle hold window did not fit in the span that the 10% margin gave, and the settling run ran a second time (``settle_extended`` 1). That took 877 and 895 s of CPU at tt and fast in the second run, against 399 and 370 s in the run of commit 0f15c8e, and the whole CI run printed 237.1 minutes. The plan's margin is now 25%, and in the clean-clone run of commit 27ae888 each settling run ran once (421, 508 and 434 s of CPU at tt, slow and fast), and the CI run printed 200.9 minutes.
 
 Oscillator
 ----------

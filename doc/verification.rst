@@ -57,43 +57,43 @@ The transistor run starts every block from the settling run's settled state with
 Loop runs
 ---------
 
-The clean-clone run of commit c0484d7 (``.ci/run``, ``signoff run signoff/pll.toml``, schematic) gave the figures below, with bank code 10 at every corner. The fit runs with the transistor decks' shunt and step, and the settling run is planned as the section below describes. At tt and fast the measured start needed a longer span than the plan, so the settling run ran a second time (``settle_extended`` 1). The CPU row gives the run of commit 0f15c8e, before the bank's larger fixed capacitor, in parentheses.
+The clean-clone run of commit 27ae888 (``.ci/run``, ``signoff run signoff/pll.toml``, schematic) gave the figures below, with bank code 10 at every corner. The fit runs with the transistor decks' shunt and step, and the settling run is planned as the section below describes. The CPU row gives the run of commit 0f15c8e, before the bank's larger fixed capacitor, in parentheses.
 
 .. list-table::
    :header-rows: 1
 
-   * - Loop bench, commit c0484d7
+   * - Loop bench, commit 27ae888
      - tt
      - slow
      - fast
    * - locked, model_error_pct
-     - 1, 7.08
-     - 1, 6.20
+     - 1, 6.88
+     - 1, 6.33
      - 1, 8.38
    * - Settling after release, planned span before the step (us)
-     - 2.273, 3.427
-     - 1.700, 3.793
+     - 2.267, 3.353
+     - 1.700, 4.313
      - 2.133, 3.280
    * - Frequency error over the hold window (ppm)
-     - 0.760
-     - 0.092
-     - 0.627
+     - 0.581
+     - -0.179
+     - 0.621
    * - Fit's miss against the held warm-up (ppm)
-     - 336
+     - 331
      - -131
      - 804
    * - Transistor oscillator at release against N fref (ppm)
-     - 1,061
-     - 660
+     - 1,042
+     - 683
      - 1,724
    * - Cycles 3 to 10 against N fref, as run and less the move along the curve (ppm)
-     - 2,866, 173
-     - 1,183, -195
+     - 2,855, 119
+     - 1,204, -194
      - 3,470, 588
    * - CPU of the fit, the settling run, the transistor runs and the whole bench (s)
-     - 169 (162), 794 (399), 610 (633), 1,580 (1,209)
-     - 156 (164), 503 (440), 396 (457), 1,070 (1,068)
-     - 175 (176), 839 (370), 774 (795), 1,796 (1,348)
+     - 161 (162), 421 (399), 559 (633), 1,147 (1,209)
+     - 156 (164), 508 (440), 410 (457), 1,091 (1,068)
+     - 168 (176), 434 (370), 696 (795), 1,305 (1,348)
 
 The figure less the move along the curve misses 100 ppm at tt and fast, so it is printed and does not gate ``loop.locked`` (``review_W4`` in ``signoff/pending``). ``make loop`` from a clone in a folder named with a space and a capital letter gave the tt figures of commit 8c6bdbd (locked, 6.90%, 190 ppm).
 

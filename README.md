@@ -25,13 +25,13 @@ The circuits are hand-written SPICE subcircuits on the kit's devices, one block 
 
 ## Results
 
-Every figure below comes from the rows of one run of `.ci/run` on a clean clone of commit c0484d7 (`signoff run signoff/pll.toml`, last line `SIGNOFF OPEN`), on the schematic, since no block is drawn yet. The model rows are figures of the loop model on block runs at that corner. The logic rows come from the RTL in Verilator and Icarus around model plants of the slow and fast bank tables, at no process corner (567 cases, 5,556 checks). The phase noise and jitter are estimates from kick sensitivities and .noise runs, never from a noiseless transient. A row that is not built or not met stands in `signoff/pending` with its best figure.
+Every figure below comes from the rows of one run of `.ci/run` on a clean clone of commit 27ae888 (`signoff run signoff/pll.toml`, last line `SIGNOFF OPEN`), on the schematic, since no block is drawn yet. The model rows are figures of the loop model on block runs at that corner. The logic rows come from the RTL in Verilator and Icarus around model plants of the slow and fast bank tables, at no process corner (567 cases, 5,556 checks). The phase noise and jitter are estimates from kick sensitivities and .noise runs, never from a noiseless transient. A row that is not built or not met stands in `signoff/pending` with its best figure.
 
 | Row | Limit | tt | slow | fast | Bench, source |
 |---|---|---|---|---|---|
 | lock_typical | >= 1  | 1 | - | - | loop, schematic |
 | lock_corners | >= 1  | 1 | 1 | 1 | loop, schematic |
-| model_agreement | <= 20 % | 7.08 | 6.20 | 8.38 | loop, schematic |
+| model_agreement | <= 20 % | 6.88 | 6.33 | 8.38 | loop, schematic |
 | bandwidth | >= 1.0 and <= 2.0 MHz | 1.2734 | 1.0982 | 1.7314 | model, schematic |
 | phase_margin | >= 50 deg | 54.919 | 53.706 | 55.387 | model, schematic |
 | lock_time | <= 15 us | 12.300 | 12.867 | 11.920 | model, schematic |
@@ -91,26 +91,26 @@ Both work from a clone in a folder whose name has a space or a capital letter. O
 
 ## Continuous integration
 
-`.ci/run` on a clean clone of commit c0484d7, with an empty HOME, exited 0 after 2,269 s (38 minutes) of wall time on this 8-core machine and printed 224.6 minutes of CPU (222.3 user, 2.3 system). One model bench run of the crossings, a single process, was still finishing in the run's first three minutes. `make check` took 105 s of CPU (673 passed), the rows 1,907 s of wall time (33 of 37 items passed, the four failing all on the pending list) and the faults 258 s (all four caught).
+`.ci/run` on a clean clone of commit 27ae888, with an empty HOME and nothing else running, exited 0 after 1,951 s (33 minutes) of wall time on this 8-core machine and printed 200.9 minutes of CPU (199.1 user, 1.9 system). `make check` took 101 s of CPU (673 passed), the rows 1,650 s of wall time (33 of 37 items passed, the four failing all on the pending list) and the faults 194 s (all four caught).
 
 The table gives each bench run's seconds as the run printed them: the command benches' own CPU (`cpu_s`, the bench and every ngspice run it started) and the decks' wall time, which at least equals a single-threaded run's CPU.
 
 | Bench | tt | slow | fast | Faults |
 |---|---|---|---|---|
-| loop | 1,580 | 1,070 | 1,796 | - |
-| model | 699 | 650 | 719 | - |
-| pn | 575 | 639 | 768 | - |
-| vco | 373 | 346 | 373 | - |
-| divider (deck, wall time) | 255 | 221 | 283 | - |
-| startup | 328 | 316 | 353 | - |
-| pump | 122, samples 86 to 91 | 118 | 136 | - |
-| loop_gain | 74 | 68 | 69 | 80, 77, 82 (C1 fault) |
-| logic | 140 | - | - | 239 (threshold fault) |
-| power (deck, wall time) | 208 | - | - | - |
-| buffer (deck, wall time) | 12 | 13, and 15 and 17 at -40 and 27 C | 11 | 24, 25, 19 (driver fault) |
-| vtune_mon (deck, wall time) | 2, samples 2 | 2 | 2 | 4, 4, 4 (tap fault) |
+| loop | 1,147 | 1,091 | 1,305 | - |
+| model | 664 | 613 | 688 | - |
+| pn | 538 | 596 | 779 | - |
+| vco | 378 | 352 | 375 | - |
+| divider (deck, wall time) | 272 | 231 | 314 | - |
+| startup | 256 | 252 | 276 | - |
+| pump | 132, samples 83 to 94 | 120 | 144 | - |
+| loop_gain | 62 | 57 | 66 | 69, 67, 66 (C1 fault) |
+| logic | 123 | - | - | 189 (threshold fault) |
+| power (deck, wall time) | 155 | - | - | - |
+| buffer (deck, wall time) | 14 | 13, and 12 and 13 at -40 and 27 C | 13 | 15, 13, 15 (driver fault) |
+| vtune_mon (deck, wall time) | 2, samples 2 | 2 | 2 | 2, 2, 2 (tap fault) |
 
-This run misses the aim of 200 minutes of CPU, which a two-core machine needs to finish inside CI's 120 minutes. At tt and fast the loop bench's settling run, now at bank code 10, was planned too short and ran a second time (`settle_extended` 1), which took 794 and 839 s of CPU against 399 and 370 s in the run of commit 0f15c8e. The other benches' totals moved by -18 to +28% against that run. `review_W6` in `signoff/pending` stays open, and a cut is judged only by a clean-clone run.
+This run misses the aim of 200 minutes of CPU, which a two-core machine needs to finish inside CI's 120 minutes, by 0.9 minutes. The two runs before it, of commits c0484d7 and 9b88c23, printed 224.6 and 237.1 minutes, because their loop bench ran its settling run twice at tt and fast; its plan now has a 25% margin. The CPU a run takes on this machine also grows with the runs beside it. `review_W6` in `signoff/pending` stays open, and a cut is judged only by a clean-clone run.
 
 ## Documents
 
