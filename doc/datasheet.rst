@@ -156,7 +156,7 @@ The bank search needs code 31's mid-rail frequency one count (15.2 MHz) under 4.
      - 317.8
      - 183.1 to 323.6
 
-The window does not hold the search's largest residual everywhere. At ff devices, 125 C, vdd 1.14 V and vdd_osc 2.625 V code 17 reaches from 4.0430 GHz at mid-rail down to 4.0177 GHz at 0.3 V, so a target at the search's stated residual bound, 27.7 MHz under its mid-rail frequency, would lock about 30 mV under 0.3 V. The varactor's gate bias follows vdd_osc while the window follows vdd, and the window's lower half tunes least when hot. This is open.
+The window does not hold the search's largest residual everywhere. At ff devices, 125 C, vdd 1.14 V and vdd_osc 2.625 V code 17 reaches from 4.0430 GHz at mid-rail down to 4.0177 GHz at 0.3 V (the same vco bench runs, schematic), so a target at the search's stated residual bound, 27.7 MHz under its mid-rail frequency, would lock about 30 mV under 0.3 V. The varactor's gate bias follows vdd_osc while the window follows vdd, and the window's lower half tunes least when hot. This is open.
 
 vtune monitor
 -------------
